@@ -18,21 +18,16 @@ $(RTL_BUILD)/reset.vvp: $(RTL_SOURCES) tests/rtl/surf_ctrl_reset_tb.sv | $(RTL_B
 rtl-reset: $(RTL_BUILD)/reset.vvp
 	vvp -n $<
 
-# Behavioural detector bench for both coarse cell sizes, and with the search in 8-unit steps from fine 0
+# Behavioural detector bench for the line's 24-unit cells, and for 16-unit cells to check the equal-load hops
 $(RTL_BUILD)/bench16.vvp: $(RTL_SOURCES) tests/rtl/surf_ctrl_tb.sv | $(RTL_BUILD)
 	iverilog $(IVERILOG_FLAGS) -Psurf_ctrl_tb.CELL_UNITS=16 -o $@ $^
 
 $(RTL_BUILD)/bench24.vvp: $(RTL_SOURCES) tests/rtl/surf_ctrl_tb.sv | $(RTL_BUILD)
 	iverilog $(IVERILOG_FLAGS) -Psurf_ctrl_tb.CELL_UNITS=24 -o $@ $^
 
-$(RTL_BUILD)/bench24_fine.vvp: $(RTL_SOURCES) tests/rtl/surf_ctrl_tb.sv | $(RTL_BUILD)
-	iverilog $(IVERILOG_FLAGS) -Psurf_ctrl_tb.CELL_UNITS=24 -Psurf_ctrl_tb.SEARCH_START=0 \
-	  -Psurf_ctrl_tb.SEARCH_UNITS=8 -o $@ $^
-
-rtl-bench: $(RTL_BUILD)/bench16.vvp $(RTL_BUILD)/bench24.vvp $(RTL_BUILD)/bench24_fine.vvp
-	vvp -n $(RTL_BUILD)/bench16.vvp
+rtl-bench: $(RTL_BUILD)/bench16.vvp $(RTL_BUILD)/bench24.vvp
 	vvp -n $(RTL_BUILD)/bench24.vvp
-	vvp -n $(RTL_BUILD)/bench24_fine.vvp
+	vvp -n $(RTL_BUILD)/bench16.vvp
 
 # Co-simulation wrapper of the trim bench, compiled only
 $(RTL_BUILD)/cosim.vvp: $(RTL_SOURCES) tests/rtl/surf_ctrl_cosim.sv | $(RTL_BUILD)
@@ -41,7 +36,7 @@ $(RTL_BUILD)/cosim.vvp: $(RTL_SOURCES) tests/rtl/surf_ctrl_cosim.sv | $(RTL_BUIL
 # Verilator lint, as the model builds the same source
 rtl-lint: $(RTL_SOURCES)
 	verilator --lint-only -Wall $(RTL_SOURCES)
-	verilator --lint-only -Wall -GCELL_UNITS=24 -GSEARCH_START=0 -GSEARCH_UNITS=8 $(RTL_SOURCES)
+	verilator --lint-only -Wall -GCELL_UNITS=16 $(RTL_SOURCES)
 	@echo "surf_ctrl passed Verilator lint"
 
 # Synthesis must leave no latch

@@ -2,11 +2,9 @@
 `timescale 1ps / 1ps
 
 module surf_ctrl #(
-    parameter int CELL_UNITS = 16,
-    parameter int HOP_UP = 28,
-    parameter int HOP_DOWN = 3,
-    parameter int SEARCH_START = 16,
-    parameter int SEARCH_UNITS = CELL_UNITS,
+    parameter int CELL_UNITS = 24,
+    parameter int HOP_UP = 29,
+    parameter int HOP_DOWN = 2,
     parameter int ACQUIRE_LIMIT = 48,
     parameter int RETRY_CYCLES = 4096
 ) (
@@ -40,10 +38,16 @@ module surf_ctrl #(
   localparam logic [2:0] ADDR_CODES = 3'd4;
 
   localparam logic [4:0] FINE_MID = 5'd16;
-  localparam logic [4:0] SEARCH_FINE = 5'(SEARCH_START);
-  localparam logic signed [6:0] HOP_UP_FINE = 7'(HOP_UP);
-  localparam logic signed [6:0] HOP_DOWN_FINE = 7'(HOP_DOWN);
+  localparam logic [4:0] HOP_UP_FINE = 5'(HOP_UP);
+  localparam logic [4:0] HOP_DOWN_FINE = 5'(HOP_DOWN);
+  localparam logic [6:0] SEARCH_UNITS = 7'd4;
   localparam int RETRY_BITS = $clog2(RETRY_CYCLES);
+
+  // Refuse hop codes that could hop straight back or leave the fine range
+  if (HOP_UP + 1 - CELL_UNITS <= HOP_DOWN || HOP_DOWN - 1 + CELL_UNITS >= HOP_UP || CELL_UNITS > HOP_UP + 1 ||
+      CELL_UNITS < 1 || HOP_UP > 31 || HOP_DOWN < 0 || HOP_DOWN - 1 + CELL_UNITS > 31) begin : gen_hop_check
+    $error("surf_ctrl: HOP_UP, HOP_DOWN and CELL_UNITS give no hop hysteresis");
+  end
 
   // Synchronise the reset release
   logic [1:0] rst_sync;
@@ -104,49 +108,47 @@ module surf_ctrl #(
     endcase
 
   // Step fine by one, hopping bands at equal load
+  // A hop up from HOP_UP lands well above HOP_DOWN and a hop down from HOP_DOWN well below HOP_UP, so the
+  // next step in the other direction never hops back.
   logic step_up;
-  logic signed [6:0] fine_plus, fine_minus;
   logic [2:0] step_coarse;
   logic [4:0] step_fine;
   logic step_blocked;
-
-  assign fine_plus = $signed({2'b00, fine}) + 7'sd1;
-  assign fine_minus = $signed({2'b00, fine}) - 7'sd1;
 
   always_comb begin
     step_coarse = coarse;
     step_fine = fine;
     step_blocked = 1'b0;
     if (step_up) begin
-      if (coarse != 3'd7 && fine_plus >= HOP_UP_FINE) begin
+      if (coarse != 3'd7 && fine >= HOP_UP_FINE) begin
         step_coarse = coarse + 3'd1;
-        step_fine = 5'(fine_plus - CELL_UNITS);
+        step_fine = 5'({2'b00, fine} + 7'd1 - 7'(CELL_UNITS));
       end else if (fine == 5'd31) step_blocked = 1'b1;
       else step_fine = fine + 5'd1;
     end else begin
-      if (coarse != 3'd0 && fine_minus <= HOP_DOWN_FINE) begin
+      if (coarse != 3'd0 && fine <= HOP_DOWN_FINE) begin
         step_coarse = coarse - 3'd1;
-        step_fine = 5'(fine_minus + CELL_UNITS);
+        step_fine = 5'({2'b00, fine} - 7'd1 + 7'(CELL_UNITS));
       end else if (fine == 5'd0) step_blocked = 1'b1;
       else step_fine = fine - 5'd1;
     end
   end
 
-  // Advance the search like a fine step of SEARCH_UNITS
+  // Advance the search by four units, hopping past HOP_UP at equal load
   logic [6:0] search_sum;
   logic [2:0] search_coarse;
   logic [4:0] search_fine;
   logic search_top;
 
-  assign search_sum = {2'b00, fine} + 7'(SEARCH_UNITS);
+  assign search_sum = {2'b00, fine} + SEARCH_UNITS;
 
   always_comb begin
     search_coarse = coarse;
     search_fine = fine;
     search_top = 1'b0;
-    if (coarse != 3'd7 && search_sum >= 7'(HOP_UP)) begin
+    if (coarse != 3'd7 && search_sum > 7'(HOP_UP)) begin
       search_coarse = coarse + 3'd1;
-      search_fine = 5'(search_sum - CELL_UNITS);
+      search_fine = 5'(search_sum - 7'(CELL_UNITS));
     end else if (search_sum > 7'd31) begin
       if (fine == 5'd31) search_top = 1'b1;
       else search_fine = 5'd31;
@@ -179,11 +181,11 @@ module surf_ctrl #(
 
   assign start = restart_request || (state == IDLE && ctrl_enable && !ctrl_manual);
 
-  // Start the band search from band 0
+  // Start the search with all loads off
   task automatic start_search;
     state <= SEARCH;
     coarse <= 3'd0;
-    fine <= SEARCH_FINE;
+    fine <= 5'd0;
     settle_count <= 2'd0;
     vote_count <= 3'd0;
     late_votes <= 4'd0;
@@ -205,7 +207,7 @@ module surf_ctrl #(
     if (!rst_n) begin
       state <= IDLE;
       coarse <= 3'd0;
-      fine <= SEARCH_FINE;
+      fine <= 5'd0;
       settle_count <= 2'd0;
       vote_count <= 3'd0;
       late_votes <= 4'd0;

@@ -7,7 +7,7 @@
 module surf_ctrl_cosim #(
     parameter int PRESET_BAND = 2,
     parameter int PRESET_FINE = 12,
-    parameter int CELL_UNITS = 16
+    parameter int CELL_UNITS = 24
 ) (
     input wire [2:0] inputs,
     output wire [13:0] outputs

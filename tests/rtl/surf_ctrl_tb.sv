@@ -3,10 +3,11 @@
 
 module surf_ctrl_tb;
 
-  parameter int CELL_UNITS = 16;
-  parameter int SEARCH_START = 16;
-  parameter int SEARCH_UNITS = CELL_UNITS;
+  parameter int CELL_UNITS = 24;
 
+  localparam int HOP_UP = 29;
+  localparam int HOP_DOWN = 2;
+  localparam int SEARCH_UNITS = 4;
   localparam logic [2:0] SEARCH = 3'd1;
   localparam logic [2:0] ACQUIRE = 3'd2;
   localparam logic [2:0] TRACK = 3'd3;
@@ -22,19 +23,17 @@ module surf_ctrl_tb;
   logic locked, lock_lost, out_of_range;
   logic [7:0] reg_rdata;
 
-  surf_ctrl #(
-      .CELL_UNITS(CELL_UNITS),
-      .SEARCH_START(SEARCH_START),
-      .SEARCH_UNITS(SEARCH_UNITS)
-  ) dut (.*);
+  surf_ctrl #(.CELL_UNITS(CELL_UNITS)) dut (.*);
 
   always #1000 clk = !clk;
 
   // Detector model
-  // The null is the first code in load units that reads early. A square wave can replace it, and an
-  // inverted sense models a swapped detector.
+  // The null is the first code in load units that reads early. A square wave can replace it. From
+  // alias_units past the null D exceeds half a period, and the decisions are noise.
   int null_units = 0;
   int square_half = 0;
+  int alias_units = 0;
+  int alias_seed = 7;
   int detector_count = 0;
   int acquire_decisions = 0;
   int searches = 0;
@@ -53,6 +52,7 @@ module surf_ctrl_tb;
   always @(negedge clk) begin
     detector_count++;
     if (square_half > 0) late <= (detector_count / square_half) % 2 == 0;
+    else if (alias_units > 0 && code_units() >= null_units + alias_units) late <= $random(alias_seed) % 2 != 0;
     else late <= code_units() < null_units;
   end
 
@@ -62,12 +62,87 @@ module surf_ctrl_tb;
     last_state = dut.state;
   end
 
+  // Code monitor
+  // Every search move is checked as it happens. Every code change is logged as coarse * 32 + fine.
+  logic [2:0] seen_state = 3'd0;
+  int seen_units = 0;
+  int seen_code = 0;
+  int search_moves = 0;
+  int search_bad_moves = 0;
+  int search_hops = 0;
+  int search_start_units = -1;
+  int search_max_units = -1;
+  int search_last_code = 0;
+  int max_units = -1;
+  int code_log[$];
+
+  function automatic bit search_move_ok(input int from_code, input int to_code);
+    int from_band, from_fine, to_band, to_fine, step;
+    from_band = from_code / 32;
+    from_fine = from_code % 32;
+    to_band = to_code / 32;
+    to_fine = to_code % 32;
+    step = units(to_band, to_fine) - units(from_band, from_fine);
+    if (step < 1 || step > SEARCH_UNITS) return 1'b0;
+    if (to_band == from_band + 1) return from_fine + SEARCH_UNITS > HOP_UP && to_fine == from_fine + SEARCH_UNITS - CELL_UNITS;
+    return to_band == from_band && (from_fine + SEARCH_UNITS <= HOP_UP || from_band == 7);
+  endfunction
+
+  always @(posedge clk) begin
+    #1;
+    if (dut.state == SEARCH) begin
+      if (seen_state != SEARCH) search_start_units = code_units();
+      else if (32 * coarse + fine != seen_code) begin
+        search_moves++;
+        if (coarse != seen_code / 32) search_hops++;
+        if (!search_move_ok(seen_code, 32 * coarse + fine)) search_bad_moves++;
+      end
+      if (code_units() > search_max_units) search_max_units = code_units();
+      search_last_code = 32 * coarse + fine;
+    end
+    if (code_units() > max_units) max_units = code_units();
+    if (32 * coarse + fine != seen_code) code_log.push_back(32 * coarse + fine);
+    seen_state = dut.state;
+    seen_code = 32 * coarse + fine;
+  end
+
+  function automatic void clear_monitor();
+    search_moves = 0;
+    search_bad_moves = 0;
+    search_hops = 0;
+    search_start_units = -1;
+    search_max_units = -1;
+    search_last_code = 0;
+    max_units = code_units();
+    code_log.delete();
+  endfunction
+
+  // Count band changes in the log and find the first one
+  function automatic int log_hops();
+    int hops;
+    hops = 0;
+    for (int i = 1; i < code_log.size(); i++) hops += code_log[i] / 32 != code_log[i-1] / 32;
+    return hops;
+  endfunction
+
+  function automatic int first_hop();
+    for (int i = 1; i < code_log.size(); i++)
+      if (code_log[i] / 32 != code_log[i-1] / 32) return i;
+    return -1;
+  endfunction
+
+  function automatic string code_text(input int code);
+    return $sformatf("(%0d, %0d)", code / 32, code % 32);
+  endfunction
+
   // Bench steps
   task automatic reset_dut();
     rst_n_async = 1'b1;
     square_half = 0;
+    alias_units = 0;
     #10 rst_n_async = 1'b0;
     repeat (2) @(posedge clk);
+    clear_monitor();
     #10 rst_n_async = 1'b1;
 
     // Wait out the reset synchroniser before any register write
@@ -146,13 +221,78 @@ module surf_ctrl_tb;
            $sformatf("code (%0d, %0d), decisions_to_lock %0d", coarse, fine, acquire_decisions));
   endtask
 
+  // Cold search with every move checked, ending at the first position at or past the null
+  task automatic search_steps(input int band, input int fine_code, input bit expect_range);
+    int cycles;
+    string name;
+    bit ended;
+    reset_dut();
+    null_units = units(band, fine_code);
+    wait_lock_or_range(800, cycles);
+    ended = expect_range ? out_of_range && !locked : locked && !out_of_range && near_null();
+    name = $sformatf("search_steps_%0d_%0d", band, fine_code);
+    report(name, ended && search_start_units == 0 && search_bad_moves == 0 && search_hops == search_last_code / 32 &&
+                 search_max_units >= null_units && search_max_units < null_units + SEARCH_UNITS,
+           $sformatf("%0d moves, %0d bad, %0d hops, from %0d to %0d units, code (%0d, %0d)", search_moves,
+                     search_bad_moves, search_hops, search_start_units, search_max_units, coarse, fine));
+  endtask
+
+  // Warm start next to a seam and check the hop and the step after it
+  task automatic seam_acquire(input string name, input int band, input int fine_code, input int null_code,
+                              input int hop_code, input int next_code);
+    int cycles, hop, hops;
+    reset_dut();
+    null_units = units(null_code / 32, null_code % 32);
+    write_reg(3'd1, {3'(band), 5'(fine_code)});
+    write_reg(3'd0, 8'b0000_1101);
+
+    // Start the log once PRESET is loaded, a cycle after the write
+    run_cycles(1);
+    #10;
+    clear_monitor();
+    code_log.push_back(32 * coarse + fine);
+    wait_lock_or_range(400, cycles);
+    hops = log_hops();
+    hop = first_hop();
+    report(name, locked && near_null() && hops == 1 && hop > 0 && hop + 1 < code_log.size() &&
+                 code_log[hop] == hop_code && code_log[hop+1] == next_code,
+           $sformatf("%0d hops, %s to %s then %s, locked at (%0d, %0d)", hops,
+                     code_text(hop > 0 ? code_log[hop-1] : 0), code_text(hop > 0 ? code_log[hop] : 0),
+                     code_text(hop > 0 && hop + 1 < code_log.size() ? code_log[hop+1] : 0), coarse, fine));
+  endtask
+
+  // Lock next to a seam, move the null one unit across it and let the trim hop once
+  task automatic seam_trim(input string name, input int preset_band, input int preset_fine, input int lock_units,
+                           input int move, input int hop_code, input int next_code);
+    int cycles, hop, hops;
+    bit ok;
+    reset_dut();
+    null_units = lock_units;
+    write_reg(3'd1, {3'(preset_band), 5'(preset_fine)});
+    write_reg(3'd0, 8'b0000_1101);
+    wait_lock_or_range(400, cycles);
+    ok = locked;
+    #10;
+    clear_monitor();
+    code_log.push_back(32 * coarse + fine);
+    null_units = lock_units + move;
+    run_cycles(4000);
+    hops = log_hops();
+    hop = first_hop();
+    ok = ok && locked && !lock_lost && near_null() && hops == 1 && hop > 0 && hop + 1 < code_log.size();
+    report(name, ok && code_log[hop] == hop_code && code_log[hop+1] == next_code,
+           $sformatf("%0d hops in %0d steps, %s to %s then %s", hops, code_log.size() - 1,
+                     code_text(hop > 0 ? code_log[hop-1] : 0), code_text(hop > 0 ? code_log[hop] : 0),
+                     code_text(hop > 0 && hop + 1 < code_log.size() ? code_log[hop+1] : 0)));
+  endtask
+
   int cycles;
   logic [7:0] value;
   bit ok;
 
   initial begin
-    $display("surf_ctrl bench, CELL_UNITS = %0d, search from fine %0d in steps of %0d units", CELL_UNITS,
-             SEARCH_START, SEARCH_UNITS);
+    $display("surf_ctrl bench, CELL_UNITS = %0d, hops from fine %0d up and %0d down, search in %0d-unit steps",
+             CELL_UNITS, HOP_UP, HOP_DOWN, SEARCH_UNITS);
 
     // Cold starts across the range
     cold_start(2, 16);
@@ -298,6 +438,30 @@ module surf_ctrl_tb;
     write_reg(3'd3, 8'b0000_0010);
     #1;
     report("forced_loss", ok && !lock_lost, $sformatf("relocked at (%0d, %0d)", coarse, fine));
+
+    // Search from all loads off, one null mid-range and one at the top rail
+    search_steps(3, 10, 1'b0);
+    search_steps(7, 30, 1'b1);
+
+    // Hop seams, acquisition and trim, up and down
+    seam_acquire("seam_up_acquire", 2, HOP_UP - 1, 32 * 3 + HOP_UP + 1 - CELL_UNITS, 32 * 3 + HOP_UP + 1 - CELL_UNITS,
+                 32 * 3 + HOP_UP - CELL_UNITS);
+    seam_acquire("seam_down_acquire", 3, HOP_DOWN + 1, 32 * 3 + HOP_DOWN, 32 * 2 + HOP_DOWN - 1 + CELL_UNITS,
+                 32 * 2 + HOP_DOWN + CELL_UNITS);
+    seam_trim("seam_up_trim", 2, HOP_UP - 4, units(2, HOP_UP), 1, 32 * 3 + HOP_UP + 1 - CELL_UNITS,
+              32 * 3 + HOP_UP - CELL_UNITS);
+    seam_trim("seam_down_trim", 3, HOP_DOWN + 5, units(3, HOP_DOWN + 1), -1, 32 * 2 + HOP_DOWN - 1 + CELL_UNITS,
+              32 * 2 + HOP_DOWN + CELL_UNITS);
+
+    // Cold start at ss and 4 GHz, where seven units past the null the stage drops edges
+    reset_dut();
+    null_units = 22;
+    alias_units = 7;
+    wait_lock_or_range(600, cycles);
+    report("cold_start_ss_4ghz", locked && near_null() && coarse == 3'd0 && max_units < null_units + SEARCH_UNITS,
+           $sformatf("code (%0d, %0d) after %0d cycles, largest code visited %0d units", coarse, fine, cycles,
+                     max_units));
+    alias_units = 0;
 
     // Registers
     write_reg(3'd2, 8'd3);
