@@ -129,29 +129,104 @@ void power_at_null(const LineTable& table, LineFigures& figures)
     figures.power_null_fine = nearest->fine;
 }
 
-int band_search(const LineTable& table, const PickRule& rule, std::vector<SearchStep>& search)
-{
-    for (int band = 0; band < band_count; ++band) {
-        const double error = predicted_error(table, band, search_fine, rule.period);
-        search.push_back({band, error});
-        if (error <= rule.offset)
-            return band;
-    }
-    throw Error("every band reads late at fine 16, so the null lies past band 7 (out of range)");
-}
+struct Code {
+    int band;
+    int fine;
+};
 
-// Take the fine code nearest the null, the earlier candidate kept on a tie
-void acquire(const LineTable& table, const PickRule& rule, int band, int last_fine, Pick& pick, bool hop)
+// Step fine by one like surf_ctrl, hopping at equal load, false at a range end
+bool step(Code& code, bool up, int cell_units)
 {
-    for (int fine = 0; fine <= last_fine; ++fine) {
-        const double error = predicted_error(table, band, fine, rule.period);
-        if (std::abs(error - rule.offset) < std::abs(pick.error - rule.offset)) {
-            pick.band = band;
-            pick.fine = fine;
-            pick.error = error;
-            pick.hopped = hop;
+    if (up) {
+        if (code.band < band_count - 1 && code.fine >= hop_up_fine) {
+            ++code.band;
+            code.fine += 1 - cell_units;
+        } else if (code.fine == fine_count - 1) {
+            return false;
+        } else {
+            ++code.fine;
+        }
+    } else {
+        if (code.band > 0 && code.fine <= hop_down_fine) {
+            --code.band;
+            code.fine += cell_units - 1;
+        } else if (code.fine == 0) {
+            return false;
+        } else {
+            --code.fine;
         }
     }
+    return true;
+}
+
+// Move the search four units up, hopping past the hop code at equal load and stopping at band 7 fine 31
+bool search_step(Code& code, int cell_units)
+{
+    const int sum = code.fine + search_units;
+    if (code.band < band_count - 1 && sum > hop_up_fine) {
+        ++code.band;
+        code.fine = sum - cell_units;
+    } else if (sum >= fine_count) {
+        if (code.fine == fine_count - 1)
+            return false;
+        code.fine = fine_count - 1;
+    } else {
+        code.fine = sum;
+    }
+    return true;
+}
+
+bool near_end(const Code& code)
+{
+    return (code.band == 0 && code.fine <= 2) || (code.band == band_count - 1 && code.fine >= fine_count - 3);
+}
+
+// Search up from all loads off to the first position that reads early
+Code search(const LineTable& table, const PickRule& rule, std::vector<SearchStep>& steps)
+{
+    Code code{0, 0};
+    while (true) {
+        const double error = predicted_error(table, code.band, code.fine, rule.period);
+        steps.push_back({code.band, code.fine, error});
+        if (error <= rule.offset)
+            return code;
+        if (!search_step(code, rule.cell_units))
+            throw Error("every search position reads late up to band 7 fine 31, so the null lies past the range "
+                        "(out of range)");
+    }
+}
+
+// Step one fine code per decision until the fourth reversal, as acquisition does, and keep the nearer code of
+// the last pair, the lower one on a tie
+void acquire(const LineTable& table, const PickRule& rule, Code code, Pick& pick)
+{
+    Code previous = code;
+    bool last_up = false;
+    int alternations = 0;
+    for (int steps = 0; alternations < lock_alternations; ++steps) {
+        if (steps == acquire_limit)
+            throw Error("acquisition takes more than 48 steps without four reversals, so the search fails");
+        const bool up = predicted_error(table, code.band, code.fine, rule.period) > rule.offset;
+        previous = code;
+        if (!step(code, up, rule.cell_units))
+            throw Error("acquisition steps past " + code_name(code.band, code.fine) + " (out of range)");
+        if (steps > 0 && up != last_up)
+            ++alternations;
+        last_up = up;
+    }
+    if (near_end(code))
+        throw Error("acquisition ends at " + code_name(code.band, code.fine) +
+                    ", within two steps of a range end (out of range)");
+
+    const Code& low = last_up ? previous : code;
+    const Code& high = last_up ? code : previous;
+    const double low_error = predicted_error(table, low.band, low.fine, rule.period);
+    const double high_error = predicted_error(table, high.band, high.fine, rule.period);
+    const bool take_low = std::abs(low_error - rule.offset) <= std::abs(high_error - rule.offset);
+    const Code& chosen = take_low ? low : high;
+    pick.band = chosen.band;
+    pick.fine = chosen.fine;
+    pick.error = take_low ? low_error : high_error;
 }
 
 }  // namespace
@@ -259,13 +334,9 @@ Pick pick_code(const LineTable& table, const PickRule& rule)
 {
     require_band_ends(table);
     Pick pick{0, 0, INFINITY, false, {}};
-    const int band = band_search(table, rule, pick.search);
-    acquire(table, rule, band, fine_count - 1, pick, false);
-
-    // Hop one band down when band b still reads early at fine 0, where fine f + U of band b-1 has the same load
-    const bool below = predicted_error(table, band, 0, rule.period) < rule.offset;
-    if (below && band > 0)
-        acquire(table, rule, band - 1, std::min(rule.cell_units, fine_count - 1), pick, true);
+    const Code stop = search(table, rule, pick.search);
+    acquire(table, rule, stop, pick);
+    pick.hopped = pick.band != stop.band;
     return pick;
 }
 

@@ -77,6 +77,7 @@ struct PickRule {
 
 struct SearchStep {
     int band;
+    int fine;
     double error;
 };
 
@@ -88,7 +89,12 @@ struct Pick {
     std::vector<SearchStep> search;
 };
 
-constexpr int search_fine = 16;
+// surf_ctrl's search step, hop codes and acquisition limits
+constexpr int search_units = 4;
+constexpr int hop_up_fine = 29;
+constexpr int hop_down_fine = 2;
+constexpr int lock_alternations = 4;
+constexpr int acquire_limit = 48;
 
 // e(b, f) = T/2 - D_fall - tau_c, in ps
 double predicted_error(const LineTable& table, int band, int fine, double period);

@@ -140,13 +140,19 @@ pick (every option required unless marked optional):
   --figures           optional flag, prints pick_band, pick_fine, pick_error_ps
  The predicted detector error is e(b, f) = T/2 - D_fall(b, f) - tau_c(b, f), with
  D_fall and tau_c linear in fine between the measured codes of band b. The
- detector reads late when e > O. The band search steps up from band 0 at fine 16
- and stops at the first band that reads early. If none does, the null lies past
- band 7 and the command fails. The code is then the fine f in 0..31 of that band
- with the least |e - O|. When the band still reads early at fine 0, band b-1 fine
- 0..U (the same loads as band b below fine 0) is taken as well. Without
- --figures the first line is `BAND FINE ERROR_PS` for a script, and details
- follow as `#` lines.
+ detector reads late when e > O. The search starts at band 0 fine 0 and moves up
+ 4 units at a time. A move past fine 29 goes to the next band at equal load
+ (band b fine f + 4 becomes band b+1 fine f + 4 - U), and band 7 ends at fine 31.
+ The search stops at the first position that reads early, and fails if band 7
+ fine 31 still reads late. Acquisition then steps one code at a time, up while
+ late, with the logic's hops (from fine 29 up to band b+1 fine 30 - U, from fine
+ 2 down to band b-1 fine U + 1), until the fourth reversal. The code is the one
+ of its last two codes with the smaller |e - O|, the lower on a tie, so it can lie
+ across a hop from the band where the search stopped. The command fails, as the
+ logic sets out_of_range, when a step is asked past band 0 fine 0 or band 7 fine
+ 31, when acquisition ends within two steps of either, or after 48 steps without
+ four reversals. Without --figures the first line is `BAND FINE ERROR_PS` for a
+ script, and details follow as `#` lines.
 
 gcurve (every option required unless marked optional):
   --cycles FILE       g_cycles.dat of the surfing bench, rows of
@@ -642,8 +648,11 @@ Report pick_command(const Options& options, std::vector<std::string>& listing)
     const Pick pick = pick_code(table, rule);
 
     Report report;
-    for (const SearchStep& step : pick.search)
-        report.detail("search_band_" + std::to_string(step.band) + "_error_ps", step.error);
+    const SearchStep& stop = pick.search.back();
+    report.detail_count("search_positions", pick.search.size());
+    report.detail_count("search_stop_band", stop.band);
+    report.detail_count("search_stop_fine", stop.fine);
+    report.detail("search_stop_error_ps", stop.error);
     report.detail_count("band_hop", pick.hopped);
     report.detail("offset_ps", rule.offset);
     report.detail("error_from_null_ps", pick.error - rule.offset);

@@ -814,49 +814,73 @@ void test_pick()
     std::cout << "code pick" << std::endl;
     LineCase narrow;
     narrow.rise_offset = 0;
+    narrow.cell_units = 24;
     const std::string path = write_line("pick.dat", narrow);
 
-    // Expect band 1 because band 0 reads e = 27 ps at fine 16, then fine 15 at e = 0.75 ps
-    const Result base = run_tool(pick_arguments(path, 250, 0.3, 16));
-    check("null at band 1 fine 15, e = 0.75 ps", picked(base, 1, 15, 0.75), base.text);
+    // Expect the search to hop from band 0 fine 28 to band 1 fine 8, where e = -1 ps, and acquisition to keep
+    // fine 7 at e = 0.75 ps
+    const Result base = run_tool(pick_arguments(path, 250, 0.3, 24));
+    check("null at band 1 fine 7, e = 0.75 ps", picked(base, 1, 7, 0.75), base.text);
+    check("search stops at band 1 fine 8 after 9 positions",
+          figure(base, "# search_positions") == 9 && figure(base, "# search_stop_band") == 1 &&
+              figure(base, "# search_stop_fine") == 8 && figure(base, "# search_stop_error_ps") == -1.0,
+          base.text);
     const Result figures = run_tool({"pick", "--table", path, "--period-ps", "250", "--offset-ps", "0.3",
-                                     "--cell-units", "16", "--figures"});
+                                     "--cell-units", "24", "--figures"});
     check("--figures prints pick_band, pick_fine and pick_error_ps",
-          figure(figures, "pick_band") == 1 && figure(figures, "pick_fine") == 15 &&
+          figure(figures, "pick_band") == 1 && figure(figures, "pick_fine") == 7 &&
               std::abs(figure(figures, "pick_error_ps") - 0.75) < 1e-9, figures.text);
 
     // Move the null with the offset, both signs
-    check("offset +3 ps gives band 1 fine 14", picked(run_tool(pick_arguments(path, 250, 3, 16)), 1, 14, 2.5));
-    check("offset -3 ps reads late in band 1 and gives band 2 fine 1",
-          picked(run_tool(pick_arguments(path, 250, -3, 16)), 2, 1, -2.75));
+    check("offset +3 ps gives band 1 fine 6", picked(run_tool(pick_arguments(path, 250, 3, 24)), 1, 6, 2.5));
+    check("offset -3 ps gives band 1 fine 9", picked(run_tool(pick_arguments(path, 250, -3, 24)), 1, 9, -2.75));
 
-    // Hop down when band 1 reads early even at fine 0, the null at D = 90 ps in band 0
-    LineCase wide_cells = narrow;
-    wide_cells.cell_units = 24;
-    const std::string wide = write_line("pick_wide.dat", wide_cells);
-    const Result hop = run_tool(pick_arguments(wide, 210.6, 0.3, 24));
-    check("null below band 1 hops to band 0 fine 20", picked(hop, 0, 20, 0.3), hop.text);
-    check("the hop is reported", figure(hop, "# band_hop") == 1, hop.text);
-    check("no hop without need", figure(base, "# band_hop") == 0, base.text);
+    // Keep the early code of the last pair when it is the nearer, at a null near band 0 fine 22
+    const Result low = run_tool(pick_arguments(path, 216.2, 0.3, 24));
+    check("null at band 0 fine 22 keeps the early code, e = -0.4 ps", picked(low, 0, 22, -0.4), low.text);
+    check("the search stops at fine 24, one position past the null",
+          figure(low, "# search_stop_band") == 0 && figure(low, "# search_stop_fine") == 24, low.text);
+    check("no hop without need", figure(low, "# band_hop") == 0 && figure(base, "# band_hop") == 0, low.text);
 
-    // Check the interpolation on the library call
-    const LineTable table = LineTable::load(wide);
-    const Pick direct = pick_code(table, {210.6, 0.3, 24});
-    check("library pick agrees and searched two bands",
-          direct.band == 0 && direct.fine == 20 && direct.hopped && direct.search.size() == 2);
+    // Follow acquisition across the hop when the coarse cell is four units heavy
+    LineCase heavy = narrow;
+    heavy.cell_units = 28;
+    const Result hop = run_tool(pick_arguments(write_line("pick_heavy.dat", heavy), 240, 0.3, 24));
+    check("heavy cell: band 1 reads early down to fine 2, so the code is band 0 fine 28", picked(hop, 0, 28, 1.0),
+          hop.text);
+    check("the hop is reported", figure(hop, "# band_hop") == 1 && figure(hop, "# search_stop_band") == 1, hop.text);
+
+    // Hop at equal load with 16-unit cells too
+    LineCase sixteen = narrow;
+    sixteen.cell_units = 16;
+    check("16-unit cells give band 1 fine 15",
+          picked(run_tool(pick_arguments(write_line("pick_16.dat", sixteen), 250, 0.3, 16)), 1, 15, 0.75));
+
+    // Check the search and the interpolation on the library call
+    const LineTable table = LineTable::load(path);
+    const Pick direct = pick_code(table, {250, 0.3, 24});
+    bool moves = direct.search.front().band == 0 && direct.search.front().fine == 0;
+    for (std::size_t i = 1; i < direct.search.size(); ++i) {
+        const SearchStep& from = direct.search[i - 1];
+        const SearchStep& to = direct.search[i];
+        moves = moves && (to.band - from.band) * 24 + to.fine - from.fine == 4;
+    }
+    check("library search starts with all loads off and moves 4 units at a time", moves && direct.search.size() == 9);
     check_near("predicted error at band 3 fine 7", predicted_error(table, 3, 7, 250), 125 - 7.0 / 6 * (168 + 10.5), 1e-9);
 
-    // Refuse a null past band 7, bad tables and bad options
-    check_refused("pick refuses a null past band 7", pick_arguments(path, 607.3, 0.3, 16));
+    // Refuse nulls out of range, bad tables and bad options
+    check_refused("pick refuses a null past band 7", pick_arguments(path, 900, 0.3, 24));
+    check_refused("pick refuses a null below band 0 fine 0", pick_arguments(path, 130, 0.3, 24));
+    check_refused("pick refuses a lock within two steps of band 0 fine 0", pick_arguments(path, 145.5, 0.3, 24));
     LineCase no_top = narrow;
     no_top.left_out = {{5, 31}};
-    check_refused("pick refuses a table without band 5 fine 31", pick_arguments(write_line("pick_no_top.dat", no_top), 250, 0.3, 16));
-    LineCase garbled;
+    check_refused("pick refuses a table without band 5 fine 31", pick_arguments(write_line("pick_no_top.dat", no_top), 250, 0.3, 24));
+    LineCase garbled = narrow;
     garbled.spoiled_row = "2 0 108.4 nan 18.0 120.00 250";
-    check_refused("pick refuses a garbled table", pick_arguments(write_line("pick_garbled.dat", garbled), 250, 0.3, 16));
-    check_refused("pick refuses a missing table", pick_arguments(cases + "/absent.dat", 250, 0.3, 16));
+    check_refused("pick refuses a garbled table", pick_arguments(write_line("pick_garbled.dat", garbled), 250, 0.3, 24));
+    check_refused("pick refuses a missing table", pick_arguments(cases + "/absent.dat", 250, 0.3, 24));
     check_refused("pick refuses 20 cell units", pick_arguments(path, 250, 0.3, 20));
-    check_refused("pick refuses a zero period", pick_arguments(path, 0, 0.3, 16));
+    check_refused("pick refuses a zero period", pick_arguments(path, 0, 0.3, 24));
 }
 
 // Piecewise-linear g(s) with a weak path, a surfing slope, a 0.3 ramp, then slope 1 late
