@@ -10,4 +10,4 @@ surf_ctrl was built with CELL_UNITS = 16, while spice/delay_line.sp has 24-unit 
 
 ## Fix
 
-trim.sh builds the wrapper with CELL_UNITS = 24 unless CELL_UNITS is set. Every bench that builds surf_ctrl or picks a code must use the same cell size as the delay line.
+trim.sh builds the wrapper with CELL_UNITS = 24 unless CELL_UNITS is set. Every bench that builds surf_ctrl or picks a code must use the same cell size as the delay line. surf_ctrl and its co-simulation wrapper now default to CELL_UNITS = 24 as well, so a build that sets no parameter gets the line's cell size.

@@ -21,14 +21,13 @@ surf_ctrl (rtl/surf_ctrl.sv) sets the coarse band and fine code of one surfing s
 
 | parameter | default | meaning |
 |---|---|---|
-| CELL_UNITS | 16 | fine units in one coarse cell, 16 or 24 |
-| HOP_UP, HOP_DOWN | 28, 3 | fine codes that a step turns into a band hop |
-| SEARCH_START | 16 | fine code at which a cold search starts in band 0 |
-| SEARCH_UNITS | CELL_UNITS | load units added at each search position |
+| CELL_UNITS | 24 | fine units in one coarse cell |
+| HOP_UP | 29 | fine code from which a step up hops to the next band |
+| HOP_DOWN | 2 | fine code from which a step down hops to the band below |
 | ACQUIRE_LIMIT | 48 | acquisition steps before the search counts as failed |
 | RETRY_CYCLES | 4096 | cycles between retries while out_of_range is set |
 
-The delay line in spice/delay_line.sp has 24-unit cells, so the transistor benches build surf_ctrl with CELL_UNITS = 24.
+The defaults match the delay line in spice/delay_line.sp (24-unit cells). Elaboration stops with an error if HOP_UP, HOP_DOWN and CELL_UNITS leave no hysteresis, that is if a hop could land on a code from which the next step in the other direction hops back.
 
 ## Registers
 
@@ -38,15 +37,13 @@ The delay line in spice/delay_line.sp has 24-unit cells, so the transistor bench
 | 1 | PRESET | 7:5 coarse, 4:0 fine | band 0, fine 16 |
 | 2 | TRIM | K exponent, writes below 7 or above 10 are clamped | 7 |
 | 3 | STATUS | 0 locked, 1 lock_lost (write 1 to clear), 2 out_of_range, 6:4 state | 0 |
-| 4 | CODES | 7:5 coarse, 4:0 fine, live | band 0, fine 16 |
+| 4 | CODES | 7:5 coarse, 4:0 fine, live | band 0, fine 0 |
 
 The state field reads 0 (idle), 1 (search), 2 (acquisition), 3 (tracking), 4 (out of range) or 5 (manual). Because enable is set at reset, a stage starts its cold search on its own, which it must do since the tile's logic takes its clock from this chain.
 
 ## Operation
 
-A cold start sets band 0 and fine 16 and searches upward one band at a time. At each position the controller lets two cycles pass, takes eight decisions and moves on while five or more of them read late. It stops at the first position that does not, or at band 7 fine 31. Starting from the shortest D is what keeps the loop away from the alias one period up.
-
-With SEARCH_START = 0 and SEARCH_UNITS = 8 the search instead starts with all loads off and moves 8 units at a time, hopping bands like a fine step. D then never overshoots the null by more than 8 units during the search, which matters if a stage with D far too long lets the weak path pass the clock and reads late. That search takes up to 25 positions (about 250 cycles) instead of 8.
+A cold start sets band 0 fine 0 (all loads off) and searches upward 4 load units at a time. At each position the controller lets two cycles pass, takes eight decisions and moves on while five or more of them read late. It stops at the first position that does not, or at band 7 fine 31. A move that would take fine past 29 goes to the next band at equal load, so band b fine f becomes band b+1 fine f + 4 − 24 (band 0 fine 28 becomes band 1 fine 8). D therefore never passes the null by more than 4 units, which keeps the loop away from the alias one period up and out of the region past T/2 where a stage drops edges and its decisions mean nothing. At ss and 4 GHz the null lies near band 0 fine 22, and the search stops at fine 24. The search visits up to 51 positions, about 10 cycles each, so a null at the top of band 7 takes about 510 cycles to reach.
 
 Acquisition then moves fine by one step for every two decisions, acting on the second decision of each pair. The first decision after a step can come from an edge that was already in the line when the code changed, or from an error that has not settled yet, so it is ignored. Lock is asserted at the fourth reversal of the step direction. From four steps below the null this takes 16 decisions. A warm start (CTRL.warm with restart, or enable with warm set) loads PRESET and goes straight to acquisition.
 
@@ -54,11 +51,13 @@ While locked, every decision adds one to or takes one from an accumulator, and f
 
 ## Band hops and range ends
 
-A step that would bring fine to 28 in bands 0 to 6 moves to the next band instead, with fine reduced by CELL_UNITS (12 for 16-unit cells, 4 for 24-unit cells). A step that would bring fine to 3 in bands 1 to 7 moves down a band with fine raised by CELL_UNITS. Both swap one coarse cell against equal fine units, so D moves by one step. Acquisition and tracking make the same hops. Only band 0 fine 0 and band 7 fine 31 are range ends.
+A step up from fine 29 in bands 0 to 6 moves to fine 6 of the next band, and a step down from fine 2 in bands 1 to 7 moves to fine 25 of the band below. Both swap one coarse cell against equal fine units, so D moves by one step. The landing codes lie far from the other hop code, so the next step in the other direction stays in the new band and a trim dithering at a seam makes one hop, not one at every step. Acquisition and tracking make the same hops. Band 0 never hops down and band 7 never hops up, so only band 0 fine 0 and band 7 fine 31 are range ends.
 
 ## Loss of lock and out of range
 
-Lock is lost when tracking makes three steps in one direction without a reversal, or asks to step past a range end. lock_lost is then set and stays set until it is cleared through STATUS. The search restarts from band 0.
+Lock is lost when tracking makes three steps in one direction without a reversal, or asks to step past a range end. lock_lost is then set and stays set until it is cleared through STATUS. The search restarts from all loads off.
+
+Because every restart searches from all loads off, relock takes about 10 cycles for every 4 units of the null's load plus about 16 cycles of acquisition. In the bench a cold start locks 182 cycles after reset at a null of 64 units (cold_start_2_16) and 492 cycles after it at 188 units (cold_start_7_20), behavioural detector in Icarus. A null above about 70 units (near band 2 fine 22) therefore takes more than the 200 logic cycles of the specification's relock row. The model, which is not built yet, has not run it. It is not fixed.
 
 out_of_range is set in three cases:
 - acquisition asks to step past a range end,
@@ -69,7 +68,7 @@ The codes are then held at the nearer range end (band 0 fine 0 for bands 0 to 3,
 
 ## Tests
 
-`make -f rtl/rtl.mk rtl-test` runs the reset test, the behavioural-detector bench for 16-unit and 24-unit cells and for 24-unit cells with the 8-unit search, and a Yosys synthesis that fails on any latch. The reset test prints `unknown_outputs = N`, and the bench prints one line per case and ends with `N passed, N failed`.
+`make -f rtl/rtl.mk rtl-test` (part of `make test`) runs the reset test, the behavioural-detector bench, Verilator lint and a Yosys synthesis that fails on any latch. The bench runs for 24-unit cells, as the line has them, and again for 16-unit cells to check that every hop follows CELL_UNITS at equal load. The reset test prints `unknown_outputs = N`, and the bench prints one line per case and ends with `N passed, N failed`. The logic bench of the sign-off run (benches/logic.sh) runs the 24-unit bench.
 
 | case | what it checks |
 |---|---|
@@ -81,15 +80,26 @@ The codes are then held at the nearer range end (band 0 fine 0 for bands 0 to 3,
 | range_retry | the retry locks once the null is back at band 3 fine 10, and the flag clears |
 | no_convergence | a detector that alternates every 40 decisions runs out of acquisition steps twice and sets out_of_range |
 | drift_band_hop | a null moving up one unit every 2,000 cycles keeps lock through a band hop |
+| drift_up_from_band_0, drift_down_from_band_7 | drift out of an end band hops like any other band and keeps lock |
 | trim_k_512 | with TRIM at 9 the trim steps every 512 cycles |
 | forced_loss | a 12-unit jump of the null sets lock_lost, the search relocks and the flag clears on write |
+| search_steps_3_10, search_steps_7_30 | the search starts at band 0 fine 0, every move is 1 to 4 units, every band hop is at equal load past fine 29, and the search stops at the first position at or past the null (locked at band 3 fine 10, out_of_range at band 7 fine 30) |
+| seam_up_acquire, seam_down_acquire | acquisition from band 2 fine 28 hops from fine 29 to band 3 fine 6 and steps next to fine 5, and from band 3 fine 3 hops from fine 2 to band 2 fine 25 and steps next to fine 26, one hop each |
+| seam_up_trim, seam_down_trim | the trim, locked next to a seam, hops once when the null moves one unit across it and makes no further hop in 4,000 cycles |
+| cold_start_ss_4ghz | a cold start against a null at band 0 fine 22 whose decisions are random from 7 units past the null (D past T/2 at ss and 4 GHz) locks at the null and never visits a code past fine 24 |
 | registers_manual | TRIM clamping, STATUS and CODES readback, and manual mode applying PRESET |
 
-In the bench the behavioural detector reads late while the code, in load units (band times CELL_UNITS plus fine), is below the null.
+In the bench the behavioural detector reads late while the code, in load units (band times CELL_UNITS plus fine), is below the null. The seven cases from search_steps_3_10 to cold_start_ss_4ghz fail against the previous logic (search from band 0 fine 16 in 24-unit steps, hops up from fine 27 and down from fine 4), and all 26 cases pass against this one (behavioural detector, Icarus, `make rtl-test`). Yosys maps the controller to 699 cells with no latch (generic cells, `make rtl-test`).
+
+The variant that searched from fine 0 in 8-unit steps is gone, because the search now has one start and one step size.
+
+## Code pick
+
+`crasurf-meas pick` predicts the code that this logic leaves from the line table and the detector offset. It follows the same search and the same acquisition steps and hops on the predicted error, and keeps the nearer code of the last pair of acquisition. It fails wherever the logic would set out_of_range.
 
 ## Trim bench
 
-benches/trim.sh closes one transistor stage through surf_ctrl in Icarus, using the d_cosim wrapper tests/rtl/surf_ctrl_cosim.sv. Hop 0 drives the stage from a 16-fin source inverter, and hop 1 ends at the input of the next stage, which is a surfing inverter whose window comes from six plain 2-fin inverters loaded with 2 fF each instead of a second delay line. The wrapper writes PRESET and then CTRL (enable, warm, restart) through the register port, four fine steps below the null. The null code is read from null_code.txt in the run folder (band and fine on one line), or from NULL_BAND and NULL_FINE, and is band 2 fine 16 otherwise. It must name the first code that reads early. From four steps below that code acquisition locks in 16 decisions, and every code that the null is named too low adds two. CELL_UNITS defaults to 24 to match the delay line.
+benches/trim.sh closes one transistor stage through surf_ctrl in Icarus, using the d_cosim wrapper tests/rtl/surf_ctrl_cosim.sv. Hop 0 drives the stage from a 16-fin source inverter, and hop 1 ends at the input of the next stage, which is a surfing inverter whose window comes from six plain 2-fin inverters loaded with 2 fF each instead of a second delay line. The wrapper writes PRESET and then CTRL (enable, warm, restart) through the register port, four fine steps below the null. The null code is read from null_code.txt in the run folder (band and fine on one line), from NULL_BAND and NULL_FINE, or else from the code pick on the bench's own characterisation. It must name the first code that reads early. From four steps below that code acquisition locks in 16 decisions, and every code that the null is named too low adds two. CELL_UNITS defaults to 24, as does the wrapper's own parameter, to match the delay line.
 
 The run stops when locked rises or after DECISIONS (default 20) acquisition decisions. The script prints decisions_to_lock, counted by the wrapper, and wrong_decisions, the detector decisions whose late disagrees with the sign of e = t(sout rise) − t(winc rise) where |e| exceeds 1 ps, measured by `crasurf-meas detector` from the waveforms. A run without lock prints no figure and exits with an error.
 
