@@ -65,7 +65,6 @@ module surf_ctrl_tb;
   // Code monitor
   // Every search move is checked as it happens. Every code change is logged as coarse * 32 + fine.
   logic [2:0] seen_state = 3'd0;
-  int seen_units = 0;
   int seen_code = 0;
   int search_moves = 0;
   int search_bad_moves = 0;
@@ -84,7 +83,8 @@ module surf_ctrl_tb;
     to_fine = to_code % 32;
     step = units(to_band, to_fine) - units(from_band, from_fine);
     if (step < 1 || step > SEARCH_UNITS) return 1'b0;
-    if (to_band == from_band + 1) return from_fine + SEARCH_UNITS > HOP_UP && to_fine == from_fine + SEARCH_UNITS - CELL_UNITS;
+    if (to_band == from_band + 1)
+      return from_fine + SEARCH_UNITS > HOP_UP && to_fine == from_fine + SEARCH_UNITS - CELL_UNITS;
     return to_band == from_band && (from_fine + SEARCH_UNITS <= HOP_UP || from_band == 7);
   endfunction
 
