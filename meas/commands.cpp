@@ -14,6 +14,7 @@
 #include "codes.hpp"
 #include "measure.hpp"
 #include "surf.hpp"
+#include "swing.hpp"
 #include "table.hpp"
 
 namespace meas {
@@ -44,6 +45,7 @@ Commands:
   pdsweep    offset and decision of every cycle of a detector sweep
   flip       offset at which the detector decision changes
   seeds      offset statistics over the mismatch seeds
+  swing      20 to 80% edge times and levels against the rails
   help       print this text
 
 Options of every command but line, pick, gcurve, flip and seeds:
@@ -840,6 +842,7 @@ const std::map<std::string, std::set<std::string>> command_options = {
     {"pdsweep", {"log", "vdd", "cycles"}},
     {"flip", {"pairs"}},
     {"seeds", {"values"}},
+    {"swing", swing_options()},
 };
 
 }  // namespace
@@ -852,7 +855,7 @@ int run(const std::vector<std::string>& arguments, std::ostream& out, std::ostre
     }
     const std::string& command = arguments.front();
     if (command == "help" || command == "--help" || command == "-h") {
-        out << help_text;
+        out << help_text << swing_help;
         return 0;
     }
 
@@ -892,6 +895,8 @@ int run(const std::vector<std::string>& arguments, std::ostream& out, std::ostre
             report = flip_command(options);
         else if (command == "seeds")
             report = seeds_command(options);
+        else if (command == "swing")
+            report.lines = swing_command(options);
         else
             report = edges_command(options, listing);
 

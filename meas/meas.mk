@@ -7,6 +7,7 @@ MEAS_CXXFLAGS := -std=c++17 -O2 -Wall -Wextra -MMD -MP
 MEAS_OBJ := build/obj/meas
 MEAS_LIB := $(MEAS_OBJ)/table.o $(MEAS_OBJ)/measure.o $(MEAS_OBJ)/codes.o $(MEAS_OBJ)/surf.o \
             $(MEAS_OBJ)/blocks.o $(MEAS_OBJ)/commands.o
+MEAS_LIB += $(MEAS_OBJ)/swing.o
 
 .PHONY: meas meas-test
 
@@ -31,5 +32,21 @@ $(MEAS_OBJ)/meas_test.o: $(MEAS_DIR)/tests/meas_test.cpp
 # Run the tests against the cases kept in the tree
 meas-test: build/bin/meas-test build/bin/crasurf-meas
 	build/bin/meas-test $(MEAS_ROOT)/tests/cases/meas build/bin/crasurf-meas
+
+# Swing measurement tests
+meas: build/bin/swing-test
+meas-test: swing-test
+.PHONY: swing-test
+
+build/bin/swing-test: $(MEAS_LIB) $(MEAS_OBJ)/swing_test.o
+	@mkdir -p $(@D)
+	$(MEAS_CXX) $(MEAS_CXXFLAGS) -o $@ $^
+
+$(MEAS_OBJ)/swing_test.o: $(MEAS_DIR)/tests/swing_test.cpp
+	@mkdir -p $(@D)
+	$(MEAS_CXX) $(MEAS_CXXFLAGS) -I$(MEAS_DIR) -c -o $@ $<
+
+swing-test: build/bin/swing-test build/bin/crasurf-meas
+	build/bin/swing-test $(MEAS_ROOT)/tests/cases/meas build/bin/crasurf-meas
 
 -include $(wildcard $(MEAS_OBJ)/*.d)

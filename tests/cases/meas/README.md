@@ -49,3 +49,15 @@ The block bench cases check the measurements that the line, surfing, detector an
 | div | T = 250 ps, clk_logic and sample_en every 8 cycles, sample_en 20 ps after sout falls and 200 ps wide, winc rising 70 ps after it | div_ratio 8, en_width_cycles 0.8, clk_to_en_ps 20, gap_before_ps 70, gap_after_ps 130, gap_ps 70, winc_low_margin_ps 55, logic_to_fire_cycles 5.74, div_power_uw 7, pd_power_uw 1.4 |
 | div, winc 80 ps later | | gap_before_ps 150, gap_ps 50 |
 | div, sample_en never falls | | refused |
+
+The swing cases are built by `build/bin/swing-test` as trapezoids with one edge every 104 ps, and garbled.dat is reused for a spoiled number. A 20 to 80% time on a ramp of full length R between levels L and H is 0.6 vdd R / (H − L).
+
+| case | settings | expected result |
+|---|---|---|
+| swing, plain | vdd 0.7 V, levels 0.021 and 0.665 V, rises of 40 ps, falls of 25 ps | far_rise_ps 26.09, far_fall_ps 16.30, the same maxima, far_rail_gap_pct 5.00 (high side) |
+| swing, swapped | levels 0.035 and 0.686 V, rises of 25 ps, falls of 40 ps | far_rise_ps 16.80, far_fall_ps 26.89, far_rail_gap_pct 5.00 (low side) |
+| swing, doubled | ramps of 80 and 50 ps | twice the plain times |
+| swing, unequal edges | full swing, rises of 50 and 30 ps, falls of 45 and 20 ps, alternating, in both orders | rise 24 and max 30 ps, fall 19.5 and max 27 ps |
+| swing, unequal levels | lows of 0.03 and 0.01 V, highs of 0.66 and 0.69 V, in both orders | far_low_v 0.03, far_high_v 0.66, far_rail_gap_pct 5.71 |
+| swing, window | the first rise and fall take 80 ps, from 0.2 ns | maxima 18 and 12 ps, 48 ps over the whole table |
+| swing, refused | missing column, flat signal, garbled number, runt to 0.5 V, window with one edge or no whole high | refused |
