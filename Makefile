@@ -3,7 +3,7 @@
 CORNER ?= tt
 export CORNER
 
-.PHONY: plots netlists all test chain chain-behavioural trim line surf pd div signoff clean
+.PHONY: plots netlists all test chain chain-behavioural trim line surf pd div hop signoff clean
 
 all: build/bin/crasurf-meas
 
@@ -34,6 +34,8 @@ pd: build/bin/crasurf-meas
 	bash benches/pd.sh
 div: build/bin/crasurf-meas
 	bash benches/div.sh
+hop: build/bin/crasurf-meas
+	bash benches/hop.sh
 
 # Sign-off, whole
 signoff: all
