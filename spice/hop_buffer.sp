@@ -2,15 +2,26 @@
 
 .subckt hop_buffer in out vdd vss mc=0
 
-* First inverter
-Nfirstn mid in vss vss nmos_lvt l=20n nfin=4 delvtrand={mc*agauss(0,0.02/sqrt(4),1)} $ light load on sout
-Nfirstp mid in vdd vdd pmos_lvt l=20n nfin=4 delvtrand={mc*agauss(0,0.02/sqrt(4),1)} $ same as firstn
+* Input inverter, 6 fins a side
+* Its gates are the whole load on sout, which must stay small and fixed because the band sets the rest of it.
+Ninputn first in vss vss nmos_lvt l=20n nfin=6 delvtrand={mc*agauss(0,0.02/sqrt(6),1)}
+Ninputp first in vdd vdd pmos_lvt l=20n nfin=6 delvtrand={mc*agauss(0,0.02/sqrt(6),1)}
+
+* Taper
+Nsecondn second first vss vss nmos_lvt l=20n nfin=12 delvtrand={mc*agauss(0,0.02/sqrt(12),1)}
+Nsecondp second first vdd vdd pmos_lvt l=20n nfin=16 delvtrand={mc*agauss(0,0.02/sqrt(16),1)}
+Nthirdn third second vss vss nmos_lvt l=20n nfin=32 delvtrand={mc*agauss(0,0.02/sqrt(32),1)}
+Nthirdp third second vdd vdd pmos_lvt l=20n nfin=40 delvtrand={mc*agauss(0,0.02/sqrt(40),1)}
 
 * Hop driver
-Nlastn out mid vss vss nmos_lvt l=20n nfin=16 delvtrand={mc*agauss(0,0.02/sqrt(16),1)} $ taper of 4 into 30 fF hop
-Nlastp out mid vdd vdd pmos_lvt l=20n nfin=16 delvtrand={mc*agauss(0,0.02/sqrt(16),1)} $ same as lastn
+* Sized for the far end to rise in 26 ps at ss with every wire load doubled, and the PMOS made wider to even
+* the rise and fall there.
+Ndriven out third vss vss nmos_lvt l=20n nfin=80 delvtrand={mc*agauss(0,0.02/sqrt(80),1)}
+Ndrivep out third vdd vdd pmos_lvt l=20n nfin=104 delvtrand={mc*agauss(0,0.02/sqrt(104),1)}
 
 * Wire loads
-Cmid mid vss {0.15f*wire_scale}
+Cfirst first vss {0.15f*wire_scale}
+Csecond second vss {0.15f*wire_scale}
+Cthird third vss {0.15f*wire_scale}
 Cout out vss {0.15f*wire_scale}
 .ends hop_buffer

@@ -34,7 +34,7 @@ The design is pre-layout, on the kit's low-threshold FinFET models at 0.7 V ±5%
 | delay_line | spice/delay_line.sp | six loaded inverters from sout to win, one more to winc, 3-bit coarse band (seven thermometer cells) and 5-bit fine load code |
 | bbpd | spice/bbpd.sp | StrongARM detector clocked by winc directly, whose hold latch takes a decision on late only while sample_en is high |
 | div8 | spice/div8.sp | TSPC divide-by-8 that makes clk_logic and the retimed sample_en |
-| hop_buffer | spice/hop_buffer.sp | two-inverter taper driving the hop |
+| hop_buffer | spice/hop_buffer.sp | four-inverter taper driving the hop, 6 fins a side on sout |
 | hop_wire, surf_stage, surf_chain | spice/ | the hop RC and the levels above the leaf blocks |
 | surf_ctrl | rtl/surf_ctrl.sv | band search, acquisition, drift trim, lock and range flags, register block |
 
@@ -102,7 +102,7 @@ make test      # builds and runs the unit tests of the measurements and the logi
 | make chain | benches/chain.sh: block characterisation, code pick, the four-hop transistor chain with two phase steps |
 | make trim | benches/trim.sh: one transistor stage closed through surf_ctrl in Icarus (d_cosim) |
 | make chain-behavioural | benches/behavioural.sh: the chain with behavioural stand-ins; SWAP="surf_inv bbpd" puts transistor blocks in |
-| make line, surf, pd, div | block benches: D against code, g(s), detector offset, divider timing |
+| make line, surf, pd, div, hop | block benches: D against code, g(s), detector offset, divider timing, hop far-end edge |
 | make signoff | the whole sign-off run |
 
 Runs by hand write into build/run/BENCH/CORNER. Under signoff the benches use the header and netlist that signoff
