@@ -76,6 +76,9 @@ own window gates and detector.
 | weak path alone (ps) | 100.5 | 133.6 | 78.3 |
 | detector offset on equal edges (ps) | 0.008 | 0.000 | 0.013 |
 
+The far end of a hop is measured by `make hop` (buffer, one hop and the next stage's input at 4.8 GHz, by hand at
+each corner). Its 20 to 80% edge times and levels are recorded in the hop buffer sizing note.
+
 The fine step over the whole fine range of band 0 is measured by `make line` (all 50 codes) and recorded in the
 delay line notes, which also hold the choice of 24-unit coarse cells. The window falls short of 0.2 D plus a step at
 ff, and the weak path alone is slower than the 104 ps half period of 4.8 GHz at ss. Both stand on the pending list.
