@@ -13,6 +13,7 @@
 #include "blocks.hpp"
 #include "codes.hpp"
 #include "measure.hpp"
+#include "stagebench.hpp"
 #include "surf.hpp"
 #include "table.hpp"
 
@@ -852,10 +853,12 @@ int run(const std::vector<std::string>& arguments, std::ostream& out, std::ostre
     }
     const std::string& command = arguments.front();
     if (command == "help" || command == "--help" || command == "-h") {
-        out << help_text;
+        out << help_text << stagebench_help;
         return 0;
     }
 
+    if (int code = 0; run_stagebench(arguments, out, err, code))
+        return code;
     try {
         const auto allowed = command_options.find(command);
         if (allowed == command_options.end())
