@@ -1,0 +1,57 @@
+#!/usr/bin/env bash
+# Jitter transfer bench
+set -uo pipefail
+source "$(dirname "$0")/lib/env.sh"
+source "$root/benches/lib/stage.sh"
+source "$root/benches/lib/null.sh"
+set -e
+
+period=250
+jitter_pp=4
+jitter_mhz=500
+settle=10
+measured=16
+echo "jitter: corner $corner, $jitter_pp ps pk-pk at $jitter_mhz MHz on a $period ps clock, run folder $run_dir"
+
+# Find the null code on the stage itself
+find_null "$period"
+
+# Run the stage with and without input jitter, side by side
+stop=$((100 + (settle + measured + 1) * period))
+stage_source $((settle + measured + 2)) "$period" "$jitter_pp" "$jitter_mhz" > "$run_dir/jitter_source.inc"
+stage_source $((settle + measured + 2)) "$period" > "$run_dir/clean_source.inc"
+echo "jitter: running $((stop / 1000)) ns at band $null_band fine $null_fine, with and without input jitter"
+stage_run jittered "$stop" "$run_dir/jitter_source.inc" band="$null_band" fine="$null_fine" & jittered=$!
+stage_run clean "$stop" "$run_dir/clean_source.inc" band="$null_band" fine="$null_fine" & clean=$!
+wait $jittered || { wait $clean; exit 1; }
+wait $clean
+
+# Measure whole 500 MHz periods after the settling cycles
+read -r from to < <(stage_window "$run_dir/clean/stage.dat" 'v(next)' $((100 + settle * period)) "$period" "$measured")
+read -r in_from in_to < <(stage_window "$run_dir/jittered/stage.dat" 'v(in)' $((100 + settle * period)) "$period" "$measured")
+echo "jitter: far end measured from $from to $to ns, stage input from $in_from to $in_to ns"
+in_line=$(stage_grid "$run_dir/jittered/stage.dat" 'v(in)' "$in_from" "$in_to" "$measured" in_pp_ps "$run_dir/in_grid.txt")
+out_line=$(stage_grid "$run_dir/jittered/stage.dat" 'v(next)' "$from" "$to" "$measured" out_pp_ps "$run_dir/out_grid.txt")
+self_line=$(stage_grid "$run_dir/clean/stage.dat" 'v(next)' "$from" "$to" "$measured" self_pp_ps "$run_dir/self_grid.txt")
+"$meas" edgediff --table "$run_dir/jittered/stage.dat" --reference "$run_dir/clean/stage.dat" --vdd "$vdd" \
+  --signal 'v(next)' --from-ns "$from" --to-ns "$to" --name response_pp_ps > "$run_dir/response.txt"
+in_pp=${in_line#* = }
+out_pp=${out_line#* = }
+response_pp=$(sed -n 's/^response_pp_ps = //p' "$run_dir/response.txt")
+
+# Give the gain and the slope g' that it implies
+# The edge difference of the two runs leaves out the stage's own pattern, so it gives the cleaner slope.
+echo "# in_pp_ps = $in_pp"
+echo "# response_pp_ps = $response_pp"
+for pair in "out_pp:$out_pp" "response_pp:$response_pp"; do
+  if figures=$("$meas" transfer --out-pp "${pair#*:}" --in-pp "$in_pp" --jitter-mhz "$jitter_mhz" --clock-mhz $((1000000 / period)) 2>&1); then
+    sed "s/^/# ${pair%%:*} /" <<< "$figures"
+  else
+    echo "# ${pair%%:*} gain $(awk -v o="${pair#*:}" -v i="$in_pp" 'BEGIN { printf "%.3f", o / i }'), no slope below 1 gives it"
+  fi
+done
+stage_swing "$run_dir/jittered/stage.dat" "$from" "$to"
+
+echo "$out_line"
+echo "$self_line"
+echo "# cpu_seconds $(cpu_seconds)"

@@ -1,0 +1,76 @@
+# Detector null of the stage under test
+#
+# Source after env.sh and stage.sh. find_null PERIOD_PS sets null_band and null_fine and prints them with null_e_ps.
+
+null_cycles=10
+null_measured=3
+null_probes=6
+null_cell_units=${CELL_UNITS:-24}
+
+# Split units of load into a band and a fine code
+# The band changes at fine 28 going up, so every code keeps some fine range on both sides.
+null_code() {
+  local units=$1 band
+  band=$(( units < 4 ? 0 : (units - 4) / null_cell_units ))
+  (( band > 7 )) && band=7
+  echo "$band $((units - band * null_cell_units))"
+}
+
+# Run one probe and print "kept e d_fall tauc"
+null_probe() {
+  local period=$1 units=$2 band fine stop figures
+  read -r band fine < <(null_code "$units")
+  stop=$((100 + null_cycles * period))
+  stage_run "null_u$units" "$stop" "$run_dir/null_source.inc" band="$band" fine="$fine" light_load=1 || return 1
+  figures=$("$meas" probe --table "$run_dir/null_u$units/stage.dat" --vdd "$vdd" --period-ps "$period" \
+    --sout 'v(xs1.sout)' --win 'v(xs1.win)' --winc 'v(xs1.winc)' --stop-ps "$stop" --cycles "$null_measured") || return 1
+  awk '/^probe_kept/ { kept = $3 } /^probe_e_ps/ { e = $3 } /^probe_d_fall_ps/ { d = $3 } /^probe_tauc_ps/ { c = $3 }
+       END { if (kept == "") exit 1; print kept, (kept ? e " " d " " c : "- - -") }' <<< "$figures"
+}
+
+# Step the code toward e = 0 by secants through the last two probes
+find_null() {
+  local period=$1 count=0 low high next kept e d tauc best units
+  local -A error=()
+  stage_check || return 1
+  stage_source $((null_cycles + 1)) "$period" > "$run_dir/null_source.inc" || return 1
+
+  # Start from all loads off and one coarse cell
+  low=0
+  high=$null_cell_units
+  for units in $low $high; do
+    read -r kept e d tauc < <(null_probe "$period" "$units") || { echo "find_null: probe at $units units failed" >&2; return 1; }
+    count=$((count + 1))
+    echo "null: $units units ($(null_code "$units")): kept $kept, e $e ps, D $d ps, tau_c $tauc ps"
+    [ "$kept" = 1 ] || { echo "find_null: the stage lost an edge at $units units" >&2; return 1; }
+    error[$units]=$e
+  done
+
+  while (( count < null_probes )); do
+    next=$(awk -v a="$low" -v ea="${error[$low]}" -v b="$high" -v eb="${error[$high]}" 'BEGIN {
+      slope = (eb - ea) / (b - a)
+      if (slope >= 0) exit 1
+      u = b - eb / slope
+      u = u < 0 ? 0 : (u > 199 ? 199 : u)
+      printf "%d", u + 0.5
+    }') || { echo "find_null: e does not fall with the code (${error[$low]} ps at $low, ${error[$high]} ps at $high units)" >&2; return 1; }
+    [ -n "${error[$next]:-}" ] && break
+    read -r kept e d tauc < <(null_probe "$period" "$next") || { echo "find_null: probe at $next units failed" >&2; return 1; }
+    count=$((count + 1))
+    echo "null: $next units ($(null_code "$next")): kept $kept, e $e ps, D $d ps, tau_c $tauc ps"
+    [ "$kept" = 1 ] || { echo "find_null: the stage lost an edge at $next units" >&2; return 1; }
+    error[$next]=$e
+    low=$high
+    high=$next
+  done
+
+  # Keep the probed code nearest the null
+  best=$(for units in "${!error[@]}"; do echo "$units ${error[$units]}"; done \
+    | awk '{ m = $2 < 0 ? -$2 : $2 } NR == 1 || m < least { least = m; pick = $1 } END { print pick }')
+  read -r null_band null_fine < <(null_code "$best")
+  null_e_ps=${error[$best]}
+  echo "null: $count probes, code band $null_band fine $null_fine"
+  echo "null_band = $null_band"
+  echo "null_fine = $null_fine"
+  echo "null_e_ps = $null_e_ps"
+}
