@@ -3,7 +3,7 @@
 CORNER ?= tt
 export CORNER
 
-.PHONY: plots netlists all test chain chain-behavioural trim line surf pd div signoff clean
+.PHONY: plots netlists all test chain chain-behavioural trim line surf pd div jitter ripple duty signoff clean
 
 all: build/bin/crasurf-meas
 
@@ -34,6 +34,14 @@ pd: build/bin/crasurf-meas
 	bash benches/pd.sh
 div: build/bin/crasurf-meas
 	bash benches/div.sh
+
+# One stage between hop 0 and the next stage: jitter transfer, supply ripple, duty under mismatch
+jitter: build/bin/crasurf-meas
+	bash benches/jitter.sh
+ripple: build/bin/crasurf-meas
+	bash benches/ripple.sh
+duty: build/bin/crasurf-meas
+	bash benches/duty.sh
 
 # Sign-off, whole
 signoff: all

@@ -29,7 +29,7 @@ probe (every option required unless marked optional):
   --sout COL, --win COL, --winc COL  surfing output, window and detector clock
   --stop-ps S         end time of the run; the table must reach S within 1 ps
   --cycles N          optional, sout rising edges measured at the end (default 4)
- probe_kept = 1 when every interval between the last N+1 sout edges of each
+ Sout edges in the last half period of the run are left out. probe_kept = 1 when every interval between the last N+1 sout edges of each
  polarity lies within T +- T/4, else probe_kept = 0 and nothing else is printed
  (an edge lost or gained). Over the last N sout rising edges it prints
  probe_e_ps, the mean e (sout rising less the nearest winc rising within T/2),
@@ -283,7 +283,10 @@ std::vector<std::string> probe_command(const Options& options)
 
     const Trace sout = table.trace(text(options, "sout"));
     const Trace win = table.trace(text(options, "win"));
-    const Probe result = probe(crossings(sout, level, Edge::rising), crossings(sout, level, Edge::falling),
+    // Leave out sout edges in the last half period, whose window edges the run may not hold
+    const double end = table.time().back() - period / 2;
+    const Probe result = probe(in_window(crossings(sout, level, Edge::rising), 0, end),
+                               in_window(crossings(sout, level, Edge::falling), 0, end),
                                crossings(win, level, Edge::rising), crossings(win, level, Edge::falling),
                                crossings(table.trace(text(options, "winc")), level, Edge::rising), period,
                                static_cast<std::size_t>(cycles));

@@ -179,6 +179,15 @@ void test_probe()
     check_near("probe_d_fall_ps is 110", figure(result, "probe_d_fall_ps"), 110, 0.01);
     check_near("probe_tauc_ps is 18", figure(result, "probe_tauc_ps"), 18, 0.01);
 
+    // Cut the run just after a rising sout edge, before its winc edge
+    const std::string cut = write_table("probe_cut.dat", stage_signals(15), 3556 * ps);
+    arguments = common;
+    arguments[2] = cut;
+    arguments.insert(arguments.end(), {"--stop-ps", "3556"});
+    const Result early = run_tool(arguments);
+    check("probe leaves out an edge at the end of the run", figure(early, "probe_kept") == 1);
+    check_near("probe_e_ps is still -8", figure(early, "probe_e_ps"), -8, 0.01);
+
     // Drop one sout edge of the last cycles
     const std::string lost = write_table("probe_lost.dat", stage_signals(14, 11), end);
     arguments = common;
