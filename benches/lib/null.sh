@@ -64,9 +64,12 @@ find_null() {
     high=$next
   done
 
-  # Keep the probed code nearest the null
+  # Keep the probed code nearest the null, which must lie within one unit of it
   best=$(for units in "${!error[@]}"; do echo "$units ${error[$units]}"; done \
     | awk '{ m = $2 < 0 ? -$2 : $2 } NR == 1 || m < least { least = m; pick = $1 } END { print pick }')
+  awk -v e="${error[$best]}" -v a="$low" -v ea="${error[$low]}" -v b="$high" -v eb="${error[$high]}" \
+    'BEGIN { unit = (ea - eb) / (b - a); exit !(e * e <= unit * unit) }' \
+    || { echo "find_null: after $count probes the best code, $best units, reads e = ${error[$best]} ps, more than one unit off" >&2; return 1; }
   read -r null_band null_fine < <(null_code "$best")
   null_e_ps=${error[$best]}
   echo "null: $count probes, code band $null_band fine $null_fine"
