@@ -16,10 +16,22 @@ echo "duty: corner $corner, $seeds mismatch seeds in $workers workers, run folde
 # Find the null code on the nominal stage
 find_null "$period"
 
+# Set the source so that the stage input has a 50% duty
+# The source's own hop buffer skews the duty, so the falling source edges move by the error that the probe at the
+# null read at the stage input.
+probe_table=$run_dir/null_u$null_units/stage.dat
+read -r from to < <(stage_window "$probe_table" 'v(in)' $((100 + 2 * period)) "$period" 6) \
+  || { echo "duty: the null probe has no stage input edges" >&2; exit 1; }
+probe_duty=$("$meas" duty --table "$probe_table" --vdd "$vdd" --signal 'v(in)' --from-ns "$from" --to-ns "$to" \
+  | sed -n 's/^duty_pct = //p')
+[ -n "$probe_duty" ] || { echo "duty: no input duty in the null probe" >&2; exit 1; }
+skew=$(awk -v d="$probe_duty" -v t="$period" 'BEGIN { printf "%.4f", (50 - d) / 100 * t }')
+echo "duty: stage input duty $probe_duty % with a 50% source, falling source edges moved by $skew ps"
+
 # Measure the far-end duty of one run over whole divider periods
 # Every seed starts from zero and settles for a few cycles, because its mismatch moves the operating point anyway.
 stop=$((100 + (settle + measured + 1) * period))
-stage_source $((settle + measured + 2)) "$period" > "$run_dir/duty_source.inc"
+stage_source $((settle + measured + 2)) "$period" 0 500 "$skew" > "$run_dir/duty_source.inc"
 duty_of() {
   local name=$1 from to
   shift
@@ -61,6 +73,11 @@ for ((seed = 1; seed <= seeds; seed++)); do
 done
 echo "# nominal duty_pct $(sed -n 's/^duty_pct = //p' "$run_dir/nominal/duty.txt")"
 read -r from to < <(stage_window "$run_dir/nominal/stage.dat" 'v(next)' $((100 + settle * period)) "$period" "$measured")
+for signal in 'v(in)' 'v(xs1.sout)'; do
+  read -r signal_from signal_to < <(stage_window "$run_dir/nominal/stage.dat" "$signal" $((100 + settle * period)) "$period" "$measured")
+  echo "# nominal $signal duty_pct $("$meas" duty --table "$run_dir/nominal/stage.dat" --vdd "$vdd" --signal "$signal" \
+    --from-ns "$signal_from" --to-ns "$signal_to" | sed -n 's/^duty_pct = //p')"
+done
 stage_swing "$run_dir/nominal/stage.dat" "$from" "$to"
 
 "$meas" dutyspread --values "$run_dir/duty_seeds.txt"

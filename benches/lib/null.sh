@@ -1,6 +1,7 @@
 # Detector null of the stage under test
 #
-# Source after env.sh and stage.sh. find_null PERIOD_PS sets null_band and null_fine and prints them with null_e_ps.
+# Source after env.sh and stage.sh. find_null PERIOD_PS sets null_band, null_fine and null_units, and prints the code
+# with null_e_ps. The probe at the null keeps its table in null_u<units>/stage.dat.
 
 null_cycles=10
 null_measured=3
@@ -71,6 +72,7 @@ find_null() {
     'BEGIN { unit = (ea - eb) / (b - a); exit !(e * e <= unit * unit) }' \
     || { echo "find_null: after $count probes the best code, $best units, reads e = ${error[$best]} ps, more than one unit off" >&2; return 1; }
   read -r null_band null_fine < <(null_code "$best")
+  null_units=$best
   null_e_ps=${error[$best]}
   echo "null: $count probes, code band $null_band fine $null_fine"
   echo "null_band = $null_band"

@@ -22,16 +22,17 @@ stage_check() {
 }
 
 # Print the source as a pwl source line
-# Edges cross vdd/2 from FIRST_PS on, and every edge time t moves by JITTER_PP_PS / 2 sin(2 pi JITTER_MHZ t).
+# Edges cross vdd/2 every half period from 100 ps, every edge time t moves by JITTER_PP_PS / 2 sin(2 pi JITTER_MHZ t),
+# and every falling edge moves by HIGH_SKEW_PS more.
 stage_source() {
-  local cycles=$1 period=$2 jitter_pp=${3:-0} jitter_mhz=${4:-500} first=${5:-100}
-  awk -v n="$cycles" -v t="$period" -v pp="$jitter_pp" -v f="$jitter_mhz" -v first="$first" -v ramp="$stage_edge_ps" '
+  local cycles=$1 period=$2 jitter_pp=${3:-0} jitter_mhz=${4:-500} skew=${5:-0}
+  awk -v n="$cycles" -v t="$period" -v pp="$jitter_pp" -v f="$jitter_mhz" -v skew="$skew" -v ramp="$stage_edge_ps" '
     BEGIN {
       pi = atan2(0, -1)
       printf "vclock clock 0 pwl(0 0"
       for (k = 0; k < 2 * n; k++) {
-        cross = first + k * t / 2
-        cross += pp / 2 * sin(2 * pi * f * 1e6 * cross * 1e-12)
+        cross = 100 + k * t / 2
+        cross += pp / 2 * sin(2 * pi * f * 1e6 * cross * 1e-12) + (k % 2 ? skew : 0)
         printf "\n+ %.4fp %s %.4fp %s", cross - ramp / 2, k % 2 ? "{vdd}" : "0", cross + ramp / 2, k % 2 ? "0" : "{vdd}"
       }
       print ")"
