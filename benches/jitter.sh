@@ -27,8 +27,10 @@ wait $jittered || { wait $clean; exit 1; }
 wait $clean
 
 # Measure whole 500 MHz periods after the settling cycles
-read -r from to < <(stage_window "$run_dir/clean/stage.dat" 'v(next)' $((100 + settle * period)) "$period" "$measured")
-read -r in_from in_to < <(stage_window "$run_dir/jittered/stage.dat" 'v(in)' $((100 + settle * period)) "$period" "$measured")
+read -r from to < <(stage_window "$run_dir/clean/stage.dat" 'v(next)' $((100 + settle * period)) "$period" "$measured") \
+  || { echo "jitter: no far-end edge after the settling cycles" >&2; exit 1; }
+read -r in_from in_to < <(stage_window "$run_dir/jittered/stage.dat" 'v(in)' $((100 + settle * period)) "$period" "$measured") \
+  || { echo "jitter: no stage input edge after the settling cycles" >&2; exit 1; }
 echo "jitter: far end measured from $from to $to ns, stage input from $in_from to $in_to ns"
 in_line=$(stage_grid "$run_dir/jittered/stage.dat" 'v(in)' "$in_from" "$in_to" "$measured" in_pp_ps "$run_dir/in_grid.txt")
 out_line=$(stage_grid "$run_dir/jittered/stage.dat" 'v(next)' "$from" "$to" "$measured" out_pp_ps "$run_dir/out_grid.txt")

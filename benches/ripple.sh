@@ -32,7 +32,8 @@ stage_run ripple_1 "$stop" "$run_dir/ripple_source.inc" band="$null_band" fine="
   ripple_mv="$ripple_mv" ripple_deg="$half_period_deg"
 
 # Measure whole ripple periods after the settling cycles
-read -r from to < <(stage_window "$run_dir/clean/stage.dat" 'v(next)' $((100 + settle * period)) "$period" "$measured")
+read -r from to < <(stage_window "$run_dir/clean/stage.dat" 'v(next)' $((100 + settle * period)) "$period" "$measured") \
+  || { echo "ripple: no far-end edge after the settling cycles" >&2; exit 1; }
 echo "ripple: far end measured from $from to $to ns"
 stage_grid "$run_dir/clean/stage.dat" 'v(next)' "$from" "$to" "$measured" self_pp_ps "$run_dir/clean_grid.txt" | sed 's/^/# /'
 
