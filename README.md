@@ -84,6 +84,25 @@ lags its input by about 97 ps, more than the 87.5 ps that a −0.3·T/2 step lea
 loss appears at tt with doubled wire loads. A hop that has lost an edge counts as not settled, so the settling row
 is open at ss for the same cause.
 
+### One stage
+
+The stage figures come from the jitter, ripple and duty benches run by hand, one corner at a time
+(`CORNER=ss bash benches/jitter.sh` and so on), on the transistor schematic of this revision. Each bench finds the
+stage's detector null itself and holds that code, and the stage runs behind hop 0 with the next stage's input
+behind hop 1. The benches and their measurements are described in the stage bench notes.
+
+| row | limit | tt | ss | ff |
+|---|---|---|---|---|
+| null code found by the bench (band, fine) | | 1, 18 | 0, 21 | 2, 25 |
+| jitter_transfer, far-end jitter for 4 ps pk-pk at 500 MHz (ps pk-pk) | 3.2 | 2.87 | 3.79 (open) | 2.58 |
+| slope g' implied by the jitter gain | 0.20 to 0.30 | 0.31 | 0.56 | 0.27 |
+| self-made jitter of the noiseless run (ps pk-pk, not a random jitter) | | 0.08 | 0.01 | 0.02 |
+| supply_ripple, jitter added by 20 mV pk-pk at 500 MHz (ps pk-pk) | 10 | not run | 8.48 | not run |
+| duty_cycle, distance of mean ± 3σ from 50% over 20 seeds (%) | 3 | 2.64 | 7.0 (open) | 2.29 |
+
+The ss jitter repeats finding T10 of the design review, and the ss duty loses 3.3% in the hop buffer (both in
+doc/notes). The fixes are in the blocks.
+
 ## Using it
 
 You need the machine's tools: ngspice 45 with the ASAP7 models under PDK_ROOT, Icarus Verilog, Yosys, g++ and make,
@@ -103,6 +122,9 @@ make test      # builds and runs the unit tests of the measurements and the logi
 | make trim | benches/trim.sh: one transistor stage closed through surf_ctrl in Icarus (d_cosim) |
 | make chain-behavioural | benches/behavioural.sh: the chain with behavioural stand-ins; SWAP="surf_inv bbpd" puts transistor blocks in |
 | make line, surf, pd, div | block benches: D against code, g(s), detector offset, divider timing |
+| make jitter | benches/jitter.sh: one transistor stage at its detector null between hop 0 and the next stage, with and without 4 ps pk-pk input jitter at 500 MHz |
+| make ripple | benches/ripple.sh: the same stage with and without 20 mV pk-pk at 500 MHz on its own supply, at two ripple phases |
+| make duty | benches/duty.sh: the same stage under 20 fixed mismatch seeds in four workers, far-end duty cycle |
 | make signoff | the whole sign-off run |
 
 Runs by hand write into build/run/BENCH/CORNER. Under signoff the benches use the header and netlist that signoff

@@ -36,3 +36,21 @@ the CI time at about 40 minutes of wall time. The specification allows the two-r
 run and ten transistor cycles) where the chain passes 30 minutes a corner. The ss chain is the first to need it.
 The characterisation inside the chain bench runs the line bench over 50 codes, which could shrink to the band ends
 that the code pick reads.
+
+## Stage benches
+
+Each stage bench finds its own null code and then runs one transistor stage between hop 0 and the next stage's
+input. The null search runs probes of 10 cycles with a light load (about 30 s each at tt), and every measured run
+takes about 46 s of CPU for 27 cycles at tt. The figures below are the benches' own `# cpu_seconds`, run by hand
+one corner at a time (schematic), with other runs sharing the machine.
+
+| bench | corner | CPU | budget |
+|---|---|---|---|
+| jitter (null search of 4 to 6 probes, two 27-cycle runs side by side) | tt, ss, ff | 323 s, 296 s, 361 s | 4 min |
+| ripple (null search of 5 probes, three 27-cycle runs) | ss | 311 s | 4 min |
+| duty (null search, 21 runs of 14 cycles in four workers) | tt, ss, ff | 997 s, 815 s, 1154 s | 8 min |
+
+The jitter and ripple benches run 20 to 50% over their budget, and the duty bench about twice its budget. The
+stage with its delay line and the load's delay line costs about 15 s of CPU a nanosecond at 1.25 ps steps, and the
+null search alone takes 120 to 180 s. A time step of 2.5 ps halves the run but moved far-end edges by 0.25 to
+0.38 ps, which is too much for a 0.1 ps duty or jitter figure.

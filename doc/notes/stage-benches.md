@@ -58,9 +58,34 @@ pattern. self_pp_ps is the deterministic pattern of a noiseless run and is not a
 Because 500 MHz divides the 4 GHz clock, each edge meets the ripple at one of eight phases. The second ripple run
 moves the ripple by half a clock period (22.5° of 500 MHz), so each polarity meets the other eight phases.
 
+The duty bench first reads the duty at the stage input in the probe at the null, and moves every falling source
+edge by the error, because the source's own hop buffer skews a 50% pwl clock (to 49.4% at tt and 47.4% at ss). The
+nominal run then reads 50.00% at the stage input at tt, 50.26% at ss and 50.00% at ff.
+
 The duty seeds are the ngspice seed option, placed ahead of the header because ngspice keeps the first one it
 reads. mc = 1 on the stage instance gives every device of the stage under test delvtrand = agauss(0, 20 mV /
 sqrt(nfin)). The source, hop 0 and the load stay nominal.
+
+## Results
+
+Every figure below comes from the transistor schematic, with the benches run by hand at one corner each.
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| out_pp_ps (limit 3.2) | 2.868 | 3.786 | 2.582 |
+| self_pp_ps | 0.082 | 0.006 | 0.018 |
+| in_pp_ps at the stage input | 4.143 | 4.179 | 4.139 |
+| gain out_pp / in_pp, and g' | 0.692, 0.311 | 0.906, 0.556 | 0.624, 0.267 |
+| response_pp_ps (edge difference), and g' | 2.881, 0.313 | 3.784, 0.555 | 2.583, 0.267 |
+| added_pp_ps (limit 10), phase 0° and 22.5° | | 8.478, 8.112 | |
+| duty_mean_pct, duty_sigma_pct | 49.51, 0.72 | 46.40, 1.13 | 50.47, 0.61 |
+| error_3sigma_pct (limit 3) | 2.64 | 6.99 | 2.29 |
+| nominal duty at sout and at the far end of hop 1 (%) | 50.30, 49.66 | 49.96, 46.68 | 50.41, 50.58 |
+
+The ripple adds 8.5 ps pk-pk to the rising far-end edges and 4.1 to 4.4 ps to the falling ones at ss. Note that the
+ss stage works at g' = 0.56, and a stage at the design slope of 0.20 to 0.30 amplifies a change of its own delay
+more (the architecture, section The surfing relation), so the ripple figure must be taken again when the blocks
+change. The ss failures are in the jitter and duty notes.
 
 ## Starting the duty seeds from a saved state
 
