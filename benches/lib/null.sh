@@ -5,7 +5,7 @@
 
 null_cycles=10
 null_measured=3
-null_probes=6
+null_probes=8
 null_cell_units=${CELL_UNITS:-24}
 
 # Split units of load into a band and a fine code
@@ -29,40 +29,54 @@ null_probe() {
        END { if (kept == "") exit 1; print kept, (kept ? e " " d " " c : "- - -") }' <<< "$figures"
 }
 
+# Probe one code and keep its error, or mark it lost when the stage dropped or gained an edge there
+null_try() {
+  local period=$1 units=$2 kept e d tauc
+  read -r kept e d tauc < <(null_probe "$period" "$units") || { echo "find_null: probe at $units units failed" >&2; return 1; }
+  count=$((count + 1))
+  echo "null: $units units ($(null_code "$units")): kept $kept, e $e ps, D $d ps, tau_c $tauc ps"
+  if [ "$kept" = 1 ]; then
+    error[$units]=$e
+  elif [ -z "$lost" ] || (( units < lost )); then
+    lost=$units
+  fi
+}
+
 # Step the code toward e = 0 by secants through the last two probes
+# A code past the null by more than the window drops edges, so the search halves its way back below such a code.
 find_null() {
-  local period=$1 count=0 low high next kept e d tauc best units
+  local period=$1 count=0 low=0 high=$null_cell_units lost="" next best units
   local -A error=()
   stage_check || return 1
   stage_source $((null_cycles + 1)) "$period" > "$run_dir/null_source.inc" || return 1
 
   # Start from all loads off and one coarse cell
-  low=0
-  high=$null_cell_units
-  for units in $low $high; do
-    read -r kept e d tauc < <(null_probe "$period" "$units") || { echo "find_null: probe at $units units failed" >&2; return 1; }
-    count=$((count + 1))
-    echo "null: $units units ($(null_code "$units")): kept $kept, e $e ps, D $d ps, tau_c $tauc ps"
-    [ "$kept" = 1 ] || { echo "find_null: the stage lost an edge at $units units" >&2; return 1; }
-    error[$units]=$e
+  null_try "$period" "$low" || return 1
+  [ -n "${error[$low]:-}" ] || { echo "find_null: the stage lost an edge with all loads off" >&2; return 1; }
+  while null_try "$period" "$high" && [ -z "${error[$high]:-}" ]; do
+    high=$(( (low + high) / 2 ))
+    (( high > low && count < null_probes )) || { echo "find_null: no code above all loads off keeps every edge" >&2; return 1; }
   done
+  [ -n "${error[$high]:-}" ] || return 1
 
   while (( count < null_probes )); do
-    next=$(awk -v a="$low" -v ea="${error[$low]}" -v b="$high" -v eb="${error[$high]}" 'BEGIN {
+    next=$(awk -v a="$low" -v ea="${error[$low]}" -v b="$high" -v eb="${error[$high]}" -v lost="$lost" 'BEGIN {
       slope = (eb - ea) / (b - a)
       if (slope >= 0) exit 1
       u = b - eb / slope
       u = u < 0 ? 0 : (u > 199 ? 199 : u)
-      printf "%d", u + 0.5
+      u = int(u + 0.5)
+      top = a > b ? a : b
+      if (lost != "" && u >= lost) u = int((top + lost) / 2)
+      print u
     }') || { echo "find_null: e does not fall with the code (${error[$low]} ps at $low, ${error[$high]} ps at $high units)" >&2; return 1; }
     [ -n "${error[$next]:-}" ] && break
-    read -r kept e d tauc < <(null_probe "$period" "$next") || { echo "find_null: probe at $next units failed" >&2; return 1; }
-    count=$((count + 1))
-    echo "null: $next units ($(null_code "$next")): kept $kept, e $e ps, D $d ps, tau_c $tauc ps"
-    [ "$kept" = 1 ] || { echo "find_null: the stage lost an edge at $next units" >&2; return 1; }
-    error[$next]=$e
-    low=$high
-    high=$next
+    [ "$next" = "$lost" ] && break
+    null_try "$period" "$next" || return 1
+    if [ -n "${error[$next]:-}" ]; then
+      low=$high
+      high=$next
+    fi
   done
 
   # Keep the probed code nearest the null, which must lie within one unit of it
