@@ -99,9 +99,11 @@ behind hop 1. The benches and their measurements are described in the stage benc
 | self-made jitter of the noiseless run (ps pk-pk, not a random jitter) | | 0.08 | 0.01 | 0.02 |
 | supply_ripple, jitter added by 20 mV pk-pk at 500 MHz (ps pk-pk) | 10 | not run | 8.48 | not run |
 | duty_cycle, distance of mean ± 3σ from 50% over 20 seeds (%) | 3 | 2.64 | 7.0 (open) | 2.29 |
+| with every wire capacitance doubled: jitter, ripple (ps pk-pk) | 3.2, 10 | 3.35, not run | not run, 10.12 | not run |
 
 The ss jitter repeats finding T10 of the design review, and the ss duty loses 3.3% in the hop buffer (both in
-doc/notes). The fixes are in the blocks.
+doc/notes). The fixes are in the blocks. The doubled-wire rows are stretch rows. There the null codes were band 1
+fine 8 at tt and band 0 fine 9 at ss, each 1.3 to 2.1 ps from e = 0 because a fine step there moves e by 4 to 5 ps.
 
 ## Using it
 

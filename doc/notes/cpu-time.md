@@ -49,6 +49,7 @@ one corner at a time (schematic), with other runs sharing the machine.
 | jitter (null search of 4 to 6 probes, two 27-cycle runs side by side) | tt, ss, ff | 323 s, 296 s, 361 s | 4 min |
 | ripple (null search of 5 probes, three 27-cycle runs) | ss | 311 s | 4 min |
 | duty (null search, 21 runs of 14 cycles in four workers) | tt, ss, ff | 997 s, 815 s, 1154 s | 8 min |
+| jitter and ripple with every wire capacitance doubled | tt (jitter), ss (ripple) | 293 s, 415 s | 4 min |
 
 The jitter and ripple benches run 20 to 50% over their budget, and the duty bench about twice its budget. The
 stage with its delay line and the load's delay line costs about 15 s of CPU a nanosecond at 1.25 ps steps, and the

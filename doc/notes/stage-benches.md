@@ -29,7 +29,10 @@ find_null PERIOD_PS runs probes of 10 cycles at held codes and reads the last 3 
 lost or gained an edge. A code is counted in units of 24 × band + fine. The band changes at fine 28 going up, so a
 code keeps fine room on both sides, and a band hop is at equal load. The search probes 0 and 24 units, then steps
 to the secant root of the last two probes until that root is a code already probed, at most 6 probes. It keeps the
-probed code with the least |e| and fails when that e is more than one unit's change of e from zero.
+probed code with the least |e| and fails when that e is more than one unit's change of e from zero. A code past the
+null by more than the window drops edges (ss with doubled wires drops them at 24 units), so a probe that loses an
+edge bounds the search from above, and the next probe halves the way back to the highest code that kept every
+edge. The search stops after 8 probes.
 
 Probes leave the load's delay line out and take the load's window from its own output, because e does not reach
 that far. At tt, band 1 fine 18, e read −0.146 ps with and without the load's line, and the run took 30 s instead
@@ -81,6 +84,9 @@ Every figure below comes from the transistor schematic, with the benches run by 
 | duty_mean_pct, duty_sigma_pct | 49.51, 0.72 | 46.40, 1.13 | 50.47, 0.61 |
 | error_3sigma_pct (limit 3) | 2.64 | 6.99 | 2.29 |
 | nominal duty at sout and at the far end of hop 1 (%) | 50.30, 49.66 | 49.96, 46.68 | 50.41, 50.58 |
+
+With every wire capacitance doubled (stretch rows), out_pp_ps is 3.348 at tt (g' 0.40, band 1 fine 8) and
+added_pp_ps is 10.115 at ss (9.414 at 0°, band 0 fine 9), both above their limits.
 
 The ripple adds 8.5 ps pk-pk to the rising far-end edges and 4.1 to 4.4 ps to the falling ones at ss. Note that the
 ss stage works at g' = 0.56, and a stage at the design slope of 0.20 to 0.30 amplifies a change of its own delay
