@@ -71,17 +71,20 @@ First review
        bound.
      - blocks duty cycle at ss
      - The duty row is taken at the code that band search and acquisition leave.
-     - Duty bench (to come).
+     - Duty bench at the null code that it finds on the stage, at tt, ss and ff (exists, fails at ss).
    * - R8
      - One edge grid fitted to both polarities counts duty distortion as jitter.
      - blocks jitter transfer as measured
      - The grid is fitted per polarity and the worse kept. A run with no input jitter gives self_pp_ps.
-     - Measurement unit test, a 4 ps sinusoid with a 1 % duty error gives 4.0 ps (exists). Jitter bench (to come).
+     - Measurement unit test, a 4 ps sinusoid with a 1 % duty error gives 4.0 ps (exists). Jitter bench at tt, ss
+       and ff (exists, fails at ss).
    * - R9
      - The duty bench and the whole CI ran over the 30-minute aim on the plan's own rates.
      - degrades the CI aim
      - Duty seeds run in workers from a settled state, and CI logs the CPU time of each run.
-     - CPU times of the chain and stage runs in the notes (exists); CI prints them.
+     - CPU times of the chain and stage runs in the notes (exists); CI prints them. Each duty seed settles for 4
+       cycles from zero, because a start from a saved state was no faster to settle (stage bench notes), and the
+       duty bench takes about twice its CPU budget.
    * - R10
      - At ss and 4.8 GHz the null sits 3.6 steps from fine 0 in band 0, and the trim restarts every 224 cycles.
      - blocks calibration and range flag
