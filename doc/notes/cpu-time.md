@@ -46,12 +46,14 @@ one corner at a time (schematic), with other runs sharing the machine.
 
 | bench | corner | CPU | budget |
 |---|---|---|---|
-| jitter (null search of 4 to 6 probes, two 27-cycle runs side by side) | tt, ss, ff | 323 s, 296 s, 361 s | 4 min |
+| jitter (null search of 4 to 6 probes, two 27-cycle runs side by side) | tt, ss, ff | 323 s (176 s), 296 s, 361 s | 4 min |
 | ripple (null search of 5 probes, three 27-cycle runs) | ss | 311 s | 4 min |
 | duty (null search, 21 runs of 14 cycles in four workers) | tt, ss, ff | 997 s, 815 s, 1154 s | 8 min |
 | jitter and ripple with every wire capacitance doubled | tt (jitter), ss (ripple) | 293 s, 415 s | 4 min |
 
-The jitter and ripple benches run 20 to 50% over their budget, and the duty bench about twice its budget. The
+The same tt jitter run took 323 s with the machine full and 176 s when it was quieter (the second figure), so CPU
+time here moves by up to a factor of two with the load that shares the cores. The jitter and ripple benches run 20
+to 50% over their budget on a full machine, and the duty bench about twice its budget. The
 stage with its delay line and the load's delay line costs about 15 s of CPU a nanosecond at 1.25 ps steps, and the
 null search alone takes 120 to 180 s. A time step of 2.5 ps halves the run but moved far-end edges by 0.25 to
 0.38 ps, which is too much for a 0.1 ps duty or jitter figure.
