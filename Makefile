@@ -3,7 +3,7 @@
 CORNER ?= tt
 export CORNER
 
-.PHONY: plots netlists all test chain chain-behavioural trim line surf pd div hop signoff clean
+.PHONY: plots netlists all test chain chain-behavioural trim line surf pd div hop jitter ripple duty signoff clean
 
 all: build/bin/crasurf-meas
 
@@ -36,6 +36,14 @@ div: build/bin/crasurf-meas
 	bash benches/div.sh
 hop: build/bin/crasurf-meas
 	bash benches/hop.sh
+
+# One stage between hop 0 and the next stage: jitter transfer, supply ripple, duty under mismatch
+jitter: build/bin/crasurf-meas
+	bash benches/jitter.sh
+ripple: build/bin/crasurf-meas
+	bash benches/ripple.sh
+duty: build/bin/crasurf-meas
+	bash benches/duty.sh
 
 # Sign-off, whole
 signoff: all
