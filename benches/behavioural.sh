@@ -37,6 +37,7 @@ for name in $blocks; do
     cat "$root/spice/behavioural/$name.sp" >> "$SIGNOFF_NETLIST"
   fi
 done
+cat "$root/spice/behavioural/defaults.sp" >> "$SIGNOFF_NETLIST"
 for name in hop_wire surf_stage surf_chain; do
   [ -f "$root/spice/$name.sp" ] || { echo "behavioural: spice/$name.sp is missing" >&2; exit 1; }
   cat "$root/spice/$name.sp" >> "$SIGNOFF_NETLIST"
@@ -51,11 +52,11 @@ code_nets() {
 }
 
 # Pick the code whose D + D/6 is half a period on the stand-in line
-# The stand-in's own d0 and step are read from its subcircuit line, so the code follows any edit there.
+# The stand-in's own D at all loads off and step are read from its defaults, so the code follows any edit there.
 stand_in_code() {
   local d0 line_step
-  read -r d0 line_step < <(sed -n 's/^\.subckt delay_line .* d0=\([^ ]*\) step=\([^ ]*\).*/\1 \2/p' \
-    "$root/spice/behavioural/delay_line.sp")
+  read -r d0 line_step < <(sed -n 's/^\.param line_d_rise=\([^ ]*\) .* line_step=\([^ ]*\) .*/\1 \2/p' \
+    "$root/spice/behavioural/defaults.sp")
   [ -n "${d0:-}" ] && [ -n "${line_step:-}" ] || { echo "behavioural: no d0 or step on the stand-in line" >&2; return 1; }
   awk -v t=$period -v d0=$d0 -v s=$line_step 'BEGIN {
     units = int((6 / 7 * t / 2 * 1e-12 - d0) / s + 0.5)

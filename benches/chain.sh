@@ -1,98 +1,223 @@
 #!/usr/bin/env bash
-# Transistor chain bench
+# Chain bench, two-run split
 set -euo pipefail
 source "$(dirname "$0")/lib/env.sh"
 
 period_ps=${PERIOD_PS:-250}
-cycles=110
+fit_cycles=14
+settle_cycles=110
+lead_cycles=${LEAD_CYCLES:-0}
+reference_cycles=10
 step_ps=$(awk -v t="$period_ps" 'BEGIN { printf "%.3f", 0.3 * t / 2 }')
+calc() { awk "BEGIN { printf \"%.6g\", $1 }"; }
 echo "chain: corner $corner, period $period_ps ps, steps of +-$step_ps ps, run folder $run_dir"
+
+# Report the CPU time of this script and its children so far
+cpu_seconds() {
+  awk '{ print $14 + $15 + $16 + $17 }' /proc/$$/stat | awk -v hz="$(getconf CLK_TCK)" '{ printf "%.0f", $1 / hz }'
+}
 
 # Characterise the blocks at this corner and pick the code
 source "$root/benches/lib/characterise.sh"
-characterise line surf pd
-s_lo=$(figure surf s_lo_ps)
-s_hi=$(figure surf s_hi_ps)
-echo "chain: surfing interval $s_lo to $s_hi ps"
+characterise line pd
 pick_null "$period_ps"
 echo "# code band $band fine $fine"
+cpu_pick=$(cpu_seconds)
+echo "# cpu_seconds of the characterisation and code pick $cpu_pick"
 
-# Write the source edges with the two phase steps
-edges=$(awk -v t="$period_ps" -v n="$((cycles + 3))" -v step="$step_ps" 'BEGIN {
-  level = 0
-  for (k = 0; k < 2 * n; k++) {
-    shift = (k >= 20 && k < 120) ? step : 0
-    time = 100 + k * t / 2 + shift
-    printf "+ %.3fp %d %.3fp %d\n", time, level, time + 20, 1 - level
-    level = 1 - level
+# Check the stage's instance names, which the fit stage and the reference start copy
+for instance in 'xinv in win sout' 'xline sout win winc' 'xpd sout winc sample_en late' \
+                'xdiv sout clk_logic sample_en' 'xbuf sout out'; do
+  grep -q "^$instance " "$root/spice/surf_stage.sp" || {
+    echo "chain: spice/surf_stage.sp has no line '$instance ...', so the fit stage no longer copies it" >&2
+    exit 1
   }
-}')
-step_times_ns=$(awk -v t="$period_ps" 'BEGIN { printf "%.4f,%.4f", (100 + 10 * t - t / 4) / 1000, (100 + 60 * t - t / 4) / 1000 }')
-stop_ps=$(awk -v t="$period_ps" -v n="$cycles" 'BEGIN { printf "%d", 100 + n * t + t / 2 }')
-
-# Tie each code pin to a rail
-codes=""
-for stage in 1 2 3 4; do
-  for bit in 0 1 2; do codes+=" $([ $(( (band >> bit) & 1 )) = 1 ] && echo hi || echo 0)"; done
-  for bit in 0 1 2 3 4; do codes+=" $([ $(( (fine >> bit) & 1 )) = 1 ] && echo hi || echo 0)"; done
 done
 
-cat > "$run_dir/chain.sp" <<DECK
-crasurf four-hop chain
-.include $SIGNOFF_HEADER
-.include $SIGNOFF_NETLIST
-.include $root/spice/hop_wire.sp
-.include $root/spice/surf_stage.sp
-.include $root/spice/surf_chain.sp
-.options method=trap rshunt=1e10
+# Write the source edges from a start time, each edge a 20 ps ramp
+# Edges 20 to 119 carry the step when steps=1.
+source_edges() {
+  awk -v t="$period_ps" -v n="$1" -v step="$2" -v from="$3" 'BEGIN {
+    printf "vclock clock 0 pwl(0 {%d*vdd}", (int((from - 100) / (t / 2)) % 2 == 0 && from > 100) ? 1 : 0
+    for (k = 0; k < 2 * n; k++) {
+      time = 100 + k * t / 2 + ((k >= 20 && k < 120) ? step : 0) - from
+      if (time <= 0) continue
+      printf "\n+ %.3fp {%d*vdd} %.3fp {%d*vdd}", time, k % 2, time + 20, 1 - k % 2
+    }
+    printf ")\n"
+  }'
+}
 
-* Supplies, source and receiver apart from the chain
-vchain vdd 0 {vdd}
-vsource vsrc 0 {vdd}
-vreceive vrx 0 {vdd}
-vcode hi 0 {vdd}
+# Write the shared part of each parameter file
+common_params() {
+  local bit
+  echo ".include $SIGNOFF_HEADER"
+  echo ".include $1"
+  echo ".include $root/spice/hop_wire.sp"
+  for bit in 0 1 2; do echo ".param code_c$bit=$(( (band >> bit) & 1 ))"; done
+  for bit in 0 1 2 3 4; do echo ".param code_f$bit=$(( (fine >> bit) & 1 ))"; done
+}
 
-* Source with real edges through a hop driver and hop 0
-vclock clock 0 pwl(0 0
-$(echo "$edges" | sed 's/ \([01]\)\b/ {\1*vdd}/g'))
-xsource clock src vsrc 0 hop_buffer
-xhop0 src hop0 hop_wire
+# Run the fit stage
+fit_stop=$((100 + fit_cycles * period_ps))
+{
+  common_params "$SIGNOFF_NETLIST"
+  echo ".param fit_stop=${fit_stop}p"
+  source_edges $((fit_cycles + 1)) 0 0
+} > "$run_dir/chain_fit.inc"
+cp "$root/benches/chain_fit.sp" "$run_dir/"
+echo "chain: fit run, one transistor stage for $fit_cycles cycles at band $band fine $fine"
+run_deck chain_fit.sp
+last_ps=$(awk 'END { printf "%d", $1 * 1e12 }' "$run_dir/chain_fit.dat")
+(( last_ps >= fit_stop - 1 )) || { echo "chain: the fit run stopped at $last_ps ps of $fit_stop" >&2; exit 1; }
 
-xchain hop0 hop4$codes late1 late2 late3 late4 clk1 clk2 clk3 clk4 vdd 0 surf_chain
+# Measure the stand-in values from the last four cycles, the divider's over ten
+"$meas" standin --table "$run_dir/chain_fit.dat" --vdd "$vdd" --period-ps "$period_ps" \
+  --sout xs1.sout --win xs1.win --winc xs1.winc --line-current 'i(v.xs1.vline)' --div-current 'i(v.xs1.vdiv)' \
+  --clk-logic clk1 --sample-en xs1.sample_en --stage-in hop0 --stage-out hop1 \
+  --from-ns "$(calc "(100 + ($fit_cycles - 4) * $period_ps) / 1000")" \
+  --div-from-ns "$(calc "(100 + 4 * $period_ps) / 1000")" > "$run_dir/standin.txt"
+sed 's/^/# fit: /' "$run_dir/standin.txt"
+fitted() { sed -n "s/^$1 = //p" "$run_dir/standin.txt"; }
 
-* Receiver
-xreceiver hop4 rxout vrx 0 hop_buffer
+# Check that every stand-in stage has time left for its own delay
+awk -v w="$(fitted line_win_rise_ps)" -v x="$(fitted line_win_fall_ps)" -v wc="$(fitted line_winc_rise_ps)" \
+    -v xc="$(fitted line_winc_fall_ps)" -v dr="$(fitted line_d_rise_ps)" -v df="$(fitted line_d_fall_ps)" \
+    -v tr="$(fitted line_tauc_rise_ps)" -v tf="$(fitted line_tauc_fall_ps)" -v s="$(fitted div_slew_ps)" \
+    -v lr="$(fitted div_logic_rise_ps)" -v lf="$(fitted div_logic_fall_ps)" -v er="$(fitted div_en_rise_ps)" \
+    -v ef="$(fitted div_en_fall_ps)" 'BEGIN {
+  least = 0.5
+  split(sprintf("%f %f %f %f %f %f %f %f", dr - 0.7989 * w, df - 0.7989 * x, tr + 0.7989 * (w - wc),
+                tf + 0.7989 * (x - xc), lr - 0.7989 * s, lf - 0.7989 * s, er - 0.7989 * s, ef - 0.7989 * s), d)
+  for (i = 1; i <= 8; i++) if (!(d[i] >= least)) { print "chain: stand-in stage " i " has " d[i] " ps" > "/dev/stderr"; exit 1 }
+}'
 
-.tran 1p ${stop_ps}p 0 1p uic
-.control
-set wr_singlescale
-set wr_vecnames
-run
-wrdata chain.dat v(src) v(hop0) v(xchain.hop1) v(xchain.hop2) v(xchain.hop3) v(hop4)
-+ v(xchain.xs1.win) v(xchain.xs2.win) v(xchain.xs3.win) v(xchain.xs4.win)
-+ v(xchain.xs1.sout) v(xchain.xs2.sout) v(xchain.xs3.sout) v(xchain.xs4.sout)
-+ v(xchain.xs1.winc) v(xchain.xs2.winc) v(xchain.xs3.winc) v(xchain.xs4.winc)
-+ v(late1) v(late2) v(late3) v(late4)
-+ v(xchain.xs1.sample_en) v(xchain.xs2.sample_en) v(xchain.xs3.sample_en) v(xchain.xs4.sample_en)
-+ i(vchain)
-.endc
-.end
-DECK
+# Write the fitted values as the stand-ins' parameters
+units=$((24 * band + fine))
+{
+  printf '.param line_d_rise=%sp line_d_fall=%sp line_units=%d line_step=0 line_cell=24\n' \
+    "$(fitted line_d_rise_ps)" "$(fitted line_d_fall_ps)" "$units"
+  printf '.param line_tauc_rise=%sp line_tauc_fall=%sp line_cin=%sf\n' \
+    "$(fitted line_tauc_rise_ps)" "$(fitted line_tauc_fall_ps)" "$(fitted line_cin_ff)"
+  printf '.param line_win_rise=%sp line_win_fall=%sp line_winc_rise=%sp line_winc_fall=%sp\n' \
+    "$(fitted line_win_rise_ps)" "$(fitted line_win_fall_ps)" "$(fitted line_winc_rise_ps)" "$(fitted line_winc_fall_ps)"
+  printf '.param div_logic_rise=%sp div_logic_fall=%sp div_en_rise=%sp div_en_fall=%sp div_slew=%sp div_cin=%sf\n' \
+    "$(fitted div_logic_rise_ps)" "$(fitted div_logic_fall_ps)" "$(fitted div_en_rise_ps)" \
+    "$(fitted div_en_fall_ps)" "$(fitted div_slew_ps)" "$(fitted div_cin_ff)"
+} > "$run_dir/stand_in.inc"
+cpu_fit=$(cpu_seconds)
 
-# Run the chain
-echo "chain: running $cycles cycles of the transistor chain"
-started=$SECONDS
-run_deck chain.sp
-echo "# chain run: $((SECONDS - started)) s wall"
+# Collect the settling run's blocks, transistors from the netlist and the fitted stand-ins
+settle_netlist=$run_dir/settle_cells.spice
+: > "$settle_netlist"
+for name in surf_inv bbpd hop_buffer; do
+  awk -v name="$name" '
+    tolower($1) == ".subckt" && tolower($2) == name { keep = 1 }
+    keep { print }
+    keep && tolower($1) ~ /^\.ends/ { keep = 0; found = 1 }
+    END { exit !found }' "$SIGNOFF_NETLIST" >> "$settle_netlist" \
+    || { echo "chain: $name is missing from $SIGNOFF_NETLIST" >&2; exit 1; }
+done
+cat "$root/spice/behavioural/delay_line.sp" "$root/spice/behavioural/div8.sp" >> "$settle_netlist"
+
+# Write the settling run
+settle_stop=$((100 + settle_cycles * period_ps + period_ps / 2))
+{
+  common_params "$settle_netlist"
+  echo ".include $root/spice/surf_stage.sp"
+  echo ".include $root/spice/surf_chain.sp"
+  echo ".include stand_in.inc"
+  echo ".param settle_stop=${settle_stop}p"
+  source_edges $((settle_cycles + 3)) "$step_ps" 0
+} > "$run_dir/chain_settle.inc"
+cp "$root/benches/chain_settle.sp" "$run_dir/"
+
+# Start the reference run from the fit stage's state
+# Stage k sees the fit stage's input delayed by k - 1 stage delays less half a period each, because every
+# stage inverts, so its state is the fit stage's at that much earlier in the last fitted cycle.
+start_ps=$(calc "100 + ($fit_cycles - 1) * $period_ps + 72.5")
+stage_ps=$(fitted stage_delay_ps)
+echo "chain: reference start at $start_ps ps of the fit run, stage delay $stage_ps ps"
+{
+  "$meas" state --table "$run_dir/chain_fit.dat" --at-ps "$start_ps" \
+    --rename 'xsource.=xsource.,src=src,xhop0.=xhop0.,hop0=hop0'
+  for k in 1 2 3 4; do
+    at_ps=$(awk -v t0="$start_ps" -v d="$stage_ps" -v t="$period_ps" -v k="$k" 'BEGIN {
+      shift = (k - 1) * (d - t / 2); shift -= t * int(shift / t); if (shift < 0) shift += t
+      printf "%.3f", t0 - shift }')
+    far=xchain.hop$k
+    (( k == 4 )) && far=hop4
+    rename="xs1.line_in=-,xs1.div_in=-,xs1.=xchain.xs$k.,out1=xchain.out$k,xhop1.=xchain.xhop$k.,hop1=$far"
+    rename+=",late1=late$k,clk1=clk$k"
+    (( k == 4 )) && rename+=",xnext.=xreceiver.,next=rxout"
+    "$meas" state --table "$run_dir/chain_fit.dat" --at-ps "$at_ps" --rename "$rename"
+  done
+} > "$run_dir/reference_start.inc"
+echo "chain: $(grep -c '^\.ic' "$run_dir/reference_start.inc") nodes set for the reference start"
+
+reference_stop=$(calc "($lead_cycles + $reference_cycles + 0.75) * $period_ps")
+{
+  common_params "$SIGNOFF_NETLIST"
+  echo ".include $root/spice/surf_stage.sp"
+  echo ".include $root/spice/surf_chain.sp"
+  echo ".include reference_start.inc"
+  echo ".param reference_stop=${reference_stop}p"
+  source_edges $((fit_cycles + lead_cycles + reference_cycles + 3)) 0 "$start_ps"
+} > "$run_dir/chain_reference.inc"
+cp "$root/benches/chain_reference.sp" "$run_dir/"
+
+# Run both, side by side
+echo "chain: settling run, $settle_cycles cycles, and reference run, $lead_cycles + $reference_cycles cycles"
+run_deck chain_settle.sp &
+settle_pid=$!
+run_deck chain_reference.sp &
+reference_pid=$!
+wait "$settle_pid" || { wait "$reference_pid" || true; exit 1; }
+wait "$reference_pid" || exit 1
+for run in settle:"$settle_stop" reference:"$reference_stop"; do
+  name=${run%%:*}
+  stop=${run#*:}
+  awk -v stop="$stop" -v name="$name" 'END { if ($1 * 1e12 < stop - 1) {
+    printf "chain: the %s run stopped at %.1f ps of %s\n", name, $1 * 1e12, stop > "/dev/stderr"; exit 1 } }' \
+    "$run_dir/chain_$name.dat"
+done
 
 # Measure
 list() { local out=() k; for k in 1 2 3 4; do out+=("${1//K/$k}"); done; local IFS=,; echo "${out[*]}"; }
-"$meas" chain --table "$run_dir/chain.dat" --vdd "$vdd" --period-ps "$period_ps" --source 'v(src)' \
-  --hop "$(list 'v(xchain.hopK)' | sed 's/v(xchain.hop4)/v(hop4)/')" \
-  --stage-in "v(hop0),$(list 'v(xchain.hopK)' | cut -d, -f1-3)" \
-  --win "$(list 'v(xchain.xsK.win)')" --sout "$(list 'v(xchain.xsK.sout)')" --winc "$(list 'v(xchain.xsK.winc)')" \
+hops="$(list 'v(xchain.hopK)' | sed 's/v(xchain.hop4)/v(hop4)/')"
+"$meas" settle --table "$run_dir/chain_settle.dat" --vdd "$vdd" --period-ps "$period_ps" --source 'v(src)' \
+  --hop "$hops" --step-times-ns "$(calc "(100 + 10 * $period_ps - $period_ps / 4) / 1000"),$(calc "(100 + 60 * $period_ps - $period_ps / 4) / 1000")" \
+  --steps-ps "$step_ps,-$step_ps" --phase-out "$run_dir/settle_phase.txt" > "$run_dir/settle.txt"
+"$meas" reference --table "$run_dir/chain_reference.dat" --vdd "$vdd" --period-ps "$period_ps" --source 'v(src)' \
+  --hop "$hops" --sout "$(list 'v(xchain.xsK.sout)')" --winc "$(list 'v(xchain.xsK.winc)')" \
   --late "$(list 'v(lateK)')" --sample-en "$(list 'v(xchain.xsK.sample_en)')" --supply 'i(vchain)' \
-  --step-times-ns "$step_times_ns" --steps-ps "$step_ps,-$step_ps" --s-lo "$s_lo" --s-hi "$s_hi"
+  --from-ns "$(calc "$lead_cycles * $period_ps / 1000")" --cycles "$reference_cycles" > "$run_dir/reference.txt"
 
-# Report the CPU time of the whole bench
-echo "# cpu_seconds $(awk '{ print $14 + $15 + $16 + $17 }' /proc/$$/stat | awk -v hz="$(getconf CLK_TCK)" '{ printf "%.0f", $1 / hz }')"
+grep '^#' "$run_dir/settle.txt" | sed 's/^# /# settling: /'
+grep '^#' "$run_dir/reference.txt" | sed 's/^# /# reference: /'
+echo "# hops_locked from the reference run (whole transistor chain, $reference_cycles cycles started in lock)"
+grep '^hops_locked = ' "$run_dir/reference.txt"
+echo "# settle_cycles from the settling run (behavioural delay_line and div8 fitted at this corner)"
+grep '^settle_cycles = ' "$run_dir/settle.txt"
+echo "# static_error_ps from the reference run (mean detector error of the worst hop over $reference_cycles cycles)"
+grep '^static_error_ps = ' "$run_dir/reference.txt"
+echo "# power_mw from the reference run (last 8 cycles, source and hop 0 excluded)"
+grep '^power_mw = ' "$run_dir/reference.txt"
+
+# Far-end edge time and swing of each hop and of sout, reference run
+# The swing command of crasurf-meas is wired in here once it is built; until then these lines are printed alone.
+swing_signals="v(hop0),$hops,$(list 'v(xchain.xsK.sout)')"
+if "$meas" help | grep -q '^  swing '; then
+  for signal in ${swing_signals//,/ }; do
+    "$meas" swing --table "$run_dir/chain_reference.dat" --vdd "$vdd" --signal "$signal" \
+      --from-ns "$(calc "$lead_cycles * $period_ps / 1000")" --name "$(tr -c 'a-z0-9\n' '_' <<< "$signal" | sed 's/_*$//')_"
+  done
+else
+  echo "# far-end edges: crasurf-meas has no swing command yet, not printed for $swing_signals"
+fi
+
+# Report the CPU time of each part and of the whole bench
+cpu_all=$(cpu_seconds)
+echo "# cpu_seconds of the fit run $((cpu_fit - cpu_pick))"
+echo "# cpu_seconds of the settling and reference runs $((cpu_all - cpu_fit))"
+echo "# cpu_seconds $cpu_all"

@@ -13,6 +13,7 @@
 #include "blocks.hpp"
 #include "codes.hpp"
 #include "measure.hpp"
+#include "split.hpp"
 #include "surf.hpp"
 #include "table.hpp"
 
@@ -852,9 +853,11 @@ int run(const std::vector<std::string>& arguments, std::ostream& out, std::ostre
     }
     const std::string& command = arguments.front();
     if (command == "help" || command == "--help" || command == "-h") {
-        out << help_text;
+        out << help_text << split_help;
         return 0;
     }
+    if (is_split_command(command))
+        return run_split(arguments, out, err);
 
     try {
         const auto allowed = command_options.find(command);

@@ -6,11 +6,11 @@ MEAS_CXX ?= g++
 MEAS_CXXFLAGS := -std=c++17 -O2 -Wall -Wextra -MMD -MP
 MEAS_OBJ := build/obj/meas
 MEAS_LIB := $(MEAS_OBJ)/table.o $(MEAS_OBJ)/measure.o $(MEAS_OBJ)/codes.o $(MEAS_OBJ)/surf.o \
-            $(MEAS_OBJ)/blocks.o $(MEAS_OBJ)/commands.o
+            $(MEAS_OBJ)/blocks.o $(MEAS_OBJ)/commands.o $(MEAS_OBJ)/split.o
 
 .PHONY: meas meas-test
 
-meas: build/bin/crasurf-meas build/bin/meas-test
+meas: build/bin/crasurf-meas build/bin/meas-test build/bin/split-test
 
 build/bin/crasurf-meas: $(MEAS_LIB) $(MEAS_OBJ)/main.o
 	@mkdir -p $(@D)
@@ -28,8 +28,17 @@ $(MEAS_OBJ)/meas_test.o: $(MEAS_DIR)/tests/meas_test.cpp
 	@mkdir -p $(@D)
 	$(MEAS_CXX) $(MEAS_CXXFLAGS) -I$(MEAS_DIR) -c -o $@ $<
 
+build/bin/split-test: $(MEAS_LIB) $(MEAS_OBJ)/split_test.o
+	@mkdir -p $(@D)
+	$(MEAS_CXX) $(MEAS_CXXFLAGS) -o $@ $^
+
+$(MEAS_OBJ)/%_test.o: $(MEAS_DIR)/tests/%_test.cpp
+	@mkdir -p $(@D)
+	$(MEAS_CXX) $(MEAS_CXXFLAGS) -I$(MEAS_DIR) -c -o $@ $<
+
 # Run the tests against the cases kept in the tree
-meas-test: build/bin/meas-test build/bin/crasurf-meas
+meas-test: build/bin/meas-test build/bin/split-test build/bin/crasurf-meas
 	build/bin/meas-test $(MEAS_ROOT)/tests/cases/meas build/bin/crasurf-meas
+	build/bin/split-test $(MEAS_ROOT)/tests/cases/meas
 
 -include $(wildcard $(MEAS_OBJ)/*.d)

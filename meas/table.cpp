@@ -41,7 +41,9 @@ double parse_number(const std::string& word, const std::string& what)
     errno = 0;
     char* end = nullptr;
     const double value = std::strtod(word.c_str(), &end);
-    if (end != word.c_str() + word.size() || errno == ERANGE || !std::isfinite(value))
+    // Take an underflow as the tiny number it is, because ngspice writes denormals such as 1e-309
+    const bool overflow = errno == ERANGE && std::abs(value) > 1.0;
+    if (end != word.c_str() + word.size() || overflow || !std::isfinite(value))
         throw Error("cannot read '" + word + "' as a number for " + what);
     return value;
 }

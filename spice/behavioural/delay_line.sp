@@ -1,54 +1,74 @@
 * Behavioural delay line
 
-.subckt delay_line in win winc c0 c1 c2 f0 f1 f2 f3 f4 vdd vss mc=0 d0=60e-12 step=1.2e-12
+* Parameters named rise and fall belong to the edges launched by a rising or a falling in. d is in to win at the
+* code of units load units, tauc is win to winc, win and winc are the 20 to 80% times of those outputs, and cin
+* takes the charge of the transistor line's input over a swing. The defaults are global parameters, so a bench
+* sets a fitted line with one .param file (spice/behavioural/defaults.sp holds a generic one).
+.subckt delay_line in win winc c0 c1 c2 f0 f1 f2 f3 f4 vdd vss mc=0 d_rise={line_d_rise} d_fall={line_d_fall}
++ units={line_units} step={line_step} cell={line_cell} tauc_rise={line_tauc_rise} tauc_fall={line_tauc_fall}
++ win_rise={line_win_rise} win_fall={line_win_fall} winc_rise={line_winc_rise} winc_fall={line_winc_fall}
++ cin={line_cin}
 
-* Decode the code pins into D in seconds
-Bdelay delay vss V = {d0} + {step}*(16*(u(v(c0,vss)-0.5*v(vdd,vss)) + 2*u(v(c1,vss)-0.5*v(vdd,vss))
+* Load the input
+Cin in vss {cin}
+
+* Decode the code pins into load units
+Bunits code vss V = {cell}*(u(v(c0,vss)-0.5*v(vdd,vss)) + 2*u(v(c1,vss)-0.5*v(vdd,vss))
 + + 4*u(v(c2,vss)-0.5*v(vdd,vss))) + u(v(f0,vss)-0.5*v(vdd,vss)) + 2*u(v(f1,vss)-0.5*v(vdd,vss))
-+ + 4*u(v(f2,vss)-0.5*v(vdd,vss)) + 8*u(v(f3,vss)-0.5*v(vdd,vss)) + 16*u(v(f4,vss)-0.5*v(vdd,vss)))
++ + 4*u(v(f2,vss)-0.5*v(vdd,vss)) + 8*u(v(f3,vss)-0.5*v(vdd,vss)) + 16*u(v(f4,vss)-0.5*v(vdd,vss))
+
+* Scale D and tau_c with the code, in seconds
+Bdelay_rise delay_rise vss V = {d_rise} + {step}*(v(code,vss) - {units})
+Bdelay_fall delay_fall vss V = {d_fall} + {step}*(v(code,vss) - {units})
+Bchain_rise chain_rise vss V = (v(delay_rise,vss) - 0.7989*{win_rise})/4
+Bchain_fall chain_fall vss V = (v(delay_fall,vss) - 0.7989*{win_fall})/4
+Bbranch_rise branch_rise vss V = {tauc_rise}*v(delay_rise,vss)/{d_rise} + 0.7989*({win_rise} - {winc_rise})
+Bbranch_fall branch_fall vss V = {tauc_fall}*v(delay_fall,vss)/{d_fall} + 0.7989*({win_fall} - {winc_fall})
 
 * Sense the input
 Bsense s0 vss V = 0.5*(1 + tanh((v(in,vss) - 0.5*v(vdd,vss))/0.01))
-Cin in vss 0.5f
 
-* Square each node into the target of the next
+* Slew four equal stages and then each output
+* A stage whose target steps swings at x/(|x| + 0.05) of its full rate, so it crosses mid-swing 0.5347/rate after
+* the step and takes 0.6693/rate from 20 to 80%. The rate follows the direction of the swing, which makes D and the
+* edge shapes differ between rise and fall as on the transistor line.
 Bt1 t1 vss V = 0.5*(1 + tanh((v(s0,vss) - 0.5)/0.002))
 Bt2 t2 vss V = 0.5*(1 + tanh((v(s1,vss) - 0.5)/0.002))
 Bt3 t3 vss V = 0.5*(1 + tanh((v(s2,vss) - 0.5)/0.002))
 Bt4 t4 vss V = 0.5*(1 + tanh((v(s3,vss) - 0.5)/0.002))
-Bt5 t5 vss V = 0.5*(1 + tanh((v(s4,vss) - 0.5)/0.002))
-Bt6 t6 vss V = 0.5*(1 + tanh((v(s5,vss) - 0.5)/0.002))
-Bt7 t7 vss V = 0.5*(1 - tanh((v(s6,vss) - 0.5)/0.002))
-
-* Slew six line stages and the inverting centring stage, each crossing mid-swing D/6 after its target
-* The current is x/(|x| + 0.05) of full rate, linear near the target, and the 1 G leaks keep the operating point
-* solvable when Newton steps far from it.
-* The rate carries 1 + 0.1*ln(2) to put the mid-swing crossing on time, and a stage finishes its swing in
-* about D/3, so several edges can be in flight as on the transistor line.
-Bs1 vss s1 I = 1f*3.208/v(delay,vss)*(v(t1,vss) - v(s1,vss))/(abs(v(t1,vss) - v(s1,vss)) + 0.05)
-Bs2 vss s2 I = 1f*3.208/v(delay,vss)*(v(t2,vss) - v(s2,vss))/(abs(v(t2,vss) - v(s2,vss)) + 0.05)
-Bs3 vss s3 I = 1f*3.208/v(delay,vss)*(v(t3,vss) - v(s3,vss))/(abs(v(t3,vss) - v(s3,vss)) + 0.05)
-Bs4 vss s4 I = 1f*3.208/v(delay,vss)*(v(t4,vss) - v(s4,vss))/(abs(v(t4,vss) - v(s4,vss)) + 0.05)
-Bs5 vss s5 I = 1f*3.208/v(delay,vss)*(v(t5,vss) - v(s5,vss))/(abs(v(t5,vss) - v(s5,vss)) + 0.05)
-Bs6 vss s6 I = 1f*3.208/v(delay,vss)*(v(t6,vss) - v(s6,vss))/(abs(v(t6,vss) - v(s6,vss)) + 0.05)
-Bs7 vss s7 I = 1f*3.208/v(delay,vss)*(v(t7,vss) - v(s7,vss))/(abs(v(t7,vss) - v(s7,vss)) + 0.05)
+Btw tw vss V = 0.5*(1 + tanh((v(s4,vss) - 0.5)/0.002))
+Btc tc vss V = 0.5*(1 + tanh((v(sc,vss) - 0.5)/0.002))
+Bs1 vss s1 I = 1f*0.5347*(v(t1,vss) - v(s1,vss))/(abs(v(t1,vss) - v(s1,vss)) + 0.05)
++ /(v(t1,vss) > v(s1,vss) ? v(chain_rise,vss) : v(chain_fall,vss))
+Bs2 vss s2 I = 1f*0.5347*(v(t2,vss) - v(s2,vss))/(abs(v(t2,vss) - v(s2,vss)) + 0.05)
++ /(v(t2,vss) > v(s2,vss) ? v(chain_rise,vss) : v(chain_fall,vss))
+Bs3 vss s3 I = 1f*0.5347*(v(t3,vss) - v(s3,vss))/(abs(v(t3,vss) - v(s3,vss)) + 0.05)
++ /(v(t3,vss) > v(s3,vss) ? v(chain_rise,vss) : v(chain_fall,vss))
+Bs4 vss s4 I = 1f*0.5347*(v(t4,vss) - v(s4,vss))/(abs(v(t4,vss) - v(s4,vss)) + 0.05)
++ /(v(t4,vss) > v(s4,vss) ? v(chain_rise,vss) : v(chain_fall,vss))
+Bsw vss sw I = 1f*0.6693*(v(tw,vss) - v(sw,vss))/(abs(v(tw,vss) - v(sw,vss)) + 0.05)
++ /(v(tw,vss) > v(sw,vss) ? {win_rise} : {win_fall})
+Bsc vss sc I = 1f*0.5347*(v(tw,vss) - v(sc,vss))/(abs(v(tw,vss) - v(sc,vss)) + 0.05)
++ /(v(tw,vss) > v(sc,vss) ? v(branch_rise,vss) : v(branch_fall,vss))
+Bswc vss swc I = 1f*0.6693*(v(tc,vss) - v(swc,vss))/(abs(v(tc,vss) - v(swc,vss)) + 0.05)
++ /(v(tc,vss) > v(swc,vss) ? {winc_rise} : {winc_fall})
 Cs1 s1 vss 1f
 Cs2 s2 vss 1f
 Cs3 s3 vss 1f
 Cs4 s4 vss 1f
-Cs5 s5 vss 1f
-Cs6 s6 vss 1f
-Cs7 s7 vss 1f
+Csw sw vss 1f
+Csc sc vss 1f
+Cswc swc vss 1f
 Rs1 s1 vss 1g
 Rs2 s2 vss 1g
 Rs3 s3 vss 1g
 Rs4 s4 vss 1g
-Rs5 s5 vss 1g
-Rs6 s6 vss 1g
-Rs7 s7 vss 1g
+Rsw sw vss 1g
+Rsc sc vss 1g
+Rswc swc vss 1g
 
 * Drive the outputs
-Bwin win vss V = v(vdd,vss)*v(s6,vss)
-Bwinc winc vss V = v(vdd,vss)*v(s7,vss)
+Bwin win vss V = v(vdd,vss)*v(sw,vss)
+Bwinc winc vss V = v(vdd,vss)*(1 - v(swc,vss))
 
 .ends delay_line
