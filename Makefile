@@ -3,7 +3,7 @@
 CORNER ?= tt
 export CORNER
 
-.PHONY: plots netlists all test chain chain-behavioural trim line surf pd div signoff clean
+.PHONY: plots netlists all test chain chain-split chain-stepcheck chain-behavioural trim line surf pd div signoff clean
 
 all: build/bin/crasurf-meas
 
@@ -13,9 +13,17 @@ all: build/bin/crasurf-meas
 # Unit tests of the measurements and the logic
 test: meas-test rtl-test
 
-# Transistor chain at one corner
+# Whole transistor chain with both phase steps at one corner
 chain: build/bin/crasurf-meas
+	bash benches/chain_full.sh
+
+# Chain bench as sign-off runs it: fitted settling run and ten transistor reference cycles
+chain-split: build/bin/crasurf-meas
 	bash benches/chain.sh
+
+# Step response of the settling run against the transistor chain, after make chain-split
+chain-stepcheck: build/bin/crasurf-meas
+	bash benches/chain_stepcheck.sh
 
 # Four-hop chain with behavioural stand-ins (SWAP="surf_inv ..." puts real blocks in)
 chain-behavioural: build/bin/crasurf-meas

@@ -80,6 +80,10 @@ last_ps=$(awk 'END { printf "%d", $1 * 1e12 }' "$run_dir/chain_fit.dat")
 sed 's/^/# fit: /' "$run_dir/standin.txt"
 fitted() { sed -n "s/^$1 = //p" "$run_dir/standin.txt"; }
 
+# Check that the fit stage has settled, since the reference start copies its state
+awk -v drift="$(fitted stage_drift_ps)" 'BEGIN { if (!(drift <= 0.5 && drift >= -0.5)) {
+  print "chain: the fit stage still drifts by " drift " ps over its last cycles" > "/dev/stderr"; exit 1 } }'
+
 # Check that every stand-in stage has time left for its own delay
 awk -v w="$(fitted line_win_rise_ps)" -v x="$(fitted line_win_fall_ps)" -v wc="$(fitted line_winc_rise_ps)" \
     -v xc="$(fitted line_winc_fall_ps)" -v dr="$(fitted line_d_rise_ps)" -v df="$(fitted line_d_fall_ps)" \

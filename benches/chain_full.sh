@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# Transistor chain bench
+# Whole transistor chain, both phase steps
 set -euo pipefail
 source "$(dirname "$0")/lib/env.sh"
 

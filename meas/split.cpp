@@ -41,8 +41,10 @@ standin (every option required unless marked optional):
  logic is clk_logic less the last sout rising crossing, en is sample_en less the
  last sout falling crossing, slew is the mean 20 to 80% time of sample_en and
  cin_ff is taken like the line's. stage_delay_ps is the mean of stage-out less
- the last stage-in crossing of the other direction. Every figure is a mean over
- the crossings after T0, and each needs two at least, the divider's one.
+ the last stage-in crossing of the other direction, and stage_drift_ps the
+ larger change of either polarity's stage delay from the first crossing after
+ T0 to the last. Every figure is a mean over the crossings after T0, and each
+ needs two at least, the divider's one.
 
 state:
   --table FILE        table written with wrdata all (required)
@@ -324,6 +326,7 @@ std::vector<std::string> run_standin(const Options& options)
     const Trace input = table.trace(required(options, "stage-in"));
     const Trace output = table.trace(required(options, "stage-out"));
     std::vector<double> stage;
+    double drift = 0.0;
     for (const bool rise : {true, false}) {
         const auto delays = since_last(after(crossings(input, level, rise ? Edge::falling : Edge::rising), begin),
                                        after(crossings(output, level, rise ? Edge::rising : Edge::falling), begin),
@@ -331,8 +334,11 @@ std::vector<std::string> run_standin(const Options& options)
         const double delay = mean_of(delays, 2, std::string("stage delay ") + (rise ? "rise" : "fall"));
         lines.figure(std::string("stage_delay_") + (rise ? "rise" : "fall") + "_ps", delay * 1e12);
         stage.push_back(delay);
+        if (std::abs(delays.back() - delays.front()) > std::abs(drift))
+            drift = delays.back() - delays.front();
     }
     lines.figure("stage_delay_ps", (stage[0] + stage[1]) / 2 * 1e12);
+    lines.figure("stage_drift_ps", drift * 1e12);
     return lines.text;
 }
 

@@ -56,7 +56,7 @@ figure.savefig(out / "tuning.png")
 
 # Plot the hop phases through the two source steps at tt
 print("plot: lock transient at tt")
-table = runs / "tt" / "chain.dat"
+table = runs / "tt" / "chain_settle.dat"
 if not table.exists():
     sys.exit(f"plot: {table} is missing")
 vdd = 0.70
@@ -73,7 +73,8 @@ for hop, signal in enumerate(("v(xchain.hop1)", "v(xchain.hop2)", "v(xchain.hop3
         axes.plot(range(count), [value - base for value in phase], style, label=f"hop {hop} {direction}")
 axes.set_xlabel("source cycle")
 axes.set_ylabel("phase less its final value (ps)")
-axes.set_title("Four-hop chain, +-0.3 T/2 source steps at cycles 10 and 60 (schematic, tt)")
+axes.set_title("Four-hop chain, +-0.3 T/2 source steps at cycles 10 and 60 (settling run, tt,\n"
+                "behavioural delay_line and div8 fitted at tt, other blocks schematic)")
 axes.title.set_fontsize(9)
 axes.grid(True, alpha=0.3)
 axes.legend(fontsize=6, ncol=2)

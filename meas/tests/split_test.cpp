@@ -191,6 +191,7 @@ void test_standin()
     check_near("sample_en edges 6 and 12 ps", good, "div_slew_ps", 9, 0.01);
     check_near("stage delay 100 and 98 ps", good, "stage_delay_ps", 99, 0.01);
     check_near("stage delay of a rising output", good, "stage_delay_rise_ps", 100, 0.01);
+    check_near("a steady stage does not drift", good, "stage_drift_ps", 0, 0.01);
 
     // Swap the ammeter, drop a column, and start past the last edge
     const std::string reversed = write_table(
