@@ -6,11 +6,11 @@ source "$(dirname "$0")/lib/env.sh"
 period_ps=${PERIOD_PS:-250}
 lead_cycles=2
 after_cycles=${AFTER_CYCLES:-30}
-step_ps=$(awk -v t="$period_ps" 'BEGIN { printf "%.3f", 0.3 * t / 2 }')
+step_ps=$(awk -v t="$period_ps" 'BEGIN { printf "%.3f", -0.3 * t / 2 }')
 split_dir=${SPLIT_DIR:-$root/build/run/chain/$corner}
 meas=${CRASURF_MEAS:-$root/build/bin/crasurf-meas}
 calc() { awk "BEGIN { printf \"%.6g\", $1 }"; }
-echo "stepcheck: corner $corner, +$step_ps ps step after $lead_cycles cycles, $after_cycles cycles after it"
+echo "stepcheck: corner $corner, $step_ps ps step after $lead_cycles cycles, $after_cycles cycles after it"
 echo "stepcheck: start state and settling run from $split_dir, run folder $run_dir"
 
 # Reuse the chain bench's reference start and settling response
@@ -20,7 +20,7 @@ done
 start_ps=$(sed -n 's/^\* .* nodes at \([0-9.]*\) ps$/\1/p' "$split_dir/reference_start.inc" | head -1)
 [ -n "$start_ps" ] || { echo "stepcheck: no start time in reference_start.inc" >&2; exit 1; }
 
-# Write the transistor chain with the source stepped after the lead cycles
+# Write the transistor chain with the source stepped early after the lead cycles
 # Source edges keep the fit run's grid (edge k at 100 + k T/2 ps), started at the same time as the reference run.
 stop_ps=$(calc "($lead_cycles + $after_cycles + 0.5) * $period_ps")
 first_step=$(awk -v t="$period_ps" -v from="$start_ps" -v lead="$lead_cycles" 'BEGIN {
@@ -48,12 +48,13 @@ run_deck chain_reference.sp
 awk -v stop="$stop_ps" 'END { if ($1 * 1e12 < stop - 1) { print "stepcheck: run stopped short" > "/dev/stderr"; exit 1 } }' \
   "$run_dir/chain_reference.dat"
 
-# Compare the transistor response with the settling run's first step, cycle by cycle
-# Each response is taken from its own mean over its last 16 cycles, so the settled chain must be reached in both.
+# Compare the transistor response with the settling run's second step, cycle by cycle
+# That step is the same -0.3 T/2 and starts from a chain settled for 50 cycles, while the first comes 10 cycles after
+# the zero start. Each response is taken from its own mean over its last 16 cycles.
 hops="v(xchain.hop1),v(xchain.hop2),v(xchain.hop3),v(hop4)"
 "$meas" settle --table "$run_dir/chain_reference.dat" --vdd "$vdd" --period-ps "$period_ps" --source 'v(src)' \
   --hop "$hops" --step-times-ns "$step_ns" --steps-ps "$step_ps" --phase-out "$run_dir/transistor_phase.txt" \
   | sed 's/^/# transistors: /'
-awk '$1 == "#" || $2 == 1' "$split_dir/settle_phase.txt" > "$run_dir/settling_phase.txt"
+awk '$1 == "#" { print; next } $2 == 2 { $2 = 1; print }' "$split_dir/settle_phase.txt" > "$run_dir/settling_phase.txt"
 "$meas" stepdiff --first "$run_dir/settling_phase.txt" --second "$run_dir/transistor_phase.txt" --step-ps "$step_ps"
 echo "# cpu_seconds $(awk '{ print $14 + $15 + $16 + $17 }' /proc/$$/stat | awk -v hz="$(getconf CLK_TCK)" '{ printf "%.0f", $1 / hz }')"

@@ -45,9 +45,17 @@ names the run that made it. Rows that are not met yet are on the pending list, s
 
 ### Chain and loop
 
-The chain figures come from the chain bench (`benches/chain.sh`) as run by `signoff run signoff/crasurf.toml` in CI,
-and the trim figures from the trim bench (`benches/trim.sh`) in the same run. Both are transistor schematics. The
-trim bench closes one transistor stage through surf_ctrl in Icarus.
+The chain bench (`benches/chain.sh`) is the specification's two-run split, because the whole four-hop transistor
+chain takes 27 to 31 CPU minutes a corner. A settling run, with the delay line and divider behavioural and fitted to
+one transistor stage at the same corner and code, gives settle_cycles. Ten reference cycles of the whole transistor
+chain, started in lock at the same codes, give hops_locked, static_error_ps and power_mw. Each figure is printed with
+a line that names its run, and the split is described in the note on the two-run chain split. The whole transistor
+chain with both steps stays a make target (`make chain`).
+
+The table below comes from the whole transistor chain as run by `signoff run signoff/crasurf.toml` in CI before the
+split, and the trim figures from the trim bench (`benches/trim.sh`) in the same run. Both are transistor schematics.
+The trim bench closes one transistor stage through surf_ctrl in Icarus. The split's own figures, from runs by hand,
+are in the note on the two-run chain split.
 
 | row | limit | tt | ss | ff |
 |---|---|---|---|---|
@@ -93,13 +101,15 @@ SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that everything th
 Two commands do all the set-up on a fresh machine:
 
 ```
-make chain     # builds the measurement tool and runs the transistor chain at tt (CORNER=ss or ff for the others)
+make chain     # builds the measurement tool and runs the whole transistor chain at tt (CORNER=ss or ff for the others)
 make test      # builds and runs the unit tests of the measurements and the logic
 ```
 
 | target | what it runs |
 |---|---|
-| make chain | benches/chain.sh: block characterisation, code pick, the four-hop transistor chain with two phase steps |
+| make chain | benches/chain_full.sh: block characterisation, code pick, the whole four-hop transistor chain with two phase steps (about 30 CPU minutes) |
+| make chain-split | benches/chain.sh, the chain bench of sign-off: characterisation, code pick, fit run, settling run and ten transistor reference cycles |
+| make chain-stepcheck | benches/chain_stepcheck.sh: after make chain-split, the transistor chain through the first step against the settling run |
 | make trim | benches/trim.sh: one transistor stage closed through surf_ctrl in Icarus (d_cosim) |
 | make chain-behavioural | benches/behavioural.sh: the chain with behavioural stand-ins; SWAP="surf_inv bbpd" puts transistor blocks in |
 | make line, surf, pd, div | block benches: D against code, g(s), detector offset, divider timing |
@@ -111,7 +121,9 @@ gives them.
 ## Plots
 
 Both plots come from the chain bench folders of the sign-off run in CI (schematic) and are drawn by `make plots`,
-which reads build/signoff/crasurf/spec/chain after a `make signoff` and needs matplotlib from PyPI.
+which reads build/signoff/crasurf/spec/chain after a `make signoff` and needs matplotlib from PyPI. The lock plot
+below is from the whole transistor chain of the sign-off run before the split. `make plots` now draws it from the
+settling run, whose delay line and divider are behavioural, and its title says so.
 
 ![D against code at tt, ss and ff](doc/plots/tuning.png)
 

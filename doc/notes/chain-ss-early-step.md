@@ -27,3 +27,11 @@ Not made yet, and the lock and settling rows stay open at ss. The operating poin
 centre at ss, which needs a window that follows D rather than the inverter's own speed (the note on the surfing
 window over corners), or a shorter held-edge lag from a faster output swing. The review case on the ss cold start
 asks for a faster weak path at ss for its own reason, and both will be taken together.
+
+## In the two-run split
+
+The settling run of the split chain bench at ss (run by hand, blocks before the redesign, code band 0 fine 22, delay
+line and divider behavioural and fitted at ss) loses the same pulse at every hop, 196 crossings of 198, so
+settle_cycles reads 50, the whole segment. The ten reference cycles of the whole transistor chain at ss have no step
+and keep every edge, with all four hops locked and a static error of −3.31 ps. Not fixed here; the fix is the block
+redesign.

@@ -36,3 +36,26 @@ the CI time at about 40 minutes of wall time. The specification allows the two-r
 run and ten transistor cycles) where the chain passes 30 minutes a corner. The ss chain is the first to need it.
 The characterisation inside the chain bench runs the line bench over 50 codes, which could shrink to the band ends
 that the code pick reads.
+
+## Two-run chain split
+
+The chain bench of sign-off is now the two-run split (the note on the two-run chain split). The table gives the CPU
+seconds that each bench printed for its parts, runs of `bash benches/chain.sh` by hand with the blocks before the
+redesign. The settling and reference runs go side by side, so their split between the two comes from the wall time of
+each, which on a free core is its CPU time.
+
+| part | tt | ss | ff | budget |
+|---|---|---|---|---|
+| characterisation and code pick (line band ends, detector offset) | 708 | 738 | FFCHAR | 300 |
+| fit run, one transistor stage for 14 cycles, and the stand-in figures | 42 | 43 | FFFIT | |
+| start state for the reference run (five `crasurf-meas state` calls on the fit table) | about 11 | about 12 | | |
+| settling run, 110 cycles, behavioural line and divider | about 194 | about 213 | | |
+| reference run, ten cycles of the whole transistor chain | about 128 | about 130 | | |
+| settling and reference runs with their measurements | 333 | 351 | FFSPLIT | 600 |
+| whole bench | 1083 | 1132 | FFALL | 900 |
+
+Against the whole chain bench of the last sign-off run (2386 to 2744 s a corner), the split saves about 1300 to 1600 CPU
+seconds a corner, and the fit and both runs stay within the architecture's 10 CPU minutes. The characterisation
+now costs more than both runs together. It is the line bench, which reruns at 500 ps the 17 band-end codes that lose
+or smear edges at 250 ps. The step check (`make chain-stepcheck`, 32 cycles of the whole transistor chain) took
+STEPCPU s at tt and is not part of sign-off.

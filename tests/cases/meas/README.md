@@ -49,3 +49,20 @@ The block bench cases check the measurements that the line, surfing, detector an
 | div | T = 250 ps, clk_logic and sample_en every 8 cycles, sample_en 20 ps after sout falls and 200 ps wide, winc rising 70 ps after it | div_ratio 8, en_width_cycles 0.8, clk_to_en_ps 20, gap_before_ps 70, gap_after_ps 130, gap_ps 70, winc_low_margin_ps 55, logic_to_fire_cycles 5.74, div_power_uw 7, pd_power_uw 1.4 |
 | div, winc 80 ps later | | gap_before_ps 150, gap_ps 50 |
 | div, sample_en never falls | | refused |
+
+The two-run split cases are built by `build/bin/split-test`, which `make meas-test` also runs, in the same way.
+
+| case | settings | expected result |
+|---|---|---|
+| standin | win 100 ps after a rising sout with a 10 ps ramp and 104 ps after a falling one with a 20 ps ramp, winc 15 and 18 ps later, 0.3 fC into the line on a rising swing and 0.2 fC out on a falling one, clk_logic 70 and 75 ps after sout rises, sample_en 30 and 35 ps after sout falls, the stage's far end 100 and 98 ps after its input | d 100 and 104 ps, tauc 15 and 18 ps, win 6 and 12 ps, line charge 0.3 and −0.2 fC, cin 0.357 fF, divider 70, 75, 30 and 35 ps, stage delay 99 ps, drift 0 |
+| standin, current reversed, a missing column, no edge after T0 | | refused |
+| state | nodes xs1.a, v(xs1.xline.n1), out1 and out10, a device node and a branch current, row at 4.25 ps | xs1.a and xs1.xline.n1 renamed under xchain.xs2 and interpolated, out1 to xchain.out2 alone, three nodes |
+| state, a FROM that names nothing, a time past the table, an item without = | | refused |
+| reference | two hops over 10 counted cycles, e of +2 and −3 ps, one decision each that follows e, supply −1 mA | two locked, static_error_ps −3 in either hop order, power_mw 0.7 |
+| reference, e of +3.5 and −2 ps | | static_error_ps 3.5 |
+| reference, decisions against e | | none locked |
+| reference, one pulse lost at hop 2 | | hop 2 counts 18 edges and is not locked, hop 1 is |
+| reference, counted cycles past the table, a missing column, a garbled table | | refused |
+| settle | hop 4 phase error 37.5 exp(−n/τ) ps after each step, τ = 4 for both edges, then 5 for either | settle_cycles 12, then 15 |
+| stepdiff | τ = 4 against τ = 5 | 8.1 % of the step, in either order, 0 against itself |
+| stepdiff, other hops, a garbled row, a step time that misses the step | | refused |

@@ -1,0 +1,86 @@
+# Chain bench as a two-run split
+
+The whole four-hop transistor chain with both phase steps takes 27 to 31 CPU minutes a corner, so the chain bench
+that sign-off runs (`benches/chain.sh`) is the specification's two-run split. A settling run with the delay line and
+divider behavioural gives settle_cycles, and ten reference cycles of the whole transistor chain give hops_locked,
+static_error_ps and power_mw. Every figure is printed under a line that names its run. The whole chain stays a make
+target (`make chain`, benches/chain_full.sh).
+
+## Runs
+
+Each run is at the bench's own corner and at the code that the code pick gives, the same code in every stage.
+
+| run | what is transistors | what it gives |
+|---|---|---|
+| characterisation and code pick | line (band ends) and detector benches | band and fine |
+| fit run, 14 cycles | one stage behind hop 0, hop 1 loaded by a surf_inv input | the stand-ins' parameters and the start state |
+| settling run, 110 cycles, ±0.3·T/2 steps at cycles 10 and 60 | surf_inv, bbpd, hop buffers, hop wires | settle_cycles |
+| reference run, 10 cycles, no step | every block (spice/surf_chain.sp) | hops_locked, static_error_ps, power_mw |
+
+The fit stage is spice/surf_stage.sp with a 0 V ammeter in front of the line's input and one in front of the
+divider's. `crasurf-meas standin` reads the last four cycles (the divider's outputs from cycle 4 on) and gives, for
+each sout polarity, D (sout to win), τ_c (win to winc), the 20 to 80% times of win and winc, and the charge that the
+line takes over a swing. For the divider it gives clk_logic from the rising sout edge, sample_en from the falling
+one, the 20 to 80% time of sample_en and its charge. The bench writes these as the global parameters of
+spice/behavioural/delay_line.sp and div8.sp, and puts the measured charge over vdd on each stand-in's input as a
+capacitor. Because the charge is measured at the held code, the line's band-switched load on sout is included at
+every corner. No value is set by hand for a corner.
+
+The reference run starts in lock without a lead-in. Stage k sees the fit stage's input delayed by k − 1 stage delays
+less half a period each (every stage inverts), so every node of stage k, its hop and its next input is copied from the
+fit run at that much earlier in its last cycle (`crasurf-meas state`), and the source side at the start time itself.
+ngspice then solves the operating point with those 782 nodes held by .ic and starts the transient from it. The bench
+fails if the fit stage's delay still moves by more than 0.5 ps over its last four cycles. A hop counts as locked in the
+reference run when it makes 20 crossings in the ten counted cycles and every latched decision with |e| above 1 ps
+has the sign of e. sample_en is high once in eight cycles, so each hop latches one decision in the ten cycles.
+
+## Figures
+
+All from runs of `bash benches/chain.sh` by hand, old blocks (hop buffer and line before the redesign), 4 GHz.
+
+| figure | run | tt | ss | ff |
+|---|---|---|---|---|
+| code | code pick | band 1 fine 19 | band 0 fine 22 | |
+| hops_locked | reference run, transistors | 4 | 4 | |
+| settle_cycles | settling run, behavioural line and divider | 12 | 50, edges lost | |
+| static_error_ps | reference run, transistors | −1.525 | −3.313 | |
+| power_mw | reference run, transistors | 0.5407 | 0.4619 | |
+| largest e pk-pk over the ten cycles (ps) | reference run, transistors | 0.041 | 0.163 | |
+
+The same figures from the whole transistor chain of the sign-off run before the split were 4 locked, 12 cycles,
+−1.53 ps and 0.54 mW at tt, and −3.32 ps at ss with edges lost. At ss the settling run loses one pulse at every hop
+after the −0.3·T/2 step (196 crossings of 198), as the whole transistor chain did. That is the fault in the note on
+the lost edge at the early step at ss, which the block redesign addresses, and settle_cycles then counts the whole
+segment. The reference run has no step and keeps every edge at ss.
+
+Fitted values (fit run, transistors):
+
+| value | tt rise, fall | ss rise, fall | ff rise, fall |
+|---|---|---|---|
+| D (ps) | 107.87, 107.26 | 109.94, 108.48 | |
+| τ_c (ps) | 18.12, 18.31 | 17.02, 17.42 | |
+| win 20 to 80% (ps) | 18.22, 16.22 | 17.00, 14.37 | |
+| winc 20 to 80% (ps) | 17.93, 22.03 | 16.80, 22.59 | |
+| line input (fF) | 0.341 | 0.247 | |
+| clk_logic, sample_en after sout (ps) | 72.0 and 72.6, 31.5 and 31.7 | 95.3 and 97.0, 40.7 and 41.5 | |
+| divider input (fF) | 0.114 | 0.082 | |
+| stage delay, input to far end of its hop (ps) | 101.2, 99.1 | 142.7, 130.8 | |
+
+## Stand-ins against the transistors
+
+`make chain-stepcheck` runs the whole transistor chain from the same start in lock through a −0.3·T/2 step after two
+cycles and 30 cycles on (benches/chain_stepcheck.sh). It compares φ(k, n) less its final mean, every hop and
+polarity, with the settling run's second step, which is the same step taken from a chain settled for 50 cycles.
+`crasurf-meas stepdiff` prints the largest difference as a share of the step.
+
+STEPCHECK
+
+The stand-in line senses its input at vdd/2 and has a fixed D, while the transistor line's D follows the slope of
+sout, which changes while a stage pulls an edge in. That is the main limit of the fit.
+
+## Ideal elements
+
+The behavioural line and divider of the settling run are the only ideal elements between the IP's analog blocks in a
+signed-off figure, as the specification's two-run split allows. The fit run's 0 V ammeters measure current and
+neither delay nor amplify. The reference run and the step check are transistors from the source's hop driver to the
+receiver's input.
