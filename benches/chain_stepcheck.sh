@@ -14,7 +14,7 @@ echo "stepcheck: corner $corner, $step_ps ps step after $lead_cycles cycles, $af
 echo "stepcheck: start state and settling run from $split_dir, run folder $run_dir"
 
 # Reuse the chain bench's reference start and settling response
-for file in chain_reference.inc reference_start.inc settle_phase.txt; do
+for file in chain_reference.inc reference_start.inc standin.txt chain_settle.dat; do
   [ -f "$split_dir/$file" ] || { echo "stepcheck: $split_dir/$file is missing, run the chain bench first" >&2; exit 1; }
 done
 start_ps=$(sed -n 's/^\* .* nodes at \([0-9.]*\) ps$/\1/p' "$split_dir/reference_start.inc" | head -1)
@@ -50,11 +50,21 @@ awk -v stop="$stop_ps" 'END { if ($1 * 1e12 < stop - 1) { print "stepcheck: run 
 
 # Compare the transistor response with the settling run's second step, cycle by cycle
 # That step is the same -0.3 T/2 and starts from a chain settled for 50 cycles, while the first comes 10 cycles after
-# the zero start. Each response is taken from its own mean over its last 16 cycles.
+# the zero start. The second step starts |step| later than in the chain bench, because the last late source edge
+# before it crosses at src after the chain bench's step time. Both runs pair each hop crossing with the source crossing nearest to it less k stage delays less
+# k half periods, because their edges in flight differ at the start. Each response is taken from its own mean over
+# its last 16 cycles.
+stage_ps=$(sed -n 's/^stage_delay_ps = //p' "$split_dir/standin.txt")
+[ -n "$stage_ps" ] || { echo "stepcheck: no stage delay in $split_dir/standin.txt" >&2; exit 1; }
+pairs=$(awk -v d="$stage_ps" -v t="$period_ps" 'BEGIN { for (k = 1; k <= 4; k++) printf "%s%.3f", (k > 1 ? "," : ""), k * (d - t / 2) }')
 hops="v(xchain.hop1),v(xchain.hop2),v(xchain.hop3),v(hop4)"
 "$meas" settle --table "$run_dir/chain_reference.dat" --vdd "$vdd" --period-ps "$period_ps" --source 'v(src)' \
-  --hop "$hops" --step-times-ns "$step_ns" --steps-ps "$step_ps" --phase-out "$run_dir/transistor_phase.txt" \
-  | sed 's/^/# transistors: /'
-awk '$1 == "#" { print; next } $2 == 2 { $2 = 1; print }' "$split_dir/settle_phase.txt" > "$run_dir/settling_phase.txt"
+  --hop "$hops" --step-times-ns "$step_ns" --steps-ps "$step_ps" --pair-delays-ps "$pairs" \
+  --phase-out "$run_dir/transistor_phase.txt" | sed 's/^/# transistors: /'
+"$meas" settle --table "$split_dir/chain_settle.dat" --vdd "$vdd" --period-ps "$period_ps" --source 'v(src)' \
+  --hop "$hops" --step-times-ns "$(calc "(100 + 10 * $period_ps - $period_ps / 4) / 1000"),$(calc "(100 + 60 * $period_ps - $period_ps / 4 - $step_ps) / 1000")" \
+  --steps-ps "$(calc "-($step_ps)"),$step_ps" --pair-delays-ps "$pairs" --phase-out "$run_dir/settling_both.txt" \
+  | sed 's/^/# settling run: /'
+awk '$1 == "#" { print; next } $2 == 2 { $2 = 1; print }' "$run_dir/settling_both.txt" > "$run_dir/settling_phase.txt"
 "$meas" stepdiff --first "$run_dir/settling_phase.txt" --second "$run_dir/transistor_phase.txt" --step-ps "$step_ps"
 echo "# cpu_seconds $(awk '{ print $14 + $15 + $16 + $17 }' /proc/$$/stat | awk -v hz="$(getconf CLK_TCK)" '{ printf "%.0f", $1 / hz }')"

@@ -77,14 +77,20 @@ settle (every option required unless marked optional):
   --settle-hop K      optional, hop whose settling is reported (default the last)
   --phase-out FILE    optional, writes `hop step polarity cycle phi_ps` rows of
                       phi less its polarity's mean over the last 16 cycles
+  --pair-delays-ps DS optional, one per hop: the written phi pairs each hop
+                      crossing with the source crossing of its direction
+                      nearest to it less D, so two runs with edges in flight at
+                      different starts pair alike (default the n-th with the
+                      n-th, as for settle_cycles)
  Prints the edge count of every hop and settle_cycles as chain does.
 
 stepdiff:
   --first FILE, --second FILE  phase files written by settle (required)
   --step-ps S         step size (required)
  Compares the rows present in both files and prints stepdiff_pct, the largest
- |difference| as a share of |S|. A hop, step or polarity in one file alone,
- or no common row, fails.
+ |difference| as a share of |S|. Write both files with the same
+ --pair-delays-ps so that their cycles match. A hop, step or polarity in one
+ file alone, or no common row, fails.
 )";
 
 namespace {
@@ -99,7 +105,9 @@ const std::map<std::string, std::set<std::string>> split_options = {
     {"reference",
      {"table", "vdd", "period-ps", "source", "hop", "sout", "winc", "late", "sample-en", "supply", "from-ns",
       "cycles", "power-cycles", "latch-delay-ps"}},
-    {"settle", {"table", "vdd", "period-ps", "source", "hop", "step-times-ns", "steps-ps", "settle-hop", "phase-out"}},
+    {"settle",
+     {"table", "vdd", "period-ps", "source", "hop", "step-times-ns", "steps-ps", "settle-hop", "phase-out",
+      "pair-delays-ps"}},
     {"stepdiff", {"first", "second", "step-ps"}},
 };
 
@@ -509,6 +517,25 @@ std::vector<std::string> run_reference(const Options& options)
     return lines.text;
 }
 
+// Hop crossing less the source crossing of the same direction nearest to it less the given delay
+std::vector<Sample> paired(const Trace& hop, const Trace& source, double level, Edge edge, double delay,
+                           double period)
+{
+    const auto starts = crossings(source, level, edge);
+    std::vector<Sample> phase;
+    for (double arrival : crossings(hop, level, edge)) {
+        const auto next = std::lower_bound(starts.begin(), starts.end(), arrival - delay);
+        double nearest = NAN;
+        if (next != starts.end())
+            nearest = *next;
+        if (next != starts.begin() && (std::isnan(nearest) || arrival - delay - *(next - 1) < nearest - arrival + delay))
+            nearest = *(next - 1);
+        if (!std::isnan(nearest) && std::abs(arrival - delay - nearest) <= period / 2)
+            phase.push_back({nearest, arrival - nearest});
+    }
+    return phase;
+}
+
 std::vector<std::string> run_settle(const Options& options)
 {
     const Table table = Table::load(required(options, "table"));
@@ -530,6 +557,14 @@ std::vector<std::string> run_settle(const Options& options)
         step_sizes.push_back(parse_number(item, "--steps-ps") * 1e-12);
     if (step_sizes.size() != steps.size())
         throw Error("--steps-ps and --step-times-ns differ in length");
+
+    std::vector<double> pair_delays;
+    if (options.count("pair-delays-ps")) {
+        for (const std::string& item : split_list(options.at("pair-delays-ps"), "--pair-delays-ps"))
+            pair_delays.push_back(parse_number(item, "--pair-delays-ps") * 1e-12);
+        if (pair_delays.size() != hops.size())
+            throw Error("--pair-delays-ps needs one delay per hop");
+    }
 
     const Trace source = table.trace(required(options, "source"));
     const auto source_edges = all_crossings(source, level);
@@ -556,10 +591,15 @@ std::vector<std::string> run_settle(const Options& options)
 
         // Write phi less its final mean, each polarity apart
         const PolarPhase phase = hop_phase(far_end, source, level);
+        const PolarPhase written = pair_delays.empty() ? phase
+                                                       : PolarPhase{paired(far_end, source, level, Edge::rising,
+                                                                           pair_delays[k], period),
+                                                                    paired(far_end, source, level, Edge::falling,
+                                                                           pair_delays[k], period)};
         if (phase_file)
             for (std::size_t i = 0; i < steps.size(); ++i)
                 for (const bool rise : {true, false}) {
-                    const auto values = in_segment(rise ? phase.rising : phase.falling, steps[i]);
+                    const auto values = in_segment(rise ? written.rising : written.falling, steps[i]);
                     const double final_mean = mean(last(values, final_cycles, "phase"));
                     for (std::size_t n = 0; n < values.size(); ++n)
                         phase_file << k + 1 << ' ' << i + 1 << ' ' << (rise ? "rise" : "fall") << ' ' << n << ' '

@@ -403,6 +403,23 @@ void test_settle()
     check_near("stepdiff finds the largest gap", diff, "stepdiff_pct", worst * 100, 0.05);
     const Result back = run({"stepdiff", "--first", slow, "--second", quick, "--step-ps", "-37.5"});
     check_near("stepdiff is the same either way round", back, "stepdiff_pct", worst * 100, 0.05);
+    // Pair by delay, within a quarter period of 205 ps and one period further
+    const std::string table = write_settling("settle_paired.dat", 4, 4);
+    auto paired_at = [&](const std::string& delay) {
+        const std::string out = (scratch / ("paired_" + delay + ".txt")).string();
+        auto arguments = settle_arguments(table, out);
+        arguments.push_back("--pair-delays-ps");
+        arguments.push_back(delay);
+        check("settle pairs at " + delay + " ps", run(arguments).code == 0);
+        return out;
+    };
+    const std::string near = paired_at("205");
+    const std::string later = paired_at("265");
+    const std::string far = paired_at("455");
+    const Result alike = run({"stepdiff", "--first", near, "--second", later, "--step-ps", "37.5"});
+    check_near("pairing at 205 and 265 ps takes the same source edges", alike, "stepdiff_pct", 0, 1e-9);
+    const Result apart = run({"stepdiff", "--first", near, "--second", far, "--step-ps", "37.5"});
+    check("pairing a period further moves the response by a cycle", figure(apart, "stepdiff_pct") > 20, apart.text);
     const Result same = run({"stepdiff", "--first", quick, "--second", quick, "--step-ps", "37.5"});
     check_near("a response against itself differs by 0", same, "stepdiff_pct", 0, 1e-9);
 

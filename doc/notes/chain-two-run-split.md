@@ -71,9 +71,21 @@ Fitted values (fit run, transistors):
 `make chain-stepcheck` runs the whole transistor chain from the same start in lock through a −0.3·T/2 step after two
 cycles and 30 cycles on (benches/chain_stepcheck.sh). It compares φ(k, n) less its final mean, every hop and
 polarity, with the settling run's second step, which is the same step taken from a chain settled for 50 cycles.
-`crasurf-meas stepdiff` prints the largest difference as a share of the step.
+`crasurf-meas stepdiff` prints the largest difference as a share of the step. Both runs pair each hop crossing with
+the source crossing of its direction nearest to it less k(Δ − T/2), Δ being the fit run's stage delay, because the
+reference start has edges in flight and the zero start has not, and the n-th crossing of one run is then not the n-th
+of the other.
 
-STEPCHECK
+At tt (run by hand after the chain bench at tt, 337 CPU seconds) the largest difference is 4.49 ps, 12.0 % of the
+37.5 ps step, at hop 1's falling far end in the first cycle after the step (19.24 ps in the settling run, 14.76 ps on
+transistors). Every other hop, polarity and cycle differs by 2.5 ps (6.6 %) or less. Hop 4 settles in 11 cycles in
+the settling run and in 10 on transistors. The settling run's first step comes 10 cycles after its zero start, while
+hop 4 still moves, so it was not compared. Neither ss nor ff was checked.
+
+| hop 4, rising far end, cycles after the step | 0 | 2 | 4 | 6 | 8 | 10 |
+|---|---|---|---|---|---|---|
+| settling run (ps) | 35.32 | 35.72 | 26.07 | 12.93 | 5.22 | 1.80 |
+| transistors (ps) | 37.73 | 36.59 | 23.72 | 11.37 | 4.77 | 1.81 |
 
 The stand-in line senses its input at vdd/2 and has a fixed D, while the transistor line's D follows the slope of
 sout, which changes while a stage pulls an edge in. That is the main limit of the fit.

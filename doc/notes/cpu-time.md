@@ -58,4 +58,4 @@ Against the whole chain bench of the last sign-off run (2386 to 2744 s a corner)
 seconds a corner, and the fit and both runs stay within the architecture's 10 CPU minutes. The characterisation
 now costs more than both runs together. It is the line bench, which reruns at 500 ps the 17 band-end codes that lose
 or smear edges at 250 ps. The step check (`make chain-stepcheck`, 32 cycles of the whole transistor chain) took
-STEPCPU s at tt and is not part of sign-off.
+337 s at tt and is not part of sign-off.
