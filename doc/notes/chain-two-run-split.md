@@ -40,15 +40,15 @@ All from runs of `bash benches/chain.sh` by hand, old blocks (hop buffer and lin
 
 | figure | run | tt | ss | ff |
 |---|---|---|---|---|
-| code | code pick | band 1 fine 19 | band 0 fine 22 | |
-| hops_locked | reference run, transistors | 4 | 4 | |
-| settle_cycles | settling run, behavioural line and divider | 12 | 50, edges lost | |
-| static_error_ps | reference run, transistors | −1.525 | −3.313 | |
-| power_mw | reference run, transistors | 0.5407 | 0.4619 | |
-| largest e pk-pk over the ten cycles (ps) | reference run, transistors | 0.041 | 0.163 | |
+| code | code pick | band 1 fine 19 | band 0 fine 22 | band 3 fine 3 |
+| hops_locked | reference run, transistors | 4 | 4 | 4 |
+| settle_cycles | settling run, behavioural line and divider | 12 | 50, edges lost | 12 |
+| static_error_ps | reference run, transistors | −1.525 | −3.313 | −1.333 |
+| power_mw | reference run, transistors | 0.5407 | 0.4619 | 0.6537 |
+| largest e pk-pk over the ten cycles (ps) | reference run, transistors | 0.041 | 0.163 | 0.217 |
 
 The same figures from the whole transistor chain of the sign-off run before the split were 4 locked, 12 cycles,
-−1.53 ps and 0.54 mW at tt, and −3.32 ps at ss with edges lost. At ss the settling run loses one pulse at every hop
+−1.53 ps and 0.54 mW at tt, −3.32 ps at ss with edges lost, and 4 locked, 13 cycles and −1.33 ps at ff. At ss the settling run loses one pulse at every hop
 after the −0.3·T/2 step (196 crossings of 198), as the whole transistor chain did. That is the fault in the note on
 the lost edge at the early step at ss, which the block redesign addresses, and settle_cycles then counts the whole
 segment. The reference run has no step and keeps every edge at ss.
@@ -57,14 +57,14 @@ Fitted values (fit run, transistors):
 
 | value | tt rise, fall | ss rise, fall | ff rise, fall |
 |---|---|---|---|
-| D (ps) | 107.87, 107.26 | 109.94, 108.48 | |
-| τ_c (ps) | 18.12, 18.31 | 17.02, 17.42 | |
-| win 20 to 80% (ps) | 18.22, 16.22 | 17.00, 14.37 | |
-| winc 20 to 80% (ps) | 17.93, 22.03 | 16.80, 22.59 | |
-| line input (fF) | 0.341 | 0.247 | |
-| clk_logic, sample_en after sout (ps) | 72.0 and 72.6, 31.5 and 31.7 | 95.3 and 97.0, 40.7 and 41.5 | |
-| divider input (fF) | 0.114 | 0.082 | |
-| stage delay, input to far end of its hop (ps) | 101.2, 99.1 | 142.7, 130.8 | |
+| D (ps) | 107.87, 107.26 | 109.94, 108.48 | 107.17, 107.17 |
+| τ_c (ps) | 18.12, 18.31 | 17.02, 17.42 | 18.51, 18.22 |
+| win 20 to 80% (ps) | 18.22, 16.22 | 17.00, 14.37 | 19.19, 17.55 |
+| winc 20 to 80% (ps) | 17.93, 22.03 | 16.80, 22.59 | 18.27, 21.36 |
+| line input (fF) | 0.341 | 0.247 | 0.402 |
+| clk_logic, sample_en after sout (ps) | 72.0 and 72.6, 31.5 and 31.7 | 95.3 and 97.0, 40.7 and 41.5 | 56.1 and 56.0, 24.9 and 24.8 |
+| divider input (fF) | 0.114 | 0.082 | 0.135 |
+| stage delay, input to far end of its hop (ps) | 101.2, 99.1 | 142.7, 130.8 | 69.0, 70.5 |
 
 ## Stand-ins against the transistors
 

@@ -46,16 +46,17 @@ each, which on a free core is its CPU time.
 
 | part | tt | ss | ff | budget |
 |---|---|---|---|---|
-| characterisation and code pick (line band ends, detector offset) | 708 | 738 | FFCHAR | 300 |
-| fit run, one transistor stage for 14 cycles, and the stand-in figures | 42 | 43 | FFFIT | |
-| start state for the reference run (five `crasurf-meas state` calls on the fit table) | about 11 | about 12 | | |
-| settling run, 110 cycles, behavioural line and divider | about 194 | about 213 | | |
-| reference run, ten cycles of the whole transistor chain | about 128 | about 130 | | |
-| settling and reference runs with their measurements | 333 | 351 | FFSPLIT | 600 |
-| whole bench | 1083 | 1132 | FFALL | 900 |
+| characterisation and code pick (line band ends, detector offset) | 708 | 738 | 345 | 300 |
+| fit run, one transistor stage for 14 cycles, and the stand-in figures | 42 | 43 | 46 | |
+| start state for the reference run (five `crasurf-meas state` calls on the fit table) | about 11 | about 12 | about 10 | |
+| settling run, 110 cycles, behavioural line and divider | about 194 | about 213 | about 165 | |
+| reference run, ten cycles of the whole transistor chain | about 128 | about 130 | about 111 | |
+| settling and reference runs with their measurements | 333 | 351 | 284 | 600 |
+| whole bench | 1083 | 1132 | 675 | 900 |
 
-Against the whole chain bench of the last sign-off run (2386 to 2744 s a corner), the split saves about 1300 to 1600 CPU
-seconds a corner, and the fit and both runs stay within the architecture's 10 CPU minutes. The characterisation
-now costs more than both runs together. It is the line bench, which reruns at 500 ps the 17 band-end codes that lose
-or smear edges at 250 ps. The step check (`make chain-stepcheck`, 32 cycles of the whole transistor chain) took
-337 s at tt and is not part of sign-off.
+Against the whole chain bench of the last sign-off run (2482, 2671 and 2386 s at tt, ss and ff), the split saves
+about 1400 to 1700 CPU seconds a corner, and the fit and both runs stay within the architecture's 10 CPU minutes. The
+whole bench is still over its 15 minutes at tt and ss, because the characterisation costs more than both runs
+together there. It is the line bench, which reruns at 500 ps, and at ss at 1000 ps, the band-end codes that lose or
+smear edges at 250 ps (17 at tt, 15 at ss and 13 at ff). The step check (`make chain-stepcheck`, 32 cycles of the
+whole transistor chain) took 337 s at tt and is not part of sign-off.
