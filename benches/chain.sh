@@ -6,7 +6,7 @@ source "$(dirname "$0")/lib/env.sh"
 period_ps=${PERIOD_PS:-250}
 fit_cycles=14
 settle_cycles=110
-lead_cycles=${LEAD_CYCLES:-0}
+lead_cycles=0
 reference_cycles=10
 step_ps=$(awk -v t="$period_ps" 'BEGIN { printf "%.3f", 0.3 * t / 2 }')
 calc() { awk "BEGIN { printf \"%.6g\", $1 }"; }
@@ -35,7 +35,7 @@ for instance in 'xinv in win sout' 'xline sout win winc' 'xpd sout winc sample_e
 done
 
 # Write the source edges from a start time, each edge a 20 ps ramp
-# Edges 20 to 119 carry the step when steps=1.
+# Edges 20 to 119 are moved by the step, which is 0 in the fit and reference runs.
 source_edges() {
   awk -v t="$period_ps" -v n="$1" -v step="$2" -v from="$3" 'BEGIN {
     printf "vclock clock 0 pwl(0 {%d*vdd}", (int((from - 100) / (t / 2)) % 2 == 0 && from > 100) ? 1 : 0
@@ -158,6 +158,7 @@ echo "chain: reference start at $start_ps ps of the fit run, stage delay $stage_
   done
 } > "$run_dir/reference_start.inc"
 echo "chain: $(grep -c '^\.ic' "$run_dir/reference_start.inc") nodes set for the reference start"
+rm -f "$run_dir/chain_fit.dat"
 
 reference_stop=$(calc "($lead_cycles + $reference_cycles + 0.75) * $period_ps")
 {
