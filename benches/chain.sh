@@ -190,9 +190,13 @@ done
 # Measure
 list() { local out=() k; for k in 1 2 3 4; do out+=("${1//K/$k}"); done; local IFS=,; echo "${out[*]}"; }
 hops="$(list 'v(xchain.hopK)' | sed 's/v(xchain.hop4)/v(hop4)/')"
+# Start each step a quarter period before the first stepped rising crossing at src
+# A fixed time misplaces the last late edge before the early step, which crosses at src after the hop driver.
+step_times=$("$meas" edges --table "$run_dir/chain_settle.dat" --vdd "$vdd" --signal 'v(src)' --edge rising \
+  | awk -v t="$period_ps" 'NR == 11 || NR == 61 { printf "%s%.6f", (NR > 11 ? "," : ""), ($2 * 1e12 - t / 4) / 1000 }')
 "$meas" settle --table "$run_dir/chain_settle.dat" --vdd "$vdd" --period-ps "$period_ps" --source 'v(src)' \
-  --hop "$hops" --step-times-ns "$(calc "(100 + 10 * $period_ps - $period_ps / 4) / 1000"),$(calc "(100 + 60 * $period_ps - $period_ps / 4) / 1000")" \
-  --steps-ps "$step_ps,-$step_ps" --phase-out "$run_dir/settle_phase.txt" > "$run_dir/settle.txt"
+  --hop "$hops" --step-times-ns "$step_times" --steps-ps "$step_ps,-$step_ps" \
+  --phase-out "$run_dir/settle_phase.txt" > "$run_dir/settle.txt"
 "$meas" reference --table "$run_dir/chain_reference.dat" --vdd "$vdd" --period-ps "$period_ps" --source 'v(src)' \
   --hop "$hops" --sout "$(list 'v(xchain.xsK.sout)')" --winc "$(list 'v(xchain.xsK.winc)')" \
   --late "$(list 'v(lateK)')" --sample-en "$(list 'v(xchain.xsK.sample_en)')" --supply 'i(vchain)' \

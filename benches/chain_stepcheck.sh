@@ -41,17 +41,22 @@ first_step=$(awk -v t="$period_ps" -v from="$start_ps" -v lead="$lead_cycles" 'B
   }'
 } > "$run_dir/chain_reference.inc"
 cp "$split_dir/reference_start.inc" "$root/benches/chain_reference.sp" "$run_dir/"
-step_ns=$(calc "(100 + $first_step * $period_ps / 2 - $start_ps - $period_ps / 4) / 1000")
+nominal_ns=$(calc "(100 + $first_step * $period_ps / 2 - $start_ps - $period_ps / 4) / 1000")
 
 echo "stepcheck: running $((lead_cycles + after_cycles)) cycles of the whole transistor chain"
 run_deck chain_reference.sp
 awk -v stop="$stop_ps" 'END { if ($1 * 1e12 < stop - 1) { print "stepcheck: run stopped short" > "/dev/stderr"; exit 1 } }' \
   "$run_dir/chain_reference.dat"
 
+# Start the step a quarter period before the first stepped rising crossing at src
+step_ns=$("$meas" edges --table "$run_dir/chain_reference.dat" --vdd "$vdd" --signal 'v(src)' --edge rising \
+  | awk -v t="$period_ps" -v after="$nominal_ns" '$2 * 1e9 > after { printf "%.6f", ($2 * 1e12 - t / 4) / 1000; exit }')
+[ -n "$step_ns" ] || { echo "stepcheck: no stepped source edge" >&2; exit 1; }
+
 # Compare the transistor response with the settling run's second step, cycle by cycle
 # That step is the same -0.3 T/2 and starts from a chain settled for 50 cycles, while the first comes 10 cycles after
-# the zero start. The second step starts |step| later than in the chain bench, because the last late source edge
-# before it crosses at src after the chain bench's step time. Both runs pair each hop crossing with the source crossing nearest to it less k stage delays less
+# the zero start. Each step starts a quarter period before the first stepped rising crossing at src, as in the chain
+# bench. Both runs pair each hop crossing with the source crossing nearest to it less k stage delays less
 # k half periods, because their edges in flight differ at the start. Each response is taken from its own mean over
 # its last 16 cycles.
 stage_ps=$(sed -n 's/^stage_delay_ps = //p' "$split_dir/standin.txt")
@@ -61,8 +66,10 @@ hops="v(xchain.hop1),v(xchain.hop2),v(xchain.hop3),v(hop4)"
 "$meas" settle --table "$run_dir/chain_reference.dat" --vdd "$vdd" --period-ps "$period_ps" --source 'v(src)' \
   --hop "$hops" --step-times-ns "$step_ns" --steps-ps "$step_ps" --pair-delays-ps "$pairs" \
   --phase-out "$run_dir/transistor_phase.txt" | sed 's/^/# transistors: /'
+settle_steps=$("$meas" edges --table "$split_dir/chain_settle.dat" --vdd "$vdd" --signal 'v(src)' --edge rising \
+  | awk -v t="$period_ps" 'NR == 11 || NR == 61 { printf "%s%.6f", (NR > 11 ? "," : ""), ($2 * 1e12 - t / 4) / 1000 }')
 "$meas" settle --table "$split_dir/chain_settle.dat" --vdd "$vdd" --period-ps "$period_ps" --source 'v(src)' \
-  --hop "$hops" --step-times-ns "$(calc "(100 + 10 * $period_ps - $period_ps / 4) / 1000"),$(calc "(100 + 60 * $period_ps - $period_ps / 4 - $step_ps) / 1000")" \
+  --hop "$hops" --step-times-ns "$settle_steps" \
   --steps-ps "$(calc "-($step_ps)"),$step_ps" --pair-delays-ps "$pairs" --phase-out "$run_dir/settling_both.txt" \
   | sed 's/^/# settling run: /'
 awk '$1 == "#" { print; next } $2 == 2 { $2 = 1; print }' "$run_dir/settling_both.txt" > "$run_dir/settling_phase.txt"

@@ -26,6 +26,10 @@ spice/behavioural/delay_line.sp and div8.sp, and puts the measured charge over v
 capacitor. Because the charge is measured at the held code, the line's band-switched load on sout is included at
 every corner. No value is set by hand for a corner.
 
+In the settling run each step's segment starts a quarter period before the first stepped rising crossing at src,
+which is taken from the run itself. A fixed time would put the last late source edge before the early step into the
+new segment, because src lags the source by its hop driver.
+
 The reference run starts in lock without a lead-in. Stage k sees the fit stage's input delayed by k − 1 stage delays
 less half a period each (every stage inverts), so every node of stage k, its hop and its next input is copied from the
 fit run at that much earlier in its last cycle (`crasurf-meas state`), and the source side at the start time itself.
@@ -36,22 +40,24 @@ has the sign of e. sample_en is high once in eight cycles, so each hop latches o
 
 ## Figures
 
-All from runs of `bash benches/chain.sh` by hand, old blocks (hop buffer and line before the redesign), 4 GHz.
+All from runs of `bash benches/chain.sh` by hand, old blocks (hop buffer and line before the redesign), 4 GHz. The
+last column is the run with WIRE_SCALE=2, the wire-load stretch rows.
 
-| figure | run | tt | ss | ff |
-|---|---|---|---|---|
-| code | code pick | band 1 fine 19 | band 0 fine 22 | band 3 fine 3 |
-| hops_locked | reference run, transistors | 4 | 4 | 4 |
-| settle_cycles | settling run, behavioural line and divider | 12 | 50, edges lost | 12 |
-| static_error_ps | reference run, transistors | −1.525 | −3.313 | −1.333 |
-| power_mw | reference run, transistors | 0.5407 | 0.4619 | 0.6537 |
-| largest e pk-pk over the ten cycles (ps) | reference run, transistors | 0.041 | 0.163 | 0.217 |
+| figure | run | tt | ss | ff | tt, wire loads doubled |
+|---|---|---|---|---|---|
+| code | code pick | band 1 fine 19 | band 0 fine 22 | band 3 fine 3 | band 1 fine 9 |
+| hops_locked | reference run, transistors | 4 | 4 | 4 | 4 |
+| settle_cycles | settling run, behavioural line and divider | 12 | 50, edges lost | 12 | 50, edges lost |
+| static_error_ps | reference run, transistors | −1.525 | −3.313 | −1.333 | −3.568 |
+| power_mw | reference run, transistors | 0.5407 | 0.4619 | 0.6537 | 0.7656 |
+| largest e pk-pk over the ten cycles (ps) | reference run, transistors | 0.041 | 0.163 | 0.217 | 0.060 |
 
 The same figures from the whole transistor chain of the sign-off run before the split were 4 locked, 12 cycles,
-−1.53 ps and 0.54 mW at tt, −3.32 ps at ss with edges lost, and 4 locked, 13 cycles and −1.33 ps at ff. At ss the settling run loses one pulse at every hop
-after the −0.3·T/2 step (196 crossings of 198), as the whole transistor chain did. That is the fault in the note on
-the lost edge at the early step at ss, which the block redesign addresses, and settle_cycles then counts the whole
-segment. The reference run has no step and keeps every edge at ss.
+−1.53 ps and 0.54 mW at tt, −3.32 ps at ss with edges lost, 4 locked, 13 cycles and −1.33 ps at ff, and edges lost,
+−3.57 ps and 0.77 mW at tt with doubled wire loads. At ss, and at tt with doubled wire loads, the settling run loses
+one pulse at every hop after the −0.3·T/2 step (196 crossings of 198), as the whole transistor chain did. That is the
+fault in the note on the lost edge at the early step at ss, which the block redesign addresses, and settle_cycles
+then counts the whole segment. The reference run has no step and keeps every edge in both cases.
 
 Fitted values (fit run, transistors):
 
@@ -78,8 +84,8 @@ of the other.
 
 At tt (run by hand after the chain bench at tt, 337 CPU seconds) the largest difference is 4.49 ps, 12.0 % of the
 37.5 ps step, at hop 1's falling far end in the first cycle after the step (19.24 ps in the settling run, 14.76 ps on
-transistors). Every other hop, polarity and cycle differs by 2.5 ps (6.6 %) or less. Hop 4 settles in 11 cycles in
-the settling run and in 10 on transistors. The settling run's first step comes 10 cycles after its zero start, while
+transistors). Every other hop, polarity and cycle differs by 2.5 ps (6.6 %) or less. Hop 4 settles in 10 cycles
+after this step in both runs. The settling run's first step comes 10 cycles after its zero start, while
 hop 4 still moves, so it was not compared. Neither ss nor ff was checked.
 
 | hop 4, rising far end, cycles after the step | 0 | 2 | 4 | 6 | 8 | 10 |

@@ -54,6 +54,9 @@ each, which on a free core is its CPU time.
 | settling and reference runs with their measurements | 333 | 351 | 284 | 600 |
 | whole bench | 1083 | 1132 | 675 | 900 |
 
+The run at tt with doubled wire loads (WIRE_SCALE=2) took 987 s: 612 for the characterisation, 44 for the fit and 331
+for both runs.
+
 Against the whole chain bench of the last sign-off run (2482, 2671 and 2386 s at tt, ss and ff), the split saves
 about 1400 to 1700 CPU seconds a corner, and the fit and both runs stay within the architecture's 10 CPU minutes. The
 whole bench is still over its 15 minutes at tt and ss, because the characterisation costs more than both runs
