@@ -1,6 +1,6 @@
 # Behavioural chain and block swaps
 
-The behavioural chain is the four-hop chain with every leaf block replaced by a stand-in from spice/behavioural/. It closes the loop before the transistor blocks are ready, and it then takes the transistor blocks one at a time, so that you can see what each block changes on its own. A stand-in has the same subcircuit name and ports as its block and ignores mc. The stand-ins are never part of a signed-off bench.
+The behavioural chain is the four-hop chain with every leaf block replaced by a stand-in from spice/behavioural/. It closes the loop before the transistor blocks are ready, and it then takes the transistor blocks one at a time, so that you can see what each block changes on its own. A stand-in has the same subcircuit name and ports as its block and ignores mc. The delay_line and div8 stand-ins, fitted at the corner, serve in the settling run of the chain bench (the note on the two-run chain split), and no other stand-in is part of a signed-off bench.
 
 ## Stand-ins
 
@@ -9,12 +9,12 @@ Each stand-in senses its inputs at vdd/2 and moves an internal node between 0 an
 | stand-in | behaviour | values |
 |---|---|---|
 | surf_inv | weak path always on, strong path on while win agrees with in | fast delay 24 ps and slope 0.25, so g(s) = 24 ps + 0.25·s for s from −96 to 0 ps |
-| delay_line | six slew stages from in to win and one inverting stage from win to winc | D = 60 ps + (16·band + fine) × 1.2 ps, τ_c = D/6 |
+| delay_line | four slew stages and an output stage from in to win, a branch stage and an inverting output stage to winc, each polarity with its own D, τ_c and edge times | D = 60 ps + (16·band + fine) × 1.2 ps, τ_c = D/6 |
 | bbpd | data tracked while winc is low and held at its mid-swing crossing, late latched while winc is above 0.6 vdd and sample_en is high | late for e above −0.15 ps (behavioural, the stand-in alone) |
-| div8 | three-bit counter on rising clk, count 7 retimed on falling clk | clk_logic is the counter's top bit |
+| div8 | three-bit counter on rising clk, count 7 retimed on falling clk, each output through a delay and a slew stage | clk_logic is the counter's top bit, 5 ps after clk, sample_en 5 ps after the falling clk |
 | hop_buffer | one slew stage behind an output resistance | 12 ps, 250 Ω |
 
-The delay and slope values are parameters on each subcircuit line (d0, step, fast, slope, delay, rout). The bench reads d0, step, fast and slope from those lines, so you can edit them in one place.
+The surf_inv and hop_buffer values are parameters on each subcircuit line (fast, slope, delay, rout). The delay_line and div8 parameters default to global parameters, which spice/behavioural/defaults.sp sets for this bench and the chain bench sets from its fit run. The bench reads fast and slope from the subcircuit line and D and step from defaults.sp, so you can edit each in one place.
 
 ## Running the bench
 
