@@ -86,15 +86,24 @@ At tt (run by hand after the chain bench at tt, 337 CPU seconds) the largest dif
 37.5 ps step, at hop 1's falling far end in the first cycle after the step (19.24 ps in the settling run, 14.76 ps on
 transistors). Every other hop, polarity and cycle differs by 2.5 ps (6.6 %) or less. Hop 4 settles in 10 cycles
 after this step in both runs. The settling run's first step comes 10 cycles after its zero start, while
-hop 4 still moves, so it was not compared. Neither ss nor ff was checked.
+hop 4 still moves, so it was not compared. ss was not checked, because its settling run loses edges at this step.
 
 | hop 4, rising far end, cycles after the step | 0 | 2 | 4 | 6 | 8 | 10 |
 |---|---|---|---|---|---|---|
 | settling run (ps) | 35.32 | 35.72 | 26.07 | 12.93 | 5.22 | 1.80 |
 | transistors (ps) | 37.73 | 36.59 | 23.72 | 11.37 | 4.77 | 1.81 |
 
-The stand-in line senses its input at vdd/2 and has a fixed D, while the transistor line's D follows the slope of
-sout, which changes while a stage pulls an edge in. That is the main limit of the fit.
+At ff (run by hand after the chain bench at ff, 437 CPU seconds) the largest difference is 5.23 ps, 13.9 % of the
+step, at hop 4's falling far end in the first cycle after the step. Hop 4 settles in 12 cycles in both runs.
+
+In the settling run the steady phase of hops 2 to 4 is not the same after each step. At ff hop 2, 3 and 4 end the
+second segment 1.5, 3.4 and 5.3 ps later against the source than they end the first, while hop 1 ends both within
+0.01 ps, and at tt hop 4 ends 2.3 ps later. On transistors the step check's hop 4 ends within 0.2 ps of where it
+started at tt. This offset is most of the difference at the first cycles after the step, and it stays within each
+segment, so settle_cycles is not moved by it. Its cause was not found, and it is open. The stand-in line also senses
+its input at vdd/2 with a fixed D, while the transistor line's D follows the slope of sout, which changes while a
+stage pulls an edge in, and the settling run's detector error is about −0.4 ps at every hop at ff against −1.1 to
+−1.3 ps on transistors.
 
 ## Ideal elements
 
