@@ -17,8 +17,9 @@ Each run is at the bench's own corner and at the code that the code pick gives, 
 | settling run, 110 cycles, ±0.3·T/2 steps at cycles 10 and 60 | surf_inv, bbpd, hop buffers, hop wires | settle_cycles |
 | reference run, 10 cycles, no step | every block (spice/surf_chain.sp) | hops_locked, static_error_ps, power_mw |
 
-The fit stage is spice/surf_stage.sp with a 0 V ammeter in front of the line's input and one in front of the
-divider's. `crasurf-meas standin` reads the last four cycles (the divider's outputs from cycle 4 on) and gives, for
+The fit stage copies spice/surf_stage.sp, instance names included, with a 0 V ammeter in front of the line's input
+and one in front of the divider's. In all three runs the last hop is loaded by a surf_inv input, the next stage's,
+where the whole chain has a hop buffer as its receiver. `crasurf-meas standin` reads the last four cycles (the divider's outputs from cycle 4 on) and gives, for
 each sout polarity, D (sout to win), τ_c (win to winc), the 20 to 80% times of win and winc, and the charge that the
 line takes over a swing. For the divider it gives clk_logic from the rising sout edge, sample_en from the falling
 one, the 20 to 80% time of sample_en and its charge. The bench writes these as the global parameters of
