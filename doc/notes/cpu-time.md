@@ -55,7 +55,8 @@ each, which on a free core is its CPU time.
 | whole bench | 1083 | 1132 | 675 | 900 |
 
 The run at tt with doubled wire loads (WIRE_SCALE=2) took 987 s: 612 for the characterisation, 44 for the fit and 331
-for both runs.
+for both runs. A second run at ff with the final script gave the same figures in 776 s (372, 25 and 379), so the
+machine's load moves these times by about a fifth.
 
 Against the whole chain bench of the last sign-off run (2482, 2671 and 2386 s at tt, ss and ff), the split saves
 about 1400 to 1700 CPU seconds a corner, and the fit and both runs stay within the architecture's 10 CPU minutes. The
