@@ -100,8 +100,8 @@ step, at hop 4's falling far end in the first cycle after the step. Hop 4 settle
 In the settling run the steady phase of hops 2 to 4 is not the same after each step. At ff hop 2, 3 and 4 end the
 second segment 1.5, 3.4 and 5.3 ps later against the source than they end the first, while hop 1 ends both within
 0.01 ps, and at tt hop 4 ends 2.3 ps later. On transistors the step check's hop 4 ends within 0.2 ps of where it
-started at tt. This offset is most of the difference at the first cycles after the step, and it stays within each
-segment, so settle_cycles is not moved by it. A scratch run at tt of the same settling deck with the transistor div8
+started at tt. This offset is most of the difference at the first cycles after the step. Each segment still ends at
+a steady phase, so settle_cycles measures a settled hop 4, but the offset is part of the response it counts. A scratch run at tt of the same settling deck with the transistor div8
 in place of its stand-in kept the offset (hop 4 ends the second segment 5.1 ps later than the first), so the divider
 stand-in is not its cause. The same run put hop 1 earlier against the source than the settling run does (1.9 ps
 earlier), which is the error of the divider stand-in itself. The offset's cause was not found, and it is open. The
