@@ -13,6 +13,7 @@
 #include "blocks.hpp"
 #include "codes.hpp"
 #include "measure.hpp"
+#include "split.hpp"
 #include "stagebench.hpp"
 #include "surf.hpp"
 #include "swing.hpp"
@@ -865,9 +866,11 @@ int run(const std::vector<std::string>& arguments, std::ostream& out, std::ostre
     }
     const std::string& command = arguments.front();
     if (command == "help" || command == "--help" || command == "-h") {
-        out << help_text << swing_help << stagebench_help;
+        out << help_text << swing_help << stagebench_help << split_help;
         return 0;
     }
+    if (is_split_command(command))
+        return run_split(arguments, out, err);
 
     if (int code = 0; run_stagebench(arguments, out, err, code))
         return code;

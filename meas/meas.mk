@@ -6,12 +6,12 @@ MEAS_CXX ?= g++
 MEAS_CXXFLAGS := -std=c++17 -O2 -Wall -Wextra -MMD -MP
 MEAS_OBJ := build/obj/meas
 MEAS_LIB := $(MEAS_OBJ)/table.o $(MEAS_OBJ)/measure.o $(MEAS_OBJ)/codes.o $(MEAS_OBJ)/surf.o \
-            $(MEAS_OBJ)/blocks.o $(MEAS_OBJ)/commands.o $(MEAS_OBJ)/stagebench.o
+            $(MEAS_OBJ)/blocks.o $(MEAS_OBJ)/commands.o $(MEAS_OBJ)/stagebench.o $(MEAS_OBJ)/split.o
 MEAS_LIB += $(MEAS_OBJ)/swing.o
 
 .PHONY: meas meas-test
 
-meas: build/bin/crasurf-meas build/bin/meas-test build/bin/stagebench-test
+meas: build/bin/crasurf-meas build/bin/meas-test build/bin/stagebench-test build/bin/split-test
 
 build/bin/crasurf-meas: $(MEAS_LIB) $(MEAS_OBJ)/main.o
 	@mkdir -p $(@D)
@@ -33,10 +33,19 @@ build/bin/stagebench-test: $(MEAS_LIB) $(MEAS_DIR)/tests/stagebench_test.cpp
 	@mkdir -p $(@D)
 	$(MEAS_CXX) $(MEAS_CXXFLAGS) -I$(MEAS_DIR) -o $@ $^
 
+build/bin/split-test: $(MEAS_LIB) $(MEAS_OBJ)/split_test.o
+	@mkdir -p $(@D)
+	$(MEAS_CXX) $(MEAS_CXXFLAGS) -o $@ $^
+
+$(MEAS_OBJ)/%_test.o: $(MEAS_DIR)/tests/%_test.cpp
+	@mkdir -p $(@D)
+	$(MEAS_CXX) $(MEAS_CXXFLAGS) -I$(MEAS_DIR) -c -o $@ $<
+
 # Run the tests against the cases kept in the tree
-meas-test: build/bin/meas-test build/bin/crasurf-meas build/bin/stagebench-test
+meas-test: build/bin/meas-test build/bin/crasurf-meas build/bin/stagebench-test build/bin/split-test
 	build/bin/meas-test $(MEAS_ROOT)/tests/cases/meas build/bin/crasurf-meas
 	build/bin/stagebench-test $(MEAS_ROOT)/tests/cases/stagebench
+	build/bin/split-test $(MEAS_ROOT)/tests/cases/meas
 
 # Swing measurement tests
 meas: build/bin/swing-test
@@ -46,10 +55,6 @@ meas-test: swing-test
 build/bin/swing-test: $(MEAS_LIB) $(MEAS_OBJ)/swing_test.o
 	@mkdir -p $(@D)
 	$(MEAS_CXX) $(MEAS_CXXFLAGS) -o $@ $^
-
-$(MEAS_OBJ)/swing_test.o: $(MEAS_DIR)/tests/swing_test.cpp
-	@mkdir -p $(@D)
-	$(MEAS_CXX) $(MEAS_CXXFLAGS) -I$(MEAS_DIR) -c -o $@ $<
 
 swing-test: build/bin/swing-test build/bin/crasurf-meas
 	build/bin/swing-test $(MEAS_ROOT)/tests/cases/meas build/bin/crasurf-meas

@@ -57,3 +57,31 @@ to 50% over their budget on a full machine, and the duty bench about twice its b
 stage with its delay line and the load's delay line costs about 15 s of CPU a nanosecond at 1.25 ps steps, and the
 null search alone takes 120 to 180 s. A time step of 2.5 ps halves the run but moved far-end edges by 0.25 to
 0.38 ps, which is too much for a 0.1 ps duty or jitter figure.
+
+## Two-run chain split
+
+The chain bench of sign-off is now the two-run split (the note on the two-run chain split). The table gives the CPU
+seconds that each bench printed for its parts, runs of `bash benches/chain.sh` by hand with the blocks before the
+redesign. The settling and reference runs go side by side, so their split between the two comes from the wall time of
+each, which on a free core is its CPU time.
+
+| part | tt | ss | ff | budget |
+|---|---|---|---|---|
+| characterisation and code pick (line band ends, detector offset) | 708 | 738 | 345 | 300 |
+| fit run, one transistor stage for 14 cycles, and the stand-in figures | 42 | 43 | 46 | |
+| start state for the reference run (five `crasurf-meas state` calls on the fit table) | about 11 | about 12 | about 10 | |
+| settling run, 110 cycles, behavioural line and divider | about 194 | about 213 | about 165 | |
+| reference run, ten cycles of the whole transistor chain | about 128 | about 130 | about 111 | |
+| settling and reference runs with their measurements | 333 | 351 | 284 | 600 |
+| whole bench | 1083 | 1132 | 675 | 900 |
+
+The run at tt with doubled wire loads (WIRE_SCALE=2) took 987 s: 612 for the characterisation, 44 for the fit and 331
+for both runs. A second run at ff with the final script gave the same figures in 776 s (372, 25 and 379), so the
+machine's load moves these times by about a fifth.
+
+Against the whole chain bench of the last sign-off run (2482, 2671 and 2386 s at tt, ss and ff), the split saves
+about 1400 to 1700 CPU seconds a corner, and the fit and both runs stay within the architecture's 10 CPU minutes. The
+whole bench is still over its 15 minutes at tt and ss, because the characterisation costs more than both runs
+together there. It is the line bench, which reruns at 500 ps, and at ss at 1000 ps, the band-end codes that lose or
+smear edges at 250 ps (17 at tt, 15 at ss and 13 at ff). The step check (`make chain-stepcheck`, 32 cycles of the
+whole transistor chain) took 337 s at tt and 437 s at ff and is not part of sign-off.

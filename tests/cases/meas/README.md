@@ -61,3 +61,20 @@ The swing cases are built by `build/bin/swing-test` as trapezoids with one edge 
 | swing, unequal levels | lows of 0.03 and 0.01 V, highs of 0.66 and 0.69 V, in both orders | far_low_v 0.03, far_high_v 0.66, far_rail_gap_pct 5.71 |
 | swing, window | the first rise and fall take 80 ps, from 0.2 ns | maxima 18 and 12 ps, 48 ps over the whole table |
 | swing, refused | missing column, flat signal, garbled number, runt to 0.5 V, window with one edge or no whole high | refused |
+
+The two-run split cases are built by `build/bin/split-test`, which `make meas-test` also runs, in the same way.
+
+| case | settings | expected result |
+|---|---|---|
+| standin | win 100 ps after a rising sout with a 10 ps ramp and 104 ps after a falling one with a 20 ps ramp, winc 15 and 18 ps later, 0.3 fC into the line on a rising swing and 0.2 fC out on a falling one, clk_logic 70 and 75 ps after sout rises, sample_en 30 and 35 ps after sout falls, the stage's far end 100 and 98 ps after its input | d 100 and 104 ps, tauc 15 and 18 ps, win 6 and 12 ps, line charge 0.3 and −0.2 fC, cin 0.357 fF, divider 70, 75, 30 and 35 ps, stage delay 99 ps, drift 0 |
+| standin, current reversed, a missing column, no edge after T0 | | refused |
+| state | nodes xs1.a, v(xs1.xline.n1), out1 and out10, a device node and a branch current, row at 4.25 ps | xs1.a and xs1.xline.n1 renamed under xchain.xs2 and interpolated, out1 to xchain.out2 alone, three nodes |
+| state, a FROM that names nothing, a time past the table, an item without = | | refused |
+| reference | two hops over 10 counted cycles, e of +2 and −3 ps, one decision each that follows e, supply −1 mA | two locked, static_error_ps −3 in either hop order, power_mw 0.7 |
+| reference, e of +3.5 and −2 ps | | static_error_ps 3.5 |
+| reference, decisions against e | | none locked |
+| reference, one pulse lost at hop 2 | | hop 2 counts 18 edges and is not locked, hop 1 is |
+| reference, counted cycles past the table, a missing column, a garbled table | | refused |
+| settle | hop 4 phase error 37.5 exp(−n/τ) ps after each step, τ = 4 for both edges, then 5 for either | settle_cycles 12, then 15 |
+| stepdiff | τ = 4 against τ = 5 | 8.1 % of the step, in either order, 0 against itself |
+| stepdiff, other hops, a garbled row, a step time that misses the step | | refused |

@@ -1,0 +1,117 @@
+# Chain bench as a two-run split
+
+The whole four-hop transistor chain with both phase steps takes 27 to 31 CPU minutes a corner, so the chain bench
+that sign-off runs (`benches/chain.sh`) is the specification's two-run split. A settling run with the delay line and
+divider behavioural gives settle_cycles, and ten reference cycles of the whole transistor chain give hops_locked,
+static_error_ps and power_mw. Every figure is printed under a line that names its run. The whole chain stays a make
+target (`make chain`, benches/chain_full.sh).
+
+## Runs
+
+Each run is at the bench's own corner and at the code that the code pick gives, the same code in every stage.
+
+| run | what is transistors | what it gives |
+|---|---|---|
+| characterisation and code pick | line (band ends) and detector benches | band and fine |
+| fit run, 14 cycles | one stage behind hop 0, hop 1 loaded by a surf_inv input | the stand-ins' parameters and the start state |
+| settling run, 110 cycles, ±0.3·T/2 steps at cycles 10 and 60 | surf_inv, bbpd, hop buffers, hop wires | settle_cycles |
+| reference run, 10 cycles, no step | every block (spice/surf_chain.sp) | hops_locked, static_error_ps, power_mw |
+
+The fit stage copies spice/surf_stage.sp, instance names included, with a 0 V ammeter in front of the line's input
+and one in front of the divider's. In all three runs the last hop is loaded by a surf_inv input, the next stage's,
+where the whole chain has a hop buffer as its receiver. `crasurf-meas standin` reads the last four cycles (the divider's outputs from cycle 4 on) and gives, for
+each sout polarity, D (sout to win), τ_c (win to winc), the 20 to 80% times of win and winc, and the charge that the
+line takes over a swing. For the divider it gives clk_logic from the rising sout edge, sample_en from the falling
+one, the 20 to 80% time of sample_en and its charge. The bench writes these as the global parameters of
+spice/behavioural/delay_line.sp and div8.sp, and puts the measured charge over vdd on each stand-in's input as a
+capacitor. Because the charge is measured at the held code, the line's band-switched load on sout is included at
+every corner. No value is set by hand for a corner.
+
+In the settling run each step's segment starts a quarter period before the first stepped rising crossing at src,
+which is taken from the run itself. A fixed time would put the last late source edge before the early step into the
+new segment, because src lags the source by its hop driver.
+
+The reference run starts in lock without a lead-in. Stage k sees the fit stage's input delayed by k − 1 stage delays
+less half a period each (every stage inverts), so every node of stage k, its hop and its next input is copied from the
+fit run at that much earlier in its last cycle (`crasurf-meas state`), and the source side at the start time itself.
+ngspice then solves the operating point with those 782 nodes held by .ic and starts the transient from it. The bench
+fails if the fit stage's delay still moves by more than 0.5 ps over its last four cycles. A hop counts as locked in the
+reference run when it makes 20 crossings in the ten counted cycles and every latched decision with |e| above 1 ps
+has the sign of e. sample_en is high once in eight cycles, so each hop latches one decision in the ten cycles.
+
+## Figures
+
+All from runs of `bash benches/chain.sh` by hand, old blocks (hop buffer and line before the redesign), 4 GHz. The
+last column is the run with WIRE_SCALE=2, the wire-load stretch rows.
+
+| figure | run | tt | ss | ff | tt, wire loads doubled |
+|---|---|---|---|---|---|
+| code | code pick | band 1 fine 19 | band 0 fine 22 | band 3 fine 3 | band 1 fine 9 |
+| hops_locked | reference run, transistors | 4 | 4 | 4 | 4 |
+| settle_cycles | settling run, behavioural line and divider | 12 | 50, edges lost | 12 | 50, edges lost |
+| static_error_ps | reference run, transistors | −1.525 | −3.313 | −1.333 | −3.568 |
+| power_mw | reference run, transistors | 0.5407 | 0.4619 | 0.6537 | 0.7656 |
+| largest e pk-pk over the ten cycles (ps) | reference run, transistors | 0.041 | 0.163 | 0.217 | 0.060 |
+
+The same figures from the whole transistor chain of the sign-off run before the split were 4 locked, 12 cycles,
+−1.53 ps and 0.54 mW at tt, −3.32 ps at ss with edges lost, 4 locked, 13 cycles and −1.33 ps at ff, and edges lost,
+−3.57 ps and 0.77 mW at tt with doubled wire loads. At ss, and at tt with doubled wire loads, the settling run loses
+one pulse at every hop after the −0.3·T/2 step (196 crossings of 198), as the whole transistor chain did. That is the
+fault in the note on the lost edge at the early step at ss, which the block redesign addresses, and settle_cycles
+then counts the whole segment. The reference run has no step and keeps every edge in both cases.
+
+Fitted values (fit run, transistors):
+
+| value | tt rise, fall | ss rise, fall | ff rise, fall |
+|---|---|---|---|
+| D (ps) | 107.87, 107.26 | 109.94, 108.48 | 107.17, 107.17 |
+| τ_c (ps) | 18.12, 18.31 | 17.02, 17.42 | 18.51, 18.22 |
+| win 20 to 80% (ps) | 18.22, 16.22 | 17.00, 14.37 | 19.19, 17.55 |
+| winc 20 to 80% (ps) | 17.93, 22.03 | 16.80, 22.59 | 18.27, 21.36 |
+| line input (fF) | 0.341 | 0.247 | 0.402 |
+| clk_logic, sample_en after sout (ps) | 72.0 and 72.6, 31.5 and 31.7 | 95.3 and 97.0, 40.7 and 41.5 | 56.1 and 56.0, 24.9 and 24.8 |
+| divider input (fF) | 0.114 | 0.082 | 0.135 |
+| stage delay, input to far end of its hop (ps) | 101.2, 99.1 | 142.7, 130.8 | 69.0, 70.5 |
+
+## Stand-ins against the transistors
+
+`make chain-stepcheck` runs the whole transistor chain from the same start in lock through a −0.3·T/2 step after two
+cycles and 30 cycles on (benches/chain_stepcheck.sh). It compares φ(k, n) less its final mean, every hop and
+polarity, with the settling run's second step, which is the same step taken from a chain settled for 50 cycles.
+`crasurf-meas stepdiff` prints the largest difference as a share of the step. Both runs pair each hop crossing with
+the source crossing of its direction nearest to it less k(Δ − T/2), Δ being the fit run's stage delay, because the
+reference start has edges in flight and the zero start has not, and the n-th crossing of one run is then not the n-th
+of the other.
+
+At tt (run by hand after the chain bench at tt, 337 CPU seconds) the largest difference is 4.49 ps, 12.0 % of the
+37.5 ps step, at hop 1's falling far end in the first cycle after the step (19.24 ps in the settling run, 14.76 ps on
+transistors). Every other hop, polarity and cycle differs by 2.5 ps (6.6 %) or less. Hop 4 settles in 10 cycles
+after this step in both runs. The settling run's first step comes 10 cycles after its zero start, while
+hop 4 still moves, so it was not compared. ss was not checked, because its settling run loses edges at this step.
+
+| hop 4, rising far end, cycles after the step | 0 | 2 | 4 | 6 | 8 | 10 |
+|---|---|---|---|---|---|---|
+| settling run (ps) | 35.32 | 35.72 | 26.07 | 12.93 | 5.22 | 1.80 |
+| transistors (ps) | 37.73 | 36.59 | 23.72 | 11.37 | 4.77 | 1.81 |
+
+At ff (run by hand after the chain bench at ff, 437 CPU seconds) the largest difference is 5.23 ps, 13.9 % of the
+step, at hop 4's falling far end in the first cycle after the step. Hop 4 settles in 12 cycles in both runs.
+
+In the settling run the steady phase of hops 2 to 4 is not the same after each step. At ff hop 2, 3 and 4 end the
+second segment 1.5, 3.4 and 5.3 ps later against the source than they end the first, while hop 1 ends both within
+0.01 ps, and at tt hop 4 ends 2.3 ps later. On transistors the step check's hop 4 ends within 0.2 ps of where it
+started at tt. This offset is most of the difference at the first cycles after the step. Each segment still ends at
+a steady phase, so settle_cycles measures a settled hop 4, but the offset is part of the response it counts. A scratch run at tt of the same settling deck with the transistor div8
+in place of its stand-in kept the offset (hop 4 ends the second segment 5.1 ps later than the first), so the divider
+stand-in is not its cause. The same run put hop 1 earlier against the source than the settling run does (1.9 ps
+earlier), which is the error of the divider stand-in itself. The offset's cause was not found, and it is open. The
+stand-in line also senses its input at vdd/2 with a fixed D, while the transistor line's D follows the slope of sout,
+which changes while a stage pulls an edge in, and the settling run's detector error is about −0.4 ps at every hop at
+ff against −1.1 to −1.3 ps on transistors.
+
+## Ideal elements
+
+The behavioural line and divider of the settling run are the only ideal elements between the IP's analog blocks in a
+signed-off figure, as the specification's two-run split allows. The fit run's 0 V ammeters measure current and
+neither delay nor amplify. The reference run and the step check are transistors from the source's hop driver to the
+receiver's input.
