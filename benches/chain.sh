@@ -17,13 +17,15 @@ cpu_seconds() {
   awk '{ print $14 + $15 + $16 + $17 }' /proc/$$/stat | awk -v hz="$(getconf CLK_TCK)" '{ printf "%.0f", $1 / hz }'
 }
 
-# Characterise the blocks at this corner and pick the code
-source "$root/benches/lib/characterise.sh"
-characterise line pd
-pick_null "$period_ps"
+# Find the code at the detector null on one stage
+source "$root/benches/lib/stage.sh"
+source "$root/benches/lib/null.sh"
+find_null "$period_ps"
+band=$null_band
+fine=$null_fine
 echo "# code band $band fine $fine"
 cpu_pick=$(cpu_seconds)
-echo "# cpu_seconds of the characterisation and code pick $cpu_pick"
+echo "# cpu_seconds of the null search $cpu_pick"
 
 # Check the stage's instance names, which the fit stage and the reference start copy
 for instance in 'xinv in win sout' 'xline sout win winc' 'xpd sout winc sample_en late' \

@@ -12,8 +12,7 @@ decision_budget=${DECISIONS:-30}
 meas=${CRASURF_MEAS:-$root/build/bin/crasurf-meas}
 echo "trim: corner $corner, run folder $run_dir"
 
-# Find the null code
-# The null is the first code that reads early, one above the picked code when that still reads late.
+# Find the null code on one stage
 if [ -f "$run_dir/null_code.txt" ]; then
   read -r null_band null_fine < "$run_dir/null_code.txt" || true
   echo "trim: null code from $run_dir/null_code.txt"
@@ -21,14 +20,9 @@ elif [ -n "${NULL_BAND:-}" ]; then
   null_band=$NULL_BAND
   null_fine=${NULL_FINE:-16}
 else
-  source "$root/benches/lib/characterise.sh"
-  characterise line pd
-  pick_null "$period"
-  null_band=$band
-  null_fine=$fine
-  if awk -v e="$predicted" -v o="$(figure pd offset_ps)" 'BEGIN { exit !(e > o) }'; then
-    null_fine=$((fine + 1))
-  fi
+  source "$root/benches/lib/stage.sh"
+  source "$root/benches/lib/null.sh"
+  find_null "$period"
 fi
 [[ "$null_band" =~ ^[0-7]$ && "$null_fine" =~ ^[0-9]+$ ]] && (( null_fine <= 31 )) \
   || { echo "trim: null code '$null_band $null_fine' is not a band 0..7 and a fine code 0..31" >&2; exit 2; }
