@@ -3,7 +3,7 @@
 CORNER ?= tt
 export CORNER
 
-.PHONY: plots netlists all test chain chain-behavioural trim line surf pd div signoff clean
+.PHONY: plots all test chain chain-behavioural trim line surf pd div signoff clean
 
 all: build/bin/crasurf-meas
 
@@ -41,10 +41,6 @@ signoff: all
 
 clean:
 	rm -rf build
-
-# Regenerate the delay line netlist from its script
-netlists:
-	python3 spice/gen/delay_line.py spice/delay_line.sp
 
 # Datasheet plots from the chain bench folders of the last sign-off run
 plots: build/bin/crasurf-meas

@@ -18,12 +18,6 @@ Nwindown out win lown vss nmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,0.02/sqrt
 Nstrongp highp in vdd vdd pmos_lvt l=20n nfin=3 delvtrand={mc*agauss(0,0.02/sqrt(3),1)} $ one fin more than strongn evens rise and fall
 Nwindowp out win highp vdd pmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,0.02/sqrt(2),1)} $ same as windown
 
-* Output load
-* Slow the strong path with gate capacitance on out, because the real loads are light and the window width follows
-* the strong delay. Gate capacitance grows at ff and shrinks at ss, which narrows the spread of g over corners.
-Nloadn vss out vss vss nmos_lvt l=20n nfin=16 delvtrand={mc*agauss(0,0.02/sqrt(16),1)} $ sets the strong delay with loadp
-Nloadp vdd out vdd vdd pmos_lvt l=20n nfin=16 delvtrand={mc*agauss(0,0.02/sqrt(16),1)} $ keeps the load even over the swing
-
 * Wire loads
 Cout out vss {0.15f*wire_scale}
 Cweakn1 weakn1 vss {0.15f*wire_scale}
