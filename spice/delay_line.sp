@@ -1,14 +1,15 @@
 * Trimmed delay line
 
 * Load cell
-* A cap plus its own wire is a whole number of 0.20 fF units, scaled by trim. The 1 Gohm leak gives the cap node a DC
-* path while the switch is off, because the operating point fails to converge at ff, -40 C without it.
+* A cap plus its own wire is a whole number of 0.20 fF units, scaled by trim. The 100 Mohm leak gives the cap node a
+* DC path while the switch is off, because the operating point fails to converge at ff, -40 C without it. With 1 Gohm
+* some codes still failed.
 .subckt load_cell node on off vdd vss units=1 trim=1 mc=0
 Nswitchn node on cap vss nmos_lvt l=20n nfin={units} delvtrand={mc*agauss(0,0.02/sqrt(units),1)} $ one fin a unit keeps the channel load in step with the cap
 Nswitchp node off cap vdd pmos_lvt l=20n nfin={units} delvtrand={mc*agauss(0,0.02/sqrt(units),1)} $ full swing on both edges, like switchn
 Ccap cap vss {(trim*units*0.2-0.15)*1f*cscale}
 Cwire cap vss {0.15f*wire_scale}
-Rleak cap vss 1g
+Rleak cap vss 100meg
 .ends load_cell
 
 * Gate-line driver
@@ -24,8 +25,10 @@ Cwoff off vss {0.15f*wire_scale}
 
 * Coarse cell
 * Each node gets the f4 and f3 units of that node, with their trims, so a cell equals f4 and f3 together.
+* The units on in load the surfing inverter, which then slows with the band like a line stage, so its window and
+* held-edge lag follow D. They add little to D itself.
 .subckt coarse_cell in n1 n2 n3 n4 n5 win winc on off vdd vss mc=0
-xin in on off vdd vss load_cell units={f4_in+f3_in} mc={mc}
+xin in on off vdd vss load_cell units=4 mc={mc}
 xn1 n1 on off vdd vss load_cell units=4 trim={(2*1.025+2*1.13)/4} mc={mc}
 xn2 n2 on off vdd vss load_cell units=4 trim={(3*1.025+1.13)/4} mc={mc}
 xn3 n3 on off vdd vss load_cell units=4 trim={(3*1.025+1.13)/4} mc={mc}
@@ -34,10 +37,6 @@ xn5 n5 on off vdd vss load_cell units=4 trim={(3*1.025+1.13)/4} mc={mc}
 xwin win on off vdd vss load_cell units=4 trim={(2*1.025+2*1.13)/4} mc={mc}
 xwinc winc on off vdd vss load_cell units=4 trim={(3*1.025+1.13)/4} mc={mc}
 .ends coarse_cell
-
-* Share of f4 and f3 on the line input
-* The surfing inverter drives in, so these units slow it with the band like a line stage and the window follows D.
-.param f4_in=3 f3_in=1
 
 .subckt delay_line in win winc c0 c1 c2 f0 f1 f2 f3 f4 vdd vss mc=0
 
@@ -67,19 +66,20 @@ Ncentren winc win vss vss nmos_lvt l=20n nfin=3 delvtrand={mc*agauss(0,0.02/sqrt
 Cwwinc winc vss {0.15f*wire_scale}
 
 * Decode band to thermometer
-* t<k>b is low while the band is k or more. Stacked devices get two fins, so every output drives about like a 1-fin
-* inverter. Three-fin stacks failed the operating point at ff, -40 C. Stack nodes get a 1 Gohm leak for the same reason.
-Ndec1p0 dec1a c0 vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,0.02/sqrt(2),1)} $ three in series, two fins
-Ndec1p1 dec1b c1 dec1a vdd pmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,0.02/sqrt(2),1)} $ same as dec1p0
-Ndec1p2 t1b c2 dec1b vdd pmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,0.02/sqrt(2),1)} $ same as dec1p0
+* t<k>b is low while the band is k or more. Each stacked device has as many fins as the stack is deep, so every
+* output drives like a 1-fin inverter and the cells switch together at a band hop.
+* Stack nodes get a 100 Mohm leak because the operating point fails to converge at ff, -40 C without it.
+Ndec1p0 dec1a c0 vdd vdd pmos_lvt l=20n nfin=3 delvtrand={mc*agauss(0,0.02/sqrt(3),1)} $ three in series, one fin of drive
+Ndec1p1 dec1b c1 dec1a vdd pmos_lvt l=20n nfin=3 delvtrand={mc*agauss(0,0.02/sqrt(3),1)} $ same as dec1p0
+Ndec1p2 t1b c2 dec1b vdd pmos_lvt l=20n nfin=3 delvtrand={mc*agauss(0,0.02/sqrt(3),1)} $ same as dec1p0
 Ndec1n0 t1b c0 vss vss nmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,0.02/sqrt(1),1)} $ alone, one fin
 Ndec1n1 t1b c1 vss vss nmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,0.02/sqrt(1),1)} $ alone, one fin
 Ndec1n2 t1b c2 vss vss nmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,0.02/sqrt(1),1)} $ alone, one fin
 Cwt1b t1b vss {0.15f*wire_scale}
 Cwdec1a dec1a vss {0.15f*wire_scale}
 Cwdec1b dec1b vss {0.15f*wire_scale}
-Rdec1a dec1a vss 1g
-Rdec1b dec1b vss 1g
+Rdec1a dec1a vss 100meg
+Rdec1b dec1b vss 100meg
 
 Ndec2p0 dec2a c2 vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,0.02/sqrt(2),1)} $ two in series, one fin of drive
 Ndec2p1 t2b c1 dec2a vdd pmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,0.02/sqrt(2),1)} $ same as dec2p0
@@ -87,7 +87,7 @@ Ndec2n0 t2b c2 vss vss nmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,0.02/sqrt(1)
 Ndec2n1 t2b c1 vss vss nmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,0.02/sqrt(1),1)} $ alone, one fin
 Cwt2b t2b vss {0.15f*wire_scale}
 Cwdec2a dec2a vss {0.15f*wire_scale}
-Rdec2a dec2a vss 1g
+Rdec2a dec2a vss 100meg
 
 Ndec3p0 dec3a c2 vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,0.02/sqrt(2),1)} $ two in series, one fin of drive
 Ndec3p1 t3b c1 dec3a vdd pmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,0.02/sqrt(2),1)} $ same as dec3p0
@@ -98,8 +98,8 @@ Ndec3n2 dec3b c0 vss vss nmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,0.02/sqrt(
 Cwt3b t3b vss {0.15f*wire_scale}
 Cwdec3a dec3a vss {0.15f*wire_scale}
 Cwdec3b dec3b vss {0.15f*wire_scale}
-Rdec3a dec3a vss 1g
-Rdec3b dec3b vss 1g
+Rdec3a dec3a vss 100meg
+Rdec3b dec3b vss 100meg
 
 Ndec4p t4b c2 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,0.02/sqrt(1),1)} $ one fin of drive
 Ndec4n t4b c2 vss vss nmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,0.02/sqrt(1),1)} $ one fin of drive
@@ -114,8 +114,8 @@ Ndec5n2 dec5a c0 vss vss nmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,0.02/sqrt(
 Cwt5b t5b vss {0.15f*wire_scale}
 Cwdec5a dec5a vss {0.15f*wire_scale}
 Cwdec5b dec5b vss {0.15f*wire_scale}
-Rdec5a dec5a vss 1g
-Rdec5b dec5b vss 1g
+Rdec5a dec5a vss 100meg
+Rdec5b dec5b vss 100meg
 
 Ndec6p0 t6b c2 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,0.02/sqrt(1),1)} $ alone, one fin
 Ndec6p1 t6b c1 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,0.02/sqrt(1),1)} $ alone, one fin
@@ -123,19 +123,19 @@ Ndec6n0 t6b c2 dec6a vss nmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,0.02/sqrt(
 Ndec6n1 dec6a c1 vss vss nmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,0.02/sqrt(2),1)} $ same as dec6n0
 Cwt6b t6b vss {0.15f*wire_scale}
 Cwdec6a dec6a vss {0.15f*wire_scale}
-Rdec6a dec6a vss 1g
+Rdec6a dec6a vss 100meg
 
 Ndec7p0 t7b c2 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,0.02/sqrt(1),1)} $ alone, one fin
 Ndec7p1 t7b c1 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,0.02/sqrt(1),1)} $ alone, one fin
 Ndec7p2 t7b c0 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,0.02/sqrt(1),1)} $ alone, one fin
-Ndec7n0 t7b c2 dec7a vss nmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,0.02/sqrt(2),1)} $ three in series, two fins
-Ndec7n1 dec7a c1 dec7b vss nmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,0.02/sqrt(2),1)} $ same as dec7n0
-Ndec7n2 dec7b c0 vss vss nmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,0.02/sqrt(2),1)} $ same as dec7n0
+Ndec7n0 t7b c2 dec7a vss nmos_lvt l=20n nfin=3 delvtrand={mc*agauss(0,0.02/sqrt(3),1)} $ three in series, one fin of drive
+Ndec7n1 dec7a c1 dec7b vss nmos_lvt l=20n nfin=3 delvtrand={mc*agauss(0,0.02/sqrt(3),1)} $ same as dec7n0
+Ndec7n2 dec7b c0 vss vss nmos_lvt l=20n nfin=3 delvtrand={mc*agauss(0,0.02/sqrt(3),1)} $ same as dec7n0
 Cwt7b t7b vss {0.15f*wire_scale}
 Cwdec7a dec7a vss {0.15f*wire_scale}
 Cwdec7b dec7b vss {0.15f*wire_scale}
-Rdec7a dec7a vss 1g
-Rdec7b dec7b vss 1g
+Rdec7a dec7a vss 100meg
+Rdec7b dec7b vss 100meg
 
 * Invert fine bits
 Nfine0p f0b f0 vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,0.02/sqrt(1),1)} $ minimum, like a decoder output
@@ -180,7 +180,7 @@ xf2n3 n3 f2on f2off vdd vss load_cell units=2 mc={mc}
 
 * f3
 * 13% more cap than f4, because win, where f3 puts a quarter of its units, adds less delay than a mid node
-xf3in in f3on f3off vdd vss load_cell units={f3_in} mc={mc}
+xf3in in f3on f3off vdd vss load_cell units=1 mc={mc}
 xf3n1 n1 f3on f3off vdd vss load_cell units=2 trim=1.13 mc={mc}
 xf3n2 n2 f3on f3off vdd vss load_cell units=1 trim=1.13 mc={mc}
 xf3n3 n3 f3on f3off vdd vss load_cell units=1 trim=1.13 mc={mc}
@@ -190,7 +190,7 @@ xf3win win f3on f3off vdd vss load_cell units=2 trim=1.13 mc={mc}
 xf3winc winc f3on f3off vdd vss load_cell units=1 trim=1.13 mc={mc}
 
 * f4
-xf4in in f4on f4off vdd vss load_cell units={f4_in} mc={mc}
+xf4in in f4on f4off vdd vss load_cell units=3 mc={mc}
 xf4n1 n1 f4on f4off vdd vss load_cell units=2 trim=1.025 mc={mc}
 xf4n2 n2 f4on f4off vdd vss load_cell units=3 trim=1.025 mc={mc}
 xf4n3 n3 f4on f4off vdd vss load_cell units=3 trim=1.025 mc={mc}
