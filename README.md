@@ -30,8 +30,8 @@ The design is pre-layout, on the kit's low-threshold FinFET models at 0.7 V ±5%
 
 | block | file | what it is |
 |---|---|---|
-| surf_inv | spice/surf_inv.sp | static surfing inverter: an always-on weak inverter and strong stacks enabled by win |
-| delay_line | spice/delay_line.sp | six loaded inverters from sout to win, one more to winc, 3-bit coarse band (seven thermometer cells) and 5-bit fine load code |
+| surf_inv | spice/surf_inv.sp | static surfing inverter: an always-on weak inverter and strong stacks enabled by win, loaded by the line's band-switched share on sout |
+| delay_line | spice/delay_line.sp | six loaded inverters from sout to win, one more to winc, 3-bit coarse band (seven thermometer cells) and 5-bit fine load code, with a share of every band-switched load on sout |
 | bbpd | spice/bbpd.sp | StrongARM detector clocked by winc directly, whose hold latch takes a decision on late only while sample_en is high |
 | div8 | spice/div8.sp | TSPC divide-by-8 that makes clk_logic and the retimed sample_en |
 | hop_buffer | spice/hop_buffer.sp | two-inverter taper driving the hop |
@@ -83,6 +83,12 @@ At ss every hop loses the edge after the early phase step. The stage parks at s 
 lags its input by about 97 ps, more than the 87.5 ps that a −0.3·T/2 step leaves before the next edge. The same
 loss appears at tt with doubled wire loads. A hop that has lost an edge counts as not settled, so the settling row
 is open at ss for the same cause.
+
+The figures above are of the first design. Since that run the fixed gate load on sout has been replaced by a share
+of the delay line's band-switched load, so the window, the held-edge lag and the window centre follow D. On one
+stage in its own loop the window is now 14% to 18% of D at every corner from 3.2 to 4.8 GHz, still short of 0.2 D
+plus a step, and the held-edge lag at the null is at most 0.59 T/2 (the note Surfing window that follows D). The
+chain has not been rerun on these blocks.
 
 ## Using it
 

@@ -1,8 +1,8 @@
 # Surfing inverter window
 
-surf_inv is a static inverter with two strengths. A weak inverter (three 1-fin devices in series on each side) is always on. A strong pull-down (2-fin NMOS gated by in, in series with a 2-fin NMOS gated by win) and a strong pull-up (3-fin PMOS gated by in, in series with a 2-fin PMOS gated by win) conduct only while the window is open. The window device sits on the output side of each stack. After sout rises, win rises D later and opens the strong pull-down for the next rising input, and the pull-up is opened the same way after sout falls. An input edge that arrives before its window edge is held on the weak path, and one that arrives after it passes at the strong delay.
+surf_inv is a static inverter with two strengths. A weak inverter (two 1-fin NMOS in series, and a 1-fin and a 2-fin PMOS in series) is always on. A strong pull-down (3-fin NMOS gated by in, in series with a 3-fin NMOS gated by win) and a strong pull-up (4-fin PMOS gated by in, in series with a 3-fin PMOS gated by win) conduct only while the window is open. The window device sits on the output side of each stack. After sout rises, win rises D later and opens the strong pull-down for the next rising input, and the pull-up is opened the same way after sout falls. An input edge that arrives before its window edge is held on the weak path, and one that arrives after it passes at the strong delay.
 
-The output edge time after the window edge is g(s), where s is the input crossing less the window crossing, both at vdd/2. While an edge is held, the weak path pre-charges sout, so g falls slowly as the input comes earlier. The slope there is about the weak current over the total current, and the window width W is about the strong delay. Both are set by the load on sout. The real blocks on sout (delay_line, bbpd and div8) take only 0.73 to 0.96 fF, so a gate capacitor of 16 NMOS and 16 PMOS fins is placed on out to hold the strong delay near one line stage. Gate capacitance rises at ff and falls at ss, which narrows the corner spread of g a little. An ideal capacitor scaled by cscale would widen it.
+The output edge time after the window edge is g(s), where s is the input crossing less the window crossing, both at vdd/2. While an edge is held, the weak path pre-charges sout, so g falls slowly as the input comes earlier. The slope there is about the weak current over the total current, and the window width W is about the strong delay. Both are set by the load on sout, which is now mostly the delay line's band-switched share (the note Surfing window that follows D). The first design held the strong delay with a fixed gate capacitor of 16 NMOS and 16 PMOS fins on out instead, and the sections below describe that design and its bench.
 
 hop_buffer is a 4-fin inverter followed by a 16-fin inverter, which drives the 30 fF hop and the next surf_inv. hop_wire is the five-segment RC of the interface, and surf_stage and surf_chain connect the blocks with the instance and net names that the benches probe.
 
@@ -22,7 +22,7 @@ The operating point is taken at g = D/6 with D = 6/7·T/2 = 107.1 ps at 4 GHz. T
 
 ## Results
 
-Figures are from the schematic, bench surf.sh at the corner given. The window stage delay (win_stage_ps) shows that the window edge had the delay of one line stage at 4 GHz.
+Figures are from the schematic of the first design (fixed 16-fin load, 2-fin strong stacks, three-in-series weak path), bench surf.sh at the corner given. The window stage delay (win_stage_ps) shows that the window edge had the delay of one line stage at 4 GHz.
 
 | figure | tt | ss | ff | target |
 |---|---|---|---|---|
@@ -49,7 +49,7 @@ The sweep takes 60 to 70 s of CPU a corner, of which about 12 s is the load meas
 
 ## Free-running stage
 
-One surf_stage with every block as transistors ran free behind hop 0 at 4 GHz, band 1 and fine 21 (schematic, `bash benches/surf.sh stage` at tt). Over the last 20 of 40 cycles sout made 40 edges for 40 input edges, so it followed the input edge for edge and surfed.
+One surf_stage of the first design, every block as transistors, ran free behind hop 0 at 4 GHz, band 1 and fine 21 (schematic, `bash benches/surf.sh stage` at tt). Over the last 20 of 40 cycles sout made 40 edges for 40 input edges, so it followed the input edge for edge and surfed.
 
 | figure | sout rising | sout falling |
 |---|---|---|
