@@ -29,13 +29,13 @@ Cwoff off vss {0.15f*wire_scale}
 * held-edge lag follow D. They add little to D itself.
 .subckt coarse_cell in n1 n2 n3 n4 n5 win winc on off vdd vss mc=0
 xin in on off vdd vss load_cell units=4 mc={mc}
-xn1 n1 on off vdd vss load_cell units=4 trim={(2*1.025+2*1.13)/4} mc={mc}
-xn2 n2 on off vdd vss load_cell units=4 trim={(3*1.025+1.13)/4} mc={mc}
-xn3 n3 on off vdd vss load_cell units=4 trim={(3*1.025+1.13)/4} mc={mc}
-xn4 n4 on off vdd vss load_cell units=4 trim={(3*1.025+1.13)/4} mc={mc}
-xn5 n5 on off vdd vss load_cell units=4 trim={(3*1.025+1.13)/4} mc={mc}
-xwin win on off vdd vss load_cell units=4 trim={(2*1.025+2*1.13)/4} mc={mc}
-xwinc winc on off vdd vss load_cell units=4 trim={(3*1.025+1.13)/4} mc={mc}
+xn1 n1 on off vdd vss load_cell units=4 trim={(2*0.929+2*1.059)/4} mc={mc}
+xn2 n2 on off vdd vss load_cell units=4 trim={(3*0.929+1.059)/4} mc={mc}
+xn3 n3 on off vdd vss load_cell units=4 trim={(3*0.929+1.059)/4} mc={mc}
+xn4 n4 on off vdd vss load_cell units=4 trim={(3*0.929+1.059)/4} mc={mc}
+xn5 n5 on off vdd vss load_cell units=4 trim={(3*0.929+1.059)/4} mc={mc}
+xwin win on off vdd vss load_cell units=4 trim={(2*0.929+2*1.059)/4} mc={mc}
+xwinc winc on off vdd vss load_cell units=4 trim={(3*0.929+1.059)/4} mc={mc}
 .ends coarse_cell
 
 .subckt delay_line in win winc c0 c1 c2 f0 f1 f2 f3 f4 vdd vss mc=0
@@ -178,26 +178,27 @@ xf1n5 n5 f1on f1off vdd vss load_cell units=1 trim=1.01 mc={mc}
 xf2n2 n2 f2on f2off vdd vss load_cell units=2 mc={mc}
 xf2n3 n3 f2on f2off vdd vss load_cell units=2 mc={mc}
 
-* f3
-* 13% more cap than f4, because win, where f3 puts a quarter of its units, adds less delay than a mid node
+* f3 and f4
+* f3 carries 14% more cap a unit than f4, because win, where f3 puts a quarter of its units, adds less delay than a
+* mid node. Both are trimmed down by about half a unit for every unit they put on in, because a slower sout edge
+* also delays n1 (about 0.5 of a unit at ss, 0.1 at tt), which made the steps onto fine 8, 16 and 24 too large.
 xf3in in f3on f3off vdd vss load_cell units=1 mc={mc}
-xf3n1 n1 f3on f3off vdd vss load_cell units=2 trim=1.13 mc={mc}
-xf3n2 n2 f3on f3off vdd vss load_cell units=1 trim=1.13 mc={mc}
-xf3n3 n3 f3on f3off vdd vss load_cell units=1 trim=1.13 mc={mc}
-xf3n4 n4 f3on f3off vdd vss load_cell units=1 trim=1.13 mc={mc}
-xf3n5 n5 f3on f3off vdd vss load_cell units=1 trim=1.13 mc={mc}
-xf3win win f3on f3off vdd vss load_cell units=2 trim=1.13 mc={mc}
-xf3winc winc f3on f3off vdd vss load_cell units=1 trim=1.13 mc={mc}
+xf3n1 n1 f3on f3off vdd vss load_cell units=2 trim=1.059 mc={mc}
+xf3n2 n2 f3on f3off vdd vss load_cell units=1 trim=1.059 mc={mc}
+xf3n3 n3 f3on f3off vdd vss load_cell units=1 trim=1.059 mc={mc}
+xf3n4 n4 f3on f3off vdd vss load_cell units=1 trim=1.059 mc={mc}
+xf3n5 n5 f3on f3off vdd vss load_cell units=1 trim=1.059 mc={mc}
+xf3win win f3on f3off vdd vss load_cell units=2 trim=1.059 mc={mc}
+xf3winc winc f3on f3off vdd vss load_cell units=1 trim=1.059 mc={mc}
 
-* f4
 xf4in in f4on f4off vdd vss load_cell units=3 mc={mc}
-xf4n1 n1 f4on f4off vdd vss load_cell units=2 trim=1.025 mc={mc}
-xf4n2 n2 f4on f4off vdd vss load_cell units=3 trim=1.025 mc={mc}
-xf4n3 n3 f4on f4off vdd vss load_cell units=3 trim=1.025 mc={mc}
-xf4n4 n4 f4on f4off vdd vss load_cell units=3 trim=1.025 mc={mc}
-xf4n5 n5 f4on f4off vdd vss load_cell units=3 trim=1.025 mc={mc}
-xf4win win f4on f4off vdd vss load_cell units=2 trim=1.025 mc={mc}
-xf4winc winc f4on f4off vdd vss load_cell units=3 trim=1.025 mc={mc}
+xf4n1 n1 f4on f4off vdd vss load_cell units=2 trim=0.929 mc={mc}
+xf4n2 n2 f4on f4off vdd vss load_cell units=3 trim=0.929 mc={mc}
+xf4n3 n3 f4on f4off vdd vss load_cell units=3 trim=0.929 mc={mc}
+xf4n4 n4 f4on f4off vdd vss load_cell units=3 trim=0.929 mc={mc}
+xf4n5 n5 f4on f4off vdd vss load_cell units=3 trim=0.929 mc={mc}
+xf4win win f4on f4off vdd vss load_cell units=2 trim=0.929 mc={mc}
+xf4winc winc f4on f4off vdd vss load_cell units=3 trim=0.929 mc={mc}
 
 * Coarse cells
 xt1 in n1 n2 n3 n4 n5 win winc t1on t1off vdd vss coarse_cell mc={mc}
