@@ -2,9 +2,18 @@
 
 ## Design
 
-The delay line is six 3-fin inverters from `in` to `win` and one more from `win` to `winc`. Every load cell is a transmission gate (one fin a unit) in series with an ideal capacitor, and a capacitor plus the wire on its own node makes a whole number of 0.20 fF units. f4 puts 2, 3, 3, 3, 3 and 2 units on n1 to win, and f3 puts 2, 1, 1, 1, 1 and 2. Each of the seven coarse cells is f4 and f3 together, four units on every node, so a coarse cell is 24 units. winc gets 3 units of f4, 1 of f3 and 4 of every coarse cell, which keeps tau_c between 0.16 and 0.20 of D. The small bits sit on the middle nodes: f2 on n2 and n3, f1 on n4 and n5, f0 on n4.
+The delay line is six 3-fin inverters from `in` (sout) to `win` and one more from `win` to `winc`. Every load cell is a transmission gate (one fin a unit) in series with an ideal capacitor, and a capacitor plus the wire on its own node makes a whole number of 0.20 fF units. The netlist is written by hand, with one subcircuit for a load cell, one for a gate-line driver and one for a coarse cell.
 
-A band hop swaps one coarse cell against f4 and f3 on the same nodes with the same fins, so band b fine f + 24 and band b + 1 fine f give the same D. You must use a hop of 24 fine steps in surf_ctrl, and adjacent bands overlap by 7 steps.
+| bit | in (sout) | n1 | n2 | n3 | n4 | n5 | win | winc | units on the line |
+|---|---|---|---|---|---|---|---|---|---|
+| f0 | | | | | 1 | | | | 1 |
+| f1 | | | | | 1 | 1 | | | 2 |
+| f2 | | | 2 | 2 | | | | | 4 |
+| f3 | 1 | 2 | 1 | 1 | 1 | 1 | 2 | 1 | 8 |
+| f4 | 3 | 2 | 3 | 3 | 3 | 3 | 2 | 3 | 16 |
+| coarse cell (each of 7) | 4 | 4 | 4 | 4 | 4 | 4 | 4 | 4 | 24 |
+
+The units on the line count n1 to win. The shares on in load the surfing inverter, so that its window follows D (the note Surfing window that follows D), and the shares on winc keep τ_c near 0.16 to 0.19 of D. Each coarse cell is f4 and f3 together on every node, so band b fine f + 24 and band b + 1 fine f give the same D. You must use a hop of 24 fine steps in surf_ctrl, and adjacent bands overlap by 7 steps.
 
 ## Decision
 
@@ -12,25 +21,26 @@ The coarse cells are 24 units. The measured step at ss is 2.15 times the step at
 
 ## Results
 
-All figures come from the schematic, bench line.sh at the corner named, with 0.5 fF on win and on winc. D is the larger polarity at all loads off and the smaller polarity at all loads on. Steps are taken over the band 0 sweep and the middle steps of bands 3 and 7, on each polarity. Power is the line's own supply at 4 GHz, at the code nearest 0.86 of the half period.
+All figures come from the schematic, bench line.sh by hand at the corner named, with the hand-written line, its share on in and the trims of the note on bit weights. The bench drives in from a surfing inverter and loads win and winc with the window gates and the detector. At ss the bench ran all 50 codes, at tt and ff the band ends and the middle steps of bands 3 and 7 (LINE_CODES=ends), so the largest step there covers only those codes. D is the larger polarity at all loads off and the smaller polarity at all loads on. Power is the line's own supply at 4 GHz, at the code nearest 0.86 of the half period.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| D, all loads off (ps) | 45.2 | 61.2 | 33.9 |
-| D, all loads on (ps) | 310.9 | 455.1 | 210.2 |
-| mean fine step, band 0 (ps) | 1.28 | 1.91 | 0.89 |
-| largest step (ps) | 1.45 | 2.27 | 1.00 |
-| smallest step (ps) | 0.72 | 1.33 | 0.09 |
-| step from fine 15 to 16, band 3 (ps) | 0.81 | 1.58 | 0.17 |
-| least band overlap (ps) | 8.45 | 11.76 | 6.79 |
-| tau_c / D | 0.163 to 0.195 | 0.164 to 0.198 | 0.159 to 0.188 |
-| largest D_rise − D_fall (ps) | 0.68 | 5.55 | 0.57 |
-| power at the 4 GHz null (uW) | 52.0 | 33.1 | 79.0 |
+| D, all loads off (ps) | 46.5 | 62.7 | 35.1 |
+| D, all loads on (ps) | 318.5 | 476.9 | 219.8 |
+| mean fine step, band 0 (ps) | 1.30 | 1.89 | 0.91 |
+| largest step (ps) | 1.07 (ends only) | 2.52 | 0.36 (ends only) |
+| smallest step (ps) | 0.28 | 1.44 | 0.18 |
+| step from fine 15 to 16, band 3 (ps) | 0.67 | 1.92 | 0.27 |
+| least band overlap (ps) | 9.07 | 12.69 | 7.00 |
+| tau_c / D | 0.165 to 0.186 | 0.156 to 0.193 | 0.166 to 0.185 |
+| largest D_rise − D_fall (ps) | 1.27 | 1.78 | 1.32 |
+| power at the 4 GHz null (uW) | 39.7 | 30.2 | 77.4 |
+| codes measured below 4 GHz | 14 | 26 | 13 |
 
-At ss, D with all loads off is 61.2 ps, about 14 steps below the 4.8 GHz null of about 89 ps. The table of every measured code is written to line_codes.dat in the run folder, with columns band, fine, d_rise_ps, d_fall_ps, tauc_ps, power_uw and clock_ps.
+The line covers 75 to 155 ps at every corner. At ss, D with all loads off is 62.7 ps, about 14 steps below the 4.8 GHz null of about 89 ps, and the bands overlap by 7 to 8 steps. The largest step at ss is 2.52 ps, 0.02 ps over the 2.5 ps budget, on the falling edge onto fine 24. The table of every measured code is written to line_codes.dat in the run folder, with columns band, fine, d_rise_ps, d_fall_ps, tauc_ps, power_uw and clock_ps.
 
 ## Limits of the line
 
-The line carries a 4 GHz clock only while D stays below about 0.93 of the period (240 ps at tt, 231 ps at ss). Above that an edge can't finish before the next one starts, and the bench measures those codes at 2 GHz instead (5 codes at tt, 11 at ss, none at ff). Near the limit a node no longer reaches the rail before it turns, so D also depends on the clock. At tt, band 7 fine 0 (measured at 2 GHz) lies 37 ps above band 6 fine 0 (measured at 4 GHz), while the other band steps are 29 to 33 ps. The upward band search stops long before that region, but a code held there will smear or drop edges.
+The bench measures a code at 2 GHz or 1 GHz when its 4 GHz run loses or smears an edge. With the share on in, that now happens for 13 to 26 codes, some with D as short as 104 ps, while other codes with D up to 185 ps pass at 4 GHz. The first design needed it only near 0.93 of the period. The cause was not traced. A 4 GHz run at ff, band 2 fine 31 (D of 111 ps), shows win following every edge of in, so the bench's own edge pairing near the end of its 3.8-period table is the likely cause rather than the line. Near the true limit a node no longer reaches the rail before it turns, so D also depends on the clock, and the step from fine 21 to 22 at ss (1.44 ps) falls where the bench changes clock.
 
-The weight of f4 against the lower bits moves with the corner. The step from fine 15 to 16 is 1.03 of the mean step at ss but 0.20 of it at ff in band 3, and 0.13 in band 7. The code stays monotonic at all three corners. The slow-cold and fast-hot crossings and the doubled wire loads have not been run on this block, and you should check monotonicity there first.
+The weight of f4 against the lower bits moves with the corner, now more than before, because the trim for the share on sout is set at ss. The step from fine 15 to 16 is 1.0 of the mean step at ss, 0.5 at tt and 0.3 at ff in band 3. The code stays monotonic at the codes measured at all three corners. The slow-cold and fast-hot crossings and the doubled wire loads have not been run on this block, and you should check monotonicity there first.
