@@ -67,7 +67,7 @@ Cwwinc winc vss {0.15f*wire_scale}
 
 * Decode band to thermometer
 * t<k>b is low while the band is k or more. Each stacked device has as many fins as the stack is deep, so every
-* output drives like a 1-fin inverter and the cells switch together at a band hop.
+* output drives about like a 1-fin inverter. A coarse line still switches 6 to 13 ps after f4 and f3 at a hop.
 * Stack nodes get a 100 Mohm leak because the operating point fails to converge at ff, -40 C without it.
 Ndec1p0 dec1a c0 vdd vdd pmos_lvt l=20n nfin=3 delvtrand={mc*agauss(0,0.02/sqrt(3),1)} $ three in series, one fin of drive
 Ndec1p1 dec1b c1 dec1a vdd pmos_lvt l=20n nfin=3 delvtrand={mc*agauss(0,0.02/sqrt(3),1)} $ same as dec1p0

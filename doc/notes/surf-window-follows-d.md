@@ -65,5 +65,6 @@ The window narrows at both ends before it reaches a useful width. At the late en
 | chosen, no switched load on win | 15.5% | τ_c fell to 13.9 ps |
 | first-design stacks, two-in-series weak path, no load on win | 18.3% | g' at the null 0.37 to 0.40 |
 | strong 1.5 times, three-in-series weak path, no load on win | 15.6% | lag 0.59 T/2 |
+| chosen with a 1 + 2-fin weak pull-down, trimmed line | 15.5% | ss at 4.8 GHz 15.7% with sout 0.04 to 0.63 V |
 
 A wider window at the same lag needs a held region that stays flat closer to the weak path's own crossing, which these static stacks do not give. The lag budget then leaves no room for a slower strong path, so a larger share or a slower inverter trades the ss swing for a few percent of W.
