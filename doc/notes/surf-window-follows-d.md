@@ -45,6 +45,8 @@ The weak path alone was measured with sout loaded as in the stage at the band th
 
 One stage was also run once at slow-cold (SS models, 0.665 V, −40 °C, with the ss passives: rscale and cscale 1.15, hopscale 1.2, header written by hand) at 4 GHz, band 1 fine 7, on the same deck. It followed its input edge for edge, with W 19.39 ps (17.9% of D), the null 1.7% of D from the window centre, a lag of 60.7 ps (0.49 T/2), g' of 0.31 and 0.25, and sout from 0.00 to 0.66 V at the null (line supply 15.6 mV high there).
 
+The committed free-running stage bench (`bash benches/surf.sh stage`, schematic, by hand) was run on the final blocks, trim included, at 4 GHz. At ss with band 0 fine 22 the stage made 40 edges for 40 input edges, with a lag of 57.9 ps (sout rising) and 53.8 ps (falling), g of 18.2 and 22.4 ps and D of 104.4 and 105.0 ps. At tt with band 1 fine 19 the lag was 43.0 and 42.5 ps and D 103.6 ps. The first design lagged 65.8 ps at tt (band 1 fine 21) on the same bench and about 97 ps at ss in the chain.
+
 ## What is still missed
 
 - W is 14% to 18% of D, against the 0.3 D target and the W_min of 0.2 D plus a step with 10% margin, at every corner and clock. The margin row of the window bench is expected to fail.
