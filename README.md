@@ -30,8 +30,8 @@ The design is pre-layout, on the kit's low-threshold FinFET models at 0.7 V ±5%
 
 | block | file | what it is |
 |---|---|---|
-| surf_inv | spice/surf_inv.sp | static surfing inverter: an always-on weak inverter and strong stacks enabled by win |
-| delay_line | spice/delay_line.sp | six loaded inverters from sout to win, one more to winc, 3-bit coarse band (seven thermometer cells) and 5-bit fine load code |
+| surf_inv | spice/surf_inv.sp | static surfing inverter: an always-on weak inverter and strong stacks enabled by win, loaded by the line's band-switched share on sout |
+| delay_line | spice/delay_line.sp | six loaded inverters from sout to win, one more to winc, 3-bit coarse band (seven thermometer cells) and 5-bit fine load code, with a share of every band-switched load on sout |
 | bbpd | spice/bbpd.sp | StrongARM detector clocked by winc directly, whose hold latch takes a decision on late only while sample_en is high |
 | div8 | spice/div8.sp | TSPC divide-by-8 that makes clk_logic and the retimed sample_en |
 | hop_buffer | spice/hop_buffer.sp | four-inverter taper driving the hop, 6 fins a side on sout |
@@ -115,6 +115,12 @@ behind hop 1. The benches and their measurements are described in the stage benc
 The ss jitter repeats finding T10 of the design review, and the ss duty loses 3.3% in the hop buffer (both in
 doc/notes). The fixes are in the blocks. The doubled-wire rows are stretch rows. There the null codes were band 1
 fine 8 at tt and band 0 fine 9 at ss, each 1.3 to 2.1 ps from e = 0 because a fine step there moves e by 4 to 5 ps.
+
+The figures above are of the first design. Since that run the fixed gate load on sout has been replaced by a share
+of the delay line's band-switched load, so the window, the held-edge lag and the window centre follow D. On one
+stage in its own loop the window is now 14% to 18% of D at every corner from 3.2 to 4.8 GHz, still short of 0.2 D
+plus a step, and the held-edge lag at the null is at most 0.59 T/2 (the note Surfing window that follows D). The
+chain has not been rerun on these blocks.
 
 ## Using it
 
