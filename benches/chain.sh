@@ -216,13 +216,15 @@ echo "# power_mw from the reference run (last 8 cycles, source and hop 0 exclude
 grep '^power_mw = ' "$run_dir/reference.txt"
 
 # Measure the far-end edge time and swing of each hop and of sout, reference run
-swing_from_ns=$(calc "$lead_cycles * $period_ps / 1000")
+# The window leaves out the start from the fit state and the edges cut by the end of the run.
+swing_from_ns=$(calc "($lead_cycles + 0.5) * $period_ps / 1000")
+swing_to_ns=$(calc "($lead_cycles + $reference_cycles) * $period_ps / 1000")
 swing_names=(hop0 hop1 hop2 hop3 hop4 sout1 sout2 sout3 sout4)
 sout_list=$(list 'v(xchain.xsK.sout)')
 swing_signals=("v(hop0)" ${hops//,/ } ${sout_list//,/ })
 for k in "${!swing_names[@]}"; do
   "$meas" swing --table "$run_dir/chain_reference.dat" --vdd "$vdd" --signal "${swing_signals[k]}" \
-    --from-ns "$swing_from_ns" --name "${swing_names[k]}" \
+    --from-ns "$swing_from_ns" --to-ns "$swing_to_ns" --name "${swing_names[k]}" \
     || { echo "chain: swing of ${swing_signals[k]} failed" >&2; exit 1; }
 done
 
