@@ -85,13 +85,24 @@ run_all() {
   for pid in "${pids[@]}"; do wait "$pid" || return 1; done
 }
 
-# List the band ends and mid steps, and the fine sweep of band 0 unless LINE_CODES=ends asks for the ends alone
+# List the codes
+# LINE_CODES=ends keeps the band ends and mid steps, and a list of BAND:FINE words measures those codes alone.
 codes=()
-for band in 0 1 2 3 4 5 6 7; do codes+=("$band 0" "$band 31"); done
-if [ "${LINE_CODES:-all}" != ends ]; then
-  for fine in $(seq 1 30); do codes+=("0 $fine"); done
-fi
-codes+=("3 15" "3 16" "7 15" "7 16")
+case ${LINE_CODES:-all} in
+  all|ends)
+    for band in 0 1 2 3 4 5 6 7; do codes+=("$band 0" "$band 31"); done
+    if [ "${LINE_CODES:-all}" = all ]; then
+      for fine in $(seq 1 30); do codes+=("0 $fine"); done
+    fi
+    codes+=("3 15" "3 16" "7 15" "7 16")
+    ;;
+  *)
+    for word in $LINE_CODES; do
+      [[ $word =~ ^[0-7]:([0-9]|[12][0-9]|3[01])$ ]] || { echo "line.sh: code '$word' is not BAND:FINE" >&2; exit 2; }
+      codes+=("${word%%:*} ${word#*:}")
+    done
+    ;;
+esac
 
 echo "line.sh: corner $corner, ${#codes[@]} codes, run folder $run_dir"
 
@@ -128,5 +139,7 @@ fi
 sort -n -k1,1 -k2,2 -o "$table" "$table"
 echo "line.sh: table written to $table"
 
-# Print the figures
-"$meas" line --table "$table"
+# Print the figures of the whole line, which a code list leaves to its caller
+case ${LINE_CODES:-all} in
+  all|ends) "$meas" line --table "$table" ;;
+esac

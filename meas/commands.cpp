@@ -15,6 +15,7 @@
 #include "measure.hpp"
 #include "surf.hpp"
 #include "table.hpp"
+#include "window.hpp"
 
 namespace meas {
 
@@ -852,9 +853,11 @@ int run(const std::vector<std::string>& arguments, std::ostream& out, std::ostre
     }
     const std::string& command = arguments.front();
     if (command == "help" || command == "--help" || command == "-h") {
-        out << help_text;
+        out << help_text << window_help_text;
         return 0;
     }
+    if (is_window_command(command))
+        return run_window_command(arguments, out, err);
 
     try {
         const auto allowed = command_options.find(command);

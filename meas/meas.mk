@@ -6,11 +6,11 @@ MEAS_CXX ?= g++
 MEAS_CXXFLAGS := -std=c++17 -O2 -Wall -Wextra -MMD -MP
 MEAS_OBJ := build/obj/meas
 MEAS_LIB := $(MEAS_OBJ)/table.o $(MEAS_OBJ)/measure.o $(MEAS_OBJ)/codes.o $(MEAS_OBJ)/surf.o \
-            $(MEAS_OBJ)/blocks.o $(MEAS_OBJ)/commands.o
+            $(MEAS_OBJ)/blocks.o $(MEAS_OBJ)/commands.o $(MEAS_OBJ)/window.o
 
 .PHONY: meas meas-test
 
-meas: build/bin/crasurf-meas build/bin/meas-test
+meas: build/bin/crasurf-meas build/bin/meas-test build/bin/window-test
 
 build/bin/crasurf-meas: $(MEAS_LIB) $(MEAS_OBJ)/main.o
 	@mkdir -p $(@D)
@@ -24,12 +24,17 @@ $(MEAS_OBJ)/%.o: $(MEAS_DIR)/%.cpp
 	@mkdir -p $(@D)
 	$(MEAS_CXX) $(MEAS_CXXFLAGS) -c -o $@ $<
 
-$(MEAS_OBJ)/meas_test.o: $(MEAS_DIR)/tests/meas_test.cpp
+build/bin/window-test: $(MEAS_LIB) $(MEAS_OBJ)/window_test.o
+	@mkdir -p $(@D)
+	$(MEAS_CXX) $(MEAS_CXXFLAGS) -o $@ $^
+
+$(MEAS_OBJ)/%_test.o: $(MEAS_DIR)/tests/%_test.cpp
 	@mkdir -p $(@D)
 	$(MEAS_CXX) $(MEAS_CXXFLAGS) -I$(MEAS_DIR) -c -o $@ $<
 
 # Run the tests against the cases kept in the tree
-meas-test: build/bin/meas-test build/bin/crasurf-meas
+meas-test: build/bin/meas-test build/bin/window-test build/bin/crasurf-meas
 	build/bin/meas-test $(MEAS_ROOT)/tests/cases/meas build/bin/crasurf-meas
+	build/bin/window-test
 
 -include $(wildcard $(MEAS_OBJ)/*.d)

@@ -1,9 +1,12 @@
-# Block characterisation shared by the chain and trim benches
+# Stage characterisation for the benches
 #
-# Source after env.sh. characterise runs each named block bench at this corner into its own folder under the run
-# folder, and pick_null sets band, fine and predicted from the line table and the detector offset.
+# Source after env.sh. Each function runs only what its caller needs, in its own folder under the run folder.
 
 meas=${CRASURF_MEAS:-$root/build/bin/crasurf-meas}
+workers=${WORKERS:-2}
+
+# Turn off the "&" expansion of bash 5.2 substitutions, because deck text holds ngspice's "$&name"
+shopt -u patsub_replacement 2>/dev/null || true
 
 # Run block benches, each into its own folder
 # The code pick reads only the band ends of the line, so the fine sweep of band 0 is left out.
@@ -28,12 +31,294 @@ figure() {
 }
 
 # Pick the code at the detector null by the logic's rule
+# The line table and the offset default to the pd and line benches; a caller of the stage functions gives its own.
 pick_null() {
-  local period_ps=$1 offset
+  local period_ps=$1 table=${2:-$run_dir/line/line_codes.dat} offset=${3:-}
   [ -x "$meas" ] || { echo "characterise: $meas is missing, run make first" >&2; return 1; }
-  offset=$(figure pd offset_ps) || return 1
-  read -r band fine predicted < <("$meas" pick --table "$run_dir/line/line_codes.dat" --period-ps "$period_ps" \
+  [ -n "$offset" ] || offset=$(figure pd offset_ps) || return 1
+  band='' fine='' predicted=''
+  read -r band fine predicted < <("$meas" pick --table "$table" --period-ps "$period_ps" \
     --offset-ps "$offset" --cell-units "${CELL_UNITS:-24}") || true
-  [ -n "${predicted:-}" ] || { echo "characterise: no code picked" >&2; return 1; }
-  echo "characterise: code band $band fine $fine, predicted error $predicted ps against an offset of $offset ps"
+  [ -n "${predicted:-}" ] || { echo "characterise: no code picked at $period_ps ps" >&2; return 1; }
+  echo "characterise: code band $band fine $fine at $period_ps ps, predicted error $predicted ps against an offset of $offset ps"
+}
+
+calc() { awk "BEGIN { printf \"%.6g\", $1 }"; }
+
+# Make a deck folder with the run folder's ngspice start-up file
+deck_folder() {
+  local folder=$run_dir/$1
+  rm -rf "$folder"
+  mkdir -p "$folder"
+  [ -f "$run_dir/.spiceinit" ] && cp "$run_dir/.spiceinit" "$folder/"
+  echo "$folder"
+}
+
+# Write the includes that every stage deck starts with
+setup_includes() {
+  echo ".include $SIGNOFF_HEADER"
+  echo ".include $SIGNOFF_NETLIST"
+  echo ".include $root/spice/hop_wire.sp"
+}
+
+# Run a bench deck in its folder and fail unless it ran cleanly
+run_stage_deck() {
+  local folder=$1 deck=$2
+  (cd "$folder" && ngspice -b "$root/benches/$deck" > run.log 2>&1) || {
+    echo "characterise: ngspice failed on $deck in $folder" >&2; return 1
+  }
+  if grep -Eiq '^error|simulation\(s\) aborted|timestep too small|measurement .* failed|^ *[a-z_0-9]+ *= *failed' "$folder/run.log"; then
+    echo "characterise: ngspice reported an error or a failed measurement in $folder/run.log" >&2
+    grep -Ei '^error|aborted|timestep too small|failed' "$folder/run.log" | head -3 >&2
+    return 1
+  fi
+}
+
+# Read a .meas result in ps from a deck log
+meas_ps() {
+  local value
+  value=$(awk -v name="$2" '$1 == name && $2 == "=" { printf "%.4f", $3 * 1e12; found = 1; exit } END { exit !found }' "$1/run.log") || {
+    echo "characterise: $1/run.log has no $2" >&2; return 1
+  }
+  echo "$value"
+}
+
+# Write PWL code sources that hold each BAND:FINE of a list for a time in turn
+# Prints the schedule, one `band fine begin_ps end_ps` row a code.
+code_sources() {
+  local hold_ps=$1 schedule=$2
+  shift 2
+  awk -v hold="$hold_ps" -v schedule="$schedule" '
+    BEGIN {
+      for (k = 1; k < ARGC; k++) {
+        split(ARGV[k], code, ":")
+        level[k, 0] = code[1] % 2; level[k, 1] = int(code[1] / 2) % 2; level[k, 2] = int(code[1] / 4) % 2
+        for (bit = 0; bit < 5; bit++) level[k, 3 + bit] = int(code[2] / 2 ^ bit) % 2
+        printf "%d %d %.3f %.3f\n", code[1], code[2], (k - 1) * hold, k * hold > schedule
+      }
+      split("c0 c1 c2 f0 f1 f2 f3 f4", pin, " ")
+      for (bit = 0; bit < 8; bit++) {
+        text = sprintf("v%s %s 0 pwl(0 {%d*vdd}", pin[bit + 1], pin[bit + 1], level[1, bit])
+        for (k = 2; k < ARGC; k++)
+          if (level[k, bit] != level[k - 1, bit])
+            text = text sprintf(" %.3fp {%d*vdd} %.3fp {%d*vdd}", (k - 1) * hold - 5, level[k - 1, bit], (k - 1) * hold + 5, level[k, bit])
+        print text ")"
+      }
+      exit
+    }' "$@"
+}
+
+# D of each code of a list, held in turn for a number of clock cycles
+# Writes NAME/line_codes.dat and NAME/lags.txt (source to line input, source to stage input, in ps).
+line_sweep() {
+  local name=$1 period_ps=$2 cycles=$3 folder hold_ps
+  shift 3
+  folder=$(deck_folder "$name")
+  hold_ps=$((period_ps * cycles))
+  {
+    setup_includes
+    echo ".param period=${period_ps}p start=$(calc "$period_ps / 4 - 10")p tstop=$((hold_ps * $#))p tmax=${STEP_MAX:-4p}"
+    code_sources "$hold_ps" "$folder/codes.txt" "$@"
+  } > "$folder/setup.inc"
+  echo "characterise: D of $# codes at $period_ps ps, $cycles cycles each ($name)"
+  run_stage_deck "$folder" window_line.sp || return 1
+  {
+    echo "# band fine d_rise_ps d_fall_ps tauc_ps power_uw clock_ps"
+    "$meas" linesweep --table "$folder/line.wave" --vdd "$vdd" --codes "$folder/codes.txt" \
+      --settle-ps "$(calc "$period_ps * 0.4")" --period-ps "$period_ps"
+  } > "$folder/line_codes.dat" || { echo "characterise: linesweep failed in $folder" >&2; return 1; }
+  local lag
+  for lag in lag_ref_rise lag_ref_fall lag_in_rise lag_in_fall; do
+    echo "$lag $(meas_ps "$folder" $lag)" || return 1
+  done > "$folder/lags.txt"
+  grep -q ' $' "$folder/lags.txt" && { echo "characterise: a source lag is missing in $folder" >&2; return 1; }
+  return 0
+}
+
+# D at every band end, per direction
+line_ends() {
+  local band codes=()
+  for band in 0 1 2 3 4 5 6 7; do codes+=("$band:0" "$band:31"); done
+  line_sweep line_ends "${ENDS_PERIOD_PS:-500}" 2 "${codes[@]}"
+}
+
+# D over one whole band, per direction
+line_band() {
+  local codes=() fine
+  for fine in $(seq 0 31); do codes+=("$1:$fine"); done
+  line_sweep "line_band$1" "${BAND_PERIOD_PS:-250}" 2 "${codes[@]}"
+}
+
+# Merge the band ends with the whole bands swept, keeping a band's own sweep
+merge_tables() {
+  local out=$1
+  shift
+  {
+    echo "# band fine d_rise_ps d_fall_ps tauc_ps power_uw clock_ps"
+    awk '!/^#/ && !seen[$1 " " $2]++' "$@" | sort -n -k1,1 -k2,2
+  } > "$out"
+}
+
+# Write the reference and input sources of the g(s) sweep at one code
+# Each cycle opens the window for a rising input at its start and for a falling input half a cycle later.
+gs_sources() {
+  local period_ps=$1 d_rise=$2 d_fall=$3 lags=$4 s_list=$5
+  awk -v t="$period_ps" -v dr="$d_rise" -v df="$d_fall" -v s_list="$s_list" '
+    FNR == NR { lag[$1] = $2; next }
+    END {
+      n = split(s_list, s, " ")
+      start = t / 2
+      clock = "vclk clk 0 pwl(0 0"
+      input = "vsrc src 0 pwl(0 {vdd}"
+      for (j = 1; j <= n; j++) {
+        ref = start + (j - 1) * t
+        clock = clock sprintf(" %.3fp 0 %.3fp {vdd} %.3fp {vdd} %.3fp 0", ref - 10, ref + 10, ref + t / 2 - 10, ref + t / 2 + 10)
+        fall = ref + lag["lag_ref_rise"] + dr + s[j] - lag["lag_in_rise"]
+        rise = ref + t / 2 + lag["lag_ref_fall"] + df + s[j] - lag["lag_in_fall"]
+        input = input sprintf(" %.3fp {vdd} %.3fp 0 %.3fp 0 %.3fp {vdd}", fall - 10, fall + 10, rise - 10, rise + 10)
+      }
+      print clock ")"
+      print input ")"
+      printf ".param tstop=%.3fp\n", start + (n + 0.5) * t
+    }' "$lags" /dev/null
+}
+
+# g(s) of the real stage at one code, and the detector's flip on the stage's own edges
+# The window comes from a delay line at the code driven by a reference edge train, and sout carries a second
+# delay line at the code, the detector, the divider and the hop buffer with hop 1 and the next stage's input.
+# Writes NAME/g_cycles.dat and NAME/flip.txt.
+surf_sweep() {
+  local name=$1 band=$2 fine=$3 period_ps=$4 table=$5 lags=$6 folder d_rise d_fall s_list cycles half
+  folder=$(deck_folder "$name")
+  read -r d_rise d_fall < <(awk -v b="$band" -v f="$fine" '
+    !/^#/ && $1 == b { fines[++n] = $2; rise[$2] = $3; fall[$2] = $4 }
+    END {
+      for (k = 1; k <= n; k++) if (fines[k] <= f) lo = fines[k]
+      for (k = n; k >= 1; k--) if (fines[k] >= f) hi = fines[k]
+      w = (hi == lo) ? 0 : (f - lo) / (hi - lo)
+      printf "%.3f %.3f\n", rise[lo] + w * (rise[hi] - rise[lo]), fall[lo] + w * (fall[hi] - fall[lo])
+    }' "$table")
+  [ -n "$d_fall" ] || { echo "characterise: band $band is not in $table" >&2; return 1; }
+
+  # Sweep s past both ends of the surfing interval, finer across the middle where the detector flips
+  half=$(calc "$period_ps / 2")
+  s_list=$(awk -v h="$half" 'BEGIN {
+    s = -1.05 * h
+    while (s < 0.25 * h) { printf "%.3f ", s; s += (s > -0.7 * h && s < -0.05 * h) ? h / 60 : h / 30 }
+  }')
+  cycles=$(wc -w <<< "$s_list")
+  {
+    setup_includes
+    echo ".param period=${period_ps}p tmax=${STEP_MAX:-4p}"
+    awk -v b="$band" -v f="$fine" 'BEGIN {
+      printf ".param c0=%d c1=%d c2=%d", b % 2, int(b / 2) % 2, int(b / 4) % 2
+      for (bit = 0; bit < 5; bit++) printf " f%d=%d", bit, int(f / 2 ^ bit) % 2
+      print ""
+    }'
+    gs_sources "$period_ps" "$d_rise" "$d_fall" "$lags" "$s_list"
+  } > "$folder/setup.inc"
+  echo "characterise: g(s) at band $band fine $fine, $period_ps ps, $cycles cycles ($name)"
+  run_stage_deck "$folder" window_gs.sp || return 1
+  local stop
+  stop=$(sed -n 's/^\.param tstop=\(.*\)p$/\1/p' "$folder/setup.inc")
+  "$meas" gcycles --table "$folder/gs.wave" --vdd "$vdd" --cycles "$cycles" --stop-ps "$stop" > "$folder/g_cycles.dat" \
+    || { echo "characterise: gcycles failed in $folder" >&2; return 1; }
+  "$meas" compflip --table "$folder/gs.wave" --vdd "$vdd" --data 'v(sout)' --clock 'v(winc)' \
+    --outa 'v(xpd.outa)' --outb 'v(xpd.outb)' --period-ps "$period_ps" --from-ps "$period_ps" > "$folder/flip.txt" \
+    || { echo "characterise: the detector flip was not found in $folder" >&2; return 1; }
+}
+
+# Run commands a few at a time in subshells, failing when any fails
+run_parallel() {
+  local pids=() pid status=0 command
+  for command in "$@"; do
+    ( eval "$command" ) &
+    pids+=($!)
+    if [ ${#pids[@]} -ge "$workers" ]; then
+      wait "${pids[0]}" || status=1
+      pids=("${pids[@]:1}")
+    fi
+  done
+  for pid in "${pids[@]}"; do wait "$pid" || status=1; done
+  return $status
+}
+
+# Loads that give the detector's drivers the stage's slopes at the flip
+# Prints `cdata_ff cclock_ff data_delay_ps clock_delay_ps` from one run of driver copies under growing loads.
+driver_loads() {
+  local data_slope=$1 clock_slope=$2 folder
+  folder=$(deck_folder pd_drivers)
+  setup_includes > "$folder/setup.inc"
+  run_stage_deck "$folder" window_pdcal.sp || return 1
+  awk -v vdd="$vdd" -v want_data="$data_slope" -v want_clock="$clock_slope" '
+    BEGIN { split("0.01 1 2 4 8 16", load, " ") }
+    $2 == "=" && $1 ~ /^(clock)?(slope|delay)[0-5]$/ {
+      k = substr($1, length($1)) + 1; name = substr($1, 1, length($1) - 1)
+      value[name, k] = $3; seen++
+    }
+    function fit(prefix, want,    k, need, w) {
+      need = 1 / want
+      for (k = 1; k < 6; k++) {
+        a = value[prefix "slope", k] / (0.1 * vdd) * 1e-12 * 1e3
+        b = value[prefix "slope", k + 1] / (0.1 * vdd) * 1e-12 * 1e3
+        if (need >= a && need <= b) {
+          w = (need - a) / (b - a)
+          return sprintf("%.4f %.3f", load[k] + w * (load[k + 1] - load[k]), (value[prefix "delay", k] + w * (value[prefix "delay", k + 1] - value[prefix "delay", k])) * 1e12)
+        }
+      }
+      return ""
+    }
+    END {
+      if (seen != 24) { print "missing " 24 - seen > "/dev/stderr"; exit 1 }
+      data = fit("", want_data); clock = fit("clock", want_clock)
+      if (data == "" || clock == "") { print "slope out of the driver range" > "/dev/stderr"; exit 1 }
+      split(data, d, " "); split(clock, c, " ")
+      print d[1], c[1], d[2], c[2]
+    }' "$folder/run.log"
+}
+
+# Detector offset over fixed mismatch seeds, drivers loaded for the stage's slopes
+# Each seed sweeps e across the flip of the nominal stage in one run and reads the comparator on every edge.
+offset_mismatch() {
+  local flip=$1 period_ps=$2 seeds=${SEEDS:-20} data_slope clock_slope loads commands=() seed
+  data_slope=$(sed -n 's/^data_slope_mv_ps = //p' "$flip")
+  clock_slope=$(sed -n 's/^clock_slope_mv_ps = //p' "$flip")
+  [ -n "$data_slope" ] && [ -n "$clock_slope" ] || { echo "characterise: no slopes in $flip" >&2; return 1; }
+  loads=$(driver_loads "$data_slope" "$clock_slope") || { echo "characterise: driver loads not found" >&2; return 1; }
+  echo "characterise: detector drivers loaded $(awk '{ printf "%.2f fF (data) and %.2f fF (clock)", $1, $2 }' <<< "$loads") for $data_slope and $clock_slope mV/ps"
+  for ((seed = 1; seed <= seeds; seed++)); do commands+=("offset_seed $seed $period_ps '$loads'"); done
+  run_parallel "${commands[@]}" || return 1
+  for ((seed = 1; seed <= seeds; seed++)); do
+    sed -n 's/^offset_ps = //p' "$run_dir/pd_seed$seed/flip.txt"
+  done > "$run_dir/pd_seeds.txt"
+  [ "$(grep -c . "$run_dir/pd_seeds.txt")" -eq "$seeds" ] || { echo "characterise: a seed gave no offset" >&2; return 1; }
+}
+
+# One mismatch seed of the detector, e swept from -6 to 6 ps
+offset_seed() {
+  local seed=$1 period_ps=$2 cdata cclock data_delay clock_delay folder
+  read -r cdata cclock data_delay clock_delay <<< "$3"
+  folder=$(deck_folder "pd_seed$seed")
+  {
+    # ngspice keeps the first seed option it reads, so it goes ahead of the header
+    echo ".option seed=$seed"
+    setup_includes
+    echo ".param cdata=${cdata}f cclock=${cclock}f"
+    awk -v t="$period_ps" -v skew="$(calc "$clock_delay - $data_delay")" 'BEGIN {
+      n = 41
+      data = "vdatasrc datasrc 0 pwl(0 {vdd}"; clock = "vclocksrc clocksrc 0 pwl(0 {vdd}"
+      for (j = 0; j <= n; j++) {
+        edge = t / 2 + j * t
+        x = (j == 0) ? 0 : -6 + (j - 1) * 0.3
+        clock = clock sprintf(" %.3fp {vdd} %.3fp 0 %.3fp 0 %.3fp {vdd}", edge - 10, edge + 10, edge + t / 2 - 10, edge + t / 2 + 10)
+        data = data sprintf(" %.3fp {vdd} %.3fp 0 %.3fp 0 %.3fp {vdd}", edge + skew + x - 10, edge + skew + x + 10, edge + t / 2 - 10, edge + t / 2 + 10)
+      }
+      print data ")"; print clock ")"
+      printf ".param tstop=%.3fp\n", t / 2 + (n + 1) * t
+    }'
+  } > "$folder/setup.inc"
+  run_stage_deck "$folder" window_pd.sp || return 1
+  "$meas" compflip --table "$folder/pd.wave" --vdd "$vdd" --data 'v(data)' --clock 'v(clock)' \
+    --outa 'v(xpd.outa)' --outb 'v(xpd.outb)' --period-ps "$period_ps" --from-ps "$((period_ps * 3 / 2))" \
+    > "$folder/flip.txt" || { echo "characterise: seed $seed gave no single flip, see $folder" >&2; return 1; }
 }

@@ -1,0 +1,357 @@
+// Window bench measurement tests
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <functional>
+#include <iostream>
+#include <sstream>
+#include <string>
+#include <vector>
+
+#include "commands.hpp"
+#include "window.hpp"
+
+using namespace meas;
+
+namespace {
+
+constexpr double ps = 1e-12;
+constexpr double vdd = 0.7;
+
+int passed = 0;
+int failed = 0;
+
+void check(const std::string& name, bool ok, const std::string& detail = "")
+{
+    (ok ? passed : failed)++;
+    std::cout << (ok ? "pass " : "FAIL ") << name;
+    if (!ok && !detail.empty())
+        std::cout << " (" << detail << ")";
+    std::cout << std::endl;
+}
+
+void check_near(const std::string& name, double value, double expected, double tolerance)
+{
+    std::ostringstream detail;
+    detail << "got " << value << ", expected " << expected;
+    check(name, std::abs(value - expected) <= tolerance, detail.str());
+}
+
+void check_throws(const std::string& name, const std::function<void()>& action)
+{
+    try {
+        action();
+    } catch (const Error&) {
+        check(name, true);
+        return;
+    }
+    check(name, false, "no error raised");
+}
+
+// Edges as (crossing time, rising), each a linear ramp of the given width
+struct Signal {
+    std::vector<std::pair<double, bool>> edges;
+    double ramp = 10 * ps;
+    bool start_high = false;
+
+    double at(double time) const
+    {
+        double value = start_high ? vdd : 0.0;
+        for (const auto& [edge, rising] : edges) {
+            const double from = rising ? 0.0 : vdd;
+            const double to = rising ? vdd : 0.0;
+            if (time >= edge + ramp / 2)
+                value = to;
+            else if (time > edge - ramp / 2)
+                return from + (to - from) * (time - edge + ramp / 2) / ramp;
+            else
+                break;
+        }
+        return value;
+    }
+};
+
+Signal clock_of(const std::vector<double>& rising, const std::vector<double>& falling, double ramp = 10 * ps)
+{
+    Signal signal;
+    signal.ramp = ramp;
+    for (double edge : rising)
+        signal.edges.push_back({edge, true});
+    for (double edge : falling)
+        signal.edges.push_back({edge, false});
+    std::sort(signal.edges.begin(), signal.edges.end());
+    signal.start_high = !signal.edges.empty() && !signal.edges.front().second;
+    return signal;
+}
+
+// Table sampled every 0.5 ps
+Table table_of(const std::vector<std::pair<std::string, Signal>>& columns, double end)
+{
+    std::ostringstream text;
+    text << " time";
+    for (const auto& column : columns)
+        text << ' ' << column.first;
+    text << '\n';
+    char number[40];
+    for (int k = 0; k * 0.5 * ps <= end + 1e-18; ++k) {
+        const double time = k * 0.5 * ps;
+        std::snprintf(number, sizeof number, " %.12e", time);
+        text << number;
+        for (const auto& column : columns) {
+            std::snprintf(number, sizeof number, " %.12e", column.second.at(time));
+            text << number;
+        }
+        text << '\n';
+    }
+    return Table::parse(text.str(), "test table");
+}
+
+// Input at 4 GHz and its line output with a delay per code and direction
+struct LineCase {
+    Signal in;
+    Signal win;
+    Signal winc;
+};
+
+LineCase line_case(const std::vector<double>& delay_rise, const std::vector<double>& delay_fall, double hold,
+                   int cycles)
+{
+    std::vector<double> in_rise, in_fall, win_rise, win_fall, winc_rise, winc_fall;
+    for (int k = 0; k < cycles; ++k) {
+        const double rise = 62.5 * ps + k * 250 * ps;
+        const double fall = rise + 125 * ps;
+        const std::size_t code_rise = static_cast<std::size_t>(rise / hold);
+        const std::size_t code_fall = static_cast<std::size_t>(fall / hold);
+        in_rise.push_back(rise);
+        in_fall.push_back(fall);
+        win_rise.push_back(rise + delay_rise.at(std::min(code_rise, delay_rise.size() - 1)));
+        win_fall.push_back(fall + delay_fall.at(std::min(code_fall, delay_fall.size() - 1)));
+        winc_rise.push_back(win_fall.back() + 15 * ps);
+        winc_fall.push_back(win_rise.back() + 15 * ps);
+    }
+    return {clock_of(in_rise, in_fall), clock_of(win_rise, win_fall), clock_of(winc_rise, winc_fall)};
+}
+
+void test_linesweep()
+{
+    const double hold = 500 * ps;
+    const LineCase line = line_case({60 * ps, 80 * ps}, {70 * ps, 95 * ps}, hold, 4);
+    const Table table = table_of({{"v(in)", line.in}, {"v(win)", line.win}, {"v(winc)", line.winc}}, 1000 * ps);
+    const auto codes = parse_held_codes("1 3 0 500\n1 4 500 1000\n", "codes");
+    const auto result = sweep_codes(table, vdd, codes, 100 * ps, 250 * ps);
+    check("linesweep gives one row a code", result.size() == 2);
+    check_near("linesweep d_rise of the first code", result.at(0).rise, 60, 0.01);
+    check_near("linesweep d_fall of the first code", result.at(0).fall, 70, 0.01);
+    check_near("linesweep d_rise of the second code", result.at(1).rise, 80, 0.01);
+    check_near("linesweep d_fall of the second code", result.at(1).fall, 95, 0.01);
+    check_near("linesweep tau_c", result.at(1).tauc, 15, 0.01);
+    check("linesweep keeps band and fine", result.at(1).band == 1 && result.at(1).fine == 4);
+
+    // Lose one win pulse
+    LineCase lost = line;
+    lost.win.edges.erase(lost.win.edges.begin() + 2, lost.win.edges.begin() + 4);
+    const Table lost_table =
+        table_of({{"v(in)", lost.in}, {"v(win)", lost.win}, {"v(winc)", lost.winc}}, 1000 * ps);
+    check_throws("linesweep refuses a lost edge", [&] { sweep_codes(lost_table, vdd, codes, 100 * ps, 250 * ps); });
+    check_throws("linesweep refuses a code past the run",
+                 [&] { sweep_codes(table, vdd, parse_held_codes("1 3 0 1500\n", "codes"), 100 * ps, 250 * ps); });
+    check_throws("linesweep refuses a code with no clean edge",
+                 [&] { sweep_codes(table, vdd, parse_held_codes("1 3 0 120\n1 4 120 1000\n", "codes"), 100 * ps,
+                                   250 * ps); });
+    check_throws("held codes refuse a garbled row", [] { parse_held_codes("1 x 0 500\n", "codes"); });
+    check_throws("held codes refuse a band past 7", [] { parse_held_codes("8 0 0 500\n", "codes"); });
+    check_throws("held codes refuse overlapping holds", [] { parse_held_codes("1 0 0 500\n1 1 400 900\n", "codes"); });
+}
+
+// Line table of D = 60 + 1.5 (24 b + f) for falling edges, rising 0.4 ps slower, tau_c = D / 6
+std::string ramp_table(const std::vector<std::pair<int, int>>& extra, double bump = 0.0)
+{
+    std::ostringstream text;
+    text << "# band fine d_rise_ps d_fall_ps tauc_ps power_uw clock_ps\n";
+    std::vector<std::pair<int, int>> codes = extra;
+    for (int band = 0; band < 8; ++band) {
+        codes.push_back({band, 0});
+        codes.push_back({band, 31});
+    }
+    std::sort(codes.begin(), codes.end());
+    codes.erase(std::unique(codes.begin(), codes.end()), codes.end());
+    for (const auto& [band, fine] : codes) {
+        const double fall = 60 + 1.5 * (24 * band + fine) + (band == 2 && fine == 31 ? bump : 0.0);
+        text << band << ' ' << fine << ' ' << fall + 0.4 << ' ' << fall << ' ' << fall / 6 << " 10 250\n";
+    }
+    return text.str();
+}
+
+void test_steps()
+{
+    // Every step 1.5 ps except band 0 fine 5 to 6 and 6 to 7, 2.5 and 0.5 ps in one direction only
+    std::string text = ramp_table({{0, 4}, {0, 5}, {0, 6}, {0, 7}});
+    const auto replace = [&](const std::string& from, const std::string& to) {
+        text.replace(text.find(from), from.size(), to);
+    };
+    replace("0 6 69.4 69 11.5", "0 6 70.4 69 11.5");
+    StepFigures figures = step_figures(LineTable::parse(text, "steps"));
+    check_near("steps step_max from the rising direction", figures.step_max, 2.5, 1e-9);
+    check_near("steps step_min", figures.step_min, 0.5, 1e-9);
+    check_near("steps band overlap", figures.band_overlap, 1.5 * 31 - 1.5 * 24, 1e-9);
+
+    // The same step in the falling direction, and one overlap lowered in the rising direction only
+    text = ramp_table({{0, 4}, {0, 5}, {0, 6}}, 0.0);
+    replace("0 6 69.4 69 11.5", "0 6 69.4 70 11.5");
+    replace("2 31 178.9", "2 31 175.9");
+    figures = step_figures(LineTable::parse(text, "steps"));
+    check_near("steps step_max from the falling direction", figures.step_max, 2.5, 1e-9);
+    check_near("steps overlap lowered in one direction", figures.band_overlap, 46.5 - 36 - 3, 1e-9);
+    check_throws("steps refuse a table with no neighbours",
+                 [] { step_figures(LineTable::parse(ramp_table({}), "steps")); });
+}
+
+// g(s) with slope 1 below -40 ps, 0.2 up to -10 ps and 1 above, sout falling 1 ps slower
+std::vector<SurfCycle> ramp_cycles(double fall_extra)
+{
+    const auto g = [](double s) {
+        if (s < -40)
+            return 10 + (s + 40);
+        if (s < -10)
+            return 10 + 0.2 * (s + 40);
+        return 16 + (s + 10);
+    };
+    std::vector<SurfCycle> cycles;
+    for (int s = -60; s <= 20; ++s)
+        cycles.push_back({static_cast<double>(s), g(s), static_cast<double>(s), g(s) + fall_extra});
+    return cycles;
+}
+
+void test_window()
+{
+    const LineTable table = LineTable::parse(ramp_table({}), "window");
+    const WindowPoint point = window_point(table, ramp_cycles(1.0), 2.0, 161.6, 0.3, 24);
+    check("window picks band 0 fine 6", point.band == 0 && point.null_fine == 6);
+    check_near("window s_lo", point.s_low, -39.5, 1e-6);
+    check_near("window s_hi", point.s_high, -10.5, 1e-6);
+    check_near("window falling line edge bounded by rising sout", point.fall.low, 80.8 - 15.9, 1e-6);
+    check_near("window falling line edge, upper bound", point.fall.high, 80.8 - 10.1, 1e-6);
+    check_near("window rising line edge bounded by falling sout", point.rise.low, 80.8 - 16.9, 1e-6);
+    check("window best code differs from the null code", point.best_fine == 5, std::to_string(point.best_fine));
+    check_near("window best margin", point.best_margin, 100 * 1.8 / 67.9, 1e-6);
+    check_near("window null margin", point.null_margin, 100 * 0.3 / 69.4, 1e-6);
+
+    // Swap the slower polarity, which moves the bounds of each line direction the other way
+    const WindowPoint swapped = window_point(table, ramp_cycles(-1.0), 2.0, 161.6, 0.3, 24);
+    check("window follows the polarity of the slower sout edge", std::abs(swapped.null_margin - point.null_margin) > 0.3,
+          std::to_string(swapped.null_margin));
+
+    check_throws("window refuses an operating point outside the interval",
+                 [&] { window_point(table, ramp_cycles(1.0), 2.0, 240.0, 0.3, 24); });
+    check_near("code margin, worse direction kept", code_margin(100, 100, {90, 120}, {95, 104}), 4.0, 1e-9);
+    check_near("code margin, other order", code_margin(100, 100, {95, 104}, {90, 120}), 4.0, 1e-9);
+}
+
+void test_compflip()
+{
+    // Clock rising every 250 ps, data e = -2 + 0.5 k ps later, late when e > 0.3 ps
+    std::vector<double> clock_rise, clock_fall, data_rise, data_fall, a_fall, a_rise, b_fall, b_rise;
+    for (int k = 0; k < 9; ++k) {
+        const double edge = 150 * ps + k * 250 * ps;
+        const double e = (-2 + 0.5 * k) * ps;
+        clock_rise.push_back(edge);
+        clock_fall.push_back(edge + 125 * ps);
+        data_rise.push_back(edge + e);
+        data_fall.push_back(edge + 125 * ps);
+        (e > 0.3 * ps ? b_fall : a_fall).push_back(edge + 20 * ps);
+        (e > 0.3 * ps ? b_rise : a_rise).push_back(edge + 125 * ps);
+    }
+    const Signal clock = clock_of(clock_rise, clock_fall, 20 * ps);
+    const Signal data = clock_of(data_rise, data_fall, 10 * ps);
+    Signal outa = clock_of(a_rise, a_fall);
+    Signal outb = clock_of(b_rise, b_fall);
+    outa.start_high = outb.start_high = true;
+    const Table table = table_of({{"v(d)", data}, {"v(c)", clock}, {"v(a)", outa}, {"v(b)", outb}}, 2400 * ps);
+    const Decisions result = comparator_flip(table, vdd, "v(d)", "v(c)", "v(a)", "v(b)", 250 * ps, 0.0);
+    check_near("compflip offset", result.flip, 0.25, 1e-6);
+    check_near("compflip gap", result.gap, 0.5, 1e-6);
+    check("compflip reads late on the late side", result.points.back().late && !result.points.front().late);
+    check_near("compflip data slope", result.data_slope * ps * 1e3, 70, 0.5);
+    check_near("compflip clock slope", result.clock_slope * ps * 1e3, 35, 0.5);
+
+    const Table undecided = table_of({{"v(d)", data}, {"v(c)", clock}, {"v(a)", outa}, {"v(b)", outa}}, 2400 * ps);
+    check_throws("compflip refuses an undecided comparator",
+                 [&] { comparator_flip(undecided, vdd, "v(d)", "v(c)", "v(a)", "v(a)", 250 * ps, 0.0); });
+    check_throws("compflip refuses a missing column",
+                 [&] { comparator_flip(table, vdd, "v(d)", "v(x)", "v(a)", "v(b)", 250 * ps, 0.0); });
+}
+
+void test_edges()
+{
+    std::vector<double> in_rise, in_fall, out_rise, out_fall;
+    for (int k = 0; k < 12; ++k) {
+        in_rise.push_back(100 * ps + k * 250 * ps);
+        in_fall.push_back(225 * ps + k * 250 * ps);
+        if (k != 6) {
+            out_fall.push_back(140 * ps + k * 250 * ps);
+            out_rise.push_back(265 * ps + k * 250 * ps);
+        }
+    }
+    const Signal in = clock_of(in_rise, in_fall);
+    Signal out = clock_of(out_rise, out_fall);
+    out.start_high = true;
+    const Table table = table_of({{"v(i)", in}, {"v(o)", out}}, 3200 * ps);
+    const EdgeBalance lost = edge_balance(table, vdd, "v(i)", "v(o)", 50 * ps, 2550 * ps);
+    check("edgecount counts the input edges", lost.in == 20, std::to_string(lost.in));
+    check("edgecount finds the lost pulse", lost.in - lost.out == 2, std::to_string(lost.in - lost.out));
+    const EdgeBalance gained = edge_balance(table, vdd, "v(o)", "v(i)", 50 * ps, 2550 * ps);
+    check("edgecount in the other order gives a negative loss", gained.in - gained.out == -2,
+          std::to_string(gained.in - gained.out));
+    check_throws("edgecount refuses a span past the run",
+                 [&] { edge_balance(table, vdd, "v(i)", "v(o)", 50 * ps, 3190 * ps); });
+}
+
+void test_hops()
+{
+    // D 100 ps, 101.5 ps after the hop at 900 ps; one rising edge in flight at 97 ps and one falling at 104 ps
+    std::vector<double> in_rise, in_fall, win_rise, win_fall;
+    for (int k = 0; k < 10; ++k) {
+        const double rise = 62.5 * ps + k * 250 * ps;
+        const double fall = rise + 125 * ps;
+        in_rise.push_back(rise);
+        in_fall.push_back(fall);
+        const double d_rise = rise < 800 * ps ? 100 * ps : (rise < 900 * ps ? 97 * ps : 101.5 * ps);
+        const double d_fall = fall < 900 * ps ? 100 * ps : (fall < 1000 * ps ? 104 * ps : 101.5 * ps);
+        win_rise.push_back(rise + d_rise);
+        win_fall.push_back(fall + d_fall);
+    }
+    const Table table = table_of({{"v(in)", clock_of(in_rise, in_fall)}, {"v(win)", clock_of(win_rise, win_fall)}},
+                                 2600 * ps);
+    check_near("hopexc worst edge below the span", hop_excursion(table, vdd, {900 * ps}, 60 * ps), 3.0, 0.01);
+    check_throws("hopexc refuses a hop with no clean edge after it",
+                 [&] { hop_excursion(table, vdd, {2500 * ps}, 60 * ps); });
+}
+
+void test_commands()
+{
+    std::ostringstream out, err;
+    check("spread refuses a missing file", run({"spread", "--values", "/nonexistent/seeds.txt"}, out, err) == 2);
+    check("window refuses a missing option", run({"window", "--table", "x"}, out, err) == 2);
+    check("unknown option refused", run({"steps", "--table", "x", "--extra", "1"}, out, err) == 2);
+    const SeedStatistics statistics = seed_statistics({-2, -3, -4});
+    check_near("spread 3 sigma takes the mean's magnitude", std::abs(statistics.mean) + 3 * statistics.sigma, 6.0,
+               1e-9);
+}
+
+}  // namespace
+
+int main()
+{
+    const std::vector<std::pair<const char*, void (*)()>> groups{
+        {"linesweep", test_linesweep}, {"steps", test_steps}, {"window", test_window},
+        {"compflip", test_compflip},   {"edges", test_edges}, {"hops", test_hops}, {"commands", test_commands}};
+    for (const auto& [name, group] : groups) {
+        try {
+            group();
+        } catch (const std::exception& error) {
+            check(std::string(name) + " group ran to its end", false, error.what());
+        }
+    }
+    std::cout << passed << " passed, " << failed << " failed" << std::endl;
+    return failed == 0 ? 0 : 1;
+}

@@ -1,0 +1,672 @@
+// Window bench measurements
+#include "window.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <limits>
+#include <sstream>
+
+#include "measure.hpp"
+
+namespace meas {
+
+namespace {
+
+constexpr double ps = 1e-12;
+
+std::string ps_text(double seconds)
+{
+    std::ostringstream text;
+    text << seconds / ps << " ps";
+    return text.str();
+}
+
+// Edge n of in paired with edge n of the output of the same direction
+struct Flight {
+    double launch;
+    double arrival;
+};
+
+std::vector<Flight> flights(const Trace& input, const Trace& output, double level, Edge edge, const std::string& name)
+{
+    const std::vector<double> launched = crossings(input, level, edge);
+    const std::vector<double> arrived = crossings(output, level, edge);
+    if (arrived.size() > launched.size() || launched.size() - arrived.size() > 2)
+        throw Error(name + " has " + std::to_string(arrived.size()) + " edges for " +
+                    std::to_string(launched.size()) + " input edges, an edge was lost or added");
+    std::vector<Flight> result;
+    for (std::size_t n = 0; n < arrived.size(); ++n) {
+        if (!(arrived[n] > launched[n]))
+            throw Error(name + " edge " + std::to_string(n + 1) + " arrives before it leaves");
+        result.push_back({launched[n], arrived[n]});
+    }
+    return result;
+}
+
+double first_after(const std::vector<double>& times, double after)
+{
+    for (double time : times)
+        if (time > after)
+            return time;
+    return std::numeric_limits<double>::infinity();
+}
+
+// Mean delay of the flights inside [begin, end), NaN when there is none
+double held_mean(const std::vector<Flight>& list, double begin, double end, int& count)
+{
+    double sum = 0.0;
+    count = 0;
+    for (const Flight& flight : list)
+        if (flight.launch >= begin && flight.arrival < end) {
+            sum += flight.arrival - flight.launch;
+            ++count;
+        }
+    return count ? sum / count : std::nan("");
+}
+
+double slope_at(const Trace& trace, double time)
+{
+    const double before = value_at(trace, time - 2 * ps);
+    const double after = value_at(trace, time + 2 * ps);
+    return (after - before) / (4 * ps);
+}
+
+}  // namespace
+
+std::vector<HeldCode> parse_held_codes(const std::string& text, const std::string& origin)
+{
+    std::vector<HeldCode> codes;
+    std::istringstream lines(text);
+    int row = 0;
+    for (std::string line; std::getline(lines, line);) {
+        ++row;
+        std::istringstream stream(line);
+        std::vector<std::string> words;
+        for (std::string word; stream >> word;)
+            words.push_back(word);
+        if (words.empty() || words[0][0] == '#')
+            continue;
+        const std::string where = origin + " row " + std::to_string(row);
+        if (words.size() != 4)
+            throw Error(where + ": band fine begin_ps end_ps expected");
+        const double band = parse_number(words[0], where);
+        const double fine = parse_number(words[1], where);
+        if (band != std::floor(band) || band < 0 || band >= band_count || fine != std::floor(fine) || fine < 0 ||
+            fine >= fine_count)
+            throw Error(where + ": no such code");
+        const HeldCode code{static_cast<int>(band), static_cast<int>(fine), parse_number(words[2], where) * ps,
+                            parse_number(words[3], where) * ps};
+        if (!(code.end > code.begin) || (!codes.empty() && code.begin < codes.back().end))
+            throw Error(where + ": codes must follow each other in time");
+        codes.push_back(code);
+    }
+    if (codes.empty())
+        throw Error(origin + ": no code");
+    return codes;
+}
+
+std::vector<LineCode> sweep_codes(const Table& table, double vdd, const std::vector<HeldCode>& codes, double settle,
+                                  double period)
+{
+    const double level = vdd / 2;
+    const Trace input = table.trace("v(in)");
+    const Trace win = table.trace("v(win)");
+    const std::vector<Flight> rising = flights(input, win, level, Edge::rising, "win");
+    const std::vector<Flight> falling = flights(input, win, level, Edge::falling, "win");
+    const std::vector<double> winc_rising = crossings(table.trace("v(winc)"), level, Edge::rising);
+    if (table.time().back() < codes.back().end - ps)
+        throw Error("the run ends at " + ps_text(table.time().back()) + ", before the last code ends");
+
+    std::vector<LineCode> result;
+    for (const HeldCode& code : codes) {
+        const double begin = code.begin + settle;
+        int rise_count = 0;
+        int fall_count = 0;
+        const double rise = held_mean(rising, begin, code.end, rise_count);
+        const double fall = held_mean(falling, begin, code.end, fall_count);
+
+        // Take tau_c from falling win to the next rising winc
+        double tauc_sum = 0.0;
+        int tauc_count = 0;
+        for (const Flight& flight : falling) {
+            const double winc = first_after(winc_rising, flight.arrival);
+            if (flight.launch >= begin && winc < code.end) {
+                tauc_sum += winc - flight.arrival;
+                ++tauc_count;
+            }
+        }
+        if (!rise_count || !fall_count || !tauc_count)
+            throw Error("band " + std::to_string(code.band) + " fine " + std::to_string(code.fine) +
+                        " has no edge of each direction inside its hold after the settling time");
+        result.push_back({code.band, code.fine, rise / ps, fall / ps, tauc_sum / tauc_count / ps, 0.0, period / ps});
+    }
+    return result;
+}
+
+double line_delay(const LineTable& table, int band, int fine, bool rising)
+{
+    if (table.has(band, fine))
+        return rising ? table.at(band, fine).rise : table.at(band, fine).fall;
+    int below = fine;
+    while (below >= 0 && !table.has(band, below))
+        --below;
+    int above = fine;
+    while (above < fine_count && !table.has(band, above))
+        ++above;
+    if (below < 0 || above >= fine_count)
+        throw Error("band " + std::to_string(band) + " fine " + std::to_string(fine) +
+                    " lies outside the measured codes of its band");
+    const LineCode& low = table.at(band, below);
+    const LineCode& high = table.at(band, above);
+    const double from = rising ? low.rise : low.fall;
+    const double to = rising ? high.rise : high.fall;
+    return from + (to - from) * (fine - below) / (above - below);
+}
+
+StepFigures step_figures(const LineTable& table)
+{
+    StepFigures figures{0.0, std::numeric_limits<double>::infinity(), std::numeric_limits<double>::infinity(), 0};
+    for (const auto& [key, code] : table.codes()) {
+        const auto [band, fine] = key;
+        if (table.has(band, fine + 1)) {
+            const LineCode& next = table.at(band, fine + 1);
+            for (const double step : {next.rise - code.rise, next.fall - code.fall}) {
+                figures.step_max = std::max(figures.step_max, step);
+                figures.step_min = std::min(figures.step_min, step);
+                ++figures.steps;
+            }
+        }
+    }
+    for (int band = 0; band + 1 < band_count; ++band) {
+        if (!table.has(band, fine_count - 1) || !table.has(band + 1, 0))
+            throw Error("band " + std::to_string(band) + " fine 31 or band " + std::to_string(band + 1) +
+                        " fine 0 is missing from the line table");
+        const LineCode& top = table.at(band, fine_count - 1);
+        const LineCode& bottom = table.at(band + 1, 0);
+        figures.band_overlap = std::min({figures.band_overlap, top.rise - bottom.rise, top.fall - bottom.fall});
+    }
+    if (!figures.steps)
+        throw Error("the line table holds no two neighbouring fine codes");
+    return figures;
+}
+
+double code_margin(double d_rise, double d_fall, const Bounds& rise, const Bounds& fall)
+{
+    const double margin_rise = std::min(d_rise - rise.low, rise.high - d_rise) / d_rise;
+    const double margin_fall = std::min(d_fall - fall.low, fall.high - d_fall) / d_fall;
+    return 100 * std::min(margin_rise, margin_fall);
+}
+
+SurfGrid sweep_grid(const std::vector<SurfCycle>& cycles, double s_step)
+{
+    if (!(s_step > 0))
+        throw Error("the s step must be positive");
+    const double first = std::max(cycles.front().s_rise, cycles.front().s_fall);
+    const double last = std::min(cycles.back().s_rise, cycles.back().s_fall);
+    const double s_min = std::ceil(first / s_step) * s_step;
+    const double s_max = std::floor(last / s_step) * s_step;
+    return {s_min, s_max, s_step};
+}
+
+WindowPoint window_point(const LineTable& table, const std::vector<SurfCycle>& cycles, double s_step,
+                         double period, double offset, int cell_units)
+{
+    const Pick pick = pick_code(table, PickRule{period, offset, cell_units});
+    const SurfCurve curve = resample(cycles, sweep_grid(cycles, s_step));
+    const SurfGrid& grid = curve.grid;
+
+    // Walk out from the detector null, g = tau_c + offset, on the worse slope of the two polarities
+    const double g_null = table.tauc(pick.band, pick.fine) + offset;
+    const std::vector<double> rise_slope = slopes(curve.rise, grid.s_step);
+    const std::vector<double> fall_slope = slopes(curve.fall, grid.s_step);
+    std::vector<double> worst;
+    for (std::size_t k = 0; k < rise_slope.size(); ++k)
+        worst.push_back(std::max(rise_slope[k], fall_slope[k]));
+    const double s_null = (operating_point(grid, curve.rise, rise_slope, g_null, "rising").s +
+                           operating_point(grid, curve.fall, fall_slope, g_null, "falling").s) / 2;
+    const Interval interval = surf_interval(grid, worst, s_null);
+
+    // Bound each line polarity by the sout edge that its window edge releases
+    WindowPoint point{};
+    point.period = period;
+    point.band = pick.band;
+    point.null_fine = pick.fine;
+    point.s_low = interval.low;
+    point.s_high = interval.high;
+    const double half = period / 2;
+    point.fall = {half - grid_value(grid, curve.rise, interval.high), half - grid_value(grid, curve.rise, interval.low)};
+    point.rise = {half - grid_value(grid, curve.fall, interval.high), half - grid_value(grid, curve.fall, interval.low)};
+
+    point.best_margin = -std::numeric_limits<double>::infinity();
+    for (int fine = 0; fine < fine_count; ++fine) {
+        const double margin = code_margin(line_delay(table, pick.band, fine, true),
+                                          line_delay(table, pick.band, fine, false), point.rise, point.fall);
+        if (margin > point.best_margin) {
+            point.best_margin = margin;
+            point.best_fine = fine;
+        }
+    }
+    point.null_margin = code_margin(line_delay(table, pick.band, pick.fine, true),
+                                    line_delay(table, pick.band, pick.fine, false), point.rise, point.fall);
+    return point;
+}
+
+Decisions comparator_flip(const Table& table, double vdd, const std::string& data, const std::string& clock,
+                          const std::string& outa, const std::string& outb, double period, double from)
+{
+    const double level = vdd / 2;
+    const Trace data_trace = table.trace(data);
+    const Trace clock_trace = table.trace(clock);
+    const Trace a = table.trace(outa);
+    const Trace b = table.trace(outb);
+    const std::vector<double> data_rising = crossings(data_trace, level, Edge::rising);
+    const double end = table.time().back();
+
+    struct Cycle {
+        FlipPoint point;
+        double data_time;
+        double clock_time;
+    };
+    std::vector<Cycle> cycles;
+    for (double edge : crossings(clock_trace, level, Edge::rising)) {
+        const double read = edge + period / 4;
+        if (edge < from || read > end)
+            continue;
+        double nearest = std::numeric_limits<double>::infinity();
+        for (double time : data_rising)
+            if (std::abs(time - edge) < std::abs(nearest - edge))
+                nearest = time;
+        if (!(std::abs(nearest - edge) < period / 2))
+            throw Error("no rising " + data + " within half a period of the " + clock + " edge at " + ps_text(edge));
+        const double va = value_at(a, read);
+        const double vb = value_at(b, read);
+        if ((va > level) == (vb > level))
+            throw Error("the comparator has not decided " + ps_text(period / 4) + " after the " + clock +
+                        " edge at " + ps_text(edge));
+        cycles.push_back({{(nearest - edge) / ps, vb < level}, nearest, edge});
+    }
+    if (cycles.size() < 2)
+        throw Error("fewer than two decisions after " + ps_text(from));
+
+    // Sort by e, so that a sweep that is not quite monotonic still gives one flip
+    std::sort(cycles.begin(), cycles.end(),
+              [](const Cycle& x, const Cycle& y) { return x.point.offset < y.point.offset; });
+    Decisions result{};
+    for (const Cycle& cycle : cycles)
+        result.points.push_back(cycle.point);
+    result.flip = flip_offset(result.points);
+    std::size_t nearest = 0;
+    for (std::size_t k = 0; k < cycles.size(); ++k)
+        if (std::abs(cycles[k].point.offset - result.flip) < std::abs(cycles[nearest].point.offset - result.flip))
+            nearest = k;
+    for (std::size_t k = 1; k < cycles.size(); ++k)
+        if (cycles[k].point.late != cycles[k - 1].point.late)
+            result.gap = cycles[k].point.offset - cycles[k - 1].point.offset;
+    result.data_slope = slope_at(data_trace, cycles[nearest].data_time);
+    result.clock_slope = slope_at(clock_trace, cycles[nearest].clock_time);
+    return result;
+}
+
+EdgeBalance edge_balance(const Table& table, double vdd, const std::string& input, const std::string& output,
+                         double from, double to)
+{
+    const double level = vdd / 2;
+    const std::vector<double> in = all_crossings(table.trace(input), level);
+    const std::vector<double> out = all_crossings(table.trace(output), level);
+    const double first_in = first_after(in, from);
+    const double first_out = first_after(out, first_in);
+    if (!std::isfinite(first_out))
+        throw Error(output + " has no edge after the first " + input + " edge past " + ps_text(from));
+
+    // Shift the output span by the steady delay at its start, which the bench gives again at its end
+    const double delay = first_out - first_in;
+    if (!(to > from) || table.time().back() < to + delay)
+        throw Error("the counted span must end before the run does, less the stage delay of " + ps_text(delay));
+    EdgeBalance balance{0, 0};
+    for (double time : in)
+        if (time >= from && time < to)
+            ++balance.in;
+    for (double time : out)
+        if (time >= from + delay - 1 * ps && time < to + delay - 1 * ps)
+            ++balance.out;
+    if (balance.in < 4)
+        throw Error(input + " has fewer than four edges from " + ps_text(from) + " to " + ps_text(to));
+    return balance;
+}
+
+double hop_excursion(const Table& table, double vdd, const std::vector<double>& hop_times, double settle)
+{
+    const double level = vdd / 2;
+    const Trace input = table.trace("v(in)");
+    const Trace win = table.trace("v(win)");
+    if (hop_times.empty())
+        throw Error("no hop time");
+    if (table.time().back() < hop_times.back())
+        throw Error("the run ends before the last hop");
+
+    double worst = 0.0;
+    for (const Edge edge : {Edge::rising, Edge::falling}) {
+        const std::vector<Flight> list = flights(input, win, level, edge, "win");
+        for (std::size_t h = 0; h < hop_times.size(); ++h) {
+            const double hop = hop_times[h];
+            const double previous = h ? hop_times[h - 1] + settle : 0.0;
+            const double next = h + 1 < hop_times.size() ? hop_times[h + 1] : table.time().back();
+
+            // Take the last clean edge before the hop and the first clean one after it
+            const Flight* before = nullptr;
+            const Flight* after = nullptr;
+            std::vector<const Flight*> caught;
+            for (const Flight& flight : list) {
+                if (flight.launch >= previous && flight.arrival < hop)
+                    before = &flight;
+                else if (flight.launch >= hop + settle && flight.arrival < next && !after)
+                    after = &flight;
+                else if (flight.arrival >= hop && flight.launch < hop + settle)
+                    caught.push_back(&flight);
+            }
+            if (!before || !after)
+                throw Error("the hop at " + ps_text(hop) + " has no clean edge of each direction around it");
+            const double d_before = before->arrival - before->launch;
+            const double d_after = after->arrival - after->launch;
+            const double low = std::min(d_before, d_after);
+            const double high = std::max(d_before, d_after);
+            for (const Flight* flight : caught) {
+                const double d = flight->arrival - flight->launch;
+                worst = std::max({worst, d - high, low - d});
+            }
+        }
+    }
+    return worst / ps;
+}
+
+}  // namespace meas
+
+// Window bench commands
+#include <cstdio>
+#include <functional>
+#include <map>
+#include <set>
+
+namespace meas {
+
+const char* const window_help_text = R"(
+Window bench commands:
+  linesweep  delays of every code held in turn in one delay line run
+  steps      largest and smallest fine step and the band overlap of a line table
+  window     surfing bounds, best and null code margins at each period
+  compflip   detector flip from the comparator's own outputs on every clock edge
+  spread     offset statistics over the mismatch seeds with |mean| + 3 sigma
+  edgecount  input edges less output edges through one stage
+  hopexc     largest delay excursion of an edge caught by a forced band hop
+
+linesweep (every option required):
+  --table FILE, --vdd V  wrdata table with v(in), v(win) and v(winc)
+  --codes FILE        rows `band fine begin_ps end_ps`, each code held in turn
+  --settle-ps S       edges leaving before begin + S are not used
+  --period-ps T       clock period, written to the clock column
+ Edge n of in is paired with edge n of win of the same direction, and a code
+ takes the mean delay of the edges that leave after begin + S and reach win
+ before its end, per direction. tau_c runs from a falling win to the next
+ rising winc. Prints rows `band fine d_rise_ps d_fall_ps tauc_ps 0 T` in the
+ format of line_codes.dat (power is not measured, so it reads 0). It fails when
+ win has more edges than in or two fewer, or a code has no clean edge of a
+ direction.
+
+steps:
+  --table FILE        line table, every band end present
+ step_max_ps and step_min_ps are the largest and smallest one-unit step of
+ either direction between fine codes measured next to each other, and
+ band_overlap_ps the least D(b, 31) - D(b+1, 0) over adjacent bands and both
+ directions.
+
+window (every option required):
+  --table FILE        line table with every band end and any other codes
+  --cycles LIST       BAND=FILE items, g_cycles.dat of each band's sweep
+  --s-step PS         grid step of the resampled g(s)
+  --periods-ps LIST   clock periods
+  --offset-ps O       detector offset
+  --cell-units U      units of one coarse cell
+ At each period the band in use and its null code come from the pick rule. The
+ surfing interval [s_lo, s_hi] is where the larger g' of the two sout edges
+ stays at or under 0.5 around the null, g = tau_c + O. A line edge of each
+ direction is bounded by the sout edge that its window edge releases (a falling
+ line edge by rising sout): D_lo = T/2 - g(s_hi), D_hi = T/2 - g(s_lo). The
+ margin of a code is the nearer bound's distance as % of D, the worse direction
+ kept, and D is linear in fine between the measured codes of the band. Prints
+ per period the band, null and best code with their margins and bounds as `#`
+ lines, then margin_pct (the best code's margin, worst over periods) and
+ null_margin_pct (the null code's, worst over periods).
+
+compflip (every option required unless marked optional):
+  --table FILE, --vdd V
+  --data COL, --clock COL   detector data and clock
+  --outa COL, --outb COL    comparator outputs
+  --period-ps T       clock period
+  --from-ps T0        optional, clock edges before T0 are ignored
+ e is the rising data crossing nearest each rising clock crossing (within T/2)
+ less that clock crossing. The decision is read T/4 after the clock edge: late
+ when outb is below vdd/2 and outa above it. It fails when both sides are on
+ the same side of vdd/2. Sorted by e, late must change exactly once, and
+ offset_ps is the midpoint of that pair, flip_gap_ps its width.
+ data_slope_mv_ps and clock_slope_mv_ps are the slopes at the crossings of the
+ decision nearest the flip.
+
+spread:
+  --values FILE       one offset a row in ps, one row per seed
+ Prints offset_mean_ps, offset_sigma_ps (sample deviation) and
+ offset_3sigma_ps = |mean| + 3 sigma.
+
+edgecount (every option required):
+  --table FILE, --vdd V, --input COL, --output COL
+  --from-ps T0, --to-ps T1   span of the counted input edges
+ Both directions are counted. The output span is the input span shifted by the
+ delay from the first input edge after T0 to the next output edge. Prints
+ edges_in, edges_out and edges_lost = edges_in - edges_out.
+
+hopexc (every option required):
+  --table FILE, --vdd V  table with v(in) and v(win)
+  --hops-ps LIST      times of the forced code changes
+  --settle-ps S       an edge leaving within S after a hop counts as caught
+ Around each hop, the last edge of each direction that reaches win before it
+ and the first that leaves S after it set the span; every edge in flight at
+ the hop is measured against that span, and hop_excursion_ps is the largest
+ distance of such an edge's delay outside it.
+)";
+
+namespace {
+
+using WindowOptions = std::map<std::string, std::string>;
+
+const std::map<std::string, std::set<std::string>> window_options = {
+    {"linesweep", {"table", "vdd", "codes", "settle-ps", "period-ps"}},
+    {"steps", {"table"}},
+    {"window", {"table", "cycles", "s-step", "periods-ps", "offset-ps", "cell-units"}},
+    {"compflip", {"table", "vdd", "data", "clock", "outa", "outb", "period-ps", "from-ps"}},
+    {"spread", {"values"}},
+    {"edgecount", {"table", "vdd", "input", "output", "from-ps", "to-ps"}},
+    {"hopexc", {"table", "vdd", "hops-ps", "settle-ps"}},
+};
+
+const std::set<std::string> window_optional = {"from-ps"};
+
+WindowOptions window_parse(const std::vector<std::string>& arguments)
+{
+    const std::set<std::string>& allowed = window_options.at(arguments[0]);
+    WindowOptions options;
+    for (std::size_t i = 1; i < arguments.size(); i += 2) {
+        const std::string& key = arguments[i];
+        if (key.compare(0, 2, "--") != 0 || !allowed.count(key.substr(2)))
+            throw Error("unknown option " + key + " for " + arguments[0]);
+        if (options.count(key.substr(2)))
+            throw Error("option " + key + " given twice");
+        if (i + 1 >= arguments.size())
+            throw Error("option " + key + " needs a value");
+        options[key.substr(2)] = arguments[i + 1];
+    }
+    for (const std::string& key : allowed)
+        if (!options.count(key) && !window_optional.count(key))
+            throw Error("missing option --" + key);
+    return options;
+}
+
+double window_number(const WindowOptions& options, const std::string& key)
+{
+    return parse_number(options.at(key), "--" + key);
+}
+
+double window_positive(const WindowOptions& options, const std::string& key)
+{
+    const double value = window_number(options, key);
+    if (!(value > 0))
+        throw Error("--" + key + " must be positive");
+    return value;
+}
+
+void print(std::vector<std::string>& lines, const std::string& name, double value, int digits = 3)
+{
+    char text[64];
+    std::snprintf(text, sizeof text, "%.*f", digits, value);
+    lines.push_back(name + " = " + text);
+}
+
+void linesweep(const WindowOptions& options, std::vector<std::string>& lines)
+{
+    const Table table = Table::load(options.at("table"));
+    const double vdd = window_positive(options, "vdd");
+    const auto codes = parse_held_codes(read_text(options.at("codes"), "code schedule"), options.at("codes"));
+    const double period = window_positive(options, "period-ps");
+    for (const LineCode& code :
+         sweep_codes(table, vdd, codes, window_number(options, "settle-ps") * ps, period * ps)) {
+        char text[128];
+        std::snprintf(text, sizeof text, "%d %d %.3f %.3f %.3f 0 %g", code.band, code.fine, code.rise, code.fall,
+                      code.tauc, code.clock);
+        lines.push_back(text);
+    }
+}
+
+void steps(const WindowOptions& options, std::vector<std::string>& lines)
+{
+    const StepFigures figures = step_figures(LineTable::load(options.at("table")));
+    lines.push_back("# steps = " + std::to_string(figures.steps));
+    print(lines, "step_max_ps", figures.step_max);
+    print(lines, "step_min_ps", figures.step_min);
+    print(lines, "band_overlap_ps", figures.band_overlap);
+}
+
+void window(const WindowOptions& options, std::vector<std::string>& lines)
+{
+    const LineTable table = LineTable::load(options.at("table"));
+    const double step = window_positive(options, "s-step");
+    const double offset = window_number(options, "offset-ps");
+    const double units = window_number(options, "cell-units");
+    if (units != 16 && units != 24)
+        throw Error("--cell-units must be 16 or 24");
+
+    std::map<int, std::vector<SurfCycle>> bands;
+    for (const std::string& item : split_list(options.at("cycles"), "--cycles")) {
+        const auto equals = item.find('=');
+        if (equals == std::string::npos)
+            throw Error("--cycles item " + item + " is not BAND=FILE");
+        const double band = parse_number(item.substr(0, equals), "--cycles band");
+        bands[static_cast<int>(band)] = load_cycles(item.substr(equals + 1));
+    }
+
+    double margin = std::numeric_limits<double>::infinity();
+    double null_margin = margin;
+    for (const std::string& item : split_list(options.at("periods-ps"), "--periods-ps")) {
+        const double period = parse_number(item, "--periods-ps");
+        if (!(period > 0))
+            throw Error("--periods-ps must be positive");
+        const Pick pick = pick_code(table, PickRule{period, offset, static_cast<int>(units)});
+        if (!bands.count(pick.band))
+            throw Error("no g(s) sweep of band " + std::to_string(pick.band) + ", which " + item + " ps uses");
+        const WindowPoint point = window_point(table, bands.at(pick.band), step, period, offset,
+                                               static_cast<int>(units));
+        char text[320];
+        std::snprintf(text, sizeof text,
+                      "# period %g ps: band %d, null fine %d (%.1f %%), best fine %d (%.1f %%), s %.1f to %.1f ps, "
+                      "D_rise %.1f to %.1f ps, D_fall %.1f to %.1f ps",
+                      period, point.band, point.null_fine, point.null_margin, point.best_fine, point.best_margin,
+                      point.s_low, point.s_high, point.rise.low, point.rise.high, point.fall.low, point.fall.high);
+        lines.push_back(text);
+        margin = std::min(margin, point.best_margin);
+        null_margin = std::min(null_margin, point.null_margin);
+    }
+    print(lines, "margin_pct", margin, 2);
+    print(lines, "null_margin_pct", null_margin, 2);
+}
+
+void compflip(const WindowOptions& options, std::vector<std::string>& lines)
+{
+    const Table table = Table::load(options.at("table"));
+    const double from = options.count("from-ps") ? window_number(options, "from-ps") * ps : 0.0;
+    const Decisions decisions =
+        comparator_flip(table, window_positive(options, "vdd"), options.at("data"), options.at("clock"),
+                        options.at("outa"), options.at("outb"), window_positive(options, "period-ps") * ps, from);
+    lines.push_back("# decisions = " + std::to_string(decisions.points.size()));
+    print(lines, "offset_ps", decisions.flip);
+    print(lines, "flip_gap_ps", decisions.gap);
+    print(lines, "data_slope_mv_ps", decisions.data_slope * 1e3 * ps, 2);
+    print(lines, "clock_slope_mv_ps", decisions.clock_slope * 1e3 * ps, 2);
+}
+
+void spread(const WindowOptions& options, std::vector<std::string>& lines)
+{
+    const auto values = load_values(options.at("values"));
+    const SeedStatistics statistics = seed_statistics(values);
+    lines.push_back("# seeds = " + std::to_string(values.size()));
+    print(lines, "offset_mean_ps", statistics.mean);
+    print(lines, "offset_sigma_ps", statistics.sigma);
+    print(lines, "offset_3sigma_ps", std::abs(statistics.mean) + 3 * statistics.sigma);
+}
+
+void edgecount(const WindowOptions& options, std::vector<std::string>& lines)
+{
+    const Table table = Table::load(options.at("table"));
+    const EdgeBalance balance =
+        edge_balance(table, window_positive(options, "vdd"), options.at("input"), options.at("output"),
+                     window_number(options, "from-ps") * ps, window_number(options, "to-ps") * ps);
+    lines.push_back("edges_in = " + std::to_string(balance.in));
+    lines.push_back("edges_out = " + std::to_string(balance.out));
+    lines.push_back("edges_lost = " + std::to_string(balance.in - balance.out));
+}
+
+void hopexc(const WindowOptions& options, std::vector<std::string>& lines)
+{
+    const Table table = Table::load(options.at("table"));
+    std::vector<double> hops;
+    for (const std::string& item : split_list(options.at("hops-ps"), "--hops-ps"))
+        hops.push_back(parse_number(item, "--hops-ps") * ps);
+    if (!std::is_sorted(hops.begin(), hops.end()))
+        throw Error("--hops-ps must be in time order");
+    lines.push_back("# hops = " + std::to_string(hops.size()));
+    print(lines, "hop_excursion_ps",
+          hop_excursion(table, window_positive(options, "vdd"), hops, window_number(options, "settle-ps") * ps));
+}
+
+}  // namespace
+
+bool is_window_command(const std::string& command)
+{
+    return window_options.count(command) > 0;
+}
+
+int run_window_command(const std::vector<std::string>& arguments, std::ostream& out, std::ostream& err)
+{
+    const std::map<std::string, std::function<void(const WindowOptions&, std::vector<std::string>&)>> actions = {
+        {"linesweep", linesweep}, {"steps", steps},         {"window", window},  {"compflip", compflip},
+        {"spread", spread},       {"edgecount", edgecount}, {"hopexc", hopexc},
+    };
+    try {
+        std::vector<std::string> lines;
+        actions.at(arguments[0])(window_parse(arguments), lines);
+        for (const std::string& line : lines)
+            out << line << '\n';
+        return 0;
+    } catch (const Error& error) {
+        err << "crasurf-meas: error: " << error.what() << '\n';
+        return 2;
+    }
+}
+
+}  // namespace meas

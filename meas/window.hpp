@@ -1,0 +1,105 @@
+// Window bench measurements
+#pragma once
+
+#include <ostream>
+#include <string>
+#include <vector>
+
+#include "blocks.hpp"
+#include "codes.hpp"
+#include "surf.hpp"
+#include "table.hpp"
+
+namespace meas {
+
+// One code of a line sweep, held from begin to end (s)
+struct HeldCode {
+    int band;
+    int fine;
+    double begin;
+    double end;
+};
+
+std::vector<HeldCode> parse_held_codes(const std::string& text, const std::string& origin);
+
+// Delays of every held code from edges that start after begin + settle and reach win and winc before end
+std::vector<LineCode> sweep_codes(const Table& table, double vdd, const std::vector<HeldCode>& codes, double settle,
+                                  double period);
+
+// Step and overlap over the measured codes, in ps
+struct StepFigures {
+    double step_max;
+    double step_min;
+    double band_overlap;
+    int steps;
+};
+
+StepFigures step_figures(const LineTable& table);
+
+// Delay of either polarity at any fine code, linear between the measured codes of the band
+double line_delay(const LineTable& table, int band, int fine, bool rising);
+
+// Surfing bounds on D of one polarity of the line edge at one period
+struct Bounds {
+    double low;
+    double high;
+};
+
+// Margin of one code, the nearer bound's distance as % of D, the worse polarity kept
+double code_margin(double d_rise, double d_fall, const Bounds& rise, const Bounds& fall);
+
+struct WindowPoint {
+    double period;
+    int band;
+    int null_fine;
+    int best_fine;
+    double best_margin;
+    double null_margin;
+    double s_low;
+    double s_high;
+    Bounds rise;
+    Bounds fall;
+};
+
+// Bounds, best code and null code at one period, from the band's swept cycles
+WindowPoint window_point(const LineTable& table, const std::vector<SurfCycle>& cycles, double s_step,
+                         double period, double offset, int cell_units);
+
+// Grid inside the swept arrivals of both polarities
+SurfGrid sweep_grid(const std::vector<SurfCycle>& cycles, double s_step);
+
+// Detector decisions read from the comparator outputs on every clock rising edge
+struct Decisions {
+    std::vector<FlipPoint> points;
+    double data_slope;
+    double clock_slope;
+    double flip;
+    double gap;
+};
+
+Decisions comparator_flip(const Table& table, double vdd, const std::string& data, const std::string& clock,
+                          const std::string& outa, const std::string& outb, double period, double from);
+
+// Edge count through one stage, the output window shifted by the stage's delay
+struct EdgeBalance {
+    int in;
+    int out;
+};
+
+EdgeBalance edge_balance(const Table& table, double vdd, const std::string& input, const std::string& output,
+                         double from, double to);
+
+// Largest excursion of any edge's delay outside the span of the codes before and after a forced hop
+double hop_excursion(const Table& table, double vdd, const std::vector<double>& hop_times, double settle);
+
+}  // namespace meas
+
+namespace meas {
+
+// Window bench commands, run apart from the main command table
+bool is_window_command(const std::string& command);
+int run_window_command(const std::vector<std::string>& arguments, std::ostream& out, std::ostream& err);
+
+extern const char* const window_help_text;
+
+}  // namespace meas
