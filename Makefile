@@ -3,7 +3,7 @@
 CORNER ?= tt
 export CORNER
 
-.PHONY: plots netlists all test chain chain-behavioural trim line surf pd div signoff clean
+.PHONY: plots netlists all test chain chain-behavioural trim window line surf pd div signoff clean
 
 all: build/bin/crasurf-meas
 
@@ -24,6 +24,10 @@ chain-behavioural: build/bin/crasurf-meas
 # One transistor stage with its logic in Icarus
 trim: build/bin/crasurf-meas
 	bash benches/trim.sh
+
+# Surfing window, band overlap and the stage's own characterisation at one corner
+window: build/bin/crasurf-meas
+	bash benches/window.sh
 
 # Block benches
 line: build/bin/crasurf-meas

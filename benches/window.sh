@@ -45,45 +45,17 @@ echo "# mismatch: the detector alone, mc=1, driven by inverters loaded to the st
 offset_mismatch "$run_dir/gs_band$band_4g/flip.txt" 250
 "$meas" spread --values "$run_dir/pd_seeds.txt"
 
-# Run one stage at its null through both source steps at 3.2 and 4.8 GHz
-step_run() {
-  local name=$1 period_ps=$2 folder step_ps
-  pick_null "$period_ps" "$run_dir/line_codes.dat" "$offset" > /dev/null
-  folder=$(deck_folder "$name")
-  step_ps=$(calc "0.3 * $period_ps / 2")
-  {
-    setup_includes
-    echo ".include $root/spice/surf_stage.sp"
-    awk -v b="$band" -v f="$fine" 'BEGIN {
-      printf ".param c0=%d c1=%d c2=%d", b % 2, int(b / 2) % 2, int(b / 4) % 2
-      for (bit = 0; bit < 5; bit++) printf " f%d=%d", bit, int(f / 2 ^ bit) % 2
-      print ""
-    }'
-    awk -v t="$period_ps" -v step="$step_ps" 'BEGIN {
-      text = "vclock clock 0 pwl(0 0"
-      level = 0
-      for (k = 0; k < 64; k++) {
-        shift = (k >= 16 && k < 40) ? step : 0
-        time = 100 + k * t / 2 + shift
-        text = text sprintf(" %.3fp {%d*vdd} %.3fp {%d*vdd}", time, level, time + 20, 1 - level)
-        level = 1 - level
-      }
-      print text ")"
-      printf ".param tstop=%.3fp tmax=%s\n", 100 + 32 * t + t / 2, "'"${STEP_MAX:-4p}"'"
-    }'
-  } > "$folder/setup.inc"
-  echo "window: one stage at band $band fine $fine, $period_ps ps, steps of +-$step_ps ps ($name)"
-  run_stage_deck "$folder" window_step.sp || return 1
-  "$meas" edgecount --table "$folder/step.wave" --vdd "$vdd" --input 'v(hop0)' --output 'v(hop1)' \
-    --from-ps "$(calc "100 + 4 * $period_ps")" --to-ps "$(calc "100 + 30 * $period_ps")" > "$folder/edges.txt"
-}
-run_parallel "step_run step_3g2 312.5" "step_run step_4g8 208.333" || { echo "window: a step run failed" >&2; exit 1; }
+# Run one stage through both source steps at 3.2 and 4.8 GHz, and force every band hop at 16 phases of 4 GHz
+commands=("step_edges step_3g2 312.5 $run_dir/line_codes.dat $offset" "step_edges step_4g8 208.333 $run_dir/line_codes.dat $offset")
+for band in 0 1 2 3 4 5 6; do commands+=("hop_sweep $band"); done
+run_parallel "${commands[@]}" || { echo "window: a step or forced hop run failed" >&2; exit 1; }
 for name in 3g2 4g8; do
   sed -n "s/^edges_lost = /edges_lost_$name = /p" "$run_dir/step_$name/edges.txt"
 done
-
-# The forced band hops are not run by this bench yet
-echo "# hop_excursion_ps not measured: the forced band-hop runs are not built"
+for band in 0 1 2 3 4 5 6; do
+  sed -n "s/^hop_excursion_ps = /# hop_excursion_ps band $band to $((band + 1)) = /p" "$run_dir/hop_band$band/hop.txt"
+done
+sed -n 's/^hop_excursion_ps = //p' "$run_dir"/hop_band[0-6]/hop.txt | sort -g | tail -1 | sed 's/^/hop_excursion_ps = /'
 
 # Report the CPU time of the whole bench
 echo "# cpu_seconds $(awk '{ print $14 + $15 + $16 + $17 }' /proc/$$/stat | awk -v hz="$(getconf CLK_TCK)" '{ printf "%.0f", $1 / hz }')"

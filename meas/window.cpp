@@ -334,49 +334,46 @@ EdgeBalance edge_balance(const Table& table, double vdd, const std::string& inpu
     return balance;
 }
 
-double hop_excursion(const Table& table, double vdd, const std::vector<double>& hop_times, double settle)
+HopFigures hop_excursion(const Table& table, double vdd, const HopSchedule& schedule)
 {
     const double level = vdd / 2;
     const Trace input = table.trace("v(in)");
     const Trace win = table.trace("v(win)");
-    if (hop_times.empty())
-        throw Error("no hop time");
-    if (table.time().back() < hop_times.back())
-        throw Error("the run ends before the last hop");
+    if (schedule.hops.empty() || !std::is_sorted(schedule.hops.begin(), schedule.hops.end()))
+        throw Error("the hop times must be given in time order");
+    if (!(schedule.first_end > schedule.first_begin) || schedule.second_begin < schedule.first_end ||
+        !(schedule.second_end > schedule.second_begin) || schedule.hops.front() < schedule.second_end)
+        throw Error("the two reference holds must come one after the other and before the first hop");
+    const double last = schedule.hops.back();
+    if (table.time().back() < last + schedule.settle)
+        throw Error("the run ends before the last hop has settled");
 
-    double worst = 0.0;
+    HopFigures figures{};
     for (const Edge edge : {Edge::rising, Edge::falling}) {
         const std::vector<Flight> list = flights(input, win, level, edge, "win");
-        for (std::size_t h = 0; h < hop_times.size(); ++h) {
-            const double hop = hop_times[h];
-            const double previous = h ? hop_times[h - 1] + settle : 0.0;
-            const double next = h + 1 < hop_times.size() ? hop_times[h + 1] : table.time().back();
+        int first_count = 0;
+        int second_count = 0;
+        const double first =
+            held_mean(list, schedule.first_begin + schedule.settle, schedule.first_end, first_count);
+        const double second =
+            held_mean(list, schedule.second_begin + schedule.settle, schedule.second_end, second_count);
+        if (!first_count || !second_count)
+            throw Error("a reference hold has no clean edge of each direction");
+        (edge == Edge::rising ? figures.first_rise : figures.first_fall) = first / ps;
+        (edge == Edge::rising ? figures.second_rise : figures.second_fall) = second / ps;
 
-            // Take the last clean edge before the hop and the first clean one after it
-            const Flight* before = nullptr;
-            const Flight* after = nullptr;
-            std::vector<const Flight*> caught;
-            for (const Flight& flight : list) {
-                if (flight.launch >= previous && flight.arrival < hop)
-                    before = &flight;
-                else if (flight.launch >= hop + settle && flight.arrival < next && !after)
-                    after = &flight;
-                else if (flight.arrival >= hop && flight.launch < hop + settle)
-                    caught.push_back(&flight);
-            }
-            if (!before || !after)
-                throw Error("the hop at " + ps_text(hop) + " has no clean edge of each direction around it");
-            const double d_before = before->arrival - before->launch;
-            const double d_after = after->arrival - after->launch;
-            const double low = std::min(d_before, d_after);
-            const double high = std::max(d_before, d_after);
-            for (const Flight* flight : caught) {
-                const double d = flight->arrival - flight->launch;
-                worst = std::max({worst, d - high, low - d});
-            }
+        // Measure every edge in flight from the first hop to the settling of the last
+        const double low = std::min(first, second);
+        const double high = std::max(first, second);
+        for (const Flight& flight : list) {
+            if (flight.arrival < schedule.hops.front() || flight.launch >= last + schedule.settle)
+                continue;
+            const double d = flight.arrival - flight.launch;
+            figures.excursion = std::max({figures.excursion, (d - high) / ps, (low - d) / ps});
+            ++figures.edges;
         }
     }
-    return worst / ps;
+    return figures;
 }
 
 }  // namespace meas
@@ -465,12 +462,14 @@ edgecount (every option required):
 
 hopexc (every option required):
   --table FILE, --vdd V  table with v(in) and v(win)
-  --hops-ps LIST      times of the forced code changes
-  --settle-ps S       an edge leaving within S after a hop counts as caught
- Around each hop, the last edge of each direction that reaches win before it
- and the first that leaves S after it set the span; every edge in flight at
- the hop is measured against that span, and hop_excursion_ps is the largest
- distance of such an edge's delay outside it.
+  --holds-ps LIST     begin and end of the hold of the first code, then of the
+                      second, both ahead of the hops
+  --hops-ps LIST      times of the forced changes between the two codes
+  --settle-ps S       edges of a hold that leave before its begin + S are not used
+ The mean delay of each direction over each hold gives the two codes' D. Every
+ edge that reaches win after the first hop and leaves before the last hop + S
+ is measured against the span of the two, and hop_excursion_ps is the largest
+ distance of such an edge's delay outside it, 0 when every edge lies inside.
 )";
 
 namespace {
@@ -484,7 +483,7 @@ const std::map<std::string, std::set<std::string>> window_options = {
     {"compflip", {"table", "vdd", "data", "clock", "outa", "outb", "period-ps", "from-ps"}},
     {"spread", {"values"}},
     {"edgecount", {"table", "vdd", "input", "output", "from-ps", "to-ps"}},
-    {"hopexc", {"table", "vdd", "hops-ps", "settle-ps"}},
+    {"hopexc", {"table", "vdd", "holds-ps", "hops-ps", "settle-ps"}},
 };
 
 const std::set<std::string> window_optional = {"from-ps"};
@@ -634,14 +633,22 @@ void edgecount(const WindowOptions& options, std::vector<std::string>& lines)
 void hopexc(const WindowOptions& options, std::vector<std::string>& lines)
 {
     const Table table = Table::load(options.at("table"));
-    std::vector<double> hops;
+    std::vector<double> holds;
+    for (const std::string& item : split_list(options.at("holds-ps"), "--holds-ps"))
+        holds.push_back(parse_number(item, "--holds-ps") * ps);
+    if (holds.size() != 4)
+        throw Error("--holds-ps needs four times");
+    HopSchedule schedule{holds[0], holds[1], holds[2], holds[3], {}, window_number(options, "settle-ps") * ps};
     for (const std::string& item : split_list(options.at("hops-ps"), "--hops-ps"))
-        hops.push_back(parse_number(item, "--hops-ps") * ps);
-    if (!std::is_sorted(hops.begin(), hops.end()))
-        throw Error("--hops-ps must be in time order");
-    lines.push_back("# hops = " + std::to_string(hops.size()));
-    print(lines, "hop_excursion_ps",
-          hop_excursion(table, window_positive(options, "vdd"), hops, window_number(options, "settle-ps") * ps));
+        schedule.hops.push_back(parse_number(item, "--hops-ps") * ps);
+    const HopFigures figures = hop_excursion(table, window_positive(options, "vdd"), schedule);
+    lines.push_back("# hops = " + std::to_string(schedule.hops.size()));
+    lines.push_back("# edges_in_flight = " + std::to_string(figures.edges));
+    print(lines, "# d_first_rise_ps", figures.first_rise);
+    print(lines, "# d_first_fall_ps", figures.first_fall);
+    print(lines, "# d_second_rise_ps", figures.second_rise);
+    print(lines, "# d_second_fall_ps", figures.second_fall);
+    print(lines, "hop_excursion_ps", figures.excursion);
 }
 
 }  // namespace

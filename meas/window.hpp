@@ -89,8 +89,26 @@ struct EdgeBalance {
 EdgeBalance edge_balance(const Table& table, double vdd, const std::string& input, const std::string& output,
                          double from, double to);
 
-// Largest excursion of any edge's delay outside the span of the codes before and after a forced hop
-double hop_excursion(const Table& table, double vdd, const std::vector<double>& hop_times, double settle);
+// Largest excursion of any edge's delay outside the span of two codes, while hops between them are forced
+struct HopSchedule {
+    double first_begin;
+    double first_end;
+    double second_begin;
+    double second_end;
+    std::vector<double> hops;
+    double settle;
+};
+
+struct HopFigures {
+    double first_rise;
+    double first_fall;
+    double second_rise;
+    double second_fall;
+    double excursion;
+    int edges;
+};
+
+HopFigures hop_excursion(const Table& table, double vdd, const HopSchedule& schedule);
 
 }  // namespace meas
 

@@ -62,11 +62,19 @@ setup_includes() {
 }
 
 # Run a bench deck in its folder and fail unless it ran cleanly
+# A run that stops on a time step too small is run once more with a 1 ps largest step, which ASAP7 can need.
 run_stage_deck() {
-  local folder=$1 deck=$2
-  (cd "$folder" && ngspice -b "$root/benches/$deck" > run.log 2>&1) || {
-    echo "characterise: ngspice failed on $deck in $folder" >&2; return 1
-  }
+  local folder=$1 deck=$2 status=0
+  (cd "$folder" && ngspice -b "$root/benches/$deck" > run.log 2>&1) || status=$?
+  if grep -q 'Timestep too small' "$folder/run.log" && grep -q 'tmax=' "$folder/setup.inc" \
+     && ! grep -q 'tmax=1p' "$folder/setup.inc"; then
+    echo "characterise: time step too small in $folder, running again with a 1 ps largest step" >&2
+    mv "$folder/run.log" "$folder/run_first.log"
+    sed -i 's/tmax=[0-9.]*p/tmax=1p/' "$folder/setup.inc"
+    status=0
+    (cd "$folder" && ngspice -b "$root/benches/$deck" > run.log 2>&1) || status=$?
+  fi
+  [ "$status" -eq 0 ] || { echo "characterise: ngspice failed on $deck in $folder" >&2; return 1; }
   if grep -Eiq '^error|simulation\(s\) aborted|timestep too small|measurement .* failed|^ *[a-z_0-9]+ *= *failed' "$folder/run.log"; then
     echo "characterise: ngspice reported an error or a failed measurement in $folder/run.log" >&2
     grep -Ei '^error|aborted|timestep too small|failed' "$folder/run.log" | head -3 >&2
@@ -86,22 +94,34 @@ meas_ps() {
 # Write PWL code sources that hold each BAND:FINE of a list for a time in turn
 # Prints the schedule, one `band fine begin_ps end_ps` row a code.
 code_sources() {
-  local hold_ps=$1 schedule=$2
+  local hold_ps=$1 schedule=$2 k=0 word timed=()
   shift 2
-  awk -v hold="$hold_ps" -v schedule="$schedule" '
+  for word in "$@"; do timed+=("$(calc "$k * $hold_ps"):$word"); k=$((k + 1)); done
+  timed_code_sources "$(calc "$k * $hold_ps")" "$schedule" "${timed[@]}"
+}
+
+# Write PWL code sources from a list of BEGIN_PS:BAND:FINE, each code held to the next begin or to END_PS
+timed_code_sources() {
+  local end_ps=$1 schedule=$2
+  shift 2
+  awk -v end="$end_ps" -v schedule="$schedule" '
     BEGIN {
-      for (k = 1; k < ARGC; k++) {
+      n = ARGC - 1
+      for (k = 1; k <= n; k++) {
         split(ARGV[k], code, ":")
-        level[k, 0] = code[1] % 2; level[k, 1] = int(code[1] / 2) % 2; level[k, 2] = int(code[1] / 4) % 2
-        for (bit = 0; bit < 5; bit++) level[k, 3 + bit] = int(code[2] / 2 ^ bit) % 2
-        printf "%d %d %.3f %.3f\n", code[1], code[2], (k - 1) * hold, k * hold > schedule
+        begin[k] = code[1]
+        level[k, 0] = code[2] % 2; level[k, 1] = int(code[2] / 2) % 2; level[k, 2] = int(code[2] / 4) % 2
+        for (bit = 0; bit < 5; bit++) level[k, 3 + bit] = int(code[3] / 2 ^ bit) % 2
+        band[k] = code[2]; fine[k] = code[3]
       }
+      begin[n + 1] = end
+      for (k = 1; k <= n; k++) printf "%d %d %.3f %.3f\n", band[k], fine[k], begin[k], begin[k + 1] > schedule
       split("c0 c1 c2 f0 f1 f2 f3 f4", pin, " ")
       for (bit = 0; bit < 8; bit++) {
         text = sprintf("v%s %s 0 pwl(0 {%d*vdd}", pin[bit + 1], pin[bit + 1], level[1, bit])
-        for (k = 2; k < ARGC; k++)
+        for (k = 2; k <= n; k++)
           if (level[k, bit] != level[k - 1, bit])
-            text = text sprintf(" %.3fp {%d*vdd} %.3fp {%d*vdd}", (k - 1) * hold - 5, level[k - 1, bit], (k - 1) * hold + 5, level[k, bit])
+            text = text sprintf(" %.3fp {%d*vdd} %.3fp {%d*vdd}", begin[k] - 5, level[k - 1, bit], begin[k] + 5, level[k, bit])
         print text ")"
       }
       exit
@@ -117,7 +137,7 @@ line_sweep() {
   hold_ps=$((period_ps * cycles))
   {
     setup_includes
-    echo ".param period=${period_ps}p start=$(calc "$period_ps / 4 - 10")p tstop=$((hold_ps * $#))p tmax=${STEP_MAX:-4p}"
+    echo ".param period=${period_ps}p start=$(calc "$period_ps / 4 - 10")p tstop=$((hold_ps * $#))p tmax=${STEP_MAX:-2p}"
     code_sources "$hold_ps" "$folder/codes.txt" "$@"
   } > "$folder/setup.inc"
   echo "characterise: D of $# codes at $period_ps ps, $cycles cycles each ($name)"
@@ -256,11 +276,12 @@ driver_loads() {
       k = substr($1, length($1)) + 1; name = substr($1, 1, length($1) - 1)
       value[name, k] = $3; seen++
     }
-    function fit(prefix, want,    k, need, w) {
+    # Interpolate ps per mV, which is close to linear in the load
+    function fit(prefix, want,    k, need, w, a, b) {
       need = 1 / want
       for (k = 1; k < 6; k++) {
-        a = value[prefix "slope", k] / (0.1 * vdd) * 1e-12 * 1e3
-        b = value[prefix "slope", k + 1] / (0.1 * vdd) * 1e-12 * 1e3
+        a = value[prefix "slope", k] * 1e12 / (100 * vdd)
+        b = value[prefix "slope", k + 1] * 1e12 / (100 * vdd)
         if (need >= a && need <= b) {
           w = (need - a) / (b - a)
           return sprintf("%.4f %.3f", load[k] + w * (load[k + 1] - load[k]), (value[prefix "delay", k] + w * (value[prefix "delay", k + 1] - value[prefix "delay", k])) * 1e12)
@@ -321,4 +342,66 @@ offset_seed() {
   "$meas" compflip --table "$folder/pd.wave" --vdd "$vdd" --data 'v(data)' --clock 'v(clock)' \
     --outa 'v(xpd.outa)' --outb 'v(xpd.outb)' --period-ps "$period_ps" --from-ps "$((period_ps * 3 / 2))" \
     > "$folder/flip.txt" || { echo "characterise: seed $seed gave no single flip, see $folder" >&2; return 1; }
+}
+
+# Worst excursion of D while the band hop from band B fine 29 to band B+1 fine 6 and back is forced
+# Both codes are held first for their own D, then 32 hops follow, spaced by T + T/32, so that each direction
+# lands at 16 phases of the 4 GHz period. Writes hop_bandB/hop.txt.
+hop_sweep() {
+  local band=$1 period_ps=250 folder timed=() k time hops="" first second
+  folder=$(deck_folder "hop_band$band")
+  first="$band:29"
+  second="$((band + 1)):6"
+  timed=("0:$first" "$((3 * period_ps)):$second")
+  for ((k = 0; k < 32; k++)); do
+    time=$(calc "6 * $period_ps + $k * ($period_ps + $period_ps / 32)")
+    hops+="${hops:+,}$time"
+    if ((k % 2 == 0)); then timed+=("$time:$first"); else timed+=("$time:$second"); fi
+  done
+  {
+    setup_includes
+    echo ".param period=${period_ps}p start=$(calc "$period_ps / 4 - 10")p tstop=$(calc "$time + 4 * $period_ps")p tmax=${STEP_MAX:-2p}"
+    timed_code_sources "$(calc "$time + 4 * $period_ps")" "$folder/codes.txt" "${timed[@]}"
+  } > "$folder/setup.inc"
+  echo "characterise: 32 forced hops between band $band fine 29 and band $((band + 1)) fine 6 (hop_band$band)"
+  run_stage_deck "$folder" window_line.sp || return 1
+  "$meas" hopexc --table "$folder/line.wave" --vdd "$vdd" \
+    --holds-ps "0,$((3 * period_ps)),$((3 * period_ps)),$((6 * period_ps))" --hops-ps "$hops" \
+    --settle-ps "$(calc "$period_ps * 0.4")" > "$folder/hop.txt" \
+    || { echo "characterise: hopexc failed in $folder" >&2; return 1; }
+}
+
+# One stage at its null through the settling row's two source steps, fed through a hop buffer and hop 0
+# and loaded by hop 1 and the next stage's input. Writes NAME/edges.txt with the edges lost.
+step_edges() {
+  local name=$1 period_ps=$2 table=$3 offset=$4 folder step_ps
+  pick_null "$period_ps" "$table" "$offset" > /dev/null || return 1
+  folder=$(deck_folder "$name")
+  step_ps=$(calc "0.3 * $period_ps / 2")
+  {
+    setup_includes
+    echo ".include $root/spice/surf_stage.sp"
+    awk -v b="$band" -v f="$fine" 'BEGIN {
+      printf ".param c0=%d c1=%d c2=%d", b % 2, int(b / 2) % 2, int(b / 4) % 2
+      for (bit = 0; bit < 5; bit++) printf " f%d=%d", bit, int(f / 2 ^ bit) % 2
+      print ""
+    }'
+    awk -v t="$period_ps" -v step="$step_ps" 'BEGIN {
+      text = "vclock clock 0 pwl(0 0"
+      level = 0
+      for (k = 0; k < 64; k++) {
+        shift = (k >= 16 && k < 40) ? step : 0
+        time = 100 + k * t / 2 + shift
+        text = text sprintf(" %.3fp {%d*vdd} %.3fp {%d*vdd}", time, level, time + 20, 1 - level)
+        level = 1 - level
+      }
+      print text ")"
+      printf ".param tstop=%.3fp tmax=%s\n", 100 + 32 * t + t / 2, "'"${STEP_MAX:-2p}"'"
+    }'
+  } > "$folder/setup.inc"
+  echo "characterise: one stage at band $band fine $fine, $period_ps ps, steps of +-$step_ps ps ($name)"
+  run_stage_deck "$folder" window_step.sp || return 1
+  "$meas" edgecount --table "$folder/step.wave" --vdd "$vdd" --input 'v(hop0)' --output 'v(hop1)' \
+    --from-ps "$(calc "100 + 4 * $period_ps")" --to-ps "$(calc "100 + 30 * $period_ps")" > "$folder/edges.txt" \
+    || { echo "characterise: edgecount failed in $folder" >&2; return 1; }
 }

@@ -308,23 +308,45 @@ void test_edges()
 
 void test_hops()
 {
-    // D 100 ps, 101.5 ps after the hop at 900 ps; one rising edge in flight at 97 ps and one falling at 104 ps
+    // D 100 ps for the first code and 101.5 ps for the second, then hops from 1500 ps on
+    // One rising edge in flight reads 97 ps and one falling edge 104 ps.
     std::vector<double> in_rise, in_fall, win_rise, win_fall;
-    for (int k = 0; k < 10; ++k) {
+    for (int k = 0; k < 14; ++k) {
         const double rise = 62.5 * ps + k * 250 * ps;
         const double fall = rise + 125 * ps;
         in_rise.push_back(rise);
         in_fall.push_back(fall);
-        const double d_rise = rise < 800 * ps ? 100 * ps : (rise < 900 * ps ? 97 * ps : 101.5 * ps);
-        const double d_fall = fall < 900 * ps ? 100 * ps : (fall < 1000 * ps ? 104 * ps : 101.5 * ps);
+        double d_rise = rise < 750 * ps ? 100 * ps : 101.5 * ps;
+        double d_fall = fall < 750 * ps ? 100 * ps : 101.5 * ps;
+        if (k == 7)
+            d_rise = 97 * ps;
+        if (k == 6)
+            d_fall = 104 * ps;
         win_rise.push_back(rise + d_rise);
         win_fall.push_back(fall + d_fall);
     }
     const Table table = table_of({{"v(in)", clock_of(in_rise, in_fall)}, {"v(win)", clock_of(win_rise, win_fall)}},
-                                 2600 * ps);
-    check_near("hopexc worst edge below the span", hop_excursion(table, vdd, {900 * ps}, 60 * ps), 3.0, 0.01);
-    check_throws("hopexc refuses a hop with no clean edge after it",
-                 [&] { hop_excursion(table, vdd, {2500 * ps}, 60 * ps); });
+                                 3600 * ps);
+    const HopSchedule schedule{0, 750 * ps, 750 * ps, 1500 * ps, {1500 * ps, 1760 * ps, 2020 * ps}, 60 * ps};
+    const HopFigures figures = hop_excursion(table, vdd, schedule);
+    check_near("hopexc worst edge below the span", figures.excursion, 3.0, 0.01);
+    check_near("hopexc first code rising", figures.first_rise, 100, 0.01);
+    check_near("hopexc second code falling", figures.second_fall, 101.5, 0.01);
+
+    // Swap which edge is worse
+    std::vector<double> win_rise2 = win_rise, win_fall2 = win_fall;
+    win_rise2[7] = in_rise[7] + 99 * ps;
+    win_fall2[6] = in_fall[6] + 105.5 * ps;
+    const Table table2 = table_of(
+        {{"v(in)", clock_of(in_rise, in_fall)}, {"v(win)", clock_of(win_rise2, win_fall2)}}, 3600 * ps);
+    check_near("hopexc worst edge above the span", hop_excursion(table2, vdd, schedule).excursion, 4.0, 0.01);
+
+    HopSchedule late = schedule;
+    late.hops = {1500 * ps, 3590 * ps};
+    check_throws("hopexc refuses a hop that the run does not settle", [&] { hop_excursion(table, vdd, late); });
+    HopSchedule crossed = schedule;
+    crossed.second_begin = 500 * ps;
+    check_throws("hopexc refuses overlapping holds", [&] { hop_excursion(table, vdd, crossed); });
 }
 
 void test_commands()

@@ -101,6 +101,7 @@ make test      # builds and runs the unit tests of the measurements and the logi
 |---|---|
 | make chain | benches/chain.sh: block characterisation, code pick, the four-hop transistor chain with two phase steps |
 | make trim | benches/trim.sh: one transistor stage closed through surf_ctrl in Icarus (d_cosim) |
+| make window | benches/window.sh: D over the band in use and the band ends, g(s) of the real stage, surfing bounds and margins at five frequencies, the detector offset in the stage and over 20 mismatch seeds, one stage through both source steps at 3.2 and 4.8 GHz, forced band hops |
 | make chain-behavioural | benches/behavioural.sh: the chain with behavioural stand-ins; SWAP="surf_inv bbpd" puts transistor blocks in |
 | make line, surf, pd, div | block benches: D against code, g(s), detector offset, divider timing |
 | make signoff | the whole sign-off run |
