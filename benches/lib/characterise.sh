@@ -3,7 +3,7 @@
 # Source after env.sh. Each function runs only what its caller needs, in its own folder under the run folder.
 
 meas=${CRASURF_MEAS:-$root/build/bin/crasurf-meas}
-workers=${WORKERS:-2}
+workers=${WORKERS:-4}
 
 # Turn off the "&" expansion of bash 5.2 substitutions, because deck text holds ngspice's "$&name"
 shopt -u patsub_replacement 2>/dev/null || true

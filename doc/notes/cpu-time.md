@@ -36,3 +36,28 @@ the CI time at about 40 minutes of wall time. The specification allows the two-r
 run and ten transistor cycles) where the chain passes 30 minutes a corner. The ss chain is the first to need it.
 The characterisation inside the chain bench runs the line bench over 50 codes, which could shrink to the band ends
 that the code pick reads.
+
+## Window bench
+
+The window bench (`benches/window.sh`) runs its own characterisation, because benches share no results. Its budget
+is 8 CPU minutes a corner, characterisation included. Run by hand at tt (schematic, WORKERS=2), it took 1608 CPU
+seconds, 3.3 times the budget. The parts below come from the ngspice logs of that run, and the parts marked "about"
+from scratch runs of the same decks at tt.
+
+| part | runs | CPU at tt |
+|---|---|---|
+| D at the 16 band ends, 500 ps clock | 1 | 113 s |
+| D over the whole 4 GHz band, 250 ps clock | 1 | 160 s |
+| g(s) and the detector flip, one run per band in use (two at tt) | 2 | about 280 s |
+| detector driver loads and 20 mismatch seeds | 21 | about 150 s |
+| one stage through both steps at 3.2 and 4.8 GHz | 2 | about 80 s |
+| forced band hops, 32 hops for each of the 7 band hops | 7 | 809 s |
+| whole bench | | 1608 s |
+
+CORNER_ROWS
+
+The forced hops cost half of the bench, because each band hop needs a line run of about 43 cycles and there are
+seven. Without them the bench is about 800 CPU seconds, still 1.7 times the budget. The line runs use a 2 ps largest
+step (a 4 ps step stopped on a time step too small at tt), and the g(s) runs 4 ps. Two ways to reach the budget are
+open: force only the band hops next to the bands in use, and give the g(s) sweep fewer cycles (58 now). Neither was
+done, because each trades away a figure that the window bench is asked for.

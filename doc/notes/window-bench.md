@@ -1,0 +1,90 @@
+# Window bench
+
+The window bench (`benches/window.sh`, `make window`) measures the surfing bounds on D, the band overlap, the
+detector's offset and the behaviour of one stage through phase steps and forced band hops, all on the real stage at
+one corner. Every block comes from the netlist that the run is given, and nothing is set by hand for a corner, so
+the bench runs unchanged when the blocks change. Its characterisation is in `benches/lib/characterise.sh`, whose
+functions any bench can call for just the part it needs.
+
+## How it measures
+
+| step | deck | what it gives |
+|---|---|---|
+| D at every band end | window_line.sp, 500 ps clock, each code held 2 cycles | d_rise, d_fall, τ_c per code, and the source delays that time the g(s) sweep |
+| band in use at 3.2, 3.6, 4.0, 4.4 and 4.8 GHz | none (`crasurf-meas pick`) | the band and null code by the logic's rule |
+| D over the whole 4 GHz band | window_line.sp, 250 ps clock, each fine code held 2 cycles | step_max_ps, the codes for the margins |
+| g(s) of each band in use | window_gs.sp | g(s) per sout edge, the detector's flip on the stage's own edges |
+| detector mismatch | window_pdcal.sp, then window_pd.sp once per seed | offset over 20 seeds |
+| phase steps at 3.2 and 4.8 GHz | window_step.sp | edges_lost |
+| forced band hops | window_line.sp, 250 ps clock | hop_excursion_ps |
+
+The line is driven from a surfing inverter whose window follows its own input, with a hop buffer and hop on its
+input node, and its win and winc nodes are loaded by the window gates of a surfing inverter and by a detector. The
+code pins step through a list in one run, and a code is measured on the edges that leave at least 0.4 T after its
+code was set and reach win before the next code. Edge n of the input is paired with edge n of win, so a lost or
+added edge stops the bench.
+
+In the g(s) deck a reference edge train, driven and loaded like the line sweep's input, plays sout's previous edge.
+It drives a delay line at the code, whose win opens the surfing inverter under test and whose winc clocks the
+stage's detector. The input reaches the surfing inverter through a hop buffer and hop 0. sout carries a second delay
+line at the same code (its input share, which follows the band when the line puts band loads on its input), the
+detector, the divider, and the hop buffer with hop 1 and the next stage's input. The input edge is swept from
+−1.05 to +0.25 of T/2 against win, in steps of T/30 and T/60 across the middle. The comparator fires on every winc
+edge, so every cycle gives a decision from outa and outb (read T/4 after winc), and the flip of the sweep is the
+detector's offset in the stage (e = sout crossing less winc crossing). Its resolution is printed as flip_gap_ps.
+
+The surfing interval is taken around the detector null (g = τ_c plus the offset) from g(s) of the band in use. A
+falling line edge opens the window for a rising sout edge, so the bounds on D_fall come from g of rising sout and
+the bounds on D_rise from falling sout. D_lo = T/2 − g(s_hi) and D_hi = T/2 − g(s_lo), and each code's margin is the
+distance from the nearer bound as a share of its own D, the worse polarity kept. margin_pct takes the best code of
+the band in use and null_margin_pct the code at the detector null, each worst over the five frequencies.
+
+The mismatch run does not use the whole stage, because 20 copies of the g(s) deck would take about 50 CPU minutes.
+The detector alone (mc=1, every device with delvtrand = agauss(0, 0.02/√nfin)) is driven by two 2-fin inverters
+whose loads are set, from a run of six load values, to reproduce the slopes of sout and winc at the stage's flip. Each
+seed (`.option seed=N`, N = 1 to 20) sweeps e from −6 to +6 ps in 0.3 ps steps in one run. The bench says so in its
+output.
+
+Each band hop of the logic (band b fine 29 to band b+1 fine 6 and back) is forced 32 times in one run per b, spaced
+by T + T/32 at 4 GHz, so that each direction lands on 16 phases of the period. Both codes are first held for their
+own D, and every edge in flight from the first hop on is measured against the span of the two. hop_excursion_ps is
+the largest distance of an edge's D outside that span, worst over the seven hops.
+
+## Figures
+
+All figures are from the schematic (transistors), window bench run by hand (`bash benches/window.sh`, WORKERS=2).
+
+RESULTS_TABLE
+
+## What failed
+
+**The window at 3.2 GHz is too narrow (tt).** W is 26.6 ps for the falling line edge at band 2, against 0.2 D plus a
+step of about 29 ps, so no code of band 2 reaches 10 % and margin_pct is 8.98 at tt. This is the fixed window of
+the design review, finding T1. It is not fixed here. The window that follows D, with a share of every band-switched
+load on sout, is the fix in the plan, and the bench measures it as it stands in the netlist.
+
+**The detector null sits off the window centre.** At 3.2 GHz the null code (band 2 fine 14) is three fine steps
+below the best code (fine 17), and at 4.8 GHz (band 1 fine 7) four steps above the best code (fine 3), which leaves
+null_margin_pct at 6.4 % against the 10 % stretch row (tt). τ_c of one line stage tracks the window centre at neither
+end of the range. Not fixed.
+
+**A pulse is lost on the early step at 4.8 GHz (tt).** At band 1 fine 7, the −0.3·T/2 step leaves a sout pulse of
+about 137 ps that hop 1 and the next stage's input swallow, so edges_lost_4g8 is 2, a dropped clock. In a scratch
+run at fine 6, one step lower, no edge was lost. This is the held-edge lag of the design review, finding T1, met at
+tt at the top of the range. Not fixed here.
+
+**The detector mismatch is larger than the static error allows.** With the stage's slopes (sout 12.3 mV/ps, winc
+20.6 mV/ps at tt) the offset over 20 seeds has a sigma of 1.30 ps, and |mean| + 3 sigma is 4.47 ps, above the 4 ps
+static error row by itself. The input pair of 4 fins and the 1-fin latch devices set it. Not fixed. The comparator
+must be resized, and the 3 sigma added to the static error estimate.
+
+**A band hop moves an edge in flight by several fine steps.** At tt, forcing band 0 fine 29 to band 1 fine 6 and
+back moved one edge 7.72 ps outside the span of the two codes (about 1.2 ps wide), and every hop moved some edge by
+1.9 ps or more, against a budget of one step. This is the design review's finding T3 (every gate line has the same
+1-fin driver). Not fixed in this netlist.
+
+**The line sweep stopped on a time step too small.** With a 4 ps largest step, the band-end run stopped at 971 ps
+on node drive. The line sweeps now use 2 ps, and every deck that stops on a time step too small is run once more
+with 1 ps, which the bench reports.
+
+**The CPU budget is not met.** See the CPU time note.
