@@ -6,10 +6,16 @@ source "$root/benches/lib/characterise.sh"
 [ -x "$meas" ] || { echo "window: $meas is missing, build it with make first" >&2; exit 1; }
 
 periods=(312.5 277.778 250 227.273 208.333)
+
+# Print the CPU seconds of this bench and its finished runs so far
+cpu_so_far() {
+  awk '{ print $14 + $15 + $16 + $17 }' /proc/$$/stat | awk -v hz="$(getconf CLK_TCK)" '{ printf "%.0f", $1 / hz }'
+}
 echo "window: corner $corner, run folder $run_dir, $workers ngspice runs at a time"
 
 # Measure D at every band end and pick the band in use at each frequency
 line_ends
+echo "# cpu_seconds after the band ends $(cpu_so_far)"
 ends=$run_dir/line_ends/line_codes.dat
 lags=$run_dir/line_ends/lags.txt
 declare -A sweep_of
@@ -26,6 +32,7 @@ for band in "${!sweep_of[@]}"; do
   commands+=("surf_sweep gs_band$band $band $fine $period $ends $lags")
 done
 run_parallel "${commands[@]}" || { echo "window: characterisation failed" >&2; exit 1; }
+echo "# cpu_seconds after the line and g(s) runs $(cpu_so_far)"
 merge_tables "$run_dir/line_codes.dat" "$run_dir/line_band$band_4g/line_codes.dat" "$ends"
 
 # Print the stage's detector offset on its own edges at 4 GHz
@@ -44,6 +51,7 @@ for band in "${!sweep_of[@]}"; do cycle_list+="${cycle_list:+,}$band=$run_dir/gs
 echo "# mismatch: the detector alone, mc=1, driven by inverters loaded to the stage's slopes at its flip, not the whole stage"
 offset_mismatch "$run_dir/gs_band$band_4g/flip.txt" 250
 "$meas" spread --values "$run_dir/pd_seeds.txt"
+echo "# cpu_seconds after the mismatch seeds $(cpu_so_far)"
 
 # Run one stage through both source steps at 3.2 and 4.8 GHz, and force every band hop at 16 phases of 4 GHz
 commands=("step_edges step_3g2 312.5 $run_dir/line_codes.dat $offset" "step_edges step_4g8 208.333 $run_dir/line_codes.dat $offset")
@@ -58,4 +66,4 @@ done
 sed -n 's/^hop_excursion_ps = //p' "$run_dir"/hop_band[0-6]/hop.txt | sort -g | tail -1 | sed 's/^/hop_excursion_ps = /'
 
 # Report the CPU time of the whole bench
-echo "# cpu_seconds $(awk '{ print $14 + $15 + $16 + $17 }' /proc/$$/stat | awk -v hz="$(getconf CLK_TCK)" '{ printf "%.0f", $1 / hz }')"
+echo "# cpu_seconds $(cpu_so_far)"

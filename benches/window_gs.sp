@@ -44,7 +44,9 @@ xbuf sout hop1 vdd 0 hop_buffer
 xhop1 hop1 rxin hop_wire
 xrx rxin 0 rxout vdrive 0 surf_inv
 
-.tran 1p {tstop} 0 {tmax}
+* Start from zero, because the operating point with div8 fails at ss. The sources stay idle for 3.5 cycles, so that
+* the lines and the divider settle before the sweep, and the table starts 0.2 cycle before its first edge.
+.tran 1p {tstop} {tstart} {tmax} uic
 
 .control
 set wr_singlescale

@@ -251,6 +251,51 @@ WindowPoint window_point(const LineTable& table, const std::vector<SurfCycle>& c
     return point;
 }
 
+std::vector<SurfCycle> sweep_pairs(const Table& table, double vdd, int cycles, double stop, int& dropped)
+{
+    const double level = vdd / 2;
+    if (table.time().back() < stop - ps)
+        throw Error("the run ends at " + ps_text(table.time().back()) + ", before " + ps_text(stop));
+    const auto in_rise = crossings(table.trace("v(in)"), level, Edge::rising);
+    const auto in_fall = crossings(table.trace("v(in)"), level, Edge::falling);
+    const auto win_rise = crossings(table.trace("v(win)"), level, Edge::rising);
+    const auto win_fall = crossings(table.trace("v(win)"), level, Edge::falling);
+    const auto sout_rise = crossings(table.trace("v(sout)"), level, Edge::rising);
+    const auto sout_fall = crossings(table.trace("v(sout)"), level, Edge::falling);
+    const std::size_t count = static_cast<std::size_t>(cycles);
+    for (const auto* list : {&in_rise, &in_fall, &win_rise, &win_fall})
+        if (list->size() != count)
+            throw Error("in and win need " + std::to_string(cycles) + " crossings of each direction, one has " +
+                        std::to_string(list->size()));
+
+    // Answer each input edge with the first sout edge after it and before the next input edge of its direction
+    const auto answer = [&](const std::vector<double>& input, const std::vector<double>& output, std::size_t k) {
+        const double until = k + 1 < input.size() ? input[k + 1] : table.time().back();
+        for (double time : output)
+            if (time > input[k] && time < until)
+                return time;
+        return std::nan("");
+    };
+
+    std::vector<SurfCycle> result;
+    dropped = 0;
+    for (std::size_t k = 0; k < count; ++k) {
+        const double fall = answer(in_rise, sout_fall, k);
+        const double rise = answer(in_fall, sout_rise, k);
+        if (std::isnan(fall) || std::isnan(rise)) {
+            if (!result.empty())
+                throw Error("sout lost an edge at cycle " + std::to_string(k + 1) + ", after the early end of the sweep");
+            ++dropped;
+            continue;
+        }
+        result.push_back({(in_fall[k] - win_fall[k]) / ps, (rise - win_fall[k]) / ps, (in_rise[k] - win_rise[k]) / ps,
+                          (fall - win_rise[k]) / ps});
+    }
+    if (result.size() < 10)
+        throw Error("fewer than ten cycles answered by sout");
+    return result;
+}
+
 Decisions comparator_flip(const Table& table, double vdd, const std::string& data, const std::string& clock,
                           const std::string& outa, const std::string& outb, double period, double from)
 {
@@ -277,7 +322,7 @@ Decisions comparator_flip(const Table& table, double vdd, const std::string& dat
             if (std::abs(time - edge) < std::abs(nearest - edge))
                 nearest = time;
         if (!(std::abs(nearest - edge) < period / 2))
-            throw Error("no rising " + data + " within half a period of the " + clock + " edge at " + ps_text(edge));
+            continue;
         const double va = value_at(a, read);
         const double vb = value_at(b, read);
         if ((va > level) == (vb > level))
@@ -409,6 +454,17 @@ linesweep (every option required):
  win has more edges than in or two fewer, or a code has no clean edge of a
  direction.
 
+gsweep (every option required):
+  --table FILE, --vdd V  table with v(in), v(win) and v(sout)
+  --cycles N          swept cycles, one edge of each direction on in and win each
+  --stop-ps S         end time of the run
+ Like gcycles, but sout's answer to each input edge is the first sout edge of
+ the opposite direction after it and before the next input edge of the same
+ direction. A cycle in which sout does not cross vdd/2 (a runt, where the input
+ comes so early that the weak path can't finish) is dropped, which is allowed
+ only for the first cycles of the sweep. Prints their count as a `#` line and
+ one row per kept cycle, `cycle s_rise g_rise s_fall g_fall` in ps.
+
 steps:
   --table FILE        line table, every band end present
  step_max_ps and step_min_ps are the largest and smallest one-unit step of
@@ -441,7 +497,7 @@ compflip (every option required unless marked optional):
   --period-ps T       clock period
   --from-ps T0        optional, clock edges before T0 are ignored
  e is the rising data crossing nearest each rising clock crossing (within T/2)
- less that clock crossing. The decision is read T/4 after the clock edge: late
+ less that clock crossing, and a clock edge with no such data edge is skipped. The decision is read T/4 after the clock edge: late
  when outb is below vdd/2 and outa above it. It fails when both sides are on
  the same side of vdd/2. Sorted by e, late must change exactly once, and
  offset_ps is the midpoint of that pair, flip_gap_ps its width.
@@ -478,6 +534,7 @@ using WindowOptions = std::map<std::string, std::string>;
 
 const std::map<std::string, std::set<std::string>> window_options = {
     {"linesweep", {"table", "vdd", "codes", "settle-ps", "period-ps"}},
+    {"gsweep", {"table", "vdd", "cycles", "stop-ps"}},
     {"steps", {"table"}},
     {"window", {"table", "cycles", "s-step", "periods-ps", "offset-ps", "cell-units"}},
     {"compflip", {"table", "vdd", "data", "clock", "outa", "outb", "period-ps", "from-ps"}},
@@ -539,6 +596,25 @@ void linesweep(const WindowOptions& options, std::vector<std::string>& lines)
         char text[128];
         std::snprintf(text, sizeof text, "%d %d %.3f %.3f %.3f 0 %g", code.band, code.fine, code.rise, code.fall,
                       code.tauc, code.clock);
+        lines.push_back(text);
+    }
+}
+
+void gsweep(const WindowOptions& options, std::vector<std::string>& lines)
+{
+    const Table table = Table::load(options.at("table"));
+    const double cycles = window_positive(options, "cycles");
+    if (cycles != std::floor(cycles))
+        throw Error("--cycles must be a whole number");
+    int dropped = 0;
+    const auto pairs = sweep_pairs(table, window_positive(options, "vdd"), static_cast<int>(cycles),
+                                   window_positive(options, "stop-ps") * ps, dropped);
+    lines.push_back("# early cycles without a full sout swing = " + std::to_string(dropped));
+    int cycle = dropped;
+    for (const SurfCycle& pair : pairs) {
+        char text[128];
+        std::snprintf(text, sizeof text, "%d %.4f %.4f %.4f %.4f", ++cycle, pair.s_rise, pair.g_rise, pair.s_fall,
+                      pair.g_fall);
         lines.push_back(text);
     }
 }
@@ -661,7 +737,7 @@ bool is_window_command(const std::string& command)
 int run_window_command(const std::vector<std::string>& arguments, std::ostream& out, std::ostream& err)
 {
     const std::map<std::string, std::function<void(const WindowOptions&, std::vector<std::string>&)>> actions = {
-        {"linesweep", linesweep}, {"steps", steps},         {"window", window},  {"compflip", compflip},
+        {"linesweep", linesweep}, {"gsweep", gsweep}, {"steps", steps},         {"window", window},  {"compflip", compflip},
         {"spread", spread},       {"edgecount", edgecount}, {"hopexc", hopexc},
     };
     try {

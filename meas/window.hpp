@@ -65,6 +65,9 @@ struct WindowPoint {
 WindowPoint window_point(const LineTable& table, const std::vector<SurfCycle>& cycles, double s_step,
                          double period, double offset, int cell_units);
 
+// s and g of every swept cycle that sout answers, the early cycles that it does not answer dropped
+std::vector<SurfCycle> sweep_pairs(const Table& table, double vdd, int cycles, double stop, int& dropped);
+
 // Grid inside the swept arrivals of both polarities
 SurfGrid sweep_grid(const std::vector<SurfCycle>& cycles, double s_step);
 

@@ -129,6 +129,7 @@ timed_code_sources() {
 }
 
 # D of each code of a list, held in turn for a number of clock cycles
+# A code is measured on edges that leave 100 ps or more after it was set, once the gate lines have settled.
 # Writes NAME/line_codes.dat and NAME/lags.txt (source to line input, source to stage input, in ps).
 line_sweep() {
   local name=$1 period_ps=$2 cycles=$3 folder hold_ps
@@ -145,7 +146,7 @@ line_sweep() {
   {
     echo "# band fine d_rise_ps d_fall_ps tauc_ps power_uw clock_ps"
     "$meas" linesweep --table "$folder/line.wave" --vdd "$vdd" --codes "$folder/codes.txt" \
-      --settle-ps "$(calc "$period_ps * 0.4")" --period-ps "$period_ps"
+      --settle-ps 100 --period-ps "$period_ps"
   } > "$folder/line_codes.dat" || { echo "characterise: linesweep failed in $folder" >&2; return 1; }
   local lag
   for lag in lag_ref_rise lag_ref_fall lag_in_rise lag_in_fall; do
@@ -187,7 +188,7 @@ gs_sources() {
     FNR == NR { lag[$1] = $2; next }
     END {
       n = split(s_list, s, " ")
-      start = t / 2
+      start = 3.5 * t
       clock = "vclk clk 0 pwl(0 0"
       input = "vsrc src 0 pwl(0 {vdd}"
       for (j = 1; j <= n; j++) {
@@ -200,6 +201,7 @@ gs_sources() {
       print clock ")"
       print input ")"
       printf ".param tstop=%.3fp\n", start + (n + 0.5) * t
+      printf ".param tstart=%.3fp\n", start - 0.2 * t
     }' "$lags" /dev/null
 }
 
@@ -241,8 +243,8 @@ surf_sweep() {
   run_stage_deck "$folder" window_gs.sp || return 1
   local stop
   stop=$(sed -n 's/^\.param tstop=\(.*\)p$/\1/p' "$folder/setup.inc")
-  "$meas" gcycles --table "$folder/gs.wave" --vdd "$vdd" --cycles "$cycles" --stop-ps "$stop" > "$folder/g_cycles.dat" \
-    || { echo "characterise: gcycles failed in $folder" >&2; return 1; }
+  "$meas" gsweep --table "$folder/gs.wave" --vdd "$vdd" --cycles "$cycles" --stop-ps "$stop" > "$folder/g_cycles.dat" \
+    || { echo "characterise: gsweep failed in $folder" >&2; return 1; }
   "$meas" compflip --table "$folder/gs.wave" --vdd "$vdd" --data 'v(sout)' --clock 'v(winc)' \
     --outa 'v(xpd.outa)' --outb 'v(xpd.outb)' --period-ps "$period_ps" --from-ps "$period_ps" > "$folder/flip.txt" \
     || { echo "characterise: the detector flip was not found in $folder" >&2; return 1; }

@@ -163,6 +163,47 @@ void test_linesweep()
     check_throws("held codes refuse overlapping holds", [] { parse_held_codes("1 0 0 500\n1 1 400 900\n", "codes"); });
 }
 
+// Surfing sweep of 12 cycles, s = -20 + k ps, sout falling 10 + 0.5 k and rising 12 + 0.3 k ps after win
+Table sweep_table(int silent_cycle)
+{
+    std::vector<double> in_rise, in_fall, win_rise, win_fall, sout_rise, sout_fall;
+    for (int k = 0; k < 12; ++k) {
+        const double rise = 300 * ps + k * 250 * ps;
+        const double fall = rise + 125 * ps;
+        const double s = (-20 + k) * ps;
+        win_rise.push_back(rise);
+        win_fall.push_back(fall);
+        in_rise.push_back(rise + s);
+        in_fall.push_back(fall + s);
+        if (k != silent_cycle) {
+            sout_fall.push_back(rise + (10 + 0.5 * k) * ps);
+            sout_rise.push_back(fall + (12 + 0.3 * k) * ps);
+        }
+    }
+    Signal sout = clock_of(sout_rise, sout_fall);
+    sout.start_high = true;
+    return table_of({{"v(in)", clock_of(in_rise, in_fall)}, {"v(win)", clock_of(win_rise, win_fall)}, {"v(sout)", sout}},
+                    3300 * ps);
+}
+
+void test_gsweep()
+{
+    int dropped = -1;
+    const auto all = sweep_pairs(sweep_table(-1), vdd, 12, 3300 * ps, dropped);
+    check("gsweep keeps every answered cycle", all.size() == 12 && dropped == 0);
+    check_near("gsweep s_rise", all.at(3).s_rise, -17, 0.01);
+    check_near("gsweep g_rise from falling win", all.at(3).g_rise, 12.9, 0.01);
+    check_near("gsweep g_fall from rising win", all.at(3).g_fall, 11.5, 0.01);
+    const auto early = sweep_pairs(sweep_table(0), vdd, 12, 3300 * ps, dropped);
+    check("gsweep drops an early cycle without a sout swing", early.size() == 11 && dropped == 1);
+    check_near("gsweep first kept cycle", early.at(0).s_fall, -19, 0.01);
+    check_throws("gsweep refuses a lost sout edge inside the sweep",
+                 [] { int count = 0; sweep_pairs(sweep_table(5), vdd, 12, 3300 * ps, count); });
+    check_throws("gsweep refuses a short run", [] { int count = 0; sweep_pairs(sweep_table(-1), vdd, 12, 4000 * ps, count); });
+    check_throws("gsweep refuses a wrong cycle count",
+                 [] { int count = 0; sweep_pairs(sweep_table(-1), vdd, 13, 3300 * ps, count); });
+}
+
 // Line table of D = 60 + 1.5 (24 b + f) for falling edges, rising 0.4 ps slower, tau_c = D / 6
 std::string ramp_table(const std::vector<std::pair<int, int>>& extra, double bump = 0.0)
 {
@@ -365,7 +406,7 @@ void test_commands()
 int main()
 {
     const std::vector<std::pair<const char*, void (*)()>> groups{
-        {"linesweep", test_linesweep}, {"steps", test_steps}, {"window", test_window},
+        {"linesweep", test_linesweep}, {"gsweep", test_gsweep}, {"steps", test_steps}, {"window", test_window},
         {"compflip", test_compflip},   {"edges", test_edges}, {"hops", test_hops}, {"commands", test_commands}};
     for (const auto& [name, group] : groups) {
         try {
