@@ -215,16 +215,27 @@ WindowPoint window_point(const LineTable& table, const std::vector<SurfCycle>& c
     const SurfCurve curve = resample(cycles, sweep_grid(cycles, s_step));
     const SurfGrid& grid = curve.grid;
 
-    // Walk out from the detector null, g = tau_c + offset, on the worse slope of the two polarities
-    const double g_null = table.tauc(pick.band, pick.fine) + offset;
+    // Take the longest run of grid points where the worse slope of the two polarities is at most 0.5
+    // The null (g = tau_c + offset) is not the starting point, because at a slow corner it can lie outside.
     const std::vector<double> rise_slope = slopes(curve.rise, grid.s_step);
     const std::vector<double> fall_slope = slopes(curve.fall, grid.s_step);
     std::vector<double> worst;
     for (std::size_t k = 0; k < rise_slope.size(); ++k)
         worst.push_back(std::max(rise_slope[k], fall_slope[k]));
-    const double s_null = (operating_point(grid, curve.rise, rise_slope, g_null, "rising").s +
-                           operating_point(grid, curve.fall, fall_slope, g_null, "falling").s) / 2;
-    const Interval interval = surf_interval(grid, worst, s_null);
+    int best_start = -1;
+    int best_length = 0;
+    for (int k = 0, start = 0; k <= static_cast<int>(worst.size()); ++k) {
+        if (k < static_cast<int>(worst.size()) && worst[k] <= surf_slope_limit)
+            continue;
+        if (k - start > best_length) {
+            best_length = k - start;
+            best_start = start;
+        }
+        start = k + 1;
+    }
+    if (best_length < 2)
+        throw Error("g' of the band's sweep is nowhere at or under 0.5 for two grid points");
+    const Interval interval = surf_interval(grid, worst, grid.s(best_start + best_length / 2));
 
     // Bound each line polarity by the sout edge that its window edge releases
     WindowPoint point{};
@@ -480,8 +491,9 @@ window (every option required):
   --offset-ps O       detector offset
   --cell-units U      units of one coarse cell
  At each period the band in use and its null code come from the pick rule. The
- surfing interval [s_lo, s_hi] is where the larger g' of the two sout edges
- stays at or under 0.5 around the null, g = tau_c + O. A line edge of each
+ surfing interval [s_lo, s_hi] is the longest run of the grid where the larger
+ g' of the two sout edges stays at or under 0.5, its ends interpolated. The
+ null code's margin is negative when D at the null lies outside the bounds. A line edge of each
  direction is bounded by the sout edge that its window edge releases (a falling
  line edge by rising sout): D_lo = T/2 - g(s_hi), D_hi = T/2 - g(s_lo). The
  margin of a code is the nearer bound's distance as % of D, the worse direction

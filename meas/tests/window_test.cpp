@@ -282,8 +282,17 @@ void test_window()
     check("window follows the polarity of the slower sout edge", std::abs(swapped.null_margin - point.null_margin) > 0.3,
           std::to_string(swapped.null_margin));
 
-    check_throws("window refuses an operating point outside the interval",
-                 [&] { window_point(table, ramp_cycles(1.0), 2.0, 240.0, 0.3, 24); });
+    // Put the null outside the interval, where its margin turns negative
+    const WindowPoint outside = window_point(table, ramp_cycles(1.0), 2.0, 240.0, 0.3, 24);
+    check("window null outside the interval", outside.band == 1 && outside.null_fine == 4 && outside.best_fine == 7,
+          std::to_string(outside.band) + " " + std::to_string(outside.null_fine) + " " + std::to_string(outside.best_fine));
+    check_near("window null margin below zero", outside.null_margin, -100 * 2.1 / 102, 1e-6);
+    check_near("window best margin with the null outside", outside.best_margin, 100 * 2.0 / 106.9, 1e-6);
+    std::vector<SurfCycle> steep = ramp_cycles(1.0);
+    for (SurfCycle& cycle : steep)
+        cycle.g_rise = cycle.g_fall = 2 * cycle.s_rise;
+    check_throws("window refuses a curve with no surfing interval",
+                 [&] { window_point(table, steep, 2.0, 161.6, 0.3, 24); });
     check_near("code margin, worse direction kept", code_margin(100, 100, {90, 120}, {95, 104}), 4.0, 1e-9);
     check_near("code margin, other order", code_margin(100, 100, {95, 104}, {90, 120}), 4.0, 1e-9);
 }
