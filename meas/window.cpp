@@ -344,20 +344,31 @@ Decisions comparator_flip(const Table& table, double vdd, const std::string& dat
     if (cycles.size() < 2)
         throw Error("fewer than two decisions after " + ps_text(from));
 
-    // Sort by e, so that a sweep that is not quite monotonic still gives one flip
-    std::sort(cycles.begin(), cycles.end(),
-              [](const Cycle& x, const Cycle& y) { return x.point.offset < y.point.offset; });
+    // Place the flip midway between the lowest e read late and the highest e read early
+    // Near the flip a decision can follow the previous one, so the two may overlap by a few tenths of a ps.
     Decisions result{};
-    for (const Cycle& cycle : cycles)
+    double lowest_late = std::numeric_limits<double>::infinity();
+    double highest_early = -std::numeric_limits<double>::infinity();
+    for (const Cycle& cycle : cycles) {
         result.points.push_back(cycle.point);
-    result.flip = flip_offset(result.points);
+        if (cycle.point.late)
+            lowest_late = std::min(lowest_late, cycle.point.offset);
+        else
+            highest_early = std::max(highest_early, cycle.point.offset);
+    }
+    if (!std::isfinite(lowest_late) || !std::isfinite(highest_early))
+        throw Error("the decisions never change over e from " + ps_text(cycles.front().point.offset * ps) + " on");
+    if (highest_early - lowest_late > flip_overlap_limit)
+        throw Error("early and late decisions overlap over more than 2 ps of e");
+    result.flip = (lowest_late + highest_early) / 2;
+    result.gap = lowest_late - highest_early;
+    for (const Cycle& cycle : cycles)
+        if (cycle.point.late != (cycle.point.offset > result.flip))
+            ++result.against;
     std::size_t nearest = 0;
     for (std::size_t k = 0; k < cycles.size(); ++k)
         if (std::abs(cycles[k].point.offset - result.flip) < std::abs(cycles[nearest].point.offset - result.flip))
             nearest = k;
-    for (std::size_t k = 1; k < cycles.size(); ++k)
-        if (cycles[k].point.late != cycles[k - 1].point.late)
-            result.gap = cycles[k].point.offset - cycles[k - 1].point.offset;
     result.data_slope = slope_at(data_trace, cycles[nearest].data_time);
     result.clock_slope = slope_at(clock_trace, cycles[nearest].clock_time);
     return result;
@@ -511,8 +522,11 @@ compflip (every option required unless marked optional):
  e is the rising data crossing nearest each rising clock crossing (within T/2)
  less that clock crossing, and a clock edge with no such data edge is skipped. The decision is read T/4 after the clock edge: late
  when outb is below vdd/2 and outa above it. It fails when both sides are on
- the same side of vdd/2. Sorted by e, late must change exactly once, and
- offset_ps is the midpoint of that pair, flip_gap_ps its width.
+ the same side of vdd/2. offset_ps is midway between the lowest e read late and
+ the highest e read early, and flip_gap_ps is the first less the second
+ (negative when the two overlap, as when a decision follows the one before it).
+ The decisions on the wrong side of offset_ps are counted. It fails when no
+ decision or every decision reads late, or the overlap exceeds 2 ps.
  data_slope_mv_ps and clock_slope_mv_ps are the slopes at the crossings of the
  decision nearest the flip.
 
@@ -691,6 +705,7 @@ void compflip(const WindowOptions& options, std::vector<std::string>& lines)
         comparator_flip(table, window_positive(options, "vdd"), options.at("data"), options.at("clock"),
                         options.at("outa"), options.at("outb"), window_positive(options, "period-ps") * ps, from);
     lines.push_back("# decisions = " + std::to_string(decisions.points.size()));
+    lines.push_back("# decisions_across_the_flip = " + std::to_string(decisions.against));
     print(lines, "offset_ps", decisions.flip);
     print(lines, "flip_gap_ps", decisions.gap);
     print(lines, "data_slope_mv_ps", decisions.data_slope * 1e3 * ps, 2);

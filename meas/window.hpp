@@ -78,7 +78,10 @@ struct Decisions {
     double clock_slope;
     double flip;
     double gap;
+    int against;
 };
+
+constexpr double flip_overlap_limit = 2.0;
 
 Decisions comparator_flip(const Table& table, double vdd, const std::string& data, const std::string& clock,
                           const std::string& outa, const std::string& outb, double period, double from);

@@ -319,10 +319,29 @@ void test_compflip()
     const Table table = table_of({{"v(d)", data}, {"v(c)", clock}, {"v(a)", outa}, {"v(b)", outb}}, 2400 * ps);
     const Decisions result = comparator_flip(table, vdd, "v(d)", "v(c)", "v(a)", "v(b)", 250 * ps, 0.0);
     check_near("compflip offset", result.flip, 0.25, 1e-6);
+    check("compflip finds no decision across a clean flip", result.against == 0);
     check_near("compflip gap", result.gap, 0.5, 1e-6);
     check("compflip reads late on the late side", result.points.back().late && !result.points.front().late);
     check_near("compflip data slope", result.data_slope * ps * 1e3, 70, 0.5);
     check_near("compflip clock slope", result.clock_slope * ps * 1e3, 35, 0.5);
+
+    // Read one decision early although its e is above the flip of the others
+    std::vector<double> a_fall2, a_rise2, b_fall2, b_rise2;
+    for (int k = 0; k < 9; ++k) {
+        const double edge = 150 * ps + k * 250 * ps;
+        const double e = -2 + 0.5 * k;
+        const bool late = e > 0.3 && k != 6;
+        (late ? b_fall2 : a_fall2).push_back(edge + 20 * ps);
+        (late ? b_rise2 : a_rise2).push_back(edge + 125 * ps);
+    }
+    Signal outa2 = clock_of(a_rise2, a_fall2);
+    Signal outb2 = clock_of(b_rise2, b_fall2);
+    outa2.start_high = outb2.start_high = true;
+    const Table noisy = table_of({{"v(d)", data}, {"v(c)", clock}, {"v(a)", outa2}, {"v(b)", outb2}}, 2400 * ps);
+    const Decisions overlap = comparator_flip(noisy, vdd, "v(d)", "v(c)", "v(a)", "v(b)", 250 * ps, 0.0);
+    check_near("compflip midway between lowest late and highest early", overlap.flip, 0.75, 1e-6);
+    check_near("compflip overlap as a negative gap", overlap.gap, -0.5, 1e-6);
+    check("compflip counts decisions across the flip", overlap.against == 2, std::to_string(overlap.against));
 
     const Table undecided = table_of({{"v(d)", data}, {"v(c)", clock}, {"v(a)", outa}, {"v(b)", outa}}, 2400 * ps);
     check_throws("compflip refuses an undecided comparator",
