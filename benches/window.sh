@@ -55,7 +55,11 @@ echo "# cpu_seconds after the mismatch seeds $(cpu_so_far)"
 
 # Run one stage through both source steps at 3.2 and 4.8 GHz, and force every band hop at 16 phases of 4 GHz
 commands=("step_edges step_3g2 312.5 $run_dir/line_codes.dat $offset" "step_edges step_4g8 208.333 $run_dir/line_codes.dat $offset")
-for band in 0 1 2 3 4 5 6; do commands+=("hop_sweep $band"); done
+# A band whose D at fine 31 passes 1.2 periods loses pulses at 4 GHz, and is hopped at 2 GHz instead
+for band in 0 1 2 3 4 5 6; do
+  hop_period=$(awk -v b="$band" '!/^#/ && $1 == b && $2 == 31 { print ($4 > 300) ? 500 : 250 }' "$ends")
+  commands+=("hop_sweep $band ${hop_period:?no band $band fine 31 in $ends}")
+done
 run_parallel "${commands[@]}" || { echo "window: a step or forced hop run failed" >&2; exit 1; }
 for name in 3g2 4g8; do
   sed -n "s/^edges_lost = /edges_lost_$name = /p" "$run_dir/step_$name/edges.txt"

@@ -348,9 +348,9 @@ offset_seed() {
 
 # Worst excursion of D while the band hop from band B fine 29 to band B+1 fine 6 and back is forced
 # Both codes are held first for their own D, then 32 hops follow, spaced by T + T/32, so that each direction
-# lands at 16 phases of the 4 GHz period. Writes hop_bandB/hop.txt.
+# lands at 16 phases of the period (4 GHz unless given). Writes hop_bandB/hop.txt.
 hop_sweep() {
-  local band=$1 period_ps=250 folder timed=() k time hops="" first second
+  local band=$1 period_ps=${2:-250} folder timed=() k time hops="" first second
   folder=$(deck_folder "hop_band$band")
   first="$band:29"
   second="$((band + 1)):6"
@@ -365,7 +365,7 @@ hop_sweep() {
     echo ".param period=${period_ps}p start=$(calc "$period_ps / 4 - 10")p tstop=$(calc "$time + 4 * $period_ps")p tmax=${STEP_MAX:-2p}"
     timed_code_sources "$(calc "$time + 4 * $period_ps")" "$folder/codes.txt" "${timed[@]}"
   } > "$folder/setup.inc"
-  echo "characterise: 32 forced hops between band $band fine 29 and band $((band + 1)) fine 6 (hop_band$band)"
+  echo "characterise: 32 forced hops between band $band fine 29 and band $((band + 1)) fine 6 at $period_ps ps (hop_band$band)"
   run_stage_deck "$folder" window_line.sp || return 1
   "$meas" hopexc --table "$folder/line.wave" --vdd "$vdd" \
     --holds-ps "0,$((3 * period_ps)),$((3 * period_ps)),$((6 * period_ps))" --hops-ps "$hops" \
