@@ -52,14 +52,35 @@ the largest distance of an edge's D outside that span, worst over the seven hops
 
 ## Figures
 
-All figures are from the schematic (transistors), window bench run by hand (`bash benches/window.sh`, WORKERS=2).
+All figures are from the schematic (transistors), window bench run by hand (`bash benches/window.sh`) with two
+runs at a time at tt and one at ss and ff. The tt run was made with the bench before its last four changes (the
+g(s) run then started from its operating point, the band-end settling time was 0.4 of the clock period, and the
+flip rule and the surfing interval rule were the older ones). Run again on the tt folder, the newer window command
+gives the same margin_pct and null_margin_pct, and every tt flip was a single change, which both rules read alike.
 
-RESULTS_TABLE
+| figure | tt | ss | ff |
+|---|---|---|---|
+| margin_pct, best code, worst of five frequencies | 8.98 (3.2 GHz) | 9.93 (4.0 GHz) | 6.80 (3.2 GHz) |
+| null_margin_pct, code at the detector null | 6.38 (4.8 GHz) | −3.12 (4.8 GHz) | 1.49 (3.2 GHz) |
+| band_overlap_ps | 9.38 | 12.19 | 6.53 |
+| step_max_ps, whole 4 GHz band and the band ends | 1.84 (band 1) | 2.99 (band 0) | 1.04 (band 3) |
+| offset_ps in the stage at 4 GHz (flip gap) | −0.164 (0.57) | −0.690 (0.80) | +0.226 (0.60) |
+| sout and winc slopes at the flip (mV/ps) | 12.3, 20.6 | 8.5, 19.6 | 15.8, 20.6 |
+| offset over 20 seeds, mean and sigma (ps) | −0.573, 1.299 | −1.363, 1.886 | 0.022, 0.957 |
+| offset_3sigma_ps, \|mean\| + 3 sigma | 4.47 | 7.02 | 2.89 |
+| edges_lost_3g2 | 0 | SS_LOST32 | FF_LOST32 |
+| edges_lost_4g8 | 2 | SS_LOST48 | FF_LOST48 |
+| hop_excursion_ps, worst of the seven band hops | 7.72 (band 0 to 1) | SS_HOP | FF_HOP |
+| cpu_seconds | 1608 | SS_CPU | FF_CPU |
+
+The bands in use are 1 and 2 at tt (band 2 at 3.2 and 3.6 GHz, band 1 at 4.0 to 4.8 GHz), 0 and 1 at ss, and 2, 3
+and 4 at ff, where the line is fastest.
 
 ## What failed
 
-**The window at 3.2 GHz is too narrow (tt).** W is 26.6 ps for the falling line edge at band 2, against 0.2 D plus a
-step of about 29 ps, so no code of band 2 reaches 10 % and margin_pct is 8.98 at tt. This is the fixed window of
+**The window is too narrow at every corner.** At tt, W is 26.6 ps for the falling line edge at band 2 at 3.2 GHz,
+against 0.2 D plus a step of about 29 ps, so no code of band 2 reaches 10 % and margin_pct is 8.98. It is 9.93 at ss
+(4 GHz) and 6.80 at ff (3.2 GHz, W of 22.1 ps at band 4 against D near 141 ps). This is the fixed window of
 the design review, finding T1. It is not fixed here. The window that follows D, with a share of every band-switched
 load on sout, is the fix in the plan, and the bench measures it as it stands in the netlist.
 
@@ -74,14 +95,32 @@ run at fine 6, one step lower, no edge was lost. This is the held-edge lag of th
 tt at the top of the range. Not fixed here.
 
 **The detector mismatch is larger than the static error allows.** With the stage's slopes (sout 12.3 mV/ps, winc
-20.6 mV/ps at tt) the offset over 20 seeds has a sigma of 1.30 ps, and |mean| + 3 sigma is 4.47 ps, above the 4 ps
-static error row by itself. The input pair of 4 fins and the 1-fin latch devices set it. Not fixed. The comparator
+20.6 mV/ps at tt) the offset over 20 seeds has a sigma of 1.30 ps, and |mean| + 3 sigma is 4.47 ps at tt and 7.02 ps
+at ss, where sout rises at 8.5 mV/ps, above the 4 ps static error row by itself. The input pair of 4 fins and the 1-fin latch devices set it. Not fixed. The comparator
 must be resized, and the 3 sigma added to the static error estimate.
 
 **A band hop moves an edge in flight by several fine steps.** At tt, forcing band 0 fine 29 to band 1 fine 6 and
 back moved one edge 7.72 ps outside the span of the two codes (about 1.2 ps wide), and every hop moved some edge by
 1.9 ps or more, against a budget of one step. This is the design review's finding T3 (every gate line has the same
 1-fin driver). Not fixed in this netlist.
+
+**At ss the detector null lies outside the surfing interval at 4.8 GHz.** The null code (band 0 fine 13) puts D
+3.1 % of D below D_lo, so the stage parks in the held region, and at 4 GHz the null code is only 0.2 % inside. This is
+the ss failure of the design review, finding T1, seen in the window. Not fixed here.
+
+**At ss the line can't carry 4 GHz in the upper bands.** Held at band 4 fine 29 and above, win kept 1 to 4 of 42
+edges, because a node can't finish its swing in a 125 ps pulse. These bands are never used at 4 GHz at ss, so the
+bench forces the hop of a band whose D at fine 31 passes 300 ps at 2 GHz instead, and prints the clock it used.
+
+**The g(s) run had no operating point at ss.** ngspice stopped at the first time point on node ref. The deck now
+starts from zero (uic), holds its sources idle for 3.5 cycles and keeps the table from 0.2 cycle before the first
+edge. At ss the first cycle of band 0 (s = −0.94 T/2) then gave a runt on sout, because the input pulse ends before
+the window opens and the weak path alone can't finish the swing. Such cycles are dropped when they open the sweep,
+and the bench fails if sout misses an edge after them.
+
+**At ss a decision can follow the one before it.** In 5 of 20 seeds at ss, one decision near the flip read the
+other way (e about 0.4 ps on the wrong side). The flip is now taken midway between the lowest e read late and the
+highest e read early, and the decisions across it are counted.
 
 **The line sweep stopped on a time step too small.** With a 4 ps largest step, the band-end run stopped at 971 ps
 on node drive. The line sweeps now use 2 ps, and every deck that stops on a time step too small is run once more
