@@ -54,7 +54,16 @@ from scratch runs of the same decks at tt.
 | forced band hops, 32 hops for each of the 7 band hops | 7 | 809 s |
 | whole bench | | 1608 s |
 
-CORNER_ROWS
+The ss and ff runs were made with one ngspice run at a time and with the bench's CPU checkpoints, which count the
+runs finished so far.
+
+| corner | after the band ends | after the whole band and g(s) | after the mismatch seeds | whole bench |
+|---|---|---|---|---|
+| ss | 103 s | 394 s (two bands in use) | 501 s | 1321 s |
+| ff | 102 s | 470 s (three bands in use) | 581 s | 1250 s |
+
+The steps and the forced hops took the rest, 820 s at ss (three of the hops at 2 GHz) and 669 s at ff. In CI the
+bench also runs with wire_scale = 2 at every corner, so the six runs take about 2.3 CPU hours.
 
 The forced hops cost half of the bench, because each band hop needs a line run of about 43 cycles and there are
 seven. Without them the bench is about 800 CPU seconds, still 1.7 times the budget. The line runs use a 2 ps largest

@@ -68,10 +68,10 @@ gives the same margin_pct and null_margin_pct, and every tt flip was a single ch
 | sout and winc slopes at the flip (mV/ps) | 12.3, 20.6 | 8.5, 19.6 | 15.8, 20.6 |
 | offset over 20 seeds, mean and sigma (ps) | −0.573, 1.299 | −1.363, 1.886 | 0.022, 0.957 |
 | offset_3sigma_ps, \|mean\| + 3 sigma | 4.47 | 7.02 | 2.89 |
-| edges_lost_3g2 | 0 | SS_LOST32 | FF_LOST32 |
-| edges_lost_4g8 | 2 | SS_LOST48 | FF_LOST48 |
-| hop_excursion_ps, worst of the seven band hops | 7.72 (band 0 to 1) | SS_HOP | FF_HOP |
-| cpu_seconds | 1608 | SS_CPU | FF_CPU |
+| edges_lost_3g2 | 0 | 0 | 0 |
+| edges_lost_4g8 | 2 | 2 | 0 |
+| hop_excursion_ps, worst of the seven band hops | 7.72 (band 0 to 1) | 11.60 (band 0 to 1) | 5.42 (band 0 to 1) |
+| cpu_seconds | 1608 | 1321 | 1250 |
 
 The bands in use are 1 and 2 at tt (band 2 at 3.2 and 3.6 GHz, band 1 at 4.0 to 4.8 GHz), 0 and 1 at ss, and 2, 3
 and 4 at ff, where the line is fastest.
@@ -89,8 +89,9 @@ below the best code (fine 17), and at 4.8 GHz (band 1 fine 7) four steps above t
 null_margin_pct at 6.4 % against the 10 % stretch row (tt). τ_c of one line stage tracks the window centre at neither
 end of the range. Not fixed.
 
-**A pulse is lost on the early step at 4.8 GHz (tt).** At band 1 fine 7, the −0.3·T/2 step leaves a sout pulse of
-about 137 ps that hop 1 and the next stage's input swallow, so edges_lost_4g8 is 2, a dropped clock. In a scratch
+**A pulse is lost on the early step at 4.8 GHz (tt and ss).** At tt and band 1 fine 7, the −0.3·T/2 step leaves a
+sout pulse of about 137 ps that hop 1 and the next stage's input swallow, so edges_lost_4g8 is 2, a dropped clock. ss
+loses the same two edges at band 0 fine 13, and ff loses none. In a scratch
 run at fine 6, one step lower, no edge was lost. This is the held-edge lag of the design review, finding T1, met at
 tt at the top of the range. Not fixed here.
 
@@ -101,7 +102,8 @@ must be resized, and the 3 sigma added to the static error estimate.
 
 **A band hop moves an edge in flight by several fine steps.** At tt, forcing band 0 fine 29 to band 1 fine 6 and
 back moved one edge 7.72 ps outside the span of the two codes (about 1.2 ps wide), and every hop moved some edge by
-1.9 ps or more, against a budget of one step. This is the design review's finding T3 (every gate line has the same
+1.9 ps or more, against a budget of one step. The worst edge moved 11.60 ps at ss and 5.42 ps at ff, both at the hop
+from band 0. This is the design review's finding T3 (every gate line has the same
 1-fin driver). Not fixed in this netlist.
 
 **At ss the detector null lies outside the surfing interval at 4.8 GHz.** The null code (band 0 fine 13) puts D
