@@ -40,19 +40,19 @@ that the code pick reads.
 ## Window bench
 
 The window bench (`benches/window.sh`) runs its own characterisation, because benches share no results. Its budget
-is 8 CPU minutes a corner, characterisation included. Run by hand at tt (schematic, WORKERS=2), it took 1608 CPU
-seconds, 3.3 times the budget. The parts below come from the ngspice logs of that run, and the parts marked "about"
+is 8 CPU minutes a corner, characterisation included. Run by hand at tt (schematic, two ngspice runs at a time), it
+took 1294 CPU seconds, 2.7 times the budget. An earlier run of the bench at tt, before the g(s) deck started from
+zero, took 1608 s, and its ngspice logs give the split of the line runs and the hops. The parts marked "about" come
 from scratch runs of the same decks at tt.
 
 | part | runs | CPU at tt |
 |---|---|---|
-| D at the 16 band ends, 500 ps clock | 1 | 113 s |
-| D over the whole 4 GHz band, 250 ps clock | 1 | 160 s |
-| g(s) and the detector flip, one run per band in use (two at tt) | 2 | about 280 s |
-| detector driver loads and 20 mismatch seeds | 21 | about 150 s |
+| D at the 16 band ends, 500 ps clock | 1 | 95 s |
+| D over the whole 4 GHz band and g(s) with the detector flip of both bands in use | 3 | 311 s |
+| detector driver loads and 20 mismatch seeds | 21 | 146 s |
 | one stage through both steps at 3.2 and 4.8 GHz | 2 | about 80 s |
-| forced band hops, 32 hops for each of the 7 band hops | 7 | 809 s |
-| whole bench | | 1608 s |
+| forced band hops, 32 hops for each of the 7 band hops | 7 | about 660 s (809 s in the earlier run) |
+| whole bench | | 1294 s |
 
 The ss and ff runs were made with one ngspice run at a time and with the bench's CPU checkpoints, which count the
 runs finished so far.
@@ -66,7 +66,7 @@ The steps and the forced hops took the rest, 820 s at ss (three of the hops at 2
 bench also runs with wire_scale = 2 at every corner, so the six runs take about 2.3 CPU hours.
 
 The forced hops cost half of the bench, because each band hop needs a line run of about 43 cycles and there are
-seven. Without them the bench is about 800 CPU seconds, still 1.7 times the budget. The line runs use a 2 ps largest
+seven. Without them the bench is about 630 CPU seconds, still 1.3 times the budget. The line runs use a 2 ps largest
 step (a 4 ps step stopped on a time step too small at tt), and the g(s) runs 4 ps. Two ways to reach the budget are
 open: force only the band hops next to the bands in use, and give the g(s) sweep fewer cycles (58 now). Neither was
 done, because each trades away a figure that the window bench is asked for.

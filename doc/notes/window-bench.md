@@ -52,26 +52,23 @@ the largest distance of an edge's D outside that span, worst over the seven hops
 
 ## Figures
 
-All figures are from the schematic (transistors), window bench run by hand (`bash benches/window.sh`) with two
-runs at a time at tt and one at ss and ff. The tt run was made with the bench before its last four changes (the
-g(s) run then started from its operating point, the band-end settling time was 0.4 of the clock period, and the
-flip rule and the surfing interval rule were the older ones). Run again on the tt folder, the newer window command
-gives the same margin_pct and null_margin_pct, and every tt flip was a single change, which both rules read alike.
+All figures are from the schematic (transistors), window bench run by hand (`bash benches/window.sh`), with two
+ngspice runs at a time at tt and one at ss and ff.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| margin_pct, best code, worst of five frequencies | 8.98 (3.2 GHz) | 9.93 (4.0 GHz) | 6.80 (3.2 GHz) |
+| margin_pct, best code, worst of five frequencies | 8.90 (3.2 GHz) | 9.93 (4.0 GHz) | 6.80 (3.2 GHz) |
 | null_margin_pct, code at the detector null | 6.38 (4.8 GHz) | −3.12 (4.8 GHz) | 1.49 (3.2 GHz) |
 | band_overlap_ps | 9.38 | 12.19 | 6.53 |
 | step_max_ps, whole 4 GHz band and the band ends | 1.84 (band 1) | 2.99 (band 0) | 1.04 (band 3) |
-| offset_ps in the stage at 4 GHz (flip gap) | −0.164 (0.57) | −0.690 (0.80) | +0.226 (0.60) |
+| offset_ps in the stage at 4 GHz (flip gap) | −0.172 (0.57) | −0.690 (0.80) | +0.226 (0.60) |
 | sout and winc slopes at the flip (mV/ps) | 12.3, 20.6 | 8.5, 19.6 | 15.8, 20.6 |
 | offset over 20 seeds, mean and sigma (ps) | −0.573, 1.299 | −1.363, 1.886 | 0.022, 0.957 |
 | offset_3sigma_ps, \|mean\| + 3 sigma | 4.47 | 7.02 | 2.89 |
 | edges_lost_3g2 | 0 | 0 | 0 |
 | edges_lost_4g8 | 2 | 2 | 0 |
 | hop_excursion_ps, worst of the seven band hops | 7.72 (band 0 to 1) | 11.60 (band 0 to 1) | 5.42 (band 0 to 1) |
-| cpu_seconds | 1608 | 1321 | 1250 |
+| cpu_seconds | 1294 | 1321 | 1250 |
 
 The bands in use are 1 and 2 at tt (band 2 at 3.2 and 3.6 GHz, band 1 at 4.0 to 4.8 GHz), 0 and 1 at ss, and 2, 3
 and 4 at ff, where the line is fastest.
@@ -79,7 +76,7 @@ and 4 at ff, where the line is fastest.
 ## What failed
 
 **The window is too narrow at every corner.** At tt, W is 26.6 ps for the falling line edge at band 2 at 3.2 GHz,
-against 0.2 D plus a step of about 29 ps, so no code of band 2 reaches 10 % and margin_pct is 8.98. It is 9.93 at ss
+against 0.2 D plus a step of about 29 ps, so no code of band 2 reaches 10 % and margin_pct is 8.90. It is 9.93 at ss
 (4 GHz) and 6.80 at ff (3.2 GHz, W of 22.1 ps at band 4 against D near 141 ps). This is the fixed window of
 the design review, finding T1. It is not fixed here. The window that follows D, with a share of every band-switched
 load on sout, is the fix in the plan, and the bench measures it as it stands in the netlist.
