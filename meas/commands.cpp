@@ -18,6 +18,7 @@
 #include "surf.hpp"
 #include "swing.hpp"
 #include "table.hpp"
+#include "window.hpp"
 
 namespace meas {
 
@@ -866,11 +867,13 @@ int run(const std::vector<std::string>& arguments, std::ostream& out, std::ostre
     }
     const std::string& command = arguments.front();
     if (command == "help" || command == "--help" || command == "-h") {
-        out << help_text << swing_help << stagebench_help << split_help;
+        out << help_text << swing_help << stagebench_help << split_help << window_help_text;
         return 0;
     }
     if (is_split_command(command))
         return run_split(arguments, out, err);
+    if (is_window_command(command))
+        return run_window_command(arguments, out, err);
 
     if (int code = 0; run_stagebench(arguments, out, err, code))
         return code;

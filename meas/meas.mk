@@ -6,12 +6,13 @@ MEAS_CXX ?= g++
 MEAS_CXXFLAGS := -std=c++17 -O2 -Wall -Wextra -MMD -MP
 MEAS_OBJ := build/obj/meas
 MEAS_LIB := $(MEAS_OBJ)/table.o $(MEAS_OBJ)/measure.o $(MEAS_OBJ)/codes.o $(MEAS_OBJ)/surf.o \
-            $(MEAS_OBJ)/blocks.o $(MEAS_OBJ)/commands.o $(MEAS_OBJ)/stagebench.o $(MEAS_OBJ)/split.o
+            $(MEAS_OBJ)/blocks.o $(MEAS_OBJ)/commands.o $(MEAS_OBJ)/stagebench.o $(MEAS_OBJ)/split.o \
+            $(MEAS_OBJ)/window.o
 MEAS_LIB += $(MEAS_OBJ)/swing.o
 
 .PHONY: meas meas-test
 
-meas: build/bin/crasurf-meas build/bin/meas-test build/bin/stagebench-test build/bin/split-test
+meas: build/bin/crasurf-meas build/bin/meas-test build/bin/stagebench-test build/bin/split-test build/bin/window-test
 
 build/bin/crasurf-meas: $(MEAS_LIB) $(MEAS_OBJ)/main.o
 	@mkdir -p $(@D)
@@ -25,7 +26,11 @@ $(MEAS_OBJ)/%.o: $(MEAS_DIR)/%.cpp
 	@mkdir -p $(@D)
 	$(MEAS_CXX) $(MEAS_CXXFLAGS) -c -o $@ $<
 
-$(MEAS_OBJ)/meas_test.o: $(MEAS_DIR)/tests/meas_test.cpp
+build/bin/window-test: $(MEAS_LIB) $(MEAS_OBJ)/window_test.o
+	@mkdir -p $(@D)
+	$(MEAS_CXX) $(MEAS_CXXFLAGS) -o $@ $^
+
+$(MEAS_OBJ)/%_test.o: $(MEAS_DIR)/tests/%_test.cpp
 	@mkdir -p $(@D)
 	$(MEAS_CXX) $(MEAS_CXXFLAGS) -I$(MEAS_DIR) -c -o $@ $<
 
@@ -42,10 +47,11 @@ $(MEAS_OBJ)/%_test.o: $(MEAS_DIR)/tests/%_test.cpp
 	$(MEAS_CXX) $(MEAS_CXXFLAGS) -I$(MEAS_DIR) -c -o $@ $<
 
 # Run the tests against the cases kept in the tree
-meas-test: build/bin/meas-test build/bin/crasurf-meas build/bin/stagebench-test build/bin/split-test
+meas-test: build/bin/meas-test build/bin/crasurf-meas build/bin/stagebench-test build/bin/split-test build/bin/window-test
 	build/bin/meas-test $(MEAS_ROOT)/tests/cases/meas build/bin/crasurf-meas
 	build/bin/stagebench-test $(MEAS_ROOT)/tests/cases/stagebench
 	build/bin/split-test $(MEAS_ROOT)/tests/cases/meas
+	build/bin/window-test
 
 # Swing measurement tests
 meas: build/bin/swing-test

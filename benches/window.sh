@@ -1,0 +1,73 @@
+#!/usr/bin/env bash
+# Window bench
+source "$(dirname "$0")/lib/env.sh"
+set -euo pipefail
+source "$root/benches/lib/characterise.sh"
+[ -x "$meas" ] || { echo "window: $meas is missing, build it with make first" >&2; exit 1; }
+
+periods=(312.5 277.778 250 227.273 208.333)
+
+# Print the CPU seconds of this bench and its finished runs so far
+cpu_so_far() {
+  awk '{ print $14 + $15 + $16 + $17 }' /proc/$$/stat | awk -v hz="$(getconf CLK_TCK)" '{ printf "%.0f", $1 / hz }'
+}
+echo "window: corner $corner, run folder $run_dir, $workers ngspice runs at a time"
+
+# Measure D at every band end and pick the band in use at each frequency
+line_ends
+echo "# cpu_seconds after the band ends $(cpu_so_far)"
+ends=$run_dir/line_ends/line_codes.dat
+lags=$run_dir/line_ends/lags.txt
+declare -A sweep_of
+for period in "${periods[@]}"; do
+  pick_null "$period" "$ends" 0
+  [ "$period" = 250 ] && band_4g=$band
+  [ -n "${sweep_of[$band]:-}" ] || sweep_of[$band]="$fine $period"
+done
+
+# Sweep the whole band of 4 GHz and g(s) of every band in use
+commands=("line_band $band_4g")
+for band in "${!sweep_of[@]}"; do
+  read -r fine period <<< "${sweep_of[$band]}"
+  commands+=("surf_sweep gs_band$band $band $fine $period $ends $lags")
+done
+run_parallel "${commands[@]}" || { echo "window: characterisation failed" >&2; exit 1; }
+echo "# cpu_seconds after the line and g(s) runs $(cpu_so_far)"
+merge_tables "$run_dir/line_codes.dat" "$run_dir/line_band$band_4g/line_codes.dat" "$ends"
+
+# Print the stage's detector offset on its own edges at 4 GHz
+echo "# detector flip on the stage's own sout, winc and sample_en edges, band $band_4g, 4 GHz"
+grep -v '^#' "$run_dir/gs_band$band_4g/flip.txt"
+offset=$(sed -n 's/^offset_ps = //p' "$run_dir/gs_band$band_4g/flip.txt")
+
+# Take the steps, the overlap and the margins
+"$meas" steps --table "$run_dir/line_codes.dat"
+cycle_list=""
+for band in "${!sweep_of[@]}"; do cycle_list+="${cycle_list:+,}$band=$run_dir/gs_band$band/g_cycles.dat"; done
+"$meas" window --table "$run_dir/line_codes.dat" --cycles "$cycle_list" --s-step 2 \
+  --periods-ps "$(IFS=,; echo "${periods[*]}")" --offset-ps "$offset" --cell-units "${CELL_UNITS:-24}"
+
+# Repeat the offset over the mismatch seeds
+echo "# mismatch: the detector alone, mc=1, driven by inverters loaded to the stage's slopes at its flip, not the whole stage"
+offset_mismatch "$run_dir/gs_band$band_4g/flip.txt" 250
+"$meas" spread --values "$run_dir/pd_seeds.txt"
+echo "# cpu_seconds after the mismatch seeds $(cpu_so_far)"
+
+# Run one stage through both source steps at 3.2 and 4.8 GHz, and force every band hop at 16 phases of 4 GHz
+commands=("step_edges step_3g2 312.5 $run_dir/line_codes.dat $offset" "step_edges step_4g8 208.333 $run_dir/line_codes.dat $offset")
+# A band whose D at fine 31 passes 1.2 periods loses pulses at 4 GHz, and is hopped at 2 GHz instead
+for band in 0 1 2 3 4 5 6; do
+  hop_period=$(awk -v b="$band" '!/^#/ && $1 == b && $2 == 31 { print ($4 > 300) ? 500 : 250 }' "$ends")
+  commands+=("hop_sweep $band ${hop_period:?no band $band fine 31 in $ends}")
+done
+run_parallel "${commands[@]}" || { echo "window: a step or forced hop run failed" >&2; exit 1; }
+for name in 3g2 4g8; do
+  sed -n "s/^edges_lost = /edges_lost_$name = /p" "$run_dir/step_$name/edges.txt"
+done
+for band in 0 1 2 3 4 5 6; do
+  sed -n "s/^hop_excursion_ps = /# hop_excursion_ps band $band to $((band + 1)) = /p" "$run_dir/hop_band$band/hop.txt"
+done
+sed -n 's/^hop_excursion_ps = //p' "$run_dir"/hop_band[0-6]/hop.txt | sort -g | tail -1 | sed 's/^/hop_excursion_ps = /'
+
+# Report the CPU time of the whole bench
+echo "# cpu_seconds $(cpu_so_far)"

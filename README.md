@@ -141,6 +141,7 @@ make test      # builds and runs the unit tests of the measurements and the logi
 | make chain-split | benches/chain.sh, the chain bench of sign-off: characterisation, code pick, fit run, settling run and ten transistor reference cycles |
 | make chain-stepcheck | benches/chain_stepcheck.sh: after make chain-split, the transistor chain through the first step against the settling run |
 | make trim | benches/trim.sh: one transistor stage closed through surf_ctrl in Icarus (d_cosim) |
+| make window | benches/window.sh: D over the band in use and the band ends, g(s) of the real stage, surfing bounds and margins at five frequencies, the detector offset in the stage and over 20 mismatch seeds, one stage through both source steps at 3.2 and 4.8 GHz, forced band hops |
 | make chain-behavioural | benches/behavioural.sh: the chain with behavioural stand-ins; SWAP="surf_inv bbpd" puts transistor blocks in |
 | make line, surf, pd, div, hop | block benches: D against code, g(s), detector offset, divider timing, hop far-end edge |
 | make jitter | benches/jitter.sh: one transistor stage at its detector null between hop 0 and the next stage, with and without 4 ps pk-pk input jitter at 500 MHz |

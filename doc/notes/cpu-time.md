@@ -85,3 +85,37 @@ whole bench is still over its 15 minutes at tt and ss, because the characterisat
 together there. It is the line bench, which reruns at 500 ps, and at ss at 1000 ps, the band-end codes that lose or
 smear edges at 250 ps (17 at tt, 15 at ss and 13 at ff). The step check (`make chain-stepcheck`, 32 cycles of the
 whole transistor chain) took 337 s at tt and 437 s at ff and is not part of sign-off.
+
+## Window bench
+
+The window bench (`benches/window.sh`) runs its own characterisation, because benches share no results. Its budget
+is 8 CPU minutes a corner, characterisation included. Run by hand at tt (schematic, two ngspice runs at a time), it
+took 1294 CPU seconds, 2.7 times the budget. An earlier run of the bench at tt, before the g(s) deck started from
+zero, took 1608 s, and its ngspice logs give the split of the line runs and the hops. The parts marked "about" come
+from scratch runs of the same decks at tt.
+
+| part | runs | CPU at tt |
+|---|---|---|
+| D at the 16 band ends, 500 ps clock | 1 | 95 s |
+| D over the whole 4 GHz band and g(s) with the detector flip of both bands in use | 3 | 311 s |
+| detector driver loads and 20 mismatch seeds | 21 | 146 s |
+| one stage through both steps at 3.2 and 4.8 GHz | 2 | about 80 s |
+| forced band hops, 32 hops for each of the 7 band hops | 7 | about 660 s (809 s in the earlier run) |
+| whole bench | | 1294 s |
+
+The ss and ff runs were made with one ngspice run at a time and with the bench's CPU checkpoints, which count the
+runs finished so far.
+
+| corner | after the band ends | after the whole band and g(s) | after the mismatch seeds | whole bench |
+|---|---|---|---|---|
+| ss | 103 s | 394 s (two bands in use) | 501 s | 1321 s |
+| ff | 102 s | 470 s (three bands in use) | 581 s | 1250 s |
+
+The steps and the forced hops took the rest, 820 s at ss (three of the hops at 2 GHz) and 669 s at ff. In CI the
+bench also runs with wire_scale = 2 at every corner, so the six runs take about 2.3 CPU hours.
+
+The forced hops cost half of the bench, because each band hop needs a line run of about 43 cycles and there are
+seven. Without them the bench is about 630 CPU seconds, still 1.3 times the budget. The line runs use a 2 ps largest
+step (a 4 ps step stopped on a time step too small at tt), and the g(s) runs 4 ps. Two ways to reach the budget are
+open: force only the band hops next to the bands in use, and give the g(s) sweep fewer cycles (58 now). Neither was
+done, because each trades away a figure that the window bench is asked for.
