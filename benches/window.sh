@@ -53,10 +53,17 @@ offset_mismatch "$run_dir/gs_band$band_4g/flip.txt" 250
 "$meas" spread --values "$run_dir/pd_seeds.txt"
 echo "# cpu_seconds after the mismatch seeds $(cpu_so_far)"
 
-# Run one stage through both source steps at 3.2 and 4.8 GHz, and force every band hop at 16 phases of 4 GHz
+# List the band hops next to the bands in use from 3.2 to 4.8 GHz
+# The trim reaches only these at this corner, so the hops further out are left unforced to save CPU.
+hop_bands=$(for band in "${!sweep_of[@]}"; do
+  for hop in $((band - 1)) "$band"; do (( hop >= 0 && hop <= 6 )) && echo "$hop"; done
+done | sort -nu | paste -sd ' ')
+echo "# band hops forced: from bands $hop_bands to the band above; the other hops of the line are not forced at this corner"
+
+# Run one stage through both source steps at 3.2 and 4.8 GHz, and force the band hops at 16 phases of 4 GHz
 commands=("step_edges step_3g2 312.5 $run_dir/line_codes.dat $offset" "step_edges step_4g8 208.333 $run_dir/line_codes.dat $offset")
 # A band whose D at fine 31 passes 1.2 periods loses pulses at 4 GHz, and is hopped at 2 GHz instead
-for band in 0 1 2 3 4 5 6; do
+for band in $hop_bands; do
   hop_period=$(awk -v b="$band" '!/^#/ && $1 == b && $2 == 31 { print ($4 > 300) ? 500 : 250 }' "$ends")
   commands+=("hop_sweep $band ${hop_period:?no band $band fine 31 in $ends}")
 done
@@ -64,10 +71,11 @@ run_parallel "${commands[@]}" || { echo "window: a step or forced hop run failed
 for name in 3g2 4g8; do
   sed -n "s/^edges_lost = /edges_lost_$name = /p" "$run_dir/step_$name/edges.txt"
 done
-for band in 0 1 2 3 4 5 6; do
+for band in $hop_bands; do
   sed -n "s/^hop_excursion_ps = /# hop_excursion_ps band $band to $((band + 1)) = /p" "$run_dir/hop_band$band/hop.txt"
 done
-sed -n 's/^hop_excursion_ps = //p' "$run_dir"/hop_band[0-6]/hop.txt | sort -g | tail -1 | sed 's/^/hop_excursion_ps = /'
+for band in $hop_bands; do sed -n 's/^hop_excursion_ps = //p' "$run_dir/hop_band$band/hop.txt"; done \
+  | sort -g | tail -1 | sed 's/^/hop_excursion_ps = /'
 
 # Report the CPU time of the whole bench
 echo "# cpu_seconds $(cpu_so_far)"
