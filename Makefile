@@ -3,7 +3,7 @@
 CORNER ?= tt
 export CORNER
 
-.PHONY: plots all test chain chain-split chain-stepcheck chain-behavioural trim window line surf pd div hop jitter ripple duty signoff clean
+.PHONY: plots all test coldstart chain chain-split chain-stepcheck chain-behavioural trim window line surf pd div hop jitter ripple duty signoff clean
 
 all: build/bin/crasurf-meas
 
@@ -32,6 +32,10 @@ chain-behavioural: build/bin/crasurf-meas
 # One transistor stage with its logic in Icarus
 trim: build/bin/crasurf-meas
 	bash benches/trim.sh
+
+# The same stage cold-started from all loads off (PERIOD_PS=208 for 4.8 GHz)
+coldstart: build/bin/crasurf-meas
+	COLD=1 RUN_DIR=$(CURDIR)/build/run/coldstart/$(CORNER) bash benches/trim.sh
 
 # Surfing window, band overlap and the stage's own characterisation at one corner
 window: build/bin/crasurf-meas

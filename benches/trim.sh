@@ -5,12 +5,14 @@ source "$(dirname "$0")/lib/env.sh"
 set -e
 
 blocks="surf_inv delay_line bbpd div8 hop_buffer"
-period=250
+period=${PERIOD_PS:-250}
+cold=${COLD:-0}
 cell_units=${CELL_UNITS:-24}
 release_ps=1000
 decision_budget=${DECISIONS:-30}
 meas=${CRASURF_MEAS:-$root/build/bin/crasurf-meas}
-echo "trim: corner $corner, run folder $run_dir"
+[[ "$period" =~ ^[0-9]+$ ]] || { echo "trim: PERIOD_PS must be a whole number of ps" >&2; exit 2; }
+echo "trim: corner $corner, period $period ps, run folder $run_dir$( ((cold)) && echo ', cold start from all loads off')"
 
 # Find the null code on one stage
 if [ -f "$run_dir/null_code.txt" ]; then
@@ -34,8 +36,14 @@ if (( preset_fine < 0 )); then
   preset_band=$((null_band - 1))
   preset_fine=$((preset_fine + cell_units))
 fi
-(( preset_band >= 0 )) || { echo "trim: null at band 0 fine $null_fine leaves no room four steps below" >&2; exit 2; }
-echo "trim: null at band $null_band fine $null_fine, warm start at band $preset_band fine $preset_fine"
+if (( cold )); then
+  preset_band=0
+  preset_fine=0
+  echo "trim: null at band $null_band fine $null_fine, cold start from band 0 fine 0"
+else
+  (( preset_band >= 0 )) || { echo "trim: null at band 0 fine $null_fine leaves no room four steps below" >&2; exit 2; }
+  echo "trim: null at band $null_band fine $null_fine, warm start at band $preset_band fine $preset_fine"
+fi
 
 # Check the leaf blocks and the stage
 for name in $blocks; do
@@ -47,12 +55,14 @@ stage=$root/spice/surf_stage.sp
 # Compile the logic with the warm start code
 iverilog -g2012 -o "$run_dir/ctrl.vvp" \
   -Psurf_ctrl_cosim.PRESET_BAND="$preset_band" -Psurf_ctrl_cosim.PRESET_FINE="$preset_fine" \
-  -Psurf_ctrl_cosim.CELL_UNITS="$cell_units" \
+  -Psurf_ctrl_cosim.CELL_UNITS="$cell_units" -Psurf_ctrl_cosim.WARM="$((1 - cold))" \
   "$root/rtl/surf_ctrl.sv" "$root/tests/rtl/surf_ctrl_cosim.sv"
 
 # Write the deck
 # Acquisition starts six logic cycles after the release. The run stops at lock or after the decision budget.
-stop_ps=$((release_ps + (6 + decision_budget) * 8 * period))
+# A cold search waits about 12 logic cycles at each 4-unit position up to the null.
+search_cycles=$(( cold ? (null_band * cell_units + null_fine) / 4 * 12 + 24 : 0 ))
+stop_ps=$((release_ps + (6 + search_cycles + decision_budget) * 8 * period))
 sed -e "s|@HEADER@|$SIGNOFF_HEADER|" -e "s|@NETLIST@|$SIGNOFF_NETLIST|" -e "s|@HOP_WIRE@|$root/spice/hop_wire.sp|" \
     -e "s|@STAGE@|$stage|" -e "s|@VVP@|$run_dir/ctrl.vvp|" -e "s|@PERIOD@|$period|" \
     -e "s|@HIGH@|$((period / 2 - 15))|" -e "s|@RELEASE@|$release_ps|" -e "s|@RELEASE_END@|$((release_ps + 10))|" \
@@ -82,6 +92,10 @@ decisions_to_lock=$(sed -E 's/.* locked after ([0-9]+) decisions.*/\1/' <<< "$lo
 lock_ps=$(sed -E 's/^cosim: ([0-9]+) ps .*/\1/' <<< "$lock_line")
 (( last_ps >= lock_ps )) || { echo "trim: the table ends at $last_ps ps, before the lock at $lock_ps ps" >&2; exit 1; }
 echo "trim: ${lock_line#cosim: }"
+if (( cold )); then
+  read -r lock_band lock_fine < <(sed -E 's/.* at band ([0-9]+) fine ([0-9]+).*/\1 \2/' <<< "$lock_line")
+  echo "cold_lock_units_from_null = $(( lock_band * cell_units + lock_fine - null_band * cell_units - null_fine ))"
+fi
 
 # Check every latched decision against the sign of the measured error
 [ -x "$meas" ] || { echo "trim: $meas is missing, run make first" >&2; exit 1; }

@@ -5,7 +5,8 @@ The plan was reviewed before any design work by reviewers who had no part in it.
 through it and reported only faults that they could show. The first table keeps the thirteen findings of that
 review, with the fix that went into the plan and the test or run that covers each one. The second table keeps the
 cases of a second review of the plan, which were found by reading and arithmetic and are checked here by the
-shortest simulation that shows them.
+shortest simulation that shows them. The third table keeps the findings of the review of the first transistor
+chain.
 
 A covering test marked *to come* does not exist yet, and its row stays on the pending list of the sign-off
 configuration (``signoff/pending``).
@@ -126,9 +127,12 @@ the design as it now stands.
        the clock. The measured weak-path delay at ss is 124.6 ps (surf bench, schematic), longer than the 104 ps half
        period at 4.8 GHz, so the case holds for this surfing inverter.
      - blocks calibration at ss
-     - Open. surf_ctrl can search upward from fine 0 in 8-unit steps (parameters SEARCH_START and SEARCH_UNITS), but
-       that is not the default and steps of 4 units or less are not built. No transistor cold start has been run.
-     - Listed on the pending list. Transistor cold start at ss and 4.8 GHz (to come).
+     - Partly fixed. surf_ctrl now searches upward from band 0 fine 0 in steps of 4 units with equal-load band
+       hops (finding T2 below), and the weak path alone at ss is 107.8 ps with the band that 4.8 GHz uses (scratch run
+       by hand on the resized surf_inv, schematic), still 3.8 ps over the half period. No transistor cold start has
+       been run.
+     - surf_ctrl bench cases search_steps_3_10 and cold_start_ss_4ghz (exist). Transistor cold start at ss and
+       4.8 GHz (to come, listed on the pending list).
    * - S2
      - Each trim step moves the hop clock by (1 − g')/g' times the change of D, 2.3 to 4 times as far, and no row
        sees it unless ramp_phase_ps is taken from clock edges at the far end of each hop.
@@ -140,8 +144,8 @@ the design as it now stands.
      - In bands 0 and 7 the trim used fine 0 to 31 without hopping, so normal drift reached a rail of an end band and
        flagged a loss where the next band held the same delay.
      - blocks ramp lock at the corners
-     - Fixed in surf_ctrl. Band 0 hops up at fine 28 and band 7 hops down at fine 3 like every other band, and only
-       band 0 fine 0 and band 7 fine 31 are range ends.
+     - Fixed in surf_ctrl. Band 0 hops up from fine 29 and band 7 hops down from fine 2 like every other band, and
+       only band 0 fine 0 and band 7 fine 31 are range ends.
      - surf_ctrl bench cases drift_up_from_band_0 and drift_down_from_band_7, row ctrl_bench of the project's
        configuration (exists).
    * - S4
@@ -159,3 +163,97 @@ the design as it now stands.
      - Open. The detector's input pair is still 4 fins. A fixed-seed mismatch run of the detector offset at each
        corner, added at 3 sigma to static_error_ps, is not built.
      - Listed on the pending list (to come).
+
+Review of the first transistor chain
+------------------------------------
+
+The first transistor chain locked at tt and ff and lost an edge at every hop at ss. It was reviewed by reading its
+netlists, benches and notes and by one-stage runs with input jitter at each corner. The figures in the last column
+come from the transistor schematic and name their bench. "By hand" means the bench was run alone at that corner on
+this revision of the blocks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or status
+     - Covered by
+   * - T1
+     - The window and the held-edge lag follow surf_inv's own speed. At ss a held edge lags 97 ps and the
+       −0.3·T/2 step loses an edge at every hop. At ff the window is 19.9 ps against 22 ps needed at 4 GHz.
+     - blocks lock, settling and window margin
+     - A share of every band-switched load sits on sout in place of the fixed gate load, and surf_inv's stacks are
+       resized. The held-edge lag at the null is at most 0.59 T/2 at every corner from 3.2 to 4.8 GHz, and the
+       chain keeps every edge through both steps at ss. The window now follows D but is 14 to 18 % of D, still
+       short of 0.2 D plus a step (surfing window note, with the attempts).
+     - Chain bench, hops locked and settling at tt, ss and ff (exists, met by hand). Window bench margin_pct at
+       every corner (exists, open). One stage at slow-cold, recorded in the surfing window note (run once by hand).
+   * - T2
+     - The cold search starts at band 0 fine 16 and steps 24 units, about 18 steps past the ss null.
+     - blocks calibration at ss
+     - surf_ctrl searches from band 0 fine 0 in 4-unit steps, hopping bands at equal load.
+     - surf_ctrl bench cases search_steps_3_10, search_steps_7_30 and cold_start_ss_4ghz (exist). Model cold
+       starts and a transistor cold start at ss and 4.8 GHz (to come).
+   * - T3
+     - A hop up from fine 27 lands on fine 4 and the next step hops back. Every gate line has a 1-fin driver, so a
+       coarse cell switches 2.7 times later than f3.
+     - degrades the ramp row
+     - Hops go up from fine 29 to fine 6 and down from fine 2 to fine 25. Each gate-line driver is sized to its own
+       fin load. The coarse line still lags f4 and f3 by 6 to 13 ps (gate driver note).
+     - surf_ctrl bench seam cases (exist). Window bench hop_excursion_ps at every corner for the hops next to the
+       bands in use (exists).
+   * - T4
+     - The offset given to the code pick came from a detector bench with equal edges, 0 ps at ss, while the flip
+       in the stage lies between −1.6 and −0.2 ps.
+     - blocks static error at ss
+     - The window bench reads the offset from the comparator's own decisions in the stage, and runs 20 mismatch
+       seeds of the detector with edges shaped to the stage's slopes. On the first detector that gave 4.47 ps
+       (|mean| + 3 sigma) at tt and 7.02 ps at ss, above the static error row by itself.
+     - Window bench offset_ps and offset_3sigma_ps at every corner (exists). The detector is not yet sized for its
+       mismatch (listed on the pending list).
+   * - T5
+     - The line was read at the band ends only, so step_max missed the largest steps and two swapped fine bits
+       would pass.
+     - hides step and fine-bit faults
+     - The window bench sweeps the whole band of 4 GHz and every band end.
+     - Window bench step_max_ps at every corner (exists).
+   * - T6
+     - The chain and trim benches took 239 CPU minutes, at CI's limit on a 2-core machine.
+     - blocks CI on a 2-core machine
+     - The chain in CI is the two-run split, and the chain and trim benches find their code on the stage itself in
+       about a minute instead of a line characterisation. CI prints each bench's CPU time and the total.
+     - .ci/run's printed CPU total and the CPU time note (exist).
+   * - T7
+     - The g(s) bench drove win from two hand-loaded inverters and loaded sout with one capacitor.
+     - hides window failures
+     - g(s) is taken on the real stage, with win and winc from a delay line at the band in use and sout loaded by a
+       second line's share, the detector, the divider and the hop buffer.
+     - Window bench (exists).
+   * - T8
+     - A trim step moves a stage's output by ΔD(1 − g')/g', so hop 4's far end can wander by about 14 ps pk-pk, and
+       no row sees it.
+     - hides a datasheet figure
+     - ramp_phase_ps is taken at each hop's detector, and the model prints hop4_wander_ps.
+     - Model bench (to come).
+   * - T9
+     - The delay line netlist was written by a generator as 533 flat lines.
+     - style
+     - spice/delay_line.sp is written by hand with a load cell, a gate-line driver and a coarse cell subcircuit,
+       and the generator is gone.
+     - Reading.
+   * - T10
+     - One stage at ss passed 3.6 of 4 ps pk-pk at 500 MHz, a slope near 0.55.
+     - blocks jitter transfer at ss
+     - Fixed by T1 and T11. The stage now passes 2.65, 2.78 and 2.66 ps pk-pk at tt, ss and ff (g' 0.28, 0.30 and
+       0.28, jitter bench by hand).
+     - Jitter bench at every corner (exists, met by hand).
+   * - T11
+     - The far end of a hop rose in 56 ps at ss and reached 0.639 V, and sout swung 0.08 to 0.58 V.
+     - degrades jitter, ripple and lock margins at ss
+     - The hop buffer is a four-inverter taper with 6 fins a side on sout. The far end rises in 12.2 ps at ss and
+       reaches both rails, and sout reaches within 0.3 % of both rails at ss and 4 GHz.
+     - Chain bench and the stage benches print the far-end and sout edge times and swings (exist); hop bench
+       (`make hop`) at every corner, recorded in the hop buffer note.

@@ -7,7 +7,8 @@
 module surf_ctrl_cosim #(
     parameter int PRESET_BAND = 2,
     parameter int PRESET_FINE = 12,
-    parameter int CELL_UNITS = 24
+    parameter int CELL_UNITS = 24,
+    parameter bit WARM = 1'b1
 ) (
     input wire [2:0] inputs,
     output wire [13:0] outputs
@@ -33,7 +34,7 @@ module surf_ctrl_cosim #(
 
   assign outputs = {coarse, fine, ctrl.state, out_of_range, lock_lost, locked};
 
-  // Write PRESET, then CTRL with warm and restart, once the reset synchroniser has let go
+  // Write PRESET, then CTRL with restart and warm (or cold), once the reset synchroniser has let go
   logic [2:0] sequence_step;
 
   always_ff @(posedge clk or negedge rst_n)
@@ -51,7 +52,7 @@ module surf_ctrl_cosim #(
     end else if (sequence_step == 3'd3) begin
       reg_write = 1'b1;
       reg_addr = 3'd0;
-      reg_wdata = 8'b0000_1101;
+      reg_wdata = {4'b0000, 1'b1, WARM, 2'b01};
     end
   end
 
