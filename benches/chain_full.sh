@@ -10,11 +10,17 @@ echo "chain: corner $corner, period $period_ps ps, steps of +-$step_ps ps, run f
 
 # Characterise the blocks at this corner and pick the code
 source "$root/benches/lib/characterise.sh"
-characterise line surf pd
+characterise surf
 s_lo=$(figure surf s_lo_ps)
 s_hi=$(figure surf s_hi_ps)
 echo "chain: surfing interval $s_lo to $s_hi ps"
-pick_null "$period_ps"
+
+# Find the code at the detector null on one stage, as the split chain bench does
+source "$root/benches/lib/stage.sh"
+source "$root/benches/lib/null.sh"
+find_null "$period_ps"
+band=$null_band
+fine=$null_fine
 echo "# code band $band fine $fine"
 
 # Write the source edges with the two phase steps
