@@ -160,7 +160,8 @@ line_sweep() {
 line_ends() {
   local band codes=()
   for band in 0 1 2 3 4 5 6 7; do codes+=("$band:0" "$band:31"); done
-  line_sweep line_ends "${ENDS_PERIOD_PS:-500}" 2 "${codes[@]}"
+  # Hold each code three cycles, because at ss the longest code's edge reaches win almost a whole 500 ps later
+  line_sweep line_ends "${ENDS_PERIOD_PS:-500}" 3 "${codes[@]}"
 }
 
 # D over one whole band, per direction
