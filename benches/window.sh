@@ -47,6 +47,16 @@ for band in "${!sweep_of[@]}"; do cycle_list+="${cycle_list:+,}$band=$run_dir/gs
 "$meas" window --table "$run_dir/line_codes.dat" --cycles "$cycle_list" --s-step 2 \
   --periods-ps "$(IFS=,; echo "${periods[*]}")" --offset-ps "$offset" --cell-units "${CELL_UNITS:-24}"
 
+# Stop here with every wire capacitance doubled
+# The rows at wire_scale = 2 judge the margin and the overlap alone, so the seeds, the steps and the forced hops are
+# left out there to save CPU.
+wire_scale=${SIGNOFF_WIRE_SCALE:-${WIRE_SCALE:-1}}
+if [ "$wire_scale" != 1 ]; then
+  echo "# wire_scale $wire_scale: mismatch seeds, phase steps and forced band hops not run"
+  echo "# cpu_seconds $(cpu_so_far)"
+  exit 0
+fi
+
 # Repeat the offset over the mismatch seeds
 echo "# mismatch: the detector alone, mc=1, driven by inverters loaded to the stage's slopes at its flip, not the whole stage"
 offset_mismatch "$run_dir/gs_band$band_4g/flip.txt" 250
