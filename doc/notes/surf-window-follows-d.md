@@ -70,3 +70,67 @@ The window narrows at both ends before it reaches a useful width. At the late en
 | chosen with a 1 + 2-fin weak pull-down, trimmed line | 15.5% | ss at 4.8 GHz 15.7% with sout 0.04 to 0.63 V |
 
 A wider window at the same lag needs a held region that stays flat closer to the weak path's own crossing, which these static stacks do not give. The lag budget then leaves no room for a slower strong path, so a larger share or a slower inverter trades the ss swing for a few percent of W.
+
+## Attempts after the hop buffer resize
+
+The hop buffer is now a four-inverter taper, so the edge that reaches surf_inv from a hop rises in about 8 ps at tt and 12 to 13 ps at ss at the inverter's input (20 to 80%, read from the runs below). Its 6 + 6-fin input inverter is part of hop_buffer, so the scratch deck no longer adds stand-in fins on sout. The window was measured again on the blocks of this branch (surf_inv and the delay line with the f4 and f3 trim), at the codes of the table above, with the method described above and one change to the sweep. The line supply now starts 160 mV high and ramps to 140 mV low over 195 half periods, at the same 1.54 mV per half period as before. With the old ramp (+120 to −80 mV) the falling-edge points at ss and 4.8 GHz ended at s = +0.3 ps, so the late end of the window there was the end of the sweep rather than the circuit. Those two first runs (narrow_tt_40 and narrow_ss_48) gave the same W as the longer ramp, 18.54 and 14.65 ps, and with the longer ramp both ends of the window lie inside the swept range in every run below.
+
+Every figure in this section is from the schematic, scratch decks run by hand, one ngspice thread a run. Each run reached its end time, and each is named by its scratch tag (variant, corner, clock). A run took 130 to 300 CPU seconds. W_min is 1.1 × (0.2 D plus the largest fine step), with the steps given above.
+
+### Merged blocks
+
+| corner | clock (GHz) | run | D at null (ps) | W (ps) | W / D | W_min (ps) | centre less τ_c (of D) | lag at null (ps, of T/2) | g' at null (rise, fall) | sout at null (V) | τ_c (ps) | line supply at null (mV) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 3.2 | base_tt_32 | 134.1 | 21.51 | 16.0% | 31.4 | −3.2% | 43.5 (28%) | 0.30, 0.25 | −0.01 to 0.70 | 22.6 | −17.7 |
+| tt | 4.0 | base_tt_40 | 106.7 | 18.54 | 17.4% | 25.4 | −2.8% | 41.5 (33%) | 0.30, 0.25 | −0.01 to 0.70 | 18.5 | −17.9 |
+| tt | 4.8 | base_tt_48 | 89.5 | 15.39 | 17.2% | 21.6 | −1.4% | 37.6 (36%) | 0.31, 0.26 | −0.01 to 0.70 | 14.7 | −21.0 |
+| ss | 3.2 | base_ss_32 | 133.1 | 22.79 | 17.1% | 32.1 | −3.9% | 51.1 (32%) | 0.30, 0.26 | −0.01 to 0.67 | 24.1 | −2.5 |
+| ss | 4.0 | base_ss_40 | 107.8 | 18.37 | 17.0% | 26.5 | −2.0% | 48.6 (39%) | 0.30, 0.27 | 0.00 to 0.66 | 17.9 | −18.0 |
+| ss | 4.8 | base_ss_48 | 89.5 | 14.65 | 16.4% | 22.5 | −0.6% | 44.1 (42%) | 0.31, 0.28 | 0.00 to 0.66 | 14.9 | −15.1 |
+| ff | 3.2 | base_ff_32 | 133.8 | 18.87 | 14.1% | 30.8 | −2.2% | 40.8 (26%) | 0.31, 0.25 | −0.01 to 0.74 | 22.1 | −39.1 |
+| ff | 4.0 | base_ff_40 | 106.4 | 15.76 | 14.8% | 24.7 | −1.7% | 37.2 (30%) | 0.31, 0.26 | −0.01 to 0.74 | 18.3 | −30.0 |
+| ff | 4.8 | base_ff_48 | 89.3 | 12.97 | 14.5% | 21.0 | −0.7% | 33.6 (32%) | 0.32, 0.26 | −0.01 to 0.74 | 14.3 | −36.3 |
+
+W is 14.1% to 17.4% of D, short of W_min at all nine points. Only at ss and 4.8 GHz did the sharper input edge widen it. There the late end now reaches s = 0 (it was at −9.5 ps), W grew from 12.89 to 14.65 ps, the lag fell from 0.59 to 0.42 T/2, and sout swings from 0.00 to 0.66 V, within 5% of both rails. At the other eight points W fell by 0.6 to 1.4 ps. The sharper edge shortens the strong path's delay, so g at the late end fell by about 3 ps (27.75 to 24.79 ps at tt and 4 GHz), while the deep end moved in by about 5.5 ps of s, because the weak path now conducts fully as soon as the edge arrives. The lag at the null is at most 0.42 T/2, sout is within 5% of both rails at every point, and the null sits within 3.9% of D of the window centre.
+
+### Attempts
+
+Each change was made on its own, on a copy of the blocks, and run first at ss and 4.8 GHz, the point with the least time to spare. A change that lost W there was not run further unless its other points were already queued. S8 changes nothing on sout at band 0 but the drains of its switches, so it was run at tt and 4 GHz and at ff and 3.2 GHz instead. C10, C20 and SVC10 add an ideal capacitor and are probes, not designs.
+
+| attempt | change from the merged blocks | run | W (ps) | W / D | lag at null (ps, of T/2) | g' at null (rise, fall) | sout at null (V) | what else moved |
+|---|---|---|---|---|---|---|---|---|
+| A1 | strong pull-down 2 + 2 fins (was 3 + 3), to balance the falling window against the rising one | a1_ss_48 | 12.05 | 13.8% | 45.3 (44%) | 0.32, 0.33 | 0.01 to 0.66 | the falling edge's g(0) rose 4.8 ps but its deep end moved in from −52.5 to −47 ps |
+| A2 | strong pull-down 2 + 2, pull-up 3 + 2 fins (was 3 + 3, 4 + 3) | a2_ss_48 | 12.12 | 13.5% | 48.3 (46%) | 0.42, 0.39 | 0.01 to 0.63 | interval −43.5 to −6.5 ps, sout high 0.63 V is outside 5% |
+| A4 | A2 with the weak path slowed as much, NMOS three 1-fin in series, PMOS 1 + 1 fins | a4_ss_48 | 12.05 | 13.4% | 57.7 (55%) | 0.41, 0.38 | 0.03 to 0.59 | held edge no longer completes at ss, late end at −11 ps |
+|  |  | a4_tt_40 | 16.63 | 15.6% | 61.8 (50%) | 0.35, 0.32 | 0.01 to 0.67 |  |
+| C10 | 1.0 fF × cscale more on sout, a probe for a larger share at band 0 | c10_ss_48 | 10.07 | 11.1% | 61.9 (59%) | 0.40, 0.41 | 0.03 to 0.58 | rising edge turns at 0.58 V, the next falling edge starts from it and follows its input from −11.5 ps |
+| C20 | 2.0 fF × cscale more on sout | c20_ss_48 | none | none | 70.2 (66%) | 0.49, 0.55 | 0.08 to 0.51 | g' above 0.5 at the null, no interval |
+| W6 | last line inverter 6 + 6 fins (was 3 + 3), a sharper win edge | w6_ss_48 | 15.40 | 16.8% | 44.9 (43%) | 0.30, 0.28 | 0.00 to 0.65 | deep end 2.5 to 3.5 ps deeper, D at a code shorter (null 31 to 43 mV lower on the line supply), τ_c 2 to 3 ps shorter |
+|  |  | w6_tt_40 | 19.10 | 17.5% | 42.2 (34%) | 0.30, 0.26 | −0.01 to 0.70 |  |
+|  |  | w6_ff_32 | 17.58 | 12.9% | 41.7 (27%) | 0.30, 0.27 | −0.01 to 0.74 |  |
+| A1W | A1 and W6 together | a1w_ss_48 | 12.28 | 13.8% | 46.0 (45%) | 0.31, 0.33 | 0.01 to 0.66 | the falling edge's deep end still at −49 ps |
+| WB | W6 with the window NMOS at 2 fins (pull-down 3 + 2) | wb_ss_48 | 14.14 | 15.7% | 45.5 (44%) | 0.30, 0.30 | 0.00 to 0.66 | rise and fall g' equal at the null |
+| S8 | 8 units of every coarse cell on sout (was 4), a larger share at the high bands | s8_tt_40 | 16.19 | 15.1% | 61.7 (49%) | 0.33, 0.32 | 0.01 to 0.67 | lag up to 0.49 and 0.51 T/2, late end in to −3 and −5.5 ps, sout high at tt 4 mV inside the 5% limit |
+|  |  | s8_ff_32 | 21.61 | 16.1% | 79.4 (51%) | 0.35, 0.34 | 0.02 to 0.70 |  |
+| SV | window devices (windown, windowp) slvt (were lvt), so they conduct earlier on the win edge | sv_ss_48 | 16.27 | 18.2% | 37.3 (36%) | 0.29, 0.26 | −0.01 to 0.66 | g_lo down 2.9 to 3.6 ps and g(0) down 1.2 to 3.4 ps, centre less τ_c −2.9% to −5.4% of D (was −0.6% to −2.8%) |
+|  |  | sv_tt_40 | at least 19.89 | 18.6% | 33.1 (26%) | 0.28, 0.23 | −0.01 to 0.70 | the interval reached the end of the sweep at tt |
+|  |  | sv_ff_32 | 19.08 | 14.2% | 30.9 (20%) | 0.33, 0.29 | −0.01 to 0.74 | |
+| SVC10 | SV with 1.0 fF × cscale more on sout, to spend the lag that SV saves on W | svc10_ss_48 | 12.14 | 13.4% | 57.5 (54%) | 0.34, 0.35 | 0.02 to 0.60 | sout turns at 0.61 V, late end in to −7.5 ps |
+
+No attempt reached W_min at any point, so no block is changed. The slvt window devices (SV) are the only change that widened W at every point where it was run: 16.27 ps (18.2% of D) at ss and 4.8 GHz, at least 19.89 ps (18.6%) at tt and 4 GHz and 19.08 ps (14.2%) at ff and 3.2 GHz, against 22.5, 25.4 and 30.8 ps needed. They also shorten the lag at all three points and lower g' at ss and tt, but they move the null 2 to 3% of D further below the window centre, so τ_c would have to grow with them, and they were not run at the other six points. The wider last line inverter (W6) reached 15.40 and 19.10 ps at ss and tt but lost 1.3 ps at ff.
+
+### What limits W
+
+W is close to g(0) less g_lo. g(0) is the delay of the strong and weak paths together from a rail when the input and window edges arrive together. The late end sits at s = 0 to +3 ps in every run of the merged blocks, because a later input edge is followed with g' = 1. g_lo is where the strong current, still turning on with the win edge, has only grown to the weak current, so that g' reaches 0.5. In the merged blocks that happens at g = 5.7 to 9.8 ps, highest at ff. Between the two ends g' is close to I_weak / (I_weak + I_strong), 0.25 to 0.31 at the null.
+
+The deep end is set by how soon the window devices conduct as win ramps. slvt window devices (SV) conduct earlier on the same edge, and at ss and 4.8 GHz g_lo fell from 7.1 to 4.2 ps while g(0) fell only from 21.7 to 20.5 ps, so W grew by 1.6 ps and the lag fell to 0.36 T/2. A sharper win edge (W6) acts the same way but less, because win already rises in 14 to 17 ps (20 to 80%) at ss and tt, and it also shortens D at a code and τ_c.
+
+A weaker strong path raises g(0), but its current also takes longer to reach the weak current, so g_lo rises about as much. With the pull-down cut to 2 + 2 fins (A1) the falling edge's g(0) rose by 4.8 ps, while its g at the deep end rose from 7.1 to 11.2 ps and the deep end moved in from −52.5 to −47 ps. A sharper win edge did not change that (A1W).
+
+More load on sout, or a surf_inv that is slower in all its paths, raises g(0) with g' and g_lo unchanged, so it would widen W, but the held region, about W / g', grows with it, and so does the time an edge needs to finish. At ss and 4.8 GHz the deepest held edge already crosses 60 ps after its input edge (s_lo −52.5 ps, g 7.1 ps) in a half period of 104 ps, and then needs about 36 ps more to come within 5% of the rail (base_ss_48, falling edges), 97 ps in all. With 1 fF more on sout (C10) the rising edge turned at 0.58 V, the falling edge started from there and followed its input from s = −11.5 ps, and W fell to 10.07 ps. The proportionally slower inverter (A4) did the same, and so did the same capacitor with the slvt window devices (SVC10), although they had shortened the lag to 0.36 T/2. Eight units of every coarse cell on sout (S8) gained 2.7 ps of W at ff and 3.2 GHz, where the lag had most room, but with the lag up to 0.51 T/2 and the late end moved in to −5.5 ps. At tt and 4 GHz the same change lost 2.4 ps of W, with the lag up from 0.33 to 0.49 T/2.
+
+At g' near 0.3, the 22.5 ps W_min at ss and 4.8 GHz needs a held region of about 75 ps. The deepest held edge would then cross about 82 ps after its input edge and come within 5% of the rail more than 115 ps after it, past the half period. With a static surfing inverter the row can only be met there with g' near 0.45 over the whole held region, which the jitter row rules out (g' from 0.20 to 0.30), or with a pull that is weak early in the edge and strong near its end, which a static stack does not give. Earlier window devices recover part of the deep end, 1.6 ps of W at ss and 4.8 GHz, a fifth of the 7.8 ps missing there.
+
+### Not run
+
+Each attempt was run only at the points named in its rows. The jitter, chain, settling, trim and window benches were not rerun, no mismatch run was made, and the detector offset is still taken as zero.
