@@ -75,7 +75,7 @@ A wider window at the same lag needs a held region that stays flat closer to the
 
 The hop buffer is now a four-inverter taper, so the edge that reaches surf_inv from a hop rises in about 8 ps at tt and 12 to 13 ps at ss at the inverter's input (20 to 80%, read from the runs below). Its 6 + 6-fin input inverter is part of hop_buffer, so the scratch deck no longer adds stand-in fins on sout. The window was measured again on the blocks of this branch (surf_inv and the delay line with the f4 and f3 trim), at the codes of the table above, with the method described above and one change to the sweep. The line supply now starts 160 mV high and ramps to 140 mV low over 195 half periods, at the same 1.54 mV per half period as before. With the old ramp (+120 to −80 mV) the falling-edge points at ss and 4.8 GHz ended at s = +0.3 ps, so the late end of the window there was the end of the sweep rather than the circuit. Those two first runs (narrow_tt_40 and narrow_ss_48) gave the same W as the longer ramp, 18.54 and 14.65 ps, and with the longer ramp both ends of the window lie inside the swept range in every run below.
 
-Every figure in this section is from the schematic, scratch decks run by hand, one ngspice thread a run. Each run reached its end time, and each is named by its scratch tag (variant, corner, clock). A run took 130 to 300 CPU seconds. W_min is 1.1 × (0.2 D plus the largest fine step), with the steps given above.
+Every figure in this section is from the schematic, scratch decks run by hand, one ngspice thread a run. Each run reached its end time, and each is named by its scratch tag (variant, corner, clock). A run took 130 to 420 seconds of wall time on a shared machine. W_min is 1.1 × (0.2 D plus the largest fine step), with the steps given above.
 
 ### Merged blocks
 
