@@ -41,86 +41,63 @@ The design is pre-layout, on the kit's low-threshold FinFET models at 0.7 V ±5%
 ## Results
 
 Every figure below comes from the transistor schematic (no layout is drawn on ASAP7) unless it says otherwise, and
-names the run that made it. Rows that are not met yet are on the pending list, signoff/pending.
+names the bench that made it. The figures of this revision come from each bench run by hand, alone at its corner,
+on the blocks as they are now (the window that follows D, the four-inverter hop buffer, the hand-written delay
+line). `signoff run` measures the same benches again in CI. Rows that are not met stand on the pending list,
+signoff/pending, with their figures.
 
 ### Chain and loop
 
-The chain bench (`benches/chain.sh`) is the specification's two-run split, because the whole four-hop transistor
-chain takes 27 to 31 CPU minutes a corner. A settling run, with the delay line and divider behavioural and fitted to
-one transistor stage at the same corner and code, gives settle_cycles. Ten reference cycles of the whole transistor
-chain, started in lock at the same codes, give hops_locked, static_error_ps and power_mw. Each figure is printed with
-a line that names its run, and the split is described in the note on the two-run chain split. The whole transistor
-chain with both steps stays a make target (`make chain`).
-
-The table below comes from the whole transistor chain as run by `signoff run signoff/crasurf.toml` in CI before the
-split, and the trim figures from the trim bench (`benches/trim.sh`) in the same run. Both are transistor schematics.
-The trim bench closes one transistor stage through surf_ctrl in Icarus. The split's own figures, from runs by hand,
-are in the note on the two-run chain split.
+The chain bench (`benches/chain.sh`) is the specification's two-run split. It finds the detector null on one stage,
+fits a behavioural delay line and divider to one transistor stage at that corner and code, and runs the settling run
+(surf_inv, bbpd, hop buffers and wires as transistors, line and divider behavioural) for settle_cycles. Ten reference
+cycles of the whole transistor chain, started in lock at the same code, give hops_locked, static_error_ps and
+power_mw. Each figure is printed with a line that names its run (the note on the two-run chain split). The trim
+bench closes one transistor stage through surf_ctrl in Icarus.
 
 | row | limit | tt | ss | ff |
 |---|---|---|---|---|
-| lock_typical, hops locked | 4 | 4 | | |
-| lock, hops locked | 4 | 4 | 0 (open) | 4 |
-| settling, hop 4 cycles after either step | 40 | 12 | not settled (open) | 13 |
-| static_error, mean detector error of the worst hop (ps) | ±4 | −1.53 | −3.32 | −1.33 |
-| power of the four stages (mW) | 2.0 | 0.54 | | |
-| with every wire capacitance doubled (tt) | | 0 locked, edges lost, static error −3.57 ps, 0.77 mW | | |
-| trim_closure, decisions to lock from four steps off | 1 to 16 | 14 | 14 | 12 |
-| detector_sign, wrong decisions | 0 | 0 | 0 | 0 |
+| code at the detector null (band, fine) | | 1, 21 | 0, 23 | 3, 5 |
+| lock_typical and lock, hops locked (reference run) | 4 | 4 | 4 | 4 |
+| settling, hop 4 cycles after either step (settling run) | 40 | 11 | 11 | 11 |
+| static_error, mean detector error of the worst hop (reference run, ps) | ±4 | 0.36 | 1.44 | 0.34 |
+| power of the four stages (reference run, mW) | 2.0 | 0.72 | | |
+| far end of every hop, 20 to 80 % rise and fall (reference run, ps) | | 7.4, 7.3 | 12.2, 11.4 | 4.6, 4.7 |
+| sout, 20 to 80 % rise and fall, distance from the rails (reference run) | | 34.0, 30.0 ps, 0 % | 38.2, 31.3 ps, 0.3 % | 31.1, 29.0 ps, 0 % |
+| trim_closure, decisions to lock from four steps off (trim bench) | 1 to 16 | 16 | 16 | 16 |
+| detector_sign, wrong decisions (trim bench) | 0 | 0 | 0 | 0 |
 
-### Blocks
-
-The block figures come from the characterisation that the chain bench runs at each corner in the same CI run (line,
-surf and pd benches, schematic). D is measured with the line driven by a surfing inverter and loaded by the stage's
-own window gates and detector.
-
-| figure | tt | ss | ff |
-|---|---|---|---|
-| D with all loads off (ps) | 49.3 | 66.1 | 37.7 |
-| D with all loads on (ps) | 319.8 | 478.4 | 220.6 |
-| least band overlap (ps) | 9.5 | 12.7 | 7.0 |
-| g' at the operating point (worse edge) | 0.274 | 0.276 | 0.282 |
-| surfing window W (ps, share of D) | 24.1 (22.5 %) | 31.0 (28.9 %) | 19.9 (18.6 %) |
-| weak path alone (ps) | 100.5 | 133.6 | 78.3 |
-| detector offset on equal edges (ps) | 0.008 | 0.000 | 0.013 |
-
-The far end of a hop is measured by `make hop` (buffer, one hop and the next stage's input at 4.8 GHz, by hand at
-each corner). Its 20 to 80% edge times and levels are recorded in the hop buffer sizing note.
-
-The fine step over the whole fine range of band 0 is measured by `make line` (all 50 codes) and recorded in the
-delay line notes, which also hold the choice of 24-unit coarse cells. The window falls short of 0.2 D plus a step at
-ff, and the weak path alone is slower than the 104 ps half period of 4.8 GHz at ss. Both stand on the pending list.
-At ss every hop loses the edge after the early phase step. The stage parks at s = −79 ps there, so a held edge
-lags its input by about 97 ps, more than the 87.5 ps that a −0.3·T/2 step leaves before the next edge. The same
-loss appears at tt with doubled wire loads. A hop that has lost an edge counts as not settled, so the settling row
-is open at ss for the same cause.
+Every hop kept the source's edge count through both ±0.3·T/2 steps at every corner, so the edge lost at ss by the
+first design (the note on the lost edge at the early step) is gone. The trim reaches lock in exactly 16 decisions,
+because a warm start four steps below the null takes eight decisions to reach it and eight more for four
+alternations.
 
 ### One stage
 
-The stage figures come from the jitter, ripple and duty benches run by hand, one corner at a time
-(`CORNER=ss bash benches/jitter.sh` and so on), on the transistor schematic of this revision. Each bench finds the
-stage's detector null itself and holds that code, and the stage runs behind hop 0 with the next stage's input
-behind hop 1. The benches and their measurements are described in the stage bench notes.
+The jitter, ripple and duty benches run one transistor stage at the detector null that each finds on the stage
+itself, behind hop 0 and with the next stage's input behind hop 1 (the stage bench notes). The window bench
+characterises the real stage (the window bench note).
 
-| row | limit | tt | ss | ff |
+| row or figure | limit | tt | ss | ff |
 |---|---|---|---|---|
-| null code found by the bench (band, fine) | | 1, 18 | 0, 21 | 2, 25 |
-| jitter_transfer, far-end jitter for 4 ps pk-pk at 500 MHz (ps pk-pk) | 3.2 | 2.87 | 3.79 (open) | 2.58 |
-| slope g' implied by the jitter gain | 0.20 to 0.30 | 0.31 | 0.56 | 0.27 |
-| self-made jitter of the noiseless run (ps pk-pk, not a random jitter) | | 0.08 | 0.01 | 0.02 |
-| supply_ripple, jitter added by 20 mV pk-pk at 500 MHz (ps pk-pk) | 10 | not run | 8.48 | not run |
-| duty_cycle, distance of mean ± 3σ from 50% over 20 seeds (%) | 3 | 2.64 | 7.0 (open) | 2.29 |
-| with every wire capacitance doubled: jitter, ripple (ps pk-pk) | 3.2, 10 | 3.35, not run | not run, 10.12 | not run |
+| jitter_transfer, far-end jitter for 4 ps pk-pk at 500 MHz (ps pk-pk) | 3.2 | 2.65 | 2.78 | 2.66 |
+| slope g' implied by the jitter gain | 0.20 to 0.30 | 0.28 | 0.30 | 0.28 |
+| self-made jitter of the noiseless run (ps pk-pk, not a random jitter) | | 0.02 | 0.02 | 0.06 |
+| supply_ripple, jitter added by 20 mV pk-pk at 500 MHz (ps pk-pk) | 10 | | 8.52 | |
+| duty_cycle, distance of mean ± 3σ from 50 % over 20 seeds (%) | 3 | 2.77 | 2.71 | 2.82 |
+| window_margin, best code's distance from the nearer bound (% of D) | 10 | 8.94 (open) | 9.55 (open) | 7.85 (open) |
+| null_margin, the null code's distance (stretch, % of D) | 10 | 6.12 | 6.79 | 4.55 |
+| band_overlap (ps) | 0 | 9.37 | 12.29 | 6.99 |
+| largest fine step (ps) | 2.5 (budget) | 1.81 | 2.64 | 1.17 |
+| detector offset in the stage (ps) | | 0.00 | −0.47 | 0.41 |
+| detector offset, \|mean\| + 3σ over 20 seeds (ps, detector alone on the stage's slopes) | | 3.99 | 5.01 | |
+| edges lost through the ±0.3·T/2 steps at 3.2 and 4.8 GHz | 0 | 0, 0 | 0, 0 | |
+| worst band-hop excursion of an edge in flight (ps) | one step (budget) | 4.17 | 4.66 | |
 
-The ss jitter repeats finding T10 of the design review, and the ss duty loses 3.3% in the hop buffer (both in
-doc/notes). The fixes are in the blocks. The doubled-wire rows are stretch rows. There the null codes were band 1
-fine 8 at tt and band 0 fine 9 at ss, each 1.3 to 2.1 ps from e = 0 because a fine step there moves e by 4 to 5 ps.
-
-The figures above are of the first design. Since that run the fixed gate load on sout has been replaced by a share
-of the delay line's band-switched load, so the window, the held-edge lag and the window centre follow D. On one
-stage in its own loop the window is now 14% to 18% of D at every corner from 3.2 to 4.8 GHz, still short of 0.2 D
-plus a step, and the held-edge lag at the null is at most 0.59 T/2 (the note Surfing window that follows D). The
-chain has not been rerun on these blocks.
+The window now follows D, but it is 14 to 18 % of D at every corner from 3.2 to 4.8 GHz, short of 0.2 D plus a
+step, so window_margin is open at every corner. The note on the surfing window that follows D records the figures
+before and after and every attempt to widen it. The detector's mismatch offset uses most of the static error row at
+ss, and a wider input pair tried on the detector alone is recorded in the note on the detector mismatch offset.
 
 ## Using it
 
@@ -141,6 +118,7 @@ make test      # builds and runs the unit tests of the measurements and the logi
 | make chain-split | benches/chain.sh, the chain bench of sign-off: characterisation, code pick, fit run, settling run and ten transistor reference cycles |
 | make chain-stepcheck | benches/chain_stepcheck.sh: after make chain-split, the transistor chain through the first step against the settling run |
 | make trim | benches/trim.sh: one transistor stage closed through surf_ctrl in Icarus (d_cosim) |
+| make coldstart | the same stage and logic cold-started from all loads off (CORNER=ss PERIOD_PS=208 for ss at 4.8 GHz) |
 | make window | benches/window.sh: D over the band in use and the band ends, g(s) of the real stage, surfing bounds and margins at five frequencies, the detector offset in the stage and over 20 mismatch seeds, one stage through both source steps at 3.2 and 4.8 GHz, forced band hops |
 | make chain-behavioural | benches/behavioural.sh: the chain with behavioural stand-ins; SWAP="surf_inv bbpd" puts transistor blocks in |
 | make line, surf, pd, div, hop | block benches: D against code, g(s), detector offset, divider timing, hop far-end edge |
@@ -154,10 +132,9 @@ gives them.
 
 ## Plots
 
-Both plots come from the chain bench folders of the sign-off run in CI (schematic) and are drawn by `make plots`,
-which reads build/signoff/crasurf/spec/chain after a `make signoff` and needs matplotlib from PyPI. The lock plot
-below is from the whole transistor chain of the sign-off run before the split. `make plots` now draws it from the
-settling run, whose delay line and divider are behavioural, and its title says so.
+Both plots come from the chain bench folders of the first design's sign-off run in CI (schematic), before the window
+that follows D, and are drawn by doc/plots/plot.py, which needs matplotlib from PyPI. They have not been drawn again
+for this revision, whose chain bench no longer runs the line characterisation that the tuning plot reads.
 
 ![D against code at tt, ss and ff](doc/plots/tuning.png)
 
