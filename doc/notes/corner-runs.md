@@ -1,0 +1,53 @@
+# Corner runs of the window that follows D
+
+The blocks of this revision (the window that follows D, the hand-written delay line, the four-inverter hop buffer
+and the logic's search from all loads off) were run bench by bench, each alone at its corner, by hand. Every figure
+is from the transistor schematic. The README gives the rows, and this note gives what the runs showed beyond them.
+
+## Chain
+
+The chain bench (two-run split) at tt, ss and ff found its code on the stage in four to six probes of 10 cycles
+(55 to 59 CPU seconds), and the fit stage had settled to 0.03 to 0.08 ps. In the settling run every hop kept the
+source's 201 crossings through both steps at every corner, and hop 4 settled in 11 cycles after either step. In
+the first design the same run lost one pulse at every hop at ss. The ten reference cycles locked all four hops at
+every corner, each with its one latched decision of the right sign, and the detector error of each hop moved by
+0.2 ps at most over them.
+
+The first run of the bench failed after its figures, in the far-end swing measurement. The reference run starts
+from the fit stage's state and stops 0.75 of a period after its tenth cycle, so the first and the last edge of the
+table are cut, and crasurf-meas swing refused them. The swing is now taken from half a period after the start to the
+end of the tenth cycle.
+
+## Trim and cold start
+
+The trim bench locked in 16 decisions at every corner with no wrong decision, warm-started four steps below the
+null that it found on the stage (band 1 fine 21 at tt, band 0 fine 23 at ss, band 3 fine 5 at ff). The static error
+of the dither after lock was 0.20, −0.06 and 0.39 ps.
+
+`make coldstart CORNER=ss PERIOD_PS=208` ran the same stage and logic from all loads off at ss and 4.81 GHz. The
+stage's own null search put the null at band 0 fine 14. The search stepped up from fine 0 in 4-unit steps, and
+acquisition locked at band 0 fine 12 after 118 ns and 16 acquisition decisions, two units below the null, with a mean
+detector error of −1.6 ps. None of the 70 latched decisions disagreed with the sign of the measured error. The run
+took 1447 CPU seconds and is not part of CI.
+
+## Window bench
+
+The window bench ran at tt, ss and ff. Its margin stays under 10 % at every corner (8.94, 9.55 and 7.85 % of D),
+because the window is 14 to 18 % of D. Its other figures held: no edge was lost through the steps at 3.2 and
+4.8 GHz, where the first design lost two at 4.8 GHz at tt and ss, and the worst band-hop excursion fell from 7.72 to
+4.17 ps at tt and from 11.60 to 4.66 ps at ss with the gate-line drivers sized to their loads. The excursion is still
+about two fine steps, against a budget of one.
+
+The first ss run stopped in the band-end sweep. At ss band 7 fine 31 delays the line by about 477 ps, so with each
+code held two 500 ps cycles no edge of one direction left and arrived inside the hold. The band ends are now held
+three cycles.
+
+The largest fine step at ss is 2.64 ps, over the 2.5 ps budget of the architecture (section Budgets), in band 0
+where the share on sout slows the first line stage most.
+
+## Stage benches
+
+Finding T10 is closed by the window that follows D and the hop buffer: at ss the stage now passes 2.78 of 4 ps
+pk-pk, with a slope of 0.30, against 3.79 ps and 0.56 before. The duty row failed at ss before because the old hop
+buffer skewed the duty by 3.3 %. With the new buffer it reads 2.71 % at ss, but the far-end duty sits 0.8 to 1.3 %
+above 50 % at every corner, which leaves little room under the 3 % row.
