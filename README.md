@@ -90,9 +90,9 @@ characterises the real stage (the window bench note).
 | band_overlap (ps) | 0 | 9.37 | 12.29 | 6.99 |
 | largest fine step (ps) | 2.5 (budget) | 1.81 | 2.64 | 1.17 |
 | detector offset in the stage (ps) | | 0.00 | −0.47 | 0.41 |
-| detector offset, \|mean\| + 3σ over 20 seeds (ps, detector alone on the stage's slopes) | | 3.99 | 5.01 | |
-| edges lost through the ±0.3·T/2 steps at 3.2 and 4.8 GHz | 0 | 0, 0 | 0, 0 | |
-| worst band-hop excursion of an edge in flight (ps) | one step (budget) | 4.17 | 4.66 | |
+| detector offset, \|mean\| + 3σ over 20 seeds (ps, detector alone on the stage's slopes) | | 3.99 | 5.01 | 3.39 |
+| edges lost through the ±0.3·T/2 steps at 3.2 and 4.8 GHz | 0 | 0, 0 | 0, 0 | 0, 0 |
+| worst band-hop excursion of an edge in flight (ps) | one step (budget) | 4.17 | 4.66 | 1.78 |
 
 The window now follows D, but it is 14 to 18 % of D at every corner from 3.2 to 4.8 GHz, short of 0.2 D plus a
 step, so window_margin is open at every corner. The note on the surfing window that follows D records the figures
