@@ -129,10 +129,10 @@ the design as it now stands.
      - blocks calibration at ss
      - Partly fixed. surf_ctrl now searches upward from band 0 fine 0 in steps of 4 units with equal-load band
        hops (finding T2 below), and the weak path alone at ss is 107.8 ps with the band that 4.8 GHz uses (scratch run
-       by hand on the resized surf_inv, schematic), still 3.8 ps over the half period. No transistor cold start has
-       been run.
+       by hand on the resized surf_inv, schematic), still 3.8 ps over the half period. A cold start on transistors at
+       ss and 4.81 GHz no longer meets the case, because the search never places D past the null.
      - surf_ctrl bench cases search_steps_3_10 and cold_start_ss_4ghz (exist). Transistor cold start at ss and
-       4.8 GHz (to come, listed on the pending list).
+       4.81 GHz from all loads off, `make coldstart` (exists, locked when run once by hand).
    * - S2
      - Each trim step moves the hop clock by (1 − g')/g' times the change of D, 2.3 to 4 times as far, and no row
        sees it unless ramp_phase_ps is taken from clock edges at the far end of each hop.
@@ -195,8 +195,9 @@ this revision of the blocks.
      - The cold search starts at band 0 fine 16 and steps 24 units, about 18 steps past the ss null.
      - blocks calibration at ss
      - surf_ctrl searches from band 0 fine 0 in 4-unit steps, hopping bands at equal load.
-     - surf_ctrl bench cases search_steps_3_10, search_steps_7_30 and cold_start_ss_4ghz (exist). Model cold
-       starts and a transistor cold start at ss and 4.8 GHz (to come).
+     - surf_ctrl bench cases search_steps_3_10, search_steps_7_30 and cold_start_ss_4ghz (exist). A transistor cold
+       start at ss and 4.81 GHz, `make coldstart`, locked two units below the null (run once by hand, the note on
+       the corner runs). Model cold starts (to come).
    * - T3
      - A hop up from fine 27 lands on fine 4 and the next step hops back. Every gate line has a 1-fin driver, so a
        coarse cell switches 2.7 times later than f3.
