@@ -44,8 +44,9 @@ First review
      - winc clocks the StrongARM directly, with no gate in the clock path. The data input is loaded like the clock
        path. The offset is measured and used when tau_c is sized. The plan put sample_en on a second series tail
        device. In the stage that left the tail charged between firings and moved the flip point to e = -2.5 ps, so
-       the comparator now fires on every winc edge and sample_en gates the hold latch instead. This change to the
-       detector has not had an independent review yet and is on the pending list.
+       the comparator now fires on every winc edge and sample_en gates the hold latch instead. The review of the
+       first transistor chain tried this change and found that it holds, with its offset taken in the stage
+       (finding T4 below).
      - bbpd offset sweep bench (exists); trim bench detector_sign at every corner (exists); chain static_error_ps
        (exists).
    * - R4
