@@ -117,5 +117,27 @@ bench also runs with wire_scale = 2 at every corner, so the six runs take about 
 The forced hops cost half of the bench, because each band hop needs a line run of about 43 cycles and there are
 seven. Without them the bench is about 630 CPU seconds, still 1.3 times the budget. The line runs use a 2 ps largest
 step (a 4 ps step stopped on a time step too small at tt), and the g(s) runs 4 ps. Two ways to reach the budget are
-open: force only the band hops next to the bands in use, and give the g(s) sweep fewer cycles (58 now). Neither was
-done, because each trades away a figure that the window bench is asked for.
+open: force only the band hops next to the bands in use, and give the g(s) sweep fewer cycles (58 now). The first is
+now done (the section below), and the second is not, because it trades away resolution of the window figure.
+
+## This revision
+
+The blocks of the window that follows D were run bench by bench by hand, each alone at its corner but with other
+runs sharing the machine (the note on the corner runs). The chain and trim benches now find their code on the stage
+in about a minute instead of a line characterisation. The window bench forces only the band hops next to the bands
+in use at its corner (two at ss, three at tt, four at ff), and with every wire capacitance doubled it stops after
+the margin and the overlap, which are all that its rows there judge.
+
+| bench | tt | ss | ff | budget |
+|---|---|---|---|---|
+| chain, null search | 59 s | 55 s | 59 s | |
+| trim (null search, 73 ns with the logic) | 417 s | 404 s | 437 s | 8 min |
+| window | 1178 s | 1252 s | 2299 s | 8 min |
+| jitter | 255 s | 239 s | 273 s | 4 min |
+| ripple | | 343 s | | 4 min |
+| duty | 1212 s | 853 s | 1274 s | 8 min |
+| cold start at 4.81 GHz (`make coldstart`, not in CI) | | 1447 s | | |
+
+The window bench at ff took the longest, because three bands are in use there, so it runs three g(s) sweeps and
+forces four hops. The window and duty benches are each more than twice their budget, and together with the runs at
+doubled wire loads they put a whole CI run over 200 CPU minutes. That stands on the pending list until it is cut.
