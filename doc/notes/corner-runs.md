@@ -18,6 +18,21 @@ from the fit stage's state and stops 0.75 of a period after its tenth cycle, so 
 table are cut, and crasurf-meas swing refused them. The swing is now taken from half a period after the start to the
 end of the tenth cycle.
 
+## Whole transistor chain
+
+`make chain` at tt, ss and ff ran the whole four-hop transistor chain with both steps, 110 cycles, every block
+transistors, at the code that the stage's null search found (the same codes as the split chain bench).
+
+| corner | code (band, fine) | hops locked | settle_cycles | static_error_ps | power_mw | CPU |
+|---|---|---|---|---|---|---|
+| tt | 1, 21 | 4 | 13 | 0.357 | 0.720 | 1816 s |
+| ss | 0, 23 | 4 | 12 | 1.432 | 0.624 | 1662 s |
+| ff | 3, 5 | 4 | 13 | 0.350 | 0.882 | 1899 s |
+
+Every hop kept the source's edge count through both steps at every corner. The split's settling run gave 11 cycles
+at each corner against 12 to 13 here, and its reference cycles gave the same static error and power to within
+0.01 ps and 0.1 µW. The runs were made niced on a shared machine, so their CPU time is an upper bound.
+
 ## Trim and cold start
 
 The trim bench locked in 16 decisions at every corner with no wrong decision, warm-started four steps below the
