@@ -23,7 +23,7 @@ early input edge finds it further from the rail. The same waveform shows the hol
 
 ## Fix
 
-The surfing inverter's fixed gate load was replaced by a band-switched share of the delay line on sout, and its strong and weak paths were resized (the note Surfing window that follows D). On one stage at ss in its own loop (schematic, scratch decks by hand), the held-edge lag at the null is now 67.1 ps at 4 GHz (0.54 T/2) and 61.1 ps at 4.8 GHz (0.59 T/2), and sout swings from 0.03 V to 0.64 V at 4 GHz. The early step leaves 87.5 ps at 4 GHz, so a held edge should finish before the next one arrives. The chain bench has not been rerun at ss with these blocks, so the lock and settling rows stay open until it has.
+The surfing inverter's fixed gate load was replaced by a band-switched share of the delay line on sout, and its strong and weak paths were resized (the note Surfing window that follows D). On one stage at ss in its own loop (schematic, scratch decks by hand), the held-edge lag at the null is now 67.1 ps at 4 GHz (0.54 T/2) and 61.1 ps at 4.8 GHz (0.59 T/2), and sout swings from 0.03 V to 0.64 V at 4 GHz. The early step leaves 87.5 ps at 4 GHz, so a held edge should finish before the next one arrives. With these blocks the chain keeps every edge at ss. The split chain bench by hand at ss locked all four hops and settled hop 4 in 11 cycles after either step, and the whole transistor chain (`make chain`, by hand) locked all four hops and settled in 12 cycles (the note on the corner runs).
 
 ## In the two-run split
 
