@@ -41,10 +41,10 @@ The design is pre-layout, on the kit's low-threshold FinFET models at 0.7 V ±5%
 ## Results
 
 Every figure below comes from the transistor schematic (no layout is drawn on ASAP7) unless it says otherwise, and
-names the bench that made it. The figures of this revision come from each bench run by hand, alone at its corner,
-on the blocks as they are now (the window that follows D, the four-inverter hop buffer, the hand-written delay
-line). `signoff run` measures the same benches again in CI. Rows that are not met stand on the pending list,
-signoff/pending, with their figures.
+names the bench that made it. The figures come from the sign-off run of `.ci/run` on a clean clone of commit
+1d4b7d8 (SIGNOFF OPEN, every failure on the pending list), and each bench run by hand, alone at its corner, on the
+same blocks gave the same figures. Rows that are not met stand on the pending list, signoff/pending, with their
+figures.
 
 ### Chain and loop
 
@@ -93,6 +93,11 @@ characterises the real stage (the window bench note).
 | detector offset, \|mean\| + 3σ over 20 seeds (ps, detector alone on the stage's slopes) | | 3.99 | 5.01 | 3.39 |
 | edges lost through the ±0.3·T/2 steps at 3.2 and 4.8 GHz | 0 | 0, 0 | 0, 0 | 0, 0 |
 | worst band-hop excursion of an edge in flight (ps) | one step (budget) | 4.17 | 4.66 | 1.78 |
+
+With every wire capacitance doubled (the stretch rows of the same sign-off run), window_margin reads 7.64 to
+9.92 % of D, band_overlap at least 12.2 ps, jitter_transfer at most 3.13 ps pk-pk (ss), supply_ripple 8.94 ps pk-pk,
+settling 11 cycles, static_error −0.41 ps and power 0.99 mW at tt. The wire-load study that explains each move is
+not written yet.
 
 The window now follows D, but it is 14 to 18 % of D at every corner from 3.2 to 4.8 GHz, short of 0.2 D plus a
 step, so window_margin is open at every corner. The note on the surfing window that follows D records the figures
