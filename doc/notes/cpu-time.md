@@ -141,3 +141,23 @@ the margin and the overlap, which are all that its rows there judge.
 The window bench at ff took the longest, because three bands are in use there, so it runs three g(s) sweeps and
 forces four hops. The window and duty benches are each more than twice their budget, and together with the runs at
 doubled wire loads they put a whole CI run over 200 CPU minutes. That stands on the pending list until it is cut.
+
+## Sign-off run of this revision
+
+`.ci/run` on a clean clone of commit 1d4b7d8, eight cores, printed the bench CPU times below and a total of
+20310 CPU seconds (338 minutes), with 2819 s of wall time for the whole run. Every bench ran alongside the others, so
+each figure is higher than the same bench run by hand.
+
+| bench | tt | ss | ff | wire_scale = 2 |
+|---|---|---|---|---|
+| chain | 656 s | 619 s | 679 s | 469 s (tt) |
+| trim | 646 s | 631 s | 650 s | |
+| window | 1638 s | 1460 s | 2471 s | 757, 586, 901 s |
+| jitter | 372 s | 355 s | 412 s | 322, 313, 345 s |
+| ripple | | 513 s | | 400 s (ss) |
+| duty | 1433 s | 1339 s | 1464 s | |
+| logic | 1 s | | | |
+| fault weak_path_oversized (jitter row) | 301 s | 264 s | 313 s | |
+
+The total is 1.7 times the 200 CPU minutes that a 2-core machine allows within CI's 120 minutes. The window bench
+(8336 s with its doubled-wire runs) and the duty bench (4236 s) are the two to cut first.
