@@ -161,3 +161,10 @@ each figure is higher than the same bench run by hand.
 
 The total is 1.7 times the 200 CPU minutes that a 2-core machine allows within CI's 120 minutes. The window bench
 (8336 s with its doubled-wire runs) and the duty bench (4236 s) are the two to cut first.
+
+## A cut tried for the duty bench
+
+The duty bench was run twice more at tt by hand on a machine with nothing else running, once as it stands and once
+with the load's delay line left out of every seed run (the load's window then follows its own output, as in the null
+probes). error_3sigma_pct read 2.774 % and 2.775 %, with the same mean and sigma within 0.001 %. The bench took
+982 and 741 CPU seconds. The cut is not made in the bench yet.
