@@ -13,6 +13,7 @@
 #include "blocks.hpp"
 #include "codes.hpp"
 #include "measure.hpp"
+#include "options.hpp"
 #include "split.hpp"
 #include "stagebench.hpp"
 #include "surf.hpp"
@@ -253,43 +254,8 @@ seeds:
 
 namespace {
 
-using Options = std::map<std::string, std::string>;
-
 // Options that take no value
 const std::set<std::string> flags = {"figures"};
-
-Options parse_options(const std::vector<std::string>& arguments, const std::set<std::string>& allowed)
-{
-    Options options;
-    for (std::size_t i = 1; i < arguments.size(); ++i) {
-        const std::string& key = arguments[i];
-        if (key.compare(0, 2, "--") != 0 || !allowed.count(key.substr(2)))
-            throw Error("unknown option " + key + " for " + arguments[0]);
-        if (options.count(key.substr(2)))
-            throw Error("option " + key + " given twice");
-        if (flags.count(key.substr(2))) {
-            options[key.substr(2)] = "";
-            continue;
-        }
-        if (i + 1 >= arguments.size())
-            throw Error("option " + key + " needs a value");
-        options[key.substr(2)] = arguments[++i];
-    }
-    return options;
-}
-
-const std::string& required(const Options& options, const std::string& key)
-{
-    const auto found = options.find(key);
-    if (found == options.end())
-        throw Error("missing option --" + key);
-    return found->second;
-}
-
-double number(const Options& options, const std::string& key)
-{
-    return parse_number(required(options, key), "--" + key);
-}
 
 double number_or(const Options& options, const std::string& key, double fallback)
 {
@@ -881,7 +847,7 @@ int run(const std::vector<std::string>& arguments, std::ostream& out, std::ostre
         const auto allowed = command_options.find(command);
         if (allowed == command_options.end())
             throw Error("unknown command " + command + " (try --help)");
-        const Options options = parse_options(arguments, allowed->second);
+        const Options options = parse_options(arguments, allowed->second, flags);
 
         std::vector<std::string> listing;
         Report report;

@@ -8,7 +8,7 @@ MEAS_OBJ := build/obj/meas
 MEAS_LIB := $(MEAS_OBJ)/table.o $(MEAS_OBJ)/measure.o $(MEAS_OBJ)/codes.o $(MEAS_OBJ)/surf.o \
             $(MEAS_OBJ)/blocks.o $(MEAS_OBJ)/commands.o $(MEAS_OBJ)/stagebench.o $(MEAS_OBJ)/split.o \
             $(MEAS_OBJ)/window.o
-MEAS_LIB += $(MEAS_OBJ)/swing.o
+MEAS_LIB += $(MEAS_OBJ)/swing.o $(MEAS_OBJ)/options.o
 
 .PHONY: meas meas-test
 

@@ -11,6 +11,7 @@
 #include <tuple>
 
 #include "measure.hpp"
+#include "options.hpp"
 #include "table.hpp"
 
 namespace meas {
@@ -95,7 +96,6 @@ stepdiff:
 
 namespace {
 
-using Options = std::map<std::string, std::string>;
 
 const std::map<std::string, std::set<std::string>> split_options = {
     {"standin",
@@ -111,43 +111,6 @@ const std::map<std::string, std::set<std::string>> split_options = {
     {"stepdiff", {"first", "second", "step-ps"}},
 };
 
-Options parse(const std::vector<std::string>& arguments)
-{
-    const std::set<std::string>& allowed = split_options.at(arguments.front());
-    Options options;
-    for (std::size_t i = 1; i < arguments.size(); i += 2) {
-        const std::string& key = arguments[i];
-        if (key.compare(0, 2, "--") != 0 || !allowed.count(key.substr(2)))
-            throw Error("unknown option " + key + " for " + arguments.front());
-        if (options.count(key.substr(2)))
-            throw Error("option " + key + " given twice");
-        if (i + 1 >= arguments.size())
-            throw Error("option " + key + " needs a value");
-        options[key.substr(2)] = arguments[i + 1];
-    }
-    return options;
-}
-
-const std::string& required(const Options& options, const std::string& key)
-{
-    const auto found = options.find(key);
-    if (found == options.end())
-        throw Error("missing option --" + key);
-    return found->second;
-}
-
-double number(const Options& options, const std::string& key)
-{
-    return parse_number(required(options, key), "--" + key);
-}
-
-double positive(const Options& options, const std::string& key)
-{
-    const double value = number(options, key);
-    if (!(value > 0))
-        throw Error("--" + key + " must be positive");
-    return value;
-}
 
 int count(const Options& options, const std::string& key, int fallback)
 {
@@ -710,7 +673,7 @@ bool is_split_command(const std::string& command)
 int run_split(const std::vector<std::string>& arguments, std::ostream& out, std::ostream& err)
 {
     try {
-        const Options options = parse(arguments);
+        const Options options = parse_options(arguments, split_options.at(arguments.front()));
         const std::string& command = arguments.front();
         std::vector<std::string> lines;
         if (command == "standin")

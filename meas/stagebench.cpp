@@ -11,6 +11,7 @@
 #include <sstream>
 
 #include "measure.hpp"
+#include "options.hpp"
 #include "table.hpp"
 
 namespace meas {
@@ -205,7 +206,6 @@ Spread spread(const std::vector<double>& values, double centre)
 
 namespace {
 
-using Options = std::map<std::string, std::string>;
 
 const std::map<std::string, std::set<std::string>> options_of = {
     {"probe", {"table", "vdd", "period-ps", "sout", "win", "winc", "stop-ps", "cycles"}},
@@ -215,43 +215,6 @@ const std::map<std::string, std::set<std::string>> options_of = {
     {"dutyspread", {"values"}},
 };
 
-Options parse(const std::vector<std::string>& arguments)
-{
-    const std::set<std::string>& allowed = options_of.at(arguments.front());
-    Options options;
-    for (std::size_t i = 1; i < arguments.size(); i += 2) {
-        const std::string& key = arguments[i];
-        if (key.compare(0, 2, "--") != 0 || !allowed.count(key.substr(2)))
-            throw Error("unknown option " + key + " for " + arguments.front());
-        if (options.count(key.substr(2)))
-            throw Error("option " + key + " given twice");
-        if (i + 1 >= arguments.size())
-            throw Error("option " + key + " needs a value");
-        options[key.substr(2)] = arguments[i + 1];
-    }
-    return options;
-}
-
-const std::string& text(const Options& options, const std::string& key)
-{
-    const auto found = options.find(key);
-    if (found == options.end())
-        throw Error("missing option --" + key);
-    return found->second;
-}
-
-double value(const Options& options, const std::string& key)
-{
-    return parse_number(text(options, key), "--" + key);
-}
-
-double positive(const Options& options, const std::string& key)
-{
-    const double number = value(options, key);
-    if (!(number > 0))
-        throw Error("--" + key + " must be positive");
-    return number;
-}
 
 std::string line(const std::string& name, double number, int digits = 3)
 {
@@ -271,24 +234,24 @@ std::vector<double> in_window(const std::vector<double>& edges, double begin, do
 
 std::vector<std::string> probe_command(const Options& options)
 {
-    const Table table = Table::load(text(options, "table"));
+    const Table table = Table::load(required(options, "table"));
     const double level = positive(options, "vdd") / 2;
     const double period = positive(options, "period-ps") * 1e-12;
     const double stop = positive(options, "stop-ps") * 1e-12;
-    double cycles = options.count("cycles") ? value(options, "cycles") : 4;
+    double cycles = options.count("cycles") ? number(options, "cycles") : 4;
     if (cycles < 1 || cycles != std::floor(cycles))
         throw Error("--cycles must be a positive whole number");
     if (table.time().back() < stop - 1e-12)
         throw Error("the run ends at " + std::to_string(table.time().back() * 1e12) + " ps, before its stop time");
 
-    const Trace sout = table.trace(text(options, "sout"));
-    const Trace win = table.trace(text(options, "win"));
+    const Trace sout = table.trace(required(options, "sout"));
+    const Trace win = table.trace(required(options, "win"));
     // Leave out sout edges in the last half period, whose window edges the run may not hold
     const double end = table.time().back() - period / 2;
     const Probe result = probe(in_window(crossings(sout, level, Edge::rising), 0, end),
                                in_window(crossings(sout, level, Edge::falling), 0, end),
                                crossings(win, level, Edge::rising), crossings(win, level, Edge::falling),
-                               crossings(table.trace(text(options, "winc")), level, Edge::rising), period,
+                               crossings(table.trace(required(options, "winc")), level, Edge::rising), period,
                                static_cast<std::size_t>(cycles));
     if (!result.kept)
         return {"probe_kept = 0"};
@@ -299,19 +262,19 @@ std::vector<std::string> probe_command(const Options& options)
 
 std::vector<std::string> transfer_command(const Options& options)
 {
-    const double gain = value(options, "out-pp") / positive(options, "in-pp");
+    const double gain = number(options, "out-pp") / positive(options, "in-pp");
     const double ratio = positive(options, "jitter-mhz") / positive(options, "clock-mhz");
     return {line("gain", gain), line("gslope", surfing_slope(gain, ratio))};
 }
 
 std::vector<std::string> edgediff_command(const Options& options)
 {
-    const Table table = Table::load(text(options, "table"));
-    const Table reference = Table::load(text(options, "reference"));
+    const Table table = Table::load(required(options, "table"));
+    const Table reference = Table::load(required(options, "reference"));
     const double level = positive(options, "vdd") / 2;
-    const std::string signal = text(options, "signal");
-    const double begin = value(options, "from-ns") * 1e-9;
-    const double end = value(options, "to-ns") * 1e-9;
+    const std::string signal = required(options, "signal");
+    const double begin = number(options, "from-ns") * 1e-9;
+    const double end = number(options, "to-ns") * 1e-9;
     if (!(end > begin))
         throw Error("--to-ns must lie after --from-ns");
 
@@ -329,11 +292,11 @@ std::vector<std::string> edgediff_command(const Options& options)
 
 std::vector<std::string> duty_command(const Options& options)
 {
-    const Table table = Table::load(text(options, "table"));
+    const Table table = Table::load(required(options, "table"));
     const double level = positive(options, "vdd") / 2;
-    const Trace signal = table.trace(text(options, "signal"));
-    const double begin = options.count("from-ns") ? value(options, "from-ns") * 1e-9 : table.time().front();
-    const double end = options.count("to-ns") ? value(options, "to-ns") * 1e-9 : table.time().back();
+    const Trace signal = table.trace(required(options, "signal"));
+    const double begin = options.count("from-ns") ? number(options, "from-ns") * 1e-9 : table.time().front();
+    const double end = options.count("to-ns") ? number(options, "to-ns") * 1e-9 : table.time().back();
     const auto rising = in_window(crossings(signal, level, Edge::rising), begin, end);
     const double duty = duty_cycle(rising, crossings(signal, level, Edge::falling));
     return {"# cycles = " + std::to_string(rising.size() < 2 ? 0 : rising.size() - 1),
@@ -342,7 +305,7 @@ std::vector<std::string> duty_command(const Options& options)
 
 std::vector<std::string> dutyspread_command(const Options& options)
 {
-    const std::string path = text(options, "values");
+    const std::string path = required(options, "values");
     std::istringstream rows(read_text(path, "duty cycles"));
     std::vector<double> values;
     for (std::string row; std::getline(rows, row);) {
@@ -366,7 +329,7 @@ bool run_stagebench(const std::vector<std::string>& arguments, std::ostream& out
     if (arguments.empty() || !options_of.count(arguments.front()))
         return false;
     try {
-        const Options options = parse(arguments);
+        const Options options = parse_options(arguments, options_of.at(arguments.front()));
         const std::string& command = arguments.front();
         std::vector<std::string> lines;
         if (command == "probe")

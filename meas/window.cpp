@@ -7,6 +7,7 @@
 #include <sstream>
 
 #include "measure.hpp"
+#include "options.hpp"
 
 namespace meas {
 
@@ -556,7 +557,7 @@ hopexc (every option required):
 
 namespace {
 
-using WindowOptions = std::map<std::string, std::string>;
+using WindowOptions = Options;
 
 const std::map<std::string, std::set<std::string>> window_options = {
     {"linesweep", {"table", "vdd", "codes", "settle-ps", "period-ps"}},
@@ -574,17 +575,7 @@ const std::set<std::string> window_optional = {"from-ps"};
 WindowOptions window_parse(const std::vector<std::string>& arguments)
 {
     const std::set<std::string>& allowed = window_options.at(arguments[0]);
-    WindowOptions options;
-    for (std::size_t i = 1; i < arguments.size(); i += 2) {
-        const std::string& key = arguments[i];
-        if (key.compare(0, 2, "--") != 0 || !allowed.count(key.substr(2)))
-            throw Error("unknown option " + key + " for " + arguments[0]);
-        if (options.count(key.substr(2)))
-            throw Error("option " + key + " given twice");
-        if (i + 1 >= arguments.size())
-            throw Error("option " + key + " needs a value");
-        options[key.substr(2)] = arguments[i + 1];
-    }
+    const WindowOptions options = parse_options(arguments, allowed);
     for (const std::string& key : allowed)
         if (!options.count(key) && !window_optional.count(key))
             throw Error("missing option --" + key);

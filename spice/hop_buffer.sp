@@ -4,20 +4,20 @@
 
 * Input inverter, 6 fins a side
 * Its gates are the whole load on sout, which must stay small and fixed because the band sets the rest of it.
-Ninputn first in vss vss nmos_lvt l=20n nfin=6 delvtrand={mc*agauss(0,0.02/sqrt(6),1)}
-Ninputp first in vdd vdd pmos_lvt l=20n nfin=6 delvtrand={mc*agauss(0,0.02/sqrt(6),1)}
+Ninputn first in vss vss nmos_lvt l=20n nfin=6 delvtrand={mc*agauss(0,0.02/sqrt(6),1)} $ fixed load on sout, taper of 2 to 2.7 from here on
+Ninputp first in vdd vdd pmos_lvt l=20n nfin=6 delvtrand={mc*agauss(0,0.02/sqrt(6),1)} $ same as inputn
 
 * Taper
-Nsecondn second first vss vss nmos_lvt l=20n nfin=12 delvtrand={mc*agauss(0,0.02/sqrt(12),1)}
-Nsecondp second first vdd vdd pmos_lvt l=20n nfin=16 delvtrand={mc*agauss(0,0.02/sqrt(16),1)}
-Nthirdn third second vss vss nmos_lvt l=20n nfin=32 delvtrand={mc*agauss(0,0.02/sqrt(32),1)}
-Nthirdp third second vdd vdd pmos_lvt l=20n nfin=40 delvtrand={mc*agauss(0,0.02/sqrt(40),1)}
+Nsecondn second first vss vss nmos_lvt l=20n nfin=12 delvtrand={mc*agauss(0,0.02/sqrt(12),1)} $ twice the input stage
+Nsecondp second first vdd vdd pmos_lvt l=20n nfin=16 delvtrand={mc*agauss(0,0.02/sqrt(16),1)} $ wider pmos evens rise and fall
+Nthirdn third second vss vss nmos_lvt l=20n nfin=32 delvtrand={mc*agauss(0,0.02/sqrt(32),1)} $ about 2.7 times the second stage
+Nthirdp third second vdd vdd pmos_lvt l=20n nfin=40 delvtrand={mc*agauss(0,0.02/sqrt(40),1)} $ wider pmos evens rise and fall
 
 * Hop driver
 * Sized for the far end to rise in 26 ps at ss with every wire load doubled, and the PMOS made wider to even
 * the rise and fall there.
-Ndriven out third vss vss nmos_lvt l=20n nfin=80 delvtrand={mc*agauss(0,0.02/sqrt(80),1)}
-Ndrivep out third vdd vdd pmos_lvt l=20n nfin=104 delvtrand={mc*agauss(0,0.02/sqrt(104),1)}
+Ndriven out third vss vss nmos_lvt l=20n nfin=80 delvtrand={mc*agauss(0,0.02/sqrt(80),1)} $ 26 ps far-end fall at ss with wire loads doubled
+Ndrivep out third vdd vdd pmos_lvt l=20n nfin=104 delvtrand={mc*agauss(0,0.02/sqrt(104),1)} $ 30% wider evens the far-end rise and fall at ss
 
 * Wire loads
 Cfirst first vss {0.15f*wire_scale}
