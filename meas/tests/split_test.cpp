@@ -13,6 +13,7 @@
 
 #include <unistd.h>
 
+#include "check.hpp"
 #include "commands.hpp"
 
 namespace {
@@ -21,19 +22,8 @@ constexpr double ps = 1e-12;
 constexpr double period = 250 * ps;
 constexpr double vdd = 0.7;
 
-int passed = 0;
-int failed = 0;
 std::filesystem::path scratch;
 std::string cases = "tests/cases/meas";
-
-void check(const std::string& name, bool ok, const std::string& detail = "")
-{
-    (ok ? passed : failed)++;
-    std::cout << (ok ? "pass " : "FAIL ") << name;
-    if (!ok && !detail.empty())
-        std::cout << " (" << detail << ")";
-    std::cout << std::endl;
-}
 
 struct Result {
     int code;
@@ -459,6 +449,5 @@ int main(int argc, char** argv)
         }
     }
     std::filesystem::remove_all(scratch);
-    std::cout << passed << " passed, " << failed << " failed" << std::endl;
-    return failed == 0 ? 0 : 1;
+    return summary();
 }

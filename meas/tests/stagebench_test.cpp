@@ -14,6 +14,7 @@
 
 #include <unistd.h>
 
+#include "check.hpp"
 #include "commands.hpp"
 #include "stagebench.hpp"
 #include "table.hpp"
@@ -26,26 +27,8 @@ constexpr double ps = 1e-12;
 constexpr double period = 250 * ps;
 constexpr double vdd = 0.7;
 
-int passed = 0;
-int failed = 0;
 std::string cases;
 std::filesystem::path scratch;
-
-void check(const std::string& name, bool ok, const std::string& detail = "")
-{
-    (ok ? passed : failed)++;
-    std::cout << (ok ? "pass " : "FAIL ") << name;
-    if (!ok && !detail.empty())
-        std::cout << " (" << detail << ")";
-    std::cout << std::endl;
-}
-
-void check_near(const std::string& name, double value, double expected, double tolerance)
-{
-    std::ostringstream detail;
-    detail << "got " << value << ", expected " << expected;
-    check(name, std::abs(value - expected) <= tolerance, detail.str());
-}
 
 // Square wave with 10 ps ramps centred on its crossings, low before the first edge
 struct Signal {
@@ -350,6 +333,5 @@ int main(int argc, char** argv)
     }
 
     std::filesystem::remove_all(scratch);
-    std::cout << passed << " passed, " << failed << " failed" << std::endl;
-    return failed == 0 ? 0 : 1;
+    return summary();
 }

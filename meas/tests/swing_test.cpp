@@ -13,6 +13,7 @@
 
 #include <unistd.h>
 
+#include "check.hpp"
 #include "commands.hpp"
 
 namespace {
@@ -21,20 +22,9 @@ constexpr double ps = 1e-12;
 constexpr double vdd = 0.7;
 constexpr double half_period = 104 * ps;
 
-int passed = 0;
-int failed = 0;
 std::string cases;
 std::string tool;
 std::filesystem::path scratch;
-
-void check(const std::string& name, bool ok, const std::string& detail = "")
-{
-    (ok ? passed : failed)++;
-    std::cout << (ok ? "pass " : "FAIL ") << name;
-    if (!ok && !detail.empty())
-        std::cout << " (" << detail << ")";
-    std::cout << std::endl;
-}
 
 // One edge: full ramp time from one level to the next, and the level it ends at
 struct Step {
@@ -279,6 +269,5 @@ int main(int argc, char** argv)
     }
 
     std::filesystem::remove_all(scratch);
-    std::cout << passed << " passed, " << failed << " failed" << std::endl;
-    return failed == 0 ? 0 : 1;
+    return summary();
 }

@@ -8,6 +8,7 @@
 #include <string>
 #include <vector>
 
+#include "check.hpp"
 #include "commands.hpp"
 #include "window.hpp"
 
@@ -18,35 +19,6 @@ namespace {
 constexpr double ps = 1e-12;
 constexpr double vdd = 0.7;
 
-int passed = 0;
-int failed = 0;
-
-void check(const std::string& name, bool ok, const std::string& detail = "")
-{
-    (ok ? passed : failed)++;
-    std::cout << (ok ? "pass " : "FAIL ") << name;
-    if (!ok && !detail.empty())
-        std::cout << " (" << detail << ")";
-    std::cout << std::endl;
-}
-
-void check_near(const std::string& name, double value, double expected, double tolerance)
-{
-    std::ostringstream detail;
-    detail << "got " << value << ", expected " << expected;
-    check(name, std::abs(value - expected) <= tolerance, detail.str());
-}
-
-void check_throws(const std::string& name, const std::function<void()>& action)
-{
-    try {
-        action();
-    } catch (const Error&) {
-        check(name, true);
-        return;
-    }
-    check(name, false, "no error raised");
-}
 
 // Edges as (crossing time, rising), each a linear ramp of the given width
 struct Signal {
@@ -443,6 +415,5 @@ int main()
             check(std::string(name) + " group ran to its end", false, error.what());
         }
     }
-    std::cout << passed << " passed, " << failed << " failed" << std::endl;
-    return failed == 0 ? 0 : 1;
+    return summary();
 }
