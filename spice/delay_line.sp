@@ -156,18 +156,18 @@ Cwf4b f4b vss {0.15f*wire_scale}
 
 * Drive gate lines
 * A coarse line carries 32 fins a side, f4 22, f3 10, f2 4, f1 2 and f0 1.
-xdrvt1 t1b t1on t1off vdd vss line_driver fins=5 mc={mc}
-xdrvt2 t2b t2on t2off vdd vss line_driver fins=5 mc={mc}
-xdrvt3 t3b t3on t3off vdd vss line_driver fins=5 mc={mc}
-xdrvt4 t4b t4on t4off vdd vss line_driver fins=5 mc={mc}
-xdrvt5 t5b t5on t5off vdd vss line_driver fins=5 mc={mc}
-xdrvt6 t6b t6on t6off vdd vss line_driver fins=5 mc={mc}
-xdrvt7 t7b t7on t7off vdd vss line_driver fins=5 mc={mc}
-xdrvf4 f4b f4on f4off vdd vss line_driver fins=4 mc={mc}
-xdrvf3 f3b f3on f3off vdd vss line_driver fins=2 mc={mc}
-xdrvf2 f2b f2on f2off vdd vss line_driver fins=1 mc={mc}
-xdrvf1 f1b f1on f1off vdd vss line_driver fins=1 mc={mc}
-xdrvf0 f0b f0on f0off vdd vss line_driver fins=1 mc={mc}
+xdrvt1 t1b t1on t1off vdd vss line_driver fins=5 mc={mc} $ 32 switch fins, one driver fin for six
+xdrvt2 t2b t2on t2off vdd vss line_driver fins=5 mc={mc} $ same as drvt1
+xdrvt3 t3b t3on t3off vdd vss line_driver fins=5 mc={mc} $ same as drvt1
+xdrvt4 t4b t4on t4off vdd vss line_driver fins=5 mc={mc} $ same as drvt1
+xdrvt5 t5b t5on t5off vdd vss line_driver fins=5 mc={mc} $ same as drvt1
+xdrvt6 t6b t6on t6off vdd vss line_driver fins=5 mc={mc} $ same as drvt1
+xdrvt7 t7b t7on t7off vdd vss line_driver fins=5 mc={mc} $ same as drvt1
+xdrvf4 f4b f4on f4off vdd vss line_driver fins=4 mc={mc} $ 22 switch fins
+xdrvf3 f3b f3on f3off vdd vss line_driver fins=2 mc={mc} $ 10 switch fins
+xdrvf2 f2b f2on f2off vdd vss line_driver fins=1 mc={mc} $ 4 switch fins
+xdrvf1 f1b f1on f1off vdd vss line_driver fins=1 mc={mc} $ 2 switch fins
+xdrvf0 f0b f0on f0off vdd vss line_driver fins=1 mc={mc} $ 1 switch fin
 
 * Small fine bits
 * f2 sits on n2 and n3 and f1 on n4 and n5, so each sees one rising and one falling node. The trims of 0 to 4.5%

@@ -66,3 +66,17 @@ Finding T10 is closed by the window that follows D and the hop buffer: at ss the
 pk-pk, with a slope of 0.30, against 3.79 ps and 0.56 before. The duty row failed at ss before because the old hop
 buffer skewed the duty by 3.3 %. With the new buffer it reads 2.71 % at ss, but the far-end duty sits 0.8 to 1.3 %
 above 50 % at every corner, which leaves little room under the 3 % row.
+
+## Waveforms read
+
+One waveform of each bench was plotted and read: the chain's reference and settling runs at tt, the cold start at
+ss, the jitter, ripple and duty runs at ss, and the window bench's g(s) sweep at tt. Every stage input, sout and hop
+far end swings to both rails with clean single edges, and the chain settles through the early step without a runt,
+except in the cold start. There the trim bench's source, a 16-fin inverter into hop 0, swings the stage input only
+from 0.01 to 0.62 V with edges of about 70 ps at ss and 4.81 GHz.
+
+The trim bench was then run by hand at tt, ss and ff with the real hop buffer as its source. It read
+decisions_to_lock 18 at tt and ss and 16 at ff, with no wrong decision, against the 16 of trim_closure. Each run
+started four steps below the null found with the stage benches' source, so a different source moves either the
+null or the number of alternations before lock. The cause is not found, the bench keeps its inverter source for now,
+and the item stands on the pending list.
