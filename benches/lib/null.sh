@@ -6,6 +6,7 @@
 null_cycles=10
 null_measured=3
 null_probes=8
+null_step_ps=2
 null_cell_units=${CELL_UNITS:-24}
 
 # Split units of load into a band and a fine code
@@ -18,11 +19,12 @@ null_code() {
 }
 
 # Run one probe and print "kept e d_fall tauc"
+# A probe takes 2 ps steps, which read e within 0.1 ps of 1.25 ps steps at tt in half the CPU, well inside a unit.
 null_probe() {
   local period=$1 units=$2 band fine stop figures
   read -r band fine < <(null_code "$units")
   stop=$((100 + null_cycles * period))
-  stage_run "null_u$units" "$stop" "$run_dir/null_source.inc" band="$band" fine="$fine" light_load=1 || return 1
+  stage_run "null_u$units" "$stop" "$run_dir/null_source.inc" band="$band" fine="$fine" light_load=1 step="$null_step_ps" || return 1
   figures=$("$meas" probe --table "$run_dir/null_u$units/stage.dat" --vdd "$vdd" --period-ps "$period" \
     --sout 'v(xs1.sout)' --win 'v(xs1.win)' --winc 'v(xs1.winc)' --stop-ps "$stop" --cycles "$null_measured") || return 1
   awk '/^probe_kept/ { kept = $3 } /^probe_e_ps/ { e = $3 } /^probe_d_fall_ps/ { d = $3 } /^probe_tauc_ps/ { c = $3 }

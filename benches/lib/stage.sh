@@ -40,17 +40,17 @@ stage_source() {
 }
 
 # Run the stage in its own folder
-# Usage: stage_run NAME STOP_PS SOURCE_FILE band=B fine=F [mc=1 seed=S ripple_mv=M ripple_deg=P light_load=1]
+# Usage: stage_run NAME STOP_PS SOURCE_FILE band=B fine=F [mc=1 seed=S ripple_mv=M ripple_deg=P light_load=1 step=PS]
 # Every run starts from zero (uic), because div8 has no DC solution with its clock held low.
 stage_run() {
   local name=$1 stop=$2 source=$3 folder=$run_dir/$1 pair key value
   shift 3
-  local band="" fine="" mc=0 seed="" ripple_mv=0 ripple_deg=0 light_load=0
+  local band="" fine="" mc=0 seed="" ripple_mv=0 ripple_deg=0 light_load=0 step=$stage_step_ps
   for pair in "$@"; do
     key=${pair%%=*}
     value=${pair#*=}
     case $key in
-      band | fine | mc | seed | ripple_mv | ripple_deg | light_load) printf -v "$key" '%s' "$value" ;;
+      band | fine | mc | seed | ripple_mv | ripple_deg | light_load | step) printf -v "$key" '%s' "$value" ;;
       *) echo "stage_run: unknown setting $pair" >&2; return 2 ;;
     esac
   done
@@ -73,7 +73,7 @@ stage_run() {
     echo ".param mc=$mc light_load=$light_load"
     echo ".param ripple_amplitude=$(awk -v m="$ripple_mv" 'BEGIN { print m / 2000 }') ripple_frequency=500meg ripple_phase=$ripple_deg"
     cat "$source"
-    echo ".tran ${stage_step_ps}p ${stop}p 0 ${stage_step_ps}p uic"
+    echo ".tran ${step}p ${stop}p 0 ${step}p uic"
   } > "$folder/run.inc"
   cp "$root/benches/stage_bench.sp" "$folder/stage_bench.sp"
 
