@@ -1,7 +1,8 @@
 # Datasheet plots
 #
-# Writes doc/plots/tuning.png and doc/plots/lock.png from the run folders of the chain bench, one folder per corner
-# (for example build/signoff/crasurf/spec/chain after signoff run). Crossing times come from crasurf-meas edges.
+# Writes doc/plots/tuning.png and doc/plots/lock.png from the bench folders of a sign-off run
+# (build/signoff/crasurf/spec after signoff run): the window bench's line table at each corner and the chain bench's
+# settling run at tt. Crossing times come from crasurf-meas edges.
 import subprocess
 import sys
 from pathlib import Path
@@ -12,7 +13,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
 CELL_UNITS = 24
-runs = Path(sys.argv[1] if len(sys.argv) > 1 else "build/signoff/crasurf/spec/chain")
+runs = Path(sys.argv[1] if len(sys.argv) > 1 else "build/signoff/crasurf/spec")
 meas = Path(sys.argv[2] if len(sys.argv) > 2 else "build/bin/crasurf-meas")
 out = Path(__file__).parent
 
@@ -37,7 +38,7 @@ def edges(table, signal, vdd):
 print("plot: tuning curves")
 figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
 for corner, colour in (("tt", "black"), ("ss", "tab:blue"), ("ff", "tab:red")):
-    path = runs / corner / "line" / "line_codes.dat"
+    path = runs / "window" / corner / "line_codes.dat"
     if not path.exists():
         sys.exit(f"plot: {path} is missing")
     codes = read_codes(path)
@@ -47,7 +48,7 @@ for corner, colour in (("tt", "black"), ("ss", "tab:blue"), ("ff", "tab:red")):
                   label=corner if band == 0 else None)
 axes.set_xlabel("code in load units (band x 24 + fine)")
 axes.set_ylabel("D, falling edge (ps)")
-axes.set_title("Delay line D against code (schematic, chain bench characterisation)")
+axes.set_title("D against code (schematic, window bench: band ends, whole 4 GHz band)")
 axes.title.set_fontsize(9)
 axes.grid(True, alpha=0.3)
 axes.legend()
@@ -56,7 +57,7 @@ figure.savefig(out / "tuning.png")
 
 # Plot the hop phases through the two source steps at tt
 print("plot: lock transient at tt")
-table = runs / "tt" / "chain_settle.dat"
+table = runs / "chain" / "tt" / "chain_settle.dat"
 if not table.exists():
     sys.exit(f"plot: {table} is missing")
 vdd = 0.70
