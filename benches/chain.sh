@@ -8,6 +8,9 @@ fit_cycles=14
 settle_cycles=110
 lead_cycles=0
 reference_cycles=10
+# Time steps of the fit and reference runs, 200 a cycle at 4 GHz
+fit_step_ps=1.25
+reference_step_ps=1.25
 step_ps=$(awk -v t="$period_ps" 'BEGIN { printf "%.3f", 0.3 * t / 2 }')
 calc() { awk "BEGIN { printf \"%.6g\", $1 }"; }
 echo "chain: corner $corner, period $period_ps ps, steps of +-$step_ps ps, run folder $run_dir"
@@ -64,7 +67,7 @@ common_params() {
 fit_stop=$((100 + fit_cycles * period_ps))
 {
   common_params "$SIGNOFF_NETLIST"
-  echo ".param fit_stop=${fit_stop}p"
+  echo ".param fit_stop=${fit_stop}p fit_step=${fit_step_ps}p"
   source_edges $((fit_cycles + 1)) 0 0
 } > "$run_dir/chain_fit.inc"
 cp "$root/benches/chain_fit.sp" "$run_dir/"
@@ -126,6 +129,28 @@ for name in surf_inv bbpd hop_buffer; do
 done
 cat "$root/spice/behavioural/delay_line.sp" "$root/spice/behavioural/div8.sp" >> "$settle_netlist"
 
+# Leave the detector's hold latch out of the settling run
+# Nothing there reads late, and the latch hangs on the comparator only through the buffer gates at ia and ib. It took
+# a third of the run's CPU, and leaving it out moved no hop phase by more than 0.02 ps at tt.
+awk -v latch='late lateb sp1 sp3 sn1 sn3' -v feed='ia ib sample_en vdd vss' '
+  BEGIN { split(latch, names); for (i in names) net[names[i]] = 1; split(feed, names); for (i in names) input[names[i]] = 1 }
+  tolower($1) == ".subckt" { inside = tolower($2) == "bbpd" }
+  inside && tolower($1) !~ /^\.(subckt|ends)/ && $1 !~ /^\*/ {
+    terminals = tolower(substr($1, 1, 1)) == "n" ? 4 : 2
+    hit = 0
+    for (i = 2; i <= terminals + 1; i++) hit += net[$i] ? 1 : 0
+    if (hit) {
+      for (i = 2; i <= terminals + 1; i++) if (!net[$i] && !input[$i]) {
+        print "chain: the hold latch device " $1 " of bbpd reaches " $i ", so it cannot be left out" > "/dev/stderr"; bad = 1
+      }
+      dropped++
+      next
+    }
+  }
+  { print }
+  END { if (bad || !dropped) { if (!bad) print "chain: bbpd has no hold latch on late to leave out" > "/dev/stderr"; exit 1 } }
+' "$settle_netlist" > "$settle_netlist.tmp" && mv "$settle_netlist.tmp" "$settle_netlist" || exit 1
+
 # Write the settling run
 settle_stop=$((100 + settle_cycles * period_ps + period_ps / 2))
 {
@@ -169,6 +194,7 @@ reference_stop=$(calc "($lead_cycles + $reference_cycles + 0.75) * $period_ps")
   echo ".include $root/spice/surf_chain.sp"
   echo ".include reference_start.inc"
   echo ".param reference_stop=${reference_stop}p"
+  echo ".param reference_step=${reference_step_ps}p"
   source_edges $((fit_cycles + lead_cycles + reference_cycles + 3)) 0 "$start_ps"
 } > "$run_dir/chain_reference.inc"
 cp "$root/benches/chain_reference.sp" "$run_dir/"

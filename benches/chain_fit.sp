@@ -36,7 +36,7 @@ xhop1 out1 hop1 hop_wire
 xnext hop1 0 next vnx 0 surf_inv
 
 * Start from zero, because div8 has no DC solution with its clock held
-.tran 1p {fit_stop} 0 1p uic
+.tran {fit_step} {fit_stop} 0 {fit_step} uic
 .control
 set wr_singlescale
 set wr_vecnames

@@ -25,7 +25,7 @@ xchain hop0 hop4 k0 k1 k2 k3 k4 k5 k6 k7 k0 k1 k2 k3 k4 k5 k6 k7 k0 k1 k2 k3 k4 
 xreceiver hop4 0 rxout vrx 0 surf_inv
 
 * Start from the locked state in chain_reference.inc, solved as an operating point with every stage node held
-.tran 1p {reference_stop} 0 1p
+.tran {reference_step} {reference_stop} 0 {reference_step}
 .control
 set wr_singlescale
 set wr_vecnames

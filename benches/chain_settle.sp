@@ -24,6 +24,7 @@ xchain hop0 hop4 k0 k1 k2 k3 k4 k5 k6 k7 k0 k1 k2 k3 k4 k5 k6 k7 k0 k1 k2 k3 k4 
 * Receiver, a next stage's input
 xreceiver hop4 0 rxout vrx 0 surf_inv
 
+* Keep 1 ps steps, because the stand-ins' delays follow the step. At 2 ps every hop came 4.5 to 11.4 ps later.
 .tran 1p {settle_stop} 0 1p uic
 .control
 set wr_singlescale
@@ -32,7 +33,6 @@ run
 wrdata chain_settle.dat v(src) v(hop0) v(xchain.hop1) v(xchain.hop2) v(xchain.hop3) v(hop4)
 + v(xchain.xs1.sout) v(xchain.xs2.sout) v(xchain.xs3.sout) v(xchain.xs4.sout)
 + v(xchain.xs1.winc) v(xchain.xs2.winc) v(xchain.xs3.winc) v(xchain.xs4.winc)
-+ v(late1) v(late2) v(late3) v(late4)
 + v(xchain.xs1.sample_en) v(xchain.xs2.sample_en) v(xchain.xs3.sample_en) v(xchain.xs4.sample_en)
 + i(vchain)
 .endc

@@ -9,6 +9,7 @@ period=${PERIOD_PS:-250}
 cold=${COLD:-0}
 cell_units=${CELL_UNITS:-24}
 release_ps=1000
+step_ps=1.25
 decision_budget=${DECISIONS:-30}
 meas=${CRASURF_MEAS:-$root/build/bin/crasurf-meas}
 [[ "$period" =~ ^[0-9]+$ ]] || { echo "trim: PERIOD_PS must be a whole number of ps" >&2; exit 2; }
@@ -66,7 +67,7 @@ stop_ps=$((release_ps + (6 + search_cycles + decision_budget) * 8 * period))
 sed -e "s|@HEADER@|$SIGNOFF_HEADER|" -e "s|@NETLIST@|$SIGNOFF_NETLIST|" -e "s|@HOP_WIRE@|$root/spice/hop_wire.sp|" \
     -e "s|@STAGE@|$stage|" -e "s|@VVP@|$run_dir/ctrl.vvp|" -e "s|@PERIOD@|$period|" \
     -e "s|@HIGH@|$((period / 2 - 15))|" -e "s|@RELEASE@|$release_ps|" -e "s|@RELEASE_END@|$((release_ps + 10))|" \
-    -e "s|@HALF_VDD@|$(awk -v v="$vdd" 'BEGIN { print v / 2 }')|" -e "s|@STOP@|$stop_ps|" \
+    -e "s|@HALF_VDD@|$(awk -v v="$vdd" 'BEGIN { print v / 2 }')|" -e "s|@STOP@|$stop_ps|" -e "s|@STEP@|$step_ps|g" \
     "$root/benches/trim_deck.sp" > "$run_dir/trim.sp"
 
 echo "trim: running $((stop_ps / 1000)) ns at $((1000000 / period)) MHz"

@@ -59,7 +59,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 stop when v(locked) > @HALF_VDD@
-tran 1p @STOP@p 0 1p uic
+tran @STEP@p @STOP@p 0 @STEP@p uic
 wrdata trim.dat v(in) v(xs1.sout) v(xs1.winc) v(late) v(xs1.sample_en) v(clk_logic) v(locked)
 .endc
 .end
