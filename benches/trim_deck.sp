@@ -26,27 +26,9 @@ xs1 in out c0 c1 c2 f0 f1 f2 f3 f4 late clk_logic vdd 0 surf_stage
 xhop1 out next hop_wire
 
 * Next stage's input as the load
-* Its window comes from six plain 2-fin inverters loaded with 2 fF each, sized to sit near D at the null, instead
-* of a second delay line, which would double the run time.
-xload next load_win load_out vdd 0 surf_inv
-Nload1n load1 load_out 0 0 nmos_lvt l=20n nfin=2 $ line stage size
-Nload1p load1 load_out vdd vdd pmos_lvt l=20n nfin=2 $ line stage size
-Cload1 load1 0 {2f*cscale}
-Nload2n load2 load1 0 0 nmos_lvt l=20n nfin=2 $ line stage size
-Nload2p load2 load1 vdd vdd pmos_lvt l=20n nfin=2 $ line stage size
-Cload2 load2 0 {2f*cscale}
-Nload3n load3 load2 0 0 nmos_lvt l=20n nfin=2 $ line stage size
-Nload3p load3 load2 vdd vdd pmos_lvt l=20n nfin=2 $ line stage size
-Cload3 load3 0 {2f*cscale}
-Nload4n load4 load3 0 0 nmos_lvt l=20n nfin=2 $ line stage size
-Nload4p load4 load3 vdd vdd pmos_lvt l=20n nfin=2 $ line stage size
-Cload4 load4 0 {2f*cscale}
-Nload5n load5 load4 0 0 nmos_lvt l=20n nfin=2 $ line stage size
-Nload5p load5 load4 vdd vdd pmos_lvt l=20n nfin=2 $ line stage size
-Cload5 load5 0 {2f*cscale}
-Nload6n load_win load5 0 0 nmos_lvt l=20n nfin=2 $ line stage size
-Nload6p load_win load5 vdd vdd pmos_lvt l=20n nfin=2 $ line stage size
-Cload6 load_win 0 {2f*cscale}
+* Its window is its own output, as in the null probes. The stage's detector error read the same within 0.001 ps at
+* every code at tt with a window from six loaded inverters.
+xload next load_out load_out vdd 0 surf_inv
 
 * Controller
 aclock [clk_logic late reset] [clock_d late_d reset_d] to_logic
