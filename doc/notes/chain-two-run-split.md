@@ -14,7 +14,7 @@ Each run is at the bench's own corner and at the code that the code pick gives, 
 |---|---|---|
 | characterisation and code pick | line (band ends) and detector benches | band and fine |
 | fit run, 14 cycles | one stage behind hop 0, hop 1 loaded by a surf_inv input | the stand-ins' parameters and the start state |
-| settling run, 110 cycles, ±0.3·T/2 steps at cycles 10 and 60 | surf_inv, bbpd, hop buffers, hop wires | settle_cycles |
+| settling run, 110 cycles, ±0.3·T/2 steps at cycles 10 and 60 | surf_inv, bbpd less its hold latch, hop buffers, hop wires | settle_cycles |
 | reference run, 10 cycles, no step | every block (spice/surf_chain.sp) | hops_locked, static_error_ps, power_mw |
 
 The fit stage copies spice/surf_stage.sp, instance names included, with a 0 V ammeter in front of the line's input
@@ -26,6 +26,13 @@ one, the 20 to 80% time of sample_en and its charge. The bench writes these as t
 spice/behavioural/delay_line.sp and div8.sp, and puts the measured charge over vdd on each stand-in's input as a
 capacitor. Because the charge is measured at the held code, the line's band-switched load on sout is included at
 every corner. No value is set by hand for a corner.
+
+The fit and reference runs take 1.25 ps steps, 200 a cycle. The settling run keeps 1 ps steps, because the
+stand-ins' delays follow the step (at 2 ps every hop came 4.5 to 11.4 ps later at tt and settle_cycles read 10). It
+also leaves out the detector's hold latch, the twelve devices and six wire loads on late, lateb, sp1, sp3, sn1 and sn3,
+because nothing in that run reads late and the latch hangs on the comparator only through the buffer gates at ia and
+ib. The bench fails if a latch device reaches any other net. At tt the latch took 68 of the run's 214 CPU seconds,
+and leaving it out moved no hop phase by more than 0.02 ps.
 
 In the settling run each step's segment starts a quarter period before the first stepped rising crossing at src,
 which is taken from the run itself. A fixed time would put the last late source edge before the early step into the
@@ -115,3 +122,23 @@ The behavioural line and divider of the settling run are the only ideal elements
 signed-off figure, as the specification's two-run split allows. The fit run's 0 V ammeters measure current and
 neither delay nor amplify. The reference run and the step check are transistors from the source's hop driver to the
 receiver's input.
+
+## CPU time
+
+The hold latch left out of the settling run and the 1.25 ps steps of the fit and reference runs cut the bench by
+about a fifth. The table gives each figure before and after, and the bench's own `# cpu_seconds`, from runs of
+`CORNER=... bash benches/chain.sh` by hand (schematic, current blocks) with other runs sharing the machine. The
+figures before at ss, ff and with doubled wire loads are those of the last sign-off run, whose CPU was taken with
+every bench sharing eight cores. Each run picked the same code before and after.
+
+| corner | hops_locked | settle_cycles | static_error_ps | power_mw | CPU before | CPU after |
+|---|---|---|---|---|---|---|
+| tt | 4, 4 | 11, 11 | 0.356, 0.346 | 0.7200, 0.7202 | 375 s | 304 s |
+| ss | 4, 4 | 11, 11 | 1.437, 1.421 | 0.6242, 0.6243 | 619 s in sign-off | 311 s |
+| ff | 4, 4 | 11, 11 | 0.344, 0.323 | 0.8820, 0.8829 | 679 s in sign-off | 369 s |
+| tt, wire loads doubled | 4, 4 | 11, 11 | −0.408, −0.423 | 0.9863, 0.9864 | 469 s in sign-off | 381 s |
+
+At tt after the cut, the null search took 37 s, the fit run 22 s, and the settling and reference runs with their
+measurements 245 s. The reference run alone at 1.25 ps steps read static_error_ps 0.352 and power_mw 0.7202 from the
+same start, so the fit run's step moved the error by the other 0.006 ps. Every move is under 0.03 ps against the 4 ps
+limit and under 0.2 % in power.

@@ -1,0 +1,62 @@
+# Trim bench start and run time
+
+The trim bench (`benches/trim.sh`) closes one transistor stage through surf_ctrl in Icarus. It finds the null code
+with the stage benches' null search, whose probes drive hop 0 from a hop buffer, and compiles the logic with a warm
+start four fine codes below that code. The logic acts on the second decision of each pair and locks on the fourth
+reversal of its step direction. From a start n steps below the first code that reads early it therefore takes
+2(n + 4) decisions, and trim_closure allows 16, which is n = 4.
+
+## Run length and time step
+
+The run stops when locked rises. The logic's reset synchroniser, the PRESET write and the CTRL write with restart
+put the first acquisition decision at the sixth logic clock, 12 ns into the run, and 16 decisions of eight cycles
+each bring the lock to 42 ns. That length is set by the logic and its register interface, so the bench cannot
+shorten it. The budget of 30 decisions (73 ns) is reached only in a run that fails.
+
+The run takes 1.25 ps steps, 200 a cycle. Against 1 ps steps at tt, every decision and the lock were the same and
+the mean error at each code moved by 0.02 ps at most. The next stage's input takes its window from its own output,
+as in the null probes, and not from six loaded inverters. With either load the error at every code agreed within
+0.001 ps at tt, and the decisions were the same.
+
+The table gives the bench's own `# cpu_seconds` for runs by hand (`CORNER=tt bash benches/trim.sh`, schematic),
+with other runs sharing the machine. Every run read decisions_to_lock 16 and wrong_decisions 0.
+
+| trim bench | tt | ss | ff |
+|---|---|---|---|
+| 1 ps steps, six-inverter window | 445 s | | |
+| 1.25 ps steps, light load | 357 s | 367 s | 421 s |
+
+About 40 to 60 s of each is the null search and the rest the 42 ns run. The run's length is fixed by the logic and its step
+by the error it resolves, so the bench stays over 300 s a corner unless the logic reaches acquisition sooner after
+reset.
+
+## Source and start
+
+The deck drives hop 0 from a 16-fin inverter. With the real hop buffer as the source the bench reads 18 decisions
+at tt, and the cause is the start, not the number of reversals. The runs below are by hand at tt with 1 ps steps,
+the null search having given band 1 fine 21 (e = +0.24 ps there and −2.74 ps at fine 23). The error is the mean of
+sout less winc over the four cycles before the decision that acts at each code.
+
+| band 1 fine code | 17 | 18 | 19 | 20 | 21 | 22 |
+|---|---|---|---|---|---|---|
+| e with the 16-fin inverter (ps) | 4.50 | 3.09 | 1.67 | 0.34 | −1.20 | |
+| e with the hop buffer (ps) | 6.10 | 4.58 | 3.08 | 1.71 | 0.22 | −1.27 |
+
+| source | start | steps up to the first early code | reversals | decisions_to_lock | wrong_decisions | lock at |
+|---|---|---|---|---|---|---|
+| 16-fin inverter | fine 17 | 4 | 4 | 16 | 0 | fine 21 |
+| hop buffer | fine 17 | 5 | 4 | 18 | 0 | fine 22 |
+| hop buffer | fine 18 | 4 | 4 | 16 | 0 | fine 22 |
+
+The inverter's slow edge lowers e by 1.4 to 1.6 ps at every code, which moves the stage's null from fine 21.15 (the
+null search reads 21.16) down to fine 20.2. The inverter bench therefore starts 3.2 steps below its own stage's null,
+and its 16 decisions come from that shorter distance. With the hop buffer the stage's null is where the null search
+puts it, fine 17 is 4.15 steps below it, and the logic needs a fifth step up to pass it before the first reversal.
+The logic takes exactly four reversals with either source.
+
+The start rule itself is sound, because fine 17 is the code nearest four steps below the null. A start four steps
+below the first code that reads early (fine 18 here) reads 16, but it lies 3.15 steps from the null, so it would
+ease the row. With the real source the row holds only if its start is defined that way or if the logic locks in 16
+decisions from more than four steps off the null, which is a change to rtl/surf_ctrl.sv. Neither is made here, and
+the bench keeps its inverter source until one is chosen. Note that its 16 at tt comes from a start closer than four
+steps to the null, because of that source.
