@@ -18,17 +18,17 @@ the mean error at each code moved by 0.02 ps at most. The next stage's input tak
 as in the null probes, and not from six loaded inverters. With either load the error at every code agreed within
 0.001 ps at tt, and the decisions were the same.
 
-The table gives the bench's own `# cpu_seconds` for runs by hand (`CORNER=tt bash benches/trim.sh`, schematic),
-with other runs sharing the machine. Every run read decisions_to_lock 16 and wrong_decisions 0.
+The table gives the bench's own `# cpu_seconds` for runs by hand (`CORNER=tt bash benches/trim.sh` and the same at
+ss and ff, schematic), with other runs sharing the machine. Every run read decisions_to_lock 16 and wrong_decisions 0.
 
 | trim bench | tt | ss | ff |
 |---|---|---|---|
 | 1 ps steps, six-inverter window | 445 s | | |
 | 1.25 ps steps, light load | 357 s | 367 s | 421 s |
 
-About 40 to 60 s of each is the null search and the rest the 42 ns run. The run's length is fixed by the logic and its step
-by the error it resolves, so the bench stays over 300 s a corner unless the logic reaches acquisition sooner after
-reset.
+About 40 to 60 s of each is the null search and the rest is the 42 ns run. The run's length is fixed by the logic
+and its step by the error it resolves, so the bench stays over 300 s a corner unless the logic reaches acquisition
+sooner after reset.
 
 ## Source and start
 
@@ -48,11 +48,12 @@ sout less winc over the four cycles before the decision that acts at each code.
 | hop buffer | fine 17 | 5 | 4 | 18 | 0 | fine 22 |
 | hop buffer | fine 18 | 4 | 4 | 16 | 0 | fine 22 |
 
-The inverter's slow edge lowers e by 1.4 to 1.6 ps at every code, which moves the stage's null from fine 21.15 (the
-null search reads 21.16) down to fine 20.2. The inverter bench therefore starts 3.2 steps below its own stage's null,
-and its 16 decisions come from that shorter distance. With the hop buffer the stage's null is where the null search
-puts it, fine 17 is 4.15 steps below it, and the logic needs a fifth step up to pass it before the first reversal.
-The logic takes exactly four reversals with either source.
+At the stage input the inverter's edges take 31 ps rising and 25 ps falling (20 to 80 %) at tt, against 7.4 ps
+from the hop buffer. The slower edge lowers e by 1.4 to 1.6 ps at every code, which moves the stage's null from
+fine 21.15 (the null search reads 21.16) down to fine 20.2. The inverter bench therefore starts 3.2 steps below its
+own stage's null, and its 16 decisions come from that shorter distance. With the hop buffer the stage's null is where
+the null search puts it, fine 17 is 4.15 steps below it, and the logic needs a fifth step up to pass it before the
+first reversal. The logic takes exactly four reversals with either source.
 
 The start rule itself is sound, because fine 17 is the code nearest four steps below the null. A start four steps
 below the first code that reads early (fine 18 here) reads 16, but it lies 3.15 steps from the null, so it would
