@@ -142,3 +142,16 @@ At tt after the cut, the null search took 37 s, the fit run 22 s, and the settli
 measurements 245 s. The reference run alone at 1.25 ps steps read static_error_ps 0.352 and power_mw 0.7202 from the
 same start, so the fit run's step moved the error by the other 0.006 ps. Every move is under 0.03 ps against the 4 ps
 limit and under 0.2 % in power.
+
+The settling run's figure does not converge with its time step. With the stand-ins of the tt run above, it read the
+figures below (`chain_settle.sp` run by hand with only the step changed, then `crasurf-meas settle` as in the bench).
+The transistor runs moved by 0.02 ps or less between 1 and 1.25 ps steps, so the stand-ins' slewing stages are the
+part that follows the step. The bench keeps 1 ps, which gives the figure of the sign-off runs and of the step check
+above, and the cause is open.
+
+| settling run step | 2 ps | 1 ps | 0.5 ps | 0.25 ps |
+|---|---|---|---|---|
+| settle_cycles (step 1, step 2) | 10 (9, 10) | 11 (11, 11) | 12 (11, 12) | 13 (13, 13) |
+| hop 4 delay against the source (ps) | −203.8 | −215.2 | −216.9 | −218.5 |
+| hop 4 excursion after step 2 (ps) | 29.2 | 30.8 | 33.4 | 36.9 |
+| CPU | 148 s | 146 s | 293 s | 448 s |
