@@ -147,11 +147,10 @@ The settling run's figure does not converge with its time step. With the stand-i
 figures below (`chain_settle.sp` run by hand with only the step changed, then `crasurf-meas settle` as in the bench).
 The transistor runs moved by 0.02 ps or less between 1 and 1.25 ps steps, so the stand-ins' slewing stages are the
 part that follows the step. The bench keeps 1 ps, which gives the figure of the sign-off runs and of the step check
-above, and the cause is open.
+above, and the cause is open. A 0.5 ps step would double the run's CPU (293 s against 146 s).
 
 | settling run step | 2 ps | 1 ps | 0.5 ps | 0.25 ps |
 |---|---|---|---|---|
 | settle_cycles (step 1, step 2) | 10 (9, 10) | 11 (11, 11) | 12 (11, 12) | 13 (13, 13) |
 | hop 4 delay against the source (ps) | −203.8 | −215.2 | −216.9 | −218.5 |
 | hop 4 excursion after step 2 (ps) | 29.2 | 30.8 | 33.4 | 36.9 |
-| CPU | 148 s | 146 s | 293 s | 448 s |
