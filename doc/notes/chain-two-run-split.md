@@ -126,16 +126,17 @@ receiver's input.
 ## CPU time
 
 The hold latch left out of the settling run and the 1.25 ps steps of the fit and reference runs cut the bench by
-about a fifth. The table gives each figure before and after, and the bench's own `# cpu_seconds`, from runs of
+15 to 20 %. The table gives each figure before and after, and the bench's own `# cpu_seconds`, from runs of
 `CORNER=... bash benches/chain.sh` by hand (schematic, current blocks) with other runs sharing the machine. The
-figures before at ss, ff and with doubled wire loads are those of the last sign-off run, whose CPU was taken with
-every bench sharing eight cores. Each run picked the same code before and after.
+figures and CPU before at ss and with doubled wire loads are those of the last sign-off run, which had every bench
+sharing eight cores. At ff the two versions ran side by side, and an earlier pair took 388 and 369 s. Each run
+picked the same code before and after.
 
 | corner | hops_locked | settle_cycles | static_error_ps | power_mw | CPU before | CPU after |
 |---|---|---|---|---|---|---|
 | tt | 4, 4 | 11, 11 | 0.356, 0.346 | 0.7200, 0.7202 | 375 s | 304 s |
 | ss | 4, 4 | 11, 11 | 1.437, 1.421 | 0.6242, 0.6243 | 619 s in sign-off | 311 s |
-| ff | 4, 4 | 11, 11 | 0.344, 0.323 | 0.8820, 0.8829 | 679 s in sign-off | 369 s |
+| ff | 4, 4 | 11, 11 | 0.344, 0.323 | 0.8820, 0.8829 | 425 s | 363 s |
 | tt, wire loads doubled | 4, 4 | 11, 11 | −0.408, −0.423 | 0.9863, 0.9864 | 469 s in sign-off | 381 s |
 
 At tt after the cut, the null search took 37 s, the fit run 22 s, and the settling and reference runs with their

@@ -19,12 +19,14 @@ as in the null probes, and not from six loaded inverters. With either load the e
 0.001 ps at tt, and the decisions were the same.
 
 The table gives the bench's own `# cpu_seconds` for runs by hand (`CORNER=tt bash benches/trim.sh` and the same at
-ss and ff, schematic), with other runs sharing the machine. Every run read decisions_to_lock 16 and wrong_decisions 0.
+ss and ff, schematic), with other runs sharing the machine. The two runs at ff overlapped, and a second run after the cut took 421 s. Every
+run read decisions_to_lock 16 and wrong_decisions 0. The step cut the rows of the run by a fifth at both corners, but
+at ff each step took more iterations, so the CPU fell by a tenth there.
 
 | trim bench | tt | ss | ff |
 |---|---|---|---|
-| 1 ps steps, six-inverter window | 445 s | | |
-| 1.25 ps steps, light load | 357 s | 367 s | 421 s |
+| 1 ps steps, six-inverter window | 445 s | | 470 s |
+| 1.25 ps steps, light load | 357 s | 367 s | 437 s |
 
 About 40 to 60 s of each is the null search and the rest is the 42 ns run. The run's length is fixed by the logic
 and its step by the error it resolves, so the bench stays over 300 s a corner unless the logic reaches acquisition
