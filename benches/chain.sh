@@ -135,6 +135,8 @@ cat "$root/spice/behavioural/delay_line.sp" "$root/spice/behavioural/div8.sp" >>
 awk -v latch='late lateb sp1 sp3 sn1 sn3' -v feed='ia ib sample_en vdd vss' '
   BEGIN { split(latch, names); for (i in names) net[names[i]] = 1; split(feed, names); for (i in names) input[names[i]] = 1 }
   tolower($1) == ".subckt" { inside = tolower($2) == "bbpd" }
+  /^\+/ && skipping { next }
+  { skipping = 0 }
   inside && tolower($1) !~ /^\.(subckt|ends)/ && $1 !~ /^\*/ {
     terminals = tolower(substr($1, 1, 1)) == "n" ? 4 : 2
     hit = 0
@@ -144,6 +146,7 @@ awk -v latch='late lateb sp1 sp3 sn1 sn3' -v feed='ia ib sample_en vdd vss' '
         print "chain: the hold latch device " $1 " of bbpd reaches " $i ", so it cannot be left out" > "/dev/stderr"; bad = 1
       }
       dropped++
+      skipping = 1
       next
     }
   }
