@@ -148,7 +148,9 @@ The settling run's figure does not converge with its time step. With the stand-i
 figures below (`chain_settle.sp` run by hand with only the step changed, then `crasurf-meas settle` as in the bench).
 The transistor runs moved by 0.02 ps or less between 1 and 1.25 ps steps, so the stand-ins' slewing stages are most
 likely the part that follows the step. The bench keeps 1 ps, which gives the figure of the sign-off runs and of the
-step check above, and the cause is open. A 0.5 ps step would double the run's CPU (293 s against 146 s).
+step check above, and the cause is open. Gear integration in place of trap read the same (11 at 1 ps and 12 at 0.5 ps, hop 4
+at −214.2 and −216.9 ps), so trapezoidal ringing is not the cause. A 0.5 ps step would double the run's CPU (293 s
+against 146 s).
 
 | settling run step | 2 ps | 1 ps | 0.5 ps | 0.25 ps |
 |---|---|---|---|---|
