@@ -19,9 +19,9 @@ as in the null probes, and not from six loaded inverters. With either load the e
 0.001 ps at tt, and the decisions were the same.
 
 The table gives the bench's own `# cpu_seconds` for runs by hand (`CORNER=tt bash benches/trim.sh` and the same at
-ss and ff, schematic), with other runs sharing the machine. The two runs at ff overlapped, and a second run after the cut took 421 s. Every
-run read decisions_to_lock 16 and wrong_decisions 0. The step cut the rows of the run by a fifth at both corners, but
-at ff each step cost about a tenth more, so the CPU fell by a tenth there.
+ss and ff, schematic), with other runs sharing the machine. The two runs at ff overlapped, and a second run after
+the cut took 421 s. Every run read decisions_to_lock 16 and wrong_decisions 0. The step cut the rows of the run by a
+fifth at tt and at ff, but at ff each step cost about a tenth more, so the CPU fell by a tenth there.
 
 | trim bench | tt | ss | ff |
 |---|---|---|---|
