@@ -9,7 +9,8 @@ set -e
 period=250
 seeds=20
 workers=4
-settle=4
+settle=1
+nominal_settle=4
 measured=8
 echo "duty: corner $corner, $seeds mismatch seeds in $workers workers, run folder $run_dir"
 
@@ -28,18 +29,22 @@ probe_duty=$("$meas" duty --table "$probe_table" --vdd "$vdd" --signal 'v(in)' -
 skew=$(awk -v d="$probe_duty" -v t="$period" 'BEGIN { printf "%.4f", (50 - d) / 100 * t }')
 echo "duty: stage input duty $probe_duty % with a 50% source, falling source edges moved by $skew ps"
 
-# Measure the far-end duty of one run over whole divider periods
-# Every seed starts from zero and settles for a few cycles, because its mismatch moves the operating point anyway.
-stop=$((100 + (settle + measured + 1) * period))
-stage_source $((settle + measured + 2)) "$period" 0 500 "$skew" > "$run_dir/duty_source.inc"
+# Measure the far-end duty of one run over one whole divider period after SETTLE cycles
+# A seed settles for one cycle, which moved error_3sigma_pct by less than 0.01 % from four cycles at every corner.
+# The nominal run settles for four, because its sout edge times are printed too. The window holds measured + 1 rising
+# edges, so measured whole cycles, and the run ends an eighth of a period after the latest that the last can cross.
+stage_source $((nominal_settle + measured + 2)) "$period" 0 500 "$skew" > "$run_dir/duty_source.inc"
 duty_of() {
-  local name=$1 from to
-  shift
-  stage_run "$name" "$stop" "$run_dir/duty_source.inc" band="$null_band" fine="$null_fine" "$@" || return 1
-  read -r from to < <(stage_window "$run_dir/$name/stage.dat" 'v(next)' $((100 + settle * period)) "$period" "$measured") \
+  local name=$1 cycles=$2 from to
+  shift 2
+  stage_run "$name" $((100 + (cycles + measured + 1) * period + period / 8)) "$run_dir/duty_source.inc" \
+    band="$null_band" fine="$null_fine" light_load=1 "$@" || return 1
+  read -r from to < <(stage_window "$run_dir/$name/stage.dat" 'v(next)' $((100 + cycles * period)) "$period" $((measured + 1))) \
     || { echo "duty: $name has no far-end edge after the settling cycles" >&2; return 1; }
   "$meas" duty --table "$run_dir/$name/stage.dat" --vdd "$vdd" --signal 'v(next)' --from-ns "$from" --to-ns "$to" \
     > "$run_dir/$name/duty.txt" || { echo "duty: duty of $name failed" >&2; return 1; }
+  grep -qx "# cycles = $measured" "$run_dir/$name/duty.txt" \
+    || { echo "duty: $name did not give $measured whole cycles" >&2; cat "$run_dir/$name/duty.txt" >&2; return 1; }
 }
 
 # Run the nominal stage and the seeds, each worker taking every fourth one
@@ -48,13 +53,13 @@ worker() {
   local first=$1 seed
   for ((seed = first; seed <= seeds; seed += workers)); do
     if (( seed == 0 )); then
-      duty_of nominal || return 1
+      duty_of nominal "$nominal_settle" || return 1
     else
-      duty_of "seed$seed" mc=1 seed="$seed" || return 1
+      duty_of "seed$seed" "$settle" mc=1 seed="$seed" || return 1
     fi
   done
 }
-echo "duty: running $((stop / 1000)) ns a seed at band $null_band fine $null_fine"
+echo "duty: running $(((100 + (settle + measured + 1) * period) / 1000)) ns a seed at band $null_band fine $null_fine"
 pids=()
 for ((first = 0; first < workers; first++)); do
   worker "$first" & pids+=($!)
@@ -72,12 +77,12 @@ for ((seed = 1; seed <= seeds; seed++)); do
   echo "$value" >> "$run_dir/duty_seeds.txt"
 done
 echo "# nominal duty_pct $(sed -n 's/^duty_pct = //p' "$run_dir/nominal/duty.txt")"
-read -r from to < <(stage_window "$run_dir/nominal/stage.dat" 'v(next)' $((100 + settle * period)) "$period" "$measured")
 for signal in 'v(in)' 'v(xs1.sout)'; do
-  read -r signal_from signal_to < <(stage_window "$run_dir/nominal/stage.dat" "$signal" $((100 + settle * period)) "$period" "$measured")
+  read -r signal_from signal_to < <(stage_window "$run_dir/nominal/stage.dat" "$signal" $((100 + nominal_settle * period)) "$period" $((measured + 1)))
   echo "# nominal $signal duty_pct $("$meas" duty --table "$run_dir/nominal/stage.dat" --vdd "$vdd" --signal "$signal" \
     --from-ns "$signal_from" --to-ns "$signal_to" | sed -n 's/^duty_pct = //p')"
 done
+read -r from to < <(stage_window "$run_dir/nominal/stage.dat" 'v(next)' $((100 + nominal_settle * period)) "$period" "$measured")
 stage_swing "$run_dir/nominal/stage.dat" "$from" "$to"
 
 "$meas" dutyspread --values "$run_dir/duty_seeds.txt"

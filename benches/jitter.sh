@@ -21,8 +21,8 @@ stop=$((100 + (settle + measured + 1) * period))
 stage_source $((settle + measured + 2)) "$period" "$jitter_pp" "$jitter_mhz" > "$run_dir/jitter_source.inc"
 stage_source $((settle + measured + 2)) "$period" > "$run_dir/clean_source.inc"
 echo "jitter: running $((stop / 1000)) ns at band $null_band fine $null_fine, with and without input jitter"
-stage_run jittered "$stop" "$run_dir/jitter_source.inc" band="$null_band" fine="$null_fine" & jittered=$!
-stage_run clean "$stop" "$run_dir/clean_source.inc" band="$null_band" fine="$null_fine" & clean=$!
+stage_run jittered "$stop" "$run_dir/jitter_source.inc" band="$null_band" fine="$null_fine" light_load=1 & jittered=$!
+stage_run clean "$stop" "$run_dir/clean_source.inc" band="$null_band" fine="$null_fine" light_load=1 & clean=$!
 wait $jittered || { wait $clean; exit 1; }
 wait $clean
 

@@ -8,6 +8,8 @@ null_measured=3
 null_probes=8
 null_step_ps=2
 null_cell_units=${CELL_UNITS:-24}
+null_e_per_d=1.19
+null_unit_share=0.029
 
 # Split units of load into a band and a fine code
 # The band changes at fine 28 going up, so every code keeps some fine range on both sides.
@@ -39,6 +41,7 @@ null_try() {
   echo "null: $units units ($(null_code "$units")): kept $kept, e $e ps, D $d ps, tau_c $tauc ps"
   if [ "$kept" = 1 ]; then
     error[$units]=$e
+    delay[$units]=$d
   elif [ -z "$lost" ] || (( units < lost )); then
     lost=$units
   fi
@@ -48,13 +51,21 @@ null_try() {
 # A code past the null by more than the window drops edges, so the search halves its way back below such a code.
 find_null() {
   local period=$1 count=0 low=0 high=$null_cell_units lost="" next best units
-  local -A error=()
+  local -A error=() delay=()
   stage_check || return 1
   stage_source $((null_cycles + 1)) "$period" > "$run_dir/null_source.inc" || return 1
 
-  # Start from all loads off and one coarse cell
+  # Start from all loads off
   null_try "$period" "$low" || return 1
   [ -n "${error[$low]:-}" ] || { echo "find_null: the stage lost an edge with all loads off" >&2; return 1; }
+
+  # Aim the second probe at the null that the first probe implies
+  # e falls about 1.19 ps for every ps of D, and one unit adds about 0.029 of the all-off D at every corner and wire
+  # load (0.026 to 0.032 at the nulls found), so the aim lands within a few units and the secant from 0 lands on it.
+  high=$(awk -v e="${error[$low]}" -v d="${delay[$low]}" -v k="$null_e_per_d" -v share="$null_unit_share" 'BEGIN {
+    u = int(e / (k * share * d) + 0.5)
+    print u < 1 ? 1 : (u > 199 ? 199 : u)
+  }')
   while null_try "$period" "$high" && [ -z "${error[$high]:-}" ]; do
     high=$(( (low + high) / 2 ))
     (( high > low && count < null_probes )) || { echo "find_null: no code above all loads off keeps every edge" >&2; return 1; }
