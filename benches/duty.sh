@@ -9,7 +9,7 @@ set -e
 period=250
 seeds=20
 workers=4
-settle=1
+settle=0
 nominal_settle=4
 measured=8
 echo "duty: corner $corner, $seeds mismatch seeds in $workers workers, run folder $run_dir"
@@ -30,16 +30,20 @@ skew=$(awk -v d="$probe_duty" -v t="$period" 'BEGIN { printf "%.4f", (50 - d) / 
 echo "duty: stage input duty $probe_duty % with a 50% source, falling source edges moved by $skew ps"
 
 # Measure the far-end duty of one run over one whole divider period after SETTLE cycles
-# A seed settles for one cycle, which moved error_3sigma_pct by less than 0.01 % from four cycles at every corner.
-# The nominal run settles for four, because its sout edge times are printed too. The window holds measured + 1 rising
-# edges, so measured whole cycles, and the run ends an eighth of a period after the latest that the last can cross.
+# A seed is measured from its first far-end edge after the first source edge, because the stage surfs from there.
+# That moved error_3sigma_pct by 0.016 % at most from four settling cycles (ss). The nominal run settles for four,
+# because its sout edge times are printed too. The window opens at the first far-end rising edge half a period after
+# the settling cycles, which leaves out the crossing that the start from zero makes near 50 ps, and holds measured + 1
+# rising edges, so measured whole cycles. The far end follows its source edge by 0.7 to 0.9 of a period, so the run
+# ends an eighth of a period after the last of them, and a run that misses it fails the cycle count.
 stage_source $((nominal_settle + measured + 2)) "$period" 0 500 "$skew" > "$run_dir/duty_source.inc"
 duty_of() {
   local name=$1 cycles=$2 from to
   shift 2
   stage_run "$name" $((100 + (cycles + measured + 1) * period + period / 8)) "$run_dir/duty_source.inc" \
     band="$null_band" fine="$null_fine" light_load=1 "$@" || return 1
-  read -r from to < <(stage_window "$run_dir/$name/stage.dat" 'v(next)' $((100 + cycles * period)) "$period" $((measured + 1))) \
+  read -r from to < <(stage_window "$run_dir/$name/stage.dat" 'v(next)' $((100 + cycles * period + period / 2)) "$period" \
+    $((measured + 1))) \
     || { echo "duty: $name has no far-end edge after the settling cycles" >&2; return 1; }
   "$meas" duty --table "$run_dir/$name/stage.dat" --vdd "$vdd" --signal 'v(next)' --from-ns "$from" --to-ns "$to" \
     > "$run_dir/$name/duty.txt" || { echo "duty: duty of $name failed" >&2; return 1; }
