@@ -27,8 +27,8 @@ xs1 in out c0 c1 c2 f0 f1 f2 f3 f4 late clk_logic vstage 0 surf_stage mc={mc}
 * Hop 1 and the next stage's input
 * With light_load = 0 the load's window comes from its own delay line at the same code, so it opens near the same D.
 * Every bench run sets light_load = 1, which leaves that line out and takes the window from the load's output, because
-* the window acts on the load's output and moved the far-end figures by at most 0.002 ps or 0.002 % at tt, while the
-* run took about 0.6 of the time. The far-end edge itself (hop1_rise_ps) reads about 0.05 ps slower.
+* that window acts on the load's output only. The jitter, ripple and duty figures moved by 0.004 ps or % at most, the
+* far-end edge (hop1_rise_ps) by 0.04 ps, and a run takes about 0.6 of the time.
 xhop1 out next hop_wire
 .if (light_load == 1)
 xload next load_out load_out vclean 0 surf_inv

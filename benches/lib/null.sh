@@ -61,7 +61,8 @@ find_null() {
 
   # Aim the second probe at the null that the first probe implies
   # e falls about 1.19 ps for every ps of D, and one unit adds about 0.029 of the all-off D at every corner and wire
-  # load (0.026 to 0.032 at the nulls found), so the aim lands within a few units and the secant from 0 lands on it.
+  # load (0.026 to 0.032 at the nulls found), so the aim lands within a few units of the null (9 short at ff) and the
+  # secant from 0 lands within a unit of it.
   high=$(awk -v e="${error[$low]}" -v d="${delay[$low]}" -v k="$null_e_per_d" -v share="$null_unit_share" 'BEGIN {
     u = int(e / (k * share * d) + 0.5)
     print u < 1 ? 1 : (u > 199 ? 199 : u)

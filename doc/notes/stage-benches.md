@@ -13,7 +13,11 @@ results. Each bench finds its own null code, so it runs unchanged when the block
 | hop 0 | hop_wire from the source buffer to the stage input (in) |
 | stage under test | surf_stage on its own supply source (vstage), code held by static sources, mc on its instance |
 | hop 1 | hop_wire from the stage output to the far end (next) |
-| load | the next stage's surf_inv, whose window comes from its own delay_line at the same code, on the clean supply |
+| load | the next stage's surf_inv on the clean supply, its window taken from its own output (light_load = 1) |
+
+Every run of the three benches uses the light load. The deck keeps the full load, whose window comes from its own
+delay_line at the same code (light_load = 0), so you can check the light load by hand. The load's window only acts
+on the load's own output, and the runs with and without its line gave the figures in the section on CPU time below.
 
 Runs use trap with KLU and a time step of at most 1.25 ps (200 steps a cycle), and start from zero with uic
 because div8 has no DC solution with its clock held low. stage_run writes a parameter file (run.inc) with the
@@ -24,25 +28,33 @@ called in one place, stage_swing in benches/lib/stage.sh, which says so when cra
 
 ## Null search
 
-find_null PERIOD_PS runs probes of 10 cycles at held codes and reads the last 3 rising sout edges with
-`crasurf-meas probe`, which gives e (sout rising less the nearest winc rising), D and τ_c, and reports a probe that
-lost or gained an edge. A code is counted in units of 24 × band + fine. The band changes at fine 28 going up, so a
-code keeps fine room on both sides, and a band hop is at equal load. The search probes 0 and 24 units, then steps
-to the secant root of the last two probes until that root is a code already probed, at most 6 probes. It keeps the
-probed code with the least |e| and fails when that e is more than one unit's change of e from zero. A code past the
-null by more than the window drops edges (ss with doubled wires drops them at 24 units), so a probe that loses an
-edge bounds the search from above, and the next probe halves the way back to the highest code that kept every
-edge. The search stops after 8 probes.
+find_null PERIOD_PS runs probes of 10 cycles at held codes, with the light load and 2 ps steps, and reads the last
+3 rising sout edges with `crasurf-meas probe`, which gives e (sout rising less the nearest winc rising), D and τ_c,
+and reports a probe that lost or gained an edge. A code is counted in units of 24 × band + fine. The band changes
+at fine 28 going up, so a code keeps fine room on both sides, and a band hop is at equal load.
 
-Probes leave the load's delay line out and take the load's window from its own output, because e does not reach
-that far. At tt, band 1 fine 18, e read −0.146 ps with and without the load's line, and the run took 30 s instead
-of 48 s (scratch runs by hand, schematic). The search took 4 probes at tt, 5 at ss and 6 at ff.
+The search probes 0 units first and aims its second probe at the null that this probe implies. e falls about
+1.19 ps for every ps of D, and one unit adds about 0.029 of the all-off D (0.026 to 0.032 at the nulls of every
+corner, with and without doubled wires), so the second probe goes to e / (1.19 × 0.029 × D) units, rounded. From
+there the search steps to the secant root of the last two probes until that root is a code already probed. It
+keeps the probed code with the least |e| and fails when that e is more than one unit's change of e from zero. A
+code far past the null drops edges, so a probe that loses an edge bounds the search from above, and the next probe
+halves the way back to the highest code that kept every edge. The search stops after 8 probes.
 
-| corner | null code | e at the null (ps) | D (ps) | τ_c (ps) |
-|---|---|---|---|---|
-| tt | band 1 fine 18 | −0.05 | 105.9 | 18.3 |
-| ss | band 0 fine 21 | −1.12 | 106.5 | 17.3 |
-| ff | band 2 fine 25 | 0.25 | 105.6 | 18.3 |
+The aimed probe lands within a few units, so the search takes 3 probes at every corner but ff. With a fixed second
+probe at 24 units it took 4 at tt, ss, ff and ff with doubled wires, and 3 at tt and ss with doubled wires. At ff
+the aim falls 9 units short (68 against 77), the secant from 0 lands one unit past the null, and the search takes
+4 probes as before. The codes below are the same as those of the fixed second probe, and every e is the same
+number, because the probe at a code does not depend on the probes before it.
+
+| corner | probes | null code | e at the null (ps) | D (ps) | τ_c (ps) |
+|---|---|---|---|---|---|
+| tt | 0, 44, 45 | band 1 fine 21 | 0.238 | 106.96 | 17.72 |
+| ss | 0, 25, 23 | band 0 fine 23 | 1.442 | 106.51 | 16.98 |
+| ff | 0, 68, 78, 77 | band 3 fine 5 | 0.100 | 106.89 | 17.67 |
+| tt, doubled wires | 0, 37, 34 | band 1 fine 10 | −0.370 | 107.08 | 18.40 |
+| ss, doubled wires | 0, 19, 16 | band 0 fine 16 | 0.455 | 105.84 | 19.11 |
+| ff, doubled wires | 0, 60, 62 | band 2 fine 14 | −0.477 | 107.80 | 17.42 |
 
 ## Figures
 
@@ -50,7 +62,7 @@ of 48 s (scratch runs by hand, schematic). The search took 4 probes at tt, 5 at 
 |---|---|---|
 | jitter | with and without 4 ps pk-pk input jitter, side by side, 27 cycles each | out_pp_ps and self_pp_ps: crasurf-meas grid at the far end of hop 1 over 16 cycles (two 500 MHz periods) after 10 settling cycles, fitted per polarity, worse kept |
 | ripple | without ripple and with 20 mV pk-pk at 500 MHz on vstage at 0° and 22.5°, 27 cycles each | added_pp_ps: crasurf-meas edgediff, the residual of the far-end edge time differences (ripple run less the clean run) over the same 16 cycles, worse polarity and worse phase kept |
-| duty | the nominal stage and seeds 1 to 20, 14 cycles each, four workers | duty of the far end over 8 whole cycles (one divider period) after 4 settling cycles, then crasurf-meas dutyspread |
+| duty | the nominal stage (13 cycles) and seeds 1 to 20 (9 cycles each), four workers | duty of the far end over 8 whole cycles (one divider period), from the first far-end edge of a seed and after 4 settling cycles of the nominal run, then crasurf-meas dutyspread |
 
 The jitter moves every source edge at time t by 2 ps × sin(2π · 500 MHz · t). The grid of the stage input (far end
 of hop 0) is printed as in_pp_ps, and the gain out_pp_ps / in_pp_ps and the slope g' that it implies through
@@ -62,8 +74,13 @@ Because 500 MHz divides the 4 GHz clock, each edge meets the ripple at one of ei
 moves the ripple by half a clock period (22.5° of 500 MHz), so each polarity meets the other eight phases.
 
 The duty bench first reads the duty at the stage input in the probe at the null, and moves every falling source
-edge by the error, because the source's own hop buffer skews a 50% pwl clock (to 49.4% at tt and 47.4% at ss). The
-nominal run then reads 50.00% at the stage input at tt, 50.26% at ss and 50.00% at ff.
+edge by the error, because the source's own hop buffer skews a 50% pwl clock (to 50.80% at tt, 50.95% at ss and
+50.75% at ff). The nominal run then reads 50.01% at the stage input at tt, 50.00% at ss and 49.98% at ff.
+
+A duty window opens a quarter period before a far-end rising edge and holds 9 rising edges, so 8 whole cycles. The
+window of 8 periods used before held only 8 rising edges and so 7 cycles. On the same tables the two read the same
+error_3sigma_pct within 0.001 % (2.773 and 2.772 at tt), because the detector's sampling cycle barely shows at the
+far end, and the bench now checks that every seed gave 8 cycles.
 
 The duty seeds are the ngspice seed option, placed ahead of the header because ngspice keeps the first one it
 reads. mc = 1 on the stage instance gives every device of the stage under test delvtrand = agauss(0, 20 mV /
@@ -71,33 +88,122 @@ sqrt(nfin)). The source, hop 0 and the load stay nominal.
 
 ## Results
 
-Every figure below comes from the transistor schematic, with the benches run by hand at one corner each.
+Every figure below comes from the transistor schematic, with the benches run by hand one corner at a time
+(`CORNER=tt bash benches/jitter.sh`, and so on, with WIRE_SCALE=2 for doubled wires).
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| out_pp_ps (limit 3.2) | 2.868 | 3.786 | 2.582 |
-| self_pp_ps | 0.082 | 0.006 | 0.018 |
-| in_pp_ps at the stage input | 4.143 | 4.179 | 4.139 |
-| gain out_pp / in_pp, and g' | 0.692, 0.311 | 0.906, 0.556 | 0.624, 0.267 |
-| response_pp_ps (edge difference), and g' | 2.881, 0.313 | 3.784, 0.555 | 2.583, 0.267 |
-| added_pp_ps (limit 10), phase 0° and 22.5° | | 8.478, 8.112 | |
-| duty_mean_pct, duty_sigma_pct | 49.51, 0.72 | 46.40, 1.13 | 50.47, 0.61 |
-| error_3sigma_pct (limit 3) | 2.64 | 6.99 | 2.29 |
-| nominal duty at sout and at the far end of hop 1 (%) | 50.30, 49.66 | 49.96, 46.68 | 50.41, 50.58 |
+| out_pp_ps (limit 3.2) | 2.648 | 2.779 | 2.662 |
+| self_pp_ps | 0.015 | 0.017 | 0.061 |
+| in_pp_ps at the stage input | 4.140 | 4.140 | 4.139 |
+| gain out_pp / in_pp, and g' | 0.640, 0.276 | 0.671, 0.296 | 0.643, 0.278 |
+| response_pp_ps (edge difference), and g' | 2.650, 0.277 | 2.783, 0.297 | 2.666, 0.279 |
+| added_pp_ps (limit 10), phase 0° and 22.5° | | 7.912, 8.518 | |
+| duty_mean_pct, duty_sigma_pct | 51.070, 0.569 | 50.819, 0.636 | 51.297, 0.505 |
+| error_3sigma_pct (limit 3) | 2.776 | 2.726 | 2.812 |
+| nominal duty at sout and at the far end of hop 1 (%) | 50.20, 51.21 | 50.23, 50.95 | 50.31, 51.44 |
 
-With every wire capacitance doubled (stretch rows), out_pp_ps is 3.348 at tt (g' 0.40, band 1 fine 8) and
-added_pp_ps is 10.115 at ss (9.414 at 0°, band 0 fine 9), both above their limits.
+With every wire capacitance doubled, out_pp_ps is 2.677 at tt (g' 0.281, band 1 fine 10), 3.127 at ss (g' 0.360,
+band 0 fine 16) and 2.748 at ff (g' 0.292, band 2 fine 14), and added_pp_ps is 8.940 at ss (8.918 at 0°). With the
+planted fault weak_path_oversized (the weak path sized like the strong stacks), out_pp_ps is 3.690 at tt, 3.671 at
+ss and 3.770 at ff, so the jitter_transfer row still fails it.
 
-The ripple adds 8.5 ps pk-pk to the rising far-end edges and 4.1 to 4.4 ps to the falling ones at ss. Note that the
-ss stage works at g' = 0.56, and a stage at the design slope of 0.20 to 0.30 amplifies a change of its own delay
-more (the architecture, section The surfing relation), so the ripple figure must be taken again when the blocks
-change. The ss failures are in the jitter and duty notes.
+The ripple adds 7.9 to 8.5 ps pk-pk to the rising far-end edges and 7.5 to 7.8 ps to the falling ones at ss. A
+stage at a lower slope g' amplifies a change of its own delay more (the architecture, section The surfing
+relation), so the ripple figure must be taken again when the blocks change.
+
+## CPU time
+
+The table gives the `# cpu_seconds` line of each bench run by hand, one bench at a time, before this revision (the
+2 ps null probes, commit 8b761b6) and after it. Other runs shared the machine (load average 4 to 8 on eight
+cores), so a figure moves by 10 to 30% from run to run. The sign-off run's figures are given where no run by hand
+was made before.
+
+| bench | corner | before | after | target |
+|---|---|---|---|---|
+| jitter | tt | 204 s | 143 s, 163 s (two runs) | 150 s |
+| jitter | ss | 197 s | 147 s | 150 s |
+| jitter | ff | 273 s | 155 s | 150 s |
+| jitter, doubled wires | tt, ss, ff | 322, 313, 345 s (sign-off) | 166, 188, 183 s | 150 s |
+| ripple | ss | 380 s | 150 s | 220 s |
+| ripple, doubled wires | ss | 400 s (sign-off) | 236 s | 220 s |
+| duty | tt | 1107 s | 294 s | 450 s |
+| duty | ss | 1116 s | 507 s, 496 s (two runs) | 450 s |
+| duty | ff | 1044 s | 411 s | 450 s |
+| jitter with weak_path_oversized | tt, ss, ff | 301, 264, 313 s (sign-off) | 151, 123, 158 s | |
+
+The cuts are the light load in every measured run, the aimed second null probe, and a shorter duty seed run. The
+time step stays at 1.25 ps in every measured run and 2 ps in the probes. The jitter bench at tt, ss and ff sits at its
+target within the noise. The jitter bench with doubled wires stays 10 to 25% over its target, the ripple bench with
+doubled wires 7% and the duty bench at ss 10%. A duty seed at ss takes the same number of time points as at tt
+(2030 against 2031) but more CPU.
+
+### Light load
+
+Leaving the load's delay line out takes about 40% off each run. Two 27-cycle runs at ss, side by side, took 109 s
+with the line and 68 s without it. The figures, each before and after on the same null code, are below.
+
+| figure | corner | with the load's line | light load |
+|---|---|---|---|
+| out_pp_ps | tt | 2.649 | 2.648 |
+| self_pp_ps | tt | 0.015 | 0.015 |
+| response_pp_ps | tt | 2.651 | 2.650 |
+| added_pp_ps | ss | 8.517 | 8.518 |
+| error_3sigma_pct, seeds measured after one settling cycle | tt, ss, ff | 2.774, 2.717, 2.816 | 2.775, 2.720, 2.817 |
+| hop1_rise_ps, hop1_fall_ps | tt | 7.42, 7.34 | 7.46, 7.37 |
+
+The limited figures move by 0.004 ps or % at most. Against the sign-off run, out_pp_ps and self_pp_ps read the same
+within 0.001 ps at ss and ff and at every corner with doubled wires, and added_pp_ps with doubled wires read 8.940
+against 8.939. The far-end edge itself is about 0.04 ps slower with the light load, because the load's window
+follows its output at once and not a line delay later, so the load's input sees a slightly different gate load
+during the edge.
+
+### Duty seeds
+
+A seed ran 13 cycles after the first 100 ps, 4 to settle, 8 to measure and one for the window's place. The stage
+surfs from its first edges. On the seed tables of the sign-off run, the far-end duty over 8 whole cycles read as
+below against the settling cycles before the window.
+
+| settling cycles | 4 | 2 | 1 | 0 |
+|---|---|---|---|---|
+| error_3sigma_pct at tt | 2.774 | 2.775 | 2.776 | 2.777 |
+| error_3sigma_pct at ss | 2.710 | 2.714 | 2.718 | 2.724 |
+| error_3sigma_pct at ff | 2.817 | 2.815 | 2.813 | 2.809 |
+
+A seed is now measured from its first far-end edge and ends an eighth of a period after its ninth rising edge, so
+it runs 9.1 cycles instead of 13. That moves error_3sigma_pct by 0.016 % at most (ss), which is under a tenth of
+the margin to the limit at every corner (0.029 % at ss, 0.018 % at ff). The nominal run keeps 4 settling cycles,
+because it also prints the edge times of sout and hop 1, and those settle more slowly (sout_rise_ps read 33.80 ps
+after one cycle and 34.14 ps after four at tt). A start from a saved state does not help (the section below).
+
+The figures of the whole bench by hand are below, before (7 cycles after 4 settling cycles, with the load's line)
+and after (8 cycles from the first far-end edge, light load). Every one moves by less than 0.03 %.
+
+| figure | corner | before | after |
+|---|---|---|---|
+| error_3sigma_pct | tt, ss, ff | 2.773, 2.710, 2.820 | 2.776, 2.726, 2.812 |
+| duty_mean_pct | tt, ss, ff | 51.043, 50.773, 51.281 | 51.070, 50.819, 51.297 |
+| duty_sigma_pct | tt, ss, ff | 0.576, 0.646, 0.513 | 0.569, 0.636, 0.505 |
+
+### What stays
+
+The jitter and ripple runs keep their 10 settling cycles. The far-end edges settle by half each cycle from about
+19 ps at the first edge, so 0.018 ps is left at the first measured edge after 10 cycles and 0.036 ps after 9 (tt).
+The grid fit over two 500 MHz periods also depends on where the window falls in that period. On the same jittered
+table, a window one cycle earlier read out_pp_ps 2.824 instead of 2.649, so a shorter settle needs the jitter moved
+by the same number of cycles, and one cycle less already leaves too much of the start in out_pp_ps. The edge
+differences of the ripple runs settle within 0.01 ps after 7 cycles, so the ripple bench could settle for 7 with
+the ripple started 135° later (3 of its 27 cycles). That is not done, because the self_pp_ps and ripple grid lines
+that it prints would then carry the start.
+
+Saving only the six vectors that the table holds (`.save`) made no difference that this machine's noise shows, and
+the first 100 ps before the first source edge cost under 1 s of a run.
 
 ## Starting the duty seeds from a saved state
 
-Each duty seed starts from zero and settles for 4 cycles. A start from the nominal run's last point was tried
-(scratch runs by hand at tt): the state was written as an ascii raw file and read back as .ic lines. ngspice
-refuses .ic on the BSIM-CMG devices' own internal nodes (n.X#di, n.X#t), which then start at zero under uic, and
-the far-end edges started 3.7 ps off and settled at the loop's own rate, no faster than from zero. Without uic the
+Each duty seed starts from zero. A start from the nominal run's last point was tried (scratch runs by hand at
+tt): the state was written as an ascii raw file and read back as .ic lines. ngspice refuses .ic on the BSIM-CMG
+devices' own internal nodes (n.X#di, n.X#t), which then start at zero under uic, and the far-end edges started
+3.7 ps off and settled at the loop's own rate, no faster than from zero. Without uic the
 operating point with every node held converged, but the transient then stopped with "Timestep too small" at
-25 ps. A seed's mismatch moves its operating point anyway, so the short settle was kept.
+25 ps. A seed's mismatch moves its operating point anyway, so every seed starts from zero.
