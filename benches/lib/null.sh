@@ -64,9 +64,10 @@ find_null() {
   # load (0.026 to 0.032 at the nulls found), so the aim lands within a few units of the null (9 short at ff) and the
   # secant from 0 lands within a unit of it.
   high=$(awk -v e="${error[$low]}" -v d="${delay[$low]}" -v k="$null_e_per_d" -v share="$null_unit_share" 'BEGIN {
+    if (d + 0 <= 0) exit 1
     u = int(e / (k * share * d) + 0.5)
     print u < 1 ? 1 : (u > 199 ? 199 : u)
-  }')
+  }') || { echo "find_null: no line delay in the probe at all loads off (D = ${delay[$low]} ps)" >&2; return 1; }
   while null_try "$period" "$high" && [ -z "${error[$high]:-}" ]; do
     high=$(( (low + high) / 2 ))
     (( high > low && count < null_probes )) || { echo "find_null: no code above all loads off keeps every edge" >&2; return 1; }
