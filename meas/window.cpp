@@ -419,6 +419,9 @@ HopFigures hop_excursion(const Table& table, double vdd, const HopSchedule& sche
     HopFigures figures{};
     for (const Edge edge : {Edge::rising, Edge::falling}) {
         const std::vector<Flight> list = flights(input, win, level, edge, "win");
+        const std::vector<double> launched = crossings(input, level, edge);
+        if (launched.size() > list.size() && launched[list.size()] < last + schedule.settle)
+            throw Error("the run ends before an edge that leaves ahead of the last hop's settling time reaches win");
         int first_count = 0;
         int second_count = 0;
         const double first =
@@ -553,6 +556,7 @@ hopexc (every option required):
  edge that reaches win after the first hop and leaves before the last hop + S
  is measured against the span of the two, and hop_excursion_ps is the largest
  distance of such an edge's delay outside it, 0 when every edge lies inside.
+ It fails when such an edge has not reached win by the end of the run.
 )";
 
 namespace {

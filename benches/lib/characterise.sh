@@ -160,8 +160,9 @@ line_sweep() {
 line_ends() {
   local band codes=()
   for band in 0 1 2 3 4 5 6 7; do codes+=("$band:0" "$band:31"); done
-  # Hold each code three cycles, because at ss the longest code's edge reaches win almost a whole 500 ps later
-  line_sweep line_ends "${ENDS_PERIOD_PS:-500}" 3 "${codes[@]}"
+  # Hold each code two cycles of 500 ps, so that an edge of each direction that leaves after the settling time
+  # reaches win inside the hold for a D of up to about 580 ps (535 ps at ss with doubled wires)
+  line_sweep line_ends "${ENDS_PERIOD_PS:-500}" 2 "${codes[@]}"
 }
 
 # D over one whole band, per direction
@@ -224,10 +225,14 @@ surf_sweep() {
   [ -n "$d_fall" ] || { echo "characterise: band $band is not in $table" >&2; return 1; }
 
   # Sweep s past both ends of the surfing interval, finer across the middle where the detector flips
+  # The sweep starts at -0.95 T/2 and stops at 0.12 T/2, where g' is near 1 at every corner. The steps below stay
+  # T/60, because g after a larger jump in s reads up to 0.7 ps off, and the first three cycles after the idle
+  # start read g several ps off, so they lie far below the interval. The interval check fails a sweep that ends
+  # inside the interval.
   half=$(calc "$period_ps / 2")
   s_list=$(awk -v h="$half" 'BEGIN {
-    s = -1.05 * h
-    while (s < 0.25 * h) { printf "%.3f ", s; s += (s > -0.7 * h && s < -0.05 * h) ? h / 60 : h / 30 }
+    s = -0.95 * h
+    while (s < 0.12 * h) { printf "%.3f ", s; s += (s > -0.7 * h && s < -0.05 * h) ? h / 60 : h / 30 }
   }')
   cycles=$(wc -w <<< "$s_list")
   {
@@ -350,32 +355,39 @@ offset_seed() {
 # Worst excursion of D while the band hop from band B fine 29 to band B+1 fine 6 and back is forced
 # Both codes are held first for their own D, then 32 hops follow, spaced by T + T/32, so that each direction
 # lands at 16 phases of the period (4 GHz unless given). Writes hop_bandB/hop.txt.
+# The run ends 2 T after the last hop, once the edges that leave before its settling time have arrived, which hopexc
+# checks. The holds stay 3 T, because the first hop's edges depend on the phase at which the second hold began (the
+# cap nodes of the switched-off load cells keep the line voltage they were left at).
 hop_sweep() {
-  local band=$1 period_ps=${2:-250} folder timed=() k time hops="" first second
+  local band=$1 period_ps=${2:-250} folder timed=() k time hops="" first second hold_ps end_ps
   folder=$(deck_folder "hop_band$band")
   first="$band:29"
   second="$((band + 1)):6"
-  timed=("0:$first" "$((3 * period_ps)):$second")
+  hold_ps=$((3 * period_ps))
+  timed=("0:$first" "$hold_ps:$second")
   for ((k = 0; k < 32; k++)); do
-    time=$(calc "6 * $period_ps + $k * ($period_ps + $period_ps / 32)")
+    time=$(calc "2 * $hold_ps + $k * ($period_ps + $period_ps / 32)")
     hops+="${hops:+,}$time"
     if ((k % 2 == 0)); then timed+=("$time:$first"); else timed+=("$time:$second"); fi
   done
+  end_ps=$(calc "$time + 2 * $period_ps")
   {
     setup_includes
-    echo ".param period=${period_ps}p start=$(calc "$period_ps / 4 - 10")p tstop=$(calc "$time + 4 * $period_ps")p tmax=${STEP_MAX:-2p}"
-    timed_code_sources "$(calc "$time + 4 * $period_ps")" "$folder/codes.txt" "${timed[@]}"
+    echo ".param period=${period_ps}p start=$(calc "$period_ps / 4 - 10")p tstop=${end_ps}p tmax=${STEP_MAX:-2p}"
+    timed_code_sources "$end_ps" "$folder/codes.txt" "${timed[@]}"
   } > "$folder/setup.inc"
   echo "characterise: 32 forced hops between band $band fine 29 and band $((band + 1)) fine 6 at $period_ps ps (hop_band$band)"
   run_stage_deck "$folder" window_line.sp || return 1
   "$meas" hopexc --table "$folder/line.wave" --vdd "$vdd" \
-    --holds-ps "0,$((3 * period_ps)),$((3 * period_ps)),$((6 * period_ps))" --hops-ps "$hops" \
+    --holds-ps "0,$hold_ps,$hold_ps,$(calc "2 * $hold_ps")" --hops-ps "$hops" \
     --settle-ps "$(calc "$period_ps * 0.4")" > "$folder/hop.txt" \
     || { echo "characterise: hopexc failed in $folder" >&2; return 1; }
 }
 
 # One stage at its null through the settling row's two source steps, fed through a hop buffer and hop 0
 # and loaded by hop 1 and the next stage's input. Writes NAME/edges.txt with the edges lost.
+# The late step comes at 6 T and the early one at 14 T, and edges are counted from 4 T to 22 T. With g' under 0.5
+# the stage has settled to a few hundredths of the step 8 T after either step, long before the next.
 step_edges() {
   local name=$1 period_ps=$2 table=$3 offset=$4 folder step_ps
   pick_null "$period_ps" "$table" "$offset" > /dev/null || return 1
@@ -392,19 +404,19 @@ step_edges() {
     awk -v t="$period_ps" -v step="$step_ps" 'BEGIN {
       text = "vclock clock 0 pwl(0 0"
       level = 0
-      for (k = 0; k < 64; k++) {
-        shift = (k >= 16 && k < 40) ? step : 0
+      for (k = 0; k < 50; k++) {
+        shift = (k >= 12 && k < 28) ? step : 0
         time = 100 + k * t / 2 + shift
         text = text sprintf(" %.3fp {%d*vdd} %.3fp {%d*vdd}", time, level, time + 20, 1 - level)
         level = 1 - level
       }
       print text ")"
-      printf ".param tstop=%.3fp tmax=%s\n", 100 + 32 * t + t / 2, "'"${STEP_MAX:-2p}"'"
+      printf ".param tstop=%.3fp tmax=%s\n", 100 + 24 * t + t / 2, "'"${STEP_MAX:-2p}"'"
     }'
   } > "$folder/setup.inc"
   echo "characterise: one stage at band $band fine $fine, $period_ps ps, steps of +-$step_ps ps ($name)"
   run_stage_deck "$folder" window_step.sp || return 1
   "$meas" edgecount --table "$folder/step.wave" --vdd "$vdd" --input 'v(hop0)' --output 'v(hop1)' \
-    --from-ps "$(calc "100 + 4 * $period_ps")" --to-ps "$(calc "100 + 30 * $period_ps")" > "$folder/edges.txt" \
+    --from-ps "$(calc "100 + 4 * $period_ps")" --to-ps "$(calc "100 + 22 * $period_ps")" > "$folder/edges.txt" \
     || { echo "characterise: edgecount failed in $folder" >&2; return 1; }
 }

@@ -385,6 +385,16 @@ void test_hops()
     HopSchedule late = schedule;
     late.hops = {1500 * ps, 3590 * ps};
     check_throws("hopexc refuses a hop that the run does not settle", [&] { hop_excursion(table, vdd, late); });
+    HopSchedule short_tail = schedule;
+    short_tail.hops = {1500 * ps, 3480 * ps};
+    std::vector<double> win_fall_cut = win_fall;
+    win_fall_cut.pop_back();
+    const Table cut = table_of({{"v(in)", clock_of(in_rise, in_fall)}, {"v(win)", clock_of(win_rise, win_fall_cut)}},
+                               3600 * ps);
+    check_near("hopexc takes a run whose last edge arrives after the last settling",
+               hop_excursion(cut, vdd, schedule).excursion, 3.0, 0.01);
+    check_throws("hopexc refuses a run that ends before an edge in flight arrives",
+                 [&] { hop_excursion(cut, vdd, short_tail); });
     HopSchedule crossed = schedule;
     crossed.second_begin = 500 * ps;
     check_throws("hopexc refuses overlapping holds", [&] { hop_excursion(table, vdd, crossed); });
