@@ -62,18 +62,21 @@ setup_includes() {
 }
 
 # Run a bench deck in its folder and fail unless it ran cleanly
-# A run that stops on a time step too small is run once more with a 1 ps largest step, which ASAP7 can need.
+# A run that stops on a time step too small is run again with half the largest step, down to 1 ps, which ASAP7 can
+# need. Halving first spares the 4 ps g(s) runs at ff most of the cost of a 1 ps run. Each failed log is kept.
 run_stage_deck() {
-  local folder=$1 deck=$2 status=0
+  local folder=$1 deck=$2 status=0 step next
   (cd "$folder" && ngspice -b "$root/benches/$deck" > run.log 2>&1) || status=$?
-  if grep -q 'Timestep too small' "$folder/run.log" && grep -q 'tmax=' "$folder/setup.inc" \
-     && ! grep -q 'tmax=1p' "$folder/setup.inc"; then
-    echo "characterise: time step too small in $folder, running again with a 1 ps largest step" >&2
-    mv "$folder/run.log" "$folder/run_first.log"
-    sed -i 's/tmax=[0-9.]*p/tmax=1p/' "$folder/setup.inc"
+  while grep -q 'Timestep too small' "$folder/run.log"; do
+    step=$(sed -n 's/.*tmax=\([0-9.]*\)p.*/\1/p' "$folder/setup.inc" | head -1)
+    [ -n "$step" ] && awk -v step="$step" 'BEGIN { exit !(step > 1) }' || break
+    next=$(awk -v step="$step" 'BEGIN { print (step / 2 < 1) ? 1 : step / 2 }')
+    echo "characterise: time step too small in $folder, running again with a $next ps largest step" >&2
+    mv "$folder/run.log" "$folder/run_tmax${step}p.log"
+    sed -i "s/tmax=[0-9.]*p/tmax=${next}p/" "$folder/setup.inc"
     status=0
     (cd "$folder" && ngspice -b "$root/benches/$deck" > run.log 2>&1) || status=$?
-  fi
+  done
   [ "$status" -eq 0 ] || { echo "characterise: ngspice failed on $deck in $folder" >&2; return 1; }
   if grep -Eiq '^error|simulation\(s\) aborted|timestep too small|measurement .* failed|^ *[a-z_0-9]+ *= *failed' "$folder/run.log"; then
     echo "characterise: ngspice reported an error or a failed measurement in $folder/run.log" >&2
