@@ -26,10 +26,14 @@ for period in "${periods[@]}"; do
 done
 
 # Sweep the whole band of 4 GHz and g(s) of every band in use
+# The 4 GHz band's sweep, which gives the detector offset, takes 2 ps steps. At 4 ps the flip read 0.5 ps off the
+# 1 ps run at ff (band 3), and at 2 ps it is within 0.05 ps of it at tt and ff.
 commands=("line_band $band_4g")
 for band in "${!sweep_of[@]}"; do
   read -r fine period <<< "${sweep_of[$band]}"
-  commands+=("surf_sweep gs_band$band $band $fine $period $ends $lags")
+  step_max=""
+  [ "$band" = "$band_4g" ] && step_max=2p
+  commands+=("surf_sweep gs_band$band $band $fine $period $ends $lags $step_max")
 done
 run_parallel "${commands[@]}" || { echo "window: characterisation failed" >&2; exit 1; }
 echo "# cpu_seconds after the line and g(s) runs $(cpu_so_far)"

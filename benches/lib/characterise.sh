@@ -213,9 +213,10 @@ gs_sources() {
 # g(s) of the real stage at one code, and the detector's flip on the stage's own edges
 # The window comes from a delay line at the code driven by a reference edge train, and sout carries a second
 # delay line at the code, the detector, the divider and the hop buffer with hop 1 and the next stage's input.
-# Writes NAME/g_cycles.dat and NAME/flip.txt.
+# The largest step is 4 ps unless given. Writes NAME/g_cycles.dat and NAME/flip.txt.
 surf_sweep() {
-  local name=$1 band=$2 fine=$3 period_ps=$4 table=$5 lags=$6 folder d_rise d_fall s_list cycles half
+  local name=$1 band=$2 fine=$3 period_ps=$4 table=$5 lags=$6 step_max=${7:-${STEP_MAX:-4p}}
+  local folder d_rise d_fall s_list cycles half
   folder=$(deck_folder "$name")
   read -r d_rise d_fall < <(awk -v b="$band" -v f="$fine" '
     !/^#/ && $1 == b { fines[++n] = $2; rise[$2] = $3; fall[$2] = $4 }
@@ -240,7 +241,7 @@ surf_sweep() {
   cycles=$(wc -w <<< "$s_list")
   {
     setup_includes
-    echo ".param period=${period_ps}p tmax=${STEP_MAX:-4p}"
+    echo ".param period=${period_ps}p tmax=$step_max"
     awk -v b="$band" -v f="$fine" 'BEGIN {
       printf ".param c0=%d c1=%d c2=%d", b % 2, int(b / 2) % 2, int(b / 4) % 2
       for (bit = 0; bit < 5; bit++) printf " f%d=%d", bit, int(f / 2 ^ bit) % 2

@@ -29,7 +29,7 @@ It drives a delay line at the code, whose win opens the surfing inverter under t
 stage's detector. The input reaches the surfing inverter through a hop buffer and hop 0. sout carries a second delay
 line at the same code (its input share, which follows the band when the line puts band loads on its input), the
 detector, the divider, and the hop buffer with hop 1 and the next stage's input. The input edge is swept from
-−1.05 to +0.25 of T/2 against win, in steps of T/30 and T/60 across the middle. The comparator fires on every winc
+−0.95 to +0.12 of T/2 against win, in steps of T/60 from −0.7 to −0.05 of T/2 and T/30 outside. The comparator fires on every winc
 edge, so every cycle gives a decision from outa and outb (read T/4 after winc), and the flip of the sweep is the
 detector's offset in the stage (e = sout crossing less winc crossing). Its resolution is printed as flip_gap_ps.
 
@@ -48,7 +48,11 @@ output.
 Each band hop of the logic (band b fine 29 to band b+1 fine 6 and back) is forced 32 times in one run per b, spaced
 by T + T/32 at 4 GHz, so that each direction lands on 16 phases of the period. Both codes are first held for their
 own D, and every edge in flight from the first hop on is measured against the span of the two. hop_excursion_ps is
-the largest distance of an edge's D outside that span, worst over the seven hops.
+the largest distance of an edge's D outside that span, worst over the hops forced. The run ends 2 T after the last
+hop, and hopexc fails if an edge that left before the last hop's settling time has not reached win by then.
+
+The step runs hold one stage at its null code and delay the source by 0.3·T/2 at 6 T, then bring it back at 14 T.
+Edges are counted on hop 0 and hop 1 from 4 T to 22 T, so each step is followed by 8 T in which the stage settles.
 
 ## Figures
 
@@ -122,7 +126,8 @@ other way (e about 0.4 ps on the wrong side). The flip is now taken midway betwe
 highest e read early, and the decisions across it are counted.
 
 **The line sweep stopped on a time step too small.** With a 4 ps largest step, the band-end run stopped at 971 ps
-on node drive. The line sweeps now use 2 ps, and every deck that stops on a time step too small is run once more
-with 1 ps, which the bench reports.
+on node drive. The line sweeps now use 2 ps. A deck that stops on a time step too small is run again with half its
+largest step, down to 1 ps, and the bench reports each retry. At ff the g(s) runs of bands 2 and 3 stop on node
+drive at 4 ps, and they pass at 2 ps.
 
 **The CPU budget is not met.** See the CPU time note.
