@@ -229,10 +229,10 @@ surf_sweep() {
   [ -n "$d_fall" ] || { echo "characterise: band $band is not in $table" >&2; return 1; }
 
   # Sweep s past both ends of the surfing interval, finer across the middle where the detector flips
-  # The sweep starts at -0.95 T/2 and stops at 0.12 T/2, where g' is near 1 at every corner. The steps below stay
-  # T/60, because g after a larger jump in s reads up to 0.7 ps off, and the first three cycles after the idle
-  # start read g several ps off, so they lie far below the interval. The interval check fails a sweep that ends
-  # inside the interval.
+  # The sweep runs from -0.95 to 0.12 of T/2, and g' is near 1 beyond both ends at every corner. Below the fine
+  # middle the steps stay T/60, because after a larger jump in s the next cycle reads g up to 0.7 ps off. The first
+  # three cycles after the idle start read g several ps off, so they must lie well below the interval. The interval
+  # check fails a sweep that ends inside the interval.
   half=$(calc "$period_ps / 2")
   s_list=$(awk -v h="$half" 'BEGIN {
     s = -0.95 * h

@@ -29,7 +29,7 @@ It drives a delay line at the code, whose win opens the surfing inverter under t
 stage's detector. The input reaches the surfing inverter through a hop buffer and hop 0. sout carries a second delay
 line at the same code (its input share, which follows the band when the line puts band loads on its input), the
 detector, the divider, and the hop buffer with hop 1 and the next stage's input. The input edge is swept from
-−0.95 to +0.12 of T/2 against win, in steps of T/60 from −0.7 to −0.05 of T/2 and T/30 outside. The comparator fires on every winc
+−0.95 to +0.12 of T/2 against win, in steps of T/120 from −0.7 to −0.05 of T/2 and T/60 outside. The comparator fires on every winc
 edge, so every cycle gives a decision from outa and outb (read T/4 after winc), and the flip of the sweep is the
 detector's offset in the stage (e = sout crossing less winc crossing). Its resolution is printed as flip_gap_ps.
 
@@ -73,6 +73,9 @@ ngspice runs at a time at tt and one at ss and ff.
 | edges_lost_4g8 | 2 | 2 | 0 |
 | hop_excursion_ps, worst of the seven band hops | 7.72 (band 0 to 1) | 11.60 (band 0 to 1) | 5.42 (band 0 to 1) |
 | cpu_seconds | 1294 | 1321 | 1250 |
+
+These figures come from an earlier run of the bench. The figures of the current blocks, before and after the CPU
+cuts, are in the section on CPU time below.
 
 The bands in use are 1 and 2 at tt (band 2 at 3.2 and 3.6 GHz, band 1 at 4.0 to 4.8 GHz), 0 and 1 at ss, and 2, 3
 and 4 at ff, where the line is fastest.
@@ -127,7 +130,79 @@ highest e read early, and the decisions across it are counted.
 
 **The line sweep stopped on a time step too small.** With a 4 ps largest step, the band-end run stopped at 971 ps
 on node drive. The line sweeps now use 2 ps. A deck that stops on a time step too small is run again with half its
-largest step, down to 1 ps, and the bench reports each retry. At ff the g(s) runs of bands 2 and 3 stop on node
-drive at 4 ps, and they pass at 2 ps.
+largest step, down to 1 ps, and the bench reports each retry. At ff the g(s) run of band 2 stops on node drive at
+4 ps and passes at 2 ps. In the last sign-off run band 3 stopped there too, and both ran again at 1 ps.
 
-**The CPU budget is not met.** See the CPU time note.
+**The CPU budget is not met.** The cuts below bring the bench to about 1000 CPU seconds at tt, against 600. See the
+section on CPU time.
+
+## CPU time
+
+In the last sign-off run the bench took 1638, 1460 and 2471 CPU seconds at tt, ss and ff, and 757, 586 and 901 s
+with every wire capacitance doubled. Run by hand it took 1178 s at tt, 1252 s at ss and 2299 s at ff. The cuts
+below remove cycles that no figure reads and runs that repeat at a needlessly small step. No figure is dropped, no
+check is eased, and the line runs keep their 2 ps step.
+
+| part | before | after | why the cycles were not needed |
+|---|---|---|---|
+| band ends | each code held 3 cycles of 500 ps (24 ns) | 2 cycles (16 ns) | A rising and a falling edge that leave after the settling time still reach win inside the hold for a D of up to about 580 ps, and the largest D is 535 ps (ss, doubled wires). |
+| g(s) sweep | 58 cycles from −1.05 to +0.25 of T/2 | 52 cycles from −0.95 to +0.12 of T/2 | g' is near 1 beyond both ends at every corner, and the interval check fails a sweep that ends inside the interval. |
+| forced hops | run ends 4 T after the last hop | 2 T after it | The edges that leave before the last hop's settling time have arrived by then, and hopexc now fails if one has not. |
+| phase steps | steps at 8 T and 20 T, edges counted from 4 T to 30 T (32.5 T run) | steps at 6 T and 14 T, counted from 4 T to 22 T (24.5 T run) | With g' under 0.5 the stage settles within a few edges of a step, so 8 T after each step is ample. |
+| retry on a time step too small | once, at 1 ps | at half the step, down to 1 ps | The g(s) runs at ff that stop at 4 ps pass at 2 ps, at about half the cost of a 1 ps run. |
+
+The 4 GHz band's g(s) sweep now takes 2 ps steps, because the detector offset read from it moved with the step. At
+ff (band 3) the flip read 0.412 ps at 1 ps, 0.460 ps at 2 ps and −0.095 ps at 4 ps, a whole decision step off.
+With the shorter sweep the 4 ps run no longer stopped on a time step too small, so the bench took the 4 ps figure,
+which moved the null code at 3.2 GHz and null_margin_pct from 4.55 to 5.24 %. At tt (band 1) the flip read −0.066,
+−0.048 and 0.004 ps at 1, 2 and 4 ps. The 2 ps run costs about twice the 4 ps run, which gives back part of the
+cut. The other bands' sweeps stay at 4 ps. Note that at 4 ps the bounds of band 1 at tt lie up to 0.4 ps from the
+1 ps run (D_lo 99.5 ps against 99.1 ps at 4 GHz), which moves a code's margin by up to 0.4 %.
+
+### Figures and CPU before and after
+
+Every figure is from the schematic (transistor) runs of the window bench. Before is the last sign-off run
+(`signoff`, its command.log at each corner), and after is `CORNER=tt bash benches/window.sh`, then ff, then tt with
+`WIRE_SCALE=2`, run by hand one at a time while other benches shared the machine.
+
+| figure | tt before | tt after | ff before | ff after | tt, wire_scale 2, before | after |
+|---|---|---|---|---|---|---|
+| margin_pct | 8.94 | 8.94 | 7.85 | 7.85 | 8.95 | 8.91 |
+| null_margin_pct | 6.12 | 6.12 | 4.55 | 4.55 | 6.32 | 6.33 |
+| band_overlap_ps | 9.369 | 9.366 | 6.992 | 6.992 | 16.892 | 16.892 |
+| step_max_ps | 1.806 | 1.806 | 1.171 | 1.171 | 2.624 | 2.624 |
+| offset_ps (flip_gap_ps) | 0.010 (0.666) | −0.048 (0.614) | 0.412 (0.686) | 0.460 (0.689) | 0.178 (0.742) | 0.192 (0.773) |
+| offset_3sigma_ps (mean, sigma) | 3.994 (−0.419, 1.192) | 3.983 (−0.439, 1.182) | 3.371 (−0.001, 1.123) | 3.372 (−0.002, 1.123) | | |
+| edges_lost_3g2, edges_lost_4g8 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | | |
+| hop_excursion_ps | 4.173 | 4.173 | 1.780 | 1.780 | | |
+| cpu_seconds after the band ends | 284 | 115 | 276 | 109 | 257 | 165 |
+| after the line and g(s) runs | 865 | 606 | 1635 | 746 | 757 | 545 |
+| after the mismatch seeds | 1045 | 716 | 1783 | 846 | | |
+| cpu_seconds | 1638 | 1078 | 2471 | 1200 | 757 | 545 |
+
+The offset moves with the 2 ps step of the 4 GHz sweep, and the seeds follow the slopes at the new flip. margin_pct
+with doubled wires moves by 0.04 %, because its worst code is in band 1, whose bounds now come from the 2 ps run.
+With that sweep still at 4 ps the bench took 929 s at tt and 1278 s at ff. The same deck took from 143 to 195 s in
+these runs, so a single run's CPU moves by up to a third with the load on the machine.
+
+The bench is still over the 600 s at tt, 800 s at ff and 300 s with doubled wires that it is given. The forced
+hops take about a third of it (about 100 s a hop, three at tt and four at ff), the whole 4 GHz band and the band
+ends 250 to 300 s, and each g(s) sweep 90 s at 4 ps or 170 s at 2 ps. Each of these needs its cycles as they stand,
+and a larger step moves its figure too far, as the table below shows.
+
+### Cuts tried and not made
+
+| cut | figure at tt | CPU of the run |
+|---|---|---|
+| hop run, largest step 1, 2, 3 and 4 ps | hop_excursion_ps 4.286, 4.173, 3.913, 3.495 | 196, 125, 98, 93 s |
+| whole 4 GHz band, largest step 3 ps instead of 2 ps | D of every code 0.09 to 0.14 ps longer | 135 s against 143 to 195 s |
+| mismatch seeds, largest step 2 ps instead of 1 ps | seed 18 flips a step (−0.334 to −0.649 ps), offset_3sigma_ps 3.994 to 4.005 | 72 s against 100 to 120 s for 20 seeds |
+| hop holds of 2.5 T instead of 3 T | hop_excursion_ps 4.173 to 5.656 | one cycle fewer |
+| hop runs without the copied g(s) input path | hop_excursion_ps 4.173 to 4.842 | 18 of about 350 devices fewer, the same time points |
+| g(s) sweep in T/24 steps below −0.7 T/2 | g up to 0.7 ps off on the first cycle after the jump | 6 cycles fewer |
+
+The 3 ps step would move margin_pct by about 0.1 %, a tenth of its distance to the 10 % row, so the line runs keep
+2 ps. The hop holds can't be shortened, because the first hop's edges depend on the phase at which the second
+hold began (the cap nodes of the switched-off load cells keep the line voltage they were left at). The copied input
+path loads node drive through the window gates of its surfing inverter, which sets the slope of in, and driving
+those gates from a source instead gave 4.235 ps but 10 % more time points.
