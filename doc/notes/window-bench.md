@@ -181,7 +181,9 @@ Every figure is from the schematic (transistor) runs of the window bench. Before
 | cpu_seconds | 1638 | 1078 | 2471 | 1200 | 757 | 545 |
 
 The offset moves with the 2 ps step of the 4 GHz sweep, and the seeds follow the slopes at the new flip. margin_pct
-with doubled wires moves by 0.04 %, because its worst code is in band 1, whose bounds now come from the 2 ps run.
+with doubled wires moves by 0.04 %, because its worst code is in band 1, whose bounds now come from the 2 ps run. A
+1 ps run of that sweep gives 8.99 % and an offset of 0.169 ps, so there the 2 ps run (8.91 %, 0.192 ps) and the
+4 ps run of the sign-off (8.95 %, 0.178 ps) both lie within 0.1 % of it, a tenth of the distance to the 10 % row.
 With that sweep still at 4 ps the bench took 929 s at tt and 1278 s at ff. The same deck took from 143 to 195 s in
 these runs, so a single run's CPU moves by up to a third with the load on the machine.
 
