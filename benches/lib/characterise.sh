@@ -163,9 +163,10 @@ line_sweep() {
 line_ends() {
   local band codes=()
   for band in 0 1 2 3 4 5 6 7; do codes+=("$band:0" "$band:31"); done
-  # Hold each code two cycles of 500 ps, so that an edge of each direction that leaves after the settling time
-  # reaches win inside the hold for a D of up to about 580 ps (535 ps at ss with doubled wires)
-  line_sweep line_ends "${ENDS_PERIOD_PS:-500}" 2 "${codes[@]}"
+  # Hold each code three cycles, because at ss the longest code's edge reaches win almost a whole 500 ps later
+  # Two cycles leave no winc edge for tau_c inside the hold at ss, and the gate lines there are still settling
+  # 200 ps after a change, so a shorter or shifted hold moves D of the fine 31 codes by up to 7 ps.
+  line_sweep line_ends "${ENDS_PERIOD_PS:-500}" 3 "${codes[@]}"
 }
 
 # D over one whole band, per direction

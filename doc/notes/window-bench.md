@@ -10,7 +10,7 @@ functions any bench can call for just the part it needs.
 
 | step | deck | what it gives |
 |---|---|---|
-| D at every band end | window_line.sp, 500 ps clock, each code held 2 cycles | d_rise, d_fall, τ_c per code, and the source delays that time the g(s) sweep |
+| D at every band end | window_line.sp, 500 ps clock, each code held 3 cycles | d_rise, d_fall, τ_c per code, and the source delays that time the g(s) sweep |
 | band in use at 3.2, 3.6, 4.0, 4.4 and 4.8 GHz | none (`crasurf-meas pick`) | the band and null code by the logic's rule |
 | D over the whole 4 GHz band | window_line.sp, 250 ps clock, each fine code held 2 cycles | step_max_ps, the codes for the margins |
 | g(s) of each band in use | window_gs.sp | g(s) per sout edge, the detector's flip on the stage's own edges |
@@ -133,7 +133,7 @@ on node drive. The line sweeps now use 2 ps. A deck that stops on a time step to
 largest step, down to 1 ps, and the bench reports each retry. At ff the g(s) run of band 2 stops on node drive at
 4 ps and passes at 2 ps. In the last sign-off run band 3 stopped there too, and both ran again at 1 ps.
 
-**The CPU budget is not met.** The cuts below bring the bench to about 1000 CPU seconds at tt, against 600. See the
+**The CPU budget is not met.** The cuts below bring the bench to about 1100 CPU seconds at tt, against 600. See the
 section on CPU time.
 
 ## CPU time
@@ -145,7 +145,6 @@ check is eased, and the line runs keep their 2 ps step.
 
 | part | before | after | why the cycles were not needed |
 |---|---|---|---|
-| band ends | each code held 3 cycles of 500 ps (24 ns) | 2 cycles (16 ns) | A rising and a falling edge that leave after the settling time still reach win inside the hold for a D of up to about 580 ps, and the largest D is 535 ps (ss, doubled wires). |
 | g(s) sweep | 58 cycles from −1.05 to +0.25 of T/2 | 52 cycles from −0.95 to +0.12 of T/2 | g' is near 1 beyond both ends at every corner, and the interval check fails a sweep that ends inside the interval. |
 | forced hops | run ends 4 T after the last hop | 2 T after it | The edges that leave before the last hop's settling time have arrived by then, and hopexc now fails if one has not. |
 | phase steps | steps at 8 T and 20 T, edges counted from 4 T to 30 T (32.5 T run) | steps at 6 T and 14 T, counted from 4 T to 22 T (24.5 T run) | With g' under 0.5 the stage settles within a few edges of a step, so 8 T after each step is ample. |
@@ -163,7 +162,11 @@ cut. The other bands' sweeps stay at 4 ps. Note that at 4 ps the bounds of band 
 
 Every figure is from the schematic (transistor) runs of the window bench. Before is the last sign-off run
 (`signoff`, its command.log at each corner), and after is `CORNER=tt bash benches/window.sh`, then ff, then tt with
-`WIRE_SCALE=2`, run by hand one at a time while other benches shared the machine.
+`WIRE_SCALE=2`, run by hand one at a time while other benches shared the machine. These three runs held the band
+ends for 2 cycles, which the bench no longer does (the table of cuts not made). Against the 3-cycle run of the
+sign-off their band-end D moved by at most 0.06 ps at tt, 0.03 ps at ff and 0.16 ps with doubled wires, and
+band_overlap_ps and step_max_ps above did not move. With the 3-cycle band ends back, the band-end run is the
+sign-off's own again and adds about 50 s a corner to the CPU below.
 
 | figure | tt before | tt after | ff before | ff after | tt, wire_scale 2, before | after |
 |---|---|---|---|---|---|---|
@@ -189,7 +192,7 @@ these runs, so a single run's CPU moves by up to a third with the load on the ma
 
 The bench is still over the 600 s at tt, 800 s at ff and 300 s with doubled wires that it is given. The forced
 hops take about a third of it (about 100 s a hop, three at tt and four at ff), the whole 4 GHz band and the band
-ends 250 to 300 s, and each g(s) sweep 90 s at 4 ps or 170 s at 2 ps. Each of these needs its cycles as they stand,
+ends 300 to 350 s, and each g(s) sweep 90 s at 4 ps or 170 s at 2 ps. Each of these needs its cycles as they stand,
 and a larger step moves its figure too far, as the table below shows.
 
 ### Cuts tried and not made
@@ -202,9 +205,14 @@ and a larger step moves its figure too far, as the table below shows.
 | hop holds of 2.5 T instead of 3 T | hop_excursion_ps 4.173 to 5.656 | one cycle fewer |
 | hop runs without the copied g(s) input path | hop_excursion_ps 4.173 to 4.842 | 18 of about 350 devices fewer, the same time points |
 | g(s) sweep in T/24 steps below −0.7 T/2 | g up to 0.7 ps off on the first cycle after the jump | 6 cycles fewer |
+| band ends held 2 cycles instead of 3 | at ss no winc edge inside the hold of band 7 fine 31 after its last falling edge, so the run fails | 16 ns instead of 24 ns |
+| band ends held 2.5 cycles | at ss D of the fine 31 codes up to 2 ps off (7 ps with doubled wires), band_overlap_ps 12.292 to 12.815 | 20 ns instead of 24 ns |
 
 The 3 ps step would move margin_pct by about 0.1 %, a tenth of its distance to the 10 % row, so the line runs keep
-2 ps. The hop holds can't be shortened, because the first hop's edges depend on the phase at which the second
+2 ps. The band ends keep 3 cycles, because at ss the gate lines are still settling 200 ps after a
+code change. There an edge of band 7 fine 31 that leaves 205 ps after the change reads 471.2 ps against 467.4 ps
+for one that leaves 700 ps after it, so the 100 ps settling time of the line sweeps is short at ss, and the mean of
+a 3-cycle hold still holds such an edge. The hop holds can't be shortened, because the first hop's edges depend on the phase at which the second
 hold began (the cap nodes of the switched-off load cells keep the line voltage they were left at). The copied input
 path loads node drive through the window gates of its surfing inverter, which sets the slope of in, and driving
 those gates from a source instead gave 4.235 ps but 10 % more time points.
