@@ -187,7 +187,12 @@ The offset moves with the 2 ps step of the 4 GHz sweep, and the seeds follow the
 with doubled wires moves by 0.04 %, because its worst code is in band 1, whose bounds now come from the 2 ps run. A
 1 ps run of that sweep gives 8.99 % and an offset of 0.169 ps, so there the 2 ps run (8.91 %, 0.192 ps) and the
 4 ps run of the sign-off (8.95 %, 0.178 ps) both lie within 0.1 % of it, a tenth of the distance to the 10 % row.
-With that sweep still at 4 ps the bench took 929 s at tt and 1278 s at ff. The same deck took from 143 to 195 s in
+At ss (band 0) margin_pct moved from 9.55 to 9.35 %, and a 1 ps run of the sweep gives 9.32 % with an offset of
+−0.438 ps, so the 2 ps figure (9.35 %, −0.442 ps) is the closer one and the 4 ps figure of the sign-off (9.55 %,
+−0.467 ps) was 0.23 % off. The ss run (3-cycle band ends) gave null_margin_pct 6.79, band_overlap_ps 12.292,
+step_max_ps 2.637, offset_3sigma_ps 5.026 (sign-off 5.010), no edge lost and hop_excursion_ps 4.655, all as in the
+sign-off, in 899 CPU seconds (191 after the band ends, 560 after the line and g(s) runs, 686 after the seeds)
+against 1460. With the 4 GHz sweep still at 4 ps the bench took 929 s at tt and 1278 s at ff. The same deck took from 143 to 195 s in
 these runs, so a single run's CPU moves by up to a third with the load on the machine.
 
 The bench is still over the 600 s at tt, 800 s at ff and 300 s with doubled wires that it is given. The forced
