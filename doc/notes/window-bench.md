@@ -162,8 +162,9 @@ cut. The other bands' sweeps stay at 4 ps. Note that at 4 ps the bounds of band 
 
 Every figure is from the schematic (transistor) runs of the window bench. Before is the last sign-off run
 (`signoff`, its command.log at each corner), and after is `CORNER=tt bash benches/window.sh`, then ff, then tt with
-`WIRE_SCALE=2`, run by hand one at a time while other benches shared the machine. These three runs held the band
-ends for 2 cycles, which the bench no longer does (the table of cuts not made). Against the 3-cycle run of the
+`WIRE_SCALE=2`, run by hand one at a time while other benches shared the machine. The tt run is of the bench as it
+now stands. The ff and doubled-wire runs held the band ends for 2 cycles, which the bench no longer does (the table
+of cuts not made). Against the 3-cycle run of the
 sign-off their band-end D moved by at most 0.06 ps at tt, 0.03 ps at ff and 0.16 ps with doubled wires, and
 band_overlap_ps and step_max_ps above did not move. With the 3-cycle band ends back, the band-end run is the
 sign-off's own again and adds about 50 s a corner to the CPU below.
@@ -172,16 +173,16 @@ sign-off's own again and adds about 50 s a corner to the CPU below.
 |---|---|---|---|---|---|---|
 | margin_pct | 8.94 | 8.94 | 7.85 | 7.85 | 8.95 | 8.91 |
 | null_margin_pct | 6.12 | 6.12 | 4.55 | 4.55 | 6.32 | 6.33 |
-| band_overlap_ps | 9.369 | 9.366 | 6.992 | 6.992 | 16.892 | 16.892 |
+| band_overlap_ps | 9.369 | 9.369 | 6.992 | 6.992 | 16.892 | 16.892 |
 | step_max_ps | 1.806 | 1.806 | 1.171 | 1.171 | 2.624 | 2.624 |
-| offset_ps (flip_gap_ps) | 0.010 (0.666) | −0.048 (0.614) | 0.412 (0.686) | 0.460 (0.689) | 0.178 (0.742) | 0.192 (0.773) |
+| offset_ps (flip_gap_ps) | 0.010 (0.666) | −0.047 (0.614) | 0.412 (0.686) | 0.460 (0.689) | 0.178 (0.742) | 0.192 (0.773) |
 | offset_3sigma_ps (mean, sigma) | 3.994 (−0.419, 1.192) | 3.983 (−0.439, 1.182) | 3.371 (−0.001, 1.123) | 3.372 (−0.002, 1.123) | | |
 | edges_lost_3g2, edges_lost_4g8 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | | |
 | hop_excursion_ps | 4.173 | 4.173 | 1.780 | 1.780 | | |
-| cpu_seconds after the band ends | 284 | 115 | 276 | 109 | 257 | 165 |
-| after the line and g(s) runs | 865 | 606 | 1635 | 746 | 757 | 545 |
-| after the mismatch seeds | 1045 | 716 | 1783 | 846 | | |
-| cpu_seconds | 1638 | 1078 | 2471 | 1200 | 757 | 545 |
+| cpu_seconds after the band ends | 284 | 169 | 276 | 109 | 257 | 165 |
+| after the line and g(s) runs | 865 | 652 | 1635 | 746 | 757 | 545 |
+| after the mismatch seeds | 1045 | 791 | 1783 | 846 | | |
+| cpu_seconds | 1638 | 1106 | 2471 | 1200 | 757 | 545 |
 
 The offset moves with the 2 ps step of the 4 GHz sweep, and the seeds follow the slopes at the new flip. margin_pct
 with doubled wires moves by 0.04 %, because its worst code is in band 1, whose bounds now come from the 2 ps run. A
