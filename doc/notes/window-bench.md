@@ -164,9 +164,8 @@ Every figure is from the schematic (transistor) runs of the window bench. Before
 (`signoff`, its command.log at each corner), and after is `CORNER=tt bash benches/window.sh`, then ff, then tt with
 `WIRE_SCALE=2`, run by hand one at a time while other benches shared the machine. The tt run is of the bench as it
 now stands. The ff and doubled-wire runs held the band ends for 2 cycles, which the bench no longer does (the table
-of cuts not made). Against the 3-cycle run of the
-sign-off their band-end D moved by at most 0.06 ps at tt, 0.03 ps at ff and 0.16 ps with doubled wires, and
-band_overlap_ps and step_max_ps above did not move. With the 3-cycle band ends back, the band-end run is the
+of cuts not made). Against the 3-cycle run of the sign-off, 2-cycle band ends moved D by at most 0.06 ps at tt (an
+earlier run), 0.03 ps at ff and 0.16 ps with doubled wires, and band_overlap_ps and step_max_ps did not move. With the 3-cycle band ends back, the band-end run is the
 sign-off's own again and adds about 50 s a corner to the CPU below.
 
 | figure | tt before | tt after | ff before | ff after | tt, wire_scale 2, before | after |
@@ -191,10 +190,10 @@ with doubled wires moves by 0.04 %, because its worst code is in band 1, whose b
 At ss (band 0) margin_pct moved from 9.55 to 9.35 %, and a 1 ps run of the sweep gives 9.32 % with an offset of
 −0.438 ps, so the 2 ps figure (9.35 %, −0.442 ps) is the closer one and the 4 ps figure of the sign-off (9.55 %,
 −0.467 ps) was 0.23 % off. The ss run (3-cycle band ends) gave null_margin_pct 6.79, band_overlap_ps 12.292,
-step_max_ps 2.637, offset_3sigma_ps 5.026 (sign-off 5.010), no edge lost and hop_excursion_ps 4.655, all as in the
-sign-off, in 899 CPU seconds (191 after the band ends, 560 after the line and g(s) runs, 686 after the seeds)
-against 1460. With the 4 GHz sweep still at 4 ps the bench took 929 s at tt and 1278 s at ff. The same deck took from 143 to 195 s in
-these runs, so a single run's CPU moves by up to a third with the load on the machine.
+step_max_ps 2.637, no edge lost and hop_excursion_ps 4.655, as in the sign-off, and offset_3sigma_ps 5.026 against
+5.010, in 899 CPU seconds (191 after the band ends, 560 after the line and g(s) runs, 686 after the seeds) against
+1460. With the 4 GHz sweep still at 4 ps the bench took 929 s at tt and 1278 s at ff. The same deck took from 143 to
+195 s in these runs, so a single run's CPU moves by up to a third with the load on the machine.
 
 The bench is still over the 600 s at tt, 800 s at ff and 300 s with doubled wires that it is given. The forced
 hops take about a third of it (about 100 s a hop, three at tt and four at ff), the whole 4 GHz band and the band
