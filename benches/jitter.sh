@@ -20,32 +20,50 @@ find_null "$period"
 stop=$((100 + (settle + measured + 1) * period))
 stage_source $((settle + measured + 2)) "$period" "$jitter_pp" "$jitter_mhz" > "$run_dir/jitter_source.inc"
 stage_source $((settle + measured + 2)) "$period" > "$run_dir/clean_source.inc"
-echo "jitter: running $((stop / 1000)) ns at band $null_band fine $null_fine, with and without input jitter"
-stage_run jittered "$stop" "$run_dir/jitter_source.inc" band="$null_band" fine="$null_fine" light_load=1 & jittered=$!
-stage_run clean "$stop" "$run_dir/clean_source.inc" band="$null_band" fine="$null_fine" light_load=1 & clean=$!
-wait $jittered || { wait $clean; exit 1; }
-wait $clean
+# Leave out the clean run with every wire capacitance doubled
+# The row there judges out_pp_ps alone, which the jittered run gives, so self_pp_ps and the response are not taken.
+wire_scale=${SIGNOFF_WIRE_SCALE:-${WIRE_SCALE:-1}}
+clean_run=1
+[ "$wire_scale" = 1 ] || clean_run=0
+if (( clean_run )); then
+  echo "jitter: running $((stop / 1000)) ns at band $null_band fine $null_fine, with and without input jitter"
+  stage_run jittered "$stop" "$run_dir/jitter_source.inc" band="$null_band" fine="$null_fine" light_load=1 & jittered=$!
+  stage_run clean "$stop" "$run_dir/clean_source.inc" band="$null_band" fine="$null_fine" light_load=1 & clean=$!
+  wait $jittered || { wait $clean; exit 1; }
+  wait $clean
+  reference_table=$run_dir/clean/stage.dat
+else
+  echo "jitter: running $((stop / 1000)) ns at band $null_band fine $null_fine with input jitter; wire_scale $wire_scale, no clean run"
+  stage_run jittered "$stop" "$run_dir/jitter_source.inc" band="$null_band" fine="$null_fine" light_load=1
+  reference_table=$run_dir/jittered/stage.dat
+fi
 
 # Measure whole 500 MHz periods after the settling cycles
-read -r from to < <(stage_window "$run_dir/clean/stage.dat" 'v(next)' $((100 + settle * period)) "$period" "$measured") \
+read -r from to < <(stage_window "$reference_table" 'v(next)' $((100 + settle * period)) "$period" "$measured") \
   || { echo "jitter: no far-end edge after the settling cycles" >&2; exit 1; }
 read -r in_from in_to < <(stage_window "$run_dir/jittered/stage.dat" 'v(in)' $((100 + settle * period)) "$period" "$measured") \
   || { echo "jitter: no stage input edge after the settling cycles" >&2; exit 1; }
 echo "jitter: far end measured from $from to $to ns, stage input from $in_from to $in_to ns"
 in_line=$(stage_grid "$run_dir/jittered/stage.dat" 'v(in)' "$in_from" "$in_to" "$measured" in_pp_ps "$run_dir/in_grid.txt")
 out_line=$(stage_grid "$run_dir/jittered/stage.dat" 'v(next)' "$from" "$to" "$measured" out_pp_ps "$run_dir/out_grid.txt")
-self_line=$(stage_grid "$run_dir/clean/stage.dat" 'v(next)' "$from" "$to" "$measured" self_pp_ps "$run_dir/self_grid.txt")
-"$meas" edgediff --table "$run_dir/jittered/stage.dat" --reference "$run_dir/clean/stage.dat" --vdd "$vdd" \
-  --signal 'v(next)' --from-ns "$from" --to-ns "$to" --name response_pp_ps > "$run_dir/response.txt"
 in_pp=${in_line#* = }
 out_pp=${out_line#* = }
-response_pp=$(sed -n 's/^response_pp_ps = //p' "$run_dir/response.txt")
+pairs=("out_pp:$out_pp")
+echo "# in_pp_ps = $in_pp"
+if (( clean_run )); then
+  self_line=$(stage_grid "$run_dir/clean/stage.dat" 'v(next)' "$from" "$to" "$measured" self_pp_ps "$run_dir/self_grid.txt")
+  "$meas" edgediff --table "$run_dir/jittered/stage.dat" --reference "$run_dir/clean/stage.dat" --vdd "$vdd" \
+    --signal 'v(next)' --from-ns "$from" --to-ns "$to" --name response_pp_ps > "$run_dir/response.txt"
+  response_pp=$(sed -n 's/^response_pp_ps = //p' "$run_dir/response.txt")
+  echo "# response_pp_ps = $response_pp"
+  pairs+=("response_pp:$response_pp")
+else
+  self_line="# wire_scale $wire_scale: self_pp_ps and response_pp_ps not measured"
+fi
 
 # Give the gain and the slope g' that it implies
 # The edge difference of the two runs leaves out the stage's own pattern, so it gives the cleaner slope.
-echo "# in_pp_ps = $in_pp"
-echo "# response_pp_ps = $response_pp"
-for pair in "out_pp:$out_pp" "response_pp:$response_pp"; do
+for pair in "${pairs[@]}"; do
   if figures=$("$meas" transfer --out-pp "${pair#*:}" --in-pp "$in_pp" --jitter-mhz "$jitter_mhz" --clock-mhz $((1000000 / period)) 2>&1); then
     sed "s/^/# ${pair%%:*} /" <<< "$figures"
   else

@@ -67,11 +67,10 @@ offset_mismatch "$run_dir/gs_band$band_4g/flip.txt" 250
 "$meas" spread --values "$run_dir/pd_seeds.txt"
 echo "# cpu_seconds after the mismatch seeds $(cpu_so_far)"
 
-# List the band hops next to the bands in use from 3.2 to 4.8 GHz
-# The trim reaches only these at this corner, so the hops further out are left unforced to save CPU.
-hop_bands=$(for band in "${!sweep_of[@]}"; do
-  for hop in $((band - 1)) "$band"; do (( hop >= 0 && hop <= 6 )) && echo "$hop"; done
-done | sort -nu | paste -sd ' ')
+# List the band hops on both sides of the 4 GHz band
+# A stage trimmed at 4 GHz meets only these under drift. The hops next to the bands used at 3.2 to 4.8 GHz alone are
+# left unforced to save CPU.
+hop_bands=$(for hop in $((band_4g - 1)) "$band_4g"; do (( hop >= 0 && hop <= 6 )) && echo "$hop"; done | paste -sd ' ')
 echo "# band hops forced: from bands $hop_bands to the band above; the other hops of the line are not forced at this corner"
 
 # Run one stage through both source steps at 3.2 and 4.8 GHz, and force the band hops at 16 phases of 4 GHz

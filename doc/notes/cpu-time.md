@@ -131,7 +131,7 @@ the margin and the overlap, which are all that its rows there judge.
 | bench | tt | ss | ff | budget |
 |---|---|---|---|---|
 | chain, null search | 59 s | 55 s | 59 s | |
-| trim (null search, 73 ns with the logic) | 417 s | 404 s | 437 s | 8 min |
+| trim (null search, then the logic's run, which stops at lock near 42 ns of its 73 ns) | 417 s | 404 s | 437 s | 8 min |
 | window | 1178 s | 1252 s | 2299 s | 8 min |
 | jitter | 255 s | 239 s | 273 s | 4 min |
 | ripple | | 343 s | | 4 min |
@@ -167,4 +167,66 @@ The total is 1.7 times the 200 CPU minutes that a 2-core machine allows within C
 The duty bench was run twice more at tt by hand on a machine with nothing else running, once as it stands and once
 with the load's delay line left out of every seed run (the load's window then follows its own output, as in the null
 probes). error_3sigma_pct read 2.774 % and 2.775 %, with the same mean and sigma within 0.001 %. The bench took
-982 and 741 CPU seconds. The cut is not made in the bench yet.
+982 and 741 CPU seconds. The cut is now made (the section below).
+
+## Cuts of this revision
+
+The runs of the last section put a whole CI run at 1.7 times its budget, so every bench was cut in runs, cycles and
+parts that no printed figure reads. Each cut was compared at one corner or more against the figures before it, and
+a cut that moved a figure by more than a small part of its margin was not made. The notes on each bench give the
+figures before and after and the cuts tried.
+
+- Null search (every stage bench, chain and trim): probes take 2 ps steps, which read e within 0.1 ps of 1.25 ps
+  steps at tt in half the CPU, and the second probe is aimed from the first probe's D and e. The search takes three
+  probes at tt and ss and four at ff, and picks the same code as before at every corner.
+- Jitter, ripple and duty: the load's delay line is left out of every run (its window comes from its own output),
+  which moved out_pp_ps by 0.001 ps. Each duty seed is measured from its first far-end edge over one whole divider
+  period of 8 cycles, 9.1 cycles a run in place of 13.
+- Chain: the fit and reference runs take 1.25 ps steps (200 a cycle) in place of 1 ps, and the settling run leaves
+  out the detector's hold latch, which no figure of that run reads.
+- Trim: 1.25 ps steps, and the next stage's input takes its window from its own output.
+- Window: a g(s) sweep of 52 cycles in place of 58, the 4 GHz band's sweep (which gives the detector offset) at 2 ps,
+  forced hop runs that end two periods after the last hop, step runs of 24.5 periods, and a deck that stops on a time
+  step too small retried at half its step rather than at 1 ps.
+
+CPU seconds of runs by hand after the cuts (schematic, `# cpu_seconds` of each bench, other runs sharing the
+machine at load 4 to 9):
+
+| bench | tt | ss | ff | wire_scale = 2 |
+|---|---|---|---|---|
+| chain | 304 s | 311 s | 363 s | 381 s (tt) |
+| trim | 357 s | 367 s | 437 s | |
+| window | 1106 s | 899 s | 1200 s | 545 s (tt) |
+| jitter | 143 s | 147 s | 155 s | 166, 188, 183 s |
+| ripple | | 150 s | | 236 s (ss) |
+| duty | 294 s | 507 s | 411 s | |
+| fault weak_path_oversized (jitter) | 151 s | 123 s | 158 s | |
+
+The trim bench stays over 300 s because its run is set by the logic: the reset synchroniser and the register
+writes put the first decision 12 ns in, and the 16 decisions bring lock at 42 ns, where the run stops. The window
+bench stays over its 8 minutes a corner because the forced hops (about 100 s a hop run), the band ends and the
+whole 4 GHz band (300 to 350 s) and the g(s) sweeps hold only cycles that their figures need, and a larger step moved
+those figures too far (the note on the window bench).
+
+## Sign-off run of the cuts
+
+`.ci/run` on a clean clone of commit f8e50de, eight cores, printed the bench CPU times below and a total of
+12230 CPU seconds (203 minutes), 230 s over the budget, with 1701 s of wall time for the whole run.
+
+| bench | tt | ss | ff | wire_scale = 2 |
+|---|---|---|---|---|
+| chain | 362 s | 340 s | 388 s | 335 s (tt) |
+| trim | 422 s | 407 s | 409 s | |
+| window | 1250 s | 1114 s | 1604 s | 633, 531, 786 s |
+| jitter | 142 s | 126 s | 197 s | 186, 145, 152 s |
+| ripple | | 226 s | | 178 s (ss) |
+| duty | 573 s | 555 s | 640 s | |
+| logic | 1 s | | | |
+| fault weak_path_oversized (jitter row) | 183 s | 160 s | 185 s | |
+
+Two benches were cut once more. The window bench forces only the two band hops on either side of the 4 GHz band and
+takes the mismatch seeds at 2 ps steps (the note on the window bench), and the jitter bench with every wire
+capacitance doubled runs the jittered stage alone, because its row there judges out_pp_ps only (the stage bench
+note). Run by hand at tt, the window bench's seeds took 64 s against 161 s in the sign-off run, and the jitter bench
+with doubled wires took 99 s against 186 s and read the same out_pp_ps, 2.677 ps.
+

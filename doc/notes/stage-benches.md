@@ -185,6 +185,11 @@ and after (8 cycles from the first far-end edge, light load). Every one moves by
 | duty_mean_pct | tt, ss, ff | 51.043, 50.773, 51.281 | 51.070, 50.819, 51.297 |
 | duty_sigma_pct | tt, ss, ff | 0.576, 0.646, 0.513 | 0.569, 0.636, 0.505 |
 
+With every wire capacitance doubled the jitter bench runs the jittered stage alone. The row there judges out_pp_ps,
+which that run gives, so the clean run, self_pp_ps and the response are left out and the bench says so. The
+measured window then starts from the jittered run's own far-end edge, a few ps from where the clean run puts it,
+which keeps the same edges in the window.
+
 ### What stays
 
 The jitter and ripple runs keep their 10 settling cycles. The far-end edges settle by half each cycle from about

@@ -42,10 +42,11 @@ the band in use and null_margin_pct the code at the detector null, each worst ov
 The mismatch run does not use the whole stage, because 20 copies of the g(s) deck would take about 50 CPU minutes.
 The detector alone (mc=1, every device with delvtrand = agauss(0, 0.02/√nfin)) is driven by two 2-fin inverters
 whose loads are set, from a run of six load values, to reproduce the slopes of sout and winc at the stage's flip. Each
-seed (`.option seed=N`, N = 1 to 20) sweeps e from −6 to +6 ps in 0.3 ps steps in one run. The bench says so in its
-output.
+seed (`.option seed=N`, N = 1 to 20) sweeps e from −6 to +6 ps in 0.3 ps steps in one run, with time steps of 2 ps at
+most. The bench says so in its output.
 
-Each band hop of the logic (band b fine 29 to band b+1 fine 6 and back) is forced 32 times in one run per b, spaced
+The band hops forced are the two on either side of the 4 GHz band, which a stage trimmed at 4 GHz meets under
+drift. Each (band b fine 29 to band b+1 fine 6 and back) is forced 32 times in one run per b, spaced
 by T + T/32 at 4 GHz, so that each direction lands on 16 phases of the period. Both codes are first held for their
 own D, and every edge in flight from the first hop on is measured against the span of the two. hop_excursion_ps is
 the largest distance of an edge's D outside that span, worst over the hops forced. The run ends 2 T after the last
@@ -221,3 +222,18 @@ a 3-cycle hold still holds such an edge. The hop holds can't be shortened, becau
 hold began (the cap nodes of the switched-off load cells keep the line voltage they were left at). The copied input
 path loads node drive through the window gates of its surfing inverter, which sets the slope of in, and driving
 those gates from a source instead gave 4.235 ps but 10 % more time points.
+
+### Cuts after the sign-off run of the cuts above
+
+The sign-off run of `.ci/run` with the cuts above (clean clone of commit f8e50de, eight cores) took 1250, 1114 and
+1604 CPU s at tt, ss and ff, and 633, 531 and 786 s with every wire capacitance doubled, so the whole CI run stayed
+230 s over its 200 minutes. Two more cuts were made.
+
+| part | before | after | figures |
+|---|---|---|---|
+| forced hops | band hops next to every band used from 3.2 to 4.8 GHz (three runs at tt, two at ss, four at ff) | the two band hops on either side of the 4 GHz band (two at tt, one at ss, two at ff) | In that sign-off run the worst hop of every corner was one of these: band 0 to 1 at tt (4.173 ps) and ss (4.655 ps), band 2 to 3 at ff (1.780 ps). The hops left out read 2.273 ps (2 to 3 at tt), 1.785 ps (1 to 2 at ss), 1.751 and 1.680 ps (1 to 2 and 4 to 5 at ff). |
+| mismatch seeds | 1 ps largest step | 2 ps | offset_3sigma_ps at tt 3.983 ps in that sign-off run, 3.952 ps in a run by hand at 2 ps (`CORNER=tt bash benches/window.sh`), the seeds taking 64 s of CPU against 161 s |
+
+The hops of the bands used only at 3.2 or 4.8 GHz are no longer forced, and the bench prints which hops it forced. The
+same run by hand at tt read hop_excursion_ps 4.173, margin_pct 8.94 and no edge lost, as before, in 806 CPU s.
+
