@@ -84,9 +84,9 @@ First review
      - The duty bench and the whole CI ran over the 30-minute aim on the plan's own rates.
      - degrades the CI aim
      - Duty seeds run in workers from a settled state, and CI logs the CPU time of each run.
-     - CPU times of the chain and stage runs in the notes (exists); CI prints them. Each duty seed settles for 4
-       cycles from zero, because a start from a saved state was no faster to settle (stage bench notes), and the
-       duty bench takes about twice its CPU budget.
+     - CPU times of the chain and stage runs in the notes (exists); CI prints them. Each duty seed starts from zero
+       and is measured from its first far-end edge over one divider period, because a start from a saved state was
+       no faster to settle (stage bench notes). The duty bench runs over its CPU budget, within the whole CI's.
    * - R10
      - At ss and 4.8 GHz the null sits 3.6 steps from fine 0 in band 0, and the trim restarts every 224 cycles.
      - blocks calibration and range flag
@@ -101,7 +101,9 @@ First review
      - A band hop from binary coarse bits switches unequal cells and moves D about 8 ps with an edge in flight.
      - degrades ramp phase
      - Coarse is seven equal thermometer cells from one register through matched drivers.
-     - Thermometer coarse cells in delay_line (exists). Stage bench forcing each hop type at 16 phases (to come).
+     - Thermometer coarse cells in delay_line (exists). Window bench forcing the band hops on either side of the
+       4 GHz band, each way at 16 phases, at every corner (exists). Hops of bands used only at 3.2 or 4.8 GHz are not
+       forced, and the worst excursion, band 0 to 1 at tt and ss, is about two fine steps against one (open).
    * - R13
      - out_of_range held the end code forever after a frequency change.
      - blocks range flag
@@ -227,7 +229,8 @@ this revision of the blocks.
      - blocks CI on a 2-core machine
      - The chain in CI is the two-run split, and the chain and trim benches find their code on the stage itself in
        about a minute instead of a line characterisation. CI prints each bench's CPU time and the total.
-     - .ci/run's printed CPU total and the CPU time note (exist).
+     - .ci/run's printed CPU total and the CPU time note (exist). The sign-off run of this revision took 11878 CPU
+       seconds (197 minutes) against 200 minutes, with 1 % to spare.
    * - T7
      - The g(s) bench drove win from two hand-loaded inverters and loaded sout with one capacitor.
      - hides window failures

@@ -42,8 +42,8 @@ The design is pre-layout, on the kit's low-threshold FinFET models at 0.7 V ±5%
 
 Every figure below comes from the transistor schematic (no layout is drawn on ASAP7) unless it says otherwise, and
 names the bench that made it. The figures come from the sign-off run of `.ci/run` on a clean clone of commit
-1d4b7d8 (SIGNOFF OPEN, every failure on the pending list), and each bench run by hand, alone at its corner, on the
-same blocks gave the same figures. Rows that are not met stand on the pending list, signoff/pending, with their
+d9caa88 (SIGNOFF OPEN, every failure on the pending list). Runs by hand of each bench on the same blocks gave the
+same figures within the resolution that the bench notes give. Rows that are not met stand on the pending list, signoff/pending, with their
 figures.
 
 ### Chain and loop
@@ -60,17 +60,20 @@ bench closes one transistor stage through surf_ctrl in Icarus.
 | code at the detector null (band, fine) | | 1, 21 | 0, 23 | 3, 5 |
 | lock_typical and lock, hops locked (reference run) | 4 | 4 | 4 | 4 |
 | settling, hop 4 cycles after either step (settling run) | 40 | 11 | 11 | 11 |
-| static_error, mean detector error of the worst hop (reference run, ps) | ±4 | 0.36 | 1.44 | 0.34 |
+| static_error, mean detector error of the worst hop (reference run, ps) | ±4 | 0.35 | 1.42 | 0.32 |
 | power of the four stages (reference run, mW) | 2.0 | 0.72 | | |
-| far end of every hop, 20 to 80 % rise and fall (reference run, ps) | | 7.4, 7.3 | 12.2, 11.4 | 4.6, 4.7 |
-| sout, 20 to 80 % rise and fall, distance from the rails (reference run) | | 34.0, 30.0 ps, 0 % | 38.2, 31.3 ps, 0.3 % | 31.1, 29.0 ps, 0 % |
+| far end of every hop, 20 to 80 % rise and fall (reference run, ps) | | 7.4, 7.4 | 12.2, 11.5 | 4.7, 4.7 |
+| sout, 20 to 80 % rise and fall, distance from the rails (reference run) | | 34.0, 30.0 ps, 0 % | 38.2, 31.3 ps, 0.3 % | 31.1, 29.1 ps, 0 % |
 | trim_closure, decisions to lock from four steps off (trim bench) | 1 to 16 | 16 | 16 | 16 |
 | detector_sign, wrong decisions (trim bench) | 0 | 0 | 0 | 0 |
 
 Every hop kept the source's edge count through both ±0.3·T/2 steps at every corner, so the edge lost at ss by the
 first design (the note on the lost edge at the early step) is gone. The trim reaches lock in exactly 16 decisions,
 because a warm start four steps below the null takes eight decisions to reach it and eight more for four
-alternations.
+alternations. Note that the trim bench drives hop 0 from a 16-fin inverter, whose slow edges put its start 3.2 steps
+below its own stage's null at tt. With the real hop buffer as the source the start lies 4.15 steps below, and runs by
+hand read 18 decisions at tt and ss (the note on the trim bench's start), so the bench's source stands on the pending
+list.
 
 ### One stage
 
@@ -84,19 +87,19 @@ characterises the real stage (the window bench note).
 | slope g' implied by the jitter gain | 0.20 to 0.30 | 0.28 | 0.30 | 0.28 |
 | self-made jitter of the noiseless run (ps pk-pk, not a random jitter) | | 0.02 | 0.02 | 0.06 |
 | supply_ripple, jitter added by 20 mV pk-pk at 500 MHz (ps pk-pk) | 10 | | 8.52 | |
-| duty_cycle, distance of mean ± 3σ from 50 % over 20 seeds (%) | 3 | 2.77 | 2.71 | 2.82 |
-| window_margin, best code's distance from the nearer bound (% of D) | 10 | 8.94 (open) | 9.55 (open) | 7.85 (open) |
+| duty_cycle, distance of mean ± 3σ from 50 % over 20 seeds (%) | 3 | 2.78 | 2.73 | 2.81 |
+| window_margin, best code's distance from the nearer bound (% of D) | 10 | 8.94 (open) | 9.35 (open) | 7.85 (open) |
 | null_margin, the null code's distance (stretch, % of D) | 10 | 6.12 | 6.79 | 4.55 |
 | band_overlap (ps) | 0 | 9.37 | 12.29 | 6.99 |
 | largest fine step (ps) | 2.5 (budget) | 1.81 | 2.64 | 1.17 |
-| detector offset in the stage (ps) | | 0.00 | −0.47 | 0.41 |
-| detector offset, \|mean\| + 3σ over 20 seeds (ps, detector alone on the stage's slopes) | | 3.99 | 5.01 | 3.39 |
+| detector offset in the stage (ps) | | −0.05 | −0.44 | 0.46 |
+| detector offset, \|mean\| + 3σ over 20 seeds (ps, detector alone on the stage's slopes) | | 3.95 | 5.04 | 3.38 |
 | edges lost through the ±0.3·T/2 steps at 3.2 and 4.8 GHz | 0 | 0, 0 | 0, 0 | 0, 0 |
-| worst band-hop excursion of an edge in flight (ps) | one step (budget) | 4.17 | 4.66 | 1.78 |
+| worst band-hop excursion of an edge in flight, hops beside the 4 GHz band (ps) | one step (budget) | 4.17 | 4.66 | 1.78 |
 
 With every wire capacitance doubled (the stretch rows of the same sign-off run), window_margin reads 7.64 to
-9.92 % of D, band_overlap at least 12.2 ps, jitter_transfer at most 3.13 ps pk-pk (ss), supply_ripple 8.94 ps pk-pk,
-settling 11 cycles, static_error −0.41 ps and power 0.99 mW at tt. The wire-load study that explains each move is
+9.72 % of D, band_overlap at least 12.2 ps, jitter_transfer at most 3.13 ps pk-pk (ss), supply_ripple 8.94 ps pk-pk,
+settling 11 cycles, static_error −0.42 ps and power 0.99 mW at tt. The wire-load study that explains each move is
 not written yet.
 
 The window now follows D, but it is 14 to 18 % of D at every corner from 3.2 to 4.8 GHz, short of 0.2 D plus a
@@ -137,15 +140,18 @@ gives them.
 
 ## Plots
 
-Both plots come from the chain bench folders of the first design's sign-off run in CI (schematic), before the window
-that follows D, and are drawn by doc/plots/plot.py, which needs matplotlib from PyPI. They have not been drawn again
-for this revision, whose chain bench no longer runs the line characterisation that the tuning plot reads.
+Both plots come from the sign-off run of commit d9caa88 (schematic) and are drawn by doc/plots/plot.py, which needs
+matplotlib from PyPI. The tuning plot reads the window bench's line table at each corner (every band end, and the
+whole band in use at 4 GHz), and the lock plot the chain bench's settling run at tt, with the line and divider
+behavioural and the other blocks transistors.
 
 ![D against code at tt, ss and ff](doc/plots/tuning.png)
 
 ![Hop phases of the four-hop chain through the two source steps at tt](doc/plots/lock.png)
 
-The first cycles of the lock plot are the start from all nodes at zero, before the first source step.
+The first cycles of the lock plot are the start from all nodes at zero, before the first source step. Hops 2 to 4
+settle a few ps from their final phase after the first step, an offset of the settling run that stands on the
+pending list (settling_run_offset).
 
 ## Documents
 

@@ -230,3 +230,26 @@ capacitance doubled runs the jittered stage alone, because its row there judges 
 note). Run by hand at tt, the window bench's seeds took 64 s against 161 s in the sign-off run, and the jitter bench
 with doubled wires took 99 s against 186 s and read the same out_pp_ps, 2.677 ps.
 
+## Sign-off run of this revision
+
+`.ci/run` on a clean clone of commit d9caa88, eight cores, printed a total of 11878 CPU seconds (197 minutes), within
+the 12000 s budget, and took 1669 s of wall time for the whole run.
+
+| bench | tt | ss | ff | wire_scale = 2 |
+|---|---|---|---|---|
+| chain | 344 s | 315 s | 378 s | 366 s (tt) |
+| trim | 451 s | 435 s | 457 s | |
+| window | 1183 s | 1024 s | 1429 s | 652, 560, 807 s |
+| jitter | 175 s | 175 s | 151 s | 117, 111, 86 s |
+| ripple | | 187 s | | 182 s (ss) |
+| duty | 577 s | 541 s | 654 s | |
+| logic | 1 s | | | |
+| fault weak_path_oversized (jitter row) | 187 s | 146 s | 187 s | |
+
+The margin to the budget is 1 %, and CPU time moves more than that from run to run. The window bench at tt took
+806 s by hand and 1183 s in this run, and the duty bench 294 to 507 s by hand against 541 to 654 s here, so the
+same bench costs up to half as much again when all the benches share the machine. A later revision that adds a
+bench must cut first. The cuts measured but not made are the 4 GHz band's g(s) sweep at 4 ps with doubled wires
+(about 80 s a run, with the offset less sure), and the ripple bench settling for 7 cycles with the ripple started
+135° later (3 of 27 cycles).
+
