@@ -41,7 +41,7 @@ duty_of() {
   local name=$1 cycles=$2 from to
   shift 2
   stage_run "$name" $((100 + (cycles + measured + 1) * period + period / 8)) "$run_dir/duty_source.inc" \
-    band="$null_band" fine="$null_fine" light_load=1 "$@" || return 1
+    band="$null_band" fine="$null_fine" "$@" || return 1
   read -r from to < <(stage_window "$run_dir/$name/stage.dat" 'v(next)' $((100 + cycles * period + period / 2)) "$period" \
     $((measured + 1))) \
     || { echo "duty: $name has no far-end edge after the settling cycles" >&2; return 1; }

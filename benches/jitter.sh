@@ -22,19 +22,18 @@ stage_source $((settle + measured + 2)) "$period" "$jitter_pp" "$jitter_mhz" > "
 stage_source $((settle + measured + 2)) "$period" > "$run_dir/clean_source.inc"
 # Leave out the clean run with every wire capacitance doubled
 # The row there judges out_pp_ps alone, which the jittered run gives, so self_pp_ps and the response are not taken.
-wire_scale=${SIGNOFF_WIRE_SCALE:-${WIRE_SCALE:-1}}
 clean_run=1
 [ "$wire_scale" = 1 ] || clean_run=0
 if (( clean_run )); then
   echo "jitter: running $((stop / 1000)) ns at band $null_band fine $null_fine, with and without input jitter"
-  stage_run jittered "$stop" "$run_dir/jitter_source.inc" band="$null_band" fine="$null_fine" light_load=1 & jittered=$!
-  stage_run clean "$stop" "$run_dir/clean_source.inc" band="$null_band" fine="$null_fine" light_load=1 & clean=$!
+  stage_run jittered "$stop" "$run_dir/jitter_source.inc" band="$null_band" fine="$null_fine" & jittered=$!
+  stage_run clean "$stop" "$run_dir/clean_source.inc" band="$null_band" fine="$null_fine" & clean=$!
   wait $jittered || { wait $clean; exit 1; }
   wait $clean
   reference_table=$run_dir/clean/stage.dat
 else
   echo "jitter: running $((stop / 1000)) ns at band $null_band fine $null_fine with input jitter; wire_scale $wire_scale, no clean run"
-  stage_run jittered "$stop" "$run_dir/jitter_source.inc" band="$null_band" fine="$null_fine" light_load=1
+  stage_run jittered "$stop" "$run_dir/jitter_source.inc" band="$null_band" fine="$null_fine"
   reference_table=$run_dir/jittered/stage.dat
 fi
 

@@ -23,13 +23,13 @@ half_period_deg=$(awk -v t="$period" -v f="$ripple_mhz" 'BEGIN { printf "%.4f", 
 stop=$((100 + (settle + measured + 1) * period))
 stage_source $((settle + measured + 2)) "$period" > "$run_dir/ripple_source.inc"
 echo "ripple: running $((stop / 1000)) ns at band $null_band fine $null_fine, ripple phases 0 and $half_period_deg degrees"
-stage_run clean "$stop" "$run_dir/ripple_source.inc" band="$null_band" fine="$null_fine" light_load=1 & clean=$!
+stage_run clean "$stop" "$run_dir/ripple_source.inc" band="$null_band" fine="$null_fine" & clean=$!
 stage_run ripple_0 "$stop" "$run_dir/ripple_source.inc" band="$null_band" fine="$null_fine" \
-  light_load=1 ripple_mv="$ripple_mv" ripple_deg=0 & first=$!
+  ripple_mv="$ripple_mv" ripple_deg=0 & first=$!
 wait $clean || { wait $first; exit 1; }
 wait $first
 stage_run ripple_1 "$stop" "$run_dir/ripple_source.inc" band="$null_band" fine="$null_fine" \
-  light_load=1 ripple_mv="$ripple_mv" ripple_deg="$half_period_deg"
+  ripple_mv="$ripple_mv" ripple_deg="$half_period_deg"
 
 # Measure whole ripple periods after the settling cycles
 read -r from to < <(stage_window "$run_dir/clean/stage.dat" 'v(next)' $((100 + settle * period)) "$period" "$measured") \

@@ -26,7 +26,7 @@ xs1 in out c0 c1 c2 f0 f1 f2 f3 f4 late clk_logic vstage 0 surf_stage mc={mc}
 
 * Hop 1 and the next stage's input
 * With light_load = 0 the load's window comes from its own delay line at the same code, so it opens near the same D.
-* Every bench run sets light_load = 1, which leaves that line out and takes the window from the load's output, because
+* Every bench run takes light_load = 1, which leaves that line out and takes the window from the load's output, because
 * that window acts on the load's output only. The jitter, ripple and duty figures moved by 0.004 ps or % at most, the
 * far-end edge (hop1_rise_ps) by 0.04 ps, and a run takes about 0.6 of the time.
 xhop1 out next hop_wire

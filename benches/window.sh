@@ -54,7 +54,6 @@ for band in "${!sweep_of[@]}"; do cycle_list+="${cycle_list:+,}$band=$run_dir/gs
 # Stop here with every wire capacitance doubled
 # The rows at wire_scale = 2 judge the margin and the overlap alone, so the seeds, the steps and the forced hops are
 # left out there to save CPU.
-wire_scale=${SIGNOFF_WIRE_SCALE:-${WIRE_SCALE:-1}}
 if [ "$wire_scale" != 1 ]; then
   echo "# wire_scale $wire_scale: mismatch seeds, phase steps and forced band hops not run"
   echo "# cpu_seconds $(cpu_so_far)"

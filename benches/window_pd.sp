@@ -19,7 +19,7 @@ xpd data clock sample_en late vdd 0 bbpd mc=1
 
 * Merge breakpoints closer than 0.02 ps, which a data corner next to a clock corner otherwise makes
 .option minbreak=0.02p
-* Take 2 ps steps at most, which moved the offset 3 sigma over 20 seeds by 0.01 ps against 1 ps at tt
+* Take 2 ps steps at most, which moved the offset 3 sigma over 20 seeds by 0.03 ps at most against 1 ps at tt
 .tran 0.5p {tstop} 0 2p
 
 .control

@@ -6,6 +6,7 @@
 
 root=$(cd "$(dirname "${BASH_SOURCE[0]}")/../.." && pwd)
 corner=${SIGNOFF_CORNER:-${CORNER:-tt}}
+wire_scale=${SIGNOFF_WIRE_SCALE:-${WIRE_SCALE:-1}}
 run_dir=${SIGNOFF_DIR:-${RUN_DIR:-$root/build/run/$(basename "$0" .sh)/$corner}}
 mkdir -p "$run_dir"
 
@@ -23,7 +24,7 @@ if [ -z "${SIGNOFF_HEADER:-}" ]; then
     echo ".option seed=${SEED:-1} method=trap rshunt=1e10"
     echo ".temp $temp"
     echo ".param vdd=$vdd"
-    echo ".param rscale=$rscale cscale=$cscale hopscale=$hopscale wire_scale=${WIRE_SCALE:-1}"
+    echo ".param rscale=$rscale cscale=$cscale hopscale=$hopscale wire_scale=$wire_scale"
   } > "$SIGNOFF_HEADER"
   SIGNOFF_NETLIST=$run_dir/cells.spice
   cat "$root"/spice/{surf_inv,delay_line,bbpd,div8,hop_buffer}.sp > "$SIGNOFF_NETLIST"

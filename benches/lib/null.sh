@@ -26,7 +26,7 @@ null_probe() {
   local period=$1 units=$2 band fine stop figures
   read -r band fine < <(null_code "$units")
   stop=$((100 + null_cycles * period))
-  stage_run "null_u$units" "$stop" "$run_dir/null_source.inc" band="$band" fine="$fine" light_load=1 step="$null_step_ps" || return 1
+  stage_run "null_u$units" "$stop" "$run_dir/null_source.inc" band="$band" fine="$fine" step="$null_step_ps" || return 1
   figures=$("$meas" probe --table "$run_dir/null_u$units/stage.dat" --vdd "$vdd" --period-ps "$period" \
     --sout 'v(xs1.sout)' --win 'v(xs1.win)' --winc 'v(xs1.winc)' --stop-ps "$stop" --cycles "$null_measured") || return 1
   awk '/^probe_kept/ { kept = $3 } /^probe_e_ps/ { e = $3 } /^probe_d_fall_ps/ { d = $3 } /^probe_tauc_ps/ { c = $3 }

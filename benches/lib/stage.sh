@@ -40,12 +40,13 @@ stage_source() {
 }
 
 # Run the stage in its own folder
-# Usage: stage_run NAME STOP_PS SOURCE_FILE band=B fine=F [mc=1 seed=S ripple_mv=M ripple_deg=P light_load=1 step=PS]
+# Usage: stage_run NAME STOP_PS SOURCE_FILE band=B fine=F [mc=1 seed=S ripple_mv=M ripple_deg=P light_load=0 step=PS]
+# light_load=0 gives the load its own delay line, for a check by hand of the light load that every bench uses.
 # Every run starts from zero (uic), because div8 has no DC solution with its clock held low.
 stage_run() {
   local name=$1 stop=$2 source=$3 folder=$run_dir/$1 pair key value
   shift 3
-  local band="" fine="" mc=0 seed="" ripple_mv=0 ripple_deg=0 light_load=0 step=$stage_step_ps
+  local band="" fine="" mc=0 seed="" ripple_mv=0 ripple_deg=0 light_load=1 step=$stage_step_ps
   for pair in "$@"; do
     key=${pair%%=*}
     value=${pair#*=}
