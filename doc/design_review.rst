@@ -229,8 +229,8 @@ this revision of the blocks.
      - blocks CI on a 2-core machine
      - The chain in CI is the two-run split, and the chain and trim benches find their code on the stage itself in
        about a minute instead of a line characterisation. CI prints each bench's CPU time and the total.
-     - .ci/run's printed CPU total and the CPU time note (exist). The sign-off run of this revision took 11878 CPU
-       seconds (197 minutes) against 200 minutes, with 1 % to spare.
+     - .ci/run's printed CPU total and the CPU time note (exist). The sign-off runs of this revision took 11878 and
+       11820 CPU seconds (197 minutes) against 200 minutes, with 1 to 2 % to spare.
    * - T7
      - The g(s) bench drove win from two hand-loaded inverters and loaded sout with one capacitor.
      - hides window failures

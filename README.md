@@ -42,7 +42,8 @@ The design is pre-layout, on the kit's low-threshold FinFET models at 0.7 V ±5%
 
 Every figure below comes from the transistor schematic (no layout is drawn on ASAP7) unless it says otherwise, and
 names the bench that made it. The figures come from the sign-off run of `.ci/run` on a clean clone of commit
-d9caa88 (SIGNOFF OPEN, every failure on the pending list). Runs by hand of each bench on the same blocks gave the
+d9caa88 (SIGNOFF OPEN, every failure on the pending list), and the run of 0bb7168, whose benches differ only in how
+their scripts are written, gave every figure the same. Runs by hand of each bench on the same blocks gave the
 same figures within the resolution that the bench notes give. Rows that are not met stand on the pending list, signoff/pending, with their
 figures.
 

@@ -253,3 +253,7 @@ bench must cut first. The cuts measured but not made are the 4 GHz band's g(s) s
 (about 80 s a run, with the offset less sure), and the ripple bench settling for 7 cycles with the ripple started
 135° later (3 of 27 cycles).
 
+A last run of `.ci/run` on a clean clone of commit 0bb7168, whose bench scripts differ from d9caa88 only in how they
+are written, gave every figure the same and printed 11820 CPU seconds (197 minutes) with 1655 s of wall time. The
+window bench took 1148, 1011 and 1370 s at tt, ss and ff and 689, 553 and 744 s with doubled wires, the duty bench
+577, 510 and 636 s, the trim bench 454, 434 and 453 s and the chain bench 387, 359, 422 and 300 s.
