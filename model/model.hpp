@@ -188,7 +188,13 @@ struct StageStatus {
 };
 
 // Register addresses of surf_ctrl
-enum Register { ctrl = 0, preset = 1, trim = 2, status = 3, codes = 4 };
+struct Register {
+    static constexpr int ctrl = 0;
+    static constexpr int preset = 1;
+    static constexpr int trim = 2;
+    static constexpr int status = 3;
+    static constexpr int codes = 4;
+};
 
 struct ChainOptions {
     int stages = 4;
