@@ -9,9 +9,10 @@ all: build/bin/crasurf-meas
 
 -include meas/meas.mk
 -include rtl/rtl.mk
+-include model/model.mk
 
 # Unit tests of the measurements and the logic
-test: meas-test rtl-test
+test: meas-test rtl-test model-test
 
 # Whole transistor chain with both phase steps at one corner
 chain: build/bin/crasurf-meas

@@ -1,0 +1,572 @@
+// Surfing chain with Verilated controllers
+#include <algorithm>
+#include <cmath>
+#include <deque>
+
+#include "Vsurf_ctrl.h"
+#include "model.hpp"
+#include "tables.hpp"
+#include "verilated.h"
+
+namespace model {
+
+namespace {
+
+// An edge at a hop's far end or at the source
+struct Edge {
+    double time;
+    bool rising;
+};
+
+// One sout edge in the line
+struct LineEdge {
+    double entry = 0;
+    double window = 0;
+    double centring = 0;
+    double ratio = 1;
+    bool rising = false;
+};
+
+constexpr int history = 8;
+constexpr int source_memory = 1 << 16;
+constexpr std::size_t chunk_edges = 2048;
+
+int polarity(bool rising)
+{
+    return rising ? 0 : 1;
+}
+
+// The relations of the surfing stage
+
+// w(n) = t(n) + D
+double window_edge(double entry, double delay)
+{
+    return entry + delay;
+}
+
+// A band hop on an edge in flight blends old and new D by the share of the line left, plus the hop excursion
+double hopped_window(const LineEdge& edge, double change, double new_delay, double excursion)
+{
+    const double old_delay = edge.window - edge.entry;
+    const double left = (edge.window - change) / old_delay;
+    return edge.entry + old_delay + (new_delay - old_delay) * left + excursion;
+}
+
+// t(n+1) = w(n) + g(s), s = a(n+1) - w(n), with g scaled by r = D / D at the gs code
+double surf_output(double arrival, double window, double ratio, const SurfCurve& curve)
+{
+    const double s = (arrival - window) / ratio;
+    if (s >= curve.end)
+        return arrival + ratio * curve.strong;
+    if (s <= curve.begin)
+        return arrival + ratio * curve.weak;
+    return window + ratio * curve.at(s);
+}
+
+// Output n+1 and input n+2 both vanish when the input turns back before the strong path could finish
+bool is_runt(double next_arrival, double output, double strong)
+{
+    return next_arrival < output - strong;
+}
+
+// winc(n) = w(n) + tau_c
+double centring_edge(double window, double centring)
+{
+    return window + centring;
+}
+
+// e = t(n+1) - winc(n)
+double detector_error(double output, double centred)
+{
+    return output - centred;
+}
+
+bool reads_late(double error, double offset)
+{
+    return error > offset;
+}
+
+// Far end of a hop, t(n) + far_p
+double far_end(double output, double far)
+{
+    return output + far;
+}
+
+// Source edges from the plan
+class Source {
+public:
+    explicit Source(const SourcePlan& plan) : plan_(plan), changes_(plan.changes())
+    {
+        std::stable_sort(changes_.begin(), changes_.end(),
+                         [](const SourcePlan::Change& a, const SourcePlan::Change& b) { return a.time < b.time; });
+        period_ = plan.initial_period();
+        ideal_ = period_ / 2;
+        jitter_amplitude_ = plan.jitter_peak_to_peak() / 2;
+        jitter_omega_ = 2 * M_PI * plan.jitter_frequency_mhz() * 1e-6;
+        advance();
+    }
+
+    const Edge& next() const { return next_; }
+
+    Edge take()
+    {
+        const Edge edge = next_;
+        advance();
+        return edge;
+    }
+
+private:
+    // Find the next edge that the plan lets out
+    void advance()
+    {
+        for (;;) {
+            const double ideal = ideal_;
+            while (change_ < changes_.size() && changes_[change_].time <= ideal) {
+                const SourcePlan::Change& change = changes_[change_++];
+                if (!std::isnan(change.period))
+                    period_ = change.period;
+                offset_ += change.step;
+                if (!std::isnan(change.stop_end))
+                    stop_end_ = std::max(stop_end_, change.stop_end);
+            }
+            ideal_ += period_ / 2;
+            if (ideal < stop_end_)
+                continue;
+            next_ = {ideal + offset_ + jitter_amplitude_ * std::sin(jitter_omega_ * ideal), rising_};
+            rising_ = !rising_;
+            return;
+        }
+    }
+
+    SourcePlan plan_;
+    std::vector<SourcePlan::Change> changes_;
+    std::size_t change_ = 0;
+    double period_ = 250;
+    double ideal_ = 0;
+    double offset_ = 0;
+    double stop_end_ = -INFINITY;
+    double jitter_amplitude_ = 0;
+    double jitter_omega_ = 0;
+    bool rising_ = true;
+    Edge next_{0, true};
+};
+
+}  // namespace
+
+// One surfing stage with its line, detector, divider and controller
+struct Stage {
+    int number = 1;
+    const Characterisation* characterisation = nullptr;
+    const Characterisation::Table* table = nullptr;
+    const TemperatureProfile* temperature = nullptr;
+    bool logic_running = true;
+
+    // sout and the line
+    bool started = false;
+    bool initial_high = true;
+    bool high = true;
+    std::array<LineEdge, history> edges{};
+    long count = 0;
+    long rising_edges = 0;
+    long runts = 0;
+
+    // Input waiting for the next one, which decides whether it is a runt
+    bool waiting = false;
+    double waiting_output = 0;
+    double waiting_strong = 0;
+    bool waiting_window = false;
+    double waiting_centred = 0;
+
+    // Code and the values that follow it and the temperature
+    Code code;
+    bool forced = false;
+    Code forced_code;
+    std::function<double(double)> disturbance;
+    double temperature_now = 25;
+    std::array<double, 2> delay{};
+    std::array<double, 2> ratio{};
+    double centring = 0;
+
+    // Detector and controller
+    bool late = false;
+    std::unique_ptr<Vsurf_ctrl> logic;
+    std::deque<std::pair<int, int>> writes;
+    StageStatus status;
+
+    const std::function<void(const Decision&)>* decision_observer = nullptr;
+    const std::function<void(const StageStatus&)>* logic_observer = nullptr;
+
+    Code line_code() const { return forced ? forced_code : code; }
+
+    // Take the temperature and code into D, tau_c and the g scale
+    void refresh(double time)
+    {
+        temperature_now = temperature->at(time);
+        const TemperatureWeights weights = table->weights(temperature_now);
+        const double extra = disturbance ? disturbance(time) : 0;
+        const int index = line_code().index();
+        for (int edge = 0; edge < 2; ++edge) {
+            delay[edge] = table->delay_at(index, edge, weights) + extra;
+            ratio[edge] = delay[edge] / table->surf_delay[edge];
+        }
+        centring = table->centring_at(index, weights);
+    }
+
+    // Window for an input that flips sout from its present level: open if the last window edge before the input
+    // set that level, else the next one that will
+    const LineEdge* window_for(double arrival, bool& open_forever) const
+    {
+        const LineEdge* latest = nullptr;
+        const LineEdge* next = nullptr;
+        const long kept = std::min<long>(count, history);
+        for (long i = 0; i < kept; ++i) {
+            const LineEdge& edge = edges[(count - 1 - i) & (history - 1)];
+            if (edge.window <= arrival) {
+                if (!latest || edge.window > latest->window)
+                    latest = &edge;
+            } else if (edge.rising == high && (!next || edge.window < next->window))
+                next = &edge;
+        }
+        open_forever = false;
+        if (latest)
+            return latest->rising == high ? latest : next;
+        if (initial_high == high || !next)
+            open_forever = true;
+        return open_forever ? nullptr : next;
+    }
+
+    void accept(const Edge& input, std::vector<Edge>& out)
+    {
+        if (!started) {
+            started = true;
+            initial_high = high = input.rising;
+        }
+        if (waiting) {
+            waiting = false;
+            if (is_runt(input.time, waiting_output, waiting_strong)) {
+                ++runts;
+                return;
+            }
+            emit(out);
+        }
+
+        // A rising input flips a high sout
+        if (input.rising != high)
+            return;
+
+        bool open_forever = false;
+        const LineEdge* window = window_for(input.time, open_forever);
+        const SurfCurve& curve = table->surf[polarity(high)];
+        if (window) {
+            waiting_output = surf_output(input.time, window->window, window->ratio, curve);
+            waiting_strong = window->ratio * curve.strong;
+            waiting_window = true;
+            waiting_centred = centring_edge(window->window, window->centring);
+        } else {
+            waiting_output = input.time + ratio[polarity(high)] * curve.strong;
+            waiting_strong = ratio[polarity(high)] * curve.strong;
+            waiting_window = false;
+        }
+        waiting = true;
+    }
+
+    // Let the waiting edge out once no input can come before it is safe from a runt
+    void settle(double horizon, std::vector<Edge>& out)
+    {
+        if (waiting && waiting_output - waiting_strong < horizon) {
+            waiting = false;
+            emit(out);
+        }
+    }
+
+    void emit(std::vector<Edge>& out)
+    {
+        const double output = waiting_output;
+        const bool rising = !high;
+        high = rising;
+        const int edge = polarity(rising);
+        edges[count & (history - 1)] = {output, window_edge(output, delay[edge]), centring, ratio[edge], rising};
+        ++count;
+        out.push_back({far_end(output, characterisation->far(static_cast<Polarity>(edge))), rising});
+
+        // Sample the rising sout edge in the middle of each logic cycle
+        if (!rising)
+            return;
+        ++rising_edges;
+        if (rising_edges % 8 == 4 && waiting_window) {
+            Decision decision;
+            decision.stage = number;
+            decision.time = waiting_centred;
+            decision.error = detector_error(output, waiting_centred);
+            decision.late = reads_late(decision.error, characterisation->offset());
+            late = decision.late;
+            if (decision_observer && *decision_observer)
+                (*decision_observer)(decision);
+        }
+        if (rising_edges % 8 == 0)
+            clock(output);
+    }
+
+    // clk_logic rising edge: one controller cycle, then the new code for edges entering after it
+    void clock(double time)
+    {
+        const Code before = line_code();
+        ++status.logic_cycles;
+        if (logic_running && logic) {
+            if (!writes.empty()) {
+                logic->reg_addr = writes.front().first;
+                logic->reg_wdata = writes.front().second;
+                logic->reg_write = 1;
+                writes.pop_front();
+            }
+            logic->late = late;
+            logic->clk = 1;
+            logic->eval();
+            logic->clk = 0;
+            logic->reg_write = 0;
+            logic->eval();
+            code = {logic->coarse, logic->fine};
+        }
+        refresh(time);
+
+        const Code after = line_code();
+        if (after.band != before.band) {
+            const double excursion = (after.band > before.band ? 1 : -1) * characterisation->hop_excursion();
+            const long kept = std::min<long>(count, history);
+            for (long i = 0; i < kept; ++i) {
+                LineEdge& edge = edges[(count - 1 - i) & (history - 1)];
+                if (edge.entry < time && edge.window > time)
+                    edge.window = hopped_window(edge, time, delay[polarity(edge.rising)], excursion);
+            }
+        }
+
+        status.time = time;
+        fill_status();
+        if (logic_observer && *logic_observer)
+            (*logic_observer)(status);
+    }
+
+    void fill_status()
+    {
+        status.stage = number;
+        status.code = line_code();
+        status.temperature = temperature_now;
+        if (logic) {
+            status.locked = logic->locked;
+            status.lock_lost = logic->lock_lost;
+            status.out_of_range = logic->out_of_range;
+            logic->reg_addr = Register::status;
+            logic->eval();
+            status.state = (logic->reg_rdata >> 4) & 7;
+        }
+    }
+};
+
+struct Chain::Impl {
+    Characterisation characterisation;
+    TemperatureProfile temperature;
+    ChainOptions options;
+    Source source;
+    std::unique_ptr<VerilatedContext> context;
+    std::vector<std::unique_ptr<Stage>> stages;
+
+    std::vector<double> source_times = std::vector<double>(source_memory);
+    long source_count = 0;
+    std::array<long, 5> crossings{};
+    double now = 0;
+
+    std::function<void(const Crossing&)> crossing_observer;
+    std::function<void(const Decision&)> decision_observer;
+    std::function<void(const StageStatus&)> logic_observer;
+
+    std::vector<Edge> into;
+    std::vector<Edge> out;
+
+    Impl(const Characterisation& characterisation, const SourcePlan& plan, const TemperatureProfile& temperature,
+         const ChainOptions& options)
+        : characterisation(characterisation), temperature(temperature), options(options), source(plan)
+    {
+        if (options.stages < 1 || options.stages > 4)
+            throw Error("a chain has 1 to 4 stages");
+        context = std::make_unique<VerilatedContext>();
+        for (int k = 1; k <= options.stages; ++k) {
+            auto stage = std::make_unique<Stage>();
+            stage->number = k;
+            stage->characterisation = &this->characterisation;
+            stage->table = this->characterisation.table().get();
+            stage->temperature = &this->temperature;
+            stage->logic_running = options.logic;
+            stage->decision_observer = &decision_observer;
+            stage->logic_observer = &logic_observer;
+
+            // Reset the controller, released through its own synchroniser
+            stage->logic = std::make_unique<Vsurf_ctrl>(context.get(), ("stage" + std::to_string(k)).c_str());
+            stage->logic->clk = 0;
+            stage->logic->rst_n_async = 0;
+            stage->logic->eval();
+            stage->logic->rst_n_async = 1;
+            stage->logic->eval();
+            stage->code = {stage->logic->coarse, stage->logic->fine};
+            stage->refresh(0);
+            stage->fill_status();
+            stages.push_back(std::move(stage));
+        }
+    }
+
+    double far_shortest() const
+    {
+        return std::min(characterisation.far(Polarity::rise), characterisation.far(Polarity::fall));
+    }
+
+    void notify(int hop, const std::vector<Edge>& edges)
+    {
+        for (const Edge& edge : edges) {
+            const long index = crossings[hop]++;
+            if (!crossing_observer)
+                continue;
+            Crossing crossing;
+            crossing.hop = hop;
+            crossing.index = index;
+            crossing.time = edge.time;
+            crossing.rising = edge.rising;
+            const bool known = index < source_count && index >= source_count - source_memory;
+            crossing.phase = known ? edge.time - source_times[index & (source_memory - 1)] : NAN;
+            crossing_observer(crossing);
+        }
+    }
+
+    // Push one batch of source edges through every hop and stage
+    void pass(const std::vector<Edge>& batch)
+    {
+        into.clear();
+        for (const Edge& edge : batch) {
+            source_times[source_count++ & (source_memory - 1)] = edge.time;
+            into.push_back({far_end(edge.time, characterisation.far(static_cast<Polarity>(polarity(edge.rising)))),
+                            edge.rising});
+        }
+        notify(0, into);
+
+        double horizon = source.next().time + far_shortest();
+        for (auto& stage : stages) {
+            out.clear();
+            for (const Edge& edge : into)
+                stage->accept(edge, out);
+            stage->settle(horizon, out);
+            if (stage->waiting)
+                horizon = std::min(horizon, stage->waiting_output);
+            horizon += far_shortest();
+            notify(stage->number, out);
+            std::swap(into, out);
+        }
+    }
+
+    void run_until(double time)
+    {
+        std::vector<Edge> batch;
+        batch.reserve(chunk_edges);
+        for (;;) {
+            batch.clear();
+            while (batch.size() < chunk_edges && source.next().time <= time)
+                batch.push_back(source.take());
+            pass(batch);
+            if (batch.size() < chunk_edges)
+                break;
+        }
+        now = std::max(now, time);
+    }
+
+    Stage& stage(int number) const
+    {
+        if (number < 1 || number > static_cast<int>(stages.size()))
+            throw Error("no stage " + std::to_string(number) + " in this chain");
+        return *stages[number - 1];
+    }
+};
+
+Chain::Chain(const Characterisation& characterisation, const SourcePlan& source, const TemperatureProfile& temperature,
+             const ChainOptions& options)
+    : impl_(std::make_unique<Impl>(characterisation, source, temperature, options))
+{
+}
+
+Chain::~Chain() = default;
+
+void Chain::run_until(double time)
+{
+    impl_->run_until(time);
+}
+
+double Chain::time() const
+{
+    return impl_->now;
+}
+
+int Chain::stages() const
+{
+    return static_cast<int>(impl_->stages.size());
+}
+
+void Chain::write_register(int stage, int address, int value)
+{
+    if (address < 0 || address > 7 || value < 0 || value > 255)
+        throw Error("register address 0..7 and value 0..255");
+    impl_->stage(stage).writes.push_back({address, value});
+}
+
+int Chain::read_register(int stage, int address) const
+{
+    if (address < 0 || address > 7)
+        throw Error("register address 0..7");
+    Vsurf_ctrl& logic = *impl_->stage(stage).logic;
+    logic.reg_addr = address;
+    logic.eval();
+    return logic.reg_rdata;
+}
+
+StageStatus Chain::status(int stage) const
+{
+    Stage& found = impl_->stage(stage);
+    found.fill_status();
+    return found.status;
+}
+
+void Chain::force_code(int stage, const Code& code)
+{
+    if (code.band < 0 || code.band > 7 || code.fine < 0 || code.fine > 31)
+        throw Error("forced code " + format_code(code) + " is out of range");
+    Stage& found = impl_->stage(stage);
+    found.forced = true;
+    found.forced_code = code;
+    found.refresh(impl_->now);
+}
+
+void Chain::release_code(int stage)
+{
+    Stage& found = impl_->stage(stage);
+    found.forced = false;
+    found.refresh(impl_->now);
+}
+
+void Chain::disturb_delay(int stage, std::function<double(double time)> extra)
+{
+    Stage& found = impl_->stage(stage);
+    found.disturbance = std::move(extra);
+    found.refresh(impl_->now);
+}
+
+void Chain::on_crossing(std::function<void(const Crossing&)> observer)
+{
+    impl_->crossing_observer = std::move(observer);
+}
+
+void Chain::on_decision(std::function<void(const Decision&)> observer)
+{
+    impl_->decision_observer = std::move(observer);
+}
+
+void Chain::on_logic(std::function<void(const StageStatus&)> observer)
+{
+    impl_->logic_observer = std::move(observer);
+}
+
+}  // namespace model
