@@ -24,8 +24,18 @@ struct LineEdge {
     double window = 0;
     double centring = 0;
     double ratio = 1;
+    double inverse_ratio = 1;
     bool rising = false;
 };
+
+// Write the fields one by one, because building the pair whole and copying it stalls on store forwarding
+void add_edge(std::vector<Edge>& edges, double time, bool rising)
+{
+    edges.emplace_back();
+    Edge& edge = edges.back();
+    edge.time = time;
+    edge.rising = rising;
+}
 
 constexpr int history = 8;
 constexpr int source_memory = 1 << 16;
@@ -53,9 +63,9 @@ double hopped_window(const LineEdge& edge, double change, double new_delay, doub
 }
 
 // t(n+1) = w(n) + g(s), s = a(n+1) - w(n), with g scaled by r = D / D at the gs code
-double surf_output(double arrival, double window, double ratio, const SurfCurve& curve)
+double surf_output(double arrival, double window, double ratio, double inverse_ratio, const SurfCurve& curve)
 {
-    const double s = (arrival - window) / ratio;
+    const double s = (arrival - window) * inverse_ratio;
     if (s >= curve.end)
         return arrival + ratio * curve.strong;
     if (s <= curve.begin)
@@ -108,11 +118,10 @@ public:
 
     const Edge& next() const { return next_; }
 
-    Edge take()
+    void take(std::vector<Edge>& edges)
     {
-        const Edge edge = next_;
+        add_edge(edges, next_.time, next_.rising);
         advance();
-        return edge;
     }
 
 private:
@@ -132,7 +141,9 @@ private:
             ideal_ += period_ / 2;
             if (ideal < stop_end_)
                 continue;
-            next_ = {ideal + offset_ + jitter_amplitude_ * std::sin(jitter_omega_ * ideal), rising_};
+            const double jitter = jitter_amplitude_ != 0 ? jitter_amplitude_ * std::sin(jitter_omega_ * ideal) : 0;
+            next_.time = ideal + offset_ + jitter;
+            next_.rising = rising_;
             rising_ = !rising_;
             return;
         }
@@ -160,6 +171,7 @@ struct Stage {
     const Characterisation::Table* table = nullptr;
     const TemperatureProfile* temperature = nullptr;
     bool logic_running = true;
+    std::array<double, 2> far{};
 
     // sout and the line
     bool started = false;
@@ -213,23 +225,20 @@ struct Stage {
     }
 
     // Window for an input that flips sout from its present level: open if the last window edge before the input
-    // set that level, else the next one that will
+    // set that level, else the next one that will. Window edges keep their order (see emit), so the newest one
+    // at or before the input is the last.
     const LineEdge* window_for(double arrival, bool& open_forever) const
     {
-        const LineEdge* latest = nullptr;
         const LineEdge* next = nullptr;
         const long kept = std::min<long>(count, history);
+        open_forever = false;
         for (long i = 0; i < kept; ++i) {
             const LineEdge& edge = edges[(count - 1 - i) & (history - 1)];
-            if (edge.window <= arrival) {
-                if (!latest || edge.window > latest->window)
-                    latest = &edge;
-            } else if (edge.rising == high && (!next || edge.window < next->window))
+            if (edge.window <= arrival)
+                return edge.rising == high ? &edge : next;
+            if (edge.rising == high)
                 next = &edge;
         }
-        open_forever = false;
-        if (latest)
-            return latest->rising == high ? latest : next;
         if (initial_high == high || !next)
             open_forever = true;
         return open_forever ? nullptr : next;
@@ -258,7 +267,7 @@ struct Stage {
         const LineEdge* window = window_for(input.time, open_forever);
         const SurfCurve& curve = table->surf[polarity(high)];
         if (window) {
-            waiting_output = surf_output(input.time, window->window, window->ratio, curve);
+            waiting_output = surf_output(input.time, window->window, window->ratio, window->inverse_ratio, curve);
             waiting_strong = window->ratio * curve.strong;
             waiting_window = true;
             waiting_centred = centring_edge(window->window, window->centring);
@@ -285,9 +294,13 @@ struct Stage {
         const bool rising = !high;
         high = rising;
         const int edge = polarity(rising);
-        edges[count & (history - 1)] = {output, window_edge(output, delay[edge]), centring, ratio[edge], rising};
+        // A line edge can't overtake the one before it, so a window never comes before the previous one
+        double window = window_edge(output, delay[edge]);
+        if (count > 0)
+            window = std::max(window, edges[(count - 1) & (history - 1)].window);
+        edges[count & (history - 1)] = {output, window, centring, ratio[edge], 1 / ratio[edge], rising};
         ++count;
-        out.push_back({far_end(output, characterisation->far(static_cast<Polarity>(edge))), rising});
+        add_edge(out, far_end(output, far[edge]), rising);
 
         // Sample the rising sout edge in the middle of each logic cycle
         if (!rising)
@@ -333,10 +346,12 @@ struct Stage {
         if (after.band != before.band) {
             const double excursion = (after.band > before.band ? 1 : -1) * characterisation->hop_excursion();
             const long kept = std::min<long>(count, history);
-            for (long i = 0; i < kept; ++i) {
+            double previous = -INFINITY;
+            for (long i = kept - 1; i >= 0; --i) {
                 LineEdge& edge = edges[(count - 1 - i) & (history - 1)];
                 if (edge.entry < time && edge.window > time)
-                    edge.window = hopped_window(edge, time, delay[polarity(edge.rising)], excursion);
+                    edge.window = std::max(previous, hopped_window(edge, time, delay[polarity(edge.rising)], excursion));
+                previous = edge.window;
             }
         }
 
@@ -379,8 +394,7 @@ struct Chain::Impl {
     std::function<void(const Decision&)> decision_observer;
     std::function<void(const StageStatus&)> logic_observer;
 
-    std::vector<Edge> into;
-    std::vector<Edge> out;
+    std::array<std::vector<Edge>, 5> hops;
 
     Impl(const Characterisation& characterisation, const SourcePlan& plan, const TemperatureProfile& temperature,
          const ChainOptions& options)
@@ -396,6 +410,7 @@ struct Chain::Impl {
             stage->table = this->characterisation.table().get();
             stage->temperature = &this->temperature;
             stage->logic_running = options.logic;
+            stage->far = {characterisation.far(Polarity::rise), characterisation.far(Polarity::fall)};
             stage->decision_observer = &decision_observer;
             stage->logic_observer = &logic_observer;
 
@@ -420,10 +435,12 @@ struct Chain::Impl {
 
     void notify(int hop, const std::vector<Edge>& edges)
     {
+        if (!crossing_observer) {
+            crossings[hop] += static_cast<long>(edges.size());
+            return;
+        }
         for (const Edge& edge : edges) {
             const long index = crossings[hop]++;
-            if (!crossing_observer)
-                continue;
             Crossing crossing;
             crossing.hop = hop;
             crossing.index = index;
@@ -438,26 +455,38 @@ struct Chain::Impl {
     // Push one batch of source edges through every hop and stage
     void pass(const std::vector<Edge>& batch)
     {
-        into.clear();
+        for (auto& hop : hops)
+            hop.clear();
         for (const Edge& edge : batch) {
             source_times[source_count++ & (source_memory - 1)] = edge.time;
-            into.push_back({far_end(edge.time, characterisation.far(static_cast<Polarity>(polarity(edge.rising)))),
-                            edge.rising});
+            add_edge(hops[0], far_end(edge.time, characterisation.far(static_cast<Polarity>(polarity(edge.rising)))),
+                     edge.rising);
         }
-        notify(0, into);
 
-        double horizon = source.next().time + far_shortest();
-        for (auto& stage : stages) {
-            out.clear();
-            for (const Edge& edge : into)
-                stage->accept(edge, out);
-            stage->settle(horizon, out);
-            if (stage->waiting)
-                horizon = std::min(horizon, stage->waiting_output);
-            horizon += far_shortest();
-            notify(stage->number, out);
-            std::swap(into, out);
+        // Take one edge of every stage in turn, so that the stages' independent recursions overlap in the CPU
+        const std::size_t count = stages.size();
+        std::array<std::size_t, 4> read{};
+        for (bool busy = true; busy;) {
+            busy = false;
+            for (std::size_t k = 0; k < count; ++k)
+                if (read[k] < hops[k].size()) {
+                    stages[k]->accept(hops[k][read[k]++], hops[k + 1]);
+                    busy = true;
+                }
         }
+
+        // Let out the edges that no later input can turn into runts
+        double horizon = source.next().time + far_shortest();
+        for (std::size_t k = 0; k < count; ++k) {
+            while (read[k] < hops[k].size())
+                stages[k]->accept(hops[k][read[k]++], hops[k + 1]);
+            stages[k]->settle(horizon, hops[k + 1]);
+            if (stages[k]->waiting)
+                horizon = std::min(horizon, stages[k]->waiting_output);
+            horizon += far_shortest();
+        }
+        for (std::size_t k = 0; k <= count; ++k)
+            notify(static_cast<int>(k), hops[k]);
     }
 
     void run_until(double time)
@@ -467,7 +496,7 @@ struct Chain::Impl {
         for (;;) {
             batch.clear();
             while (batch.size() < chunk_edges && source.next().time <= time)
-                batch.push_back(source.take());
+                source.take(batch);
             pass(batch);
             if (batch.size() < chunk_edges)
                 break;
