@@ -1,0 +1,623 @@
+// Scenarios of the model bench
+#include "scenarios.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <ctime>
+#include <iomanip>
+#include <sstream>
+
+#include "options.hpp"
+
+namespace model {
+
+namespace {
+
+const char* const help_text = R"(usage: crasurf-model COMMAND OPTIONS
+
+bench --tables DIR [--temp C]
+  Runs the model bench's scenarios on one corner's characterisation folder
+  (stage.txt, line_TEMP.dat, gs_TEMP.dat) and prints ramp_phase_ps,
+  ramp_lock_losses, trim_bandwidth_mhz, calibration_failures,
+  range_flag_errors, relock_cycles and hop4_wander_ps. --temp sets the corner
+  temperature (default from the corner name tt, ss or ff).
+
+steps --tables DIR --codes B:F[,B:F,B:F,B:F] --period-ps T --step-cycles 10,60
+      --step-frac 0.3 --cycles 110 [--temp C] [--warmup-cycles N]
+  Holds the codes with the logic off, steps the source phase by +frac T/2 and
+  then -frac T/2 at the given cycles, and prints `cycle hop polarity phi_ps`
+  for every far-end crossing of hops 0 to 4. Cycle 0 follows N warm-up cycles
+  (default 100).
+)";
+
+constexpr double ps_per_us = 1e6;
+constexpr double ps_per_ms = 1e9;
+constexpr double never = 1e6;
+
+double cpu_seconds()
+{
+    return static_cast<double>(std::clock()) / CLOCKS_PER_SEC;
+}
+
+std::string fixed(double value, int digits = 3)
+{
+    std::ostringstream text;
+    text << std::fixed << std::setprecision(digits) << value;
+    return text.str();
+}
+
+double period_of_ghz(double ghz)
+{
+    return 1e3 / ghz;
+}
+
+// Lock events of every stage, from the controller's status after each logic clock
+struct Watch {
+    explicit Watch(int stages)
+        : first_lock(stages, NAN), locked(stages, false), lock_lost(stages, false), losses(stages, 0),
+          out_of_range_seen(stages, false), out_of_range(stages, false), cycles(stages, 0), codes(stages),
+          loss_cycle(stages, -1), relock_cycle(stages, -1)
+    {
+    }
+
+    void update(const StageStatus& status)
+    {
+        const int i = status.stage - 1;
+        const bool lost = (locked[i] && !status.locked) || (!lock_lost[i] && status.lock_lost);
+        if (lost && !std::isnan(first_lock[i]))
+            ++losses[i];
+        if (lost && status.time >= watch_from && loss_cycle[i] < 0)
+            loss_cycle[i] = status.logic_cycles;
+        if (status.locked && !locked[i] && loss_cycle[i] >= 0 && relock_cycle[i] < 0)
+            relock_cycle[i] = status.logic_cycles;
+        if (status.locked && std::isnan(first_lock[i]))
+            first_lock[i] = status.time;
+        if (status.out_of_range)
+            out_of_range_seen[i] = true;
+        locked[i] = status.locked;
+        lock_lost[i] = status.lock_lost;
+        out_of_range[i] = status.out_of_range;
+        cycles[i] = status.logic_cycles;
+        codes[i] = status.code;
+    }
+
+    bool all_locked() const { return std::all_of(locked.begin(), locked.end(), [](bool value) { return value; }); }
+
+    double last_first_lock() const
+    {
+        double last = 0;
+        for (double time : first_lock)
+            last = std::max(last, time);
+        return last;
+    }
+
+    int total_losses() const
+    {
+        int total = 0;
+        for (int count : losses)
+            total += count;
+        return total;
+    }
+
+    std::vector<double> first_lock;
+    std::vector<bool> locked;
+    std::vector<bool> lock_lost;
+    std::vector<int> losses;
+    std::vector<bool> out_of_range_seen;
+    std::vector<bool> out_of_range;
+    std::vector<long> cycles;
+    std::vector<Code> codes;
+    double watch_from = INFINITY;
+    std::vector<long> loss_cycle;
+    std::vector<long> relock_cycle;
+};
+
+// Run in slices until the condition holds or the time runs out, returning the time reached
+double run_while(Chain& chain, double until, double slice, const std::function<bool()>& done)
+{
+    double time = chain.time();
+    while (time < until) {
+        time = std::min(until, time + slice);
+        chain.run_until(time);
+        if (done())
+            break;
+    }
+    return time;
+}
+
+double mean_delay(const Characterisation& characterisation, const Code& code, double temperature)
+{
+    return (characterisation.delay(code, Polarity::rise, temperature) +
+            characterisation.delay(code, Polarity::fall, temperature)) / 2;
+}
+
+double mean_null(const Characterisation& characterisation, double period, double temperature)
+{
+    return (characterisation.null_delay(period, Polarity::rise, temperature) +
+            characterisation.null_delay(period, Polarity::fall, temperature)) / 2;
+}
+
+// D of one fine step up at a code (down at fine 31)
+double fine_step(const Characterisation& characterisation, const Code& code, double temperature)
+{
+    const Code other{code.band, code.fine == 31 ? 30 : code.fine + 1};
+    return std::abs(mean_delay(characterisation, other, temperature) - mean_delay(characterisation, code, temperature));
+}
+
+struct Report {
+    std::ostream& out;
+
+    void note(const std::string& text) { out << "# " << text << std::endl; }
+    void figure(const std::string& name, const std::string& value) { out << name << " = " << value << std::endl; }
+};
+
+// Ramp -40 to 125 C at 10 C/ms and back, after a cold start at -40 C
+void ramp(const Characterisation& characterisation, Report& report)
+{
+    const double start = cpu_seconds();
+    const double settle = 50 * ps_per_us;
+    const double leg = 16.5 * ps_per_ms;
+    TemperatureProfile profile(-40);
+    profile.to(settle, -40).to(settle + leg, 125).to(settle + 2 * leg, -40);
+    Chain chain(characterisation, SourcePlan(250), profile);
+    Watch watch(4);
+    chain.on_logic([&](const StageStatus& status) { watch.update(status); });
+
+    double worst = 0;
+    double worst_time = 0;
+    int worst_stage = 0;
+    chain.on_decision([&](const Decision& decision) {
+        if (std::isnan(watch.first_lock[decision.stage - 1]) || std::abs(decision.error) <= std::abs(worst))
+            return;
+        worst = decision.error;
+        worst_time = decision.time;
+        worst_stage = decision.stage;
+    });
+
+    chain.run_until(settle);
+    if (!watch.all_locked()) {
+        report.note("ramp: the chain had not locked at -40 C after " + fixed(settle / ps_per_us, 0) +
+                    " us (model), so the ramp figures stand as failed");
+        report.figure("ramp_phase_ps", fixed(never, 0));
+        report.figure("ramp_lock_losses", fixed(never, 0));
+        return;
+    }
+    report.note("ramp: every stage locked at -40 C by " + fixed(watch.last_first_lock() / ps_per_us, 2) + " us");
+    for (int ms = 1; ms <= 33; ++ms) {
+        chain.run_until(settle + ms * ps_per_ms);
+        if (ms % 3 == 0 || ms == 33) {
+            std::ostringstream line;
+            line << "ramp: " << ms << " ms, " << fixed(profile.at(chain.time()), 1) << " C, codes";
+            for (int k = 1; k <= 4; ++k)
+                line << ' ' << format_code(chain.status(k).code);
+            line << ", largest |e| so far " << fixed(std::abs(worst)) << " ps, losses " << watch.total_losses();
+            report.note(line.str());
+        }
+    }
+    report.note("ramp: largest e " + fixed(worst) + " ps at stage " + std::to_string(worst_stage) + ", " +
+                fixed(worst_time / ps_per_ms, 3) + " ms");
+    report.note("ramp_phase_ps from the model (crasurf-model bench): largest |e| of the sampled decisions of any "
+                "stage after its first lock, 4 GHz, -40 to 125 C and back at 10 C/ms");
+    report.figure("ramp_phase_ps", fixed(std::abs(worst)));
+    report.note("ramp_lock_losses from the model (crasurf-model bench): lock_lost rising or locked falling, any "
+                "stage, through both ramps");
+    report.figure("ramp_lock_losses", std::to_string(watch.total_losses()));
+    report.note("ramp: cpu_seconds " + fixed(cpu_seconds() - start, 1));
+}
+
+// Sinusoidal D of one fine step on one locked stage, the code's fundamental against frequency
+void trim_bandwidth(const Characterisation& characterisation, double temperature, Report& report)
+{
+    const double start = cpu_seconds();
+    const std::vector<double> frequencies = {0.02, 0.05, 0.1, 0.2, 0.5, 1, 2, 5};
+    const double lock_time = 20 * ps_per_us;
+    std::vector<double> response;
+    int losses = 0;
+    for (double mhz : frequencies) {
+        ChainOptions options;
+        options.stages = 1;
+        Chain chain(characterisation, SourcePlan(250), TemperatureProfile(temperature), options);
+        Watch watch(1);
+        const double period = ps_per_us / mhz;
+        const double begin = lock_time + period;
+        const double end = begin + std::max(4 * period, 20 * ps_per_us);
+        const double omega = 2 * M_PI / period;
+        double sum_sin = 0, sum_cos = 0, sum = 0, sum_sin_sq = 0, sum_cos_sq = 0, samples = 0;
+        chain.on_logic([&](const StageStatus& status) {
+            watch.update(status);
+            if (status.time < begin || status.time >= end)
+                return;
+            const double units = code_units(status.code, characterisation.cell_units());
+            const double phase = omega * (status.time - lock_time);
+            sum_sin += units * std::sin(phase);
+            sum_cos += units * std::cos(phase);
+            sum_sin_sq += std::sin(phase) * std::sin(phase);
+            sum_cos_sq += std::cos(phase) * std::cos(phase);
+            sum += units;
+            samples += 1;
+        });
+        chain.run_until(lock_time);
+        if (!watch.all_locked()) {
+            report.note("trim: the stage had not locked by " + fixed(lock_time / ps_per_us, 0) + " us at " +
+                        fixed(mhz, 2) + " MHz");
+            response.push_back(NAN);
+            continue;
+        }
+        const double step = fine_step(characterisation, watch.codes[0], temperature);
+        chain.disturb_delay(1, [=](double time) { return time < lock_time ? 0 : step * std::sin(omega * (time - lock_time)); });
+        const int before = watch.total_losses();
+        chain.run_until(end);
+        losses += watch.total_losses() - before;
+
+        // Take the fundamental by projection, in fine steps against the one-step D
+        const double in_phase = sum_sin / sum_sin_sq;
+        const double quadrature = sum_cos / sum_cos_sq;
+        const double amplitude = std::hypot(in_phase, quadrature);
+        response.push_back(amplitude);
+        report.note("trim: " + fixed(mhz, 2) + " MHz, one step " + fixed(step) + " ps, code fundamental " +
+                    fixed(amplitude) + " steps, phase " + fixed(std::atan2(quadrature, in_phase) * 180 / M_PI, 0) +
+                    " deg, " + fixed(samples, 0) + " logic cycles, mean code " + fixed(sum / samples, 1) + " units");
+    }
+
+    // Find where the response falls 3 dB below the lowest frequency's
+    double bandwidth = NAN;
+    const double reference = response.front();
+    for (std::size_t i = 1; i < frequencies.size() && !std::isnan(reference); ++i) {
+        const double level = response[i] / reference;
+        const double previous = response[i - 1] / reference;
+        if (level < M_SQRT1_2 && previous >= M_SQRT1_2) {
+            const double share = (std::log(previous) - std::log(M_SQRT1_2)) / (std::log(previous) - std::log(level));
+            bandwidth = std::exp(std::log(frequencies[i - 1]) +
+                                 share * (std::log(frequencies[i]) - std::log(frequencies[i - 1])));
+            break;
+        }
+    }
+    if (losses > 0)
+        report.note("trim: the stage lost lock " + std::to_string(losses) + " times under the injected D");
+    report.note("trim_bandwidth_mhz from the model (crasurf-model bench): -3 dB of the code's response to a "
+                "one-step sinusoidal D on stage 1 in lock, 4 GHz, against its response at " +
+                fixed(frequencies.front(), 2) + " MHz");
+    if (std::isnan(bandwidth)) {
+        report.note("trim: the response never fell 3 dB within " + fixed(frequencies.front(), 2) + " to " +
+                    fixed(frequencies.back(), 2) + " MHz");
+        report.figure("trim_bandwidth_mhz", fixed(never, 0));
+    } else
+        report.figure("trim_bandwidth_mhz", fixed(bandwidth));
+    report.note("trim: cpu_seconds " + fixed(cpu_seconds() - start, 1));
+}
+
+// Cold starts at 3.2, 4.0 and 4.8 GHz, then out_of_range below and above the line's range
+void calibration_and_range(const Characterisation& characterisation, double temperature, Report& report)
+{
+    const double start = cpu_seconds();
+    int calibration_failures = 0;
+    int range_errors = 0;
+    for (double ghz : {3.2, 4.0, 4.8}) {
+        const double period = period_of_ghz(ghz);
+        const ColdStart result = cold_start(characterisation, period, temperature, 100 * ps_per_us);
+        const double null = mean_null(characterisation, period, temperature);
+        bool good = result.locked;
+        bool flag_good = true;
+        std::ostringstream line;
+        line << "calibration: " << fixed(ghz, 1) << " GHz, null D " << fixed(null, 1) << " ps, lock at "
+             << fixed(result.lock_time / ps_per_us, 2) << " us, stages";
+        for (std::size_t k = 0; k < result.codes.size(); ++k) {
+            const double delay = mean_delay(characterisation, result.codes[k], temperature);
+            good = good && std::abs(delay - null) <= 0.15 * null;
+            flag_good = flag_good && !result.out_of_range_seen[k];
+            line << ' ' << format_code(result.codes[k]) << " (D " << fixed(delay, 1) << ")";
+        }
+        line << (result.locked ? "" : ", not all locked") << (good ? ", pass" : ", FAIL")
+             << (flag_good ? "" : ", out_of_range was set");
+        report.note(line.str());
+        calibration_failures += good ? 0 : 1;
+        range_errors += flag_good ? 0 : 1;
+    }
+    report.note("calibration_failures from the model (crasurf-model bench): cold starts at 3.2, 4.0 and 4.8 GHz, " +
+                fixed(temperature, 0) + " C, each fails unless every stage locks with D within 0.15 D of the null");
+    report.figure("calibration_failures", std::to_string(calibration_failures));
+
+    // Go 10 % past each end of the periods whose null the line covers
+    const double margin = 0.10;
+    const auto range = characterisation.period_range(temperature);
+    report.note("range: the line's null covers " + fixed(1e3 / range[1], 2) + " to " + fixed(1e3 / range[0], 2) +
+                " GHz at " + fixed(temperature, 0) + " C, cases taken " + fixed(margin * 100, 0) + " % outside");
+    for (double period : {range[1] * (1 + margin), range[0] * (1 - margin)}) {
+        const ColdStart result = cold_start(characterisation, period, temperature, 100 * ps_per_us);
+        bool flag_good = true;
+        std::ostringstream line;
+        line << "range: " << fixed(1e3 / period, 2) << " GHz, out_of_range at the end";
+        for (std::size_t k = 0; k < result.codes.size(); ++k) {
+            flag_good = flag_good && result.out_of_range_end[k];
+            line << ' ' << result.out_of_range_end[k];
+        }
+        line << ", codes";
+        for (const Code& code : result.codes)
+            line << ' ' << format_code(code);
+        line << (flag_good ? ", pass" : ", FAIL");
+        report.note(line.str());
+        range_errors += flag_good ? 0 : 1;
+    }
+    report.note("range_flag_errors from the model (crasurf-model bench): out_of_range clear through the cold starts "
+                "at 3.2, 4.0 and 4.8 GHz and set at the end below and above the range, wrong cases counted");
+    report.figure("range_flag_errors", std::to_string(range_errors));
+    report.note("calibration and range: cpu_seconds " + fixed(cpu_seconds() - start, 1));
+}
+
+// Logic cycles from a loss of lock to lock again, the largest over the stages that lost it
+struct Relock {
+    double cycles = 0;
+    bool lost = false;
+    bool relocked = true;
+};
+
+Relock relock_of(const Watch& watch)
+{
+    Relock result;
+    for (std::size_t k = 0; k < watch.loss_cycle.size(); ++k) {
+        if (watch.loss_cycle[k] < 0)
+            continue;
+        result.lost = true;
+        if (watch.relock_cycle[k] < 0) {
+            result.relocked = false;
+            result.cycles = never;
+        } else
+            result.cycles = std::max(result.cycles, static_cast<double>(watch.relock_cycle[k] - watch.loss_cycle[k]));
+    }
+    return result;
+}
+
+void relock(const Characterisation& characterisation, double temperature, Report& report)
+{
+    const double start = cpu_seconds();
+    const double event = 30 * ps_per_us;
+    const double run = event + 100 * ps_per_us;
+    struct Case {
+        std::string name;
+        SourcePlan plan;
+        int disturbed_stage;
+        double disturbance_steps;
+    };
+    const std::vector<Case> cases = {
+        {"phase jump of T/2 at 4 GHz", SourcePlan(250).phase_step(event, 125), 0, 0},
+        {"D of stage 2 up 6 fine steps at 4 GHz", SourcePlan(250), 2, 6},
+        {"4.8 to 3.2 GHz", SourcePlan(period_of_ghz(4.8)).period_from(event, period_of_ghz(3.2)), 0, 0},
+        {"1 us input stop at 4 GHz", SourcePlan(250).stop(event, event + ps_per_us), 0, 0},
+        {"2.5 GHz for 20 us then 4 GHz", SourcePlan(period_of_ghz(2.5)).period_from(20 * ps_per_us, 250), 0, 0},
+    };
+    double worst = 0;
+    for (const Case& item : cases) {
+        const bool low_start = item.name.rfind("2.5", 0) == 0;
+        const double switch_time = low_start ? 20 * ps_per_us : event;
+        Chain chain(characterisation, item.plan, TemperatureProfile(temperature));
+        Watch watch(4);
+        bool range_during_low = false;
+        chain.on_logic([&](const StageStatus& status) {
+            watch.update(status);
+            if (low_start && status.time < switch_time && status.out_of_range)
+                range_during_low = true;
+        });
+        chain.run_until(switch_time - ps_per_us);
+        const bool locked_before = watch.all_locked();
+        if (item.disturbed_stage > 0) {
+            const double step = fine_step(characterisation, watch.codes[item.disturbed_stage - 1], temperature);
+            const double size = item.disturbance_steps * step;
+            chain.disturb_delay(item.disturbed_stage, [=](double time) { return time < switch_time ? 0 : size; });
+        }
+        watch.watch_from = switch_time;
+        chain.run_until(run);
+        const Relock result = relock_of(watch);
+
+        std::ostringstream line;
+        line << "relock: " << item.name << ", locked before " << (locked_before ? "yes" : "no");
+        if (!result.lost)
+            line << ", no loss of lock";
+        else if (!result.relocked)
+            line << ", lost lock and never relocked within " << fixed((run - switch_time) / ps_per_us, 0)
+                 << " us, counted as " << fixed(never, 0);
+        else
+            line << ", relocked " << fixed(result.cycles, 0) << " logic cycles after the loss";
+        line << ", locked at the end " << (watch.all_locked() ? "yes" : "no") << ", codes";
+        for (const Code& code : watch.codes)
+            line << ' ' << format_code(code);
+        report.note(line.str());
+        if (low_start) {
+            const bool clear = std::none_of(watch.out_of_range.begin(), watch.out_of_range.end(),
+                                            [](bool value) { return value; });
+            report.note(std::string("relock: out_of_range during 2.5 GHz ") + (range_during_low ? "set" : "NOT set") +
+                        ", clear at the end at 4 GHz " + (clear ? "yes" : "NO"));
+        }
+        worst = std::max(worst, result.cycles);
+    }
+    report.note("relock_cycles from the model (crasurf-model bench): logic cycles from a loss of lock to lock again, "
+                "largest over the cases and stages");
+    report.figure("relock_cycles", fixed(worst, 0));
+    report.note("relock: cpu_seconds " + fixed(cpu_seconds() - start, 1));
+}
+
+// Far-end phase of hop 4 in lock with every trim acting
+void wander(const Characterisation& characterisation, double temperature, Report& report)
+{
+    const double start = cpu_seconds();
+    const double lock_time = 30 * ps_per_us;
+    const double span = 200 * ps_per_us;
+    Chain chain(characterisation, SourcePlan(250), TemperatureProfile(temperature));
+    Watch watch(4);
+    chain.on_logic([&](const StageStatus& status) { watch.update(status); });
+    std::array<std::array<double, 2>, 5> low, high;
+    for (auto& hop : low)
+        hop = {INFINITY, INFINITY};
+    for (auto& hop : high)
+        hop = {-INFINITY, -INFINITY};
+    bool recording = false;
+    chain.on_crossing([&](const Crossing& crossing) {
+        if (!recording || std::isnan(crossing.phase))
+            return;
+        const int edge = crossing.rising ? 0 : 1;
+        low[crossing.hop][edge] = std::min(low[crossing.hop][edge], crossing.phase);
+        high[crossing.hop][edge] = std::max(high[crossing.hop][edge], crossing.phase);
+    });
+    chain.run_until(lock_time);
+    const bool locked = watch.all_locked();
+    const int losses_before = watch.total_losses();
+    recording = true;
+    chain.run_until(lock_time + span);
+    for (int hop = 1; hop <= 4; ++hop)
+        report.note("wander: hop " + std::to_string(hop) + " far-end phase pk-pk rise " +
+                    fixed(high[hop][0] - low[hop][0]) + " ps, fall " + fixed(high[hop][1] - low[hop][1]) + " ps");
+    if (!locked || watch.total_losses() != losses_before)
+        report.note("wander: the chain was not in lock through the whole span");
+    report.note("hop4_wander_ps from the model (crasurf-model bench): pk-pk far-end phase of hop 4, the worse "
+                "polarity, 4 GHz, " + fixed(temperature, 0) + " C, " + fixed(span / ps_per_us, 0) +
+                " us in lock with every trim acting");
+    report.figure("hop4_wander_ps", fixed(std::max(high[4][0] - low[4][0], high[4][1] - low[4][1])));
+    report.note("wander: cpu_seconds " + fixed(cpu_seconds() - start, 1));
+}
+
+int bench(const meas::Options& options, std::ostream& out)
+{
+    const Characterisation characterisation = Characterisation::load(meas::required(options, "tables"));
+    const double temperature =
+        options.count("temp") ? meas::number(options, "temp") : corner_temperature(characterisation);
+    Report report{out};
+    report.note("model bench on " + characterisation.corner() + " at " + fixed(temperature, 0) +
+                " C, every figure below from the model (crasurf-model bench)");
+    ramp(characterisation, report);
+    trim_bandwidth(characterisation, temperature, report);
+    calibration_and_range(characterisation, temperature, report);
+    relock(characterisation, temperature, report);
+    wander(characterisation, temperature, report);
+    out << "# cpu_seconds " << fixed(cpu_seconds(), 0) << std::endl;
+    return 0;
+}
+
+int steps(const meas::Options& options, std::ostream& out)
+{
+    const Characterisation characterisation = Characterisation::load(meas::required(options, "tables"));
+    const double temperature =
+        options.count("temp") ? meas::number(options, "temp") : corner_temperature(characterisation);
+    std::vector<Code> codes;
+    for (const std::string& item : meas::split_list(meas::required(options, "codes"), "--codes"))
+        codes.push_back(parse_code(item));
+    if (codes.size() == 1)
+        codes.resize(4, codes.front());
+    if (codes.size() != 4)
+        throw Error("--codes takes one code or four");
+    const double period = meas::positive(options, "period-ps");
+    const auto step_items = meas::split_list(meas::required(options, "step-cycles"), "--step-cycles");
+    if (step_items.size() != 2)
+        throw Error("--step-cycles takes two cycles");
+    const double first = meas::parse_number(step_items[0], "--step-cycles");
+    const double second = meas::parse_number(step_items[1], "--step-cycles");
+    const double fraction = meas::number(options, "step-frac");
+    const double cycles = meas::positive(options, "cycles");
+    const double warmup = options.count("warmup-cycles") ? meas::number(options, "warmup-cycles") : 100;
+    if (!(first >= 0 && second > first && cycles > second && warmup >= 0))
+        throw Error("--step-cycles must rise and come before --cycles");
+
+    // Step just before the first source edge of the cycle
+    const double step = fraction * period / 2;
+    SourcePlan plan(period);
+    plan.phase_step((warmup + first) * period + period / 4, step);
+    plan.phase_step((warmup + second) * period + period / 4, -step);
+    ChainOptions chain_options;
+    chain_options.logic = false;
+    Chain chain(characterisation, plan, TemperatureProfile(temperature), chain_options);
+    for (int k = 1; k <= 4; ++k)
+        chain.force_code(k, codes[k - 1]);
+
+    struct Row {
+        int hop;
+        long index;
+        bool rising;
+        double phase;
+    };
+    std::vector<Row> rows;
+    chain.on_crossing([&](const Crossing& crossing) {
+        const long cycle = crossing.index / 2 - static_cast<long>(warmup);
+        if (cycle >= 0 && cycle < static_cast<long>(cycles))
+            rows.push_back({crossing.hop, crossing.index, crossing.rising, crossing.phase});
+    });
+    chain.run_until((warmup + cycles + 8) * period);
+    std::stable_sort(rows.begin(), rows.end(), [](const Row& a, const Row& b) {
+        return a.hop != b.hop ? a.hop < b.hop : a.index < b.index;
+    });
+
+    out << "# steps from the model (crasurf-model steps), codes";
+    for (const Code& code : codes)
+        out << ' ' << format_code(code);
+    out << ", " << fixed(period, 3) << " ps, " << fixed(temperature, 0) << " C, logic off, steps of +-" << fixed(step)
+        << " ps at cycles " << fixed(first, 0) << " and " << fixed(second, 0) << " after " << fixed(warmup, 0)
+        << " warm-up cycles\n";
+    out << "# phi is the n-th far-end crossing less the n-th source crossing\n";
+    out << "# cycle hop polarity phi_ps\n";
+    for (const Row& row : rows)
+        out << row.index / 2 - static_cast<long>(warmup) << ' ' << row.hop << ' ' << (row.rising ? "rise" : "fall")
+            << ' ' << fixed(row.phase, 4) << '\n';
+    out << "# cpu_seconds " << fixed(cpu_seconds(), 1) << std::endl;
+    return 0;
+}
+
+}  // namespace
+
+double corner_temperature(const Characterisation& characterisation)
+{
+    const std::map<std::string, double> corners = {{"tt", 25}, {"ss", 125}, {"ff", -40}};
+    const auto found = corners.find(characterisation.corner());
+    if (found != corners.end())
+        return found->second;
+    if (characterisation.temperatures().size() == 1)
+        return characterisation.temperatures().front();
+    throw Error("no temperature for corner " + characterisation.corner() + "; give --temp");
+}
+
+int code_units(const Code& code, int cell_units)
+{
+    return code.band * cell_units + code.fine;
+}
+
+ColdStart cold_start(const Characterisation& characterisation, double period, double temperature, double run_time,
+                     int stages)
+{
+    ChainOptions options;
+    options.stages = stages;
+    Chain chain(characterisation, SourcePlan(period), TemperatureProfile(temperature), options);
+    Watch watch(stages);
+    chain.on_logic([&](const StageStatus& status) { watch.update(status); });
+
+    // Hold 2000 logic cycles past the last first lock, so a lock that does not last shows
+    const double hold = 2000 * 8 * period;
+    run_while(chain, run_time, ps_per_us, [&] {
+        return watch.all_locked() && chain.time() >= watch.last_first_lock() + hold;
+    });
+
+    ColdStart result;
+    result.locked = watch.all_locked();
+    result.lock_time = watch.last_first_lock();
+    result.codes = watch.codes;
+    result.out_of_range_seen = watch.out_of_range_seen;
+    result.out_of_range_end = watch.out_of_range;
+    return result;
+}
+
+int run(const std::vector<std::string>& arguments, std::ostream& out, std::ostream& err)
+{
+    try {
+        if (arguments.empty() || arguments[0] == "help" || arguments[0] == "--help") {
+            out << help_text;
+            return arguments.empty() ? 2 : 0;
+        }
+        if (arguments[0] == "bench")
+            return bench(meas::parse_options(arguments, {"tables", "temp"}), out);
+        if (arguments[0] == "steps")
+            return steps(meas::parse_options(arguments, {"tables", "codes", "period-ps", "step-cycles", "step-frac",
+                                                         "cycles", "temp", "warmup-cycles"}),
+                         out);
+        throw Error("unknown command " + arguments[0] + "; try crasurf-model help");
+    } catch (const Error& error) {
+        err << "crasurf-model: " << error.what() << std::endl;
+        return 1;
+    }
+}
+
+}  // namespace model
