@@ -50,3 +50,5 @@ model-test: build/bin/model-test build/bin/crasurf-model
 	build/bin/model-test $(MODEL_ROOT)/tests/cases/model build/bin/crasurf-model
 
 -include $(wildcard $(MODEL_OBJ)/*.d)
+
+include $(MODEL_DIR)/logic.mk
