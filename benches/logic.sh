@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# Logic bench: Icarus reset test of surf_ctrl
+# Logic bench: Icarus reset test, controller bench and the bench around the chain model
 set -euo pipefail
 root=$(cd "$(dirname "$0")/.." && pwd)
 run_dir=${SIGNOFF_DIR:-$root/build/run/logic}
@@ -29,6 +29,31 @@ fi
 read -r passed _ failed _ <<< "$summary"
 echo "ctrl_failures = $failed"
 echo "ctrl_cases = $((passed + failed))"
+
+# Build the bench around the model from this tree, so that a patched surf_ctrl is the one Verilated
+echo "logic: building the bench around the chain model"
+if ! make -C "$root" --no-print-directory build/bin/logic-bench > "$run_dir/build.log" 2>&1; then
+  tail -n 20 "$run_dir/build.log" >&2
+  echo "logic: the bench around the model did not build, see $run_dir/build.log" >&2
+  exit 1
+fi
+
+# Run every case of the bench around the model
+echo "logic: bench around the chain model on tests/cases/model/logic (tt, ss, ff)"
+rm -rf "$run_dir/work"
+mkdir -p "$run_dir/work"
+status=0
+"$root/build/bin/logic-bench" "$root/tests/cases/model/logic" "$run_dir/work" > "$run_dir/model_bench.log" 2>&1 || status=$?
+grep -E '^logic: ' "$run_dir/model_bench.log" || true
+failures=$(sed -n 's/^failures = \([0-9][0-9]*\)$/\1/p' "$run_dir/model_bench.log" | tail -1)
+cases=$(sed -n 's/^cases = \([0-9][0-9]*\)$/\1/p' "$run_dir/model_bench.log" | tail -1)
+if [ "$status" -ne 0 ] || [ -z "$failures" ] || [ -z "$cases" ]; then
+  tail -n 20 "$run_dir/model_bench.log" >&2
+  echo "logic: the bench around the model ended with status $status before its summary, see $run_dir/model_bench.log" >&2
+  exit 1
+fi
+echo "failures = $failures"
+echo "cases = $cases"
 
 # Report the CPU time of the whole bench
 echo "# cpu_seconds $(awk '{ print $14 + $15 + $16 + $17 }' /proc/$$/stat | awk -v hz="$(getconf CLK_TCK)" '{ printf "%.0f", $1 / hz }')"

@@ -305,6 +305,30 @@ Characterisation with_offset(const std::string& folder, const std::string& work,
     return Characterisation::load(copy.string());
 }
 
+// The bench's tables give both ends of every band, which the model would otherwise interpolate
+void require_band_ends(const std::string& folder, double temperature)
+{
+    std::ostringstream name;
+    name << folder << "/line_" << temperature << ".dat";
+    std::ifstream in(name.str());
+    if (!in)
+        throw model::Error("can't read " + name.str());
+    std::vector<bool> found(16, false);
+    std::string text;
+    while (std::getline(in, text)) {
+        std::istringstream words(text);
+        int band = -1, fine = -1;
+        if (text.empty() || text[0] == '#' || !(words >> band >> fine))
+            continue;
+        if (band >= 0 && band < 8 && (fine == 0 || fine == 31))
+            found[band * 2 + (fine == 31)] = true;
+    }
+    for (int end = 0; end < 16; ++end)
+        if (!found[end])
+            throw model::Error(name.str() + " has no row for band " + std::to_string(end / 2) + " fine " +
+                               (end % 2 ? "31" : "0"));
+}
+
 struct Corner {
     std::string name;
     std::string folder;
@@ -320,6 +344,7 @@ public:
             const std::string folder = tables + "/" + name;
             Characterisation characterisation = Characterisation::load(folder);
             const double temperature = model::corner_temperature(characterisation);
+            require_band_ends(folder, temperature);
             corners_.push_back({name, folder, characterisation, temperature});
         }
     }
@@ -346,8 +371,13 @@ public:
         run_case(out, "range_near_rail_ss", [&](Case& c) { near_rail(c, corner("ss")); });
         run_case(out, "recovery_low_ff", [&](Case& c) { recovery(c, corner("ff"), true); });
         run_case(out, "recovery_high_ss", [&](Case& c) { recovery(c, corner("ss"), false); });
-        run_case(out, "range_input_ss_5.6ghz", [&](Case& c) { range_input(c, corner("ss"), 5.6); });
-        run_case(out, "range_input_ff_2.8ghz", [&](Case& c) { range_input(c, corner("ff"), 2.8); });
+        for (double share : {-0.05, 0.0, 0.05}) {
+            const std::string suffix = share == 0 ? "" : share > 0 ? "_offset_plus" : "_offset_minus";
+            run_case(out, "range_input_ss_5.6ghz" + suffix, [&](Case& c) { range_input(c, corner("ss"), 5.6, share); });
+            run_case(out, "range_input_ff_2.8ghz" + suffix, [&](Case& c) { range_input(c, corner("ff"), 2.8, share); });
+        }
+        run_case(out, "rail_drift_low_ss", [&](Case& c) { rail_drift(c, corner("ss"), 6, -10); });
+        run_case(out, "rail_drift_high_ff", [&](Case& c) { rail_drift(c, corner("ff"), largest_units - 6, 10); });
         run_case(out, "loss_relock_tt", [&](Case& c) { loss_relock(c, corner("tt")); });
         run_case(out, "loss_on_jump_tt", [&](Case& c) { loss_on_jump(c, corner("tt")); });
         run_case(out, "lock_lost_sticky_tt", [&](Case& c) { sticky(c, corner("tt")); });
@@ -416,6 +446,7 @@ private:
             const std::string stage = "stage " + std::to_string(k);
             c.check(status.locked, stage + " locked 2000 cycles later");
             c.check(std::abs(delay - null) <= 0.15 * null, stage + " D " + fixed(delay) + " ps within 0.15 D of the null");
+            c.check(std::abs(run.line.units(status.code) - null_units) <= 2, stage + " code within 2 units of the null");
             c.check(!flags.out_of_range && !flags.lock_lost && !flags.left_lock, stage + " no flag and no loss");
             c.check(path.started_at_zero && path.bad_moves == 0,
                     stage + " search from 0:0 in moves of 1 to 4 units" + (path.first_bad.empty() ? "" : ", " + path.first_bad));
@@ -574,10 +605,14 @@ private:
     }
 
     // Inputs near the ends of the specification's range: lock where the line reaches, else the flag
-    void range_input(Case& c, const Corner& corner, double ghz)
+    void range_input(Case& c, const Corner& corner, double ghz, double share)
     {
         const double period = period_of_ghz(ghz);
-        Run run(corner.characterisation, corner.temperature, SourcePlan(period));
+        const Line plain{corner.characterisation, corner.temperature};
+        const double offset = share * plain.null(period);
+        const Characterisation shifted =
+            share == 0 ? corner.characterisation : with_offset(corner.folder, work_, offset);
+        Run run(shifted, corner.temperature, SourcePlan(period));
         const int null_units = run.line.null_units(period);
         const bool inside = null_units > 2 && null_units < largest_units - 2;
         run.until(inside ? lock_budget(null_units) : 3000,
@@ -591,7 +626,8 @@ private:
             c.check(std::abs(delay - null) <= 0.15 * null, "D " + fixed(delay) + " ps within 0.15 D of " + fixed(null));
         } else
             c.check(run.last().out_of_range, "out_of_range set");
-        c.note("null at " + std::to_string(null_units) + " units, " + (inside ? "inside" : "outside") +
+        c.note("offset " + fixed(run.characterisation.offset(), 2) + " ps, null at " + std::to_string(null_units) +
+               " units, " + (inside ? "inside" : "outside") +
                " the line, code " + code_text(run.last().code));
     }
 
@@ -906,6 +942,45 @@ private:
         c.check(!flags.lock_lost && !flags.left_lock, "lock kept");
         c.note("from " + code_text(locked_at) + " up to " + code_text(run.line.code_of(top)) + " and down to " +
                code_text(run.line.code_of(bottom)) + ", hops " + hop_text + ", end " + code_text(run.last().code));
+    }
+
+    // Lock near an end rail, then move the null past it: one loss, then the flag and the end code
+    void rail_drift(Case& c, const Corner& corner, int start_units, int moves)
+    {
+        const Line line{corner.characterisation, corner.temperature};
+        const double period = line.period_at(start_units);
+        Run run(corner.characterisation, corner.temperature, SourcePlan(period));
+        c.check(run.until(lock_budget(start_units), is_locked), "first lock");
+        run.cycles(300);
+        const Code locked_at = run.last().code;
+        const int target = run.line.units(locked_at) + moves;
+        const Code end = moves < 0 ? Code{0, 0} : Code{7, 31};
+        const Code beyond = run.line.code_of(std::clamp(target, 0, largest_units));
+        const double overshoot = std::abs(target - run.line.units(beyond)) * run.line.step(beyond);
+
+        // Half a step each 600 cycles up to the rail, then the rest past it
+        const double shift = run.line.delay(locked_at) - run.line.delay(beyond) + (moves < 0 ? overshoot : -overshoot);
+        const int halves = 2 * std::abs(moves);
+        const double dwell = 600 * run.logic_period();
+        const double start = run.chain->time();
+        run.chain->disturb_delay(1, [=](double time) {
+            return shift * std::min(halves, static_cast<int>((time - start) / dwell)) / halves;
+        });
+        const long from = run.cycle();
+        const bool flagged = run.until(halves * 600 + 3000, [](const StageStatus& status) { return status.out_of_range; }, 4);
+        c.check(flagged, "out_of_range once the null is past the rail");
+        const long flag_cycle = run.cycle();
+        run.cycles(2 * retry_cycles + 500);
+        const Seen flags = seen(run, 1, from);
+        c.check(flags.lock_lost, "lock_lost set");
+        c.check(run.last().out_of_range && !run.last().locked, "flag still set and lock clear at the end");
+        c.check(run.last().code == end || run.last().state != range, "held at " + code_text(end));
+        const SearchPath path = search_path(run, 1, from);
+        const int allowed = 2 + static_cast<int>((run.cycle() - flag_cycle) / retry_cycles);
+        c.check(path.searches <= allowed, std::to_string(path.searches) + " searches, at most " + std::to_string(allowed));
+        c.note("locked at " + code_text(locked_at) + ", null moved " + std::to_string(moves) + " units, flag " +
+               std::to_string(flag_cycle - from) + " cycles after the drift began, " + std::to_string(path.searches) +
+               " searches");
     }
 
     // Detector offset of +-0.05 D at the null
