@@ -28,14 +28,29 @@ struct LineEdge {
     bool rising = false;
 };
 
-// Write the fields one by one, because building the pair whole and copying it stalls on store forwarding
-void add_edge(std::vector<Edge>& edges, double time, bool rising)
-{
-    edges.emplace_back();
-    Edge& edge = edges.back();
-    edge.time = time;
-    edge.rising = rising;
-}
+// Edges of one hop in one pass, in a buffer sized once. The fields are written one by one, because building an
+// edge whole and copying it in stalls on store forwarding.
+class EdgeBuffer {
+public:
+    explicit EdgeBuffer(std::size_t capacity = 0) : edges_(capacity) {}
+
+    void clear() { size_ = 0; }
+    std::size_t size() const { return size_; }
+    const Edge& operator[](std::size_t i) const { return edges_[i]; }
+    const Edge* begin() const { return edges_.data(); }
+    const Edge* end() const { return edges_.data() + size_; }
+
+    void add(double time, bool rising)
+    {
+        Edge& edge = edges_[size_++];
+        edge.time = time;
+        edge.rising = rising;
+    }
+
+private:
+    std::vector<Edge> edges_;
+    std::size_t size_ = 0;
+};
 
 constexpr int history = 8;
 constexpr int source_memory = 1 << 16;
@@ -63,7 +78,7 @@ double hopped_window(const LineEdge& edge, double change, double new_delay, doub
 }
 
 // t(n+1) = w(n) + g(s), s = a(n+1) - w(n), with g scaled by r = D / D at the gs code
-double surf_output(double arrival, double window, double ratio, double inverse_ratio, const SurfCurve& curve)
+[[gnu::always_inline]] inline double surf_output(double arrival, double window, double ratio, double inverse_ratio, const SurfCurve& curve)
 {
     const double s = (arrival - window) * inverse_ratio;
     if (s >= curve.end)
@@ -118,9 +133,9 @@ public:
 
     const Edge& next() const { return next_; }
 
-    void take(std::vector<Edge>& edges)
+    void take(EdgeBuffer& edges)
     {
-        add_edge(edges, next_.time, next_.rising);
+        edges.add(next_.time, next_.rising);
         advance();
     }
 
@@ -217,9 +232,11 @@ struct Stage {
         const TemperatureWeights weights = table->weights(temperature_now);
         const double extra = disturbance ? disturbance(time) : 0;
         const int index = line_code().index();
+        // The disturbance is the line's alone, so it leaves the g scale alone
         for (int edge = 0; edge < 2; ++edge) {
-            delay[edge] = table->delay_at(index, edge, weights) + extra;
-            ratio[edge] = delay[edge] / table->surf_delay[edge];
+            const double line = table->delay_at(index, edge, weights);
+            delay[edge] = line + extra;
+            ratio[edge] = line / table->surf_delay[edge];
         }
         centring = table->centring_at(index, weights);
     }
@@ -244,7 +261,7 @@ struct Stage {
         return open_forever ? nullptr : next;
     }
 
-    void accept(const Edge& input, std::vector<Edge>& out)
+    void accept(const Edge& input, EdgeBuffer& out)
     {
         if (!started) {
             started = true;
@@ -280,7 +297,7 @@ struct Stage {
     }
 
     // Let the waiting edge out once no input can come before it is safe from a runt
-    void settle(double horizon, std::vector<Edge>& out)
+    void settle(double horizon, EdgeBuffer& out)
     {
         if (waiting && waiting_output - waiting_strong < horizon) {
             waiting = false;
@@ -288,7 +305,7 @@ struct Stage {
         }
     }
 
-    void emit(std::vector<Edge>& out)
+    void emit(EdgeBuffer& out)
     {
         const double output = waiting_output;
         const bool rising = !high;
@@ -300,7 +317,7 @@ struct Stage {
             window = std::max(window, edges[(count - 1) & (history - 1)].window);
         edges[count & (history - 1)] = {output, window, centring, ratio[edge], 1 / ratio[edge], rising};
         ++count;
-        add_edge(out, far_end(output, far[edge]), rising);
+        out.add(far_end(output, far[edge]), rising);
 
         // Sample the rising sout edge in the middle of each logic cycle
         if (!rising)
@@ -335,8 +352,11 @@ struct Stage {
             logic->late = late;
             logic->clk = 1;
             logic->eval();
+
+            // Leave STATUS on the read port, so that the status needs no evaluation of its own
             logic->clk = 0;
             logic->reg_write = 0;
+            logic->reg_addr = Register::status;
             logic->eval();
             code = {logic->coarse, logic->fine};
         }
@@ -370,8 +390,6 @@ struct Stage {
             status.locked = logic->locked;
             status.lock_lost = logic->lock_lost;
             status.out_of_range = logic->out_of_range;
-            logic->reg_addr = Register::status;
-            logic->eval();
             status.state = (logic->reg_rdata >> 4) & 7;
         }
     }
@@ -394,7 +412,7 @@ struct Chain::Impl {
     std::function<void(const Decision&)> decision_observer;
     std::function<void(const StageStatus&)> logic_observer;
 
-    std::array<std::vector<Edge>, 5> hops;
+    std::array<EdgeBuffer, 5> hops{EdgeBuffer(chunk_edges + 8), EdgeBuffer(chunk_edges + 8), EdgeBuffer(chunk_edges + 8), EdgeBuffer(chunk_edges + 8), EdgeBuffer(chunk_edges + 8)};
 
     Impl(const Characterisation& characterisation, const SourcePlan& plan, const TemperatureProfile& temperature,
          const ChainOptions& options)
@@ -420,6 +438,7 @@ struct Chain::Impl {
             stage->logic->rst_n_async = 0;
             stage->logic->eval();
             stage->logic->rst_n_async = 1;
+            stage->logic->reg_addr = Register::status;
             stage->logic->eval();
             stage->code = {stage->logic->coarse, stage->logic->fine};
             stage->refresh(0);
@@ -433,7 +452,7 @@ struct Chain::Impl {
         return std::min(characterisation.far(Polarity::rise), characterisation.far(Polarity::fall));
     }
 
-    void notify(int hop, const std::vector<Edge>& edges)
+    void notify(int hop, const EdgeBuffer& edges)
     {
         if (!crossing_observer) {
             crossings[hop] += static_cast<long>(edges.size());
@@ -453,13 +472,13 @@ struct Chain::Impl {
     }
 
     // Push one batch of source edges through every hop and stage
-    void pass(const std::vector<Edge>& batch)
+    void pass(const EdgeBuffer& batch)
     {
         for (auto& hop : hops)
             hop.clear();
         for (const Edge& edge : batch) {
             source_times[source_count++ & (source_memory - 1)] = edge.time;
-            add_edge(hops[0], far_end(edge.time, characterisation.far(static_cast<Polarity>(polarity(edge.rising)))),
+            hops[0].add(far_end(edge.time, characterisation.far(static_cast<Polarity>(polarity(edge.rising)))),
                      edge.rising);
         }
 
@@ -491,8 +510,7 @@ struct Chain::Impl {
 
     void run_until(double time)
     {
-        std::vector<Edge> batch;
-        batch.reserve(chunk_edges);
+        EdgeBuffer batch(chunk_edges);
         for (;;) {
             batch.clear();
             while (batch.size() < chunk_edges && source.next().time <= time)
@@ -549,7 +567,10 @@ int Chain::read_register(int stage, int address) const
     Vsurf_ctrl& logic = *impl_->stage(stage).logic;
     logic.reg_addr = address;
     logic.eval();
-    return logic.reg_rdata;
+    const int value = logic.reg_rdata;
+    logic.reg_addr = Register::status;
+    logic.eval();
+    return value;
 }
 
 StageStatus Chain::status(int stage) const

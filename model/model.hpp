@@ -224,7 +224,7 @@ public:
     // Hold the line at a code regardless of the logic, or give it back to the logic
     void force_code(int stage, const Code& code);
     void release_code(int stage);
-    // Add a delay to both polarities of D, sampled once a logic cycle (and when set)
+    // Add a delay to both polarities of D, sampled once a logic cycle (and when set); g keeps its scale
     void disturb_delay(int stage, std::function<double(double time)> extra);
 
     // Observers, called as the chain runs
