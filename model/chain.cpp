@@ -154,8 +154,17 @@ private:
                     stop_end_ = std::max(stop_end_, change.stop_end);
             }
             ideal_ += period_ / 2;
-            if (ideal < stop_end_)
+
+            // Skip a stop in one go, up to its end or the next change
+            if (ideal < stop_end_) {
+                double target = stop_end_;
+                if (change_ < changes_.size())
+                    target = std::min(target, changes_[change_].time);
+                const double skipped = std::floor((target - ideal) / (period_ / 2));
+                if (skipped > 1)
+                    ideal_ = ideal + skipped * period_ / 2;
                 continue;
+            }
             const double jitter = jitter_amplitude_ != 0 ? jitter_amplitude_ * std::sin(jitter_omega_ * ideal) : 0;
             next_.time = ideal + offset_ + jitter;
             next_.rising = rising_;
@@ -343,7 +352,8 @@ struct Stage {
         const Code before = line_code();
         ++status.logic_cycles;
         if (logic_running && logic) {
-            if (!writes.empty()) {
+            // Hold writes until the reset synchroniser has let go, as the registers ignore them before
+            if (!writes.empty() && status.logic_cycles > 2) {
                 logic->reg_addr = writes.front().first;
                 logic->reg_wdata = writes.front().second;
                 logic->reg_write = 1;

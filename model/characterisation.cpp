@@ -73,7 +73,8 @@ int stage_integer(const std::map<std::string, std::string>& stage, const std::st
 }
 
 // Superpose fine-bit weights on each band's fine 0, scaled per band to its measured fine 31
-std::array<double, codes> superpose(const std::map<int, double>& measured, const std::string& origin)
+std::array<double, codes> superpose(const std::map<int, double>& measured, const std::string& origin,
+                                    bool flat_allowed = false)
 {
     auto at = [&](int band, int fine) {
         const auto found = measured.find(band * 32 + fine);
@@ -88,7 +89,8 @@ std::array<double, codes> superpose(const std::map<int, double>& measured, const
         weight[bit] = at(0, 1 << bit) - at(0, 0);
         weight_sum += weight[bit];
     }
-    if (std::abs(weight_sum) < 1e-9)
+    const bool flat = std::abs(weight_sum) < 1e-9;
+    if (flat && !flat_allowed)
         throw Error(origin + ": the fine bits of band 0 add up to no delay");
 
     // Scale band by band, interpolating between bands with a measured fine 31
@@ -96,7 +98,7 @@ std::array<double, codes> superpose(const std::map<int, double>& measured, const
     std::vector<int> anchors;
     for (int band = 0; band < 8; ++band)
         if (measured.count(band * 32 + 31)) {
-            scale[band] = (at(band, 31) - at(band, 0)) / weight_sum;
+            scale[band] = flat ? 1 : (at(band, 31) - at(band, 0)) / weight_sum;
             anchors.push_back(band);
         }
     at(0, 31);
@@ -320,7 +322,7 @@ Characterisation Characterisation::build(const std::map<std::string, std::string
         table->temperatures.push_back(temperature);
         table->delay[0].push_back(superpose(rise, line_origin));
         table->delay[1].push_back(superpose(fall, line_origin));
-        table->centring.push_back(superpose(centring, line_origin));
+        table->centring.push_back(superpose(centring, line_origin, true));
     }
 
     // Resample g(s) per window polarity

@@ -215,7 +215,7 @@ public:
     double time() const;
     int stages() const;
 
-    // Write a register on the stage's next clk_logic edge (stage 1..4), in the order given
+    // Write a register on the stage's next clk_logic edge after reset release (stage 1..4), one an edge, in order
     void write_register(int stage, int address, int value);
     // Read a register now
     int read_register(int stage, int address) const;

@@ -1,0 +1,304 @@
+// Tests of the chain model
+#include <array>
+#include <cmath>
+#include <complex>
+#include <cstdio>
+#include <cstdlib>
+#include <fstream>
+#include <sstream>
+
+#include "check.hpp"
+#include "model.hpp"
+#include "scenarios.hpp"
+
+using namespace model;
+
+namespace {
+
+std::string folder;
+std::string command;
+
+// Straight g(s) of slope g' through g = 25 ps at s = -30 ps, D of about 100 ps at band 1 fine 0
+Characterisation straight(double slope)
+{
+    const std::map<std::string, std::string> stage = {
+        {"corner", "tt"},    {"cell_units", "24"}, {"temps", "25"},       {"offset_ps", "0"},
+        {"hop_excursion_ps", "0"}, {"gs_band", "1"}, {"gs_fine", "0"},    {"gs_temp", "25"},
+        {"period_ps", "250"}, {"far_rise_ps", "20"}, {"far_fall_ps", "20"}};
+    std::vector<LineRow> rows;
+    auto add = [&](int band, int fine) {
+        const double delay = 68.8 + 31.2 * band + 1.3 * fine;
+        rows.push_back({{band, fine}, delay, delay, 15});
+    };
+    for (int band = 0; band < 8; ++band)
+        add(band, 0);
+    for (int fine : {1, 2, 4, 8, 16, 31})
+        add(0, fine);
+    add(7, 31);
+
+    std::vector<SurfRow> surf;
+    for (double s = -100; s <= 40; s += 2) {
+        const double g = 25 + slope * (s + 30);
+        surf.push_back({s, g, s, g});
+    }
+    return Characterisation::build(stage, {{25.0, rows}}, surf, "straight g");
+}
+
+// Complex amplitude of a sinusoid at omega in a set of (time, value) samples, mean removed
+std::complex<double> fundamental(const std::vector<std::array<double, 2>>& samples, double omega)
+{
+    double mean = 0;
+    for (const auto& sample : samples)
+        mean += sample[1];
+    mean /= static_cast<double>(samples.size());
+    std::complex<double> sum = 0;
+    for (const auto& sample : samples)
+        sum += (sample[1] - mean) * std::exp(std::complex<double>(0, -omega * sample[0]));
+    return 2.0 * sum / static_cast<double>(samples.size());
+}
+
+// One stage held at band 1 fine 0 with the logic off
+std::unique_ptr<Chain> held_stage(const Characterisation& characterisation, const SourcePlan& plan)
+{
+    ChainOptions options;
+    options.stages = 1;
+    options.logic = false;
+    auto chain = std::make_unique<Chain>(characterisation, plan, TemperatureProfile(25), options);
+    chain->force_code(1, {1, 0});
+    return chain;
+}
+
+void test_jitter_transfer()
+{
+    std::cout << "jitter transfer of a straight g(s) at 500 MHz, 4 GHz clock" << std::endl;
+    for (double slope : {0.2, 0.3, 0.4}) {
+        const double period = 250;
+        const double mhz = 500;
+        auto chain = held_stage(straight(slope), SourcePlan(period).jitter(4, mhz));
+        std::array<std::vector<std::array<double, 2>>, 2> deviation;
+        const double begin = 200 * period;
+        chain->on_crossing([&](const Crossing& crossing) {
+            const double ideal = (crossing.index + 1) * period / 2;
+            if (ideal >= begin && ideal < begin + 400 * period)
+                deviation[crossing.hop].push_back({ideal, crossing.time - ideal});
+        });
+        chain->run_until(begin + 420 * period);
+        const double omega = 2 * M_PI * mhz * 1e-6;
+        const double measured = std::abs(fundamental(deviation[1], omega)) / std::abs(fundamental(deviation[0], omega));
+        const std::complex<double> delay = std::exp(std::complex<double>(0, -M_PI * mhz / 4000));
+        const double expected = std::abs(slope / (1.0 - (1.0 - slope) * delay));
+        check_near("|H(500 MHz)| at g' = " + std::to_string(slope).substr(0, 3), measured, expected, 0.02 * expected);
+    }
+}
+
+void test_lasting_delay()
+{
+    std::cout << "lasting change of D" << std::endl;
+    for (double change : {2.0, -2.0}) {
+        const double slope = 0.3;
+        const double period = 250;
+        auto chain = held_stage(straight(slope), SourcePlan(period));
+        const double step_time = 200 * period;
+        chain->disturb_delay(1, [=](double time) { return time < step_time ? 0 : change; });
+        double before = 0, after = 0;
+        int before_count = 0, after_count = 0;
+        chain->on_crossing([&](const Crossing& crossing) {
+            if (crossing.hop != 1)
+                return;
+            if (crossing.time > step_time - 100 * period && crossing.time < step_time - 10 * period) {
+                before += crossing.phase;
+                ++before_count;
+            }
+            if (crossing.time > step_time + 200 * period && crossing.time < step_time + 300 * period) {
+                after += crossing.phase;
+                ++after_count;
+            }
+        });
+        chain->run_until(step_time + 310 * period);
+        const double moved = after / after_count - before / before_count;
+        const double expected = change * (1 - slope) / slope;
+        check_near("output moved by dD (1 - g')/g' for dD = " + std::to_string(change).substr(0, 4) + " ps", moved,
+                   expected, 0.02 * std::abs(expected));
+    }
+}
+
+void test_input_stop()
+{
+    std::cout << "input that stops" << std::endl;
+    const double period = 250;
+    auto chain = held_stage(straight(0.3), SourcePlan(period).stop(100 * period, 1e12));
+    std::array<long, 2> counts{};
+    std::array<double, 2> last{};
+    chain->on_crossing([&](const Crossing& crossing) {
+        ++counts[crossing.hop];
+        last[crossing.hop] = crossing.time;
+    });
+    chain->run_until(400 * period);
+    check("one output edge for every input edge", counts[0] == counts[1],
+          std::to_string(counts[0]) + " in, " + std::to_string(counts[1]) + " out");
+    check("no output edge after the input stops", last[1] < last[0] + period,
+          "last in " + std::to_string(last[0]) + ", last out " + std::to_string(last[1]));
+    check("the input did stop", counts[0] > 150 && counts[0] < 250, std::to_string(counts[0]) + " input edges");
+}
+
+void test_runt()
+{
+    std::cout << "input that turns back before the output swings" << std::endl;
+    const double period = 250;
+    auto chain = held_stage(straight(0.3), SourcePlan(period).period_from(100 * period, 20).period_from(100 * period + 200, period));
+    std::array<long, 2> counts{};
+    chain->on_crossing([&](const Crossing& crossing) { ++counts[crossing.hop]; });
+    chain->run_until(200 * period);
+    const long lost = counts[0] - counts[1];
+    check("a 10 ps pulse train loses edges in pairs", lost > 0 && lost % 2 == 0,
+          std::to_string(counts[0]) + " in, " + std::to_string(counts[1]) + " out");
+}
+
+void test_tables()
+{
+    std::cout << "characterisation folders" << std::endl;
+    const Characterisation good = Characterisation::load(folder + "/tt");
+    check_near("D of a measured code at 25 C (band 1 fine 21, rise)", good.delay({1, 21}, Polarity::rise, 25), 107.036,
+               1e-9);
+    check_near("D of a measured code at 125 C (band 1 fine 21, fall)", good.delay({1, 21}, Polarity::fall, 125),
+               106.940 * 1.13, 2e-3);
+    check_near("D halfway between -40 and 25 C", good.delay({1, 21}, Polarity::rise, -7.5),
+               (107.036 * 0.92 + 107.036) / 2, 2e-3);
+    const double weight = good.delay({0, 4}, Polarity::rise, 25) - good.delay({0, 0}, Polarity::rise, 25);
+    double weights = 0;
+    for (int fine : {1, 2, 4, 8, 16})
+        weights += good.delay({0, fine}, Polarity::rise, 25) - good.delay({0, 0}, Polarity::rise, 25);
+    const double scale = (good.delay({3, 31}, Polarity::rise, 25) - good.delay({3, 0}, Polarity::rise, 25)) / weights;
+    check_near("D of band 3 fine 4 by superposition", good.delay({3, 4}, Polarity::rise, 25),
+               good.delay({3, 0}, Polarity::rise, 25) + scale * weight, 1e-9);
+    check_near("g(s) at the gs code is the table", good.surf(-27.2058, Polarity::rise), 16.8222, 0.01);
+    check_near("g(s) scales with D", good.surf(-60, Polarity::rise, {3, 0}, 25),
+               good.delay({3, 0}, Polarity::rise, 25) / 107.036 *
+                   good.surf(-60 * 107.036 / good.delay({3, 0}, Polarity::rise, 25), Polarity::rise),
+               1e-6);
+    check_near("g(s) runs on with slope 1 past the late end", good.surf(100, Polarity::fall) - good.surf(90, Polarity::fall),
+               10, 1e-9);
+    check_near("g(s) runs on with slope 1 past the early end",
+               good.surf(-300, Polarity::rise) - good.surf(-290, Polarity::rise), -10, 1e-9);
+
+    // A swapped pair of fine bits moves D, exactly to the other bit's value
+    const Characterisation swapped = Characterisation::load(folder + "/swapped_bits");
+    check_near("swapped bits: band 3 fine 4 takes band 3 fine 8's D", swapped.delay({3, 4}, Polarity::rise, 25),
+               good.delay({3, 8}, Polarity::rise, 25), 1e-9);
+    check("swapped bits: band 3 fine 4 moves by more than 3 ps",
+          std::abs(swapped.delay({3, 4}, Polarity::fall, 125) - good.delay({3, 4}, Polarity::fall, 125)) > 3);
+    check_near("swapped bits: band 3 fine 12 stays", swapped.delay({3, 12}, Polarity::rise, 25),
+               good.delay({3, 12}, Polarity::rise, 25), 1e-9);
+
+    // Every faulty folder fails with a message naming its file
+    const std::vector<std::pair<std::string, std::string>> faults = {
+        {"garbled_stage", "stage.txt line 4"},   {"missing_line", "line_125.dat"},
+        {"garbled_line", "line_25.dat line 16"}, {"incomplete_line", "line_-40.dat: no row for band 0 fine 4"},
+        {"garbled_gs", "gs_25.dat line 19"},     {"no_such_folder", "stage.txt"}};
+    for (const auto& fault : faults) {
+        std::string message;
+        try {
+            Characterisation::load(folder + "/" + fault.first);
+        } catch (const Error& error) {
+            message = error.what();
+        }
+        check(fault.first + " fails naming " + fault.second, message.find(fault.second) != std::string::npos,
+              message.empty() ? "no error" : message);
+    }
+}
+
+void test_cold_start()
+{
+    std::cout << "cold start with the Verilated controllers" << std::endl;
+    const Characterisation characterisation = Characterisation::load(folder + "/tt");
+    const ColdStart result = cold_start(characterisation, 250, 25, 50e6);
+    check("every stage locks from reset at 4 GHz", result.locked);
+    const double null = characterisation.null_delay(250, Polarity::rise, 25);
+    for (std::size_t k = 0; k < result.codes.size(); ++k)
+        check_near("stage " + std::to_string(k + 1) + " D at its lock code near the null",
+                   characterisation.delay(result.codes[k], Polarity::rise, 25), null, 0.15 * null);
+
+    // Out of reach above the line: the flag goes up
+    const ColdStart high = cold_start(characterisation, 1e3 / 1.0, 25, 100e6, 1);
+    check("out_of_range set at 1 GHz", high.out_of_range_end.front());
+    check("no lock at 1 GHz", !high.locked);
+}
+
+void test_registers()
+{
+    std::cout << "register port" << std::endl;
+    const Characterisation characterisation = Characterisation::load(folder + "/tt");
+    ChainOptions options;
+    options.stages = 1;
+    Chain chain(characterisation, SourcePlan(250), TemperatureProfile(25), options);
+    chain.write_register(1, Register::trim, 9);
+    chain.write_register(1, Register::preset, (2 << 5) | 7);
+    chain.run_until(1e6);
+    check("TRIM reads back 9", chain.read_register(1, Register::trim) == 9);
+    check("PRESET reads back band 2 fine 7", chain.read_register(1, Register::preset) == ((2 << 5) | 7));
+    check("STATUS shows lock", (chain.read_register(1, Register::status) & 1) == 1);
+    const int codes = chain.read_register(1, Register::codes);
+    check("CODES matches the status", codes == chain.status(1).code.band * 32 + chain.status(1).code.fine);
+}
+
+void test_command()
+{
+    std::cout << "crasurf-model command" << std::endl;
+    const std::string output = "/tmp/model_test_steps.txt";
+    const std::string steps = command + " steps --tables " + folder +
+                              "/tt --codes 1:21 --period-ps 250 --step-cycles 10,60 --step-frac 0.3 --cycles 110 > " +
+                              output;
+    check("steps runs", std::system(steps.c_str()) == 0);
+    std::ifstream file(output);
+    std::string line;
+    std::map<int, std::map<long, double>> rise;
+    int rows = 0;
+    while (std::getline(file, line)) {
+        if (line.empty() || line[0] == '#')
+            continue;
+        std::istringstream row(line);
+        long cycle;
+        int hop;
+        std::string polarity;
+        double phase;
+        row >> cycle >> hop >> polarity >> phase;
+        if (polarity == "rise")
+            rise[hop][cycle] = phase;
+        ++rows;
+    }
+    check("steps prints every hop's crossings", rows == 5 * 2 * 110, std::to_string(rows) + " rows");
+    const double step = 0.3 * 125;
+    double lowest = 0;
+    for (long cycle = 10; cycle < 20; ++cycle)
+        lowest = std::min(lowest, rise[4][cycle] - rise[4][9]);
+    check("hop 4 falls behind the +0.3 T/2 step by over half of it", lowest < -step / 2, std::to_string(lowest));
+    check_near("hop 4 settles back after the step", rise[4][59], rise[4][9], 0.5);
+
+    const std::string missing = command + " bench --tables " + folder + "/missing_line > /dev/null 2>&1";
+    check("bench on a missing table fails", std::system(missing.c_str()) != 0);
+}
+
+}  // namespace
+
+int main(int argc, char** argv)
+{
+    if (argc != 3) {
+        std::cerr << "usage: model-test CASES_FOLDER CRASURF_MODEL" << std::endl;
+        return 2;
+    }
+    folder = argv[1];
+    command = argv[2];
+    try {
+        test_jitter_transfer();
+        test_lasting_delay();
+        test_input_stop();
+        test_runt();
+        test_tables();
+        test_cold_start();
+        test_registers();
+        test_command();
+    } catch (const Error& error) {
+        check("tests ran without an error", false, error.what());
+    }
+    return summary();
+}
