@@ -5,6 +5,7 @@
 #include <cmath>
 #include <ctime>
 #include <iomanip>
+#include <set>
 #include <sstream>
 
 #include "options.hpp"
@@ -15,12 +16,14 @@ namespace {
 
 const char* const help_text = R"(usage: crasurf-model COMMAND OPTIONS
 
-bench --tables DIR [--temp C]
+bench --tables DIR [--temp C] [--only NAME,...]
   Runs the model bench's scenarios on one corner's characterisation folder
   (stage.txt, line_TEMP.dat, gs_TEMP.dat) and prints ramp_phase_ps,
   ramp_lock_losses, trim_bandwidth_mhz, calibration_failures,
   range_flag_errors, relock_cycles and hop4_wander_ps. --temp sets the corner
-  temperature (default from the corner name tt, ss or ff).
+  temperature (default from the corner name tt, ss or ff). --only runs some of
+  the scenarios ramp, trim, calibration (with the range flags), relock and
+  wander.
 
 steps --tables DIR --codes B:F[,B:F,B:F,B:F] --period-ps T --step-cycles 10,60
       --step-frac 0.3 --cycles 110 [--temp C] [--warmup-cycles N]
@@ -209,10 +212,10 @@ void ramp(const Characterisation& characterisation, Report& report)
 void trim_bandwidth(const Characterisation& characterisation, double temperature, Report& report)
 {
     const double start = cpu_seconds();
-    const std::vector<double> frequencies = {0.02, 0.05, 0.1, 0.2, 0.5, 1, 2, 5};
+    const std::vector<double> frequencies = {0.02, 0.05, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.85, 1, 1.5, 2, 5};
     const double lock_time = 20 * ps_per_us;
     std::vector<double> response;
-    int losses = 0;
+    std::vector<bool> held;
     for (double mhz : frequencies) {
         ChainOptions options;
         options.stages = 1;
@@ -241,42 +244,57 @@ void trim_bandwidth(const Characterisation& characterisation, double temperature
             report.note("trim: the stage had not locked by " + fixed(lock_time / ps_per_us, 0) + " us at " +
                         fixed(mhz, 2) + " MHz");
             response.push_back(NAN);
+            held.push_back(false);
             continue;
         }
         const double step = fine_step(characterisation, watch.codes[0], temperature);
-        chain.disturb_delay(1, [=](double time) { return time < lock_time ? 0 : step * std::sin(omega * (time - lock_time)); });
+        const double amplitude = step;
+        chain.disturb_delay(1, [=](double time) {
+            return time < lock_time ? 0 : amplitude * std::sin(omega * (time - lock_time));
+        });
         const int before = watch.total_losses();
         chain.run_until(end);
-        losses += watch.total_losses() - before;
+        const int losses = watch.total_losses() - before;
+        held.push_back(losses == 0);
 
-        // Take the fundamental by projection, in fine steps against the one-step D
+        // Take the fundamental by projection, in fine units against the injected D in fine steps
         const double in_phase = sum_sin / sum_sin_sq;
         const double quadrature = sum_cos / sum_cos_sq;
-        const double amplitude = std::hypot(in_phase, quadrature);
-        response.push_back(amplitude);
-        report.note("trim: " + fixed(mhz, 2) + " MHz, one step " + fixed(step) + " ps, code fundamental " +
-                    fixed(amplitude) + " steps, phase " + fixed(std::atan2(quadrature, in_phase) * 180 / M_PI, 0) +
-                    " deg, " + fixed(samples, 0) + " logic cycles, mean code " + fixed(sum / samples, 1) + " units");
+        const double gain = std::hypot(in_phase, quadrature);
+        response.push_back(gain);
+        report.note("trim: " + fixed(mhz, 2) + " MHz, D amplitude " + fixed(step) + " ps (one step), code gain " +
+                    fixed(gain) + ", phase " + fixed(std::atan2(quadrature, in_phase) * 180 / M_PI, 0) +
+                    " deg, " + fixed(samples, 0) + " logic cycles, mean code " + fixed(sum / samples, 1) + " units" +
+                    (losses > 0 ? ", lost lock " + std::to_string(losses) + " times (left out)" : ""));
     }
 
-    // Find where the response falls 3 dB below the lowest frequency's
+    // Find where the response falls 3 dB below the lowest frequency's, over the points that held lock
     double bandwidth = NAN;
-    const double reference = response.front();
-    for (std::size_t i = 1; i < frequencies.size() && !std::isnan(reference); ++i) {
+    double reference = NAN;
+    double previous_mhz = NAN;
+    double previous = NAN;
+    for (std::size_t i = 0; i < frequencies.size() && std::isnan(bandwidth); ++i) {
+        if (!held[i])
+            continue;
+        if (std::isnan(reference))
+            reference = response[i];
         const double level = response[i] / reference;
-        const double previous = response[i - 1] / reference;
-        if (level < M_SQRT1_2 && previous >= M_SQRT1_2) {
+        if (level < M_SQRT1_2 && !std::isnan(previous)) {
             const double share = (std::log(previous) - std::log(M_SQRT1_2)) / (std::log(previous) - std::log(level));
-            bandwidth = std::exp(std::log(frequencies[i - 1]) +
-                                 share * (std::log(frequencies[i]) - std::log(frequencies[i - 1])));
-            break;
+            bandwidth = std::exp(std::log(previous_mhz) + share * (std::log(frequencies[i]) - std::log(previous_mhz)));
         }
+        previous = level;
+        previous_mhz = frequencies[i];
     }
-    if (losses > 0)
-        report.note("trim: the stage lost lock " + std::to_string(losses) + " times under the injected D");
+    std::string lost;
+    for (std::size_t i = 0; i < frequencies.size(); ++i)
+        if (!held[i])
+            lost += " " + fixed(frequencies[i], 2);
+    if (!lost.empty())
+        report.note("trim: the stage lost lock at" + lost + " MHz, which are left out");
     report.note("trim_bandwidth_mhz from the model (crasurf-model bench): -3 dB of the code's response to a "
-                "one-step sinusoidal D on stage 1 in lock, 4 GHz, against its response at " +
-                fixed(frequencies.front(), 2) + " MHz");
+                "sinusoidal D of one fine step amplitude on stage 1 in lock, 4 GHz, against its response at " +
+                fixed(frequencies.front(), 2) + " MHz, log-interpolated, frequencies that lost lock left out");
     if (std::isnan(bandwidth)) {
         report.note("trim: the response never fell 3 dB within " + fixed(frequencies.front(), 2) + " to " +
                     fixed(frequencies.back(), 2) + " MHz");
@@ -474,6 +492,8 @@ void wander(const Characterisation& characterisation, double temperature, Report
     report.note("wander: cpu_seconds " + fixed(cpu_seconds() - start, 1));
 }
 
+const std::set<std::string> scenario_names = {"ramp", "trim", "calibration", "relock", "wander"};
+
 int bench(const meas::Options& options, std::ostream& out)
 {
     const Characterisation characterisation = Characterisation::load(meas::required(options, "tables"));
@@ -482,11 +502,24 @@ int bench(const meas::Options& options, std::ostream& out)
     Report report{out};
     report.note("model bench on " + characterisation.corner() + " at " + fixed(temperature, 0) +
                 " C, every figure below from the model (crasurf-model bench)");
-    ramp(characterisation, report);
-    trim_bandwidth(characterisation, temperature, report);
-    calibration_and_range(characterisation, temperature, report);
-    relock(characterisation, temperature, report);
-    wander(characterisation, temperature, report);
+    std::set<std::string> only;
+    if (options.count("only"))
+        for (const std::string& name : meas::split_list(options.at("only"), "--only")) {
+            if (!scenario_names.count(name))
+                throw Error("no scenario " + name + "; the scenarios are ramp, trim, calibration, relock and wander");
+            only.insert(name);
+        }
+    auto wanted = [&](const std::string& name) { return only.empty() || only.count(name); };
+    if (wanted("ramp"))
+        ramp(characterisation, report);
+    if (wanted("trim"))
+        trim_bandwidth(characterisation, temperature, report);
+    if (wanted("calibration"))
+        calibration_and_range(characterisation, temperature, report);
+    if (wanted("relock"))
+        relock(characterisation, temperature, report);
+    if (wanted("wander"))
+        wander(characterisation, temperature, report);
     out << "# cpu_seconds " << fixed(cpu_seconds(), 0) << std::endl;
     return 0;
 }
@@ -608,7 +641,7 @@ int run(const std::vector<std::string>& arguments, std::ostream& out, std::ostre
             return arguments.empty() ? 2 : 0;
         }
         if (arguments[0] == "bench")
-            return bench(meas::parse_options(arguments, {"tables", "temp"}), out);
+            return bench(meas::parse_options(arguments, {"tables", "temp", "only"}), out);
         if (arguments[0] == "steps")
             return steps(meas::parse_options(arguments, {"tables", "codes", "period-ps", "step-cycles", "step-frac",
                                                          "cycles", "temp", "warmup-cycles"}),
