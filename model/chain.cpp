@@ -217,6 +217,9 @@ struct Stage {
     Code code;
     bool forced = false;
     Code forced_code;
+    bool force_waiting = false;
+    bool force_next = false;
+    Code force_next_code;
     std::function<double(double)> disturbance;
     double temperature_now = 25;
     std::array<double, 2> delay{};
@@ -314,7 +317,7 @@ struct Stage {
         }
     }
 
-    void emit(EdgeBuffer& out)
+    [[gnu::always_inline]] void emit(EdgeBuffer& out)
     {
         const double output = waiting_output;
         const bool rising = !high;
@@ -351,6 +354,11 @@ struct Stage {
     {
         const Code before = line_code();
         ++status.logic_cycles;
+        if (force_waiting) {
+            forced = force_next;
+            forced_code = force_next_code;
+            force_waiting = false;
+        }
         if (logic_running && logic) {
             // Hold writes until the reset synchroniser has let go, as the registers ignore them before
             if (!writes.empty() && status.logic_cycles > 2) {
@@ -372,15 +380,18 @@ struct Stage {
         }
         refresh(time);
 
+        // The new code reaches the line a little after the clock, while the last edge is still in it
         const Code after = line_code();
         if (after.band != before.band) {
+            const double change = time + characterisation->code_delay();
             const double excursion = (after.band > before.band ? 1 : -1) * characterisation->hop_excursion();
             const long kept = std::min<long>(count, history);
             double previous = -INFINITY;
             for (long i = kept - 1; i >= 0; --i) {
                 LineEdge& edge = edges[(count - 1 - i) & (history - 1)];
-                if (edge.entry < time && edge.window > time)
-                    edge.window = std::max(previous, hopped_window(edge, time, delay[polarity(edge.rising)], excursion));
+                if (edge.entry < change && edge.window > change)
+                    edge.window =
+                        std::max(previous, hopped_window(edge, change, delay[polarity(edge.rising)], excursion));
                 previous = edge.window;
             }
         }
@@ -389,6 +400,21 @@ struct Stage {
         fill_status();
         if (logic_observer && *logic_observer)
             (*logic_observer)(status);
+    }
+
+    // Change the forced code on the next clk_logic edge, or now while the line is still empty
+    void force(bool on, const Code& code, double now)
+    {
+        force_next = on;
+        force_next_code = code;
+        force_waiting = true;
+        if (count == 0) {
+            forced = on;
+            forced_code = code;
+            force_waiting = false;
+            refresh(now);
+            fill_status();
+        }
     }
 
     void fill_status()
@@ -594,17 +620,12 @@ void Chain::force_code(int stage, const Code& code)
 {
     if (code.band < 0 || code.band > 7 || code.fine < 0 || code.fine > 31)
         throw Error("forced code " + format_code(code) + " is out of range");
-    Stage& found = impl_->stage(stage);
-    found.forced = true;
-    found.forced_code = code;
-    found.refresh(impl_->now);
+    impl_->stage(stage).force(true, code, impl_->now);
 }
 
 void Chain::release_code(int stage)
 {
-    Stage& found = impl_->stage(stage);
-    found.forced = false;
-    found.refresh(impl_->now);
+    impl_->stage(stage).force(false, {}, impl_->now);
 }
 
 void Chain::disturb_delay(int stage, std::function<double(double time)> extra)

@@ -290,8 +290,11 @@ Characterisation Characterisation::build(const std::map<std::string, std::string
     result.surf_temperature_ = stage_number(stage, "gs_temp", origin);
     result.surf_period_ = stage_number(stage, "period_ps", origin);
     result.far_ = {stage_number(stage, "far_rise_ps", origin), stage_number(stage, "far_fall_ps", origin)};
-    if (!(result.surf_period_ > 0) || result.far_[0] < 0 || result.far_[1] < 0 || result.hop_excursion_ < 0)
-        throw Error(origin + ": period_ps must be positive, far_rise_ps, far_fall_ps and hop_excursion_ps not negative");
+    if (stage.count("code_delay_ps"))
+        result.code_delay_ = stage_number(stage, "code_delay_ps", origin);
+    if (!(result.surf_period_ > 0) || result.code_delay_ < 0 || result.far_[0] < 0 || result.far_[1] < 0 || result.hop_excursion_ < 0)
+        throw Error(origin + ": period_ps must be positive, far_rise_ps, far_fall_ps, hop_excursion_ps and "
+                             "code_delay_ps not negative");
 
     // Read the temperature list, in rising order
     {

@@ -69,6 +69,8 @@ public:
     double surf_temperature() const { return surf_temperature_; }
     double surf_period() const { return surf_period_; }
     double far(Polarity edge) const { return far_[static_cast<int>(edge)]; }
+    // From the sout edge that clocks the logic to the new code at the line (code_delay_ps, default 70)
+    double code_delay() const { return code_delay_; }
 
     // D of an edge entering the line, by superposition of the measured rows, linear in temperature
     double delay(const Code& code, Polarity edge, double temperature) const;
@@ -103,6 +105,7 @@ private:
     double surf_temperature_ = 25;
     double surf_period_ = 250;
     std::array<double, 2> far_{};
+    double code_delay_ = 70;
     std::shared_ptr<const Table> table_;
 };
 
@@ -221,7 +224,8 @@ public:
     int read_register(int stage, int address) const;
     StageStatus status(int stage) const;
 
-    // Hold the line at a code regardless of the logic, or give it back to the logic
+    // Hold the line at a code regardless of the logic, or give it back to the logic, from the next clk_logic edge
+    // (at once before the stage's first edge)
     void force_code(int stage, const Code& code);
     void release_code(int stage);
     // Add a delay to both polarities of D, sampled once a logic cycle (and when set); g keeps its scale

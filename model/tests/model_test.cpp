@@ -19,11 +19,11 @@ std::string folder;
 std::string command;
 
 // Straight g(s) of slope g' through g = 25 ps at s = -30 ps, D of about 100 ps at band 1 fine 0
-Characterisation straight(double slope)
+Characterisation straight(double slope, double excursion = 0)
 {
     const std::map<std::string, std::string> stage = {
         {"corner", "tt"},    {"cell_units", "24"}, {"temps", "25"},       {"offset_ps", "0"},
-        {"hop_excursion_ps", "0"}, {"gs_band", "1"}, {"gs_fine", "0"},    {"gs_temp", "25"},
+        {"hop_excursion_ps", std::to_string(excursion)}, {"gs_band", "1"}, {"gs_fine", "0"}, {"gs_temp", "25"},
         {"period_ps", "250"}, {"far_rise_ps", "20"}, {"far_fall_ps", "20"}};
     std::vector<LineRow> rows;
     auto add = [&](int band, int fine) {
@@ -119,6 +119,49 @@ void test_lasting_delay()
         const double expected = change * (1 - slope) / slope;
         check_near("output moved by dD (1 - g')/g' for dD = " + std::to_string(change).substr(0, 4) + " ps", moved,
                    expected, 0.02 * std::abs(expected));
+    }
+}
+
+void test_band_hop()
+{
+    std::cout << "band hop with an edge in the line" << std::endl;
+    struct Case {
+        Code from, to;
+        double excursion, lowest, highest;
+        std::string name;
+    };
+    // Band 1 fine 29 and band 2 fine 5 have the same D here, so only the hop excursion moves the output
+    const std::vector<Case> cases = {{{1, 29}, {2, 5}, 3, 1, 3, "a hop up adds the excursion"},
+                                     {{2, 5}, {1, 29}, 3, -3, -1, "a hop down takes it off"},
+                                     {{1, 29}, {2, 5}, 0, -0.1, 0.1, "no excursion, no move"}};
+    for (const Case& item : cases) {
+        const double period = 325;
+        const double change = 200 * period;
+        ChainOptions options;
+        options.stages = 1;
+        options.logic = false;
+        Chain chain(straight(0.3, item.excursion), SourcePlan(period), TemperatureProfile(25), options);
+        chain.force_code(1, item.from);
+        double before = 0;
+        int count = 0;
+        double peak = 0;
+        chain.on_crossing([&](const Crossing& crossing) {
+            if (crossing.hop != 1)
+                return;
+            if (crossing.time < change && crossing.time > change - 50 * period) {
+                before += crossing.phase;
+                ++count;
+            }
+            if (crossing.time > change && crossing.time < change + 20 * period) {
+                const double moved = crossing.phase - before / count;
+                if (std::abs(moved) > std::abs(peak))
+                    peak = moved;
+            }
+        });
+        chain.run_until(change);
+        chain.force_code(1, item.to);
+        chain.run_until(change + 30 * period);
+        check(item.name, peak >= item.lowest && peak <= item.highest, "peak move " + std::to_string(peak) + " ps");
     }
 }
 
@@ -291,6 +334,7 @@ int main(int argc, char** argv)
     try {
         test_jitter_transfer();
         test_lasting_delay();
+        test_band_hop();
         test_input_stop();
         test_runt();
         test_tables();
