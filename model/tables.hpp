@@ -33,8 +33,8 @@ struct SurfCurve {
         if (s >= end)
             return s + strong;
         const double x = (s - begin) * inverse_step;
-        const std::size_t i = static_cast<std::size_t>(x);
-        const double share = x - static_cast<double>(i);
+        const int i = static_cast<int>(x);
+        const double share = x - i;
         return values[i] + (values[i + 1] - values[i]) * share;
     }
 };
