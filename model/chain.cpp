@@ -224,6 +224,7 @@ struct Stage {
     double temperature_now = 25;
     std::array<double, 2> delay{};
     std::array<double, 2> ratio{};
+    std::array<double, 2> inverse_ratio{};
     double centring = 0;
 
     // Detector and controller
@@ -249,6 +250,7 @@ struct Stage {
             const double line = table->delay_at(index, edge, weights);
             delay[edge] = line + extra;
             ratio[edge] = line / table->surf_delay[edge];
+            inverse_ratio[edge] = 1 / ratio[edge];
         }
         centring = table->centring_at(index, weights);
     }
@@ -327,7 +329,7 @@ struct Stage {
         double window = window_edge(output, delay[edge]);
         if (count > 0)
             window = std::max(window, edges[(count - 1) & (history - 1)].window);
-        edges[count & (history - 1)] = {output, window, centring, ratio[edge], 1 / ratio[edge], rising};
+        edges[count & (history - 1)] = {output, window, centring, ratio[edge], inverse_ratio[edge], rising};
         ++count;
         out.add(far_end(output, far[edge]), rising);
 
@@ -421,6 +423,7 @@ struct Stage {
     {
         status.stage = number;
         status.code = line_code();
+        status.runts = runts;
         status.temperature = temperature_now;
         if (logic) {
             status.locked = logic->locked;

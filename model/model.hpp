@@ -188,6 +188,7 @@ struct StageStatus {
     bool out_of_range = false;
     int state = 0;           // STATUS.state
     double temperature = 0;
+    long runts = 0;          // input edge pairs dropped as runts since construction
 };
 
 // Register addresses of surf_ctrl
