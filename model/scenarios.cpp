@@ -170,7 +170,7 @@ void ramp(const Characterisation& characterisation, Report& report)
     double worst_time = 0;
     int worst_stage = 0;
     chain.on_decision([&](const Decision& decision) {
-        if (std::isnan(watch.first_lock[decision.stage - 1]) || std::abs(decision.error) <= std::abs(worst))
+        if (std::isnan(watch.first_lock[decision.stage - 1]) || larger_magnitude(worst, decision.error) == worst)
             return;
         worst = decision.error;
         worst_time = decision.time;
@@ -462,18 +462,12 @@ void wander(const Characterisation& characterisation, double temperature, Report
     Chain chain(characterisation, SourcePlan(250), TemperatureProfile(temperature));
     Watch watch(4);
     chain.on_logic([&](const StageStatus& status) { watch.update(status); });
-    std::array<std::array<double, 2>, 5> low, high;
-    for (auto& hop : low)
-        hop = {INFINITY, INFINITY};
-    for (auto& hop : high)
-        hop = {-INFINITY, -INFINITY};
+    std::array<std::array<Span, 2>, 5> spans;
     bool recording = false;
     chain.on_crossing([&](const Crossing& crossing) {
         if (!recording || std::isnan(crossing.phase))
             return;
-        const int edge = crossing.rising ? 0 : 1;
-        low[crossing.hop][edge] = std::min(low[crossing.hop][edge], crossing.phase);
-        high[crossing.hop][edge] = std::max(high[crossing.hop][edge], crossing.phase);
+        spans[crossing.hop][crossing.rising ? 0 : 1].add(crossing.phase);
     });
     chain.run_until(lock_time);
     const bool locked = watch.all_locked();
@@ -482,13 +476,13 @@ void wander(const Characterisation& characterisation, double temperature, Report
     chain.run_until(lock_time + span);
     for (int hop = 1; hop <= 4; ++hop)
         report.note("wander: hop " + std::to_string(hop) + " far-end phase pk-pk rise " +
-                    fixed(high[hop][0] - low[hop][0]) + " ps, fall " + fixed(high[hop][1] - low[hop][1]) + " ps");
+                    fixed(spans[hop][0].peak_to_peak()) + " ps, fall " + fixed(spans[hop][1].peak_to_peak()) + " ps");
     if (!locked || watch.total_losses() != losses_before)
         report.note("wander: the chain was not in lock through the whole span");
     report.note("hop4_wander_ps from the model (crasurf-model bench): pk-pk far-end phase of hop 4, the worse "
                 "polarity, 4 GHz, " + fixed(temperature, 0) + " C, " + fixed(span / ps_per_us, 0) +
                 " us in lock with every trim acting");
-    report.figure("hop4_wander_ps", fixed(std::max(high[4][0] - low[4][0], high[4][1] - low[4][1])));
+    report.figure("hop4_wander_ps", fixed(std::max(spans[4][0].peak_to_peak(), spans[4][1].peak_to_peak())));
     report.note("wander: cpu_seconds " + fixed(cpu_seconds() - start, 1));
 }
 
@@ -592,6 +586,17 @@ int steps(const meas::Options& options, std::ostream& out)
 }
 
 }  // namespace
+
+double larger_magnitude(double first, double second)
+{
+    return std::abs(second) > std::abs(first) ? second : first;
+}
+
+void Span::add(double value)
+{
+    low = std::min(low, value);
+    high = std::max(high, value);
+}
 
 double corner_temperature(const Characterisation& characterisation)
 {

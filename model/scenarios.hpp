@@ -1,6 +1,7 @@
 // Scenarios of the model bench
 #pragma once
 
+#include <cmath>
 #include <ostream>
 #include <string>
 #include <vector>
@@ -17,6 +18,18 @@ double corner_temperature(const Characterisation& characterisation);
 
 // Line units of a code, band times the cell units plus fine
 int code_units(const Code& code, int cell_units);
+
+// The value of larger magnitude, sign kept (the first on a tie)
+double larger_magnitude(double first, double second);
+
+// Peak-to-peak span of a series
+struct Span {
+    double low = INFINITY;
+    double high = -INFINITY;
+
+    void add(double value);
+    double peak_to_peak() const { return high - low; }
+};
 
 // Cold start to lock at one period and temperature, for every stage
 struct ColdStart {

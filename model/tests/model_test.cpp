@@ -197,6 +197,22 @@ void test_runt()
           std::to_string(counts[0]) + " in, " + std::to_string(counts[1]) + " out");
 }
 
+void test_pickers()
+{
+    std::cout << "worst-case pickers" << std::endl;
+    check_near("larger magnitude, negative second", larger_magnitude(3, -4), -4, 0);
+    check_near("larger magnitude, negative first", larger_magnitude(-4, 3), -4, 0);
+    check_near("larger magnitude, positive second", larger_magnitude(-1, 2), 2, 0);
+    check_near("larger magnitude, positive first", larger_magnitude(2, -1), 2, 0);
+    Span rising, falling;
+    for (double value : {1.0, -2.0, 4.0})
+        rising.add(value);
+    for (double value : {4.0, -2.0, 1.0})
+        falling.add(value);
+    check_near("span, rising order", rising.peak_to_peak(), 6, 0);
+    check_near("span, falling order", falling.peak_to_peak(), 6, 0);
+}
+
 void test_tables()
 {
     std::cout << "characterisation folders" << std::endl;
@@ -223,6 +239,13 @@ void test_tables()
                10, 1e-9);
     check_near("g(s) runs on with slope 1 past the early end",
                good.surf(-300, Polarity::rise) - good.surf(-290, Polarity::rise), -10, 1e-9);
+
+    // One temperature alone, as a bench that characterises at its corner only writes
+    const Characterisation single = Characterisation::load(folder + "/single_temp");
+    check_near("one temperature: D held at 125 C", single.delay({2, 9}, Polarity::fall, 125),
+               good.delay({2, 9}, Polarity::fall, 25), 1e-9);
+    check_near("one temperature: D held at -40 C", single.delay({2, 9}, Polarity::fall, -40),
+               good.delay({2, 9}, Polarity::fall, 25), 1e-9);
 
     // A swapped pair of fine bits moves D, exactly to the other bit's value
     const Characterisation swapped = Characterisation::load(folder + "/swapped_bits");
@@ -337,6 +360,7 @@ int main(int argc, char** argv)
         test_band_hop();
         test_input_stop();
         test_runt();
+        test_pickers();
         test_tables();
         test_cold_start();
         test_registers();

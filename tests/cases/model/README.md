@@ -7,4 +7,5 @@ are the 25 C table scaled by 0.92 and 1.13, and the far-end delays and the offse
 
 The other folders are copies of tt with one fault each: garbled_stage (a line without `=`), missing_line (no
 line_125.dat), garbled_line (a word in a number), incomplete_line (no band 0 fine 4 row at -40 C), garbled_gs (a
-row with four columns) and swapped_bits (fine bits 2 and 3 of band 0 swapped at every temperature).
+row with four columns) and swapped_bits (fine bits 2 and 3 of band 0 swapped at every temperature). The folder
+single_temp holds the 25 C tables alone, as a bench that characterises at its own corner writes them.
