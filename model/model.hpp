@@ -77,8 +77,8 @@ public:
     // tau_c, win to winc, built the same way
     double centring(const Code& code, double temperature) const;
 
-    // g(s) at the gs code and temperature, for the input edge that makes sout take the given polarity's
-    // opposite (input rising gives sout fall and used the window of a rising sout edge, so pass Polarity::rise)
+    // g(s) at the gs code and temperature, by the polarity of the sout edge whose window the input meets
+    // (Polarity::rise for a rising input, which makes sout fall)
     double surf(double s, Polarity window_edge) const;
     // g at a code and temperature, scaled with D: r g0(s / r), r = D / D at the gs code and temperature
     double surf(double s, Polarity window_edge, const Code& code, double temperature) const;
