@@ -69,14 +69,16 @@ public:
     double surf_temperature() const { return surf_temperature_; }
     double surf_period() const { return surf_period_; }
     double far(Polarity edge) const { return far_[static_cast<int>(edge)]; }
+    // From the sout edge that clocks the logic to the new code at the line (code_delay_ps, default 70)
+    double code_delay() const { return code_delay_; }
 
     // D of an edge entering the line, by superposition of the measured rows, linear in temperature
     double delay(const Code& code, Polarity edge, double temperature) const;
     // tau_c, win to winc, built the same way
     double centring(const Code& code, double temperature) const;
 
-    // g(s) at the gs code and temperature, for the input edge that makes sout take the given polarity's
-    // opposite (input rising gives sout fall and used the window of a rising sout edge, so pass Polarity::rise)
+    // g(s) at the gs code and temperature, by the polarity of the sout edge whose window the input meets
+    // (Polarity::rise for a rising input, which makes sout fall)
     double surf(double s, Polarity window_edge) const;
     // g at a code and temperature, scaled with D: r g0(s / r), r = D / D at the gs code and temperature
     double surf(double s, Polarity window_edge, const Code& code, double temperature) const;
@@ -103,6 +105,7 @@ private:
     double surf_temperature_ = 25;
     double surf_period_ = 250;
     std::array<double, 2> far_{};
+    double code_delay_ = 70;
     std::shared_ptr<const Table> table_;
 };
 
@@ -185,6 +188,7 @@ struct StageStatus {
     bool out_of_range = false;
     int state = 0;           // STATUS.state
     double temperature = 0;
+    long runts = 0;          // input edge pairs dropped as runts since construction
 };
 
 // Register addresses of surf_ctrl
@@ -215,16 +219,17 @@ public:
     double time() const;
     int stages() const;
 
-    // Write a register on the stage's next clk_logic edge (stage 1..4), in the order given
+    // Write a register on the stage's next clk_logic edge after reset release (stage 1..4), one an edge, in order
     void write_register(int stage, int address, int value);
     // Read a register now
     int read_register(int stage, int address) const;
     StageStatus status(int stage) const;
 
-    // Hold the line at a code regardless of the logic, or give it back to the logic
+    // Hold the line at a code regardless of the logic, or give it back to the logic, from the next clk_logic edge
+    // (at once before the stage's first edge)
     void force_code(int stage, const Code& code);
     void release_code(int stage);
-    // Add a delay to both polarities of D, sampled once a logic cycle (and when set)
+    // Add a delay to both polarities of D, sampled once a logic cycle (and when set); g keeps its scale
     void disturb_delay(int stage, std::function<double(double time)> extra);
 
     // Observers, called as the chain runs
