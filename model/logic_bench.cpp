@@ -674,9 +674,9 @@ private:
         c.check(!run.last().locked, "locked clear with lock_lost");
         const long lost_cycle = run.cycle();
         const int null_units = run.line.null_units(slow);
-        c.check(run.until(lock_budget(null_units), is_locked), "relocked at 3.2 GHz");
-        c.note("loss " + std::to_string(lost_cycle - from) + " cycles after the jump, relocked at " +
-               code_text(run.last().code));
+        c.check(run.until(lock_budget(null_units), is_locked, 1), "relocked at 3.2 GHz");
+        c.note("loss " + std::to_string(lost_cycle - from) + " cycles after the jump, relock " +
+               std::to_string(run.cycle() - lost_cycle) + " cycles later at " + code_text(run.last().code));
     }
 
     // lock_lost stays set through a relock until a 1 is written to its bit
@@ -900,7 +900,6 @@ private:
         int hops_up = 0, hops_down = 0, bad_steps = 0, back_hops = 0;
         std::string hop_text, bad_text;
         const StageStatus* previous = nullptr;
-        const StageStatus* before_previous_hop = nullptr;
         bool last_was_hop = false;
         for (const StageStatus& status : run.log[0]) {
             if (status.logic_cycles <= from) {
@@ -929,11 +928,9 @@ private:
                     }
                 }
                 last_was_hop = hop;
-                before_previous_hop = previous;
             }
             previous = &status;
         }
-        (void)before_previous_hop;
         const Seen flags = seen(run, 1, from);
         c.check(hops_up == 1 && hops_down == 1, "one hop each way, saw " + std::to_string(hops_up) + " up and " +
                                                     std::to_string(hops_down) + " down");
