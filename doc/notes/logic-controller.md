@@ -57,7 +57,7 @@ A step up from fine 29 in bands 0 to 6 moves to fine 6 of the next band, and a s
 
 Lock is lost when tracking makes three steps in one direction without a reversal, or asks to step past a range end. lock_lost is then set and stays set until it is cleared through STATUS. The search restarts from all loads off.
 
-Because every restart searches from all loads off, relock takes about 10 cycles for every 4 units of the null's load plus about 16 cycles of acquisition. In the bench a cold start locks 182 cycles after reset at a null of 64 units (cold_start_2_16) and 492 cycles after it at 188 units (cold_start_7_20), behavioural detector in Icarus. A null above about 70 units (near band 2 fine 22) therefore takes more than the 200 logic cycles of the specification's relock row. The model, which is not built yet, has not run it. It is not fixed.
+Because every restart searches from all loads off, relock takes about 10 cycles for every 4 units of the null's load plus about 16 cycles of acquisition. In the bench a cold start locks 182 cycles after reset at a null of 64 units (cold_start_2_16) and 492 cycles after it at 188 units (cold_start_7_20), behavioural detector in Icarus. A null above about 70 units (near band 2 fine 22) therefore takes more than the 200 logic cycles of the specification's relock row. In the logic bench around the model, a relock took 120 cycles at a null of 45 units (tt, 4 GHz) and 180 cycles at 63 units (tt, 3.2 GHz), and a cold start at ff and 3.2 GHz, whose null lies at 106 units, took 295 cycles from reset (model, `bash benches/logic.sh`). It is not fixed.
 
 out_of_range is set in three cases:
 - acquisition asks to step past a range end,
