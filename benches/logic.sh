@@ -42,14 +42,15 @@ fi
 echo "logic: bench around the chain model on tests/cases/model/logic (tt, ss, ff)"
 rm -rf "$run_dir/work"
 mkdir -p "$run_dir/work"
+log=$run_dir/model_bench.log
 status=0
-"$root/build/bin/logic-bench" "$root/tests/cases/model/logic" "$run_dir/work" > "$run_dir/model_bench.log" 2>&1 || status=$?
-grep -E '^logic: ' "$run_dir/model_bench.log" || true
-failures=$(sed -n 's/^failures = \([0-9][0-9]*\)$/\1/p' "$run_dir/model_bench.log" | tail -1)
-cases=$(sed -n 's/^cases = \([0-9][0-9]*\)$/\1/p' "$run_dir/model_bench.log" | tail -1)
+"$root/build/bin/logic-bench" "$root/tests/cases/model/logic" "$run_dir/work" > "$log" 2>&1 || status=$?
+grep -E '^logic: ' "$log" || true
+failures=$(sed -n 's/^failures = \([0-9][0-9]*\)$/\1/p' "$log" | tail -1)
+cases=$(sed -n 's/^cases = \([0-9][0-9]*\)$/\1/p' "$log" | tail -1)
 if [ "$status" -ne 0 ] || [ -z "$failures" ] || [ -z "$cases" ]; then
-  tail -n 20 "$run_dir/model_bench.log" >&2
-  echo "logic: the bench around the model ended with status $status before its summary, see $run_dir/model_bench.log" >&2
+  tail -n 20 "$log" >&2
+  echo "logic: the bench around the model ended with status $status before its summary, see $log" >&2
   exit 1
 fi
 echo "failures = $failures"

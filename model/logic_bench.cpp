@@ -228,7 +228,8 @@ SearchPath search_path(const Run& run, int stage, long from_cycle = 0)
             } else if (status.code != previous) {
                 ++path.moves;
                 const int move = units - run.line.units(previous);
-                if (move < 1 || move > 4 || (status.code.band == previous.band + 1 && previous.fine + 4 <= hop_up_fine)) {
+                const bool early_hop = status.code.band == previous.band + 1 && previous.fine + 4 <= hop_up_fine;
+                if (move < 1 || move > 4 || early_hop) {
                     if (path.bad_moves++ == 0)
                         path.first_bad = code_text(previous) + " to " + code_text(status.code);
                 }
@@ -445,13 +446,17 @@ private:
             codes << (k > 1 ? " " : "") << code_text(status.code);
             const std::string stage = "stage " + std::to_string(k);
             c.check(status.locked, stage + " locked 2000 cycles later");
-            c.check(std::abs(delay - null) <= 0.15 * null, stage + " D " + fixed(delay) + " ps within 0.15 D of the null");
-            c.check(std::abs(run.line.units(status.code) - null_units) <= 2, stage + " code within 2 units of the null");
+            c.check(std::abs(delay - null) <= 0.15 * null,
+                    stage + " D " + fixed(delay) + " ps within 0.15 D of the null");
+            c.check(std::abs(run.line.units(status.code) - null_units) <= 2,
+                    stage + " code within 2 units of the null");
             c.check(!flags.out_of_range && !flags.lock_lost && !flags.left_lock, stage + " no flag and no loss");
             c.check(path.started_at_zero && path.bad_moves == 0,
-                    stage + " search from 0:0 in moves of 1 to 4 units" + (path.first_bad.empty() ? "" : ", " + path.first_bad));
+                    stage + " search from 0:0 in moves of 1 to 4 units" +
+                        (path.first_bad.empty() ? "" : ", " + path.first_bad));
             c.check(path.highest <= null_units + 4,
-                    stage + " search reached " + std::to_string(path.highest) + " units, null at " + std::to_string(null_units));
+                    stage + " search reached " + std::to_string(path.highest) + " units, null at " +
+                        std::to_string(null_units));
             if (k == 1)
                 c.note("stage 1 locked at cycle " + std::to_string(flags.first_lock));
         }
@@ -468,7 +473,8 @@ private:
         const SearchPath path = search_path(run, 1);
         c.check(path.searches == 1, "one search, saw " + std::to_string(path.searches));
         c.check(path.started_at_zero, "search starts at 0:0");
-        c.check(path.bad_moves == 0, "every move 1 to 4 units at equal load" + (path.first_bad.empty() ? "" : ", " + path.first_bad));
+        c.check(path.bad_moves == 0,
+                "every move 1 to 4 units at equal load" + (path.first_bad.empty() ? "" : ", " + path.first_bad));
         c.check(path.highest >= null_units && path.highest <= null_units + 4,
                 "search stopped at " + std::to_string(path.highest) + " units, null at " + std::to_string(null_units));
         double longest = 0;
@@ -694,7 +700,8 @@ private:
         run.until(lock_budget(null_units + 6), is_locked, 1);
         c.check(run.last().locked, "relocked");
         run.cycles(1000);
-        c.check(run.last().lock_lost && (run.read(Register::status) & 2), "lock_lost still set 1000 cycles after the relock");
+        c.check(run.last().lock_lost && (run.read(Register::status) & 2),
+                "lock_lost still set 1000 cycles after the relock");
         run.write(1, Register::status, 0xfd);
         c.check(run.last().lock_lost, "a write with bit 1 clear leaves lock_lost");
         run.write(1, Register::status, 0x02);
@@ -809,7 +816,8 @@ private:
         c.check(path.searches == 1 && path.started_at_zero, "restart searches from 0:0");
 
         // TRIM clamps to 7..10
-        const std::vector<std::pair<int, int>> trims = {{0, 7}, {6, 7}, {7, 7}, {8, 8}, {9, 9}, {10, 10}, {11, 10}, {255, 10}};
+        const std::vector<std::pair<int, int>> trims = {{0, 7},   {6, 7},   {7, 7},   {8, 8},
+                                                        {9, 9},   {10, 10}, {11, 10}, {255, 10}};
         for (const auto& [written, read] : trims) {
             run.write(1, Register::trim, written);
             c.check(run.read(Register::trim) == read,
@@ -855,7 +863,8 @@ private:
             {
                 c.check(steps[1] - steps[0] == k, label + ": " + std::to_string(steps[1] - steps[0]) +
                                                       " cycles between steps, K " + std::to_string(k));
-                c.check(lost - steps[1] == k, label + ": loss " + std::to_string(lost - steps[1]) + " cycles after the second step");
+                c.check(lost - steps[1] == k,
+                        label + ": loss " + std::to_string(lost - steps[1]) + " cycles after the second step");
                 seen_intervals += (seen_intervals.empty() ? "" : " ") + std::to_string(steps[1] - steps[0]);
             }
         }
@@ -916,15 +925,16 @@ private:
                 if (hop) {
                     if (last_was_hop)
                         ++back_hops;
-                    hop_text += (hop_text.empty() ? "" : ", ") + code_text(previous->code) + " to " + code_text(status.code);
+                    const std::string hop_name = code_text(previous->code) + " to " + code_text(status.code);
+                    hop_text += (hop_text.empty() ? "" : ", ") + hop_name;
                     if (status.code.band > previous->code.band) {
                         ++hops_up;
                         c.check(previous->code.fine == hop_up_fine && status.code.fine == hop_up_fine + 1 - cell,
-                                "hop up " + code_text(previous->code) + " to " + code_text(status.code) + " is 29 to 6");
+                                "hop up " + hop_name + " is 29 to 6");
                     } else {
                         ++hops_down;
                         c.check(previous->code.fine == hop_down_fine && status.code.fine == hop_down_fine - 1 + cell,
-                                "hop down " + code_text(previous->code) + " to " + code_text(status.code) + " is 2 to 25");
+                                "hop down " + hop_name + " is 2 to 25");
                     }
                 }
                 last_was_hop = hop;
@@ -964,7 +974,8 @@ private:
             return shift * std::min(halves, static_cast<int>((time - start) / dwell)) / halves;
         });
         const long from = run.cycle();
-        const bool flagged = run.until(halves * 600 + 3000, [](const StageStatus& status) { return status.out_of_range; }, 4);
+        const bool flagged =
+            run.until(halves * 600 + 3000, [](const StageStatus& status) { return status.out_of_range; }, 4);
         c.check(flagged, "out_of_range once the null is past the rail");
         const long flag_cycle = run.cycle();
         run.cycles(2 * retry_cycles + 500);
@@ -974,7 +985,8 @@ private:
         c.check(run.last().code == end || run.last().state != range, "held at " + code_text(end));
         const SearchPath path = search_path(run, 1, from);
         const int allowed = 2 + static_cast<int>((run.cycle() - flag_cycle) / retry_cycles);
-        c.check(path.searches <= allowed, std::to_string(path.searches) + " searches, at most " + std::to_string(allowed));
+        c.check(path.searches <= allowed,
+                std::to_string(path.searches) + " searches, at most " + std::to_string(allowed));
         c.note("locked at " + code_text(locked_at) + ", null moved " + std::to_string(moves) + " units, flag " +
                std::to_string(flag_cycle - from) + " cycles after the drift began, " + std::to_string(path.searches) +
                " searches");
@@ -997,7 +1009,8 @@ private:
         const double null = run.line.null(period);
         const double delay = run.line.delay(run.last().code);
         c.check(!flags.out_of_range && !flags.lock_lost && run.last().locked, "no flag and no loss in 3000 cycles");
-        c.check(std::abs(delay - null) <= 0.15 * null, "D " + fixed(delay) + " ps within 0.15 D of the null " + fixed(null));
+        c.check(std::abs(delay - null) <= 0.15 * null,
+                "D " + fixed(delay) + " ps within 0.15 D of the null " + fixed(null));
         double sum = 0;
         for (std::size_t i = first; i < run.decisions.size(); ++i)
             sum += run.decisions[i].error;
@@ -1005,8 +1018,8 @@ private:
         const double step = run.line.step(run.last().code);
         c.check(run.decisions.size() > first && std::abs(mean - offset) <= 1.5 * step,
                 "mean e " + fixed(mean, 2) + " ps within 1.5 steps of the offset");
-        c.note("offset " + fixed(offset, 2) + " ps, null at " + code_text(run.line.code_of(null_units)) + ", locked at " +
-               code_text(run.last().code));
+        c.note("offset " + fixed(offset, 2) + " ps, null at " + code_text(run.line.code_of(null_units)) +
+               ", locked at " + code_text(run.last().code));
     }
 
     std::string work_;
