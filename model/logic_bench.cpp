@@ -386,7 +386,8 @@ public:
         run_case(out, "enable_off_on_tt", [&](Case& c) { enable_off_on(c, corner("tt")); });
         run_case(out, "registers_tt", [&](Case& c) { registers(c, corner("tt")); });
         run_case(out, "k_clamp_tt", [&](Case& c) { k_clamp(c, corner("tt")); });
-        run_case(out, "band_seam_tt", [&](Case& c) { band_seam(c, corner("tt")); });
+        for (const Corner& item : corners_)
+            run_case(out, "band_seam_" + item.name, [&](Case& c) { band_seam(c, item); });
         run_case(out, "offset_plus_ss_4.8ghz", [&](Case& c) { offset(c, corner("ss"), 4.8, 0.05); });
         run_case(out, "offset_minus_ss_4.8ghz", [&](Case& c) { offset(c, corner("ss"), 4.8, -0.05); });
 
@@ -871,7 +872,7 @@ private:
         c.note("intervals " + seen_intervals);
     }
 
-    // Move the null across the band 1 to 2 seam and back in half steps, in lock
+    // Move the null up across the seam above the locked band and back in half steps, in lock
     void band_seam(Case& c, const Corner& corner)
     {
         const double period = 250;
@@ -879,13 +880,13 @@ private:
         const int null_units = run.line.null_units(period);
         c.check(run.until(lock_budget(null_units), is_locked), "first lock");
         run.cycles(300);
+        const Code locked_at = run.last().code;
         const int cell = run.line.cell_units();
-        const int seam = 2 * cell + 6;
-        const int top = seam + 3;
-        const int bottom = cell + hop_down_fine + cell - 1 - 3;
+        const int band = std::min(locked_at.band, 6);
+        const int top = (band + 1) * cell + hop_up_fine + 1 - cell + 3;
+        const int bottom = band * cell + hop_down_fine - 1 + cell - 3;
         const double dwell = 600 * run.logic_period();
         const double start = run.chain->time();
-        const Code locked_at = run.last().code;
         const int from_units = run.line.units(locked_at);
 
         // Half a step of D each dwell, taken from the line between the two loads
