@@ -134,6 +134,9 @@ module surf_ctrl #(
     end
   end
 
+  logic step_hops;
+  assign step_hops = step_coarse != coarse;
+
   // Advance the search by four units, hopping past HOP_UP at equal load
   logic [6:0] search_sum;
   logic [2:0] search_coarse;
@@ -318,11 +321,15 @@ module surf_ctrl #(
           TRACK:
             if (trim_next >= trim_limit || trim_next <= -trim_limit) begin
               trim_sum <= 12'sd0;
-              run_count <= (step_up == last_up) ? run_count + 2'd1 : 2'd1;
               last_up <= step_up;
 
+              // Count the steps of a run without its band hops. A hop can move D by well under one fine step (about
+              // half a step at ff), so a null that moves half a step would otherwise make a run of three.
+              if (step_up != last_up) run_count <= step_hops ? 2'd0 : 2'd1;
+              else if (!step_hops) run_count <= run_count + 2'd1;
+
               // Three steps one way or a push past an end rail lose lock
-              if (step_blocked || (step_up == last_up && run_count == 2'd2)) begin
+              if (step_blocked || (step_up == last_up && !step_hops && run_count == 2'd2)) begin
                 locked <= 1'b0;
                 lock_lost <= 1'b1;
                 fail_search();
