@@ -381,6 +381,7 @@ public:
         run_case(out, "rail_drift_high_ff", [&](Case& c) { rail_drift(c, corner("ff"), largest_units - 6, 10); });
         run_case(out, "loss_relock_tt", [&](Case& c) { loss_relock(c, corner("tt")); });
         run_case(out, "loss_on_jump_tt", [&](Case& c) { loss_on_jump(c, corner("tt")); });
+        run_case(out, "loss_across_seam_tt", [&](Case& c) { loss_across_seam(c, corner("tt")); });
         run_case(out, "lock_lost_sticky_tt", [&](Case& c) { sticky(c, corner("tt")); });
         run_case(out, "manual_mode_tt", [&](Case& c) { manual_mode(c, corner("tt")); });
         run_case(out, "enable_off_on_tt", [&](Case& c) { enable_off_on(c, corner("tt")); });
@@ -686,6 +687,52 @@ private:
                std::to_string(run.cycle() - lost_cycle) + " cycles later at " + code_text(run.last().code));
     }
 
+    // Lock just below the band 1 to 2 seam and push D short: the loss comes after two fine steps and the hop
+    void loss_across_seam(Case& c, const Corner& corner)
+    {
+        const Line line{corner.characterisation, corner.temperature};
+        const int cell = line.cell_units();
+        const int below = cell + hop_up_fine - 2;
+        const double period = (line.period_at(below) + line.period_at(below + 1)) / 2;
+        Run run(corner.characterisation, corner.temperature, SourcePlan(period));
+
+        // Warm-start from below, since a cold search passes the seam and locks in band 2
+        run.cycles(4);
+        run.chain->write_register(1, Register::preset, 1 << 5 | (hop_up_fine - 4));
+        run.chain->write_register(1, Register::ctrl, ctrl_enable | ctrl_warm | ctrl_restart);
+        run.cycles(4);
+        c.check(run.until(100, is_locked), "first lock");
+        run.cycles(600);
+        const Code pushed_at = run.last().code;
+        c.check(pushed_at.band == 1, "locked in band 1 below the seam, at " + code_text(pushed_at));
+        const double step = run.line.step(pushed_at);
+        const double when = run.chain->time();
+        run.chain->disturb_delay(1, [=](double time) { return time < when ? 0 : -8 * step; });
+        const bool lost = run.until(5 * 128 + 40, [](const StageStatus& status) { return status.lock_lost; }, 1);
+        c.check(lost, "lock_lost within 5 K + 40 cycles");
+
+        // Walk back from the loss to the last step down
+        const auto& log = run.log[0];
+        std::size_t loss = log.size() - 1;
+        while (loss > 0 && log[loss - 1].lock_lost)
+            --loss;
+        int fine_steps = 0, hops = 0;
+        std::string path;
+        for (std::size_t i = loss; i > 0; --i) {
+            const Code& before = log[i - 1].code;
+            const Code& after = log[i].code;
+            if (before == after || log[i].state != track)
+                continue;
+            if (run.line.units(after) < run.line.units(before))
+                break;
+            (after.band != before.band ? hops : fine_steps) += 1;
+            path = code_text(after) + (path.empty() ? "" : " ") + path;
+        }
+        c.check(hops == 1 && fine_steps == 2, "the last run holds one hop and two fine steps, saw " +
+                                                  std::to_string(hops) + " and " + std::to_string(fine_steps));
+        c.note("locked at " + code_text(pushed_at) + ", run " + path + " then the loss");
+    }
+
     // lock_lost stays set through a relock until a 1 is written to its bit
     void sticky(Case& c, const Corner& corner)
     {
@@ -906,7 +953,7 @@ private:
         const long from = run.cycle();
         run.chain->run_until(end);
 
-        // Every step one unit, hops only at the seam codes, never straight back
+        // Every trim step one unit, hops only at the seam codes, never straight back, up to any loss
         int hops_up = 0, hops_down = 0, bad_steps = 0, back_hops = 0;
         std::string hop_text, bad_text;
         const StageStatus* previous = nullptr;
@@ -916,6 +963,8 @@ private:
                 previous = &status;
                 continue;
             }
+            if (status.state != track)
+                break;
             if (previous && status.code != previous->code) {
                 const int move = run.line.units(status.code) - run.line.units(previous->code);
                 if (std::abs(move) != 1) {
