@@ -678,7 +678,7 @@ private:
         const long from = run.cycle();
         run.period = slow;
         const bool lost = run.until(4 * 128 + 40, [](const StageStatus& status) { return status.lock_lost; }, 1);
-        c.check(lost, "lock_lost within 3 K + 100 cycles");
+        c.check(lost, "lock_lost within 4 K + 40 cycles");
         c.check(!run.last().locked, "locked clear with lock_lost");
         const long lost_cycle = run.cycle();
         const int null_units = run.line.null_units(slow);

@@ -43,7 +43,8 @@ A null below is the first load on the search path whose mean D reaches the model
 | enable_off_on_tt | enable cleared holds the code with the state idle, enable set starts a cold search that locks |
 | registers_tt | reset values, STATUS and CODES against the outputs, PRESET at every bit, CTRL readback with restart reading 0, writes to CODES and addresses 5 to 7 ignored, TRIM writes 0, 6 to 11 and 255 reading 7, 7 to 10 and 10 |
 | k_clamp_tt | TRIM 3, 7, 8, 10, 11 and 255 in lock with every decision late: two trim steps exactly K = 2^TRIM (clamped to 7 to 10) cycles apart and the loss K cycles after the second |
-| band_seam_tt | the null moved in half steps from 1:20 to 2:9 and back to 1:22 in lock: one hop up from 1:29 to 2:6, one hop down from 2:2 to 1:25, no hop straight back, every trim step one unit, lock kept |
+| band_seam_C | at every corner and 4 GHz, the null moved in half steps from the locked code up across the seam above it and back (1:20 to 2:9 and 1:22 at tt): one hop up from fine 29 to fine 6, one hop down from fine 2 to fine 25, no hop straight back, every trim step one unit, lock kept |
+| loss_across_seam_tt | locked at 1:29 and pushed eight steps short: the loss comes after the hop to 2:6 and two fine steps |
 | offset_plus_ss_4.8ghz, offset_minus_ss_4.8ghz | detector offset of ±0.05 D at ss and 4.8 GHz: lock within 0.15 D of the shifted null, no flag in 3,000 cycles, mean e within 1.5 steps of the offset |
 
 The offset cases copy the ss or ff folder into the run folder with offset_ps changed, because the model takes the detector's offset from the characterisation only.
@@ -52,7 +53,7 @@ The line now covers 5.6 GHz at ss (null near band 0 fine 8) and 2.8 GHz at ff (n
 
 ## Results
 
-All 35 cases pass against rtl/surf_ctrl.sv as it stands, with 0 failed checks (model, `bash benches/logic.sh`). No case failed, so surf_ctrl was not changed. The whole logic bench, both Icarus benches included, took 2 CPU seconds with its binary already built. In a fresh copy of the tree it must also build the Verilated controller and the model, which took 43 CPU seconds.
+All 38 cases pass against rtl/surf_ctrl.sv as it stands, with 0 failed checks (model, `bash benches/logic.sh`). One case, band_seam_ff, failed against the controller as it was, with a false loss of lock after a band hop at ff. The cause and the fix are in the note on the false loss of lock at an ff band seam. The whole logic bench, both Icarus benches included, took 2 CPU seconds with its binary already built. In a fresh copy of the tree it must also build the Verilated controller and the model, which took 46 CPU seconds.
 
 Some figures the cases print, all from the model:
 
@@ -66,7 +67,7 @@ Some figures the cases print, all from the model:
 
 ## Fault
 
-tests/faults/trim_clamp_off_by_one.patch moves the upper bound of the TRIM clamp from 10 to 11. A write of 11 then wraps to exponent 7, so the trim steps every 128 decisions instead of 1,024. Applied to a copy of the tree, the logic bench reports 3 failed checks in 35 cases (registers_tt reads TRIM 11 as 7, k_clamp_tt sees 128 cycles between steps and before the loss), while the Icarus controller bench reports 0 failures in 26 cases, because it writes TRIM only as 3, 9 and 12.
+tests/faults/trim_clamp_off_by_one.patch moves the upper bound of the TRIM clamp from 10 to 11. A write of 11 then wraps to exponent 7, so the trim steps every 128 decisions instead of 1,024. Applied to a copy of the tree, the logic bench reports 3 failed checks in 38 cases (registers_tt reads TRIM 11 as 7, k_clamp_tt sees 128 cycles between steps and before the loss), while the Icarus controller bench reports 0 failures in 26 cases, because it writes TRIM only as 3, 9 and 12.
 
 ## Input tests
 

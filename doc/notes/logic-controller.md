@@ -55,7 +55,7 @@ A step up from fine 29 in bands 0 to 6 moves to fine 6 of the next band, and a s
 
 ## Loss of lock and out of range
 
-Lock is lost when tracking makes three steps in one direction without a reversal, or asks to step past a range end. lock_lost is then set and stays set until it is cleared through STATUS. The search restarts from all loads off.
+Lock is lost when tracking makes three fine steps in one direction without a reversal, or asks to step past a range end. Band hops between those steps are not counted, because at ff a hop can move D by half a fine step or less. lock_lost is then set and stays set until it is cleared through STATUS. The search restarts from all loads off.
 
 Because every restart searches from all loads off, relock takes about 10 cycles for every 4 units of the null's load plus about 16 cycles of acquisition. In the bench a cold start locks 182 cycles after reset at a null of 64 units (cold_start_2_16) and 492 cycles after it at 188 units (cold_start_7_20), behavioural detector in Icarus. A null above about 70 units (near band 2 fine 22) therefore takes more than the 200 logic cycles of the specification's relock row. In the logic bench around the model, a relock took 120 cycles at a null of 45 units (tt, 4 GHz) and 180 cycles at 63 units (tt, 3.2 GHz), and a cold start at ff and 3.2 GHz, whose null lies at 106 units, took 295 cycles from reset (model, `bash benches/logic.sh`). It is not fixed.
 
@@ -89,7 +89,7 @@ The codes are then held at the nearer range end (band 0 fine 0 for bands 0 to 3,
 | cold_start_ss_4ghz | a cold start against a null at band 0 fine 22 whose decisions are random from 7 units past the null (D past T/2 at ss and 4 GHz) locks at the null and never visits a code past fine 24 |
 | registers_manual | TRIM clamping, STATUS and CODES readback, and manual mode applying PRESET |
 
-In the bench the behavioural detector reads late while the code, in load units (band times CELL_UNITS plus fine), is below the null. The seven cases from search_steps_3_10 to cold_start_ss_4ghz fail against the previous logic (search from band 0 fine 16 in 24-unit steps, hops up from fine 27 and down from fine 4), and all 26 cases pass against this one (behavioural detector, Icarus, `make rtl-test`). Yosys maps the controller to 699 cells with no latch (generic cells, `make rtl-test`).
+In the bench the behavioural detector reads late while the code, in load units (band times CELL_UNITS plus fine), is below the null. The seven cases from search_steps_3_10 to cold_start_ss_4ghz fail against the previous logic (search from band 0 fine 16 in 24-unit steps, hops up from fine 27 and down from fine 4), and all 26 cases pass against this one (behavioural detector, Icarus, `make rtl-test`). Yosys maps the controller to 717 cells with no latch (generic cells, `make rtl-test`).
 
 The variant that searched from fine 0 in 8-unit steps is gone, because the search now has one start and one step size.
 
