@@ -381,6 +381,10 @@ public:
         run_case(out, "rail_drift_high_ff", [&](Case& c) { rail_drift(c, corner("ff"), largest_units - 6, 10); });
         run_case(out, "loss_relock_tt", [&](Case& c) { loss_relock(c, corner("tt")); });
         run_case(out, "loss_on_jump_tt", [&](Case& c) { loss_on_jump(c, corner("tt")); });
+        for (const Corner& item : corners_) {
+            run_case(out, "input_stop_" + item.name, [&](Case& c) { source_event(c, item, "stop"); });
+            run_case(out, "phase_jump_" + item.name, [&](Case& c) { source_event(c, item, "jump"); });
+        }
         run_case(out, "loss_across_seam_tt", [&](Case& c) { loss_across_seam(c, corner("tt")); });
         run_case(out, "lock_lost_sticky_tt", [&](Case& c) { sticky(c, corner("tt")); });
         run_case(out, "manual_mode_tt", [&](Case& c) { manual_mode(c, corner("tt")); });
@@ -731,6 +735,44 @@ private:
         c.check(hops == 1 && fine_steps == 2, "the last run holds one hop and two fine steps, saw " +
                                                   std::to_string(hops) + " and " + std::to_string(fine_steps));
         c.note("locked at " + code_text(pushed_at) + ", run " + path + " then the loss");
+    }
+
+    // Four stages in lock through a source event: every stage locked again near the null, with no flag
+    void source_event(Case& c, const Corner& corner, const std::string& event)
+    {
+        const double period = 250;
+        const Line line{corner.characterisation, corner.temperature};
+        const int null_units = line.null_units(period);
+        const double lock_time = (lock_budget(null_units) + 300) * 8 * period;
+        SourcePlan plan(period);
+        if (event == "stop")
+            plan.stop(lock_time, lock_time + 1e6);
+        else
+            plan.phase_step(lock_time, period / 2);
+        Run run(corner.characterisation, corner.temperature, plan, 4);
+        run.chain->run_until(lock_time);
+        bool all = true;
+        for (int k = 1; k <= 4; ++k)
+            all = all && run.last(k).locked;
+        c.check(all, "every stage locked before the event");
+        std::vector<long> from(4);
+        for (int k = 1; k <= 4; ++k)
+            from[k - 1] = run.cycle(k);
+        run.chain->run_until(lock_time + (event == "stop" ? 1e6 : 0) + 8 * period);
+        c.check(run.until(lock_budget(null_units) + 4 * 128 + 100, is_locked), "every stage locked after the event");
+        run.cycles(2000);
+        const double null = line.null(period);
+        std::ostringstream codes;
+        for (int k = 1; k <= 4; ++k) {
+            const StageStatus& status = run.last(k);
+            const Seen flags = seen(run, k, from[k - 1]);
+            const double delay = line.delay(status.code);
+            codes << (k > 1 ? " " : "") << code_text(status.code) << (flags.lock_lost ? " (lost)" : "");
+            c.check(status.locked && std::abs(delay - null) <= 0.15 * null,
+                    "stage " + std::to_string(k) + " locked within 0.15 D of the null 2000 cycles later");
+            c.check(!flags.out_of_range, "stage " + std::to_string(k) + " out_of_range clear");
+        }
+        c.note("codes at the end " + codes.str());
     }
 
     // lock_lost stays set through a relock until a 1 is written to its bit

@@ -38,6 +38,7 @@ A null below is the first load on the search path whose mean D reaches the model
 | rail_drift_low_ss, rail_drift_high_ff | lock 6 units from an end rail, then move the null 10 units past it in half steps: lock_lost, then out_of_range at the end code, and no more searches than the retries allow |
 | loss_relock_tt | D pushed six steps long in lock: lock_lost and locked clear, a new search from 0:0, relock |
 | loss_on_jump_tt | 4.8 to 3.2 GHz in lock: lock_lost within 4 K + 40 cycles, relock at 3.2 GHz |
+| input_stop_C, phase_jump_C | four stages in lock at 4 GHz and every corner, then a 1 µs stop of the source or a T/2 phase step: every stage locked again within 0.15 D of the null, out_of_range never set |
 | lock_lost_sticky_tt | lock_lost stays set 1,000 cycles past the relock, survives a STATUS write with bit 1 clear, clears on a 1 in bit 1, and stays clear in lock |
 | manual_mode_tt | PRESET drives the line in manual mode with locked clear, a new PRESET applies at once, and leaving manual mode starts a cold search that locks |
 | enable_off_on_tt | enable cleared holds the code with the state idle, enable set starts a cold search that locks |
@@ -53,7 +54,7 @@ The line now covers 5.6 GHz at ss (null near band 0 fine 8) and 2.8 GHz at ff (n
 
 ## Results
 
-All 38 cases pass against rtl/surf_ctrl.sv as it stands, with 0 failed checks (model, `bash benches/logic.sh`). One case, band_seam_ff, failed against the controller as it was, with a false loss of lock after a band hop at ff. The cause and the fix are in the note on the false loss of lock at an ff band seam. The whole logic bench, both Icarus benches included, took 2 CPU seconds with its binary already built. In a fresh copy of the tree it must also build the Verilated controller and the model, which took 46 CPU seconds.
+All 44 cases pass against rtl/surf_ctrl.sv as it stands, with 0 failed checks (model, `bash benches/logic.sh`). One case, band_seam_ff, failed against the controller as it was, with a false loss of lock after a band hop at ff. The cause and the fix are in the note on the false loss of lock at an ff band seam. The whole logic bench, both Icarus benches included, took 2 CPU seconds with its binary already built. In a fresh copy of the tree it must also build the Verilated controller and the model, which took 46 CPU seconds.
 
 Some figures the cases print, all from the model:
 
@@ -67,7 +68,7 @@ Some figures the cases print, all from the model:
 
 ## Fault
 
-tests/faults/trim_clamp_off_by_one.patch moves the upper bound of the TRIM clamp from 10 to 11. A write of 11 then wraps to exponent 7, so the trim steps every 128 decisions instead of 1,024. Applied to a copy of the tree, the logic bench reports 3 failed checks in 38 cases (registers_tt reads TRIM 11 as 7, k_clamp_tt sees 128 cycles between steps and before the loss), while the Icarus controller bench reports 0 failures in 26 cases, because it writes TRIM only as 3, 9 and 12.
+tests/faults/trim_clamp_off_by_one.patch moves the upper bound of the TRIM clamp from 10 to 11. A write of 11 then wraps to exponent 7, so the trim steps every 128 decisions instead of 1,024. Applied to a copy of the tree, the logic bench reports 3 failed checks in 44 cases (registers_tt reads TRIM 11 as 7, k_clamp_tt sees 128 cycles between steps and before the loss), while the Icarus controller bench reports 0 failures in 26 cases, because it writes TRIM only as 3, 9 and 12.
 
 ## Input tests
 
