@@ -34,7 +34,7 @@ A null below is the first load on the search path whose mean D reaches the model
 | range_low_ff, range_high_ss | a period 10% beyond the line's range: out_of_range within 3,000 cycles, the codes held at 7:31 or 0:0, the flag held with lock clear, and each retry 4,096 cycles after the stage entered the out-of-range state |
 | range_near_rail_ss | a null at 0:2: out_of_range, never locked, held at 0:0 |
 | recovery_low_ff, recovery_high_ss | out of range, then 3.2 or 4.8 GHz: lock within one retry and a search, the flag clear, the code within 2 units of the null |
-| range_input_ss_5.6ghz, range_input_ff_2.8ghz | the review's range inputs at detector offsets of −0.05 D, 0 and +0.05 D: lock within 0.15 D of the null where the line reaches it, else the flag |
+| range_input_ss_5.6ghz, range_input_ff_2.8ghz | the range inputs of finding R10 in the design review of the plan, at detector offsets of −0.05 D, 0 and +0.05 D: lock within 0.15 D of the null where the line reaches it, else the flag |
 | rail_drift_low_ss, rail_drift_high_ff | lock 6 units from an end rail, then move the null 10 units past it in half steps: lock_lost, then out_of_range at the end code, and no more searches than the retries allow |
 | loss_relock_tt | D pushed six steps long in lock: lock_lost and locked clear, a new search from 0:0, relock |
 | loss_on_jump_tt | 4.8 to 3.2 GHz in lock: lock_lost within 4 K + 40 cycles, relock at 3.2 GHz |
@@ -50,11 +50,11 @@ A null below is the first load on the search path whose mean D reaches the model
 
 The offset cases copy the ss or ff folder into the run folder with offset_ps changed, because the model takes the detector's offset from the characterisation only.
 
-The line now covers 5.6 GHz at ss (null near band 0 fine 8) and 2.8 GHz at ff (null near band 5 fine 7), so these inputs from the review are inside the range and must lock. The cases that must set out_of_range take their periods 10% beyond the line's own range at that corner instead.
+The line now covers 5.6 GHz at ss (null near band 0 fine 8) and 2.8 GHz at ff (null near band 5 fine 7), so these inputs of finding R10 are inside the range and must lock. The cases that must set out_of_range take their periods 10% beyond the line's own range at that corner instead.
 
 ## Results
 
-All 44 cases pass against rtl/surf_ctrl.sv as it stands, with 0 failed checks (model, `bash benches/logic.sh`). One case, band_seam_ff, failed against the controller as it was, with a false loss of lock after a band hop at ff. The cause and the fix are in the note on the false loss of lock at an ff band seam. The whole logic bench, both Icarus benches included, took 2 CPU seconds with its binary already built. In a fresh copy of the tree it must also build the Verilated controller and the model, which took 46 CPU seconds.
+All 44 cases pass against rtl/surf_ctrl.sv as it stands, with 0 failed checks (model, `bash benches/logic.sh`). One case, band_seam_ff, failed against the controller as it was, with a false loss of lock after a band hop at ff. The cause and the fix are in the note on the false loss of lock at an ff band seam. The whole logic bench, both Icarus benches included, took 2 CPU seconds with its binary already built. In a fresh copy of the tree it must also build the Verilated controller and the model, which took 43 to 46 CPU seconds in three runs.
 
 Some figures the cases print, all from the model:
 
