@@ -280,7 +280,7 @@ double lock_budget(int null_units)
 // Characterisation with another detector offset, through a copy of the folder
 Characterisation with_offset(const std::string& folder, const std::string& work, double offset)
 {
-    const fs::path copy = fs::path(work) / ("offset_" + fixed(offset, 3));
+    const fs::path copy = fs::path(work) / (fs::path(folder).filename().string() + "_offset_" + fixed(offset, 3));
     fs::create_directories(copy);
     for (const auto& entry : fs::directory_iterator(folder)) {
         if (entry.path().filename() == "stage.txt")
