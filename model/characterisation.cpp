@@ -169,6 +169,18 @@ std::map<std::string, std::string> read_stage(const std::string& path)
         if (stage.count(key))
             throw Error(where(path, number) + ": " + key + " given twice");
         stage[key] = trim(bare.substr(equals + 1));
+
+        // Check numbers here, where the line is known
+        const std::set<std::string> numbers = {"cell_units", "offset_ps", "hop_excursion_ps", "gs_band", "gs_fine",
+                                               "gs_temp", "period_ps", "far_rise_ps", "far_fall_ps", "code_delay_ps"};
+        if (numbers.count(key))
+            meas::parse_number(stage[key], key + " at " + where(path, number));
+        if (key == "temps") {
+            std::istringstream list(stage[key]);
+            std::string item;
+            while (list >> item)
+                meas::parse_number(item, "temps at " + where(path, number));
+        }
     }
     return stage;
 }
@@ -234,6 +246,8 @@ std::vector<SurfRow> read_surf(const std::string& path)
             throw Error(at + ": s must rise from row to row");
         rows.push_back(row);
     }
+    if (rows.size() < 8)
+        throw Error(path + ": " + std::to_string(rows.size()) + " rows of g(s), at least 8 needed");
     return rows;
 }
 
