@@ -53,6 +53,7 @@ private:
 };
 
 constexpr int history = 8;
+constexpr double long_ago = -1e300;
 constexpr int source_memory = 1 << 16;
 constexpr std::size_t chunk_edges = 2048;
 
@@ -194,12 +195,12 @@ struct Stage {
     const Characterisation* characterisation = nullptr;
     const Characterisation::Table* table = nullptr;
     const TemperatureProfile* temperature = nullptr;
+    std::array<const SurfCurve*, 2> curves{};
     bool logic_running = true;
     std::array<double, 2> far{};
 
     // sout and the line
     bool started = false;
-    bool initial_high = true;
     bool high = true;
     std::array<LineEdge, history> edges{};
     long count = 0;
@@ -210,7 +211,6 @@ struct Stage {
     bool waiting = false;
     double waiting_output = 0;
     double waiting_strong = 0;
-    bool waiting_window = false;
     double waiting_centred = 0;
 
     // Code and the values that follow it and the temperature
@@ -258,29 +258,34 @@ struct Stage {
     // Window for an input that flips sout from its present level: open if the last window edge before the input
     // set that level, else the next one that will. Window edges keep their order (see emit), so the newest one
     // at or before the input is the last.
-    const LineEdge* window_for(double arrival, bool& open_forever) const
+    const LineEdge* window_for(double arrival) const
     {
         const LineEdge* next = nullptr;
-        const long kept = std::min<long>(count, history);
-        open_forever = false;
-        for (long i = 0; i < kept; ++i) {
+        for (long i = 0; i < history; ++i) {
             const LineEdge& edge = edges[(count - 1 - i) & (history - 1)];
             if (edge.window <= arrival)
                 return edge.rising == high ? &edge : next;
             if (edge.rising == high)
                 next = &edge;
         }
-        if (initial_high == high || !next)
-            open_forever = true;
-        return open_forever ? nullptr : next;
+        return next;
+    }
+
+    // Start sout at the opposite of the first input, with a window that has been open since long ago
+    void start(const Edge& input)
+    {
+        started = true;
+        high = input.rising;
+        const int edge = polarity(high);
+        for (LineEdge& line : edges)
+            line = {long_ago, long_ago, centring, ratio[edge], inverse_ratio[edge], high};
+        count = history;
     }
 
     void accept(const Edge& input, EdgeBuffer& out)
     {
-        if (!started) {
-            started = true;
-            initial_high = high = input.rising;
-        }
+        if (!started)
+            start(input);
         if (waiting) {
             waiting = false;
             if (is_runt(input.time, waiting_output, waiting_strong)) {
@@ -294,19 +299,11 @@ struct Stage {
         if (input.rising != high)
             return;
 
-        bool open_forever = false;
-        const LineEdge* window = window_for(input.time, open_forever);
-        const SurfCurve& curve = table->surf[polarity(high)];
-        if (window) {
-            waiting_output = surf_output(input.time, window->window, window->ratio, window->inverse_ratio, curve);
-            waiting_strong = window->ratio * curve.strong;
-            waiting_window = true;
-            waiting_centred = centring_edge(window->window, window->centring);
-        } else {
-            waiting_output = input.time + ratio[polarity(high)] * curve.strong;
-            waiting_strong = ratio[polarity(high)] * curve.strong;
-            waiting_window = false;
-        }
+        const LineEdge* window = window_for(input.time);
+        const SurfCurve& curve = *curves[polarity(high)];
+        waiting_output = surf_output(input.time, window->window, window->ratio, window->inverse_ratio, curve);
+        waiting_strong = window->ratio * curve.strong;
+        waiting_centred = centring_edge(window->window, window->centring);
         waiting = true;
     }
 
@@ -326,9 +323,7 @@ struct Stage {
         high = rising;
         const int edge = polarity(rising);
         // A line edge can't overtake the one before it, so a window never comes before the previous one
-        double window = window_edge(output, delay[edge]);
-        if (count > 0)
-            window = std::max(window, edges[(count - 1) & (history - 1)].window);
+        const double window = std::max(window_edge(output, delay[edge]), edges[(count - 1) & (history - 1)].window);
         edges[count & (history - 1)] = {output, window, centring, ratio[edge], inverse_ratio[edge], rising};
         ++count;
         out.add(far_end(output, far[edge]), rising);
@@ -337,7 +332,7 @@ struct Stage {
         if (!rising)
             return;
         ++rising_edges;
-        if (rising_edges % 8 == 4 && waiting_window) {
+        if (rising_edges % 8 == 4 && waiting_centred > long_ago / 2) {
             Decision decision;
             decision.stage = number;
             decision.time = waiting_centred;
@@ -410,7 +405,7 @@ struct Stage {
         force_next = on;
         force_next_code = code;
         force_waiting = true;
-        if (count == 0) {
+        if (!started) {
             forced = on;
             forced_code = code;
             force_waiting = false;
@@ -468,6 +463,7 @@ struct Chain::Impl {
             stage->temperature = &this->temperature;
             stage->logic_running = options.logic;
             stage->far = {characterisation.far(Polarity::rise), characterisation.far(Polarity::fall)};
+            stage->curves = {&stage->table->surf[0], &stage->table->surf[1]};
             stage->decision_observer = &decision_observer;
             stage->logic_observer = &logic_observer;
 
