@@ -187,8 +187,6 @@ private:
     Edge next_{0, true};
 };
 
-}  // namespace
-
 // One surfing stage with its line, detector, divider and controller
 struct Stage {
     int number = 1;
@@ -428,6 +426,8 @@ struct Stage {
         }
     }
 };
+
+}  // namespace
 
 struct Chain::Impl {
     Characterisation characterisation;

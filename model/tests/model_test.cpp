@@ -4,8 +4,10 @@
 #include <complex>
 #include <cstdio>
 #include <cstdlib>
+#include <filesystem>
 #include <fstream>
 #include <sstream>
+#include <unistd.h>
 
 #include "check.hpp"
 #include "model.hpp"
@@ -311,7 +313,8 @@ void test_registers()
 void test_command()
 {
     std::cout << "crasurf-model command" << std::endl;
-    const std::string output = "/tmp/model_test_steps.txt";
+    const std::string output =
+        (std::filesystem::temp_directory_path() / ("model-test-steps-" + std::to_string(getpid()) + ".txt")).string();
     const std::string steps = command + " steps --tables " + folder +
                               "/tt --codes 1:21 --period-ps 250 --step-cycles 10,60 --step-frac 0.3 --cycles 110 > " +
                               output;
@@ -333,6 +336,7 @@ void test_command()
             rise[hop][cycle] = phase;
         ++rows;
     }
+    std::filesystem::remove(output);
     check("steps prints every hop's crossings", rows == 5 * 2 * 110, std::to_string(rows) + " rows");
     const double step = 0.3 * 125;
     double lowest = 0;
