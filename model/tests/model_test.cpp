@@ -308,6 +308,13 @@ void test_registers()
     check("STATUS shows lock", (chain.read_register(1, Register::status) & 1) == 1);
     const int codes = chain.read_register(1, Register::codes);
     check("CODES matches the status", codes == chain.status(1).code.band * 32 + chain.status(1).code.fine);
+
+    // Manual mode takes PRESET to the line
+    chain.write_register(1, Register::ctrl, 0x3);
+    chain.run_until(1.1e6);
+    const StageStatus manual = chain.status(1);
+    check("manual mode holds band 2 fine 7", manual.code == Code{2, 7}, format_code(manual.code));
+    check("manual mode reads state 5 and no lock", manual.state == 5 && !manual.locked);
 }
 
 void test_command()
