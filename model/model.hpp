@@ -202,7 +202,7 @@ struct Register {
 
 struct ChainOptions {
     int stages = 4;
-    bool logic = true;       // false: no clk_logic, codes as forced or from reset
+    bool logic = true;       // false: the controllers are not clocked, codes as forced or from reset
 };
 
 // Source, four stages with their own Verilated surf_ctrl, and the five hops
@@ -232,7 +232,7 @@ public:
     // Add a delay to both polarities of D, sampled once a logic cycle (and when set); g keeps its scale
     void disturb_delay(int stage, std::function<double(double time)> extra);
 
-    // Observers, called as the chain runs
+    // Observers, called as the chain runs, in time order within each hop or stage
     void on_crossing(std::function<void(const Crossing&)> observer);
     void on_decision(std::function<void(const Decision&)> observer);
     void on_logic(std::function<void(const StageStatus&)> observer);
