@@ -4,8 +4,10 @@
 #include <complex>
 #include <cstdio>
 #include <cstdlib>
+#include <filesystem>
 #include <fstream>
 #include <sstream>
+#include <unistd.h>
 
 #include "check.hpp"
 #include "model.hpp"
@@ -260,7 +262,8 @@ void test_tables()
     const std::vector<std::pair<std::string, std::string>> faults = {
         {"garbled_stage", "stage.txt line 4"},   {"missing_line", "line_125.dat"},
         {"garbled_line", "line_25.dat line 16"}, {"incomplete_line", "line_-40.dat: no row for band 0 fine 4"},
-        {"garbled_gs", "gs_25.dat line 19"},     {"no_such_folder", "stage.txt"}};
+        {"garbled_gs", "gs_25.dat line 19"},     {"no_such_folder", "stage.txt"},
+        {"garbled_number", "stage.txt line 11"}, {"short_gs", "gs_25.dat: 4 rows of g(s)"}};
     for (const auto& fault : faults) {
         std::string message;
         try {
@@ -305,12 +308,20 @@ void test_registers()
     check("STATUS shows lock", (chain.read_register(1, Register::status) & 1) == 1);
     const int codes = chain.read_register(1, Register::codes);
     check("CODES matches the status", codes == chain.status(1).code.band * 32 + chain.status(1).code.fine);
+
+    // Manual mode takes PRESET to the line
+    chain.write_register(1, Register::ctrl, 0x3);
+    chain.run_until(1.1e6);
+    const StageStatus manual = chain.status(1);
+    check("manual mode holds band 2 fine 7", manual.code == Code{2, 7}, format_code(manual.code));
+    check("manual mode reads state 5 and no lock", manual.state == 5 && !manual.locked);
 }
 
 void test_command()
 {
     std::cout << "crasurf-model command" << std::endl;
-    const std::string output = "/tmp/model_test_steps.txt";
+    const std::string output =
+        (std::filesystem::temp_directory_path() / ("model-test-steps-" + std::to_string(getpid()) + ".txt")).string();
     const std::string steps = command + " steps --tables " + folder +
                               "/tt --codes 1:21 --period-ps 250 --step-cycles 10,60 --step-frac 0.3 --cycles 110 > " +
                               output;
@@ -332,6 +343,7 @@ void test_command()
             rise[hop][cycle] = phase;
         ++rows;
     }
+    std::filesystem::remove(output);
     check("steps prints every hop's crossings", rows == 5 * 2 * 110, std::to_string(rows) + " rows");
     const double step = 0.3 * 125;
     double lowest = 0;
