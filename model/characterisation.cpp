@@ -343,6 +343,8 @@ Characterisation Characterisation::build(const std::map<std::string, std::string
     }
 
     // Resample g(s) per window polarity
+    // The table's rise columns answer a falling input with a rising sout under a falling window, so they belong to
+    // the falling window edge, and the fall columns to the rising one.
     if (surf.size() < 8)
         throw Error(origin + ": the g(s) table needs at least 8 rows, has " + std::to_string(surf.size()));
     std::vector<double> s_rise, g_rise, s_fall, g_fall;
@@ -352,8 +354,8 @@ Characterisation Characterisation::build(const std::map<std::string, std::string
         s_fall.push_back(row.s_fall);
         g_fall.push_back(row.g_fall);
     }
-    table->surf[0] = resample(s_rise, g_rise);
-    table->surf[1] = resample(s_fall, g_fall);
+    table->surf[static_cast<int>(Polarity::rise)] = resample(s_fall, g_fall);
+    table->surf[static_cast<int>(Polarity::fall)] = resample(s_rise, g_rise);
     result.table_ = table;
 
     for (int edge = 0; edge < 2; ++edge)

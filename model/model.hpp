@@ -41,7 +41,8 @@ struct LineRow {
     double centring = 0;
 };
 
-// One row of a g(s) table, rise and fall naming the input edge's polarity
+// One row of a g(s) table, rise and fall naming the sout edge's polarity (a rising sout answers a falling input
+// under a falling window edge)
 struct SurfRow {
     double s_rise = 0;
     double g_rise = 0;

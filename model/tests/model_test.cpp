@@ -232,7 +232,10 @@ void test_tables()
     const double scale = (good.delay({3, 31}, Polarity::rise, 25) - good.delay({3, 0}, Polarity::rise, 25)) / weights;
     check_near("D of band 3 fine 4 by superposition", good.delay({3, 4}, Polarity::rise, 25),
                good.delay({3, 0}, Polarity::rise, 25) + scale * weight, 1e-9);
-    check_near("g(s) at the gs code is the table", good.surf(-27.2058, Polarity::rise), 16.8222, 0.01);
+    check_near("g(s) under a rising window is the table's fall columns", good.surf(-29.4634, Polarity::rise), 17.0017,
+               0.01);
+    check_near("g(s) under a falling window is the table's rise columns", good.surf(-27.2058, Polarity::fall),
+               16.8222, 0.01);
     check_near("g(s) scales with D", good.surf(-60, Polarity::rise, {3, 0}, 25),
                good.delay({3, 0}, Polarity::rise, 25) / 107.036 *
                    good.surf(-60 * 107.036 / good.delay({3, 0}, Polarity::rise, 25), Polarity::rise),

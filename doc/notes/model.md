@@ -58,7 +58,8 @@ the table is never sorted, so a line whose fine bits are out of order shows in t
 way. D and τ_c are linear in temperature between the characterised temperatures and held beyond them.
 
 `gs_TEMP.dat` at gs_temp holds `cycle s_rise g_rise s_fall g_fall` rows, the window bench's g_cycles.dat format,
-where rise names the input edge (its window came from a rising sout edge through D_rise). Only the table at gs_temp
+where rise names the sout edge: a rising sout answers a falling input, and its window came from a falling sout
+edge through D_fall. Only the table at gs_temp
 is read. A missing, garbled or incomplete file stops the model with the file and line named.
 
 ## Commands
