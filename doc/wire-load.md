@@ -20,7 +20,8 @@ which runs `signoff run signoff/crasurf.toml`. You can rerun any bench at double
 | other nets of surf_inv, bbpd, div8 and hop_buffer | 0.15 fF | sout, the detector, the divider and the buffer's taper |
 
 The wire of a load cell does not scale with its units, so doubling it adds 0.15 fF to every cell whatever its size.
-The table gives the switched loads at tt (cscale 1), summed from the netlist.
+The table gives the capacitors of the switched loads at tt (cscale 1), summed from the netlist, without the
+switches' own capacitance.
 
 | load | cells | 1x (fF) | 2x (fF) | growth |
 |---|---|---|---|---|

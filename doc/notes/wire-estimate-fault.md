@@ -13,13 +13,14 @@ stage behind hop 0, and jitter_transfer fails at ss.
 
 | corner | clean (sign-off run of b03c869) | with the slip | far end of hop 1, rise and fall (ps) | g' | CPU |
 |---|---|---|---|---|---|
-| tt | 2.648 | 3.011 | 32.63, 32.34 | 0.336 | 155 s |
-| ss | 2.779 | 3.264 | 55.03, 51.44 | 0.385 | 175 s |
-| ff | 2.662 | 2.717 | 19.27, 19.87 | 0.287 | 130 s |
+| tt | 2.648 | 3.011 | 32.63, 32.34 | 0.336 | 168 s |
+| ss | 2.779 | 3.264 | 55.03, 51.44 | 0.385 | 168 s |
+| ff | 2.662 | 2.717 | 19.27, 19.87 | 0.287 | 172 s |
 
 Every figure is out_pp_ps in ps pk-pk against the 3.2 limit, from the schematic, jitter bench run by hand
-(`CORNER=ss bash benches/jitter.sh`) on a copy of the tree with the patch applied. The null search kept the clean
-code at every corner. The row fails at ss by 0.064 ps only, so the fault must be run again when the hop buffer,
+(`CORNER=ss bash benches/jitter.sh`) on a copy of the tree with the patch applied (`patch -p1`), one corner at a time. A first run of the same
+circuit, with other comments on the changed lines, gave the same figures. The null search kept the clean code at
+every corner. The row fails at ss by 0.064 ps only, so the fault must be run again when the hop buffer,
 surf_inv or the jitter bench changes.
 
 ## Slips that were not caught
