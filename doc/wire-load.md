@@ -196,6 +196,7 @@ patched copy (schematic), against the clean figures of the sign-off run.
 | ff | 2.662 | 2.717 | 19.27, 19.87 | 0.287 |
 
 The catch is narrow, 0.064 ps at ss, so you must run this fault again whenever the hop buffer, surf_inv or the
-jitter bench changes. The smaller slips that were tried (one segment ten times too large, a segment without its
-capacitor, one local net ten times too large) passed supply_ripple and jitter_transfer at ss. The note on the
-wire-estimate fault gives those runs.
+jitter bench changes. The smaller slips that were tried (the far-end segment ten times too large, a segment without its capacitor, one
+local net of surf_inv or of the line ten times too large) each passed the row tried at ss, supply_ripple or
+jitter_transfer. Ten times the load on every segment stops the ripple bench at ss, because the far end of hop 1 no
+longer reaches 80 % of vdd. The note on the wire-estimate fault gives those runs.

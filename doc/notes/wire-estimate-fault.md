@@ -18,15 +18,23 @@ stage behind hop 0, and jitter_transfer fails at ss.
 | ff | 2.662 | 2.717 | 19.27, 19.87 | 0.287 | 172 s |
 
 Every figure is out_pp_ps in ps pk-pk against the 3.2 limit, from the schematic, jitter bench run by hand
-(`CORNER=ss bash benches/jitter.sh`) on a copy of the tree with the patch applied (`patch -p1`), one corner at a time. A first run of the same
-circuit, with other comments on the changed lines, gave the same figures. The null search kept the clean code at
-every corner. The row fails at ss by 0.064 ps only, so the fault must be run again when the hop buffer,
-surf_inv or the jitter bench changes.
+(`CORNER=ss bash benches/jitter.sh`) on a copy of the tree with the patch applied (`patch -p1`), one corner at a
+time. A first run of the same circuit, with other comments on the changed lines, gave the same figures. The null
+search kept the clean code at every corner. The row fails at ss by 0.064 ps only, so the fault must be run again
+when the hop buffer, surf_inv or the jitter bench changes.
+
+## A larger slip on the ripple row
+
+With 60 fF on every segment (ten times the hop) the ripple bench at ss prints added_0_pp_ps 12.579 against 8.518
+clean, and then stops, because the far end of hop 1 no longer reaches 80 % of vdd between its edges (`crasurf-meas
+swing` fails). The row then has no figure, which sign-off counts as a failure. It would be a cheaper fault than the
+jitter row (one run at ss in place of three), but it is caught by the swing check before the figure is printed, and
+the bench printed no CPU time.
 
 ## Slips that were not caught
 
-Each slip below was run on a patched copy at ss, one bench at a time (schematic). None of them fails a row, so none
-is kept.
+Each slip below was run on a patched copy at ss, one bench at a time (schematic), and passed the row that was tried.
+The ripple run of the slip kept is listed with them.
 
 | slip | bench at ss | figure (clean) | far end of hop 1, rise and fall (ps) | null code, g' | CPU |
 |---|---|---|---|---|---|
