@@ -93,9 +93,9 @@ The fine code is no longer monotonic at 2x. f0 to f3 outweigh f4, so D falls by 
 16 at every corner (step_min_ps), while τ_c rises by 1.1 to 2.6 ps there because f4 puts more units on winc. The
 largest step grows to 3.9 ps at ss (fine 23 to 24), past the 2.5 ps budget of the fine step. At tt D_rise of band 1
 reads 116.02 ps at fine 15 and 113.53 ps at fine 16 (line_codes.dat of the window bench). At ss the null code of the
-stage benches is band 0 fine 16, on this seam, where D + τ_c reads 125.8 ps at both fine 15 and 16, so the detector
-sees no change across that step. No row at doubled wires judges the steps, and static_error at doubled wires runs at
-tt alone, so neither the seam nor a trim dithering across it is measured.
+stage benches is band 0 fine 16, on this seam, where D_rise + τ_c reads 125.8 ps at both fine 15 and 16, so the
+detector sees no change across that step. No row at doubled wires judges the steps, and static_error at doubled
+wires runs at tt alone, so neither the seam nor a trim dithering across it is measured.
 
 ### window_margin
 
@@ -196,7 +196,7 @@ patched copy (schematic), against the clean figures of the sign-off run.
 | ff | 2.662 | 2.717 | 19.27, 19.87 | 0.287 |
 
 The catch is narrow, 0.064 ps at ss, so you must run this fault again whenever the hop buffer, surf_inv or the
-jitter bench changes. The smaller slips that were tried (the far-end segment ten times too large, a segment without its capacitor, one
-local net of surf_inv or of the line ten times too large) each passed the row tried at ss, supply_ripple or
-jitter_transfer. Ten times the load on every segment stops the ripple bench at ss, because the far end of hop 1 no
-longer reaches 80 % of vdd. The note on the wire-estimate fault gives those runs.
+jitter bench changes. The smaller slips that were tried (the far-end segment ten times too large, a segment without
+its capacitor, one local net of surf_inv or of the line ten times too large) each passed the row tried at ss,
+supply_ripple or jitter_transfer. Ten times the load on every segment stops the ripple bench at ss, because the far
+end of hop 1 no longer reaches 80 % of vdd. The note on the wire-estimate fault gives those runs.
