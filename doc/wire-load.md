@@ -2,9 +2,9 @@
 
 No layout of crasurf is drawn on ASAP7, so every wire in the schematic is an estimate. Each local net of the leaf
 blocks carries 0.15 fF × wire_scale to ground, and each of the five segments of a hop carries 6 fF × hopscale ×
-wire_scale. The study doubles every one of them at once (wire_scale = 2) and reruns the rows that a layout would
-move most. These rows are the stretch rows of the specification's limits, section Wire loads doubled. They are
-printed by every sign-off run and gate nothing, while the same rows at wire_scale = 1 stay binding.
+wire_scale. The study doubles every one of them at once (wire_scale = 2) and reruns the rows of the specification's
+limits, section Wire loads doubled. These are stretch rows, printed by every sign-off run and gating nothing, while
+the same rows at wire_scale = 1 stay binding.
 
 Every figure below comes from the schematic (transistors) in the sign-off run of commit b03c869, made by `.ci/run`,
 which runs `signoff run signoff/crasurf.toml`. You can rerun any bench at doubled wires by hand, for example
