@@ -52,6 +52,6 @@ xrx rxin 0 rxout vdrive 0 surf_inv
 set wr_singlescale
 set wr_vecnames
 run
-wrdata gs.wave v(in) v(win) v(sout) v(winc) v(xpd.outa) v(xpd.outb) v(sample_en)
+wrdata gs.wave v(in) v(win) v(sout) v(winc) v(xpd.outa) v(xpd.outb) v(sample_en) v(rxin)
 .endc
 .end

@@ -402,6 +402,44 @@ EdgeBalance edge_balance(const Table& table, double vdd, const std::string& inpu
     return balance;
 }
 
+FarDelays far_delays(const Table& table, double vdd, const std::string& input, const std::string& output,
+                     double from, double to)
+{
+    const double level = vdd / 2;
+    const Trace in = table.trace(input);
+    const Trace out = table.trace(output);
+    if (!(to > from) || table.time().back() < to)
+        throw Error("the span of input edges must end before the run does");
+    const std::vector<double> in_all = all_crossings(in, level);
+    FarDelays result{};
+    for (const Edge edge : {Edge::rising, Edge::falling}) {
+        const std::vector<double> arrivals = crossings(out, level, edge);
+        FarDelays::Direction& direction = edge == Edge::rising ? result.rise : result.fall;
+        direction.least = std::numeric_limits<double>::infinity();
+        direction.largest = -std::numeric_limits<double>::infinity();
+        double sum = 0.0;
+        for (const double launch : crossings(in, level, edge)) {
+            if (launch < from || launch >= to)
+                continue;
+            const double arrival = first_after(arrivals, launch);
+            const double next = std::min(first_after(in_all, launch), table.time().back());
+            if (!(arrival < next))
+                throw Error(output + " does not follow the " + input + " edge at " + ps_text(launch) +
+                            " before the next one");
+            const double delay = (arrival - launch) / ps;
+            sum += delay;
+            direction.least = std::min(direction.least, delay);
+            direction.largest = std::max(direction.largest, delay);
+            ++direction.count;
+        }
+        if (!direction.count)
+            throw Error(input + " has no " + (edge == Edge::rising ? "rising" : "falling") + " edge from " +
+                        ps_text(from) + " to " + ps_text(to));
+        direction.mean = sum / direction.count;
+    }
+    return result;
+}
+
 HopFigures hop_excursion(const Table& table, double vdd, const HopSchedule& schedule)
 {
     const double level = vdd / 2;
@@ -466,6 +504,7 @@ Window bench commands:
   spread     offset statistics over the mismatch seeds with |mean| + 3 sigma
   edgecount  input edges less output edges through one stage
   hopexc     largest delay excursion of an edge caught by a forced band hop
+  fardelay   delay of each direction from one node to a later node that follows it
 
 linesweep (every option required):
   --table FILE, --vdd V  wrdata table with v(in), v(win) and v(winc)
@@ -557,6 +596,15 @@ hopexc (every option required):
  is measured against the span of the two, and hop_excursion_ps is the largest
  distance of such an edge's delay outside it, 0 when every edge lies inside.
  It fails when such an edge has not reached win by the end of the run.
+
+fardelay (every option required):
+  --table FILE, --vdd V, --input COL, --output COL
+  --from-ps T0, --to-ps T1   span of the input edges used
+ Each input edge is paired with the first output edge of the same direction
+ after it, which must come before the next input edge of either direction.
+ Prints far_rise_ps and far_fall_ps, the mean delay of each input direction,
+ with the count, least and largest delay as `#` lines. It fails when a
+ direction has no edge in the span or an edge has no answer in time.
 )";
 
 namespace {
@@ -572,6 +620,7 @@ const std::map<std::string, std::set<std::string>> window_options = {
     {"spread", {"values"}},
     {"edgecount", {"table", "vdd", "input", "output", "from-ps", "to-ps"}},
     {"hopexc", {"table", "vdd", "holds-ps", "hops-ps", "settle-ps"}},
+    {"fardelay", {"table", "vdd", "input", "output", "from-ps", "to-ps"}},
 };
 
 const std::set<std::string> window_optional = {"from-ps"};
@@ -749,6 +798,21 @@ void hopexc(const WindowOptions& options, std::vector<std::string>& lines)
     print(lines, "hop_excursion_ps", figures.excursion);
 }
 
+void fardelay(const WindowOptions& options, std::vector<std::string>& lines)
+{
+    const Table table = Table::load(options.at("table"));
+    const FarDelays delays =
+        far_delays(table, window_positive(options, "vdd"), options.at("input"), options.at("output"),
+                   window_number(options, "from-ps") * ps, window_number(options, "to-ps") * ps);
+    for (const auto& [name, direction] : {std::pair{"rise", delays.rise}, std::pair{"fall", delays.fall}}) {
+        lines.push_back("# far_" + std::string(name) + "_edges = " + std::to_string(direction.count));
+        print(lines, "# far_" + std::string(name) + "_least_ps", direction.least);
+        print(lines, "# far_" + std::string(name) + "_largest_ps", direction.largest);
+    }
+    print(lines, "far_rise_ps", delays.rise.mean);
+    print(lines, "far_fall_ps", delays.fall.mean);
+}
+
 }  // namespace
 
 bool is_window_command(const std::string& command)
@@ -760,7 +824,7 @@ int run_window_command(const std::vector<std::string>& arguments, std::ostream& 
 {
     const std::map<std::string, std::function<void(const WindowOptions&, std::vector<std::string>&)>> actions = {
         {"linesweep", linesweep}, {"gsweep", gsweep}, {"steps", steps},         {"window", window},  {"compflip", compflip},
-        {"spread", spread},       {"edgecount", edgecount}, {"hopexc", hopexc},
+        {"spread", spread},       {"edgecount", edgecount}, {"hopexc", hopexc},   {"fardelay", fardelay},
     };
     try {
         std::vector<std::string> lines;

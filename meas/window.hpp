@@ -116,6 +116,21 @@ struct HopFigures {
 
 HopFigures hop_excursion(const Table& table, double vdd, const HopSchedule& schedule);
 
+// Delay from each input edge to the next output edge of the same direction, per input direction, in ps
+struct FarDelays {
+    struct Direction {
+        double mean;
+        double least;
+        double largest;
+        int count;
+    };
+    Direction rise;
+    Direction fall;
+};
+
+FarDelays far_delays(const Table& table, double vdd, const std::string& input, const std::string& output,
+                     double from, double to);
+
 }  // namespace meas
 
 namespace meas {

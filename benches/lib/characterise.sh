@@ -358,20 +358,20 @@ offset_seed() {
 }
 
 # Worst excursion of D while the band hop from band B fine 29 to band B+1 fine 6 and back is forced
-# Both codes are held first for their own D, then 32 hops follow, spaced by T + T/32, so that each direction
-# lands at 16 phases of the period (4 GHz unless given). Writes hop_bandB/hop.txt.
+# Both codes are held first for their own D, then N hops follow (32 unless given), spaced by T + T/N, so that each
+# direction lands at N/2 phases of the period (4 GHz unless given). Writes hop_bandB/hop.txt.
 # The run ends 2 T after the last hop, once the edges that leave before its settling time have arrived, which hopexc
 # checks. The holds stay 3 T, because the first hop's edges depend on the phase at which the second hold began (the
 # cap nodes of the switched-off load cells keep the line voltage they were left at).
 hop_sweep() {
-  local band=$1 period_ps=${2:-250} folder timed=() k time hops="" first second hold_ps end_ps
+  local band=$1 period_ps=${2:-250} count=${3:-32} folder timed=() k time hops="" first second hold_ps end_ps
   folder=$(deck_folder "hop_band$band")
   first="$band:29"
   second="$((band + 1)):6"
   hold_ps=$((3 * period_ps))
   timed=("0:$first" "$hold_ps:$second")
-  for ((k = 0; k < 32; k++)); do
-    time=$(calc "2 * $hold_ps + $k * ($period_ps + $period_ps / 32)")
+  for ((k = 0; k < count; k++)); do
+    time=$(calc "2 * $hold_ps + $k * ($period_ps + $period_ps / $count)")
     hops+="${hops:+,}$time"
     if ((k % 2 == 0)); then timed+=("$time:$first"); else timed+=("$time:$second"); fi
   done
@@ -381,7 +381,7 @@ hop_sweep() {
     echo ".param period=${period_ps}p start=$(calc "$period_ps / 4 - 10")p tstop=${end_ps}p tmax=${STEP_MAX:-2p}"
     timed_code_sources "$end_ps" "$folder/codes.txt" "${timed[@]}"
   } > "$folder/setup.inc"
-  echo "characterise: 32 forced hops between band $band fine 29 and band $((band + 1)) fine 6 at $period_ps ps (hop_band$band)"
+  echo "characterise: $count forced hops between band $band fine 29 and band $((band + 1)) fine 6 at $period_ps ps (hop_band$band)"
   run_stage_deck "$folder" window_line.sp || return 1
   "$meas" hopexc --table "$folder/line.wave" --vdd "$vdd" \
     --holds-ps "0,$hold_ps,$hold_ps,$(calc "2 * $hold_ps")" --hops-ps "$hops" \

@@ -400,6 +400,61 @@ void test_hops()
     check_throws("hopexc refuses overlapping holds", [&] { hop_excursion(table, vdd, crossed); });
 }
 
+void test_far()
+{
+    // Rising edges arrive 30 ps later and falling ones 42 ps, one rising edge 36 ps
+    std::vector<double> in_rise, in_fall, out_rise, out_fall;
+    for (int k = 0; k < 8; ++k) {
+        in_rise.push_back(100 * ps + k * 250 * ps);
+        in_fall.push_back(225 * ps + k * 250 * ps);
+        out_rise.push_back(in_rise.back() + (k == 3 ? 36 : 30) * ps);
+        out_fall.push_back(in_fall.back() + 42 * ps);
+    }
+    const Table table =
+        table_of({{"v(sout)", clock_of(in_rise, in_fall)}, {"v(rxin)", clock_of(out_rise, out_fall)}}, 2200 * ps);
+    const FarDelays delays = far_delays(table, vdd, "v(sout)", "v(rxin)", 50 * ps, 2000 * ps);
+    check_near("fardelay rising mean", delays.rise.mean, 30.75, 0.01);
+    check_near("fardelay falling mean", delays.fall.mean, 42, 0.01);
+    check_near("fardelay largest rising delay", delays.rise.largest, 36, 0.01);
+    check_near("fardelay least rising delay", delays.rise.least, 30, 0.01);
+    check("fardelay counts each direction", delays.rise.count == 8 && delays.fall.count == 8,
+          std::to_string(delays.rise.count) + " " + std::to_string(delays.fall.count));
+
+    // The odd edge early in place of late, so least and largest swap roles
+    std::vector<double> out_rise_early = out_rise;
+    out_rise_early[3] = in_rise[3] + 24 * ps;
+    const Table early =
+        table_of({{"v(sout)", clock_of(in_rise, in_fall)}, {"v(rxin)", clock_of(out_rise_early, out_fall)}}, 2200 * ps);
+    const FarDelays early_delays = far_delays(early, vdd, "v(sout)", "v(rxin)", 50 * ps, 2000 * ps);
+    check_near("fardelay least rising delay, early edge", early_delays.rise.least, 24, 0.01);
+    check_near("fardelay largest rising delay, early edge", early_delays.rise.largest, 30, 0.01);
+
+    // A span that starts later leaves the first edges out
+    const FarDelays late = far_delays(table, vdd, "v(sout)", "v(rxin)", 1000 * ps, 2000 * ps);
+    check("fardelay leaves out the edges before the span", late.rise.count == 4, std::to_string(late.rise.count));
+    check_near("fardelay mean of the later span", late.rise.mean, 30, 0.01);
+
+    // A lost output pulse, a missing column, an empty span and a span past the run
+    std::vector<double> lost_rise = out_rise, lost_fall = out_fall;
+    lost_rise.erase(lost_rise.begin() + 4);
+    lost_fall.erase(lost_fall.begin() + 4);
+    const Table lost =
+        table_of({{"v(sout)", clock_of(in_rise, in_fall)}, {"v(rxin)", clock_of(lost_rise, lost_fall)}}, 2200 * ps);
+    check_throws("fardelay refuses a lost output pulse",
+                 [&] { far_delays(lost, vdd, "v(sout)", "v(rxin)", 50 * ps, 2000 * ps); });
+    check_throws("fardelay refuses a missing column",
+                 [&] { far_delays(table, vdd, "v(sout)", "v(hop1)", 50 * ps, 2000 * ps); });
+    check_throws("fardelay refuses a span without edges",
+                 [&] { far_delays(table, vdd, "v(sout)", "v(rxin)", 2050 * ps, 2100 * ps); });
+    check_throws("fardelay refuses a span past the run",
+                 [&] { far_delays(table, vdd, "v(sout)", "v(rxin)", 50 * ps, 2500 * ps); });
+    std::ostringstream out, err;
+    check("fardelay refuses a missing table",
+          run({"fardelay", "--table", "/nonexistent/gs.wave", "--vdd", "0.7", "--input", "v(sout)", "--output",
+               "v(rxin)", "--from-ps", "0", "--to-ps", "100"},
+              out, err) == 2);
+}
+
 void test_commands()
 {
     std::ostringstream out, err;
@@ -417,7 +472,8 @@ int main()
 {
     const std::vector<std::pair<const char*, void (*)()>> groups{
         {"linesweep", test_linesweep}, {"gsweep", test_gsweep}, {"steps", test_steps}, {"window", test_window},
-        {"compflip", test_compflip},   {"edges", test_edges}, {"hops", test_hops}, {"commands", test_commands}};
+        {"compflip", test_compflip},   {"edges", test_edges}, {"hops", test_hops}, {"far", test_far},
+        {"commands", test_commands}};
     for (const auto& [name, group] : groups) {
         try {
             group();

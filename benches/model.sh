@@ -1,0 +1,138 @@
+#!/usr/bin/env bash
+# Model bench
+source "$(dirname "$0")/lib/env.sh"
+set -euo pipefail
+source "$root/benches/lib/characterise.sh"
+[ -x "$meas" ] || { echo "model: $meas is missing, build it with make first" >&2; exit 1; }
+workers=${WORKERS:-3}
+temps=(-40 25 125)
+tables=$run_dir/tables
+model=${CRASURF_MODEL:-$root/build/bin/crasurf-model}
+
+# Print the CPU seconds of this bench and its finished runs so far
+cpu_so_far() {
+  awk '{ print $14 + $15 + $16 + $17 }' /proc/$$/stat | awk -v hz="$(getconf CLK_TCK)" '{ printf "%.0f", $1 / hz }'
+}
+echo "model: corner $corner, run folder $run_dir, $workers ngspice runs at a time"
+
+# Copy the corner's header once for each temperature
+gs_temp=$(sed -n 's/^\.temp[[:space:]]\+\([-+0-9.]*\).*/\1/Ip' "$SIGNOFF_HEADER" | head -1)
+[ -n "$gs_temp" ] || { echo "model: no .temp line in $SIGNOFF_HEADER" >&2; exit 1; }
+gs_temp=$(awk -v t="$gs_temp" 'BEGIN { print t + 0 }')
+[[ " ${temps[*]} " == *" $gs_temp "* ]] || { echo "model: corner temperature $gs_temp is not one of ${temps[*]}" >&2; exit 1; }
+for temp in "${temps[@]}"; do
+  sed "s/^\.temp[[:space:]].*/.temp $temp/I" "$SIGNOFF_HEADER" > "$run_dir/header_$temp.spice"
+  grep -qx "\.temp $temp" "$run_dir/header_$temp.spice" || { echo "model: .temp not set in header_$temp.spice" >&2; exit 1; }
+done
+
+# Measure D of the codes that the model superposes, at every temperature
+# Codes up to 31 units are held 2 cycles of a 250 ps clock, as in the whole-band sweep, and the longer ones 3 cycles
+# of a 500 ps clock, as the band ends are, because at ss the line can't carry 4 GHz in the upper bands.
+short_codes=(0:0 0:1 0:2 0:4 0:8 0:16 0:31 1:0)
+long_codes=(2:0 3:0 4:0 5:0 6:0 7:0 7:31)
+order=("$gs_temp")
+for temp in "${temps[@]}"; do [ "$temp" = "$gs_temp" ] || order+=("$temp"); done
+commands=()
+for temp in "${order[@]}"; do
+  header=$run_dir/header_$temp.spice
+  commands+=("SIGNOFF_HEADER=$header line_sweep line_short_$temp 250 2 ${short_codes[*]}")
+  commands+=("SIGNOFF_HEADER=$header line_sweep line_long_$temp 500 3 ${long_codes[*]}")
+done
+run_parallel "${commands[@]}" || { echo "model: a line run failed" >&2; exit 1; }
+echo "# cpu_seconds after the line runs at ${temps[*]} C $(cpu_so_far)"
+
+# Write the line tables
+mkdir -p "$tables"
+for temp in "${temps[@]}"; do
+  merge_tables "$run_dir/line_$temp.dat" "$run_dir/line_short_$temp/line_codes.dat" "$run_dir/line_long_$temp/line_codes.dat"
+  {
+    echo "# band fine d_rise_ps d_fall_ps tauc_ps"
+    awk '!/^#/ { print $1, $2, $3, $4, $5 }' "$run_dir/line_$temp.dat"
+  } > "$tables/line_$temp.dat"
+  rows=$(grep -vc '^#' "$tables/line_$temp.dat")
+  [ "$rows" -eq $((${#short_codes[@]} + ${#long_codes[@]})) ] || { echo "model: line_$temp.dat has $rows codes" >&2; exit 1; }
+done
+
+# Fill in every band's fine 31 from band 0's fine range, for the code pick and the sweep's timing
+# The model builds every code this way, so the pick sees the line as the model does.
+ends=$run_dir/line_ends_$gs_temp.dat
+awk '
+  !/^#/ { rise[$1, $2] = $3; fall[$1, $2] = $4; tauc[$1, $2] = $5; seen[$1, $2] = 1 }
+  END {
+    print "# band fine d_rise_ps d_fall_ps tauc_ps power_uw clock_ps"
+    for (b = 0; b < 8; b++) {
+      if (!seen[b, 0]) { print "band " b " fine 0 is missing" > "/dev/stderr"; exit 1 }
+      printf "%d 0 %.3f %.3f %.3f 0 0\n", b, rise[b, 0], fall[b, 0], tauc[b, 0]
+      if (seen[b, 31]) printf "%d 31 %.3f %.3f %.3f 0 0\n", b, rise[b, 31], fall[b, 31], tauc[b, 31]
+      else printf "%d 31 %.3f %.3f %.3f 0 0\n", b, rise[b, 0] + rise[0, 31] - rise[0, 0],
+        fall[b, 0] + fall[0, 31] - fall[0, 0], tauc[b, 0] + tauc[0, 31] - tauc[0, 0]
+    }
+  }' "$run_dir/line_$gs_temp.dat" > "$ends"
+pick_null 250 "$ends" 0
+gs_band=$band gs_fine=$fine
+
+# Force the band hop at the seam nearer the 4 GHz null, in fewer hops than the window bench
+hop_band=$gs_band
+if (( gs_fine < 16 && gs_band > 0 )) || (( gs_band == 7 )); then hop_band=$((gs_band - 1)); fi
+hop_period=$(awk -v b="$hop_band" '!/^#/ && $1 == b && $2 == 31 { print ($4 > 300) ? 500 : 250 }' "$ends")
+hop_count=${HOPS:-8}
+
+# Sweep g(s) at the null code with the detector flip, and force the hop
+# The sweep takes 2 ps steps, because the flip read from it moved by up to 0.5 ps at 4 ps (the window bench note).
+run_parallel "SIGNOFF_HEADER=$run_dir/header_$gs_temp.spice surf_sweep gs $gs_band $gs_fine 250 $ends $run_dir/line_short_$gs_temp/lags.txt 2p" \
+  "SIGNOFF_HEADER=$run_dir/header_$gs_temp.spice hop_sweep $hop_band $hop_period $hop_count" \
+  || { echo "model: the g(s) or hop run failed" >&2; exit 1; }
+echo "# cpu_seconds after the g(s) and hop runs $(cpu_so_far)"
+
+# Take the far-end delay of hop 1 from the sweep, past its first two cycles
+stop=$(sed -n 's/^\.param tstop=\(.*\)p$/\1/p' "$run_dir/gs/setup.inc")
+start=$(sed -n 's/^\.param tstart=\(.*\)p$/\1/p' "$run_dir/gs/setup.inc")
+"$meas" fardelay --table "$run_dir/gs/gs.wave" --vdd "$vdd" --input 'v(sout)' --output 'v(rxin)' \
+  --from-ps "$(calc "$start + 500")" --to-ps "$(calc "$stop - 125")" > "$run_dir/far.txt" \
+  || { echo "model: fardelay failed on $run_dir/gs/gs.wave" >&2; exit 1; }
+
+# Write the stage figures and the g(s) table
+read_figure() {
+  local value
+  value=$(sed -n "s/^$2 = //p" "$1" | tail -1)
+  [ -n "$value" ] || { echo "model: $1 has no $2" >&2; return 1; }
+  echo "$value"
+}
+offset=$(read_figure "$run_dir/gs/flip.txt" offset_ps)
+excursion=$(read_figure "$run_dir/hop_band$hop_band/hop.txt" hop_excursion_ps)
+far_rise=$(read_figure "$run_dir/far.txt" far_rise_ps)
+far_fall=$(read_figure "$run_dir/far.txt" far_fall_ps)
+{
+  echo "corner = $corner"
+  echo "cell_units = ${CELL_UNITS:-24}"
+  echo "temps = ${temps[*]}"
+  echo "offset_ps = $offset"
+  echo "hop_excursion_ps = $excursion"
+  echo "gs_band = $gs_band"
+  echo "gs_fine = $gs_fine"
+  echo "gs_temp = $gs_temp"
+  echo "period_ps = 250"
+  echo "far_rise_ps = $far_rise"
+  echo "far_fall_ps = $far_fall"
+} > "$tables/stage.txt"
+{
+  echo "# cycle s_rise g_rise s_fall g_fall"
+  cat "$run_dir/gs/g_cycles.dat"
+} > "$tables/gs_$gs_temp.dat"
+[ "$(grep -vc '^#' "$tables/gs_$gs_temp.dat")" -ge 20 ] || { echo "model: too few g(s) cycles" >&2; exit 1; }
+
+# Print the characterisation
+echo "# characterisation in $tables (schematic): D at ${temps[*]} C, g(s) at band $gs_band fine $gs_fine and $gs_temp C"
+sed 's/^/# /' "$tables/stage.txt"
+echo "# band hop forced: band $hop_band fine 29 to band $((hop_band + 1)) fine 6, $hop_count hops at $hop_period ps"
+for temp in "${temps[@]}"; do
+  awk -v t="$temp" '!/^#/ && (($1 == 0 && $2 == 0) || ($1 == 7 && $2 == 31)) {
+    printf "# line at %s C: band %d fine %d d_rise_ps %s d_fall_ps %s\n", t, $1, $2, $3, $4 }' "$tables/line_$temp.dat"
+done
+
+# Run the model's scenarios on the tables
+[ -x "$model" ] || { echo "model: $model is missing, build it with make first"; echo "# cpu_seconds $(cpu_so_far)"; exit 1; }
+"$model" bench --tables "$tables" || { echo "model: the model failed on $tables" >&2; echo "# cpu_seconds $(cpu_so_far)"; exit 1; }
+
+# Report the CPU time of the whole bench
+echo "# cpu_seconds $(cpu_so_far)"
