@@ -57,15 +57,15 @@ done
 # The model builds every code this way, so the pick sees the line as the model does.
 ends=$run_dir/line_ends_$gs_temp.dat
 awk '
-  !/^#/ { rise[$1, $2] = $3; fall[$1, $2] = $4; tauc[$1, $2] = $5; seen[$1, $2] = 1 }
+  !/^#/ { rise[$1, $2] = $3; fall[$1, $2] = $4; tauc[$1, $2] = $5; clock[$1, $2] = $7; seen[$1, $2] = 1 }
   END {
     print "# band fine d_rise_ps d_fall_ps tauc_ps power_uw clock_ps"
     for (b = 0; b < 8; b++) {
       if (!seen[b, 0]) { print "band " b " fine 0 is missing" > "/dev/stderr"; exit 1 }
-      printf "%d 0 %.3f %.3f %.3f 0 0\n", b, rise[b, 0], fall[b, 0], tauc[b, 0]
-      if (seen[b, 31]) printf "%d 31 %.3f %.3f %.3f 0 0\n", b, rise[b, 31], fall[b, 31], tauc[b, 31]
-      else printf "%d 31 %.3f %.3f %.3f 0 0\n", b, rise[b, 0] + rise[0, 31] - rise[0, 0],
-        fall[b, 0] + fall[0, 31] - fall[0, 0], tauc[b, 0] + tauc[0, 31] - tauc[0, 0]
+      printf "%d 0 %.3f %.3f %.3f 0 %s\n", b, rise[b, 0], fall[b, 0], tauc[b, 0], clock[b, 0]
+      if (seen[b, 31]) printf "%d 31 %.3f %.3f %.3f 0 %s\n", b, rise[b, 31], fall[b, 31], tauc[b, 31], clock[b, 31]
+      else printf "%d 31 %.3f %.3f %.3f 0 %s\n", b, rise[b, 0] + rise[0, 31] - rise[0, 0],
+        fall[b, 0] + fall[0, 31] - fall[0, 0], tauc[b, 0] + tauc[0, 31] - tauc[0, 0], clock[b, 0]
     }
   }' "$run_dir/line_$gs_temp.dat" > "$ends"
 pick_null 250 "$ends" 0
