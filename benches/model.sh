@@ -141,8 +141,10 @@ for temp in "${temps[@]}"; do
 done
 
 # Run the model's scenarios on the tables
+# The model's own CPU line is renamed, so that the bench's total stays the only `# cpu_seconds N` line.
 [ -x "$model" ] || { echo "model: $model is missing, build it with make first"; echo "# cpu_seconds $(cpu_so_far)"; exit 1; }
-"$model" bench --tables "$tables" || { echo "model: the model failed on $tables" >&2; echo "# cpu_seconds $(cpu_so_far)"; exit 1; }
+"$model" bench --tables "$tables" | sed -u 's/^# cpu_seconds /# cpu_seconds of the model /' \
+  || { echo "model: the model failed on $tables" >&2; echo "# cpu_seconds $(cpu_so_far)"; exit 1; }
 
 # Report the CPU time of the whole bench
 echo "# cpu_seconds $(cpu_so_far)"
