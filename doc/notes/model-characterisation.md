@@ -266,8 +266,44 @@ END {
 
 ## Planted fault
 
-FAULT
+`tests/faults/fine_bits_swapped.patch` exchanges the inputs of the f3 and f4 gate-line inverters in the delay
+line, a wiring slip that leaves every band end and every coarse cell as it was. Fine bit 3 then switches the 16-unit
+loads and bit 4 the 8-unit ones, and the bench measures exactly that: at tt and 25 °C, band 0 fine 8 reads 67.45 ps
+and fine 16 57.51 ps, the two swapped against the unpatched line. The model builds every code from these weights,
+so D of the model's line rises by 9 units from fine 7 to 8 and from 23 to 24 and falls by 15 units from 15 to 16.
+
+The bench was run at tt on a copy of the project with the patch applied (`patch -p1`, then `CORNER=tt bash
+benches/model.sh`), and compared with the run without it above. Both figures are from the model on the schematic
+characterisation.
+
+| figure | without the patch | with the patch |
+|---|---|---|
+| ramp_phase_ps | 5.099 | 21.963 |
+| ramp_lock_losses | 0 | 0 |
+| trim_bandwidth_mhz | 0.909 | 1000000 (the response never fell 3 dB from 0.02 to 5 MHz) |
+| calibration_failures | 0 | 0 |
+| range_flag_errors | 0 | 0 |
+| relock_cycles | 180 | 1000000 (stage 2 never relocked after D rose six steps) |
+| hop4_wander_ps | 16.2 | 151.6 |
+| cpu_seconds | 720 | 516 |
+
+The 4 GHz null (107.5 ps) falls between band 1 fine 23 (98.8 ps in the model) and fine 24, about 11 ps apart, so
+the trim dithers across the gap and each hop's detector error reaches 22 ps, past the 6 ps of the specification's
+ramp row. The cold starts still end within 0.15 D of the null, so calibration_failures does not move. The code pick
+and the g(s) sweep read the band ends only, which the patch leaves alone, so both runs swept g(s) at band 1 fine 21.
 
 ## Open
 
-OPEN
+- The bench takes about 720 CPU seconds a corner, 3.6 times the 200 s aimed at. The line runs and the 2 ps g(s)
+  sweep need their settings as they stand (the section on CPU time).
+- hop_excursion_ps comes from one band hop at four phases of the period for each direction, not the window bench's
+  worst of two hops at 16 phases, so the model's hop excursion can be short of the window bench's figure.
+- D by superposition still errs by up to 2.1 ps at ss (band 6 fine 31) and 1.7 ps inside band 0, the band in use at
+  4 GHz there, because band 0's fine bits add up to less alone than together.
+- g(s) scaled by D is off by up to 8.6 ps where the input is far early and sout follows it on the weak path.
+- The offset read in the sweep moves by up to half its flip gap (0.61 ps at tt) with the code: at tt band 1 fine 22
+  read −0.407 ps and fine 21 +0.096 ps.
+- With the ss folder the model printed ramp_phase_ps 6.960, relock_cycles 228 and trim_bandwidth_mhz 1.799. That
+  folder held the minimum codes, so the ss run must be repeated with the bench as it stands before those figures
+  are read against the specification.
+- Only tt and ss were run. The bench has not run at ff, nor under sign-off.
