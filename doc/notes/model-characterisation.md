@@ -33,7 +33,7 @@ quarter of the window bench's 32 hops, so hop_excursion_ps here can read lower t
 far_rise_ps and far_fall_ps come from the g(s) run (`crasurf-meas fardelay`, v(sout) to v(rxin), the far end of
 hop 1 at the next stage's input). Every sout edge from two cycles into the sweep to its last half cycle counts, and
 the mean of each polarity is kept. The delay grows where the input comes so early or late that sout swings slowly
-(at tt 26.5 to 32.7 ps rising and 29.0 to 41.0 ps falling, means 27.8 and 31.1 ps).
+(at tt 26.4 to 32.8 ps rising and 28.9 to 41.0 ps falling, means 27.7 and 31.0 ps).
 
 ## Folder
 
@@ -80,9 +80,9 @@ place of 17. The model printed these figures on the two folders (model, `crasurf
 
 ### CPU time
 
-The bench takes about 720 CPU seconds a corner, against an aim of 200. The line runs take about 450 s of it, the
-g(s) sweep about 125 s (2 ps steps, 52 cycles with a second delay line on sout) and the hop run about 40 s, so the
-g(s) sweep alone uses most of the aim. Each cheaper setting below was measured against the bench's own and left
+The bench takes about 720 CPU seconds a corner, against an aim of 200. The line runs take about 450 s of it, and
+the g(s) sweep (2 ps steps, 52 cycles, with a second delay line on sout) and the hop run 160 to 250 s together, of
+which the hop run takes 40 to 90 s. The g(s) sweep alone uses most of the aim. Each cheaper setting below was measured against the bench's own and left
 out, because it moved D by 0.2 ps or more, failed, or saved too little.
 
 | setting tried | corner, temperature | effect | CPU |
@@ -107,7 +107,7 @@ checked once by hand at tt against transistor runs.
 
 The model keeps every measured code and builds the others as D(b, f) = D(b, 0) + k_b times the sum of band 0's
 fine-bit weights set in f, with k_b taken from band b's fine 31 where it was measured and interpolated between
-bands elsewhere (the model note). The built codes were compared with the window bench's table of the sign-off run
+bands elsewhere (the note Chain model, section Characterisation folder). The built codes were compared with the window bench's table of the sign-off run
 at tt (`build/signoff/crasurf/spec/window/tt/line_codes.dat`, the whole 4 GHz band 1 at a 250 ps clock and every
 band end at 500 ps, 46 codes), per polarity:
 
@@ -127,8 +127,8 @@ transistors in band 1, the band in use at 4 GHz, and the step across a band hop 
 fine 31 of bands 1 and 4 added, the error falls to under half a step, for 2 ns more of line run a temperature. Every
 band's fine 31 would give the same 0.606 ps at tt (the window bench's band ends taken as measured).
 
-The same comparison at ss (the ss run above with the window bench's band ends of that sign-off run) gave 5.05 ps with
-the minimum codes, 2.08 ps (band 6 fine 31) with bands 1 and 4 added, and 1.67 ps (band 0 fine 17, inside the 4 GHz
+The same comparison at ss (the ss run above with the window bench's band ends of that sign-off run) gave 5.05 ps (band 3
+fine 31) with the minimum codes, 2.08 ps (band 6 fine 31) with bands 1 and 4 added, and 1.67 ps (band 0 fine 17, inside the 4 GHz
 band) with every band's fine 31, so at ss the fine bits of band 0 themselves add up to 1.7 ps less than they do
 together. The codes measured in both differ by up to 0.71 ps there (the section on CPU time). The check_d.awk
 program:
@@ -205,7 +205,7 @@ Near the null the scaled curve lies within 0.8 ps of the measured one and its sl
 model's operating point and jitter transfer follow the transistors there. The worst errors over the whole sweep lie
 at s below −90 ps, where the input comes so early that sout follows it through the weak path. That delay belongs to
 the surfing inverter alone and does not scale with D, and at −40 and 125 °C the falling sout edge there is off by
-7.3 and 8.6 ps. The model meets that region only when an input edge arrives about 0.75 T/2 ahead of its window, as
+7.3 and 8.6 ps. The model meets that region only when an input edge arrives about 0.7 T/2 ahead of its window, as
 after a large source phase step. The gscale.awk program:
 
 ```
@@ -221,7 +221,7 @@ function sortpairs(n, xs, ys,    i, j, t) {
     t = xs[j]; xs[j] = xs[j - 1]; xs[j - 1] = t; t = ys[j]; ys[j] = ys[j - 1]; ys[j - 1] = t
   }
 }
-# s where g crosses the target, and the slope of a line fitted over the 5 points around it
+# s where g first crosses the target, and the slope of a line fitted to the six points around it
 function null_of(n, xs, ys, target,    k, w, i, lo, hi, sx, sy, sxx, sxy, m) {
   for (k = 1; k < n; k++) if ((ys[k] - target) * (ys[k + 1] - target) <= 0 && ys[k + 1] != ys[k]) break
   if (k >= n) { nulls = "none"; slope = "none"; return }
@@ -287,10 +287,11 @@ characterisation.
 | hop4_wander_ps | 16.2 | 151.6 |
 | cpu_seconds | 720 | 516 |
 
-The 4 GHz null (107.5 ps) falls between band 1 fine 23 (98.8 ps in the model) and fine 24, about 11 ps apart, so
-the trim dithers across the gap and each hop's detector error reaches 22 ps, past the 6 ps of the specification's
+The 4 GHz null (107.5 ps) falls between band 1 fine 23 and 24, which the model builds at 98.8 and 111.8 ps, so the
+trim dithers across a 13 ps gap and a stage's detector error reaches 22 ps, past the 6 ps of the specification's
 ramp row. The cold starts still end within 0.15 D of the null, so calibration_failures does not move. The code pick
-and the g(s) sweep read the band ends only, which the patch leaves alone, so both runs swept g(s) at band 1 fine 21.
+reads the band ends only, which the patch leaves alone, so both runs swept g(s) at band 1 fine 21, whose D the patch
+does change.
 
 ## Open
 
