@@ -6,6 +6,7 @@ source "$root/benches/lib/characterise.sh"
 [ -x "$meas" ] || { echo "model: $meas is missing, build it with make first" >&2; exit 1; }
 workers=${WORKERS:-3}
 temps=(-40 25 125)
+period=250
 tables=$run_dir/tables
 model=${CRASURF_MODEL:-$root/build/bin/crasurf-model}
 
@@ -78,18 +79,19 @@ awk '
         tauc[b, 0] + (1 - w) * (tauc[low, 31] - tauc[low, 0]) + w * (tauc[high, 31] - tauc[high, 0]), clock[b, 0]
     }
   }' "$run_dir/line_$gs_temp.dat" > "$ends"
-pick_null 250 "$ends" 0
+pick_null "$period" "$ends" 0
 gs_band=$band gs_fine=$fine
 
 # Force the band hop at the seam nearer the 4 GHz null, in fewer hops than the window bench
 hop_band=$gs_band
 if (( gs_fine < 16 && gs_band > 0 )) || (( gs_band == 7 )); then hop_band=$((gs_band - 1)); fi
-hop_period=$(awk -v b="$hop_band" '!/^#/ && $1 == b && $2 == 31 { print ($4 > 300) ? 500 : 250 }' "$ends")
+hop_period=$(awk -v b="$hop_band" -v t="$period" '!/^#/ && $1 == b && $2 == 31 { print ($4 > 1.2 * t) ? 2 * t : t }' "$ends")
 hop_count=${HOPS:-8}
 
 # Sweep g(s) at the null code with the detector flip, and force the hop
-# The sweep takes 2 ps steps, because the flip read from it moved by up to 0.5 ps at 4 ps (the window bench note).
-run_parallel "SIGNOFF_HEADER=$run_dir/header_$gs_temp.spice surf_sweep gs $gs_band $gs_fine 250 $ends $run_dir/line_short_$gs_temp/lags.txt 2p" \
+# The sweep takes 2 ps steps, because the flip read from it moved by up to 0.5 ps at 4 ps (the note on the window
+# bench).
+run_parallel "SIGNOFF_HEADER=$run_dir/header_$gs_temp.spice surf_sweep gs $gs_band $gs_fine $period $ends $run_dir/line_short_$gs_temp/lags.txt 2p" \
   "SIGNOFF_HEADER=$run_dir/header_$gs_temp.spice hop_sweep $hop_band $hop_period $hop_count" \
   || { echo "model: the g(s) or hop run failed" >&2; exit 1; }
 echo "# cpu_seconds after the g(s) and hop runs $(cpu_so_far)"
@@ -98,7 +100,7 @@ echo "# cpu_seconds after the g(s) and hop runs $(cpu_so_far)"
 stop=$(sed -n 's/^\.param tstop=\(.*\)p$/\1/p' "$run_dir/gs/setup.inc")
 start=$(sed -n 's/^\.param tstart=\(.*\)p$/\1/p' "$run_dir/gs/setup.inc")
 "$meas" fardelay --table "$run_dir/gs/gs.wave" --vdd "$vdd" --input 'v(sout)' --output 'v(rxin)' \
-  --from-ps "$(calc "$start + 500")" --to-ps "$(calc "$stop - 125")" > "$run_dir/far.txt" \
+  --from-ps "$(calc "$start + 2 * $period")" --to-ps "$(calc "$stop - $period / 2")" > "$run_dir/far.txt" \
   || { echo "model: fardelay failed on $run_dir/gs/gs.wave" >&2; exit 1; }
 
 # Write the stage figures and the g(s) table
@@ -121,7 +123,7 @@ far_fall=$(read_figure "$run_dir/far.txt" far_fall_ps)
   echo "gs_band = $gs_band"
   echo "gs_fine = $gs_fine"
   echo "gs_temp = $gs_temp"
-  echo "period_ps = 250"
+  echo "period_ps = $period"
   echo "far_rise_ps = $far_rise"
   echo "far_fall_ps = $far_fall"
 } > "$tables/stage.txt"
