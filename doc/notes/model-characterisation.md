@@ -61,13 +61,12 @@ cores).
 | far_rise_ps, far_fall_ps | 27.709, 31.014 | 36.392, 38.767 |
 | D of band 0 fine 0 at −40, 25, 125 °C (rising sout) | 44.08, 47.18, 50.43 ps | 55.65, 59.75, 63.56 ps |
 | D of band 7 fine 31 at −40, 25, 125 °C (rising sout) | 297.09, 318.70, 341.69 ps | 413.32, 442.79, 469.47 ps |
-| cpu_seconds after the line runs | 458 | 455 |
-| cpu_seconds after the g(s) and hop runs | 687 | 704 |
-| cpu_seconds of the model | 33 | 47 |
-| cpu_seconds | 720 | 751 |
+| cpu_seconds after the line runs | 458 | 446 |
+| cpu_seconds after the g(s) and hop runs | 687 | 634 |
+| cpu_seconds of the model | 33 | 46 |
+| cpu_seconds | 720 | 680 |
 
-The ss run was made before fine 31 of bands 1 and 4 joined the codes, so it measured 15 codes a temperature in
-place of 17. The model printed these figures on the two folders (model, `crasurf-model bench`):
+The model printed these figures on the two folders (model, `crasurf-model bench`):
 
 | figure | tt | ss |
 |---|---|---|
@@ -76,7 +75,7 @@ place of 17. The model printed these figures on the two folders (model, `crasurf
 | trim_bandwidth_mhz | 0.909 | 1.799 |
 | calibration_failures | 0 | 0 |
 | range_flag_errors | 0 | 0 |
-| relock_cycles | 180 | 228 |
+| relock_cycles | 180 | 110 |
 
 ### CPU time
 
@@ -304,7 +303,7 @@ does change.
 - g(s) scaled by D is off by up to 8.6 ps where the input is far early and sout follows it on the weak path.
 - The offset read in the sweep moves by up to half its flip gap (0.61 ps at tt) with the code: at tt band 1 fine 22
   read −0.407 ps and fine 21 +0.096 ps.
-- With the ss folder the model printed ramp_phase_ps 6.960, relock_cycles 228 and trim_bandwidth_mhz 1.799. That
-  folder held the minimum codes, so the ss run must be repeated with the bench as it stands before those figures
-  are read against the specification.
+- With the ss folder the model printed ramp_phase_ps 6.960, past the 6 ps of the specification's ramp row, and
+  trim_bandwidth_mhz 1.799, past the 1 MHz that the specification allows the drift trim. Both are the model's
+  figures on this characterisation and are not compared with transistors here.
 - Only tt and ss were run. The bench has not run at ff, nor under sign-off.
