@@ -49,37 +49,37 @@ sout edge under a rising win edge (d_rise), as `crasurf-meas help` gives for gcy
 
 ## Figures
 
-All figures are from the schematic (transistor runs), `CORNER=tt bash benches/model.sh` and `CORNER=ss bash
-benches/model.sh`, run by hand one corner at a time with other benches sharing the machine (load 10 to 15 on eight
-cores).
+All figures are from the schematic (transistor runs), `CORNER=tt bash benches/model.sh`, then ss, then ff, run by
+hand one corner at a time with other benches sharing the machine (load 10 to 15 on eight cores).
 
-| figure | tt | ss |
-|---|---|---|
-| gs_band, gs_fine (4 GHz null, offset 0) | 1, 21 | 0, 23 |
-| offset_ps (flip gap) | +0.096 (0.61) | −0.077 |
-| hop_excursion_ps, 8 hops | 3.910 (band 1 to 2) | 6.561 (band 0 to 1) |
-| far_rise_ps, far_fall_ps | 27.709, 31.014 | 36.392, 38.767 |
-| D of band 0 fine 0 at −40, 25, 125 °C (rising sout) | 44.08, 47.18, 50.43 ps | 55.65, 59.75, 63.56 ps |
-| D of band 7 fine 31 at −40, 25, 125 °C (rising sout) | 297.09, 318.70, 341.69 ps | 413.32, 442.79, 469.47 ps |
-| cpu_seconds after the line runs | 458 | 446 |
-| cpu_seconds after the g(s) and hop runs | 687 | 634 |
-| cpu_seconds of the model | 33 | 46 |
-| cpu_seconds | 720 | 680 |
+| figure | tt | ss | ff |
+|---|---|---|---|
+| gs_band, gs_fine (4 GHz null, offset 0) | 1, 21 | 0, 23 | 3, 5 |
+| offset_ps (flip gap) | +0.096 (0.61) | −0.077 | +0.132 (0.62) |
+| hop forced, hop_excursion_ps (8 hops) | band 1 to 2, 3.910 | band 0 to 1, 6.561 | band 2 to 3, 2.803 |
+| far_rise_ps, far_fall_ps | 27.709, 31.014 | 36.392, 38.767 | 21.662, 25.623 |
+| D of band 0 fine 0 at −40, 25, 125 °C (rising sout) | 44.08, 47.18, 50.43 ps | 55.65, 59.75, 63.56 ps | 35.76, 38.15, 40.94 ps |
+| D of band 7 fine 31 at −40, 25, 125 °C (rising sout) | 297.09, 318.70, 341.69 ps | 413.34, 442.81, 469.06 ps | 220.29, 236.23, 254.56 ps |
+| cpu_seconds after the line runs | 458 | 446 | 396 |
+| cpu_seconds after the g(s) and hop runs | 687 | 634 | 580 |
+| cpu_seconds of the model | 33 | 46 | 38 |
+| cpu_seconds | 720 | 680 | 618 |
 
-The model printed these figures on the two folders (model, `crasurf-model bench`):
+The model printed these figures on the three folders (model, `crasurf-model bench`):
 
-| figure | tt | ss |
-|---|---|---|
-| ramp_phase_ps | 5.099 | 6.960 |
-| ramp_lock_losses | 0 | 0 |
-| trim_bandwidth_mhz | 0.909 | 1.799 |
-| calibration_failures | 0 | 0 |
-| range_flag_errors | 0 | 0 |
-| relock_cycles | 180 | 110 |
+| figure | tt | ss | ff |
+|---|---|---|---|
+| ramp_phase_ps | 5.099 | 6.960 | 3.591 |
+| ramp_lock_losses | 0 | 0 | 0 |
+| trim_bandwidth_mhz | 0.909 | 1.799 | 1.862 |
+| calibration_failures | 0 | 0 | 0 |
+| range_flag_errors | 0 | 0 | 0 |
+| relock_cycles | 180 | 110 | 292 |
+| hop4_wander_ps | 16.4 | 33.6 | 15.9 |
 
 ### CPU time
 
-The bench takes about 720 CPU seconds a corner, against an aim of 200. The line runs take about 450 s of it, and
+The bench takes 620 to 720 CPU seconds a corner, against an aim of 200. The line runs take 400 to 460 s of it, and
 the g(s) sweep (2 ps steps, 52 cycles, with a second delay line on sout) and the hop run 160 to 250 s together, of
 which the hop run takes 40 to 90 s. The g(s) sweep alone uses most of the aim. Each cheaper setting below was measured against the bench's own and left
 out, because it moved D by 0.2 ps or more, failed, or saved too little.
@@ -283,7 +283,7 @@ characterisation.
 | calibration_failures | 0 | 0 |
 | range_flag_errors | 0 | 0 |
 | relock_cycles | 180 | 1000000 (stage 2 never relocked after D rose six steps) |
-| hop4_wander_ps | 16.2 | 151.6 |
+| hop4_wander_ps | 16.4 | 151.6 |
 | cpu_seconds | 720 | 516 |
 
 The 4 GHz null (107.5 ps) falls between band 1 fine 23 and 24, which the model builds at 98.8 and 111.8 ps, so the
@@ -294,7 +294,7 @@ does change.
 
 ## Open
 
-- The bench takes about 720 CPU seconds a corner, 3.6 times the 200 s aimed at. The line runs and the 2 ps g(s)
+- The bench takes 620 to 720 CPU seconds a corner, three to 3.6 times the 200 s aimed at. The line runs and the 2 ps g(s)
   sweep need their settings as they stand (the section on CPU time).
 - hop_excursion_ps comes from one band hop at four phases of the period for each direction, not the window bench's
   worst of two hops at 16 phases, so the model's hop excursion can be short of the window bench's figure.
@@ -303,7 +303,8 @@ does change.
 - g(s) scaled by D is off by up to 8.6 ps where the input is far early and sout follows it on the weak path.
 - The offset read in the sweep moves by up to half its flip gap (0.61 ps at tt) with the code: at tt band 1 fine 22
   read −0.407 ps and fine 21 +0.096 ps.
-- With the ss folder the model printed ramp_phase_ps 6.960, past the 6 ps of the specification's ramp row, and
-  trim_bandwidth_mhz 1.799, past the 1 MHz that the specification allows the drift trim. Both are the model's
-  figures on this characterisation and are not compared with transistors here.
-- Only tt and ss were run. The bench has not run at ff, nor under sign-off.
+- On these folders the model printed ramp_phase_ps 6.960 at ss, past the 6 ps of the specification's ramp row,
+  trim_bandwidth_mhz 1.799 at ss and 1.862 at ff, past the 1 MHz that the specification allows the drift trim, and
+  relock_cycles 292 at ff, past the 200 of the relock row. They are the model's figures on this characterisation
+  and are not compared with transistors here.
+- The bench has run by hand at tt, ss and ff, and not yet under sign-off.
