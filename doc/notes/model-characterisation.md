@@ -184,8 +184,8 @@ RUN_DIR=$PWD/build/run/model/tt_temps CORNER=tt bash -c '
   done'
 ```
 
-line_ends_TEMP.dat holds the band ends of that temperature, written as the bench writes its own for gs_temp. r and
-the null come from the bench's tables at tt (line_TEMP.dat, codes built as above). The null is where g equals τ_c
+line_ends_TEMP.dat holds the band ends of that temperature, each band's fine 31 filled in from band 0's fine range,
+which only aims the sweep. r and the null come from the bench's tables at tt (line_TEMP.dat, codes built as above). The null is where g equals τ_c
 at the code and temperature plus the offset read in the same sweep, and g' there is the slope of a line fitted to
 the six cycles around it. The first three cycles of every sweep are left out, because they read g several ps off.
 
