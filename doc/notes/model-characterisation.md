@@ -27,8 +27,8 @@ ss (174 ps at 125 °C) still lets an edge of each direction leave after the sett
 The code pick needs every band's fine 31, so the bench fills in the missing ones by interpolating D(b, 31) − D(b, 0)
 between the bands where it was measured (0, 1, 4 and 7), which is how the model scales a band's fine bits. The hop
 forced is band b fine 29 to band b + 1 fine 6 and back, with b the picked band when the null sits at fine 16 or above
-and the band below otherwise. Eight hops spaced by T + T/8 put each direction at four phases of the 4 GHz period, a
-quarter of the window bench's 32 hops, so hop_excursion_ps here can read lower than the window bench's figure.
+and the band below otherwise. Eight hops spaced by T + T/8 put each direction at four phases of the 4 GHz period, where the
+window bench's 32 hops spaced by T + T/32 put it at 16.
 
 far_rise_ps and far_fall_ps come from the g(s) run (`crasurf-meas fardelay`, v(sout) to v(rxin), the far end of
 hop 1 at the next stage's input). Every sout edge from two cycles into the sweep to its last half cycle counts, and
@@ -296,8 +296,13 @@ does change.
 
 - The bench takes 620 to 720 CPU seconds a corner, three to 3.6 times the 200 s aimed at. The line runs and the 2 ps g(s)
   sweep need their settings as they stand (the section on CPU time).
-- hop_excursion_ps comes from one band hop at four phases of the period for each direction, not the window bench's
-  worst of two hops at 16 phases, so the model's hop excursion can be short of the window bench's figure.
+- hop_excursion_ps comes from one band hop at four phases of the period for each direction. It read higher than the
+  window bench's 32 hops of the same hop in the sign-off run at every corner: 3.910 against 1.781 ps at tt (band 1
+  to 2), 6.561 against 4.655 ps at ss (band 0 to 1) and 2.803 against 1.780 ps at ff (band 2 to 3). At tt the worst
+  edge was a falling edge that the hop down met 87 ps into its 119 ps flight, and it read 3.8 ps above the span of
+  the two codes. An edge's excursion depends on the hop spacing as well as the phase, because the cap nodes of the
+  cells switched off keep the voltage that the hop before left them at, so neither run is sure to find the worst
+  edge.
 - D by superposition still errs by up to 2.1 ps at ss (band 6 fine 31) and 1.7 ps inside band 0, the band in use at
   4 GHz there, because band 0's fine bits add up to less alone than together.
 - g(s) scaled by D is off by up to 8.6 ps where the input is far early and sout follows it on the weak path.
