@@ -300,9 +300,9 @@ does change.
   window bench's 32 hops of the same hop in the sign-off run at every corner: 3.910 against 1.781 ps at tt (band 1
   to 2), 6.561 against 4.655 ps at ss (band 0 to 1) and 2.803 against 1.780 ps at ff (band 2 to 3). At tt the worst
   edge was a falling edge that the hop down met 87 ps into its 119 ps flight, and it read 3.8 ps above the span of
-  the two codes. An edge's excursion depends on the hop spacing as well as the phase, because the cap nodes of the
-  cells switched off keep the voltage that the hop before left them at, so neither run is sure to find the worst
-  edge.
+  the two codes. So the excursion depends on the hop spacing as well as the phase, and neither run is sure to find
+  the worst edge. One likely cause is in the note on the window bench: the cap nodes of switched-off cells keep the
+  line voltage that they were left at, so each hop sees the history of the hops before it.
 - D by superposition still errs by up to 2.1 ps at ss (band 6 fine 31) and 1.7 ps inside band 0, the band in use at
   4 GHz there, because band 0's fine bits add up to less alone than together.
 - g(s) scaled by D is off by up to 8.6 ps where the input is far early and sout follows it on the weak path.
