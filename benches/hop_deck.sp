@@ -38,5 +38,7 @@ set wr_singlescale
 set wr_vecnames
 run
 wrdata hop.dat v(sout) v(hop) v(far)
+* Quit here, because in batch mode ngspice runs a deck with .meas lines a second time after its control section.
+quit
 .endc
 .end
