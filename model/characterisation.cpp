@@ -129,6 +129,43 @@ std::array<double, codes> superpose(const std::map<int, double>& measured, const
     return table;
 }
 
+// A table at another temperature, the full table times the anchors' ratio there
+// The ratio is interpolated in the coordinate (D at the full table's temperature) and held beyond the anchors.
+std::array<double, codes> scale_by_anchors(const std::array<double, codes>& full, const std::array<double, codes>& coordinate,
+                                           const std::map<int, double>& measured, const std::vector<Code>& anchors,
+                                           const std::string& origin)
+{
+    std::vector<std::pair<double, double>> points;
+    for (const Code& anchor : anchors) {
+        const auto found = measured.find(anchor.index());
+        const std::string name = "band " + std::to_string(anchor.band) + " fine " + std::to_string(anchor.fine);
+        if (found == measured.end())
+            throw Error(origin + ": no row for anchor " + name);
+        if (!(full[anchor.index()] > 0))
+            throw Error(origin + ": anchor " + name + " is zero at gs_temp, so it gives no ratio");
+        points.push_back({coordinate[anchor.index()], found->second / full[anchor.index()]});
+    }
+    std::sort(points.begin(), points.end());
+
+    std::array<double, codes> table{};
+    for (int index = 0; index < codes; ++index) {
+        const double x = coordinate[index];
+        double ratio = points.front().second;
+        if (x >= points.back().first)
+            ratio = points.back().second;
+        else if (x > points.front().first) {
+            std::size_t high = 1;
+            while (points[high].first < x)
+                ++high;
+            const auto& low = points[high - 1];
+            const double width = points[high].first - low.first;
+            ratio = width > 0 ? low.second + (points[high].second - low.second) * (x - low.first) / width : low.second;
+        }
+        table[index] = full[index] * ratio;
+    }
+    return table;
+}
+
 // Resample one polarity of g(s) on a uniform grid
 SurfCurve resample(const std::vector<double>& s, const std::vector<double>& g)
 {
@@ -323,9 +360,25 @@ Characterisation Characterisation::build(const std::map<std::string, std::string
         if (result.temperatures_[i] <= result.temperatures_[i - 1])
             throw Error(origin + ": temps must rise");
 
+    // Read the anchor codes, measured alone at the temperatures other than gs_temp
+    std::vector<Code> anchors;
+    if (stage.count("anchor_codes")) {
+        std::istringstream list(stage.at("anchor_codes"));
+        std::string item;
+        while (list >> item)
+            anchors.push_back(parse_code(item));
+        if (anchors.empty())
+            throw Error(origin + ": anchor_codes lists no code");
+        if (std::find(result.temperatures_.begin(), result.temperatures_.end(), result.surf_temperature_) ==
+            result.temperatures_.end())
+            throw Error(origin + ": gs_temp must be one of temps when anchor_codes is given");
+    }
+
     // Build every code's D and tau_c at every temperature
-    auto table = std::make_shared<Table>();
-    for (double temperature : result.temperatures_) {
+    struct Built {
+        std::array<double, codes> rise, fall, centring;
+    };
+    auto build_line = [&](double temperature, const Built* full) {
         const auto found = lines.find(temperature);
         if (found == lines.end())
             throw Error(origin + ": no line table at " + temperature_name(temperature) + " C");
@@ -336,10 +389,37 @@ Characterisation Characterisation::build(const std::map<std::string, std::string
             fall[row.code.index()] = row.delay_fall;
             centring[row.code.index()] = row.centring;
         }
+        Built built;
+        if (!full) {
+            built.rise = superpose(rise, line_origin);
+            built.fall = superpose(fall, line_origin);
+            built.centring = superpose(centring, line_origin, true);
+            return built;
+        }
+
+        // Scale the full table by the anchors, tau_c by its own ratio placed at the mean D
+        for (const LineRow& row : found->second)
+            if (std::find(anchors.begin(), anchors.end(), row.code) == anchors.end())
+                throw Error(line_origin + ": band " + std::to_string(row.code.band) + " fine " +
+                            std::to_string(row.code.fine) + " is not one of anchor_codes");
+        std::array<double, codes> middle{};
+        for (int index = 0; index < codes; ++index)
+            middle[index] = (full->rise[index] + full->fall[index]) / 2;
+        built.rise = scale_by_anchors(full->rise, full->rise, rise, anchors, line_origin);
+        built.fall = scale_by_anchors(full->fall, full->fall, fall, anchors, line_origin);
+        built.centring = scale_by_anchors(full->centring, middle, centring, anchors, line_origin);
+        return built;
+    };
+    std::unique_ptr<Built> full;
+    if (!anchors.empty())
+        full = std::make_unique<Built>(build_line(result.surf_temperature_, nullptr));
+    auto table = std::make_shared<Table>();
+    for (double temperature : result.temperatures_) {
+        const Built built = (full && temperature == result.surf_temperature_) ? *full : build_line(temperature, full.get());
         table->temperatures.push_back(temperature);
-        table->delay[0].push_back(superpose(rise, line_origin));
-        table->delay[1].push_back(superpose(fall, line_origin));
-        table->centring.push_back(superpose(centring, line_origin, true));
+        table->delay[0].push_back(built.rise);
+        table->delay[1].push_back(built.fall);
+        table->centring.push_back(built.centring);
     }
 
     // Resample g(s) per window polarity

@@ -235,9 +235,9 @@ surf_sweep() {
   # three cycles after the idle start read g several ps off, so they must lie well below the interval. The interval
   # check fails a sweep that ends inside the interval.
   half=$(calc "$period_ps / 2")
-  s_list=$(awk -v h="$half" 'BEGIN {
+  s_list=$(awk -v h="$half" -v middle="${GS_MIDDLE_STEPS:-60}" 'BEGIN {
     s = -0.95 * h
-    while (s < 0.12 * h) { printf "%.3f ", s; s += (s > -0.7 * h && s < -0.05 * h) ? h / 60 : h / 30 }
+    while (s < 0.12 * h) { printf "%.3f ", s; s += (s > -0.7 * h && s < -0.05 * h) ? h / middle : h / 30 }
   }')
   cycles=$(wc -w <<< "$s_list")
   {

@@ -252,6 +252,25 @@ void test_tables()
     check_near("one temperature: D held at -40 C", single.delay({2, 9}, Polarity::fall, -40),
                good.delay({2, 9}, Polarity::fall, 25), 1e-9);
 
+    // Anchor codes alone away from gs_temp, with a ratio of 0.93 at -40 C and 1.06, 1.07, 1.08 at 125 C
+    const Characterisation anchored = Characterisation::load(folder + "/anchors");
+    check_near("anchors: D at -40 C is 0.93 of D at 25 C (band 1 fine 21, rise)",
+               anchored.delay({1, 21}, Polarity::rise, -40), 0.93 * 107.036, 2e-3);
+    check_near("anchors: D at -40 C is 0.93 of D at 25 C (band 6 fine 9, fall)",
+               anchored.delay({6, 9}, Polarity::fall, -40), 0.93 * good.delay({6, 9}, Polarity::fall, 25), 2e-3);
+    check_near("anchors: tau_c at -40 C is 0.9 of tau_c at 25 C", anchored.centring({1, 21}, -40), 0.9 * 17.920, 2e-3);
+    check_near("anchors: D at 25 C is the full table's", anchored.delay({3, 4}, Polarity::rise, 25),
+               good.delay({3, 4}, Polarity::rise, 25), 1e-9);
+    const double share = (107.036 - 87.959) / (120.997 - 87.959);
+    check_near("anchors: ratio interpolated in D between band 0 fine 31 and band 1 fine 31",
+               anchored.delay({1, 21}, Polarity::rise, 125), (1.07 + 0.01 * share) * 107.036, 2e-3);
+    check_near("anchors: ratio held past band 1 fine 31", anchored.delay({5, 0}, Polarity::rise, 125),
+               1.08 * good.delay({5, 0}, Polarity::rise, 25), 2e-3);
+    check_near("anchors: band 0 fine 0 takes its own ratio", anchored.delay({0, 0}, Polarity::fall, 125), 1.06 * 46.950,
+               2e-3);
+    check_near("anchors: D halfway between 25 and 125 C", anchored.delay({5, 0}, Polarity::rise, 75),
+               1.04 * good.delay({5, 0}, Polarity::rise, 25), 2e-3);
+
     // A swapped pair of fine bits moves D, exactly to the other bit's value
     const Characterisation swapped = Characterisation::load(folder + "/swapped_bits");
     check_near("swapped bits: band 3 fine 4 takes band 3 fine 8's D", swapped.delay({3, 4}, Polarity::rise, 25),
@@ -266,7 +285,8 @@ void test_tables()
         {"garbled_stage", "stage.txt line 4"},   {"missing_line", "line_125.dat"},
         {"garbled_line", "line_25.dat line 16"}, {"incomplete_line", "line_-40.dat: no row for band 0 fine 4"},
         {"garbled_gs", "gs_25.dat line 19"},     {"no_such_folder", "stage.txt"},
-        {"garbled_number", "stage.txt line 11"}, {"short_gs", "gs_25.dat: 4 rows of g(s)"}};
+        {"garbled_number", "stage.txt line 11"}, {"short_gs", "gs_25.dat: 4 rows of g(s)"},
+        {"missing_anchor", "line_125.dat: no row for anchor band 1 fine 31"}};
     for (const auto& fault : faults) {
         std::string message;
         try {
