@@ -379,7 +379,7 @@ struct Stage {
         const Code after = line_code();
         if (after.band != before.band) {
             const double change = time + characterisation->code_delay();
-            const double excursion = (after.band > before.band ? 1 : -1) * characterisation->hop_excursion();
+            const double excursion = characterisation->hop_shift(after.band > before.band);
             const long kept = std::min<long>(count, history);
             double previous = -INFINITY;
             for (long i = kept - 1; i >= 0; --i) {

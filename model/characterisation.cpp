@@ -209,7 +209,8 @@ std::map<std::string, std::string> read_stage(const std::string& path)
 
         // Check numbers here, where the line is known
         const std::set<std::string> numbers = {"cell_units", "offset_ps", "hop_excursion_ps", "gs_band", "gs_fine",
-                                               "gs_temp", "period_ps", "far_rise_ps", "far_fall_ps", "code_delay_ps"};
+                                               "gs_temp", "period_ps", "far_rise_ps", "far_fall_ps", "code_delay_ps",
+                                               "hop_up_excursion_ps", "hop_down_excursion_ps"};
         if (numbers.count(key))
             meas::parse_number(stage[key], key + " at " + where(path, number));
         if (key == "temps") {
@@ -341,6 +342,11 @@ Characterisation Characterisation::build(const std::map<std::string, std::string
     result.surf_temperature_ = stage_number(stage, "gs_temp", origin);
     result.surf_period_ = stage_number(stage, "period_ps", origin);
     result.far_ = {stage_number(stage, "far_rise_ps", origin), stage_number(stage, "far_fall_ps", origin)};
+    result.hop_shift_ = {result.hop_excursion_, -result.hop_excursion_};
+    if (stage.count("hop_up_excursion_ps"))
+        result.hop_shift_[0] = stage_number(stage, "hop_up_excursion_ps", origin);
+    if (stage.count("hop_down_excursion_ps"))
+        result.hop_shift_[1] = stage_number(stage, "hop_down_excursion_ps", origin);
     if (stage.count("code_delay_ps"))
         result.code_delay_ = stage_number(stage, "code_delay_ps", origin);
     if (!(result.surf_period_ > 0) || result.code_delay_ < 0 || result.far_[0] < 0 || result.far_[1] < 0 || result.hop_excursion_ < 0)

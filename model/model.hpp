@@ -66,6 +66,9 @@ public:
     const std::vector<double>& temperatures() const { return temperatures_; }
     double offset() const { return offset_; }
     double hop_excursion() const { return hop_excursion_; }
+    // Added to D of every edge in flight at a band hop up or down (hop_up_excursion_ps, hop_down_excursion_ps, else
+    // +hop_excursion_ps up and -hop_excursion_ps down)
+    double hop_shift(bool up) const { return hop_shift_[up ? 0 : 1]; }
     Code surf_code() const { return surf_code_; }
     double surf_temperature() const { return surf_temperature_; }
     double surf_period() const { return surf_period_; }
@@ -102,6 +105,7 @@ private:
     std::vector<double> temperatures_;
     double offset_ = 0;
     double hop_excursion_ = 0;
+    std::array<double, 2> hop_shift_{};
     Code surf_code_;
     double surf_temperature_ = 25;
     double surf_period_ = 250;

@@ -21,12 +21,13 @@ std::string folder;
 std::string command;
 
 // Straight g(s) of slope g' through g = 25 ps at s = -30 ps, D of about 100 ps at band 1 fine 0
-Characterisation straight(double slope, double excursion = 0)
+Characterisation straight(double slope, double excursion = 0, const std::map<std::string, std::string>& extra = {})
 {
-    const std::map<std::string, std::string> stage = {
+    std::map<std::string, std::string> stage = {
         {"corner", "tt"},    {"cell_units", "24"}, {"temps", "25"},       {"offset_ps", "0"},
         {"hop_excursion_ps", std::to_string(excursion)}, {"gs_band", "1"}, {"gs_fine", "0"}, {"gs_temp", "25"},
         {"period_ps", "250"}, {"far_rise_ps", "20"}, {"far_fall_ps", "20"}};
+    stage.insert(extra.begin(), extra.end());
     std::vector<LineRow> rows;
     auto add = [&](int band, int fine) {
         const double delay = 68.8 + 31.2 * band + 1.3 * fine;
@@ -131,18 +132,22 @@ void test_band_hop()
         Code from, to;
         double excursion, lowest, highest;
         std::string name;
+        std::map<std::string, std::string> signed_shifts;
     };
+    const std::map<std::string, std::string> signed_shifts = {{"hop_up_excursion_ps", "-3"}, {"hop_down_excursion_ps", "2"}};
     // Band 1 fine 29 and band 2 fine 5 have the same D here, so only the hop excursion moves the output
     const std::vector<Case> cases = {{{1, 29}, {2, 5}, 3, 1, 3, "a hop up adds the excursion"},
                                      {{2, 5}, {1, 29}, 3, -3, -1, "a hop down takes it off"},
-                                     {{1, 29}, {2, 5}, 0, -0.1, 0.1, "no excursion, no move"}};
+                                     {{1, 29}, {2, 5}, 0, -0.1, 0.1, "no excursion, no move"},
+                                     {{1, 29}, {2, 5}, 3, -3, -1, "a signed shift of -3 ps up shortens D", signed_shifts},
+                                     {{2, 5}, {1, 29}, 3, 0.7, 2, "a signed shift of +2 ps down lengthens D", signed_shifts}};
     for (const Case& item : cases) {
         const double period = 325;
         const double change = 200 * period;
         ChainOptions options;
         options.stages = 1;
         options.logic = false;
-        Chain chain(straight(0.3, item.excursion), SourcePlan(period), TemperatureProfile(25), options);
+        Chain chain(straight(0.3, item.excursion, item.signed_shifts), SourcePlan(period), TemperatureProfile(25), options);
         chain.force_code(1, item.from);
         double before = 0;
         int count = 0;
