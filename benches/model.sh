@@ -26,33 +26,43 @@ for temp in "${temps[@]}"; do
   grep -qx "\.temp $temp" "$run_dir/header_$temp.spice" || { echo "model: .temp not set in header_$temp.spice" >&2; exit 1; }
 done
 
-# Measure D of the codes that the model superposes, at every temperature
+# Measure D of the codes that the model superposes at gs_temp, and of the anchor codes at the other temperatures
 # Codes up to 55 units are held 2 cycles of a 250 ps clock, as in the whole-band sweep, and the longer ones 3 cycles
 # of a 500 ps clock, as the band ends are, because at ss the line can't carry 4 GHz in the upper bands. Fine 31 of
 # bands 1 and 4 gives the model's band scale two more anchors, which cut its largest error at tt from 2.0 to 0.6 ps.
+# The long codes take 4 ps steps, which lengthen their D by 0.07 to 0.24 ps and halve their run. D at another
+# temperature is D at gs_temp times the anchors' ratio, which the model interpolates in D (the note on the model
+# characterisation).
 short_codes=(0:0 0:1 0:2 0:4 0:8 0:16 0:31 1:0 1:31)
 long_codes=(2:0 3:0 4:0 4:31 5:0 6:0 7:0 7:31)
-order=("$gs_temp")
-for temp in "${temps[@]}"; do [ "$temp" = "$gs_temp" ] || order+=("$temp"); done
-commands=()
-for temp in "${order[@]}"; do
-  header=$run_dir/header_$temp.spice
-  commands+=("SIGNOFF_HEADER=$header line_sweep line_short_$temp 250 2 ${short_codes[*]}")
-  commands+=("SIGNOFF_HEADER=$header line_sweep line_long_$temp 500 3 ${long_codes[*]}")
+anchor_codes=(0:0 0:31 1:31)
+commands=(
+  "SIGNOFF_HEADER=$run_dir/header_$gs_temp.spice line_sweep line_short_$gs_temp 250 2 ${short_codes[*]}"
+  "SIGNOFF_HEADER=$run_dir/header_$gs_temp.spice STEP_MAX=4p line_sweep line_long_$gs_temp 500 3 ${long_codes[*]}"
+)
+for temp in "${temps[@]}"; do
+  [ "$temp" = "$gs_temp" ] && continue
+  commands+=("SIGNOFF_HEADER=$run_dir/header_$temp.spice line_sweep line_anchors_$temp 250 2 ${anchor_codes[*]}")
 done
 run_parallel "${commands[@]}" || { echo "model: a line run failed" >&2; exit 1; }
-echo "# cpu_seconds after the line runs at ${temps[*]} C $(cpu_so_far)"
+echo "# cpu_seconds after the line runs $(cpu_so_far)"
 
 # Write the line tables
 mkdir -p "$tables"
 for temp in "${temps[@]}"; do
-  merge_tables "$run_dir/line_$temp.dat" "$run_dir/line_short_$temp/line_codes.dat" "$run_dir/line_long_$temp/line_codes.dat"
+  if [ "$temp" = "$gs_temp" ]; then
+    merge_tables "$run_dir/line_$temp.dat" "$run_dir/line_short_$temp/line_codes.dat" "$run_dir/line_long_$temp/line_codes.dat"
+    want=$((${#short_codes[@]} + ${#long_codes[@]}))
+  else
+    merge_tables "$run_dir/line_$temp.dat" "$run_dir/line_anchors_$temp/line_codes.dat"
+    want=${#anchor_codes[@]}
+  fi
   {
     echo "# band fine d_rise_ps d_fall_ps tauc_ps"
     awk '!/^#/ { print $1, $2, $3, $4, $5 }' "$run_dir/line_$temp.dat"
   } > "$tables/line_$temp.dat"
   rows=$(grep -vc '^#' "$tables/line_$temp.dat")
-  [ "$rows" -eq $((${#short_codes[@]} + ${#long_codes[@]})) ] || { echo "model: line_$temp.dat has $rows codes" >&2; exit 1; }
+  [ "$rows" -eq "$want" ] || { echo "model: line_$temp.dat has $rows codes, not $want" >&2; exit 1; }
 done
 
 # Fill in the other bands' fine 31 for the code pick and the sweep's timing
@@ -82,17 +92,20 @@ awk '
 pick_null "$period" "$ends" 0
 gs_band=$band gs_fine=$fine
 
-# Force the band hop at the seam nearer the 4 GHz null, in fewer hops than the window bench
+# Hop the band once each way at the seam nearer the 4 GHz null, from a long stay at the first code
+# Repeated hops a period apart read a smaller excursion of the other sign, which depends on the phase slip
+# between hops, and the logic never hops that often (the note on the model characterisation).
 hop_band=$gs_band
 if (( gs_fine < 16 && gs_band > 0 )) || (( gs_band == 7 )); then hop_band=$((gs_band - 1)); fi
 hop_period=$(awk -v b="$hop_band" -v t="$period" '!/^#/ && $1 == b && $2 == 31 { print ($4 > 1.2 * t) ? 2 * t : t }' "$ends")
-hop_count=${HOPS:-8}
 
-# Sweep g(s) at the null code with the detector flip, and force the hop
-# The sweep takes 2 ps steps, because the flip read from it moved by up to 0.5 ps at 4 ps (the note on the window
-# bench).
-run_parallel "SIGNOFF_HEADER=$run_dir/header_$gs_temp.spice surf_sweep gs $gs_band $gs_fine $period $ends $run_dir/line_short_$gs_temp/lags.txt 2p" \
-  "SIGNOFF_HEADER=$run_dir/header_$gs_temp.spice hop_sweep $hop_band $hop_period $hop_count" \
+# Sweep g(s) at the null code with the detector flip, and hop the band
+# The sweep takes 4 ps steps and a middle step of T/80, which moved the flip by 0.09 ps and g' at the null by under
+# 2 % at tt against 2 ps steps and T/120 (the note on the model characterisation).
+lags=$run_dir/line_short_$gs_temp/lags.txt
+run_parallel "SIGNOFF_HEADER=$run_dir/header_$gs_temp.spice GS_MIDDLE_STEPS=40 surf_sweep gs $gs_band $gs_fine $period $ends $lags 4p" \
+  "SIGNOFF_HEADER=$run_dir/header_$gs_temp.spice hop_first hop_up $hop_band up $hop_period $ends $lags" \
+  "SIGNOFF_HEADER=$run_dir/header_$gs_temp.spice hop_first hop_down $hop_band down $hop_period $ends $lags" \
   || { echo "model: the g(s) or hop run failed" >&2; exit 1; }
 echo "# cpu_seconds after the g(s) and hop runs $(cpu_so_far)"
 
@@ -111,15 +124,20 @@ read_figure() {
   echo "$value"
 }
 offset=$(read_figure "$run_dir/gs/flip.txt" offset_ps)
-excursion=$(read_figure "$run_dir/hop_band$hop_band/hop.txt" hop_excursion_ps)
+shift_up=$(read_figure "$run_dir/hop_up/hop.txt" hop_shift_ps)
+shift_down=$(read_figure "$run_dir/hop_down/hop.txt" hop_shift_ps)
+excursion=$(awk -v up="$shift_up" -v down="$shift_down" 'BEGIN { up = up < 0 ? -up : up; down = down < 0 ? -down : down; printf "%.3f", up > down ? up : down }')
 far_rise=$(read_figure "$run_dir/far.txt" far_rise_ps)
 far_fall=$(read_figure "$run_dir/far.txt" far_fall_ps)
 {
   echo "corner = $corner"
   echo "cell_units = ${CELL_UNITS:-24}"
   echo "temps = ${temps[*]}"
+  echo "anchor_codes = ${anchor_codes[*]}"
   echo "offset_ps = $offset"
   echo "hop_excursion_ps = $excursion"
+  echo "hop_up_excursion_ps = $shift_up"
+  echo "hop_down_excursion_ps = $shift_down"
   echo "gs_band = $gs_band"
   echo "gs_fine = $gs_fine"
   echo "gs_temp = $gs_temp"
@@ -134,12 +152,14 @@ far_fall=$(read_figure "$run_dir/far.txt" far_fall_ps)
 [ "$(grep -vc '^#' "$tables/gs_$gs_temp.dat")" -ge 20 ] || { echo "model: too few g(s) cycles" >&2; exit 1; }
 
 # Print the characterisation
-echo "# characterisation in $tables (schematic): D at ${temps[*]} C, g(s) at band $gs_band fine $gs_fine and $gs_temp C"
+echo "# characterisation in $tables (schematic): D at $gs_temp C and anchor codes ${anchor_codes[*]} at the other temperatures, g(s) at band $gs_band fine $gs_fine and $gs_temp C"
 sed 's/^/# /' "$tables/stage.txt"
-echo "# band hop forced: band $hop_band fine 29 to band $((hop_band + 1)) fine 6, $hop_count hops at $hop_period ps"
+echo "# band hop forced once each way from the operating point: band $hop_band fine 29 and band $((hop_band + 1)) fine 6 at $hop_period ps"
+sed -n 's/^# \(rise\|fall\): /# hop up, \1: /p' "$run_dir/hop_up/hop.txt"
+sed -n 's/^# \(rise\|fall\): /# hop down, \1: /p' "$run_dir/hop_down/hop.txt"
 for temp in "${temps[@]}"; do
-  awk -v t="$temp" '!/^#/ && (($1 == 0 && $2 == 0) || ($1 == 7 && $2 == 31)) {
-    printf "# line at %s C: band %d fine %d d_rise_ps %s d_fall_ps %s\n", t, $1, $2, $3, $4 }' "$tables/line_$temp.dat"
+  awk -v t="$temp" '!/^#/ && (($1 == 0 && $2 == 0) || ($1 == 1 && $2 == 31) || ($1 == 7 && $2 == 31)) {
+    printf "# line at %s C: band %d fine %d d_rise_ps %s d_fall_ps %s tauc_ps %s\n", t, $1, $2, $3, $4, $5 }' "$tables/line_$temp.dat"
 done
 
 # Run the model's scenarios on the tables

@@ -425,3 +425,57 @@ step_edges() {
     --from-ps "$(calc "100 + 4 * $period_ps")" --to-ps "$(calc "100 + 22 * $period_ps")" > "$folder/edges.txt" \
     || { echo "characterise: edgecount failed in $folder" >&2; return 1; }
 }
+
+# Signed excursion of D at the first band hop after a long hold, from band B fine 29 up or from band B+1 fine 6 down
+# The line starts at the operating point of the first code, whose switched-off load cells hold their cap nodes at
+# the leak's level as after a long stay, and the code changes once, when the second falling edge is halfway along.
+# The edges then in flight are measured against both codes' D, read on edges of the same run before the hop and
+# from 2 T after it. Writes NAME/hop.txt with hop_shift_ps, the excursion of larger size, negative when D shortens.
+hop_first() {
+  local name=$1 band=$2 direction=$3 period_ps=$4 table=$5 lags=$6 folder first second d_first
+  local start lag_fall first_fall change end_ps span
+  folder=$(deck_folder "$name")
+  if [ "$direction" = up ]; then first="$band:29" second="$((band + 1)):6"; else first="$((band + 1)):6" second="$band:29"; fi
+  d_first=$(awk -v code="$first" '
+    BEGIN { split(code, c, ":") }
+    !/^#/ && $1 == c[1] { d[$2] = $4 }
+    END { if (!(0 in d) || !(31 in d)) exit 1; printf "%.3f", d[0] + c[2] / 31 * (d[31] - d[0]) }' "$table") \
+    || { echo "characterise: no band ends for $first in $table" >&2; return 1; }
+  lag_fall=$(awk '$1 == "lag_ref_fall" { print $2 }' "$lags")
+  [ -n "$lag_fall" ] || { echo "characterise: no reference lag in $lags" >&2; return 1; }
+  start=$(calc "$period_ps / 4 - 10")
+  first_fall=$(calc "$start + $period_ps / 2 + $lag_fall")
+  change=$(calc "$first_fall + $period_ps + $d_first / 2")
+  end_ps=$(calc "$first_fall + 3.75 * $period_ps + 2 * $d_first")
+  {
+    setup_includes
+    echo ".param period=${period_ps}p start=${start}p tstop=${end_ps}p tmax=${STEP_MAX:-4p}"
+    timed_code_sources "$end_ps" "$folder/codes.txt" "0:$first" "$change:$second"
+  } > "$folder/setup.inc"
+  echo "characterise: first hop $direction from band $first to band $second at $change ps ($name)"
+  run_stage_deck "$folder" window_line.sp || return 1
+
+  # Read D before, across and after the hop, on the one edge of each direction that a span shorter than T holds
+  # The lags were read at band 0, whose edges on in come a few ps early, so each span starts T/4 ahead of its edge.
+  for span in "before 0" "across 1" "after 3"; do
+    set -- $span
+    "$meas" fardelay --table "$folder/line.wave" --vdd "$vdd" --input 'v(in)' --output 'v(win)' \
+      --from-ps "$(calc "$first_fall + ($2 - 0.25) * $period_ps")" --to-ps "$(calc "$first_fall + ($2 + 0.75) * $period_ps")" \
+      > "$folder/d_$1.txt" || { echo "characterise: fardelay failed $1 the hop in $folder" >&2; return 1; }
+  done
+  awk '
+    FNR == 1 { file++ }
+    $1 ~ /^far_(rise|fall)_ps$/ { d[file, $1 == "far_rise_ps" ? 1 : 2] = $3; seen++ }
+    END {
+      if (seen != 6) { print "missing delays" > "/dev/stderr"; exit 1 }
+      best = 0
+      for (p = 1; p <= 2; p++) {
+        low = d[1, p] < d[3, p] ? d[1, p] : d[3, p]; high = d[1, p] < d[3, p] ? d[3, p] : d[1, p]
+        shift = d[2, p] > high ? d[2, p] - high : (d[2, p] < low ? d[2, p] - low : 0)
+        printf "# %s: d_first_ps = %.3f d_across_ps = %.3f d_second_ps = %.3f shift_ps = %+.3f\n", p == 1 ? "rise" : "fall", d[1, p], d[2, p], d[3, p], shift
+        if (shift * shift > best * best) best = shift
+      }
+      printf "hop_shift_ps = %.3f\n", best
+    }' "$folder/d_before.txt" "$folder/d_across.txt" "$folder/d_after.txt" > "$folder/hop.txt" \
+    || { echo "characterise: no hop shift in $folder" >&2; return 1; }
+}
