@@ -126,7 +126,8 @@ read_figure() {
 offset=$(read_figure "$run_dir/gs/flip.txt" offset_ps)
 shift_up=$(read_figure "$run_dir/hop_up/hop.txt" hop_shift_ps)
 shift_down=$(read_figure "$run_dir/hop_down/hop.txt" hop_shift_ps)
-excursion=$(awk -v up="$shift_up" -v down="$shift_down" 'BEGIN { up = up < 0 ? -up : up; down = down < 0 ? -down : down; printf "%.3f", up > down ? up : down }')
+excursion=$(awk -v up="$shift_up" -v down="$shift_down" 'BEGIN { a = up < 0 ? -up : up; b = down < 0 ? -down : down; printf "%.3f", (a > b) ? a : b }')
+[ -n "$excursion" ] || { echo "model: no hop excursion from $shift_up and $shift_down" >&2; exit 1; }
 far_rise=$(read_figure "$run_dir/far.txt" far_rise_ps)
 far_fall=$(read_figure "$run_dir/far.txt" far_fall_ps)
 {
