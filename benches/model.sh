@@ -44,7 +44,10 @@ for temp in "${temps[@]}"; do
   [ "$temp" = "$gs_temp" ] && continue
   commands+=("SIGNOFF_HEADER=$run_dir/header_$temp.spice line_sweep line_anchors_$temp 250 2 ${anchor_codes[*]}")
 done
-run_parallel "${commands[@]}" || { echo "model: a line run failed" >&2; exit 1; }
+commands+=("SIGNOFF_HEADER=$run_dir/header_$gs_temp.spice cap_rest_level > $run_dir/cap_rest_level.txt")
+run_parallel "${commands[@]}" || { echo "model: a line run or the cap node's rest level failed" >&2; exit 1; }
+rest_level=$(cat "$run_dir/cap_rest_level.txt")
+[ -n "$rest_level" ] || { echo "model: no rest level in $run_dir/cap_rest_level.txt" >&2; exit 1; }
 echo "# cpu_seconds after the line runs $(cpu_so_far)"
 
 # Write the line tables
@@ -92,8 +95,9 @@ awk '
 pick_null "$period" "$ends" 0
 gs_band=$band gs_fine=$fine
 
-# Hop the band once each way at the seam nearer the 4 GHz null, from a long stay at the first code
-# Repeated hops a period apart read a smaller excursion of the other sign, which depends on the phase slip
+# Hop the band once each way at the seam nearer the 4 GHz null, after a long stay at the first code
+# The cells that switch on carry the charge that their cap nodes took while off, which shortens D of the edge in
+# flight. Repeated hops a period apart read a smaller excursion of the other sign, which depends on the phase slip
 # between hops, and the logic never hops that often (the note on the model characterisation).
 hop_band=$gs_band
 if (( gs_fine < 16 && gs_band > 0 )) || (( gs_band == 7 )); then hop_band=$((gs_band - 1)); fi
@@ -104,8 +108,8 @@ hop_period=$(awk -v b="$hop_band" -v t="$period" '!/^#/ && $1 == b && $2 == 31 {
 # 2 % at tt against 2 ps steps and T/120 (the note on the model characterisation).
 lags=$run_dir/line_short_$gs_temp/lags.txt
 run_parallel "SIGNOFF_HEADER=$run_dir/header_$gs_temp.spice GS_MIDDLE_STEPS=40 surf_sweep gs $gs_band $gs_fine $period $ends $lags 4p" \
-  "SIGNOFF_HEADER=$run_dir/header_$gs_temp.spice hop_first hop_up $hop_band up $hop_period $ends $lags" \
-  "SIGNOFF_HEADER=$run_dir/header_$gs_temp.spice hop_first hop_down $hop_band down $hop_period $ends $lags" \
+  "SIGNOFF_HEADER=$run_dir/header_$gs_temp.spice hop_first hop_up $hop_band up $hop_period $ends $lags $rest_level" \
+  "SIGNOFF_HEADER=$run_dir/header_$gs_temp.spice hop_first hop_down $hop_band down $hop_period $ends $lags $rest_level" \
   || { echo "model: the g(s) or hop run failed" >&2; exit 1; }
 echo "# cpu_seconds after the g(s) and hop runs $(cpu_so_far)"
 
@@ -155,7 +159,7 @@ far_fall=$(read_figure "$run_dir/far.txt" far_fall_ps)
 # Print the characterisation
 echo "# characterisation in $tables (schematic): D at $gs_temp C and anchor codes ${anchor_codes[*]} at the other temperatures, g(s) at band $gs_band fine $gs_fine and $gs_temp C"
 sed 's/^/# /' "$tables/stage.txt"
-echo "# band hop forced once each way from the operating point: band $hop_band fine 29 and band $((hop_band + 1)) fine 6 at $hop_period ps"
+echo "# band hop forced once each way after a stay: band $hop_band fine 29 and band $((hop_band + 1)) fine 6 at $hop_period ps, off cells' cap nodes at $rest_level V"
 sed -n 's/^# \(rise\|fall\): /# hop up, \1: /p' "$run_dir/hop_up/hop.txt"
 sed -n 's/^# \(rise\|fall\): /# hop down, \1: /p' "$run_dir/hop_down/hop.txt"
 for temp in "${temps[@]}"; do

@@ -426,14 +426,53 @@ step_edges() {
     || { echo "characterise: edgecount failed in $folder" >&2; return 1; }
 }
 
-# Signed excursion of D at the first band hop after a long hold, from band B fine 29 up or from band B+1 fine 6 down
-# The line starts at the operating point of the first code, whose switched-off load cells hold their cap nodes at
-# the leak's level as after a long stay, and the code changes once, when the second falling edge is halfway along.
-# The edges then in flight are measured against both codes' D, read on edges of the same run before the hop and
-# from 2 T after it. Writes NAME/hop.txt with hop_shift_ps, the excursion of larger size, negative when D shortens.
+# Level at which a switched-off load cell's cap node rests under a toggling line node
+# The switches' leakage pulls the node towards the line's mean level and the cell's leak resistor towards ground, so
+# the level moves with the corner (0.03 V at tt, 0.41 V at ss). Prints the level in V.
+cap_rest_level() {
+  local folder early rest
+  folder=$(deck_folder cap_rest)
+  setup_includes > "$folder/setup.inc"
+  run_stage_deck "$folder" model_leak.sp || return 1
+  early=$(awk '$1 == "rest_early" && $2 == "=" { print $3 }' "$folder/run.log")
+  rest=$(awk '$1 == "rest" && $2 == "=" { print $3 }' "$folder/run.log")
+  [ -n "$early" ] && [ -n "$rest" ] || { echo "characterise: no rest level in $folder/run.log" >&2; return 1; }
+  awk -v a="$early" -v b="$rest" 'BEGIN { d = a - b; exit !(d < 0.005 && d > -0.005) }' \
+    || { echo "characterise: the cap node in $folder had not settled ($early V, then $rest V)" >&2; return 1; }
+  echo "$rest"
+}
+
+# Set the cap node of every load cell that is off at a code to a level, as .ic lines
+# The cell names come from the netlist: fine cells xf<bit>* in delay_line, and the load cells of coarse_cell
+# under each coarse instance xt<k>, which is on while the band is k or more.
+off_cell_levels() {
+  local band=$1 fine=$2 level=$3
+  awk -v band="$band" -v fine="$fine" -v level="$level" '
+    tolower($1) == ".subckt" { cell = tolower($2); next }
+    tolower($1) == ".ends" { cell = ""; next }
+    cell == "coarse_cell" && /load_cell/ { inner[++inners] = tolower($1) }
+    cell == "delay_line" && tolower($1) ~ /^xf[0-4]/ && /load_cell/ {
+      bit = substr($1, 3, 1)
+      if (int(fine / 2 ^ bit) % 2 == 0) printf ".ic v(xdut.%s.cap)=%s\n", tolower($1), level
+    }
+    cell == "delay_line" && tolower($1) ~ /^xt[1-7]$/ { coarse[substr($1, 3, 1) + 0] = tolower($1) }
+    END {
+      if (!inners) { print "no load cells in coarse_cell" > "/dev/stderr"; exit 1 }
+      for (k = band + 1; k <= 7; k++) {
+        if (!(k in coarse)) { print "no coarse cell " k > "/dev/stderr"; exit 1 }
+        for (i = 1; i <= inners; i++) printf ".ic v(xdut.%s.%s.cap)=%s\n", coarse[k], inner[i], level
+      }
+    }' "$SIGNOFF_NETLIST"
+}
+
+# Signed excursion of D at the first band hop after a long stay, from band B fine 29 up or from band B+1 fine 6 down
+# Every load cell that is off at the first code starts with its cap node at the rest level, as after a long stay,
+# and the code changes once, when the third falling edge is halfway along. The edges then in flight are measured
+# against both codes' D, read on edges of the same run before the hop and from T after it. Writes NAME/hop.txt with
+# hop_shift_ps, the excursion of larger size, negative when D shortens.
 hop_first() {
-  local name=$1 band=$2 direction=$3 period_ps=$4 table=$5 lags=$6 folder first second d_first
-  local start lag_fall first_fall change end_ps span
+  local name=$1 band=$2 direction=$3 period_ps=$4 table=$5 lags=$6 level=$7 folder first second d_first
+  local start lag_fall first_fall change end_ps settle=100
   folder=$(deck_folder "$name")
   if [ "$direction" = up ]; then first="$band:29" second="$((band + 1)):6"; else first="$((band + 1)):6" second="$band:29"; fi
   d_first=$(awk -v code="$first" '
@@ -445,29 +484,33 @@ hop_first() {
   [ -n "$lag_fall" ] || { echo "characterise: no reference lag in $lags" >&2; return 1; }
   start=$(calc "$period_ps / 4 - 10")
   first_fall=$(calc "$start + $period_ps / 2 + $lag_fall")
-  change=$(calc "$first_fall + $period_ps + $d_first / 2")
-  end_ps=$(calc "$first_fall + 3.75 * $period_ps + 2 * $d_first")
+  change=$(calc "$first_fall + 2 * $period_ps + $d_first / 2")
+  end_ps=$(calc "$first_fall + 4.75 * $period_ps + $d_first + 20")
+  off_cell_levels "${first%%:*}" "${first##*:}" "$level" > "$folder/rest.inc" \
+    || { echo "characterise: no cell list for $first in $SIGNOFF_NETLIST" >&2; return 1; }
   {
     setup_includes
     echo ".param period=${period_ps}p start=${start}p tstop=${end_ps}p tmax=${STEP_MAX:-4p}"
     timed_code_sources "$end_ps" "$folder/codes.txt" "0:$first" "$change:$second"
+    cat "$folder/rest.inc"
   } > "$folder/setup.inc"
-  echo "characterise: first hop $direction from band $first to band $second at $change ps ($name)"
+  echo "characterise: first hop $direction from band $first to band $second at $change ps, cap nodes at $level V ($name)"
   run_stage_deck "$folder" window_line.sp || return 1
 
-  # Read D before, across and after the hop, on the one edge of each direction that a span shorter than T holds
-  # The lags were read at band 0, whose edges on in come a few ps early, so each span starts T/4 ahead of its edge.
-  for span in "before 0" "across 1" "after 3"; do
-    set -- $span
-    "$meas" fardelay --table "$folder/line.wave" --vdd "$vdd" --input 'v(in)' --output 'v(win)' \
-      --from-ps "$(calc "$first_fall + ($2 - 0.25) * $period_ps")" --to-ps "$(calc "$first_fall + ($2 + 0.75) * $period_ps")" \
-      > "$folder/d_$1.txt" || { echo "characterise: fardelay failed $1 the hop in $folder" >&2; return 1; }
-  done
+  # Read D before, across and after the hop
+  # The lags were read at band 0, whose edges on in come a few ps early, so each span has T/4 or more to spare. The
+  # span across the hop holds the falling edge in flight and the rising edge that follows it.
+  awk -v f="$first_fall" -v t="$period_ps" -v d="$d_first" -v s="$settle" -v end="$end_ps" -v a="$first" -v b="$second" 'BEGIN {
+    split(a, first, ":"); split(b, second, ":")
+    across = f + 2 * t - s - t / 10; after = f + 2.75 * t + d
+    printf "%d %d 0 %.3f\n%d %d %.3f %.3f\n%d %d %.3f %.3f\n", first[1], first[2], across, second[1], second[2], across, after, second[1], second[2], after, end
+  }' > "$folder/spans.txt"
+  "$meas" linesweep --table "$folder/line.wave" --vdd "$vdd" --codes "$folder/spans.txt" --settle-ps "$settle" \
+    --period-ps "$period_ps" > "$folder/spans_d.txt" || { echo "characterise: linesweep failed in $folder" >&2; return 1; }
   awk '
-    FNR == 1 { file++ }
-    $1 ~ /^far_(rise|fall)_ps$/ { d[file, $1 == "far_rise_ps" ? 1 : 2] = $3; seen++ }
+    !/^#/ { row++; d[row, 1] = $3; d[row, 2] = $4 }
     END {
-      if (seen != 6) { print "missing delays" > "/dev/stderr"; exit 1 }
+      if (row != 3) { print "expected 3 spans, got " row > "/dev/stderr"; exit 1 }
       best = 0
       for (p = 1; p <= 2; p++) {
         low = d[1, p] < d[3, p] ? d[1, p] : d[3, p]; high = d[1, p] < d[3, p] ? d[3, p] : d[1, p]
@@ -476,6 +519,5 @@ hop_first() {
         if (shift * shift > best * best) best = shift
       }
       printf "hop_shift_ps = %.3f\n", best
-    }' "$folder/d_before.txt" "$folder/d_across.txt" "$folder/d_after.txt" > "$folder/hop.txt" \
-    || { echo "characterise: no hop shift in $folder" >&2; return 1; }
+    }' "$folder/spans_d.txt" > "$folder/hop.txt" || { echo "characterise: no hop shift in $folder" >&2; return 1; }
 }
