@@ -1,106 +1,243 @@
 # Model characterisation
 
 The model bench (`benches/model.sh`, bench `model` of sign-off) measures one stage on transistors at the corner's
-process and supply, at −40, 25 and 125 °C, writes the folder that the chain model reads, and then runs
+process, supply and temperature (gs_temp, from the `.temp` line of the header), measures a few anchor codes of the
+line at the other two of −40, 25 and 125 °C, writes the folder that the chain model reads, and then runs
 `build/bin/crasurf-model bench --tables DIR` on it and prints the model's lines as they come. Every block comes from
-the netlist that the run is given. The corner's own temperature (gs_temp) comes from the `.temp` line of the
-header, and each temperature runs from a copy of the header with that line replaced. The bench fails when the header
-has no `.temp` line, when the corner's temperature is not one of the three, and when any run, measurement or file
-is missing. By hand you run it as `CORNER=tt bash benches/model.sh`, and its folder is `build/run/model/CORNER`.
+the netlist that the run is given, and each temperature runs from a copy of the header with its `.temp` line
+replaced. The bench fails when the header has no `.temp` line, when the corner's temperature is not one of the
+three, and when any run, measurement or file is missing. By hand you run it as `CORNER=tt bash benches/model.sh`,
+and its folder is `build/run/model/CORNER`.
 
 ## What it runs
 
 | part | deck | what it gives |
 |---|---|---|
-| short codes at each temperature: band 0 fine 0, 1, 2, 4, 8, 16, 31, band 1 fine 0 and 31 | window_line.sp, 250 ps clock, each code held 2 cycles | d_rise, d_fall, τ_c, and at gs_temp the source delays that time the g(s) sweep |
-| long codes at each temperature: band 2 to 7 fine 0, band 4 and 7 fine 31 | window_line.sp, 500 ps clock, each code held 3 cycles | d_rise, d_fall, τ_c |
+| short codes at gs_temp: band 0 fine 0, 1, 2, 4, 8, 16, 31, band 1 fine 0 and 31 | window_line.sp, 250 ps clock, each code held 2 cycles, 2 ps largest step | d_rise, d_fall, τ_c, and the source delays that time the g(s) sweep and the hops |
+| long codes at gs_temp: band 2 to 7 fine 0, band 4 and 7 fine 31 | window_line.sp, 500 ps clock, each code held 3 cycles, 4 ps largest step | d_rise, d_fall, τ_c |
+| anchor codes at the other two temperatures: band 0 fine 0 and 31, band 1 fine 31 | window_line.sp, as the short codes | the ratio of D and τ_c to gs_temp |
+| rest level of an off load cell's cap node | model_leak.sp, one load cell under a 4 GHz node for 1 µs, 10 ps step | the level that the hop runs start from |
 | code pick at 4 GHz | none (`crasurf-meas pick`, offset 0) | gs_band, gs_fine |
-| g(s) at the picked code and gs_temp | window_gs.sp, 2 ps largest step | g(s) per sout edge, the detector flip (offset_ps), the far-end delay of hop 1 |
-| forced band hop at the seam nearer the null | window_line.sp, 8 hops | hop_excursion_ps |
+| g(s) at the picked code and gs_temp | window_gs.sp, 39 cycles, 4 ps largest step | g(s) per sout edge, the detector flip (offset_ps), the far-end delay of hop 1 |
+| one band hop up and one down at the seam nearer the null | window_line.sp, 4 ps largest step | hop_up_excursion_ps, hop_down_excursion_ps |
 
-The six line runs (two a temperature) go three at a time, then the g(s) sweep and the hop run side by side. The line
-runs use the window bench's clocks and holds, because at ss the upper bands can't carry 4 GHz and the gate lines are
-still settling 200 ps after a code change (the note on the window bench). The short codes reach 55 units, whose D at
-ss (174 ps at 125 °C) still lets an edge of each direction leave after the settling time and reach win within the
-500 ps hold.
+The four line runs and the rest level go three at a time, then the g(s) sweep and the two hop runs side by side.
+The line runs use the window bench's clocks and holds, because at ss the upper bands can't carry 4 GHz and the gate
+lines are still settling 200 ps after a code change (the note on the window bench). A run that stops on a time step
+too small is run again with half the step, which the long codes need at ff and −40 °C (4 ps fails there and 2 ps
+runs).
 
 The code pick needs every band's fine 31, so the bench fills in the missing ones by interpolating D(b, 31) − D(b, 0)
-between the bands where it was measured (0, 1, 4 and 7), which is how the model scales a band's fine bits. The hop
-forced is band b fine 29 to band b + 1 fine 6 and back, with b the picked band when the null sits at fine 16 or above
-and the band below otherwise. Eight hops spaced by T + T/8 put each direction at four phases of the 4 GHz period, where the
-window bench's 32 hops spaced by T + T/32 put it at 16.
+between the bands where it was measured (0, 1, 4 and 7), which is how the model scales a band's fine bits.
 
 far_rise_ps and far_fall_ps come from the g(s) run (`crasurf-meas fardelay`, v(sout) to v(rxin), the far end of
 hop 1 at the next stage's input). Every sout edge from two cycles into the sweep to its last half cycle counts, and
-the mean of each polarity is kept. The delay grows where the input comes so early or late that sout swings slowly
-(at tt 26.4 to 32.8 ps rising and 28.9 to 41.0 ps falling, means 27.7 and 31.0 ps).
+the mean of each polarity is kept.
+
+### Hop runs
+
+Each hop run holds the first code from the operating point, changes the code once, when the third falling edge on
+the line's input is halfway along the line, and holds the second code to the end. Every load cell that is off at
+the first code starts with its cap node at the rest level, as after a long stay at that code. The hop up goes from
+band b fine 29 to band b + 1 fine 6 and the hop down back, with b the picked band when the null sits at fine 16 or
+above and the band below otherwise. `crasurf-meas linesweep` reads D of each direction over three spans: the edges
+that reach win before the hop, the falling edge in flight and the rising edge that follows it, and the edges that
+leave from 0.75 T after the hop. The shift of a direction is the distance of the span across the hop outside the
+two codes' D (negative when D is shorter), and the run keeps the polarity with the larger shift.
 
 ## Folder
 
 | file | contents |
 |---|---|
-| stage.txt | corner, cell_units, temps, offset_ps, hop_excursion_ps, gs_band, gs_fine, gs_temp, period_ps (250), far_rise_ps, far_fall_ps, as `key = value` |
-| line_TEMP.dat | `band fine d_rise_ps d_fall_ps tauc_ps`, one row per measured code, for −40, 25 and 125 |
+| stage.txt | corner, cell_units, temps, anchor_codes, offset_ps, hop_excursion_ps, hop_up_excursion_ps, hop_down_excursion_ps, gs_band, gs_fine, gs_temp, period_ps (250), far_rise_ps, far_fall_ps, as `key = value` |
+| line_TEMP.dat | `band fine d_rise_ps d_fall_ps tauc_ps`, 17 measured codes at gs_temp and the three anchor codes at the other two temperatures |
 | gs_TEMP.dat | g_cycles.dat of the g(s) sweep at gs_temp, `cycle s_rise g_rise s_fall g_fall` |
 
 d_rise is the delay from a rising sout to a rising win. In gs_TEMP.dat the rise columns belong to a rising sout edge,
 whose input edge falls and whose window is a falling win edge (the line's d_fall), and the fall columns to a falling
-sout edge under a rising win edge (d_rise), as `crasurf-meas help` gives for gcycles.
+sout edge under a rising win edge (d_rise), as `crasurf-meas help` gives for gcycles. hop_excursion_ps is the larger
+size of the two shifts. The model reads the folder as the note Chain model gives in its section on the
+characterisation folder.
+
+## Cuts and what they do
+
+The bench took 618 to 720 CPU seconds a corner when it measured every code at three temperatures with 2 ps steps,
+swept g(s) over 52 cycles with 2 ps steps and forced eight band hops. Each cut below was measured at tt against
+that bench's tables (its runs at commit c6a308a, schematic), and the model's figures on both were compared
+with `crasurf-model bench`. All figures in this section are from tt unless a corner is named.
+
+### Temperature
+
+D at another temperature is D at gs_temp times the ratio of the anchors measured there, per polarity. The ratio is
+interpolated in D at gs_temp between the anchors and held beyond them, and τ_c takes its own ratio in the same way.
+The anchors are the three short codes band 0 fine 0, band 0 fine 31 and band 1 fine 31, whose ratios at tt are 0.934,
+0.932 and 0.932 at −40 °C and 1.069, 1.072 and 1.076 at 125 °C (rising sout). The model's D and τ_c with the anchors
+alone were compared, code by code, with the model's D and τ_c on the whole tables of the earlier bench at every
+corner (a small program on the model's Characterisation, both folders from the same transistor runs):
+
+| corner | temperature | worst error of D, any code | worst error of D, bands 0 and 1 | worst error of τ_c |
+|---|---|---|---|---|
+| tt | −40 °C | +0.47 ps (band 6 fine 15) | 0.12 ps | −0.43 ps |
+| tt | 125 °C | +1.26 ps (band 7 fine 23) | 0.25 ps | +0.87 ps |
+| ss | −40 °C | −4.80 ps (band 7 fine 31) | 0.40 ps | −1.53 ps |
+| ss | 25 °C | −3.61 ps (band 7 fine 31) | 0.38 ps | −0.93 ps |
+| ff | 25 °C | −0.48 ps (band 7 fine 12) | 0.09 ps | +0.33 ps |
+| ff | 125 °C | −0.77 ps (band 7 fine 8) | 0.27 ps | +0.58 ps |
+
+The bands in use at 4 GHz are within 0.4 ps. The upper bands at ss are off by up to 1 % of D, because their
+temperature ratio differs from that of the short codes, which moves the range ends that the range row uses at −40
+and 25 °C only. On the tt folder with anchors alone the model printed ramp_phase_ps 5.514 against 5.586 with the whole
+tables, and every other figure the same.
+
+### Long codes
+
+Bands 2 to 7 at a 4 ps largest step read D 0.07 to 0.24 ps longer than at 2 ps (most at band 2 fine 0) and τ_c within
+0.08 ps, for half the run. With these codes the model's figures did not move. The short codes stay at 2 ps.
+
+### g(s) sweep
+
+The sweep was run at band 1 fine 21 with the earlier bench's source delays, and the null and g' were found with
+gscale.awk (below) against the 2 ps, 52-cycle sweep, with τ_c + offset = 18.0 ps as the target. The model figures
+are on the earlier bench's tables with only the g(s) table and offset_ps replaced. The middle step is the s step
+between −0.7 and −0.05 of T/2 (the steps outside stay T/60).
+
+| sweep | cycles | CPU | offset_ps (gap) | null moved (rise, fall) | g' moved (rise, fall) | ramp_phase_ps | trim_bandwidth_mhz | hop4_wander_ps |
+|---|---|---|---|---|---|---|---|---|
+| 2 ps, middle T/120 (before) | 52 | | +0.096 (0.61) | | | 5.586 | 0.940 | 17.5 |
+| 4 ps, middle T/120 | 52 | 121 s | +0.172 (0.64) | 0.24, 0.29 ps | +2.6 %, +0.8 % | 5.730 | 0.926 | 16.7 |
+| 2 ps, middle T/80 | 39 | 150 s | −0.060 (0.92) | 0.00, 0.01 ps | 0.0 %, −0.1 % | 5.623 | 1.585 | 16.3 |
+| 4 ps, middle T/80 (kept) | 39 | 70 s | +0.008 (0.96) | 0.24, 0.27 ps | +1.8 %, +0.6 % | 5.578 | 1.071 | 13.9 |
+| 4 ps, middle T/60 | 33 | 84 s | +0.481 (1.25) | 0.25, 0.26 ps | +0.8 %, +0.8 % | 6.085 | 0.896 | 16.8 |
+| 4 ps, middle T/40 | 26 | 68 s | −0.455 (1.89) | 0.21, 0.21 ps | +0.7 %, +0.1 % | 5.015 | 1.000 | 16.3 |
+
+The CPU times were taken with other benches sharing the machine and vary by up to a factor of 1.7 with its load.
+The 4 ps sweep with a T/80 middle is the cheapest that keeps the offset within 0.2 ps and g' within 3 %. The coarser
+middles widen the flip gap, and the offset, which is its centre, then moves by 0.4 to 0.55 ps.
+
+Note that trim_bandwidth_mhz moved from 0.9 to 1.6 MHz and hop4_wander_ps from 13.9 to 17.5 ps between sweeps that
+agree within 0.3 ps of g and 3 % of g'. Both figures hang on where the null falls between two codes (the section on
+the rows below).
+
+### Band hop
+
+The earlier bench forced eight hops spaced by T + T/8 and read 3.91 ps at tt, where the window bench's 32 hops spaced
+by T + T/32 read 1.78 ps on the same seam (band 1 to 2). The edges of both runs were read one by one from their
+waveforms. In both, the large excursions lengthen D, and they fall on edges that meet a hop whose cells were last
+switched the other way one hop earlier at another phase of the period. A load cell that is switched off keeps its cap
+node at the line voltage of that moment, and when it is switched on again the charge it brings moves the edge then
+in flight. The excursion grows with the phase slip between hops: 3.9 ps at T/8 a hop, 1.8 ps at T/32, and at no slip
+(six hops spaced by exactly T, at the phase of the worst edge of the 8-hop run) 0.9 ps on the first hop after the
+holds and nothing on the five after it. Neither run is the chain's case, because the logic hops at most once at a
+seam and then stays (the note Stage controller, section Band hops and range ends), so a hop comes after a long stay.
+
+After a long stay, a switched-off cap node rests where the switches' leakage and the cell's 100 MΩ leak balance. One
+load cell under a 4 GHz node rests at 0.029 V at tt, 0.414 V at ss and 0.002 V at ff (model_leak.sp, settled within
+5 mV by 0.5 µs). A first hop from the operating point, at eight phases of the period 31.25 ps apart, shortened D of
+the falling edge by 4.7 to 6.0 ps (up) and 2.3 to 4.9 ps (down) while it was 0.2 to 0.76 of the way along, and the
+rising edge by up to 4.3 ps. The worst fell on the falling edge halfway along, for both directions, which is where
+the bench places it. A 4 ps step read within 0.1 ps of 2 ps there. The bench's hop runs then read:
+
+| corner | rest level | hop up, rising / falling | hop down, rising / falling | shift up, down |
+|---|---|---|---|---|
+| tt (band 1 to 2) | 0.029 V | +0.23 / −5.25 ps | 0.00 / −4.54 ps | −5.25, −4.54 ps |
+| ss (band 0 to 1) | 0.414 V | +0.21 / −14.13 ps | −0.08 / −0.81 ps | −14.13, −0.81 ps |
+| ff (band 2 to 3) | 0.002 V | 0.00 / −3.22 ps | −0.04 / −2.37 ps | −3.22, −2.37 ps |
+
+So the first hop after a stay shortens D, by up to four fine steps at tt and ff and five at ss, where the
+architecture budgets one step. The model now takes a signed shift for each direction. In the ramp scenario a band
+hop still moved no sampled decision by more than 2.5 ps at ss, because the decision is taken four cycles after the
+clock edge, by when the step in the edge in flight has decayed through g'. The edge itself moves the hop's far end by
+about the shift times (1 − g') for one cycle, which no row of the model reads.
+
+### Model
+
+The model's own time is almost all the ramp scenario (28 to 42 s of 30 to 44 s). A profile (perf, tt) put 74 % in
+the chain's edge loop, 15 % in the Verilated controllers and 3 % in the temperature lookups. Storing each g(s)
+segment's value and slope side by side for one load per lookup gave the same figures and no gain (29.9 against
+27.5 s). The model was not made faster.
 
 ## Figures
 
-All figures are from the schematic (transistor runs), `CORNER=tt bash benches/model.sh`, then ss, then ff, run by
-hand one corner at a time with other benches sharing the machine (load 10 to 15 on eight cores).
+All figures are from the schematic (transistor runs) or from the model on that characterisation, as marked, from
+`CORNER=tt bash benches/model.sh`, then ss, then ff, run by hand one corner at a time with other benches sharing
+the machine.
 
-| figure | tt | ss | ff |
+| figure (source) | tt | ss | ff |
 |---|---|---|---|
-| gs_band, gs_fine (4 GHz null, offset 0) | 1, 21 | 0, 23 | 3, 5 |
-| offset_ps (flip gap) | +0.096 (0.61) | −0.077 | +0.132 (0.62) |
-| hop forced, hop_excursion_ps (8 hops) | band 1 to 2, 3.910 | band 0 to 1, 6.561 | band 2 to 3, 2.803 |
-| far_rise_ps, far_fall_ps | 27.709, 31.014 | 36.392, 38.767 | 21.662, 25.623 |
-| D of band 0 fine 0 at −40, 25, 125 °C (rising sout) | 44.08, 47.18, 50.43 ps | 55.65, 59.75, 63.56 ps | 35.76, 38.15, 40.94 ps |
-| D of band 7 fine 31 at −40, 25, 125 °C (rising sout) | 297.09, 318.70, 341.69 ps | 413.34, 442.81, 469.06 ps | 220.29, 236.23, 254.56 ps |
-| cpu_seconds after the line runs | 458 | 446 | 396 |
-| cpu_seconds after the g(s) and hop runs | 687 | 634 | 580 |
-| cpu_seconds of the model | 33 | 46 | 38 |
-| cpu_seconds | 720 | 680 | 618 |
-
-The model printed these figures on the three folders (model, `crasurf-model bench`):
-
-| figure | tt | ss | ff |
-|---|---|---|---|
-| ramp_phase_ps | 5.099 | 6.960 | 3.591 |
-| ramp_lock_losses | 0 | 0 | 0 |
-| trim_bandwidth_mhz | 0.909 | 1.799 | 1.862 |
-| calibration_failures | 0 | 0 | 0 |
-| range_flag_errors | 0 | 0 | 0 |
-| relock_cycles | 180 | 110 | 292 |
-| hop4_wander_ps | 16.4 | 33.6 | 15.9 |
+| gs_band, gs_fine, 4 GHz null at offset 0 (schematic) | 1, 21 | 0, 23 | 3, 5 |
+| offset_ps, flip gap (schematic) | +0.008 (0.96) | +0.054 | +0.646 |
+| hop seam, rest level (schematic) | band 1 to 2, 0.029 V | band 0 to 1, 0.414 V | band 2 to 3, 0.002 V |
+| hop_up_excursion_ps, hop_down_excursion_ps (schematic) | −5.250, −4.542 | −14.130, −0.809 | −3.221, −2.366 |
+| far_rise_ps, far_fall_ps (schematic) | 28.529, 32.021 | 37.018, 39.547 | 22.451, 26.673 |
+| D of band 0 fine 0 at −40, 25, 125 °C, rising sout (schematic) | 44.08, 47.18, 50.43 ps | 55.65, 59.75, 63.56 ps | 35.76, 38.15, 40.94 ps |
+| D of band 1 fine 31 at −40, 25, 125 °C, rising sout (schematic) | 112.78, 121.00, 130.05 ps | 151.63, 162.79, 173.65 ps | 86.13, 92.20, 99.34 ps |
+| D of band 7 fine 31 at gs_temp, rising sout (schematic) | 318.78 ps | 469.12 ps | 220.29 ps |
+| ramp_phase_ps, limit 6 (model) | 5.473 | **7.499** | 4.351 |
+| ramp_lock_losses, limit 0 (model) | 0 | 0 | 0 |
+| trim_bandwidth_mhz, limit 1 (model) | **1.415** | 0.900 | **1.280** |
+| calibration_failures, limit 0 (model) | 0 | 0 | 0 |
+| range_flag_errors, limit 0 (model) | 0 | 0 | 0 |
+| relock_cycles, stretch 200 (model) | 180 | 110 | **296** |
+| hop4_wander_ps, printed (model) | 13.6 | 33.2 | 12.9 |
 
 ### CPU time
 
-The bench takes 620 to 720 CPU seconds a corner, against an aim of 200. The line runs take 400 to 460 s of it, and
-the g(s) sweep (2 ps steps, 52 cycles, with a second delay line on sout) and the hop run 160 to 250 s together, of
-which the hop run takes 40 to 90 s. The g(s) sweep alone uses most of the aim. Each cheaper setting below was measured against the bench's own and left
-out, because it moved D by 0.2 ps or more, failed, or saved too little.
-
-| setting tried | corner, temperature | effect | CPU |
+| part | tt | ss | ff |
 |---|---|---|---|
-| long codes at a 4 ps largest step, not 2 ps | tt, 25 °C | D of every long code 0.07 to 0.24 ps longer, most at band 2 fine 0 | 38 s against 76 s |
-| long codes held 2 cycles, not 3 | tt, 25 °C | D within 0.054 ps | a third fewer cycles |
-| long codes held 2 cycles, not 3 | ss, 125 °C | the run fails, because winc of band 7 fine 31 crosses 4 ps after the hold ends | |
-| the seven long codes as seven lines held at fixed codes in one deck, one pulse each | tt, 25 °C | D not read | 66 s against 76 s |
+| `# cpu_seconds after the line runs` | 93 | 120 | 156 |
+| `# cpu_seconds after the g(s) and hop runs` | 179 | 198 | 234 |
+| `# cpu_seconds of the model` | 33 | 32 | 30 |
+| `# cpu_seconds` | 212 | 230 | 263 |
 
-A shorter hold can't be had at ss. In the 3-cycle run at 125 °C, the rising edge that leaves 214 ps after the change
-to band 7 fine 31 reads 470.60 ps, and the one a period later 468.33 ps (410.47 and 409.00 ps at band 7 fine 0).
-The same codes also read up to 0.7 ps apart between this bench and the window bench at ss (band 1 fine 0 by
-0.63 ps, at a 250 ps clock here and 500 ps there, and band 7 fine 31 by 0.71 ps), so D of one code carries about
-that much uncertainty at ss whatever the step.
+The ngspice runs took, in seconds of analysis: the short codes 34 to 37, the long codes 39 to 45 (83 at ff, where
+4 ps failed after 6 s and the run went again at 2 ps), each anchor run 11 to 21, the rest level 4 to 5, each hop
+run 10 to 13, and the g(s) sweep about 55 to 60. The bench stays above the 150 s aimed at by 60 to 110 s. The cuts
+left would be the long codes at 4 ps at ff (a 3 ps first step, not tried), band 4 fine 31 (5 s, at the cost of
+the band scale's error at tt rising from 0.6 to 2.0 ps) and the model's ramp, which could not be made faster here.
+
+## Rows missed
+
+### ramp_phase_ps at ss
+
+At ss the four stages sit at band 0 fine 23 and 24 from about 50 to 125 °C, and the trim dithers between the two.
+Stage 4 reads e = +5.25 ps at fine 23 and +0.01 ps at fine 24, every decision alike, and +7.50 ps on the one
+decision that falls after the three stages before it step up and before it steps itself, 4 ns later (model, the
+ramp scenario on the ss folder with the decisions printed around 22.61 ms). The step of 5.2 ps in e is the step of D + τ_c at the
+f3 carry (fine 23 to 24), where τ_c steps by 2.8 ps with D (window bench at ss, transistors: D +2.48 ps rising,
++2.64 ps falling, τ_c +2.79 ps), against about 2.2 ps at the other codes. This is the circuit's f3 share on win,
+which the note Detector error step at the f3 bit describes and leaves open. A bang-bang trim dithers across
+whatever step lies at the null, so neither the logic nor the model can take it out without moving the circuit.
+The band hops in the ramp are not the cause, because the largest |e| within 2 µs after each hop was 2.55 ps.
+
+Attempt: the trim's K raised from 128 to 256 (TRIM reset value 8). ramp_phase_ps at ss fell to 6.610 on the same
+folder (model) and still misses. Not kept (next section).
+
+### trim_bandwidth_mhz at tt and ff
+
+With one fine step of D amplitude, a null that falls between two codes makes the code a one-step square wave, whose
+fundamental is 2/π = 0.637 of the step at low frequency. The trim moves one step per K = 128 decisions, one every
+256 ns, so it follows that square wave up to about 1.3 MHz and the response falls 3 dB there: 1.415 MHz at tt and
+1.280 MHz at ff (model). At ss the code's response at low frequency is 1.05 steps, and the figure reads 0.900 MHz, with lock lost at 0.2 to 0.6 MHz, which the figure leaves out. So the row is set by K, the
+logic's trim gain, and by where the null falls between codes.
+
+Attempt: TRIM reset to 8 (K = 256) in rtl/surf_ctrl.sv. The model then read 0.592 MHz at tt, 0.439 MHz at ss and
+0.503 MHz at ff, with ramp_phase_ps 5.447, 6.610 and 4.788 and every other row as before (model, same folders).
+`make test` passed, but `bash benches/logic.sh` reported 8 missed checks: TRIM reading 7 at reset, two loss-of-lock
+timings that the bench writes for K = 128, and the band seam cases at tt and ff, whose null drifts half a step every
+600 logic cycles and which now lost lock (three steps one way without a reversal). The change was taken back, and
+the row stands missed at tt and ff.
+
+### relock_cycles at ff (stretch)
+
+At ff the 4 GHz null lies at band 3 fine 5 (77 units), and a relock searches up from all loads off, about 10 cycles
+for every 4 units, so the phase jump and the loss at 4.8 to 3.2 GHz take up to 296 logic cycles. This is the logic's
+search, which the note Stage controller gives as open above 70 units. It was not attempted here.
 
 ## Model approximations checked at tt
 
 The model builds the codes that were not measured and g(s) away from the sweep's code and temperature. Both were
-checked once by hand at tt against transistor runs.
+checked once by hand at tt against transistor runs, on the folders of the earlier bench, which measured the 17 codes
+at every temperature.
 
 ### D by superposition
 
@@ -129,7 +266,8 @@ band's fine 31 would give the same 0.606 ps at tt (the window bench's band ends 
 The same comparison at ss (the ss run above with the window bench's band ends of that sign-off run) gave 5.05 ps (band 3
 fine 31) with the minimum codes, 2.08 ps (band 6 fine 31) with bands 1 and 4 added, and 1.67 ps (band 0 fine 17, inside the 4 GHz
 band) with every band's fine 31, so at ss the fine bits of band 0 themselves add up to 1.7 ps less than they do
-together. The codes measured in both differ by up to 0.71 ps there (the section on CPU time). The check_d.awk
+together. The codes measured in both differ by up to 0.71 ps there (band 1 fine 0 by 0.63 ps, at a 250 ps clock in
+this bench and 500 ps in the window bench, and band 7 fine 31 by 0.71 ps). The check_d.awk
 program:
 
 ```
@@ -269,47 +407,41 @@ END {
 line, a wiring slip that leaves every band end and every coarse cell as it was. Fine bit 3 then switches the 16-unit
 loads and bit 4 the 8-unit ones, and the bench measures exactly that: at tt and 25 °C, band 0 fine 8 reads 67.45 ps
 and fine 16 57.51 ps, the two swapped against the unpatched line. The model builds every code from these weights,
-so D of the model's line rises by 9 units from fine 7 to 8 and from 23 to 24 and falls by 15 units from 15 to 16.
+so D of the model's line rises by 9 units from fine 7 to 8 and from 23 to 24 and falls by 15 units from fine 15 to 16.
 
 The bench was run at tt on a copy of the project with the patch applied (`patch -p1`, then `CORNER=tt bash
-benches/model.sh`), and compared with the run without it above. Both figures are from the model on the schematic
+benches/model.sh`), and compared with the run without it above. Both are from the model on the schematic
 characterisation.
 
 | figure | without the patch | with the patch |
 |---|---|---|
-| ramp_phase_ps | 5.099 | 21.963 |
+| ramp_phase_ps (limit 6) | 5.473 | 22.062 |
 | ramp_lock_losses | 0 | 0 |
-| trim_bandwidth_mhz | 0.909 | 1000000 (the response never fell 3 dB from 0.02 to 5 MHz) |
+| trim_bandwidth_mhz (limit 1) | 1.415 | 1000000 (the response never fell 3 dB from 0.02 to 5 MHz) |
 | calibration_failures | 0 | 0 |
 | range_flag_errors | 0 | 0 |
-| relock_cycles | 180 | 1000000 (stage 2 never relocked after D rose six steps) |
-| hop4_wander_ps | 16.4 | 151.6 |
-| cpu_seconds | 720 | 516 |
+| relock_cycles (stretch 200) | 180 | 1000000 (a stage never relocked) |
+| hop4_wander_ps | 13.6 | 151.5 |
+| cpu_seconds | 212 | 294 |
 
-The 4 GHz null (107.5 ps) falls between band 1 fine 23 and 24, which the model builds at 98.8 and 111.8 ps, so the
-trim dithers across a 13 ps gap and a stage's detector error reaches 22 ps, past the 6 ps of the specification's
-ramp row. The cold starts still end within 0.15 D of the null, so calibration_failures does not move. The code pick
-reads the band ends only, which the patch leaves alone, so both runs swept g(s) at band 1 fine 21, whose D the patch
-does change.
+The 4 GHz null (107.6 ps) falls between band 1 fine 23 and 24, which the model builds at 99.0 and 111.7 ps, so the
+trim dithers across a 12.7 ps gap, and ramp_phase_ps misses its limit by 16.1 ps. That row passes at tt without the
+patch, so it is the one that catches the fault. trim_bandwidth_mhz misses at tt with or without the patch. The code
+pick reads the band ends only, which the patch leaves alone, so both runs swept g(s) at band 1 fine 21.
 
 ## Open
 
-- The bench takes 620 to 720 CPU seconds a corner, three to 3.6 times the 200 s aimed at. The line runs and the 2 ps g(s)
-  sweep need their settings as they stand (the section on CPU time).
-- hop_excursion_ps comes from one band hop at four phases of the period for each direction. It read higher than the
-  window bench's 32 hops of the same hop in the sign-off run at every corner: 3.910 against 1.781 ps at tt (band 1
-  to 2), 6.561 against 4.655 ps at ss (band 0 to 1) and 2.803 against 1.780 ps at ff (band 2 to 3). At tt the worst
-  edge was a falling edge that the hop down met 87 ps into its 119 ps flight, and it read 3.8 ps above the span of
-  the two codes. So the excursion depends on the hop spacing as well as the phase, and neither run is sure to find
-  the worst edge. One likely cause is in the note on the window bench: the cap nodes of switched-off cells keep the
-  line voltage that they were left at, so each hop sees the history of the hops before it.
+- The bench takes 212 to 263 CPU seconds a corner against the 150 s aimed at (the section on CPU time).
+- ramp_phase_ps misses at ss (7.499 ps) through the circuit's τ_c step at the f3 carry, and trim_bandwidth_mhz at tt
+  and ff (1.415 and 1.280 MHz) through the trim gain K = 128. relock_cycles misses its stretch limit at ff (296).
+- The first band hop after a stay shortens D of the edge in flight by 3 to 14 ps (schematic), against the one fine
+  step that the architecture budgets. The model's sampled decisions do not see it, but the hop's far end moves for
+  a cycle. The bench measures it at one phase of the period, the worst of eight at tt.
+- The hop runs start the off cells' cap nodes at the rest level of one 4-unit cell under a 4 GHz node, which stands
+  for every off cell. The level hangs on the 100 MΩ leak, which the cell carries for the operating point.
 - D by superposition still errs by up to 2.1 ps at ss (band 6 fine 31) and 1.7 ps inside band 0, the band in use at
-  4 GHz there, because band 0's fine bits add up to less alone than together.
+  4 GHz there, because band 0's fine bits add up to less alone than together. D from the anchors errs by up to 4.8 ps
+  at band 7 at ss.
 - g(s) scaled by D is off by up to 8.6 ps where the input is far early and sout follows it on the weak path.
-- The offset read in the sweep moves by up to half its flip gap (0.61 ps at tt) with the code: at tt band 1 fine 22
-  read −0.407 ps and fine 21 +0.096 ps.
-- On these folders the model printed ramp_phase_ps 6.960 at ss, past the 6 ps of the specification's ramp row,
-  trim_bandwidth_mhz 1.799 at ss and 1.862 at ff, past the 1 MHz that the specification allows the drift trim, and
-  relock_cycles 292 at ff, past the 200 of the relock row. They are the model's figures on this characterisation
-  and are not compared with transistors here.
+- trim_bandwidth_mhz and hop4_wander_ps move by up to 70 % and 25 % between g(s) sweeps that agree within 0.3 ps.
 - The bench has run by hand at tt, ss and ff, and not yet under sign-off.

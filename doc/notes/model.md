@@ -32,8 +32,9 @@ The divider gives one clk_logic edge on every eighth rising sout edge, and the c
 last sampled decision. The detector samples the rising sout edge halfway through each logic cycle. New codes reach
 the line code_delay_ps after the clock edge (70 ps unless stage.txt says otherwise, about the divider's delay at
 tt) and apply to every edge entering the line after that. When the band changes, an edge still in the line gets D
-blended from the old and new codes by the share of the line it has left, plus hop_excursion_ps in the direction of
-the hop. Temperature, D, τ_c and the g scale are updated once a logic cycle.
+blended from the old and new codes by the share of the line it has left, plus the hop shift of that direction
+(hop_up_excursion_ps or hop_down_excursion_ps, signed, else +hop_excursion_ps up and −hop_excursion_ps down).
+Temperature, D, τ_c and the g scale are updated once a logic cycle.
 
 ## Characterisation folder
 
@@ -45,7 +46,9 @@ the hop. Temperature, D, τ_c and the g scale are updated once a logic cycle.
 | cell_units | coarse cell size in fine units (24) |
 | temps | characterised temperatures, rising |
 | offset_ps | detector flip, e at which late changes |
-| hop_excursion_ps | worst band-hop excursion |
+| hop_excursion_ps | worst band-hop excursion, its size |
+| hop_up_excursion_ps, hop_down_excursion_ps | optional, signed shift of D of an edge in flight at a hop up or down (negative shortens) |
+| anchor_codes | optional, codes measured alone at the temperatures other than gs_temp, as B:F |
 | gs_band, gs_fine, gs_temp, period_ps | code, temperature and period of the g(s) table |
 | far_rise_ps, far_fall_ps | sout edge to the far end of its hop, per sout polarity |
 | code_delay_ps | optional, clock edge to new code at the line |
@@ -56,6 +59,12 @@ superposition: D(b, f) = D(b, 0) + k_b times the sum of the band 0 fine-bit weig
 fine 31 where it is measured and interpolated between bands elsewhere. A measured code keeps its measurement, and
 the table is never sorted, so a line whose fine bits are out of order shows in the model. τ_c is built the same
 way. D and τ_c are linear in temperature between the characterised temperatures and held beyond them.
+
+When stage.txt gives anchor_codes, only the table at gs_temp must hold the codes above, and every other
+temperature's table holds the anchor codes and nothing else. There D of every code is D at gs_temp times the ratio
+of the anchors, per polarity, interpolated in D at gs_temp between the anchors and held beyond them. τ_c takes its
+own ratio, interpolated in the mean of the two polarities' D. A missing anchor or a row that is not an anchor stops
+the model.
 
 `gs_TEMP.dat` at gs_temp holds `cycle s_rise g_rise s_fall g_fall` rows, the window bench's g_cycles.dat format,
 where rise names the sout edge: a rising sout answers a falling input, and its window came from a falling sout
@@ -89,5 +98,5 @@ prints `cycle hop polarity phi_ps` for every far-end crossing of hops 0 to 4. Cy
 
 The far-end delays are fixed at their gs_temp values, and g at other temperatures and codes comes from scaling one
 table with D. The detector is a comparison of e with one offset, without metastability or mismatch. The runt rule
-replaces the inverter's swing with one threshold, and the band-hop excursion is the worst measured one applied to
-every hop. A D disturbance added through the chain interface moves D alone and leaves the g scale as it was.
+replaces the inverter's swing with one threshold, and the band-hop shift is one measured value a direction applied to
+every edge in flight at every hop. A D disturbance added through the chain interface moves D alone and leaves the g scale as it was.
