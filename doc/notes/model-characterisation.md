@@ -42,7 +42,7 @@ the first code starts with its cap node at the rest level, as after a long stay 
 band b fine 29 to band b + 1 fine 6 and the hop down back, with b the picked band when the null sits at fine 16 or
 above and the band below otherwise. `crasurf-meas linesweep` reads D of each direction over three spans: the edges
 that reach win before the hop, the falling edge in flight and the rising edge that follows it, and the edges that
-leave from 0.75 T after the hop. The shift of a direction is the distance of the span across the hop outside the
+leave more than a period after the hop. The shift of a direction is the distance of the span across the hop outside the
 two codes' D (negative when D is shorter), and the run keeps the polarity with the larger shift.
 
 ## Folder
@@ -184,10 +184,13 @@ the machine.
 
 | part | tt | ss | ff |
 |---|---|---|---|
-| `# cpu_seconds after the line runs` | 93 | 120 | 156 |
-| `# cpu_seconds after the g(s) and hop runs` | 179 | 198 | 234 |
-| `# cpu_seconds of the model` | 33 | 32 | 30 |
-| `# cpu_seconds` | 212 | 230 | 263 |
+| `# cpu_seconds after the line runs` | 93 | 120 | 128 (156) |
+| `# cpu_seconds after the g(s) and hop runs` | 179 | 198 | 189 (234) |
+| `# cpu_seconds of the model` | 33 | 32 | 30 (30) |
+| `# cpu_seconds` | 212 | 230 | 219 (263) |
+
+The ff bench was run twice with the same characterisation, and the figures in parentheses are the first run's,
+with the machine more heavily loaded.
 
 The ngspice runs took, in seconds of analysis: the short codes 34 to 37, the long codes 39 to 45 (83 at ff, where
 4 ps failed after 6 s and the run went again at 2 ps), each anchor run 11 to 21, the rest level 4 to 5, each hop
