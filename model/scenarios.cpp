@@ -31,6 +31,12 @@ steps --tables DIR --codes B:F[,B:F,B:F,B:F] --period-ps T --step-cycles 10,60
   then -frac T/2 at the given cycles, and prints `cycle hop polarity phi_ps`
   for every far-end crossing of hops 0 to 4. Cycle 0 follows N warm-up cycles
   (default 100).
+
+hopshift --spans FILE
+  Reads three rows of linesweep output (D of each direction before a band
+  hop, across it and after it) and prints, per direction, how far D across
+  the hop lies outside the span of D before and after (negative when it is
+  shorter), then hop_shift_ps, the one of larger size.
 )";
 
 constexpr double ps_per_us = 1e6;
@@ -585,7 +591,51 @@ int steps(const meas::Options& options, std::ostream& out)
     return 0;
 }
 
+int hop_shift_command(const meas::Options& options, std::ostream& out)
+{
+    const std::string path = meas::required(options, "spans");
+    std::istringstream text(meas::read_text(path, "the hop spans"));
+    std::vector<std::array<double, 2>> rows;
+    std::string line;
+    int number = 0;
+    while (std::getline(text, line)) {
+        ++number;
+        const auto begin = line.find_first_not_of(" \t\r");
+        if (begin == std::string::npos || line[begin] == '#')
+            continue;
+        std::istringstream row(line);
+        std::string band, fine, rise, fall;
+        if (!(row >> band >> fine >> rise >> fall))
+            throw Error(path + " line " + std::to_string(number) + ": expected band fine d_rise_ps d_fall_ps");
+        const std::string at = " at " + path + " line " + std::to_string(number);
+        rows.push_back({meas::parse_number(rise, "d_rise_ps" + at), meas::parse_number(fall, "d_fall_ps" + at)});
+    }
+    if (rows.size() != 3)
+        throw Error(path + ": " + std::to_string(rows.size()) + " spans, expected before, across and after the hop");
+    const HopShift shift = hop_shift(rows[0], rows[1], rows[2]);
+    const char* const names[2] = {"rise", "fall"};
+    for (int edge = 0; edge < 2; ++edge)
+        out << "# " << names[edge] << ": d_first_ps = " << fixed(rows[0][edge]) << " d_across_ps = " << fixed(rows[1][edge])
+            << " d_second_ps = " << fixed(rows[2][edge]) << " shift_ps = " << (shift.edge[edge] >= 0 ? "+" : "")
+            << fixed(shift.edge[edge]) << std::endl;
+    out << "hop_shift_ps = " << fixed(shift.worst) << std::endl;
+    return 0;
+}
+
 }  // namespace
+
+HopShift hop_shift(const std::array<double, 2>& before, const std::array<double, 2>& across,
+                   const std::array<double, 2>& after)
+{
+    HopShift shift;
+    for (int edge = 0; edge < 2; ++edge) {
+        const double low = std::min(before[edge], after[edge]);
+        const double high = std::max(before[edge], after[edge]);
+        shift.edge[edge] = across[edge] > high ? across[edge] - high : across[edge] < low ? across[edge] - low : 0;
+    }
+    shift.worst = larger_magnitude(shift.edge[0], shift.edge[1]);
+    return shift;
+}
 
 double larger_magnitude(double first, double second)
 {
@@ -651,6 +701,8 @@ int run(const std::vector<std::string>& arguments, std::ostream& out, std::ostre
             return steps(meas::parse_options(arguments, {"tables", "codes", "period-ps", "step-cycles", "step-frac",
                                                          "cycles", "temp", "warmup-cycles"}),
                          out);
+        if (arguments[0] == "hopshift")
+            return hop_shift_command(meas::parse_options(arguments, {"spans"}), out);
         throw Error("unknown command " + arguments[0] + "; try crasurf-model help");
     } catch (const Error& error) {
         err << "crasurf-model: " << error.what() << std::endl;

@@ -1,6 +1,7 @@
 // Scenarios of the model bench
 #pragma once
 
+#include <array>
 #include <cmath>
 #include <ostream>
 #include <string>
@@ -21,6 +22,16 @@ int code_units(const Code& code, int cell_units);
 
 // The value of larger magnitude, sign kept (the first on a tie)
 double larger_magnitude(double first, double second);
+
+// How far D of each direction across a band hop lies outside the span of D before and after it (negative when
+// shorter), and the one of larger size
+struct HopShift {
+    std::array<double, 2> edge{};
+    double worst = 0;
+};
+
+HopShift hop_shift(const std::array<double, 2>& before, const std::array<double, 2>& across,
+                   const std::array<double, 2>& after);
 
 // Peak-to-peak span of a series
 struct Span {

@@ -498,8 +498,8 @@ hop_first() {
   run_stage_deck "$folder" window_line.sp || return 1
 
   # Read D before, across and after the hop
-  # The lags were read at band 0, whose edges on in come a few ps early, so each span has T/4 or more to spare. The
-  # span across the hop holds the falling edge in flight and the rising edge that follows it.
+  # The lags were read at band 0, whose edges on in come a few ps early, so every span ends T/10 or more from an edge.
+  # The span across the hop holds the falling edge in flight and the rising edge that follows it.
   awk -v f="$first_fall" -v t="$period_ps" -v d="$d_first" -v s="$settle" -v end="$end_ps" -v a="$first" -v b="$second" 'BEGIN {
     split(a, first, ":"); split(b, second, ":")
     across = f + 2 * t - s - t / 10; after = f + 2.75 * t + d
@@ -507,17 +507,6 @@ hop_first() {
   }' > "$folder/spans.txt"
   "$meas" linesweep --table "$folder/line.wave" --vdd "$vdd" --codes "$folder/spans.txt" --settle-ps "$settle" \
     --period-ps "$period_ps" > "$folder/spans_d.txt" || { echo "characterise: linesweep failed in $folder" >&2; return 1; }
-  awk '
-    !/^#/ { row++; d[row, 1] = $3; d[row, 2] = $4 }
-    END {
-      if (row != 3) { print "expected 3 spans, got " row > "/dev/stderr"; exit 1 }
-      best = 0
-      for (p = 1; p <= 2; p++) {
-        low = d[1, p] < d[3, p] ? d[1, p] : d[3, p]; high = d[1, p] < d[3, p] ? d[3, p] : d[1, p]
-        shift = d[2, p] > high ? d[2, p] - high : (d[2, p] < low ? d[2, p] - low : 0)
-        printf "# %s: d_first_ps = %.3f d_across_ps = %.3f d_second_ps = %.3f shift_ps = %+.3f\n", p == 1 ? "rise" : "fall", d[1, p], d[2, p], d[3, p], shift
-        if (shift * shift > best * best) best = shift
-      }
-      printf "hop_shift_ps = %.3f\n", best
-    }' "$folder/spans_d.txt" > "$folder/hop.txt" || { echo "characterise: no hop shift in $folder" >&2; return 1; }
+  "${CRASURF_MODEL:-$root/build/bin/crasurf-model}" hopshift --spans "$folder/spans_d.txt" > "$folder/hop.txt" \
+    || { echo "characterise: no hop shift in $folder" >&2; return 1; }
 }

@@ -136,9 +136,9 @@ void test_band_hop()
     };
     const std::map<std::string, std::string> signed_shifts = {{"hop_up_excursion_ps", "-3"}, {"hop_down_excursion_ps", "2"}};
     // Band 1 fine 29 and band 2 fine 5 have the same D here, so only the hop excursion moves the output
-    const std::vector<Case> cases = {{{1, 29}, {2, 5}, 3, 1, 3, "a hop up adds the excursion"},
-                                     {{2, 5}, {1, 29}, 3, -3, -1, "a hop down takes it off"},
-                                     {{1, 29}, {2, 5}, 0, -0.1, 0.1, "no excursion, no move"},
+    const std::vector<Case> cases = {{{1, 29}, {2, 5}, 3, 1, 3, "a hop up adds the excursion", {}},
+                                     {{2, 5}, {1, 29}, 3, -3, -1, "a hop down takes it off", {}},
+                                     {{1, 29}, {2, 5}, 0, -0.1, 0.1, "no excursion, no move", {}},
                                      {{1, 29}, {2, 5}, 3, -3, -1, "a signed shift of -3 ps up shortens D", signed_shifts},
                                      {{2, 5}, {1, 29}, 3, 0.7, 2, "a signed shift of +2 ps down lengthens D", signed_shifts}};
     for (const Case& item : cases) {
@@ -345,6 +345,48 @@ void test_registers()
     check("manual mode reads state 5 and no lock", manual.state == 5 && !manual.locked);
 }
 
+void test_hop_shift()
+{
+    std::cout << "band-hop shift from three spans" << std::endl;
+    const HopShift shorter = hop_shift({100, 100}, {96, 101}, {102, 102});
+    check_near("rise 4 ps below the span", shorter.edge[0], -4, 1e-12);
+    check_near("fall inside the span", shorter.edge[1], 0, 1e-12);
+    check_near("worst is the shorter rise", shorter.worst, -4, 1e-12);
+    const HopShift longer = hop_shift({100, 100}, {101, 105}, {102, 102});
+    check_near("fall 3 ps above the span", longer.edge[1], 3, 1e-12);
+    check_near("worst is the longer fall", longer.worst, 3, 1e-12);
+    check_near("larger size kept, rise first", hop_shift({100, 100}, {96, 105}, {102, 102}).worst, -4, 1e-12);
+    check_near("larger size kept, fall first", hop_shift({100, 100}, {105, 96}, {102, 102}).worst, -4, 1e-12);
+    check_near("span taken from both holds in either order", hop_shift({102, 102}, {98.5, 103}, {100, 100}).worst, -1.5,
+               1e-12);
+
+    // The command reads linesweep rows and fails on a missing or garbled file
+    const std::string base = (std::filesystem::temp_directory_path() / ("model-test-spans-" + std::to_string(getpid()))).string();
+    auto write = [&](const std::string& name, const std::string& text) {
+        std::ofstream(base + name) << text;
+        return base + name;
+    };
+    const std::string header = "# band fine d_rise_ps d_fall_ps tauc_ps power_uw clock_ps\n";
+    const std::string good = write("good", header + "1 29 118.573 118.536 1 0 250\n2 6 120.064 113.286 1 0 250\n"
+                                                    "2 6 119.830 119.978 1 0 250\n");
+    const std::string two = write("two", header + "1 29 118.573 118.536 1 0 250\n2 6 120.064 113.286 1 0 250\n");
+    const std::string garbled = write("garbled", header + "1 29 118.573 118.536 1 0 250\n2 6 120.064 11x3.286 1 0 250\n"
+                                                          "2 6 119.830 119.978 1 0 250\n");
+    std::ostringstream out, err;
+    check("hopshift reads three spans", run({"hopshift", "--spans", good}, out, err) == 0, err.str());
+    check("hopshift prints the falling edge's -5.250 ps", out.str().find("hop_shift_ps = -5.250") != std::string::npos,
+          out.str());
+    for (const auto& bad : std::vector<std::pair<std::string, std::string>>{
+             {two, "2 spans"}, {garbled, "line 3"}, {base + "missing", "missing"}}) {
+        std::ostringstream bad_out, bad_err;
+        const int status = run({"hopshift", "--spans", bad.first}, bad_out, bad_err);
+        check("hopshift fails naming " + bad.second, status != 0 && bad_err.str().find(bad.second) != std::string::npos,
+              bad_err.str());
+    }
+    for (const std::string name : {"good", "two", "garbled"})
+        std::filesystem::remove(base + name);
+}
+
 void test_command()
 {
     std::cout << "crasurf-model command" << std::endl;
@@ -404,6 +446,7 @@ int main(int argc, char** argv)
         test_tables();
         test_cold_start();
         test_registers();
+        test_hop_shift();
         test_command();
     } catch (const Error& error) {
         check("tests ran without an error", false, error.what());

@@ -42,8 +42,8 @@ the first code starts with its cap node at the rest level, as after a long stay 
 band b fine 29 to band b + 1 fine 6 and the hop down back, with b the picked band when the null sits at fine 16 or
 above and the band below otherwise. `crasurf-meas linesweep` reads D of each direction over three spans: the edges
 that reach win before the hop, the falling edge in flight and the rising edge that follows it, and the edges that
-leave more than a period after the hop. The shift of a direction is the distance of the span across the hop outside the
-two codes' D (negative when D is shorter), and the run keeps the polarity with the larger shift.
+leave more than a period after the hop. `crasurf-model hopshift` then gives the shift of each direction, the distance of the span across the
+hop outside the two codes' D (negative when D is shorter), and keeps the polarity with the larger shift.
 
 ## Folder
 

@@ -89,6 +89,10 @@ is read. A missing, garbled or incomplete file stops the model with the file and
 The trim points that lose lock (three trim steps in one direction) are left out of the bandwidth and listed. A
 relock case with no loss of lock counts as 0, and one that never relocks within 100 µs counts as 1000000.
 
+`crasurf-model hopshift --spans FILE` reads three rows of `crasurf-meas linesweep` output, D of each direction
+before a band hop, across it and after it, and prints each direction's shift outside the span of the other two and
+hop_shift_ps, the shift of larger size. The model bench's hop runs use it.
+
 `crasurf-model steps --tables DIR --codes B:F[,B:F,B:F,B:F] --period-ps T --step-cycles 10,60 --step-frac 0.3
 --cycles 110` holds the codes with the logic off, steps the source by +0.3·T/2 and −0.3·T/2 at the given cycles, and
 prints `cycle hop polarity phi_ps` for every far-end crossing of hops 0 to 4. Cycle 0 follows 100 warm-up cycles
