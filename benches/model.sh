@@ -4,11 +4,13 @@ source "$(dirname "$0")/lib/env.sh"
 set -euo pipefail
 source "$root/benches/lib/characterise.sh"
 [ -x "$meas" ] || { echo "model: $meas is missing, build it with make first" >&2; exit 1; }
+export CRASURF_MODEL=${CRASURF_MODEL:-$root/build/bin/crasurf-model}
+model=$CRASURF_MODEL
+[ -x "$model" ] || { echo "model: $model is missing, build it with make first" >&2; exit 1; }
 workers=${WORKERS:-3}
 temps=(-40 25 125)
 period=250
 tables=$run_dir/tables
-model=${CRASURF_MODEL:-$root/build/bin/crasurf-model}
 
 # Print the CPU seconds of this bench and its finished runs so far
 cpu_so_far() {
