@@ -143,11 +143,13 @@ the bench places it. A 4 ps step read within 0.1 ps of 2 ps there. The bench's h
 | ss (band 0 to 1) | 0.414 V | +0.21 / −14.13 ps | −0.08 / −0.81 ps | −14.13, −0.81 ps |
 | ff (band 2 to 3) | 0.002 V | 0.00 / −3.22 ps | −0.04 / −2.37 ps | −3.22, −2.37 ps |
 
-So the first hop after a stay shortens D, by up to four fine steps at tt and ff and five at ss, where the
-architecture budgets one step. The model now takes a signed shift for each direction. In the ramp scenario a band
-hop still moved no sampled decision by more than 2.5 ps at ss, because the decision is taken four cycles after the
-clock edge, by when the step in the edge in flight has decayed through g'. The edge itself moves the hop's far end by
-about the shift times (1 − g') for one cycle, which no row of the model reads.
+So the first hop after a stay shortens D, by about four fine steps at tt, three and a half at ff and five at ss,
+where the architecture budgets one step. The model now takes a signed shift for each direction. In the ramp
+scenario a band hop still moved no sampled decision by more than 2.55 ps at ss (model, the largest |e| of any stage
+within 2 µs after each of the eight hops). The decision comes some seven edges after the hop, and in the model a
+step in one window edge moves e by g' times the step and then dies away by a factor of about 1 − g' an edge, so the
+sampled decisions barely see it. The hop's far end moves by about the shift times (1 − g') for that edge, which no
+row of the model reads.
 
 ### Model
 
