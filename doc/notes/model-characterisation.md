@@ -186,17 +186,17 @@ the machine.
 
 | part | tt | ss | ff |
 |---|---|---|---|
-| `# cpu_seconds after the line runs` | 93 | 120 | 128 (156) |
-| `# cpu_seconds after the g(s) and hop runs` | 179 | 198 | 189 (234) |
-| `# cpu_seconds of the model` | 33 | 32 | 30 (30) |
-| `# cpu_seconds` | 212 | 230 | 219 (263) |
+| `# cpu_seconds after the line runs` | 79 (93) | 120 | 128 (156) |
+| `# cpu_seconds after the g(s) and hop runs` | 143 (179) | 198 | 189 (234) |
+| `# cpu_seconds of the model` | 31 (33) | 32 | 30 (30) |
+| `# cpu_seconds` | 174 (212) | 230 | 219 (263) |
 
-The ff bench was run twice with the same characterisation, and the figures in parentheses are the first run's,
-with the machine more heavily loaded.
+The tt and ff benches were each run twice with the same characterisation and figures, and the figures in
+parentheses are the first runs', with the machine more heavily loaded.
 
 The ngspice runs took, in seconds of analysis: the short codes 34 to 37, the long codes 39 to 45 (83 at ff, where
 4 ps failed after 6 s and the run went again at 2 ps), each anchor run 11 to 21, the rest level 4 to 5, each hop
-run 10 to 13, and the g(s) sweep about 55 to 60. The bench stays above the 150 s aimed at by 60 to 110 s. The cuts
+run 10 to 13, and the g(s) sweep about 55 to 60. The bench stays above the 150 s aimed at by 24 to 113 s. The cuts
 left would be the long codes at 4 ps at ff (a 3 ps first step, not tried), band 4 fine 31 (5 s, at the cost of
 the band scale's error at tt rising from 0.6 to 2.0 ps) and the model's ramp, which could not be made faster here.
 
@@ -429,6 +429,9 @@ characterisation.
 | hop4_wander_ps | 13.6 | 151.5 |
 | cpu_seconds | 212 | 294 |
 
+Both runs of this table were taken with the machine heavily loaded (the tt run without the patch took 174 s on
+a lighter load).
+
 The 4 GHz null (107.6 ps) falls between band 1 fine 23 and 24, which the model builds at 99.0 and 111.7 ps, so the
 trim dithers across a 12.7 ps gap, and ramp_phase_ps misses its limit by 16.1 ps. That row passes at tt without the
 patch, so it is the one that catches the fault. trim_bandwidth_mhz misses at tt with or without the patch. The code
@@ -436,7 +439,7 @@ pick reads the band ends only, which the patch leaves alone, so both runs swept 
 
 ## Open
 
-- The bench takes 212 to 263 CPU seconds a corner against the 150 s aimed at (the section on CPU time).
+- The bench takes 174 to 263 CPU seconds a corner against the 150 s aimed at (the section on CPU time).
 - ramp_phase_ps misses at ss (7.499 ps) through the circuit's τ_c step at the f3 carry, and trim_bandwidth_mhz at tt
   and ff (1.415 and 1.280 MHz) through the trim gain K = 128. relock_cycles misses its stretch limit at ff (296).
 - The first band hop after a stay shortens D of the edge in flight by 3 to 14 ps (schematic), against the one fine
