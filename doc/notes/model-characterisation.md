@@ -135,7 +135,9 @@ load cell under a 4 GHz node rests at 0.029 V at tt, 0.414 V at ss and 0.002 V a
 5 mV by 0.5 µs). A first hop from the operating point, at eight phases of the period 31.25 ps apart, shortened D of
 the falling edge by 4.7 to 6.0 ps (up) and 2.3 to 4.9 ps (down) while it was 0.2 to 0.76 of the way along, and the
 rising edge by up to 4.3 ps. The worst fell on the falling edge halfway along, for both directions, which is where
-the bench places it. A 4 ps step read within 0.1 ps of 2 ps there. The bench's hop runs then read:
+the bench places it. A 4 ps step read within 0.1 ps of 2 ps there. At ss the hop up, from the rest level, read
+−12.66, −12.13, −14.13 and −12.51 ps with the falling edge 0.17, 0.33, 0.5 and 0.67 of the way along (the hop
+moved by −40, −20, 0 and +20 ps). The bench's hop runs then read:
 
 | corner | rest level | hop up, rising / falling | hop down, rising / falling | shift up, down |
 |---|---|---|---|---|
@@ -444,7 +446,7 @@ pick reads the band ends only, which the patch leaves alone, so both runs swept 
   and ff (1.415 and 1.280 MHz) through the trim gain K = 128. relock_cycles misses its stretch limit at ff (296).
 - The first band hop after a stay shortens D of the edge in flight by 3 to 14 ps (schematic), against the one fine
   step that the architecture budgets. The model's sampled decisions do not see it, but the hop's far end moves for
-  a cycle. The bench measures it at one phase of the period, the worst of eight at tt.
+  a cycle. The bench measures it at one phase of the period, the worst of eight at tt and of four at ss.
 - The hop runs start the off cells' cap nodes at the rest level of one 4-unit cell under a 4 GHz node, which stands
   for every off cell. The level hangs on the 100 MΩ leak, which the cell carries for the operating point.
 - D by superposition still errs by up to 2.1 ps at ss (band 6 fine 31) and 1.7 ps inside band 0, the band in use at
