@@ -42,8 +42,9 @@ the first code starts with its cap node at the rest level, as after a long stay 
 band b fine 29 to band b + 1 fine 6 and the hop down back, with b the picked band when the null sits at fine 16 or
 above and the band below otherwise. `crasurf-meas linesweep` reads D of each direction over three spans: the edges
 that reach win before the hop, the falling edge in flight and the rising edge that follows it, and the edges that
-leave more than a period after the hop. `crasurf-model hopshift` then gives the shift of each direction, the distance of the span across the
-hop outside the two codes' D (negative when D is shorter), and keeps the polarity with the larger shift.
+leave more than a period after the hop. `crasurf-model hopshift` then gives the shift of each direction, the
+distance of the span across the hop outside the two codes' D (negative when D is shorter), and keeps the polarity
+with the larger shift.
 
 ## Folder
 
@@ -169,7 +170,7 @@ the machine.
 | figure (source) | tt | ss | ff |
 |---|---|---|---|
 | gs_band, gs_fine, 4 GHz null at offset 0 (schematic) | 1, 21 | 0, 23 | 3, 5 |
-| offset_ps, flip gap (schematic) | +0.008 (0.96) | +0.054 | +0.646 |
+| offset_ps, flip gap (schematic) | +0.008 (0.96) | +0.054 (0.92) | +0.646 (0.92) |
 | hop seam, rest level (schematic) | band 1 to 2, 0.029 V | band 0 to 1, 0.414 V | band 2 to 3, 0.002 V |
 | hop_up_excursion_ps, hop_down_excursion_ps (schematic) | −5.250, −4.542 | −14.130, −0.809 | −3.221, −2.366 |
 | far_rise_ps, far_fall_ps (schematic) | 28.529, 32.021 | 37.018, 39.547 | 22.451, 26.673 |
@@ -199,8 +200,9 @@ parentheses are the first runs', with the machine more heavily loaded.
 The ngspice runs took, in seconds of analysis: the short codes 34 to 37, the long codes 39 to 45 (83 at ff, where
 4 ps failed after 6 s and the run went again at 2 ps), each anchor run 11 to 21, the rest level 4 to 5, each hop
 run 10 to 13, and the g(s) sweep about 55 to 60. The bench stays above the 150 s aimed at by 24 to 113 s. The cuts
-left would be the long codes at 4 ps at ff (a 3 ps first step, not tried), band 4 fine 31 (5 s, at the cost of
-the band scale's error at tt rising from 0.6 to 2.0 ps) and the model's ramp, which could not be made faster here.
+left would be band 4 fine 31 (5 s, at the cost of the band scale's error at tt rising from 0.6 to 2.0 ps) and the
+model's ramp, which could not be made faster here. The long codes at ff with a 3 ps step ran in 112 s, no cheaper
+than the 4 ps attempt and the 2 ps run after it.
 
 ## Rows missed
 
@@ -209,8 +211,8 @@ the band scale's error at tt rising from 0.6 to 2.0 ps) and the model's ramp, wh
 At ss the four stages sit at band 0 fine 23 and 24 from about 50 to 125 °C, and the trim dithers between the two.
 Stage 4 reads e = +5.25 ps at fine 23 and +0.01 ps at fine 24, every decision alike, and +7.50 ps on the one
 decision that falls after the three stages before it step up and before it steps itself, 4 ns later (model, the
-ramp scenario on the ss folder with the decisions printed around 22.61 ms). The step of 5.2 ps in e is the step of D + τ_c at the
-f3 carry (fine 23 to 24), where τ_c steps by 2.8 ps with D (window bench at ss, transistors: D +2.48 ps rising,
+ramp scenario on the ss folder with the decisions printed around 22.61 ms). The step of 5.2 ps in e is the step of
+D + τ_c at the f3 carry (fine 23 to 24), where τ_c steps by 2.8 ps with D (window bench at ss, transistors: D +2.48 ps rising,
 +2.64 ps falling, τ_c +2.79 ps), against about 2.2 ps at the other codes. This is the circuit's f3 share on win,
 which the note Detector error step at the f3 bit describes and leaves open. A bang-bang trim dithers across
 whatever step lies at the null, so neither the logic nor the model can take it out without moving the circuit.
@@ -224,8 +226,9 @@ folder (model) and still misses. Not kept (next section).
 With one fine step of D amplitude, a null that falls between two codes makes the code a one-step square wave, whose
 fundamental is 2/π = 0.637 of the step at low frequency. The trim moves one step per K = 128 decisions, one every
 256 ns, so it follows that square wave up to about 1.3 MHz and the response falls 3 dB there: 1.415 MHz at tt and
-1.280 MHz at ff (model). At ss the code's response at low frequency is 1.05 steps, and the figure reads 0.900 MHz, with lock lost at 0.2 to 0.6 MHz, which the figure leaves out. So the row is set by K, the
-logic's trim gain, and by where the null falls between codes.
+1.280 MHz at ff (model). At ss the code's response at low frequency is 1.05 steps, and the figure reads 0.900
+MHz, with lock lost at 0.2 to 0.6 MHz, which the figure leaves out. So the row is set by K, the logic's trim gain,
+and by where the null falls between codes.
 
 Attempt: TRIM reset to 8 (K = 256) in rtl/surf_ctrl.sv. The model then read 0.592 MHz at tt, 0.439 MHz at ss and
 0.503 MHz at ff, with ramp_phase_ps 5.447, 6.610 and 4.788 and every other row as before (model, same folders).
@@ -236,9 +239,10 @@ the row stands missed at tt and ff.
 
 ### relock_cycles at ff (stretch)
 
-At ff the 4 GHz null lies at band 3 fine 5 (77 units), and a relock searches up from all loads off, about 10 cycles
-for every 4 units, so the phase jump and the loss at 4.8 to 3.2 GHz take up to 296 logic cycles. This is the logic's
-search, which the note Stage controller gives as open above 70 units. It was not attempted here.
+A relock searches up from all loads off, about 10 cycles for every 4 units of the null. At ff the relock after the
+step from 4.8 to 3.2 GHz, whose null lies at band 4 fine 9 (105 units), takes 296 logic cycles, the return from
+2.5 to 4 GHz 226 and the loss after stage 2's D was raised six steps 200 (model). This is the logic's search, which
+the note Stage controller gives as open above about 70 units. No mend was tried here.
 
 ## Model approximations checked at tt
 
