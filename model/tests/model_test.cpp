@@ -21,12 +21,13 @@ std::string folder;
 std::string command;
 
 // Straight g(s) of slope g' through g = 25 ps at s = -30 ps, D of about 100 ps at band 1 fine 0
-Characterisation straight(double slope, double excursion = 0)
+Characterisation straight(double slope, double excursion = 0, const std::map<std::string, std::string>& extra = {})
 {
-    const std::map<std::string, std::string> stage = {
+    std::map<std::string, std::string> stage = {
         {"corner", "tt"},    {"cell_units", "24"}, {"temps", "25"},       {"offset_ps", "0"},
         {"hop_excursion_ps", std::to_string(excursion)}, {"gs_band", "1"}, {"gs_fine", "0"}, {"gs_temp", "25"},
         {"period_ps", "250"}, {"far_rise_ps", "20"}, {"far_fall_ps", "20"}};
+    stage.insert(extra.begin(), extra.end());
     std::vector<LineRow> rows;
     auto add = [&](int band, int fine) {
         const double delay = 68.8 + 31.2 * band + 1.3 * fine;
@@ -131,18 +132,22 @@ void test_band_hop()
         Code from, to;
         double excursion, lowest, highest;
         std::string name;
+        std::map<std::string, std::string> signed_shifts;
     };
+    const std::map<std::string, std::string> signed_shifts = {{"hop_up_excursion_ps", "-3"}, {"hop_down_excursion_ps", "2"}};
     // Band 1 fine 29 and band 2 fine 5 have the same D here, so only the hop excursion moves the output
-    const std::vector<Case> cases = {{{1, 29}, {2, 5}, 3, 1, 3, "a hop up adds the excursion"},
-                                     {{2, 5}, {1, 29}, 3, -3, -1, "a hop down takes it off"},
-                                     {{1, 29}, {2, 5}, 0, -0.1, 0.1, "no excursion, no move"}};
+    const std::vector<Case> cases = {{{1, 29}, {2, 5}, 3, 1, 3, "a hop up adds the excursion", {}},
+                                     {{2, 5}, {1, 29}, 3, -3, -1, "a hop down takes it off", {}},
+                                     {{1, 29}, {2, 5}, 0, -0.1, 0.1, "no excursion, no move", {}},
+                                     {{1, 29}, {2, 5}, 3, -3, -1, "a signed shift of -3 ps up shortens D", signed_shifts},
+                                     {{2, 5}, {1, 29}, 3, 0.7, 2, "a signed shift of +2 ps down lengthens D", signed_shifts}};
     for (const Case& item : cases) {
         const double period = 325;
         const double change = 200 * period;
         ChainOptions options;
         options.stages = 1;
         options.logic = false;
-        Chain chain(straight(0.3, item.excursion), SourcePlan(period), TemperatureProfile(25), options);
+        Chain chain(straight(0.3, item.excursion, item.signed_shifts), SourcePlan(period), TemperatureProfile(25), options);
         chain.force_code(1, item.from);
         double before = 0;
         int count = 0;
@@ -252,6 +257,25 @@ void test_tables()
     check_near("one temperature: D held at -40 C", single.delay({2, 9}, Polarity::fall, -40),
                good.delay({2, 9}, Polarity::fall, 25), 1e-9);
 
+    // Anchor codes alone away from gs_temp, with a ratio of 0.93 at -40 C and 1.06, 1.07, 1.08 at 125 C
+    const Characterisation anchored = Characterisation::load(folder + "/anchors");
+    check_near("anchors: D at -40 C is 0.93 of D at 25 C (band 1 fine 21, rise)",
+               anchored.delay({1, 21}, Polarity::rise, -40), 0.93 * 107.036, 2e-3);
+    check_near("anchors: D at -40 C is 0.93 of D at 25 C (band 6 fine 9, fall)",
+               anchored.delay({6, 9}, Polarity::fall, -40), 0.93 * good.delay({6, 9}, Polarity::fall, 25), 2e-3);
+    check_near("anchors: tau_c at -40 C is 0.9 of tau_c at 25 C", anchored.centring({1, 21}, -40), 0.9 * 17.920, 2e-3);
+    check_near("anchors: D at 25 C is the full table's", anchored.delay({3, 4}, Polarity::rise, 25),
+               good.delay({3, 4}, Polarity::rise, 25), 1e-9);
+    const double share = (107.036 - 87.959) / (120.997 - 87.959);
+    check_near("anchors: ratio interpolated in D between band 0 fine 31 and band 1 fine 31",
+               anchored.delay({1, 21}, Polarity::rise, 125), (1.07 + 0.01 * share) * 107.036, 2e-3);
+    check_near("anchors: ratio held past band 1 fine 31", anchored.delay({5, 0}, Polarity::rise, 125),
+               1.08 * good.delay({5, 0}, Polarity::rise, 25), 2e-3);
+    check_near("anchors: band 0 fine 0 takes its own ratio", anchored.delay({0, 0}, Polarity::fall, 125), 1.06 * 46.950,
+               2e-3);
+    check_near("anchors: D halfway between 25 and 125 C", anchored.delay({5, 0}, Polarity::rise, 75),
+               1.04 * good.delay({5, 0}, Polarity::rise, 25), 2e-3);
+
     // A swapped pair of fine bits moves D, exactly to the other bit's value
     const Characterisation swapped = Characterisation::load(folder + "/swapped_bits");
     check_near("swapped bits: band 3 fine 4 takes band 3 fine 8's D", swapped.delay({3, 4}, Polarity::rise, 25),
@@ -266,7 +290,8 @@ void test_tables()
         {"garbled_stage", "stage.txt line 4"},   {"missing_line", "line_125.dat"},
         {"garbled_line", "line_25.dat line 16"}, {"incomplete_line", "line_-40.dat: no row for band 0 fine 4"},
         {"garbled_gs", "gs_25.dat line 19"},     {"no_such_folder", "stage.txt"},
-        {"garbled_number", "stage.txt line 11"}, {"short_gs", "gs_25.dat: 4 rows of g(s)"}};
+        {"garbled_number", "stage.txt line 11"}, {"short_gs", "gs_25.dat: 4 rows of g(s)"},
+        {"missing_anchor", "line_125.dat: no row for anchor band 1 fine 31"}};
     for (const auto& fault : faults) {
         std::string message;
         try {
@@ -318,6 +343,48 @@ void test_registers()
     const StageStatus manual = chain.status(1);
     check("manual mode holds band 2 fine 7", manual.code == Code{2, 7}, format_code(manual.code));
     check("manual mode reads state 5 and no lock", manual.state == 5 && !manual.locked);
+}
+
+void test_hop_shift()
+{
+    std::cout << "band-hop shift from three spans" << std::endl;
+    const HopShift shorter = hop_shift({100, 100}, {96, 101}, {102, 102});
+    check_near("rise 4 ps below the span", shorter.edge[0], -4, 1e-12);
+    check_near("fall inside the span", shorter.edge[1], 0, 1e-12);
+    check_near("worst is the shorter rise", shorter.worst, -4, 1e-12);
+    const HopShift longer = hop_shift({100, 100}, {101, 105}, {102, 102});
+    check_near("fall 3 ps above the span", longer.edge[1], 3, 1e-12);
+    check_near("worst is the longer fall", longer.worst, 3, 1e-12);
+    check_near("larger size kept, rise first", hop_shift({100, 100}, {96, 105}, {102, 102}).worst, -4, 1e-12);
+    check_near("larger size kept, fall first", hop_shift({100, 100}, {105, 96}, {102, 102}).worst, -4, 1e-12);
+    check_near("span taken from both holds in either order", hop_shift({102, 102}, {98.5, 103}, {100, 100}).worst, -1.5,
+               1e-12);
+
+    // The command reads linesweep rows and fails on a missing or garbled file
+    const std::string base = (std::filesystem::temp_directory_path() / ("model-test-spans-" + std::to_string(getpid()))).string();
+    auto write = [&](const std::string& name, const std::string& text) {
+        std::ofstream(base + name) << text;
+        return base + name;
+    };
+    const std::string header = "# band fine d_rise_ps d_fall_ps tauc_ps power_uw clock_ps\n";
+    const std::string good = write("good", header + "1 29 118.573 118.536 1 0 250\n2 6 120.064 113.286 1 0 250\n"
+                                                    "2 6 119.830 119.978 1 0 250\n");
+    const std::string two = write("two", header + "1 29 118.573 118.536 1 0 250\n2 6 120.064 113.286 1 0 250\n");
+    const std::string garbled = write("garbled", header + "1 29 118.573 118.536 1 0 250\n2 6 120.064 11x3.286 1 0 250\n"
+                                                          "2 6 119.830 119.978 1 0 250\n");
+    std::ostringstream out, err;
+    check("hopshift reads three spans", run({"hopshift", "--spans", good}, out, err) == 0, err.str());
+    check("hopshift prints the falling edge's -5.250 ps", out.str().find("hop_shift_ps = -5.250") != std::string::npos,
+          out.str());
+    for (const auto& bad : std::vector<std::pair<std::string, std::string>>{
+             {two, "2 spans"}, {garbled, "line 3"}, {base + "missing", "missing"}}) {
+        std::ostringstream bad_out, bad_err;
+        const int status = run({"hopshift", "--spans", bad.first}, bad_out, bad_err);
+        check("hopshift fails naming " + bad.second, status != 0 && bad_err.str().find(bad.second) != std::string::npos,
+              bad_err.str());
+    }
+    for (const std::string name : {"good", "two", "garbled"})
+        std::filesystem::remove(base + name);
 }
 
 void test_command()
@@ -379,6 +446,7 @@ int main(int argc, char** argv)
         test_tables();
         test_cold_start();
         test_registers();
+        test_hop_shift();
         test_command();
     } catch (const Error& error) {
         check("tests ran without an error", false, error.what());
