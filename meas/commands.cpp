@@ -15,6 +15,7 @@
 #include "measure.hpp"
 #include "options.hpp"
 #include "split.hpp"
+#include "agreement.hpp"
 #include "stagebench.hpp"
 #include "surf.hpp"
 #include "swing.hpp"
@@ -833,11 +834,13 @@ int run(const std::vector<std::string>& arguments, std::ostream& out, std::ostre
     }
     const std::string& command = arguments.front();
     if (command == "help" || command == "--help" || command == "-h") {
-        out << help_text << swing_help << stagebench_help << split_help << window_help_text;
+        out << help_text << swing_help << stagebench_help << split_help << agreement_help << window_help_text;
         return 0;
     }
     if (is_split_command(command))
         return run_split(arguments, out, err);
+    if (is_agreement_command(command))
+        return run_agreement(arguments, out, err);
     if (is_window_command(command))
         return run_window_command(arguments, out, err);
 

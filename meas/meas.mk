@@ -8,7 +8,7 @@ MEAS_OBJ := build/obj/meas
 MEAS_LIB := $(MEAS_OBJ)/table.o $(MEAS_OBJ)/measure.o $(MEAS_OBJ)/codes.o $(MEAS_OBJ)/surf.o \
             $(MEAS_OBJ)/blocks.o $(MEAS_OBJ)/commands.o $(MEAS_OBJ)/stagebench.o $(MEAS_OBJ)/split.o \
             $(MEAS_OBJ)/window.o
-MEAS_LIB += $(MEAS_OBJ)/swing.o $(MEAS_OBJ)/options.o
+MEAS_LIB += $(MEAS_OBJ)/swing.o $(MEAS_OBJ)/options.o $(MEAS_OBJ)/agreement.o
 
 .PHONY: meas meas-test
 
@@ -66,3 +66,15 @@ swing-test: build/bin/swing-test build/bin/crasurf-meas
 	build/bin/swing-test $(MEAS_ROOT)/tests/cases/meas build/bin/crasurf-meas
 
 -include $(wildcard $(MEAS_OBJ)/*.d)
+
+# Model agreement tests
+meas: build/bin/agreement-test
+meas-test: agreement-test
+.PHONY: agreement-test
+
+build/bin/agreement-test: $(MEAS_LIB) $(MEAS_OBJ)/agreement_test.o
+	@mkdir -p $(@D)
+	$(MEAS_CXX) $(MEAS_CXXFLAGS) -o $@ $^
+
+agreement-test: build/bin/agreement-test
+	build/bin/agreement-test $(MEAS_ROOT)/tests/cases/agreement

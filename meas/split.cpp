@@ -77,7 +77,8 @@ settle (every option required unless marked optional):
   --step-times-ns TS, --steps-ps DS   as for chain
   --settle-hop K      optional, hop whose settling is reported (default the last)
   --phase-out FILE    optional, writes `hop step polarity cycle phi_ps` rows of
-                      phi less its polarity's mean over the last 16 cycles
+                      phi less its polarity's mean over the last 16 cycles, and
+                      that mean on a `# final_ps hop step polarity phi_ps` line
   --pair-delays-ps DS optional, one per hop: the written phi pairs each hop
                       crossing with the source crossing of its direction
                       nearest to it less D, so two runs with edges in flight at
@@ -567,6 +568,8 @@ std::vector<std::string> run_settle(const Options& options)
                     for (std::size_t n = 0; n < values.size(); ++n)
                         phase_file << k + 1 << ' ' << i + 1 << ' ' << (rise ? "rise" : "fall") << ' ' << n << ' '
                                    << (values[n] - final_mean) * 1e12 << '\n';
+                    phase_file << "# final_ps " << k + 1 << ' ' << i + 1 << ' ' << (rise ? "rise" : "fall") << ' '
+                               << final_mean * 1e12 << '\n';
                 }
         if (static_cast<int>(k) + 1 != settle_hop)
             continue;

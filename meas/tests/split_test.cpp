@@ -379,6 +379,23 @@ void test_settle()
     const Result even = run(settle_arguments(write_settling("settle.dat", 4, 4), quick));
     check("settle runs", even.code == 0, even.text);
     check("37.5 exp(-n/4) settles in 12 cycles", figure(even, "settle_cycles") == 12, even.text);
+
+    // Read the final phases, T/2 + 80 ps rising and 80 ps - T/2 falling
+    std::map<std::string, double> finals;
+    {
+        std::ifstream file(quick);
+        for (std::string line; std::getline(file, line);) {
+            std::istringstream words(line);
+            std::string hash, name, hop, step, polarity;
+            double value = NAN;
+            if (words >> hash >> name >> hop >> step >> polarity >> value && name == "final_ps")
+                finals[hop + " " + step + " " + polarity] = value;
+        }
+    }
+    check("settle writes four final phases", finals.size() == 4);
+    check("final phase 205 ps rising, -45 ps falling",
+          std::abs(finals["1 2 rise"] - 205) < 0.01 && std::abs(finals["1 2 fall"] + 45) < 0.01 &&
+              std::abs(finals["1 1 rise"] - 205) < 0.01 && std::abs(finals["1 1 fall"] + 45) < 0.01);
     const Result slow_fall = run(settle_arguments(write_settling("settle_fall.dat", 4, 5), slow));
     check("a slower rising hop edge sets 15 cycles", figure(slow_fall, "settle_cycles") == 15, slow_fall.text);
     const Result slow_rise = run(settle_arguments(write_settling("settle_rise.dat", 5, 4), (scratch / "x").string()));
