@@ -257,8 +257,23 @@ for k in "${!swing_names[@]}"; do
     || { echo "chain: swing of ${swing_signals[k]} failed" >&2; exit 1; }
 done
 
+cpu_runs=$(cpu_seconds)
+
+# Compare the model with the settling run
+# The model is characterised at the code in use and the corner's own temperature, and runs the same two steps with
+# the code held.
+source "$root/benches/lib/characterise.sh"
+source "$root/benches/lib/agreement.sh"
+agreement_tables model_tables "$band" "$fine" "$period_ps"
+agreement_compare "$run_dir/model_tables/tables" "$band" "$fine" "$period_ps" $((settle_cycles + 2)) \
+  "$run_dir/settle_phase.txt" "$run_dir/model_steps.txt" > "$run_dir/agreement.txt"
+grep '^#' "$run_dir/agreement.txt" | sed 's/^# /# model against settling run: /'
+echo "# model_error_pct from the model (characterised at band $band fine $fine) against the settling run's hop phases"
+grep '^model_error_pct = ' "$run_dir/agreement.txt"
+
 # Report the CPU time of each part and of the whole bench
 cpu_all=$(cpu_seconds)
 echo "# cpu_seconds of the fit run $((cpu_fit - cpu_pick))"
-echo "# cpu_seconds of the settling and reference runs $((cpu_all - cpu_fit))"
+echo "# cpu_seconds of the settling and reference runs $((cpu_runs - cpu_fit))"
+echo "# cpu_seconds of the model characterisation and comparison $((cpu_all - cpu_runs))"
 echo "# cpu_seconds $cpu_all"

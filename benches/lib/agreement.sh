@@ -1,0 +1,89 @@
+# Model agreement with a transistor chain run
+#
+# Source after env.sh and characterise.sh. agreement_tables characterises the stage for the model's settling
+# scenario, and agreement_compare runs that scenario and compares it with a settle phase file.
+
+model=${CRASURF_MODEL:-$root/build/bin/crasurf-model}
+
+# Codes whose D the model superposes
+# Codes up to band 1 fine 0 are held 2 cycles of the chain's clock, the longer ones 3 cycles of 500 ps, because at
+# ss the upper bands can't carry 4 GHz.
+agreement_short_codes=(0:0 0:1 0:2 0:4 0:8 0:16 0:31 1:0)
+agreement_long_codes=(2:0 3:0 4:0 5:0 6:0 7:0 7:31)
+
+# Characterise the stage at one code and the corner's own temperature, into NAME/tables
+# The model holds the code through the steps, so it reads D and g(s) at that code alone. The other codes are
+# measured because the model builds every code's D when it loads the folder, and the forced band hop is not run.
+agreement_tables() {
+  local name=$1 band=$2 fine=$3 period_ps=$4 tables=$run_dir/$1/tables temp short=() start stop value
+  local offset far_rise far_fall
+  temp=$(sed -n 's/^\.temp[[:space:]]\+\([-+0-9.eE]*\).*/\1/Ip' "$SIGNOFF_HEADER" | head -1)
+  [ -n "$temp" ] || { echo "agreement: no .temp line in $SIGNOFF_HEADER" >&2; return 1; }
+  temp=$(awk -v t="$temp" 'BEGIN { print t + 0 }')
+  rm -rf "$run_dir/$name"
+  mkdir -p "$tables"
+
+  # Measure D of the superposed codes and of the code in use
+  short=("${agreement_short_codes[@]}")
+  [[ " ${agreement_short_codes[*]} ${agreement_long_codes[*]} " == *" $band:$fine "* ]] || short+=("$band:$fine")
+  run_parallel "line_sweep ${name}_line_short $period_ps 2 ${short[*]}" \
+    "line_sweep ${name}_line_long 500 3 ${agreement_long_codes[*]}" \
+    || { echo "agreement: a line run failed" >&2; return 1; }
+  merge_tables "$run_dir/$name/line.dat" "$run_dir/${name}_line_short/line_codes.dat" \
+    "$run_dir/${name}_line_long/line_codes.dat"
+  {
+    echo "# band fine d_rise_ps d_fall_ps tauc_ps"
+    awk '!/^#/ { print $1, $2, $3, $4, $5 }' "$run_dir/$name/line.dat"
+  } > "$tables/line_$temp.dat"
+  value=$(grep -vc '^#' "$tables/line_$temp.dat")
+  [ "$value" -eq $((${#short[@]} + ${#agreement_long_codes[@]})) ] \
+    || { echo "agreement: line_$temp.dat holds $value codes" >&2; return 1; }
+
+  # Sweep g(s) at the code, with the detector flip and the far end of hop 1 from the same run
+  surf_sweep "${name}_gs" "$band" "$fine" "$period_ps" "$run_dir/$name/line.dat" \
+    "$run_dir/${name}_line_short/lags.txt" || return 1
+  start=$(sed -n 's/^\.param tstart=\(.*\)p$/\1/p' "$run_dir/${name}_gs/setup.inc")
+  stop=$(sed -n 's/^\.param tstop=\(.*\)p$/\1/p' "$run_dir/${name}_gs/setup.inc")
+  "$meas" fardelay --table "$run_dir/${name}_gs/gs.wave" --vdd "$vdd" --input 'v(sout)' --output 'v(rxin)' \
+    --from-ps "$(calc "$start + 2 * $period_ps")" --to-ps "$(calc "$stop - $period_ps / 2")" > "$run_dir/$name/far.txt" \
+    || { echo "agreement: fardelay failed on $run_dir/${name}_gs/gs.wave" >&2; return 1; }
+  offset=$(sed -n 's/^offset_ps = //p' "$run_dir/${name}_gs/flip.txt")
+  far_rise=$(sed -n 's/^far_rise_ps = //p' "$run_dir/$name/far.txt")
+  far_fall=$(sed -n 's/^far_fall_ps = //p' "$run_dir/$name/far.txt")
+  [ -n "$offset" ] && [ -n "$far_rise" ] && [ -n "$far_fall" ] \
+    || { echo "agreement: the flip or a far-end delay is missing in $run_dir/$name" >&2; return 1; }
+
+  # Write the stage figures and the g(s) table
+  {
+    echo "corner = $corner"
+    echo "cell_units = ${CELL_UNITS:-24}"
+    echo "temps = $temp"
+    echo "offset_ps = $offset"
+    echo "# No band hop was forced, because the code is held and no edge meets a hop."
+    echo "hop_excursion_ps = 0"
+    echo "gs_band = $band"
+    echo "gs_fine = $fine"
+    echo "gs_temp = $temp"
+    echo "period_ps = $period_ps"
+    echo "far_rise_ps = $far_rise"
+    echo "far_fall_ps = $far_fall"
+  } > "$tables/stage.txt"
+  {
+    echo "# cycle s_rise g_rise s_fall g_fall"
+    cat "$run_dir/${name}_gs/g_cycles.dat"
+  } > "$tables/gs_$temp.dat"
+  [ "$(grep -vc '^#' "$tables/gs_$temp.dat")" -ge 20 ] || { echo "agreement: too few g(s) cycles" >&2; return 1; }
+  echo "agreement: tables in $tables, band $band fine $fine at $temp C, offset $offset ps, far end $far_rise and $far_fall ps"
+}
+
+# Run the model's settling scenario and compare it with a settle phase file
+# Usage: agreement_compare TABLES BAND FINE PERIOD_PS CYCLES PHASE_FILE OUTPUT; prints model_error_pct and its detail.
+agreement_compare() {
+  local tables=$1 band=$2 fine=$3 period_ps=$4 cycles=$5 phase=$6 output=$7 step_ps
+  [ -x "$model" ] || { echo "agreement: $model is missing, build it with make first" >&2; return 1; }
+  step_ps=$(calc "0.3 * $period_ps / 2")
+  "$model" steps --tables "$tables" --codes "$band:$fine" --period-ps "$period_ps" --step-cycles 10,60 \
+    --step-frac 0.3 --cycles "$cycles" > "$output" || { echo "agreement: crasurf-model steps failed on $tables" >&2; return 1; }
+  "$meas" modelerror --transistors "$phase" --model "$output" --hops 1,2,3,4 --period-ps "$period_ps" \
+    --step-cycles 10,60 --steps-ps "$step_ps,-$step_ps" || { echo "agreement: modelerror failed" >&2; return 1; }
+}
