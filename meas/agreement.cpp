@@ -23,8 +23,9 @@ modelerror (every option required):
   --transistors FILE  phase file written by settle with --phase-out, rows
                       `hop step polarity cycle phi_ps` and its `# final_ps` lines
   --model FILE        table printed by crasurf-model steps, rows
-                      `cycle hop polarity phi_ps` with phi the far-end crossing
-                      less the source crossing of the same direction
+                      `cycle hop polarity phi_ps` with phi the n-th far-end
+                      crossing less the n-th source crossing, both directions
+                      counted, the source rising first in each cycle
   --hops LIST         hops compared, each in both files
   --period-ps T       source period
   --step-cycles CS    source cycle at which each step starts, as given to the model
@@ -32,11 +33,13 @@ modelerror (every option required):
  Both tables are taken less their final mean over the last 16 cycles of the
  settling run's segment, each hop, step and polarity apart, and the largest
  difference is printed as model_error_pct, a share of its own step.
- The transistor run counts a crossing at power-up at some hops, so its n-th
- crossing can be the model's (n - j)-th. j is taken per hop and polarity from the
- two final phases, which must then agree within T/4, and the model's rows are
- paired again as the settle measurement pairs them. A hop, step, polarity or
- cycle missing from either table, a gap in the cycles or a garbled row fails.
+ Settle pairs each crossing with a source crossing of its own direction, so the
+ model's crossings at odd hops, which every stage inverts, are paired again half
+ a period away. The transistor run also counts a crossing at power-up at some
+ hops, so its n-th crossing can be the model's (n - j)-th. j is taken per hop and
+ polarity from the two final phases, which must then agree within T/4. A hop,
+ step, polarity or cycle missing from either table, a gap in the cycles or a
+ garbled row fails.
 )";
 
 namespace {
@@ -242,7 +245,9 @@ std::vector<std::string> run_modelerror(const Options& options)
             std::vector<double> model_tail;
             for (auto it = series.rbegin(); it != series.rend() && model_tail.size() < final_cycles; ++it)
                 model_tail.push_back(it->second);
-            const double model_final = final_mean(model_tail);
+            // Move an odd hop's phase to the source crossing of its own direction
+            const double partner = hop % 2 == 0 ? 0.0 : (polarity == "rise" ? period / 2 : -period / 2);
+            const double model_final = final_mean(model_tail) + partner;
             const long pairing = std::lround((model_final - final_found->second) / period);
             const double offset = model_final - pairing * period - final_found->second;
             if (std::abs(offset) > period / 4)
@@ -263,7 +268,8 @@ std::vector<std::string> run_modelerror(const Options& options)
                     if (value == series.end())
                         throw Error("the model table has no cycle " + std::to_string(cycle - pairing) + " of hop " +
                                     std::to_string(hop) + " " + polarity);
-                    modelled.push_back(value->second - pairing * period - (shift(cycle) - shift(cycle - pairing)));
+                    modelled.push_back(value->second + partner - pairing * period -
+                                       (shift(cycle) - shift(cycle - pairing)));
                 }
 
                 const double measured_final = final_mean(measured);

@@ -38,7 +38,9 @@ def hop_delay(hop, polarity):
     return 60.0 * hop + 5.0 - (10.0 if polarity == "fall" else 0.0)
 
 
-# Model rows: far-end crossing less the source crossing of the same cycle
+# Model rows: n-th far-end crossing less the n-th source crossing, counting both directions
+# Every stage inverts, so at hops 1 and 3 a rising crossing is paired with the falling source crossing half a
+# period after the rising one of its cycle, and a falling crossing with that rising one.
 def model_rows(sign=1, skip_hop=None):
     x = responses(sign)
     rows = {}
@@ -46,8 +48,9 @@ def model_rows(sign=1, skip_hop=None):
         if hop == skip_hop:
             continue
         for polarity in ("rise", "fall"):
+            partner = 0.0 if hop % 2 == 0 else (period / 2 if polarity == "rise" else -period / 2)
             for m in range(cycles):
-                rows[m, hop, polarity] = hop_delay(hop, polarity) + x[hop, polarity][m] - shift(m, sign)
+                rows[m, hop, polarity] = hop_delay(hop, polarity) + x[hop, polarity][m] - shift(m, sign) - partner
     return rows
 
 

@@ -6,8 +6,10 @@ the format that `crasurf-meas settle --phase-out` writes, with a model table in 
 
 The source has a period of 250 ps and steps of +37.5 ps at cycle 5 and −37.5 ps at cycle 35, and the model runs 65
 cycles. Each hop's far end follows the hop before it through a first-order lag, with a gain of 0.45 to 0.6 a cycle
-for rising crossings and 0.7 to 0.55 for falling ones, so the two polarities respond differently. The model's phase
-of hop k is 60k + 5 ps (5 ps less falling) plus the lag less the source shift. The settling run reads its source
+for rising crossings and 0.7 to 0.55 for falling ones, so the two polarities respond differently. The far end of hop k
+lies 60k + 5 ps (5 ps less falling) plus the lag after the source crossing of its own direction. The model pairs
+its n-th crossing with the n-th source crossing of either direction, as `crasurf-model steps` does, so at hops 1 and
+3 its rising rows are T/2 earlier and its falling rows T/2 later than that. The settling run reads its source
 18 ps later than the model, stops one cycle earlier, and counts a rising crossing at power-up at hops 1 and 3, so
 there its n-th rising crossing is the model's (n − 1)-th.
 
