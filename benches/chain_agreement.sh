@@ -31,8 +31,13 @@ read -r band fine < <(awk '$1 == "xchain" {
 } END { exit !found }' "$chain_dir/chain.sp") || { echo "agreement: no code ties in $chain_dir/chain.sp" >&2; exit 1; }
 echo "# code band $band fine $fine, read from $chain_dir/chain.sp"
 
-# Take the hop phases as chain_full.sh does, steps at their nominal times
-step_times_ns=$(awk -v t="$period_ps" 'BEGIN { printf "%.4f,%.4f", (100 + 10 * t - t / 4) / 1000, (100 + 60 * t - t / 4) / 1000 }')
+# Take the hop phases as the chain bench does
+# Each step starts a quarter period before the first stepped rising crossing at src, because at the nominal time
+# the last falling edge before the early step, 37.5 ps late, falls inside the second segment.
+step_times_ns=$("$meas" edges --table "$chain_dir/chain.dat" --vdd "$vdd" --signal 'v(src)' --edge rising \
+  | awk -v t="$period_ps" 'NR == 11 || NR == 61 { printf "%s%.6f", (NR > 11 ? "," : ""), ($2 * 1e12 - t / 4) / 1000 }')
+[[ "$step_times_ns" == *,* ]] || { echo "agreement: fewer than 61 rising source crossings in $chain_dir/chain.dat" >&2; exit 1; }
+echo "# steps from $step_times_ns ns"
 "$meas" settle --table "$chain_dir/chain.dat" --vdd "$vdd" --period-ps "$period_ps" --source 'v(src)' \
   --hop 'v(xchain.hop1),v(xchain.hop2),v(xchain.hop3),v(hop4)' --step-times-ns "$step_times_ns" \
   --steps-ps "$step_ps,-$step_ps" --phase-out "$run_dir/chain_phase.txt" > "$run_dir/settle.txt"

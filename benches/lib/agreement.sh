@@ -14,8 +14,10 @@ agreement_long_codes=(2:0 3:0 4:0 5:0 6:0 7:0 7:31)
 # Characterise the stage at one code and the corner's own temperature, into NAME/tables
 # The model holds the code through the steps, so it reads D and g(s) at that code alone. The other codes are
 # measured because the model builds every code's D when it loads the folder, and the forced band hop is not run.
+# The long codes take 4 ps steps, which moved their D by 0.07 to 0.24 ps at tt against 2 ps and saved a third of
+# that run, because no figure here reads them.
 agreement_tables() {
-  local name=$1 band=$2 fine=$3 period_ps=$4 tables=$run_dir/$1/tables temp short=() start stop value
+  local name=$1 band=$2 fine=$3 period_ps=$4 tables=$run_dir/$1/tables temp short=() long=() code start stop value
   local offset far_rise far_fall
   temp=$(sed -n 's/^\.temp[[:space:]]\+\([-+0-9.eE]*\).*/\1/Ip' "$SIGNOFF_HEADER" | head -1)
   [ -n "$temp" ] || { echo "agreement: no .temp line in $SIGNOFF_HEADER" >&2; return 1; }
@@ -25,9 +27,10 @@ agreement_tables() {
 
   # Measure D of the superposed codes and of the code in use
   short=("${agreement_short_codes[@]}")
-  [[ " ${agreement_short_codes[*]} ${agreement_long_codes[*]} " == *" $band:$fine "* ]] || short+=("$band:$fine")
+  [[ " ${short[*]} " == *" $band:$fine "* ]] || short+=("$band:$fine")
+  for code in "${agreement_long_codes[@]}"; do [ "$code" = "$band:$fine" ] || long+=("$code"); done
   run_parallel "line_sweep ${name}_line_short $period_ps 2 ${short[*]}" \
-    "line_sweep ${name}_line_long 500 3 ${agreement_long_codes[*]}" \
+    "STEP_MAX=4p line_sweep ${name}_line_long 500 3 ${long[*]}" \
     || { echo "agreement: a line run failed" >&2; return 1; }
   merge_tables "$run_dir/$name/line.dat" "$run_dir/${name}_line_short/line_codes.dat" \
     "$run_dir/${name}_line_long/line_codes.dat"
@@ -36,7 +39,7 @@ agreement_tables() {
     awk '!/^#/ { print $1, $2, $3, $4, $5 }' "$run_dir/$name/line.dat"
   } > "$tables/line_$temp.dat"
   value=$(grep -vc '^#' "$tables/line_$temp.dat")
-  [ "$value" -eq $((${#short[@]} + ${#agreement_long_codes[@]})) ] \
+  [ "$value" -eq $((${#short[@]} + ${#long[@]})) ] \
     || { echo "agreement: line_$temp.dat holds $value codes" >&2; return 1; }
 
   # Sweep g(s) at the code, with the detector flip and the far end of hop 1 from the same run
