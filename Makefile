@@ -26,6 +26,11 @@ chain-split: build/bin/crasurf-meas
 chain-stepcheck: build/bin/crasurf-meas
 	bash benches/chain_stepcheck.sh
 
+# Model's steps against the whole transistor chain, after make chain (CHAIN_DIR for another run folder)
+.PHONY: chain-agreement
+chain-agreement: build/bin/crasurf-meas build/bin/crasurf-model
+	bash benches/chain_agreement.sh
+
 # Four-hop chain with behavioural stand-ins (SWAP="surf_inv ..." puts real blocks in)
 chain-behavioural: build/bin/crasurf-meas
 	bash benches/behavioural.sh
