@@ -1,0 +1,89 @@
+# Model agreement
+
+The chain bench checks the model against the settling run of the two-run split. After its settling and reference
+runs it characterises the stage for the model at the code it found and at the corner's own temperature, runs
+`crasurf-model steps` with that code held in all four stages, and compares the far-end phase of hops 1 to 4 with
+the settling run's through both source steps. The figure is model_error_pct, the largest difference of φ − φ_final
+between model and transistors over hops, polarities and both steps, as a share of the step. φ_final is each hop's
+and polarity's mean over the last 16 cycles of its segment, as the settle measurement takes it.
+
+## Characterisation for the model
+
+The model holds the code through the steps, so only D, τ_c and g(s) at that code and the far-end delay enter its
+response. The chain bench measures these in three ngspice runs, all at the corner's own process, supply and
+temperature:
+
+| run | contents | time step |
+|---|---|---|
+| line, short codes | band 0 fine 0, 1, 2, 4, 8, 16 and 31, band 1 fine 0 and the code in use, 2 cycles of the chain's clock each | 2 ps |
+| line, long codes | bands 2 to 7 fine 0 and band 7 fine 31, 3 cycles of 500 ps each | 4 ps, 2 ps on a retry |
+| g(s) | the 52-cycle sweep of the window bench at the code in use, with the detector flip and the far end of hop 1 (`crasurf-meas fardelay`, sout to the next stage's input) | 4 ps, 2 ps on a retry |
+
+The long codes and most short ones are there only because the model builds every code's D when it loads the folder,
+so no figure reads them. At tt their D moved by 0.07 to 0.24 ps between 4 ps and 2 ps steps. No band hop is forced,
+because no edge meets a hop while the code is held, and the folder's stage.txt says so beside its
+`hop_excursion_ps = 0`. The functions are `agreement_tables` and `agreement_compare` in benches/lib/agreement.sh.
+
+## Pairing the two tables
+
+The model numbers every far-end crossing from its own start and pairs the n-th crossing with the n-th source
+crossing of either direction. The settle measurement pairs the n-th crossing of each direction with the n-th source
+crossing of that direction, counted from the start of the transient. `crasurf-meas modelerror` therefore moves the
+model's rows at hops 1 and 3 by half a period, because every stage inverts. The transistor runs also count one or
+two crossings at power-up at the later hops, so their n-th crossing is the model's (n − j)-th. j is taken per hop
+and polarity from the two final phases, and what is left between them after whole periods must be under T/4. It
+was 23 to 43 ps in every run below. About 28 ps of it at tt is the model's source edge, which lies ahead of the
+source's hop driver where the transistor runs take v(src), and the rest grows by about 1.8 ps a hop.
+
+The segments must start as the chain bench starts them, a quarter period before the first stepped rising crossing
+at src. The nominal step times of chain_full.sh put the last late falling edge before the early step into the
+second segment, which showed as a 100 % error at the first cycle of that step.
+
+## Against the whole transistor chain
+
+`make chain-agreement CORNER=... CHAIN_DIR=...` (benches/chain_agreement.sh) took the recorded `make chain` runs
+of each corner (110 cycles, both steps, every block transistors), whose blocks are today's less comments. It reads
+the code from the chain deck, takes the hop phases with `crasurf-meas settle` as the chain bench does, characterises
+the stage at that code, and runs the model and the comparison. The model figures come from `crasurf-model steps`
+and the transistor figures from the schematic.
+
+| corner | code (band, fine) | model_error_pct | first step | second step | worst | characterisation CPU |
+|---|---|---|---|---|---|---|
+| tt | 1, 21 | 9.96 | 9.96 | 1.36 | hop 4 rising, first step, cycle 0, 3.73 ps | 207 s |
+| ss | 0, 23 | 10.76 | 10.76 | 5.11 | hop 4 rising, first step, cycle 0, 4.03 ps | 190 s |
+| ff | 3, 5 | 11.72 | 11.72 | 4.97 | hop 4 rising, first step, cycle 0, 4.40 ps | 388 s |
+
+The worst row at every corner is the first cycle of the first step at hop 4, where the far end has not yet felt the
+step. The transistor chain starts from zero only 10 cycles before that step, and its hop 4 phase there still lies
+about 4 ps off its final value, while the model has run 100 cycles before its cycle 0. After the second step, which
+starts from a chain settled for 50 cycles, the model agrees within 1.4 to 5.1 % of the step. At ff two runs stopped
+on a time step too small at 4 ps and ran again at 2 ps, which nearly doubled the CPU. The runs shared the machine
+at a load of 10 to 13, so their CPU is an upper bound.
+
+## Against the settling run
+
+`CORNER=tt bash benches/chain.sh` read model_error_pct = 19.21 (model against the settling run), 4.58 % at the
+first step and 19.21 % at the second, the worst at hop 4 rising in the first cycle of the second step (7.21 ps). Its
+other figures were those of the corner runs: code band 1 fine 21, hops_locked 4, settle_cycles 11,
+static_error_ps 0.346 and power_mw 0.720. The bench took 661 CPU seconds, of which 241 s were the model's
+characterisation and comparison, at a machine load of about 12.
+
+The settling run's hop phases settle to a different value after the late step than after the early step. At tt
+hop 1 sits 1.42 ps and hop 4 7.20 ps earlier in the first segment. The settling runs of the split chain bench made
+on the same day as the whole-chain runs show the same, 5.2 ps at hop 4 at ss and 6.3 ps at ff. The phase before the
+first step equals the first segment's final phase, so the offset is carried from the start of the run through the
+late step and cleared by the early one. The whole transistor chain settles to the same value after both steps
+within 0.03 ps, which lies within 1.1 ps of the settling run's value after the early step. Compared with the model,
+the offset shows at the first cycle of the second step, where hop 4 has not yet moved. The model reads 19.21 % at
+tt, 14.13 % at ss and 16.87 % at ff against those earlier settling runs, each at that cycle, and 5.05, 3.87 and
+5.50 % at the first step. The earlier runs kept the detector's hold latch, which the settling run now leaves out,
+and read the same 19.21 % at tt, so the latch is not the cause. The cause is not found. The settling run differs
+from the whole chain in its fitted line and divider.
+
+## CPU
+
+The part that the chain bench adds took 241 CPU seconds at tt, against an aim of 150 s. The runs of
+benches/chain_agreement.sh give its split: about 35 s for the short codes, 60 s for the long codes at 4 ps (94 s at
+2 ps) and about 110 s for the g(s) sweep. The long codes serve only the model's loading of the folder. At ff both
+the long-code run and the g(s) sweep stopped on a time step too small at 4 ps and ran again at 2 ps, so the same part
+took 388 s there.
