@@ -53,6 +53,7 @@ private:
 };
 
 constexpr int history = 8;
+constexpr double long_ago = -1e300;
 constexpr int source_memory = 1 << 16;
 constexpr std::size_t chunk_edges = 2048;
 
@@ -154,8 +155,17 @@ private:
                     stop_end_ = std::max(stop_end_, change.stop_end);
             }
             ideal_ += period_ / 2;
-            if (ideal < stop_end_)
+
+            // Skip a stop in one go, up to its end or the next change
+            if (ideal < stop_end_) {
+                double target = stop_end_;
+                if (change_ < changes_.size())
+                    target = std::min(target, changes_[change_].time);
+                const double skipped = std::floor((target - ideal) / (period_ / 2));
+                if (skipped > 1)
+                    ideal_ = ideal + skipped * period_ / 2;
                 continue;
+            }
             const double jitter = jitter_amplitude_ != 0 ? jitter_amplitude_ * std::sin(jitter_omega_ * ideal) : 0;
             next_.time = ideal + offset_ + jitter;
             next_.rising = rising_;
@@ -177,20 +187,18 @@ private:
     Edge next_{0, true};
 };
 
-}  // namespace
-
 // One surfing stage with its line, detector, divider and controller
 struct Stage {
     int number = 1;
     const Characterisation* characterisation = nullptr;
     const Characterisation::Table* table = nullptr;
     const TemperatureProfile* temperature = nullptr;
+    std::array<const SurfCurve*, 2> curves{};
     bool logic_running = true;
     std::array<double, 2> far{};
 
     // sout and the line
     bool started = false;
-    bool initial_high = true;
     bool high = true;
     std::array<LineEdge, history> edges{};
     long count = 0;
@@ -201,17 +209,20 @@ struct Stage {
     bool waiting = false;
     double waiting_output = 0;
     double waiting_strong = 0;
-    bool waiting_window = false;
     double waiting_centred = 0;
 
     // Code and the values that follow it and the temperature
     Code code;
     bool forced = false;
     Code forced_code;
+    bool force_waiting = false;
+    bool force_next = false;
+    Code force_next_code;
     std::function<double(double)> disturbance;
     double temperature_now = 25;
     std::array<double, 2> delay{};
     std::array<double, 2> ratio{};
+    std::array<double, 2> inverse_ratio{};
     double centring = 0;
 
     // Detector and controller
@@ -237,6 +248,7 @@ struct Stage {
             const double line = table->delay_at(index, edge, weights);
             delay[edge] = line + extra;
             ratio[edge] = line / table->surf_delay[edge];
+            inverse_ratio[edge] = 1 / ratio[edge];
         }
         centring = table->centring_at(index, weights);
     }
@@ -244,29 +256,34 @@ struct Stage {
     // Window for an input that flips sout from its present level: open if the last window edge before the input
     // set that level, else the next one that will. Window edges keep their order (see emit), so the newest one
     // at or before the input is the last.
-    const LineEdge* window_for(double arrival, bool& open_forever) const
+    const LineEdge* window_for(double arrival) const
     {
         const LineEdge* next = nullptr;
-        const long kept = std::min<long>(count, history);
-        open_forever = false;
-        for (long i = 0; i < kept; ++i) {
+        for (long i = 0; i < history; ++i) {
             const LineEdge& edge = edges[(count - 1 - i) & (history - 1)];
             if (edge.window <= arrival)
                 return edge.rising == high ? &edge : next;
             if (edge.rising == high)
                 next = &edge;
         }
-        if (initial_high == high || !next)
-            open_forever = true;
-        return open_forever ? nullptr : next;
+        return next;
+    }
+
+    // Start sout at the opposite of the first input, with a window that has been open since long ago
+    void start(const Edge& input)
+    {
+        started = true;
+        high = input.rising;
+        const int edge = polarity(high);
+        for (LineEdge& line : edges)
+            line = {long_ago, long_ago, centring, ratio[edge], inverse_ratio[edge], high};
+        count = history;
     }
 
     void accept(const Edge& input, EdgeBuffer& out)
     {
-        if (!started) {
-            started = true;
-            initial_high = high = input.rising;
-        }
+        if (!started)
+            start(input);
         if (waiting) {
             waiting = false;
             if (is_runt(input.time, waiting_output, waiting_strong)) {
@@ -280,19 +297,11 @@ struct Stage {
         if (input.rising != high)
             return;
 
-        bool open_forever = false;
-        const LineEdge* window = window_for(input.time, open_forever);
-        const SurfCurve& curve = table->surf[polarity(high)];
-        if (window) {
-            waiting_output = surf_output(input.time, window->window, window->ratio, window->inverse_ratio, curve);
-            waiting_strong = window->ratio * curve.strong;
-            waiting_window = true;
-            waiting_centred = centring_edge(window->window, window->centring);
-        } else {
-            waiting_output = input.time + ratio[polarity(high)] * curve.strong;
-            waiting_strong = ratio[polarity(high)] * curve.strong;
-            waiting_window = false;
-        }
+        const LineEdge* window = window_for(input.time);
+        const SurfCurve& curve = *curves[polarity(high)];
+        waiting_output = surf_output(input.time, window->window, window->ratio, window->inverse_ratio, curve);
+        waiting_strong = window->ratio * curve.strong;
+        waiting_centred = centring_edge(window->window, window->centring);
         waiting = true;
     }
 
@@ -305,17 +314,15 @@ struct Stage {
         }
     }
 
-    void emit(EdgeBuffer& out)
+    [[gnu::always_inline]] void emit(EdgeBuffer& out)
     {
         const double output = waiting_output;
         const bool rising = !high;
         high = rising;
         const int edge = polarity(rising);
         // A line edge can't overtake the one before it, so a window never comes before the previous one
-        double window = window_edge(output, delay[edge]);
-        if (count > 0)
-            window = std::max(window, edges[(count - 1) & (history - 1)].window);
-        edges[count & (history - 1)] = {output, window, centring, ratio[edge], 1 / ratio[edge], rising};
+        const double window = std::max(window_edge(output, delay[edge]), edges[(count - 1) & (history - 1)].window);
+        edges[count & (history - 1)] = {output, window, centring, ratio[edge], inverse_ratio[edge], rising};
         ++count;
         out.add(far_end(output, far[edge]), rising);
 
@@ -323,7 +330,7 @@ struct Stage {
         if (!rising)
             return;
         ++rising_edges;
-        if (rising_edges % 8 == 4 && waiting_window) {
+        if (rising_edges % 8 == 4 && waiting_centred > long_ago / 2) {
             Decision decision;
             decision.stage = number;
             decision.time = waiting_centred;
@@ -342,8 +349,14 @@ struct Stage {
     {
         const Code before = line_code();
         ++status.logic_cycles;
+        if (force_waiting) {
+            forced = force_next;
+            forced_code = force_next_code;
+            force_waiting = false;
+        }
         if (logic_running && logic) {
-            if (!writes.empty()) {
+            // Hold writes until the reset synchroniser has let go, as the registers ignore them before
+            if (!writes.empty() && status.logic_cycles > 2) {
                 logic->reg_addr = writes.front().first;
                 logic->reg_wdata = writes.front().second;
                 logic->reg_write = 1;
@@ -362,15 +375,18 @@ struct Stage {
         }
         refresh(time);
 
+        // The new code reaches the line a little after the clock, while the last edge is still in it
         const Code after = line_code();
         if (after.band != before.band) {
+            const double change = time + characterisation->code_delay();
             const double excursion = (after.band > before.band ? 1 : -1) * characterisation->hop_excursion();
             const long kept = std::min<long>(count, history);
             double previous = -INFINITY;
             for (long i = kept - 1; i >= 0; --i) {
                 LineEdge& edge = edges[(count - 1 - i) & (history - 1)];
-                if (edge.entry < time && edge.window > time)
-                    edge.window = std::max(previous, hopped_window(edge, time, delay[polarity(edge.rising)], excursion));
+                if (edge.entry < change && edge.window > change)
+                    edge.window =
+                        std::max(previous, hopped_window(edge, change, delay[polarity(edge.rising)], excursion));
                 previous = edge.window;
             }
         }
@@ -381,10 +397,26 @@ struct Stage {
             (*logic_observer)(status);
     }
 
+    // Change the forced code on the next clk_logic edge, or now while the line is still empty
+    void force(bool on, const Code& code, double now)
+    {
+        force_next = on;
+        force_next_code = code;
+        force_waiting = true;
+        if (!started) {
+            forced = on;
+            forced_code = code;
+            force_waiting = false;
+            refresh(now);
+            fill_status();
+        }
+    }
+
     void fill_status()
     {
         status.stage = number;
         status.code = line_code();
+        status.runts = runts;
         status.temperature = temperature_now;
         if (logic) {
             status.locked = logic->locked;
@@ -394,6 +426,8 @@ struct Stage {
         }
     }
 };
+
+}  // namespace
 
 struct Chain::Impl {
     Characterisation characterisation;
@@ -429,6 +463,7 @@ struct Chain::Impl {
             stage->temperature = &this->temperature;
             stage->logic_running = options.logic;
             stage->far = {characterisation.far(Polarity::rise), characterisation.far(Polarity::fall)};
+            stage->curves = {&stage->table->surf[0], &stage->table->surf[1]};
             stage->decision_observer = &decision_observer;
             stage->logic_observer = &logic_observer;
 
@@ -584,17 +619,12 @@ void Chain::force_code(int stage, const Code& code)
 {
     if (code.band < 0 || code.band > 7 || code.fine < 0 || code.fine > 31)
         throw Error("forced code " + format_code(code) + " is out of range");
-    Stage& found = impl_->stage(stage);
-    found.forced = true;
-    found.forced_code = code;
-    found.refresh(impl_->now);
+    impl_->stage(stage).force(true, code, impl_->now);
 }
 
 void Chain::release_code(int stage)
 {
-    Stage& found = impl_->stage(stage);
-    found.forced = false;
-    found.refresh(impl_->now);
+    impl_->stage(stage).force(false, {}, impl_->now);
 }
 
 void Chain::disturb_delay(int stage, std::function<double(double time)> extra)
