@@ -56,7 +56,8 @@ and the transistor figures from the schematic.
 The worst row at every corner is the first cycle of the first step at hop 4, where the far end has not yet felt the
 step. The transistor chain starts from zero only 10 cycles before that step, and its hop 4 phase there still lies
 about 4 ps off its final value, while the model has run 100 cycles before its cycle 0. After the second step, which
-starts from a chain settled for 50 cycles, the model agrees within 1.4 to 5.1 % of the step. At ff two runs stopped
+starts from a chain settled for 50 cycles, the model agrees within 1.4 to 5.1 % of the step. A separate script
+that paired the rows again in the same way gave the same figures at every corner. At ff two runs stopped
 on a time step too small at 4 ps and ran again at 2 ps, which nearly doubled the CPU. The runs shared the machine
 at a load of 10 to 13, so their CPU is an upper bound.
 
