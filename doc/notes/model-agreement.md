@@ -72,13 +72,17 @@ characterisation and comparison, at a machine load of about 12.
 The settling run's hop phases settle to a different value after the late step than after the early step. At tt
 hop 1 sits 1.42 ps and hop 4 7.20 ps earlier in the first segment. The settling runs of the split chain bench made
 on the same day as the whole-chain runs show the same, 5.2 ps at hop 4 at ss and 6.3 ps at ff. The phase before the
-first step equals the first segment's final phase, so the offset is carried from the start of the run through the
-late step and cleared by the early one. The whole transistor chain settles to the same value after both steps
-within 0.03 ps, which lies within 1.1 ps of the settling run's value after the early step. Compared with the model,
+first step equals the first segment's final phase. The same settling deck was run once more by hand at tt with the
+steps in the opposite order, the early step first (about 200 CPU seconds). Hop 4 then settled to −215.30 ps after
+the early step and to −222.51 ps after the late one, the two values of the first run exchanged, and it started at the
+late value. The settling run thus has two steady phases at the held code, and the direction of the last step picks
+one of them. The whole transistor chain settles to the same value after both steps within 0.03 ps, which lies within
+1.1 ps of the settling run's value after the early step. Compared with the model,
 the offset shows at the first cycle of the second step, where hop 4 has not yet moved. The model reads 19.21 % at
 tt, 14.13 % at ss and 16.87 % at ff against those earlier settling runs, each at that cycle, and 5.05, 3.87 and
 5.50 % at the first step. The earlier runs kept the detector's hold latch, which the settling run now leaves out,
-and read the same 19.21 % at tt, so the latch is not the cause. The cause is not found. The settling run differs
+and read the same 19.21 % at tt, so the latch is not the cause. Against the run with the steps exchanged, the
+model (`crasurf-model steps --step-frac -0.3`) reads 19.24 %, at the start of both steps. The cause is not found. The settling run differs
 from the whole chain in its fitted line and divider.
 
 ## CPU
