@@ -76,5 +76,6 @@ The two-run split cases are built by `build/bin/split-test`, which `make meas-te
 | reference, one pulse lost at hop 2 | | hop 2 counts 18 edges and is not locked, hop 1 is |
 | reference, counted cycles past the table, a missing column, a garbled table | | refused |
 | settle | hop 4 phase error 37.5 exp(−n/τ) ps after each step, τ = 4 for both edges, then 5 for either | settle_cycles 12, then 15 |
+| settle, phase file | hop 4 rising T/2 + 80 ps after a rising source crossing, falling 80 ps after it | four `# final_ps` lines, 205 ps rising and −45 ps falling |
 | stepdiff | τ = 4 against τ = 5 | 8.1 % of the step, in either order, 0 against itself |
 | stepdiff, other hops, a garbled row, a step time that misses the step | | refused |
