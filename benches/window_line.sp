@@ -45,5 +45,7 @@ set wr_singlescale
 set wr_vecnames
 run
 wrdata line.wave v(in) v(win) v(winc)
+* Quit here, because in batch mode ngspice runs a deck with .meas lines a second time after its control section.
+quit
 .endc
 .end
