@@ -49,17 +49,18 @@ and the transistor figures from the schematic.
 
 | corner | code (band, fine) | model_error_pct | first step | second step | worst | characterisation CPU |
 |---|---|---|---|---|---|---|
-| tt | 1, 21 | 9.96 | 9.96 | 1.36 | hop 4 rising, first step, cycle 0, 3.73 ps | 207 s |
-| ss | 0, 23 | 10.76 | 10.76 | 5.11 | hop 4 rising, first step, cycle 0, 4.03 ps | 190 s |
-| ff | 3, 5 | 11.72 | 11.72 | 4.97 | hop 4 rising, first step, cycle 0, 4.40 ps | 388 s |
+| tt | 1, 21 | 9.96 | 9.96 | 1.36 | hop 4 rising, first step, cycle 0, 3.73 ps | 141 s |
+| ss | 0, 23 | 10.76 | 10.76 | 5.11 | hop 4 rising, first step, cycle 0, 4.03 ps | 163 s |
+| ff | 3, 5 | 11.72 | 11.72 | 4.97 | hop 4 rising, first step, cycle 0, 4.40 ps | 283 s |
 
 The worst row at every corner is the first cycle of the first step at hop 4, where the far end has not yet felt the
 step. The transistor chain starts from zero only 10 cycles before that step, and its hop 4 phase there still lies
 about 4 ps off its final value, while the model has run 100 cycles before its cycle 0. After the second step, which
 starts from a chain settled for 50 cycles, the model agrees within 1.4 to 5.1 % of the step. A separate script
 that paired the rows again in the same way gave the same figures at every corner. At ff two runs stopped
-on a time step too small at 4 ps and ran again at 2 ps, which nearly doubled the CPU. The runs shared the machine
-at a load of 10 to 13, so their CPU is an upper bound.
+on a time step too small at 4 ps and ran again at 2 ps, which nearly doubled the CPU. The CPU in the table is from
+runs made after the line deck was changed to quit after its control section (the section on CPU), at a machine load
+of 4 to 7, and every table they wrote was the same as before the change.
 
 ## Against the settling run
 
@@ -87,8 +88,14 @@ from the whole chain in its fitted line and divider.
 
 ## CPU
 
-The part that the chain bench adds took 241 CPU seconds at tt, against an aim of 150 s. The runs of
-benches/chain_agreement.sh give its split: about 35 s for the short codes, 60 s for the long codes at 4 ps (94 s at
-2 ps) and about 110 s for the g(s) sweep. The long codes serve only the model's loading of the folder. At ff both
-the long-code run and the g(s) sweep stopped on a time step too small at 4 ps and ran again at 2 ps, so the same part
-took 388 s there.
+In batch mode ngspice ran the line deck (benches/window_line.sp) twice, once from its control section and once more
+for its .meas lines, with the same result. The deck now quits after its control section. The line runs then read the
+same lags and wrote the same waveforms in half the CPU, and the part that the chain bench adds fell from 207 to 141
+CPU seconds at tt. The same deck serves every line sweep and forced band hop of the window and model benches, so
+both benches save about half of their line runs' CPU, but neither was run again here. The hop bench's deck
+(benches/hop_deck.sp) has .meas lines and a control section without a quit too, and was not checked.
+
+Before that change, `CORNER=tt bash benches/chain.sh` took 661 CPU seconds, 241 s of them in the model's
+characterisation and comparison. With it, at tt 141 s, of which the g(s) sweep at 4 ps is the larger share. The
+long codes serve only the model's loading of the folder. A g(s) sweep at 2 ps in place of 4 ps moved g by up to
+1.6 ps at the ends of the sweep but left the figures at 9.96 % (whole chain) and 19.21 % (settling run).
