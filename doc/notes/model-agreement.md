@@ -1,11 +1,11 @@
 # Model agreement
 
-The chain bench checks the model against the settling run of the two-run split. After its settling and reference
-runs it characterises the stage for the model at the code it found and at the corner's own temperature, runs
-`crasurf-model steps` with that code held in all four stages, and compares the far-end phase of hops 1 to 4 with
-the settling run's through both source steps. The figure is model_error_pct, the largest difference of φ − φ_final
-between model and transistors over hops, polarities and both steps, as a share of the step. φ_final is each hop's
-and polarity's mean over the last 16 cycles of its segment, as the settle measurement takes it.
+The chain bench checks the model against the settling run of the two-run split. After its settling and reference runs
+it characterises the stage for the model at the code it found and at the corner's own temperature, runs `crasurf-model
+steps` with that code held in all four stages, and compares the far-end phase of hops 1 to 4 with the settling run's
+through both source steps. The figure is model_error_pct, the largest difference of φ − φ_final between model and
+transistors over hops, polarities and both steps, as a share of the step. φ_final is each hop's and polarity's mean
+over the last 16 cycles of its segment, as the settle measurement takes it.
 
 ## Characterisation for the model
 
@@ -19,33 +19,33 @@ temperature:
 | line, long codes | bands 2 to 7 fine 0 and band 7 fine 31, 3 cycles of 500 ps each | 4 ps, 2 ps on a retry |
 | g(s) | the 52-cycle sweep of the window bench at the code in use, with the detector flip and the far end of hop 1 (`crasurf-meas fardelay`, sout to the next stage's input) | 4 ps, 2 ps on a retry |
 
-The long codes and most short ones are there only because the model builds every code's D when it loads the folder,
-so no figure reads them. At tt their D moved by 0.07 to 0.24 ps between 4 ps and 2 ps steps. No band hop is forced,
-because no edge meets a hop while the code is held, and the folder's stage.txt says so beside its
-`hop_excursion_ps = 0`. The functions are `agreement_tables` and `agreement_compare` in benches/lib/agreement.sh.
+The long codes and most short ones are there only because the model builds every code's D when it loads the folder, so
+no figure reads them. At tt their D moved by 0.07 to 0.24 ps between 4 ps and 2 ps steps. No band hop is forced,
+because no edge meets a hop while the code is held, and the folder's stage.txt says so beside its `hop_excursion_ps =
+0`. The functions are `agreement_tables` and `agreement_compare` in benches/lib/agreement.sh.
 
 ## Pairing the two tables
 
-The model numbers every far-end crossing from its own start and pairs the n-th crossing with the n-th source
-crossing of either direction. The settle measurement pairs the n-th crossing of each direction with the n-th source
-crossing of that direction, counted from the start of the transient. `crasurf-meas modelerror` therefore moves the
-model's rows at hops 1 and 3 by half a period, because every stage inverts. The transistor runs also count one or
-two crossings at power-up at the later hops, so their n-th crossing is the model's (n − j)-th. j is taken per hop
-and polarity from the two final phases, and what is left between them after whole periods must be under T/4. It
-was 23 to 43 ps in every run below. About 28 ps of it at tt is the model's source edge, which lies ahead of the
-source's hop driver where the transistor runs take v(src), and the rest grows by about 1.8 ps a hop.
+The model numbers every far-end crossing from its own start and pairs the n-th crossing with the n-th source crossing
+of either direction. The settle measurement pairs the n-th crossing of each direction with the n-th source crossing of
+that direction, counted from the start of the transient. `crasurf-meas modelerror` therefore moves the model's rows at
+hops 1 and 3 by half a period, because every stage inverts. The transistor runs also count one or two crossings at
+power-up at the later hops, so their n-th crossing is the model's (n − j)-th. j is taken per hop and polarity from the
+two final phases, and what is left between them after whole periods must be under T/4. It was 23 to 43 ps in every run
+below. About 28 ps of it at tt is the model's source edge, which lies ahead of the source's hop driver where the
+transistor runs take v(src), and the rest grows by about 1.8 ps a hop.
 
-The segments must start as the chain bench starts them, a quarter period before the first stepped rising crossing
-at src. The nominal step times of chain_full.sh put the last late falling edge before the early step into the
-second segment, which showed as a 100 % error at the first cycle of that step.
+The segments must start as the chain bench starts them, a quarter period before the first stepped rising crossing at
+src. The nominal step times of chain_full.sh put the last late falling edge before the early step into the second
+segment, which showed as a 100 % error at the first cycle of that step.
 
 ## Against the whole transistor chain
 
-`make chain-agreement CORNER=... CHAIN_DIR=...` (benches/chain_agreement.sh) took the recorded `make chain` runs
-of each corner (110 cycles, both steps, every block transistors), whose blocks are today's less comments. It reads
-the code from the chain deck, takes the hop phases with `crasurf-meas settle` as the chain bench does, characterises
-the stage at that code, and runs the model and the comparison. The model figures come from `crasurf-model steps`
-and the transistor figures from the schematic.
+`make chain-agreement CORNER=... CHAIN_DIR=...` (benches/chain_agreement.sh) took the recorded `make chain` runs of
+each corner (110 cycles, both steps, every block transistors), whose blocks are today's less comments. It reads the
+code from the chain deck, takes the hop phases with `crasurf-meas settle` as the chain bench does, characterises the
+stage at that code, and runs the model and the comparison. The model figures come from `crasurf-model steps` and the
+transistor figures from the schematic.
 
 | corner | code (band, fine) | model_error_pct | first step | second step | worst | characterisation CPU |
 |---|---|---|---|---|---|---|
@@ -56,46 +56,47 @@ and the transistor figures from the schematic.
 The worst row at every corner is the first cycle of the first step at hop 4, where the far end has not yet felt the
 step. The transistor chain starts from zero only 10 cycles before that step, and its hop 4 phase there still lies
 about 4 ps off its final value, while the model has run 100 cycles before its cycle 0. After the second step, which
-starts from a chain settled for 50 cycles, the model agrees within 1.4 to 5.1 % of the step. A separate script
-that paired the rows again in the same way gave the same figures at every corner. At ff two runs stopped
-on a time step too small at 4 ps and ran again at 2 ps, which nearly doubled the CPU. The CPU in the table is from
-runs made after the line deck was changed to quit after its control section (the section on CPU), at a machine load
-of 4 to 7, and every table they wrote was the same as before the change.
+starts from a chain settled for 50 cycles, the model agrees within 1.4 to 5.1 % of the step. A separate script that
+paired the rows again in the same way gave the same figures at every corner. At ff two runs stopped on a time step too
+small at 4 ps and ran again at 2 ps, which nearly doubled the CPU. The CPU in the table is from runs made after the
+line deck was changed to quit after its control section (the section on CPU), at a machine load of 4 to 7, and every
+table they wrote was the same as before the change.
 
 ## Against the settling run
 
-`CORNER=tt bash benches/chain.sh` read model_error_pct = 19.21 (model against the settling run), 4.58 % at the
-first step and 19.21 % at the second, the worst at hop 4 rising in the first cycle of the second step (7.21 ps). Its
-other figures were those of the corner runs: code band 1 fine 21, hops_locked 4, settle_cycles 11,
-static_error_ps 0.346 and power_mw 0.720. The bench took 661 CPU seconds, of which 241 s were the model's
-characterisation and comparison, at a machine load of about 12.
+`CORNER=tt bash benches/chain.sh` read model_error_pct = 19.21 (model against the settling run), 4.58 % at the first
+step and 19.21 % at the second, the worst at hop 4 rising in the first cycle of the second step (7.21 ps). Its other
+figures were those of the corner runs: code band 1 fine 21, hops_locked 4, settle_cycles 11, static_error_ps 0.346 and
+power_mw 0.720. The bench took 661 CPU seconds, of which 241 s were the model's characterisation and comparison, at a
+machine load of about 12.
 
-The settling run's hop phases settle to a different value after the late step than after the early step. At tt
-hop 1 sits 1.42 ps and hop 4 7.20 ps earlier in the first segment. The settling runs of the split chain bench made
-on the same day as the whole-chain runs show the same, 5.2 ps at hop 4 at ss and 6.3 ps at ff. The phase before the
-first step equals the first segment's final phase. The same settling deck was run once more by hand at tt with the
-steps in the opposite order, the early step first (about 200 CPU seconds). Hop 4 then settled to −215.30 ps after
-the early step and to −222.51 ps after the late one, the two values of the first run exchanged, and it started at the
-late value. The settling run thus has two steady phases at the held code, and the direction of the last step picks
-one of them. The whole transistor chain settles to the same value after both steps within 0.03 ps, which lies within
-1.1 ps of the settling run's value after the early step. Compared with the model,
-the offset shows at the first cycle of the second step, where hop 4 has not yet moved. The model reads 19.21 % at
-tt, 14.13 % at ss and 16.87 % at ff against those earlier settling runs, each at that cycle, and 5.05, 3.87 and
-5.50 % at the first step. The earlier runs kept the detector's hold latch, which the settling run now leaves out,
-and read the same 19.21 % at tt, so the latch is not the cause. Against the run with the steps exchanged, the
-model (`crasurf-model steps --step-frac -0.3`) reads 19.24 %, at the start of both steps. The cause is not found. The settling run differs
-from the whole chain in its fitted line and divider.
+The settling run's hop phases settle to a different value after the late step than after the early step. At tt hop 1
+sits 1.42 ps and hop 4 7.20 ps earlier in the first segment. The settling runs of the split chain bench made on the
+same day as the whole-chain runs show the same, 5.2 ps at hop 4 at ss and 6.3 ps at ff. The phase before the first
+step equals the first segment's final phase. The same settling deck was run once more by hand at tt with the steps in
+the opposite order, the early step first (about 200 CPU seconds). Hop 4 then settled to −215.30 ps after the early
+step and to −222.51 ps after the late one, the two values of the first run exchanged, and it started at the late
+value. The settling run thus has two steady phases at the held code, and the direction of the last step picks one of
+them. The whole transistor chain settles to the same value after both steps within 0.03 ps, which lies within 1.1 ps
+of the settling run's value after the early step. Compared with the model, the offset shows at the first cycle of the
+second step, where hop 4 has not yet moved. The model reads 19.21 % at tt, 14.13 % at ss and 16.87 % at ff against
+those earlier settling runs, each at that cycle, and 5.05, 3.87 and 5.50 % at the first step. The earlier runs kept
+the detector's hold latch, which the settling run now leaves out, and read the same 19.21 % at tt, so the latch is not
+the cause. Against the run with the steps exchanged, the model (`crasurf-model steps --step-frac -0.3`) reads 19.24 %,
+at the start of both steps. The cause is not found. The settling run differs from the whole chain in its fitted line
+and divider.
 
 ## CPU
 
 In batch mode ngspice ran the line deck (benches/window_line.sp) twice, once from its control section and once more
 for its .meas lines, with the same result. The deck now quits after its control section. The line runs then read the
 same lags and wrote the same waveforms in half the CPU, and the part that the chain bench adds fell from 207 to 141
-CPU seconds at tt. The same deck serves every line sweep and forced band hop of the window and model benches, so
-both benches save about half of their line runs' CPU, but neither was run again here. The hop bench's deck
+CPU seconds at tt. The same deck serves every line sweep and forced band hop of the window and model benches, so both
+benches save about half of their line runs' CPU, but neither was run again here. The hop bench's deck
 (benches/hop_deck.sp) has .meas lines and a control section without a quit too, and was not checked.
 
 Before that change, `CORNER=tt bash benches/chain.sh` took 661 CPU seconds, 241 s of them in the model's
-characterisation and comparison. With it, at tt 141 s, of which the g(s) sweep at 4 ps is the larger share. The
-long codes serve only the model's loading of the folder. A g(s) sweep at 2 ps in place of 4 ps moved g by up to
-1.6 ps at the ends of the sweep but left the figures at 9.96 % (whole chain) and 19.21 % (settling run).
+characterisation and comparison. With it, at tt 141 s, of which the g(s) sweep at 4 ps is the larger share. The long
+codes serve only the model's loading of the folder. A g(s) sweep at 2 ps in place of 4 ps moved g by up to 0.75 ps
+below s = −75 ps (1.6 ps in the sweep's first cycle) and by less across the middle, and left the figures at 9.96 %
+(whole chain) and 19.21 % (settling run).
