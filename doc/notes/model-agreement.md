@@ -67,8 +67,9 @@ table they wrote was the same as before the change.
 `CORNER=tt bash benches/chain.sh` read model_error_pct = 19.21 (model against the settling run), 4.58 % at the first
 step and 19.21 % at the second, the worst at hop 4 rising in the first cycle of the second step (7.21 ps). Its other
 figures were those of the corner runs: code band 1 fine 21, hops_locked 4, settle_cycles 11, static_error_ps 0.346 and
-power_mw 0.720. The bench took 661 CPU seconds, of which 241 s were the model's characterisation and comparison, at a
-machine load of about 12.
+power_mw 0.720. The bench took 367 CPU seconds at a machine load of about 4, of which 136 s were the model's
+characterisation and comparison. A run before the line deck was changed read the same figures in 661 s, 241 s of them
+in the model's part, at a load of about 12.
 
 The settling run's hop phases settle to a different value after the late step than after the early step. At tt hop 1
 sits 1.42 ps and hop 4 7.20 ps earlier in the first segment. The settling runs of the split chain bench made on the
@@ -90,13 +91,12 @@ and divider.
 
 In batch mode ngspice ran the line deck (benches/window_line.sp) twice, once from its control section and once more
 for its .meas lines, with the same result. The deck now quits after its control section. The line runs then read the
-same lags and wrote the same waveforms in half the CPU, and the part that the chain bench adds fell from 207 to 141
-CPU seconds at tt. The same deck serves every line sweep and forced band hop of the window and model benches, so both
-benches save about half of their line runs' CPU, but neither was run again here. The hop bench's deck
+same lags and wrote the same waveforms in half the CPU, and the characterisation of benches/chain_agreement.sh at tt
+fell from 207 to 141 CPU seconds. The same deck serves every line sweep and forced band hop of the window and model
+benches, so both benches save about half of their line runs' CPU, but neither was run again here. The hop bench's deck
 (benches/hop_deck.sp) has .meas lines and a control section without a quit too, and was not checked.
 
-Before that change, `CORNER=tt bash benches/chain.sh` took 661 CPU seconds, 241 s of them in the model's
-characterisation and comparison. With it, at tt 141 s, of which the g(s) sweep at 4 ps is the larger share. The long
-codes serve only the model's loading of the folder. A g(s) sweep at 2 ps in place of 4 ps moved g by up to 0.75 ps
-below s = −75 ps (1.6 ps in the sweep's first cycle) and by less across the middle, and left the figures at 9.96 %
-(whole chain) and 19.21 % (settling run).
+With it, the part that the chain bench adds took 136 CPU seconds at tt inside the bench, of which the g(s) sweep at 4
+ps is the larger share. The long codes serve only the model's loading of the folder. A g(s) sweep at 2 ps in place of
+4 ps moved g by up to 0.75 ps below s = −75 ps (1.6 ps in the sweep's first cycle) and by less across the middle, and
+left the figures at 9.96 % (whole chain) and 19.21 % (settling run).
