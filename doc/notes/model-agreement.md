@@ -42,10 +42,10 @@ segment, which showed as a 100 % error at the first cycle of that step.
 ## Against the whole transistor chain
 
 `make chain-agreement CORNER=... CHAIN_DIR=...` (benches/chain_agreement.sh) took the recorded `make chain` runs of
-each corner (110 cycles, both steps, every block transistors), whose blocks are today's less comments. It reads the
-code from the chain deck, takes the hop phases with `crasurf-meas settle` as the chain bench does, characterises the
-stage at that code, and runs the model and the comparison. The model figures come from `crasurf-model steps` and the
-transistor figures from the schematic.
+each corner (110 cycles, both steps, every block transistors), whose blocks differ from this revision's in comments
+only. It reads the code from the chain deck, takes the hop phases with `crasurf-meas settle` as the chain bench does,
+characterises the stage at that code, and runs the model and the comparison. The model figures come from
+`crasurf-model steps` and the transistor figures from the schematic.
 
 | corner | code (band, fine) | model_error_pct | first step | second step | worst | characterisation CPU |
 |---|---|---|---|---|---|---|
