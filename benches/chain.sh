@@ -261,15 +261,19 @@ cpu_runs=$(cpu_seconds)
 
 # Compare the model with the settling run
 # The model is characterised at the code in use and the corner's own temperature, and runs the same two steps with
-# the code held.
-source "$root/benches/lib/characterise.sh"
-source "$root/benches/lib/agreement.sh"
-agreement_tables model_tables "$band" "$fine" "$period_ps"
-agreement_compare "$run_dir/model_tables/tables" "$band" "$fine" "$period_ps" $((settle_cycles + 2)) \
-  "$run_dir/settle_phase.txt" "$run_dir/model_steps.txt" > "$run_dir/agreement.txt"
-grep '^#' "$run_dir/agreement.txt" | sed 's/^# /# model against settling run: /'
-echo "# model_error_pct from the model (characterised at band $band fine $fine) against the settling run's hop phases"
-grep '^model_error_pct = ' "$run_dir/agreement.txt"
+# the code held. With every wire capacitance doubled no row reads the comparison, so it is left out to save CPU.
+if [ "$wire_scale" = 1 ]; then
+  source "$root/benches/lib/characterise.sh"
+  source "$root/benches/lib/agreement.sh"
+  agreement_tables model_tables "$band" "$fine" "$period_ps"
+  agreement_compare "$run_dir/model_tables/tables" "$band" "$fine" "$period_ps" $((settle_cycles + 2)) \
+    "$run_dir/settle_phase.txt" "$run_dir/model_steps.txt" > "$run_dir/agreement.txt"
+  grep '^#' "$run_dir/agreement.txt" | sed 's/^# /# model against settling run: /'
+  echo "# model_error_pct from the model (characterised at band $band fine $fine) against the settling run's hop phases"
+  grep '^model_error_pct = ' "$run_dir/agreement.txt"
+else
+  echo "# wire_scale $wire_scale: the model's comparison with the settling run not run"
+fi
 
 # Report the CPU time of each part and of the whole bench
 cpu_all=$(cpu_seconds)

@@ -366,6 +366,14 @@ Characterisation Characterisation::build(const std::map<std::string, std::string
         if (result.temperatures_[i] <= result.temperatures_[i - 1])
             throw Error(origin + ": temps must rise");
 
+    // Read the held code of a folder made for the steps scenario alone
+    if (stage.count("held_code")) {
+        result.held_ = true;
+        result.held_code_ = parse_code(stage.at("held_code"));
+        if (result.temperatures_.size() != 1 || stage.count("anchor_codes"))
+            throw Error(origin + ": a folder with held_code has one temperature and no anchor_codes");
+    }
+
     // Read the anchor codes, measured alone at the temperatures other than gs_temp
     std::vector<Code> anchors;
     if (stage.count("anchor_codes")) {
@@ -396,6 +404,16 @@ Characterisation Characterisation::build(const std::map<std::string, std::string
             centring[row.code.index()] = row.centring;
         }
         Built built;
+        if (result.held_) {
+            // Give every code the held code's D, because the steps scenario holds that code and reads no other
+            const int index = result.held_code_.index();
+            if (!rise.count(index))
+                throw Error(line_origin + ": no row for the held code " + format_code(result.held_code_));
+            built.rise.fill(rise.at(index));
+            built.fall.fill(fall.at(index));
+            built.centring.fill(centring.at(index));
+            return built;
+        }
         if (!full) {
             built.rise = superpose(rise, line_origin);
             built.fall = superpose(fall, line_origin);

@@ -73,6 +73,9 @@ public:
     double surf_temperature() const { return surf_temperature_; }
     double surf_period() const { return surf_period_; }
     double far(Polarity edge) const { return far_[static_cast<int>(edge)]; }
+    // A folder with held_code measures that code alone and serves the steps scenario only
+    bool held() const { return held_; }
+    Code held_code() const { return held_code_; }
     // From the sout edge that clocks the logic to the new code at the line (code_delay_ps, default 70)
     double code_delay() const { return code_delay_; }
 
@@ -110,6 +113,8 @@ private:
     double surf_temperature_ = 25;
     double surf_period_ = 250;
     std::array<double, 2> far_{};
+    bool held_ = false;
+    Code held_code_;
     double code_delay_ = 70;
     std::shared_ptr<const Table> table_;
 };

@@ -497,6 +497,9 @@ const std::set<std::string> scenario_names = {"ramp", "trim", "calibration", "re
 int bench(const meas::Options& options, std::ostream& out)
 {
     const Characterisation characterisation = Characterisation::load(meas::required(options, "tables"));
+    if (characterisation.held())
+        throw Error(meas::required(options, "tables") + " measures the held code " +
+                    format_code(characterisation.held_code()) + " alone, which serves the steps command only");
     const double temperature =
         options.count("temp") ? meas::number(options, "temp") : corner_temperature(characterisation);
     Report report{out};
@@ -536,6 +539,10 @@ int steps(const meas::Options& options, std::ostream& out)
         codes.resize(4, codes.front());
     if (codes.size() != 4)
         throw Error("--codes takes one code or four");
+    for (const Code& code : codes)
+        if (characterisation.held() && code != characterisation.held_code())
+            throw Error("the folder measures the held code " + format_code(characterisation.held_code()) +
+                        " alone, not " + format_code(code));
     const double period = meas::positive(options, "period-ps");
     const auto step_items = meas::split_list(meas::required(options, "step-cycles"), "--step-cycles");
     if (step_items.size() != 2)

@@ -5,19 +5,11 @@
 
 model=${CRASURF_MODEL:-$root/build/bin/crasurf-model}
 
-# Codes whose D the model superposes
-# Codes up to band 1 fine 0 are held 2 cycles of the chain's clock, the longer ones 3 cycles of 500 ps, because at
-# ss the upper bands can't carry 4 GHz.
-agreement_short_codes=(0:0 0:1 0:2 0:4 0:8 0:16 0:31 1:0)
-agreement_long_codes=(2:0 3:0 4:0 5:0 6:0 7:0 7:31)
-
 # Characterise the stage at one code and the corner's own temperature, into NAME/tables
-# The model holds the code through the steps, so it reads D and g(s) at that code alone. The other codes are
-# measured because the model builds every code's D when it loads the folder, and the forced band hop is not run.
-# The long codes take 4 ps steps, which moved their D by 0.07 to 0.24 ps at tt against 2 ps and saved a third of
-# that run, because no figure here reads them.
+# The model holds the code through the steps, so the folder measures that code alone (held_code), and the forced
+# band hop is not run.
 agreement_tables() {
-  local name=$1 band=$2 fine=$3 period_ps=$4 tables=$run_dir/$1/tables temp short=() long=() code start stop value
+  local name=$1 band=$2 fine=$3 period_ps=$4 tables=$run_dir/$1/tables temp start stop value
   local offset far_rise far_fall
   temp=$(sed -n 's/^\.temp[[:space:]]\+\([-+0-9.eE]*\).*/\1/Ip' "$SIGNOFF_HEADER" | head -1)
   [ -n "$temp" ] || { echo "agreement: no .temp line in $SIGNOFF_HEADER" >&2; return 1; }
@@ -25,26 +17,19 @@ agreement_tables() {
   rm -rf "$run_dir/$name"
   mkdir -p "$tables"
 
-  # Measure D of the superposed codes and of the code in use
-  short=("${agreement_short_codes[@]}")
-  [[ " ${short[*]} " == *" $band:$fine "* ]] || short+=("$band:$fine")
-  for code in "${agreement_long_codes[@]}"; do [ "$code" = "$band:$fine" ] || long+=("$code"); done
-  run_parallel "line_sweep ${name}_line_short $period_ps 2 ${short[*]}" \
-    "STEP_MAX=4p line_sweep ${name}_line_long 500 3 ${long[*]}" \
-    || { echo "agreement: a line run failed" >&2; return 1; }
-  merge_tables "$run_dir/$name/line.dat" "$run_dir/${name}_line_short/line_codes.dat" \
-    "$run_dir/${name}_line_long/line_codes.dat"
+  # Measure D of the code in use, held three cycles
+  line_sweep "${name}_line" "$period_ps" 3 "$band:$fine" || { echo "agreement: the line run failed" >&2; return 1; }
+  cp "$run_dir/${name}_line/line_codes.dat" "$run_dir/$name/line.dat"
   {
     echo "# band fine d_rise_ps d_fall_ps tauc_ps"
     awk '!/^#/ { print $1, $2, $3, $4, $5 }' "$run_dir/$name/line.dat"
   } > "$tables/line_$temp.dat"
   value=$(grep -vc '^#' "$tables/line_$temp.dat")
-  [ "$value" -eq $((${#short[@]} + ${#long[@]})) ] \
-    || { echo "agreement: line_$temp.dat holds $value codes" >&2; return 1; }
+  [ "$value" -eq 1 ] || { echo "agreement: line_$temp.dat holds $value codes" >&2; return 1; }
 
   # Sweep g(s) at the code, with the detector flip and the far end of hop 1 from the same run
   surf_sweep "${name}_gs" "$band" "$fine" "$period_ps" "$run_dir/$name/line.dat" \
-    "$run_dir/${name}_line_short/lags.txt" || return 1
+    "$run_dir/${name}_line/lags.txt" || return 1
   start=$(sed -n 's/^\.param tstart=\(.*\)p$/\1/p' "$run_dir/${name}_gs/setup.inc")
   stop=$(sed -n 's/^\.param tstop=\(.*\)p$/\1/p' "$run_dir/${name}_gs/setup.inc")
   "$meas" fardelay --table "$run_dir/${name}_gs/gs.wave" --vdd "$vdd" --input 'v(sout)' --output 'v(rxin)' \
@@ -67,6 +52,7 @@ agreement_tables() {
     echo "gs_band = $band"
     echo "gs_fine = $fine"
     echo "gs_temp = $temp"
+    echo "held_code = $band:$fine"
     echo "period_ps = $period_ps"
     echo "far_rise_ps = $far_rise"
     echo "far_fall_ps = $far_fall"

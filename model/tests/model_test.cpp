@@ -257,6 +257,13 @@ void test_tables()
     check_near("one temperature: D held at -40 C", single.delay({2, 9}, Polarity::fall, -40),
                good.delay({2, 9}, Polarity::fall, 25), 1e-9);
 
+    // One held code alone, as the chain bench measures for the steps scenario
+    const Characterisation held = Characterisation::load(folder + "/held");
+    check_near("held code: D of the held code is its row (rise)", held.delay({1, 21}, Polarity::rise, 25), 107.036,
+               1e-9);
+    check_near("held code: tau_c of the held code is its row", held.centring({1, 21}, 25), 17.920, 1e-9);
+    check("held code: the folder says so", held.held() && held.held_code() == Code{1, 21});
+
     // Anchor codes alone away from gs_temp, with a ratio of 0.93 at -40 C and 1.06, 1.07, 1.08 at 125 C
     const Characterisation anchored = Characterisation::load(folder + "/anchors");
     check_near("anchors: D at -40 C is 0.93 of D at 25 C (band 1 fine 21, rise)",
@@ -291,7 +298,8 @@ void test_tables()
         {"garbled_line", "line_25.dat line 16"}, {"incomplete_line", "line_-40.dat: no row for band 0 fine 4"},
         {"garbled_gs", "gs_25.dat line 19"},     {"no_such_folder", "stage.txt"},
         {"garbled_number", "stage.txt line 11"}, {"short_gs", "gs_25.dat: 4 rows of g(s)"},
-        {"missing_anchor", "line_125.dat: no row for anchor band 1 fine 31"}};
+        {"missing_anchor", "line_125.dat: no row for anchor band 1 fine 31"},
+        {"held_missing", "line_25.dat: no row for the held code 1:21"}};
     for (const auto& fault : faults) {
         std::string message;
         try {
