@@ -47,13 +47,15 @@ status=0
 "$root/build/bin/logic-bench" "$root/tests/cases/model/logic" "$run_dir/work" > "$log" 2>&1 || status=$?
 grep -E '^logic: ' "$log" || true
 failures=$(sed -n 's/^failures = \([0-9][0-9]*\)$/\1/p' "$log" | tail -1)
+misses=$(sed -n 's/^misses = \([0-9][0-9]*\)$/\1/p' "$log" | tail -1)
 cases=$(sed -n 's/^cases = \([0-9][0-9]*\)$/\1/p' "$log" | tail -1)
-if [ "$status" -ne 0 ] || [ -z "$failures" ] || [ -z "$cases" ]; then
+if [ "$status" -ne 0 ] || [ -z "$failures" ] || [ -z "$misses" ] || [ -z "$cases" ]; then
   tail -n 20 "$log" >&2
   echo "logic: the bench around the model ended with status $status before its summary, see $log" >&2
   exit 1
 fi
 echo "failures = $failures"
+echo "misses = $misses"
 echo "cases = $cases"
 
 # Report the CPU time of the whole bench

@@ -73,7 +73,9 @@ module surf_ctrl #(
       ctrl_warm <= 1'b0;
       restart_request <= 1'b0;
       preset <= {3'd0, FINE_MID};
-      kexp_offset <= 2'd0;
+      // K resets to 256 (exponent 8). At 128 a null between two codes gives a one-step trim bandwidth
+      // above 1 MHz at tt and ff.
+      kexp_offset <= 2'd1;
     end else begin
       restart_request <= 1'b0;
       if (reg_write)

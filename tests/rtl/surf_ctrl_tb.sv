@@ -401,6 +401,27 @@ module surf_ctrl_tb;
     report("drift_down_from_band_7", ok && coarse == 3'd6,
            $sformatf("code (%0d, %0d), null %0d units", coarse, fine, null_units));
 
+    // K from reset is 256 (TRIM 8)
+    reset_dut();
+    null_units = units(3, 10);
+    read_reg(3'd2, value);
+    ok = value == 8'd8;
+    wait_lock_or_range(600, cycles);
+    run_cycles(3000);
+    cycles = 0;
+    value = {coarse, fine};
+    while ({coarse, fine} == value && cycles < 2000) begin
+      @(posedge clk);
+      cycles++;
+    end
+    value = {coarse, fine};
+    cycles = 0;
+    while ({coarse, fine} == value && cycles < 2000) begin
+      @(posedge clk);
+      cycles++;
+    end
+    report("trim_k_reset", ok && cycles >= 254 && cycles <= 258, $sformatf("%0d cycles between steps", cycles));
+
     // Trim step rate follows K
     reset_dut();
     null_units = units(3, 10);
