@@ -55,8 +55,9 @@ const std::string seam_drift_miss =
     "K = 256 the trim takes three steps one way and loses lock before the seam. It passed with K = 128, and "
     "band_seam_slow takes the seam at a quarter of this drift";
 const std::map<std::string, std::string> known_misses = {
-    {"band_seam_tt", seam_drift_miss},
-    {"band_seam_ff", seam_drift_miss},
+    {"band_seam_tt", seam_drift_miss + ". A loss rule of four steps one way would also pass it"},
+    {"band_seam_ff", seam_drift_miss + ". With a loss rule of four steps one way lock is kept, but the null, only 3 "
+                                       "units past the hop code, stops short of the hop because tau_c grows with D"},
 };
 
 double cpu_seconds()

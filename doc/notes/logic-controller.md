@@ -35,7 +35,7 @@ The defaults match the delay line in spice/delay_line.sp (24-unit cells). Elabor
 |---|---|---|---|
 | 0 | CTRL | 0 enable, 1 manual, 2 warm, 3 restart (self-clearing, reads 0) | enable set |
 | 1 | PRESET | 7:5 coarse, 4:0 fine | band 0, fine 16 |
-| 2 | TRIM | K exponent, writes below 7 or above 10 are clamped | 7 |
+| 2 | TRIM | K exponent, writes below 7 or above 10 are clamped | 8 |
 | 3 | STATUS | 0 locked, 1 lock_lost (write 1 to clear), 2 out_of_range, 6:4 state | 0 |
 | 4 | CODES | 7:5 coarse, 4:0 fine, live | band 0, fine 0 |
 
@@ -47,7 +47,7 @@ A cold start sets band 0 fine 0 (all loads off) and searches upward 4 load units
 
 Acquisition then moves fine by one step for every two decisions, acting on the second decision of each pair. The first decision after a step can come from an edge that was already in the line when the code changed, or from an error that has not settled yet, so it is ignored. Lock is asserted at the fourth reversal of the step direction. From four steps below the null this takes 16 decisions. A warm start (CTRL.warm with restart, or enable with warm set) loads PRESET and goes straight to acquisition.
 
-While locked, every decision adds one to or takes one from an accumulator, and fine moves one step when the sum reaches K = 2^TRIM (128 to 1024), after which the sum restarts from zero.
+While locked, every decision adds one to or takes one from an accumulator, and fine moves one step when the sum reaches K = 2^TRIM (128 to 1024), after which the sum restarts from zero. K resets to 256, which keeps the trim's one-step bandwidth under 1 MHz at every corner (the note Trim gain).
 
 ## Band hops and range ends
 
@@ -81,6 +81,7 @@ The codes are then held at the nearer range end (band 0 fine 0 for bands 0 to 3,
 | no_convergence | a detector that alternates every 40 decisions runs out of acquisition steps twice and sets out_of_range |
 | drift_band_hop | a null moving up one unit every 2,000 cycles keeps lock through a band hop |
 | drift_up_from_band_0, drift_down_from_band_7 | drift out of an end band hops like any other band and keeps lock |
+| trim_k_reset | TRIM reads 8 after reset, and the trim steps every 256 cycles |
 | trim_k_512 | with TRIM at 9 the trim steps every 512 cycles |
 | forced_loss | a 12-unit jump of the null sets lock_lost, the search relocks and the flag clears on write |
 | search_steps_3_10, search_steps_7_30 | the search starts at band 0 fine 0, every move is 1 to 4 units, every band hop is at equal load past fine 29, and the search stops at the first position at or past the null (locked at band 3 fine 10, out_of_range at band 7 fine 30) |
@@ -89,7 +90,7 @@ The codes are then held at the nearer range end (band 0 fine 0 for bands 0 to 3,
 | cold_start_ss_4ghz | a cold start against a null at band 0 fine 22 whose decisions are random from 7 units past the null (D past T/2 at ss and 4 GHz) locks at the null and never visits a code past fine 24 |
 | registers_manual | TRIM clamping, STATUS and CODES readback, and manual mode applying PRESET |
 
-In the bench the behavioural detector reads late while the code, in load units (band times CELL_UNITS plus fine), is below the null. The seven cases from search_steps_3_10 to cold_start_ss_4ghz fail against the previous logic (search from band 0 fine 16 in 24-unit steps, hops up from fine 27 and down from fine 4), and all 26 cases pass against this one (behavioural detector, Icarus, `make rtl-test`). Yosys maps the controller to 717 cells with no latch (generic cells, `make rtl-test`).
+In the bench the behavioural detector reads late while the code, in load units (band times CELL_UNITS plus fine), is below the null. The seven cases from search_steps_3_10 to cold_start_ss_4ghz fail against the previous logic (search from band 0 fine 16 in 24-unit steps, hops up from fine 27 and down from fine 4), and all 27 cases pass against this one (behavioural detector, Icarus, `make rtl-test`). Yosys maps the controller to 717 cells with no latch (generic cells, `make rtl-test`).
 
 The variant that searched from fine 0 in 8-unit steps is gone, because the search now has one start and one step size.
 
