@@ -101,6 +101,14 @@ model's dividers all start at the same phase, while a chip's start wherever rese
 about ±0.5 ps with a phase that no one sets. The worst of the sets tried is 6.704 ps. The lowest default reading is
 6.513 ps at K = 1024, and the row still misses at ss.
 
+## Planted faults
+
+The logic bench still catches tests/faults/trim_clamp_off_by_one.patch (the table in the section Logic bench). For
+tests/faults/fine_bits_swapped.patch the model was run at K = 256 on the tt folder that the bench wrote on a patched
+copy (the note Model characterisation, section Planted fault). It read ramp_phase_ps 22.039 ps, against 22.062 ps
+at K = 128, so that fault is still caught at tt. trim_bandwidth_mhz read 0.446 MHz there and relock_cycles 1000000
+(model, `crasurf-model bench --tables DIR`, 31 CPU seconds).
+
 ## relock_cycles at ff
 
 At K = 256 the worst relock at ff is still 296 logic cycles, after the step from 4.8 to 3.2 GHz, whose null lies at
