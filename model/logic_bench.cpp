@@ -49,16 +49,37 @@ constexpr int hop_up_fine = 29;
 constexpr int hop_down_fine = 2;
 constexpr int largest_units = 7 * 24 + 31;
 
-// Cases that fail for a known cause, printed as MISS and left out of the failures
+// Cases that fail for a known cause, printed as MISS and left out of the failures while every check they miss is one
+// of the expected ones (matched by its start)
+struct KnownMiss {
+    std::vector<std::string> checks;
+    std::string cause;
+};
+
 const std::string seam_drift_miss =
     "listed miss: the null moves half a step every 600 cycles, some 400 times as fast as a 10 C/ms ramp, and with "
     "K = 256 the trim takes three steps one way and loses lock before the seam. It passed with K = 128, and "
     "band_seam_slow takes the seam at a quarter of this drift";
-const std::map<std::string, std::string> known_misses = {
-    {"band_seam_tt", seam_drift_miss + ". A loss rule of four steps one way would also pass it"},
-    {"band_seam_ff", seam_drift_miss + ". With a loss rule of four steps one way lock is kept, but the null, only 3 "
-                                       "units past the hop code, stops short of the hop because tau_c grows with D"},
+const std::vector<std::string> seam_drift_checks = {"one hop each way", "lock kept"};
+const std::map<std::string, KnownMiss> known_misses = {
+    {"band_seam_tt", {seam_drift_checks, seam_drift_miss + ". A loss rule of four steps one way would also pass it"}},
+    {"band_seam_ff",
+     {seam_drift_checks, seam_drift_miss + ". With a loss rule of four steps one way lock is kept, but the null, only "
+                                           "3 units past the hop code, stops short of the hop because tau_c grows "
+                                           "with D"}},
 };
+
+bool expected_misses(const KnownMiss& known, const std::vector<std::string>& misses)
+{
+    for (const std::string& miss : misses) {
+        const bool expected = std::any_of(known.checks.begin(), known.checks.end(), [&](const std::string& check) {
+            return miss.compare(0, check.size(), check) == 0;
+        });
+        if (!expected)
+            return false;
+    }
+    return true;
+}
 
 double cpu_seconds()
 {
@@ -448,7 +469,8 @@ private:
         if (item.checks == 0)
             item.check(false, "no check ran");
         const auto known = known_misses.find(name);
-        item.listed = !item.misses.empty() && known != known_misses.end();
+        item.listed =
+            !item.misses.empty() && known != known_misses.end() && expected_misses(known->second, item.misses);
         std::ostringstream line;
         line << "logic: " << name << (item.misses.empty() ? " pass" : item.listed ? " MISS" : " FAIL");
         if (!item.misses.empty()) {
@@ -459,7 +481,7 @@ private:
         for (const std::string& text : item.notes)
             line << ", " << text;
         if (item.listed)
-            line << ", " << known->second;
+            line << ", " << known->second.cause;
         line << ", " << item.checks << " checks, " << fixed(cpu_seconds() - start) << " cpu s";
         out << line.str() << std::endl;
         cases_.push_back(item);

@@ -8,7 +8,7 @@ You run it as part of the sign-off logic bench, which has no corner:
 bash benches/logic.sh
 ```
 
-The script runs the Icarus reset test (unknown_outputs) and the Icarus controller bench (ctrl_failures, ctrl_cases) first. It then calls make for build/bin/logic-bench, so that a patched copy of rtl/surf_ctrl.sv is Verilated afresh, and runs the bench on the folders in tests/cases/model/logic. Each case prints one line, `logic: CASE pass` or `logic: CASE FAIL missed [...]`, followed by what it saw. A case that fails for a known cause is a listed miss. It prints `logic: CASE MISS missed [...]` with its cause, appears on the line `logic: listed misses`, and counts in `misses = N` instead of in the failures. The script ends with `failures = N`, the failed checks over every case that is not a listed miss, `misses = N` and `cases = N`. A build that fails, or a bench that stops before its summary, ends the script with an error and no figure.
+The script runs the Icarus reset test (unknown_outputs) and the Icarus controller bench (ctrl_failures, ctrl_cases) first. It then calls make for build/bin/logic-bench, so that a patched copy of rtl/surf_ctrl.sv is Verilated afresh, and runs the bench on the folders in tests/cases/model/logic. Each case prints one line, `logic: CASE pass` or `logic: CASE FAIL missed [...]`, followed by what it saw. A case that fails for a known cause is a listed miss, as long as every check it misses is one of those expected for it, and otherwise it fails as any other case. It prints `logic: CASE MISS missed [...]` with its cause, appears on the line `logic: listed misses`, and counts in `misses = N` instead of in the failures. The script ends with `failures = N`, the failed checks over every case that is not a listed miss, `misses = N` and `cases = N`. A build that fails, or a bench that stops before its summary, ends the script with an error and no figure.
 
 ## Characterisation folders
 

@@ -55,7 +55,8 @@ every 256 cycles (trim_k_reset).
 
 The cases band_seam_tt and band_seam_ff fail at K = 256 and stay in as listed misses. The bench prints them as
 `logic: CASE MISS`, with their missed checks and the cause, lists them on the line `logic: listed misses`, counts
-them in `misses = N` and leaves them out of `failures`. Their null moves half a step every 600 logic cycles (1.2 µs
+them in `misses = N` and leaves them out of `failures`. They count as misses only while the checks they miss are
+the two that the drift explains (one hop each way, lock kept), so a further fault in either case still fails. Their null moves half a step every 600 logic cycles (1.2 µs
 at 4 GHz), some 400 times as fast as the ramp. With K = 256 the trim follows that drift with three steps in one
 direction, so lock is lost before the null reaches the seam. They passed with K = 128. A copy of the controller
 that flags a loss after four steps one way was also tried at K = 256. band_seam_tt then passed, and band_seam_ff
