@@ -27,12 +27,13 @@ done
 
 # Sweep the whole band of 4 GHz and g(s) of every band in use
 # The 4 GHz band's sweep, which gives the detector offset, takes 2 ps steps. At 4 ps the flip read 0.5 ps off the
-# 1 ps run at ff (band 3), and at 2 ps it is within 0.05 ps of it at tt and ff.
+# 1 ps run at ff (band 3), and at 2 ps it is within 0.05 ps of it at tt and ff. With every wire capacitance doubled
+# no offset is judged, so there it takes 4 ps steps like the others.
 commands=("line_band $band_4g")
 for band in "${!sweep_of[@]}"; do
   read -r fine period <<< "${sweep_of[$band]}"
   step_max=""
-  [ "$band" = "$band_4g" ] && step_max=2p
+  [ "$band" = "$band_4g" ] && [ "$wire_scale" = 1 ] && step_max=2p
   commands+=("surf_sweep gs_band$band $band $fine $period $ends $lags $step_max")
 done
 run_parallel "${commands[@]}" || { echo "window: characterisation failed" >&2; exit 1; }
@@ -52,10 +53,10 @@ for band in "${!sweep_of[@]}"; do cycle_list+="${cycle_list:+,}$band=$run_dir/gs
   --periods-ps "$(IFS=,; echo "${periods[*]}")" --offset-ps "$offset" --cell-units "${CELL_UNITS:-24}"
 
 # Stop here with every wire capacitance doubled
-# The rows at wire_scale = 2 judge the margin and the overlap alone, so the seeds, the steps and the forced hops are
-# left out there to save CPU.
+# The rows at wire_scale = 2 judge the margin and the overlap alone, so the seeds and the steps are left out there to
+# save CPU.
 if [ "$wire_scale" != 1 ]; then
-  echo "# wire_scale $wire_scale: mismatch seeds, phase steps and forced band hops not run"
+  echo "# wire_scale $wire_scale: mismatch seeds and phase steps not run"
   echo "# cpu_seconds $(cpu_so_far)"
   exit 0
 fi
@@ -66,28 +67,13 @@ offset_mismatch "$run_dir/gs_band$band_4g/flip.txt" 250
 "$meas" spread --values "$run_dir/pd_seeds.txt"
 echo "# cpu_seconds after the mismatch seeds $(cpu_so_far)"
 
-# List the band hops on both sides of the 4 GHz band
-# A stage trimmed at 4 GHz meets only these under drift. The hops next to the bands used at 3.2 to 4.8 GHz alone are
-# left unforced to save CPU.
-hop_bands=$(for hop in $((band_4g - 1)) "$band_4g"; do (( hop >= 0 && hop <= 6 )) && echo "$hop"; done | paste -sd ' ')
-echo "# band hops forced: from bands $hop_bands to the band above; the other hops of the line are not forced at this corner"
-
-# Run one stage through both source steps at 3.2 and 4.8 GHz, and force the band hops at 16 phases of 4 GHz
+# Run one stage through both source steps at 3.2 and 4.8 GHz
+# The forced band hops are measured in the model bench, which feeds their excursion to the model.
 commands=("step_edges step_3g2 312.5 $run_dir/line_codes.dat $offset" "step_edges step_4g8 208.333 $run_dir/line_codes.dat $offset")
-# A band whose D at fine 31 passes 1.2 periods loses pulses at 4 GHz, and is hopped at 2 GHz instead
-for band in $hop_bands; do
-  hop_period=$(awk -v b="$band" '!/^#/ && $1 == b && $2 == 31 { print ($4 > 300) ? 500 : 250 }' "$ends")
-  commands+=("hop_sweep $band ${hop_period:?no band $band fine 31 in $ends}")
-done
-run_parallel "${commands[@]}" || { echo "window: a step or forced hop run failed" >&2; exit 1; }
+run_parallel "${commands[@]}" || { echo "window: a step run failed" >&2; exit 1; }
 for name in 3g2 4g8; do
   sed -n "s/^edges_lost = /edges_lost_$name = /p" "$run_dir/step_$name/edges.txt"
 done
-for band in $hop_bands; do
-  sed -n "s/^hop_excursion_ps = /# hop_excursion_ps band $band to $((band + 1)) = /p" "$run_dir/hop_band$band/hop.txt"
-done
-for band in $hop_bands; do sed -n 's/^hop_excursion_ps = //p' "$run_dir/hop_band$band/hop.txt"; done \
-  | sort -g | tail -1 | sed 's/^/hop_excursion_ps = /'
 
 # Report the CPU time of the whole bench
 echo "# cpu_seconds $(cpu_so_far)"
