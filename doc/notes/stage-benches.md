@@ -61,7 +61,7 @@ number, because the probe at a code does not depend on the probes before it.
 | bench | runs after the null search | figure |
 |---|---|---|
 | jitter | with and without 4 ps pk-pk input jitter, side by side, 27 cycles each | out_pp_ps and self_pp_ps: crasurf-meas grid at the far end of hop 1 over 16 cycles (two 500 MHz periods) after 10 settling cycles, fitted per polarity, worse kept |
-| ripple | without ripple and with 20 mV pk-pk at 500 MHz on vstage at 0° and 22.5°, 27 cycles each | added_pp_ps: crasurf-meas edgediff, the residual of the far-end edge time differences (ripple run less the clean run) over the same 16 cycles, worse polarity and worse phase kept |
+| ripple | without ripple and with 20 mV pk-pk at 500 MHz on vstage at 135° and 157.5°, 24 cycles each | added_pp_ps: crasurf-meas edgediff, the residual of the far-end edge time differences (ripple run less the clean run) over 16 cycles after 7 settling cycles, worse polarity and worse phase kept |
 | duty | the nominal stage (13 cycles) and seeds 1 to 20 (9 cycles each), four workers | duty of the far end over 8 whole cycles (one divider period), from the first far-end edge of a seed and after 4 settling cycles of the nominal run, then crasurf-meas dutyspread |
 
 The jitter moves every source edge at time t by 2 ps × sin(2π · 500 MHz · t). The grid of the stage input (far end
@@ -71,7 +71,9 @@ the clean run is printed too, as response_pp_ps with its own gain and slope, bec
 pattern. self_pp_ps is the deterministic pattern of a noiseless run and is not a random jitter.
 
 Because 500 MHz divides the 4 GHz clock, each edge meets the ripple at one of eight phases. The second ripple run
-moves the ripple by half a clock period (22.5° of 500 MHz), so each polarity meets the other eight phases.
+moves the ripple by half a clock period (22.5° of 500 MHz), so each polarity meets the other eight phases. The
+ripple runs settle for 7 cycles, and the ripple leads by 135° (3 clock cycles), so that the measured edges meet it
+at the same phases as after the 10 settling cycles of the jitter runs.
 
 The duty bench first reads the duty at the stage input in the probe at the null, and moves every falling source
 edge by the error, because the source's own hop buffer skews a 50% pwl clock (to 50.80% at tt, 50.95% at ss and
@@ -192,17 +194,40 @@ which keeps the same edges in the window.
 
 ### What stays
 
-The jitter and ripple runs keep their 10 settling cycles. The far-end edges settle by half each cycle from about
+The jitter runs keep their 10 settling cycles. The far-end edges settle by half each cycle from about
 19 ps at the first edge, so 0.018 ps is left at the first measured edge after 10 cycles and 0.036 ps after 9 (tt).
 The grid fit over two 500 MHz periods also depends on where the window falls in that period. On the same jittered
 table, a window one cycle earlier read out_pp_ps 2.824 instead of 2.649, so a shorter settle needs the jitter moved
 by the same number of cycles, and one cycle less already leaves too much of the start in out_pp_ps. The edge
-differences of the ripple runs settle within 0.01 ps after 7 cycles, so the ripple bench could settle for 7 with
-the ripple started 135° later (3 of its 27 cycles). That is not done, because the self_pp_ps and ripple grid lines
-that it prints would then carry the start.
+differences of the ripple runs settle within 0.01 ps after 7 cycles, so the ripple bench now settles for 7 with
+the ripple started 135° later (3 of its 27 cycles). The self_pp_ps and ripple grid lines that it prints as `#`
+lines then carry the start, and no row reads them. The section below gives the figures.
 
 Saving only the six vectors that the table holds (`.save`) made no difference that this machine's noise shows, and
 the first 100 ps before the first source edge cost under 1 s of a run.
+
+### Ripple settling
+
+The ripple bench settles for 7 cycles in place of 10, with the ripple started 135° later, so each run is 24 cycles
+long in place of 27. The table compares the bench before the cut (the last sign-off run, and a run by hand of the
+bench as it was) with the bench after it, run by hand (`CORNER=ss bash benches/ripple.sh`, and the same with
+`WIRE_SCALE=2`), all from the schematic. The null code is the same in every run (band 0 fine 23, and fine 16 with
+doubled wires).
+
+| figure | ss, before | ss, after | ss doubled wires, before | ss doubled wires, after |
+|---|---|---|---|---|
+| added_pp_ps | 8.518 | 8.520 | 8.940 | 8.941 |
+| added_0_pp_ps (rising, falling) | 7.912 (7.912, 7.550) | 7.910 (7.910, 7.552) | 8.918 (8.918, 7.560) | 8.914 (8.914, 7.558) |
+| added_1_pp_ps (rising, falling) | 8.518 (8.518, 7.809) | 8.520 (8.520, 7.810) | 8.940 (8.940, 6.875) | 8.941 (8.941, 6.876) |
+| self_pp_ps | 0.017 | 0.117 | 0.020 | 0.189 |
+| ripple_0_pp_ps, ripple_1_pp_ps | 7.915, 8.514 | 7.924, 8.497 | 8.920, 8.943 | 8.948, 8.966 |
+| hop1 and sout edges and swings | | within 0.01 ps, 0.1 mV and 0.01 % of before | | within 0.01 ps, 0.1 mV and 0.01 % of before |
+| cpu_seconds, sign-off run | 220 | | 193 | |
+| cpu_seconds by hand | @R_BEFORE@ | @R_AFTER@ | @RW_BEFORE@ | 177 |
+
+added_pp_ps moved by 0.002 ps at most. self_pp_ps and the grid lines of the ripple runs now carry the start, and no
+row reads them. Three of the 27 cycles of each run are saved, and the null search is unchanged, so the cut saves
+about a tenth of the bench, which is within the spread of CPU time from run to run on this machine.
 
 ## Starting the duty seeds from a saved state
 

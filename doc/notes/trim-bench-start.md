@@ -13,8 +13,8 @@ put the first acquisition decision at the sixth logic clock, 12 ns into the run,
 each bring the lock to 42 ns. That length is set by the logic and its register interface, so the bench cannot
 shorten it. The budget of 30 decisions (73 ns) is reached only in a run that fails.
 
-The run takes 1.25 ps steps, 200 a cycle. Against 1 ps steps at tt, every decision and the lock were the same and
-the mean error at each code moved by 0.02 ps at most. The next stage's input takes its window from its own output,
+The run takes 2 ps steps, 125 a cycle (the section on the 2 ps step below). Against 1 ps steps at tt, 1.25 ps
+steps gave every decision and the lock the same and moved the mean error at each code by 0.02 ps at most. The next stage's input takes its window from its own output,
 as in the null probes, and not from six loaded inverters. With either load the error at every code agreed within
 0.001 ps at tt, and the decisions were the same.
 
@@ -31,6 +31,30 @@ fifth at tt and at ff, but at ff each step cost about a tenth more, so the CPU f
 About 40 to 60 s of each is the null search and the rest is the 42 ns run. The run's length is fixed by the logic
 and its step by the error it resolves, so the bench stays over 300 s a corner unless the logic reaches acquisition
 sooner after reset.
+
+## 2 ps step
+
+The largest step of the run was raised from 1.25 ps to 2 ps. The bench was run by hand at tt and ss
+(`CORNER=tt bash benches/trim.sh`, then `CORNER=ss`, schematic and logic) with each step, and the 1.25 ps figures
+agree with those of the last sign-off run at both corners. Every decision read the same sign at the same code, and
+its time moved by 2 ps at most. The figures are below.
+
+| figure | tt, 1.25 ps | tt, 2 ps | ss, 1.25 ps | ss, 2 ps |
+|---|---|---|---|---|
+| null code | band 1 fine 21 | band 1 fine 21 | band 0 fine 23 | band 0 fine 23 |
+| lock | 42003 ps at fine 21 | 42005 ps at fine 21 | 42047 ps at fine 23 | 42047 ps at fine 23 |
+| decisions_to_lock | 16 | 16 | 16 | 16 |
+| wrong_decisions | 0 | 0 | 0 | 0 |
+| detector decisions checked | 20 | 20 | 20 | 20 |
+| static_error_ps | 0.182 | 0.120 | −0.079 | −0.139 |
+| error_pp_ps | 1.541 | 1.547 | 2.217 | 2.226 |
+| rows of the run's table | 35678 | 22900 | 35719 | 22921 |
+| cpu_seconds by hand | 280 | 253 | 266 | 309 |
+| cpu_seconds in the sign-off run | 396 | | 389 | |
+
+The error after lock moves by 0.06 ps at both corners, well inside a fine step, and the judged figures are the
+same. The run holds a third fewer time points, but the CPU fell by only a tenth at tt, because the steps it takes
+cost more each and other runs shared the machine.
 
 ## Source and start
 

@@ -1,9 +1,9 @@
 # Window bench
 
 The window bench (`benches/window.sh`, `make window`) measures the surfing bounds on D, the band overlap, the
-detector's offset and the behaviour of one stage through phase steps and forced band hops, all on the real stage at
-one corner. Every block comes from the netlist that the run is given, and nothing is set by hand for a corner, so
-the bench runs unchanged when the blocks change. Its characterisation is in `benches/lib/characterise.sh`, whose
+detector's offset and the behaviour of one stage through phase steps, all on the real stage at one corner. Every
+block comes from the netlist that the run is given, and nothing is set by hand for a corner, so the bench runs
+unchanged when the blocks change. Its characterisation is in `benches/lib/characterise.sh`, whose
 functions any bench can call for just the part it needs.
 
 ## How it measures
@@ -16,7 +16,6 @@ functions any bench can call for just the part it needs.
 | g(s) of each band in use | window_gs.sp | g(s) per sout edge, the detector's flip on the stage's own edges |
 | detector mismatch | window_pdcal.sp, then window_pd.sp once per seed | offset over 20 seeds |
 | phase steps at 3.2 and 4.8 GHz | window_step.sp | edges_lost |
-| forced band hops | window_line.sp, 250 ps clock | hop_excursion_ps |
 
 The line is driven from a surfing inverter whose window follows its own input, with a hop buffer and hop on its
 input node, and its win and winc nodes are loaded by the window gates of a surfing inverter and by a detector. The
@@ -45,12 +44,17 @@ whose loads are set, from a run of six load values, to reproduce the slopes of s
 seed (`.option seed=N`, N = 1 to 20) sweeps e from −6 to +6 ps in 0.3 ps steps in one run, with time steps of 2 ps at
 most. The bench says so in its output.
 
-The band hops forced are the two on either side of the 4 GHz band, which a stage trimmed at 4 GHz meets under
-drift. Each (band b fine 29 to band b+1 fine 6 and back) is forced 32 times in one run per b, spaced
+The forced band hops are no longer run in this bench. The model bench measures hop_excursion_ps, which it feeds to
+the model, with the hop_sweep function of `benches/lib/characterise.sh`, and the earlier figures below come from
+this bench. That function forces the two band hops on either side of the 4 GHz band, which a stage trimmed at
+4 GHz meets under drift. Each (band b fine 29 to band b+1 fine 6 and back) is forced 32 times in one run per b, spaced
 by T + T/32 at 4 GHz, so that each direction lands on 16 phases of the period. Both codes are first held for their
 own D, and every edge in flight from the first hop on is measured against the span of the two. hop_excursion_ps is
 the largest distance of an edge's D outside that span, worst over the hops forced. The run ends 2 T after the last
 hop, and hopexc fails if an edge that left before the last hop's settling time has not reached win by then.
+
+With every wire capacitance doubled (`WIRE_SCALE=2`) the bench stops after the margins and the overlap, which are
+all that its rows there judge, and every g(s) sweep takes 4 ps steps, the 4 GHz band's included.
 
 The step runs hold one stage at its null code and delay the source by 0.3·T/2 at 6 T, then bring it back at 14 T.
 Edges are counted on hop 0 and hop 1 from 4 T to 22 T, so each step is followed by 8 T in which the stage settles.
@@ -237,3 +241,72 @@ The sign-off run of `.ci/run` with the cuts above (clean clone of commit f8e50de
 The hops of the bands used only at 3.2 or 4.8 GHz are no longer forced, and the bench prints which hops it forced. The
 same run by hand at tt read hop_excursion_ps 4.173, margin_pct 8.94 and no edge lost, as before, in 806 CPU s.
 
+### Cuts of this revision
+
+A CI run must stay under 12000 CPU seconds, and the model bench now runs at three corners, so the window bench was
+cut twice more. Before is the sign-off run of commit b03c869 (its command.log at each corner) and the same bench
+run by hand from that commit, and after is the bench as it now stands, run by hand
+(`CORNER=tt bash benches/window.sh`, `WIRE_SCALE=2 CORNER=tt bash benches/window.sh` and the same at ss). Every
+figure is from the schematic. Other runs shared the machine, so a CPU figure moves by up to a third from run to run.
+
+The forced band hops are left out, because the model bench now measures hop_excursion_ps. At tt the bench read
+every other figure as in the sign-off run (margin_pct 8.94, null_margin_pct 6.12, band_overlap_ps 9.369,
+step_max_ps 1.806, offset_ps −0.047, offset_3sigma_ps 3.952, no edge lost).
+
+| window bench at tt | sign-off run | before, by hand | after, by hand |
+|---|---|---|---|
+| cpu_seconds after the line and g(s) runs | 676 | @TTB_LINE@ | 550 |
+| after the mismatch seeds | 761 | @TTB_SEEDS@ | 614 |
+| whole bench | 1112 | @TTB_ALL@ | 659 |
+
+In the sign-off run the steps and the hops took 351 s at tt, 216 s at ss (one hop) and 256 s at ff, and the steps
+alone took 45 s at tt in the run by hand after the cut.
+
+With doubled wires two cuts were tried, alone and together: the margins taken from the band ends alone (the line
+table then holds the band ends only, and D between them is linear in fine), and the 4 GHz band's g(s) sweep at
+4 ps in place of 2 ps. A cut was to be kept only if margin_pct and null_margin_pct moved by under 0.3 % of D and
+band_overlap_ps by under 0.3 ps. The columns marked "recomputed" are `crasurf-meas window` run again on the tables
+of the other runs, because the line decks are the same in each (the band-end table of the run by hand at tt is
+identical to the sign-off run's). Each period gives the null code and the best code of the band in use with their
+margins in %.
+
+| tt, wire_scale 2 | sign-off run | both cuts (run) | band ends alone (recomputed) | 4 ps alone (run) |
+|---|---|---|---|---|
+| 312.5 ps, band 1 | 26 (6.3), 29 (8.9) | 26 (6.6), 28 (9.0) | 26 (6.6), 28 (9.0) | 26 (6.3), 29 (9.0) |
+| 277.778 ps, band 1 | 18 (8.8), 20 (10.5) | 18 (10.1), 18 (10.1) | 18 (10.1), 18 (10.1) | 18 (8.8), 20 (10.5) |
+| 250 ps, band 1 | 10 (11.3), 10 (11.3) | 11 (11.4), 11 (11.4) | 11 (11.3), 11 (11.3) | 10 (11.4), 10 (11.4) |
+| 227.273 ps, band 0 | 27 (9.1), 28 (9.6) | 27 (9.1), 28 (9.6) | 27 (9.1), 28 (9.6) | 27 (9.1), 28 (9.6) |
+| 208.333 ps, band 0 | 22 (11.1), 22 (11.1) | 22 (11.1), 22 (11.1) | 22 (11.1), 22 (11.1) | 22 (11.1), 22 (11.1) |
+| margin_pct | 8.91 | 9.03 | 9.04 | 8.95 |
+| null_margin_pct | 6.33 | 6.61 | 6.63 | 6.32 |
+| band_overlap_ps | 16.892 | 16.906 | 16.906 | 16.892 |
+| offset_ps | 0.192 | 0.178 | 0.192 | 0.178 |
+| cpu_seconds | 641 | 352 | | 398 |
+
+| ss, wire_scale 2 | sign-off run | both cuts (run) | band ends alone (recomputed) | 4 ps alone (run) |
+|---|---|---|---|---|
+| 312.5 ps, band 0 | 26 (9.3), 27 (9.7) | 26 (9.9), 26 (9.9) | 26 (9.9), 26 (9.9) | 26 (9.3), 27 (9.9) |
+| 277.778 ps, band 0 | 22 (9.4), 21 (11.6) | 20 (11.0), 19 (11.4) | 20 (10.7), 19 (11.4) | 22 (9.6), 21 (11.9) |
+| 250 ps, band 0 | 16 (12.2), 14 (12.8) | 15 (11.0), 14 (13.6) | 15 (10.7), 14 (13.3) | 16 (12.5), 14 (13.1) |
+| 227.273 ps, band 0 | 11 (9.2), 9 (15.3) | 11 (10.7), 9 (14.8) | 11 (10.5), 9 (14.8) | 11 (9.5), 9 (15.3) |
+| 208.333 ps, band 0 | 8 (9.1), 6 (16.8) | 8 (9.5), 5 (16.0) | 8 (9.2), 5 (16.0) | 8 (9.5), 6 (17.2) |
+| margin_pct | 9.72 | 9.95 | 9.94 | 9.93 |
+| null_margin_pct | 9.14 | 9.49 | 9.17 | 9.34 |
+| band_overlap_ps | 21.380 | 21.380 | 21.380 | 21.380 |
+| offset_ps | −0.394 | −0.404 | −0.394 | −0.404 |
+| cpu_seconds | 558 | 255 | | 411 |
+
+The bounds of every period (s, D_rise and D_fall) moved by 0.4 ps at most in any column. Both cuts together moved
+null_margin_pct by 0.35 % at ss, and the band ends alone moved it by 0.30 % at tt, so the band ends alone are not
+kept. With doubled wires D is far from linear in fine inside a band. Over the 4 GHz band of the sign-off run, the
+line run's own D lies up to 2.4 ps from the straight line through its ends at tt (fine 20), 3.7 ps at ss (fine 16)
+and 1.8 ps at ff (fine 15), against 0.4 to 1.3 ps with the wires as drawn. That moves a null code's margin by more
+than 1 % at single periods (277.778 ps at tt, 250 ps at ss), and only the choice of the worst period hides it. At
+ff, recomputed from the sign-off run's tables, the band ends alone left margin_pct and null_margin_pct at 7.64 and
+4.19 %, because the worst periods there lie in bands that are not swept.
+
+The 4 ps sweep alone is kept. It moved margin_pct by 0.04 % at tt and 0.21 % at ss, toward the 10 % row in both,
+and null_margin_pct by −0.01 % and 0.20 %. That is the size of the 4 ps bias found earlier at ss with the wires as
+drawn (0.23 %, the section on CPU time), so a margin_pct with doubled wires within 0.3 % of the row must be read
+again with a 2 ps sweep before it is taken as a pass. By hand at tt the bench as it was took 436 CPU s (158 after
+the band ends) and with the 4 ps sweep 398 s (139). The 4 ps sweep was not run at ff with doubled wires.
