@@ -223,11 +223,12 @@ doubled wires).
 | ripple_0_pp_ps, ripple_1_pp_ps | 7.915, 8.514 | 7.924, 8.497 | 8.920, 8.943 | 8.948, 8.966 |
 | hop1 and sout edges and swings | | within 0.01 ps, 0.1 mV and 0.01 % of before | | within 0.01 ps, 0.1 mV and 0.01 % of before |
 | cpu_seconds, sign-off run | 220 | | 193 | |
-| cpu_seconds by hand | @R_BEFORE@ | @R_AFTER@ | @RW_BEFORE@ | 177 |
+| cpu_seconds by hand | 199, 267 (two runs) | 234, 130 (two runs) | 120 | 177 |
 
 added_pp_ps moved by 0.002 ps at most. self_pp_ps and the grid lines of the ripple runs now carry the start, and no
 row reads them. Three of the 27 cycles of each run are saved, and the null search is unchanged, so the cut saves
-about a tenth of the bench, which is within the spread of CPU time from run to run on this machine.
+about a tenth of the bench. That is far inside the spread of CPU time from run to run on this machine, where the
+same bench took from 130 to 267 s in the runs above, so the CPU figures by hand show no saving on their own.
 
 ## Starting the duty seeds from a saved state
 

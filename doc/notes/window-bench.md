@@ -255,12 +255,13 @@ step_max_ps 1.806, offset_ps −0.047, offset_3sigma_ps 3.952, no edge lost).
 
 | window bench at tt | sign-off run | before, by hand | after, by hand |
 |---|---|---|---|
-| cpu_seconds after the line and g(s) runs | 676 | @TTB_LINE@ | 550 |
-| after the mismatch seeds | 761 | @TTB_SEEDS@ | 614 |
-| whole bench | 1112 | @TTB_ALL@ | 659 |
+| cpu_seconds after the line and g(s) runs | 676 | 557 | 550 |
+| after the mismatch seeds | 761 | 634 | 614 |
+| whole bench | 1112 | 794 | 659 |
 
-In the sign-off run the steps and the hops took 351 s at tt, 216 s at ss (one hop) and 256 s at ff, and the steps
-alone took 45 s at tt in the run by hand after the cut.
+In the sign-off run the steps and the hops took 351 s at tt, 216 s at ss (one hop) and 256 s at ff. By hand at tt
+they took 160 s before the cut, and the steps alone 45 s after it. The run before the cut read hop_excursion_ps
+4.173 (band 0 to 1) and 1.781 (band 1 to 2), as in the sign-off run.
 
 With doubled wires two cuts were tried, alone and together: the margins taken from the band ends alone (the line
 table then holds the band ends only, and D between them is linear in fine), and the 4 GHz band's g(s) sweep at
