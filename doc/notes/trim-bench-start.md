@@ -49,14 +49,14 @@ its time moved by 2 ps at most. The figures are below.
 | static_error_ps | 0.182 | 0.120 | −0.079 | −0.139 |
 | error_pp_ps | 1.541 | 1.547 | 2.217 | 2.226 |
 | rows of the run's table | 35678 | 22900 | 35719 | 22921 |
-| cpu_seconds by hand, one after the other | 280 | 253 | 266 | 309 |
-| cpu_seconds by hand, side by side | @TT_PAIR_125@ | @TT_PAIR_2@ | 343 | 276 |
+| cpu_seconds by hand, at different times | 280 | 253 | 266 | 309 |
+| cpu_seconds by hand, side by side | 352 | 234 | 343 | 276 |
 | cpu_seconds in the sign-off run | 396 | | 389 | |
 
 The error after lock moves by 0.06 ps at both corners, well inside a fine step, and the judged figures are the
-same. The run holds a third fewer time points. The CPU of runs made one after the other moved more with the load on
-the machine than with the step, so each corner was run again with both steps side by side, where the 2 ps run took
-@PAIR_PCT@ less.
+same. The run holds a third fewer time points. The CPU of runs made at different times moved more with the load on the
+machine than with the step, so each corner was run again with both steps side by side, where the 2 ps run took a
+third less at tt and a fifth less at ss. The bench was not run at ff with 2 ps steps.
 
 ## Source and start
 
