@@ -56,7 +56,8 @@ its time moved by 2 ps at most. The figures are below.
 The error after lock moves by 0.06 ps at both corners, well inside a fine step, and the judged figures are the
 same. The run holds a third fewer time points. The CPU of runs made at different times moved more with the load on the
 machine than with the step, so each corner was run again with both steps side by side, where the 2 ps run took a
-third less at tt and a fifth less at ss. The bench was not run at ff with 2 ps steps.
+third less at tt and a fifth less at ss. The bench was not run at ff with 2 ps steps, and the cold start (`COLD=1`), which takes the same step, was
+not run again.
 
 ## Source and start
 
