@@ -313,4 +313,5 @@ again with a 2 ps sweep before it is taken as a pass. At ff with doubled wires (
 7.64 and null_margin_pct 4.19 %, as in the sign-off run, band_overlap_ps 12.224 ps, also unchanged, and an offset
 of −0.020 ps against −0.067 ps. Only the null code of 277.778 ps moved (6.2 against 6.1 %), and the bounds of
 band 2 by 0.5 ps at most. By hand at tt the bench as it was took 436 CPU s (158 after the band ends) and with the
-4 ps sweep 398 s (139). The ff run took 652 s against 731 s in the sign-off run.
+4 ps sweep 398 s (139), and at ss 495 s (188) against 411 s (183). The ff run took 652 s against 731 s in the
+sign-off run.
