@@ -13,10 +13,10 @@ put the first acquisition decision at the sixth logic clock, 12 ns into the run,
 each bring the lock to 42 ns. That length is set by the logic and its register interface, so the bench cannot
 shorten it. The budget of 30 decisions (73 ns) is reached only in a run that fails.
 
-The run takes 2 ps steps, 125 a cycle (the section on the 2 ps step below). Against 1 ps steps at tt, 1.25 ps
-steps gave every decision and the lock the same and moved the mean error at each code by 0.02 ps at most. The next stage's input takes its window from its own output,
-as in the null probes, and not from six loaded inverters. With either load the error at every code agreed within
-0.001 ps at tt, and the decisions were the same.
+The run takes 2 ps steps, 125 a cycle (the section on the 2 ps step below). Against 1 ps steps at tt, 1.25 ps steps
+gave every decision and the lock the same and moved the mean error at each code by 0.02 ps at most. The next stage's
+input takes its window from its own output, as in the null probes, and not from six loaded inverters. With either load
+the error at every code agreed within 0.001 ps at tt, and the decisions were the same.
 
 The table gives the bench's own `# cpu_seconds` for runs by hand (`CORNER=tt bash benches/trim.sh` and the same at
 ss and ff, schematic), with other runs sharing the machine. The two runs at ff overlapped, and a second run after
@@ -53,11 +53,11 @@ its time moved by 2 ps at most. The figures are below.
 | cpu_seconds by hand, side by side | 352 | 234 | 343 | 276 |
 | cpu_seconds in the sign-off run | 396 | | 389 | |
 
-The error after lock moves by 0.06 ps at both corners, well inside a fine step, and the judged figures are the
-same. The run holds a third fewer time points. The CPU of runs made at different times moved more with the load on the
-machine than with the step, so each corner was run again with both steps side by side, where the 2 ps run took a
-third less at tt and a fifth less at ss. The bench was not run at ff with 2 ps steps, and the cold start (`COLD=1`), which takes the same step, was
-not run again.
+The error after lock moves by 0.06 ps at both corners, well inside a fine step, and the judged figures are the same.
+The run holds a third fewer time points. The CPU of runs made at different times moved more with the load on the
+machine than with the step, so each corner was run again with both steps side by side, where the 2 ps run took a third
+less at tt and a fifth less at ss. The bench was not run at ff with 2 ps steps, and the cold start (`COLD=1`), which
+takes the same step, was not run again.
 
 ## Source and start
 

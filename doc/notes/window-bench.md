@@ -282,7 +282,7 @@ margins in %.
 | null_margin_pct | 6.33 | 6.61 | 6.63 | 6.32 |
 | band_overlap_ps | 16.892 | 16.906 | 16.906 | 16.892 |
 | offset_ps | 0.192 | 0.178 | 0.192 | 0.178 |
-| cpu_seconds | 641 | 352 | | 398 |
+| cpu_seconds (by hand but for the sign-off run) | 641 | 352 | | 398 |
 
 | ss, wire_scale 2 | sign-off run | both cuts (run) | band ends alone (recomputed) | 4 ps alone (run) |
 |---|---|---|---|---|
@@ -295,23 +295,23 @@ margins in %.
 | null_margin_pct | 9.14 | 9.49 | 9.17 | 9.34 |
 | band_overlap_ps | 21.380 | 21.380 | 21.380 | 21.380 |
 | offset_ps | −0.394 | −0.404 | −0.394 | −0.404 |
-| cpu_seconds | 558 | 255 | | 411 |
+| cpu_seconds (by hand but for the sign-off run) | 558 | 255 | | 411 |
 
-The bounds of every period (s, D_rise and D_fall) moved by 0.4 ps at most in any column of these tables. Both cuts together moved
-null_margin_pct by 0.35 % at ss, and the band ends alone moved it by 0.30 % at tt, so the band ends alone are not
-kept. With doubled wires D is far from linear in fine inside a band. Over the 4 GHz band of the sign-off run, the
-line run's own D lies up to 2.4 ps from the straight line through its ends at tt (fine 20), 3.7 ps at ss (fine 16)
-and 1.8 ps at ff (fine 15), against 0.4 to 1.3 ps with the wires as drawn. That moves a null code's margin by more
-than 1 % at single periods (277.778 ps at tt, 250 ps at ss), and only the choice of the worst period hides it. At
-ff, recomputed from the sign-off run's tables, the band ends alone left margin_pct and null_margin_pct at 7.64 and
+The bounds of every period (s, D_rise and D_fall) moved by 0.4 ps at most in any column of these tables. Both cuts
+together moved null_margin_pct by 0.35 % at ss, and the band ends alone moved it by 0.30 % at tt, so the band ends
+alone are not kept. With doubled wires D is far from linear in fine inside a band. Over the 4 GHz band of the sign-off
+run, the line run's own D lies up to 2.4 ps from the straight line through its ends at tt (fine 20), 3.7 ps at ss
+(fine 16) and 1.8 ps at ff (fine 15), against 0.4 to 1.3 ps with the wires as drawn. That moves a null code's margin
+by more than 1 % at single periods (277.778 ps at tt, 250 ps at ss), and only the choice of the worst period hides it.
+At ff, recomputed from the sign-off run's tables, the band ends alone left margin_pct and null_margin_pct at 7.64 and
 4.19 %, because the worst periods there lie in bands that are not swept.
 
-The 4 ps sweep alone is kept. It moved margin_pct by 0.04 % at tt and 0.21 % at ss, toward the 10 % row in both,
-and null_margin_pct by −0.01 % and 0.20 %. That is the size of the 4 ps bias found earlier at ss with the wires as
-drawn (0.23 %, the section on CPU time), so a margin_pct with doubled wires within 0.3 % of the row must be read
-again with a 2 ps sweep before it is taken as a pass. At ff with doubled wires (`WIRE_SCALE=2 CORNER=ff`, one ngspice run at a time) the 4 ps sweep read margin_pct
-7.64 and null_margin_pct 4.19 %, as in the sign-off run, band_overlap_ps 12.224 ps, also unchanged, and an offset
-of −0.020 ps against −0.067 ps. Only the null code of 277.778 ps moved (6.2 against 6.1 %), and the bounds of
-band 2 by 0.5 ps at most. By hand at tt the bench as it was took 436 CPU s (158 after the band ends) and with the
-4 ps sweep 398 s (139), and at ss 495 s (188) against 411 s (183). The ff run took 652 s against 731 s in the
-sign-off run.
+The 4 ps sweep alone is kept. It moved margin_pct by 0.04 % at tt and 0.21 % at ss, toward the 10 % row in both, and
+null_margin_pct by −0.01 % and 0.20 %. That is the size of the 4 ps bias found earlier at ss with the wires as drawn
+(0.23 %, the section on CPU time), so a margin_pct with doubled wires within 0.3 % of the row must be read again with
+a 2 ps sweep before it is taken as a pass. At ff with doubled wires (`WIRE_SCALE=2 CORNER=ff`, one ngspice run at a
+time) the 4 ps sweep read margin_pct 7.64 and null_margin_pct 4.19 %, as in the sign-off run, band_overlap_ps 12.224
+ps, also unchanged, and an offset of −0.020 ps against −0.067 ps. Only the null code of 277.778 ps moved (6.2 against
+6.1 %), and the bounds of band 2 by 0.5 ps at most. By hand at tt the bench as it was took 436 CPU s (158 after the
+band ends) and with the 4 ps sweep 398 s (139), and at ss 495 s (188) against 411 s (183). The ff run took 652 s
+against 731 s in the sign-off run.
