@@ -35,6 +35,15 @@ chain-agreement: build/bin/crasurf-meas build/bin/crasurf-model
 chain-behavioural: build/bin/crasurf-meas
 	bash benches/behavioural.sh
 
+# Model bench: the stage characterised at -40, 25 and 125 C, then the chain model's scenarios
+.PHONY: model logic
+model: build/bin/crasurf-meas build/bin/crasurf-model
+	bash benches/model.sh
+
+# Logic bench: the Icarus reset test, the controller bench and the bench around the model
+logic: build/bin/crasurf-meas build/bin/crasurf-model
+	bash benches/logic.sh
+
 # One transistor stage with its logic in Icarus
 trim: build/bin/crasurf-meas
 	bash benches/trim.sh

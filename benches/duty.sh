@@ -8,7 +8,7 @@ set -e
 
 period=250
 seeds=20
-workers=4
+workers=${WORKERS:-4}
 settle=0
 nominal_settle=4
 measured=8
