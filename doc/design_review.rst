@@ -30,7 +30,9 @@ First review
      - The search steps upward from band 0 and stops at the first early band. D with all loads off stays five steps
        below the 4.8 GHz null at ss. The model applies D to the output history, so it can alias.
      - Upward search in surf_ctrl and its Icarus bench (exists). D with all loads off at ss, line bench (exists).
-       Model cold starts at ss (to come).
+       Model bench cold starts at 3.2, 4.0 and 4.8 GHz at every corner, calibration_failures 0, each stage locked
+       within 0.15 D of the fundamental null (exists). Logic bench cold starts of four stages at tt, ss and ff
+       (exists).
    * - R2
      - At ss and 4.8 GHz the divider's ripple path to sample_en moves it next to the firing winc edge, so the
        detector fires on sample_en or twice.
@@ -55,7 +57,8 @@ First review
      - lock rows don't measure the closed loop
      - A trim bench closes one transistor stage through its surf_ctrl in d_cosim. The chain checks every latched
        decision against the sign of e.
-     - Rows trim_closure and detector_sign (trim bench exists). Planted fault that flips late (to come).
+     - Rows trim_closure and detector_sign (trim bench exists). No planted fault flips late. The four planted
+       faults are the oversized weak path, the swapped fine bits, the K clamp and the hop's wire estimate.
    * - R5
      - settle_cycles compared both polarities with one mean, so a 52 % duty never settles within 2 ps.
      - blocks settling
@@ -67,7 +70,7 @@ First review
      - The step budget includes cscale. The ss step is 2.5 ps at most, and the coarse cell grows to 24 units if the
        measured spread needs the range.
      - Line bench at tt, ss and ff with the decision recorded in the notes (exists). Window bench step_max_ps at every
-       corner (to come).
+       corner (exists).
    * - R7
      - The duty row at the band-search code with fine 16 can sit a whole coarse step from the null, past the late
        bound.
@@ -91,24 +94,35 @@ First review
      - At ss and 4.8 GHz the null sits 3.6 steps from fine 0 in band 0, and the trim restarts every 224 cycles.
      - blocks calibration and range flag
      - End bands use fine 0 to 31. out_of_range is set near an end-band rail or after two restarts.
-     - surf_ctrl Icarus bench with a null near an end rail (exists). Model logic bench at 5.6 and 2.8 GHz (to come).
+     - surf_ctrl Icarus bench with a null near an end rail (exists). Logic bench around the model with the detector
+       offset at ±0.05 D at ss and 4.8 GHz, and at 5.6 GHz (ss) and 2.8 GHz (ff), which the line now covers, so those
+       lock; its out-of-range cases take periods 10 % past the line's own range (exists). Model bench
+       range_flag_errors 0 at every corner (exists).
    * - R11
      - Lock waited on four trim reversals at K of 128 or more, far over the 200-cycle relock row.
      - degrades relock and loss detection
      - Lock is qualified on four acquisition alternations, and loss on three tracking steps in one direction.
-     - surf_ctrl Icarus bench, forced loss (exists). Model relock and frequency jump (to come).
+     - surf_ctrl Icarus bench, forced loss (exists). Model bench relock after a forced loss, a 4.8 to 3.2 GHz jump
+       and a 1 µs stop, and both ramps with no loss of lock (exists). relock_cycles, a stretch row, reads 180, 110 and
+       296 logic cycles at tt, ss and ff, because at ff the search climbs to band 4 fine 9 (open, relock_stretch).
+       A band hop no longer counts towards the three steps, because at ff a hop moves D by half a step (logic seam
+       note).
    * - R12
      - A band hop from binary coarse bits switches unequal cells and moves D about 8 ps with an edge in flight.
      - degrades ramp phase
      - Coarse is seven equal thermometer cells from one register through matched drivers.
-     - Thermometer coarse cells in delay_line (exists). Window bench forcing the band hops on either side of the
-       4 GHz band, each way at 16 phases, at every corner (exists). Hops of bands used only at 3.2 or 4.8 GHz are not
-       forced, and the worst excursion, band 0 to 1 at tt and ss, is about two fine steps against one (open).
+     - Thermometer coarse cells in delay_line (exists). The model bench forces the band hop next to the 4 GHz null
+       once each way after a stay at one code, the chain's own case, and gives the signed shift to the model
+       (exists). The first hop after a stay shortens the edge in flight by 5.3, 14.1 and 3.2 ps at tt, ss and ff,
+       because an off load cell's cap node rests at its leakage level (open, review_hop_excursion). In the model no
+       sampled decision moves by more than 2.6 ps after a hop.
    * - R13
      - out_of_range held the end code forever after a frequency change.
      - blocks range flag
      - While out_of_range is set the search is retried every 4,096 logic cycles, and the flag clears on lock.
-     - surf_ctrl Icarus bench (exists). Model frequency-change cases (to come).
+     - surf_ctrl Icarus bench (exists). Model bench case of 2.5 GHz for 20 µs then 4.0 GHz, and logic bench
+       recovery from both ends of the range (exists). The line covers 2.5 GHz at every corner, so the flag stays
+       clear there and the case checks the relock.
 
 Second review
 -------------
@@ -140,9 +154,9 @@ the design as it now stands.
      - Each trim step moves the hop clock by (1 − g')/g' times the change of D, 2.3 to 4 times as far, and no row
        sees it unless ramp_phase_ps is taken from clock edges at the far end of each hop.
      - hides a ramp-phase miss
-     - Not built. The rule stands in the pending row of the model: ramp_phase_ps is taken from the far-end crossings
-       of each hop, and the fine step is sized with the summed gain of four stages.
-     - Model ramp scenarios (to come).
+     - ramp_phase_ps is taken at each hop's detector, like the static error, and the model prints hop4_wander_ps,
+       the far end's wander with every trim acting (finding T8 below). The fine step is not resized.
+     - Model bench ramp scenarios and hop4_wander_ps (exist).
    * - S3
      - In bands 0 and 7 the trim used fine 0 to 31 without hopping, so normal drift reached a rail of an end band and
        flagged a loss where the next band held the same delay.
@@ -200,15 +214,16 @@ this revision of the blocks.
      - surf_ctrl searches from band 0 fine 0 in 4-unit steps, hopping bands at equal load.
      - surf_ctrl bench cases search_steps_3_10, search_steps_7_30 and cold_start_ss_4ghz (exist). A transistor cold
        start at ss and 4.81 GHz, `make coldstart`, locked two units below the null (run once by hand, the note on
-       the corner runs). Model cold starts (to come).
+       the corner runs). Model bench cold starts at every corner, and the logic bench's search cases (exist).
    * - T3
      - A hop up from fine 27 lands on fine 4 and the next step hops back. Every gate line has a 1-fin driver, so a
        coarse cell switches 2.7 times later than f3.
      - degrades the ramp row
      - Hops go up from fine 29 to fine 6 and down from fine 2 to fine 25. Each gate-line driver is sized to its own
        fin load. The coarse line still lags f4 and f3 by 6 to 13 ps (gate driver note).
-     - surf_ctrl bench seam cases (exist). Window bench hop_excursion_ps at every corner for the hops next to the
-       bands in use (exists).
+     - surf_ctrl bench seam cases and the logic bench's seam cases at every corner (exist; two with a drift 800
+       times the ramp's stand as listed misses with K of 256, logic_seam_fast_drift). Model bench first band hop
+       each way, with its shift in the model (exists).
    * - T4
      - The offset given to the code pick came from a detector bench with equal edges, 0 ps at ss, while the flip
        in the stage lies between −1.6 and −0.2 ps.
@@ -242,7 +257,9 @@ this revision of the blocks.
        no row sees it.
      - hides a datasheet figure
      - ramp_phase_ps is taken at each hop's detector, and the model prints hop4_wander_ps.
-     - Model bench (to come).
+     - Model bench hop4_wander_ps, 13.6, 33.2 and 12.9 ps pk-pk at tt, ss and ff over 200 µs at a fixed
+       temperature. The model's four stages are alike and dither in step, so the figure is the worst case of the
+       four adding up (exists).
    * - T9
      - The delay line netlist was written by a generator as 533 flat lines.
      - style
