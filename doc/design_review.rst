@@ -221,7 +221,7 @@ this revision of the blocks.
      - degrades the ramp row
      - Hops go up from fine 29 to fine 6 and down from fine 2 to fine 25. Each gate-line driver is sized to its own
        fin load. The coarse line still lags f4 and f3 by 6 to 13 ps (gate driver note).
-     - surf_ctrl bench seam cases and the logic bench's seam cases at every corner (exist; two with a drift 800
+     - surf_ctrl bench seam cases and the logic bench's seam cases at every corner (exist; two with a drift 400
        times the ramp's stand as listed misses with K of 256, logic_seam_fast_drift). Model bench first band hop
        each way, with its shift in the model (exists).
    * - T4
