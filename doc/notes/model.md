@@ -66,6 +66,11 @@ of the anchors, per polarity, interpolated in D at gs_temp between the anchors a
 own ratio, interpolated in the mean of the two polarities' D. A missing anchor or a row that is not an anchor stops
 the model.
 
+When stage.txt gives held_code = B:F, with one temperature and no anchor codes, the line table holds that code
+alone and every code takes its D and τ_c. Only the steps command accepts such a folder, for that code, and the bench
+command refuses it. The chain bench writes one for its comparison with the settling run, because the steps scenario
+holds the code.
+
 `gs_TEMP.dat` at gs_temp holds `cycle s_rise g_rise s_fall g_fall` rows, the window bench's g_cycles.dat format,
 where rise names the sout edge: a rising sout answers a falling input, and its window came from a falling sout
 edge through D_fall. Only the table at gs_temp
