@@ -418,9 +418,19 @@ END {
 }
 ```
 
-## Planted fault
+## Planted faults
 
-`tests/faults/fine_bits_swapped.patch` exchanges the inputs of the f3 and f4 gate-line inverters in the delay
+Sign-off's circuit fault on the model is `tests/faults/coarse_cell_wrong_line.patch`, which wires the first coarse
+cell to the second cell's gate line, so band 1 equals band 0 and a 16-unit gap opens between band 1 fine 31 and
+band 2 fine 0. Run at tt on a patched copy (`CORNER=tt bash benches/model.sh`, schematic characterisation, model
+figures), calibration_failures read 1 (the 4.8 GHz cold start locked at band 2 fine 4, D 116.4 ps against a null of
+89.7 ps), ramp_lock_losses 68073 and trim_bandwidth_mhz 1000000, against 0, 0 and 0.592 MHz without it. The
+calibration row catches it, because that row passes at every corner without the patch. Other slips were screened on
+edited copies of the clean tables with the model alone (the first coarse cell on the t3 line, c0 and c1 exchanged at
+the band decoder, f4 left open), and only the chosen one was run on transistors.
+
+`tests/faults/fine_bits_swapped.patch` is kept as a case run by hand. It is not a sign-off fault, because the row
+that it moves, ramp_phase, misses at ss without it, so sign-off could not count its catch. It exchanges the inputs of the f3 and f4 gate-line inverters in the delay
 line, a wiring slip that leaves every band end and every coarse cell as it was. Fine bit 3 then switches the 16-unit
 loads and bit 4 the 8-unit ones, and the bench measures exactly that: at tt and 25 °C, band 0 fine 8 reads 67.45 ps
 and fine 16 57.51 ps, the two swapped against the unpatched line. The model builds every code from these weights,
@@ -445,8 +455,8 @@ Both runs of this table were taken with the machine heavily loaded (the tt run w
 a lighter load).
 
 The 4 GHz null (107.6 ps) falls between band 1 fine 23 and 24, which the model builds at 99.0 and 111.7 ps, so the
-trim dithers across a 12.7 ps gap, and ramp_phase_ps misses its limit by 16.1 ps. That row passes at tt without the
-patch, so it is the one that catches the fault. trim_bandwidth_mhz misses at tt with or without the patch. The code
+trim dithers across a 12.7 ps gap, and ramp_phase_ps misses its limit by 16.1 ps. trim_bandwidth_mhz missed at tt
+with or without the patch while K was 128, and with K = 256 the patched folder reads 0.446 MHz, a pass. The code
 pick reads the band ends only, which the patch leaves alone, so both runs swept g(s) at band 1 fine 21.
 
 ## Open
@@ -464,4 +474,3 @@ pick reads the band ends only, which the patch leaves alone, so both runs swept 
   at band 7 at ss.
 - g(s) scaled by D is off by up to 8.6 ps where the input is far early and sout follows it on the weak path.
 - trim_bandwidth_mhz and hop4_wander_ps move by up to 70 % and 25 % between g(s) sweeps that agree within 0.3 ps.
-- The bench has run by hand at tt, ss and ff, and not yet under sign-off.
