@@ -37,15 +37,16 @@ The design is pre-layout, on the kit's low-threshold FinFET models at 0.7 V ±5%
 | hop_buffer | spice/hop_buffer.sp | four-inverter taper driving the hop, 6 fins a side on sout |
 | hop_wire, surf_stage, surf_chain | spice/ | the hop RC and the levels above the leaf blocks |
 | surf_ctrl | rtl/surf_ctrl.sv | band search, acquisition, drift trim, lock and range flags, register block |
+| chain model | model/ | C++17 event-driven model of the four stages, each with its Verilated surf_ctrl, fed by the model bench's characterisation |
 
 ## Results
 
-Every figure below comes from the transistor schematic (no layout is drawn on ASAP7) unless it says otherwise, and
-names the bench that made it. The figures come from the sign-off run of `.ci/run` on a clean clone of commit
-d9caa88 (SIGNOFF OPEN, every failure on the pending list), and the run of 0bb7168, whose benches differ only in how
-their scripts are written, gave every figure the same. Runs by hand of each bench on the same blocks gave the
-same figures within the resolution that the bench notes give. Rows that are not met stand on the pending list, signoff/pending, with their
-figures.
+Every figure below comes from the transistor schematic (no layout is drawn on ASAP7) unless it says it comes from
+the model, and names the bench that made it. The figures come from the sign-off run of `.ci/run` on a clean clone of
+commit e502e28 (SIGNOFF OPEN, every failure on the pending list). The column for doubled wires gives the stretch rows
+run with every wire capacitance doubled (wire_scale = 2) in the same run, at the corners where they run. The
+wire-load study, doc/wire-load.md, explains each move. Rows that are not met stand on the pending list,
+signoff/pending, with their figures.
 
 ### Chain and loop
 
@@ -56,17 +57,23 @@ cycles of the whole transistor chain, started in lock at the same code, give hop
 power_mw. Each figure is printed with a line that names its run (the note on the two-run chain split). The trim
 bench closes one transistor stage through surf_ctrl in Icarus.
 
-| row | limit | tt | ss | ff |
-|---|---|---|---|---|
-| code at the detector null (band, fine) | | 1, 21 | 0, 23 | 3, 5 |
-| lock_typical and lock, hops locked (reference run) | 4 | 4 | 4 | 4 |
-| settling, hop 4 cycles after either step (settling run) | 40 | 11 | 11 | 11 |
-| static_error, mean detector error of the worst hop (reference run, ps) | ±4 | 0.35 | 1.42 | 0.32 |
-| power of the four stages (reference run, mW) | 2.0 | 0.72 | | |
-| far end of every hop, 20 to 80 % rise and fall (reference run, ps) | | 7.4, 7.4 | 12.2, 11.5 | 4.7, 4.7 |
-| sout, 20 to 80 % rise and fall, distance from the rails (reference run) | | 34.0, 30.0 ps, 0 % | 38.2, 31.3 ps, 0.3 % | 31.1, 29.1 ps, 0 % |
-| trim_closure, decisions to lock from four steps off (trim bench) | 1 to 16 | 16 | 16 | 16 |
-| detector_sign, wrong decisions (trim bench) | 0 | 0 | 0 | 0 |
+| row | limit | tt | ss | ff | doubled wires, tt |
+|---|---|---|---|---|---|
+| code at the detector null (band, fine) | | 1, 21 | 0, 23 | 3, 5 | 1, 10 |
+| lock_typical and lock, hops locked (reference run) | 4 | 4 | 4 | 4 | 4 |
+| settling, hop 4 cycles after either step (settling run) | 40 | 11 | 11 | 11 | 11 |
+| static_error, mean detector error of the worst hop (reference run, ps) | ±4 | 0.35 | 1.42 | 0.32 | −0.42 |
+| power of the four stages (reference run, mW) | 2.0 | 0.72 | | | 0.99 |
+| model_agreement, model against the settling run through both steps (% of the step) | 20 | 19.21 | 14.13 | 16.87 | |
+| far end of every hop, 20 to 80 % rise and fall (reference run, ps) | | 7.4, 7.4 | 12.2, 11.5 | 4.7, 4.7 | |
+| sout, 20 to 80 % rise and fall, distance from the rails (reference run) | | 34.0, 30.0 ps, 0 % | 38.2, 31.3 ps, 0.3 % | 31.1, 29.1 ps, 0 % | |
+| trim_closure, decisions to lock from four steps off (trim bench) | 1 to 16 | 16 | 16 | 16 | |
+| detector_sign, wrong decisions (trim bench) | 0 | 0 | 0 | 0 | |
+
+model_error_pct compares the model, characterised at the held code, with the settling run's hop phases. Most of
+the 19.21 % at tt comes from the settling run itself, which settles 7.2 ps apart at hop 4 after the late and the
+early step. Against the whole transistor chain of `make chain`, run once by hand at each corner, the model reads
+9.96, 10.76 and 11.72 % at tt, ss and ff (the note on the model's agreement).
 
 Every hop kept the source's edge count through both ±0.3·T/2 steps at every corner, so the edge lost at ss by the
 first design (the note on the lost edge at the early step) is gone. The trim reaches lock in exactly 16 decisions,
@@ -82,35 +89,82 @@ The jitter, ripple and duty benches run one transistor stage at the detector nul
 itself, behind hop 0 and with the next stage's input behind hop 1 (the stage bench notes). The window bench
 characterises the real stage (the window bench note).
 
-| row or figure | limit | tt | ss | ff |
-|---|---|---|---|---|
-| jitter_transfer, far-end jitter for 4 ps pk-pk at 500 MHz (ps pk-pk) | 3.2 | 2.65 | 2.78 | 2.66 |
-| slope g' implied by the jitter gain | 0.20 to 0.30 | 0.28 | 0.30 | 0.28 |
-| self-made jitter of the noiseless run (ps pk-pk, not a random jitter) | | 0.02 | 0.02 | 0.06 |
-| supply_ripple, jitter added by 20 mV pk-pk at 500 MHz (ps pk-pk) | 10 | | 8.52 | |
-| duty_cycle, distance of mean ± 3σ from 50 % over 20 seeds (%) | 3 | 2.78 | 2.73 | 2.81 |
-| window_margin, best code's distance from the nearer bound (% of D) | 10 | 8.94 (open) | 9.35 (open) | 7.85 (open) |
-| null_margin, the null code's distance (stretch, % of D) | 10 | 6.12 | 6.79 | 4.55 |
-| band_overlap (ps) | 0 | 9.37 | 12.29 | 6.99 |
-| largest fine step (ps) | 2.5 (budget) | 1.81 | 2.64 | 1.17 |
-| detector offset in the stage (ps) | | −0.05 | −0.44 | 0.46 |
-| detector offset, \|mean\| + 3σ over 20 seeds (ps, detector alone on the stage's slopes) | | 3.95 | 5.04 | 3.38 |
-| edges lost through the ±0.3·T/2 steps at 3.2 and 4.8 GHz | 0 | 0, 0 | 0, 0 | 0, 0 |
-| worst band-hop excursion of an edge in flight, hops beside the 4 GHz band (ps) | one step (budget) | 4.17 | 4.66 | 1.78 |
+| row or figure | limit | tt | ss | ff | doubled wires, tt, ss, ff |
+|---|---|---|---|---|---|
+| jitter_transfer, far-end jitter for 4 ps pk-pk at 500 MHz (ps pk-pk) | 3.2 | 2.65 | 2.78 | 2.66 | 2.68, 3.13, 2.75 |
+| slope g' implied by the jitter gain | 0.20 to 0.30 | 0.28 | 0.30 | 0.28 | |
+| self-made jitter of the noiseless run (ps pk-pk, not a random jitter) | | 0.02 | 0.02 | 0.06 | |
+| supply_ripple, jitter added by 20 mV pk-pk at 500 MHz (ps pk-pk) | 10 | | 8.52 | | ss 8.94 |
+| duty_cycle, distance of mean ± 3σ from 50 % over 20 seeds (%) | 3 | 2.78 | 2.73 | 2.81 | |
+| window_margin, best code's distance from the nearer bound (% of D) | 10 | 8.94 (open) | 9.35 (open) | 7.85 (open) | 8.95, 9.93, 7.64 |
+| null_margin, the null code's distance (stretch, % of D) | 10 | 6.12 | 6.79 | 4.55 | |
+| band_overlap (ps) | 0 | 9.37 | 12.29 | 6.99 | 16.89, 21.38, 12.22 |
+| largest fine step (ps) | 2.5 (budget) | 1.81 | 2.64 | 1.17 | 2.62, 3.90, 1.77 |
+| detector offset in the stage (ps) | | −0.05 | −0.44 | 0.46 | |
+| detector offset, \|mean\| + 3σ over 20 seeds (ps, detector alone on the stage's slopes) | | 3.95 | 5.04 | 3.38 | |
+| edges lost through the ±0.3·T/2 steps at 3.2 and 4.8 GHz | 0 | 0, 0 | 0, 0 | 0, 0 | |
 
-With every wire capacitance doubled (the stretch rows of the same sign-off run), window_margin reads 7.64 to
-9.72 % of D, band_overlap at least 12.2 ps, jitter_transfer at most 3.13 ps pk-pk (ss), supply_ripple 8.94 ps pk-pk,
-settling 11 cycles, static_error −0.42 ps and power 0.99 mW at tt. The wire-load study that explains each move is
-not written yet.
+With doubled wires the fine code is no longer monotonic, because each load cell's wire adds the same capacitance
+whatever its size: D falls by 2.3 to 2.6 ps from fine 15 to fine 16 at every corner (fine_code_monotonic_wire2x on
+the pending list).
 
 The window now follows D, but it is 14 to 18 % of D at every corner from 3.2 to 4.8 GHz, short of 0.2 D plus a
 step, so window_margin is open at every corner. The note on the surfing window that follows D records the figures
 before and after and every attempt to widen it. The detector's mismatch offset uses most of the static error row at
 ss, and a wider input pair tried on the detector alone is recorded in the note on the detector mismatch offset.
 
+### Model
+
+The model bench (`benches/model.sh`) measures one stage on transistors at the corner's process and supply: every
+code it needs at the corner's own temperature, a few anchor codes at the other two of −40, 25 and 125 °C, g(s) at
+the 4 GHz null code with the detector's flip and the far-end delay, and one band hop each way after a stay at one
+code. The C++ model (model/) runs the four stages on those tables, each with its own Verilated surf_ctrl, and gives
+the rows below (the notes on the chain model and on the model characterisation).
+
+| row or figure (model) | limit | tt | ss | ff |
+|---|---|---|---|---|
+| ramp_phase, largest \|e\| at any detector through −40 to 125 °C and back at 10 °C/ms (ps) | 6 | 5.45 | 6.61 (open) | 4.79 |
+| ramp_lock, losses of lock through both ramps | 0 | 0 | 0 | 0 |
+| trim_bandwidth, drift trim's −3 dB for one fine step of D (MHz) | 1 | 0.59 | 0.44 | 0.50 |
+| calibration, cold starts at 3.2, 4.0 and 4.8 GHz not locked within 0.15 D of the null | 0 | 0 | 0 | 0 |
+| range_flag, wrong out-of-range flags | 0 | 0 | 0 | 0 |
+| relock, logic cycles from a loss to lock (stretch) | 200 | 180 | 110 | 296 |
+| hop4_wander, hop 4's far end pk-pk in lock at a fixed temperature (ps) | | 13.6 | 33.2 | 12.9 |
+| first band hop after a stay, shift of the edge in flight up and down (schematic, ps) | one step (budget) | −5.25, −4.54 | −14.13, −0.81 | −3.22, −2.37 |
+
+ramp_phase misses at ss because the trim dithers across the f3 carry, band 0 fine 23 to 24, where D plus τ_c steps
+by 5.2 ps. The attempts, from K of 128 to 1024 to dividers at other phases, are in the note on the trim gain. The
+trim's K resets to 256, because with K of 128 the bandwidth read 1.4 MHz at tt. hop4_wander is the far end's wander
+with every trim acting, summed over four stages that the model dithers in step, so it is a worst case. The far end
+also drifts with the buffer and wire delays, which no loop corrects. The first band hop after a stay shortens the
+edge in flight by several fine steps, because a switched-off load cell's cap node rests at its leakage level. No
+sampled decision of the model moves by more than 2.6 ps after a hop, but the far end moves for one cycle
+(review_hop_excursion on the pending list).
+
+### Logic
+
+The logic bench (`benches/logic.sh`) runs the Icarus reset test (0 unknown outputs), the surf_ctrl bench against a
+behavioural detector (27 cases, 0 failed) and the bench that closes each Verilated surf_ctrl's loops around the
+model on committed tables of tt, ss and ff (47 cases, 0 failed checks). Two of its cases, band seams with a null
+drifting about 400 times as fast as the ramp, lose lock with K of 256 and stand as listed misses
+(logic_seam_fast_drift on the pending list).
+
+### Planted faults
+
+Each planted fault is a patch in tests/faults/ that sign-off applies to a copy of the project. Every one was caught
+in the sign-off run of commit e502e28, except the circuit fault on the model, which was then the swapped fine bits
+and is now the coarse cell on the wrong gate line.
+
+| fault | slip | row that catches it |
+|---|---|---|
+| weak_path_oversized | surf_inv's weak path sized like the strong stacks | jitter_transfer |
+| coarse_cell_wrong_line | the first coarse cell of the line on the second cell's gate line | calibration (model) |
+| trim_clamp_off_by_one | the K exponent's clamp in surf_ctrl one too high | logic_bench |
+| hop_cap_per_segment | every hop segment given the whole hop's capacitance, the layout's stand-in | jitter_transfer |
+
 ## Using it
 
-You need the machine's tools: ngspice 45 with the ASAP7 models under PDK_ROOT, Icarus Verilog, Yosys, g++ and make,
+You need the machine's tools: ngspice 45 with the ASAP7 models under PDK_ROOT, Icarus Verilog, Verilator, Yosys, g++ and make,
 and `signoff`, the project's sign-off command. Only a run of `signoff run signoff/crasurf.toml` whose last line is
 SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that everything that failed stands on the pending list.
 
@@ -118,7 +172,7 @@ Two commands do all the set-up on a fresh machine:
 
 ```
 make chain     # builds the measurement tool and runs the whole transistor chain at tt (CORNER=ss or ff for the others)
-make test      # builds and runs the unit tests of the measurements and the logic
+make test      # builds and runs the unit tests of the measurements, the model and the logic
 ```
 
 | target | what it runs |
@@ -128,7 +182,10 @@ make test      # builds and runs the unit tests of the measurements and the logi
 | make chain-stepcheck | benches/chain_stepcheck.sh: after make chain-split, the transistor chain through the first step against the settling run |
 | make trim | benches/trim.sh: one transistor stage closed through surf_ctrl in Icarus (d_cosim) |
 | make coldstart | the same stage and logic cold-started from all loads off (CORNER=ss PERIOD_PS=208 for ss at 4.8 GHz) |
-| make window | benches/window.sh: D over the band in use and the band ends, g(s) of the real stage, surfing bounds and margins at five frequencies, the detector offset in the stage and over 20 mismatch seeds, one stage through both source steps at 3.2 and 4.8 GHz, forced band hops |
+| make window | benches/window.sh: D over the band in use and the band ends, g(s) of the real stage, surfing bounds and margins at five frequencies, the detector offset in the stage and over 20 mismatch seeds, one stage through both source steps at 3.2 and 4.8 GHz |
+| make model | benches/model.sh: the stage characterised at −40, 25 and 125 °C in three workers, then the chain model's scenarios |
+| make logic | benches/logic.sh: the Icarus reset test, the surf_ctrl bench and the logic bench around the model |
+| make chain-agreement | benches/chain_agreement.sh: the model against a recorded `make chain` run (CHAIN_DIR) |
 | make chain-behavioural | benches/behavioural.sh: the chain with behavioural stand-ins; SWAP="surf_inv bbpd" puts transistor blocks in |
 | make line, surf, pd, div, hop | block benches: D against code, g(s), detector offset, divider timing, hop far-end edge |
 | make jitter | benches/jitter.sh: one transistor stage at its detector null between hop 0 and the next stage, with and without 4 ps pk-pk input jitter at 500 MHz |
@@ -157,4 +214,5 @@ pending list (settling_run_offset).
 ## Documents
 
 - doc/design_review.rst: the design review of the plan, with the test or run that covers each finding.
+- doc/wire-load.md: every margin with every wire capacitance doubled, and why each moves.
 - doc/notes/: one note for each design failure met, with its cause and fix, and the block notes.
