@@ -257,3 +257,45 @@ A last run of `.ci/run` on a clean clone of commit 0bb7168, whose bench scripts 
 are written, gave every figure the same and printed 11820 CPU seconds (197 minutes) with 1655 s of wall time. The
 window bench took 1148, 1011 and 1370 s at tt, ss and ff and 689, 553 and 744 s with doubled wires, the duty bench
 577, 510 and 636 s, the trim bench 454, 434 and 453 s and the chain bench 387, 359, 422 and 300 s.
+
+## The model bench and the cuts that made room for it
+
+This revision adds the model bench at three corners, its planted fault at three more, the model's comparison in
+the chain bench, the logic bench around the model and the fault in the hop's wire estimate, about 2500 CPU seconds
+at the rates of the last runs. Four changes made room for them.
+
+- The line deck (benches/window_line.sp), which serves every line sweep and forced band hop, ran each transient
+  twice, because in batch mode ngspice runs a deck with .meas lines once more after its control section. It now
+  quits after its control section, so every line run costs half as much, with the same lags and waveforms.
+- The window bench no longer forces band hops. The model bench forces one hop each way after a stay at one code,
+  which is the chain's own case, and feeds it to the model (the note on the window bench).
+- With doubled wires the window bench takes every g(s) sweep at 4 ps. The trim bench takes 2 ps steps, and the
+  ripple bench settles 7 cycles with the ripple started 135° later (the notes on the window bench, the trim bench's
+  start and the stage benches).
+- `.ci/run` sets WORKERS=1, so each bench runs its ngspice runs one at a time. signoff hands each command bench one
+  core and runs eight at once, and by hand 24 line runs at once on eight cores each took 1.2 times the CPU of one
+  alone. By hand the benches keep their workers (four, and three in the model bench).
+
+## Sign-off run of commit e502e28
+
+`.ci/run` on a clean clone of commit e502e28, eight cores, nothing else running, printed a total of 9369 CPU seconds
+(156 minutes) against the 12000 s budget, and took 1776 s of wall time for the whole run.
+
+| bench | tt | ss | ff | wire_scale = 2 |
+|---|---|---|---|---|
+| chain (with the model's comparison) | 374 s | 349 s | 384 s | 366 s (tt) |
+| trim | 217 s | 208 s | 250 s | |
+| window | 508 s | 481 s | 650 s | 322, 219, 505 s |
+| jitter | 165 s | 161 s | 123 s | 67, 83, 93 s |
+| ripple | | 127 s | | 190 s (ss) |
+| duty | 371 s | 355 s | 409 s | |
+| model | 166 s | 172 s | 208 s | |
+| logic | 3 s | | | |
+| fault weak_path_oversized (jitter row) | 209 s | 194 s | 153 s | |
+| fault hop_cap_per_segment (jitter row) | 201 s | 203 s | 158 s | |
+| fault fine_bits_swapped (model row ramp_phase) | 232 s | 227 s | 219 s | |
+| fault trim_clamp_off_by_one (logic row, with its build) | 47 s | | | |
+
+The chain bench's comparison with the model took 85 CPU seconds of its 369 s by hand at tt, once it measured the
+held code alone. The circuit fault on the model is now the coarse cell on the wrong gate line, which reruns the same
+model bench. With 2766 s to spare, the budget now holds a 2-core machine within 120 minutes.
