@@ -298,4 +298,4 @@ at the rates of the last runs. Four changes made room for them.
 
 The chain bench's comparison with the model took 85 CPU seconds of its 369 s by hand at tt, once it measured the
 held code alone. The circuit fault on the model is now the coarse cell on the wrong gate line, which reruns the same
-model bench. With 2766 s to spare, the budget now holds a 2-core machine within 120 minutes.
+model bench. On two cores the same CPU time would take about 78 minutes of wall time.
