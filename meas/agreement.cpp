@@ -157,18 +157,6 @@ std::vector<double> numbers(const Options& options, const std::string& key)
     return values;
 }
 
-struct Lines {
-    std::vector<std::string> text;
-
-    void figure(const std::string& name, double value, int digits = 3)
-    {
-        char buffer[64];
-        std::snprintf(buffer, sizeof buffer, "%.*f", digits, value);
-        text.push_back(name + " = " + buffer);
-    }
-    void whole(const std::string& name, long value) { text.push_back(name + " = " + std::to_string(value)); }
-};
-
 double final_mean(const std::vector<double>& values)
 {
     return mean(last(values, final_cycles, "final phase"));

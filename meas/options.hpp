@@ -1,6 +1,7 @@
 // Command-line options of crasurf-meas
 #pragma once
 
+#include <cstdio>
 #include <map>
 #include <set>
 #include <string>
@@ -17,5 +18,18 @@ Options parse_options(const std::vector<std::string>& arguments, const std::set<
 const std::string& required(const Options& options, const std::string& key);
 double number(const Options& options, const std::string& key);
 double positive(const Options& options, const std::string& key);
+
+// Printed lines of a command, `name = value`
+struct Lines {
+    std::vector<std::string> text;
+
+    void figure(const std::string& name, double value, int digits = 3)
+    {
+        char buffer[64];
+        std::snprintf(buffer, sizeof buffer, "%.*f", digits, value);
+        text.push_back(name + " = " + buffer);
+    }
+    void whole(const std::string& name, long value) { text.push_back(name + " = " + std::to_string(value)); }
+};
 
 }  // namespace meas

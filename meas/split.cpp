@@ -123,18 +123,6 @@ int count(const Options& options, const std::string& key, int fallback)
     return static_cast<int>(value);
 }
 
-struct Lines {
-    std::vector<std::string> text;
-
-    void figure(const std::string& name, double value, int digits = 3)
-    {
-        char buffer[64];
-        std::snprintf(buffer, sizeof buffer, "%.*f", digits, value);
-        text.push_back(name + " = " + buffer);
-    }
-    void whole(const std::string& name, long value) { text.push_back(name + " = " + std::to_string(value)); }
-};
-
 std::vector<double> after(const std::vector<double>& edges, double begin)
 {
     std::vector<double> kept;
