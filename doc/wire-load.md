@@ -6,7 +6,7 @@ wire_scale. The study doubles every one of them at once (wire_scale = 2) and rer
 limits, section Wire loads doubled. These are stretch rows, printed by every sign-off run and gating nothing, while
 the same rows at wire_scale = 1 stay binding.
 
-Every figure below comes from the schematic (transistors) in the sign-off run of commit b03c869, made by `.ci/run`,
+Every figure below comes from the schematic (transistors) in the sign-off run of commit e502e28, made by `.ci/run`,
 which runs `signoff run signoff/crasurf.toml`. You can rerun any bench at doubled wires by hand, for example
 `WIRE_SCALE=2 CORNER=ss bash benches/jitter.sh`.
 
@@ -43,8 +43,8 @@ figure.
 
 | row | limit | corner | 1x | 2x | margin at 1x | margin at 2x | move |
 |---|---|---|---|---|---|---|---|
-| window_margin (% of D) | at least 10 | tt | 8.94 | 8.91 | −1.06 | −1.09 | −0.03 |
-| | | ss | 9.35 | 9.72 | −0.65 | −0.28 | +0.37 |
+| window_margin (% of D) | at least 10 | tt | 8.94 | 8.95 | −1.06 | −1.05 | +0.01 |
+| | | ss | 9.35 | 9.93 | −0.65 | −0.07 | +0.58 |
 | | | ff | 7.85 | 7.64 | −2.15 | −2.36 | −0.21 |
 | band_overlap (ps) | at least 0 | tt | 9.369 | 16.892 | 9.369 | 16.892 | +7.523 |
 | | | ss | 12.292 | 21.380 | 12.292 | 21.380 | +9.088 |
@@ -52,7 +52,7 @@ figure.
 | jitter_transfer (ps pk-pk) | at most 3.2 | tt | 2.648 | 2.677 | 0.552 | 0.523 | +0.029 |
 | | | ss | 2.779 | 3.127 | 0.421 | 0.073 | +0.348 |
 | | | ff | 2.662 | 2.748 | 0.538 | 0.452 | +0.086 |
-| supply_ripple (ps pk-pk) | at most 10 | ss | 8.518 | 8.940 | 1.482 | 1.060 | +0.422 |
+| supply_ripple (ps pk-pk) | at most 10 | ss | 8.520 | 8.941 | 1.480 | 1.059 | +0.421 |
 | settling (cycles) | at most 40 | tt | 11 | 11 | 29 | 29 | 0 |
 | | | ss | 11 | not run | 29 | | |
 | | | ff | 11 | not run | 29 | | |
@@ -63,7 +63,14 @@ figure.
 
 The specification sets supply_ripple at ss and power at tt, so neither has a figure at another corner. settling and
 static_error run at every corner at 1x, but their rows at doubled wires run at tt alone, so ss and ff have no 2x
-figure. window_margin misses its limit at 1x too, and the 2x row misses it by as much.
+figure. window_margin misses its limit at 1x too, and the 2x row misses it by about as much at tt and ff and by
+0.07 % of D at ss.
+
+Against the sign-off run of commit b03c869, window_margin at 2x moved from 8.91 to 8.95 at tt and from 9.72 to 9.93
+at ss because the window bench now takes every g(s) sweep at doubled wires, the 4 GHz band's included, at 4 ps,
+which also moved the bounds of the worst period by 0.4 ps at most (the note on the window bench, section Cuts of
+this revision). The ripple bench's shorter settling moved supply_ripple by 0.002 ps at 1x and 0.001 ps at 2x, and
+every other figure reads as before.
 
 ## Why the figures move
 
@@ -106,16 +113,16 @@ margin moves by less than a fine step. The worst period of each corner, from the
 | corner | wires | worst period (ps) | band, best fine (margin) | s interval (ps) | D_fall bounds (ps) | D_rise bounds (ps) |
 |---|---|---|---|---|---|---|
 | tt | 1x | 312.5 | 2, 19 (8.9 %) | −77.9 to 1.3 | 124.6 to 151.7 | 124.9 to 149.9 |
-| tt | 2x | 312.5 | 1, 29 (8.9 %) | −80.5 to 1.1 | 124.1 to 151.8 | 124.6 to 150.3 |
+| tt | 2x | 312.5 | 1, 29 (9.0 %) | −80.3 to 1.1 | 124.2 to 151.8 | 124.6 to 150.3 |
 | ss | 1x | 250 | 0, 24 (9.3 %) | −69.9 to 0.0 | 97.4 to 120.4 | 98.3 to 120.7 |
-| ss | 2x | 312.5 | 0, 27 (9.7 %) | −87.4 to 0.2 | 120.5 to 150.1 | 121.8 to 150.8 |
+| ss | 2x | 312.5 | 0, 27 (9.9 %) | −87.8 to 0.2 | 120.5 to 150.4 | 121.8 to 151.1 |
 | ff | 1x | 312.5 | 4, 14 (7.9 %) | −67.9 to 2.6 | 126.5 to 151.2 | 125.6 to 147.4 |
 | ff | 2x | 312.5 | 3, 19 (7.6 %) | −69.0 to 2.0 | 127.3 to 151.7 | 126.5 to 148.1 |
 
 At tt and ff the 3.2 GHz code drops one band, so sout loses one coarse cell's share while its own wires double, and
 the window is the same width within 0.7 ps. At ss the whole range from 3.2 to 4.8 GHz now lies in band 0. Its
-surfing interval starts at −87.4 ps instead of −69.9 ps, because the weak path alone takes longer to finish an early
-edge on the heavier sout, so earlier inputs are still held. The 4 GHz margin rises from 9.3 to 12.8 %. The 3.2 GHz
+surfing interval starts at −87.8 ps instead of −69.9 ps, because the weak path alone takes longer to finish an early
+edge on the heavier sout, so earlier inputs are still held. The 4 GHz margin rises from 9.3 to 13.1 %. The 3.2 GHz
 point then sets the ss figure.
 
 ### band_overlap
@@ -178,16 +185,16 @@ corner.
 | stage delay, far end of each hop | chain | `# fit: stage_delay_ps = `, `hop1_rise_ps` to `hop4_fall_ps` |
 
 Note that the jitter bench at 2x runs the jittered stage alone, so it prints no self_pp_ps or response_pp_ps there.
-The window bench at 2x stops after the margin and the overlap, so it prints no mismatch spread, step runs or forced
-band hops.
+The window bench at 2x stops after the margin and the overlap, so it prints no mismatch spread or step runs.
 
 ## A slip in the wire estimate
 
 The layout fault of the specification stands here as a planted slip in the hop wire,
 tests/faults/hop_cap_per_segment.patch. Every segment of the hop is given the whole hop's 30 fF instead of one fifth
 of it. At ss the far end of hop 1 then rises in 55 ps, past the 26 ps budget, g' rises to 0.385, and jitter_transfer
-reads 3.264 ps pk-pk against 3.2, so the row fails at ss. The figures are from the jitter bench run by hand on a
-patched copy (schematic), against the clean figures of the sign-off run.
+reads 3.264 ps pk-pk against 3.2, so the row fails at ss. The sign-off run of commit e502e28 applies the patch to a
+copy and runs jitter_transfer there at every corner (schematic), and the table gives those figures against the clean
+figures of the same run.
 
 | corner | clean | with the slip | hop 1 far-end rise, fall (ps) | g' |
 |---|---|---|---|---|
