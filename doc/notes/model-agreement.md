@@ -44,23 +44,23 @@ segment, which showed as a 100 % error at the first cycle of that step.
 `make chain-agreement CORNER=... CHAIN_DIR=...` (benches/chain_agreement.sh) took the recorded `make chain` runs of
 each corner (110 cycles, both steps, every block transistors), whose blocks differ from this revision's in comments
 only. It reads the code from the chain deck, takes the hop phases with `crasurf-meas settle` as the chain bench does,
-characterises the stage at that code, and runs the model and the comparison. The model figures come from
-`crasurf-model steps` and the transistor figures from the schematic.
+characterises the stage at that code alone (a held-code folder), and runs the model and the comparison. The model
+figures come from `crasurf-model steps` and the transistor figures from the schematic. The table gives the runs made
+after the model's reading of the g(s) columns was corrected (commit 64a68e0) and the folder was cut to the held code,
+run by hand one corner at a time with a sign-off run sharing the machine.
 
 | corner | code (band, fine) | model_error_pct | first step | second step | worst | characterisation CPU |
 |---|---|---|---|---|---|---|
-| tt | 1, 21 | 9.96 | 9.96 | 1.36 | hop 4 rising, first step, cycle 0, 3.73 ps | 141 s |
-| ss | 0, 23 | 10.76 | 10.76 | 5.11 | hop 4 rising, first step, cycle 0, 4.03 ps | 163 s |
-| ff | 3, 5 | 11.72 | 11.72 | 4.97 | hop 4 rising, first step, cycle 0, 4.40 ps | 283 s |
+| tt | 1, 21 | 9.96 | 9.96 | 1.41 | hop 4 rising, first step, cycle 0, 3.73 ps | 96 s |
+| ss | 0, 23 | 10.76 | 10.76 | 4.03 | hop 4 rising, first step, cycle 0, 4.03 ps | 76 s |
+| ff | 3, 5 | 11.72 | 11.72 | 2.78 | hop 4 rising, first step, cycle 0, 4.40 ps | 66 s |
 
 The worst row at every corner is the first cycle of the first step at hop 4, where the far end has not yet felt the
 step. The transistor chain starts from zero only 10 cycles before that step, and its hop 4 phase there still lies
 about 4 ps off its final value, while the model has run 100 cycles before its cycle 0. After the second step, which
-starts from a chain settled for 50 cycles, the model agrees within 1.4 to 5.1 % of the step. A separate script that
-paired the rows again in the same way gave the same figures at every corner. At ff two runs stopped on a time step too
-small at 4 ps and ran again at 2 ps, which nearly doubled the CPU. The CPU in the table is from runs made after the
-line deck was changed to quit after its control section (the section on CPU), at a machine load of 4 to 7, and every
-table they wrote was the same as before the change.
+starts from a chain settled for 50 cycles, the model agrees within 1.4 to 4.1 % of the step. Runs before the
+correction, with every code of the line measured, gave the same worst figures and 1.36, 5.11 and 4.97 % after the
+second step. A separate script that paired the rows again in the same way gave the same figures at every corner.
 
 ## Against the settling run
 
