@@ -69,7 +69,9 @@ step and 19.21 % at the second, the worst at hop 4 rising in the first cycle of 
 figures were those of the corner runs: code band 1 fine 21, hops_locked 4, settle_cycles 11, static_error_ps 0.346 and
 power_mw 0.720. The bench took 367 CPU seconds at a machine load of about 4, of which 136 s were the model's
 characterisation and comparison. A run before the line deck was changed read the same figures in 661 s, 241 s of them
-in the model's part, at a load of about 12.
+in the model's part, at a load of about 12. With the corrected model and the held-code folder the bench read the same
+19.21 % in 369 s, 85 s of them in the model's part, and the sign-off run of commit e502e28 read 19.21, 14.13 and
+16.87 % at tt, ss and ff.
 
 The settling run's hop phases settle to a different value after the late step than after the early step. At tt hop 1
 sits 1.42 ps and hop 4 7.20 ps earlier in the first segment. The settling runs of the split chain bench made on the
@@ -93,10 +95,11 @@ In batch mode ngspice ran the line deck (benches/window_line.sp) twice, once fro
 for its .meas lines, with the same result. The deck now quits after its control section. The line runs then read the
 same lags and wrote the same waveforms in half the CPU, and the characterisation of benches/chain_agreement.sh at tt
 fell from 207 to 141 CPU seconds. The same deck serves every line sweep and forced band hop of the window and model
-benches, so both benches save about half of their line runs' CPU, but neither was run again here. The hop bench's deck
-(benches/hop_deck.sp) has .meas lines and a control section without a quit too, and was not checked.
+benches, so both benches save about half of their line runs' CPU. The hop bench's deck (benches/hop_deck.sp), which
+had the same pattern, now quits after its control section too.
 
 With it, the part that the chain bench adds took 136 CPU seconds at tt inside the bench, of which the g(s) sweep at 4
-ps is the larger share. The long codes serve only the model's loading of the folder. A g(s) sweep at 2 ps in place of
+ps is the larger share. The chain bench now measures the held code alone, because the steps scenario reads no other,
+and its part takes 85 s at tt. A g(s) sweep at 2 ps in place of
 4 ps moved g by up to 0.75 ps below s = −75 ps (1.6 ps in the sweep's first cycle) and by less across the middle, and
 left the figures at 9.96 % (whole chain) and 19.21 % (settling run).
