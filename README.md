@@ -43,7 +43,8 @@ The design is pre-layout, on the kit's low-threshold FinFET models at 0.7 V ±5%
 
 Every figure below comes from the transistor schematic (no layout is drawn on ASAP7) unless it says it comes from
 the model, and names the bench that made it. The figures come from the sign-off run of `.ci/run` on a clean clone of
-commit e502e28 (SIGNOFF OPEN, every failure on the pending list). The column for doubled wires gives the stretch rows
+commit e502e28 (SIGNOFF OPEN, every failure on the pending list), and the run of f30c3d1, whose benches differ only in
+the circuit fault planted on the model and the comparison's folder, gave every figure the same. The column for doubled wires gives the stretch rows
 run with every wire capacitance doubled (wire_scale = 2) in the same run, at the corners where they run. The
 wire-load study, doc/wire-load.md, explains each move. Rows that are not met stand on the pending list,
 signoff/pending, with their figures.
@@ -151,9 +152,10 @@ drifting about 400 times as fast as the ramp, lose lock with K of 256 and stand 
 
 ### Planted faults
 
-Each planted fault is a patch in tests/faults/ that sign-off applies to a copy of the project. Every one was caught
-in the sign-off run of commit e502e28, except the circuit fault on the model, which was then the swapped fine bits
-and is now the coarse cell on the wrong gate line.
+Each planted fault is a patch in tests/faults/ that sign-off applies to a copy of the project. All four were caught
+in the sign-off run of commit f30c3d1. The coarse cell on the wrong gate line read calibration_failures 1 at tt and
+ss (model). An earlier circuit fault on the model, two fine bits swapped, moves ramp_phase to 22 ps at tt, but
+ramp_phase misses at ss without it, so sign-off could not count that catch, and it is kept as a case run by hand.
 
 | fault | slip | row that catches it |
 |---|---|---|

@@ -299,3 +299,25 @@ at the rates of the last runs. Four changes made room for them.
 The chain bench's comparison with the model took 85 CPU seconds of its 369 s by hand at tt, once it measured the
 held code alone. The circuit fault on the model is now the coarse cell on the wrong gate line, which reruns the same
 model bench. On two cores the same CPU time would take about 78 minutes of wall time.
+
+## Sign-off run of commit f30c3d1
+
+`.ci/run` on a clean clone of commit f30c3d1, whose benches differ from e502e28 in the circuit fault on the model
+(the coarse cell on the wrong gate line) and the chain bench's held-code folder, printed a total of 9100 CPU seconds
+(152 minutes) and took 1727 s of wall time, with SIGNOFF OPEN and all four faults caught. A second run was sharing the
+machine for about 6 of its 29 minutes (the whole-chain comparison by hand, three runs of 66 to 96 CPU s).
+
+| bench | tt | ss | ff | wire_scale = 2 |
+|---|---|---|---|---|
+| chain (with the model's comparison) | 323 s | 302 s | 349 s | 313 s (tt) |
+| trim | 278 s | 264 s | 312 s | |
+| window | 491 s | 469 s | 681 s | 375, 289, 504 s |
+| jitter | 111 s | 103 s | 112 s | 99, 103, 110 s |
+| ripple | | 113 s | | 190 s (ss) |
+| duty | 408 s | 387 s | 469 s | |
+| model | 209 s | 204 s | 239 s | |
+| logic | 3 s | | | |
+| fault weak_path_oversized (jitter row) | 128 s | 108 s | 141 s | |
+| fault hop_cap_per_segment (jitter row) | 110 s | 113 s | 142 s | |
+| fault coarse_cell_wrong_line (model row calibration) | 151 s | 160 s | 199 s | |
+| fault trim_clamp_off_by_one (logic row, with its build) | 38 s | | | |
