@@ -440,51 +440,6 @@ FarDelays far_delays(const Table& table, double vdd, const std::string& input, c
     return result;
 }
 
-HopFigures hop_excursion(const Table& table, double vdd, const HopSchedule& schedule)
-{
-    const double level = vdd / 2;
-    const Trace input = table.trace("v(in)");
-    const Trace win = table.trace("v(win)");
-    if (schedule.hops.empty() || !std::is_sorted(schedule.hops.begin(), schedule.hops.end()))
-        throw Error("the hop times must be given in time order");
-    if (!(schedule.first_end > schedule.first_begin) || schedule.second_begin < schedule.first_end ||
-        !(schedule.second_end > schedule.second_begin) || schedule.hops.front() < schedule.second_end)
-        throw Error("the two reference holds must come one after the other and before the first hop");
-    const double last = schedule.hops.back();
-    if (table.time().back() < last + schedule.settle)
-        throw Error("the run ends before the last hop has settled");
-
-    HopFigures figures{};
-    for (const Edge edge : {Edge::rising, Edge::falling}) {
-        const std::vector<Flight> list = flights(input, win, level, edge, "win");
-        const std::vector<double> launched = crossings(input, level, edge);
-        if (launched.size() > list.size() && launched[list.size()] < last + schedule.settle)
-            throw Error("the run ends before an edge that leaves ahead of the last hop's settling time reaches win");
-        int first_count = 0;
-        int second_count = 0;
-        const double first =
-            held_mean(list, schedule.first_begin + schedule.settle, schedule.first_end, first_count);
-        const double second =
-            held_mean(list, schedule.second_begin + schedule.settle, schedule.second_end, second_count);
-        if (!first_count || !second_count)
-            throw Error("a reference hold has no clean edge of each direction");
-        (edge == Edge::rising ? figures.first_rise : figures.first_fall) = first / ps;
-        (edge == Edge::rising ? figures.second_rise : figures.second_fall) = second / ps;
-
-        // Measure every edge in flight from the first hop to the settling of the last
-        const double low = std::min(first, second);
-        const double high = std::max(first, second);
-        for (const Flight& flight : list) {
-            if (flight.arrival < schedule.hops.front() || flight.launch >= last + schedule.settle)
-                continue;
-            const double d = flight.arrival - flight.launch;
-            figures.excursion = std::max({figures.excursion, (d - high) / ps, (low - d) / ps});
-            ++figures.edges;
-        }
-    }
-    return figures;
-}
-
 }  // namespace meas
 
 // Window bench commands
@@ -503,7 +458,6 @@ Window bench commands:
   compflip   detector flip from the comparator's own outputs on every clock edge
   spread     offset statistics over the mismatch seeds with |mean| + 3 sigma
   edgecount  input edges less output edges through one stage
-  hopexc     largest delay excursion of an edge caught by a forced band hop
   fardelay   delay of each direction from one node to a later node that follows it
 
 linesweep (every option required):
@@ -585,18 +539,6 @@ edgecount (every option required):
  delay from the first input edge after T0 to the next output edge. Prints
  edges_in, edges_out and edges_lost = edges_in - edges_out.
 
-hopexc (every option required):
-  --table FILE, --vdd V  table with v(in) and v(win)
-  --holds-ps LIST     begin and end of the hold of the first code, then of the
-                      second, both ahead of the hops
-  --hops-ps LIST      times of the forced changes between the two codes
-  --settle-ps S       edges of a hold that leave before its begin + S are not used
- The mean delay of each direction over each hold gives the two codes' D. Every
- edge that reaches win after the first hop and leaves before the last hop + S
- is measured against the span of the two, and hop_excursion_ps is the largest
- distance of such an edge's delay outside it, 0 when every edge lies inside.
- It fails when such an edge has not reached win by the end of the run.
-
 fardelay (every option required):
   --table FILE, --vdd V, --input COL, --output COL
   --from-ps T0, --to-ps T1   span of the input edges used
@@ -619,7 +561,6 @@ const std::map<std::string, std::set<std::string>> window_options = {
     {"compflip", {"table", "vdd", "data", "clock", "outa", "outb", "period-ps", "from-ps"}},
     {"spread", {"values"}},
     {"edgecount", {"table", "vdd", "input", "output", "from-ps", "to-ps"}},
-    {"hopexc", {"table", "vdd", "holds-ps", "hops-ps", "settle-ps"}},
     {"fardelay", {"table", "vdd", "input", "output", "from-ps", "to-ps"}},
 };
 
@@ -777,27 +718,6 @@ void edgecount(const WindowOptions& options, std::vector<std::string>& lines)
     lines.push_back("edges_lost = " + std::to_string(balance.in - balance.out));
 }
 
-void hopexc(const WindowOptions& options, std::vector<std::string>& lines)
-{
-    const Table table = Table::load(options.at("table"));
-    std::vector<double> holds;
-    for (const std::string& item : split_list(options.at("holds-ps"), "--holds-ps"))
-        holds.push_back(parse_number(item, "--holds-ps") * ps);
-    if (holds.size() != 4)
-        throw Error("--holds-ps needs four times");
-    HopSchedule schedule{holds[0], holds[1], holds[2], holds[3], {}, window_number(options, "settle-ps") * ps};
-    for (const std::string& item : split_list(options.at("hops-ps"), "--hops-ps"))
-        schedule.hops.push_back(parse_number(item, "--hops-ps") * ps);
-    const HopFigures figures = hop_excursion(table, window_positive(options, "vdd"), schedule);
-    lines.push_back("# hops = " + std::to_string(schedule.hops.size()));
-    lines.push_back("# edges_in_flight = " + std::to_string(figures.edges));
-    print(lines, "# d_first_rise_ps", figures.first_rise);
-    print(lines, "# d_first_fall_ps", figures.first_fall);
-    print(lines, "# d_second_rise_ps", figures.second_rise);
-    print(lines, "# d_second_fall_ps", figures.second_fall);
-    print(lines, "hop_excursion_ps", figures.excursion);
-}
-
 void fardelay(const WindowOptions& options, std::vector<std::string>& lines)
 {
     const Table table = Table::load(options.at("table"));
@@ -824,7 +744,7 @@ int run_window_command(const std::vector<std::string>& arguments, std::ostream& 
 {
     const std::map<std::string, std::function<void(const WindowOptions&, std::vector<std::string>&)>> actions = {
         {"linesweep", linesweep}, {"gsweep", gsweep}, {"steps", steps},         {"window", window},  {"compflip", compflip},
-        {"spread", spread},       {"edgecount", edgecount}, {"hopexc", hopexc},   {"fardelay", fardelay},
+        {"spread", spread},       {"edgecount", edgecount}, {"fardelay", fardelay},
     };
     try {
         std::vector<std::string> lines;

@@ -95,27 +95,6 @@ struct EdgeBalance {
 EdgeBalance edge_balance(const Table& table, double vdd, const std::string& input, const std::string& output,
                          double from, double to);
 
-// Largest excursion of any edge's delay outside the span of two codes, while hops between them are forced
-struct HopSchedule {
-    double first_begin;
-    double first_end;
-    double second_begin;
-    double second_end;
-    std::vector<double> hops;
-    double settle;
-};
-
-struct HopFigures {
-    double first_rise;
-    double first_fall;
-    double second_rise;
-    double second_fall;
-    double excursion;
-    int edges;
-};
-
-HopFigures hop_excursion(const Table& table, double vdd, const HopSchedule& schedule);
-
 // Delay from each input edge to the next output edge of the same direction, per input direction, in ps
 struct FarDelays {
     struct Direction {

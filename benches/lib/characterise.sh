@@ -357,38 +357,6 @@ offset_seed() {
     > "$folder/flip.txt" || { echo "characterise: seed $seed gave no single flip, see $folder" >&2; return 1; }
 }
 
-# Worst excursion of D while the band hop from band B fine 29 to band B+1 fine 6 and back is forced
-# Both codes are held first for their own D, then N hops follow (32 unless given), spaced by T + T/N, so that each
-# direction lands at N/2 phases of the period (4 GHz unless given). Writes hop_bandB/hop.txt.
-# The run ends 2 T after the last hop, once the edges that leave before its settling time have arrived, which hopexc
-# checks. The holds stay 3 T, because the first hop's edges depend on the phase at which the second hold began (the
-# cap nodes of the switched-off load cells keep the line voltage they were left at).
-hop_sweep() {
-  local band=$1 period_ps=${2:-250} count=${3:-32} folder timed=() k time hops="" first second hold_ps end_ps
-  folder=$(deck_folder "hop_band$band")
-  first="$band:29"
-  second="$((band + 1)):6"
-  hold_ps=$((3 * period_ps))
-  timed=("0:$first" "$hold_ps:$second")
-  for ((k = 0; k < count; k++)); do
-    time=$(calc "2 * $hold_ps + $k * ($period_ps + $period_ps / $count)")
-    hops+="${hops:+,}$time"
-    if ((k % 2 == 0)); then timed+=("$time:$first"); else timed+=("$time:$second"); fi
-  done
-  end_ps=$(calc "$time + 2 * $period_ps")
-  {
-    setup_includes
-    echo ".param period=${period_ps}p start=$(calc "$period_ps / 4 - 10")p tstop=${end_ps}p tmax=${STEP_MAX:-2p}"
-    timed_code_sources "$end_ps" "$folder/codes.txt" "${timed[@]}"
-  } > "$folder/setup.inc"
-  echo "characterise: $count forced hops between band $band fine 29 and band $((band + 1)) fine 6 at $period_ps ps (hop_band$band)"
-  run_stage_deck "$folder" window_line.sp || return 1
-  "$meas" hopexc --table "$folder/line.wave" --vdd "$vdd" \
-    --holds-ps "0,$hold_ps,$hold_ps,$(calc "2 * $hold_ps")" --hops-ps "$hops" \
-    --settle-ps "$(calc "$period_ps * 0.4")" > "$folder/hop.txt" \
-    || { echo "characterise: hopexc failed in $folder" >&2; return 1; }
-}
-
 # One stage at its null through the settling row's two source steps, fed through a hop buffer and hop 0
 # and loaded by hop 1 and the next stage's input. Writes NAME/edges.txt with the edges lost.
 # The late step comes at 6 T and the early one at 14 T, and edges are counted from 4 T to 22 T. With g' under 0.5

@@ -347,59 +347,6 @@ void test_edges()
                  [&] { edge_balance(table, vdd, "v(i)", "v(o)", 50 * ps, 3190 * ps); });
 }
 
-void test_hops()
-{
-    // D 100 ps for the first code and 101.5 ps for the second, then hops from 1500 ps on
-    // One rising edge in flight reads 97 ps and one falling edge 104 ps.
-    std::vector<double> in_rise, in_fall, win_rise, win_fall;
-    for (int k = 0; k < 14; ++k) {
-        const double rise = 62.5 * ps + k * 250 * ps;
-        const double fall = rise + 125 * ps;
-        in_rise.push_back(rise);
-        in_fall.push_back(fall);
-        double d_rise = rise < 750 * ps ? 100 * ps : 101.5 * ps;
-        double d_fall = fall < 750 * ps ? 100 * ps : 101.5 * ps;
-        if (k == 7)
-            d_rise = 97 * ps;
-        if (k == 6)
-            d_fall = 104 * ps;
-        win_rise.push_back(rise + d_rise);
-        win_fall.push_back(fall + d_fall);
-    }
-    const Table table = table_of({{"v(in)", clock_of(in_rise, in_fall)}, {"v(win)", clock_of(win_rise, win_fall)}},
-                                 3600 * ps);
-    const HopSchedule schedule{0, 750 * ps, 750 * ps, 1500 * ps, {1500 * ps, 1760 * ps, 2020 * ps}, 60 * ps};
-    const HopFigures figures = hop_excursion(table, vdd, schedule);
-    check_near("hopexc worst edge below the span", figures.excursion, 3.0, 0.01);
-    check_near("hopexc first code rising", figures.first_rise, 100, 0.01);
-    check_near("hopexc second code falling", figures.second_fall, 101.5, 0.01);
-
-    // Swap which edge is worse
-    std::vector<double> win_rise2 = win_rise, win_fall2 = win_fall;
-    win_rise2[7] = in_rise[7] + 99 * ps;
-    win_fall2[6] = in_fall[6] + 105.5 * ps;
-    const Table table2 = table_of(
-        {{"v(in)", clock_of(in_rise, in_fall)}, {"v(win)", clock_of(win_rise2, win_fall2)}}, 3600 * ps);
-    check_near("hopexc worst edge above the span", hop_excursion(table2, vdd, schedule).excursion, 4.0, 0.01);
-
-    HopSchedule late = schedule;
-    late.hops = {1500 * ps, 3590 * ps};
-    check_throws("hopexc refuses a hop that the run does not settle", [&] { hop_excursion(table, vdd, late); });
-    HopSchedule short_tail = schedule;
-    short_tail.hops = {1500 * ps, 3480 * ps};
-    std::vector<double> win_fall_cut = win_fall;
-    win_fall_cut.pop_back();
-    const Table cut = table_of({{"v(in)", clock_of(in_rise, in_fall)}, {"v(win)", clock_of(win_rise, win_fall_cut)}},
-                               3600 * ps);
-    check_near("hopexc takes a run whose last edge arrives after the last settling",
-               hop_excursion(cut, vdd, schedule).excursion, 3.0, 0.01);
-    check_throws("hopexc refuses a run that ends before an edge in flight arrives",
-                 [&] { hop_excursion(cut, vdd, short_tail); });
-    HopSchedule crossed = schedule;
-    crossed.second_begin = 500 * ps;
-    check_throws("hopexc refuses overlapping holds", [&] { hop_excursion(table, vdd, crossed); });
-}
-
 void test_far()
 {
     // Rising edges arrive 30 ps later and falling ones 42 ps, one rising edge 36 ps
@@ -472,7 +419,7 @@ int main()
 {
     const std::vector<std::pair<const char*, void (*)()>> groups{
         {"linesweep", test_linesweep}, {"gsweep", test_gsweep}, {"steps", test_steps}, {"window", test_window},
-        {"compflip", test_compflip},   {"edges", test_edges}, {"hops", test_hops}, {"far", test_far},
+        {"compflip", test_compflip},   {"edges", test_edges}, {"far", test_far},
         {"commands", test_commands}};
     for (const auto& [name, group] : groups) {
         try {

@@ -44,14 +44,12 @@ whose loads are set, from a run of six load values, to reproduce the slopes of s
 seed (`.option seed=N`, N = 1 to 20) sweeps e from −6 to +6 ps in 0.3 ps steps in one run, with time steps of 2 ps at
 most. The bench says so in its output.
 
-The forced band hops are no longer run in this bench. The model bench measures hop_excursion_ps, which it feeds to
-the model, with the hop_sweep function of `benches/lib/characterise.sh`, and the earlier figures below come from
-this bench. That function forces the two band hops on either side of the 4 GHz band, which a stage trimmed at
-4 GHz meets under drift. Each (band b fine 29 to band b+1 fine 6 and back) is forced 32 times in one run per b, spaced
-by T + T/32 at 4 GHz, so that each direction lands on 16 phases of the period. Both codes are first held for their
-own D, and every edge in flight from the first hop on is measured against the span of the two. hop_excursion_ps is
-the largest distance of an edge's D outside that span, worst over the hops forced. The run ends 2 T after the last
-hop, and hopexc fails if an edge that left before the last hop's settling time has not reached win by then.
+The forced band hops are no longer run in this bench. The model bench forces one band hop each way after a stay at
+one code, which is the chain's own case, and feeds the shift to the model (the note on the model characterisation,
+section Band hop). The figures below that name hop_excursion_ps come from this bench's earlier runs, which forced
+the two band hops on either side of the 4 GHz band 32 times each, spaced by T + T/32, so that each direction landed
+on 16 phases of the period. Repeated hops read a different excursion from a first hop, because an off cell's cap node
+keeps the level it was left at, so that run and its measurement (hopexc) were removed.
 
 With every wire capacitance doubled (`WIRE_SCALE=2`) the bench stops after the margins and the overlap, which are
 all that its rows there judge, and every g(s) sweep takes 4 ps steps, the 4 GHz band's included.
