@@ -115,12 +115,8 @@ run_parallel "SIGNOFF_HEADER=$run_dir/header_$gs_temp.spice GS_MIDDLE_STEPS=40 s
   || { echo "model: the g(s) or hop run failed" >&2; exit 1; }
 echo "# cpu_seconds after the g(s) and hop runs $(cpu_so_far)"
 
-# Take the far-end delay of hop 1 from the sweep, past its first two cycles
-stop=$(sed -n 's/^\.param tstop=\(.*\)p$/\1/p' "$run_dir/gs/setup.inc")
-start=$(sed -n 's/^\.param tstart=\(.*\)p$/\1/p' "$run_dir/gs/setup.inc")
-"$meas" fardelay --table "$run_dir/gs/gs.wave" --vdd "$vdd" --input 'v(sout)' --output 'v(rxin)' \
-  --from-ps "$(calc "$start + 2 * $period")" --to-ps "$(calc "$stop - $period / 2")" > "$run_dir/far.txt" \
-  || { echo "model: fardelay failed on $run_dir/gs/gs.wave" >&2; exit 1; }
+# Take the far-end delay of hop 1 from the sweep
+sweep_far_delay "$run_dir/gs" "$period" > "$run_dir/far.txt" || { echo "model: no far-end delay" >&2; exit 1; }
 
 # Write the stage figures and the g(s) table
 read_figure() {
@@ -171,7 +167,6 @@ done
 
 # Run the model's scenarios on the tables
 # The model's own CPU line is renamed, so that the bench's total stays the only `# cpu_seconds N` line.
-[ -x "$model" ] || { echo "model: $model is missing, build it with make first"; echo "# cpu_seconds $(cpu_so_far)"; exit 1; }
 "$model" bench --tables "$tables" | sed -u 's/^# cpu_seconds /# cpu_seconds of the model /' \
   || { echo "model: the model failed on $tables" >&2; echo "# cpu_seconds $(cpu_so_far)"; exit 1; }
 

@@ -9,7 +9,7 @@ model=${CRASURF_MODEL:-$root/build/bin/crasurf-model}
 # The model holds the code through the steps, so the folder measures that code alone (held_code), and the forced
 # band hop is not run.
 agreement_tables() {
-  local name=$1 band=$2 fine=$3 period_ps=$4 tables=$run_dir/$1/tables temp start stop value
+  local name=$1 band=$2 fine=$3 period_ps=$4 tables=$run_dir/$1/tables temp value
   local offset far_rise far_fall
   temp=$(sed -n 's/^\.temp[[:space:]]\+\([-+0-9.eE]*\).*/\1/Ip' "$SIGNOFF_HEADER" | head -1)
   [ -n "$temp" ] || { echo "agreement: no .temp line in $SIGNOFF_HEADER" >&2; return 1; }
@@ -30,11 +30,7 @@ agreement_tables() {
   # Sweep g(s) at the code, with the detector flip and the far end of hop 1 from the same run
   surf_sweep "${name}_gs" "$band" "$fine" "$period_ps" "$run_dir/$name/line.dat" \
     "$run_dir/${name}_line/lags.txt" || return 1
-  start=$(sed -n 's/^\.param tstart=\(.*\)p$/\1/p' "$run_dir/${name}_gs/setup.inc")
-  stop=$(sed -n 's/^\.param tstop=\(.*\)p$/\1/p' "$run_dir/${name}_gs/setup.inc")
-  "$meas" fardelay --table "$run_dir/${name}_gs/gs.wave" --vdd "$vdd" --input 'v(sout)' --output 'v(rxin)' \
-    --from-ps "$(calc "$start + 2 * $period_ps")" --to-ps "$(calc "$stop - $period_ps / 2")" > "$run_dir/$name/far.txt" \
-    || { echo "agreement: fardelay failed on $run_dir/${name}_gs/gs.wave" >&2; return 1; }
+  sweep_far_delay "$run_dir/${name}_gs" "$period_ps" > "$run_dir/$name/far.txt" || return 1
   offset=$(sed -n 's/^offset_ps = //p' "$run_dir/${name}_gs/flip.txt")
   far_rise=$(sed -n 's/^far_rise_ps = //p' "$run_dir/$name/far.txt")
   far_fall=$(sed -n 's/^far_fall_ps = //p' "$run_dir/$name/far.txt")

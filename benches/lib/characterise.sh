@@ -261,6 +261,18 @@ surf_sweep() {
     || { echo "characterise: the detector flip was not found in $folder" >&2; return 1; }
 }
 
+# Delay from sout to the far end of hop 1 in a g(s) sweep's folder, past its first two cycles
+# Prints far_rise_ps and far_fall_ps, the mean of each sout polarity.
+sweep_far_delay() {
+  local folder=$1 period_ps=$2 start stop
+  start=$(sed -n 's/^\.param tstart=\(.*\)p$/\1/p' "$folder/setup.inc")
+  stop=$(sed -n 's/^\.param tstop=\(.*\)p$/\1/p' "$folder/setup.inc")
+  [ -n "$start" ] && [ -n "$stop" ] || { echo "characterise: no start or stop time in $folder/setup.inc" >&2; return 1; }
+  "$meas" fardelay --table "$folder/gs.wave" --vdd "$vdd" --input 'v(sout)' --output 'v(rxin)' \
+    --from-ps "$(calc "$start + 2 * $period_ps")" --to-ps "$(calc "$stop - $period_ps / 2")" \
+    || { echo "characterise: fardelay failed on $folder/gs.wave" >&2; return 1; }
+}
+
 # Run commands a few at a time in subshells, failing when any fails
 run_parallel() {
   local pids=() pid status=0 command
