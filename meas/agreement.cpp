@@ -70,6 +70,15 @@ const std::string& polarity(const std::string& word, const std::string& where)
     throw Error(where + ": polarity " + word + " is neither rise nor fall");
 }
 
+std::vector<std::string> words_of(const std::string& line)
+{
+    std::istringstream words(line);
+    std::vector<std::string> word;
+    for (std::string item; words >> item;)
+        word.push_back(item);
+    return word;
+}
+
 struct Settling {
     std::map<Response, std::vector<double>> rows;
     std::map<Response, double> finals;
@@ -85,10 +94,7 @@ Settling load_settling(const std::string& path)
     while (std::getline(text, line)) {
         ++row;
         const std::string where = path + " row " + std::to_string(row);
-        std::istringstream words(line);
-        std::vector<std::string> word;
-        for (std::string item; words >> item;)
-            word.push_back(item);
+        const std::vector<std::string> word = words_of(line);
         if (word.empty())
             continue;
         if (word[0] == "#") {
@@ -122,10 +128,7 @@ std::map<std::pair<int, std::string>, Series> load_model(const std::string& path
     while (std::getline(text, line)) {
         ++row;
         const std::string where = path + " row " + std::to_string(row);
-        std::istringstream words(line);
-        std::vector<std::string> word;
-        for (std::string item; words >> item;)
-            word.push_back(item);
+        const std::vector<std::string> word = words_of(line);
         if (word.empty() || word[0][0] == '#')
             continue;
         if (word.size() != 4)
