@@ -7,6 +7,7 @@
 #include <sstream>
 
 #include "model.hpp"
+#include "surf.hpp"
 #include "tables.hpp"
 
 namespace model {
@@ -261,27 +262,12 @@ std::vector<LineRow> read_line(const std::string& path)
 
 std::vector<SurfRow> read_surf(const std::string& path)
 {
-    std::istringstream text(meas::read_text(path, "a g(s) table"));
     std::vector<SurfRow> rows;
-    std::string line;
-    int number = 0;
-    while (std::getline(text, line)) {
-        ++number;
-        const std::string bare = trim(line);
-        if (bare.empty() || bare[0] == '#')
-            continue;
-        const auto items = words(bare);
-        const std::string at = where(path, number);
-        if (items.size() != 5)
-            throw Error(at + ": expected cycle s_rise g_rise s_fall g_fall");
-        SurfRow row;
-        meas::parse_number(items[0], "cycle at " + at);
-        row.s_rise = meas::parse_number(items[1], "s_rise at " + at);
-        row.g_rise = meas::parse_number(items[2], "g_rise at " + at);
-        row.s_fall = meas::parse_number(items[3], "s_fall at " + at);
-        row.g_fall = meas::parse_number(items[4], "g_fall at " + at);
+    for (const meas::SurfCycle& cycle : meas::load_cycles(path)) {
+        const SurfRow row{cycle.s_rise, cycle.g_rise, cycle.s_fall, cycle.g_fall};
         if (!rows.empty() && (row.s_rise <= rows.back().s_rise || row.s_fall <= rows.back().s_fall))
-            throw Error(at + ": s must rise from row to row");
+            throw Error(path + ": s must rise from row to row, and does not after row " + std::to_string(rows.size()) +
+                        " of g(s)");
         rows.push_back(row);
     }
     if (rows.size() < 8)

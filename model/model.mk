@@ -9,7 +9,7 @@ VERILATOR_ROOT_DIR := $(shell verilator --getenv VERILATOR_ROOT 2>/dev/null)
 MODEL_CXXFLAGS := -std=c++17 -O3 -fno-math-errno -fno-trapping-math -Wall -Wextra -MMD -MP -I$(MODEL_DIR) -I$(MEAS_DIR) -I$(MODEL_VERILATED) \
                   -isystem $(VERILATOR_ROOT_DIR)/include -isystem $(VERILATOR_ROOT_DIR)/include/vltstd
 MODEL_LIB := $(MODEL_OBJ)/characterisation.o $(MODEL_OBJ)/source.o $(MODEL_OBJ)/chain.o $(MODEL_OBJ)/scenarios.o
-MODEL_MEAS := $(MEAS_OBJ)/table.o $(MEAS_OBJ)/options.o
+MODEL_MEAS := $(MEAS_OBJ)/table.o $(MEAS_OBJ)/options.o $(MEAS_OBJ)/surf.o
 
 .PHONY: model model-test
 

@@ -296,7 +296,7 @@ void test_tables()
     const std::vector<std::pair<std::string, std::string>> faults = {
         {"garbled_stage", "stage.txt line 4"},   {"missing_line", "line_125.dat"},
         {"garbled_line", "line_25.dat line 16"}, {"incomplete_line", "line_-40.dat: no row for band 0 fine 4"},
-        {"garbled_gs", "gs_25.dat line 19"},     {"no_such_folder", "stage.txt"},
+        {"garbled_gs", "gs_25.dat row 19"},     {"no_such_folder", "stage.txt"},
         {"garbled_number", "stage.txt line 11"}, {"short_gs", "gs_25.dat: 4 rows of g(s)"},
         {"missing_anchor", "line_125.dat: no row for anchor band 1 fine 31"},
         {"held_missing", "line_25.dat: no row for the held code 1:21"}};
