@@ -43,8 +43,9 @@ The design is pre-layout, on the kit's low-threshold FinFET models at 0.7 V ±5%
 
 Every figure below comes from the transistor schematic (no layout is drawn on ASAP7) unless it says it comes from
 the model, and names the bench that made it. The figures come from the sign-off run of `.ci/run` on a clean clone of
-commit e502e28 (SIGNOFF OPEN, every failure on the pending list), and the run of f30c3d1, whose benches differ only in
-the circuit fault planted on the model and the comparison's folder, gave every figure the same. The column for doubled wires gives the stretch rows
+commit e502e28 (SIGNOFF OPEN, every failure on the pending list), and the runs of f30c3d1 and 37aeefe, whose benches
+differ only in the circuit fault planted on the model, the comparison's folder and how the far-end delay is read,
+gave every figure the same. The column for doubled wires gives the stretch rows
 run with every wire capacitance doubled (wire_scale = 2) in the same run, at the corners where they run. The
 wire-load study, doc/wire-load.md, explains each move. Rows that are not met stand on the pending list,
 signoff/pending, with their figures.

@@ -321,3 +321,9 @@ machine for about 6 of its 29 minutes (the whole-chain comparison by hand, three
 | fault hop_cap_per_segment (jitter row) | 110 s | 113 s | 142 s | |
 | fault coarse_cell_wrong_line (model row calibration) | 151 s | 160 s | 199 s | |
 | fault trim_clamp_off_by_one (logic row, with its build) | 38 s | | | |
+
+A last run of `.ci/run` on a clean clone of commit 37aeefe, whose benches differ from f30c3d1 only in how the model
+bench and the chain bench take the far-end delay and in the removal of the unused forced-hop run, printed every
+figure the same, caught all four faults and took 10232 CPU seconds (170 minutes) and 1794 s of wall time, with
+nothing else running. The same benches thus moved by about a tenth in CPU from one run to the next (the window
+bench 491 to 677 s at tt).
