@@ -4,6 +4,7 @@
 # with null_e_ps. The probe at the null keeps its table in null_u<units>/stage.dat.
 
 null_cycles=10
+null_first_cycles=5
 null_measured=3
 null_probes=8
 null_step_ps=2
@@ -20,12 +21,12 @@ null_code() {
   echo "$band $((units - band * null_cell_units))"
 }
 
-# Run one probe and print "kept e d_fall tauc"
+# Run one probe of CYCLES cycles and print "kept e d_fall tauc"
 # A probe takes 2 ps steps, which read e within 0.1 ps of 1.25 ps steps at tt in half the CPU, well inside a unit.
 null_probe() {
-  local period=$1 units=$2 band fine stop figures
+  local period=$1 units=$2 cycles=$3 band fine stop figures
   read -r band fine < <(null_code "$units")
-  stop=$((100 + null_cycles * period))
+  stop=$((100 + cycles * period))
   stage_run "null_u$units" "$stop" "$run_dir/null_source.inc" band="$band" fine="$fine" step="$null_step_ps" || return 1
   figures=$("$meas" probe --table "$run_dir/null_u$units/stage.dat" --vdd "$vdd" --period-ps "$period" \
     --sout 'v(xs1.sout)' --win 'v(xs1.win)' --winc 'v(xs1.winc)' --stop-ps "$stop" --cycles "$null_measured") || return 1
@@ -35,8 +36,8 @@ null_probe() {
 
 # Probe one code and keep its error, or mark it lost when the stage dropped or gained an edge there
 null_try() {
-  local period=$1 units=$2 kept e d tauc
-  read -r kept e d tauc < <(null_probe "$period" "$units") || { echo "find_null: probe at $units units failed" >&2; return 1; }
+  local period=$1 units=$2 cycles=${3:-$null_cycles} kept e d tauc
+  read -r kept e d tauc < <(null_probe "$period" "$units" "$cycles") || { echo "find_null: probe at $units units failed" >&2; return 1; }
   count=$((count + 1))
   echo "null: $units units ($(null_code "$units")): kept $kept, e $e ps, D $d ps, tau_c $tauc ps"
   if [ "$kept" = 1 ]; then
@@ -56,7 +57,10 @@ find_null() {
   stage_source $((null_cycles + 1)) "$period" > "$run_dir/null_source.inc" || return 1
 
   # Start from all loads off
-  null_try "$period" "$low" || return 1
+  # With all loads off the window closes before sout, so the stage does not surf and e settles from the first
+  # edges. Five cycles read e and D within 0.001 ps of ten, so this probe stops there. The probes near the null
+  # keep ten cycles, because e there still moves by half its distance to the end every cycle.
+  null_try "$period" "$low" "$null_first_cycles" || return 1
   [ -n "${error[$low]:-}" ] || { echo "find_null: the stage lost an edge with all loads off" >&2; return 1; }
 
   # Aim the second probe at the null that the first probe implies
