@@ -12,6 +12,7 @@ workers=${WORKERS:-4}
 settle=0
 nominal_settle=4
 measured=8
+seed_step_ps=2
 echo "duty: corner $corner, $seeds mismatch seeds in $workers workers, run folder $run_dir"
 
 # Find the null code on the nominal stage
@@ -52,14 +53,17 @@ duty_of() {
 }
 
 # Run the nominal stage and the seeds, each worker taking every fourth one
-# mc=1 puts delvtrand = agauss(0, 20 mV / sqrt(nfin)) on every device of the stage under test.
+# mc=1 puts delvtrand = agauss(0, 20 mV / sqrt(nfin)) on every device of the stage under test. The seeds take 2 ps
+# steps in place of 1.25 ps, which moved error_3sigma_pct by 0.011 % at ff with 0.64 of the time points, because the
+# step moves the rising and falling far-end edges of a seed nearly alike. The nominal run keeps 1.25 ps for the edge
+# times that it prints.
 worker() {
   local first=$1 seed
   for ((seed = first; seed <= seeds; seed += workers)); do
     if (( seed == 0 )); then
       duty_of nominal "$nominal_settle" || return 1
     else
-      duty_of "seed$seed" "$settle" mc=1 seed="$seed" || return 1
+      duty_of "seed$seed" "$settle" mc=1 seed="$seed" step="$seed_step_ps" || return 1
     fi
   done
 }
