@@ -11,6 +11,7 @@ ripple_mv=20
 ripple_mhz=500
 settle=7
 measured=16
+step=2
 echo "ripple: corner $corner, $ripple_mv mV pk-pk at $ripple_mhz MHz on the stage supply, run folder $run_dir"
 
 # Find the null code on the stage itself
@@ -19,18 +20,20 @@ find_null "$period"
 # Run without ripple and with it at two phases half a clock period apart
 # 500 MHz divides the clock, so each edge meets the ripple at one of eight phases, and the second run moves them
 # all by half a clock period. The ripple leads by the phase of 3 clock cycles (135 degrees), so that the measured
-# edges meet it at the same phases as after 10 settling cycles.
+# edges meet it at the same phases as after 10 settling cycles. The three runs take 2 ps steps in place of 1.25 ps,
+# because the figure is the difference of runs on the same time points, where the step's own error cancels
+# (added_pp_ps moved by 0.03 ps at ss).
 lead_deg=$(awk -v t="$period" -v f="$ripple_mhz" -v n=$((10 - settle)) 'BEGIN { printf "%.4f", 360 * f * 1e6 * t * n * 1e-12 }')
 half_period_deg=$(awk -v a="$lead_deg" -v t="$period" -v f="$ripple_mhz" 'BEGIN { printf "%.4f", a + 360 * f * 1e6 * t / 2 * 1e-12 }')
 stop=$((100 + (settle + measured + 1) * period))
 stage_source $((settle + measured + 2)) "$period" > "$run_dir/ripple_source.inc"
 echo "ripple: running $((stop / 1000)) ns at band $null_band fine $null_fine, ripple phases $lead_deg and $half_period_deg degrees"
-stage_run clean "$stop" "$run_dir/ripple_source.inc" band="$null_band" fine="$null_fine" & clean=$!
-stage_run ripple_0 "$stop" "$run_dir/ripple_source.inc" band="$null_band" fine="$null_fine" \
+stage_run clean "$stop" "$run_dir/ripple_source.inc" band="$null_band" fine="$null_fine" step="$step" & clean=$!
+stage_run ripple_0 "$stop" "$run_dir/ripple_source.inc" band="$null_band" fine="$null_fine" step="$step" \
   ripple_mv="$ripple_mv" ripple_deg="$lead_deg" & first=$!
 wait $clean || { wait $first; exit 1; }
 wait $first
-stage_run ripple_1 "$stop" "$run_dir/ripple_source.inc" band="$null_band" fine="$null_fine" \
+stage_run ripple_1 "$stop" "$run_dir/ripple_source.inc" band="$null_band" fine="$null_fine" step="$step" \
   ripple_mv="$ripple_mv" ripple_deg="$half_period_deg"
 
 # Measure whole ripple periods after the settling cycles
