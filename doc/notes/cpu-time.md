@@ -327,3 +327,80 @@ bench and the chain bench take the far-end delay and in the removal of the unuse
 figure the same, caught all four faults and took 10232 CPU seconds (170 minutes) and 1794 s of wall time, with
 nothing else running. The same benches thus moved by about a tenth in CPU from one run to the next (the window
 bench 491 to 677 s at tt).
+
+## Budget for a 2-core machine
+
+A `.ci/run` of commit 465168f on a clean clone with an empty HOME printed 15,134 CPU seconds and took 46 minutes on
+a slower 8-core host, so on 2 cores of that host it would pass CI's 120 minutes. The plan (section Budgets)
+therefore holds the whole `.ci/run` under 8,400 CPU seconds and 30 minutes of wall time as printed on the host that
+printed 10,232 s (commit 37aeefe), with the OpenROAD flow and the noise bench counted in. The benches of today get
+7,380 s of that.
+
+`.ci/run` prints every run's `# cpu_seconds` with its bench's budget a run, each bench's sum against its budget, the
+total against 8,400 s and the wall time of the whole run against 30 minutes. The fault runs share one budget.
+
+| bench | budget a run | runs | budget | f30c3d1, doubled-wire rows at one corner | expected after the cuts |
+|---|---|---|---|---|---|
+| chain | 360 s | tt, ss, ff and tt doubled | 1440 s | 1290 s | 1270 s |
+| trim | 240 s | 3 | 720 s | 850 s | 835 s |
+| window | 420 s | 3 and ff doubled | 1680 s | 2150 s | 2150 s |
+| jitter | 120 s | 3 and ss doubled | 480 s | 430 s | 410 s |
+| ripple | 120 s | ss and ss doubled | 240 s | 300 s | 205 s |
+| duty | 300 s | 3 | 900 s | 1260 s | 870 s |
+| model | 240 s | 3 | 720 s | 650 s | 650 s |
+| faults | 120 s | 3 for each of three faults, logic once | 1140 s | 1290 s | 1260 s |
+| logic | 60 s | 1 | 60 s | 3 s | 3 s |
+| noise | 180 s | 3 | 540 s | | |
+| flow | 480 s | 1 | 480 s | | |
+| total | | | 8400 s | 8230 s | 7650 s, and the flow and the noise bench |
+
+The f30c3d1 column is that run's figures with the doubled-wire rows cut to one corner each. The last column scales
+it by the time points that the cuts below save in each run (0.69 of the duty bench and 0.685 of the ripple bench),
+and counts the shorter first null probe as about 5 s a search in the other stage benches, the chain and the trim
+bench. It leaves out the circuit changes being made to the detector, the line and the chain bench's detector seeds.
+The window, trim and fault runs stay over their budgets, and so does the total of today's benches, 7,650 s against
+7,380 s.
+
+### Host
+
+Every figure of this section comes from an Intel Xeon Processor at 2.00 GHz (family 6, model 85, 36 MB cache), 8
+cores, shared with other runs at a load of 6 to 16, so a CPU figure reads up to half again high. Each cut was run
+by hand before and after at one corner or more, with `WORKERS=1` as CI runs, one bench at a time or two side by
+side, and every figure comes from the transistor schematic. A calibration of this host against the one that printed 10,232 s is still to be made.
+
+### Cuts
+
+| cut | bench | figure before, after | CPU before, after |
+|---|---|---|---|
+| first null probe of 5 cycles in place of 10 | null search alone, tt | band 1 fine 21, e 0.238 ps, both | 76 s, 66 s |
+| | null search alone, ss | band 0 fine 23, e 1.442 ps, both | 74 s, 61 s |
+| | null search alone, tt doubled | band 1 fine 10, e −0.370 ps, both | 72 s, 62 s |
+| duty seeds at 2 ps steps | duty, ff | error_3sigma_pct 2.812, 2.823 | 860 s, 487 s |
+| | duty, tt and ss | error_3sigma_pct 2.776, 2.775 and 2.726, 2.719 | 493 s and 450 s after |
+| ripple runs at 2 ps steps | ripple, ss | added_pp_ps 8.520, 8.490 | 237 s, 204 s and 220 s |
+| | ripple, ss doubled | added_pp_ps 8.941, 8.942 | 248 s, 140 s |
+
+The null search picks the same code with the same e at every corner and wire load, so every stage bench, the chain
+and the trim bench keep their figures. The duty and ripple cuts move their figures by 0.011 % and 0.03 ps at most,
+6 % and 2 % of their margins. The note on the stage benches gives the reasons and every figure.
+
+### Faults
+
+A fault reruns its row at every corner of that row, so each fault is aimed at the shortest bench whose row fails
+with it. With the cheaper null search, the jitter bench with weak_path_oversized read out_pp_ps 3.690 at tt and with
+hop_cap_per_segment 3.264 at ss, each as before (schematic, by hand, 212 s and 198 s).
+
+| fault | row | runs | caught by |
+|---|---|---|---|
+| weak_path_oversized | jitter_transfer | jitter at tt, ss and ff | out_pp_ps 3.690, 3.671 and 3.770 ps against 3.2 |
+| hop_cap_per_segment | jitter_transfer | jitter at tt, ss and ff | out_pp_ps 3.264 ps at ss against 3.2 |
+| coarse_cell_wrong_line | calibration | model at tt, ss and ff | calibration_failures 1 against 0 |
+| trim_clamp_off_by_one | logic_bench | logic once | failures above 0 |
+
+The hop slip is caught at ss alone and narrowly, and the only 2-minute row at one corner does not catch it. With
+the slip applied to a copy, the ripple bench at ss read added_pp_ps 9.850 against 10 (schematic, by hand, 272 s). Its clean run put the
+stage's own duty shift at −0.15 % against +0.95 % without the slip, so the duty row would pass it too, and power at
+tt grows by about 4 × 120 fF × (0.7 V)² × 4 GHz = 0.94 mW to about 1.66 mW against 2.0 (by arithmetic, not run).
+The doubled-wire rows are stretch rows, which gate nothing, so a fault aimed at one is never caught. The model
+fault takes three 4-minute model runs, 510 s in f30c3d1, which is why the fault runs stay about 120 s over their
+share.

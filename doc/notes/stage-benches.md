@@ -19,7 +19,8 @@ Every run of the three benches uses the light load. The deck keeps the full load
 delay_line at the same code (light_load = 0), so you can check the light load by hand. The load's window only acts
 on the load's own output, and the runs with and without its line gave the figures in the section on CPU time below.
 
-Runs use trap with KLU and a time step of at most 1.25 ps (200 steps a cycle), and start from zero with uic
+Runs use trap with KLU and a time step of at most 1.25 ps (200 steps a cycle), except the duty seeds and the ripple
+runs at 2 ps (the section on the 2-core budget below), and start from zero with uic
 because div8 has no DC solution with its clock held low. stage_run writes a parameter file (run.inc) with the
 header, netlist, code, mismatch, ripple and source, runs the deck in a folder of its own, and fails when ngspice
 reports an error or the table ends before the stop time. The table holds v(src), v(in), v(xs1.sout), v(xs1.win),
@@ -28,9 +29,9 @@ called in one place, stage_swing in benches/lib/stage.sh, which says so when cra
 
 ## Null search
 
-find_null PERIOD_PS runs probes of 10 cycles at held codes, with the light load and 2 ps steps, and reads the last
-3 rising sout edges with `crasurf-meas probe`, which gives e (sout rising less the nearest winc rising), D and τ_c,
-and reports a probe that lost or gained an edge. A code is counted in units of 24 × band + fine. The band changes
+find_null PERIOD_PS runs probes of 10 cycles at held codes (5 for the first probe, at all loads off), with the light
+load and 2 ps steps, and reads the last 3 rising sout edges with `crasurf-meas probe`, which gives e (sout rising
+less the nearest winc rising), D and τ_c, and reports a probe that lost or gained an edge. A code is counted in units of 24 × band + fine. The band changes
 at fine 28 going up, so a code keeps fine room on both sides, and a band hop is at equal load.
 
 The search probes 0 units first and aims its second probe at the null that this probe implies. e falls about
@@ -229,6 +230,73 @@ added_pp_ps moved by 0.002 ps at most. self_pp_ps and the grid lines of the ripp
 row reads them. Three of the 27 cycles of each run are saved, and the null search is unchanged, so the cut saves
 about a tenth of the bench. That is far inside the spread of CPU time from run to run on this machine, where the
 same bench took from 130 to 267 s in the runs above, so the CPU figures by hand show no saving on their own.
+
+## Cuts for the 2-core budget
+
+The plan (section Budgets) gives each run 2 CPU minutes for jitter and ripple and 5 for duty, on the host that
+printed 10,232 s for a whole `.ci/run`. Three cuts were made, each compared before and after at one corner or more
+with the benches run by hand (`WORKERS=1`, schematic, other runs sharing the machine, so CPU seconds read up to half
+again high and are compared only within one table).
+
+### First null probe
+
+The probe at all loads off does not surf, because the window closes long before sout, so its e and D are settled
+from the first edges. Cut from the 10-cycle tables of the search at tt, ss and tt with doubled wires, 5 cycles read
+e and D within 0.001 ps of 10, and 4 cycles read e up to 0.12 ps off. The first probe now runs 5 cycles. The
+probes near the null keep 10, because e there still moves by about half its distance to the end each cycle (e at
+tt, 45 units, reads 2.293, 0.732 and 0.238 ps after 5, 7 and 10 cycles), and their e decides the code.
+
+The aim from the first probe is the same number, so the search takes the same probes and picks the same code with
+the same e at every corner and wire load (the table in the section on the null search). The search alone
+(benches/lib/null.sh by hand, one corner at a time) took the CPU seconds below.
+
+| corner | before | after |
+|---|---|---|
+| tt | 76 s | 66 s |
+| ss | 74 s | 61 s |
+| tt, doubled wires | 72 s | 62 s |
+| ss, ff and ff with doubled wires | | 59, 96 and 66 s |
+
+### Duty seeds at 2 ps
+
+The seeds run at 2 ps steps, 125 a cycle, in place of 1.25 ps. The step moves the rising and falling far-end edges
+of a seed nearly alike, so a seed's duty moved by 0.027 % at most and by 0.012 % rms over the 20 seeds at ff, with
+no common shift (0.002 % on the mean). The nominal
+run keeps 1.25 ps, because it also prints the edge times of sout and hop 1. Before is the bench at commit 4dd5bee
+(at ff a run alongside this one, at tt and ss the figures of the Results section), after is the bench with the
+cheaper first probe and the seeds at 2 ps. The ff runs before and after each shared the machine with one other
+bench, and the tt and ss runs after the cut ran side by side.
+
+| figure | tt before, after | ss before, after | ff before, after |
+|---|---|---|---|
+| error_3sigma_pct (limit 3) | 2.776, 2.775 | 2.726, 2.719 | 2.812, 2.823 |
+| duty_mean_pct | 51.070, 51.071 | 50.819, 50.818 | 51.297, 51.295 |
+| duty_sigma_pct | 0.569, 0.568 | 0.636, 0.634 | 0.505, 0.509 |
+| cpu_seconds | 493 s after | 450 s after | 860 s, 487 s |
+
+error_3sigma_pct moved by 0.011 % at most, 6 % of the margin at ff, the corner with the least, and the bench at ff
+took 0.57 of the CPU.
+
+### Ripple runs at 2 ps
+
+added_pp_ps is the difference of the far-end edges of two runs on the same source edges, so the step's own error,
+which moves an edge by a few tenths of a ps, falls out of it. The three ripple runs now take 2 ps steps. The null
+code was the same in every run (band 0 fine 23, and fine 16 with doubled wires).
+
+| figure | ss before | ss after | ss doubled before | ss doubled after |
+|---|---|---|---|---|
+| added_pp_ps (limit 10) | 8.520 | 8.490 | 8.941 | 8.942 |
+| added_0_pp_ps, rising and falling | 7.910, 7.552 | 7.893, 7.528 | 8.914, 7.558 | 8.892, 7.548 |
+| added_1_pp_ps, rising and falling | 8.520, 7.810 | 8.490, 7.786 | 8.941, 6.876 | 8.942, 6.867 |
+| hop1_rise_ps, hop1_fall_ps | 12.21, 11.49 | 12.25, 11.53 | 22.79, 21.32 | 22.79, 21.34 |
+| sout_rail_gap_pct | 2.01 | 2.02 | 4.99 | 5.03 |
+| cpu_seconds | 237 | 204, 220 (two runs) | 248 | 140 |
+
+added_pp_ps moved by 0.03 ps at most, 2 % of the margin at ss. Each run holds 3328 time points in place of 5182.
+At ss the bench's CPU fell by less than that, within the spread that the machine's load gives from run to run. The
+swing figures come from the ripple run at 0°, and at 2 ps a peak can fall between two time points, so the rail gaps
+read up to 0.2 % of vdd larger. No row reads them, and the jitter bench, at 1.25 ps, prints the same swings for the
+wire-load study.
 
 ## Starting the duty seeds from a saved state
 
