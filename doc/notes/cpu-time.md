@@ -375,10 +375,11 @@ side, and every figure comes from the transistor schematic. A calibration of thi
 | first null probe of 5 cycles in place of 10 | null search alone, tt | band 1 fine 21, e 0.238 ps, both | 76 s, 66 s |
 | | null search alone, ss | band 0 fine 23, e 1.442 ps, both | 74 s, 61 s |
 | | null search alone, tt doubled | band 1 fine 10, e −0.370 ps, both | 72 s, 62 s |
-| duty seeds at 2 ps steps | duty, ff | error_3sigma_pct 2.812, 2.823 | 860 s, 487 s |
+| duty seeds at 2 ps steps | duty, ff | error_3sigma_pct 2.812, 2.823 | 860 s, 487 s and 508 s |
 | | duty, tt and ss | error_3sigma_pct 2.776, 2.775 and 2.726, 2.719 | 493 s and 450 s after |
 | ripple runs at 2 ps steps | ripple, ss | added_pp_ps 8.520, 8.490 | 237 s, 204 s and 220 s |
 | | ripple, ss doubled | added_pp_ps 8.941, 8.942 | 248 s, 140 s |
+| first null probe only | jitter, ss doubled | out_pp_ps 3.127, 3.127 | 128 s after |
 
 The null search picks the same code with the same e at every corner and wire load, so every stage bench, the chain
 and the trim bench keep their figures. The duty and ripple cuts move their figures by 0.011 % and 0.03 ps at most,

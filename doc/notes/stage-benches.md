@@ -265,7 +265,8 @@ no common shift (0.002 % on the mean). The nominal
 run keeps 1.25 ps, because it also prints the edge times of sout and hop 1. Before is the bench at commit 4dd5bee
 (at ff a run alongside this one, at tt and ss the figures of the Results section), after is the bench with the
 cheaper first probe and the seeds at 2 ps. The ff runs before and after each shared the machine with one other
-bench, and the tt and ss runs after the cut ran side by side.
+bench, and the tt and ss runs after the cut ran side by side. A second ff run after the cut, alongside a jitter run,
+read the same figures in 508 s.
 
 | figure | tt before, after | ss before, after | ff before, after |
 |---|---|---|---|
