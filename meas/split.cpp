@@ -10,6 +10,7 @@
 #include <sstream>
 #include <tuple>
 
+#include "blocks.hpp"
 #include "measure.hpp"
 #include "options.hpp"
 #include "table.hpp"
@@ -23,6 +24,7 @@ Commands of the two-run chain split:
   reference  lock, detector error and power over the counted cycles of a reference run
   settle     hop edge counts and hop settling after the source phase steps
   stepdiff   largest difference of two step responses written by settle
+  mismatch   worst hop's static error plus 3 sigma of the detector offset seeds
 
 standin (every option required unless marked optional):
   --table FILE, --vdd V, --period-ps T
@@ -93,6 +95,16 @@ stepdiff:
  |difference| as a share of |S|. Write both files with the same
  --pair-delays-ps so that their cycles match. A hop, step or polarity in one
  file alone, or no common row, fails.
+
+mismatch (every option required):
+  --reference FILE    output of reference, one `# hopK_static_error_ps` line
+                      for each hop from 1 up
+  --values FILE       detector offset of each mismatch seed in ps, one a row
+ Prints offset_mean_ps and offset_sigma_ps (sample deviation) of the seeds, the
+ worst hop and its error as `#` lines, and static_error_3sigma_ps, the largest
+ |hop static error| plus 3 sigma. The seeds' mean is left out, because the
+ nominal detector's offset is already part of each hop's static error. Fewer
+ than 20 seeds, a hop line missing, repeated or garbled, or no hop line fails.
 )";
 
 namespace {
@@ -110,7 +122,10 @@ const std::map<std::string, std::set<std::string>> split_options = {
      {"table", "vdd", "period-ps", "source", "hop", "step-times-ns", "steps-ps", "settle-hop", "phase-out",
       "pair-delays-ps"}},
     {"stepdiff", {"first", "second", "step-ps"}},
+    {"mismatch", {"reference", "values"}},
 };
+
+constexpr std::size_t least_seeds = 20;
 
 
 int count(const Options& options, const std::string& key, int fallback)
@@ -654,6 +669,63 @@ std::vector<std::string> run_stepdiff(const Options& options)
     return lines.text;
 }
 
+// Static error of each hop from the `# hopK_static_error_ps = V` lines of a reference output
+std::vector<double> hop_static_errors(const std::string& path)
+{
+    const std::string prefix = "# hop";
+    const std::string suffix = "_static_error_ps";
+    std::map<int, double> errors;
+    std::istringstream lines(read_text(path, "reference output"));
+    for (std::string line; std::getline(lines, line);) {
+        const auto end = line.find(suffix);
+        if (line.compare(0, prefix.size(), prefix) != 0 || end == std::string::npos)
+            continue;
+        const std::string where = path + ": " + line;
+        const double hop = parse_number(line.substr(prefix.size(), end - prefix.size()), where);
+        std::istringstream rest(line.substr(end + suffix.size()));
+        std::string equals, value, extra;
+        rest >> equals >> value;
+        if (hop < 1 || hop != std::floor(hop) || equals != "=" || value.empty() || (rest >> extra))
+            throw Error(where + " is not `# hopK_static_error_ps = V`");
+        if (!errors.emplace(static_cast<int>(hop), parse_number(value, where)).second)
+            throw Error(where + " repeats hop " + std::to_string(static_cast<int>(hop)));
+    }
+    if (errors.empty())
+        throw Error(path + " has no hop static error");
+    std::vector<double> values;
+    for (const auto& [hop, value] : errors) {
+        if (hop != static_cast<int>(values.size()) + 1)
+            throw Error(path + " has no static error for hop " + std::to_string(values.size() + 1));
+        values.push_back(value);
+    }
+    return values;
+}
+
+std::vector<std::string> run_mismatch(const Options& options)
+{
+    const auto hops = hop_static_errors(required(options, "reference"));
+    const auto seeds = load_values(required(options, "values"));
+    if (seeds.size() < least_seeds)
+        throw Error(required(options, "values") + " holds " + std::to_string(seeds.size()) + " seeds, " +
+                    std::to_string(least_seeds) + " needed");
+    const SeedStatistics statistics = seed_statistics(seeds);
+
+    // Keep the hop of largest magnitude, the first on a tie
+    std::size_t worst = 0;
+    for (std::size_t k = 1; k < hops.size(); ++k)
+        if (std::abs(hops[k]) > std::abs(hops[worst]))
+            worst = k;
+
+    Lines lines;
+    lines.whole("# seeds", static_cast<long>(seeds.size()));
+    lines.whole("# worst_hop", static_cast<long>(worst + 1));
+    lines.figure("# worst_static_error_ps", hops[worst]);
+    lines.figure("offset_mean_ps", statistics.mean);
+    lines.figure("offset_sigma_ps", statistics.sigma);
+    lines.figure("static_error_3sigma_ps", std::abs(hops[worst]) + 3 * statistics.sigma);
+    return lines.text;
+}
+
 }  // namespace
 
 bool is_split_command(const std::string& command)
@@ -675,8 +747,10 @@ int run_split(const std::vector<std::string>& arguments, std::ostream& out, std:
             lines = run_reference(options);
         else if (command == "settle")
             lines = run_settle(options);
-        else
+        else if (command == "stepdiff")
             lines = run_stepdiff(options);
+        else
+            lines = run_mismatch(options);
         for (const std::string& line : lines)
             out << line << '\n';
         return 0;

@@ -450,6 +450,40 @@ void test_settle()
     check("a step time that misses the step fails", run(wrong_time).code == 2);
 }
 
+std::vector<std::string> mismatch_arguments(const std::string& reference, const std::string& seeds)
+{
+    return {"mismatch", "--reference", cases + "/" + reference, "--values", cases + "/" + seeds};
+}
+
+void test_mismatch()
+{
+    std::cout << "mismatch" << std::endl;
+
+    // Seeds alternate 0.8 and -1.2 ps, so the mean is -0.2 ps and the sample deviation sqrt(20 / 19) ps
+    const double sigma = std::sqrt(20.0 / 19.0);
+    const Result good = run(mismatch_arguments("mismatch_reference.txt", "mismatch_seeds.txt"));
+    check("mismatch runs", good.code == 0, good.text);
+    check_near("seed mean is -0.2 ps", good, "offset_mean_ps", -0.2, 0.0005);
+    check_near("seed sigma is the sample deviation", good, "offset_sigma_ps", sigma, 0.0005);
+    check_near("worst hop first, |-2.5| + 3 sigma", good, "static_error_3sigma_ps", 2.5 + 3 * sigma, 0.0005);
+    check("worst hop is hop 1", figure(good, "# worst_hop") == 1, good.text);
+
+    const Result reversed = run(mismatch_arguments("mismatch_reference_reversed.txt", "mismatch_seeds.txt"));
+    check_near("worst hop last, |-2.5| + 3 sigma", reversed, "static_error_3sigma_ps", 2.5 + 3 * sigma, 0.0005);
+    check("worst hop is hop 4", figure(reversed, "# worst_hop") == 4, reversed.text);
+    const Result positive = run(mismatch_arguments("mismatch_reference_positive.txt", "mismatch_seeds.txt"));
+    check_near("a positive 2.8 ps outweighs -2.5 ps", positive, "static_error_3sigma_ps", 2.8 + 3 * sigma, 0.0005);
+
+    check("19 seeds fail", run(mismatch_arguments("mismatch_reference.txt", "mismatch_seeds_19.txt")).code == 2);
+    check("a garbled seed fails", run(mismatch_arguments("mismatch_reference.txt", "mismatch_seeds_garbled.txt")).code == 2);
+    check("a missing seed file fails", run(mismatch_arguments("mismatch_reference.txt", "no_seeds.txt")).code == 2);
+    check("a garbled hop error fails",
+          run(mismatch_arguments("mismatch_reference_garbled.txt", "mismatch_seeds.txt")).code == 2);
+    check("a hop left out fails", run(mismatch_arguments("mismatch_reference_gap.txt", "mismatch_seeds.txt")).code == 2);
+    check("a missing reference fails", run(mismatch_arguments("no_reference.txt", "mismatch_seeds.txt")).code == 2);
+    check("a reference without hops fails", run(mismatch_arguments("ramp.dat", "mismatch_seeds.txt")).code == 2);
+}
+
 }  // namespace
 
 int main(int argc, char** argv)
@@ -458,7 +492,7 @@ int main(int argc, char** argv)
         cases = argv[1];
     scratch = std::filesystem::temp_directory_path() / ("crasurf-split-test-" + std::to_string(::getpid()));
     std::filesystem::create_directories(scratch);
-    for (const auto& group : {test_standin, test_state, test_reference, test_settle}) {
+    for (const auto& group : {test_standin, test_state, test_reference, test_settle, test_mismatch}) {
         try {
             group();
         } catch (const std::exception& error) {

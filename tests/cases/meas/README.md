@@ -79,3 +79,16 @@ The two-run split cases are built by `build/bin/split-test`, which `make meas-te
 | settle, phase file | hop 4 rising T/2 + 80 ps after a rising source crossing, falling 80 ps after it | four `# final_ps` lines, 205 ps rising and −45 ps falling |
 | stepdiff | τ = 4 against τ = 5 | 8.1 % of the step, in either order, 0 against itself |
 | stepdiff, other hops, a garbled row, a step time that misses the step | | refused |
+
+The static error under mismatch (`crasurf-meas mismatch`, also run by `build/bin/split-test`) reads these text files.
+
+| file | contents | expected result |
+|---|---|---|
+| mismatch_seeds.txt | 20 seed offsets, 0.8 and −1.2 ps in turn | offset_mean_ps −0.2, offset_sigma_ps √(20/19) = 1.026 |
+| mismatch_reference.txt | reference output, hop static errors −2.5, 1.0, 0.4 and −0.6 ps | worst hop 1, static_error_3sigma_ps 2.5 + 3 × 1.026 = 5.578 |
+| mismatch_reference_reversed.txt | the same errors in reverse hop order | worst hop 4, 5.578 |
+| mismatch_reference_positive.txt | hop 2 at +2.8 ps against −2.5 ps at hop 1 | 2.8 + 3 × 1.026 = 5.878 |
+| mismatch_seeds_19.txt | the first 19 seeds | refused |
+| mismatch_seeds_garbled.txt | one seed spoiled | refused |
+| mismatch_reference_garbled.txt | hop 3's error spoiled | refused |
+| mismatch_reference_gap.txt | hop 3's line left out | refused |
