@@ -274,10 +274,36 @@ if [ "$wire_scale" = 1 ]; then
 else
   echo "# wire_scale $wire_scale: the model's comparison with the settling run not run"
 fi
+cpu_model=$(cpu_seconds)
+
+# Repeat the detector offset over the mismatch seeds, on the slopes of the held code's g(s) sweep at its flip
+# The seeds run the detector alone, so they need the characterisation above. No row reads them with every wire
+# capacitance doubled.
+if [ "$wire_scale" = 1 ]; then
+  # Take the detector less its hold latch from the settling run's cells, and sweep e in 0.6 ps steps over +-4.8 ps
+  # At ss the seeds read within 0.002 ps without the latch, and their sigma 0.008 ps higher in the coarser sweep,
+  # which together cut the seeds' CPU from 139 to 35 s.
+  awk 'tolower($1) == ".subckt" && tolower($2) == "bbpd" { keep = 1 } keep { print } keep && tolower($1) ~ /^\.ends/ { exit }' \
+    "$settle_netlist" > "$run_dir/seed_cells.spice"
+  grep -qi '^\.ends' "$run_dir/seed_cells.spice" || { echo "chain: no bbpd in $settle_netlist" >&2; exit 1; }
+  echo "chain: ${SEEDS:-20} mismatch seeds of the detector alone, mc=1, on the slopes of $run_dir/model_tables_gs/flip.txt"
+  SIGNOFF_NETLIST=$run_dir/seed_cells.spice SEED_SPAN_PS=4.8 SEED_STEP_PS=0.6 \
+    offset_mismatch "$run_dir/model_tables_gs/flip.txt" "$period_ps" || { echo "chain: the mismatch seeds failed" >&2; exit 1; }
+  "$meas" mismatch --reference "$run_dir/reference.txt" --values "$run_dir/pd_seeds.txt" > "$run_dir/mismatch.txt" \
+    || { echo "chain: the static error under mismatch was not measured" >&2; exit 1; }
+  grep '^#' "$run_dir/mismatch.txt" | sed 's/^# /# mismatch: /'
+  echo "# offset_mean_ps and offset_sigma_ps from 20 seeds of the detector alone, driven to the held code's slopes"
+  grep '^offset_mean_ps = \|^offset_sigma_ps = ' "$run_dir/mismatch.txt"
+  echo "# static_error_3sigma_ps from the reference run's worst hop and 3 sigma of the seeds"
+  grep '^static_error_3sigma_ps = ' "$run_dir/mismatch.txt"
+else
+  echo "# wire_scale $wire_scale: mismatch seeds not run"
+fi
 
 # Report the CPU time of each part and of the whole bench
 cpu_all=$(cpu_seconds)
 echo "# cpu_seconds of the fit run $((cpu_fit - cpu_pick))"
 echo "# cpu_seconds of the settling and reference runs $((cpu_runs - cpu_fit))"
-echo "# cpu_seconds of the model characterisation and comparison $((cpu_all - cpu_runs))"
+echo "# cpu_seconds of the model characterisation and comparison $((cpu_model - cpu_runs))"
+echo "# cpu_seconds of the mismatch seeds $((cpu_all - cpu_model))"
 echo "# cpu_seconds $cpu_all"

@@ -340,7 +340,8 @@ offset_mismatch() {
   [ "$(grep -c . "$run_dir/pd_seeds.txt")" -eq "$seeds" ] || { echo "characterise: a seed gave no offset" >&2; return 1; }
 }
 
-# One mismatch seed of the detector, e swept from -6 to 6 ps
+# One mismatch seed of the detector, e swept from -6 to 6 ps in 0.3 ps steps
+# SEED_SPAN_PS and SEED_STEP_PS set the half width and the step of the sweep.
 offset_seed() {
   local seed=$1 period_ps=$2 cdata cclock data_delay clock_delay folder
   read -r cdata cclock data_delay clock_delay <<< "$3"
@@ -350,12 +351,13 @@ offset_seed() {
     echo ".option seed=$seed"
     setup_includes
     echo ".param cdata=${cdata}f cclock=${cclock}f"
-    awk -v t="$period_ps" -v skew="$(calc "$clock_delay - $data_delay")" 'BEGIN {
-      n = 41
+    awk -v t="$period_ps" -v skew="$(calc "$clock_delay - $data_delay")" -v span="${SEED_SPAN_PS:-6}" \
+        -v step="${SEED_STEP_PS:-0.3}" 'BEGIN {
+      n = int(2 * span / step + 1.5)
       data = "vdatasrc datasrc 0 pwl(0 {vdd}"; clock = "vclocksrc clocksrc 0 pwl(0 {vdd}"
       for (j = 0; j <= n; j++) {
         edge = t / 2 + j * t
-        x = (j == 0) ? 0 : -6 + (j - 1) * 0.3
+        x = (j == 0) ? 0 : -span + (j - 1) * step
         clock = clock sprintf(" %.3fp {vdd} %.3fp 0 %.3fp 0 %.3fp {vdd}", edge - 10, edge + 10, edge + t / 2 - 10, edge + t / 2 + 10)
         data = data sprintf(" %.3fp {vdd} %.3fp 0 %.3fp 0 %.3fp {vdd}", edge + skew + x - 10, edge + skew + x + 10, edge + t / 2 - 10, edge + t / 2 + 10)
       }
