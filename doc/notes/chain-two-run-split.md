@@ -16,6 +16,7 @@ Each run is at the bench's own corner and at the code that the code pick gives, 
 | fit run, 14 cycles | one stage behind hop 0, hop 1 loaded by a surf_inv input | the stand-ins' parameters and the start state |
 | settling run, 110 cycles, ±0.3·T/2 steps at cycles 10 and 60 | surf_inv, bbpd less its hold latch, hop buffers, hop wires | settle_cycles |
 | reference run, 10 cycles, no step | every block (spice/surf_chain.sp) | hops_locked, static_error_ps, power_mw |
+| mismatch seeds, 20 runs of 17 decisions | the detector alone, less its hold latch, on the held code's slopes | static_error_3sigma_ps with the reference run |
 
 The fit stage copies spice/surf_stage.sp, instance names included, with a 0 V ammeter in front of the line's input
 and one in front of the divider's. In all three runs the last hop is loaded by a surf_inv input, the next stage's,
@@ -115,6 +116,14 @@ earlier), which is the error of the divider stand-in itself. The offset's cause 
 stand-in line also senses its input at vdd/2 with a fixed D, while the transistor line's D follows the slope of sout,
 which changes while a stage pulls an edge in, and the settling run's detector error is about −0.4 ps at every hop at
 ff against −1.1 to −1.3 ps on transistors.
+
+## Mismatch seeds
+
+The seeds run after the model's comparison, because their drivers are loaded to the slopes of sout and winc at the
+flip of its g(s) sweep at the held code. `crasurf-meas mismatch` adds 3 sigma of the 20 offsets to the worst hop's
+|static_error_ps| and prints static_error_3sigma_ps with the seeds' mean and sigma. With every wire capacitance
+doubled no row reads them, so they are left out there. The figures and the checks of the shortened sweep are in the
+note on the detector mismatch offset.
 
 ## Ideal elements
 
