@@ -129,8 +129,9 @@ against 2.65 and 2.66 with the 4-fin pair, so the jitter row holds at every corn
 
 Every hop of the reference runs latched its decision in the sample_en window with no wrong decision. The div bench at
 ss and 4.8 GHz (`CORNER=ss bash benches/div.sh`, 24-fin pair) read a gap of 64.6 ps and a winc margin of 37.3 ps,
-against 70.4 and 35.4 ps in the note on div8, so sample_en still rises far more than the 9.5 ps that the hold latch
-needs (section Resolution, hold latch and power) after winc falls. The detector drew 4.80 µW in that run.
+against 70.4 and 35.4 ps in the note div8, the logic clock divider (section Figures). sample_en thus still rises
+37.3 ps after winc falls, far more than the 9.5 ps that the hold latch needs (section Resolution, hold latch and
+power). The detector drew 4.80 µW in that run.
 
 ## Sizing study
 
