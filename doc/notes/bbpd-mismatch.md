@@ -65,6 +65,11 @@ runs, against 5.89 ps at ss with the 4-fin pair. The 4 ps divide as below.
 | 3 sigma of the mismatch offset | 2.31 ps | 3.08 ps | 1.90 ps |
 | left | 1.05 ps | 0.20 ps | 0.68 ps |
 
+With every wire capacitance doubled (`CORNER=tt WIRE_SCALE=2`, 24-fin pair) the bench held band 1 fine 7 and read
+hops_locked 4, settle_cycles 12, static_error_ps 2.912 and power_mw 0.9966, against −0.42 ps and 0.99 mW with the
+4-fin pair, in 545 CPU seconds with no seeds. The null search there met a 5.36 ps step of e from fine 7 to 8 (+2.65 to
+−2.71 ps), the f3 carry, so the static error follows the step rather than the detector.
+
 With the 16-fin pair model_error_pct read 22.64 % at tt against the 20 % row. Its worst difference is 8.5 ps at hop 4
 in the first cycle after the early step, where the settling run's hop 4 moved 29.5 ps for the 37.5 ps step. The same
 figure read 19.21 % at tt with the 4-fin pair and 9.97 % with 24 fins, each at another code. The difference is most
