@@ -53,19 +53,22 @@ for band in "${!sweep_of[@]}"; do cycle_list+="${cycle_list:+,}$band=$run_dir/gs
   --periods-ps "$(IFS=,; echo "${periods[*]}")" --offset-ps "$offset" --cell-units "${CELL_UNITS:-24}"
 
 # Stop here with every wire capacitance doubled
-# The rows at wire_scale = 2 judge the margin and the overlap alone, so the seeds and the steps are left out there to
-# save CPU.
+# The rows at wire_scale = 2 judge the margin and the overlap alone, so the error steps and the phase steps are left
+# out there to save CPU.
 if [ "$wire_scale" != 1 ]; then
-  echo "# wire_scale $wire_scale: mismatch seeds and phase steps not run"
+  echo "# wire_scale $wire_scale: error steps and phase steps not run"
   echo "# cpu_seconds $(cpu_so_far)"
   exit 0
 fi
 
-# Repeat the offset over the mismatch seeds
-echo "# mismatch: the detector alone, mc=1, driven by inverters loaded to the stage's slopes at its flip, not the whole stage"
-offset_mismatch "$run_dir/gs_band$band_4g/flip.txt" 250
-"$meas" spread --values "$run_dir/pd_seeds.txt"
-echo "# cpu_seconds after the mismatch seeds $(cpu_so_far)"
+# Step the detector error over every fine carry of the 4 GHz band
+# The share on sout moves sout's own delay, read as the lag of in from the source inverter's input in the line run.
+"$meas" soutlag --table "$run_dir/line_band$band_4g/line.wave" --vdd "$vdd" \
+  --codes "$run_dir/line_band$band_4g/codes.txt" --settle-ps 100 > "$run_dir/sout_lags.dat" \
+  || { echo "window: soutlag failed" >&2; exit 1; }
+"$meas" errorsteps --table "$run_dir/line_codes.dat" --lags "$run_dir/sout_lags.dat" \
+  --cycles "$run_dir/gs_band$band_4g/g_cycles.dat" --s-step 2 --band "$band_4g" --period-ps 250 --offset-ps "$offset" \
+  --cell-units "${CELL_UNITS:-24}"
 
 # Run one stage through both source steps at 3.2 and 4.8 GHz
 # The forced band hops are measured in the model bench, which feeds their excursion to the model.

@@ -44,7 +44,7 @@ Cdutout dutout 0 1f
 set wr_singlescale
 set wr_vecnames
 run
-wrdata line.wave v(in) v(win) v(winc)
+wrdata line.wave v(in) v(win) v(winc) v(drive)
 * Quit here, because in batch mode ngspice runs a deck with .meas lines a second time after its control section.
 quit
 .endc

@@ -4,6 +4,7 @@
 #include <algorithm>
 #include <cmath>
 #include <limits>
+#include <map>
 #include <sstream>
 
 #include "measure.hpp"
@@ -189,6 +190,155 @@ StepFigures step_figures(const LineTable& table)
     if (!figures.steps)
         throw Error("the line table holds no two neighbouring fine codes");
     return figures;
+}
+
+std::vector<SourceLag> source_lags(const Table& table, double vdd, const std::vector<HeldCode>& codes, double settle)
+{
+    const double level = vdd / 2;
+    const Trace drive = table.trace("v(drive)");
+    const Trace input = table.trace("v(in)");
+    if (table.time().back() < codes.back().end - ps)
+        throw Error("the run ends at " + ps_text(table.time().back()) + ", before the last code ends");
+
+    // Pair each drive edge with the first opposite edge of in before the next drive edge of its direction
+    const auto lags_of = [&](Edge from, Edge to) {
+        const std::vector<double> launched = crossings(drive, level, from);
+        const std::vector<double> arrived = crossings(input, level, to);
+        std::vector<Flight> result;
+        for (std::size_t n = 0; n < launched.size(); ++n) {
+            const double arrival = first_after(arrived, launched[n]);
+            const double next = n + 1 < launched.size() ? launched[n + 1] : table.time().back();
+            if (arrival < next)
+                result.push_back({launched[n], arrival});
+        }
+        return result;
+    };
+    const std::vector<Flight> rising = lags_of(Edge::falling, Edge::rising);
+    const std::vector<Flight> falling = lags_of(Edge::rising, Edge::falling);
+
+    std::vector<SourceLag> result;
+    for (const HeldCode& code : codes) {
+        int rise_count = 0;
+        int fall_count = 0;
+        const double rise = held_mean(rising, code.begin + settle, code.end, rise_count);
+        const double fall = held_mean(falling, code.begin + settle, code.end, fall_count);
+        if (!rise_count || !fall_count)
+            throw Error("band " + std::to_string(code.band) + " fine " + std::to_string(code.fine) +
+                        " has no edge of in of each direction inside its hold after the settling time");
+        result.push_back({code.band, code.fine, rise / ps, fall / ps});
+    }
+    return result;
+}
+
+std::vector<SourceLag> parse_source_lags(const std::string& text, const std::string& origin)
+{
+    std::vector<SourceLag> lags;
+    std::istringstream lines(text);
+    int row = 0;
+    for (std::string line; std::getline(lines, line);) {
+        ++row;
+        std::istringstream stream(line);
+        std::vector<std::string> words;
+        for (std::string word; stream >> word;)
+            words.push_back(word);
+        if (words.empty() || words[0][0] == '#')
+            continue;
+        const std::string where = origin + " row " + std::to_string(row);
+        if (words.size() != 4)
+            throw Error(where + ": band fine lag_rise_ps lag_fall_ps expected");
+        const double band = parse_number(words[0], where);
+        const double fine = parse_number(words[1], where);
+        if (band != std::floor(band) || band < 0 || band >= band_count || fine != std::floor(fine) || fine < 0 ||
+            fine >= fine_count)
+            throw Error(where + ": no such code");
+        lags.push_back({static_cast<int>(band), static_cast<int>(fine), parse_number(words[2], where),
+                        parse_number(words[3], where)});
+    }
+    if (lags.empty())
+        throw Error(origin + ": no code");
+    return lags;
+}
+
+double rising_g_change(double d_rise, double d_fall, double sout_rise, double sout_fall, double slope_rise,
+                       double slope_fall)
+{
+    // Solve the two half cycles of the stage's own loop against a fixed input
+    // Rising sout lands at win + g(s), so its lag behind the input edge moves by (1 - g') of the window's move
+    // plus its own delay change, and the falling half does the same one half cycle later.
+    for (const double slope : {slope_rise, slope_fall})
+        if (!(slope > 0 && slope < 1))
+            throw Error("g' at the operating point must lie between 0 and 1");
+    const double keep_rise = 1 - slope_rise;
+    const double keep_fall = 1 - slope_fall;
+    const double lag_rise =
+        (keep_rise * keep_fall * d_rise + keep_rise * d_fall + keep_rise * sout_fall + sout_rise) /
+        (1 - keep_rise * keep_fall);
+    const double lag_fall = keep_fall * (lag_rise + d_rise) + sout_fall;
+    return lag_rise - lag_fall - d_fall;
+}
+
+ErrorSteps error_steps(const LineTable& table, const std::vector<SourceLag>& lags, const std::vector<SurfCycle>& cycles,
+                       double s_step, int band, double period, double offset, int cell_units)
+{
+    const Pick pick = pick_code(table, PickRule{period, offset, cell_units});
+    if (pick.band != band)
+        throw Error("the null at " + ps_text(period * ps) + " lies in band " + std::to_string(pick.band) + ", not band " +
+                    std::to_string(band));
+    for (int fine = 0; fine < fine_count; ++fine)
+        if (!table.has(band, fine))
+            throw Error("band " + std::to_string(band) + " fine " + std::to_string(fine) +
+                        " is missing from the line table");
+    std::map<int, SourceLag> lag_of;
+    for (const SourceLag& lag : lags)
+        if (lag.band == band && !lag_of.emplace(lag.fine, lag).second)
+            throw Error("band " + std::to_string(band) + " fine " + std::to_string(lag.fine) + " has two source lags");
+    if (static_cast<int>(lag_of.size()) != fine_count)
+        throw Error("the source lags hold " + std::to_string(lag_of.size()) + " of the 32 codes of band " +
+                    std::to_string(band));
+
+    // Take g' of each sout edge where the stage sits at the null code
+    // Over one period D_rise + D_fall + g_rise + g_fall = T, and at the null g_rise = tau_c + offset.
+    const SurfCurve curve = resample(cycles, sweep_grid(cycles, s_step));
+    const LineCode& null = table.at(band, pick.fine);
+    const double g_rise = null.tauc + offset;
+    const double g_fall = period - null.rise - null.fall - g_rise;
+    ErrorSteps result{};
+    result.null_fine = pick.fine;
+    result.slope_rise =
+        operating_point(curve.grid, curve.rise, slopes(curve.rise, curve.grid.s_step), g_rise, "rising").slope;
+    result.slope_fall =
+        operating_point(curve.grid, curve.fall, slopes(curve.fall, curve.grid.s_step), g_fall, "falling").slope;
+
+    // Step each carry
+    result.max = -std::numeric_limits<double>::infinity();
+    result.min = std::numeric_limits<double>::infinity();
+    double sum = 0.0;
+    for (int fine = 0; fine + 1 < fine_count; ++fine) {
+        const LineCode& low = table.at(band, fine);
+        const LineCode& high = table.at(band, fine + 1);
+        const double d_rise = high.rise - low.rise;
+        const double d_fall = high.fall - low.fall;
+        const double sout_rise = lag_of.at(fine + 1).rise - lag_of.at(fine).rise;
+        const double sout_fall = lag_of.at(fine + 1).fall - lag_of.at(fine).fall;
+        ErrorStep step{};
+        step.fine = fine;
+        step.line = -rising_g_change(d_rise, d_fall, 0.0, 0.0, result.slope_rise, result.slope_fall);
+        step.sout = -rising_g_change(d_rise, d_fall, sout_rise, sout_fall, result.slope_rise, result.slope_fall) -
+                    step.line;
+        step.tauc = high.tauc - low.tauc;
+        step.step = step.line + step.tauc + step.sout;
+        if (!std::isfinite(step.step))
+            throw Error("band " + std::to_string(band) + " fine " + std::to_string(fine) + " gives no finite step");
+        if (step.step > result.max) {
+            result.max = step.step;
+            result.worst_fine = fine;
+        }
+        result.min = std::min(result.min, step.step);
+        sum += step.step;
+        result.carries.push_back(step);
+    }
+    result.mean = sum / result.carries.size();
+    return result;
 }
 
 double code_margin(double d_rise, double d_fall, const Bounds& rise, const Bounds& fall)
@@ -459,6 +609,8 @@ Window bench commands:
   spread     offset statistics over the mismatch seeds with |mean| + 3 sigma
   edgecount  input edges less output edges through one stage
   fardelay   delay of each direction from one node to a later node that follows it
+  soutlag    lag of the line's input from its source inverter at every held code
+  errorsteps step of the detector error over every fine carry of one band
 
 linesweep (every option required):
   --table FILE, --vdd V  wrdata table with v(in), v(win) and v(winc)
@@ -547,6 +699,35 @@ fardelay (every option required):
  Prints far_rise_ps and far_fall_ps, the mean delay of each input direction,
  with the count, least and largest delay as `#` lines. It fails when a
  direction has no edge in the span or an edge has no answer in time.
+
+soutlag (every option required):
+  --table FILE, --vdd V  wrdata table of the line run with v(drive) and v(in)
+  --codes FILE        rows `band fine begin_ps end_ps`, each code held in turn
+  --settle-ps S       edges leaving before begin + S are not used
+ The source inverter turns drive into in, which carries the line's share on
+ sout. Each drive edge is paired with the first opposite edge of in before the
+ next drive edge of its direction. Prints rows `band fine lag_rise_ps
+ lag_fall_ps`, the mean lag per direction of in. It fails when a code has no
+ such edge of each direction.
+
+errorsteps (every option required):
+  --table FILE        line table holding every fine code of the band
+  --lags FILE         soutlag rows of every fine code of the band
+  --cycles FILE       g_cycles.dat of the band's g(s) sweep
+  --s-step PS         grid step of the resampled g(s)
+  --band B            band in use at the period
+  --period-ps T, --offset-ps O, --cell-units U   pick rule of the null
+ e is rising sout less rising winc. Against a fixed input the stage settles
+ with D_rise + D_fall + g_rise + g_fall = T, and g' of each sout edge sets how
+ a change of D or of sout's own delay splits between g_rise and g_fall. g' is
+ read from the sweep where g_rise = tau_c + O and g_fall = T - D_rise -
+ D_fall - g_rise at the null code. A carry's step is the fall of e from fine k
+ to k + 1: the part of D (line), the change of tau_c, and the part of the
+ change of the source lag of in (sout), which stands for the change of sout's
+ delay under the code's share on it. Prints every carry as `#` lines, then
+ error_step_min_ps, error_step_mean_ps, error_step_max_ps and the worst carry.
+ It fails when the null lies in another band, a code or its lag is missing, or
+ g' at an operating point is not between 0 and 1.
 )";
 
 namespace {
@@ -562,6 +743,8 @@ const std::map<std::string, std::set<std::string>> window_options = {
     {"spread", {"values"}},
     {"edgecount", {"table", "vdd", "input", "output", "from-ps", "to-ps"}},
     {"fardelay", {"table", "vdd", "input", "output", "from-ps", "to-ps"}},
+    {"soutlag", {"table", "vdd", "codes", "settle-ps"}},
+    {"errorsteps", {"table", "lags", "cycles", "s-step", "band", "period-ps", "offset-ps", "cell-units"}},
 };
 
 const std::set<std::string> window_optional = {"from-ps"};
@@ -733,6 +916,49 @@ void fardelay(const WindowOptions& options, std::vector<std::string>& lines)
     print(lines, "far_fall_ps", delays.fall.mean);
 }
 
+void soutlag(const WindowOptions& options, std::vector<std::string>& lines)
+{
+    const Table table = Table::load(options.at("table"));
+    const auto codes = parse_held_codes(read_text(options.at("codes"), "code schedule"), options.at("codes"));
+    lines.push_back("# band fine lag_rise_ps lag_fall_ps");
+    for (const SourceLag& lag :
+         source_lags(table, window_positive(options, "vdd"), codes, window_number(options, "settle-ps") * ps)) {
+        char text[96];
+        std::snprintf(text, sizeof text, "%d %d %.3f %.3f", lag.band, lag.fine, lag.rise, lag.fall);
+        lines.push_back(text);
+    }
+}
+
+void errorsteps(const WindowOptions& options, std::vector<std::string>& lines)
+{
+    const double band = window_number(options, "band");
+    if (band != std::floor(band) || band < 0 || band >= band_count)
+        throw Error("--band must be a band number");
+    const double units = window_number(options, "cell-units");
+    if (units != 16 && units != 24)
+        throw Error("--cell-units must be 16 or 24");
+    const ErrorSteps steps = error_steps(
+        LineTable::load(options.at("table")),
+        parse_source_lags(read_text(options.at("lags"), "source lags"), options.at("lags")),
+        load_cycles(options.at("cycles")), window_positive(options, "s-step"), static_cast<int>(band),
+        window_positive(options, "period-ps"), window_number(options, "offset-ps"), static_cast<int>(units));
+    char text[160];
+    std::snprintf(text, sizeof text, "# band %d, null fine %d, g' %.3f (rising sout) and %.3f (falling sout)",
+                  static_cast<int>(band), steps.null_fine, steps.slope_rise, steps.slope_fall);
+    lines.push_back(text);
+    lines.push_back("# carry  line_ps  tauc_ps  sout_ps  step_ps");
+    for (const ErrorStep& step : steps.carries) {
+        std::snprintf(text, sizeof text, "# %2d-%-2d %8.3f %8.3f %8.3f %8.3f", step.fine, step.fine + 1, step.line,
+                      step.tauc, step.sout, step.step);
+        lines.push_back(text);
+    }
+    print(lines, "error_step_min_ps", steps.min);
+    print(lines, "error_step_mean_ps", steps.mean);
+    print(lines, "error_step_max_ps", steps.max);
+    lines.push_back("error_step_worst_carry = " + std::to_string(steps.worst_fine) + " to " +
+                    std::to_string(steps.worst_fine + 1));
+}
+
 }  // namespace
 
 bool is_window_command(const std::string& command)
@@ -745,6 +971,7 @@ int run_window_command(const std::vector<std::string>& arguments, std::ostream& 
     const std::map<std::string, std::function<void(const WindowOptions&, std::vector<std::string>&)>> actions = {
         {"linesweep", linesweep}, {"gsweep", gsweep}, {"steps", steps},         {"window", window},  {"compflip", compflip},
         {"spread", spread},       {"edgecount", edgecount}, {"fardelay", fardelay},
+        {"soutlag", soutlag},     {"errorsteps", errorsteps},
     };
     try {
         std::vector<std::string> lines;

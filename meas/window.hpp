@@ -26,6 +26,46 @@ std::vector<HeldCode> parse_held_codes(const std::string& text, const std::strin
 std::vector<LineCode> sweep_codes(const Table& table, double vdd, const std::vector<HeldCode>& codes, double settle,
                                   double period);
 
+// Lag of in from the source inverter's input at each held code, per direction of in, in ps
+struct SourceLag {
+    int band;
+    int fine;
+    double rise;
+    double fall;
+};
+
+std::vector<SourceLag> source_lags(const Table& table, double vdd, const std::vector<HeldCode>& codes, double settle);
+std::vector<SourceLag> parse_source_lags(const std::string& text, const std::string& origin);
+
+// Step of the detector error e (rising sout less rising winc) over one fine carry, in ps
+// Each part is the fall of e that it causes, so a step is positive when e falls as the code rises.
+struct ErrorStep {
+    int fine;
+    double line;
+    double tauc;
+    double sout;
+    double step;
+};
+
+struct ErrorSteps {
+    std::vector<ErrorStep> carries;
+    double max;
+    double mean;
+    double min;
+    int worst_fine;
+    int null_fine;
+    double slope_rise;
+    double slope_fall;
+};
+
+// Change of g of rising sout in the stage's steady state, from the changes of D and of sout's own delay
+double rising_g_change(double d_rise, double d_fall, double sout_rise, double sout_fall, double slope_rise,
+                       double slope_fall);
+
+// period in ps
+ErrorSteps error_steps(const LineTable& table, const std::vector<SourceLag>& lags, const std::vector<SurfCycle>& cycles,
+                       double s_step, int band, double period, double offset, int cell_units);
+
 // Step and overlap over the measured codes, in ps
 struct StepFigures {
     double step_max;

@@ -402,6 +402,124 @@ void test_far()
               out, err) == 2);
 }
 
+void test_soutlag()
+{
+    // in follows drive inverted, 20 ps late rising and 24 ps falling in the first hold, 21 and 27 ps in the second
+    std::vector<double> drive_rise, drive_fall, in_rise, in_fall;
+    for (int k = 0; k < 4; ++k) {
+        const double fall = 62.5 * ps + k * 250 * ps;
+        const double rise = fall + 125 * ps;
+        drive_fall.push_back(fall);
+        drive_rise.push_back(rise);
+        in_rise.push_back(fall + (fall < 500 * ps ? 20 : 21) * ps);
+        in_fall.push_back(rise + (rise < 500 * ps ? 24 : 27) * ps);
+    }
+    Signal drive = clock_of(drive_rise, drive_fall);
+    drive.start_high = true;
+    const Table table = table_of({{"v(drive)", drive}, {"v(in)", clock_of(in_rise, in_fall)}}, 1000 * ps);
+    const auto codes = parse_held_codes("0 3 0 500\n0 4 500 1000\n", "codes");
+    const auto lags = source_lags(table, vdd, codes, 50 * ps);
+    check("soutlag gives one row a code", lags.size() == 2);
+    check_near("soutlag rising in, first code", lags.at(0).rise, 20, 0.01);
+    check_near("soutlag falling in, first code", lags.at(0).fall, 24, 0.01);
+    check_near("soutlag rising in, second code", lags.at(1).rise, 21, 0.01);
+    check_near("soutlag falling in, second code", lags.at(1).fall, 27, 0.01);
+    const Table no_drive = table_of({{"v(in)", clock_of(in_rise, in_fall)}}, 1000 * ps);
+    check_throws("soutlag refuses a table without drive", [&] { source_lags(no_drive, vdd, codes, 50 * ps); });
+    check_throws("soutlag refuses a code past the run",
+                 [&] { source_lags(table, vdd, parse_held_codes("0 3 0 1500\n", "codes"), 50 * ps); });
+    check_throws("source lags refuse a garbled row", [] { parse_source_lags("0 3 20.1\n", "lags"); });
+    check_throws("source lags refuse a word for a number", [] { parse_source_lags("0 3 x 20\n", "lags"); });
+    check_throws("source lags refuse an empty file", [] { parse_source_lags("# band fine\n", "lags"); });
+}
+
+// Every fine code of band 0 from the ramp table, with tau_c raised by bump from a fine code on
+std::string band_table(int first, double bump, int second = 32, double second_bump = 0.0)
+{
+    std::vector<std::pair<int, int>> codes;
+    for (int fine = 0; fine < 32; ++fine)
+        codes.push_back({0, fine});
+    std::istringstream lines(ramp_table(codes));
+    std::ostringstream text;
+    for (std::string line; std::getline(lines, line);) {
+        int band = 0, fine = 0;
+        double rise = 0, fall = 0, tauc = 0;
+        if (line[0] == '#' || std::sscanf(line.c_str(), "%d %d %lf %lf %lf", &band, &fine, &rise, &fall, &tauc) != 5) {
+            text << line << '\n';
+            continue;
+        }
+        if (band == 0 && fine >= first)
+            tauc += bump;
+        if (band == 0 && fine >= second)
+            tauc += second_bump;
+        text << band << ' ' << fine << ' ' << rise << ' ' << fall << ' ' << tauc << " 10 250\n";
+    }
+    return text.str();
+}
+
+std::vector<SourceLag> flat_lags(int from, double rise_step)
+{
+    std::vector<SourceLag> lags;
+    for (int fine = 0; fine < 32; ++fine)
+        lags.push_back({0, fine, 20 + (fine >= from ? rise_step : 0.0), 24});
+    return lags;
+}
+
+void test_errorsteps()
+{
+    // Symmetric changes of D reach g in full, a change of one sout edge's delay splits by g'
+    check_near("g moves by a symmetric change of D", rising_g_change(1, 1, 0, 0, 0.3, 0.3), -1, 1e-9);
+    check_near("g ignores a symmetric change of sout", rising_g_change(0, 0, 1, 1, 0.3, 0.3), 0, 1e-9);
+    check_near("g of rising sout takes its own delay by 1 / (2 - g')", rising_g_change(0, 0, 1, 0, 0.3, 0.3),
+               1 / 1.7, 1e-9);
+    check_near("g of rising sout gives back the falling delay", rising_g_change(0, 0, 0, 1, 0.3, 0.3), -1 / 1.7,
+               1e-9);
+    check_near("g with unequal slopes", rising_g_change(0, 0, 1, 0, 0.2, 0.4), 0.4 / 0.52, 1e-9);
+    check_near("g from D_fall alone", rising_g_change(0, 1, 0, 0, 0.3, 0.3), -1 / 1.7, 1e-9);
+    check_throws("g refuses a slope of 1", [] { rising_g_change(1, 1, 0, 0, 1.0, 0.3); });
+    check_throws("g refuses a slope of 0", [] { rising_g_change(1, 1, 0, 0, 0.3, 0.0); });
+
+    // D steps 1.5 ps and tau_c 0.25 ps, 2 ps more onto fine 24 and 1.25 ps more onto fine 12
+    const auto cycles = ramp_cycles(1.0);
+    const LineTable table = LineTable::parse(band_table(24, 2.0, 12, 1.25), "steps");
+    const ErrorSteps steps = error_steps(table, flat_lags(10, 0.5), cycles, 2.0, 0, 161.6, 0.3, 24);
+    check("errorsteps takes 31 carries", steps.carries.size() == 31);
+    check_near("errorsteps g' of rising sout", steps.slope_rise, 0.2, 1e-6);
+    check_near("errorsteps g' of falling sout", steps.slope_fall, 0.2, 1e-6);
+    check_near("errorsteps plain carry", steps.carries.at(2).step, 1.75, 1e-6);
+    check_near("errorsteps worst carry", steps.max, 3.75, 1e-6);
+    check("errorsteps names the worst carry", steps.worst_fine == 23, std::to_string(steps.worst_fine));
+    check_near("errorsteps sout share on rising sout", steps.carries.at(9).sout, -0.5 / 1.8, 1e-6);
+    check_near("errorsteps mean", steps.mean, (31 * 1.75 + 2 + 1.25 - 0.5 / 1.8) / 31, 1e-6);
+    check_near("errorsteps least", steps.min, 1.75 - 0.5 / 1.8, 1e-6);
+
+    // The larger bump onto fine 12 in place of 24
+    const LineTable swapped = LineTable::parse(band_table(24, 1.25, 12, 2.0), "steps");
+    const ErrorSteps other = error_steps(swapped, flat_lags(10, 0.5), cycles, 2.0, 0, 161.6, 0.3, 24);
+    check("errorsteps worst carry in the other order", other.worst_fine == 11, std::to_string(other.worst_fine));
+    check_near("errorsteps worst step in the other order", other.max, 3.75, 1e-6);
+
+    // A missing code, a missing lag, a null in another band
+    std::string text = band_table(24, 2.0);
+    text.erase(text.find("\n0 17 ") + 1, text.find('\n', text.find("\n0 17 ") + 1) - text.find("\n0 17 "));
+    check_throws("errorsteps refuses a missing code", [&] {
+        error_steps(LineTable::parse(text, "steps"), flat_lags(10, 0.5), cycles, 2.0, 0, 161.6, 0.3, 24);
+    });
+    auto short_lags = flat_lags(10, 0.5);
+    short_lags.pop_back();
+    check_throws("errorsteps refuses a missing lag",
+                 [&] { error_steps(table, short_lags, cycles, 2.0, 0, 161.6, 0.3, 24); });
+    check_throws("errorsteps refuses a null in another band",
+                 [&] { error_steps(table, flat_lags(10, 0.5), cycles, 2.0, 0, 240, 0.3, 24); });
+    std::ostringstream out, err;
+    check("errorsteps refuses a missing lag file",
+          run({"errorsteps", "--table", "/nonexistent/line_codes.dat", "--lags", "/nonexistent/lags.dat", "--cycles",
+               "/nonexistent/g_cycles.dat", "--s-step", "2", "--band", "0", "--period-ps", "250", "--offset-ps", "0",
+               "--cell-units", "24"},
+              out, err) == 2);
+    check("errorsteps refuses a missing option", run({"errorsteps", "--table", "x"}, out, err) == 2);
+}
+
 void test_commands()
 {
     std::ostringstream out, err;
@@ -420,7 +538,7 @@ int main()
     const std::vector<std::pair<const char*, void (*)()>> groups{
         {"linesweep", test_linesweep}, {"gsweep", test_gsweep}, {"steps", test_steps}, {"window", test_window},
         {"compflip", test_compflip},   {"edges", test_edges}, {"far", test_far},
-        {"commands", test_commands}};
+        {"soutlag", test_soutlag}, {"errorsteps", test_errorsteps}, {"commands", test_commands}};
     for (const auto& [name, group] : groups) {
         try {
             group();
