@@ -17,12 +17,38 @@ echo "window: corner $corner, run folder $run_dir, $workers ngspice runs at a ti
 line_ends
 echo "# cpu_seconds after the band ends $(cpu_so_far)"
 ends=$run_dir/line_ends/line_codes.dat
-lags=$run_dir/line_ends/lags.txt
 declare -A sweep_of
 for period in "${periods[@]}"; do
   pick_null "$period" "$ends" 0
   [ "$period" = 250 ] && band_4g=$band
   [ -n "${sweep_of[$band]:-}" ] || sweep_of[$band]="$fine $period"
+done
+
+# Time each g(s) sweep with the lag of its own code
+# The source lags were read at band 0 fine 0, and the line's share on in lengthens the lag of the reference edges
+# with the code, by about 10 ps at band 4 at tt. Without this a sweep ends short of the surfing interval's high end.
+"$meas" soutlag --table "$run_dir/line_ends/line.wave" --vdd "$vdd" --codes "$run_dir/line_ends/codes.txt" \
+  --settle-ps 100 > "$run_dir/end_lags.dat" || { echo "window: soutlag failed on the band ends" >&2; exit 1; }
+for band in "${!sweep_of[@]}"; do
+  read -r fine period <<< "${sweep_of[$band]}"
+  awk -v band="$band" -v fine="$fine" '
+    FNR == NR && !/^#/ { rise[$1 " " $2] = $3; fall[$1 " " $2] = $4; next }
+    FNR == NR { next }
+    END {
+      if (!((band " 0") in rise) || !((band " 31") in rise) || !(("0 0") in rise)) exit 1
+      w = fine / 31
+      shift_rise = rise[band " 0"] + w * (rise[band " 31"] - rise[band " 0"]) - rise["0 0"]
+      shift_fall = fall[band " 0"] + w * (fall[band " 31"] - fall[band " 0"]) - fall["0 0"]
+      n = 0
+      while ((getline line < lags) > 0) {
+        split(line, word, " ")
+        if (word[1] == "lag_ref_rise") word[2] += shift_rise
+        if (word[1] == "lag_ref_fall") word[2] += shift_fall
+        printf "%s %.4f\n", word[1], word[2]; n++
+      }
+      if (n != 4) exit 1
+    }' lags="$run_dir/line_ends/lags.txt" "$run_dir/end_lags.dat" /dev/null > "$run_dir/lags_band$band.txt" \
+    || { echo "window: no source lags for band $band" >&2; exit 1; }
 done
 
 # Sweep the whole band of 4 GHz and g(s) of every band in use
@@ -34,7 +60,7 @@ for band in "${!sweep_of[@]}"; do
   read -r fine period <<< "${sweep_of[$band]}"
   step_max=""
   [ "$band" = "$band_4g" ] && [ "$wire_scale" = 1 ] && step_max=2p
-  commands+=("surf_sweep gs_band$band $band $fine $period $ends $lags $step_max")
+  commands+=("surf_sweep gs_band$band $band $fine $period $ends $run_dir/lags_band$band.txt $step_max")
 done
 run_parallel "${commands[@]}" || { echo "window: characterisation failed" >&2; exit 1; }
 echo "# cpu_seconds after the line and g(s) runs $(cpu_so_far)"
