@@ -26,7 +26,7 @@ done
 
 # Time each g(s) sweep with the lag of its own code
 # The source lags were read at band 0 fine 0, and the line's share on in lengthens the lag of the reference edges
-# with the code, by about 10 ps at band 4 at tt. Without this a sweep ends short of the surfing interval's high end.
+# with the code, by 26 ps at band 4 fine 13 at tt. Without this a sweep ends short of the surfing interval's high end.
 "$meas" soutlag --table "$run_dir/line_ends/line.wave" --vdd "$vdd" --codes "$run_dir/line_ends/codes.txt" \
   --settle-ps 100 > "$run_dir/end_lags.dat" || { echo "window: soutlag failed on the band ends" >&2; exit 1; }
 for band in "${!sweep_of[@]}"; do

@@ -53,7 +53,6 @@ Cwn1 n1 vss {0.15f*wire_scale}
 Cwn2 n2 vss {0.15f*wire_scale}
 Cwn3 n3 vss {0.15f*wire_scale}
 Cwn4 n4 vss {0.15f*wire_scale}
-
 Cwn5 n5 vss {0.15f*wire_scale}
 Cwwin win vss {0.15f*wire_scale}
 

@@ -2,29 +2,121 @@
 
 ## What failed
 
-The null probes of the stage benches show a step of the detector error e where the fine code crosses from 7 to 8
-(f3 on, f0 to f2 off) that is two to five times a normal fine step. The probes are 10-cycle runs of the real stage
-at held codes (schematic, find_null inside the jitter bench, by hand).
-
-| run | codes | e (ps) | τ_c (ps) | D, falling (ps) |
-|---|---|---|---|---|
-| ff | band 2 fine 23, fine 25 | 3.72, 0.25 | 16.95, 18.27 | 103.37, 105.55 |
-| tt, every wire capacitance doubled | band 1 fine 7, fine 8 | 3.70, −1.34 | 16.00, 18.72 | 103.66, 105.96 |
-
-Away from the f3 boundary e moves by 1.0 ps a unit at ff and about 1.3 ps a unit at tt. Across it, e moves by 3.5 ps
-over two units at ff and by 5.0 ps over one unit at tt with doubled wires, and τ_c takes 1.3 to 2.7 ps of it. A
-one-step dither of the trim across this boundary then moves the detector error by more than the fine step budget
-of 2.5 ps.
+At ss the drift trim held each stage by dithering between band 0 fine 23 and 24, across the carry onto f3. There the
+detector error e (rising sout less rising winc) stepped by 5.36 ps against a mean of 2.28 ps over the band's 31
+carries, and the model's ramp_phase_ps read 6.61 ps at ss against the 6 ps limit (the note Model characterisation,
+section Rows missed). The null probes of the stage benches had shown the same step at tt with doubled wires and at
+ff. The line bench's step figures read D alone, so they did not show it.
 
 ## Cause
 
-The f3 cells put a quarter of their units on win, the input of the centring stage. That load slows the edge on win,
-and the centring stage's delay from the win crossing to the winc crossing grows with that slew, so τ_c moves with
-f3 while it barely moves with f0 to f2. The step figures of the line bench are taken on D alone, so they do not
-show it.
+f3 put a quarter of its units on win, the centring stage's input, and f4 and the coarse cells a smaller share,
+while f0 to f2 loaded only the middle nodes. A load on win slows the win edge, and the centring stage's delay grows
+with that slew, so τ_c stepped with f3 (2.8 ps at ss) and hardly moved with the small bits. The shares on in and winc
+were spread the same uneven way. Every bit from f3 up also carried trims set at ss for its share on sout, which left
+its weight against the small bits different at each corner.
 
 ## Fix
 
-Not fixed here. The delay line is being reworked with the window that follows D. Its bench should give the step
-of D + τ_c, not of D alone, across every fine bit boundary, and the f3 share on win should come with an equal
-share on the other fine bits or move to a mid node.
+From f2 up, every fine bit and every coarse cell puts one unit for every four of its weight on in, n2, n3, n4, n5
+and winc, with the same trim on each node, and no bit loads win. A code change then moves D, τ_c and sout's own
+delay in the same proportion whichever bit carries. f0 and f1 can't carry that share, because a quarter of f2 would
+be a quarter of a unit on each node, under the smallest cell (one fin and its own wire). They sit on n2 and n3
+alone, trimmed to the error step of a quarter of f2 at ss. The table of the bits is in the note Delay line range and
+coarse cell size, section Design.
+
+The other changes follow from that placement:
+
+| change | reason |
+|---|---|
+| each unit its own cap and its own 0.15 fF of wire, as in an array of unit caps | With one wire a cell, the netlist's own values make a 1-unit cell weigh 6 % more a unit than a 4-unit cell at ff (cscale 0.85) and 47 % more with doubled wires. |
+| unit 0.17 fF, trim 0.9 on n2 to n5 | With a share on winc in every bit, τ_c steps with every carry, so the unit was cut to keep the largest error step at ss well under 2.4 ps. The trim leaves almost no cap beside the wire. |
+| delay on n2 to n5, two nodes charged by a PMOS and two by an NMOS on each edge | D_rise and D_fall move alike, and no node carries the whole load. |
+| line inverters 2 to 5 and the centring stage at 4 fins, line 1 and line 6 at 3 | The loaded stages and the centring stage are alike, so τ_c follows one stage of D. Line 1 keeps sout's fixed load. |
+
+The placement was reached in five line runs at ss by hand (schematic, band ends and the whole 4 GHz band, scratch
+script). Their error steps are the mean of the rising and falling steps of D plus the step of τ_c, without the g'
+weighting and the sout part that the window bench adds.
+
+| attempt | mean and largest error step at ss (ps) | what was wrong |
+|---|---|---|
+| delay on n2, n3 and n4 (three nodes), 3-fin line, one wire a cell | 1.56, 2.23 (f4 carry) | D_rise and D_fall 38.7 ps apart at band 7 fine 31 |
+| delay on n2 and n3 alone, trim 1.8, a wire a unit | 1.42, 1.95 | D_fall falls with the code in bands 5 to 7, band overlap 0.50 ps |
+| delay on n1 to n4 at trim 0.9, with 0.4 fF fixed on each | 1.93, 2.51 | D with all loads off 79.9 ps, only 7 steps below the 4.8 GHz null |
+| line inverters 2 to 5 at 4 fins, delay on n2 to n5, no fixed cap | 1.48, 1.67 | D falls by up to 0.19 ps at the f2 carries, τ_c/D 0.23 at the 4 GHz null |
+| centring stage at 4 fins, f0 and f1 trimmed again (kept) | 1.41, 1.48 | |
+
+The steps of e are taken by the window bench over every carry of the band that 4 GHz uses (the note Window bench,
+section Error step at each fine carry). The limits used here are a largest step of at most 1.5 times the mean and
+of at most 4 ps less the detector's flip offset in the stage at that corner.
+
+## Figures
+
+Every figure is from the schematic (transistors) unless marked model. Before is the line of commit 4dd5bee and
+after the rebalanced line, each run by hand with the window bench of this revision (`CORNER=ss WORKERS=1 bash
+benches/window.sh`, one ngspice run at a time, other runs sharing the machine) and the model bench
+(`CORNER=ss WORKERS=1 bash benches/model.sh`). The before runs at tt and ss were made before the bench timed each g(s)
+sweep with its own code's lag (the note Window bench, section How it measures), which moves where the cycles fall on
+g(s) but not the curve. An after run at ss made the same way read error_step_max_ps 1.561, error_step_mean_ps 1.371,
+offset_ps 0.211, margin_pct 11.07 and null_margin_pct 7.45, in 672 CPU seconds. The offset is read midway across a
+flip gap of 0.6 to 0.8 ps, so it moves with the sweep's timing (0.316 and 0.769 ps at tt on the rebalanced line).
+
+| figure | tt before | tt after | ss before | ss after | ff before | ff after |
+|---|---|---|---|---|---|---|
+| error_step_max_ps (worst carry) | 3.632 (23 to 24) | 1.140 (0 to 1) | 5.359 (23 to 24) | 1.649 (20 to 21) | 2.572 (23 to 24) | 0.825 (0 to 1) |
+| error_step_mean_ps | 1.608 | 0.980 | 2.283 | 1.456 | 1.150 | 0.735 |
+| largest step over the mean | 2.26 | 1.16 | 2.35 | 1.13 | 2.24 | 1.12 |
+| offset_ps in the stage at 4 GHz | −0.047 | 0.769 | −0.442 | 0.243 | 0.076 | 0.769 |
+| step limit, 4 ps less the offset's size | 3.95 | 3.23 | 3.56 | 3.76 | 3.92 | 3.23 |
+| band in use at 4 GHz, null fine | 1, 21 | 3, 4 | 0, 23 | 1, 19 | 3, 5 | 4, 22 |
+| band_overlap_ps | 9.369 | 5.878 | 12.292 | 8.525 | 6.992 | 4.587 |
+| margin_pct | 8.94 | 11.67 | 9.35 | 11.95 | 7.61 | 11.47 |
+| null_margin_pct | 6.12 | 10.16 | 6.79 | 10.18 | 3, 5M | 4, 22M |
+| step_min_ps of D (4 GHz band and band ends) | 0.701 | 0.242 | 1.523 | 0.252 | 0.156 | 0.255 |
+| edges_lost_3g2, edges_lost_4g8 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
+| cpu_seconds of the window bench | 684 | 792 | 729 | 796 | 1068 | 1125 |
+| ramp_phase_ps (model, limit 6) | 5.447 | 1.939 | 6.610 | 2.099 | 4.788 | 2.968 |
+| trim_bandwidth_mhz (model, limit 1) | 0.592 | 1000000 (no response) | 0.439 | 0.445 | 0.503 | 0.939 |
+| relock_cycles (model, stretch 200) | 180 | 4828 | 110 | 320 | 296 | 432 |
+| calibration_failures, range_flag_errors, ramp_lock_losses (model) | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 |
+| hop4_wander_ps (model) | 13.641 | 6.998 | 33.2 | 13.393 | 12.9 | 6.165 |
+| cpu_seconds of the model bench | 264 | 282 | | 305 | | 354 |
+
+The model figures before at tt come from the model bench run by hand on commit 4dd5bee here, which read the same
+ramp_phase_ps, trim_bandwidth_mhz and relock_cycles as the note Model characterisation, section Rows missed. Those at
+ss and ff are that note's.
+
+D with all loads off is 55.1 ps at ss after the rebalance, 28 fine steps below the 4.8 GHz null (band 1 fine 5). The
+line's top is 280.3 ps at ss, 207.3 ps at tt and 153.3 ps at ff, and every corner picks a null at all five
+frequencies from 3.2 to 4.8 GHz. D rises with the code over every code measured (step_min_ps above). With every
+wire capacitance doubled at ff (`WIRE_SCALE=2 CORNER=ff`, the row's own corner) the rebalanced line read margin_pct
+11.33, null_margin_pct 10.38 and band_overlap_ps 7.156, in 610 CPU seconds, against 7.64, 4.19 and 12.224 for the
+earlier line (the note Window bench, section Cuts of this revision).
+
+## What is still open
+
+**trim_bandwidth_mhz at tt.** The model's row drives D with a sinusoid of one fine step of D at the locked code.
+With the share on winc in f2, f3, f4 and the coarse cells, τ_c takes two thirds to four fifths of the error step at
+every fourth carry, where D steps by the rest. At tt the stage locks across band 3 fine 7 to 8, one of these
+carries. There the model's step of D is 0.654 ps while its step of e is about twice as large, so a one-step
+sinusoid never moves e across the null and the code does not answer (code gain 0.001 at 0.02 MHz). The row then
+reads no bandwidth. A stimulus of one step of e, or a lock away from such a carry, would answer. The model also
+builds band 3 from band 0's bits scaled to the band ends, which puts 0.654 ps on that carry where the window
+bench's line run reads 0.25 to 0.32 ps, and 1.38 ps of e where the bench reads 0.87 ps.
+
+**trim_bandwidth_mhz at ff.** It reads 0.939 MHz against the 1 MHz limit, where it read 0.503 MHz before. The
+note Model characterisation gives moves of up to 70 % in this figure between g(s) sweeps that agree within 0.3 ps, so
+the row is close to failing at ff.
+
+**relock_cycles.** After 20 µs at 2.5 GHz the stages took 4828 logic cycles to lock again at tt, 320 at ss and 432
+at ff (model), against 180, 110 and 296 before. The shorter fine step puts the 4 GHz null at more units (79 at tt
+and 46 at ss against 45 and 23 before, the calibration cases), which lengthens the logic's search from all loads off (the note Stage
+controller), but neither figure was traced further.
+
+**The share on in.** f2 cannot carry less than one unit on in, so each band puts 6 units of 0.17 fF on sout where
+the earlier line put 4 of 0.20 fF, over a band about 60 % as long. The lag of in from its source inverter grows from
+18.4 ps at band 0 fine 0 to 65.0 ps at band 7 fine 31 at tt. margin_pct and null_margin_pct rose at every corner, but
+the surfing window at the top of the range was not looked at on its own.
+
+**CPU of the window bench.** A band is shorter, so more bands are in use between 3.2 and 4.8 GHz (three at tt
+and four at ff, against two and three before) and the bench sweeps g(s) once more for each.

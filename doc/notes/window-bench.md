@@ -1,7 +1,8 @@
 # Window bench
 
 The window bench (`benches/window.sh`, `make window`) measures the surfing bounds on D, the band overlap, the
-detector's offset and the behaviour of one stage through phase steps, all on the real stage at one corner. Every
+detector's offset in the stage, the step of the detector error at every fine carry and the behaviour of one stage
+through phase steps, all on the real stage at one corner. Every
 block comes from the netlist that the run is given, and nothing is set by hand for a corner, so the bench runs
 unchanged when the blocks change. Its characterisation is in `benches/lib/characterise.sh`, whose
 functions any bench can call for just the part it needs.
@@ -14,7 +15,7 @@ functions any bench can call for just the part it needs.
 | band in use at 3.2, 3.6, 4.0, 4.4 and 4.8 GHz | none (`crasurf-meas pick`) | the band and null code by the logic's rule |
 | D over the whole 4 GHz band | window_line.sp, 250 ps clock, each fine code held 2 cycles | step_max_ps, the codes for the margins |
 | g(s) of each band in use | window_gs.sp | g(s) per sout edge, the detector's flip on the stage's own edges |
-| detector mismatch | window_pdcal.sp, then window_pd.sp once per seed | offset over 20 seeds |
+| error step at every fine carry of the 4 GHz band | none (`crasurf-meas soutlag`, `crasurf-meas errorsteps`) | error_step_max_ps, error_step_mean_ps, the worst carry |
 | phase steps at 3.2 and 4.8 GHz | window_step.sp | edges_lost |
 
 The line is driven from a surfing inverter whose window follows its own input, with a hop buffer and hop on its
@@ -32,17 +33,21 @@ detector, the divider, and the hop buffer with hop 1 and the next stage's input.
 edge, so every cycle gives a decision from outa and outb (read T/4 after winc), and the flip of the sweep is the
 detector's offset in the stage (e = sout crossing less winc crossing). Its resolution is printed as flip_gap_ps.
 
+Each g(s) sweep is timed from the source lags of the band-end run, which are read at band 0 fine 0. The line's share
+on in lengthens the reference edge's lag with the code (from 18.4 ps at band 0 fine 0 to 65.0 ps at band 7 fine 31
+at tt on the rebalanced line), so the bench adds to lag_ref_rise and lag_ref_fall the change of the lag of in from
+drive between band 0 fine 0 and the sweep's code, taken from the band-end run (`soutlag`, linear in fine between the
+band ends). Without it the sweep of band 4 at tt ended at s = +2.6 ps in place of about +19 ps, short of the surfing
+interval's high end, and the bench stopped.
+
 The surfing interval is taken around the detector null (g = τ_c plus the offset) from g(s) of the band in use. A
 falling line edge opens the window for a rising sout edge, so the bounds on D_fall come from g of rising sout and
 the bounds on D_rise from falling sout. D_lo = T/2 − g(s_hi) and D_hi = T/2 − g(s_lo), and each code's margin is the
 distance from the nearer bound as a share of its own D, the worse polarity kept. margin_pct takes the best code of
 the band in use and null_margin_pct the code at the detector null, each worst over the five frequencies.
 
-The mismatch run does not use the whole stage, because 20 copies of the g(s) deck would take about 50 CPU minutes.
-The detector alone (mc=1, every device with delvtrand = agauss(0, 0.02/√nfin)) is driven by two 2-fin inverters
-whose loads are set, from a run of six load values, to reproduce the slopes of sout and winc at the stage's flip. Each
-seed (`.option seed=N`, N = 1 to 20) sweeps e from −6 to +6 ps in 0.3 ps steps in one run, with time steps of 2 ps at
-most. The bench says so in its output.
+The detector's mismatch seeds are no longer run in this bench. The chain bench runs them. The functions that ran
+them stay in `benches/lib/characterise.sh`. The figures below that name the seeds come from earlier runs.
 
 The forced band hops are no longer run in this bench. The model bench forces one band hop each way after a stay at
 one code, which is the chain's own case, and feeds the shift to the model (the note on the model characterisation,
@@ -50,6 +55,38 @@ section Band hop). The figures below that name hop_excursion_ps come from this b
 the two band hops on either side of the 4 GHz band 32 times each, spaced by T + T/32, so that each direction landed
 on 16 phases of the period. Repeated hops read a different excursion from a first hop, because an off cell's cap node
 keeps the level it was left at, so that run and its measurement (hopexc) were removed.
+
+## Error step at each fine carry
+
+The drift trim holds a code by dithering between the two codes on either side of the detector null, so the step of
+the detector error e at a carry is what a held stage sees. e is the rising sout crossing less the rising winc
+crossing, and a code change moves it through D, through τ_c and through sout's own delay, which the line's share on
+in (sout) sets. The bench takes every carry of the band that 4 GHz uses, fine k to k + 1 for k = 0 to 30, from runs
+it already makes.
+
+Against a fixed input the stage settles so that D_rise + D_fall + g_rise + g_fall = T. With g' of each sout edge
+held at its value at the null, a change of D_rise, D_fall and of the delay of each sout edge then fixes the change
+of g_rise in closed form (`rising_g_change` in meas/window.cpp), and e = g_rise − τ_c. With equal g' on the two
+edges, a change of D alike on both edges moves g_rise by exactly as much, and a change of sout's delay alike on both
+edges moves nothing, because the loop absorbs it by moving s. Only the part of sout's delay change that differs
+between the two edges then reaches e, 1/(2 − g') of it. Unequal g' shares both out unevenly, and the figure takes
+the measured g' of each edge. The inputs are these:
+
+| input | where it comes from |
+|---|---|
+| D_rise, D_fall, τ_c at every code of the band | the line run over the whole 4 GHz band (line_codes.dat) |
+| change of sout's delay at each code, per edge | lag of in from drive, the source surfing inverter's input, in the same run (`soutlag`) |
+| g' of rising and falling sout | the band's g(s) sweep, where g_rise = τ_c + offset and g_fall = T − D_rise − D_fall − g_rise at the null |
+
+The source inverter in the line run makes every edge on its strong path, as the stage's surfing inverter does near
+the null, and in carries the code's share, so the change of its lag from code to code stands for the change of
+sout's delay. The figure leaves out the change of g' from code to code, the difference between the source
+inverter's load and the stage's real sout load (the detector, the divider and the next line share it), and
+anything the g(s) sweep's 2 ps time step hides. τ_c is read on the sampled edge only (falling win to rising winc).
+A step is positive when e falls as the code rises. error_step_max_ps is the largest over the 31 carries,
+error_step_mean_ps their mean, and error_step_worst_carry names the carry. Every carry is printed as a `#` line with
+its parts (line, τ_c and sout). The bench fails when a code or its lag is missing or g' at the null is not between
+0 and 1.
 
 With every wire capacitance doubled (`WIRE_SCALE=2`) the bench stops after the margins and the overlap, which are
 all that its rows there judge, and every g(s) sweep takes 4 ps steps, the 4 GHz band's included.
@@ -313,3 +350,10 @@ ps, also unchanged, and an offset of −0.020 ps against −0.067 ps. Only the n
 6.1 %), and the bounds of band 2 by 0.5 ps at most. By hand at tt the bench as it was took 436 CPU s (158 after the
 band ends) and with the 4 ps sweep 398 s (139), and at ss 495 s (188) against 411 s (183). The ff run took 652 s
 against 731 s in the sign-off run.
+### Without the mismatch seeds
+
+The seeds left this bench, and it gained the error steps, which cost no ngspice run. Run by hand on the rebalanced
+line (one ngspice run at a time, other runs sharing the machine), the bench took 792, 796 and 1125 CPU seconds at tt,
+ss and ff, against 684, 729 and 1068 s for the same bench on the line before it (the note Detector error step at the
+f3 bit, section Figures). The rebalanced line's bands are shorter, so three bands are in use at tt and four at ff,
+and each adds a g(s) sweep of 90 to 170 s. The bench stays over its 420 s a corner.
