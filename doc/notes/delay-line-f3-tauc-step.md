@@ -71,7 +71,7 @@ flip gap of 0.6 to 0.8 ps, so it moves with the sweep's timing (0.316 and 0.769 
 | band in use at 4 GHz, null fine | 1, 21 | 3, 4 | 0, 23 | 1, 19 | 3, 5 | 4, 22 |
 | band_overlap_ps | 9.369 | 5.878 | 12.292 | 8.525 | 6.992 | 4.587 |
 | margin_pct | 8.94 | 11.67 | 9.35 | 11.95 | 7.61 | 11.47 |
-| null_margin_pct | 6.12 | 10.16 | 6.79 | 10.18 | 3, 5M | 4, 22M |
+| null_margin_pct | 6.12 | 10.16 | 6.79 | 10.18 | 4.27 | 9.68 |
 | step_min_ps of D (4 GHz band and band ends) | 0.701 | 0.242 | 1.523 | 0.252 | 0.156 | 0.255 |
 | edges_lost_3g2, edges_lost_4g8 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 |
 | cpu_seconds of the window bench | 684 | 792 | 729 | 796 | 1068 | 1125 |
@@ -82,9 +82,9 @@ flip gap of 0.6 to 0.8 ps, so it moves with the sweep's timing (0.316 and 0.769 
 | hop4_wander_ps (model) | 13.641 | 6.998 | 33.2 | 13.393 | 12.9 | 6.165 |
 | cpu_seconds of the model bench | 264 | 282 | | 305 | | 354 |
 
-The model figures before at tt come from the model bench run by hand on commit 4dd5bee here, which read the same
-ramp_phase_ps, trim_bandwidth_mhz and relock_cycles as the note Model characterisation, section Rows missed. Those at
-ss and ff are that note's.
+The model figures before at tt come from the model bench run by hand on commit 4dd5bee, which read the same
+ramp_phase_ps, trim_bandwidth_mhz and relock_cycles as the note Model characterisation records. Those at ss and ff
+are that note's.
 
 D with all loads off is 55.1 ps at ss after the rebalance, 28 fine steps below the 4.8 GHz null (band 1 fine 5). The
 line's top is 280.3 ps at ss, 207.3 ps at tt and 153.3 ps at ff, and every corner picks a null at all five
