@@ -17,12 +17,38 @@ echo "window: corner $corner, run folder $run_dir, $workers ngspice runs at a ti
 line_ends
 echo "# cpu_seconds after the band ends $(cpu_so_far)"
 ends=$run_dir/line_ends/line_codes.dat
-lags=$run_dir/line_ends/lags.txt
 declare -A sweep_of
 for period in "${periods[@]}"; do
   pick_null "$period" "$ends" 0
   [ "$period" = 250 ] && band_4g=$band
   [ -n "${sweep_of[$band]:-}" ] || sweep_of[$band]="$fine $period"
+done
+
+# Time each g(s) sweep with the lag of its own code
+# The source lags were read at band 0 fine 0, and the line's share on in lengthens the lag of the reference edges
+# with the code, by 26 ps at band 4 fine 13 at tt. Without this a sweep ends short of the surfing interval's high end.
+"$meas" soutlag --table "$run_dir/line_ends/line.wave" --vdd "$vdd" --codes "$run_dir/line_ends/codes.txt" \
+  --settle-ps 100 > "$run_dir/end_lags.dat" || { echo "window: soutlag failed on the band ends" >&2; exit 1; }
+for band in "${!sweep_of[@]}"; do
+  read -r fine period <<< "${sweep_of[$band]}"
+  awk -v band="$band" -v fine="$fine" '
+    FNR == NR && !/^#/ { rise[$1 " " $2] = $3; fall[$1 " " $2] = $4; next }
+    FNR == NR { next }
+    END {
+      if (!((band " 0") in rise) || !((band " 31") in rise) || !(("0 0") in rise)) exit 1
+      w = fine / 31
+      shift_rise = rise[band " 0"] + w * (rise[band " 31"] - rise[band " 0"]) - rise["0 0"]
+      shift_fall = fall[band " 0"] + w * (fall[band " 31"] - fall[band " 0"]) - fall["0 0"]
+      n = 0
+      while ((getline line < lags) > 0) {
+        split(line, word, " ")
+        if (word[1] == "lag_ref_rise") word[2] += shift_rise
+        if (word[1] == "lag_ref_fall") word[2] += shift_fall
+        printf "%s %.4f\n", word[1], word[2]; n++
+      }
+      if (n != 4) exit 1
+    }' lags="$run_dir/line_ends/lags.txt" "$run_dir/end_lags.dat" /dev/null > "$run_dir/lags_band$band.txt" \
+    || { echo "window: no source lags for band $band" >&2; exit 1; }
 done
 
 # Sweep the whole band of 4 GHz and g(s) of every band in use
@@ -34,7 +60,7 @@ for band in "${!sweep_of[@]}"; do
   read -r fine period <<< "${sweep_of[$band]}"
   step_max=""
   [ "$band" = "$band_4g" ] && [ "$wire_scale" = 1 ] && step_max=2p
-  commands+=("surf_sweep gs_band$band $band $fine $period $ends $lags $step_max")
+  commands+=("surf_sweep gs_band$band $band $fine $period $ends $run_dir/lags_band$band.txt $step_max")
 done
 run_parallel "${commands[@]}" || { echo "window: characterisation failed" >&2; exit 1; }
 echo "# cpu_seconds after the line and g(s) runs $(cpu_so_far)"
@@ -53,19 +79,22 @@ for band in "${!sweep_of[@]}"; do cycle_list+="${cycle_list:+,}$band=$run_dir/gs
   --periods-ps "$(IFS=,; echo "${periods[*]}")" --offset-ps "$offset" --cell-units "${CELL_UNITS:-24}"
 
 # Stop here with every wire capacitance doubled
-# The rows at wire_scale = 2 judge the margin and the overlap alone, so the seeds and the steps are left out there to
-# save CPU.
+# The rows at wire_scale = 2 judge the margin and the overlap alone, so the error steps and the phase steps are left
+# out there to save CPU.
 if [ "$wire_scale" != 1 ]; then
-  echo "# wire_scale $wire_scale: mismatch seeds and phase steps not run"
+  echo "# wire_scale $wire_scale: error steps and phase steps not run"
   echo "# cpu_seconds $(cpu_so_far)"
   exit 0
 fi
 
-# Repeat the offset over the mismatch seeds
-echo "# mismatch: the detector alone, mc=1, driven by inverters loaded to the stage's slopes at its flip, not the whole stage"
-offset_mismatch "$run_dir/gs_band$band_4g/flip.txt" 250
-"$meas" spread --values "$run_dir/pd_seeds.txt"
-echo "# cpu_seconds after the mismatch seeds $(cpu_so_far)"
+# Step the detector error over every fine carry of the 4 GHz band
+# The share on sout moves sout's own delay, read as the lag of in from the source inverter's input in the line run.
+"$meas" soutlag --table "$run_dir/line_band$band_4g/line.wave" --vdd "$vdd" \
+  --codes "$run_dir/line_band$band_4g/codes.txt" --settle-ps 100 > "$run_dir/sout_lags.dat" \
+  || { echo "window: soutlag failed" >&2; exit 1; }
+"$meas" errorsteps --table "$run_dir/line_codes.dat" --lags "$run_dir/sout_lags.dat" \
+  --cycles "$run_dir/gs_band$band_4g/g_cycles.dat" --s-step 2 --band "$band_4g" --period-ps 250 --offset-ps "$offset" \
+  --cell-units "${CELL_UNITS:-24}"
 
 # Run one stage through both source steps at 3.2 and 4.8 GHz
 # The forced band hops are measured in the model bench, which feeds their excursion to the model.
