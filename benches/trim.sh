@@ -8,33 +8,52 @@ blocks="surf_inv delay_line bbpd div8 hop_buffer"
 period=${PERIOD_PS:-250}
 cold=${COLD:-0}
 cell_units=${CELL_UNITS:-24}
-release_ps=1000
+release_ps=500
 step_ps=2
 decision_budget=${DECISIONS:-30}
 meas=${CRASURF_MEAS:-$root/build/bin/crasurf-meas}
+
+# Print the CPU seconds of the bench and its finished runs
+cpu_seconds() {
+  awk -v hz="$(getconf CLK_TCK)" '{ printf "%.0f", ($14 + $15 + $16 + $17) / hz }' /proc/$$/stat
+}
+
 [[ "$period" =~ ^[0-9]+$ ]] || { echo "trim: PERIOD_PS must be a whole number of ps" >&2; exit 2; }
 echo "trim: corner $corner, period $period ps, run folder $run_dir$( ((cold)) && echo ', cold start from all loads off')"
 
-# Find the null code on one stage
+# Find the first code that reads early
+# The logic steps up on late, so that code is the lowest one with e < 0. The null search keeps the probed code nearest
+# e = 0, and when that code reads e > 0 the first early code is the one above it. A code given in null_code.txt or
+# in NULL_BAND and NULL_FINE names the first early code itself.
 if [ -f "$run_dir/null_code.txt" ]; then
   read -r null_band null_fine < "$run_dir/null_code.txt" || true
-  echo "trim: null code from $run_dir/null_code.txt"
+  early_band=$null_band
+  early_fine=$null_fine
+  echo "trim: first early code from $run_dir/null_code.txt"
 elif [ -n "${NULL_BAND:-}" ]; then
   null_band=$NULL_BAND
   null_fine=${NULL_FINE:-16}
+  early_band=$null_band
+  early_fine=$null_fine
 else
   source "$root/benches/lib/stage.sh"
   source "$root/benches/lib/null.sh"
   find_null "$period"
+  echo "trim: null search took $(cpu_seconds) CPU s"
+  [[ "$null_e_ps" =~ ^-?[0-9.]+$ ]] || { echo "trim: the null search gave no error at its code" >&2; exit 1; }
+  read -r early_band early_fine < <(null_code $((null_units + $(awk -v e="$null_e_ps" 'BEGIN { print e < 0 ? 0 : 1 }'))))
 fi
-[[ "$null_band" =~ ^[0-7]$ && "$null_fine" =~ ^[0-9]+$ ]] && (( null_fine <= 31 )) \
-  || { echo "trim: null code '$null_band $null_fine' is not a band 0..7 and a fine code 0..31" >&2; exit 2; }
+for code in "$null_band $null_fine" "$early_band $early_fine"; do
+  read -r band fine <<< "$code"
+  [[ "$band" =~ ^[0-7]$ && "$fine" =~ ^[0-9]+$ ]] && (( fine <= 31 )) \
+    || { echo "trim: code '$code' is not a band 0..7 and a fine code 0..31" >&2; exit 2; }
+done
 
-# Place the warm start four fine steps below the null
-preset_band=$null_band
-preset_fine=$((null_fine - 4))
+# Place the warm start four fine steps below the first early code
+preset_band=$early_band
+preset_fine=$((early_fine - 4))
 if (( preset_fine < 0 )); then
-  preset_band=$((null_band - 1))
+  preset_band=$((early_band - 1))
   preset_fine=$((preset_fine + cell_units))
 fi
 if (( cold )); then
@@ -42,8 +61,9 @@ if (( cold )); then
   preset_fine=0
   echo "trim: null at band $null_band fine $null_fine, cold start from band 0 fine 0"
 else
-  (( preset_band >= 0 )) || { echo "trim: null at band 0 fine $null_fine leaves no room four steps below" >&2; exit 2; }
-  echo "trim: null at band $null_band fine $null_fine, warm start at band $preset_band fine $preset_fine"
+  (( preset_band >= 0 )) || { echo "trim: first early code band 0 fine $early_fine leaves no room four steps below" >&2; exit 2; }
+  echo "trim: null at band $null_band fine $null_fine, first early code band $early_band fine $early_fine," \
+    "warm start at band $preset_band fine $preset_fine"
 fi
 
 # Check the leaf blocks and the stage
@@ -60,20 +80,21 @@ iverilog -g2012 -o "$run_dir/ctrl.vvp" \
   "$root/rtl/surf_ctrl.sv" "$root/tests/rtl/surf_ctrl_cosim.sv"
 
 # Write the deck
-# Acquisition starts six logic cycles after the release. The run stops at lock or after the decision budget.
+# The first decision comes two logic cycles after the release. The run stops at lock or after the decision budget.
 # A cold search waits about 12 logic cycles at each 4-unit position up to the null.
 search_cycles=$(( cold ? (null_band * cell_units + null_fine) / 4 * 12 + 24 : 0 ))
-stop_ps=$((release_ps + (6 + search_cycles + decision_budget) * 8 * period))
+stop_ps=$((release_ps + (3 + search_cycles + decision_budget) * 8 * period))
 sed -e "s|@HEADER@|$SIGNOFF_HEADER|" -e "s|@NETLIST@|$SIGNOFF_NETLIST|" -e "s|@HOP_WIRE@|$root/spice/hop_wire.sp|" \
     -e "s|@STAGE@|$stage|" -e "s|@VVP@|$run_dir/ctrl.vvp|" -e "s|@PERIOD@|$period|" \
-    -e "s|@HIGH@|$((period / 2 - 15))|" -e "s|@RELEASE@|$release_ps|" -e "s|@RELEASE_END@|$((release_ps + 10))|" \
+    -e "s|@HIGH@|$((period / 2 - 20))|" -e "s|@RELEASE@|$release_ps|" -e "s|@RELEASE_END@|$((release_ps + 10))|" \
     -e "s|@HALF_VDD@|$(awk -v v="$vdd" 'BEGIN { print v / 2 }')|" -e "s|@STOP@|$stop_ps|" -e "s|@STEP@|$step_ps|g" \
     "$root/benches/trim_deck.sp" > "$run_dir/trim.sp"
 
 echo "trim: running $((stop_ps / 1000)) ns at $((1000000 / period)) MHz"
 start_seconds=$SECONDS
+start_cpu=$(cpu_seconds)
 run_deck trim.sp
-echo "trim: run took $((SECONDS - start_seconds)) s"
+echo "trim: run took $((SECONDS - start_seconds)) s, $(( $(cpu_seconds) - start_cpu )) CPU s"
 
 # Count the decisions to lock from the logic's own log
 # ngspice prints its progress without line ends, so a logic line can start in mid-line.
@@ -93,6 +114,17 @@ decisions_to_lock=$(sed -E 's/.* locked after ([0-9]+) decisions.*/\1/' <<< "$lo
 lock_ps=$(sed -E 's/^cosim: ([0-9]+) ps .*/\1/' <<< "$lock_line")
 (( last_ps >= lock_ps )) || { echo "trim: the table ends at $last_ps ps, before the lock at $lock_ps ps" >&2; exit 1; }
 echo "trim: ${lock_line#cosim: }"
+
+# Check that the start lay exactly four steps below the first code that read early
+# Every second decision acts, and a step at equal load moves the code by one unit across a band hop.
+if (( ! cold )); then
+  first_early=$(awk '$4 == "decision" && $5 % 2 == 0 && $7 == 0 { print $10, $12; exit }' "$run_dir/decisions.log")
+  [ -n "$first_early" ] || { echo "trim: no acting decision read early before the lock" >&2; exit 1; }
+  read -r band fine <<< "$first_early"
+  start_steps=$(( band * cell_units + fine - preset_band * cell_units - preset_fine ))
+  echo "trim: first acting decision read early at band $band fine $fine, $start_steps steps above the start"
+  (( start_steps == 4 )) || { echo "trim: the start lay $start_steps steps below the first code that read early, not 4" >&2; exit 1; }
+fi
 if (( cold )); then
   read -r lock_band lock_fine < <(sed -E 's/.* at band ([0-9]+) fine ([0-9]+).*/\1 \2/' <<< "$lock_line")
   echo "cold_lock_units_from_null = $(( lock_band * cell_units + lock_fine - null_band * cell_units - null_fine ))"
@@ -101,7 +133,7 @@ fi
 # Check every latched decision against the sign of the measured error
 [ -x "$meas" ] || { echo "trim: $meas is missing, run make first" >&2; exit 1; }
 "$meas" detector --table "$run_dir/trim.dat" --vdd "$vdd" --period-ps $period --sout "v(xs1.sout)" \
-  --winc "v(xs1.winc)" --late "v(late)" --sample-en "v(xs1.sample_en)" --from-ns "$((release_ps / 1000))" \
+  --winc "v(xs1.winc)" --late "v(late)" --sample-en "v(xs1.sample_en)" --from-ns 1 \
   > "$run_dir/detector.txt"
 sed -E 's/^([a-z_]+) = (.*)/trim: detector \1 \2/' "$run_dir/detector.txt"
 wrong=$(sed -n 's/^wrong_decisions = //p' "$run_dir/detector.txt")
@@ -111,4 +143,4 @@ echo "decisions_to_lock = $decisions_to_lock"
 echo "wrong_decisions = $wrong"
 
 # Report the CPU time of the whole bench
-echo "# cpu_seconds $(awk '{ print $14 + $15 + $16 + $17 }' /proc/$$/stat | awk -v hz="$(getconf CLK_TCK)" '{ printf "%.0f", $1 / hz }')"
+echo "# cpu_seconds $(cpu_seconds)"

@@ -11,14 +11,14 @@
 .model to_codes dac_bridge out_low=0 out_high={vdd} t_rise=10p t_fall=10p
 .model logic d_cosim simulation="ivlng" sim_args=["@VVP@"] delay=1p
 
-* Supply, clock source and logic reset
+* Supply, clock and logic reset
+* The clock's edges are those of the null probes, 20 ps ramps crossing vdd/2 every half period from 100 ps.
 vsupply vdd 0 {vdd}
-vclk clk 0 pulse(0 {vdd} 100p 15p 15p @HIGH@p @PERIOD@p)
+vclk clk 0 pulse(0 {vdd} 90p 20p 20p @HIGH@p @PERIOD@p)
 vreset reset 0 pwl(0 0 @RELEASE@p 0 @RELEASE_END@p {vdd})
 
-* Source inverter and hop 0
-Nsourcen near clk 0 0 nmos_lvt l=20n nfin=16 $ drives hop 0 like a hop buffer
-Nsourcep near clk vdd vdd pmos_lvt l=20n nfin=16 $ same as sourcen
+* Source through a hop buffer and hop 0
+xsource clk near vdd 0 hop_buffer
 xhop0 near in hop_wire
 
 * Stage under test and hop 1
@@ -40,6 +40,7 @@ acodes [c2_d c1_d c0_d f4_d f3_d f2_d f1_d f0_d locked_d] [c2 c1 c0 f4 f3 f2 f1 
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+save v(in) v(xs1.sout) v(xs1.winc) v(late) v(xs1.sample_en) v(clk_logic) v(locked)
 stop when v(locked) > @HALF_VDD@
 tran @STEP@p @STOP@p 0 @STEP@p uic
 wrdata trim.dat v(in) v(xs1.sout) v(xs1.winc) v(late) v(xs1.sample_en) v(clk_logic) v(locked)
