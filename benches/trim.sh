@@ -21,10 +21,37 @@ cpu_seconds() {
 [[ "$period" =~ ^[0-9]+$ ]] || { echo "trim: PERIOD_PS must be a whole number of ps" >&2; exit 2; }
 echo "trim: corner $corner, period $period ps, run folder $run_dir$( ((cold)) && echo ', cold start from all loads off')"
 
+# Check the leaf blocks and the stage
+for name in $blocks; do
+  grep -Eiq "^\.subckt +$name " "$SIGNOFF_NETLIST" || { echo "trim: $name is missing from the netlist" >&2; exit 1; }
+done
+stage=$root/spice/surf_stage.sp
+[ -f "$stage" ] || { echo "trim: spice/surf_stage.sp is missing" >&2; exit 1; }
+
+# Compile the logic with its start code
+# Usage: compile_logic NAME BAND FINE WARM HOLD
+compile_logic() {
+  iverilog -g2012 -o "$run_dir/$1.vvp" \
+    -Psurf_ctrl_cosim.PRESET_BAND="$2" -Psurf_ctrl_cosim.PRESET_FINE="$3" \
+    -Psurf_ctrl_cosim.CELL_UNITS="$cell_units" -Psurf_ctrl_cosim.WARM="$4" -Psurf_ctrl_cosim.HOLD="$5" \
+    "$root/rtl/surf_ctrl.sv" "$root/tests/rtl/surf_ctrl_cosim.sv"
+}
+
+# Write a deck that runs the stage with one compiled logic
+# Usage: write_deck NAME STOP_PS
+write_deck() {
+  sed -e "s|@HEADER@|$SIGNOFF_HEADER|" -e "s|@NETLIST@|$SIGNOFF_NETLIST|" -e "s|@HOP_WIRE@|$root/spice/hop_wire.sp|" \
+      -e "s|@STAGE@|$stage|" -e "s|@VVP@|$run_dir/$1.vvp|" -e "s|@TABLE@|$1.dat|" -e "s|@PERIOD@|$period|" \
+      -e "s|@HIGH@|$((period / 2 - 20))|" -e "s|@RELEASE@|$release_ps|" -e "s|@RELEASE_END@|$((release_ps + 10))|" \
+      -e "s|@HALF_VDD@|$(awk -v v="$vdd" 'BEGIN { print v / 2 }')|" -e "s|@STOP@|$2|" -e "s|@STEP@|$step_ps|g" \
+      "$root/benches/trim_deck.sp" > "$run_dir/$1.sp"
+}
+
 # Find the first code that reads early
-# The logic steps up on late, so that code is the lowest one with e < 0. The null search keeps the probed code nearest
-# e = 0, and when that code reads e > 0 the first early code is the one above it. A code given in null_code.txt or
-# in NULL_BAND and NULL_FINE names the first early code itself.
+# The logic steps up on late, so below the null every code reads late. The null search keeps the probed code nearest
+# e = 0. Where that code's error is 1 ps or more, its sign tells on which side of the code the logic's null lies.
+# Inside 1 ps the detector's own flip decides, so the stage is run with that code held and the detector is read
+# there. A code given in null_code.txt or in NULL_BAND and NULL_FINE names the first early code itself.
 if [ -f "$run_dir/null_code.txt" ]; then
   read -r null_band null_fine < "$run_dir/null_code.txt" || true
   early_band=$null_band
@@ -41,7 +68,21 @@ else
   find_null "$period"
   echo "trim: null search took $(cpu_seconds) CPU s"
   [[ "$null_e_ps" =~ ^-?[0-9.]+$ ]] || { echo "trim: the null search gave no error at its code" >&2; exit 1; }
-  read -r early_band early_fine < <(null_code $((null_units + $(awk -v e="$null_e_ps" 'BEGIN { print e < 0 ? 0 : 1 }'))))
+  if awk -v e="$null_e_ps" 'BEGIN { exit !(e * e < 1) }'; then
+    # Read the decision that ends the second whole logic cycle, because the first comes before the stage settles
+    compile_logic held "$null_band" "$null_fine" 1 1
+    write_deck held $((2 * 8 * period + 400))
+    run_deck held.sp
+    read -r reading_ps reading < <(grep -ao 'cosim: .* held late [01] .*' "$run_dir/held.log" | tail -n 1 \
+      | sed -E 's/^cosim: ([0-9]+) ps held late ([01]) .*/\1 \2/') || true
+    [[ "${reading_ps:-0}" -ge $((12 * period)) && "$reading" =~ ^[01]$ ]] \
+      || { echo "trim: the held run at band $null_band fine $null_fine gave no decision after $((12 * period)) ps" >&2; exit 1; }
+    echo "trim: band $null_band fine $null_fine held reads late $reading at e = $null_e_ps ps, $(cpu_seconds) CPU s so far"
+    above=$reading
+  else
+    above=$(awk -v e="$null_e_ps" 'BEGIN { print e < 0 ? 0 : 1 }')
+  fi
+  read -r early_band early_fine < <(null_code $((null_units + above)))
 fi
 for code in "$null_band $null_fine" "$early_band $early_fine"; do
   read -r band fine <<< "$code"
@@ -66,29 +107,13 @@ else
     "warm start at band $preset_band fine $preset_fine"
 fi
 
-# Check the leaf blocks and the stage
-for name in $blocks; do
-  grep -Eiq "^\.subckt +$name " "$SIGNOFF_NETLIST" || { echo "trim: $name is missing from the netlist" >&2; exit 1; }
-done
-stage=$root/spice/surf_stage.sp
-[ -f "$stage" ] || { echo "trim: spice/surf_stage.sp is missing" >&2; exit 1; }
-
-# Compile the logic with the warm start code
-iverilog -g2012 -o "$run_dir/ctrl.vvp" \
-  -Psurf_ctrl_cosim.PRESET_BAND="$preset_band" -Psurf_ctrl_cosim.PRESET_FINE="$preset_fine" \
-  -Psurf_ctrl_cosim.CELL_UNITS="$cell_units" -Psurf_ctrl_cosim.WARM="$((1 - cold))" \
-  "$root/rtl/surf_ctrl.sv" "$root/tests/rtl/surf_ctrl_cosim.sv"
-
-# Write the deck
+# Write the run
 # The first decision comes two logic cycles after the release. The run stops at lock or after the decision budget.
 # A cold search waits about 12 logic cycles at each 4-unit position up to the null.
+compile_logic trim "$preset_band" "$preset_fine" $((1 - cold)) 0
 search_cycles=$(( cold ? (null_band * cell_units + null_fine) / 4 * 12 + 24 : 0 ))
 stop_ps=$((release_ps + (3 + search_cycles + decision_budget) * 8 * period))
-sed -e "s|@HEADER@|$SIGNOFF_HEADER|" -e "s|@NETLIST@|$SIGNOFF_NETLIST|" -e "s|@HOP_WIRE@|$root/spice/hop_wire.sp|" \
-    -e "s|@STAGE@|$stage|" -e "s|@VVP@|$run_dir/ctrl.vvp|" -e "s|@PERIOD@|$period|" \
-    -e "s|@HIGH@|$((period / 2 - 20))|" -e "s|@RELEASE@|$release_ps|" -e "s|@RELEASE_END@|$((release_ps + 10))|" \
-    -e "s|@HALF_VDD@|$(awk -v v="$vdd" 'BEGIN { print v / 2 }')|" -e "s|@STOP@|$stop_ps|" -e "s|@STEP@|$step_ps|g" \
-    "$root/benches/trim_deck.sp" > "$run_dir/trim.sp"
+write_deck trim "$stop_ps"
 
 echo "trim: running $((stop_ps / 1000)) ns at $((1000000 / period)) MHz"
 start_seconds=$SECONDS

@@ -43,6 +43,6 @@ set wr_vecnames
 save v(in) v(xs1.sout) v(xs1.winc) v(late) v(xs1.sample_en) v(clk_logic) v(locked)
 stop when v(locked) > @HALF_VDD@
 tran @STEP@p @STOP@p 0 @STEP@p uic
-wrdata trim.dat v(in) v(xs1.sout) v(xs1.winc) v(late) v(xs1.sample_en) v(clk_logic) v(locked)
+wrdata @TABLE@ v(in) v(xs1.sout) v(xs1.winc) v(late) v(xs1.sample_en) v(clk_logic) v(locked)
 .endc
 .end

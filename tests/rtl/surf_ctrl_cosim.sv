@@ -8,7 +8,8 @@ module surf_ctrl_cosim #(
     parameter int PRESET_BAND = 2,
     parameter int PRESET_FINE = 12,
     parameter int CELL_UNITS = 24,
-    parameter bit WARM = 1'b1
+    parameter bit WARM = 1'b1,
+    parameter bit HOLD = 1'b0
 ) (
     input wire [2:0] inputs,
     output wire [13:0] outputs
@@ -49,7 +50,9 @@ module surf_ctrl_cosim #(
       .reg_addr, .reg_wdata, .reg_write, .reg_rdata
   );
 
-  assign outputs = {coarse, fine, ctrl.state, out_of_range, lock_lost, locked};
+  // Hold the preset code from time zero, with the logic out of the loop, to read the detector at one code
+  assign outputs = HOLD ? {3'(PRESET_BAND), 5'(PRESET_FINE), 6'd0}
+                        : {coarse, fine, ctrl.state, out_of_range, lock_lost, locked};
 
   // Write PRESET, then CTRL with restart and warm (or cold), once the reset synchroniser has let go
   logic [2:0] sequence_step;
@@ -73,15 +76,16 @@ module surf_ctrl_cosim #(
     end
   end
 
-  // Log acquisition decisions and the lock
+  // Log the decisions in acquisition or at a held code, and the lock
   int decisions = 0;
   logic was_locked = 1'b0;
 
   always @(posedge clk) begin
-    if (ctrl.state == ACQUIRE) begin
+    if (ctrl.state == ACQUIRE && !HOLD) begin
       decisions++;
       $display("cosim: %0t ps decision %0d late %b at band %0d fine %0d", $time, decisions, late, coarse, fine);
     end
+    if (HOLD) $display("cosim: %0t ps held late %b at band %0d fine %0d", $time, late, PRESET_BAND, PRESET_FINE);
     #1;
     if (locked && !was_locked)
       $display("cosim: %0t ps locked after %0d decisions at band %0d fine %0d", $time, decisions, coarse, fine);
