@@ -65,9 +65,12 @@ interpolated null lies 3.16 steps above the start at tt, 3.39 at ss and 4.09 at 
 
 The run stops when locked rises. The reset synchroniser, the PRESET write and the CTRL write with restart used to
 take five rising edges of clk_logic, which put the first decision 12 ns into the run and the lock near 42 ns. The
-wrapper now clocks those four steps from short pulses of its own, 100 ps high and 100 ps low, placed in the low half
+wrapper now clocks those four steps from short pulses of its own, 50 ps high and 50 ps low, placed in the low half
 of clk_logic that follows the reset release at 0.5 ns. The warm start then comes at the next rising edge of
 clk_logic, near 2 ns, the first decision near 4 ns and the lock near 34 ns. Acquisition runs on clk_logic alone.
+The pulses took 100 ps a half in the runs of the tables below and were then shortened to 50 ps, so that the four fit
+well inside the low half of clk_logic at 4.8 GHz. A run at tt with 50 ps pulses gave the same decisions at the same
+times, the same table of 18632 rows and the same figures (426 CPU seconds).
 
 At every corner the run with the pulses read the same sign at the same code in all 16 decisions as the run without
 them from the same start, each decision 8000 ± 1 ps sooner, with the same lock code and error_pp_ps. The
