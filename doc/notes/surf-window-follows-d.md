@@ -49,12 +49,13 @@ The committed free-running stage bench (`bash benches/surf.sh stage`, schematic,
 
 ## What is still missed
 
-- W is 14% to 18% of D, against the 0.3 D target and the W_min of 0.2 D plus a step with 10% margin, at every corner and clock. The margin row of the window bench is expected to fail.
-- At ss and 4.8 GHz sout turns at 0.06 V and 0.63 V, outside 5% of the rails, and the null sits 5.6% of D above the window centre.
-- The weak path alone takes 107.8 ps at ss with the 4.8 GHz band, past the 104 ps half period.
+- window_margin is out of reach for a static surfing inverter with the line's share on sout. The analysis in What limits W and twenty recorded sizings (both attempt tables) show it. Its best figure is the merged blocks' margin_pct, 8.94, 9.35 and 7.85% of D at tt, ss and ff in the sign-off run of 37aeefe, with ff and 3.2 GHz the worst point. The ss and ff figures were reproduced by hand on the window bench.
+- W is 14% to 21% of D, against the 0.3 D target and 0.2 D plus a step, at every corner and clock.
+- Before the hop buffer resize, sout turned at 0.06 V and 0.63 V at ss and 4.8 GHz. The merged blocks swing from 0.00 to 0.66 V there, within 5% of both rails.
+- The weak path alone took 107.8 ps at ss with the 4.8 GHz band, past the 104 ps half period. This was measured before the hop buffer resize and was not repeated.
 - g' at the null is 0.31 to 0.36 on the rising sout edge, above the 0.20 to 0.30 design window, and 0.26 to 0.32 on the falling edge.
 - The figures take the detector offset as zero. The offset measured in the stage moves the null by up to about 1.6 ps at ss.
-- The chain, trim and window benches were not rerun on these blocks.
+- The chain and trim benches were not rerun on these blocks.
 
 The window narrows at both ends before it reaches a useful width. At the late end g' rises to 1 within a few ps of s = 0, as the input edge from the hop overlaps the window edge. At the deep end the weak path alone nearly crosses vdd/2 before the window opens, so g' climbs past 0.5 near g = 8 to 13 ps. In between g' is 0.22 to 0.35, so the window is about g' times a held region of 50 to 85 ps. These sizings were tried on the same decks at 4 GHz:
 
@@ -97,6 +98,8 @@ W is 14.1% to 17.4% of D, short of W_min at all nine points. Only at ss and 4.8 
 
 Each change was made on its own, on a copy of the blocks, and run first at ss and 4.8 GHz, the point with the least time to spare. A change that lost W there was not run further unless its other points were already queued. S8 changes nothing on sout at band 0 but the drains of its switches, so it was run at tt and 4 GHz and at ff and 3.2 GHz instead. C10, C20 and SVC10 add an ideal capacitor and are probes, not designs.
 
+SVN and SVNP were run on the window bench itself (`benches/window.sh`, schematic, by hand) on a scratch copy of the blocks in which only surf_inv was changed, and the merged blocks (B) were run the same way. The bench sweeps the input edge against a window made by a reference edge train at a fixed code, where the decks above sweep D inside the stage's own loop, so its W differs from theirs at the same point (20.9 against 18.87 ps at ff and 3.2 GHz, 19.4 against 14.65 ps at ss and 4.8 GHz). In these rows W is the overlap of the bounds on D_rise and D_fall, which is what margin_pct sees, and D is the null code's. The lag, g' and sout are read on the bench's g(s) sweep at its null (g = τ_c plus the detector offset), and the lag is the larger of the two polarities. At ss the bench sweeps band 0 at 4 GHz and applies that curve at 4.8 GHz too, so the ss_48 rows come from one more sweep of band 0 at 4.8 GHz with the bench's own function at the 4.8 GHz null code (fine 15). Read on the 4 GHz curve, the merged blocks give a margin of 11.8% at 4.8 GHz, and swept at 4.8 GHz they give 9.95%. The ss runs of SVN and SVNP are the whole bench, and the ff runs and the merged blocks' ss run stop after the margins.
+
 | attempt | change from the merged blocks | run | W (ps) | W / D | lag at null (ps, of T/2) | g' at null (rise, fall) | sout at null (V) | what else moved |
 |---|---|---|---|---|---|---|---|---|
 | A1 | strong pull-down 2 + 2 fins (was 3 + 3), to balance the falling window against the rising one | a1_ss_48 | 12.05 | 13.8% | 45.3 (44%) | 0.32, 0.33 | 0.01 to 0.66 | the falling edge's g(0) rose 4.8 ps but its deep end moved in from −52.5 to −47 ps |
@@ -116,8 +119,17 @@ Each change was made on its own, on a copy of the blocks, and run first at ss an
 |  |  | sv_tt_40 | at least 19.89 | 18.6% | 33.1 (26%) | 0.28, 0.23 | −0.01 to 0.70 | the interval reached the end of the sweep at tt |
 |  |  | sv_ff_32 | 19.08 | 14.2% | 30.9 (20%) | 0.33, 0.29 | −0.01 to 0.74 | |
 | SVC10 | SV with 1.0 fF × cscale more on sout, to spend the lag that SV saves on W | svc10_ss_48 | 12.14 | 13.4% | 57.5 (54%) | 0.34, 0.35 | 0.02 to 0.60 | sout turns at 0.61 V, late end in to −7.5 ps |
+| B | none, the merged blocks on the window bench | bench_ss_48 | 19.4 | 21.2% | 47.3 (45%) | 0.31, 0.31 | 0.00 to 0.66 | margin 9.95% at 4.8 GHz, held rising edges below s = −55 ps turn at 0.63 V or lower |
+|  |  | bench_ss_40 | 22.1 | 20.6% | 51.4 (41%) | 0.30, 0.29 | 0.00 to 0.66 | margin_pct 9.35, worst at 4.0 GHz |
+|  |  | bench_ff_32 | 20.9 | 15.8% | 44.5 (28%) | 0.30, 0.28 | −0.01 to 0.74 | margin_pct 7.85, worst at 3.2 GHz |
+| SVN | SV with the weak pull-down 1 + 2 fins (was 1 + 1), to raise g' toward 0.35 | svn_ss_48 | 13.5 | 14.9% | 38.8 (37%) | 0.28, 0.32 | −0.01 to 0.67 | margin 7.93% at 4.8 GHz, weak pull-down alone crosses 51.2 ps after its input (was 59.2 ps) |
+|  |  | svn_ss_40 | 15.1 | 14.2% | 43.1 (34%) | 0.28, 0.31 | −0.01 to 0.67 | margin_pct 6.39, worst at 3.2 GHz, g(0) down 2.1 and 3.2 ps |
+|  |  | svn_ff_32 | 19.0 | 14.3% | 29.8 (19%) | 0.32, 0.43 | −0.01 to 0.74 | margin_pct 6.59, worst at 3.2 GHz, null 3 to 6 ps of s from the late end |
+| SVNP | SVN with the weak pull-up 2 + 2 fins (was 1 + 2) | svnp_ss_40 | 15.7 | 14.8% | 36.1 (29%) | 0.37, 0.31 | −0.01 to 0.67 | margin_pct 5.85, worst at 3.2 GHz, g' 0.37 to 0.43 over the held rising region |
 
 No attempt reached W_min at any point, so no block is changed. The slvt window devices (SV) are the only change that widened W at every point where it was run: 16.27 ps (18.2% of D) at ss and 4.8 GHz, at least 19.89 ps (18.6%) at tt and 4 GHz and 19.08 ps (14.2%) at ff and 3.2 GHz, against 22.5, 25.4 and 30.8 ps needed. They also shorten the lag at all three points and lower g' at ss and tt, but they move the null 2 to 3% of D further below the window centre, so τ_c would have to grow with them, and they were not run at the other six points. The wider last line inverter (W6) reached 15.40 and 19.10 ps at ss and tt but lost 1.3 ps at ff.
+
+The stronger weak path raised g' as intended but did not widen the window. With the weak pull-down at 1 + 2 fins (SVN), g' of falling sout over the middle of the held region rose from 0.26 to 0.33 to between 0.33 and 0.39 at ff and 3.2 GHz, while the weak pull-down alone now crosses 68.4 ps after its input instead of 84.6 ps, so the held span shrank about as much. W fell at every point run, and margin_pct fell from 9.35 to 6.39% at ss and from 7.85 to 6.59% at ff. With the weak pull-up widened as well (SVNP), g' of rising sout reached 0.37 at the null and margin_pct fell to 5.85% at ss. The jitter row still holds with both. The jitter bench gave out_pp_ps 2.86 at ss and 2.59 at ff with SVN (implied g' 0.31 and 0.27) and 2.98 at ss with SVNP (g' 0.33), against 2.78 and 2.66 on the merged blocks in the sign-off run. No edge was lost through the steps at ss with either (edges_lost 0 at 3.2 and 4.8 GHz). Because margin_pct fell, surf_inv is left as it is.
 
 ### What limits W
 
@@ -129,8 +141,14 @@ A weaker strong path raises g(0), but its current also takes longer to reach the
 
 More load on sout, or a surf_inv that is slower in all its paths, raises g(0) with g' and g_lo unchanged, so it would widen W, but the held region, about W / g', grows with it, and so does the time an edge needs to finish. At ss and 4.8 GHz the deepest held edge already crosses 60 ps after its input edge (s_lo −52.5 ps, g 7.1 ps) in a half period of 104 ps, and then needs about 36 ps more to come within 5% of the rail (base_ss_48, falling edges), 97 ps in all. With 1 fF more on sout (C10) the rising edge turned at 0.58 V, the falling edge started from there and followed its input from s = −11.5 ps, and W fell to 10.07 ps. The proportionally slower inverter (A4) did the same, and so did the same capacitor with the slvt window devices (SVC10), although they had shortened the lag to 0.36 T/2. Eight units of every coarse cell on sout (S8) gained 2.7 ps of W at ff and 3.2 GHz, where the lag had most room, but with the lag up to 0.51 T/2 and the late end moved in to −5.5 ps. At tt and 4 GHz the same change lost 2.4 ps of W, with the lag up from 0.33 to 0.49 T/2.
 
-At g' near 0.3, the 22.5 ps W_min at ss and 4.8 GHz needs a held region of about 75 ps. The deepest held edge would then cross about 82 ps after its input edge and come within 5% of the rail more than 115 ps after it, past the half period. With a static surfing inverter the row can only be met there with g' near 0.45 over the whole held region, which the jitter row rules out (g' from 0.20 to 0.30), or with a pull that is weak early in the edge and strong near its end, which a static stack does not give. Earlier window devices recover part of the deep end, 1.6 ps of W at ss and 4.8 GHz, a fifth of the 7.8 ps missing there.
+The strength of the weak path does not enter W. g' in the held region follows I_weak / (I_weak + I_strong), but the held span ends where the weak path alone crosses vdd/2, a time that falls as I_weak rises, so their product stays close to g(s_hi) less g_lo. On each polarity's own interval W is 17.7 to 26.5 ps in the window bench runs of B, SVN and SVNP, between 1 and 4 ps under g(0) at every point, whichever weak path was fitted. The common interval then takes the shallower deep end of the two polarities, and the bounds on D_rise and D_fall sit up to 5.4 ps apart at either end, so the W that the margin sees is another 0.4 to 5.4 ps less. A stronger weak path on one polarity (SVN, SVNP) moves that polarity's deep end in and unbalances the pair, which is why W fell.
+
+At g' near 0.3, the 22.5 ps W_min at ss and 4.8 GHz needs a held region of about 75 ps. The deepest held edge would then cross about 82 ps after its input edge and come within 5% of the rail more than 115 ps after it, past the half period. A larger g' does not help, because a stronger weak path shortens the held region about as much (SVN, SVNP). With a static surfing inverter the row could only be met with a pull that is weak early in the edge and strong near its end, which a static stack does not give. Earlier window devices recover part of the deep end, 1.6 ps of W at ss and 4.8 GHz, a fifth of the 7.8 ps missing there.
+
+At ff and 3.2 GHz (bench_ff_32, band 4 fine 9) the interval runs from s = −67.9 to +2.6 ps, a held span of 70.5 ps. The late end is where the input edge arrives after win and sout follows it at the strong path's delay (24.2 ps rising, 25.1 ps falling, against τ_c of 23.2 ps), so g there is 29.7 and 30.7 ps. The deep end is set by rising sout, whose weak pull-up alone crosses 76.2 ps after its input (the weak pull-down 84.6 ps), and g_lo is 5.0 ps rising and 8.8 ps falling. Over the held region g' runs from 0.37 near the deep end to 0.28 near the late end on rising sout and from 0.33 to 0.26 on falling sout. At the null the lag is 39.1 and 44.5 ps (25% and 28% of T/2), g' is 0.30 and 0.28, and sout swings from −0.01 to 0.74 V, and held edges over the whole interval come within 1% of the rail before the next edge. On its own interval each polarity would give 24.8 and 26.5 ps (0.19 and 0.20 D). The common interval leaves falling sout 21.9 ps, and the bounds on D_rise (125.6 to 147.4 ps) and D_fall (126.5 to 151.2 ps) overlap over 20.9 ps, 15.8% of D, where 0.2 D plus the 1.17 ps step is 27.6 ps.
+
+The half period is not what ends the held region there. The deepest held edge crosses 72 ps after its input and comes within 5% of the rail 53 ps later, 31 ps before the next input edge, and over the held region the finishing time is 45 to 56 ps, because band 4 puts 16 units of the share on sout. The held region ends where the weak path alone crosses, and W is set by g(0), 28.5 and 29.6 ps (0.22 D, 1.23 and 1.28 τ_c), because sout is loaded like a line node and the strong stacks drive it about as fast as a line inverter drives its own. The 31 to 33 ps that the half period seemed to leave room for need a held span near 105 ps at g' near 0.3. That takes a weak path that crosses later at the same g', so a strong path slower in proportion, and the finishing time grows with both. The missing 6.7 ps would need a surf_inv about 1.3 times slower in every path against the line. Scaled from this run (not simulated), its deepest held edge would cross about 95 ps after its input and come within 5% of the rail about 165 ps after it, past the 156 ps half period. At ss and 4.8 GHz the same slowdown fails outright, because held rising edges below s = −55 ps already turn at 0.63 V or lower, outside 5% of the rail (bench_ss_48), and C10, A4 and SVC10 lost W there. A share that grows faster with the band than a line node's (S8) spends the room at ff and 3.2 GHz alone, and it gained 2.7 ps there but cost 2.4 ps at tt and 4 GHz.
 
 ### Not run
 
-Each attempt was run only at the points named in its rows. The jitter, chain, settling, trim and window benches were not rerun, no mismatch run was made, and the detector offset is still taken as zero.
+Each attempt was run only at the points named in its rows. SVN and SVNP were not run at tt, SVNP was not run at ff, and neither went through the ripple, duty, chain or trim benches, because margin_pct fell at both corners run. The jitter bench ran with SVN at ss and ff and with SVNP at ss. The window bench runs at ff and the merged blocks' run at ss stopped after the margins, without the mismatch seeds and the step runs. The chain, settling and trim benches were not rerun, and the scratch decks still take the detector offset as zero.
