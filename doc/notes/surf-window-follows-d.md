@@ -49,7 +49,7 @@ The committed free-running stage bench (`bash benches/surf.sh stage`, schematic,
 
 ## What is still missed
 
-- window_margin is out of reach for a static surfing inverter with the line's share on sout. The analysis in What limits W and twenty recorded sizings (both attempt tables) show it. Its best figure is the merged blocks' margin_pct, 8.94, 9.35 and 7.85% of D at tt, ss and ff in the sign-off run of 37aeefe, with ff and 3.2 GHz the worst point. The ss and ff figures were reproduced by hand on the window bench.
+- window_margin is still missed, and the analysis and attempts here do not show it out of reach. Twenty sizings of surf_inv are recorded (both attempt tables). None reached the needed W at any point on the scratch decks, and the three run on the window bench (SV, SVN, SVNP) lowered margin_pct. At ff, though, a heavier sout meets the row (C40, an ideal 4 fF × cscale probe, margin_pct 10.64), and a load on sout that grows with the band faster than a line node's share, a delay line change, was not tried on the window bench. At ss the row fails on band 0, where 4.8 GHz has no time to spare and 4.0 GHz needs about 2 ps more W (What limits W). The best figure is the merged blocks' margin_pct, 8.94, 9.35 and 7.85% of D at tt, ss and ff in the sign-off run of 37aeefe, with ff and 3.2 GHz the worst point. The ss and ff figures were reproduced by hand on the window bench.
 - W is 14% to 21% of D, against the 0.3 D target and 0.2 D plus a step, at every corner and clock.
 - Before the hop buffer resize, sout turned at 0.06 V and 0.63 V at ss and 4.8 GHz. The merged blocks swing from 0.00 to 0.66 V there, within 5% of both rails.
 - The weak path alone took 107.8 ps at ss with the 4.8 GHz band, past the 104 ps half period. This was measured before the hop buffer resize and was not repeated.
@@ -98,7 +98,7 @@ W is 14.1% to 17.4% of D, short of W_min at all nine points. Only at ss and 4.8 
 
 Each change was made on its own, on a copy of the blocks, and run first at ss and 4.8 GHz, the point with the least time to spare. A change that lost W there was not run further unless its other points were already queued. S8 changes nothing on sout at band 0 but the drains of its switches, so it was run at tt and 4 GHz and at ff and 3.2 GHz instead. C10, C20 and SVC10 add an ideal capacitor and are probes, not designs.
 
-SVN and SVNP were run on the window bench itself (`benches/window.sh`, schematic, by hand) on a scratch copy of the blocks in which only surf_inv was changed, and the merged blocks (B) were run the same way. The bench sweeps the input edge against a window made by a reference edge train at a fixed code, where the decks above sweep D inside the stage's own loop, so its W differs from theirs at the same point (20.9 against 18.87 ps at ff and 3.2 GHz, 19.4 against 14.65 ps at ss and 4.8 GHz). In these rows W is the overlap of the bounds on D_rise and D_fall, which is what margin_pct sees, and D is the null code's. The lag, g' and sout are read on the bench's g(s) sweep at its null (g = τ_c plus the detector offset), and the lag is the larger of the two polarities. At ss the bench sweeps band 0 at 4 GHz and applies that curve at 4.8 GHz too, so the ss_48 rows come from one more sweep of band 0 at 4.8 GHz with the bench's own function at the 4.8 GHz null code (fine 15). Read on the 4 GHz curve, the merged blocks give a margin of 11.8% at 4.8 GHz, and swept at 4.8 GHz they give 9.95%. The ss runs of SVN and SVNP are the whole bench, and the ff runs and the merged blocks' ss run stop after the margins.
+SV, SVN and SVNP were run on the window bench itself (`benches/window.sh`, schematic, by hand) on a scratch copy of the blocks in which only surf_inv was changed, and the merged blocks (B) were run the same way. The bench sweeps the input edge against a window made by a reference edge train at a fixed code, where the decks above sweep D inside the stage's own loop, so its W differs from theirs at the same point (20.9 against 18.87 ps at ff and 3.2 GHz, 19.4 against 14.65 ps at ss and 4.8 GHz). In these rows W is the overlap of the bounds on D_rise and D_fall, which is what margin_pct sees, and D is the null code's. The lag, g' and sout are read on the bench's g(s) sweep at its null (g = τ_c plus the detector offset), and the lag is the larger of the two polarities. At ss the bench sweeps band 0 at 4 GHz and applies that curve at 4.8 GHz too, so the ss_48 rows come from one more sweep of band 0 at 4.8 GHz with the bench's own function at the 4.8 GHz null code (fine 15). Read on the 4 GHz curve, the merged blocks give a margin of 11.8% at 4.8 GHz, and swept at 4.8 GHz they give 9.95%. The ss runs of SVN and SVNP are the whole bench, and every other bench run stops after the margins. C10 to C80 were run on the window bench at ff to see how much of the half period a slower surfing inverter could use. There the capacitor is added to surf_inv's own output capacitor, so every surfing inverter of the bench carries it.
 
 | attempt | change from the merged blocks | run | W (ps) | W / D | lag at null (ps, of T/2) | g' at null (rise, fall) | sout at null (V) | what else moved |
 |---|---|---|---|---|---|---|---|---|
@@ -122,10 +122,17 @@ SVN and SVNP were run on the window bench itself (`benches/window.sh`, schematic
 | B | none, the merged blocks on the window bench | bench_ss_48 | 19.4 | 21.2% | 47.3 (45%) | 0.31, 0.31 | 0.00 to 0.66 | margin 9.95% at 4.8 GHz, held rising edges below s = −55 ps turn at 0.63 V or lower |
 |  |  | bench_ss_40 | 22.1 | 20.6% | 51.4 (41%) | 0.30, 0.29 | 0.00 to 0.66 | margin_pct 9.35, worst at 4.0 GHz |
 |  |  | bench_ff_32 | 20.9 | 15.8% | 44.5 (28%) | 0.30, 0.28 | −0.01 to 0.74 | margin_pct 7.85, worst at 3.2 GHz |
+| SV | as above, on the window bench | sv_ss_48 | 19.0 | 20.9% | 40.2 (39%) | 0.28, 0.27 | −0.01 to 0.67 | margin 9.13% at 4.8 GHz, g_lo down 2.1 and 2.2 ps, g(0) down 1.8 ps |
+|  |  | sv_ss_40 | 22.0 | 20.6% | 43.3 (35%) | 0.27, 0.26 | −0.01 to 0.67 | margin_pct 8.98, worst at 3.2 GHz |
+|  |  | sv_ff_32 | 21.2 | 16.0% | 34.0 (22%) | 0.32, 0.27 | −0.01 to 0.74 | margin_pct 7.74, worst at 4.4 GHz |
 | SVN | SV with the weak pull-down 1 + 2 fins (was 1 + 1), to raise g' toward 0.35 | svn_ss_48 | 13.5 | 14.9% | 38.8 (37%) | 0.28, 0.32 | −0.01 to 0.67 | margin 7.93% at 4.8 GHz, weak pull-down alone crosses 51.2 ps after its input (was 59.2 ps) |
 |  |  | svn_ss_40 | 15.1 | 14.2% | 43.1 (34%) | 0.28, 0.31 | −0.01 to 0.67 | margin_pct 6.39, worst at 3.2 GHz, g(0) down 2.1 and 3.2 ps |
 |  |  | svn_ff_32 | 19.0 | 14.3% | 29.8 (19%) | 0.32, 0.43 | −0.01 to 0.74 | margin_pct 6.59, worst at 3.2 GHz, null 3 to 6 ps of s from the late end |
 | SVNP | SVN with the weak pull-up 2 + 2 fins (was 1 + 2) | svnp_ss_40 | 15.7 | 14.8% | 36.1 (29%) | 0.37, 0.31 | −0.01 to 0.67 | margin_pct 5.85, worst at 3.2 GHz, g' 0.37 to 0.43 over the held rising region |
+| C10 | as above, on the window bench | c10_ff_32 | 23.1 | 17.5% | 54.3 (35%) | 0.31, 0.29 | 0.00 to 0.74 | margin_pct 8.47 at ff, still worst at 3.2 GHz |
+| C20 | as above, on the window bench | c20_ff_32 | 23.8 | 18.0% | 58.1 (37%) | 0.30, 0.28 | 0.00 to 0.73 | margin_pct 9.01 at ff, still worst at 3.2 GHz |
+| C40 | 4.0 fF × cscale more on sout, on the window bench | c40_ff_32 | 28.2 | 21.2% | 73.7 (47%) | 0.33, 0.32 | 0.00 to 0.72 | margin_pct 10.64 at ff, null_margin_pct 6.40, held rising edges below s = −81 ps turn at 0.70 V or lower |
+| C80 | 8.0 fF × cscale more on sout, on the window bench | c80_ff_32 | 30.8 | 23.0% | 91.2 (58%) | 0.41, 0.43 | 0.04 to 0.66 | 3.2 GHz on band 3, margin_pct 9.12 at ff, null_margin_pct −6.05, sout outside 5% of both rails at the null |
 
 No attempt reached W_min at any point, so no block is changed. The slvt window devices (SV) are the only change that widened W at every point where it was run: 16.27 ps (18.2% of D) at ss and 4.8 GHz, at least 19.89 ps (18.6%) at tt and 4 GHz and 19.08 ps (14.2%) at ff and 3.2 GHz, against 22.5, 25.4 and 30.8 ps needed. They also shorten the lag at all three points and lower g' at ss and tt, but they move the null 2 to 3% of D further below the window centre, so τ_c would have to grow with them, and they were not run at the other six points. The wider last line inverter (W6) reached 15.40 and 19.10 ps at ss and tt but lost 1.3 ps at ff.
 
@@ -143,12 +150,16 @@ More load on sout, or a surf_inv that is slower in all its paths, raises g(0) wi
 
 The strength of the weak path does not enter W. g' in the held region follows I_weak / (I_weak + I_strong), but the held span ends where the weak path alone crosses vdd/2, a time that falls as I_weak rises, so their product stays close to g(s_hi) less g_lo. On each polarity's own interval W is 17.7 to 26.5 ps in the window bench runs of B, SVN and SVNP, between 1 and 4 ps under g(0) at every point, whichever weak path was fitted. The common interval then takes the shallower deep end of the two polarities, and the bounds on D_rise and D_fall sit up to 5.4 ps apart at either end, so the W that the margin sees is another 0.4 to 5.4 ps less. A stronger weak path on one polarity (SVN, SVNP) moves that polarity's deep end in and unbalances the pair, which is why W fell.
 
-At g' near 0.3, the 22.5 ps W_min at ss and 4.8 GHz needs a held region of about 75 ps. The deepest held edge would then cross about 82 ps after its input edge and come within 5% of the rail more than 115 ps after it, past the half period. A larger g' does not help, because a stronger weak path shortens the held region about as much (SVN, SVNP). With a static surfing inverter the row could only be met with a pull that is weak early in the edge and strong near its end, which a static stack does not give. Earlier window devices recover part of the deep end, 1.6 ps of W at ss and 4.8 GHz, a fifth of the 7.8 ps missing there.
+At g' near 0.3, the 22.5 ps W_min at ss and 4.8 GHz needs a held region of about 75 ps. The deepest held edge would then cross about 82 ps after its input edge and come within 5% of the rail more than 115 ps after it, past the half period. A larger g' does not help, because a stronger weak path shortens the held region about as much (SVN, SVNP). Earlier window devices recover part of the deep end, 1.6 ps of W at ss and 4.8 GHz on the scratch decks, a fifth of the 7.8 ps missing there. On the window bench they lower g_lo by 2 to 3 ps at ss and g(0) by about as much, so W stays where it was (SV rows).
+
+On the window bench the same point reads 19.4 ps against the 20.6 ps of 0.2 D plus the 2.64 ps step (margin 9.95%), and its deepest held edges already turn at the rail limit. ss is worst at 4.0 GHz (9.35%), which needs about 2 ps more W, on the same band 0 as 4.8 GHz and with only two more share units on sout (f4 on instead of f3). A heavier sout at band 0 would widen 4.0 GHz and close 4.8 GHz, so at ss a wider window needs a surfing inverter that gains W without a longer deepest held edge, which no sizing recorded here does.
 
 At ff and 3.2 GHz (bench_ff_32, band 4 fine 9) the interval runs from s = −67.9 to +2.6 ps, a held span of 70.5 ps. The late end is where the input edge arrives after win and sout follows it at the strong path's delay (24.2 ps rising, 25.1 ps falling, against τ_c of 23.2 ps), so g there is 29.7 and 30.7 ps. The deep end is set by rising sout, whose weak pull-up alone crosses 76.2 ps after its input (the weak pull-down 84.6 ps), and g_lo is 5.0 ps rising and 8.8 ps falling. Over the held region g' runs from 0.37 near the deep end to 0.28 near the late end on rising sout and from 0.33 to 0.26 on falling sout. At the null the lag is 39.1 and 44.5 ps (25% and 28% of T/2), g' is 0.30 and 0.28, and sout swings from −0.01 to 0.74 V, and held edges over the whole interval come within 1% of the rail before the next edge. On its own interval each polarity would give 24.8 and 26.5 ps (0.19 and 0.20 D). The common interval leaves falling sout 21.9 ps, and the bounds on D_rise (125.6 to 147.4 ps) and D_fall (126.5 to 151.2 ps) overlap over 20.9 ps, 15.8% of D, where 0.2 D plus the 1.17 ps step is 27.6 ps.
 
-The half period is not what ends the held region there. The deepest held edge crosses 72 ps after its input and comes within 5% of the rail 53 ps later, 31 ps before the next input edge, and over the held region the finishing time is 45 to 56 ps, because band 4 puts 16 units of the share on sout. The held region ends where the weak path alone crosses, and W is set by g(0), 28.5 and 29.6 ps (0.22 D, 1.23 and 1.28 τ_c), because sout is loaded like a line node and the strong stacks drive it about as fast as a line inverter drives its own. The 31 to 33 ps that the half period seemed to leave room for need a held span near 105 ps at g' near 0.3. That takes a weak path that crosses later at the same g', so a strong path slower in proportion, and the finishing time grows with both. The missing 6.7 ps would need a surf_inv about 1.3 times slower in every path against the line. Scaled from this run (not simulated), its deepest held edge would cross about 95 ps after its input and come within 5% of the rail about 165 ps after it, past the 156 ps half period. At ss and 4.8 GHz the same slowdown fails outright, because held rising edges below s = −55 ps already turn at 0.63 V or lower, outside 5% of the rail (bench_ss_48), and C10, A4 and SVC10 lost W there. A share that grows faster with the band than a line node's (S8) spends the room at ff and 3.2 GHz alone, and it gained 2.7 ps there but cost 2.4 ps at tt and 4 GHz.
+The half period is not what ends the held region there. The deepest held edge crosses 72 ps after its input and comes within 5% of the rail 53 ps later, 31 ps before the next input edge. The held region ends where the weak path alone crosses, and W is set by g(0), 28.5 and 29.6 ps (0.22 D, 1.23 and 1.28 τ_c), because sout is loaded like a line node and the strong stacks drive it about as fast as a line inverter drives its own. So the surfing inverter is fast against D at ff and 3.2 GHz, and the spare time in the half period goes unused.
+
+More load on sout spends it. With an ideal capacitor of 1, 2, 4 and 8 fF × cscale added on sout (C10, C20, C40 and C80 on the window bench at ff), g(0) of rising sout grew to 31.0, 32.3, 36.9 and 45.6 ps and W at 3.2 GHz to 23.1, 23.8, 28.2 and 30.8 ps, with g' over the middle of the held region 0.25 to 0.36. margin_pct at ff rose to 8.47, 9.01 and 10.64% and fell back to 9.12% with 8 fF. With 4 fF the deep end meets the finishing time, because held rising edges below s = −81 ps turn at 0.70 V or lower, 5% from the rail. With 8 fF the null moves outside the bounds, since τ_c does not grow with the load, and sout no longer comes within 5% of either rail at the null. The half period therefore bounds W at ff and 3.2 GHz near 28 to 30 ps, a little under the estimate of 31 to 33 ps, and the merged blocks stay at 20.9 ps because nothing makes surf_inv slower there. The same load at ss and 4.8 GHz closes the window (C10 and C20 above), because the deepest held edges there already turn at the rail limit (bench_ss_48). Only a load that grows with the band faster than a line node's share can be heavy at ff and light at ss, which is a change to the delay line. S8 was the one such change tried, and it gained 2.7 ps at ff and 3.2 GHz but cost 2.4 ps at tt and 4 GHz, where band 1 carries the extra units too.
 
 ### Not run
 
-Each attempt was run only at the points named in its rows. SVN and SVNP were not run at tt, SVNP was not run at ff, and neither went through the ripple, duty, chain or trim benches, because margin_pct fell at both corners run. The jitter bench ran with SVN at ss and ff and with SVNP at ss. The window bench runs at ff and the merged blocks' run at ss stopped after the margins, without the mismatch seeds and the step runs. The chain, settling and trim benches were not rerun, and the scratch decks still take the detector offset as zero.
+Each attempt was run only at the points named in its rows. SVN and SVNP were not run at tt, SVNP was not run at ff, and neither went through the ripple, duty, chain or trim benches, because margin_pct fell at both corners run. The jitter bench ran with SVN at ss and ff and with SVNP at ss. SV was run on the window bench at ss and ff only, and C10 to C80 at ff only. Every window bench run but the ss runs of SVN and SVNP stopped after the margins, without the mismatch seeds and the step runs. The chain, settling and trim benches were not rerun, and the scratch decks still take the detector offset as zero.
