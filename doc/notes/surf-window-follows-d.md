@@ -49,7 +49,7 @@ The committed free-running stage bench (`bash benches/surf.sh stage`, schematic,
 
 ## What is still missed
 
-- window_margin is still missed, and the analysis and attempts here do not show it out of reach. Twenty sizings of surf_inv are recorded (both attempt tables). None reached the needed W at any point on the scratch decks, and the three run on the window bench (SV, SVN, SVNP) lowered margin_pct. At ff, though, a heavier sout meets the row (C40, an ideal 4 fF × cscale probe, margin_pct 10.64), and a load on sout that grows with the band faster than a line node's share, a delay line change, was not tried on the window bench. At ss the row fails on band 0, where 4.8 GHz has no time to spare and 4.0 GHz needs about 2 ps more W (What limits W). The best figure is the merged blocks' margin_pct, 8.94, 9.35 and 7.85% of D at tt, ss and ff in the sign-off run of 37aeefe, with ff and 3.2 GHz the worst point. The ss and ff figures were reproduced by hand on the window bench.
+- window_margin is still missed, and the analysis and attempts here do not show it out of reach. Twenty sizings of surf_inv are recorded (both attempt tables). None reached the needed W at any point on the scratch decks, and the three run on the window bench (SV, SVN, SVNP) lowered margin_pct. At ff, though, a heavier sout meets the row (C40, an ideal 4 fF × cscale probe, margin_pct 10.64), and a load on sout that grows with the band faster than a line node's share, a delay line change, was not tried on the window bench. At ss the row fails on band 0, where 4.8 GHz has no time to spare and 4.0 GHz needs about 2 ps more W, and 2 fF more on sout (C20) passes the margin there only with sout between 0.02 and 0.58 V (What limits W). The lever left is a share on sout graded by the code (by band, and by f4 inside band 0), heavy at ff and 3.2 GHz and light at ss and 4.8 GHz. The best figure is the merged blocks' margin_pct, 8.94, 9.35 and 7.85% of D at tt, ss and ff in the sign-off run of 37aeefe, with ff and 3.2 GHz the worst point. The ss and ff figures were reproduced by hand on the window bench.
 - W is 14% to 21% of D, against the 0.3 D target and 0.2 D plus a step, at every corner and clock.
 - Before the hop buffer resize, sout turned at 0.06 V and 0.63 V at ss and 4.8 GHz. The merged blocks swing from 0.00 to 0.66 V there, within 5% of both rails.
 - The weak path alone took 107.8 ps at ss with the 4.8 GHz band, past the 104 ps half period. This was measured before the hop buffer resize and was not repeated.
@@ -98,7 +98,7 @@ W is 14.1% to 17.4% of D, short of W_min at all nine points. Only at ss and 4.8 
 
 Each change was made on its own, on a copy of the blocks, and run first at ss and 4.8 GHz, the point with the least time to spare. A change that lost W there was not run further unless its other points were already queued. S8 changes nothing on sout at band 0 but the drains of its switches, so it was run at tt and 4 GHz and at ff and 3.2 GHz instead. C10, C20 and SVC10 add an ideal capacitor and are probes, not designs.
 
-SV, SVN and SVNP were run on the window bench itself (`benches/window.sh`, schematic, by hand) on a scratch copy of the blocks in which only surf_inv was changed, and the merged blocks (B) were run the same way. The bench sweeps the input edge against a window made by a reference edge train at a fixed code, where the decks above sweep D inside the stage's own loop, so its W differs from theirs at the same point (20.9 against 18.87 ps at ff and 3.2 GHz, 19.4 against 14.65 ps at ss and 4.8 GHz). In these rows W is the overlap of the bounds on D_rise and D_fall, which is what margin_pct sees, and D is the null code's. The lag, g' and sout are read on the bench's g(s) sweep at its null (g = τ_c plus the detector offset), and the lag is the larger of the two polarities. At ss the bench sweeps band 0 at 4 GHz and applies that curve at 4.8 GHz too, so the ss_48 rows come from one more sweep of band 0 at 4.8 GHz with the bench's own function at the 4.8 GHz null code (fine 15). Read on the 4 GHz curve, the merged blocks give a margin of 11.8% at 4.8 GHz, and swept at 4.8 GHz they give 9.95%. The ss runs of SVN and SVNP are the whole bench, and every other bench run stops after the margins. C10 to C80 were run on the window bench at ff to see how much of the half period a slower surfing inverter could use. There the capacitor is added to surf_inv's own output capacitor, so every surfing inverter of the bench carries it.
+SV, SVN and SVNP were run on the window bench itself (`benches/window.sh`, schematic, by hand) on a scratch copy of the blocks in which only surf_inv was changed, and the merged blocks (B) were run the same way. The bench sweeps the input edge against a window made by a reference edge train at a fixed code, where the decks above sweep D inside the stage's own loop, so its W differs from theirs at the same point (20.9 against 18.87 ps at ff and 3.2 GHz, 19.4 against 14.65 ps at ss and 4.8 GHz). In these rows W is the overlap of the bounds on D_rise and D_fall, which is what margin_pct sees, and D is the null code's. The lag, g' and sout are read on the bench's g(s) sweep at its null (g = τ_c plus the detector offset), and the lag is the larger of the two polarities. At ss the bench sweeps band 0 at 4 GHz and applies that curve at 4.8 GHz too, so the ss_48 rows come from one more sweep of band 0 at 4.8 GHz with the bench's own function at the 4.8 GHz null code (fine 15). Read on the 4 GHz curve, the merged blocks give a margin of 11.8% at 4.8 GHz, and swept at 4.8 GHz they give 9.95%. The ss runs of SVN and SVNP are the whole bench, and every other bench run stops after the margins. C10 to C80 were run on the window bench at ff, and C20 at ss, to see how much of the half period a slower surfing inverter could use. There the capacitor is added to surf_inv's own output capacitor, so every surfing inverter of the bench carries it.
 
 | attempt | change from the merged blocks | run | W (ps) | W / D | lag at null (ps, of T/2) | g' at null (rise, fall) | sout at null (V) | what else moved |
 |---|---|---|---|---|---|---|---|---|
@@ -131,6 +131,7 @@ SV, SVN and SVNP were run on the window bench itself (`benches/window.sh`, schem
 | SVNP | SVN with the weak pull-up 2 + 2 fins (was 1 + 2) | svnp_ss_40 | 15.7 | 14.8% | 36.1 (29%) | 0.37, 0.31 | −0.01 to 0.67 | margin_pct 5.85, worst at 3.2 GHz, g' 0.37 to 0.43 over the held rising region |
 | C10 | as above, on the window bench | c10_ff_32 | 23.1 | 17.5% | 54.3 (35%) | 0.31, 0.29 | 0.00 to 0.74 | margin_pct 8.47 at ff, still worst at 3.2 GHz |
 | C20 | as above, on the window bench | c20_ff_32 | 23.8 | 18.0% | 58.1 (37%) | 0.30, 0.28 | 0.00 to 0.73 | margin_pct 9.01 at ff, still worst at 3.2 GHz |
+|  |  | c20_ss_48 | 17.1 | 21.5% | 57.4 (55%) | 0.40, 0.39 | 0.02 to 0.58 | W / D, lag, g' and sout at the best code (fine 7), because the null lies outside the bounds (null_margin_pct −2.43), margin 10.92% at 4.8 GHz and margin_pct 10.32 at ss, sout outside 5% of both rails |
 | C40 | 4.0 fF × cscale more on sout, on the window bench | c40_ff_32 | 28.2 | 21.2% | 73.7 (47%) | 0.33, 0.32 | 0.00 to 0.72 | margin_pct 10.64 at ff, null_margin_pct 6.40, held rising edges below s = −81 ps turn at 0.70 V or lower |
 | C80 | 8.0 fF × cscale more on sout, on the window bench | c80_ff_32 | 30.8 | 23.0% | 91.2 (58%) | 0.41, 0.43 | 0.04 to 0.66 | 3.2 GHz on band 3, margin_pct 9.12 at ff, null_margin_pct −6.05, sout outside 5% of both rails at the null |
 
@@ -158,8 +159,8 @@ At ff and 3.2 GHz (bench_ff_32, band 4 fine 9) the interval runs from s = −67.
 
 The half period is not what ends the held region there. The deepest held edge crosses 72 ps after its input and comes within 5% of the rail 53 ps later, 31 ps before the next input edge. The held region ends where the weak path alone crosses, and W is set by g(0), 28.5 and 29.6 ps (0.22 D, 1.23 and 1.28 τ_c), because sout is loaded like a line node and the strong stacks drive it about as fast as a line inverter drives its own. So the surfing inverter is fast against D at ff and 3.2 GHz, and the spare time in the half period goes unused.
 
-More load on sout spends it. With an ideal capacitor of 1, 2, 4 and 8 fF × cscale added on sout (C10, C20, C40 and C80 on the window bench at ff), g(0) of rising sout grew to 31.0, 32.3, 36.9 and 45.6 ps and W at 3.2 GHz to 23.1, 23.8, 28.2 and 30.8 ps, with g' over the middle of the held region 0.25 to 0.36. margin_pct at ff rose to 8.47, 9.01 and 10.64% and fell back to 9.12% with 8 fF. With 4 fF the deep end meets the finishing time, because held rising edges below s = −81 ps turn at 0.70 V or lower, 5% from the rail. With 8 fF the null moves outside the bounds, since τ_c does not grow with the load, and sout no longer comes within 5% of either rail at the null. The half period therefore bounds W at ff and 3.2 GHz near 28 to 30 ps, a little under the estimate of 31 to 33 ps, and the merged blocks stay at 20.9 ps because nothing makes surf_inv slower there. The same load at ss and 4.8 GHz closes the window (C10 and C20 above), because the deepest held edges there already turn at the rail limit (bench_ss_48). Only a load that grows with the band faster than a line node's share can be heavy at ff and light at ss, which is a change to the delay line. S8 was the one such change tried, and it gained 2.7 ps at ff and 3.2 GHz but cost 2.4 ps at tt and 4 GHz, where band 1 carries the extra units too.
+More load on sout spends it. With an ideal capacitor of 1, 2, 4 and 8 fF × cscale added on sout (C10, C20, C40 and C80 on the window bench at ff), g(0) of rising sout grew to 31.0, 32.3, 36.9 and 45.6 ps and W at 3.2 GHz to 23.1, 23.8, 28.2 and 30.8 ps, with g' over the middle of the held region 0.25 to 0.36. margin_pct at ff rose to 8.47, 9.01 and 10.64% and fell back to 9.12% with 8 fF. With 4 fF the deep end meets the finishing time, because held rising edges below s = −81 ps turn at 0.70 V or lower, 5% from the rail. With 8 fF the null moves outside the bounds, since τ_c does not grow with the load, and sout no longer comes within 5% of either rail at the null. The half period therefore bounds W at ff and 3.2 GHz near 28 to 30 ps, a little under the estimate of 31 to 33 ps, and the merged blocks stay at 20.9 ps because nothing makes surf_inv slower there. At ss the 2 fF probe passes the margin on the bench (margin_pct 10.32, and 10.92% at 4.8 GHz swept there) but sout no longer swings. At the best code at 4.8 GHz it turns at 0.02 and 0.58 V, and held edges come within 5% of both rails only for s above −7 ps (c20_ss_48). The interval's test of g' ≤ 0.5 does not see that, so at ss and 4.8 GHz the swing, set by the finishing time, stops a heavier sout before the margin does. Only a load that grows with the code faster than a line node's share can be heavy at ff and light at ss and 4.8 GHz, which is a change to the delay line. S8 was the one such change tried, and it gained 2.7 ps at ff and 3.2 GHz but cost 2.4 ps at tt and 4 GHz, where band 1 carries the extra units too.
 
 ### Not run
 
-Each attempt was run only at the points named in its rows. SVN and SVNP were not run at tt, SVNP was not run at ff, and neither went through the ripple, duty, chain or trim benches, because margin_pct fell at both corners run. The jitter bench ran with SVN at ss and ff and with SVNP at ss. SV was run on the window bench at ss and ff only, and C10 to C80 at ff only. Every window bench run but the ss runs of SVN and SVNP stopped after the margins, without the mismatch seeds and the step runs. The chain, settling and trim benches were not rerun, and the scratch decks still take the detector offset as zero.
+Each attempt was run only at the points named in its rows. SVN and SVNP were not run at tt, SVNP was not run at ff, and neither went through the ripple, duty, chain or trim benches, because margin_pct fell at both corners run. The jitter bench ran with SVN at ss and ff and with SVNP at ss. SV was run on the window bench at ss and ff only, C20 at ss and ff, and C10, C40 and C80 at ff only. No probe went through the jitter bench, although g' at C20's best code at ss (0.39 and 0.40) is where the jitter row would sit near its limit. Every window bench run but the ss runs of SVN and SVNP stopped after the margins, without the mismatch seeds and the step runs. The chain, settling and trim benches were not rerun, and the scratch decks still take the detector offset as zero.
