@@ -131,7 +131,7 @@ SV, SVN and SVNP were run on the window bench itself (`benches/window.sh`, schem
 | SVNP | SVN with the weak pull-up 2 + 2 fins (was 1 + 2) | svnp_ss_40 | 15.7 | 14.8% | 36.1 (29%) | 0.37, 0.31 | −0.01 to 0.67 | margin_pct 5.85, worst at 3.2 GHz, g' 0.37 to 0.43 over the held rising region |
 | C10 | as above, on the window bench | c10_ff_32 | 23.1 | 17.5% | 54.3 (35%) | 0.31, 0.29 | 0.00 to 0.74 | margin_pct 8.47 at ff, still worst at 3.2 GHz |
 | C20 | as above, on the window bench | c20_ff_32 | 23.8 | 18.0% | 58.1 (37%) | 0.30, 0.28 | 0.00 to 0.73 | margin_pct 9.01 at ff, still worst at 3.2 GHz |
-|  |  | c20_ss_48 | 17.1 | 21.5% | 57.4 (55%) | 0.40, 0.39 | 0.02 to 0.58 | W / D, lag, g' and sout at the best code (fine 7), because the null lies outside the bounds (null_margin_pct −2.43), margin 10.92% at 4.8 GHz and margin_pct 10.32 at ss, sout outside 5% of both rails |
+|  |  | c20_ss_48 | 17.1 | 21.5% | 57.4 (55%) | 0.40, 0.39 | 0.02 to 0.58 | W / D, lag, g' and sout at the best code (fine 7), because the null lies outside the bounds (null_margin_pct −2.43), margin 10.92% at 4.8 GHz and margin_pct 10.32 at ss, sout outside 5% of both rails, jitter out_pp_ps 3.92 at ss (implied g' 0.66) |
 | C40 | 4.0 fF × cscale more on sout, on the window bench | c40_ff_32 | 28.2 | 21.2% | 73.7 (47%) | 0.33, 0.32 | 0.00 to 0.72 | margin_pct 10.64 at ff, null_margin_pct 6.40, held rising edges below s = −81 ps turn at 0.70 V or lower |
 | C80 | 8.0 fF × cscale more on sout, on the window bench | c80_ff_32 | 30.8 | 23.0% | 91.2 (58%) | 0.41, 0.43 | 0.04 to 0.66 | 3.2 GHz on band 3, margin_pct 9.12 at ff, null_margin_pct −6.05, sout outside 5% of both rails at the null |
 
@@ -159,8 +159,8 @@ At ff and 3.2 GHz (bench_ff_32, band 4 fine 9) the interval runs from s = −67.
 
 The half period is not what ends the held region there. The deepest held edge crosses 72 ps after its input and comes within 5% of the rail 53 ps later, 31 ps before the next input edge. The held region ends where the weak path alone crosses, and W is set by g(0), 28.5 and 29.6 ps (0.22 D, 1.23 and 1.28 τ_c), because sout is loaded like a line node and the strong stacks drive it about as fast as a line inverter drives its own. So the surfing inverter is fast against D at ff and 3.2 GHz, and the spare time in the half period goes unused.
 
-More load on sout spends it. With an ideal capacitor of 1, 2, 4 and 8 fF × cscale added on sout (C10, C20, C40 and C80 on the window bench at ff), g(0) of rising sout grew to 31.0, 32.3, 36.9 and 45.6 ps and W at 3.2 GHz to 23.1, 23.8, 28.2 and 30.8 ps, with g' over the middle of the held region 0.25 to 0.36. margin_pct at ff rose to 8.47, 9.01 and 10.64% and fell back to 9.12% with 8 fF. With 4 fF the deep end meets the finishing time, because held rising edges below s = −81 ps turn at 0.70 V or lower, 5% from the rail. With 8 fF the null moves outside the bounds, since τ_c does not grow with the load, and sout no longer comes within 5% of either rail at the null. The half period therefore bounds W at ff and 3.2 GHz near 28 to 30 ps, a little under the estimate of 31 to 33 ps, and the merged blocks stay at 20.9 ps because nothing makes surf_inv slower there. At ss the 2 fF probe passes the margin on the bench (margin_pct 10.32, and 10.92% at 4.8 GHz swept there) but sout no longer swings. At the best code at 4.8 GHz it turns at 0.02 and 0.58 V, and held edges come within 5% of both rails only for s above −7 ps (c20_ss_48). The interval's test of g' ≤ 0.5 does not see that, so at ss and 4.8 GHz the swing, set by the finishing time, stops a heavier sout before the margin does. Only a load that grows with the code faster than a line node's share can be heavy at ff and light at ss and 4.8 GHz, which is a change to the delay line. S8 was the one such change tried, and it gained 2.7 ps at ff and 3.2 GHz but cost 2.4 ps at tt and 4 GHz, where band 1 carries the extra units too.
+More load on sout spends it. With an ideal capacitor of 1, 2, 4 and 8 fF × cscale added on sout (C10, C20, C40 and C80 on the window bench at ff), g(0) of rising sout grew to 31.0, 32.3, 36.9 and 45.6 ps and W at 3.2 GHz to 23.1, 23.8, 28.2 and 30.8 ps, with g' over the middle of the held region 0.25 to 0.36. margin_pct at ff rose to 8.47, 9.01 and 10.64% and fell back to 9.12% with 8 fF. With 4 fF the deep end meets the finishing time, because held rising edges below s = −81 ps turn at 0.70 V or lower, 5% from the rail. With 8 fF the null moves outside the bounds, since τ_c does not grow with the load, and sout no longer comes within 5% of either rail at the null. The half period therefore bounds W at ff and 3.2 GHz near 28 to 30 ps, a little under the estimate of 31 to 33 ps, and the merged blocks stay at 20.9 ps because nothing makes surf_inv slower there. At ss the 2 fF probe passes the margin on the bench (margin_pct 10.32, and 10.92% at 4.8 GHz swept there) but sout no longer swings. At the best code at 4.8 GHz it turns at 0.02 and 0.58 V, and held edges come within 5% of both rails only for s above −7 ps (c20_ss_48). The interval's test of g' ≤ 0.5 does not see that, so at ss and 4.8 GHz the swing, set by the finishing time, stops a heavier sout before the margin does. The jitter row fails with it too. The jitter bench with C20 at ss read out_pp_ps 3.92 (implied g' 0.66), with sout between 0.06 and 0.55 V at the 4 GHz null. Only a load that grows with the code faster than a line node's share can be heavy at ff and light at ss and 4.8 GHz, which is a change to the delay line. S8 was the one such change tried, and it gained 2.7 ps at ff and 3.2 GHz but cost 2.4 ps at tt and 4 GHz, where band 1 carries the extra units too.
 
 ### Not run
 
-Each attempt was run only at the points named in its rows. SVN and SVNP were not run at tt, SVNP was not run at ff, and neither went through the ripple, duty, chain or trim benches, because margin_pct fell at both corners run. The jitter bench ran with SVN at ss and ff and with SVNP at ss. SV was run on the window bench at ss and ff only, C20 at ss and ff, and C10, C40 and C80 at ff only. No probe went through the jitter bench, although g' at C20's best code at ss (0.39 and 0.40) is where the jitter row would sit near its limit. Every window bench run but the ss runs of SVN and SVNP stopped after the margins, without the mismatch seeds and the step runs. The chain, settling and trim benches were not rerun, and the scratch decks still take the detector offset as zero.
+Each attempt was run only at the points named in its rows. SVN and SVNP were not run at tt, SVNP was not run at ff, and neither went through the ripple, duty, chain or trim benches, because margin_pct fell at both corners run. The jitter bench ran with SVN at ss and ff and with SVNP at ss. SV was run on the window bench at ss and ff only, C20 at ss and ff, and C10, C40 and C80 at ff only. Of the probes, only C20 went through the jitter bench, at ss alone. Every window bench run but the ss runs of SVN and SVNP stopped after the margins, without the mismatch seeds and the step runs. The chain, settling and trim benches were not rerun, and the scratch decks still take the detector offset as zero.
