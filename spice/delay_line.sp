@@ -1,14 +1,14 @@
 * Trimmed delay line
 
 * Load cell
-* Each unit is its own cap of unit * trim with its own 0.15 fF of wire, as in an array of unit caps, so cells of any
-* size keep their ratio at every corner and wire load. The 100 Mohm leak gives the cap node a DC path while the switch
-* is off, because the operating point fails to converge at ff, -40 C without it. With 1 Gohm some codes still failed.
-.subckt load_cell node on off vdd vss units=1 trim=1 unit=0.17f mc=0
+* A cap plus its own wire is a whole number of 0.20 fF units, scaled by trim. The 100 Mohm leak gives the cap node a
+* DC path while the switch is off, because the operating point fails to converge at ff, -40 C without it. With 1 Gohm
+* some codes still failed.
+.subckt load_cell node on off vdd vss units=1 trim=1 mc=0
 Nswitchn node on cap vss nmos_lvt l=20n nfin={units} delvtrand={mc*agauss(0,0.02/sqrt(units),1)} $ one fin a unit keeps the channel load in step with the cap
 Nswitchp node off cap vdd pmos_lvt l=20n nfin={units} delvtrand={mc*agauss(0,0.02/sqrt(units),1)} $ full swing on both edges, like switchn
-Ccap cap vss {units*(trim*unit-0.15f)*cscale}
-Cwire cap vss {units*0.15f*wire_scale}
+Ccap cap vss {(trim*units*0.2-0.15)*1f*cscale}
+Cwire cap vss {0.15f*wire_scale}
 Rleak cap vss 100meg
 .ends load_cell
 
@@ -24,31 +24,35 @@ Cwoff off vss {0.15f*wire_scale}
 .ends line_driver
 
 * Coarse cell
-* Six times the share of f2 on each of its nodes, trims included, so a cell equals f4 and f3 together.
-.subckt coarse_cell in n2 n3 n4 n5 winc on off vdd vss mc=0
-xin in on off vdd vss load_cell units=6 mc={mc}
-xn2 n2 on off vdd vss load_cell units=6 trim=0.9 mc={mc}
-xn3 n3 on off vdd vss load_cell units=6 trim=0.9 mc={mc}
-xn4 n4 on off vdd vss load_cell units=6 trim=0.9 mc={mc}
-xn5 n5 on off vdd vss load_cell units=6 trim=0.9 mc={mc}
-xwinc winc on off vdd vss load_cell units=6 mc={mc}
+* Each node gets the f4 and f3 units of that node, with their trims, so a cell equals f4 and f3 together.
+* The units on in load the surfing inverter, which then slows with the band like a line stage, so its window and
+* held-edge lag follow D. They add little to D itself.
+.subckt coarse_cell in n1 n2 n3 n4 n5 win winc on off vdd vss mc=0
+xin in on off vdd vss load_cell units=4 mc={mc}
+xn1 n1 on off vdd vss load_cell units=4 trim={(2*0.929+2*1.059)/4} mc={mc}
+xn2 n2 on off vdd vss load_cell units=4 trim={(3*0.929+1.059)/4} mc={mc}
+xn3 n3 on off vdd vss load_cell units=4 trim={(3*0.929+1.059)/4} mc={mc}
+xn4 n4 on off vdd vss load_cell units=4 trim={(3*0.929+1.059)/4} mc={mc}
+xn5 n5 on off vdd vss load_cell units=4 trim={(3*0.929+1.059)/4} mc={mc}
+xwin win on off vdd vss load_cell units=4 trim={(2*0.929+2*1.059)/4} mc={mc}
+xwinc winc on off vdd vss load_cell units=4 trim={(3*0.929+1.059)/4} mc={mc}
 .ends coarse_cell
 
 .subckt delay_line in win winc c0 c1 c2 f0 f1 f2 f3 f4 vdd vss mc=0
 
 * Line inverters
-Nline1p n1 in vdd vdd pmos_lvt l=20n nfin=3 delvtrand={mc*agauss(0,0.02/sqrt(3),1)} $ 3 fins keep the fixed load on sout as it was
+Nline1p n1 in vdd vdd pmos_lvt l=20n nfin=3 delvtrand={mc*agauss(0,0.02/sqrt(3),1)} $ with the unit cap, sets a fine step under 2.5 ps at ss
 Nline1n n1 in vss vss nmos_lvt l=20n nfin=3 delvtrand={mc*agauss(0,0.02/sqrt(3),1)} $ same as line1p
-Nline2p n2 n1 vdd vdd pmos_lvt l=20n nfin=4 delvtrand={mc*agauss(0,0.02/sqrt(4),1)} $ drives a loaded node, sets a fine step under 2.4 ps at ss
-Nline2n n2 n1 vss vss nmos_lvt l=20n nfin=4 delvtrand={mc*agauss(0,0.02/sqrt(4),1)} $ same as line2p
-Nline3p n3 n2 vdd vdd pmos_lvt l=20n nfin=4 delvtrand={mc*agauss(0,0.02/sqrt(4),1)} $ same as line2p
-Nline3n n3 n2 vss vss nmos_lvt l=20n nfin=4 delvtrand={mc*agauss(0,0.02/sqrt(4),1)} $ same as line2p
-Nline4p n4 n3 vdd vdd pmos_lvt l=20n nfin=4 delvtrand={mc*agauss(0,0.02/sqrt(4),1)} $ same as line2p
-Nline4n n4 n3 vss vss nmos_lvt l=20n nfin=4 delvtrand={mc*agauss(0,0.02/sqrt(4),1)} $ same as line2p
-Nline5p n5 n4 vdd vdd pmos_lvt l=20n nfin=4 delvtrand={mc*agauss(0,0.02/sqrt(4),1)} $ same as line2p
-Nline5n n5 n4 vss vss nmos_lvt l=20n nfin=4 delvtrand={mc*agauss(0,0.02/sqrt(4),1)} $ same as line2p
-Nline6p win n5 vdd vdd pmos_lvt l=20n nfin=3 delvtrand={mc*agauss(0,0.02/sqrt(3),1)} $ win carries no share, so 3 fins as in the centring stage
-Nline6n win n5 vss vss nmos_lvt l=20n nfin=3 delvtrand={mc*agauss(0,0.02/sqrt(3),1)} $ same as line6p
+Nline2p n2 n1 vdd vdd pmos_lvt l=20n nfin=3 delvtrand={mc*agauss(0,0.02/sqrt(3),1)} $ same as line1p
+Nline2n n2 n1 vss vss nmos_lvt l=20n nfin=3 delvtrand={mc*agauss(0,0.02/sqrt(3),1)} $ same as line1p
+Nline3p n3 n2 vdd vdd pmos_lvt l=20n nfin=3 delvtrand={mc*agauss(0,0.02/sqrt(3),1)} $ same as line1p
+Nline3n n3 n2 vss vss nmos_lvt l=20n nfin=3 delvtrand={mc*agauss(0,0.02/sqrt(3),1)} $ same as line1p
+Nline4p n4 n3 vdd vdd pmos_lvt l=20n nfin=3 delvtrand={mc*agauss(0,0.02/sqrt(3),1)} $ same as line1p
+Nline4n n4 n3 vss vss nmos_lvt l=20n nfin=3 delvtrand={mc*agauss(0,0.02/sqrt(3),1)} $ same as line1p
+Nline5p n5 n4 vdd vdd pmos_lvt l=20n nfin=3 delvtrand={mc*agauss(0,0.02/sqrt(3),1)} $ same as line1p
+Nline5n n5 n4 vss vss nmos_lvt l=20n nfin=3 delvtrand={mc*agauss(0,0.02/sqrt(3),1)} $ same as line1p
+Nline6p win n5 vdd vdd pmos_lvt l=20n nfin=3 delvtrand={mc*agauss(0,0.02/sqrt(3),1)} $ same as line1p
+Nline6n win n5 vss vss nmos_lvt l=20n nfin=3 delvtrand={mc*agauss(0,0.02/sqrt(3),1)} $ same as line1p
 Cwn1 n1 vss {0.15f*wire_scale}
 Cwn2 n2 vss {0.15f*wire_scale}
 Cwn3 n3 vss {0.15f*wire_scale}
@@ -57,8 +61,8 @@ Cwn5 n5 vss {0.15f*wire_scale}
 Cwwin win vss {0.15f*wire_scale}
 
 * Centring stage
-Ncentrep winc win vdd vdd pmos_lvt l=20n nfin=4 delvtrand={mc*agauss(0,0.02/sqrt(4),1)} $ sized and loaded like a line stage, so tau_c follows one stage of D
-Ncentren winc win vss vss nmos_lvt l=20n nfin=4 delvtrand={mc*agauss(0,0.02/sqrt(4),1)} $ same as centrep
+Ncentrep winc win vdd vdd pmos_lvt l=20n nfin=3 delvtrand={mc*agauss(0,0.02/sqrt(3),1)} $ one loaded line stage, tau_c near the window centre
+Ncentren winc win vss vss nmos_lvt l=20n nfin=3 delvtrand={mc*agauss(0,0.02/sqrt(3),1)} $ same as centrep
 Cwwinc winc vss {0.15f*wire_scale}
 
 * Decode band to thermometer
@@ -151,60 +155,58 @@ Cwf3b f3b vss {0.15f*wire_scale}
 Cwf4b f4b vss {0.15f*wire_scale}
 
 * Drive gate lines
-* A coarse line carries 36 fins a side, f4 24, f3 12, f2 6, f1 2 and f0 1.
-xdrvt1 t1b t1on t1off vdd vss line_driver fins=6 mc={mc} $ 36 switch fins, one driver fin for six
-xdrvt2 t2b t2on t2off vdd vss line_driver fins=6 mc={mc} $ same as drvt1
-xdrvt3 t3b t3on t3off vdd vss line_driver fins=6 mc={mc} $ same as drvt1
-xdrvt4 t4b t4on t4off vdd vss line_driver fins=6 mc={mc} $ same as drvt1
-xdrvt5 t5b t5on t5off vdd vss line_driver fins=6 mc={mc} $ same as drvt1
-xdrvt6 t6b t6on t6off vdd vss line_driver fins=6 mc={mc} $ same as drvt1
-xdrvt7 t7b t7on t7off vdd vss line_driver fins=6 mc={mc} $ same as drvt1
-xdrvf4 f4b f4on f4off vdd vss line_driver fins=4 mc={mc} $ 24 switch fins
-xdrvf3 f3b f3on f3off vdd vss line_driver fins=2 mc={mc} $ 12 switch fins
-xdrvf2 f2b f2on f2off vdd vss line_driver fins=1 mc={mc} $ 6 switch fins
+* A coarse line carries 32 fins a side, f4 22, f3 10, f2 4, f1 2 and f0 1.
+xdrvt1 t1b t1on t1off vdd vss line_driver fins=5 mc={mc} $ 32 switch fins, one driver fin for six
+xdrvt2 t2b t2on t2off vdd vss line_driver fins=5 mc={mc} $ same as drvt1
+xdrvt3 t3b t3on t3off vdd vss line_driver fins=5 mc={mc} $ same as drvt1
+xdrvt4 t4b t4on t4off vdd vss line_driver fins=5 mc={mc} $ same as drvt1
+xdrvt5 t5b t5on t5off vdd vss line_driver fins=5 mc={mc} $ same as drvt1
+xdrvt6 t6b t6on t6off vdd vss line_driver fins=5 mc={mc} $ same as drvt1
+xdrvt7 t7b t7on t7off vdd vss line_driver fins=5 mc={mc} $ same as drvt1
+xdrvf4 f4b f4on f4off vdd vss line_driver fins=4 mc={mc} $ 22 switch fins
+xdrvf3 f3b f3on f3off vdd vss line_driver fins=2 mc={mc} $ 10 switch fins
+xdrvf2 f2b f2on f2off vdd vss line_driver fins=1 mc={mc} $ 4 switch fins
 xdrvf1 f1b f1on f1off vdd vss line_driver fins=1 mc={mc} $ 2 switch fins
 xdrvf0 f0b f0on f0off vdd vss line_driver fins=1 mc={mc} $ 1 switch fin
 
-* f2, f3 and f4
-* Each puts one unit for every four of its weight on in, n2 to n5 and winc. The share on winc moves tau_c with D, and
-* the share on in slows sout with D, so the window follows D. n2 to n5 carry the delay, two nodes charged by a PMOS
-* and two by an NMOS on either edge, so D_rise and D_fall move alike. Their trim of 0.9 leaves a cap of almost
-* nothing beside the wire. win carries no share, because tau_c then steps with the bits that load it.
-xf2in in f2on f2off vdd vss load_cell units=1 mc={mc}
-xf2n2 n2 f2on f2off vdd vss load_cell units=1 trim=0.9 mc={mc}
-xf2n3 n3 f2on f2off vdd vss load_cell units=1 trim=0.9 mc={mc}
-xf2n4 n4 f2on f2off vdd vss load_cell units=1 trim=0.9 mc={mc}
-xf2n5 n5 f2on f2off vdd vss load_cell units=1 trim=0.9 mc={mc}
-xf2winc winc f2on f2off vdd vss load_cell units=1 mc={mc}
+* Small fine bits
+* f2 sits on n2 and n3 and f1 on n4 and n5, so each sees one rising and one falling node. The trims of 0 to 4.5%
+* come from single-bit runs at tt.
+xf0n4 n4 f0on f0off vdd vss load_cell units=1 trim=1.045 mc={mc}
+xf1n4 n4 f1on f1off vdd vss load_cell units=1 trim=1.01 mc={mc}
+xf1n5 n5 f1on f1off vdd vss load_cell units=1 trim=1.01 mc={mc}
+xf2n2 n2 f2on f2off vdd vss load_cell units=2 mc={mc}
+xf2n3 n3 f2on f2off vdd vss load_cell units=2 mc={mc}
 
-xf3in in f3on f3off vdd vss load_cell units=2 mc={mc}
-xf3n2 n2 f3on f3off vdd vss load_cell units=2 trim=0.9 mc={mc}
-xf3n3 n3 f3on f3off vdd vss load_cell units=2 trim=0.9 mc={mc}
-xf3n4 n4 f3on f3off vdd vss load_cell units=2 trim=0.9 mc={mc}
-xf3n5 n5 f3on f3off vdd vss load_cell units=2 trim=0.9 mc={mc}
-xf3winc winc f3on f3off vdd vss load_cell units=2 mc={mc}
+* f3 and f4
+* f3 carries 14% more cap a unit than f4, because win, where f3 puts a quarter of its units, adds less delay than a
+* mid node. Both are trimmed down by about half a unit for every unit they put on in, because a slower sout edge
+* also delays n1 (about 0.5 of a unit at ss, 0.1 at tt), which made the steps onto fine 8, 16 and 24 too large.
+xf3in in f3on f3off vdd vss load_cell units=1 mc={mc}
+xf3n1 n1 f3on f3off vdd vss load_cell units=2 trim=1.059 mc={mc}
+xf3n2 n2 f3on f3off vdd vss load_cell units=1 trim=1.059 mc={mc}
+xf3n3 n3 f3on f3off vdd vss load_cell units=1 trim=1.059 mc={mc}
+xf3n4 n4 f3on f3off vdd vss load_cell units=1 trim=1.059 mc={mc}
+xf3n5 n5 f3on f3off vdd vss load_cell units=1 trim=1.059 mc={mc}
+xf3win win f3on f3off vdd vss load_cell units=2 trim=1.059 mc={mc}
+xf3winc winc f3on f3off vdd vss load_cell units=1 trim=1.059 mc={mc}
 
-xf4in in f4on f4off vdd vss load_cell units=4 mc={mc}
-xf4n2 n2 f4on f4off vdd vss load_cell units=4 trim=0.9 mc={mc}
-xf4n3 n3 f4on f4off vdd vss load_cell units=4 trim=0.9 mc={mc}
-xf4n4 n4 f4on f4off vdd vss load_cell units=4 trim=0.9 mc={mc}
-xf4n5 n5 f4on f4off vdd vss load_cell units=4 trim=0.9 mc={mc}
-xf4winc winc f4on f4off vdd vss load_cell units=4 mc={mc}
-
-* f0 and f1
-* A quarter of f2 would be a quarter of a unit on each node, under one fin and its own wire, so f0 and f1 sit on n2
-* and n3 alone. Their trims give each the error step of a quarter of f2 at ss.
-xf0n3 n3 f0on f0off vdd vss load_cell units=1 trim=1.16 mc={mc}
-xf1n2 n2 f1on f1off vdd vss load_cell units=1 trim=1.19 mc={mc}
-xf1n3 n3 f1on f1off vdd vss load_cell units=1 trim=1.19 mc={mc}
+xf4in in f4on f4off vdd vss load_cell units=3 mc={mc}
+xf4n1 n1 f4on f4off vdd vss load_cell units=2 trim=0.929 mc={mc}
+xf4n2 n2 f4on f4off vdd vss load_cell units=3 trim=0.929 mc={mc}
+xf4n3 n3 f4on f4off vdd vss load_cell units=3 trim=0.929 mc={mc}
+xf4n4 n4 f4on f4off vdd vss load_cell units=3 trim=0.929 mc={mc}
+xf4n5 n5 f4on f4off vdd vss load_cell units=3 trim=0.929 mc={mc}
+xf4win win f4on f4off vdd vss load_cell units=2 trim=0.929 mc={mc}
+xf4winc winc f4on f4off vdd vss load_cell units=3 trim=0.929 mc={mc}
 
 * Coarse cells
-xt1 in n2 n3 n4 n5 winc t1on t1off vdd vss coarse_cell mc={mc}
-xt2 in n2 n3 n4 n5 winc t2on t2off vdd vss coarse_cell mc={mc}
-xt3 in n2 n3 n4 n5 winc t3on t3off vdd vss coarse_cell mc={mc}
-xt4 in n2 n3 n4 n5 winc t4on t4off vdd vss coarse_cell mc={mc}
-xt5 in n2 n3 n4 n5 winc t5on t5off vdd vss coarse_cell mc={mc}
-xt6 in n2 n3 n4 n5 winc t6on t6off vdd vss coarse_cell mc={mc}
-xt7 in n2 n3 n4 n5 winc t7on t7off vdd vss coarse_cell mc={mc}
+xt1 in n1 n2 n3 n4 n5 win winc t1on t1off vdd vss coarse_cell mc={mc}
+xt2 in n1 n2 n3 n4 n5 win winc t2on t2off vdd vss coarse_cell mc={mc}
+xt3 in n1 n2 n3 n4 n5 win winc t3on t3off vdd vss coarse_cell mc={mc}
+xt4 in n1 n2 n3 n4 n5 win winc t4on t4off vdd vss coarse_cell mc={mc}
+xt5 in n1 n2 n3 n4 n5 win winc t5on t5off vdd vss coarse_cell mc={mc}
+xt6 in n1 n2 n3 n4 n5 win winc t6on t6off vdd vss coarse_cell mc={mc}
+xt7 in n1 n2 n3 n4 n5 win winc t7on t7off vdd vss coarse_cell mc={mc}
 
 .ends delay_line
