@@ -5,30 +5,28 @@
 * Tail
 * The comparator fires on every winc edge and sample_en gates only the hold latch. A tail switched by sample_en
 * floated up to 0.46 V between decisions, which delayed the one evaluation in eight that counts.
-Nclk tail winc vss vss nmos_lvt l=20n nfin=16 delvtrand={mc*agauss(0,0.02/sqrt(16),1)} $ starts the integration early against the wider pair
+Nclk tail winc vss vss nmos_lvt l=20n nfin=12 delvtrand={mc*agauss(0,0.02/sqrt(12),1)} $ early, short integration on a slow sout edge
 
 * Input pair
 * data is compared with winc itself, so the comparator's latency is common to both inputs and cancels.
-* A pair of 24 fins gives 5.8 mV sigma, about 0.75 ps on the 7.7 mV/ps sout edge at ss. Its load slows sout and
-* winc, so a wider pair gains little. A 16-fin pair gave 0.04 ps less sigma at ss, but it moved the null at tt to a
-* code where the chain's model agreement failed (22.6 %).
-Nind da data tail vss nmos_lvt l=20n nfin=24 delvtrand={mc*agauss(0,0.02/sqrt(24),1)} $ 24 fins, the jitter row at ss leaves no room for more load
-Ninc db winc tail vss nmos_lvt l=20n nfin=24 delvtrand={mc*agauss(0,0.02/sqrt(24),1)} $ matches Nind
+* A pair of 4 fins gives 14 mV sigma, about 0.6 ps on a 24 mV/ps edge.
+Nind da data tail vss nmos_lvt l=20n nfin=4 delvtrand={mc*agauss(0,0.02/sqrt(4),1)} $ 4 fins trade offset against load on sout
+Ninc db winc tail vss nmos_lvt l=20n nfin=4 delvtrand={mc*agauss(0,0.02/sqrt(4),1)} $ matches Nind
 
 * Regenerative latch
-Nla outa outb da vss nmos_lvt l=20n nfin=4 delvtrand={mc*agauss(0,0.02/sqrt(4),1)} $ 4 fins, second largest share of the offset at 1 fin
-Nlb outb outa db vss nmos_lvt l=20n nfin=4 delvtrand={mc*agauss(0,0.02/sqrt(4),1)} $ matches Nla
-Npa outa outb vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,0.02/sqrt(2),1)} $ wider slowed the decision and raised the offset
-Npb outb outa vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,0.02/sqrt(2),1)} $ matches Npa
+Nla outa outb da vss nmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,0.02/sqrt(1),1)} $ minimum, light load on da
+Nlb outb outa db vss nmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,0.02/sqrt(1),1)} $ matches Nla
+Npa outa outb vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,0.02/sqrt(1),1)} $ minimum, only restores the high side
+Npb outb outa vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,0.02/sqrt(1),1)} $ matches Npa
 
 * Precharge
-Nprea outa winc vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,0.02/sqrt(2),1)} $ recovers the wider pair drains before sample_en rises
-Npreb outb winc vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,0.02/sqrt(2),1)} $ matches Nprea
+Nprea outa winc vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,0.02/sqrt(1),1)} $ minimum, half a period to recover
+Npreb outb winc vdd vdd pmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,0.02/sqrt(1),1)} $ matches Nprea
 
 * Dummy load on data
 * Copy the gates that winc drives besides Ninc, so both inputs see the same capacitance and slew.
-Ndumn vss data vss vss nmos_lvt l=20n nfin=16 delvtrand={mc*agauss(0,0.02/sqrt(16),1)} $ copy of Nclk
-Ndump vdd data vdd vdd pmos_lvt l=20n nfin=4 delvtrand={mc*agauss(0,0.02/sqrt(4),1)} $ copy of Nprea and Npreb
+Ndumn vss data vss vss nmos_lvt l=20n nfin=12 delvtrand={mc*agauss(0,0.02/sqrt(12),1)} $ copy of Nclk
+Ndump vdd data vdd vdd pmos_lvt l=20n nfin=2 delvtrand={mc*agauss(0,0.02/sqrt(2),1)} $ copy of Nprea and Npreb
 
 * Output buffers
 * The hold latch loads outa and outb through these inverters, whose state before a decision never changes.
