@@ -16,7 +16,12 @@ with that slew, so τ_c stepped with f3 (2.8 ps at ss) and hardly moved with the
 were spread the same uneven way. Every bit from f3 up also carried trims set at ss for its share on sout, which left
 its weight against the small bits different at each corner.
 
-## Fix
+## Balanced line, tried and returned
+
+The line was rebalanced as below, and every figure of the window and model benches improved when each ran alone on
+it. In the whole sign-off run, with the detector's 24-fin input pair, it broke the jitter, duty and chain rows (the
+section Whole run below), so the line of commit 4dd5bee is back in the netlist and ramp_phase stays open at ss. The
+window bench keeps the error-step figures, which it prints for whichever line is in the netlist.
 
 From f2 up, every fine bit and every coarse cell puts one unit for every four of its weight on in, n2, n3, n4, n5
 and winc, with the same trim on each node, and no bit loads win. A code change then moves D, τ_c and sout's own
@@ -93,7 +98,52 @@ wire capacitance doubled at ff (`WIRE_SCALE=2 CORNER=ff`, the row's own corner) 
 11.33, null_margin_pct 10.38 and band_overlap_ps 7.156, in 610 CPU seconds, against 7.64, 4.19 and 12.224 for the
 earlier line (the note Window bench, section Cuts of this revision).
 
-## What is still open
+## Whole run
+
+`.ci/run` was run once on a clean clone of commit 2b4aaf1 (the balanced line with the 24-fin detector pair, the
+trim bench from the hop buffer and the cheaper stage benches), with runs by hand sharing the machine. It failed.
+
+| row or figure (schematic unless marked model) | tt | ss | ff | limit |
+|---|---|---|---|---|
+| jitter out_pp_ps | 3.447 | 3.961 | 3.568 | 3.2 |
+| slope g' implied by the jitter gain | 0.44 | 0.70 | 0.48 | 0.20 to 0.30 (design) |
+| sout_rail_gap_pct, jitter bench | 11.67 | 17.92 | 8.53 | 5 (design) |
+| duty error_3sigma_pct | 3.262 | 3.693 | 3.876 | 3 |
+| margin_pct | 12.97 | 0.62 | 13.05 | 10 |
+| error_step_max_ps, error_step_mean_ps | 1.794, 1.063 | 2.727, 1.571 | 1.395, 0.742 | |
+| offset_ps in the stage | 0.334 | 1.344 | 0.223 | |
+| ramp_phase_ps (model) | 2.503 | 2.874 | 2.670 | 6 |
+| trim_bandwidth_mhz (model) | 0.899 | 0.237 | 0.441 | 1 |
+| relock_cycles (model) | 4794 | 194 | 420 | 200 (stretch) |
+
+The chain bench stopped at every corner before its settling run, because the behavioural stand-in of the centring
+stage had less than no time left for its own delay (stand-in stage 4 read −0.32 to −1.30 ps): winc's 20 to 80 %
+time was 25 to 34 ps against 7 ps on win at tt, with a share of every load on winc and 44 detector fins on it. The
+ripple bench stopped on a sout edge that did not reach 80 % of vdd.
+
+The cause of the jitter and duty misses is the share on in. f2 can't carry less than one unit on in, so each band
+puts 6 units of 0.17 fF on sout where the previous line put 4 of 0.20 fF, and with a band about 60 % as long the null
+moves to band 3 at tt and band 4 at ff, so sout carries about twice the previous load there. sout then no longer
+reaches within 5 % of the rails and g' rises to 0.44 to 0.70. With half the share on in (3, 2 and 1 units for a
+coarse cell, f4 and f3, none for f2), the jitter bench read out_pp_ps 3.109 at ss with g' 0.36 and sout 4.12 % from
+the rail (by hand, schematic), but the share on winc and the stand-in were left as they were, and no other bench was
+run on it.
+
+## Attempts at the ss ramp row
+
+ramp_phase_ps at ss is 6.61 on the line of commit 4dd5bee (model bench, schematic characterisation), against 6. Three
+circuit attempts are recorded, with the best figure from the third:
+
+| attempt | largest e step at ss | ramp_phase_ps at ss (model) | why it was not kept |
+|---|---|---|---|
+| the five placements above, line runs at ss | 2.23 down to 1.48 ps | not run | steps of D and tau_c only, the first four each broke a line property |
+| the balanced line, window and model benches alone | 1.649 ps (1.13 times the mean) | 2.099 | broke jitter, duty and the chain's stand-in in the whole run |
+| half the share on in, jitter bench alone | not run | not run | jitter 3.109 ps at ss, the rest not run |
+
+The next attempt keeps the balanced placement with a share on in that leaves sout's load at the null where it was
+(about 1.4 fF at tt), and a share on winc that the stand-in can follow, or a stand-in that takes winc's own slew.
+
+## What was still open on the balanced line
 
 **trim_bandwidth_mhz at tt.** The model's row drives D with a sinusoid of one fine step of D at the locked code.
 With the share on winc in f2, f3, f4 and the coarse cells, τ_c takes two thirds to four fifths of the error step at
