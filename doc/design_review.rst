@@ -6,7 +6,7 @@ through it and reported only faults that they could show. The first table keeps 
 review, with the fix that went into the plan and the test or run that covers each one. The second table keeps the
 cases of a second review of the plan, which were found by reading and arithmetic and are checked here by the
 shortest simulation that shows them. The third table keeps the findings of the review of the first transistor
-chain.
+chain, and the fourth the findings of the review of the corners, the model and the logic.
 
 A covering test marked *to come* does not exist yet, and its row stays on the pending list of the sign-off
 configuration (``signoff/pending``).
@@ -230,7 +230,7 @@ this revision of the blocks.
      - blocks static error at ss
      - The window bench reads the offset from the comparator's own decisions in the stage, and runs 20 mismatch
        seeds of the detector with edges shaped to the stage's slopes. On the first detector that gave 4.47 ps
-       (|mean| + 3 sigma) at tt and 7.02 ps at ss, above the static error row by itself.
+       (\|mean\| + 3 sigma) at tt and 7.02 ps at ss, above the static error row by itself.
      - Window bench offset_ps and offset_3sigma_ps at every corner (exists). The detector is not yet sized for its
        mismatch (listed on the pending list).
    * - T5
@@ -279,3 +279,113 @@ this revision of the blocks.
        reaches both rails, and sout reaches within 0.3 % of both rails at ss and 4 GHz.
      - Chain bench and the stage benches print the far-end and sout edge times and swings (exist); hop bench
        (`make hop`) at every corner, recorded in the hop buffer note.
+
+Review of the corners, the model and the logic
+----------------------------------------------
+
+The landings that made every corner, the model and the logic bench were reviewed by reading the netlists, benches,
+notes and pending list, by a clean-clone run of ``.ci/run`` with an empty HOME, and by runs by hand outside the
+project's benches. A second reader worked the fixes through by arithmetic before they went into the plan, and
+changed five of them. "Next" means that the covering test or run comes with a later revision and
+its item stands on the pending list until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or status
+     - Covered by
+   * - U1
+     - margin_pct reads 8.94, 9.35 and 7.85 % of D at tt, ss and ff against 10. W is about g' times the span of
+       held arrivals, and the deepest held edge must reach the rail inside the half period.
+     - binding row missed at every corner
+     - Open. A stronger weak path with slvt window devices (g' 0.31 to 0.43) lowered margin_pct to 5.85 to 6.59 %.
+       At ff and 3.2 GHz the half period is not the limit: W follows g(0), and a held edge reaches the rail 31 ps
+       early. A heavier sout graded by the code widens W at ff (4 fF read 10.64 %) but breaks the swing and the
+       jitter row at ss. Not yet shown out of reach.
+     - Window bench margin_pct at every corner (exists, unmet, printed). The attempt at a larger g' and the
+       analysis at ff and 3.2 GHz are in the note on the surfing window that follows D.
+   * - U2
+     - ramp_phase reads 6.61 ps at ss, because e steps by 5.2 ps at the f3 carry (band 0 fine 23 to 24) against
+       about 2.2 ps elsewhere. The line bench's step figure reads D alone.
+     - binding row missed at ss
+     - Open. A line with every bit from f2 up on the same nodes in the same proportion cut the largest step to 1.13
+       to 1.16 times the mean and ramp_phase at ss to 2.10 ps (model), but doubled sout's load at the null and
+       broke the jitter, duty and chain rows in the whole run, so the previous line is back. Three attempts are
+       recorded in the note on the f3 carry.
+     - Window bench error_step_max_ps and error_step_mean_ps at every corner (exists). Model bench ramp_phase_ps at
+       every corner (exists).
+   * - U3
+     - static_error_ps is signed, and its row held only a maximum, so −5 ps would have passed.
+     - gate hole
+     - The row and its doubled-wire twin are ±4 ps in the locked limits.
+     - Sign-off rows static_error and static_error_wire2x (exist).
+   * - U4
+     - The detector's mismatch offset, \|mean\| + 3σ over 20 seeds, is 3.99, 5.01 and 3.39 ps, and with a fine step
+       the static error at 3σ can reach about 7.6 ps at ss.
+     - static error under mismatch
+     - Open. Pairs of 24, 16 and 12 fins were tried. 24 fins met static_error_mismatch at every corner but broke the
+       duty row at ss and ff, 12 fins broke it at ff, and 16 fins moved the tt code to one where model_agreement
+       failed. The 4-fin pair stays until the stage's duty is balanced (U12).
+     - Chain bench static_error_3sigma_ps at every corner, stretch row static_error_mismatch (exists).
+   * - U5
+     - ``.ci/run`` printed 15,134 CPU seconds and took 46 minutes on one 8-core host, so on 2 cores it would pass
+       CI's 120 minutes.
+     - blocks every landing on a 2-core host
+     - The doubled-wire rows run at one corner each, the first null probe runs 5 cycles, the duty seeds and the
+       ripple runs take 2 ps steps, the trim bench clocks its logic's reset and register writes itself, and the
+       window bench leaves the detector seeds to the chain bench. Each cut is recorded with its figures in the CPU
+       note.
+     - ``.ci/run``'s printed total against 8,400 s, and the CPU note (exist).
+   * - U6
+     - The trim bench's source was a 16-fin inverter, so its start lay 3.2 steps below its own null, and 4.15 with
+       the real hop buffer (18 decisions).
+     - row measured from a start it doesn't define
+     - Fixed. The trim bench drives hop 0 through the hop buffer, reads the detector at the null search's code when it
+       lies within 1 ps of e = 0, starts exactly four steps below the first code that reads early, and fails
+       otherwise.
+     - Trim bench decisions_to_lock at every corner (exists).
+   * - U7
+     - A one-step sine of D at 0.1 to 0.3 MHz makes a stage at ss take three trim steps one way, a false loss of
+       lock that restarts the search from all loads off.
+     - false loss of lock
+     - Next. A loss becomes a one-way run beyond the largest tracked disturbance, or an end-band rail.
+     - Next: model scenarios and logic bench cases with D sines, a supply ramp, a small frequency step, a 4.8 to
+       3.2 GHz jump and a 1 µs input stop (pending trim_loss_under_disturbance).
+   * - U8
+     - Relock climbs from all loads off and takes 296 logic cycles at ff against 200.
+     - stretch row missed at ff
+     - Next. The search restarts one band below the last locked code.
+     - Model bench relock_cycles at every corner (exists, pending relock_stretch).
+   * - U9
+     - The first band hop after a stay moves the edge in flight by 5.25, 14.13 and 3.22 ps at tt, ss and ff,
+       because an off cell's cap node rests at its leakage level.
+     - one-cycle phase hit at every band hop
+     - Next. Each line node's off caps follow that node through a small driver of their own.
+     - Next: window bench hop_excursion_ps; model bench first band hop (exists, pending review_hop_excursion).
+   * - U10
+     - The settling run's stand-ins move with the time step, and model_agreement at tt takes most of its error
+       from them.
+     - agreement row rests on unconverged stand-ins
+     - Next. Find and mend the stand-ins' time-step dependence.
+     - Next: chain bench at two time steps, recorded (pending settling_run_offset).
+   * - U11
+     - Hop 4's far end wanders 13.6, 33.2 and 12.9 ps pk-pk in lock (model), and no row covers it.
+     - datasheet figure
+     - Next. Given in the datasheet with its cause; a finer step cuts it once the specification stands.
+     - Model bench hop4_wander_ps (exists); the datasheet (next, pending datasheet).
+   * - U12
+     - duty_cycle reads 2.78, 2.73 and 2.81 % against 3 from 20 seeds, and the nominal far-end duty sits at 51.1 %
+       at tt.
+     - binding row met with little margin
+     - Next. Balance the stage's rise and fall to within 0.3 % of 50 %.
+     - Next: duty bench nominal duty at every corner (pending duty_nominal_skew).
+   * - U13
+     - ``make chain`` pairs hop and source crossings by index from t = 0, so it prints hop delays of −38 to
+       −342 ps, and its first step comes before hop 4 has settled.
+     - misleading figures in a recorded run
+     - Next. Pair each hop edge with the source edge that caused it, and step after hop 4 has settled.
+     - Next: ``make chain`` at each corner, recorded (pending chain_full_pairing).

@@ -43,10 +43,9 @@ The design is pre-layout, on the kit's low-threshold FinFET models at 0.7 V ±5%
 
 Every figure below comes from the transistor schematic (no layout is drawn on ASAP7) unless it says it comes from
 the model, and names the bench that made it. The figures come from the sign-off run of `.ci/run` on a clean clone of
-commit e502e28 (SIGNOFF OPEN, every failure on the pending list), and the runs of f30c3d1 and 37aeefe, whose benches
-differ only in the circuit fault planted on the model, the comparison's folder and how the far-end delay is read,
-gave every figure the same. The column for doubled wires gives the stretch rows
-run with every wire capacitance doubled (wire_scale = 2) in the same run, at the corners where they run. The
+commit 2aad429 with an empty HOME (SIGNOFF OPEN, every failure on the pending list). The column for doubled wires
+gives the stretch rows run with every wire capacitance doubled (wire_scale = 2) in the same run, each at the one
+corner where its margin is least. The
 wire-load study, doc/wire-load.md, explains each move. Rows that are not met stand on the pending list,
 signoff/pending, with their figures.
 
@@ -65,7 +64,9 @@ bench closes one transistor stage through surf_ctrl in Icarus.
 | lock_typical and lock, hops locked (reference run) | 4 | 4 | 4 | 4 | 4 |
 | settling, hop 4 cycles after either step (settling run) | 40 | 11 | 11 | 11 | 11 |
 | static_error, mean detector error of the worst hop (reference run, ps) | ±4 | 0.35 | 1.42 | 0.32 | −0.42 |
-| power of the four stages (reference run, mW) | 2.0 | 0.72 | | | 0.99 |
+| static_error_mismatch, \|static_error\| plus 3σ of the detector over 20 seeds (stretch, ps) | 4 | 4.01 | 5.89 | 3.60 | |
+| detector offset over the 20 seeds, mean and σ (detector alone on the held code's slopes, ps) | | −0.42, 1.22 | −0.51, 1.49 | −0.18, 1.09 | |
+| power of the four stages (reference run, mW) | 2.0 | 0.72 | 0.62 | 0.88 | 0.99 |
 | model_agreement, model against the settling run through both steps (% of the step) | 20 | 19.21 | 14.13 | 16.87 | |
 | far end of every hop, 20 to 80 % rise and fall (reference run, ps) | | 7.4, 7.4 | 12.2, 11.5 | 4.7, 4.7 | |
 | sout, 20 to 80 % rise and fall, distance from the rails (reference run) | | 34.0, 30.0 ps, 0 % | 38.2, 31.3 ps, 0.3 % | 31.1, 29.1 ps, 0 % | |
@@ -79,11 +80,15 @@ early step. Against the whole transistor chain of `make chain`, run once by hand
 
 Every hop kept the source's edge count through both ±0.3·T/2 steps at every corner, so the edge lost at ss by the
 first design (the note on the lost edge at the early step) is gone. The trim reaches lock in exactly 16 decisions,
-because a warm start four steps below the null takes eight decisions to reach it and eight more for four
-alternations. Note that the trim bench drives hop 0 from a 16-fin inverter, whose slow edges put its start 3.2 steps
-below its own stage's null at tt. With the real hop buffer as the source the start lies 4.15 steps below, and runs by
-hand read 18 decisions at tt and ss (the note on the trim bench's start), so the bench's source stands on the pending
-list.
+because a warm start four steps below the first code that reads early takes eight decisions to reach it and eight
+more for four alternations. The trim bench drives hop 0 through a hop buffer, as the stage benches do, finds that
+code on its own stage (reading the detector at the null search's code when its error lies within 1 ps), starts
+exactly four steps below it, and fails when the first early decision comes anywhere else (the note on the trim
+bench's start).
+
+The 4-fin detector pair leaves static_error_mismatch open at tt and ss. Pairs of 12, 16 and 24 fins cut the offset's
+σ, but their load on sout broke the duty row at ff, or moved the tt code to one where model_agreement failed (the
+note on the detector mismatch offset).
 
 ### One stage
 
@@ -93,27 +98,30 @@ characterises the real stage (the window bench note).
 
 | row or figure | limit | tt | ss | ff | doubled wires, tt, ss, ff |
 |---|---|---|---|---|---|
-| jitter_transfer, far-end jitter for 4 ps pk-pk at 500 MHz (ps pk-pk) | 3.2 | 2.65 | 2.78 | 2.66 | 2.68, 3.13, 2.75 |
+| jitter_transfer, far-end jitter for 4 ps pk-pk at 500 MHz (ps pk-pk) | 3.2 | 2.65 | 2.78 | 2.66 | ss 3.13 |
 | slope g' implied by the jitter gain | 0.20 to 0.30 | 0.28 | 0.30 | 0.28 | |
 | self-made jitter of the noiseless run (ps pk-pk, not a random jitter) | | 0.02 | 0.02 | 0.06 | |
-| supply_ripple, jitter added by 20 mV pk-pk at 500 MHz (ps pk-pk) | 10 | | 8.52 | | ss 8.94 |
-| duty_cycle, distance of mean ± 3σ from 50 % over 20 seeds (%) | 3 | 2.78 | 2.73 | 2.81 | |
-| window_margin, best code's distance from the nearer bound (% of D) | 10 | 8.94 (open) | 9.35 (open) | 7.85 (open) | 8.95, 9.93, 7.64 |
-| null_margin, the null code's distance (stretch, % of D) | 10 | 6.12 | 6.79 | 4.55 | |
-| band_overlap (ps) | 0 | 9.37 | 12.29 | 6.99 | 16.89, 21.38, 12.22 |
-| largest fine step (ps) | 2.5 (budget) | 1.81 | 2.64 | 1.17 | 2.62, 3.90, 1.77 |
-| detector offset in the stage (ps) | | −0.05 | −0.44 | 0.46 | |
-| detector offset, \|mean\| + 3σ over 20 seeds (ps, detector alone on the stage's slopes) | | 3.95 | 5.04 | 3.38 | |
+| supply_ripple, jitter added by 20 mV pk-pk at 500 MHz (ps pk-pk) | 10 | | 8.49 | | ss 8.94 |
+| duty_cycle, distance of mean ± 3σ from 50 % over 20 seeds (%) | 3 | 2.78 | 2.72 | 2.82 | |
+| nominal far-end duty before mismatch (%) | 50 ± 0.3 (review) | 51.07 | 50.82 | 51.30 | |
+| window_margin, best code's distance from the nearer bound (% of D) | 10 | 8.98 (open) | 9.74 (open) | 7.61 (open) | ff 7.45 |
+| null_margin, the null code's distance (stretch, % of D) | 10 | 6.20 | 6.96 | 4.27 | |
+| band_overlap (ps) | 0 | 9.37 | 12.29 | 6.99 | ff 12.22 |
+| largest fine step of D (ps) | 2.5 (budget) | 1.81 | 2.64 | 1.17 | ff 1.77 |
+| largest step of the detector error e over the 4 GHz band's carries, and the mean (ps) | 1.5 × mean (plan) | 3.62, 1.60 (open) | 5.36, 2.28 (open) | 2.57, 1.15 (open) | |
+| detector offset in the stage (ps) | | 0.06 | −0.43 | 0.08 | |
 | edges lost through the ±0.3·T/2 steps at 3.2 and 4.8 GHz | 0 | 0, 0 | 0, 0 | 0, 0 | |
 
 With doubled wires the fine code is no longer monotonic, because each load cell's wire adds the same capacitance
 whatever its size: D falls by 2.3 to 2.6 ps from fine 15 to fine 16 at every corner (fine_code_monotonic_wire2x on
 the pending list).
 
-The window now follows D, but it is 14 to 18 % of D at every corner from 3.2 to 4.8 GHz, short of 0.2 D plus a
+The window now follows D, but it is 14 to 21 % of D at every corner from 3.2 to 4.8 GHz, short of 0.2 D plus a
 step, so window_margin is open at every corner. The note on the surfing window that follows D records the figures
-before and after and every attempt to widen it. The detector's mismatch offset uses most of the static error row at
-ss, and a wider input pair tried on the detector alone is recorded in the note on the detector mismatch offset.
+before and after, every attempt to widen it and what limits W at ff and 3.2 GHz. The largest step of e falls at the
+f3 carry at every corner, because f3 alone puts a quarter of its load on win. A line that loads every bit's nodes in
+the same proportion cut it to 1.13 to 1.16 times the mean step, but doubled the load on sout at the null and broke
+the jitter and duty rows, so it is not in the netlist (the note on the f3 carry).
 
 ### Model
 
@@ -134,8 +142,10 @@ the rows below (the notes on the chain model and on the model characterisation).
 | hop4_wander, hop 4's far end pk-pk in lock at a fixed temperature (ps) | | 13.6 | 33.2 | 12.9 |
 | first band hop after a stay, shift of the edge in flight up and down (schematic, ps) | one step (budget) | −5.25, −4.54 | −14.13, −0.81 | −3.22, −2.37 |
 
-ramp_phase misses at ss because the trim dithers across the f3 carry, band 0 fine 23 to 24, where D plus τ_c steps
-by 5.2 ps. The attempts, from K of 128 to 1024 to dividers at other phases, are in the note on the trim gain. The
+ramp_phase misses at ss because the trim dithers across the f3 carry, band 0 fine 23 to 24, where e steps by
+5.36 ps. The attempts on the trim, from K of 128 to 1024 to dividers at other phases, are in the note on the trim
+gain, and those on the line, one of which read 2.10 ps at ss but broke the jitter and duty rows, in the note on the
+f3 carry. The
 trim's K resets to 256, because with K of 128 the bandwidth read 1.4 MHz at tt. hop4_wander is the far end's wander
 with every trim acting, summed over four stages that the model dithers in step, so it is a worst case. The far end
 also drifts with the buffer and wire delays, which no loop corrects. The first band hop after a stay shortens the
@@ -154,9 +164,12 @@ drifting about 400 times as fast as the ramp, lose lock with K of 256 and stand 
 ### Planted faults
 
 Each planted fault is a patch in tests/faults/ that sign-off applies to a copy of the project. All four were caught
-in the sign-off run of commit f30c3d1. The coarse cell on the wrong gate line read calibration_failures 1 at tt and
-ss (model). An earlier circuit fault on the model, two fine bits swapped, moves ramp_phase to 22 ps at tt, but
-ramp_phase misses at ss without it, so sign-off could not count that catch, and it is kept as a case run by hand.
+in the sign-off run of commit 2aad429. The surf_inv weak path sized like the strong stacks read out_pp_ps 3.690,
+3.671 and 3.770 ps at tt, ss and ff. The coarse cell on the wrong gate line read calibration_failures 1 at tt and ss
+(model). Every hop segment given the whole hop's capacitance read 3.264 ps at ss, a narrow catch at one corner
+(fault_hop_cap_margin on the pending list). The K clamp one too high failed 3 checks of the logic bench. An earlier
+circuit fault on the model, two fine bits swapped, moves ramp_phase to 22 ps at tt, but ramp_phase misses at ss
+without it, so sign-off could not count that catch, and it is kept as a case run by hand.
 
 | fault | slip | row that catches it |
 |---|---|---|
@@ -181,11 +194,11 @@ make test      # builds and runs the unit tests of the measurements, the model a
 | target | what it runs |
 |---|---|
 | make chain | benches/chain_full.sh: block characterisation, code pick, the whole four-hop transistor chain with two phase steps (about 30 CPU minutes) |
-| make chain-split | benches/chain.sh, the chain bench of sign-off: characterisation, code pick, fit run, settling run and ten transistor reference cycles |
+| make chain-split | benches/chain.sh, the chain bench of sign-off: characterisation, code pick, fit run, settling run, ten transistor reference cycles and 20 detector mismatch seeds |
 | make chain-stepcheck | benches/chain_stepcheck.sh: after make chain-split, the transistor chain through the first step against the settling run |
 | make trim | benches/trim.sh: one transistor stage closed through surf_ctrl in Icarus (d_cosim) |
 | make coldstart | the same stage and logic cold-started from all loads off (CORNER=ss PERIOD_PS=208 for ss at 4.8 GHz) |
-| make window | benches/window.sh: D over the band in use and the band ends, g(s) of the real stage, surfing bounds and margins at five frequencies, the detector offset in the stage and over 20 mismatch seeds, one stage through both source steps at 3.2 and 4.8 GHz |
+| make window | benches/window.sh: D over the band in use and the band ends, g(s) of the real stage, surfing bounds and margins at five frequencies, the detector offset in the stage, the step of e at every fine carry, one stage through both source steps at 3.2 and 4.8 GHz |
 | make model | benches/model.sh: the stage characterised at −40, 25 and 125 °C in three workers, then the chain model's scenarios |
 | make logic | benches/logic.sh: the Icarus reset test, the surf_ctrl bench and the logic bench around the model |
 | make chain-agreement | benches/chain_agreement.sh: the model against a recorded `make chain` run (CHAIN_DIR) |

@@ -1,14 +1,38 @@
 # Detector mismatch offset
 
 The detector's offset under mismatch is a threshold mismatch of the input pair, and a smaller one of the latch, read
-against the slopes of sout and winc. spice/bbpd.sp has an input pair of 24 fins a side, up from 4, with the tail,
-the latch and the precharge resized to match and the data input still loaded like the clock path. Each fin that the
-detector adds loads sout and winc, which slows both edges and gives back part of the gain, so the size is a trade
-against the window, the jitter transfer and the offset itself.
+against the slopes of sout and winc. spice/bbpd.sp keeps its input pair of 4 fins a side. A pair of 24 fins, with
+the tail, the latch and the precharge resized to match and the data input still loaded like the clock path, met the
+static error under mismatch at every corner, but its load on sout broke the duty cycle row at ss and ff, and so did
+a pair of 12 fins at ff (section Duty cycle). Each fin that the detector adds loads sout and winc, which slows both
+edges and gives back part of the gain, so the size is a trade against the window, the jitter transfer, the duty
+cycle and the offset itself.
 
-## Sizing
+## Duty cycle
 
-| device | before | in the netlist | reason |
+The duty bench had not been run on a wider pair when the 24-fin pair went into the netlist. Run by hand on the
+previous line with the cheaper duty bench (`CORNER=ss WORKERS=1 bash benches/duty.sh`, schematic), the wider pairs
+read:
+
+| pair (load on sout and on winc) | duty error_3sigma_pct at ss | at ff | nominal duty at ff | jitter out_pp_ps at ss |
+|---|---|---|---|---|
+| 4 fins (18) | 2.73 | 2.81 | | 2.78 |
+| 12 fins, tail 12, latch 4 and 2, precharge 2 (28) | 2.828 | 3.126 | 51.53 % | 2.948 |
+| 24 fins, tail 16, latch 4 and 2, precharge 2 (44) | 3.050 | 3.811 | 52.06 % | 3.173 |
+
+The 4-fin figures are those of the sign-off run of commit e502e28. The duty row is 3 %. The detector's gate load on
+sout moves the stage's own far-end duty away from 50 % at ff, before any mismatch, and the 3 sigma spread adds to
+that. The design review of the corners, the model and the logic already finds the nominal duty a third of the row
+(51.1 % at tt with the 4-fin pair), so the wider pair waits for the stage's rise and fall to be balanced. A 16-fin
+pair broke model_agreement at tt (below). These are the three recorded attempts. The best static error under
+mismatch with a pair that keeps every binding row is the 4-fin pair's, which the chain bench prints as
+static_error_3sigma_ps.
+
+The figures below are of the wider pairs, run by hand on their own branch. They stay as the record of the attempt.
+
+## Sizing of the 24-fin attempt
+
+| device | 4-fin pair (in the netlist) | 24-fin attempt | reason |
 |---|---|---|---|
 | Nind, Ninc (pair) | 4 | 24 | sets most of the mismatch offset |
 | Nclk (tail) | 12 | 16 | keeps the integration early with the wider pair |
@@ -21,7 +45,7 @@ against the window, the jitter transfer and the offset itself.
 
 A 16-fin pair with the same tail, latch and precharge (36 fins on each input) was also run. It gave a slightly lower
 offset at ss and a better window and jitter transfer there, but at tt the chain bench held another code and
-model_agreement failed (section Load on sout and winc and the table below), so the netlist keeps 24 fins.
+model_agreement failed (section Load on sout and winc and the table below).
 
 ## Static error under mismatch
 
@@ -56,7 +80,7 @@ the chain bench of commit 89cf2de, and the other columns the same bench with onl
 | static_error_3sigma_ps | 2.952 | 3.802 | 3.319 | 5.893 | 2.675 | 3.502 |
 | CPU seconds of the bench, of which seeds | 660, 34 | 614, 34 | 746, 32 | 588, 29 | 692, 34 | 639, 31 |
 
-With the 24-fin pair every chain row holds at every corner, and static_error_mismatch is met at every corner in these
+With the 24-fin pair every chain row held at every corner, and static_error_mismatch was met at every corner in these
 runs, against 5.89 ps at ss with the 4-fin pair. The 4 ps divide as below.
 
 | share of the 4 ps | tt | ss | ff |
@@ -95,7 +119,7 @@ bench's null search met.
 | ss | +0.32 ps | 3.08 ps | 0.60 ps | 2.25 ps (fine 20 to 22, +0.71 to −3.78 ps) |
 | ff | −0.30 ps | 1.90 ps | 1.80 ps | 2.89 ps (fine 23 to 24, the f3 carry) |
 
-At ss the line is being rebalanced so that no step of e exceeds 2.4 ps, which gives 2.4 + 0.32 + 3.08 = 5.8 ps. Held
+If the line were balanced so that no step of e exceeded 2.4 ps, which gives 2.4 + 0.32 + 3.08 = 5.8 ps. Held
 to 4 ps for every code, the step of e at ss must be about a quarter of that (0.6 ps). If the trim always held a code
 within half a step of the flip, 1.2 ps would do, half of today's step. So static_error_mismatch needs a finer step at
 ss, and at ff across the f3 carry, for the worst held code. A wider pair does not help, because its load gives back

@@ -405,3 +405,52 @@ tt grows by about 4 × 120 fF × (0.7 V)² × 4 GHz = 0.94 mW to about 1.66 mW a
 The doubled-wire rows are stretch rows, which gate nothing, so a fault aimed at one is never caught. The model
 fault takes three 4-minute model runs, 510 s in f30c3d1, which is why the fault runs stay about 120 s over their
 share.
+
+## Sign-off run of commit 2aad429 and the host ratio
+
+`.ci/run` on a clean clone of commit 2aad429 with an empty HOME, nothing else running, exited 0 with SIGNOFF OPEN
+and all four faults caught. It printed 11,877 CPU seconds and took 2,245 s (37 minutes) of wall time on the host
+of the section Host above (Intel Xeon Processor at 2.00 GHz, 8 cores). The detector pair and the delay line are
+those of commit 4dd5bee, so the benches differ from f30c3d1 in the cuts of this section, the trim bench's source and
+start, the chain bench's 20 detector seeds and the window bench's error steps in place of its seeds.
+
+| bench | tt | ss | ff | doubled wires | sum, this host | budget on the reference host |
+|---|---|---|---|---|---|---|
+| chain | 647 s | 633 s | 710 s | 424 s (tt) | 2414 s | 1440 s |
+| trim | 342 s | 268 s | 387 s | | 997 s | 720 s |
+| window | 682 s | 716 s | 929 s | 589 s (ff) | 2916 s | 1680 s |
+| jitter | 201 s | 187 s | 273 s | 117 s (ss) | 778 s | 480 s |
+| ripple | | 222 s | | 173 s (ss) | 395 s | 240 s |
+| duty | 416 s | 393 s | 446 s | | 1255 s | 900 s |
+| model | 248 s | 293 s | 317 s | | 858 s | 720 s |
+| logic | 3 s | | | | 3 s | 60 s |
+| faults (ten runs) | | | | | 2261 s | 1140 s |
+| total | | | | | 11877 s | 7380 s, 8400 s with the flow and the noise bench |
+
+This host is slower than the one that printed 10,232 s. To measure by how much, the benches of commit 37aeefe whose
+figures the sign-off run of f30c3d1 printed on that host (the same benches) were run here right after the run
+above, eight at a time with `WORKERS=1`, nothing else running: the jitter bench at tt, ss and ff and again with
+doubled wires, the ripple bench at ss and ss doubled, and the model bench at tt, ss and ff.
+
+| bench of 37aeefe | tt | ss | ff | tt, ss, ff doubled | sum here | sum in the run of f30c3d1 |
+|---|---|---|---|---|---|---|
+| jitter | 226 s | 222 s | 252 s | 146, 141, 152 s | 1139 s | 638 s |
+| ripple | | 272 s | | ss 268 s | 540 s | 303 s |
+| model | 300 s | 273 s | 332 s | | 905 s | 652 s |
+| all | | | | | 2584 s | 1593 s |
+
+The ratio is 1.62 against the run of f30c3d1. That host printed 12 % more for the run of 37aeefe (10,232 s against
+9,100 s with the same figures), so against that run the ratio is about 1.45. Single benches moved from 1.3 to 2.4
+times, so the ratio is good to about a tenth.
+
+Scaled by 1.62, the run of 2aad429 comes to about 7,330 CPU seconds and 23 minutes of wall time on the reference
+host, at the 7,380 s left to today's benches, and about 8,350 s with the flow and the noise bench's shares. Scaled by
+1.45 it comes to about 8,190 s, over. The budget is therefore met only at the upper ratio and with no margin, and the
+item stays on the pending list (ci_cpu_budget). The window bench (about 1,800 s scaled against 1,680), the chain
+bench (1,490 against 1,440) and the fault runs (1,400 against 1,140) are over their shares, and the other benches
+are within theirs. On 2 cores of this host the run would take about 100 minutes of CPU-bound wall time plus the
+build, inside CI's 120 minutes but with the flow and the noise bench still to come.
+
+Levers not yet taken: `make test` runs its builds one at a time in `.ci/run` (about 3.5 minutes of wall time), the
+window bench's g(s) sweep of each band in use (three at ff), and the model bench's three runs for the coarse-cell
+fault, whose calibration row catches it at tt and ss but not at ff (calibration_failures 0 there).

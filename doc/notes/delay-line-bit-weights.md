@@ -27,8 +27,3 @@ A unit on sout slows the sout edge, and a slower input edge delays the first lin
 ### Fix
 
 f4 and f3, and with them the coarse cells, are trimmed down by about half a unit for every unit they put on sout: the f4 cap is 0.929 of a unit and the f3 cap 1.059 (they were 1.025 and 1.13). Two trims of 0.3 and 0.44 of a unit were tried first on eight codes at ss and left the falling step onto fine 16 at 2.97 and 2.56 ps. With the trim of 0.5 the largest step of band 0 at ss is 2.52 ps (falling, onto fine 24) and the step onto fine 16 is 1.70 and 2.41 ps (line.sh at ss by hand, all 50 codes). The trim is set for ss, so at tt and ff f4 comes out light: the step from band 3 fine 15 to 16 is 0.27 to 0.67 ps at tt and 0.27 ps at ff (line.sh at the band ends by hand). The code stays monotonic at the codes measured at all three corners.
-
-## Later
-
-The trims above were replaced when the line was rebalanced so that every bit from f2 up loads the same nodes in the
-same proportion (the note Detector error step at the f3 bit). Only f0 and f1 still carry trims of their own.

@@ -2,33 +2,18 @@
 
 ## Design
 
-The delay line is six inverters from `in` (sout) to `win` and one more, the centring stage, from `win` to `winc`.
-The first and last line inverters have 3 fins, and the four between them and the centring stage have 4, because they
-drive the switched loads. Every load cell is a transmission gate (one fin a unit) in series with an ideal capacitor,
-and each unit is its own 0.17 fF × trim of capacitor and wire (0.15 fF of it wire), as in an array of unit caps. The
-netlist is written by hand, with one subcircuit for a load cell, one for a gate-line driver and one for a coarse
-cell.
+The delay line is six 3-fin inverters from `in` (sout) to `win` and one more from `win` to `winc`. Every load cell is a transmission gate (one fin a unit) in series with an ideal capacitor, and a capacitor plus the wire on its own node makes a whole number of 0.20 fF units. The netlist is written by hand, with one subcircuit for a load cell, one for a gate-line driver and one for a coarse cell.
 
-| bit | in (sout) | n2 | n3 | n4 | n5 | winc | units on the line |
-|---|---|---|---|---|---|---|---|
-| f0 | | | 1 (trim 1.16) | | | | 1 |
-| f1 | | 1 (trim 1.19) | 1 (trim 1.19) | | | | 2 |
-| f2 | 1 | 1 (trim 0.9) | 1 (trim 0.9) | 1 (trim 0.9) | 1 (trim 0.9) | 1 | 6 |
-| f3 | 2 | 2 (trim 0.9) | 2 (trim 0.9) | 2 (trim 0.9) | 2 (trim 0.9) | 2 | 12 |
-| f4 | 4 | 4 (trim 0.9) | 4 (trim 0.9) | 4 (trim 0.9) | 4 (trim 0.9) | 4 | 24 |
-| coarse cell (each of 7) | 6 | 6 (trim 0.9) | 6 (trim 0.9) | 6 (trim 0.9) | 6 (trim 0.9) | 6 | 36 |
+| bit | in (sout) | n1 | n2 | n3 | n4 | n5 | win | winc | units on the line |
+|---|---|---|---|---|---|---|---|---|---|
+| f0 | | | | | 1 | | | | 1 |
+| f1 | | | | | 1 | 1 | | | 2 |
+| f2 | | | 2 | 2 | | | | | 4 |
+| f3 | 1 | 2 | 1 | 1 | 1 | 1 | 2 | 1 | 8 |
+| f4 | 3 | 2 | 3 | 3 | 3 | 3 | 2 | 3 | 16 |
+| coarse cell (each of 7) | 4 | 4 | 4 | 4 | 4 | 4 | 4 | 4 | 24 |
 
-From f2 up every bit and every coarse cell loads the same nodes in the same proportion, so each moves D, τ_c and
-sout's delay alike for each unit of its weight (the note Detector error step at the f3 bit). f0 and f1 can't carry
-that share, because a quarter of f2 would be a quarter of a unit on each node. They sit on n2 and n3 alone, trimmed
-to the error step of a quarter of f2 at ss. The share on in loads the surfing inverter, so that its window follows D
-(the note Surfing window that follows D), and the share on winc moves τ_c with D. win carries no share. Each coarse
-cell is f4 and f3 together on every node, so band b fine f + 24 and band b + 1 fine f give the same D. You must use
-a hop of 24 fine steps in surf_ctrl, and adjacent bands overlap by 7 steps.
-
-The figures below the decision are of the line before that rebalance, which had 3-fin inverters, 0.20 fF units with
-one wire a cell, and shares on win from f3, f4 and the coarse cells. The figures of the rebalanced line are in the
-note on the f3 bit.
+The units on the line count n1 to win. The shares on in load the surfing inverter, so that its window follows D (the note Surfing window that follows D), and the shares on winc keep τ_c near 0.16 to 0.19 of D. Each coarse cell is f4 and f3 together on every node, so band b fine f + 24 and band b + 1 fine f give the same D. You must use a hop of 24 fine steps in surf_ctrl, and adjacent bands overlap by 7 steps.
 
 ## Decision
 
@@ -58,4 +43,4 @@ The line covers 75 to 155 ps at every corner. At ss, D with all loads off is 62.
 
 The bench measures a code at 2 GHz or 1 GHz when its 4 GHz run loses or smears an edge. With the share on in, that now happens for 13 to 26 codes, some with D as short as 104 ps, while other codes with D up to 185 ps pass at 4 GHz. The first design needed it only near 0.93 of the period. The cause was not traced. A 4 GHz run at ff, band 2 fine 31 (D of 111 ps), shows win following every edge of in, so the bench's own edge pairing near the end of its 3.8-period table is the likely cause rather than the line. Near the true limit a node no longer reaches the rail before it turns, so D also depends on the clock, and the step from fine 21 to 22 at ss (1.44 ps) falls where the bench changes clock.
 
-In that line the weight of f4 against the lower bits moved with the corner, because the trim for the share on sout was set at ss. The step from fine 15 to 16 is 1.0 of the mean step at ss, 0.5 at tt and 0.3 at ff in band 3. The code stays monotonic at the codes measured at all three corners. The slow-cold and fast-hot crossings and the doubled wire loads have not been run on this block, and you should check monotonicity there first.
+The weight of f4 against the lower bits moves with the corner, now more than before, because the trim for the share on sout is set at ss. The step from fine 15 to 16 is 1.0 of the mean step at ss, 0.5 at tt and 0.3 at ff in band 3. The code stays monotonic at the codes measured at all three corners. The slow-cold and fast-hot crossings and the doubled wire loads have not been run on this block, and you should check monotonicity there first.

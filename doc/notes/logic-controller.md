@@ -100,7 +100,7 @@ The variant that searched from fine 0 in 8-unit steps is gone, because the searc
 
 ## Trim bench
 
-benches/trim.sh closes one transistor stage through surf_ctrl in Icarus, using the d_cosim wrapper tests/rtl/surf_ctrl_cosim.sv. Hop 0 drives the stage from a 16-fin source inverter, and hop 1 ends at the input of the next stage, which is a surfing inverter whose window comes from six plain 2-fin inverters loaded with 2 fF each instead of a second delay line. The wrapper writes PRESET and then CTRL (enable, warm, restart) through the register port, four fine steps below the null. The null code is read from null_code.txt in the run folder (band and fine on one line), from NULL_BAND and NULL_FINE, or else from the code pick on the bench's own characterisation. It must name the first code that reads early. From four steps below that code acquisition locks in 16 decisions, and every code that the null is named too low adds two. CELL_UNITS defaults to 24, as does the wrapper's own parameter, to match the delay line.
+benches/trim.sh closes one transistor stage through surf_ctrl in Icarus, using the d_cosim wrapper tests/rtl/surf_ctrl_cosim.sv. Hop 0 drives the stage from a hop buffer, as in the stage benches, and hop 1 ends at the input of the next stage, a surfing inverter whose window comes from its own output. (The first version of the bench drove hop 0 from a 16-fin inverter and gave the next stage a window from six loaded inverters; the note on the trim bench's start has the change.) The wrapper writes PRESET and then CTRL (enable, warm, restart) through the register port, four fine steps below the null. The null code is read from null_code.txt in the run folder (band and fine on one line), from NULL_BAND and NULL_FINE, or else from the code pick on the bench's own characterisation. It must name the first code that reads early. From four steps below that code acquisition locks in 16 decisions, and every code that the null is named too low adds two. CELL_UNITS defaults to 24, as does the wrapper's own parameter, to match the delay line.
 
 The run stops when locked rises or after DECISIONS (default 20) acquisition decisions. The script prints decisions_to_lock, counted by the wrapper, and wrong_decisions, the detector decisions whose late disagrees with the sign of e = t(sout rise) − t(winc rise) where |e| exceeds 1 ps, measured by `crasurf-meas detector` from the waveforms. A run without lock prints no figure and exits with an error.
 
