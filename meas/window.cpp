@@ -73,11 +73,18 @@ double slope_at(const Trace& trace, double time)
     return (after - before) / (4 * ps);
 }
 
-}  // namespace
+// Read rows of a code and two numbers, skipping blank and comment lines
+struct CodeRow {
+    int band;
+    int fine;
+    double first;
+    double second;
+    std::string where;
+};
 
-std::vector<HeldCode> parse_held_codes(const std::string& text, const std::string& origin)
+std::vector<CodeRow> parse_code_rows(const std::string& text, const std::string& origin, const std::string& columns)
 {
-    std::vector<HeldCode> codes;
+    std::vector<CodeRow> rows;
     std::istringstream lines(text);
     int row = 0;
     for (std::string line; std::getline(lines, line);) {
@@ -90,20 +97,31 @@ std::vector<HeldCode> parse_held_codes(const std::string& text, const std::strin
             continue;
         const std::string where = origin + " row " + std::to_string(row);
         if (words.size() != 4)
-            throw Error(where + ": band fine begin_ps end_ps expected");
+            throw Error(where + ": " + columns + " expected");
         const double band = parse_number(words[0], where);
         const double fine = parse_number(words[1], where);
         if (band != std::floor(band) || band < 0 || band >= band_count || fine != std::floor(fine) || fine < 0 ||
             fine >= fine_count)
             throw Error(where + ": no such code");
-        const HeldCode code{static_cast<int>(band), static_cast<int>(fine), parse_number(words[2], where) * ps,
-                            parse_number(words[3], where) * ps};
+        rows.push_back({static_cast<int>(band), static_cast<int>(fine), parse_number(words[2], where),
+                        parse_number(words[3], where), where});
+    }
+    if (rows.empty())
+        throw Error(origin + ": no code");
+    return rows;
+}
+
+}  // namespace
+
+std::vector<HeldCode> parse_held_codes(const std::string& text, const std::string& origin)
+{
+    std::vector<HeldCode> codes;
+    for (const CodeRow& row : parse_code_rows(text, origin, "band fine begin_ps end_ps")) {
+        const HeldCode code{row.band, row.fine, row.first * ps, row.second * ps};
         if (!(code.end > code.begin) || (!codes.empty() && code.begin < codes.back().end))
-            throw Error(where + ": codes must follow each other in time");
+            throw Error(row.where + ": codes must follow each other in time");
         codes.push_back(code);
     }
-    if (codes.empty())
-        throw Error(origin + ": no code");
     return codes;
 }
 
@@ -233,29 +251,8 @@ std::vector<SourceLag> source_lags(const Table& table, double vdd, const std::ve
 std::vector<SourceLag> parse_source_lags(const std::string& text, const std::string& origin)
 {
     std::vector<SourceLag> lags;
-    std::istringstream lines(text);
-    int row = 0;
-    for (std::string line; std::getline(lines, line);) {
-        ++row;
-        std::istringstream stream(line);
-        std::vector<std::string> words;
-        for (std::string word; stream >> word;)
-            words.push_back(word);
-        if (words.empty() || words[0][0] == '#')
-            continue;
-        const std::string where = origin + " row " + std::to_string(row);
-        if (words.size() != 4)
-            throw Error(where + ": band fine lag_rise_ps lag_fall_ps expected");
-        const double band = parse_number(words[0], where);
-        const double fine = parse_number(words[1], where);
-        if (band != std::floor(band) || band < 0 || band >= band_count || fine != std::floor(fine) || fine < 0 ||
-            fine >= fine_count)
-            throw Error(where + ": no such code");
-        lags.push_back({static_cast<int>(band), static_cast<int>(fine), parse_number(words[2], where),
-                        parse_number(words[3], where)});
-    }
-    if (lags.empty())
-        throw Error(origin + ": no code");
+    for (const CodeRow& row : parse_code_rows(text, origin, "band fine lag_rise_ps lag_fall_ps"))
+        lags.push_back({row.band, row.fine, row.first, row.second});
     return lags;
 }
 
