@@ -474,3 +474,20 @@ pick reads the band ends only, which the patch leaves alone, so both runs swept 
   at band 7 at ss.
 - g(s) scaled by D is off by up to 8.6 ps where the input is far early and sout follows it on the weak path.
 - trim_bandwidth_mhz and hop4_wander_ps move by up to 70 % and 25 % between g(s) sweeps that agree within 0.3 ps.
+
+## Fine bits of the band in use
+
+The model takes every band's fine bits from band 0's, scaled to each band's measured span, and the trim-bandwidth
+case drives D with a sine of one step, the step from the held code to the next. Both held on the line in the
+netlist, whose bits weigh the same in every band. On the balanced line of the note on the f3 carry they did not. At
+tt that line held band 3 fine 7, where the carry moves D by 0.25 to 0.32 ps (window bench) and τ_c by most of the
+step of e. The model put 0.654 ps of D on that carry, and the injected sine stayed under half a step of e. The code
+never answered, and trim_bandwidth_mhz read no bandwidth.
+
+Two changes mended it on that line, in model bench runs by hand: measuring the bits of the band that the 4 GHz null
+uses, on a 500 ps clock, and a sine of the band's mean step of D, (D(b, 31) − D(b, 0))/31. On a 250 ps clock
+band 4's bits at ff read 21.5 and 24.0 ps against a span of 19.6 ps, so the bits must run on the slower clock. With
+both changes the row read 0.438, 0.437 and 0.473 MHz at tt, ss and ff, and ramp_phase 2.44, 2.77 and 2.27 ps. With the
+mean step alone it read 1.014 MHz at tt. Neither change is in this revision, because the balanced line is not, and
+the item stands on the pending list as model_band_bits. On that line the planted coarse-cell fault was caught only
+by the ramp and trim rows at ss, not by calibration, so the fault needs another look when the line changes.
