@@ -15,11 +15,6 @@ step_ps=$(awk -v t="$period_ps" 'BEGIN { printf "%.3f", 0.3 * t / 2 }')
 calc() { awk "BEGIN { printf \"%.6g\", $1 }"; }
 echo "chain: corner $corner, period $period_ps ps, steps of +-$step_ps ps, run folder $run_dir"
 
-# Report the CPU time of this script and its children so far
-cpu_seconds() {
-  awk '{ print $14 + $15 + $16 + $17 }' /proc/$$/stat | awk -v hz="$(getconf CLK_TCK)" '{ printf "%.0f", $1 / hz }'
-}
-
 # Find the code at the detector null on one stage
 source "$root/benches/lib/stage.sh"
 source "$root/benches/lib/null.sh"

@@ -11,11 +11,6 @@ chain_dir=${CHAIN_DIR:-$root/build/run/chain_full/$corner}
 step_ps=$(calc "0.3 * $period_ps / 2")
 echo "agreement: corner $corner, whole chain run in $chain_dir, run folder $run_dir"
 
-# Print the CPU seconds of this script and every child it waited for
-cpu_seconds() {
-  awk '{ print $14 + $15 + $16 + $17 }' /proc/$$/stat | awk -v hz="$(getconf CLK_TCK)" '{ printf "%.0f", $1 / hz }'
-}
-
 # Read the code from the chain deck's ties of stage 1
 for file in chain.dat chain.sp; do
   [ -f "$chain_dir/$file" ] || { echo "agreement: $chain_dir/$file is missing, run make chain first" >&2; exit 1; }

@@ -101,4 +101,4 @@ list() { local out=() k; for k in 1 2 3 4; do out+=("${1//K/$k}"); done; local I
   --step-times-ns "$step_times_ns" --steps-ps "$step_ps,-$step_ps" --s-lo "$s_lo" --s-hi "$s_hi"
 
 # Report the CPU time of the whole bench
-echo "# cpu_seconds $(awk '{ print $14 + $15 + $16 + $17 }' /proc/$$/stat | awk -v hz="$(getconf CLK_TCK)" '{ printf "%.0f", $1 / hz }')"
+echo "# cpu_seconds $(cpu_seconds)"

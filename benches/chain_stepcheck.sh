@@ -74,4 +74,4 @@ settle_steps=$("$meas" edges --table "$split_dir/chain_settle.dat" --vdd "$vdd" 
   | sed 's/^/# settling run: /'
 awk '$1 == "#" { print; next } $2 == 2 { $2 = 1; print }' "$run_dir/settling_both.txt" > "$run_dir/settling_phase.txt"
 "$meas" stepdiff --first "$run_dir/settling_phase.txt" --second "$run_dir/transistor_phase.txt" --step-ps "$step_ps"
-echo "# cpu_seconds $(awk '{ print $14 + $15 + $16 + $17 }' /proc/$$/stat | awk -v hz="$(getconf CLK_TCK)" '{ printf "%.0f", $1 / hz }')"
+echo "# cpu_seconds $(cpu_seconds)"

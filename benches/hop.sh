@@ -54,4 +54,4 @@ to_ns=$(awk -v t="$period_ps" 'BEGIN { printf "%.4f", (50 + 13.5 * t) / 1000 }')
   | sed 's/^\([a-z]\)/# \1/'
 
 # Report the CPU time of the whole bench
-echo "# cpu_seconds $(awk '{ print $14 + $15 + $16 + $17 }' /proc/$$/stat | awk -v hz="$(getconf CLK_TCK)" '{ printf "%.0f", $1 / hz }')"
+echo "# cpu_seconds $(cpu_seconds)"

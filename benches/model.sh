@@ -12,10 +12,6 @@ temps=(-40 25 125)
 period=250
 tables=$run_dir/tables
 
-# Print the CPU seconds of this bench and its finished runs so far
-cpu_so_far() {
-  awk '{ print $14 + $15 + $16 + $17 }' /proc/$$/stat | awk -v hz="$(getconf CLK_TCK)" '{ printf "%.0f", $1 / hz }'
-}
 echo "model: corner $corner, run folder $run_dir, $workers ngspice runs at a time"
 
 # Copy the corner's header once for each temperature
@@ -50,7 +46,7 @@ commands+=("SIGNOFF_HEADER=$run_dir/header_$gs_temp.spice cap_rest_level > $run_
 run_parallel "${commands[@]}" || { echo "model: a line run or the cap node's rest level failed" >&2; exit 1; }
 rest_level=$(cat "$run_dir/cap_rest_level.txt")
 [ -n "$rest_level" ] || { echo "model: no rest level in $run_dir/cap_rest_level.txt" >&2; exit 1; }
-echo "# cpu_seconds after the line runs $(cpu_so_far)"
+echo "# cpu_seconds after the line runs $(cpu_seconds)"
 
 # Write the line tables
 mkdir -p "$tables"
@@ -113,7 +109,7 @@ run_parallel "SIGNOFF_HEADER=$run_dir/header_$gs_temp.spice GS_MIDDLE_STEPS=40 s
   "SIGNOFF_HEADER=$run_dir/header_$gs_temp.spice hop_first hop_up $hop_band up $hop_period $ends $lags $rest_level" \
   "SIGNOFF_HEADER=$run_dir/header_$gs_temp.spice hop_first hop_down $hop_band down $hop_period $ends $lags $rest_level" \
   || { echo "model: the g(s) or hop run failed" >&2; exit 1; }
-echo "# cpu_seconds after the g(s) and hop runs $(cpu_so_far)"
+echo "# cpu_seconds after the g(s) and hop runs $(cpu_seconds)"
 
 # Take the far-end delay of hop 1 from the sweep
 sweep_far_delay "$run_dir/gs" "$period" > "$run_dir/far.txt" || { echo "model: no far-end delay" >&2; exit 1; }
@@ -168,7 +164,7 @@ done
 # Run the model's scenarios on the tables
 # The model's own CPU line is renamed, so that the bench's total stays the only `# cpu_seconds N` line.
 "$model" bench --tables "$tables" | sed -u 's/^# cpu_seconds /# cpu_seconds of the model /' \
-  || { echo "model: the model failed on $tables" >&2; echo "# cpu_seconds $(cpu_so_far)"; exit 1; }
+  || { echo "model: the model failed on $tables" >&2; echo "# cpu_seconds $(cpu_seconds)"; exit 1; }
 
 # Report the CPU time of the whole bench
-echo "# cpu_seconds $(cpu_so_far)"
+echo "# cpu_seconds $(cpu_seconds)"

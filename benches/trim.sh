@@ -13,11 +13,6 @@ step_ps=2
 decision_budget=${DECISIONS:-30}
 meas=${CRASURF_MEAS:-$root/build/bin/crasurf-meas}
 
-# Print the CPU seconds of the bench and its finished runs
-cpu_seconds() {
-  awk -v hz="$(getconf CLK_TCK)" '{ printf "%.0f", ($14 + $15 + $16 + $17) / hz }' /proc/$$/stat
-}
-
 [[ "$period" =~ ^[0-9]+$ ]] || { echo "trim: PERIOD_PS must be a whole number of ps" >&2; exit 2; }
 echo "trim: corner $corner, period $period ps, run folder $run_dir$( ((cold)) && echo ', cold start from all loads off')"
 

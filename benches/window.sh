@@ -7,15 +7,11 @@ source "$root/benches/lib/characterise.sh"
 
 periods=(312.5 277.778 250 227.273 208.333)
 
-# Print the CPU seconds of this bench and its finished runs so far
-cpu_so_far() {
-  awk '{ print $14 + $15 + $16 + $17 }' /proc/$$/stat | awk -v hz="$(getconf CLK_TCK)" '{ printf "%.0f", $1 / hz }'
-}
 echo "window: corner $corner, run folder $run_dir, $workers ngspice runs at a time"
 
 # Measure D at every band end and pick the band in use at each frequency
 line_ends
-echo "# cpu_seconds after the band ends $(cpu_so_far)"
+echo "# cpu_seconds after the band ends $(cpu_seconds)"
 ends=$run_dir/line_ends/line_codes.dat
 declare -A sweep_of
 for period in "${periods[@]}"; do
@@ -63,7 +59,7 @@ for band in "${!sweep_of[@]}"; do
   commands+=("surf_sweep gs_band$band $band $fine $period $ends $run_dir/lags_band$band.txt $step_max")
 done
 run_parallel "${commands[@]}" || { echo "window: characterisation failed" >&2; exit 1; }
-echo "# cpu_seconds after the line and g(s) runs $(cpu_so_far)"
+echo "# cpu_seconds after the line and g(s) runs $(cpu_seconds)"
 merge_tables "$run_dir/line_codes.dat" "$run_dir/line_band$band_4g/line_codes.dat" "$ends"
 
 # Print the stage's detector offset on its own edges at 4 GHz
@@ -83,7 +79,7 @@ for band in "${!sweep_of[@]}"; do cycle_list+="${cycle_list:+,}$band=$run_dir/gs
 # out there to save CPU.
 if [ "$wire_scale" != 1 ]; then
   echo "# wire_scale $wire_scale: error steps and phase steps not run"
-  echo "# cpu_seconds $(cpu_so_far)"
+  echo "# cpu_seconds $(cpu_seconds)"
   exit 0
 fi
 
@@ -105,4 +101,4 @@ for name in 3g2 4g8; do
 done
 
 # Report the CPU time of the whole bench
-echo "# cpu_seconds $(cpu_so_far)"
+echo "# cpu_seconds $(cpu_seconds)"

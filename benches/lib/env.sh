@@ -35,6 +35,11 @@ fi
 vdd=${SIGNOFF_VDD:-$(sed -n 's/^\.param vdd=//p' "$SIGNOFF_HEADER")}
 export SIGNOFF_HEADER SIGNOFF_NETLIST
 
+# Print the CPU seconds of the bench and of every run it has waited for
+cpu_seconds() {
+  awk -v hz="$(getconf CLK_TCK)" '{ printf "%.0f", ($14 + $15 + $16 + $17) / hz }' /proc/$$/stat
+}
+
 # Run one deck in the run folder and fail unless it reached its end
 run_deck() {
   local deck=$1 log=${1%.sp}.log

@@ -94,11 +94,6 @@ stage_run() {
     || { echo "stage_run: $folder stopped before $stop ps" >&2; return 1; }
 }
 
-# Print the CPU seconds of this shell and every child it waited for
-cpu_seconds() {
-  awk '{ print $14 + $15 + $16 + $17 }' /proc/$$/stat | awk -v hz="$(getconf CLK_TCK)" '{ printf "%.0f", $1 / hz }'
-}
-
 # Print the window around MEASURED whole cycles that start at the first rising crossing of SIGNAL after FROM_PS
 # The window opens a quarter period before that crossing, so no edge lies near either end.
 stage_window() {
