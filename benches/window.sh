@@ -21,29 +21,11 @@ for period in "${periods[@]}"; do
 done
 
 # Time each g(s) sweep with the lag of its own code
-# The source lags were read at band 0 fine 0, and the line's share on in lengthens the lag of the reference edges
-# with the code, by 26 ps at band 4 fine 13 at tt. Without this a sweep ends short of the surfing interval's high end.
 "$meas" soutlag --table "$run_dir/line_ends/line.wave" --vdd "$vdd" --codes "$run_dir/line_ends/codes.txt" \
   --settle-ps 100 > "$run_dir/end_lags.dat" || { echo "window: soutlag failed on the band ends" >&2; exit 1; }
 for band in "${!sweep_of[@]}"; do
   read -r fine period <<< "${sweep_of[$band]}"
-  awk -v band="$band" -v fine="$fine" '
-    FNR == NR && !/^#/ { rise[$1 " " $2] = $3; fall[$1 " " $2] = $4; next }
-    FNR == NR { next }
-    END {
-      if (!((band " 0") in rise) || !((band " 31") in rise) || !(("0 0") in rise)) exit 1
-      w = fine / 31
-      shift_rise = rise[band " 0"] + w * (rise[band " 31"] - rise[band " 0"]) - rise["0 0"]
-      shift_fall = fall[band " 0"] + w * (fall[band " 31"] - fall[band " 0"]) - fall["0 0"]
-      n = 0
-      while ((getline line < lags) > 0) {
-        split(line, word, " ")
-        if (word[1] == "lag_ref_rise") word[2] += shift_rise
-        if (word[1] == "lag_ref_fall") word[2] += shift_fall
-        printf "%s %.4f\n", word[1], word[2]; n++
-      }
-      if (n != 4) exit 1
-    }' lags="$run_dir/line_ends/lags.txt" "$run_dir/end_lags.dat" /dev/null > "$run_dir/lags_band$band.txt" \
+  code_lags "$band" "$fine" "$run_dir/line_ends/lags.txt" "$run_dir/end_lags.dat" > "$run_dir/lags_band$band.txt" \
     || { echo "window: no source lags for band $band" >&2; exit 1; }
 done
 

@@ -186,6 +186,30 @@ merge_tables() {
   } > "$out"
 }
 
+# Print the source lags of LAGS moved to the code BAND FINE
+# The lags are read at band 0 fine 0, and the line's share on in lengthens the reference edges' lag with the code,
+# by 26 ps at band 4 fine 13 at tt on a line with a larger share. Without the move a sweep there ends short of the
+# surfing interval's high end. END_LAGS is the band-end table of `crasurf-meas soutlag`, taken linear in fine.
+code_lags() {
+  local band=$1 fine=$2 lags=$3 end_lags=$4
+  awk -v band="$band" -v fine="$fine" -v lags="$lags" '
+    !/^#/ { rise[$1 " " $2] = $3; fall[$1 " " $2] = $4 }
+    END {
+      if (!((band " 0") in rise) || !((band " 31") in rise) || !(("0 0") in rise)) exit 1
+      w = fine / 31
+      shift_rise = rise[band " 0"] + w * (rise[band " 31"] - rise[band " 0"]) - rise["0 0"]
+      shift_fall = fall[band " 0"] + w * (fall[band " 31"] - fall[band " 0"]) - fall["0 0"]
+      n = 0
+      while ((getline line < lags) > 0) {
+        split(line, word, " ")
+        if (word[1] == "lag_ref_rise") word[2] += shift_rise
+        if (word[1] == "lag_ref_fall") word[2] += shift_fall
+        printf "%s %.4f\n", word[1], word[2]; n++
+      }
+      if (n != 4) exit 1
+    }' "$end_lags"
+}
+
 # Write the reference and input sources of the g(s) sweep at one code
 # Each cycle opens the window for a rising input at its start and for a falling input half a cycle later.
 gs_sources() {
