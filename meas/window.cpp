@@ -307,7 +307,7 @@ ErrorSteps error_steps(const LineTable& table, const std::vector<SourceLag>& lag
         operating_point(curve.grid, curve.fall, slopes(curve.fall, curve.grid.s_step), g_fall, "falling").slope;
 
     // Step each carry
-    result.max = -std::numeric_limits<double>::infinity();
+    result.max = 0.0;
     result.min = std::numeric_limits<double>::infinity();
     double sum = 0.0;
     for (int fine = 0; fine + 1 < fine_count; ++fine) {
@@ -326,8 +326,9 @@ ErrorSteps error_steps(const LineTable& table, const std::vector<SourceLag>& lag
         step.step = step.line + step.tauc + step.sout;
         if (!std::isfinite(step.step))
             throw Error("band " + std::to_string(band) + " fine " + std::to_string(fine) + " gives no finite step");
-        if (step.step > result.max) {
-            result.max = step.step;
+        // Rank carries by size, because a step that moves e backwards is as bad as a forward one
+        if (std::abs(step.step) > result.max) {
+            result.max = std::abs(step.step);
             result.worst_fine = fine;
         }
         result.min = std::min(result.min, step.step);
@@ -722,7 +723,8 @@ errorsteps (every option required):
  to k + 1: the part of D (line), the change of tau_c, and the part of the
  change of the source lag of in (sout), which stands for the change of sout's
  delay under the code's share on it. Prints every carry as `#` lines, then
- error_step_min_ps, error_step_mean_ps, error_step_max_ps and the worst carry.
+ error_step_min_ps, error_step_mean_ps, error_step_max_ps (the largest size of
+ a step, either sign) and the worst carry.
  It fails when the null lies in another band, a code or its lag is missing, or
  g' at an operating point is not between 0 and 1.
 )";

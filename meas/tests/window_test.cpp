@@ -499,6 +499,12 @@ void test_errorsteps()
     check("errorsteps worst carry in the other order", other.worst_fine == 11, std::to_string(other.worst_fine));
     check_near("errorsteps worst step in the other order", other.max, 3.75, 1e-6);
 
+    // A carry that moves e backwards by more than the largest forward step
+    const LineTable backwards = LineTable::parse(band_table(24, 2.0, 12, -6.0), "steps");
+    const ErrorSteps reversed = error_steps(backwards, flat_lags(10, 0.5), cycles, 2.0, 0, 161.6, 0.3, 24);
+    check("errorsteps ranks a backward carry by its size", reversed.worst_fine == 11, std::to_string(reversed.worst_fine));
+    check_near("errorsteps gives the backward carry's size", reversed.max, 4.25, 1e-6);
+
     // A missing code, a missing lag, a null in another band
     std::string text = band_table(24, 2.0);
     text.erase(text.find("\n0 17 ") + 1, text.find('\n', text.find("\n0 17 ") + 1) - text.find("\n0 17 "));
