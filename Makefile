@@ -70,7 +70,7 @@ hop: build/bin/crasurf-meas
 
 # One stage between hop 0 and the next stage: jitter transfer, supply ripple, duty under mismatch
 jitter: build/bin/crasurf-meas
-	bash benches/jitter.sh
+	JITTER_CLEAN=1 bash benches/jitter.sh
 ripple: build/bin/crasurf-meas
 	bash benches/ripple.sh
 duty: build/bin/crasurf-meas

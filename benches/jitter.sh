@@ -16,24 +16,30 @@ echo "jitter: corner $corner, $jitter_pp ps pk-pk at $jitter_mhz MHz on a $perio
 # Find the null code on the stage itself
 find_null "$period"
 
-# Run the stage with and without input jitter, side by side
+# Run the stage with input jitter, and without it beside when JITTER_CLEAN=1
+# The row judges out_pp_ps alone, which the jittered run gives. The clean twin adds self_pp_ps and the response,
+# which read 0.015 to 0.061 ps and within 0.01 ps of out_pp_ps, so sign-off leaves it out to save a third of the
+# bench. make jitter runs it.
+# The runs take 2 ps steps. out_pp_ps read 2.782 ps at ss against 2.779 at 1.25 ps, and 3.277 against 3.264 ps with the
+# hop capacitance fault, so the step error falls out of the peak-to-peak of the edge deviations.
+jitter_step_ps=2
 stop=$((100 + (settle + measured + 1) * period))
 stage_source $((settle + measured + 2)) "$period" "$jitter_pp" "$jitter_mhz" > "$run_dir/jitter_source.inc"
 stage_source $((settle + measured + 2)) "$period" > "$run_dir/clean_source.inc"
-# Leave out the clean run with every wire capacitance doubled
-# The row there judges out_pp_ps alone, which the jittered run gives, so self_pp_ps and the response are not taken.
-clean_run=1
-[ "$wire_scale" = 1 ] || clean_run=0
+clean_run=${JITTER_CLEAN:-0}
+[[ "$clean_run" =~ ^[01]$ ]] || { echo "jitter: JITTER_CLEAN is 0 or 1, not $clean_run" >&2; exit 2; }
+no_clean="JITTER_CLEAN=0"
+[ "$wire_scale" = 1 ] || { clean_run=0; no_clean="wire_scale $wire_scale"; }
 if (( clean_run )); then
   echo "jitter: running $((stop / 1000)) ns at band $null_band fine $null_fine, with and without input jitter"
-  stage_run jittered "$stop" "$run_dir/jitter_source.inc" band="$null_band" fine="$null_fine" & jittered=$!
-  stage_run clean "$stop" "$run_dir/clean_source.inc" band="$null_band" fine="$null_fine" & clean=$!
+  stage_run jittered "$stop" "$run_dir/jitter_source.inc" band="$null_band" fine="$null_fine" step="$jitter_step_ps" & jittered=$!
+  stage_run clean "$stop" "$run_dir/clean_source.inc" band="$null_band" fine="$null_fine" step="$jitter_step_ps" & clean=$!
   wait $jittered || { wait $clean; exit 1; }
   wait $clean
   reference_table=$run_dir/clean/stage.dat
 else
-  echo "jitter: running $((stop / 1000)) ns at band $null_band fine $null_fine with input jitter; wire_scale $wire_scale, no clean run"
-  stage_run jittered "$stop" "$run_dir/jitter_source.inc" band="$null_band" fine="$null_fine"
+  echo "jitter: running $((stop / 1000)) ns at band $null_band fine $null_fine with input jitter alone ($no_clean)"
+  stage_run jittered "$stop" "$run_dir/jitter_source.inc" band="$null_band" fine="$null_fine" step="$jitter_step_ps"
   reference_table=$run_dir/jittered/stage.dat
 fi
 
@@ -57,7 +63,7 @@ if (( clean_run )); then
   echo "# response_pp_ps = $response_pp"
   pairs+=("response_pp:$response_pp")
 else
-  self_line="# wire_scale $wire_scale: self_pp_ps and response_pp_ps not measured"
+  self_line="# no clean run ($no_clean): self_pp_ps and response_pp_ps not measured"
 fi
 
 # Give the gain and the slope g' that it implies

@@ -80,7 +80,7 @@ First review
    * - R8
      - One edge grid fitted to both polarities counts duty distortion as jitter.
      - blocks jitter transfer as measured
-     - The grid is fitted per polarity and the worse kept. A run with no input jitter gives self_pp_ps.
+     - The grid is fitted per polarity and the worse kept. A run with no input jitter gives self_pp_ps (make jitter, by hand).
      - Measurement unit test, a 4 ps sinusoid with a 1 % duty error gives 4.0 ps (exists). Jitter bench at tt, ss
        and ff (exists, fails at ss).
    * - R9

@@ -100,7 +100,7 @@ characterises the real stage (the window bench note).
 |---|---|---|---|---|---|
 | jitter_transfer, far-end jitter for 4 ps pk-pk at 500 MHz (ps pk-pk) | 3.2 | 2.65 | 2.78 | 2.66 | ss 3.13 |
 | slope g' implied by the jitter gain | 0.20 to 0.30 | 0.28 | 0.30 | 0.28 | |
-| self-made jitter of the noiseless run (ps pk-pk, not a random jitter) | | 0.02 | 0.02 | 0.06 | |
+| self-made jitter of the noiseless run (ps pk-pk, not a random jitter; the clean run of `make jitter`, which sign-off now leaves out, sign-off run of commit 2aad429) | | 0.02 | 0.02 | 0.06 | |
 | supply_ripple, jitter added by 20 mV pk-pk at 500 MHz (ps pk-pk) | 10 | | 8.49 | | ss 8.94 |
 | duty_cycle, distance of mean ± 3σ from 50 % over 20 seeds (%) | 3 | 2.78 | 2.72 | 2.82 | |
 | nominal far-end duty before mismatch (%) | 50 ± 0.3 (review) | 51.07 | 50.82 | 51.30 | |
@@ -191,6 +191,8 @@ make chain     # builds the measurement tool and runs the whole transistor chain
 make test      # builds and runs the unit tests of the measurements, the model and the logic
 ```
 
+`.ci/run` runs `make test` with one job a core, then the whole sign-off.
+
 | target | what it runs |
 |---|---|
 | make chain | benches/chain_full.sh: block characterisation, code pick, the whole four-hop transistor chain with two phase steps (about 30 CPU minutes) |
@@ -204,7 +206,7 @@ make test      # builds and runs the unit tests of the measurements, the model a
 | make chain-agreement | benches/chain_agreement.sh: the model against a recorded `make chain` run (CHAIN_DIR) |
 | make chain-behavioural | benches/behavioural.sh: the chain with behavioural stand-ins; SWAP="surf_inv bbpd" puts transistor blocks in |
 | make line, surf, pd, div, hop | block benches: D against code, g(s), detector offset, divider timing, hop far-end edge |
-| make jitter | benches/jitter.sh: one transistor stage at its detector null between hop 0 and the next stage, with and without 4 ps pk-pk input jitter at 500 MHz |
+| make jitter | benches/jitter.sh: one transistor stage at its detector null between hop 0 and the next stage, with and without 4 ps pk-pk input jitter at 500 MHz (sign-off runs the jittered stage alone) |
 | make ripple | benches/ripple.sh: the same stage with and without 20 mV pk-pk at 500 MHz on its own supply, at two ripple phases |
 | make duty | benches/duty.sh: the same stage under 20 fixed mismatch seeds in four workers, far-end duty cycle |
 | make signoff | the whole sign-off run |

@@ -61,7 +61,7 @@ number, because the probe at a code does not depend on the probes before it.
 
 | bench | runs after the null search | figure |
 |---|---|---|
-| jitter | with and without 4 ps pk-pk input jitter, side by side, 27 cycles each | out_pp_ps and self_pp_ps: crasurf-meas grid at the far end of hop 1 over 16 cycles (two 500 MHz periods) after 10 settling cycles, fitted per polarity, worse kept |
+| jitter | with 4 ps pk-pk input jitter, 27 cycles, and by hand (`make jitter`, JITTER_CLEAN=1) without it, side by side | out_pp_ps and self_pp_ps: crasurf-meas grid at the far end of hop 1 over 16 cycles (two 500 MHz periods) after 10 settling cycles, fitted per polarity, worse kept |
 | ripple | without ripple and with 20 mV pk-pk at 500 MHz on vstage at 135° and 157.5°, 24 cycles each | added_pp_ps: crasurf-meas edgediff, the residual of the far-end edge time differences (ripple run less the clean run) over 16 cycles after 7 settling cycles, worse polarity and worse phase kept |
 | duty | the nominal stage (13 cycles) and seeds 1 to 20 (9 cycles each), four workers | duty of the far end over 8 whole cycles (one divider period), from the first far-end edge of a seed and after 4 settling cycles of the nominal run, then crasurf-meas dutyspread |
 
@@ -296,8 +296,31 @@ code was the same in every run (band 0 fine 23, and fine 16 with doubled wires).
 added_pp_ps moved by 0.03 ps at most, 2 % of the margin at ss. Each run holds 3328 time points in place of 5182.
 At ss the bench's CPU fell by less than that, within the spread that the machine's load gives from run to run. The
 swing figures come from the ripple run at 0°, and at 2 ps a peak can fall between two time points, so the rail gaps
-read up to 0.2 % of vdd larger. No row reads them, and the jitter bench, at 1.25 ps, prints the same swings for the
-wire-load study.
+read up to 0.2 % of vdd larger. No row reads them. The jitter bench now takes 2 ps steps too (the section below).
+
+### Jitter bench: the jittered stage alone, at 2 ps
+
+The row judges out_pp_ps, which the jittered run gives alone. The clean twin gave self_pp_ps (0.015 to 0.061 ps) and
+response_pp_ps (within 0.01 ps of out_pp_ps at every corner), so sign-off now runs the jittered stage alone, as it
+already did with doubled wires, and `make jitter` (JITTER_CLEAN=1) keeps the twin. The measured window then starts
+from the jittered run's own far-end edge, which keeps the same 16 edges in it. The jittered run (and the twin)
+also takes 2 ps steps in place of 1.25 ps, because out_pp_ps is a peak-to-peak of edge deviations, so a step error
+common to every edge falls out of it. Every run below is the bench by hand (`WORKERS=1`, schematic, two to five
+runs sharing the machine), against the sign-off run of commit 2aad429.
+
+| figure | corner | before | twin left out, 1.25 ps | twin left out, 2 ps |
+|---|---|---|---|---|
+| out_pp_ps (limit 3.2) | tt | 2.648 | 2.648 | 2.615 |
+| | ss | 2.779 | | 2.782 |
+| | ff | 2.662 | | 2.661 |
+| out_pp_ps with hop_cap_per_segment applied | ss | 3.264 | | 3.277 |
+| slope g' from the gain | tt | 0.276 | 0.276 | 0.271 |
+| hop1_rise_ps, hop1_fall_ps | tt | 7.46, 7.37 | 7.46, 7.37 | 7.49, 7.45 |
+| cpu_seconds | tt, ss, ff | 201, 187, 273 (sign-off run) | 96 at tt | 61, 68, 76 |
+
+out_pp_ps moved by 0.033 ps at most, 6 % of the margin at tt, and the hop capacitance fault is still caught at ss,
+by 0.077 ps. The swing figures read a few hundredths of a ps slower at 2 ps, and the peaks past the rails up to
+3 mV smaller, because a peak can fall between time points. No row reads them.
 
 ## Starting the duty seeds from a saved state
 
