@@ -336,9 +336,10 @@ its item stands on the pending list until then.
        CI's 120 minutes.
      - blocks every landing on a 2-core host
      - The doubled-wire rows run at one corner each, the first null probe runs 5 cycles, the duty seeds and the
-       ripple runs take 2 ps steps, the trim bench clocks its logic's reset and register writes itself, and the
-       window bench leaves the detector seeds to the chain bench. Each cut is recorded with its figures in the CPU
-       note.
+       ripple runs take 2 ps steps, the trim bench clocks its logic's reset and register writes itself, the
+       window bench leaves the detector seeds to the chain bench, and the jitter bench runs its jittered stage
+       alone at 2 ps. Each cut is recorded with its figures in the CPU note, with the host ratio from whole runs
+       of commit 37aeefe.
      - ``.ci/run``'s printed total against 8,400 s, and the CPU note (exist).
    * - U6
      - The trim bench's source was a 16-fin inverter, so its start lay 3.2 steps below its own null, and 4.15 with

@@ -43,7 +43,8 @@ The design is pre-layout, on the kit's low-threshold FinFET models at 0.7 V ±5%
 
 Every figure below comes from the transistor schematic (no layout is drawn on ASAP7) unless it says it comes from
 the model, and names the bench that made it. The figures come from the sign-off run of `.ci/run` on a clean clone of
-commit 2aad429 with an empty HOME (SIGNOFF OPEN, every failure on the pending list). The column for doubled wires
+commit 59d5f5d with an empty HOME (SIGNOFF OPEN, every failure on the pending list), which printed every figure of
+the run of commit 2aad429 again except the jitter bench's, now taken at 2 ps steps. The column for doubled wires
 gives the stretch rows run with every wire capacitance doubled (wire_scale = 2) in the same run, each at the one
 corner where its margin is least. The
 wire-load study, doc/wire-load.md, explains each move. Rows that are not met stand on the pending list,
@@ -98,8 +99,8 @@ characterises the real stage (the window bench note).
 
 | row or figure | limit | tt | ss | ff | doubled wires, tt, ss, ff |
 |---|---|---|---|---|---|
-| jitter_transfer, far-end jitter for 4 ps pk-pk at 500 MHz (ps pk-pk) | 3.2 | 2.65 | 2.78 | 2.66 | ss 3.13 |
-| slope g' implied by the jitter gain | 0.20 to 0.30 | 0.28 | 0.30 | 0.28 | |
+| jitter_transfer, far-end jitter for 4 ps pk-pk at 500 MHz (ps pk-pk) | 3.2 | 2.62 | 2.78 | 2.66 | ss 3.13 |
+| slope g' implied by the jitter gain | 0.20 to 0.30 | 0.27 | 0.30 | 0.28 | ss 0.36 |
 | self-made jitter of the noiseless run (ps pk-pk, not a random jitter; the clean run of `make jitter`, which sign-off now leaves out, sign-off run of commit 2aad429) | | 0.02 | 0.02 | 0.06 | |
 | supply_ripple, jitter added by 20 mV pk-pk at 500 MHz (ps pk-pk) | 10 | | 8.49 | | ss 8.94 |
 | duty_cycle, distance of mean ± 3σ from 50 % over 20 seeds (%) | 3 | 2.78 | 2.72 | 2.82 | |
@@ -164,9 +165,9 @@ drifting about 400 times as fast as the ramp, lose lock with K of 256 and stand 
 ### Planted faults
 
 Each planted fault is a patch in tests/faults/ that sign-off applies to a copy of the project. All four were caught
-in the sign-off run of commit 2aad429. The surf_inv weak path sized like the strong stacks read out_pp_ps 3.690,
-3.671 and 3.770 ps at tt, ss and ff. The coarse cell on the wrong gate line read calibration_failures 1 at tt and ss
-(model). Every hop segment given the whole hop's capacitance read 3.264 ps at ss, a narrow catch at one corner
+in the sign-off run of commit 59d5f5d. The surf_inv weak path sized like the strong stacks read out_pp_ps 3.703,
+3.658 and 3.742 ps at tt, ss and ff. The coarse cell on the wrong gate line read calibration_failures 1 at tt and ss
+(model). Every hop segment given the whole hop's capacitance read 3.277 ps at ss, a narrow catch at one corner
 (fault_hop_cap_margin on the pending list). The K clamp one too high failed 3 checks of the logic bench. An earlier
 circuit fault on the model, two fine bits swapped, moves ramp_phase to 22 ps at tt, but ramp_phase misses at ss
 without it, so sign-off could not count that catch, and it is kept as a case run by hand.
@@ -191,7 +192,9 @@ make chain     # builds the measurement tool and runs the whole transistor chain
 make test      # builds and runs the unit tests of the measurements, the model and the logic
 ```
 
-`.ci/run` runs `make test` with one job a core, then the whole sign-off.
+`.ci/run` runs `make test` with one job a core, then the whole sign-off, and prints each bench run's CPU seconds and
+the total. On an 8-core Xeon at 2.00 GHz the run of commit 59d5f5d printed 8,825 CPU seconds and took 28 minutes
+(the CPU note, doc/notes/cpu-time.md, gives every run and the ratio to the host that the budget names).
 
 | target | what it runs |
 |---|---|

@@ -454,3 +454,87 @@ build, inside CI's 120 minutes but with the flow and the noise bench still to co
 Levers not yet taken: `make test` runs its builds one at a time in `.ci/run` (about 3.5 minutes of wall time), the
 window bench's g(s) sweep of each band in use (three at ff), and the model bench's three runs for the coarse-cell
 fault, whose calibration row catches it at tt and ss but not at ff (calibration_failures 0 there).
+
+## Host ratio from a whole run, and the sign-off run of commit 59d5f5d
+
+### The ratio
+
+The budget is counted on the host where `.ci/run` of commit 37aeefe printed 10,232 CPU seconds and 1,794 s of wall
+time. The ratio to this host (Intel Xeon Processor at 2.00 GHz, family 6, model 85, 8 cores, the section Host above)
+now comes from the whole `.ci/run` of commit 37aeefe, run here on a clean clone with an empty HOME, with nothing else
+running. Its bench runs are the same as there, so the two totals compare the same work. It ran twice, once before
+and once after the sign-off run below.
+
+| run of commit 37aeefe here | started | CPU seconds | wall time | ratio, CPU | ratio, wall |
+|---|---|---|---|---|---|
+| first | 11:57 | 14,336 | 2,582 s | 1.40 | 1.44 |
+| second | 13:29 | 12,003 | 2,185 s | 1.17 | 1.22 |
+
+The two runs differ by a fifth, because the speed of this host moves with the hour as well as with its load. A speed
+probe, one 10-cycle null probe of the stage at tt (`ngspice -b stage_bench.sp`, one thread), took 11.3 to 14.1 s of
+CPU alone and 13.4 to 21.5 s during the sign-off run below and the second run of 37aeefe. The model bench is the same
+work in all three runs (the same ngspice runs on the same blocks and the same model since 37aeefe, with one more
+vector written by the line deck), so it marks the state of the host in each. With its three corners and its three fault runs it took 1,819 s in the first run of 37aeefe,
+1,516 s in the second and 1,536 s in the sign-off run below, so the sign-off run met the host as the second run did,
+and the second run's ratio, 1.17, is the one used. The first run's ratio, taken down by its slower model bench
+(1.40 × 1,536 / 1,819), reads 1.18, the same within the spread.
+
+### Cuts of this revision
+
+| cut | bench | figure before, after | CPU before, after |
+|---|---|---|---|
+| the jitter bench runs the jittered stage alone; `make jitter` keeps the clean twin (self_pp_ps and response_pp_ps) | jitter, tt | out_pp_ps 2.648, 2.648 | 201 s (sign-off run of 2aad429), 96 s (by hand) |
+| the jittered run takes 2 ps steps | jitter, tt, ss, ff | out_pp_ps 2.648, 2.615; 2.779, 2.782; 2.662, 2.661 | 61, 68 and 76 s after (by hand) |
+| | jitter with hop_cap_per_segment, ss | out_pp_ps 3.264, 3.277 | 95 s after (sign-off run) |
+| `make test` with a job a core | `.ci/run` | the same tests, 0 failed | about 3.5 min, 29 s of wall time |
+
+The note on the stage benches gives the reasons. Both jitter cuts act on the four jitter runs and the six runs of
+the two faults that the jitter row catches.
+
+### Cuts tried and not made
+
+- **g(s) sweeps with T/80 steps across the middle** in place of T/120, as the model bench takes them. The window
+  bench at ff read margin_pct 7.78 against 7.61 and null_margin_pct 4.51 against 4.27, and the detector offset read
+  from the 4 GHz band's sweep moved from 0.076 to 0.589 ps. In the chain bench at tt model_error_pct read 19.21 both
+  ways, but the offset of the model's tables moved from −0.352 to 0.114 ps. The coarser steps read the flip half a
+  ps off, because after a larger jump in s the next cycle reads g off, so the cut was not made. The window bench's
+  CPU at ff fell to 542 s with it (by hand).
+- **KLU in place of Sparse 1.3.** The speed probe took 18.8 s with KLU against 18.5 s without, side by side,
+  because the BSIM-CMG device evaluation, not the matrix, sets the time.
+- **The load's delay line in the g(s) deck.** Left out, the model bench's sweep at tt took 41 s in place of 84 s, so
+  the load on sout costs half of every g(s) sweep (the window bench's three to four, the model bench's one and the
+  chain bench's one at each corner). That line is sout's own load, so it stays until a reduced load with the same
+  cells on in and n1 is built and shown to give the same g(s), flip and margins.
+
+### Sign-off run of commit 59d5f5d
+
+`.ci/run` on a clean clone of commit 59d5f5d with an empty HOME exited 0 with SIGNOFF OPEN and all four faults
+caught (weak_path_oversized out_pp_ps 3.703, 3.658 and 3.742 ps, hop_cap_per_segment 3.277 ps at ss,
+coarse_cell_wrong_line calibration_failures 1 at tt and ss, trim_clamp_off_by_one 3 failed checks). Every figure
+equals the run of commit 2aad429 but the jitter bench's (the README's results). It printed 8,825 CPU seconds and
+took 1,674 s (28 minutes) of wall time here, with `make test` 29 s of it.
+
+| bench | tt | ss | ff | doubled wires | sum here | sum scaled by 1.17 | budget on the reference host |
+|---|---|---|---|---|---|---|---|
+| chain | 461 s | 413 s | 472 s | 308 s (tt) | 1654 s | 1410 s | 1440 s |
+| trim | 305 s | 256 s | 323 s | | 884 s | 754 s | 720 s |
+| window | 560 s | 542 s | 769 s | 494 s (ff) | 2365 s | 2016 s | 1680 s |
+| jitter | 69 s | 64 s | 89 s | 99 s (ss) | 321 s | 274 s | 480 s |
+| ripple | | 127 s | | 132 s (ss) | 259 s | 221 s | 240 s |
+| duty | 369 s | 356 s | 448 s | | 1173 s | 1000 s | 900 s |
+| model | 264 s | 254 s | 294 s | | 812 s | 692 s | 720 s |
+| logic | 3 s | | | | 3 s | 3 s | 60 s |
+| faults (ten runs) | | | | | 1354 s | 1154 s | 1140 s |
+| total | | | | | 8825 s | 7523 s | 7380 s, 8400 s with the flow and the noise bench |
+
+Scaled by 1.17, the run comes to about 7,520 CPU seconds on the reference host, against the 7,380 s that the plan
+leaves to today's benches, and to about 8,540 s with the flow's and the noise bench's shares, against 8,400 s. Its
+wall time scales to about 23 minutes by the wall ratio of 1.22, within the 30. The CPU budget is therefore missed by
+about 2 %, less than the host's own spread from hour to hour, and it stays on the pending list (ci_cpu_budget).
+The window bench (2,016 s scaled against 1,680), the chain bench (1,410 against 1,440, within), the duty bench
+(1,000 against 900) and the trim bench (754 against 720) carry the excess, and the window bench's g(s) sweeps are
+most of it. On 2 cores of this host the run would take about 74 minutes of CPU-bound wall time.
+
+The same unchanged benches moved from 0.66 to 0.95 times their CPU of the run of commit 2aad429 (chain 1,654 against
+2,414 s, window 2,365 against 2,916 s, duty 1,173 against 1,255 s), which is the host's state and not a cut. The
+jitter bench's cuts took its four runs from 778 to 321 s, and the six fault runs on it took 586 s.
