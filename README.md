@@ -47,7 +47,7 @@ commit 59d5f5d with an empty HOME (SIGNOFF OPEN, every failure on the pending li
 the run of commit 2aad429 again except the jitter bench's, now taken at 2 ps steps. The column for doubled wires
 gives the stretch rows run with every wire capacitance doubled (wire_scale = 2) in the same run, each at the one
 corner where its margin is least. The
-wire-load study, doc/wire-load.md, explains each move. Rows that are not met stand on the pending list,
+wire-load study explains each move. Rows that are not met stand on the pending list,
 signoff/pending, with their figures.
 
 ### Chain and loop
@@ -194,7 +194,7 @@ make test      # builds and runs the unit tests of the measurements, the model a
 
 `.ci/run` runs `make test` with one job a core, then the whole sign-off, and prints each bench run's CPU seconds and
 the total. On an 8-core Xeon at 2.00 GHz the run of commit 59d5f5d printed 8,825 CPU seconds and took 28 minutes
-(the CPU note, doc/notes/cpu-time.md, gives every run and the ratio to the host that the budget names).
+(the note on CPU time gives every run and the ratio to the host that the budget names).
 
 | target | what it runs |
 |---|---|
