@@ -505,11 +505,11 @@ the two faults that the jitter row catches.
   sout's own load costs half of every g(s) sweep (the window bench's three to four, the model bench's one and the
   chain bench's one at each corner). A copy of the line generated from the netlist, with its first two stages,
   every cell on in and n1, the decoders and the line drivers, took 90 s against 110 s side by side, but it read g
-  larger by 0.04 to 0.08 ps across the interval and by up to 0.3 ps near its weak end, and the flip 0.075 ps later,
-  because n2's load reaches sout through n1. The cut was not made.
+  larger by 0.04 to 0.08 ps across the interval and by up to 0.3 ps near its weak end, and the flip 0.075 ps later.
+  n2's load most likely reaches sout through n1, which was not taken further. The cut was not made.
 - **Ideal code lines.** Both lines of the g(s) deck with their decoders and line drivers replaced by ideal sources at
   the decoded levels took 64 s against 100 s side by side, but s moved by up to 0.17 ps and g by up to 0.25 ps,
-  because the drivers' own lines bounce when the switches on them kick. A tenth of a fine step is too much for the
+  presumably because the real code lines bounce when the switches on them kick (not taken further). A tenth of a fine step is too much for the
   error steps and the margins, so the cut was not made.
 
 ### Sign-off run of commit 59d5f5d
