@@ -499,8 +499,9 @@ the two faults that the jitter row catches.
   ways, but the offset of the model's tables moved from −0.352 to 0.114 ps. The coarser steps read the flip half a
   ps off, because after a larger jump in s the next cycle reads g off, so the cut was not made. The window bench's
   CPU at ff fell to 542 s with it (by hand).
-- **KLU in place of Sparse 1.3.** The speed probe took 18.8 s with KLU against 18.5 s without, side by side,
-  because the BSIM-CMG device evaluation, not the matrix, sets the time.
+- **KLU in place of Sparse 1.3 in the g(s) deck** (the stage decks already take KLU). The model bench's sweep at tt
+  took 111.2 s with KLU against 112.8 s with Sparse, side by side, because the BSIM-CMG device evaluation, not the
+  matrix, sets the time.
 - **The load's delay line in the g(s) deck.** Left out, the model bench's sweep at tt took 41 s in place of 84 s, so
   sout's own load costs half of every g(s) sweep (the window bench's three to four, the model bench's one and the
   chain bench's one at each corner). A copy of the line generated from the netlist, with its first two stages,
