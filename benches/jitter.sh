@@ -25,12 +25,12 @@ find_null "$period"
 jitter_step_ps=2
 stop=$((100 + (settle + measured + 1) * period))
 stage_source $((settle + measured + 2)) "$period" "$jitter_pp" "$jitter_mhz" > "$run_dir/jitter_source.inc"
-stage_source $((settle + measured + 2)) "$period" > "$run_dir/clean_source.inc"
 clean_run=${JITTER_CLEAN:-0}
 [[ "$clean_run" =~ ^[01]$ ]] || { echo "jitter: JITTER_CLEAN is 0 or 1, not $clean_run" >&2; exit 2; }
 no_clean="JITTER_CLEAN=0"
 [ "$wire_scale" = 1 ] || { clean_run=0; no_clean="wire_scale $wire_scale"; }
 if (( clean_run )); then
+  stage_source $((settle + measured + 2)) "$period" > "$run_dir/clean_source.inc"
   echo "jitter: running $((stop / 1000)) ns at band $null_band fine $null_fine, with and without input jitter"
   stage_run jittered "$stop" "$run_dir/jitter_source.inc" band="$null_band" fine="$null_fine" step="$jitter_step_ps" & jittered=$!
   stage_run clean "$stop" "$run_dir/clean_source.inc" band="$null_band" fine="$null_fine" step="$jitter_step_ps" & clean=$!

@@ -366,7 +366,7 @@ The window, trim and fault runs stay over their budgets, and so does the total o
 Every figure of this section comes from an Intel Xeon Processor at 2.00 GHz (family 6, model 85, 36 MB cache), 8
 cores, shared with other runs at a load of 6 to 16, so a CPU figure reads up to half again high. Each cut was run
 by hand before and after at one corner or more, with `WORKERS=1` as CI runs, one bench at a time or two side by
-side, and every figure comes from the transistor schematic. A calibration of this host against the one that printed 10,232 s is still to be made.
+side, and every figure comes from the transistor schematic. Its ratio to the host that printed 10,232 s is measured in the section Host ratio from a whole run below.
 
 ### Cuts
 
@@ -451,7 +451,9 @@ bench (1,490 against 1,440) and the fault runs (1,400 against 1,140) are over th
 are within theirs. On 2 cores of this host the run would take about 100 minutes of CPU-bound wall time plus the
 build, inside CI's 120 minutes but with the flow and the noise bench still to come.
 
-Levers not yet taken: `make test` runs its builds one at a time in `.ci/run` (about 3.5 minutes of wall time), the
+This estimate of the ratio is replaced by the whole runs of the section Host ratio from a whole run below.
+
+Levers not yet taken then: `make test` ran its builds one at a time in `.ci/run` (about 3.5 minutes of wall time), the
 window bench's g(s) sweep of each band in use (three at ff), and the model bench's three runs for the coarse-cell
 fault, whose calibration row catches it at tt and ss but not at ff (calibration_failures 0 there).
 

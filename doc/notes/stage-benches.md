@@ -320,7 +320,8 @@ runs sharing the machine), against the sign-off run of commit 2aad429.
 
 out_pp_ps moved by 0.033 ps at most, 6 % of the margin at tt, and the hop capacitance fault is still caught at ss,
 by 0.077 ps. The swing figures read a few hundredths of a ps slower at 2 ps, and the peaks past the rails up to
-3 mV smaller, because a peak can fall between time points. No row reads them.
+3 mV smaller, because a peak can fall between time points. No row reads them. The bench with its twin at 2 ps
+(`JITTER_CLEAN=1`, tt, by hand) read out_pp_ps 2.615, response_pp_ps 2.617 and self_pp_ps 0.017 ps in 159 s.
 
 ## Starting the duty seeds from a saved state
 

@@ -49,7 +49,7 @@ The committed free-running stage bench (`bash benches/surf.sh stage`, schematic,
 
 ## What is still missed
 
-- window_margin is still missed, and the analysis and attempts here do not show it out of reach. Twenty sizings of surf_inv are recorded (both attempt tables). None reached the needed W at any point on the scratch decks, and the three run on the window bench (SV, SVN, SVNP) lowered margin_pct. At ff, though, a heavier sout meets the row (C40, an ideal 4 fF × cscale probe, margin_pct 10.64), and a load on sout that grows with the band faster than a line node's share, a delay line change, was not tried on the window bench. At ss the row fails on band 0, where 4.8 GHz has no time to spare and 4.0 GHz needs about 2 ps more W, and 2 fF more on sout (C20) passes the margin there only with sout between 0.02 and 0.58 V (What limits W). The lever left is a share on sout graded by the code (by band, and by f4 inside band 0), heavy at ff and 3.2 GHz and light at ss and 4.8 GHz. The best figure is the merged blocks' margin_pct, 8.94, 9.35 and 7.85% of D at tt, ss and ff in the sign-off run of 37aeefe, with ff and 3.2 GHz the worst point. The ss and ff figures were reproduced by hand on the window bench. The balanced delay line of the note on the f3 carry puts a share of every bit on sout that grows with the band, and in its whole run (a clean clone of commit 2b4aaf1, with a 24-fin detector pair) margin_pct read 12.97 at tt and 13.05 at ff but 0.62 at ss, where sout stayed 17.9 % from the rail and the jitter row failed (3.961 ps), so that line is not in the netlist.
+- window_margin is still missed, and the analysis and attempts here do not show it out of reach. Twenty sizings of surf_inv are recorded (both attempt tables). None reached the needed W at any point on the scratch decks, and the three run on the window bench (SV, SVN, SVNP) lowered margin_pct. At ff, though, a heavier sout meets the row (C40, an ideal 4 fF × cscale probe, margin_pct 10.64), and a load on sout that grows with the band faster than a line node's share, a delay line change, was not tried on the window bench. At ss the row fails on band 0, where 4.8 GHz has no time to spare and 4.0 GHz needs about 2 ps more W, and 2 fF more on sout (C20) passes the margin there only with sout between 0.02 and 0.58 V (What limits W). The lever left is a share on sout graded by the code (by band, and by f4 inside band 0), heavy at ff and 3.2 GHz and light at ss and 4.8 GHz. The best figure is the merged blocks' margin_pct, 8.94, 9.35 and 7.85% of D at tt, ss and ff in the sign-off run of 37aeefe, with ff and 3.2 GHz the worst point. The ss and ff figures were reproduced by hand on the window bench. The blocks in the netlist now read 8.98, 9.74 and 7.61 % (window bench, sign-off runs of commits 2aad429 and 59d5f5d, schematic). The balanced delay line of the note on the f3 carry puts a share of every bit on sout that grows with the band, and in its whole run (a clean clone of commit 2b4aaf1, with a 24-fin detector pair) margin_pct read 12.97 at tt and 13.05 at ff but 0.62 at ss, where sout stayed 17.9 % from the rail and the jitter row failed (3.961 ps), so that line is not in the netlist.
 - W is 14% to 21% of D, against the 0.3 D target and 0.2 D plus a step, at every corner and clock.
 - Before the hop buffer resize, sout turned at 0.06 V and 0.63 V at ss and 4.8 GHz. The merged blocks swing from 0.00 to 0.66 V there, within 5% of both rails.
 - The weak path alone took 107.8 ps at ss with the 4.8 GHz band, past the 104 ps half period. This was measured before the hop buffer resize and was not repeated.

@@ -83,9 +83,8 @@ the null, and in carries the code's share, so the change of its lag from code to
 sout's delay. The figure leaves out the change of g' from code to code, the difference between the source
 inverter's load and the stage's real sout load (the detector, the divider and the next line share it), and
 anything the g(s) sweep's 2 ps time step hides. τ_c is read on the sampled edge only (falling win to rising winc).
-A step is positive when e falls as the code rises. error_step_max_ps is the largest size of a step over the 31 carries, a step that moves e backwards counting as
-much as a forward one,
-error_step_mean_ps their mean, and error_step_worst_carry names the carry. Every carry is printed as a `#` line with
+A step is positive when e falls as the code rises. error_step_max_ps is the largest size of a step over the 31
+carries, a step that moves e backwards counting as much as a forward one, error_step_mean_ps their mean, and error_step_worst_carry names the carry. Every carry is printed as a `#` line with
 its parts (line, τ_c and sout). The bench fails when a code or its lag is missing or g' at the null is not between
 0 and 1.
 
