@@ -30,14 +30,21 @@ probe (every option required unless marked optional):
   --sout COL, --win COL, --winc COL  surfing output, window and detector clock
   --stop-ps S         end time of the run; the table must reach S within 1 ps
   --cycles N          optional, sout rising edges measured at the end (default 4)
- Sout edges in the last half period of the run are left out. probe_kept = 1 when every interval between the last N+1 sout edges of each
- polarity lies within T +- T/4, else probe_kept = 0 and nothing else is printed
- (an edge lost or gained). Over the last N sout rising edges it prints
- probe_e_ps, the mean e (sout rising less the nearest winc rising within T/2),
- and probe_e_pp_ps. probe_d_fall_ps and probe_d_rise_ps are the mean delay from
- each of the last N sout edges of that direction to the next win edge of the
- same direction, and probe_tauc_ps the mean from those falling win edges to the
- next winc rising.
+ Sout edges in the last half period of the run are left out. probe_kept = 1
+ when every interval between the last N+1 sout edges of each polarity lies
+ within T +- T/4, else probe_kept = 0 and nothing else is printed (an edge
+ lost or gained). e is sout rising less the nearest winc rising within T/2.
+ probe_e_ps extrapolates e from its last three cycles x0, x1 and x2 by
+ Aitken's delta-squared, x2 - (x2 - x1)^2 / ((x2 - x1) - (x1 - x0)), when the
+ ratio r = (x2 - x1) / (x1 - x0) lies within +-0.8, and takes x2 when both
+ steps are under 0.001 ps. Either way it prints probe_settled = 1, and
+ probe_ratio is r, or 0 when x2 is taken. Otherwise (e does not contract, or N
+ is below 3, where probe_ratio is nan) it prints probe_settled = 0 and
+ probe_e_ps is the mean e of the last N cycles, which a caller should not use
+ as the final e. probe_e_pp_ps is the pk-pk e of the last N cycles.
+ probe_d_fall_ps and probe_d_rise_ps are the mean delay from each of the last N
+ sout edges of that direction to the next win edge of the same direction, and
+ probe_tauc_ps the mean from those falling win edges to the next winc rising.
 
 transfer (every option required):
   --out-pp PS, --in-pp PS  output and input jitter pk-pk
@@ -73,6 +80,10 @@ dutyspread:
  and error_3sigma_pct = max(|mean + 3 sigma - 50|, |mean - 3 sigma - 50|).
 )";
 
+// Limits of the extrapolated detector error
+constexpr double settled_step = 1e-15;
+constexpr double contraction_limit = 0.8;
+
 Probe probe(const std::vector<double>& sout_rising, const std::vector<double>& sout_falling,
             const std::vector<double>& win_rising, const std::vector<double>& win_falling,
             const std::vector<double>& winc_rising, double period, std::size_t cycles)
@@ -101,6 +112,30 @@ Probe probe(const std::vector<double>& sout_rising, const std::vector<double>& s
         values.push_back(error[n].error);
     result.error = mean(values);
     result.error_pp = peak_to_peak(values);
+    result.ratio = NAN;
+
+    // Extrapolate e from the last three cycles
+    // Aitken's delta-squared is exact for a geometric approach to the final value. It is used only when each step
+    // is at most 0.8 of the one before in size, and otherwise the probe keeps the plain mean and reads as not settled.
+    if (values.size() >= 3) {
+        const double x0 = values[values.size() - 3];
+        const double x1 = values[values.size() - 2];
+        const double x2 = values.back();
+        const double earlier = x1 - x0;
+        const double later = x2 - x1;
+
+        // Take the last value when both steps are below 0.001 ps, where their ratio is only noise
+        if (std::abs(earlier) < settled_step && std::abs(later) < settled_step) {
+            result.settled = true;
+            result.ratio = 0;
+            result.error = x2;
+        } else {
+            result.ratio = later / earlier;
+            result.settled = std::abs(result.ratio) <= contraction_limit;
+            if (result.settled)
+                result.error = x2 - later * later / (later - earlier);
+        }
+    }
 
     // Follow the last sout edges that have their window edges in the run
     auto next = [](const std::vector<double>& edges, double after) {
@@ -255,9 +290,10 @@ std::vector<std::string> probe_command(const Options& options)
                                static_cast<std::size_t>(cycles));
     if (!result.kept)
         return {"probe_kept = 0"};
-    return {"probe_kept = 1", line("probe_e_ps", result.error * 1e12), line("probe_e_pp_ps", result.error_pp * 1e12),
-            line("probe_d_rise_ps", result.d_rise * 1e12, 2), line("probe_d_fall_ps", result.d_fall * 1e12, 2),
-            line("probe_tauc_ps", result.tauc * 1e12, 2)};
+    return {"probe_kept = 1", std::string("probe_settled = ") + (result.settled ? "1" : "0"),
+            line("probe_e_ps", result.error * 1e12), line("probe_ratio", result.ratio),
+            line("probe_e_pp_ps", result.error_pp * 1e12), line("probe_d_rise_ps", result.d_rise * 1e12, 2),
+            line("probe_d_fall_ps", result.d_fall * 1e12, 2), line("probe_tauc_ps", result.tauc * 1e12, 2)};
 }
 
 std::vector<std::string> transfer_command(const Options& options)

@@ -10,7 +10,9 @@ namespace meas {
 // Detector error and line delay of a short run at one held code
 struct Probe {
     bool kept;
+    bool settled;
     double error;
+    double ratio;
     double error_pp;
     double d_rise;
     double d_fall;

@@ -3,7 +3,7 @@
 # Source after env.sh and stage.sh. find_null PERIOD_PS sets null_band, null_fine and null_units, and prints the code
 # with null_e_ps. The probe at the null keeps its table in null_u<units>/stage.dat.
 
-null_cycles=10
+null_cycles=6
 null_first_cycles=5
 null_measured=3
 null_probes=8
@@ -23,6 +23,7 @@ null_code() {
 
 # Run one probe of CYCLES cycles and print "kept e d_fall tauc"
 # A probe takes 2 ps steps, which read e within 0.1 ps of 1.25 ps steps at tt in half the CPU, well inside a unit.
+# A kept probe that reads probe_settled = 0 fails, because its e is then only the mean of cycles still moving.
 null_probe() {
   local period=$1 units=$2 cycles=$3 band fine stop figures
   read -r band fine < <(null_code "$units")
@@ -30,8 +31,17 @@ null_probe() {
   stage_run "null_u$units" "$stop" "$run_dir/null_source.inc" band="$band" fine="$fine" step="$null_step_ps" || return 1
   figures=$("$meas" probe --table "$run_dir/null_u$units/stage.dat" --vdd "$vdd" --period-ps "$period" \
     --sout 'v(xs1.sout)' --win 'v(xs1.win)' --winc 'v(xs1.winc)' --stop-ps "$stop" --cycles "$null_measured") || return 1
-  awk '/^probe_kept/ { kept = $3 } /^probe_e_ps/ { e = $3 } /^probe_d_fall_ps/ { d = $3 } /^probe_tauc_ps/ { c = $3 }
-       END { if (kept == "") exit 1; print kept, (kept ? e " " d " " c : "- - -") }' <<< "$figures"
+  awk -v units="$units" '
+    /^probe_kept/ { kept = $3 } /^probe_settled/ { settled = $3 } /^probe_ratio/ { ratio = $3 }
+    /^probe_e_ps/ { e = $3 } /^probe_d_fall_ps/ { d = $3 } /^probe_tauc_ps/ { c = $3 }
+    END {
+      if (kept == "") exit 1
+      if (kept && settled != 1) {
+        print "find_null: e at " units " units does not settle (step ratio " ratio ", plain mean " e " ps)" > "/dev/stderr"
+        exit 1
+      }
+      print kept, (kept ? e " " d " " c : "- - -")
+    }' <<< "$figures"
 }
 
 # Probe one code and keep its error, or mark it lost when the stage dropped or gained an edge there
@@ -59,7 +69,8 @@ find_null() {
   # Start from all loads off
   # With all loads off the window closes before sout, so the stage does not surf and e settles from the first
   # edges. Five cycles read e and D within 0.001 ps of ten, so this probe stops there. The probes near the null
-  # keep ten cycles, because e there still moves by half its distance to the end every cycle.
+  # run six cycles, because e there halves its distance to the final value every cycle and the probe extrapolates
+  # it from the last three.
   null_try "$period" "$low" "$null_first_cycles" || return 1
   [ -n "${error[$low]:-}" ] || { echo "find_null: the stage lost an edge with all loads off" >&2; return 1; }
 

@@ -125,12 +125,13 @@ void check_refused(const std::string& name, const std::vector<std::string>& argu
 }
 
 // Stage with sout rising every T from 300 ps, high for 130 ps, D 107 ps rising and 110 ps falling, tau_c 18 ps
-std::vector<Signal> stage_signals(int cycles, int lost_cycle = -1)
+// The rising sout edge of cycle n and the window edges that follow it move by offset(n), which adds to e there.
+std::vector<Signal> stage_signals(int cycles, int lost_cycle = -1, const std::function<double(int)>& offset = {})
 {
     Signal sout{"v(xs1.sout)", {}, {}}, win{"v(xs1.win)", {}, {}}, winc{"v(xs1.winc)", {}, {}};
     for (int n = 0; n < cycles; ++n) {
-        const double rise = 300 * ps + n * period;
-        const double fall = rise + 130 * ps;
+        const double rise = 300 * ps + n * period + (offset ? offset(n) : 0.0);
+        const double fall = 300 * ps + n * period + 130 * ps;
         if (n == lost_cycle)
             continue;
         sout.rising.push_back(rise);
@@ -161,6 +162,7 @@ void test_probe()
     check_near("probe_d_rise_ps is 107", figure(result, "probe_d_rise_ps"), 107, 0.01);
     check_near("probe_d_fall_ps is 110", figure(result, "probe_d_fall_ps"), 110, 0.01);
     check_near("probe_tauc_ps is 18", figure(result, "probe_tauc_ps"), 18, 0.01);
+    check("a constant e reads as settled", figure(result, "probe_settled") == 1 && figure(result, "probe_ratio") == 0);
 
     // Cut the run just after a rising sout edge, before its winc edge
     const std::string cut = write_table("probe_cut.dat", stage_signals(15), 3556 * ps);
@@ -179,6 +181,36 @@ void test_probe()
     const Result dropped = run_tool(arguments);
     check("probe reads a lost edge as probe_kept = 0 and nothing more",
           dropped.code == 0 && figure(dropped, "probe_kept") == 0 && dropped.figures.size() == 1);
+
+    // Let e approach -8 ps geometrically over a probe of six cycles, e(n) = -8 + 6 r^n ps
+    auto geometric = [&](const std::string& file, double ratio) {
+        const auto offset = [ratio](int n) { return 6 * ps * std::pow(ratio, n); };
+        auto settling = common;
+        settling[2] = write_table(file, stage_signals(6, -1, offset), 300 * ps + 6 * period);
+        settling.insert(settling.end(), {"--stop-ps", "1800", "--cycles", "3"});
+        return run_tool(settling);
+    };
+    const Result halving = geometric("probe_halving.dat", 0.5);
+    check("a halving e reads as settled", halving.code == 0 && figure(halving, "probe_settled") == 1);
+    check_near("a halving e extrapolates to -8", figure(halving, "probe_e_ps"), -8, 0.01);
+    check_near("a halving e has a step ratio of 0.5", figure(halving, "probe_ratio"), 0.5, 0.001);
+    check_near("probe_e_pp_ps stays the raw pk-pk of the last cycles", figure(halving, "probe_e_pp_ps"), 0.5625, 0.001);
+    check_near("a halving e keeps D rising at 107", figure(halving, "probe_d_rise_ps"), 107, 0.01);
+    const Result ringing = geometric("probe_ringing.dat", -0.5);
+    check("an oscillating e reads as settled", ringing.code == 0 && figure(ringing, "probe_settled") == 1);
+    check_near("an oscillating e extrapolates to -8", figure(ringing, "probe_e_ps"), -8, 0.01);
+    check_near("an oscillating e has a step ratio of -0.5", figure(ringing, "probe_ratio"), -0.5, 0.001);
+    const Result growing = geometric("probe_growing.dat", 1.5);
+    check("a growing e reads as not settled", growing.code == 0 && figure(growing, "probe_settled") == 0);
+    check_near("a growing e falls back to the plain mean", figure(growing, "probe_e_ps"), -8 + (20.25 + 30.375 + 45.5625) / 3,
+               0.01);
+    check_near("a growing e has a step ratio of 1.5", figure(growing, "probe_ratio"), 1.5, 0.001);
+
+    arguments = common;
+    arguments.insert(arguments.end(), {"--stop-ps", "3800", "--cycles", "2"});
+    const Result pair = run_tool(arguments);
+    check("two cycles cannot be extrapolated", figure(pair, "probe_kept") == 1 && figure(pair, "probe_settled") == 0);
+    check_near("two cycles keep the plain mean", figure(pair, "probe_e_ps"), -8, 0.01);
 
     arguments = common;
     arguments.insert(arguments.end(), {"--stop-ps", "3900"});
