@@ -36,9 +36,9 @@ probe (every option required unless marked optional):
  lost or gained). e is sout rising less the nearest winc rising within T/2.
  probe_e_ps extrapolates e from its last three cycles x0, x1 and x2 by
  Aitken's delta-squared, x2 - (x2 - x1)^2 / ((x2 - x1) - (x1 - x0)), when the
- ratio r = (x2 - x1) / (x1 - x0) lies within +-0.8, and takes x2 when both
- steps are under 0.001 ps. Either way it prints probe_settled = 1, and
- probe_ratio is r, or 0 when x2 is taken. Otherwise (e does not contract, or N
+ ratio r = (x2 - x1) / (x1 - x0) lies within +-0.8, and keeps the mean e of
+ the last N cycles when both steps are under 0.02 ps. Either way it prints
+ probe_settled = 1, and probe_ratio is r, or 0 when the mean is kept. Otherwise (e does not contract, or N
  is below 3, where probe_ratio is nan) it prints probe_settled = 0 and
  probe_e_ps is the mean e of the last N cycles, which a caller should not use
  as the final e. probe_e_pp_ps is the pk-pk e of the last N cycles.
@@ -81,7 +81,7 @@ dutyspread:
 )";
 
 // Limits of the extrapolated detector error
-constexpr double settled_step = 1e-15;
+constexpr double settled_step = 0.02e-12;
 constexpr double contraction_limit = 0.8;
 
 Probe probe(const std::vector<double>& sout_rising, const std::vector<double>& sout_falling,
@@ -124,11 +124,11 @@ Probe probe(const std::vector<double>& sout_rising, const std::vector<double>& s
         const double earlier = x1 - x0;
         const double later = x2 - x1;
 
-        // Take the last value when both steps are below 0.001 ps, where their ratio is only noise
+        // Keep the plain mean when both steps are below 0.02 ps, where their ratio is solver noise
+        // The all-loads-off probes move by 0.004 to 0.01 ps a cycle in no steady direction.
         if (std::abs(earlier) < settled_step && std::abs(later) < settled_step) {
             result.settled = true;
             result.ratio = 0;
-            result.error = x2;
         } else {
             result.ratio = later / earlier;
             result.settled = std::abs(result.ratio) <= contraction_limit;

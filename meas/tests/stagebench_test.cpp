@@ -206,6 +206,18 @@ void test_probe()
                0.01);
     check_near("a growing e has a step ratio of 1.5", figure(growing, "probe_ratio"), 1.5, 0.001);
 
+    // Give the last cycles steps of 0.008 and 0.005 ps that grow in ratio, as solver noise does at all loads off
+    const double jitter_steps[] = {0, 0, 0, 0.008, 0.003, 0.008};
+    auto noise = common;
+    noise[2] = write_table("probe_noise.dat",
+                           stage_signals(6, -1, [&jitter_steps](int n) { return jitter_steps[n] * ps; }),
+                           300 * ps + 6 * period);
+    noise.insert(noise.end(), {"--stop-ps", "1800", "--cycles", "3"});
+    const Result noisy = run_tool(noise);
+    check("steps under 0.02 ps read as settled", noisy.code == 0 && figure(noisy, "probe_settled") == 1 &&
+                                                     figure(noisy, "probe_ratio") == 0);
+    check_near("steps under 0.02 ps keep the plain mean", figure(noisy, "probe_e_ps"), -8 + 0.019 / 3, 0.0005);
+
     arguments = common;
     arguments.insert(arguments.end(), {"--stop-ps", "3800", "--cycles", "2"});
     const Result pair = run_tool(arguments);
