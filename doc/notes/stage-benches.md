@@ -29,9 +29,10 @@ called in one place, stage_swing in benches/lib/stage.sh, which says so when cra
 
 ## Null search
 
-find_null PERIOD_PS runs probes of 10 cycles at held codes (5 for the first probe, at all loads off), with the light
+find_null PERIOD_PS runs probes of 6 cycles at held codes (5 for the first probe, at all loads off), with the light
 load and 2 ps steps, and reads the last 3 rising sout edges with `crasurf-meas probe`, which gives e (sout rising
-less the nearest winc rising), D and τ_c, and reports a probe that lost or gained an edge. A code is counted in units of 24 × band + fine. The band changes
+less the nearest winc rising) extrapolated from those three cycles, D and τ_c, and reports a probe that lost or gained
+an edge or whose e does not settle. A code is counted in units of 24 × band + fine. The band changes
 at fine 28 going up, so a code keeps fine room on both sides, and a band hop is at equal load.
 
 The search probes 0 units first and aims its second probe at the null that this probe implies. e falls about
@@ -256,6 +257,29 @@ the same e at every corner and wire load (the table in the section on the null s
 | ss | 74 s | 61 s |
 | tt, doubled wires | 72 s | 62 s |
 | ss, ff and ff with doubled wires | | 59, 96 and 66 s |
+
+### Null probes of six cycles
+
+The probes near the null now run 6 cycles in place of 10. Their e approaches its final value geometrically, the
+distance shrinking by a ratio r of 0.49 to 0.55 each cycle, so `crasurf-meas probe` takes the last three cycles x0, x1
+and x2 and reads e by Aitken's delta-squared, x2 − (x2 − x1)² / ((x2 − x1) − (x1 − x0)). It does so only while the
+steps contract (|r| at most 0.8). When both steps are under 0.02 ps, which is solver noise on a settled probe, the
+mean of the three cycles is kept. A kept probe whose e neither contracts nor has settled makes find_null fail.
+
+The extrapolation was checked on two 10-cycle probe tables of the jitter bench at ss (band 0 fine 24 and 25, cut to
+6, 7 and 10 cycles, schematic). The mean of the last three of 10 cycles, as the search read it before, was 0.06 ps
+high, because e was still moving.
+
+| probe | per-cycle e, cycles 3 to 10 (ps) | mean of cycles 8 to 10 | extrapolated, 6 cycles | 7 cycles | 10 cycles |
+|---|---|---|---|---|---|
+| band 0 fine 24 | 4.841, 3.424, 2.700, 2.344, 2.147, 2.048, 1.998, 1.973 | 2.006 | 1.999 | 1.904 | 1.948 |
+| band 0 fine 25 | 3.550, 1.795, 0.895, 0.436, 0.204, 0.095, 0.035, 0.006 | 0.045 | −0.043 | −0.033 | −0.023 |
+
+The extrapolated e moves by about 0.05 ps with the number of cycles, a fortieth of a fine step there, and the same
+code is picked. The other probe tables then on the machine (27, from the jitter, duty and chain benches of trial netlists at tt,
+ss and ff) all read as settled at 6 and 7 cycles. The duty bench reads the stage input's duty from the null probe's
+table, which now holds 3 whole cycles after its 2-period start in place of 5, and on three tables the duty read the
+same to 0.0001 %.
 
 ### Duty seeds at 2 ps
 

@@ -14,6 +14,10 @@ difference and duty tables are built by the test program itself in a temporary f
 | case built by the test | settings | expected result |
 |---|---|---|
 | probe | sout rising every 250 ps and high for 130 ps, win 107 ps after a rising and 110 ps after a falling sout, winc 18 ps after win | probe_e_ps −8, probe_d_rise_ps 107, probe_d_fall_ps 110, probe_tauc_ps 18 |
+| probe, settling | e(n) = −8 + 6 rⁿ ps over 6 cycles, r = 0.5 and r = −0.5 | probe_e_ps −8, probe_settled 1, probe_ratio r |
+| probe, growing | the same with r = 1.5 | probe_settled 0, plain mean of the last 3 cycles |
+| probe, noise | steps of 0.008, −0.005 and 0.005 ps in the last cycles | probe_settled 1, probe_ratio 0, plain mean |
+| probe, two cycles | --cycles 2 | probe_settled 0 |
 | probe, lost edge | one sout cycle of the last four missing | probe_kept = 0 alone |
 | probe, run short of its stop time | | refused |
 | transfer | out 2.707 ps, in 4 ps, 500 MHz on 4 GHz | gain 0.677, gslope 0.300 |
