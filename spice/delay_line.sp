@@ -24,18 +24,18 @@ Cwoff off vss {0.15f*wire_scale}
 .ends line_driver
 
 * Coarse cell
-* Each node gets the f4 and f3 units of that node, with their trims, so a cell equals f4 and f3 together.
-* The units on in load the surfing inverter, which then slows with the band like a line stage, so its window and
-* held-edge lag follow D. They add little to D itself.
+* A cell carries 29 units, about 23 fine steps of D. The units on in load the surfing inverter, which then slows
+* with the band like a line stage, so its window and held-edge lag follow D. The one unit on winc lets tau_c grow by
+* about 1.7 ps a band at ss, which keeps the null near the window centre from 3.2 to 4.8 GHz. A share on win went
+* with the fine bits' own, because with it tau_c rose by 9 ps a band and the null fell below the centre.
 .subckt coarse_cell in n1 n2 n3 n4 n5 win winc on off vdd vss mc=0
 xin in on off vdd vss load_cell units=4 mc={mc}
-xn1 n1 on off vdd vss load_cell units=4 trim={(2*0.929+2*1.059)/4} mc={mc}
-xn2 n2 on off vdd vss load_cell units=4 trim={(3*0.929+1.059)/4} mc={mc}
-xn3 n3 on off vdd vss load_cell units=4 trim={(3*0.929+1.059)/4} mc={mc}
-xn4 n4 on off vdd vss load_cell units=4 trim={(3*0.929+1.059)/4} mc={mc}
-xn5 n5 on off vdd vss load_cell units=4 trim={(3*0.929+1.059)/4} mc={mc}
-xwin win on off vdd vss load_cell units=4 trim={(2*0.929+2*1.059)/4} mc={mc}
-xwinc winc on off vdd vss load_cell units=4 trim={(3*0.929+1.059)/4} mc={mc}
+xn1 n1 on off vdd vss load_cell units=4 trim=0.994 mc={mc}
+xn2 n2 on off vdd vss load_cell units=4 trim=0.9615 mc={mc}
+xn3 n3 on off vdd vss load_cell units=4 trim=0.9615 mc={mc}
+xn4 n4 on off vdd vss load_cell units=4 trim=0.9615 mc={mc}
+xn5 n5 on off vdd vss load_cell units=4 trim=0.9615 mc={mc}
+xwinc winc on off vdd vss load_cell units=1 mc={mc}
 .ends coarse_cell
 
 .subckt delay_line in win winc c0 c1 c2 f0 f1 f2 f3 f4 vdd vss mc=0
@@ -64,6 +64,7 @@ Cwwin win vss {0.15f*wire_scale}
 Ncentrep winc win vdd vdd pmos_lvt l=20n nfin=3 delvtrand={mc*agauss(0,0.02/sqrt(3),1)} $ one loaded line stage, tau_c near the window centre
 Ncentren winc win vss vss nmos_lvt l=20n nfin=3 delvtrand={mc*agauss(0,0.02/sqrt(3),1)} $ same as centrep
 Cwwinc winc vss {0.15f*wire_scale}
+Cwincfix winc vss {1.2f*cscale} $ in place of the fine bits' share on winc, sets tau_c near the window centre
 
 * Decode band to thermometer
 * t<k>b is low while the band is k or more. Each stacked device has as many fins as the stack is deep, so every
@@ -155,16 +156,16 @@ Cwf3b f3b vss {0.15f*wire_scale}
 Cwf4b f4b vss {0.15f*wire_scale}
 
 * Drive gate lines
-* A coarse line carries 32 fins a side, f4 22, f3 10, f2 4, f1 2 and f0 1.
-xdrvt1 t1b t1on t1off vdd vss line_driver fins=5 mc={mc} $ 32 switch fins, one driver fin for six
+* A coarse line carries 29 fins a side, f4 19, f3 9, f2 4, f1 2 and f0 1.
+xdrvt1 t1b t1on t1off vdd vss line_driver fins=5 mc={mc} $ 29 switch fins, one driver fin for six
 xdrvt2 t2b t2on t2off vdd vss line_driver fins=5 mc={mc} $ same as drvt1
 xdrvt3 t3b t3on t3off vdd vss line_driver fins=5 mc={mc} $ same as drvt1
 xdrvt4 t4b t4on t4off vdd vss line_driver fins=5 mc={mc} $ same as drvt1
 xdrvt5 t5b t5on t5off vdd vss line_driver fins=5 mc={mc} $ same as drvt1
 xdrvt6 t6b t6on t6off vdd vss line_driver fins=5 mc={mc} $ same as drvt1
 xdrvt7 t7b t7on t7off vdd vss line_driver fins=5 mc={mc} $ same as drvt1
-xdrvf4 f4b f4on f4off vdd vss line_driver fins=4 mc={mc} $ 22 switch fins
-xdrvf3 f3b f3on f3off vdd vss line_driver fins=2 mc={mc} $ 10 switch fins
+xdrvf4 f4b f4on f4off vdd vss line_driver fins=3 mc={mc} $ 19 switch fins
+xdrvf3 f3b f3on f3off vdd vss line_driver fins=1 mc={mc} $ 9 switch fins
 xdrvf2 f2b f2on f2off vdd vss line_driver fins=1 mc={mc} $ 4 switch fins
 xdrvf1 f1b f1on f1off vdd vss line_driver fins=1 mc={mc} $ 2 switch fins
 xdrvf0 f0b f0on f0off vdd vss line_driver fins=1 mc={mc} $ 1 switch fin
@@ -179,26 +180,21 @@ xf2n2 n2 f2on f2off vdd vss load_cell units=2 mc={mc}
 xf2n3 n3 f2on f2off vdd vss load_cell units=2 mc={mc}
 
 * f3 and f4
-* f3 carries 14% more cap a unit than f4, because win, where f3 puts a quarter of its units, adds less delay than a
-* mid node. Both are trimmed down by about half a unit for every unit they put on in, because a slower sout edge
-* also delays n1 (about 0.5 of a unit at ss, 0.1 at tt), which made the steps onto fine 8, 16 and 24 too large.
+* Both sit on n2 to n5 like the small bits, with a share on in so that the window still grows with the code. No fine
+* bit loads win or winc, because a share there moved tau_c at the f3 carry alone (2.8 ps at ss), and the detector
+* error then stepped by 2.3 times its mean step. The trims take out the D that a unit on in adds through the slower
+* sout edge, about half a unit at ss.
 xf3in in f3on f3off vdd vss load_cell units=1 mc={mc}
-xf3n1 n1 f3on f3off vdd vss load_cell units=2 trim=1.059 mc={mc}
-xf3n2 n2 f3on f3off vdd vss load_cell units=1 trim=1.059 mc={mc}
-xf3n3 n3 f3on f3off vdd vss load_cell units=1 trim=1.059 mc={mc}
-xf3n4 n4 f3on f3off vdd vss load_cell units=1 trim=1.059 mc={mc}
-xf3n5 n5 f3on f3off vdd vss load_cell units=1 trim=1.059 mc={mc}
-xf3win win f3on f3off vdd vss load_cell units=2 trim=1.059 mc={mc}
-xf3winc winc f3on f3off vdd vss load_cell units=1 trim=1.059 mc={mc}
+xf3n2 n2 f3on f3off vdd vss load_cell units=2 trim=0.95 mc={mc}
+xf3n3 n3 f3on f3off vdd vss load_cell units=2 trim=0.95 mc={mc}
+xf3n4 n4 f3on f3off vdd vss load_cell units=2 trim=0.95 mc={mc}
+xf3n5 n5 f3on f3off vdd vss load_cell units=2 trim=0.95 mc={mc}
 
 xf4in in f4on f4off vdd vss load_cell units=3 mc={mc}
-xf4n1 n1 f4on f4off vdd vss load_cell units=2 trim=0.929 mc={mc}
-xf4n2 n2 f4on f4off vdd vss load_cell units=3 trim=0.929 mc={mc}
-xf4n3 n3 f4on f4off vdd vss load_cell units=3 trim=0.929 mc={mc}
-xf4n4 n4 f4on f4off vdd vss load_cell units=3 trim=0.929 mc={mc}
-xf4n5 n5 f4on f4off vdd vss load_cell units=3 trim=0.929 mc={mc}
-xf4win win f4on f4off vdd vss load_cell units=2 trim=0.929 mc={mc}
-xf4winc winc f4on f4off vdd vss load_cell units=3 trim=0.929 mc={mc}
+xf4n2 n2 f4on f4off vdd vss load_cell units=4 trim=0.92 mc={mc}
+xf4n3 n3 f4on f4off vdd vss load_cell units=4 trim=0.92 mc={mc}
+xf4n4 n4 f4on f4off vdd vss load_cell units=4 trim=0.92 mc={mc}
+xf4n5 n5 f4on f4off vdd vss load_cell units=4 trim=0.92 mc={mc}
 
 * Coarse cells
 xt1 in n1 n2 n3 n4 n5 win winc t1on t1off vdd vss coarse_cell mc={mc}

@@ -9,15 +9,15 @@ Ninputp first in vdd vdd pmos_lvt l=20n nfin=6 delvtrand={mc*agauss(0,0.02/sqrt(
 
 * Taper
 Nsecondn second first vss vss nmos_lvt l=20n nfin=12 delvtrand={mc*agauss(0,0.02/sqrt(12),1)} $ twice the input stage
-Nsecondp second first vdd vdd pmos_lvt l=20n nfin=16 delvtrand={mc*agauss(0,0.02/sqrt(16),1)} $ wider pmos evens rise and fall
+Nsecondp second first vdd vdd pmos_lvt l=20n nfin=12 delvtrand={mc*agauss(0,0.02/sqrt(12),1)} $ equal to secondn, a wider one stretched the far end's high time
 Nthirdn third second vss vss nmos_lvt l=20n nfin=32 delvtrand={mc*agauss(0,0.02/sqrt(32),1)} $ about 2.7 times the second stage
 Nthirdp third second vdd vdd pmos_lvt l=20n nfin=40 delvtrand={mc*agauss(0,0.02/sqrt(40),1)} $ wider pmos evens rise and fall
 
 * Hop driver
-* Sized for the far end to rise in 26 ps at ss with every wire load doubled, and the PMOS made wider to even
-* the rise and fall there.
+* The NMOS is sized for a 26 ps far-end fall at ss with every wire load doubled. The PMOS is 10% wider, which with
+* the second stage's equal pair centres the far-end duty between ss and ff.
 Ndriven out third vss vss nmos_lvt l=20n nfin=80 delvtrand={mc*agauss(0,0.02/sqrt(80),1)} $ 26 ps far-end fall at ss with wire loads doubled
-Ndrivep out third vdd vdd pmos_lvt l=20n nfin=104 delvtrand={mc*agauss(0,0.02/sqrt(104),1)} $ 30% wider evens the far-end rise and fall at ss
+Ndrivep out third vdd vdd pmos_lvt l=20n nfin=88 delvtrand={mc*agauss(0,0.02/sqrt(88),1)} $ at 104 fins the far end was high for 51.4 % of the cycle at ff
 
 * Wire loads
 Cfirst first vss {0.15f*wire_scale}

@@ -1,5 +1,8 @@
 # Delay line: fine bit weights
 
+The placement and trims below were replaced when every fine bit moved to n2 to n5 (the note Detector error step at
+the f3 bit, section Fix). f3 and f4 are now trimmed to 0.95 and 0.92 of a unit.
+
 ## What failed
 
 With the small fine bits placed on n1 and win, and f3 spread like f4, the fine code was far from binary. At tt the step from fine 7 to 8 and from 15 to 16 was 2.6 to 3.3 ps against a mean step of 1.45 ps, and some single-unit steps fell to 0.6 ps. Scaled to ss by the measured ratio of 1.5, the largest step would have been about 5 ps, twice the limit.

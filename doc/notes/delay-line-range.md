@@ -9,11 +9,18 @@ The delay line is six 3-fin inverters from `in` (sout) to `win` and one more fro
 | f0 | | | | | 1 | | | | 1 |
 | f1 | | | | | 1 | 1 | | | 2 |
 | f2 | | | 2 | 2 | | | | | 4 |
-| f3 | 1 | 2 | 1 | 1 | 1 | 1 | 2 | 1 | 8 |
-| f4 | 3 | 2 | 3 | 3 | 3 | 3 | 2 | 3 | 16 |
-| coarse cell (each of 7) | 4 | 4 | 4 | 4 | 4 | 4 | 4 | 4 | 24 |
+| f3 | 1 | | 2 | 2 | 2 | 2 | | | 8 |
+| f4 | 3 | | 4 | 4 | 4 | 4 | | | 16 |
+| coarse cell (each of 7) | 4 | 4 | 4 | 4 | 4 | 4 | | 1 | 20 |
+| fixed | | | | | | | | 1.2 fF | |
 
-The units on the line count n1 to win. The shares on in load the surfing inverter, so that its window follows D (the note Surfing window that follows D), and the shares on winc keep τ_c near 0.16 to 0.19 of D. Each coarse cell is f4 and f3 together on every node, so band b fine f + 24 and band b + 1 fine f give the same D. You must use a hop of 24 fine steps in surf_ctrl, and adjacent bands overlap by 7 steps.
+The units on the line count n1 to win. f3 and f4 are trimmed to 0.95 and 0.92 of a unit for the D that their units
+on in add through the slower sout edge. The shares on in load the surfing inverter, so that its window follows D
+(the note Surfing window that follows D). No fine bit loads win or winc, so a fine carry moves D alone and the
+detector error steps evenly (the note Detector error step at the f3 bit). τ_c takes its level from the fixed cap on
+winc and grows by the coarse cells' one unit each, about 1.7 ps a band at ss. A coarse cell weighs about 23 fine
+steps of D, so a hop of 24 fine steps in surf_ctrl keeps D and τ_c together within about a step, and adjacent bands
+overlap by about 8 steps at ss.
 
 ## Decision
 
@@ -21,7 +28,7 @@ The coarse cells are 24 units. The measured step at ss is 2.15 times the step at
 
 ## Results
 
-All figures come from the schematic, bench line.sh by hand at the corner named, with the hand-written line, its share on in and the trims of the note on bit weights. The bench drives in from a surfing inverter and loads win and winc with the window gates and the detector. At ss the bench ran all 50 codes, at tt and ff the band ends and the middle steps of bands 3 and 7 (LINE_CODES=ends), so the largest step there covers only those codes. D is the larger polarity at all loads off and the smaller polarity at all loads on. Power is the line's own supply at 4 GHz, at the code nearest 0.86 of the half period.
+The figures below are from the line before the fine bits moved to the middle nodes (commit 46c61f6 and earlier), schematic, bench line.sh by hand at the corner named, with its share on in and the trims of the note on bit weights. The bench drives in from a surfing inverter and loads win and winc with the window gates and the detector. At ss the bench ran all 50 codes, at tt and ff the band ends and the middle steps of bands 3 and 7 (LINE_CODES=ends), so the largest step there covers only those codes. D is the larger polarity at all loads off and the smaller polarity at all loads on. Power is the line's own supply at 4 GHz, at the code nearest 0.86 of the half period.
 
 | figure | tt | ss | ff |
 |---|---|---|---|

@@ -276,10 +276,10 @@ high, because e was still moving.
 | band 0 fine 25 | 3.550, 1.795, 0.895, 0.436, 0.204, 0.095, 0.035, 0.006 | 0.045 | −0.043 | −0.033 | −0.023 |
 
 The extrapolated e moves by about 0.05 ps with the number of cycles, a fortieth of a fine step there, and the same
-code is picked. The other probe tables then on the machine (27, from the jitter, duty and chain benches of trial netlists at tt,
-ss and ff) all read as settled at 6 and 7 cycles. The duty bench reads the stage input's duty from the null probe's
-table, which now holds 3 whole cycles after its 2-period start in place of 5, and on three tables the duty read the
-same to 0.0001 %.
+code is picked. The other probe tables then on the machine (27, from the jitter, duty and chain benches of trial
+netlists at tt, ss and ff) all read as settled at 6 and 7 cycles. The duty bench reads the stage input's duty from the
+null probe's table, which now holds 3 whole cycles after its 2-period start in place of 5, and on three tables the
+duty read the same to 0.0001 %.
 
 ### Duty seeds at 2 ps
 
