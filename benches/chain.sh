@@ -197,9 +197,21 @@ reference_stop=$(calc "($lead_cycles + $reference_cycles + 0.75) * $period_ps")
 } > "$run_dir/chain_reference.inc"
 cp "$root/benches/chain_reference.sp" "$run_dir/"
 
+# Run the settling run, again at 0.5 ps steps when 1 ps stops on a time step too small
+# At ff the stand-ins' line met that at 17 ns on the line of commit 94a5f74, where 0.5 ps ran through.
+settle_run() {
+  run_deck chain_settle.sp && return 0
+  grep -q 'Timestep too small' "$run_dir/chain_settle.log" || return 1
+  echo "chain: time step too small in the settling run, running it again with 0.5 ps steps"
+  mv "$run_dir/chain_settle.log" "$run_dir/chain_settle_1ps.log"
+  sed -i 's/^\.tran 1p {settle_stop} 0 1p uic$/.tran 0.5p {settle_stop} 0 0.5p uic/' "$run_dir/chain_settle.sp"
+  grep -q '^\.tran 0\.5p' "$run_dir/chain_settle.sp" || { echo "chain: no .tran line to halve in chain_settle.sp" >&2; return 1; }
+  run_deck chain_settle.sp
+}
+
 # Run both, side by side
 echo "chain: settling run, $settle_cycles cycles, and reference run, $lead_cycles + $reference_cycles cycles"
-run_deck chain_settle.sp &
+settle_run &
 settle_pid=$!
 run_deck chain_reference.sp &
 reference_pid=$!

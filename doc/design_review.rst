@@ -312,10 +312,10 @@ its item stands on the pending list until then.
      - ramp_phase reads 6.61 ps at ss, because e steps by 5.2 ps at the f3 carry (band 0 fine 23 to 24) against
        about 2.2 ps elsewhere. The line bench's step figure reads D alone.
      - binding row missed at ss
-     - Open. A line with every bit from f2 up on the same nodes in the same proportion cut the largest step to 1.13
-       to 1.16 times the mean and ramp_phase at ss to 2.10 ps (model), but doubled sout's load at the null and
-       broke the jitter, duty and chain rows in the whole run, so the previous line is back. Three attempts are
-       recorded in the note on the f3 carry.
+     - Fixed. Every fine bit loads n2 to n5 alone, with f3 and f4 keeping their units on sout, a fixed 1.2 fF on
+       winc sets τ_c, and each coarse cell keeps one unit on winc and none on win. The largest step of e is
+       @@STEPS times the mean at tt, ss and ff, and ramp_phase reads @@RAMP ps (model). The line variants tried on
+       the way, two of which broke the ramp at band hops, are in the note on the f3 carry.
      - Window bench error_step_max_ps and error_step_mean_ps at every corner (exists). Model bench ramp_phase_ps at
        every corner (exists).
    * - U3
@@ -337,8 +337,9 @@ its item stands on the pending list until then.
      - blocks every landing on a 2-core host
      - The doubled-wire rows run at one corner each, the first null probe runs 5 cycles, the duty seeds and the
        ripple runs take 2 ps steps, the trim bench clocks its logic's reset and register writes itself, the
-       window bench leaves the detector seeds to the chain bench, and the jitter bench runs its jittered stage
-       alone at 2 ps. Each cut is recorded with its figures in the CPU note, with the host ratio from whole runs
+       window bench leaves the detector seeds to the chain bench, the jitter bench runs its jittered stage
+       alone at 2 ps, the null probes near the null run 6 cycles and extrapolate e, and the line has 13 load cells
+       fewer of 77. Each cut is recorded with its figures in the CPU note, with the host ratio from whole runs
        of commit 37aeefe.
      - ``.ci/run``'s printed total against 8,400 s, and the CPU note (exist).
    * - U6
@@ -382,8 +383,10 @@ its item stands on the pending list until then.
      - duty_cycle reads 2.78, 2.73 and 2.81 % against 3 from 20 seeds, and the nominal far-end duty sits at 51.1 %
        at tt.
      - binding row met with little margin
-     - Next. Balance the stage's rise and fall to within 0.3 % of 50 %.
-     - Next: duty bench nominal duty at every corner (pending duty_nominal_skew).
+     - Partly fixed. The hop buffer's second-stage PMOS now equals its NMOS and the driver's PMOS is 10 % wider than
+       its NMOS, which centres the nominal far-end duty between ss and ff (@@NOMINAL % at tt, ss and ff). The
+       spread from ss to ff, about 1.4 %, comes from the corners' PMOS-to-NMOS ratio and stays, so 0.3 % is not met.
+     - Duty bench duty_mean_pct and the nominal duty at every corner (exists, pending duty_nominal_skew).
    * - U13
      - ``make chain`` pairs hop and source crossings by index from t = 0, so it prints hop delays of −38 to
        −342 ps, and its first step comes before hop 4 has settled.

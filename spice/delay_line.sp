@@ -24,17 +24,18 @@ Cwoff off vss {0.15f*wire_scale}
 .ends line_driver
 
 * Coarse cell
-* A cell carries 29 units, about 23 fine steps of D. The units on in load the surfing inverter, which then slows
-* with the band like a line stage, so its window and held-edge lag follow D. The one unit on winc lets tau_c grow by
-* about 1.7 ps a band at ss, which keeps the null near the window centre from 3.2 to 4.8 GHz. A share on win went
-* with the fine bits' own, because with it tau_c rose by 9 ps a band and the null fell below the centre.
+* A cell carries 29 units, which weigh 24 fine steps in D and tau_c together, so a band hop moves e by under a
+* step. The units on in load the surfing inverter, which then slows with the band like a line stage, so its window
+* and held-edge lag follow D. The one unit on winc lets tau_c grow by about 1.7 ps a band at ss, which keeps the null
+* near the window centre from 3.2 to 4.8 GHz. A share on win went with the fine bits' own, because with it tau_c
+* rose by 9 ps a band and the null fell below the centre.
 .subckt coarse_cell in n1 n2 n3 n4 n5 win winc on off vdd vss mc=0
 xin in on off vdd vss load_cell units=4 mc={mc}
 xn1 n1 on off vdd vss load_cell units=4 trim=0.994 mc={mc}
-xn2 n2 on off vdd vss load_cell units=4 trim=0.9615 mc={mc}
-xn3 n3 on off vdd vss load_cell units=4 trim=0.9615 mc={mc}
-xn4 n4 on off vdd vss load_cell units=4 trim=0.9615 mc={mc}
-xn5 n5 on off vdd vss load_cell units=4 trim=0.9615 mc={mc}
+xn2 n2 on off vdd vss load_cell units=4 trim=1.025 mc={mc}
+xn3 n3 on off vdd vss load_cell units=4 trim=1.025 mc={mc}
+xn4 n4 on off vdd vss load_cell units=4 trim=1.025 mc={mc}
+xn5 n5 on off vdd vss load_cell units=4 trim=1.025 mc={mc}
 xwinc winc on off vdd vss load_cell units=1 mc={mc}
 .ends coarse_cell
 

@@ -14,10 +14,10 @@ Nthirdn third second vss vss nmos_lvt l=20n nfin=32 delvtrand={mc*agauss(0,0.02/
 Nthirdp third second vdd vdd pmos_lvt l=20n nfin=40 delvtrand={mc*agauss(0,0.02/sqrt(40),1)} $ wider pmos evens rise and fall
 
 * Hop driver
-* The NMOS is sized for a 26 ps far-end fall at ss with every wire load doubled. The PMOS is 10% wider, which with
+* The NMOS is sized for a 26 ps far-end fall at ss with every wire load doubled. The PMOS is 18% wider, which with
 * the second stage's equal pair centres the far-end duty between ss and ff.
 Ndriven out third vss vss nmos_lvt l=20n nfin=80 delvtrand={mc*agauss(0,0.02/sqrt(80),1)} $ 26 ps far-end fall at ss with wire loads doubled
-Ndrivep out third vdd vdd pmos_lvt l=20n nfin=88 delvtrand={mc*agauss(0,0.02/sqrt(88),1)} $ at 104 fins the far end was high for 51.4 % of the cycle at ff
+Ndrivep out third vdd vdd pmos_lvt l=20n nfin=94 delvtrand={mc*agauss(0,0.02/sqrt(94),1)} $ at 104 fins the far end was high for 51.4 % of the cycle at ff
 
 * Wire loads
 Cfirst first vss {0.15f*wire_scale}

@@ -67,6 +67,20 @@ on E2 (duty bench with no seeds, scratch copy, schematic):
 The spread from ss to ff stays about 1.4 % whatever the sizing, so the buffer can only centre it. The second stage's
 PMOS is now 12 fins like its NMOS and the driver's 88, which read 50.05, 49.33 and 50.80 % at tt, ss and ff on G3.
 
+### First whole run of G3
+
+`.ci/run` on a clean clone of commit 94a5f74 (G3, the hop buffer above, six-cycle null probes) was stopped in its
+fault runs after the benches had failed three rows that were not on the pending list. Every other row read as
+below, schematic unless marked model.
+
+| row or figure | tt | ss | ff | cause and fix |
+|---|---|---|---|---|
+| trim_closure | 16 | start 5 steps below the first early code | the same | The coarse cell weighed about 23 fine steps in D and τ_c together, so band 0 fine 27 plus one step crossed to band 1 fine 4, which still read late. The coarse cells' units on n2 to n5 are now trimmed to 1.025 in place of 0.9615, one unit more. |
+| duty_cycle, error_3sigma_pct | 2.020 | 3.032 (mean 49.29 %, σ 0.774 %) | 2.619 (mean 50.76 %, σ 0.619 %) | The hop buffer left ss 0.7 % low. Its driver PMOS is now 94 fins, which by the table above moves ss up by about 0.2 % and ff by about 0.07 %. |
+| chain at ff | the settling run stopped on a time step too small at 17 ns, 1 ps steps | | | The settling run now runs again at 0.5 ps steps when that happens, and says so. |
+| error_step_max_ps over the mean | 1.23 | 1.21 | 1.18 | |
+| ramp_phase_ps (model) | 3.536 | 3.868 | 2.993 | |
+
 ## Balanced line, tried and returned
 
 The line was rebalanced as below, and every figure of the window and model benches improved when each ran alone on

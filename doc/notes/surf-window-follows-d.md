@@ -2,7 +2,7 @@
 
 ## Design
 
-The surfing inverter's output load is now a share of the delay line's own band-switched load, placed on the line's input node (sout) like a seventh line node. Every coarse cell puts 4 of its units on sout, f4 puts 3 and f3 puts 1, each through its own transmission gate with one fin a unit (the note on the delay line range). The fixed 16-fin gate load that the first design hung on sout is gone. The surfing inverter therefore slows with the band like a line stage, and its window width W, its held-edge lag and its window centre grow with D, while the centring stage τ_c grows with D through its own share on winc.
+The surfing inverter's output load is now a share of the delay line's own band-switched load, placed on the line's input node (sout) like a seventh line node. Every coarse cell puts 4 of its units on sout, f4 puts 3 and f3 puts 1, each through its own transmission gate with one fin a unit (the note on the delay line range). The fixed 16-fin gate load that the first design hung on sout is gone. The surfing inverter therefore slows with the band like a line stage, and its window width W, its held-edge lag and its window centre grow with D, while the centring stage τ_c grows with D through its own share on winc. Since then no fine bit loads win or winc, and τ_c takes its level from a fixed 1.2 fF on winc and grows by one unit a band, because a share on winc that followed D stepped the detector error at the f3 carry (the note Detector error step at the f3 bit). The shares on sout are as above.
 
 The fixed loads left on sout are the detector's data input and its dummy (18 fins), the divider's input (1 + 1 fins), the hop buffer's first inverter (up to 6 + 6 fins), the first line inverter (3 + 3 fins), the drains of the share's switches and the wire. With the gate load gone, the strong stacks were widened to 3 + 3 fins (pull-down) and 4 + 3 fins (pull-up), and the weak path was cut from three devices in series to two, so that a held edge finishes its swing before the next input edge.
 
