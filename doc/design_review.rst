@@ -314,8 +314,9 @@ its item stands on the pending list until then.
      - binding row missed at ss
      - Fixed. Every fine bit loads n2 to n5 alone, with f3 and f4 keeping their units on sout, a fixed 1.2 fF on
        winc sets τ_c, and each coarse cell keeps one unit on winc and none on win. The largest step of e is
-       @@STEPS times the mean at tt, ss and ff, and ramp_phase reads @@RAMP ps (model). The line variants tried on
-       the way, two of which broke the ramp at band hops, are in the note on the f3 carry.
+       1.21, 1.21 and 1.17 times the mean at tt, ss and ff, and ramp_phase reads 3.37, 3.84 and 2.86 ps
+       (model). The lines tried on the way, two of which broke the ramp at band hops, are in the note on the f3
+       carry.
      - Window bench error_step_max_ps and error_step_mean_ps at every corner (exists). Model bench ramp_phase_ps at
        every corner (exists).
    * - U3
@@ -360,13 +361,15 @@ its item stands on the pending list until then.
    * - U8
      - Relock climbs from all loads off and takes 296 logic cycles at ff against 200.
      - stretch row missed at ff
-     - Next. The search restarts one band below the last locked code.
+     - Next. The search restarts one band below the last locked code. On the line with the fine bits on the
+       middle nodes relock read 4748, 438 and 360 cycles at tt, ss and ff, not yet traced.
      - Model bench relock_cycles at every corner (exists, pending relock_stretch).
    * - U9
      - The first band hop after a stay moves the edge in flight by 5.25, 14.13 and 3.22 ps at tt, ss and ff,
        because an off cell's cap node rests at its leakage level.
      - one-cycle phase hit at every band hop
-     - Next. Each line node's off caps follow that node through a small driver of their own.
+     - Next. Each line node's off caps follow that node through a small driver of their own. On the line with the
+       fine bits on the middle nodes the hop up reads 10.40, 17.23 and 5.56 ps.
      - Next: window bench hop_excursion_ps; model bench first band hop (exists, pending review_hop_excursion).
    * - U10
      - The settling run's stand-ins move with the time step, and model_agreement at tt takes most of its error
@@ -384,7 +387,7 @@ its item stands on the pending list until then.
        at tt.
      - binding row met with little margin
      - Partly fixed. The hop buffer's second-stage PMOS now equals its NMOS and the driver's PMOS is 10 % wider than
-       its NMOS, which centres the nominal far-end duty between ss and ff (@@NOMINAL % at tt, ss and ff). The
+       its NMOS, which centres the nominal far-end duty between ss and ff (50.16, 49.52 and 50.85 % at tt, ss and ff). The
        spread from ss to ff, about 1.4 %, comes from the corners' PMOS-to-NMOS ratio and stays, so 0.3 % is not met.
      - Duty bench duty_mean_pct and the nominal duty at every corner (exists, pending duty_nominal_skew).
    * - U13

@@ -43,8 +43,8 @@ The design is pre-layout, on the kit's low-threshold FinFET models at 0.7 V ±5%
 
 Every figure below comes from the transistor schematic (no layout is drawn on ASAP7) unless it says it comes from
 the model, and names the bench that made it. The figures come from the sign-off run of `.ci/run` on a clean clone of
-commit 59d5f5d with an empty HOME (SIGNOFF OPEN, every failure on the pending list), which printed every figure of
-the run of commit 2aad429 again except the jitter bench's, now taken at 2 ps steps. The column for doubled wires
+commit 757ad17 with an empty HOME (SIGNOFF OPEN, every failure on the pending list), the first on the line whose fine
+bits load the middle nodes alone (the note on the f3 carry). The column for doubled wires
 gives the stretch rows run with every wire capacitance doubled (wire_scale = 2) in the same run, each at the one
 corner where its margin is least. The
 wire-load study explains each move. Rows that are not met stand on the pending list,
@@ -61,23 +61,23 @@ bench closes one transistor stage through surf_ctrl in Icarus.
 
 | row | limit | tt | ss | ff | doubled wires, tt |
 |---|---|---|---|---|---|
-| code at the detector null (band, fine) | | 1, 21 | 0, 23 | 3, 5 | 1, 10 |
+| code at the detector null (band, fine) | | 2, 8 | 0, 27 | 3, 25 | 1, 20 |
 | lock_typical and lock, hops locked (reference run) | 4 | 4 | 4 | 4 | 4 |
-| settling, hop 4 cycles after either step (settling run) | 40 | 11 | 11 | 11 | 11 |
-| static_error, mean detector error of the worst hop (reference run, ps) | ±4 | 0.35 | 1.42 | 0.32 | −0.42 |
-| static_error_mismatch, \|static_error\| plus 3σ of the detector over 20 seeds (stretch, ps) | 4 | 4.01 | 5.89 | 3.60 | |
-| detector offset over the 20 seeds, mean and σ (detector alone on the held code's slopes, ps) | | −0.42, 1.22 | −0.51, 1.49 | −0.18, 1.09 | |
-| power of the four stages (reference run, mW) | 2.0 | 0.72 | 0.62 | 0.88 | 0.99 |
-| model_agreement, model against the settling run through both steps (% of the step) | 20 | 19.21 | 14.13 | 16.87 | |
-| far end of every hop, 20 to 80 % rise and fall (reference run, ps) | | 7.4, 7.4 | 12.2, 11.5 | 4.7, 4.7 | |
-| sout, 20 to 80 % rise and fall, distance from the rails (reference run) | | 34.0, 30.0 ps, 0 % | 38.2, 31.3 ps, 0.3 % | 31.1, 29.1 ps, 0 % | |
+| settling, hop 4 cycles after either step (settling run) | 40 | 11 | 15 | 12 | 14 |
+| static_error, mean detector error of the worst hop (reference run, ps) | ±4 | 0.27 | 0.42 | 0.31 | 0.51 |
+| static_error_mismatch, \|static_error\| plus 3σ of the detector over 20 seeds (stretch, ps) | 4 | 4.17 | 5.17 | 4.05 | |
+| detector offset over the 20 seeds, mean and σ (detector alone on the held code's slopes, ps) | | −1.98, 1.30 | −0.99, 1.58 | −2.05, 1.25 | |
+| power of the four stages (reference run, mW) | 2.0 | 0.71 | 0.62 | 0.88 | 0.98 |
+| model_agreement, model against the settling run through both steps (% of the step) | 20 | 18.24 | 15.86 | 17.80 | |
+| far end of every hop, 20 to 80 % rise and fall (reference run, ps) | | 7.8, 7.3 | 13.0, 11.4 | 4.8, 4.7 | |
+| sout, 20 to 80 % rise and fall, distance from the rails (reference run) | | 44.3, 36.0 ps, 0.6 % | 40.7, 32.3 ps, 1.1 % | 48.4, 41.7 ps, 0.6 % | |
 | trim_closure, decisions to lock from four steps off (trim bench) | 1 to 16 | 16 | 16 | 16 | |
 | detector_sign, wrong decisions (trim bench) | 0 | 0 | 0 | 0 | |
 
-model_error_pct compares the model, characterised at the held code, with the settling run's hop phases. Most of
-the 19.21 % at tt comes from the settling run itself, which settles 7.2 ps apart at hop 4 after the late and the
-early step. Against the whole transistor chain of `make chain`, run once by hand at each corner, the model reads
-9.96, 10.76 and 11.72 % at tt, ss and ff (the note on the model's agreement).
+model_error_pct compares the model, characterised at the held code, with the settling run's hop phases. On the line
+before (sign-off run of commit 59d5f5d) it read 19.21 % at tt, most of it from the settling run itself, and against
+the whole transistor chain of `make chain`, run once by hand at each corner, the model read 9.96, 10.76 and
+11.72 % at tt, ss and ff (the note on the model's agreement). `make chain` was not rerun on the present line.
 
 Every hop kept the source's edge count through both ±0.3·T/2 steps at every corner, so the edge lost at ss by the
 first design (the note on the lost edge at the early step) is gone. The trim reaches lock in exactly 16 decisions,
@@ -87,7 +87,7 @@ code on its own stage (reading the detector at the null search's code when its e
 exactly four steps below it, and fails when the first early decision comes anywhere else (the note on the trim
 bench's start).
 
-The 4-fin detector pair leaves static_error_mismatch open at tt and ss. Pairs of 12, 16 and 24 fins cut the offset's
+The 4-fin detector pair leaves static_error_mismatch open at every corner. Pairs of 12, 16 and 24 fins cut the offset's
 σ, but their load on sout broke the duty row at ff, or moved the tt code to one where model_agreement failed (the
 note on the detector mismatch offset).
 
@@ -99,30 +99,31 @@ characterises the real stage (the window bench note).
 
 | row or figure | limit | tt | ss | ff | doubled wires, tt, ss, ff |
 |---|---|---|---|---|---|
-| jitter_transfer, far-end jitter for 4 ps pk-pk at 500 MHz (ps pk-pk) | 3.2 | 2.62 | 2.78 | 2.66 | ss 3.13 |
-| slope g' implied by the jitter gain | 0.20 to 0.30 | 0.27 | 0.30 | 0.28 | ss 0.36 |
+| jitter_transfer, far-end jitter for 4 ps pk-pk at 500 MHz (ps pk-pk) | 3.2 | 2.81 | 2.81 | 2.84 | ss 2.98 |
+| slope g' implied by the jitter gain | 0.20 to 0.30 | 0.30 | 0.30 | 0.31 | ss 0.33 |
 | self-made jitter of the noiseless run (ps pk-pk, not a random jitter; the clean run of `make jitter`, which sign-off now leaves out, sign-off run of commit 2aad429) | | 0.02 | 0.02 | 0.06 | |
-| supply_ripple, jitter added by 20 mV pk-pk at 500 MHz (ps pk-pk) | 10 | | 8.49 | | ss 8.94 |
-| duty_cycle, distance of mean ± 3σ from 50 % over 20 seeds (%) | 3 | 2.78 | 2.72 | 2.82 | |
-| nominal far-end duty before mismatch (%) | 50 ± 0.3 (review) | 51.07 | 50.82 | 51.30 | |
-| window_margin, best code's distance from the nearer bound (% of D) | 10 | 8.98 (open) | 9.74 (open) | 7.61 (open) | ff 7.45 |
-| null_margin, the null code's distance (stretch, % of D) | 10 | 6.20 | 6.96 | 4.27 | |
-| band_overlap (ps) | 0 | 9.37 | 12.29 | 6.99 | ff 12.22 |
-| largest fine step of D (ps) | 2.5 (budget) | 1.81 | 2.64 | 1.17 | ff 1.77 |
-| largest step of the detector error e over the 4 GHz band's carries, and the mean (ps) | 1.5 × mean (plan) | 3.62, 1.60 (open) | 5.36, 2.28 (open) | 2.57, 1.15 (open) | |
-| detector offset in the stage (ps) | | 0.06 | −0.43 | 0.08 | |
+| supply_ripple, jitter added by 20 mV pk-pk at 500 MHz (ps pk-pk) | 10 | | 8.61 | | ss 9.16 |
+| duty_cycle, distance of mean ± 3σ from 50 % over 20 seeds (%) | 3 | 2.14 | 2.85 | 2.67 | |
+| nominal far-end duty before mismatch (%) | 50 ± 0.3 (review) | 50.16 | 49.52 | 50.85 | |
+| window_margin, best code's distance from the nearer bound (% of D) | 10 | 8.56 (open) | 9.19 (open) | 7.84 (open) | ff 8.35 |
+| null_margin, the null code's distance (stretch, % of D) | 10 | 7.16 | 9.19 | 3.29 | |
+| band_overlap (ps) | 0 | 10.36 | 13.91 | 7.63 | ff 11.42 |
+| largest fine step of D (ps) | 2.5 (budget) | 1.70 | 2.63 | 1.17 | ff 1.72 |
+| largest step of the detector error e over the 4 GHz band's carries, and the mean (ps) | 1.5 × mean (plan) | 1.65, 1.37 | 2.34, 1.93 | 1.11, 0.95 | |
+| detector offset in the stage (ps) | | −0.33 | −0.21 | −1.16 | |
 | edges lost through the ±0.3·T/2 steps at 3.2 and 4.8 GHz | 0 | 0, 0 | 0, 0 | 0, 0 | |
 
 With doubled wires the fine code is no longer monotonic, because each load cell's wire adds the same capacitance
-whatever its size: D falls by 2.3 to 2.6 ps from fine 15 to fine 16 at every corner (fine_code_monotonic_wire2x on
-the pending list).
+whatever its size: D falls by up to 1.9 ps at a fine carry at ff, the corner that sign-off runs with doubled wires
+(fine_code_monotonic_wire2x on the pending list).
 
 The window now follows D, but it is 14 to 21 % of D at every corner from 3.2 to 4.8 GHz, short of 0.2 D plus a
 step, so window_margin is open at every corner. The note on the surfing window that follows D records the figures
-before and after, every attempt to widen it and what limits W at ff and 3.2 GHz. The largest step of e falls at the
-f3 carry at every corner, because f3 alone puts a quarter of its load on win. A line that loads every bit's nodes in
-the same proportion cut it to 1.13 to 1.16 times the mean step, but doubled the load on sout at the null and broke
-the jitter and duty rows, so it is not in the netlist (the note on the f3 carry).
+before and after, every attempt to widen it and what limits W at ff and 3.2 GHz. Every fine bit now loads the
+middle nodes n2 to n5 alone, with f3 and f4 keeping their share on sout, and τ_c takes its level from a fixed cap on
+winc. The largest step of e is therefore 1.17 to 1.21 times the mean step at every corner, where it was 2.2 to 2.4
+times at the f3 carry on the line before, and the window margin's worst corner moved from 7.61 to 7.84 % at ff (the
+note on the f3 carry, which records the eleven lines tried).
 
 ### Model
 
@@ -134,25 +135,23 @@ the rows below (the notes on the chain model and on the model characterisation).
 
 | row or figure (model) | limit | tt | ss | ff |
 |---|---|---|---|---|
-| ramp_phase, largest \|e\| at any detector through −40 to 125 °C and back at 10 °C/ms (ps) | 6 | 5.45 | 6.61 (open) | 4.79 |
+| ramp_phase, largest \|e\| at any detector through −40 to 125 °C and back at 10 °C/ms (ps) | 6 | 3.37 | 3.84 | 2.86 |
 | ramp_lock, losses of lock through both ramps | 0 | 0 | 0 | 0 |
-| trim_bandwidth, drift trim's −3 dB for one fine step of D (MHz) | 1 | 0.59 | 0.44 | 0.50 |
+| trim_bandwidth, drift trim's −3 dB for one fine step of D (MHz) | 1 | 0.43 | 0.41 | 0.53 |
 | calibration, cold starts at 3.2, 4.0 and 4.8 GHz not locked within 0.15 D of the null | 0 | 0 | 0 | 0 |
 | range_flag, wrong out-of-range flags | 0 | 0 | 0 | 0 |
-| relock, logic cycles from a loss to lock (stretch) | 200 | 180 | 110 | 296 |
-| hop4_wander, hop 4's far end pk-pk in lock at a fixed temperature (ps) | | 13.6 | 33.2 | 12.9 |
-| first band hop after a stay, shift of the edge in flight up and down (schematic, ps) | one step (budget) | −5.25, −4.54 | −14.13, −0.81 | −3.22, −2.37 |
+| relock, logic cycles from a loss to lock (stretch) | 200 | 4748 | 438 | 360 |
+| hop4_wander, hop 4's far end pk-pk in lock at a fixed temperature (ps) | | 16.7 | 28.0 | 11.5 |
+| first band hop after a stay, shift of the edge in flight up and down (schematic, ps) | one step (budget) | −10.40, −2.11 | −17.23, 0.91 | −5.56, −0.27 |
 
-ramp_phase misses at ss because the trim dithers across the f3 carry, band 0 fine 23 to 24, where e steps by
-5.36 ps. The attempts on the trim, from K of 128 to 1024 to dividers at other phases, are in the note on the trim
-gain, and those on the line, one of which read 2.10 ps at ss but broke the jitter and duty rows, in the note on the
-f3 carry. The
+ramp_phase is met at every corner, because the fine carries now step e evenly. On the line before it read 6.61 ps at
+ss, where the trim dithered across the f3 carry (the notes on the f3 carry and on the trim gain). relock_cycles read
+4748 logic cycles at tt, far over its stretch limit, which was not traced (relock_stretch on the pending list). The
 trim's K resets to 256, because with K of 128 the bandwidth read 1.4 MHz at tt. hop4_wander is the far end's wander
 with every trim acting, summed over four stages that the model dithers in step, so it is a worst case. The far end
 also drifts with the buffer and wire delays, which no loop corrects. The first band hop after a stay shortens the
-edge in flight by several fine steps, because a switched-off load cell's cap node rests at its leakage level. No
-sampled decision of the model moves by more than 2.6 ps after a hop, but the far end moves for one cycle
-(review_hop_excursion on the pending list).
+edge in flight by several fine steps, because a switched-off load cell's cap node rests at its leakage level. The
+model takes the shift, and the far end moves for one cycle (review_hop_excursion on the pending list).
 
 ### Logic
 
@@ -165,12 +164,12 @@ drifting about 400 times as fast as the ramp, lose lock with K of 256 and stand 
 ### Planted faults
 
 Each planted fault is a patch in tests/faults/ that sign-off applies to a copy of the project. All four were caught
-in the sign-off run of commit 59d5f5d. The surf_inv weak path sized like the strong stacks read out_pp_ps 3.703,
-3.658 and 3.742 ps at tt, ss and ff. The coarse cell on the wrong gate line read calibration_failures 1 at tt and ss
-(model). Every hop segment given the whole hop's capacitance read 3.277 ps at ss, a narrow catch at one corner
-(fault_hop_cap_margin on the pending list). The K clamp one too high failed 3 checks of the logic bench. An earlier
-circuit fault on the model, two fine bits swapped, moves ramp_phase to 22 ps at tt, but ramp_phase misses at ss
-without it, so sign-off could not count that catch, and it is kept as a case run by hand.
+in the sign-off run of commit 757ad17. The surf_inv weak path sized like the strong stacks read out_pp_ps 3.630,
+3.610 and 3.539 ps at tt, ss and ff. The coarse cell on the wrong gate line read calibration_failures 1 at tt
+(model). Every hop segment given the whole hop's capacitance read 3.319 ps at ss, a narrow catch at one corner
+(3.192 and 3.161 ps at tt and ff, fault_hop_cap_margin on the pending list). The K clamp one too high failed 3
+checks of the logic bench. An earlier circuit fault on the model, two fine bits swapped, moved ramp_phase to 22 ps at
+tt on the line before, and it is kept as a case run by hand.
 
 | fault | slip | row that catches it |
 |---|---|---|
@@ -193,8 +192,8 @@ make test      # builds and runs the unit tests of the measurements, the model a
 ```
 
 `.ci/run` runs `make test` with one job a core, then the whole sign-off, and prints each bench run's CPU seconds and
-the total. On an 8-core Xeon at 2.00 GHz the run of commit 59d5f5d printed 8,825 CPU seconds and took 28 minutes
-(the note on CPU time gives every run and the ratio to the host that the budget names).
+the total. On an 8-core Xeon at 2.00 GHz the run of commit 757ad17 printed 11,954 CPU seconds and took 40 minutes,
+over the budget (the note on CPU time gives every run, the ratio to the host that the budget names and the causes).
 
 | target | what it runs |
 |---|---|

@@ -547,3 +547,46 @@ most of it. On 2 cores of this host the run would take about 74 minutes of CPU-b
 The same unchanged benches moved from 0.66 to 0.95 times their CPU of the run of commit 2aad429 (chain 1,654 against
 2,414 s, window 2,365 against 2,916 s, duty 1,173 against 1,255 s), which is the host's state and not a cut. The
 jitter bench's cuts took its four runs from 778 to 321 s, and the six fault runs on it took 586 s.
+
+## Sign-off run of commit 757ad17, the line with its fine bits on the middle nodes
+
+### Cuts of this revision
+
+| cut | bench | figure before, after | CPU before, after |
+|---|---|---|---|
+| the probes near the null run 6 cycles in place of 10 and extrapolate e from the last three (the note on the stage benches, section Null probes of six cycles) | the null search of the trim bench, tt | the same code and e within 0.06 ps on the tables checked | 60 to 76 s a search before (by hand), 33 to 52 s a search in this run |
+| the line has 64 load cells in place of 77 | every bench with a stage | every figure moves with the line (the note on the f3 carry) | not separated from the host's state |
+
+### The run
+
+`.ci/run` on a clean clone of commit 757ad17 with an empty HOME ran with nothing else on the machine.
+
+| bench | tt | ss | ff | doubled wires | sum here |
+|---|---|---|---|---|---|
+| chain | 614 s | 576 s | 732 s | 449 s (tt) | 2371 s |
+| trim | 362 s | 341 s | 384 s | | 1087 s |
+| window | 870 s | 684 s | 1314 s | 696 s (ff) | 3564 s |
+| jitter | 76 s | 79 s | 81 s | 94 s (ss) | 330 s |
+| ripple | | 152 s | | 169 s (ss) | 321 s |
+| duty | 464 s | 454 s | 505 s | | 1423 s |
+| model | 329 s | 338 s | 464 s | | 1131 s |
+| logic | 4 s | | | | 4 s |
+| faults (ten runs) | | | | | 1723 s |
+| total | | | | | 11954 s |
+
+It exited 0 with SIGNOFF OPEN and all four faults caught, and took 2,414 s (40 minutes) of wall time here. It is over the budget by any ratio measured on this host. Three causes were
+seen in the logs, and none was separated from the host's own state:
+
+- **More bands in use.** The window bench sweeps g(s) once for each band that a clock from 3.2 to 4.8 GHz uses. On
+  the present line those are three bands at tt and four at ff, against two and three before, so the window bench
+  runs one g(s) sweep more at each of those corners.
+- **Time steps at ff.** At ff the g(s) sweeps of bands 2 and 4 in the window bench, and the line, g(s) and hop runs of
+  the model bench, stopped on a time step too small at 4 ps and ran again at 2 ps.
+- **The host.** The model bench at tt runs the same decks as before on a line with fewer cells, and took 329 s
+  against 264 s in the run of commit 59d5f5d, so the host ran at least about 1.25 times slower than in that run,
+  which puts it near the first run of commit 37aeefe (ratio 1.40) rather than the second (1.17).
+
+Scaled by 1.40, the run comes to about 8,540 CPU seconds on the reference host, against the 7,380 s left to today's
+benches, and its wall time to about 29 minutes by that run's wall ratio of 1.44.
+ci_cpu_budget stays on the pending list with these figures. The levers left are a g(s) sweep shared by the bands
+whose clocks fall close together (window_gs_period is the same question for the margins), and the ff time steps.

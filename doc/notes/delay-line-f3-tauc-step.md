@@ -42,8 +42,9 @@ at ss, jitter out_pp_ps 2.782 ps at ss and ramp_phase_ps 6.61 ps at ss.
 | G0: E2 with the coarse cell's win and winc units moved to n2 to n5 | 8.86/5.94, 7.48/2.90, not run | 1.23, not run | band overlap 6.10 ps at ss | τ_c fixed for every band put the tt nulls 3 to 6 codes above the centre |
 | G1: G0 with one coarse unit on winc | 8.21/8.02, 8.49/4.60, 6.12/3.02 | 1.22, 1.14, 1.26 | jitter 2.955 ps at ss; duty 2.463 % at ff | |
 | G2: G1 with 1.2 fF on winc | 8.22/8.22, 7.98/6.03, 6.95/3.51 | 1.22, 1.16, 1.20 | jitter 2.891 ps at ss; model ramp_phase_ps 51.58 at ss, 8 losses | the coarse cell weighed about 28 fine steps of D, because units on a middle node add more D than on win, so a hop of 24 moved e by about four steps |
-| G3: G2 with the coarse cell's win units dropped (kept) | 8.99/8.99, 8.54/6.82, 8.41/3.81 | 1.21, 1.23, 1.18 | jitter 2.751 ps at ss; model ramp_phase_ps 3.868 at ss, no loss, relock 182 cycles; band overlap 15.79 ps at ss | |
+| G3: G2 with the coarse cell's win units dropped | 8.99/8.99, 8.54/6.82, 8.41/3.81 | 1.21, 1.23, 1.18 | jitter 2.751 ps at ss; model ramp_phase_ps 3.868 at ss, no loss, relock 182 cycles; band overlap 15.79 ps at ss | |
 | G5: G2 with each coarse cell a copy of f3 and f4 (4 units on in, 6 on each of n2 to n5) | 9.50/6.04, 8.73/2.30, not run | 1.24, 1.26 | model ramp_phase_ps 4.300 at ss, relock 5096 cycles | no share on winc at all, so the tt nulls sat 4 to 7 codes above the centre |
+| G3 with the coarse cell's units on n2 to n5 trimmed to 1.025 and a 94-fin driver PMOS (kept; sign-off run of commit 757ad17) | 9.19/9.19, 8.56/7.16, 7.84/3.29 | 1.21, 1.21, 1.17 | jitter 2.813 ps at ss; model ramp_phase_ps 3.368, 3.841 and 2.862; relock 4748, 438 and 360 cycles; duty 2.14, 2.85 and 2.67 % | |
 
 Against the line of commit 46c61f6 (9.74, 8.98 and 7.61 %), margin_pct of G3 is lower at ss and tt and higher at
 ff, so the row's worst corner moved from 7.61 to 8.41 %, and it stays open. The error steps are within 1.5 times the
@@ -69,7 +70,7 @@ PMOS is now 12 fins like its NMOS and the driver's 88, which read 50.05, 49.33 a
 
 ### First whole run of G3
 
-`.ci/run` on a clean clone of commit 94a5f74 (G3, the hop buffer above, six-cycle null probes) was stopped in its
+`.ci/run` on a clean clone of commit 94a5f74 (G3, the hop buffer with an 88-fin driver PMOS, six-cycle null probes) was stopped in its
 fault runs after the benches had failed three rows that were not on the pending list. Every other row read as
 below, schematic unless marked model.
 
@@ -80,6 +81,10 @@ below, schematic unless marked model.
 | chain at ff | the settling run stopped on a time step too small at 17 ns, 1 ps steps | | | The settling run now runs again at 0.5 ps steps when that happens, and says so. |
 | error_step_max_ps over the mean | 1.23 | 1.21 | 1.18 | |
 | ramp_phase_ps (model) | 3.536 | 3.868 | 2.993 | |
+
+The second whole run, of commit 68c8488 with these three fixes, failed only on the pending row ramp_phase, which
+passed at every corner and was taken off the list. The run of commit 757ad17 then exited 0 with SIGNOFF OPEN, every
+figure equal to the run of 68c8488.
 
 ## Balanced line, tried and returned
 

@@ -462,9 +462,10 @@ pick reads the band ends only, which the patch leaves alone, so both runs swept 
 ## Open
 
 - The bench takes 174 to 263 CPU seconds a corner against the 150 s aimed at (the section on CPU time).
-- ramp_phase_ps misses at ss (6.610 ps with K = 256) through the circuit's τ_c step at the f3 carry.
-  relock_cycles misses its stretch limit at ff (296).
-- The first band hop after a stay shortens D of the edge in flight by 3 to 14 ps (schematic), against the one fine
+- ramp_phase_ps missed at ss (6.610 ps with K = 256) through the circuit's τ_c step at the f3 carry. With the fine
+  bits on the middle nodes it reads 3.368, 3.841 and 2.862 ps at tt, ss and ff (sign-off run of commit 757ad17, the
+  note on the f3 carry). relock_cycles misses its stretch limit at every corner there (4748, 438 and 360).
+- The first band hop after a stay shortens D of the edge in flight by 3 to 14 ps (schematic; 5.6 to 17.2 ps on the present line), against the one fine
   step that the architecture budgets. The model's sampled decisions do not see it, but the hop's far end moves for
   a cycle. The bench measures it at one phase of the period, the worst of eight at tt and of four at ss.
 - The hop runs start the off cells' cap nodes at the rest level of one 4-unit cell under a 4 GHz node, which stands
