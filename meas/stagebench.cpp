@@ -38,10 +38,10 @@ probe (every option required unless marked optional):
  Aitken's delta-squared, x2 - (x2 - x1)^2 / ((x2 - x1) - (x1 - x0)), when the
  ratio r = (x2 - x1) / (x1 - x0) lies within +-0.8, and keeps the mean e of
  the last N cycles when both steps are under 0.02 ps. Either way it prints
- probe_settled = 1, and probe_ratio is r, or 0 when the mean is kept. Otherwise (e does not contract, or N
- is below 3, where probe_ratio is nan) it prints probe_settled = 0 and
- probe_e_ps is the mean e of the last N cycles, which a caller should not use
- as the final e. probe_e_pp_ps is the pk-pk e of the last N cycles.
+ probe_settled = 1, and probe_ratio is r, or 0 when the mean is kept.
+ Otherwise (e does not contract, or N is below 3, where probe_ratio is nan)
+ it prints probe_settled = 0 and probe_e_ps is the mean e of the last N
+ cycles, which a caller should not use as the final e. probe_e_pp_ps is the pk-pk e of the last N cycles.
  probe_d_fall_ps and probe_d_rise_ps are the mean delay from each of the last N
  sout edges of that direction to the next win edge of the same direction, and
  probe_tauc_ps the mean from those falling win edges to the next winc rising.

@@ -27,16 +27,16 @@ Cwoff off vss {0.15f*wire_scale}
 * A cell carries 29 units, which weigh 24 fine steps in D and tau_c together, so a band hop moves e by under a
 * step. The units on in load the surfing inverter, which then slows with the band like a line stage, so its window
 * and held-edge lag follow D. The one unit on winc lets tau_c grow by about 1.7 ps a band at ss, which keeps the null
-* near the window centre from 3.2 to 4.8 GHz. A share on win went with the fine bits' own, because with it tau_c
-* rose by 9 ps a band and the null fell below the centre.
+* within two codes of the window centre at ss and tt from 3.2 to 4.8 GHz (at ff it sits 6 or 7 codes above). A share
+* on win went with the fine bits' own, because with it tau_c rose by 9 ps a band and the null fell below the centre.
 .subckt coarse_cell in n1 n2 n3 n4 n5 win winc on off vdd vss mc=0
-xin in on off vdd vss load_cell units=4 mc={mc}
-xn1 n1 on off vdd vss load_cell units=4 trim=0.994 mc={mc}
-xn2 n2 on off vdd vss load_cell units=4 trim=1.025 mc={mc}
+xin in on off vdd vss load_cell units=4 mc={mc} $ as f4 and f3 together on sout, so W grows by band as by code
+xn1 n1 on off vdd vss load_cell units=4 trim=0.994 mc={mc} $ kept from the line before
+xn2 n2 on off vdd vss load_cell units=4 trim=1.025 mc={mc} $ at 0.9615 the cell was a step light, and trim_closure failed
 xn3 n3 on off vdd vss load_cell units=4 trim=1.025 mc={mc}
 xn4 n4 on off vdd vss load_cell units=4 trim=1.025 mc={mc}
 xn5 n5 on off vdd vss load_cell units=4 trim=1.025 mc={mc}
-xwinc winc on off vdd vss load_cell units=1 mc={mc}
+xwinc winc on off vdd vss load_cell units=1 mc={mc} $ four, with four on win, put the tt and ff nulls 4 to 6 codes below the centre
 .ends coarse_cell
 
 .subckt delay_line in win winc c0 c1 c2 f0 f1 f2 f3 f4 vdd vss mc=0
@@ -185,14 +185,14 @@ xf2n3 n3 f2on f2off vdd vss load_cell units=2 mc={mc}
 * bit loads win or winc, because a share there moved tau_c at the f3 carry alone (2.8 ps at ss), and the detector
 * error then stepped by 2.3 times its mean step. The trims take out the D that a unit on in adds through the slower
 * sout edge, about half a unit at ss.
-xf3in in f3on f3off vdd vss load_cell units=1 mc={mc}
-xf3n2 n2 f3on f3off vdd vss load_cell units=2 trim=0.95 mc={mc}
+xf3in in f3on f3off vdd vss load_cell units=1 mc={mc} $ a third of f4's share, so sout's load grows with the code
+xf3n2 n2 f3on f3off vdd vss load_cell units=2 trim=0.95 mc={mc} $ 0.95 takes out the D of the unit on in
 xf3n3 n3 f3on f3off vdd vss load_cell units=2 trim=0.95 mc={mc}
 xf3n4 n4 f3on f3off vdd vss load_cell units=2 trim=0.95 mc={mc}
 xf3n5 n5 f3on f3off vdd vss load_cell units=2 trim=0.95 mc={mc}
 
-xf4in in f4on f4off vdd vss load_cell units=3 mc={mc}
-xf4n2 n2 f4on f4off vdd vss load_cell units=4 trim=0.92 mc={mc}
+xf4in in f4on f4off vdd vss load_cell units=3 mc={mc} $ three units, as on the line before, keep sout's load at the null
+xf4n2 n2 f4on f4off vdd vss load_cell units=4 trim=0.92 mc={mc} $ 0.92 takes out the D of the three units on in
 xf4n3 n3 f4on f4off vdd vss load_cell units=4 trim=0.92 mc={mc}
 xf4n4 n4 f4on f4off vdd vss load_cell units=4 trim=0.92 mc={mc}
 xf4n5 n5 f4on f4off vdd vss load_cell units=4 trim=0.92 mc={mc}

@@ -206,7 +206,7 @@ void test_probe()
                0.01);
     check_near("a growing e has a step ratio of 1.5", figure(growing, "probe_ratio"), 1.5, 0.001);
 
-    // Give the last cycles steps of 0.008 and 0.005 ps that grow in ratio, as solver noise does at all loads off
+    // Give the last cycles steps of -0.005 and +0.005 ps, a ratio of -1, as solver noise does at all loads off
     const double jitter_steps[] = {0, 0, 0, 0.008, 0.003, 0.008};
     auto noise = common;
     noise[2] = write_table("probe_noise.dat",
