@@ -588,5 +588,7 @@ seen in the logs, and none was separated from the host's own state:
 
 Scaled by 1.40, the run comes to about 8,540 CPU seconds on the reference host, against the 7,380 s left to today's
 benches, and its wall time to about 29 minutes by that run's wall ratio of 1.44.
-ci_cpu_budget stays on the pending list with these figures. The levers left are a g(s) sweep shared by the bands
+On 2 cores of a host half as slow again as this one the run would take about 150 minutes of CPU-bound wall time
+(11,954 s × 1.5 / 2), over CI's 120, so it would not land there. ci_cpu_budget stays on the pending list with these
+figures. The levers left are a g(s) sweep shared by the bands
 whose clocks fall close together (window_gs_period is the same question for the margins), and the ff time steps.
