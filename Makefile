@@ -12,7 +12,12 @@ all: build/bin/crasurf-meas
 -include model/model.mk
 
 # Unit tests of the measurements and the logic
-test: meas-test rtl-test model-test
+test: meas-test rtl-test model-test datasheet-test
+
+# Datasheet table generator on its test cases
+.PHONY: datasheet-test
+datasheet-test:
+	bash tests/datasheet_test.sh
 
 # Whole transistor chain with both phase steps at one corner
 chain: build/bin/crasurf-meas

@@ -1,0 +1,36 @@
+#!/usr/bin/env bash
+# Datasheet table tests
+set -uo pipefail
+root=$(cd "$(dirname "$0")/.." && pwd)
+cases=$root/tests/cases/datasheet
+generator=$root/doc/datasheet_table.py
+failed=0
+passed=0
+
+# Report one case
+check() {
+  if "$2"; then echo "datasheet table: $1 pass"; passed=$((passed + 1)); else echo "datasheet table: $1 FAIL"; failed=$((failed + 1)); fi
+}
+
+# Known table, in both orders of the rows
+known() { diff -u "$cases/expected.md" <(python3 "$generator" "$cases/values.csv" "test run" "$cases/limits.toml" -); }
+reversed() { diff -u "$cases/expected.md" <(python3 "$generator" "$cases/reversed.csv" "test run" "$cases/limits.toml" -); }
+check "known table" known
+check "rows in reverse order" reversed
+
+# Worst of two figures at one corner, and a missed row's negative margin
+worst() { python3 "$generator" "$cases/values.csv" "test run" "$cases/limits.toml" - | grep -q '^| static_error | -4 to 4 | ps | -3.5 | 1 | 0.5 | 0.5 |'; }
+missed() { python3 "$generator" "$cases/values.csv" "test run" "$cases/limits.toml" - | grep -q '^| window_margin | at least 10 | % of D | 8.5 | 12 | 9.5 | -1.5 | ff 7.25 |'; }
+check "worst of two at ff" worst
+check "missed row" missed
+
+# Garbled, foreign and missing inputs must fail
+garbled() { ! python3 "$generator" "$cases/garbled.csv" "test run" "$cases/limits.toml" - > /dev/null 2>&1; }
+header() { ! python3 "$generator" "$cases/wrong_header.csv" "test run" "$cases/limits.toml" - > /dev/null 2>&1; }
+missing() { ! python3 "$generator" "$cases/no_such.csv" "test run" "$cases/limits.toml" - > /dev/null 2>&1; }
+check "garbled value fails" garbled
+check "foreign header fails" header
+check "missing table fails" missing
+
+echo "$passed passed, $failed failed"
+[ "$failed" -eq 0 ]
