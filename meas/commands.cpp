@@ -16,6 +16,7 @@
 #include "options.hpp"
 #include "split.hpp"
 #include "agreement.hpp"
+#include "sinefit.hpp"
 #include "stagebench.hpp"
 #include "surf.hpp"
 #include "swing.hpp"
@@ -37,6 +38,7 @@ with status 2, and then no figure is printed.
 Commands:
   chain      hop phases, settling, detector error, lock, power of a chain run
   grid       edge-grid residual of one signal, per polarity, worse kept
+  sinefit    sine of one signal's edge deviations at a given frequency, per polarity
   power      average power delivered by supply sources over whole source cycles
   detector   detector error and decisions of one stage
   edges      list the crossings of one signal
@@ -834,7 +836,8 @@ int run(const std::vector<std::string>& arguments, std::ostream& out, std::ostre
     }
     const std::string& command = arguments.front();
     if (command == "help" || command == "--help" || command == "-h") {
-        out << help_text << swing_help << stagebench_help << split_help << agreement_help << window_help_text;
+        out << help_text << swing_help << sinefit_help << stagebench_help << split_help << agreement_help
+            << window_help_text;
         return 0;
     }
     if (is_split_command(command))
@@ -843,6 +846,8 @@ int run(const std::vector<std::string>& arguments, std::ostream& out, std::ostre
         return run_agreement(arguments, out, err);
     if (is_window_command(command))
         return run_window_command(arguments, out, err);
+    if (is_sinefit_command(command))
+        return run_sinefit(arguments, out, err);
 
     if (int code = 0; run_stagebench(arguments, out, err, code))
         return code;
