@@ -4,6 +4,7 @@
 #include <algorithm>
 #include <cmath>
 #include <ctime>
+#include <fstream>
 #include <iomanip>
 #include <set>
 #include <sstream>
@@ -16,14 +17,19 @@ namespace {
 
 const char* const help_text = R"(usage: crasurf-model COMMAND OPTIONS
 
-bench --tables DIR [--temp C] [--only NAME,...]
+bench --tables DIR [--temp C] [--only NAME,...] [--wander-trace FILE]
   Runs the model bench's scenarios on one corner's characterisation folder
   (stage.txt, line_TEMP.dat, gs_TEMP.dat) and prints ramp_phase_ps,
   ramp_lock_losses, trim_bandwidth_mhz, calibration_failures,
   range_flag_errors, relock_cycles and hop4_wander_ps. --temp sets the corner
   temperature (default from the corner name tt, ss or ff). --only runs some of
   the scenarios ramp, trim, calibration (with the range flags), relock and
-  wander.
+  wander. --wander-trace writes the wander scenario's span to FILE, one row
+  for each logic cycle of stage 4, `time_us rise_min_ps rise_max_ps
+  fall_min_ps fall_max_ps code1 code2 code3 code4`: the lowest and highest
+  far-end phase of hop 4 of each polarity since the row before, and the codes
+  of the four stages. The last row closes the span, so the trace's own pk-pk
+  is hop4_wander_ps. The printed figures do not change.
 
 steps --tables DIR --codes B:F[,B:F,B:F,B:F] --period-ps T --step-cycles 10,60
       --step-frac 0.3 --cycles 110 [--temp C] [--warmup-cycles N]
@@ -39,6 +45,7 @@ hopshift --spans FILE
   shorter), then hop_shift_ps, the one of larger size.
 )";
 
+constexpr double ps_per_ns = 1e3;
 constexpr double ps_per_us = 1e6;
 constexpr double ps_per_ms = 1e9;
 constexpr double never = 1e6;
@@ -459,27 +466,95 @@ void relock(const Characterisation& characterisation, double temperature, Report
     report.note("relock: cpu_seconds " + fixed(cpu_seconds() - start, 1));
 }
 
-// Far-end phase of hop 4 in lock with every trim acting
-void wander(const Characterisation& characterisation, double temperature, Report& report)
+// Hop 4's phase span and the last code of each stage in one bin of the wander trace
+struct WanderBin {
+    std::array<Span, 2> phase;
+    std::array<Code, 4> codes;
+    std::array<bool, 4> clocked{};
+};
+
+void write_wander_trace(const std::string& path, const std::vector<WanderBin>& bins, std::vector<Code> codes,
+                        double bin, double begin, const std::string& corner, double temperature, double span,
+                        Report& report)
+{
+    std::ofstream trace(path);
+    if (!trace)
+        throw Error("cannot write the wander trace " + path);
+    trace << "# wander trace from the model (crasurf-model bench) on " << corner << ", " << fixed(temperature, 0)
+          << " C, 4 GHz, " << fixed(span / ps_per_us, 0) << " us in lock with every trim acting\n"
+          << "# one row each " << fixed(bin / ps_per_ns, 0) << " ns: hop 4's far-end phase span of each polarity "
+          << "(nan when the bin holds no crossing) and the code of each stage at the bin's end\n"
+          << "# time_us rise_min_ps rise_max_ps fall_min_ps fall_max_ps code1 code2 code3 code4\n";
+    for (std::size_t i = 0; i < bins.size(); ++i) {
+        trace << fixed((begin + (i + 1) * bin) / ps_per_us, 4);
+        for (const Span& polarity : bins[i].phase) {
+            if (polarity.low > polarity.high)
+                trace << " nan nan";
+            else
+                trace << ' ' << fixed(polarity.low, 4) << ' ' << fixed(polarity.high, 4);
+        }
+        for (std::size_t k = 0; k < codes.size() && k < 4; ++k) {
+            if (bins[i].clocked[k])
+                codes[k] = bins[i].codes[k];
+            trace << ' ' << format_code(codes[k]);
+        }
+        trace << '\n';
+    }
+    trace.close();
+    if (!trace)
+        throw Error("writing the wander trace " + path + " failed");
+    report.note("wander: trace of hop 4 and the codes in " + path);
+}
+
+// Far-end phase of hop 4 in lock with every trim acting, traced to a file when one is named
+void wander(const Characterisation& characterisation, double temperature, Report& report,
+            const std::string& trace_path)
 {
     const double start = cpu_seconds();
     const double lock_time = 30 * ps_per_us;
     const double span = 200 * ps_per_us;
     Chain chain(characterisation, SourcePlan(250), TemperatureProfile(temperature));
     Watch watch(4);
-    chain.on_logic([&](const StageStatus& status) { watch.update(status); });
+
+    // Keep hop 4's phase span and the codes in bins of the span
+    // The chain runs its stages and hops block by block, so crossings and logic cycles of different hops arrive out
+    // of time order, and the trace bins them by their own times.
+    const double bin = 10 * ps_per_ns;
+    std::vector<WanderBin> bins(trace_path.empty() ? 0 : static_cast<std::size_t>(span / bin));
+    // A crossing recorded outside the span goes to the nearest bin, so the trace holds what the figure takes.
+    const auto bin_of = [&](double time) -> WanderBin* {
+        const double index = std::floor((time - lock_time) / bin);
+        if (bins.empty())
+            return nullptr;
+        return &bins[static_cast<std::size_t>(std::clamp(index, 0.0, bins.size() - 1.0))];
+    };
+
     std::array<std::array<Span, 2>, 5> spans;
     bool recording = false;
+    chain.on_logic([&](const StageStatus& status) {
+        watch.update(status);
+        if (WanderBin* place = recording ? bin_of(status.time) : nullptr) {
+            place->codes[status.stage - 1] = status.code;
+            place->clocked[status.stage - 1] = true;
+        }
+    });
     chain.on_crossing([&](const Crossing& crossing) {
         if (!recording || std::isnan(crossing.phase))
             return;
         spans[crossing.hop][crossing.rising ? 0 : 1].add(crossing.phase);
+        if (WanderBin* place = crossing.hop == 4 ? bin_of(crossing.time) : nullptr)
+            place->phase[crossing.rising ? 0 : 1].add(crossing.phase);
     });
     chain.run_until(lock_time);
+    const std::vector<Code> codes_at_lock = watch.codes;
     const bool locked = watch.all_locked();
     const int losses_before = watch.total_losses();
     recording = true;
     chain.run_until(lock_time + span);
+
+    if (!trace_path.empty())
+        write_wander_trace(trace_path, bins, codes_at_lock, bin, lock_time, characterisation.corner(), temperature,
+                           span, report);
     for (int hop = 1; hop <= 4; ++hop)
         report.note("wander: hop " + std::to_string(hop) + " far-end phase pk-pk rise " +
                     fixed(spans[hop][0].peak_to_peak()) + " ps, fall " + fixed(spans[hop][1].peak_to_peak()) + " ps");
@@ -513,6 +588,9 @@ int bench(const meas::Options& options, std::ostream& out)
             only.insert(name);
         }
     auto wanted = [&](const std::string& name) { return only.empty() || only.count(name); };
+    const std::string trace_path = options.count("wander-trace") ? options.at("wander-trace") : "";
+    if (options.count("wander-trace") && (trace_path.empty() || !wanted("wander")))
+        throw Error("--wander-trace needs a file name and the wander scenario");
     if (wanted("ramp"))
         ramp(characterisation, report);
     if (wanted("trim"))
@@ -522,7 +600,7 @@ int bench(const meas::Options& options, std::ostream& out)
     if (wanted("relock"))
         relock(characterisation, temperature, report);
     if (wanted("wander"))
-        wander(characterisation, temperature, report);
+        wander(characterisation, temperature, report, trace_path);
     out << "# cpu_seconds " << fixed(cpu_seconds(), 0) << std::endl;
     return 0;
 }
@@ -703,7 +781,7 @@ int run(const std::vector<std::string>& arguments, std::ostream& out, std::ostre
             return arguments.empty() ? 2 : 0;
         }
         if (arguments[0] == "bench")
-            return bench(meas::parse_options(arguments, {"tables", "temp", "only"}), out);
+            return bench(meas::parse_options(arguments, {"tables", "temp", "only", "wander-trace"}), out);
         if (arguments[0] == "steps")
             return steps(meas::parse_options(arguments, {"tables", "codes", "period-ps", "step-cycles", "step-frac",
                                                          "cycles", "temp", "warmup-cycles"}),

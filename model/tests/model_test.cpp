@@ -6,6 +6,7 @@
 #include <cstdlib>
 #include <filesystem>
 #include <fstream>
+#include <set>
 #include <sstream>
 #include <unistd.h>
 
@@ -434,6 +435,98 @@ void test_command()
     check("bench on a missing table fails", std::system(missing.c_str()) != 0);
 }
 
+// Text of one command's output, empty when it fails
+std::string output_of(const std::string& line)
+{
+    const std::string path =
+        (std::filesystem::temp_directory_path() / ("model-test-out-" + std::to_string(getpid()) + ".txt")).string();
+    const bool ran = std::system((line + " > " + path + " 2> /dev/null").c_str()) == 0;
+    std::ifstream file(path);
+    std::ostringstream text;
+    text << file.rdbuf();
+    std::filesystem::remove(path);
+    return ran ? text.str() : "";
+}
+
+// Number after a label in a command's output, NaN when missing
+double after(const std::string& text, const std::string& label)
+{
+    const auto found = text.find(label);
+    return found == std::string::npos ? NAN : std::atof(text.c_str() + found + label.size());
+}
+
+// First line of a command's output that starts with a prefix
+std::string line_with(const std::string& text, const std::string& prefix)
+{
+    std::istringstream lines(text);
+    for (std::string line; std::getline(lines, line);)
+        if (line.compare(0, prefix.size(), prefix) == 0)
+            return line;
+    return "";
+}
+
+void test_wander_trace()
+{
+    std::cout << "wander trace" << std::endl;
+    const std::string trace =
+        (std::filesystem::temp_directory_path() / ("model-test-wander-" + std::to_string(getpid()) + ".txt")).string();
+    const std::string bench = command + " bench --tables " + folder + "/tt --only wander";
+    const std::string plain = output_of(bench);
+    const std::string traced = output_of(bench + " --wander-trace " + trace);
+    check("wander runs without a trace", !plain.empty());
+    check("wander runs with a trace", !traced.empty());
+    const double figure = after(plain, "hop4_wander_ps = ");
+    check("the trace leaves hop4_wander_ps as it is", figure == after(traced, "hop4_wander_ps = "),
+          std::to_string(figure) + " against " + std::to_string(after(traced, "hop4_wander_ps = ")));
+    const std::string hop4 = line_with(plain, "# wander: hop 4 ");
+    check("the trace leaves hop 4's polarities as they are", !hop4.empty() && hop4 == line_with(traced, "# wander: hop 4 "),
+          hop4);
+
+    // Read the rows back
+    std::ifstream file(trace);
+    std::array<Span, 2> phase;
+    std::set<std::string> code_sets;
+    int rows = 0, bad = 0;
+    double previous = 0;
+    for (std::string line; std::getline(file, line);) {
+        if (line.empty() || line[0] == '#')
+            continue;
+        std::istringstream row(line);
+        double time;
+        std::array<double, 4> span{};
+        std::array<std::string, 4> codes;
+        if (!(row >> time >> span[0] >> span[1] >> span[2] >> span[3] >> codes[0] >> codes[1] >> codes[2] >> codes[3]) ||
+            !(time > previous)) {
+            ++bad;
+            continue;
+        }
+        for (const std::string& code : codes)
+            parse_code(code);
+        previous = time;
+        phase[0].add(span[0]);
+        phase[0].add(span[1]);
+        phase[1].add(span[2]);
+        phase[1].add(span[3]);
+        code_sets.insert(codes[0] + codes[1] + codes[2] + codes[3]);
+        ++rows;
+    }
+    std::filesystem::remove(trace);
+    check("one row each 10 ns over 200 us", rows == 20000 && bad == 0,
+          std::to_string(rows) + " rows, " + std::to_string(bad) + " unread");
+    check_near("trace's rising span is the rising pk-pk", phase[0].peak_to_peak(),
+               after(hop4, " rise "), 0.002);
+    check_near("trace's falling span is the falling pk-pk", phase[1].peak_to_peak(),
+               after(hop4, ", fall "), 0.002);
+    check_near("trace's worse span is hop4_wander_ps", std::max(phase[0].peak_to_peak(), phase[1].peak_to_peak()),
+               figure, 0.002);
+    check("the codes dither in the trace", code_sets.size() >= 2, std::to_string(code_sets.size()) + " code sets");
+
+    // Refuse a trace that can't be written or has no scenario
+    check("trace into a missing folder fails", output_of(bench + " --wander-trace /nonexistent/wander.txt").empty());
+    check("trace without the wander scenario fails",
+          output_of(command + " bench --tables " + folder + "/tt --only relock --wander-trace " + trace).empty());
+}
+
 }  // namespace
 
 int main(int argc, char** argv)
@@ -456,6 +549,7 @@ int main(int argc, char** argv)
         test_registers();
         test_hop_shift();
         test_command();
+        test_wander_trace();
     } catch (const Error& error) {
         check("tests ran without an error", false, error.what());
     }
