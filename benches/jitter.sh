@@ -8,9 +8,16 @@ set -e
 
 period=250
 jitter_pp=4
-jitter_mhz=500
+jitter_mhz=${JITTER_MHZ:-500}
 settle=10
 measured=16
+
+# Check that the measured cycles hold whole periods of the jitter
+# 16 cycles of 250 ps hold one period at 250 MHz, two at 500 MHz and four at 1 GHz, so no frequency needs more cycles.
+[[ "$jitter_mhz" =~ ^[1-9][0-9]*$ ]] && (( jitter_mhz < 1000000 / (2 * period) )) \
+  || { echo "jitter: JITTER_MHZ is a whole number of MHz below half the clock, not $jitter_mhz" >&2; exit 2; }
+(( measured * period * jitter_mhz % 1000000 == 0 )) \
+  || { echo "jitter: $measured cycles of $period ps hold no whole number of $jitter_mhz MHz periods" >&2; exit 2; }
 echo "jitter: corner $corner, $jitter_pp ps pk-pk at $jitter_mhz MHz on a $period ps clock, run folder $run_dir"
 
 # Find the null code on the stage itself
@@ -43,7 +50,7 @@ else
   reference_table=$run_dir/jittered/stage.dat
 fi
 
-# Measure whole 500 MHz periods after the settling cycles
+# Measure whole jitter periods after the settling cycles
 read -r from to < <(stage_window "$reference_table" 'v(next)' $((100 + settle * period)) "$period" "$measured") \
   || { echo "jitter: no far-end edge after the settling cycles" >&2; exit 1; }
 read -r in_from in_to < <(stage_window "$run_dir/jittered/stage.dat" 'v(in)' $((100 + settle * period)) "$period" "$measured") \
@@ -75,6 +82,33 @@ for pair in "${pairs[@]}"; do
     echo "# ${pair%%:*} gain $(awk -v o="${pair#*:}" -v i="$in_pp" 'BEGIN { printf "%.3f", o / i }'), no slope below 1 gives it"
   fi
 done
+
+# Fit the sine at the jitter frequency at the stage input and the far end
+# The grid residual reads a 4 ps sine as 3.84 to 4.14 ps with where the edges fall, so the gain against frequency
+# comes from the sine fit. The row keeps out_pp_ps.
+stage_sine "$run_dir/jittered/stage.dat" 'v(in)' "$in_from" "$in_to" "$measured" "$jitter_mhz" sine_in \
+  "$run_dir/in_sine.txt" | sed 's/^/# /'
+stage_sine "$run_dir/jittered/stage.dat" 'v(next)' "$from" "$to" "$measured" "$jitter_mhz" sine_out \
+  "$run_dir/out_sine.txt" | sed 's/^/# /'
+worst_gain=""
+for polarity in rising falling; do
+  sine_in=$(sed -n "s/^sine_in_${polarity}_pp_ps = //p" "$run_dir/in_sine.txt")
+  sine_out=$(sed -n "s/^sine_out_${polarity}_pp_ps = //p" "$run_dir/out_sine.txt")
+  [ -n "$sine_in" ] && [ -n "$sine_out" ] || { echo "jitter: no $polarity sine amplitude" >&2; exit 1; }
+  if figures=$("$meas" transfer --out-pp "$sine_out" --in-pp "$sine_in" --jitter-mhz "$jitter_mhz" \
+      --clock-mhz $((1000000 / period)) 2>&1); then
+    sed "s/^/# sine_$polarity /" <<< "$figures"
+    gain=$(sed -n 's/^gain = //p' <<< "$figures")
+  else
+    gain=$(awk -v o="$sine_out" -v i="$sine_in" 'BEGIN { printf "%.3f", o / i }')
+    echo "# sine_$polarity gain $gain, no slope below 1 gives it"
+  fi
+  if [ -z "$worst_gain" ] || awk -v a="$gain" -v b="$worst_gain" 'BEGIN { exit !(a > b) }'; then
+    worst_gain=$gain
+    worst_polarity=$polarity
+  fi
+done
+echo "# sine gain = $worst_gain ($worst_polarity, the worse polarity, far end over stage input at $jitter_mhz MHz)"
 stage_swing "$run_dir/jittered/stage.dat" "$from" "$to"
 
 echo "$out_line"

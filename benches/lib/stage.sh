@@ -115,6 +115,17 @@ stage_grid() {
   grep "^$name = " "$file"
 }
 
+# Fit one signal's sine at the jitter frequency per polarity and check that the window held the expected edges
+# Prints the figure lines and keeps the whole output in FILE.
+stage_sine() {
+  local table=$1 signal=$2 from=$3 to=$4 cycles=$5 mhz=$6 name=$7 file=$8
+  "$meas" sinefit --table "$table" --vdd "$vdd" --signal "$signal" --from-ns "$from" --to-ns "$to" \
+    --jitter-mhz "$mhz" --name "$name" > "$file" || { echo "stage: sine fit of $signal in $table failed" >&2; return 1; }
+  awk -v n="$cycles" '/^# [a-z_]+_(rising|falling)_edges = / { seen++; if ($4 != n) bad = 1 } END { exit bad || seen != 2 }' \
+    "$file" || { echo "stage: $signal in $table lost or gained an edge in the window" >&2; cat "$file" >&2; return 1; }
+  grep -v '^#' "$file"
+}
+
 # Measure the far-end edge and swing of hop 1 and the sout swing
 stage_swing() {
   local table=$1 from=$2 to=$3 prefix
