@@ -83,6 +83,6 @@ signoff: all
 clean:
 	rm -rf build
 
-# Datasheet plots from the chain bench folders of the last sign-off run
+# Datasheet plots from the window and chain bench folders of the last sign-off run
 plots: build/bin/crasurf-meas
-	python3 doc/plots/plot.py build/signoff/crasurf/spec/chain build/bin/crasurf-meas
+	python3 doc/plots/plot.py --runs build/signoff/crasurf/spec tuning lock
