@@ -84,8 +84,8 @@ for pair in "${pairs[@]}"; do
 done
 
 # Fit the sine at the jitter frequency at the stage input and the far end
-# The grid residual reads a 4 ps sine as 3.84 to 4.14 ps with where the edges fall, so the gain against frequency
-# comes from the sine fit. The row keeps out_pp_ps.
+# One polarity's line residual reads a 4 ps sine at 500 MHz as 3.73 to 4.46 ps with where the 16 edges fall, so the
+# gain against frequency comes from the sine fit. The row keeps out_pp_ps.
 stage_sine "$run_dir/jittered/stage.dat" 'v(in)' "$in_from" "$in_to" "$measured" "$jitter_mhz" sine_in \
   "$run_dir/in_sine.txt" | sed 's/^/# /'
 stage_sine "$run_dir/jittered/stage.dat" 'v(next)' "$from" "$to" "$measured" "$jitter_mhz" sine_out \
