@@ -18,6 +18,7 @@
 #include "agreement.hpp"
 #include "stagebench.hpp"
 #include "surf.hpp"
+#include "noise.hpp"
 #include "swing.hpp"
 #include "table.hpp"
 #include "window.hpp"
@@ -834,7 +835,8 @@ int run(const std::vector<std::string>& arguments, std::ostream& out, std::ostre
     }
     const std::string& command = arguments.front();
     if (command == "help" || command == "--help" || command == "-h") {
-        out << help_text << swing_help << stagebench_help << split_help << agreement_help << window_help_text;
+        out << help_text << swing_help << stagebench_help << split_help << agreement_help << window_help_text
+            << noise_help;
         return 0;
     }
     if (is_split_command(command))
@@ -843,6 +845,8 @@ int run(const std::vector<std::string>& arguments, std::ostream& out, std::ostre
         return run_agreement(arguments, out, err);
     if (is_window_command(command))
         return run_window_command(arguments, out, err);
+    if (is_noise_command(command))
+        return run_noise(arguments, out, err);
 
     if (int code = 0; run_stagebench(arguments, out, err, code))
         return code;

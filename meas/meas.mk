@@ -8,7 +8,7 @@ MEAS_OBJ := build/obj/meas
 MEAS_LIB := $(MEAS_OBJ)/table.o $(MEAS_OBJ)/measure.o $(MEAS_OBJ)/codes.o $(MEAS_OBJ)/surf.o \
             $(MEAS_OBJ)/blocks.o $(MEAS_OBJ)/commands.o $(MEAS_OBJ)/stagebench.o $(MEAS_OBJ)/split.o \
             $(MEAS_OBJ)/window.o
-MEAS_LIB += $(MEAS_OBJ)/swing.o $(MEAS_OBJ)/options.o $(MEAS_OBJ)/agreement.o
+MEAS_LIB += $(MEAS_OBJ)/swing.o $(MEAS_OBJ)/options.o $(MEAS_OBJ)/agreement.o $(MEAS_OBJ)/noise.o
 
 .PHONY: meas meas-test
 
@@ -78,3 +78,15 @@ build/bin/agreement-test: $(MEAS_LIB) $(MEAS_OBJ)/agreement_test.o
 
 agreement-test: build/bin/agreement-test
 	build/bin/agreement-test $(MEAS_ROOT)/tests/cases/agreement
+
+# Noise estimate tests
+meas: build/bin/noise-test
+meas-test: noise-test
+.PHONY: noise-test
+
+build/bin/noise-test: $(MEAS_LIB) $(MEAS_OBJ)/noise_test.o
+	@mkdir -p $(@D)
+	$(MEAS_CXX) $(MEAS_CXXFLAGS) -o $@ $^
+
+noise-test: build/bin/noise-test
+	build/bin/noise-test $(MEAS_ROOT)/tests/cases/noise

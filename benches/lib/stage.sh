@@ -40,18 +40,22 @@ stage_source() {
 }
 
 # Run the stage in its own folder
-# Usage: stage_run NAME STOP_PS SOURCE_FILE band=B fine=F [mc=1 seed=S ripple_mv=M ripple_deg=P light_load=0 step=PS]
-# light_load=0 gives the load its own delay line, for a check by hand of the light load that every bench uses.
+# Usage: stage_run NAME STOP_PS SOURCE_FILE band=B fine=F [mc=1 seed=S ripple_mv=M ripple_deg=P light_load=0 step=PS
+#        from=PS deck=FILE]
+# light_load=0 gives the load its own delay line, for a check by hand of the light load that every bench uses. from
+# keeps the run's output from that time on, and deck runs another copy of the stage bench in place of
+# benches/stage_bench.sp.
 # Every run starts from zero (uic), because div8 has no DC solution with its clock held low.
 stage_run() {
   local name=$1 stop=$2 source=$3 folder=$run_dir/$1 pair key value
   shift 3
-  local band="" fine="" mc=0 seed="" ripple_mv=0 ripple_deg=0 light_load=1 step=$stage_step_ps
+  local band="" fine="" mc=0 seed="" ripple_mv=0 ripple_deg=0 light_load=1 step=$stage_step_ps from=0
+  local deck=$root/benches/stage_bench.sp
   for pair in "$@"; do
     key=${pair%%=*}
     value=${pair#*=}
     case $key in
-      band | fine | mc | seed | ripple_mv | ripple_deg | light_load | step) printf -v "$key" '%s' "$value" ;;
+      band | fine | mc | seed | ripple_mv | ripple_deg | light_load | step | from | deck) printf -v "$key" '%s' "$value" ;;
       *) echo "stage_run: unknown setting $pair" >&2; return 2 ;;
     esac
   done
@@ -74,9 +78,9 @@ stage_run() {
     echo ".param mc=$mc light_load=$light_load"
     echo ".param ripple_amplitude=$(awk -v m="$ripple_mv" 'BEGIN { print m / 2000 }') ripple_frequency=500meg ripple_phase=$ripple_deg"
     cat "$source"
-    echo ".tran ${step}p ${stop}p 0 ${step}p uic"
+    echo ".tran ${step}p ${stop}p ${from}p ${step}p uic"
   } > "$folder/run.inc"
-  cp "$root/benches/stage_bench.sp" "$folder/stage_bench.sp"
+  cp "$deck" "$folder/stage_bench.sp"
 
   # Run and check that the run reached its end
   # An OSDI model load given by the run folder's own .spiceinit is kept for the subfolder.
