@@ -286,6 +286,7 @@ grep -q '^rj_rms_ps = ' "$run_dir/rj.txt" || { echo "noise: the combination prin
 # Print the figure with its breakdown
 echo "# estimate from .noise at the cycle's bias points and simulated charge-kick sensitivities (schematic), not a measured jitter"
 echo "# code band $null_band fine $null_fine, $(wc -l < "$run_dir/bias_points.txt") bias points at the 20, 50 and 80 % points of every timing node's swings"
+awk '{ printf "# bias points of %s %s at %.1f, %.1f and %.1f ps of the bias run\n", $1, $3, $4, $5, $6 }' "$run_dir/swings.txt"
 grep -v '^# kick \|^kicks = \|^gprime = ' "$run_dir/kicks_readout.txt"
 echo "# kicks = $kick_count"
 echo "# gprime = $gprime, from the decay of the kicked edges, taken for every stage"

@@ -37,7 +37,7 @@ for column, name in enumerate(names, start=1):
                   linewidth=2 if name == "total" else 1)
 axes.set_xlabel("offset frequency (Hz)")
 axes.set_ylabel("L(f) at hop 4 (dBc/Hz)")
-axes.set_title(f"Random jitter estimate by source, 4 GHz ({label})", fontsize=8)
+axes.set_title(f"Random jitter estimate by source at 4 GHz\n{label}", fontsize=8)
 axes.grid(True, which="both", linewidth=0.3)
 axes.legend(fontsize=7)
 figure.tight_layout()
