@@ -11,8 +11,8 @@ all: build/bin/crasurf-meas
 -include rtl/rtl.mk
 -include model/model.mk
 
-# Unit tests of the measurements and the logic
-test: meas-test rtl-test model-test
+# Unit tests of the measurements, the logic and the flow script's readers
+test: meas-test rtl-test model-test flow-test
 
 # Whole transistor chain with both phase steps at one corner
 chain: build/bin/crasurf-meas
@@ -43,6 +43,15 @@ model: build/bin/crasurf-meas build/bin/crasurf-model
 # Logic bench: the Icarus reset test, the controller bench and the bench around the model
 logic: build/bin/crasurf-meas build/bin/crasurf-model
 	bash benches/logic.sh
+
+# Stock OpenROAD flow of the logic on ASAP7, routed and timed at slow and fast, on one core
+.PHONY: flow flow-test
+flow:
+	bash flow/run.sh
+
+# Flow script readers on report excerpts
+flow-test:
+	bash tests/flow/readers_test.sh
 
 # One transistor stage with its logic in Icarus
 trim: build/bin/crasurf-meas
