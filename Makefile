@@ -11,8 +11,8 @@ all: build/bin/crasurf-meas
 -include rtl/rtl.mk
 -include model/model.mk
 
-# Unit tests of the measurements and the logic
-test: meas-test rtl-test model-test datasheet-test
+# Unit tests of the measurements, the logic, the flow script's readers and the datasheet table
+test: meas-test rtl-test model-test flow-test datasheet-test
 
 # Datasheet table generator on its test cases
 .PHONY: datasheet-test
@@ -48,6 +48,15 @@ model: build/bin/crasurf-meas build/bin/crasurf-model
 # Logic bench: the Icarus reset test, the controller bench and the bench around the model
 logic: build/bin/crasurf-meas build/bin/crasurf-model
 	bash benches/logic.sh
+
+# Stock OpenROAD flow of the logic on ASAP7, routed and timed at slow and fast, on one core
+.PHONY: flow flow-test
+flow:
+	bash flow/run.sh
+
+# Flow script readers on report excerpts
+flow-test:
+	bash tests/flow/readers_test.sh
 
 # One transistor stage with its logic in Icarus
 trim: build/bin/crasurf-meas
