@@ -34,23 +34,23 @@ refuse() {
 }
 
 # Take the router's last count, and only where its report lists as many
-expect 2 route_violations "$cases/route_two.log" "$cases/route_two.rpt"
-expect 0 route_violations "$cases/route_clean.log" "$cases/route_clean.rpt"
-refuse route_violations "$cases/route_clean.log" "$cases/route_two.rpt"
-refuse route_violations "$cases/route_two.log" "$cases/route_clean.rpt"
-refuse route_violations "$cases/route_garbled.log" "$cases/route_clean.rpt"
-refuse route_violations "$cases/route_missing.log" "$cases/route_clean.rpt"
-refuse route_violations "$cases/route_two.log" "$cases/none.rpt"
+expect 2 route_violations "$cases/route_two.txt" "$cases/route_two.rpt"
+expect 0 route_violations "$cases/route_clean.txt" "$cases/route_clean.rpt"
+refuse route_violations "$cases/route_clean.txt" "$cases/route_two.rpt"
+refuse route_violations "$cases/route_two.txt" "$cases/route_clean.rpt"
+refuse route_violations "$cases/route_garbled.txt" "$cases/route_clean.rpt"
+refuse route_violations "$cases/route_missing.txt" "$cases/route_clean.rpt"
+refuse route_violations "$cases/route_two.txt" "$cases/none.rpt"
 
 # Read each check's slack with its sign, and refuse a garbled, unconstrained, repeated or missing one
-expect "199.96 retry_count[3]\$_DFFE_PN0P_/D" worst_path "$cases/timing.log" setup
-expect "-12.50 preset[6]\$_DFFE_PN0P_/D" worst_path "$cases/timing.log" hold
-refuse worst_path "$cases/timing_garbled.log" setup
-refuse worst_path "$cases/timing_garbled.log" hold
-refuse worst_path "$cases/timing_unconstrained.log" setup
-refuse worst_path "$cases/timing_twice.log" setup
-refuse worst_path "$cases/timing_missing.log" setup
-refuse worst_path "$cases/none.log" hold
+expect "199.96 retry_count[3]\$_DFFE_PN0P_/D" worst_path "$cases/timing.txt" setup
+expect "-12.50 preset[6]\$_DFFE_PN0P_/D" worst_path "$cases/timing.txt" hold
+refuse worst_path "$cases/timing_garbled.txt" setup
+refuse worst_path "$cases/timing_garbled.txt" hold
+refuse worst_path "$cases/timing_unconstrained.txt" setup
+refuse worst_path "$cases/timing_twice.txt" setup
+refuse worst_path "$cases/timing_missing.txt" setup
+refuse worst_path "$cases/none.txt" hold
 
 # Take the smaller derate whichever side it is on
 expect 5.00 derate_pct "$cases/derate.sdc"
