@@ -25,6 +25,8 @@ SOURCES = {
     "flow": "routed logic, flow bench",
     "noise": "schematic estimate, noise bench",
 }
+# Rows whose figure compares two sources
+ROW_SOURCES = {"model_agreement": "model against schematic, chain bench"}
 CORNERS = ("tt", "ss", "ff")
 
 
@@ -75,9 +77,14 @@ def corner_of(where):
     return words[0], " ".join(words[1:])
 
 
+def number_text(value, digits):
+    if abs(value) >= 10 ** digits:
+        return f"{value:.0f}"
+    return f"{value:.{digits}g}"
+
+
 def worst_text(row, figures):
-    worst = min(figures, key=lambda figure: margin(row, figure))
-    return f"{worst:.4g}"
+    return number_text(min(figures, key=lambda figure: margin(row, figure)), 4)
 
 
 def table(values, limits, run_name):
@@ -106,7 +113,7 @@ def table(values, limits, run_name):
             cells.setdefault(corner, []).append(figure)
         texts = [worst_text(row, cells[corner]) if corner in cells else "" for corner in CORNERS]
         found = [figure for figures in cells.values() for figure in figures]
-        margin_text = f"{min(margin(row, figure) for figure in found):.3g}" if found else "not measured"
+        margin_text = number_text(min(margin(row, figure) for figure in found), 3) if found else "not measured"
         doubled = ""
         twin = rows.get(row["name"] + "_wire2x")
         if twin:
@@ -117,7 +124,7 @@ def table(values, limits, run_name):
             doubled = doubled or "not measured"
         kind = "stretch" if row.get("stretch") else "binding"
         lines.append(f"| {row['name']} | {limit_text(row)} | {row.get('unit', '')} | " + " | ".join(texts)
-                     + f" | {margin_text} | {doubled} | {SOURCES[bench]} | {kind} |")
+                     + f" | {margin_text} | {doubled} | {ROW_SOURCES.get(row['name'], SOURCES[bench])} | {kind} |")
     return "\n".join(lines) + "\n"
 
 

@@ -24,6 +24,10 @@ missed() { python3 "$generator" "$cases/values.csv" "test run" "$cases/limits.to
 check "worst of two at ff" worst
 check "missed row" missed
 
+# Large figures keep every digit
+large() { python3 "$generator" "$cases/values.csv" "test run" "$cases/limits.toml" - | grep -q "^| relock | at most 200 | logic cycles | 4748 | 438 |  | -4548 |"; }
+check "large figure" large
+
 # Garbled, foreign and missing inputs must fail
 garbled() { ! python3 "$generator" "$cases/garbled.csv" "test run" "$cases/limits.toml" - > /dev/null 2>&1; }
 header() { ! python3 "$generator" "$cases/wrong_header.csv" "test run" "$cases/limits.toml" - > /dev/null 2>&1; }

@@ -32,3 +32,10 @@ figure = "noise.rj_rms_ps"
 max = 1.5
 unit = "ps rms"
 stretch = true
+
+[[spec]]
+name = "relock"
+figure = "model.relock_cycles"
+max = 200
+unit = "logic cycles"
+stretch = true

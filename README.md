@@ -41,10 +41,13 @@ The design is pre-layout, on the kit's low-threshold FinFET models at 0.7 V ±5%
 
 ## Results
 
-Every figure below comes from the transistor schematic (no layout is drawn on ASAP7) unless it says it comes from
-the model, and names the bench that made it. The figures come from the sign-off run of `.ci/run` on a clean clone of
-commit 757ad17 with an empty HOME (SIGNOFF OPEN, every failure on the pending list), the first on the line whose fine
-bits load the middle nodes alone (the note on the f3 carry). The column for doubled wires
+Every figure below comes from the transistor schematic (no analog layout is drawn on ASAP7) unless it says it comes
+from the model or the routed logic, and names the bench that made it. The figures come from the sign-off run of
+`.ci/run` on a clean clone of commit 757ad17 with an empty HOME (SIGNOFF OPEN, every failure on the pending list), the
+first on the line whose fine bits load the middle nodes alone (the note on the f3 carry). The release run of commit
+6714ed4 (`signoff run signoff/crasurf.toml --release` on a clean clone with an empty HOME) gave the same figure for
+every row of these tables, and its verdict was SIGNOFF FAIL, with window_margin the one failed row. The datasheet
+(doc/datasheet.md) gives every row from that run. The column for doubled wires
 gives the stretch rows run with every wire capacitance doubled (wire_scale = 2) in the same run, each at the one
 corner where its margin is least. The
 wire-load study explains each move. Rows that are not met stand on the pending list,
@@ -113,6 +116,19 @@ characterises the real stage (the window bench note).
 | detector offset in the stage (ps) | | −0.33 | −0.21 | −1.16 | |
 | edges lost through the ±0.3·T/2 steps at 3.2 and 4.8 GHz | 0 | 0, 0 | 0, 0 | 0, 0 | |
 
+The gain against jitter frequency, from a sine fit at the jitter frequency to each polarity's edge times at the stage
+input and far end (`crasurf-meas sinefit`), reads 0.885, 0.667 and 0.408 at 250 MHz, 500 MHz and 1 GHz at tt, 0.878,
+0.675 and 0.411 at ss and 0.874, 0.688 and 0.445 at ff, within 0.013 of |H(f)| from the g' of the 500 MHz gain
+(0.294, 0.299 and 0.307). These are jitter bench runs by hand on commit f6b14b7 (the note on jitter transfer against
+frequency).
+
+The noise bench (`benches/noise.sh`) estimates the chain's added random jitter at hop 4 from 1 MHz to 2 GHz, from
+.noise at 66 bias points of one locked cycle of a stage and 46 charge kicks in one transient, shaped by each stage's
+loop and the later stages' H(f). The estimate reads 0.730, 0.819 and 0.657 ps rms at tt, ss and ff (release run of
+commit 6714ed4), under the 1.5 ps of the stretch row random_jitter. It is an estimate from .noise and simulated
+sensitivities, not a measured jitter. Most of it comes from the line's switched loads, which the method overstates
+(noise_line_loads_bound on the pending list, the note on the random jitter estimate).
+
 With doubled wires the fine code is no longer monotonic, because each load cell's wire adds the same capacitance
 whatever its size: D falls by up to 1.9 ps at a fine carry at ff, the corner that sign-off runs with doubled wires
 (fine_code_monotonic_wire2x on the pending list).
@@ -161,6 +177,22 @@ model on committed tables of tt, ss and ff (47 cases, 0 failed checks). Two of i
 drifting about 400 times as fast as the ramp, lose lock with K of 256 and stand as listed misses
 (logic_seam_fast_drift on the pending list).
 
+The flow bench (`flow/run.sh`) takes surf_ctrl through the stock OpenROAD flow of FLOW_HOME on ASAP7 on one core, at a
+1500 ps clock (10 % under the 600 MHz logic clock's period) with a 5 % early and late derate, and times the routed
+block at the slow and fast corners, one corner at a time, with the flow's extracted parasitics. These figures come
+from the routed layout of the logic, run by hand on commit d2740fd (the note on the logic flow).
+
+| row (routed logic) | limit | figure |
+|---|---|---|
+| route_violations | 0 | 0 |
+| setup_slack_slow, hold_slack_slow (ps) | 0 or more | 199.96, 61.23 |
+| setup_slack_fast, hold_slack_fast (ps) | 0 or more | 429.25, 22.86 |
+| flow_derate (%) | 5 or more | 5.00 |
+| cells, core area, utilisation | | 896, 200.91 µm², 51.0 % |
+| wall and CPU time of the flow (one core) | | 202 s, 202 s |
+
+![Routed surf_ctrl on ASAP7, drawn by doc/plots/layout.py from the flow's GDS](doc/plots/layout.png)
+
 ### Planted faults
 
 Each planted fault is a patch in tests/faults/ that sign-off applies to a copy of the project. All four were caught
@@ -180,8 +212,8 @@ tt on the line before, and it is kept as a case run by hand.
 
 ## Using it
 
-You need the machine's tools: ngspice 45 with the ASAP7 models under PDK_ROOT, Icarus Verilog, Verilator, Yosys, g++ and make,
-and `signoff`, the project's sign-off command. Only a run of `signoff run signoff/crasurf.toml` whose last line is
+You need the machine's tools: ngspice 45 with the ASAP7 models under PDK_ROOT, Icarus Verilog, Verilator, Yosys, the
+OpenROAD flow scripts under FLOW_HOME, Python 3, g++ and make, and `signoff`, the project's sign-off command. Only a run of `signoff run signoff/crasurf.toml` whose last line is
 SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that everything that failed stands on the pending list.
 
 Two commands do all the set-up on a fresh machine:
@@ -191,9 +223,10 @@ make chain     # builds the measurement tool and runs the whole transistor chain
 make test      # builds and runs the unit tests of the measurements, the model and the logic
 ```
 
-`.ci/run` runs `make test` with one job a core, then the whole sign-off, and prints each bench run's CPU seconds and
-the total. On an 8-core Xeon at 2.00 GHz the run of commit 757ad17 printed 11,954 CPU seconds and took 40 minutes,
-over the budget (the note on CPU time gives every run, the ratio to the host that the budget names and the causes).
+`.ci/run` runs `make test` with one job a core, then the whole sign-off, and prints each bench run's CPU seconds, their
+total and the CPU of the whole run, which must stay under 12,000 s on the host that runs it. The release run of commit
+6714ed4, the same benches with the flow and the noise bench, printed 4,723 s for the benches and 4,811 s for the
+whole run, in 17 minutes of wall time on this 8-core host (the note on CPU time).
 
 | target | what it runs |
 |---|---|
@@ -208,9 +241,13 @@ over the budget (the note on CPU time gives every run, the ratio to the host tha
 | make chain-agreement | benches/chain_agreement.sh: the model against a recorded `make chain` run (CHAIN_DIR) |
 | make chain-behavioural | benches/behavioural.sh: the chain with behavioural stand-ins; SWAP="surf_inv bbpd" puts transistor blocks in |
 | make line, surf, pd, div, hop | block benches: D against code, g(s), detector offset, divider timing, hop far-end edge |
-| make jitter | benches/jitter.sh: one transistor stage at its detector null between hop 0 and the next stage, with and without 4 ps pk-pk input jitter at 500 MHz (sign-off runs the jittered stage alone) |
+| make jitter | benches/jitter.sh: one transistor stage at its detector null between hop 0 and the next stage, with and without 4 ps pk-pk input jitter at 500 MHz (sign-off runs the jittered stage alone); JITTER_MHZ=250 or 1000 sets another jitter frequency, and the sine-fit gain is printed beside the rows |
 | make ripple | benches/ripple.sh: the same stage with and without 20 mV pk-pk at 500 MHz on its own supply, at two ripple phases |
 | make duty | benches/duty.sh: the same stage under 20 fixed mismatch seeds in four workers, far-end duty cycle |
+| make noise | benches/noise.sh: one transistor stage at its detector null, .noise at 66 bias points of the locked cycle and 46 charge kicks in one transient, combined into the random-jitter estimate at hop 4 |
+| make flow | flow/run.sh: the stock OpenROAD flow of surf_ctrl on ASAP7 to a routed block on one core, then its timing at slow and fast with the 5 % derate (about 3.5 CPU minutes) |
+| make crossings | each block's shortest bench and the jitter bench at the four corner crossings, two runs at a time (the note on the corner crossings) |
+| make plots | the tuning and lock plots from the last sign-off run's bench folders |
 | make signoff | the whole sign-off run |
 
 Runs by hand write into build/run/BENCH/CORNER. Under signoff the benches use the header and netlist that signoff
@@ -218,10 +255,11 @@ gives them.
 
 ## Plots
 
-Both plots come from the sign-off run of commit d9caa88 (schematic) and are drawn by doc/plots/plot.py, which needs
-matplotlib from PyPI. The tuning plot reads the window bench's line table at each corner (every band end, and the
-whole band in use at 4 GHz), and the lock plot the chain bench's settling run at tt, with the line and divider
-behavioural and the other blocks transistors.
+The plots are drawn by doc/plots/plot.py, doc/plots/noise.py and doc/plots/layout.py, which need matplotlib from PyPI
+(and the klayout module of PYTHON_EXE for the layout). The tuning and lock plots come from the bench folders of the
+release run of commit 6714ed4 (schematic). The tuning plot reads the window bench's line table at each corner (every
+band end, and the whole band in use at 4 GHz), and the lock plot the chain bench's settling run at tt, with the line
+and divider behavioural and the other blocks transistors.
 
 ![D against code at tt, ss and ff](doc/plots/tuning.png)
 
@@ -231,8 +269,20 @@ The first cycles of the lock plot are the start from all nodes at zero, before t
 settle a few ps from their final phase after the first step, an offset of the settling run that stands on the
 pending list (settling_run_offset).
 
+The jitter transfer plot draws |H(f)| from each corner's g' with the sine-fit gains at 250 MHz, 500 MHz and 1 GHz
+(jitter bench, schematic, runs by hand on commit f6b14b7). The wander plot draws hop 4's far-end phase in lock at
+4 GHz from the model on the model bench's tables, run by hand at each corner. The noise plot gives the random-jitter
+estimate at hop 4 by source at tt (noise bench, run by hand on commit 1f05cbe, a schematic estimate).
+
+![Jitter transfer of one stage against frequency at tt, ss and ff](doc/plots/jitter_transfer.png)
+
+![Hop 4 far-end phase in lock at tt, ss and ff (model)](doc/plots/wander.png)
+
+![Phase noise at hop 4 by source at tt, an estimate from .noise and charge kicks](doc/plots/noise.png)
+
 ## Documents
 
+- doc/datasheet.md: the user guide and datasheet, with every row at tt, ss and ff, its margin and its source.
 - doc/design_review.rst: the design review of the plan, with the test or run that covers each finding.
 - doc/wire-load.md: every margin with every wire capacitance doubled, and why each moves.
 - doc/notes/: one note for each design failure met, with its cause and fix, and the block notes.

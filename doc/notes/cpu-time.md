@@ -592,3 +592,38 @@ On 2 cores of a host half as slow again as this one the run would take about 150
 (11,954 s × 1.5 / 2), over CI's 120, so it would not land there. ci_cpu_budget stays on the pending list with these
 figures. The levers left are a g(s) sweep shared by the bands
 whose clocks fall close together (window_gs_period is the same question for the margins), and the ff time steps.
+
+## Budget on the host that runs CI
+
+The budget is now the CPU of the whole `.ci/run` as it prints it on the host that runs it, make test and sign-off's
+own work included, at most 12,000 s, so that 2 cores of that host finish in about 100 of CI's 120 minutes. No ratio
+to another host is taken. `.ci/run` prints each bench run's CPU seconds, their sum and the whole run's CPU, read from
+the shell's own and its children's times, and says whether the whole is over the budget.
+
+### Release run of commit 6714ed4
+
+`signoff run signoff/crasurf.toml --release` ran on a clean clone of commit 6714ed4 with an empty HOME, through a copy
+of `.ci/run` that adds `--release`, with nothing else running on the machine but two ngspice runs of the corner
+crossings. It is the first run with the flow and the noise bench.
+
+| bench | tt | ss | ff | doubled wires | sum |
+|---|---|---|---|---|---|
+| chain | 230 s | 219 s | 271 s | 162 s (tt) | 882 s |
+| trim | 115 s | 110 s | 130 s | | 355 s |
+| window | 296 s | 237 s | 453 s | 232 s (ff) | 1218 s |
+| jitter | 30 s | 29 s | 31 s | 34 s (ss) | 124 s |
+| ripple | | 58 s | | 61 s (ss) | 119 s |
+| duty | 156 s | 148 s | 161 s | | 465 s |
+| model | 107 s | 110 s | 152 s | | 369 s |
+| noise | 128 s | 122 s | 132 s | | 382 s |
+| flow | 209 s (once) | | | | 209 s |
+| logic | 1 s (once) | | | | 1 s |
+| faults (ten runs) | | | | | 599 s |
+| total of the benches | | | | | 4723 s |
+
+The whole run printed 4,811 CPU seconds and took 17 minutes of wall time. The same benches of commit 757ad17 printed
+11,954 s on the host of the last section, and the benches that are unchanged since took 2.3 to 2.7 times less CPU
+here (the jitter bench 30 s against 76 to 81 s a corner), so the host, not the benches, makes most of that
+difference. The flow and the noise bench add 591 s, 12 % of the total. On 2 cores of this host the run would take
+about 40 minutes if CPU-bound. Scaled by the same 2.3 to 2.7, the run would print about 11,000 to 13,000 s on the
+host of the last section, around the budget, so a slow host can still take it over.

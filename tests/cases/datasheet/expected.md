@@ -6,3 +6,4 @@ Figures of the test run. A stretch row gates nothing. The margin is the least di
 | static_error | -4 to 4 | ps | -3.5 | 1 | 0.5 | 0.5 |  | schematic, chain bench | binding |
 | window_margin | at least 10 | % of D | 8.5 | 12 | 9.5 | -1.5 | ff 7.25 | schematic, window bench | binding |
 | random_jitter | at most 1.5 | ps rms |  |  |  | not measured |  | schematic estimate, noise bench | stretch |
+| relock | at most 200 | logic cycles | 4748 | 438 |  | -4548 |  | model, model bench | stretch |
