@@ -126,6 +126,32 @@ inserted 65 hold buffers. Both are the flow's own repairs, and nothing in the fi
 The route reader first stopped with no message when the router's log held no count, because the failed grep ended
 the script inside its pipeline. The test with the missing count caught it, and the reader now says what it missed.
 
+## Planted fault
+
+The planted fault of the layout, derate_early_late_swapped (tests/faults/derate_early_late_swapped.patch), exchanges
+the SDC's two derates, so that early delays are taken at 1.05 and late ones at 0.95. Setup and hold are then judged
+more optimistically than with no derate, and the flow repairs against that. No slack shows the slip, because every
+one of them still passes. The timer writes the derates back as it holds them, so derate_pct reads −5.00 and the
+flow_derate row fails.
+
+The fault was run by hand on commit 1f70227, on a copy of the project with the patch applied (`bash flow/run.sh`),
+routed layout with the flow's extracted parasitics. The column without the patch is the run on commit d2740fd under
+Results, and the flow's inputs have not changed since.
+
+| figure | without the patch | with the patch |
+|---|---|---|
+| route_violations | 0 | 0 |
+| setup and hold slack at slow | 199.96 ps, 61.23 ps | 261.63 ps, 53.65 ps |
+| setup and hold slack at fast | 429.25 ps, 22.86 ps | 460.76 ps, 23.32 ps |
+| derate_pct | 5.00 | −5.00 |
+
+Two slips were weighed before this one. Repair at the slow corner alone (CORNERS = slow), a known trap of the stock
+flow, was run by hand on the same commit (routed layout). The flow inserted 49 hold buffers in place of 65, and the
+block still met hold at fast with 9.71 ps (31.46 ps at slow, and setup 197.29 ps at slow and 431.79 ps at fast), so
+no row failed. A missing or wrong minimum input delay on late or on the register port was not run. The flow and the
+timer read the same SDC, so a missing or larger minimum loosens the hold check for the timer as well as for the
+repair, and a smaller one goes to the repair like any other hold path.
+
 ## Not covered
 
 The GDS is not checked by KLayout DRC or LVS, and only the detailed router's DRC count is read. ASAP7 has one set
