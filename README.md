@@ -195,20 +195,24 @@ from the routed layout of the logic, run by hand on commit d2740fd (the note on 
 
 ### Planted faults
 
-Each planted fault is a patch in tests/faults/ that sign-off applies to a copy of the project. All four were caught
-in the sign-off run of commit 757ad17. The surf_inv weak path sized like the strong stacks read out_pp_ps 3.630,
+Each planted fault is a patch in tests/faults/ that sign-off applies to a copy of the project. The first four were
+caught in the sign-off run of commit 757ad17 and again, with the same figures, in the release run of commit 6714ed4. The surf_inv weak path sized like the strong stacks read out_pp_ps 3.630,
 3.610 and 3.539 ps at tt, ss and ff. The coarse cell on the wrong gate line read calibration_failures 1 at tt
 (model). Every hop segment given the whole hop's capacitance read 3.319 ps at ss, a narrow catch at one corner
 (3.192 and 3.161 ps at tt and ff, fault_hop_cap_margin on the pending list). The K clamp one too high failed 3
 checks of the logic bench. An earlier circuit fault on the model, two fine bits swapped, moved ramp_phase to 22 ps at
-tt on the line before, and it is kept as a case run by hand.
+tt on the line before, and it is kept as a case run by hand. The fifth, in the layout flow of the logic, exchanges the
+SDC's early and late derates. Run by hand on a patched copy of commit 1f70227 it routed with no violation and read
+derate_pct −5.00, so flow_derate fails (the note on the logic flow); its first sign-off run is the CI run of the
+commit that adds it.
 
 | fault | slip | row that catches it |
 |---|---|---|
 | weak_path_oversized | surf_inv's weak path sized like the strong stacks | jitter_transfer |
 | coarse_cell_wrong_line | the first coarse cell of the line on the second cell's gate line | calibration (model) |
 | trim_clamp_off_by_one | the K exponent's clamp in surf_ctrl one too high | logic_bench |
-| hop_cap_per_segment | every hop segment given the whole hop's capacitance, the layout's stand-in | jitter_transfer |
+| hop_cap_per_segment | every hop segment given the whole hop's capacitance, in the wire estimate | jitter_transfer |
+| derate_early_late_swapped | the SDC's early and late derates exchanged (early 1.05, late 0.95) | flow_derate |
 
 ## Using it
 
