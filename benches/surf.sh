@@ -9,10 +9,20 @@ s_max=${S_MAX:-50}
 s_step=2
 half=${HALF:-200}
 step=${STEP:-1p}
+
+# Load the window stage for a delay of D/6 at 4 GHz
+# The crossings' loads were set by the calibration run alone, where they read 17.7 to 17.9 ps.
 case $corner in
+  tt) win_load=1.65 ;;
   ss) win_load=0.95 ;;
   ff) win_load=2.7 ;;
-  *) win_load=1.65 ;;
+  ss_cold) win_load=1.17 ;;
+  ff_hot_low) win_load=1.89 ;;
+  ss_rc_low) win_load=0.98 ;;
+  ff_rc_high) win_load=2.58 ;;
+  *)
+    [ -n "${WIN_LOAD_FF:-}" ] || { echo "surf: no window load for corner $corner, set WIN_LOAD_FF (fF)" >&2; exit 2; }
+    ;;
 esac
 win_load=${WIN_LOAD_FF:-$win_load}
 period=250

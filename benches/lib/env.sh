@@ -1,8 +1,9 @@
 # Bench environment for runs by hand and under signoff
 #
 # Source this from a bench script. Under signoff, SIGNOFF_HEADER and SIGNOFF_NETLIST are given and are used as
-# they are. By hand, a header for CORNER (tt, ss or ff, default tt) and a netlist of the leaf blocks are written
-# into the run folder, with the same corner values as the locked limits.
+# they are. By hand, a header for CORNER and a netlist of the leaf blocks are written into the run folder. tt, ss and
+# ff (default tt) take the same values as the locked limits. ss_cold, ff_hot_low, ss_rc_low and ff_rc_high are the
+# crossings that are run by hand outside CI, each with the process, supply, temperature and passives given below.
 
 root=$(cd "$(dirname "${BASH_SOURCE[0]}")/../.." && pwd)
 corner=${SIGNOFF_CORNER:-${CORNER:-tt}}
@@ -16,6 +17,10 @@ if [ -z "${SIGNOFF_HEADER:-}" ]; then
     tt) process=TT; vdd=0.70;  temp=25;  rscale=1.0;  cscale=1.0;  hopscale=1.0 ;;
     ss) process=SS; vdd=0.665; temp=125; rscale=1.15; cscale=1.15; hopscale=1.2 ;;
     ff) process=FF; vdd=0.735; temp=-40; rscale=0.85; cscale=0.85; hopscale=0.8 ;;
+    ss_cold)    process=SS; vdd=0.665; temp=-40; rscale=1.15; cscale=1.15; hopscale=1.2 ;;
+    ff_hot_low) process=FF; vdd=0.665; temp=125; rscale=0.85; cscale=0.85; hopscale=0.8 ;;
+    ss_rc_low)  process=SS; vdd=0.665; temp=125; rscale=0.85; cscale=0.85; hopscale=0.85 ;;
+    ff_rc_high) process=FF; vdd=0.735; temp=-40; rscale=1.15; cscale=1.15; hopscale=1.2 ;;
     *) echo "env.sh: unknown corner $corner" >&2; exit 2 ;;
   esac
   SIGNOFF_HEADER=$run_dir/header.spice
