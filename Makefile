@@ -3,7 +3,7 @@
 CORNER ?= tt
 export CORNER
 
-.PHONY: plots all test coldstart chain chain-split chain-stepcheck chain-behavioural trim window line surf pd div hop jitter ripple duty signoff clean
+.PHONY: plots all test coldstart chain chain-split chain-stepcheck chain-behavioural trim window line surf pd div hop jitter ripple duty crossings signoff clean
 
 all: build/bin/crasurf-meas
 
@@ -75,6 +75,10 @@ ripple: build/bin/crasurf-meas
 	bash benches/ripple.sh
 duty: build/bin/crasurf-meas
 	bash benches/duty.sh
+
+# Shortest bench of each block and the jitter bench at the four corner crossings, two at a time
+crossings: build/bin/crasurf-meas
+	bash benches/crossings.sh
 
 # Sign-off, whole
 signoff: all
