@@ -51,7 +51,8 @@ vf2 f2 0 {${level[5]}*vdd}
 vf3 f3 0 {${level[6]}*vdd}
 vf4 f4 0 {${level[7]}*vdd}
 
-.tran 1p $(( period * 38 / 10 ))p 0 1p
+* Start from zero, because the operating point fails at ss and -40 C (band 0 fine 16) even with 10 Gohm shunts
+.tran 1p $(( period * 38 / 10 ))p 0 1p uic
 .control
 set wr_singlescale
 set wr_vecnames
