@@ -20,8 +20,9 @@ delay line band $band fine $fine period ${period}p
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 .include $root/spice/hop_wire.sp
-* 10 Gohm on every node, because the operating point with the stage neighbours fails at ff, -40 C with 1 Tohm
-.options method=trap rshunt=1e10
+* 1 Gohm on every node, because the operating point with the stage neighbours fails at ff, -40 C with 1 Tohm and at
+* ss, -40 C with 10 Gohm. A start from zero instead would hold the off cap nodes near 0 V for the whole run.
+.options method=trap rshunt=1e9
 
 vline vline 0 {vdd}
 vdrive vdrive 0 {vdd}
@@ -51,8 +52,7 @@ vf2 f2 0 {${level[5]}*vdd}
 vf3 f3 0 {${level[6]}*vdd}
 vf4 f4 0 {${level[7]}*vdd}
 
-* Start from zero, because the operating point fails at ss and -40 C (band 0 fine 16) even with 10 Gohm shunts
-.tran 1p $(( period * 38 / 10 ))p 0 1p uic
+.tran 1p $(( period * 38 / 10 ))p 0 1p
 .control
 set wr_singlescale
 set wr_vecnames
