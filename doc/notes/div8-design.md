@@ -39,7 +39,7 @@ The clock-to-sample_en delay must stay below T/2 − 30 ps, which is 74 ps at ss
 
 ## Running the bench
 
-Run `CORNER=ss bash benches/div.sh` for one of tt, ss or ff. Set FREQ (in Hz) for another clock rate. For a crossing that the bench environment does not know, write a header with the model file, .temp, vdd and the passive scale parameters into a run folder and pass it as SIGNOFF_HEADER, with SIGNOFF_NETLIST and SIGNOFF_DIR. The bench ramps the supplies from zero and starts with uic (see the note on the cold operating point).
+Run `CORNER=ss bash benches/div.sh` for one of tt, ss or ff, or for one of the four crossings of the note on the corner crossings (CORNER=ss_cold and so on). Set FREQ (in Hz) for another clock rate. For any other corner, write a header with the model file, .temp, vdd and the passive scale parameters into a run folder and pass it as SIGNOFF_HEADER, with SIGNOFF_NETLIST and SIGNOFF_DIR. The bench ramps the supplies from zero and starts with uic (see the note on the cold operating point).
 
 ## Use in the stage
 

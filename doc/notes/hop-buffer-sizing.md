@@ -81,5 +81,5 @@ four-inverter taper was taken, which also has the shorter delay.
 
 ## Not run
 
-The bench was not run with the passives at the opposite extreme of the transistors. The buffer was not run inside the stage or the chain, so its effect on sout, on g' and on the chain's
+The bench was run with the passives at the opposite extreme of the transistors in the note on the corner crossings, where the far end rose in 9.18 ps at ss_rc_low and 8.00 ps at ff_rc_high. The buffer was not run inside the stage or the chain, so its effect on sout, on g' and on the chain's
 power there is not measured yet. No mismatch run was made.
