@@ -3,7 +3,7 @@
 CORNER ?= tt
 export CORNER
 
-.PHONY: plots all test coldstart chain chain-split chain-stepcheck chain-behavioural trim window line surf pd div hop jitter ripple duty noise signoff clean
+.PHONY: plots all test coldstart chain chain-split chain-stepcheck chain-behavioural trim window line surf pd div hop jitter ripple duty noise crossings signoff clean
 
 all: build/bin/crasurf-meas
 
@@ -93,6 +93,10 @@ duty: build/bin/crasurf-meas
 # Random jitter estimate of the chain from .noise and charge kicks on one stage
 noise: build/bin/crasurf-meas
 	bash benches/noise.sh
+
+# Shortest bench of each block and the jitter bench at the four corner crossings, two at a time
+crossings: build/bin/crasurf-meas
+	bash benches/crossings.sh
 
 # Sign-off, whole
 signoff: all

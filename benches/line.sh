@@ -20,8 +20,9 @@ delay line band $band fine $fine period ${period}p
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 .include $root/spice/hop_wire.sp
-* 10 Gohm on every node, because the operating point with the stage neighbours fails at ff, -40 C with 1 Tohm
-.options method=trap rshunt=1e10
+* 1 Gohm on every node, because the operating point with the stage neighbours fails at ff, -40 C with 1 Tohm and at
+* ss, -40 C with 10 Gohm. A start from zero instead would hold the off cap nodes near 0 V for the whole run.
+.options method=trap rshunt=1e9
 
 vline vline 0 {vdd}
 vdrive vdrive 0 {vdd}
