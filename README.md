@@ -141,6 +141,18 @@ winc. The largest step of e is therefore 1.17 to 1.21 times the mean step at eve
 times at the f3 carry on the line before, and the window margin's worst corner moved from 7.61 to 7.84 % at ff (the
 note on the f3 carry, which records the eleven lines tried).
 
+### Corner crossings
+
+Each block's shortest bench and the jitter bench were run by hand on commit a7c61e5 (schematic) at slow and cold
+(ss_cold: ss, 0.665 V, −40 °C), fast and hot at low supply (ff_hot_low: ff, 0.665 V, 125 °C), and with the passives
+at the opposite extreme of the transistors (ss_rc_low: ss with rscale, cscale and hopscale at 0.85; ff_rc_high: ff
+with 1.15 and 1.2). Every block works at every crossing. jitter_transfer reads 2.67 to 2.96 ps, highest at
+ff_hot_low, where the slope g' it implies is 0.33, above the plan's 0.20 to 0.30 (crossing_slope_ff_hot_low on the
+pending list). The line covers 75 to 155 ps at each crossing, with bands overlapping by 8.0 to 13.3 ps and a largest
+step of 2.44 ps at ss_cold, and the hop's far end rises in 10.7 ps at most. The line bench's operating point failed
+at ss_cold with 10 GΩ shunts and is solved with 1 GΩ (the note on the corner crossings). The window, ripple, duty,
+chain, trim and model benches were not run at the crossings.
+
 ### Model
 
 The model bench (`benches/model.sh`) measures one stage on transistors at the corner's process and supply: every
@@ -250,7 +262,7 @@ whole run, in 17 minutes of wall time on this 8-core host (the note on CPU time)
 | make duty | benches/duty.sh: the same stage under 20 fixed mismatch seeds in four workers, far-end duty cycle |
 | make noise | benches/noise.sh: one transistor stage at its detector null, .noise at 66 bias points of the locked cycle and 46 charge kicks in one transient, combined into the random-jitter estimate at hop 4 |
 | make flow | flow/run.sh: the stock OpenROAD flow of surf_ctrl on ASAP7 to a routed block on one core, then its timing at slow and fast with the 5 % derate (about 3.5 CPU minutes) |
-| make crossings | each block's shortest bench and the jitter bench at the four corner crossings, two runs at a time (the note on the corner crossings) |
+| make crossings | benches/crossings.sh: the line, surf, pd, div, hop and jitter benches at ss_cold, ff_hot_low, ss_rc_low and ff_rc_high, two at a time (about 2,000 CPU seconds, the note on the corner crossings) |
 | make plots | the tuning and lock plots from the last sign-off run's bench folders |
 | make signoff | the whole sign-off run |
 

@@ -122,7 +122,10 @@ The state field reads 0 idle, 1 search, 2 acquire, 3 track, 4 out of range and 5
 | passives | ideal resistors and capacitors, ±15 % |
 | devices | ASAP7 low-threshold FinFETs, 20 mV threshold σ for one fin, scaled by the inverse root of the fin count |
 
-The rows are judged at three corners, and at 4 GHz unless they say otherwise.
+The rows are judged at three corners, and at 4 GHz unless they say otherwise. Each block's shortest bench and the
+jitter bench were also run once, by hand, at the crossings of these ranges: ss at −40 °C, ff at 0.665 V and 125 °C,
+and ss and ff with the passives at the opposite extreme. Every block works there, and one stage meets
+jitter_transfer with 2.67 to 2.96 ps (schematic, runs by hand on commit a7c61e5, the note on the corner crossings).
 
 | corner | process | vdd | temperature | rscale, cscale | hopscale |
 |---|---|---|---|---|---|
