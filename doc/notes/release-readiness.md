@@ -3,7 +3,8 @@
 `signoff run signoff/crasurf.toml --release` ran once, on a clean clone of commit 6714ed4 with an empty HOME and the
 benches' ngspice runs one at a time as in CI. It ran every bench at every corner, the flow and the noise bench among
 them, and the four planted faults of that commit, which were all caught. Its last line was SIGNOFF FAIL: 28 of the
-29 binding rows passed, and window_margin failed with 7.84 % of D at ff (8.56 at tt and 9.19 at ss) against 10. A
+29 rows that gate (the binding rows of the specification and the project's two controller bench rows) passed, and
+window_margin failed with 7.84 % of D at ff (8.56 at tt and 9.19 at ss) against 10. A
 release takes no open item, and window_margin is not out of reach, so the design is not releasable yet.
 
 ## Rows and items that stand open
