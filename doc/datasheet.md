@@ -68,8 +68,9 @@ After reset, surf_ctrl runs this sequence on its own clk_logic:
    band at fine 6, and a step down from fine 2 hops to the band below at fine 25, so a hop never returns on the next
    step.
 5. Three trim steps one way, or a push past an end rail, clear locked, set lock_lost (sticky) and restart the search
-   from all loads off. A second failure sets out_of_range, holds the nearer end code and retries the search every
-   4,096 logic cycles. out_of_range clears on lock.
+   from all loads off. A second failure, or an acquisition that ends within two steps of an end-band rail, sets
+   out_of_range, holds the nearer end code and retries the search every 4,096 logic cycles. out_of_range clears on
+   lock.
 
 You can hold a code by hand in manual mode (CTRL.manual with the PRESET codes), and restart the sequence with
 CTRL.restart.
