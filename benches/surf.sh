@@ -10,21 +10,6 @@ s_step=2
 half=${HALF:-200}
 step=${STEP:-1p}
 
-# Load the window stage for a delay of D/6 at 4 GHz
-# The crossings' loads were set by the calibration run alone, where they read 17.7 to 17.9 ps.
-case $corner in
-  tt) win_load=1.65 ;;
-  ss) win_load=0.95 ;;
-  ff) win_load=2.7 ;;
-  ss_cold) win_load=1.17 ;;
-  ff_hot_low) win_load=1.89 ;;
-  ss_rc_low) win_load=0.98 ;;
-  ff_rc_high) win_load=2.58 ;;
-  *)
-    [ -n "${WIN_LOAD_FF:-}" ] || { echo "surf: no window load for corner $corner, set WIN_LOAD_FF (fF)" >&2; exit 2; }
-    ;;
-esac
-win_load=${WIN_LOAD_FF:-$win_load}
 period=250
 d_ps=$(awk -v t=$period 'BEGIN { printf "%.2f", t / 2 * 6 / 7 }')
 g_op=$(awk -v d=$d_ps 'BEGIN { printf "%.3f", d / 6 }')
@@ -107,15 +92,49 @@ measure_cycles() {
   "$meas" gcycles --table "$run_dir/gs.dat" --vdd "$vdd" --cycles "$1" --stop-ps "$2"
 }
 
-# Calibrate the source offsets at s = 0
-echo "surf: calibrating source offsets"
+# Run the calibration deck at s = 0 with one window load and print the window stage delay in ps
+calibrate_at() {
+  local win_load=$1
+  write_deck "$stop" calibrate.sp
+  rm -f "$run_dir/win_stage.txt"
+  run_deck calibrate.sp || return 1
+  awk '$1 == "win_stage" && $2 + 0 > 0 { printf "%.3f", $2 * 1e12 }' "$run_dir/win_stage.txt" 2>/dev/null
+}
+
+# Load the window stage for a delay of D/6 at this corner, by secant steps from 0.5 and 2.5 fF
+# WIN_LOAD_FF skips the search. The search stops within 0.2 ps of D/6 and fails after five runs.
 stop=$(write_sources 0 0 0 0 0)
-write_deck "$stop" calibrate.sp
-rm -f "$run_dir/win_stage.txt"
-run_deck calibrate.sp
-win_stage=$(awk '$1 == "win_stage" && $2 + 0 > 0 { printf "%.2f", $2 * 1e12 }' "$run_dir/win_stage.txt" 2>/dev/null || true)
+if [ -n "${WIN_LOAD_FF:-}" ]; then
+  win_load=$WIN_LOAD_FF
+  win_stage=$(calibrate_at "$win_load") || true
+else
+  echo "surf: searching the window load for a window stage delay of $g_op ps"
+  load_a=0.5
+  delay_a=$(calibrate_at "$load_a") || true
+  load_b=2.5
+  win_stage=""
+  for run in 2 3 4 5; do
+    [ -n "$delay_a" ] || break
+    win_stage=$(calibrate_at "$load_b") || true
+    [ -n "$win_stage" ] || break
+    echo "surf: window load $load_b fF gives $win_stage ps"
+    awk -v d="$win_stage" -v g="$g_op" 'BEGIN { exit !(d - g < 0.2 && g - d < 0.2) }' && break
+    next_load=$(awk -v la="$load_a" -v da="$delay_a" -v lb="$load_b" -v db="$win_stage" -v g="$g_op" \
+      'BEGIN { if (db == da) exit 1; l = lb + (g - db) * (lb - la) / (db - da); if (l <= 0) exit 1; printf "%.3f", l }') \
+      || { echo "surf: no window load reaches $g_op ps (secant from $load_a and $load_b fF)" >&2; exit 1; }
+    load_a=$load_b
+    delay_a=$win_stage
+    load_b=$next_load
+    win_stage=""
+  done
+  [ -n "$win_stage" ] || { echo "surf: the window load search did not reach $g_op ps within five runs" >&2; exit 1; }
+  win_load=$load_b
+fi
 if [ -z "$win_stage" ]; then echo "surf: window stage delay not measured, see $run_dir/calibrate.log" >&2; exit 1; fi
+echo "win_load_ff = $win_load"
 echo "win_stage_ps = $win_stage"
+
+# Calibrate the source offsets at s = 0
 read -r _ s_rise _ s_fall _ < <(measure_cycles 3 "$stop" | tail -n 1) || true
 if [ -z "${s_fall:-}" ]; then echo "surf: calibration run gave no edges, see $run_dir/calibrate.log" >&2; exit 1; fi
 offset_rise=$(awk -v s=$s_rise 'BEGIN { print -s }')

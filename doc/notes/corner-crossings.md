@@ -33,9 +33,14 @@ A crossing is a corner name for a run by hand (`CORNER=ss_cold make line`). benc
 with the same lines as for tt, ss and ff, and the .spiceinit beside it loads the kit's BSIM-CMG OSDI. An unknown
 corner name stops the bench. Under signoff the header comes from signoff and nothing changes.
 
-surf.sh loads its window stage for a delay of D/6 (17.86 ps at 4 GHz), with a load set for each corner. The
-crossings' loads were found by running the bench's calibration alone at 0.5, 1.5 and 2.5 fF and interpolating
-(scratch runs, schematic), and a name without a load now stops the bench unless WIN_LOAD_FF is given.
+surf.sh loads its window stage for a delay of D/6 (17.86 ps at 4 GHz). For the runs below that load was set by
+hand for each corner, the crossings' loads from the bench's calibration run alone at 0.5, 1.5 and 2.5 fF,
+interpolated (scratch runs, schematic). A load set by hand for one corner gives a wrong window at any other, so the
+bench now searches the load itself: its calibration deck runs at 0.5 and 2.5 fF and then at secant steps until the
+window stage is within 0.2 ps of D/6, and it fails after five runs. At ss that search took three runs and chose
+0.984 fF (17.76 ps), against the 0.95 fF that was set by hand, and the bench read g' 0.350 and a window of 30.4 ps
+(run by hand after commit 8ce616f, schematic). The crossing figures below come from the loads set by hand and were
+not rerun.
 
 ## What each bench checks
 
@@ -215,5 +220,5 @@ in that rise is not known.
 
 The window, ripple, duty, chain, trim and model benches were not run at the crossings, so window_margin,
 supply_ripple, duty_cycle and the chain's rows stand at tt, ss and ff alone. No crossing was run with doubled
-wires or with mismatch seeds, and the jitter bench's clean run (self_pp_ps) was left out. The surf bench keeps its
-hand-set window load and its sout load of one code.
+wires or with mismatch seeds, and the jitter bench's clean run (self_pp_ps) was left out. The surf bench still
+drives win from two inverters in place of the line, and takes its sout load from one code.
