@@ -59,17 +59,6 @@ int whole(const std::string& word, const std::string& where)
     return static_cast<int>(value);
 }
 
-const std::string& polarity(const std::string& word, const std::string& where)
-{
-    static const std::string rise = "rise";
-    static const std::string fall = "fall";
-    if (word == rise)
-        return rise;
-    if (word == fall)
-        return fall;
-    throw Error(where + ": polarity " + word + " is neither rise nor fall");
-}
-
 std::vector<std::string> words_of(const std::string& line)
 {
     std::istringstream words(line);
@@ -101,14 +90,14 @@ Settling load_settling(const std::string& path)
             if (word.size() > 1 && word[1] == "final_ps") {
                 if (word.size() != 6)
                     throw Error(where + " is not `# final_ps hop step polarity phi_ps`");
-                settling.finals[{whole(word[2], where), whole(word[3], where), polarity(word[4], where)}] =
+                settling.finals[{whole(word[2], where), whole(word[3], where), rise_or_fall(word[4], where + ": polarity")}] =
                     parse_number(word[5], where);
             }
             continue;
         }
         if (word.size() != 5)
             throw Error(where + " is not `hop step polarity cycle phi_ps`");
-        auto& values = settling.rows[{whole(word[0], where), whole(word[1], where), polarity(word[2], where)}];
+        auto& values = settling.rows[{whole(word[0], where), whole(word[1], where), rise_or_fall(word[2], where + ": polarity")}];
         if (whole(word[3], where) != static_cast<int>(values.size()))
             throw Error(where + ": cycle " + word[3] + " follows cycle " + std::to_string(values.size() - 1));
         values.push_back(parse_number(word[4], where));
@@ -134,7 +123,7 @@ std::map<std::pair<int, std::string>, Series> load_model(const std::string& path
         if (word.size() != 4)
             throw Error(where + " is not `cycle hop polarity phi_ps`");
         const int cycle = whole(word[0], where);
-        auto& values = series[{whole(word[1], where), polarity(word[2], where)}];
+        auto& values = series[{whole(word[1], where), rise_or_fall(word[2], where + ": polarity")}];
         if (!values.emplace(cycle, parse_number(word[3], where)).second)
             throw Error(where + " repeats cycle " + word[0] + " of hop " + word[1] + " " + word[2]);
     }

@@ -261,11 +261,6 @@ namespace {
 // Options that take no value
 const std::set<std::string> flags = {"figures"};
 
-double number_or(const Options& options, const std::string& key, double fallback)
-{
-    return options.count(key) ? number(options, key) : fallback;
-}
-
 std::vector<double> numbers(const Options& options, const std::string& key)
 {
     std::vector<double> values;

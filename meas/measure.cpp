@@ -41,6 +41,15 @@ std::vector<double> all_crossings(const Trace& trace, double level)
     return result;
 }
 
+std::vector<double> in_window(const std::vector<double>& edges, double begin, double end)
+{
+    std::vector<double> kept;
+    for (double edge : edges)
+        if (edge >= begin && edge <= end)
+            kept.push_back(edge);
+    return kept;
+}
+
 std::vector<Segment> segments(const std::vector<double>& step_times, double end_time)
 {
     std::vector<Segment> result;

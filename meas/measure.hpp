@@ -18,6 +18,9 @@ std::vector<double> crossings(const Trace& trace, double level, Edge edge);
 // Both directions merged in time order
 std::vector<double> all_crossings(const Trace& trace, double level);
 
+// Edges from begin to end, both included
+std::vector<double> in_window(const std::vector<double>& edges, double begin, double end);
+
 // One sample of a per-cycle quantity, placed at the time that assigns it to a segment
 struct Sample {
     double time;

@@ -105,17 +105,6 @@ std::vector<std::vector<std::string>> rows_of(const std::string& path, const std
     return rows;
 }
 
-const std::string& transition_of(const std::string& word, const std::string& where)
-{
-    static const std::string rise = "rise";
-    static const std::string fall = "fall";
-    if (word == rise)
-        return rise;
-    if (word == fall)
-        return fall;
-    throw Error(where + ": transition " + word + " is neither rise nor fall");
-}
-
 // Piecewise-linear value at x, held beyond the ends
 double interpolate(const std::vector<double>& xs, const std::vector<double>& ys, double x)
 {
@@ -403,7 +392,7 @@ std::vector<Sensitivity> load_sensitivities(const std::string& path)
 {
     std::vector<Sensitivity> list;
     for (const auto& row : rows_of(path, "sensitivities " + path, 5))
-        list.push_back({row[0], transition_of(row[1], path), parse_number(row[2], path),
+        list.push_back({row[0], rise_or_fall(row[1], path + ": transition"), parse_number(row[2], path),
                         parse_number(row[3], path), parse_number(row[4], path)});
     return list;
 }
@@ -412,7 +401,7 @@ std::vector<Source> load_sources(const std::string& path)
 {
     std::vector<Source> list;
     for (const auto& row : rows_of(path, "sources " + path, 7))
-        list.push_back({row[0], transition_of(row[1], path), parse_number(row[2], path), row[3], row[4],
+        list.push_back({row[0], rise_or_fall(row[1], path + ": transition"), parse_number(row[2], path), row[3], row[4],
                         parse_number(row[5], path), parse_number(row[6], path)});
     return list;
 }
@@ -426,7 +415,7 @@ std::vector<Kick> load_kicks(const std::string& path)
             throw Error(path + ": kick id " + row[0] + " is not a whole number");
         if (row[3] != "low" && row[3] != "high")
             throw Error(path + ": kick point " + row[3] + " is neither low nor high");
-        list.push_back({static_cast<int>(id), row[1], transition_of(row[2], path), row[3], parse_number(row[4], path),
+        list.push_back({static_cast<int>(id), row[1], rise_or_fall(row[2], path + ": transition"), row[3], parse_number(row[4], path),
                         parse_number(row[5], path), parse_number(row[6], path), parse_number(row[7], path)});
     }
     return list;

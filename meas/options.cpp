@@ -39,6 +39,11 @@ double number(const Options& options, const std::string& key)
     return parse_number(required(options, key), "--" + key);
 }
 
+double number_or(const Options& options, const std::string& key, double fallback)
+{
+    return options.count(key) ? number(options, key) : fallback;
+}
+
 double positive(const Options& options, const std::string& key)
 {
     const double value = number(options, key);

@@ -19,6 +19,9 @@ const std::string& required(const Options& options, const std::string& key);
 double number(const Options& options, const std::string& key);
 double positive(const Options& options, const std::string& key);
 
+// The option's number, or fallback where it is not given
+double number_or(const Options& options, const std::string& key, double fallback);
+
 // Printed lines of a command, `name = value`
 struct Lines {
     std::vector<std::string> text;

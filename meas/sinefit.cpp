@@ -71,30 +71,11 @@ std::array<double, 4> solve(std::array<std::array<double, 4>, 4> matrix, std::ar
     return result;
 }
 
-double option_or(const Options& options, const std::string& key, double fallback)
-{
-    return options.count(key) ? number(options, key) : fallback;
-}
-
-std::vector<double> in_window(const std::vector<double>& edges, double begin, double end)
-{
-    std::vector<double> kept;
-    for (double edge : edges)
-        if (edge >= begin && edge <= end)
-            kept.push_back(edge);
-    return kept;
-}
-
 std::string number_text(double value, int digits)
 {
     char text[64];
     std::snprintf(text, sizeof text, "%.*f", digits, value);
     return text;
-}
-
-std::string formatted(const std::string& name, double value, int digits)
-{
-    return name + " = " + number_text(value, digits);
 }
 
 const std::set<std::string> sinefit_options = {"table", "vdd", "signal", "jitter-mhz", "from-ns", "to-ns", "name"};
@@ -201,8 +182,8 @@ int run_sinefit(const std::vector<std::string>& arguments, std::ostream& out, st
         const double level = positive(options, "vdd") / 2;
         const Trace signal = table.trace(required(options, "signal"));
         const double frequency = positive(options, "jitter-mhz") * 1e6;
-        const double begin = option_or(options, "from-ns", table.time().front() * 1e9) * 1e-9;
-        const double end = option_or(options, "to-ns", table.time().back() * 1e9) * 1e-9;
+        const double begin = number_or(options, "from-ns", table.time().front() * 1e9) * 1e-9;
+        const double end = number_or(options, "to-ns", table.time().back() * 1e9) * 1e-9;
         if (!(end > begin))
             throw Error("--to-ns must lie after --from-ns");
         const std::string prefix = options.count("name") ? options.at("name") : "sine";
@@ -210,21 +191,21 @@ int run_sinefit(const std::vector<std::string>& arguments, std::ostream& out, st
             throw Error("--name must be one word");
 
         // Fit each polarity on its own
-        std::vector<std::string> lines;
+        Lines lines;
         double worse = 0;
         for (const auto& [name, edge] : {std::pair<const char*, Edge>{"rising", Edge::rising}, {"falling", Edge::falling}}) {
             const auto edges = in_window(crossings(signal, level, edge), begin, end);
             const SineFit fit = sine_fit(edges, frequency);
             const std::string figure = prefix + "_" + name;
-            lines.push_back("# " + figure + "_edges = " + std::to_string(edges.size()));
-            lines.push_back(formatted(figure + "_pp_ps", fit.peak_to_peak * 1e12, 3));
-            lines.push_back(formatted(figure + "_phase_deg", fit.phase, 2));
-            lines.push_back(formatted("# " + figure + "_period_ps", fit.period * 1e12, 4));
-            lines.push_back(formatted("# " + figure + "_residual_pp_ps", fit.residual * 1e12, 3));
+            lines.whole("# " + figure + "_edges", static_cast<long>(edges.size()));
+            lines.figure(figure + "_pp_ps", fit.peak_to_peak * 1e12, 3);
+            lines.figure(figure + "_phase_deg", fit.phase, 2);
+            lines.figure("# " + figure + "_period_ps", fit.period * 1e12, 4);
+            lines.figure("# " + figure + "_residual_pp_ps", fit.residual * 1e12, 3);
             worse = std::max(worse, fit.peak_to_peak);
         }
-        lines.push_back(formatted(prefix + "_pp_ps", worse * 1e12, 3));
-        for (const std::string& line : lines)
+        lines.figure(prefix + "_pp_ps", worse * 1e12, 3);
+        for (const std::string& line : lines.text)
             out << line << '\n';
         return 0;
     } catch (const Error& error) {

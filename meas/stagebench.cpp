@@ -258,15 +258,6 @@ std::string line(const std::string& name, double number, int digits = 3)
     return name + " = " + buffer;
 }
 
-std::vector<double> in_window(const std::vector<double>& edges, double begin, double end)
-{
-    std::vector<double> kept;
-    for (double edge : edges)
-        if (edge >= begin && edge <= end)
-            kept.push_back(edge);
-    return kept;
-}
-
 std::vector<std::string> probe_command(const Options& options)
 {
     const Table table = Table::load(required(options, "table"));

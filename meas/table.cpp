@@ -48,6 +48,17 @@ double parse_number(const std::string& word, const std::string& what)
     return value;
 }
 
+const std::string& rise_or_fall(const std::string& word, const std::string& what)
+{
+    static const std::string rise = "rise";
+    static const std::string fall = "fall";
+    if (word == rise)
+        return rise;
+    if (word == fall)
+        return fall;
+    throw Error(what + " " + word + " is neither rise nor fall");
+}
+
 std::vector<std::string> split_list(const std::string& text, const std::string& what)
 {
     std::vector<std::string> items;

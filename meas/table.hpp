@@ -40,6 +40,9 @@ private:
 // Parse a number, the whole word or an error naming what
 double parse_number(const std::string& word, const std::string& what);
 
+// The word rise or fall, or an error naming what
+const std::string& rise_or_fall(const std::string& word, const std::string& what);
+
 // Whole text of a file, or an error naming what it should have held
 std::string read_text(const std::string& path, const std::string& what);
 
