@@ -20,6 +20,14 @@ nodes="sout:xs1.sout:0.05 n1:xs1.xline.n1:0.05 n2:xs1.xline.n2:0.05 n3:xs1.xline
 echo "noise: corner $corner, one stage at its detector null on a $period ps clock, run folder $run_dir"
 echo "noise: the figure is an estimate from .noise at the cycle's bias points and simulated charge-kick sensitivities"
 
+# Rules that read an ngspice ASCII raw file into name, kind and value, the first column scaled by scale
+raw_rules='
+  /^No. Variables:/ { count = $3 }
+  /^Variables:/ { mode = 1; next }
+  /^Values:/ { mode = 2; next }
+  mode == 1 { name[$1] = $2; kind[$1] = $3; next }
+  mode == 2 { if (NF == 2) { points++; column = 0; value[points, 0] = $2 * scale; next } column++; value[points, column] = $1 }'
+
 # Find the null code on the stage itself
 find_null "$period"
 
@@ -35,12 +43,7 @@ stage_run bias "$bias_stop" "$run_dir/bias_source.inc" band="$null_band" fine="$
 
 # Time each timing node's rising and falling swing through 20, 50 and 80 % of vdd
 # The swing whose 50 % crossing falls in the middle cycle of the kept window is taken.
-awk -v nodes="$nodes" -v vdd="$vdd" -v from="$bias_from" -v period="$period" '
-  /^No. Variables:/ { count = $3 }
-  /^Variables:/ { mode = 1; next }
-  /^Values:/ { mode = 2; next }
-  mode == 1 { name[$1] = $2; next }
-  mode == 2 { if (NF == 2) { points++; column = 0; value[points, 0] = $2 * 1e12; next } column++; value[points, column] = $1 }
+awk -v nodes="$nodes" -v vdd="$vdd" -v from="$bias_from" -v period="$period" -v scale=1e12 "$raw_rules"'
   function crossing(c, level, rising, after, before,   i, a, b) {
     for (i = 1; i < points; i++) {
       a = value[i, c]; b = value[i + 1, c]
@@ -83,13 +86,8 @@ echo "noise: $(wc -l < "$run_dir/swings.txt") swings timed in the bias cycle"
 mkdir -p "$run_dir/bias_points"
 rm -f "$run_dir"/bias_points/*
 awk '{ for (k = 4; k <= 6; k++) printf "%s %s %s %s\n", $1, $2, $3, $k }' "$run_dir/swings.txt" > "$run_dir/bias_points.txt"
-awk -v out="$run_dir/bias_points" '
-  FNR == NR { point++; label[point] = $1 "_" $3 "_" point; at[point] = $4; next }
-  /^No. Variables:/ { count = $3 }
-  /^Variables:/ { mode = 1; next }
-  /^Values:/ { mode = 2; next }
-  mode == 1 { name[$1] = $2; kind[$1] = $3; next }
-  mode == 2 { if (NF == 2) { points++; column = 0; value[points, 0] = $2 * 1e12; next } column++; value[points, column] = $1 }
+awk -v out="$run_dir/bias_points" -v scale=1e12 '
+  FNR == NR { point++; label[point] = $1 "_" $3 "_" point; at[point] = $4; next }'"$raw_rules"'
   END {
     for (p = 1; p <= point; p++) {
       for (i = 1; i < points; i++) if (value[i, 0] <= at[p] && value[i + 1, 0] >= at[p]) break
@@ -167,11 +165,7 @@ point=0
 : > "$run_dir/sources.txt"
 while read -r label node transition at; do
   point=$((point + 1))
-  awk -v node="$label" -v transition="$transition" -v at="$at" '
-    /^Variables:/ { mode = 1; next }
-    /^Values:/ { mode = 2; next }
-    mode == 1 { name[$1] = $2; next }
-    mode == 2 { if (NF == 2) { points++; column = 0; value[points, 0] = $2; next } column++; value[points, column] = $1 }
+  awk -v node="$label" -v transition="$transition" -v at="$at" -v scale=1 "$raw_rules"'
     END {
       if (points != 2 || value[1, 0] != 1e6 || value[2, 0] != 2e9) { print "noise: unexpected frequencies in " FILENAME > "/dev/stderr"; exit 1 }
       for (c in name) flicker_of[name[c]] = c

@@ -41,7 +41,8 @@ probe (every option required unless marked optional):
  probe_settled = 1, and probe_ratio is r, or 0 when the mean is kept.
  Otherwise (e does not contract, or N is below 3, where probe_ratio is nan)
  it prints probe_settled = 0 and probe_e_ps is the mean e of the last N
- cycles, which a caller should not use as the final e. probe_e_pp_ps is the pk-pk e of the last N cycles.
+ cycles, which a caller should not use as the final e. probe_e_pp_ps is the
+ pk-pk e of the last N cycles.
  probe_d_fall_ps and probe_d_rise_ps are the mean delay from each of the last N
  sout edges of that direction to the next win edge of the same direction, and
  probe_tauc_ps the mean from those falling win edges to the next winc rising.

@@ -33,9 +33,9 @@ Cwoff off vss {0.15f*wire_scale}
 xin in on off vdd vss load_cell units=4 mc={mc} $ as f4 and f3 together on sout, so W grows by band as by code
 xn1 n1 on off vdd vss load_cell units=4 trim=0.994 mc={mc} $ kept from the line before
 xn2 n2 on off vdd vss load_cell units=4 trim=1.025 mc={mc} $ at 0.9615 the cell was a step light, and trim_closure failed
-xn3 n3 on off vdd vss load_cell units=4 trim=1.025 mc={mc}
-xn4 n4 on off vdd vss load_cell units=4 trim=1.025 mc={mc}
-xn5 n5 on off vdd vss load_cell units=4 trim=1.025 mc={mc}
+xn3 n3 on off vdd vss load_cell units=4 trim=1.025 mc={mc} $ as xn2
+xn4 n4 on off vdd vss load_cell units=4 trim=1.025 mc={mc} $ as xn2
+xn5 n5 on off vdd vss load_cell units=4 trim=1.025 mc={mc} $ as xn2
 xwinc winc on off vdd vss load_cell units=1 mc={mc} $ four, with four on win, put the tt and ff nulls 4 to 6 codes below the centre
 .ends coarse_cell
 
@@ -174,11 +174,11 @@ xdrvf0 f0b f0on f0off vdd vss line_driver fins=1 mc={mc} $ 1 switch fin
 * Small fine bits
 * f2 sits on n2 and n3 and f1 on n4 and n5, so each sees one rising and one falling node. The trims of 0 to 4.5%
 * come from single-bit runs at tt.
-xf0n4 n4 f0on f0off vdd vss load_cell units=1 trim=1.045 mc={mc}
-xf1n4 n4 f1on f1off vdd vss load_cell units=1 trim=1.01 mc={mc}
-xf1n5 n5 f1on f1off vdd vss load_cell units=1 trim=1.01 mc={mc}
-xf2n2 n2 f2on f2off vdd vss load_cell units=2 mc={mc}
-xf2n3 n3 f2on f2off vdd vss load_cell units=2 mc={mc}
+xf0n4 n4 f0on f0off vdd vss load_cell units=1 trim=1.045 mc={mc} $ one unit, the LSB; trim from its single-bit run
+xf1n4 n4 f1on f1off vdd vss load_cell units=1 trim=1.01 mc={mc} $ half of f1, on n4, which swings against n5
+xf1n5 n5 f1on f1off vdd vss load_cell units=1 trim=1.01 mc={mc} $ half of f1, on n5
+xf2n2 n2 f2on f2off vdd vss load_cell units=2 mc={mc} $ half of f2; its single-bit run needed no trim
+xf2n3 n3 f2on f2off vdd vss load_cell units=2 mc={mc} $ as xf2n2
 
 * f3 and f4
 * Both sit on n2 to n5 like the small bits, with a share on in so that the window still grows with the code. No fine
@@ -187,15 +187,15 @@ xf2n3 n3 f2on f2off vdd vss load_cell units=2 mc={mc}
 * sout edge, about half a unit at ss.
 xf3in in f3on f3off vdd vss load_cell units=1 mc={mc} $ a third of f4's share, so sout's load grows with the code
 xf3n2 n2 f3on f3off vdd vss load_cell units=2 trim=0.95 mc={mc} $ 0.95 takes out the D of the unit on in
-xf3n3 n3 f3on f3off vdd vss load_cell units=2 trim=0.95 mc={mc}
-xf3n4 n4 f3on f3off vdd vss load_cell units=2 trim=0.95 mc={mc}
-xf3n5 n5 f3on f3off vdd vss load_cell units=2 trim=0.95 mc={mc}
+xf3n3 n3 f3on f3off vdd vss load_cell units=2 trim=0.95 mc={mc} $ as xf3n2
+xf3n4 n4 f3on f3off vdd vss load_cell units=2 trim=0.95 mc={mc} $ as xf3n2
+xf3n5 n5 f3on f3off vdd vss load_cell units=2 trim=0.95 mc={mc} $ as xf3n2
 
 xf4in in f4on f4off vdd vss load_cell units=3 mc={mc} $ three units, as on the line before, keep sout's load at the null
 xf4n2 n2 f4on f4off vdd vss load_cell units=4 trim=0.92 mc={mc} $ 0.92 takes out the D of the three units on in
-xf4n3 n3 f4on f4off vdd vss load_cell units=4 trim=0.92 mc={mc}
-xf4n4 n4 f4on f4off vdd vss load_cell units=4 trim=0.92 mc={mc}
-xf4n5 n5 f4on f4off vdd vss load_cell units=4 trim=0.92 mc={mc}
+xf4n3 n3 f4on f4off vdd vss load_cell units=4 trim=0.92 mc={mc} $ as xf4n2
+xf4n4 n4 f4on f4off vdd vss load_cell units=4 trim=0.92 mc={mc} $ as xf4n2
+xf4n5 n5 f4on f4off vdd vss load_cell units=4 trim=0.92 mc={mc} $ as xf4n2
 
 * Coarse cells
 xt1 in n1 n2 n3 n4 n5 win winc t1on t1off vdd vss coarse_cell mc={mc}
