@@ -192,25 +192,6 @@ void test_kicks()
     check_throws("edge a quarter period off refused", [&] { meas::read_kicks(far.sout, far.next, reference, kicks, period); });
 }
 
-struct Result {
-    int code;
-    std::map<std::string, double> figures;
-    std::string text;
-};
-
-Result run(std::vector<std::string> arguments)
-{
-    std::ostringstream out, err;
-    Result result{meas::run(arguments, out, err), {}, out.str() + err.str()};
-    std::istringstream lines(out.str());
-    for (std::string line; std::getline(lines, line);) {
-        const auto equals = line.find(" = ");
-        if (equals != std::string::npos && line[0] != '#')
-            result.figures[line.substr(0, equals)] = std::atof(line.substr(equals + 3).c_str());
-    }
-    return result;
-}
-
 std::vector<std::string> rj(const std::string& sensitivities, const std::string& sources, std::vector<std::string> more = {})
 {
     std::vector<std::string> arguments{"rj", "--sensitivities", cases + "/" + sensitivities, "--sources",
@@ -225,16 +206,16 @@ void test_command()
 
     // Four stages of H = 1 over 1 MHz to 2 GHz: 4 x 2 var / 8 GHz x 1.999 GHz
     const double expected = std::sqrt(4 * 2 * edge_variance(1e-20) / edge_rate * (2e9 - 1e6)) * 1e12;
-    Result four = run(rj("sensitivities.txt", "sources.txt"));
+    CommandResult four = run_command(rj("sensitivities.txt", "sources.txt"));
     check("rj prints rj_rms_ps", four.code == 0 && four.figures.count("rj_rms_ps"), four.text);
     check_near("rj_rms_ps of four stages at H = 1", four.figures["rj_rms_ps"], expected, 1e-3);
-    Result one = run(rj("sensitivities.txt", "sources.txt", {"--stages", "1"}));
+    CommandResult one = run_command(rj("sensitivities.txt", "sources.txt", {"--stages", "1"}));
     check_near("one stage reads half", one.figures["rj_rms_ps"], expected / 2, 1e-3);
     check("breakdown names the buffer", four.text.find("# buffer_white_ps = ") != std::string::npos);
     check("breakdown names the detector", four.text.find("# detector_flicker_ps = ") != std::string::npos);
 
     const auto refused = [&](const std::string& name, const std::vector<std::string>& arguments) {
-        const Result result = run(arguments);
+        const CommandResult result = run_command(arguments);
         check(name, result.code != 0 && result.figures.empty(), "exit " + std::to_string(result.code));
     };
     refused("garbled density refused", rj("sensitivities.txt", "sources_garbled.txt"));

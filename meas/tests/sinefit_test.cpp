@@ -31,41 +31,14 @@ std::vector<double> clock_edges(double start, double pp, double frequency, doubl
     return edges;
 }
 
-struct Result {
-    int code;
-    std::map<std::string, double> figures;
-    std::string text;
-};
-
-Result run_fit(const std::string& table, const std::string& signal, std::vector<std::string> more = {})
+CommandResult run_fit(const std::string& table, const std::string& signal, std::vector<std::string> more = {})
 {
     std::vector<std::string> arguments{"sinefit", "--table", table, "--vdd", "0.7", "--signal", signal};
     arguments.insert(arguments.end(), more.begin(), more.end());
-    std::ostringstream out, err;
-    Result result{meas::run(arguments, out, err), {}, out.str() + err.str()};
-    std::istringstream lines(out.str());
-    for (std::string line; std::getline(lines, line);) {
-        const auto equals = line.find(" = ");
-        if (equals != std::string::npos && line[0] != '#')
-            result.figures[line.substr(0, equals)] = std::atof(line.substr(equals + 3).c_str());
-    }
-    return result;
+    return run_command(arguments);
 }
 
-void check_figure(const std::string& name, const Result& result, const std::string& figure, double expected,
-                  double tolerance)
-{
-    const auto found = result.figures.find(figure);
-    std::ostringstream detail;
-    if (found == result.figures.end())
-        detail << figure << " not printed: " << result.text;
-    else
-        detail << "got " << found->second << ", expected " << expected;
-    check(name, result.code == 0 && found != result.figures.end() && std::abs(found->second - expected) <= tolerance,
-          detail.str());
-}
-
-void check_refused(const std::string& name, const Result& result)
+void check_refused(const std::string& name, const CommandResult& result)
 {
     check(name, result.code != 0 && result.figures.empty(), "exit " + std::to_string(result.code) + ": " + result.text);
 }
@@ -135,34 +108,34 @@ void test_tables()
 
     // Six windows, so the edges fall at six places on the 500 MHz sine
     for (int start = 0; start <= 5; ++start) {
-        const Result result = run_fit(sine, "v(full)", window(start));
+        const CommandResult result = run_fit(sine, "v(full)", window(start));
         const std::string at = " from cycle " + std::to_string(start);
         check_figure("rising 4 ps" + at, result, "sine_rising_pp_ps", 4.0, 0.02);
         check_figure("falling 4 ps" + at, result, "sine_falling_pp_ps", 4.0, 0.02);
         check_figure("worse 4 ps" + at, result, "sine_pp_ps", 4.0, 0.02);
     }
 
-    const Result half = run_fit(sine, "v(half)", window(2));
+    const CommandResult half = run_fit(sine, "v(half)", window(2));
     check_figure("2 ps sine reads 2 ps rising", half, "sine_rising_pp_ps", 2.0, 0.02);
     check_figure("2 ps sine reads 2 ps falling", half, "sine_falling_pp_ps", 2.0, 0.02);
 
     // Opposite sines on the two polarities
-    const Result opposite = run_fit(sine, "v(opposite)", window(1));
+    const CommandResult opposite = run_fit(sine, "v(opposite)", window(1));
     check_figure("rising phase 30 degrees", opposite, "sine_rising_phase_deg", 30, 0.5);
     check_figure("falling phase -150 degrees", opposite, "sine_falling_phase_deg", -150, 0.5);
     check_figure("opposite sines keep 3 ps", opposite, "sine_pp_ps", 3.0, 0.02);
 
     // Unequal polarities in both orders
-    const Result rise = run_fit(sine, "v(rise_worse)", window(3));
+    const CommandResult rise = run_fit(sine, "v(rise_worse)", window(3));
     check_figure("rising 4 ps against falling 3 ps, rising", rise, "sine_rising_pp_ps", 4.0, 0.02);
     check_figure("rising 4 ps against falling 3 ps, falling", rise, "sine_falling_pp_ps", 3.0, 0.02);
     check_figure("rising 4 ps against falling 3 ps, worse", rise, "sine_pp_ps", 4.0, 0.02);
-    const Result fall = run_fit(sine, "v(fall_worse)", window(3));
+    const CommandResult fall = run_fit(sine, "v(fall_worse)", window(3));
     check_figure("falling 4 ps against rising 3 ps, rising", fall, "sine_rising_pp_ps", 3.0, 0.02);
     check_figure("falling 4 ps against rising 3 ps, falling", fall, "sine_falling_pp_ps", 4.0, 0.02);
     check_figure("falling 4 ps against rising 3 ps, worse", fall, "sine_pp_ps", 4.0, 0.02);
 
-    const Result named = run_fit(sine, "v(full)", {"--jitter-mhz", "500", "--name", "far"});
+    const CommandResult named = run_fit(sine, "v(full)", {"--jitter-mhz", "500", "--name", "far"});
     check_figure("prefix names the figures, whole table", named, "far_pp_ps", 4.0, 0.02);
     check("prefix replaces sine", named.figures.count("sine_pp_ps") == 0);
 }

@@ -94,23 +94,7 @@ std::string write_table(const std::string& file, const std::vector<Signal>& sign
     return path;
 }
 
-struct Result {
-    int code;
-    std::map<std::string, double> figures;
-};
-
-Result run_tool(const std::vector<std::string>& arguments)
-{
-    std::ostringstream out, err;
-    Result result{run(arguments, out, err), {}};
-    std::istringstream lines(out.str());
-    for (std::string line; std::getline(lines, line);) {
-        const auto equals = line.find(" = ");
-        if (equals != std::string::npos && line[0] != '#')
-            result.figures[line.substr(0, equals)] = std::atof(line.substr(equals + 3).c_str());
-    }
-    return result;
-}
+using Result = CommandResult;
 
 double figure(const Result& result, const std::string& name)
 {
@@ -120,7 +104,7 @@ double figure(const Result& result, const std::string& name)
 
 void check_refused(const std::string& name, const std::vector<std::string>& arguments)
 {
-    const Result result = run_tool(arguments);
+    const Result result = run_command(arguments);
     check(name, result.code != 0 && result.figures.empty(), "exit " + std::to_string(result.code));
 }
 
@@ -155,7 +139,7 @@ void test_probe()
     // The winc edge after a falling sout sits 258 ps after the rising sout before it, so e = 250 - 258
     auto arguments = common;
     arguments.insert(arguments.end(), {"--stop-ps", "3800"});
-    const Result result = run_tool(arguments);
+    const Result result = run_command(arguments);
     check("probe keeps every edge", figure(result, "probe_kept") == 1);
     check_near("probe_e_ps is -8", figure(result, "probe_e_ps"), -8, 0.01);
     check_near("probe_e_pp_ps is 0", figure(result, "probe_e_pp_ps"), 0, 0.01);
@@ -169,7 +153,7 @@ void test_probe()
     arguments = common;
     arguments[2] = cut;
     arguments.insert(arguments.end(), {"--stop-ps", "3556"});
-    const Result early = run_tool(arguments);
+    const Result early = run_command(arguments);
     check("probe leaves out an edge at the end of the run", figure(early, "probe_kept") == 1);
     check_near("probe_e_ps is still -8", figure(early, "probe_e_ps"), -8, 0.01);
 
@@ -178,7 +162,7 @@ void test_probe()
     arguments = common;
     arguments[2] = lost;
     arguments.insert(arguments.end(), {"--stop-ps", "3800"});
-    const Result dropped = run_tool(arguments);
+    const Result dropped = run_command(arguments);
     check("probe reads a lost edge as probe_kept = 0 and nothing more",
           dropped.code == 0 && figure(dropped, "probe_kept") == 0 && dropped.figures.size() == 1);
 
@@ -188,7 +172,7 @@ void test_probe()
         auto settling = common;
         settling[2] = write_table(file, stage_signals(6, -1, offset), 300 * ps + 6 * period);
         settling.insert(settling.end(), {"--stop-ps", "1800", "--cycles", "3"});
-        return run_tool(settling);
+        return run_command(settling);
     };
     const Result halving = geometric("probe_halving.dat", 0.5);
     check("a halving e reads as settled", halving.code == 0 && figure(halving, "probe_settled") == 1);
@@ -213,14 +197,14 @@ void test_probe()
                            stage_signals(6, -1, [&jitter_steps](int n) { return jitter_steps[n] * ps; }),
                            300 * ps + 6 * period);
     noise.insert(noise.end(), {"--stop-ps", "1800", "--cycles", "3"});
-    const Result noisy = run_tool(noise);
+    const Result noisy = run_command(noise);
     check("steps under 0.02 ps read as settled", noisy.code == 0 && figure(noisy, "probe_settled") == 1 &&
                                                      figure(noisy, "probe_ratio") == 0);
     check_near("steps under 0.02 ps keep the plain mean", figure(noisy, "probe_e_ps"), -8 + 0.019 / 3, 0.0005);
 
     arguments = common;
     arguments.insert(arguments.end(), {"--stop-ps", "3800", "--cycles", "2"});
-    const Result pair = run_tool(arguments);
+    const Result pair = run_command(arguments);
     check("two cycles cannot be extrapolated", figure(pair, "probe_kept") == 1 && figure(pair, "probe_settled") == 0);
     check_near("two cycles keep the plain mean", figure(pair, "probe_e_ps"), -8, 0.01);
 
@@ -229,7 +213,7 @@ void test_probe()
     check_refused("probe refuses a run that stops short", arguments);
     arguments = common;
     arguments.insert(arguments.end(), {"--stop-ps", "3800", "--cycles", "20"});
-    check("probe reads too few cycles as probe_kept = 0", figure(run_tool(arguments), "probe_kept") == 0);
+    check("probe reads too few cycles as probe_kept = 0", figure(run_command(arguments), "probe_kept") == 0);
     arguments = common;
     arguments[8] = "v(none)";
     arguments.insert(arguments.end(), {"--stop-ps", "3800"});
@@ -250,11 +234,11 @@ void test_transfer()
         check_near("slope " + std::to_string(slope) + " comes back from its gain",
                    surfing_slope(surfing_gain(slope, 0.125), 0.125), slope, 1e-9);
 
-    const Result result = run_tool({"transfer", "--out-pp", "2.707", "--in-pp", "4", "--jitter-mhz", "500",
+    const Result result = run_command({"transfer", "--out-pp", "2.707", "--in-pp", "4", "--jitter-mhz", "500",
                                     "--clock-mhz", "4000"});
     check_near("tool gain is out over in", figure(result, "gain"), 0.677, 0.001);
     check_near("tool gslope is 0.30", figure(result, "gslope"), 0.30, 0.002);
-    const Result faster = run_tool({"transfer", "--out-pp", "2.707", "--in-pp", "4", "--jitter-mhz", "1000",
+    const Result faster = run_command({"transfer", "--out-pp", "2.707", "--in-pp", "4", "--jitter-mhz", "1000",
                                     "--clock-mhz", "4000"});
     check("a higher jitter frequency implies a larger slope for the same gain", figure(faster, "gslope") > 0.35);
     check_refused("transfer refuses in and out swapped (gain 1.48)",
@@ -292,14 +276,14 @@ void test_edgediff()
 
     // A middle edge bump stays whole, while the common offset and drift go into the fitted line
     check_near("rising bump of 3 ps kept over a falling one of 2 ps",
-               figure(run_tool(arguments(rise_worse, reference)), "added_pp_ps"), 3, 0.01);
+               figure(run_command(arguments(rise_worse, reference)), "added_pp_ps"), 3, 0.01);
     check_near("falling bump of 3 ps kept over a rising one of 2 ps",
-               figure(run_tool(arguments(fall_worse, reference)), "added_pp_ps"), 3, 0.01);
+               figure(run_command(arguments(fall_worse, reference)), "added_pp_ps"), 3, 0.01);
     check_near("the order of the two runs does not matter",
-               figure(run_tool(arguments(reference, fall_worse)), "added_pp_ps"), 3, 0.01);
+               figure(run_command(arguments(reference, fall_worse)), "added_pp_ps"), 3, 0.01);
     auto named = arguments(rise_worse, reference);
     named.insert(named.end(), {"--name", "ripple_pp_ps"});
-    check("edgediff prints the figure under the given name", run_tool(named).figures.count("ripple_pp_ps") == 1);
+    check("edgediff prints the figure under the given name", run_command(named).figures.count("ripple_pp_ps") == 1);
 
     Signal short_clock = clock_with(0, 0, 0);
     short_clock.rising.erase(short_clock.rising.begin() + 20);
@@ -324,7 +308,7 @@ void test_duty()
     }
     const double end = 300 * ps + 10 * period;
     const std::string path = write_table("duty.dat", {clock}, end);
-    const Result result = run_tool({"duty", "--table", path, "--vdd", "0.7", "--signal", "v(next)"});
+    const Result result = run_command({"duty", "--table", path, "--vdd", "0.7", "--signal", "v(next)"});
     check_near("duty of a clock high for 52% is 52", figure(result, "duty_pct"), 52, 0.001);
     check_refused("duty refuses a window of one cycle",
                   {"duty", "--table", path, "--vdd", "0.7", "--signal", "v(next)", "--from-ns", "2.4"});
@@ -345,11 +329,11 @@ void test_duty()
 void test_dutyspread()
 {
     std::cout << "duty spread" << std::endl;
-    const Result low = run_tool({"dutyspread", "--values", cases + "/duty_low.txt"});
+    const Result low = run_command({"dutyspread", "--values", cases + "/duty_low.txt"});
     check_near("mean of 48 and 49 is 48.5", figure(low, "duty_mean_pct"), 48.5, 0.001);
     check_near("sigma of 48 and 49 is 0.707", figure(low, "duty_sigma_pct"), 0.7071, 0.001);
     check_near("mean below 50 takes mean - 3 sigma", figure(low, "error_3sigma_pct"), 3.6213, 0.001);
-    const Result high = run_tool({"dutyspread", "--values", cases + "/duty_high.txt"});
+    const Result high = run_command({"dutyspread", "--values", cases + "/duty_high.txt"});
     check_near("mean above 50 takes mean + 3 sigma", figure(high, "error_3sigma_pct"), 3.6213, 0.001);
     check_refused("dutyspread refuses one seed", {"dutyspread", "--values", cases + "/duty_one.txt"});
     check_refused("dutyspread refuses a garbled row", {"dutyspread", "--values", cases + "/duty_garbled.txt"});

@@ -56,24 +56,10 @@ std::string write_wave(const std::string& file, double start, const std::vector<
     return path;
 }
 
-struct Result {
-    int code;
-    std::map<std::string, double> figures;
-    std::string text;
-};
-
-Result run_swing(std::vector<std::string> arguments)
+CommandResult run_swing(std::vector<std::string> arguments)
 {
     arguments.insert(arguments.begin(), "swing");
-    std::ostringstream out, err;
-    Result result{meas::run(arguments, out, err), {}, out.str() + err.str()};
-    std::istringstream lines(out.str());
-    for (std::string line; std::getline(lines, line);) {
-        const auto equals = line.find(" = ");
-        if (equals != std::string::npos && line[0] != '#')
-            result.figures[line.substr(0, equals)] = std::atof(line.substr(equals + 3).c_str());
-    }
-    return result;
+    return run_command(arguments);
 }
 
 std::vector<std::string> on(const std::string& path, std::vector<std::string> more = {})
@@ -83,22 +69,9 @@ std::vector<std::string> on(const std::string& path, std::vector<std::string> mo
     return arguments;
 }
 
-void check_figure(const std::string& name, const Result& result, const std::string& figure, double expected,
-                  double tolerance)
-{
-    const auto found = result.figures.find(figure);
-    std::ostringstream detail;
-    if (found == result.figures.end())
-        detail << figure << " not printed: " << result.text;
-    else
-        detail << "got " << found->second << ", expected " << expected;
-    check(name, result.code == 0 && found != result.figures.end() && std::abs(found->second - expected) <= tolerance,
-          detail.str());
-}
-
 void check_refused(const std::string& name, const std::vector<std::string>& arguments)
 {
-    const Result result = run_swing(arguments);
+    const CommandResult result = run_swing(arguments);
     check(name, result.code != 0 && result.figures.empty(), "exit " + std::to_string(result.code));
 }
 
@@ -127,7 +100,7 @@ void test_trapezoid()
 
     // Check a slow rise against a fast fall, low 3% and high 5% from the rails
     const double low = 0.021, high = 0.665;
-    const Result plain = run_swing(on(write_wave("plain.dat", low, cycles(4, low, high, {40 * ps}, {25 * ps}))));
+    const CommandResult plain = run_swing(on(write_wave("plain.dat", low, cycles(4, low, high, {40 * ps}, {25 * ps}))));
     check_figure("rise of a 40 ps ramp is 26.09 ps", plain, "far_rise_ps", edge_time(40, low, high), 0.01);
     check_figure("fall of a 25 ps ramp is 16.30 ps", plain, "far_fall_ps", edge_time(25, low, high), 0.01);
     check_figure("slowest rise equals the mean", plain, "far_rise_max_ps", edge_time(40, low, high), 0.01);
@@ -138,23 +111,23 @@ void test_trapezoid()
 
     // Swap the speeds and the rail gaps
     const double low2 = 0.035, high2 = 0.686;
-    const Result swapped =
+    const CommandResult swapped =
         run_swing(on(write_wave("swapped.dat", low2, cycles(4, low2, high2, {25 * ps}, {40 * ps}))));
     check_figure("swapped rise is 16.80 ps", swapped, "far_rise_ps", edge_time(25, low2, high2), 0.01);
     check_figure("swapped fall is 26.89 ps", swapped, "far_fall_ps", edge_time(40, low2, high2), 0.01);
     check_figure("rail gap 5% from the low side", swapped, "far_rail_gap_pct", 5.0, 0.01);
 
     // Check that twice the ramp reads twice the time
-    const Result doubled = run_swing(on(write_wave("doubled.dat", low, cycles(4, low, high, {80 * ps}, {50 * ps}))));
+    const CommandResult doubled = run_swing(on(write_wave("doubled.dat", low, cycles(4, low, high, {80 * ps}, {50 * ps}))));
     check_figure("ramp of 80 ps reads twice 40 ps", doubled, "far_rise_ps", 2 * edge_time(40, low, high), 0.01);
     check_figure("ramp of 50 ps reads twice 25 ps", doubled, "far_fall_ps", 2 * edge_time(25, low, high), 0.01);
 
     // Check the rails themselves and a level past them
-    const Result rails = run_swing(on(write_wave("rails.dat", -0.01, cycles(4, -0.01, 0.71, {30 * ps}, {30 * ps}))));
+    const CommandResult rails = run_swing(on(write_wave("rails.dat", -0.01, cycles(4, -0.01, 0.71, {30 * ps}, {30 * ps}))));
     check_figure("levels past both rails give no gap", rails, "far_rail_gap_pct", 0.0, 1e-6);
     check_figure("undershoot kept as the low level", rails, "far_low_v", -0.01, 1e-4);
 
-    const Result named = run_swing(on(write_wave("named.dat", low, cycles(4, low, high, {40 * ps}, {25 * ps})),
+    const CommandResult named = run_swing(on(write_wave("named.dat", low, cycles(4, low, high, {40 * ps}, {25 * ps})),
                                       {"--name", "sout"}));
     check_figure("prefix names the figures", named, "sout_rise_ps", edge_time(40, low, high), 0.01);
     check("prefix replaces far", named.figures.count("far_rise_ps") == 0);
@@ -176,7 +149,7 @@ void test_worst()
         const std::vector<double> highs = slow_first ? std::vector<double>{0.66, 0.69}
                                                      : std::vector<double>{0.69, 0.66};
         const std::string order = slow_first ? " (slow first)" : " (slow last)";
-        const Result result = run_swing(
+        const CommandResult result = run_swing(
             on(write_wave(std::string("worst") + (slow_first ? "1" : "2") + ".dat", low,
                           cycles(6, low, high, rises, falls, lows, highs))));
         check_figure("highest low is 0.03 V" + order, result, "far_low_v", 0.03, 1e-4);
@@ -191,7 +164,7 @@ void test_worst()
         const std::vector<double> falls = slow_first ? std::vector<double>{45 * ps, 20 * ps}
                                                      : std::vector<double>{20 * ps, 45 * ps};
         const std::string order = slow_first ? " (slow first)" : " (slow last)";
-        const Result result = run_swing(on(write_wave(std::string("even") + (slow_first ? "1" : "2") + ".dat", low,
+        const CommandResult result = run_swing(on(write_wave(std::string("even") + (slow_first ? "1" : "2") + ".dat", low,
                                                       cycles(6, low, high, rises, falls))));
         check_figure("mean rise 24 ps" + order, result, "far_rise_ps", 24, 0.01);
         check_figure("slowest rise 30 ps" + order, result, "far_rise_max_ps", 30, 0.01);
@@ -200,7 +173,7 @@ void test_worst()
     }
 
     // Leave the first, slowest edges out of the window
-    const Result windowed = run_swing(on(write_wave("window.dat", low, [&] {
+    const CommandResult windowed = run_swing(on(write_wave("window.dat", low, [&] {
         auto steps = cycles(6, low, high, {30 * ps}, {20 * ps});
         steps[0].ramp = 80 * ps;
         steps[1].ramp = 80 * ps;
@@ -208,7 +181,7 @@ void test_worst()
     }()), {"--from-ns", "0.2"}));
     check_figure("window leaves the slow rise out", windowed, "far_rise_max_ps", 18, 0.01);
     check_figure("window leaves the slow fall out", windowed, "far_fall_max_ps", 12, 0.01);
-    const Result whole = run_swing(on((scratch / "window.dat").string()));
+    const CommandResult whole = run_swing(on((scratch / "window.dat").string()));
     check_figure("whole table keeps the slow rise", whole, "far_rise_max_ps", 48, 0.01);
 }
 

@@ -119,14 +119,14 @@ characterises the real stage (the window bench note).
 The gain against jitter frequency, from a sine fit at the jitter frequency to each polarity's edge times at the stage
 input and far end (`crasurf-meas sinefit`), reads 0.885, 0.667 and 0.408 at 250 MHz, 500 MHz and 1 GHz at tt, 0.878,
 0.675 and 0.411 at ss and 0.874, 0.688 and 0.445 at ff, within 0.013 of |H(f)| from the g' of the 500 MHz gain
-(0.294, 0.299 and 0.307). These are jitter bench runs by hand on commit f6b14b7 (the note on jitter transfer against
-frequency).
+(0.294, 0.299 and 0.307). These are jitter bench runs by hand on commit f6b14b7, schematic (the note on jitter transfer
+against frequency).
 
 The noise bench (`benches/noise.sh`) estimates the chain's added random jitter at hop 4 from 1 MHz to 2 GHz, from
 .noise at 66 bias points of one locked cycle of a stage and 46 charge kicks in one transient, shaped by each stage's
 loop and the later stages' H(f). The estimate reads 0.730, 0.819 and 0.657 ps rms at tt, ss and ff (release run of
-commit 6714ed4), under the 1.5 ps of the stretch row random_jitter. It is an estimate from .noise and simulated
-sensitivities, not a measured jitter. Most of it comes from the line's switched loads, which the method overstates
+commit 6714ed4), under the 1.5 ps of the stretch row random_jitter. It is a schematic estimate from .noise and
+simulated sensitivities, not a measured jitter. Most of it comes from the line's switched loads, which the method overstates
 (noise_line_loads_bound on the pending list, the note on the random jitter estimate).
 
 With doubled wires the fine code is no longer monotonic, because each load cell's wire adds the same capacitance

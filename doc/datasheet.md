@@ -198,23 +198,24 @@ worst clock is 3.2 GHz at ff (band 5), where the bounds on D run from 129.1 to 1
 
 The held region of surf_inv ends where its weak path alone crosses vdd/2, so W is set by the strong path's delay
 g(0), and sout is loaded like a line node. At ff and 3.2 GHz the deepest held edge reaches the rail 31 ps before the
-next input edge, so that time is unused. A heavier sout would spend it, and an ideal 4 fF on sout met the row at ff
-(10.64 %), but at ss and 4.8 GHz the same kind of load stops sout from swinging to the rails and breaks the jitter
+next input edge, so that time is unused (window bench, schematic, runs by hand recorded in the note on the surfing
+window that follows D). A heavier sout would spend it, and an ideal 4 fF on sout met the row at ff (10.64 %, the
+same runs), but at ss and 4.8 GHz the same kind of load stops sout from swinging to the rails and breaks the jitter
 row. About twenty sizings of surf_inv and a stronger weak path were tried, and none widened W at every corner (the
 note on the surfing window that follows D). The load left to try is a share on sout that grows with the band, heavy
 in the bands that 3.2 GHz uses at ff and light in band 0 at ss. Until it is tried the row is open, and it is not
 shown out of reach.
 
 The trim parks the stage near the detector's null, not at the best code. null_margin, the null code's distance from
-the nearer bound, reads 7.16, 9.19 and 3.29 % at tt, ss and ff. At ff the null sits six or seven codes above the
+the nearer bound, reads 7.16, 9.19 and 3.29 % at tt, ss and ff (window bench, schematic, release run). At ff the null sits six or seven codes above the
 best code, because the centring delay τ_c takes its level from a fixed cap on winc that the tt and ss nulls set.
 
 ### Static error under detector mismatch
 
 The static error of the chain with its calibrated codes held is 0.27, 0.42 and 0.31 ps at tt, ss and ff (reference
-run of the chain bench, nominal devices). The detector's own mismatch offset over 20 fixed seeds, with a 20 mV
+run of the chain bench, schematic with nominal devices, release run). The detector's own mismatch offset over 20 fixed seeds, with a 20 mV
 threshold σ for one fin scaled by the root of the fin count, has a σ of 1.30, 1.58 and 1.25 ps on the stage's own
-edges. The nominal error plus three σ is 4.17, 5.17 and 4.05 ps, over the stretch row's 4 ps. The detector keeps a
+edges (chain bench, schematic, release run). The nominal error plus three σ is 4.17, 5.17 and 4.05 ps, over the stretch row's 4 ps. The detector keeps a
 4-fin input pair, because wider pairs (12, 16 and 24 fins) cut σ but loaded sout enough to break the duty row at ff
 or to move the tt code to one where model_agreement failed (the note on the detector mismatch offset).
 
@@ -241,7 +242,7 @@ the edge when the cell switches on. The far end of that hop moves for one cycle.
 ## Jitter transfer
 
 One stage passes 4 ps pk-pk of sinusoidal input jitter at 500 MHz as 2.81 to 2.84 ps pk-pk at its far end
-(jitter_transfer). Against frequency the gain follows H(f) with the stage's own slope g' (0.294, 0.299 and 0.307
+(jitter_transfer, jitter bench, schematic, release run). Against frequency the gain follows H(f) with the stage's own slope g' (0.294, 0.299 and 0.307
 at tt, ss and ff). The measured points take each gain from a sine fitted at the jitter frequency to each polarity's
 edge times, and they lie within 0.013 of |H(f)| (jitter bench, schematic, runs by hand on commit f6b14b7). Four
 stages in series give |H(f)|⁴ at hop 4, so 500 MHz jitter is attenuated to about a fifth.
@@ -299,7 +300,8 @@ overlap by 10.4, 13.9 and 7.6 ps (window bench, schematic, release run). The lar
 ![D against code at tt, ss and ff (window bench, schematic, release run)](plots/tuning.png)
 
 From preset codes, hop 4 settles within 2 ps of its final phase 11, 15 and 12 output cycles after a 0.3·T/2 phase
-step of the source (settling run of the chain bench). The plot starts from all nodes at zero, so its first cycles are
+step of the source (settling run of the chain bench, schematic with the line and divider behavioural, release
+run). The plot starts from all nodes at zero, so its first cycles are
 the start-up. Hops 2 to 4 settle a few ps from their final phase after the first step, an offset of the settling run
 that the stand-ins of the line and divider leave.
 
