@@ -297,15 +297,10 @@ bool is_agreement_command(const std::string& command)
 
 int run_agreement(const std::vector<std::string>& arguments, std::ostream& out, std::ostream& err)
 {
-    try {
+    return print_lines(out, err, [&] {
         const Options options = parse_options(arguments, agreement_options.at(arguments.front()));
-        for (const std::string& line : run_modelerror(options))
-            out << line << '\n';
-        return 0;
-    } catch (const Error& error) {
-        err << "crasurf-meas: error: " << error.what() << '\n';
-        return 2;
-    }
+        return run_modelerror(options);
+    });
 }
 
 }  // namespace meas

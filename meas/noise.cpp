@@ -555,16 +555,10 @@ std::vector<std::string> rj_command(const Options& options)
 
 int run_noise(const std::vector<std::string>& arguments, std::ostream& out, std::ostream& err)
 {
-    try {
+    return print_lines(out, err, [&] {
         const Options options = parse_options(arguments, noise_options.at(arguments.front()));
-        const auto lines = arguments.front() == "kicks" ? kicks_command(options) : rj_command(options);
-        for (const std::string& line : lines)
-            out << line << '\n';
-        return 0;
-    } catch (const Error& error) {
-        err << "crasurf-meas: error: " << error.what() << '\n';
-        return 2;
-    }
+        return arguments.front() == "kicks" ? kicks_command(options) : rj_command(options);
+    });
 }
 
 }  // namespace meas

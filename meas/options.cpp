@@ -5,6 +5,18 @@
 
 namespace meas {
 
+int print_lines(std::ostream& out, std::ostream& err, const std::function<std::vector<std::string>()>& make)
+{
+    try {
+        for (const std::string& line : make())
+            out << line << '\n';
+        return 0;
+    } catch (const Error& error) {
+        err << "crasurf-meas: error: " << error.what() << '\n';
+        return 2;
+    }
+}
+
 Options parse_options(const std::vector<std::string>& arguments, const std::set<std::string>& allowed,
                       const std::set<std::string>& flags)
 {

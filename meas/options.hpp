@@ -2,7 +2,9 @@
 #pragma once
 
 #include <cstdio>
+#include <functional>
 #include <map>
+#include <ostream>
 #include <set>
 #include <string>
 #include <vector>
@@ -21,6 +23,9 @@ double positive(const Options& options, const std::string& key);
 
 // The option's number, or fallback where it is not given
 double number_or(const Options& options, const std::string& key, double fallback);
+
+// Print the lines that make returns, or the error that it raises, and give the command's exit code
+int print_lines(std::ostream& out, std::ostream& err, const std::function<std::vector<std::string>()>& make);
 
 // Printed lines of a command, `name = value`
 struct Lines {

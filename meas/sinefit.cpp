@@ -176,7 +176,7 @@ bool is_sinefit_command(const std::string& command)
 
 int run_sinefit(const std::vector<std::string>& arguments, std::ostream& out, std::ostream& err)
 {
-    try {
+    return print_lines(out, err, [&] {
         const Options options = parse_options(arguments, sinefit_options);
         const Table table = Table::load(required(options, "table"));
         const double level = positive(options, "vdd") / 2;
@@ -205,13 +205,8 @@ int run_sinefit(const std::vector<std::string>& arguments, std::ostream& out, st
             worse = std::max(worse, fit.peak_to_peak);
         }
         lines.figure(prefix + "_pp_ps", worse * 1e12, 3);
-        for (const std::string& line : lines.text)
-            out << line << '\n';
-        return 0;
-    } catch (const Error& error) {
-        err << "crasurf-meas: error: " << error.what() << '\n';
-        return 2;
-    }
+        return lines.text;
+    });
 }
 
 }  // namespace meas

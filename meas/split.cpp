@@ -735,29 +735,21 @@ bool is_split_command(const std::string& command)
 
 int run_split(const std::vector<std::string>& arguments, std::ostream& out, std::ostream& err)
 {
-    try {
+    return print_lines(out, err, [&] {
         const Options options = parse_options(arguments, split_options.at(arguments.front()));
         const std::string& command = arguments.front();
-        std::vector<std::string> lines;
         if (command == "standin")
-            lines = run_standin(options);
-        else if (command == "state")
-            lines = run_state(options);
-        else if (command == "reference")
-            lines = run_reference(options);
-        else if (command == "settle")
-            lines = run_settle(options);
-        else if (command == "stepdiff")
-            lines = run_stepdiff(options);
-        else
-            lines = run_mismatch(options);
-        for (const std::string& line : lines)
-            out << line << '\n';
-        return 0;
-    } catch (const Error& error) {
-        err << "crasurf-meas: error: " << error.what() << '\n';
-        return 2;
-    }
+            return run_standin(options);
+        if (command == "state")
+            return run_state(options);
+        if (command == "reference")
+            return run_reference(options);
+        if (command == "settle")
+            return run_settle(options);
+        if (command == "stepdiff")
+            return run_stepdiff(options);
+        return run_mismatch(options);
+    });
 }
 
 }  // namespace meas

@@ -972,16 +972,11 @@ int run_window_command(const std::vector<std::string>& arguments, std::ostream& 
         {"spread", spread},       {"edgecount", edgecount}, {"fardelay", fardelay},
         {"soutlag", soutlag},     {"errorsteps", errorsteps},
     };
-    try {
+    return print_lines(out, err, [&] {
         std::vector<std::string> lines;
         actions.at(arguments[0])(window_parse(arguments), lines);
-        for (const std::string& line : lines)
-            out << line << '\n';
-        return 0;
-    } catch (const Error& error) {
-        err << "crasurf-meas: error: " << error.what() << '\n';
-        return 2;
-    }
+        return lines;
+    });
 }
 
 }  // namespace meas
