@@ -8,6 +8,7 @@
 #include <map>
 #include <sstream>
 #include <string>
+#include <utility>
 #include <vector>
 
 #include "commands.hpp"
@@ -76,6 +77,18 @@ inline void check_figure(const std::string& name, const CommandResult& result, c
         detail << "got " << found->second << ", expected " << expected;
     check(name, result.code == 0 && found != result.figures.end() && std::abs(found->second - expected) <= tolerance,
           detail.str());
+}
+
+// Run every group of checks, an unexpected error counting as one failure
+inline void run_groups(const std::vector<std::pair<const char*, void (*)()>>& groups)
+{
+    for (const auto& [name, group] : groups) {
+        try {
+            group();
+        } catch (const std::exception& error) {
+            check(std::string(name) + " group ran to its end", false, error.what());
+        }
+    }
 }
 
 // Print the closing line and give the exit code

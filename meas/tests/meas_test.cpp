@@ -1333,21 +1333,15 @@ int main(int argc, char** argv)
     scratch = std::filesystem::temp_directory_path() / ("crasurf-meas-test-" + std::to_string(::getpid()));
     std::filesystem::create_directories(scratch);
 
-    // Run every group, an unexpected error counting as one failure
-    const std::vector<std::pair<const char*, void (*)()>> groups{
+    // Run every group
+    run_groups({
         {"table", test_table},   {"crossings", test_crossings}, {"phase", test_phase}, {"settling", test_settling},
         {"detector", test_detector}, {"decisions", test_decisions}, {"lock", test_lock}, {"power", test_power},
         {"grid", test_grid},     {"chain", test_chain},         {"line", test_line},   {"pick", test_pick},
         {"gcurve", test_gcurve}, {"flip", test_flip},             {"seeds", test_seeds},
         {"linewave", test_linewave}, {"gcycles", test_gcycles}, {"stage", test_stage},
-        {"div", test_div},           {"binary", test_binary}};
-    for (const auto& [name, group] : groups) {
-        try {
-            group();
-        } catch (const std::exception& error) {
-            check(std::string(name) + " group ran to its end", false, error.what());
-        }
-    }
+        {"div", test_div},           {"binary", test_binary}
+    });
 
     std::filesystem::remove_all(scratch);
     return summary();

@@ -247,16 +247,11 @@ int main(int argc, char** argv)
     scratch = std::filesystem::temp_directory_path() / ("crasurf-noise-test-" + std::to_string(::getpid()));
     std::filesystem::create_directories(scratch);
 
-    // Run every group, an unexpected error counting as one failure
-    for (const auto& [name, group] : std::vector<std::pair<const char*, void (*)()>>{
-             {"white", test_white}, {"slope", test_slope}, {"flicker", test_flicker}, {"kicks", test_kicks},
-             {"command", test_command}}) {
-        try {
-            group();
-        } catch (const std::exception& error) {
-            check(std::string(name) + " group ran to its end", false, error.what());
-        }
-    }
+    // Run every group
+    run_groups({
+        {"white", test_white}, {"slope", test_slope}, {"flicker", test_flicker}, {"kicks", test_kicks},
+        {"command", test_command}
+    });
 
     std::filesystem::remove_all(scratch);
     return summary();

@@ -180,15 +180,10 @@ int main(int argc, char** argv)
     cases = argc > 1 ? argv[1] : cases;
     tool = argc > 2 ? argv[2] : "";
 
-    // Run every group, an unexpected error counting as one failure
-    for (const auto& [name, group] : std::vector<std::pair<const char*, void (*)()>>{
-             {"edge lists", test_edge_lists}, {"tables", test_tables}, {"refused", test_refused},
-             {"binary", test_binary}}) {
-        try {
-            group();
-        } catch (const std::exception& error) {
-            check(std::string(name) + " group ran to its end", false, error.what());
-        }
-    }
+    // Run every group
+    run_groups({
+        {"edge lists", test_edge_lists}, {"tables", test_tables}, {"refused", test_refused},
+        {"binary", test_binary}
+    });
     return summary();
 }

@@ -348,17 +348,11 @@ int main(int argc, char** argv)
     scratch = std::filesystem::temp_directory_path() / ("crasurf-stagebench-test-" + std::to_string(::getpid()));
     std::filesystem::create_directories(scratch);
 
-    // Run every group, an unexpected error counting as one failure
-    const std::vector<std::pair<const char*, void (*)()>> groups{
+    // Run every group
+    run_groups({
         {"probe", test_probe}, {"transfer", test_transfer}, {"edgediff", test_edgediff},
-        {"duty", test_duty},   {"dutyspread", test_dutyspread}};
-    for (const auto& [name, group] : groups) {
-        try {
-            group();
-        } catch (const std::exception& error) {
-            check(std::string(name) + " group ran to its end", false, error.what());
-        }
-    }
+        {"duty", test_duty},   {"dutyspread", test_dutyspread}
+    });
 
     std::filesystem::remove_all(scratch);
     return summary();

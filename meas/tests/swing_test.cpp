@@ -231,15 +231,10 @@ int main(int argc, char** argv)
     scratch = std::filesystem::temp_directory_path() / ("crasurf-swing-test-" + std::to_string(::getpid()));
     std::filesystem::create_directories(scratch);
 
-    // Run every group, an unexpected error counting as one failure
-    for (const auto& [name, group] : std::vector<std::pair<const char*, void (*)()>>{
-             {"trapezoid", test_trapezoid}, {"worst", test_worst}, {"refused", test_refused}, {"binary", test_binary}}) {
-        try {
-            group();
-        } catch (const std::exception& error) {
-            check(std::string(name) + " group ran to its end", false, error.what());
-        }
-    }
+    // Run every group
+    run_groups({
+        {"trapezoid", test_trapezoid}, {"worst", test_worst}, {"refused", test_refused}, {"binary", test_binary}
+    });
 
     std::filesystem::remove_all(scratch);
     return summary();
