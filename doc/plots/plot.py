@@ -70,12 +70,7 @@ def edges(table, signal, vdd):
 
 
 def figures(path):
-    found = {}
-    for line in path.read_text().splitlines():
-        match = re.fullmatch(r"(#\s*)?(\w+) = (\S+)", line.strip())
-        if match:
-            found[match.group(2)] = float(match.group(3))
-    return found
+    return figures_of_text(path.read_text())
 
 
 def surfing_gain(slope, mhz):
@@ -88,8 +83,10 @@ def surfing_slope(gain, mhz):
     return figures_of_text(text)["gslope"]
 
 
+# Read `name = number` lines, with or without a leading #
 def figures_of_text(text):
-    return {m.group(1): float(m.group(2)) for m in re.finditer(r"^(\w+) = (\S+)$", text, re.M)}
+    number = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?|nan"
+    return {m.group(1): float(m.group(2)) for m in re.finditer(rf"^(?:#\s*)?(\w+) = ({number})$", text, re.M)}
 
 
 # Plot D against code at each corner
