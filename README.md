@@ -215,8 +215,8 @@ caught in the sign-off run of commit 757ad17 and again, with the same figures, i
 checks of the logic bench. An earlier circuit fault on the model, two fine bits swapped, moved ramp_phase to 22 ps at
 tt on the line before, and it is kept as a case run by hand. The fifth, in the layout flow of the logic, exchanges the
 SDC's early and late derates. Run by hand on a patched copy of commit 1f70227 it routed with no violation and read
-derate_pct −5.00, so flow_derate fails (the note on the logic flow); its first sign-off run is the CI run of the
-commit that adds it.
+derate_pct −5.00, so flow_derate fails (the note on the logic flow), and the `.ci/run` of commit 8ce616f on a clean
+clone caught it the same way (flow_derate −5 %).
 
 | fault | slip | row that catches it |
 |---|---|---|
@@ -242,7 +242,8 @@ make test      # builds and runs the unit tests of the measurements, the model a
 `.ci/run` runs `make test` with one job a core, then the whole sign-off, and prints each bench run's CPU seconds, their
 total and the CPU of the whole run, which must stay under 12,000 s on the host that runs it. The release run of commit
 6714ed4, the same benches with the flow and the noise bench, printed 4,723 s for the benches and 4,811 s for the
-whole run, in 17 minutes of wall time on this 8-core host (the note on CPU time).
+whole run, in 17 minutes of wall time on this 8-core host, and `.ci/run` of commit 8ce616f, with the fifth planted
+fault, printed 5,266 s and 5,361 s in 18 minutes (the note on CPU time).
 
 | target | what it runs |
 |---|---|

@@ -627,3 +627,10 @@ here (the jitter bench 30 s against 76 to 81 s a corner), so the host, not the b
 difference. The flow and the noise bench add 591 s, 12 % of the total. On 2 cores of this host the run would take
 about 40 minutes if CPU-bound. Scaled by the same 2.3 to 2.7, the run would print about 11,000 to 13,000 s on the
 host of the last section, around the budget, so a slow host can still take it over.
+
+### CI run of commit 8ce616f
+
+`.ci/run` ran whole on a clean clone of commit 8ce616f with an empty HOME and CI=true, with nothing else on the
+machine. It adds the fifth planted fault, a flow run of 234 s. It printed 5,266 CPU seconds for the benches and
+5,361 s for the whole run, within the 12,000 s budget, and took 1,073 s (18 minutes) of wall time. It ended SIGNOFF
+OPEN, window_margin the one failed row, and every fault caught.
