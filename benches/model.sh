@@ -161,9 +161,10 @@ for temp in "${temps[@]}"; do
     printf "# line at %s C: band %d fine %d d_rise_ps %s d_fall_ps %s tauc_ps %s\n", t, $1, $2, $3, $4, $5 }' "$tables/line_$temp.dat"
 done
 
-# Run the model's scenarios on the tables
+# Run the model's scenarios on the tables, tracing the relock cases into the run folder
 # The model's own CPU line is renamed, so that the bench's total stays the only `# cpu_seconds N` line.
-"$model" bench --tables "$tables" | sed -u 's/^# cpu_seconds /# cpu_seconds of the model /' \
+"$model" bench --tables "$tables" --relock-trace "$run_dir/relock_trace.txt" \
+  | sed -u 's/^# cpu_seconds /# cpu_seconds of the model /' \
   || { echo "model: the model failed on $tables" >&2; echo "# cpu_seconds $(cpu_seconds)"; exit 1; }
 
 # Report the CPU time of the whole bench

@@ -18,10 +18,12 @@ namespace {
 const char* const help_text = R"(usage: crasurf-model COMMAND OPTIONS
 
 bench --tables DIR [--temp C] [--only NAME,...] [--wander-trace FILE]
+      [--relock-trace FILE]
   Runs the model bench's scenarios on one corner's characterisation folder
   (stage.txt, line_TEMP.dat, gs_TEMP.dat) and prints ramp_phase_ps,
   ramp_lock_losses, trim_bandwidth_mhz, calibration_failures,
-  range_flag_errors, relock_cycles and hop4_wander_ps. --temp sets the corner
+  range_flag_errors, relock_cycles (with relock_cycles_CASE for every relock
+  case that lost lock) and hop4_wander_ps. --temp sets the corner
   temperature (default from the corner name tt, ss or ff). --only runs some of
   the scenarios ramp, trim, calibration (with the range flags), relock and
   wander. --wander-trace writes the wander scenario's span to FILE, one row
@@ -29,7 +31,12 @@ bench --tables DIR [--temp C] [--only NAME,...] [--wander-trace FILE]
   fall_min_ps fall_max_ps code1 code2 code3 code4`: the lowest and highest
   far-end phase of hop 4 of each polarity since the row before, and the codes
   of the four stages. The last row closes the span, so the trace's own pk-pk
-  is hop4_wander_ps. The printed figures do not change.
+  is hop4_wander_ps. --relock-trace writes every relock case to FILE, one
+  row for each logic clock that changed a stage's state, code or flags,
+  `case stage time_us cycle state code locked lock_lost out_of_range late
+  e_ps runts`, with late and e of the decision that the clock took and the
+  runt pairs the stage has dropped since the case began. The printed figures
+  do not change.
 
 steps --tables DIR --codes B:F[,B:F,B:F,B:F] --period-ps T --step-cycles 10,60
       --step-frac 0.3 --cycles 110 [--temp C] [--warmup-cycles N]
@@ -71,8 +78,7 @@ double period_of_ghz(double ghz)
 struct Watch {
     explicit Watch(int stages)
         : first_lock(stages, NAN), locked(stages, false), lock_lost(stages, false), losses(stages, 0),
-          out_of_range_seen(stages, false), out_of_range(stages, false), cycles(stages, 0), codes(stages),
-          loss_cycle(stages, -1), relock_cycle(stages, -1)
+          out_of_range_seen(stages, false), out_of_range(stages, false), cycles(stages, 0), codes(stages)
     {
     }
 
@@ -82,10 +88,6 @@ struct Watch {
         const bool lost = (locked[i] && !status.locked) || (!lock_lost[i] && status.lock_lost);
         if (lost && !std::isnan(first_lock[i]))
             ++losses[i];
-        if (lost && status.time >= watch_from && loss_cycle[i] < 0)
-            loss_cycle[i] = status.logic_cycles;
-        if (status.locked && !locked[i] && loss_cycle[i] >= 0 && relock_cycle[i] < 0)
-            relock_cycle[i] = status.logic_cycles;
         if (status.locked && std::isnan(first_lock[i]))
             first_lock[i] = status.time;
         if (status.out_of_range)
@@ -123,9 +125,6 @@ struct Watch {
     std::vector<bool> out_of_range;
     std::vector<long> cycles;
     std::vector<Code> codes;
-    double watch_from = INFINITY;
-    std::vector<long> loss_cycle;
-    std::vector<long> relock_cycle;
 };
 
 // Run in slices until the condition holds or the time runs out, returning the time reached
@@ -375,59 +374,141 @@ void calibration_and_range(const Characterisation& characterisation, double temp
     report.note("calibration and range: cpu_seconds " + fixed(cpu_seconds() - start, 1));
 }
 
-// Logic cycles from a loss of lock to lock again, the largest over the stages that lost it
-struct Relock {
-    double cycles = 0;
-    bool lost = false;
-    bool relocked = true;
+// One row of the relock trace, taken after a logic clock that changed a stage's state, code or flags
+struct RelockRow {
+    int stage = 0;
+    double time = 0;
+    long cycle = 0;
+    int state = 0;
+    Code code;
+    bool locked = false;
+    bool lock_lost = false;
+    bool out_of_range = false;
+    bool late = false;
+    double error = NAN;
+    long runts = 0;
 };
 
-Relock relock_of(const Watch& watch)
-{
-    Relock result;
-    for (std::size_t k = 0; k < watch.loss_cycle.size(); ++k) {
-        if (watch.loss_cycle[k] < 0)
-            continue;
-        result.lost = true;
-        if (watch.relock_cycle[k] < 0) {
-            result.relocked = false;
-            result.cycles = never;
-        } else
-            result.cycles = std::max(result.cycles, static_cast<double>(watch.relock_cycle[k] - watch.loss_cycle[k]));
+// Rows of one relock case, with the stages' last decisions and last rows
+class RelockTrace {
+public:
+    explicit RelockTrace(int stages) : last_(stages), decision_(stages) {}
+
+    void decision(const Decision& decision) { decision_[decision.stage - 1] = decision; }
+
+    void status(const StageStatus& status)
+    {
+        const int i = status.stage - 1;
+        RelockRow row;
+        row.stage = status.stage;
+        row.time = status.time;
+        row.cycle = status.logic_cycles;
+        row.state = status.state;
+        row.code = status.code;
+        row.locked = status.locked;
+        row.lock_lost = status.lock_lost;
+        row.out_of_range = status.out_of_range;
+        row.late = decision_[i].late;
+        row.error = decision_[i].stage != 0 ? decision_[i].error : NAN;
+        row.runts = status.runts;
+        const RelockRow& last = last_[i];
+        if (last.stage != 0 && last.state == row.state && last.code == row.code && last.locked == row.locked &&
+            last.lock_lost == row.lock_lost && last.out_of_range == row.out_of_range)
+            return;
+        last_[i] = row;
+        rows_.push_back(row);
     }
-    return result;
+
+    // Rows by stage, then time, as the chain reports its stages block by block
+    std::vector<RelockRow> rows() const
+    {
+        std::vector<RelockRow> sorted = rows_;
+        std::stable_sort(sorted.begin(), sorted.end(), [](const RelockRow& a, const RelockRow& b) {
+            return a.stage != b.stage ? a.stage < b.stage : a.time < b.time;
+        });
+        return sorted;
+    }
+
+private:
+    std::vector<RelockRow> last_;
+    std::vector<Decision> decision_;
+    std::vector<RelockRow> rows_;
+};
+
+std::string state_name(int state)
+{
+    const char* const names[] = {"idle", "search", "acquire", "track", "range", "manual"};
+    return state >= 0 && state < 6 ? names[state] : "state" + std::to_string(state);
 }
 
-void relock(const Characterisation& characterisation, double temperature, Report& report)
+void write_relock_case(std::ostream& trace, int number, const std::string& name, double event_time,
+                       const RelockTrace& rows)
+{
+    trace << "# case " << number << ": " << name << ", event at " << fixed(event_time / ps_per_us) << " us\n";
+    for (const RelockRow& row : rows.rows()) {
+        trace << number << ' ' << row.stage << ' ' << fixed(row.time / ps_per_us, 4) << ' ' << row.cycle << ' '
+              << state_name(row.state) << ' ' << format_code(row.code) << ' ' << row.locked << ' ' << row.lock_lost
+              << ' ' << row.out_of_range << ' ' << row.late << ' ' << (std::isnan(row.error) ? "nan" : fixed(row.error))
+              << ' ' << row.runts << '\n';
+    }
+}
+
+void relock(const Characterisation& characterisation, double temperature, Report& report, const std::string& trace_path)
 {
     const double start = cpu_seconds();
     const double event = 30 * ps_per_us;
     const double run = event + 100 * ps_per_us;
     struct Case {
+        std::string key;
         std::string name;
         SourcePlan plan;
         int disturbed_stage;
         double disturbance_steps;
+        double switch_time;
     };
+    const double low_end = 20 * ps_per_us;
     const std::vector<Case> cases = {
-        {"phase jump of T/2 at 4 GHz", SourcePlan(250).phase_step(event, 125), 0, 0},
-        {"D of stage 2 up 6 fine steps at 4 GHz", SourcePlan(250), 2, 6},
-        {"4.8 to 3.2 GHz", SourcePlan(period_of_ghz(4.8)).period_from(event, period_of_ghz(3.2)), 0, 0},
-        {"1 us input stop at 4 GHz", SourcePlan(250).stop(event, event + ps_per_us), 0, 0},
-        {"2.5 GHz for 20 us then 4 GHz", SourcePlan(period_of_ghz(2.5)).period_from(20 * ps_per_us, 250), 0, 0},
+        {"phase_jump", "phase jump of T/2 at 4 GHz", SourcePlan(250).phase_step(event, 125), 0, 0, event},
+        {"delay_step", "D of stage 2 up 6 fine steps at 4 GHz", SourcePlan(250), 2, 6, event},
+        {"frequency_step", "4.8 to 3.2 GHz", SourcePlan(period_of_ghz(4.8)).period_from(event, period_of_ghz(3.2)),
+         0, 0, event},
+        {"input_stop", "1 us input stop at 4 GHz", SourcePlan(250).stop(event, event + ps_per_us), 0, 0, event},
+        {"low_start", "2.5 GHz for 20 us then 4 GHz", SourcePlan(period_of_ghz(2.5)).period_from(low_end, 250), 0, 0,
+         low_end},
     };
+
+    // Open the trace before the first case, so a bad path fails at once
+    std::ofstream trace;
+    if (!trace_path.empty()) {
+        trace.open(trace_path);
+        if (!trace)
+            throw Error("cannot write the relock trace " + trace_path);
+        trace << "# relock trace from the model (crasurf-model bench) on " << characterisation.corner() << ", "
+              << fixed(temperature, 0) << " C, one row for each logic clock that changed a stage's state, code or "
+              << "flags, late and e from the decision that clock took, runts dropped since the case began\n"
+              << "# case stage time_us cycle state code locked lock_lost out_of_range late e_ps runts\n";
+    }
+
     double worst = 0;
-    for (const Case& item : cases) {
-        const bool low_start = item.name.rfind("2.5", 0) == 0;
-        const double switch_time = low_start ? 20 * ps_per_us : event;
+    for (std::size_t number = 0; number < cases.size(); ++number) {
+        const Case& item = cases[number];
+        const bool low_start = item.key == "low_start";
+        const double switch_time = item.switch_time;
         Chain chain(characterisation, item.plan, TemperatureProfile(temperature));
         Watch watch(4);
+        RelockLog log(4, switch_time);
+        RelockTrace rows(4);
         bool range_during_low = false;
         chain.on_logic([&](const StageStatus& status) {
             watch.update(status);
+            log.update(status);
+            if (trace.is_open())
+                rows.status(status);
             if (low_start && status.time < switch_time && status.out_of_range)
                 range_during_low = true;
         });
+        if (trace.is_open())
+            chain.on_decision([&](const Decision& decision) { rows.decision(decision); });
         chain.run_until(switch_time - ps_per_us);
         const bool locked_before = watch.all_locked();
         if (item.disturbed_stage > 0) {
@@ -435,9 +516,11 @@ void relock(const Characterisation& characterisation, double temperature, Report
             const double size = item.disturbance_steps * step;
             chain.disturb_delay(item.disturbed_stage, [=](double time) { return time < switch_time ? 0 : size; });
         }
-        watch.watch_from = switch_time;
         chain.run_until(run);
-        const Relock result = relock_of(watch);
+        const RelockLog::Result result = log.result();
+        const double cycles = result.relocked ? static_cast<double>(result.cycles) : never;
+        if (trace.is_open())
+            write_relock_case(trace, static_cast<int>(number + 1), item.name, switch_time, rows);
 
         std::ostringstream line;
         line << "relock: " << item.name << ", locked before " << (locked_before ? "yes" : "no");
@@ -447,7 +530,7 @@ void relock(const Characterisation& characterisation, double temperature, Report
             line << ", lost lock and never relocked within " << fixed((run - switch_time) / ps_per_us, 0)
                  << " us, counted as " << fixed(never, 0);
         else
-            line << ", relocked " << fixed(result.cycles, 0) << " logic cycles after the loss";
+            line << ", relocked " << fixed(cycles, 0) << " logic cycles after the loss";
         line << ", locked at the end " << (watch.all_locked() ? "yes" : "no") << ", codes";
         for (const Code& code : watch.codes)
             line << ' ' << format_code(code);
@@ -458,7 +541,37 @@ void relock(const Characterisation& characterisation, double temperature, Report
             report.note(std::string("relock: out_of_range during 2.5 GHz ") + (range_during_low ? "set" : "NOT set") +
                         ", clear at the end at 4 GHz " + (clear ? "yes" : "NO"));
         }
-        worst = std::max(worst, result.cycles);
+
+        // Name the stages that lost lock again after relocking, or raised out_of_range, which the figure hides
+        for (std::size_t k = 0; k < log.stages().size(); ++k) {
+            const RelockLog::Stage& stage = log.stages()[k];
+            const std::string name = "relock: " + item.name + ", stage " + std::to_string(k + 1);
+            if (stage.losses > 1 && stage.last_lock >= 0)
+                report.note(name + " lost lock " + std::to_string(stage.losses) + " times, relocked " +
+                            std::to_string(stage.relock - stage.loss) + " and last locked " +
+                            std::to_string(stage.last_lock - stage.loss) + " logic cycles after its first loss");
+            else if (stage.losses > 1)
+                report.note(name + " lost lock " + std::to_string(stage.losses) + " times");
+            if (stage.range)
+                report.note(name + " set out_of_range after the event");
+        }
+
+        // Give each case that lost lock its own figure
+        const std::string figure = "relock_cycles_" + item.key;
+        if (!result.lost)
+            report.note(figure + ": " + item.name + " lost no lock, so the case gives no figure");
+        else {
+            report.note(figure + " from the model (crasurf-model bench): logic cycles from a loss of lock to lock "
+                        "again, " + item.name + ", largest over the stages");
+            report.figure(figure, fixed(cycles, 0));
+        }
+        worst = std::max(worst, cycles);
+    }
+    if (trace.is_open()) {
+        trace.close();
+        if (!trace)
+            throw Error("writing the relock trace " + trace_path + " failed");
+        report.note("relock: trace of the states and codes in " + trace_path);
     }
     report.note("relock_cycles from the model (crasurf-model bench): logic cycles from a loss of lock to lock again, "
                 "largest over the cases and stages");
@@ -591,6 +704,9 @@ int bench(const meas::Options& options, std::ostream& out)
     const std::string trace_path = options.count("wander-trace") ? options.at("wander-trace") : "";
     if (options.count("wander-trace") && (trace_path.empty() || !wanted("wander")))
         throw Error("--wander-trace needs a file name and the wander scenario");
+    const std::string relock_trace = options.count("relock-trace") ? options.at("relock-trace") : "";
+    if (options.count("relock-trace") && (relock_trace.empty() || !wanted("relock")))
+        throw Error("--relock-trace needs a file name and the relock scenario");
     if (wanted("ramp"))
         ramp(characterisation, report);
     if (wanted("trim"))
@@ -598,7 +714,7 @@ int bench(const meas::Options& options, std::ostream& out)
     if (wanted("calibration"))
         calibration_and_range(characterisation, temperature, report);
     if (wanted("relock"))
-        relock(characterisation, temperature, report);
+        relock(characterisation, temperature, report, relock_trace);
     if (wanted("wander"))
         wander(characterisation, temperature, report, trace_path);
     out << "# cpu_seconds " << fixed(cpu_seconds(), 0) << std::endl;
@@ -722,6 +838,51 @@ HopShift hop_shift(const std::array<double, 2>& before, const std::array<double,
     return shift;
 }
 
+RelockLog::RelockLog(int stages, double event_time)
+    : event_time_(event_time), stages_(stages), locked_(stages, false), lock_lost_(stages, false)
+{
+}
+
+void RelockLog::update(const StageStatus& status)
+{
+    const int i = status.stage - 1;
+    if (i < 0 || i >= static_cast<int>(stages_.size()))
+        throw Error("no stage " + std::to_string(status.stage) + " in the relock log");
+    Stage& stage = stages_[i];
+    const bool after = status.time >= event_time_;
+    const bool lost = (locked_[i] && !status.locked) || (!lock_lost_[i] && status.lock_lost);
+    const bool locks = status.locked && !locked_[i];
+    if (after && lost) {
+        ++stage.losses;
+        if (stage.loss < 0)
+            stage.loss = status.logic_cycles;
+    }
+    if (locks && stage.loss >= 0) {
+        if (stage.relock < 0)
+            stage.relock = status.logic_cycles;
+        stage.last_lock = status.logic_cycles;
+    }
+    if (after && status.out_of_range)
+        stage.range = true;
+    locked_[i] = status.locked;
+    lock_lost_[i] = status.lock_lost;
+}
+
+RelockLog::Result RelockLog::result() const
+{
+    Result result;
+    for (const Stage& stage : stages_) {
+        if (stage.loss < 0)
+            continue;
+        result.lost = true;
+        if (stage.relock < 0)
+            result.relocked = false;
+        else
+            result.cycles = std::max(result.cycles, stage.relock - stage.loss);
+    }
+    return result;
+}
+
 double larger_magnitude(double first, double second)
 {
     return std::abs(second) > std::abs(first) ? second : first;
@@ -781,7 +942,8 @@ int run(const std::vector<std::string>& arguments, std::ostream& out, std::ostre
             return arguments.empty() ? 2 : 0;
         }
         if (arguments[0] == "bench")
-            return bench(meas::parse_options(arguments, {"tables", "temp", "only", "wander-trace"}), out);
+            return bench(
+                meas::parse_options(arguments, {"tables", "temp", "only", "wander-trace", "relock-trace"}), out);
         if (arguments[0] == "steps")
             return steps(meas::parse_options(arguments, {"tables", "codes", "period-ps", "step-cycles", "step-frac",
                                                          "cycles", "temp", "warmup-cycles"}),

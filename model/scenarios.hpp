@@ -42,6 +42,38 @@ struct Span {
     double peak_to_peak() const { return high - low; }
 };
 
+// Losses and relocks of every stage from an event on, from the controller's status after each logic clock. A loss
+// is locked falling or lock_lost rising, as the model bench counts it.
+class RelockLog {
+public:
+    RelockLog(int stages, double event_time);
+
+    void update(const StageStatus& status);
+
+    struct Stage {
+        long loss = -1;          // logic cycle of the first loss at or after the event
+        long relock = -1;        // first lock after that loss
+        long last_lock = -1;     // last lock after that loss
+        int losses = 0;          // losses at or after the event
+        bool range = false;      // out_of_range set at or after the event
+    };
+    const std::vector<Stage>& stages() const { return stages_; }
+
+    // Largest first relock over the stages that lost lock, in logic cycles
+    struct Result {
+        bool lost = false;
+        bool relocked = true;
+        long cycles = 0;
+    };
+    Result result() const;
+
+private:
+    double event_time_;
+    std::vector<Stage> stages_;
+    std::vector<bool> locked_;
+    std::vector<bool> lock_lost_;
+};
+
 // Cold start to lock at one period and temperature, for every stage
 struct ColdStart {
     bool locked = false;          // every stage locked at the end

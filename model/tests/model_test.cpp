@@ -1,5 +1,6 @@
 // Tests of the chain model
 #include <array>
+#include <cctype>
 #include <cmath>
 #include <complex>
 #include <cstdio>
@@ -527,6 +528,159 @@ void test_wander_trace()
           output_of(command + " bench --tables " + folder + "/tt --only relock --wander-trace " + trace).empty());
 }
 
+// Status of one stage after a logic clock, for the relock log
+StageStatus status_at(int stage, long cycle, bool locked, bool lock_lost, bool out_of_range = false)
+{
+    StageStatus status;
+    status.stage = stage;
+    status.logic_cycles = cycle;
+    status.time = 10.0 * static_cast<double>(cycle);
+    status.locked = locked;
+    status.lock_lost = lock_lost;
+    status.out_of_range = out_of_range;
+    return status;
+}
+
+void test_relock_log()
+{
+    std::cout << "relock log" << std::endl;
+
+    // Feed three stages around an event at cycle 25
+    RelockLog log(3, 250);
+    const std::vector<StageStatus> statuses = {
+        status_at(1, 10, true, false), status_at(2, 10, true, false), status_at(3, 10, true, false),
+        status_at(2, 15, false, true, true), status_at(2, 18, true, true),
+        status_at(1, 30, false, true), status_at(1, 45, true, true),
+        status_at(3, 30, false, true), status_at(3, 60, true, true), status_at(3, 70, false, true),
+        status_at(3, 80, false, true, true), status_at(3, 100, true, true)};
+    for (const StageStatus& status : statuses)
+        log.update(status);
+    const auto& stages = log.stages();
+    check("stage 1 lost lock at cycle 30 and relocked at 45", stages[0].loss == 30 && stages[0].relock == 45 &&
+          stages[0].last_lock == 45 && stages[0].losses == 1);
+    check("stage 2's loss and range flag before the event are left out",
+          stages[1].loss < 0 && stages[1].losses == 0 && !stages[1].range);
+    check("stage 3 relocked at 60, lost lock again when locked fell alone, and last locked at 100",
+          stages[2].loss == 30 && stages[2].relock == 60 && stages[2].last_lock == 100 && stages[2].losses == 2,
+          std::to_string(stages[2].losses) + " losses");
+    check("stage 3 set out_of_range after the event", stages[2].range);
+    const RelockLog::Result result = log.result();
+    check("the log takes the largest first relock, 30 cycles", result.lost && result.relocked && result.cycles == 30,
+          std::to_string(result.cycles));
+
+    // A stage that never relocks, and a log with no loss
+    RelockLog never(1, 0);
+    never.update(status_at(1, 10, true, false));
+    never.update(status_at(1, 20, false, true));
+    check("a stage that never relocks marks the case", never.result().lost && !never.result().relocked);
+    RelockLog steady(1, 0);
+    steady.update(status_at(1, 10, true, false));
+    steady.update(status_at(1, 20, true, false));
+    check("a steady stage gives no loss", !steady.result().lost && steady.stages()[0].loss < 0);
+    check_throws("a stage outside the log fails", [&] { steady.update(status_at(2, 30, true, false)); });
+}
+
+// Figure lines of a command's output, by name
+std::map<std::string, std::string> figure_lines(const std::string& text)
+{
+    std::map<std::string, std::string> figures;
+    std::istringstream lines(text);
+    for (std::string line; std::getline(lines, line);) {
+        const auto equals = line.find(" = ");
+        if (!line.empty() && line[0] != '#' && equals != std::string::npos)
+            figures[line.substr(0, equals)] = line.substr(equals + 3);
+    }
+    return figures;
+}
+
+void test_relock_trace()
+{
+    std::cout << "relock figures and trace" << std::endl;
+    const std::string trace =
+        (std::filesystem::temp_directory_path() / ("model-test-relock-" + std::to_string(getpid()) + ".txt")).string();
+    const std::string bench = command + " bench --tables " + folder + "/tt --only relock";
+    const std::string plain = output_of(bench);
+    const std::string traced = output_of(bench + " --relock-trace " + trace);
+    check("relock runs without a trace", !plain.empty());
+    check("relock runs with a trace", !traced.empty());
+    const auto figures = figure_lines(plain);
+    check("the trace leaves every figure as it is", figures == figure_lines(traced));
+
+    // Every case has its own figure or says that it lost no lock, and relock_cycles is the largest
+    const std::vector<std::string> keys = {"phase_jump", "delay_step", "frequency_step", "input_stop", "low_start"};
+    double largest = 0;
+    for (const std::string& key : keys) {
+        const std::string name = "relock_cycles_" + key;
+        const bool figure = figures.count(name) != 0;
+        const bool none = plain.find("# " + name + ": ") != std::string::npos;
+        check(key + " has a figure or a line without one", figure != none);
+        if (figure)
+            largest = std::max(largest, std::atof(figures.at(name).c_str()));
+    }
+    check("relock_cycles is the largest case", figures.count("relock_cycles") &&
+          std::atof(figures.at("relock_cycles").c_str()) == largest, std::to_string(largest));
+    check("the delay step gives a figure", figures.count("relock_cycles_delay_step") != 0);
+
+    // Read the rows back and find each case's losses and relocks in them
+    std::ifstream file(trace);
+    std::map<int, double> event_time;
+    std::map<int, std::map<int, std::array<long, 2>>> lock;
+    std::map<std::pair<int, int>, std::array<bool, 2>> last;
+    const std::set<std::string> states = {"idle", "search", "acquire", "track", "range", "manual"};
+    int rows = 0, bad = 0;
+    for (std::string line; std::getline(file, line);) {
+        if (line.rfind("# case ", 0) == 0 && std::isdigit(static_cast<unsigned char>(line[7]))) {
+            const int number = std::atoi(line.c_str() + 7);
+            const auto at = line.find(", event at ");
+            event_time[number] = at == std::string::npos ? NAN : std::atof(line.c_str() + at + 12);
+            continue;
+        }
+        if (line.empty() || line[0] == '#')
+            continue;
+        std::istringstream row(line);
+        int number, stage, locked, lost, range, late;
+        long cycle, runts;
+        double time;
+        std::string state, code, error;
+        if (!(row >> number >> stage >> time >> cycle >> state >> code >> locked >> lost >> range >> late >> error >>
+              runts) || !states.count(state) || !event_time.count(number)) {
+            ++bad;
+            continue;
+        }
+        parse_code(code);
+        ++rows;
+        auto& previous = last[{number, stage}];
+        auto& found = lock[number][stage];
+        if (found[0] == 0)
+            found = {-1, -1};
+        const bool loss = (previous[0] && !locked) || (!previous[1] && lost);
+        if (loss && time >= event_time[number] && found[0] < 0)
+            found[0] = cycle;
+        if (locked && !previous[0] && found[0] >= 0 && found[1] < 0)
+            found[1] = cycle;
+        previous = {locked != 0, lost != 0};
+    }
+    std::filesystem::remove(trace);
+    check("five cases and every row read", event_time.size() == 5 && rows > 0 && bad == 0,
+          std::to_string(rows) + " rows, " + std::to_string(bad) + " unread");
+    for (std::size_t k = 0; k < keys.size(); ++k) {
+        long cycles = -1;
+        for (const auto& [stage, found] : lock[static_cast<int>(k + 1)])
+            if (found[0] >= 0)
+                cycles = std::max(cycles, found[1] >= 0 ? found[1] - found[0] : 1000000L);
+        const std::string name = "relock_cycles_" + keys[k];
+        const long figure = figures.count(name) ? std::atol(figures.at(name).c_str()) : -1;
+        check("the trace gives " + keys[k] + "'s figure", cycles == figure,
+              std::to_string(cycles) + " against " + std::to_string(figure));
+    }
+
+    // Refuse a trace that can't be written or has no scenario
+    check("relock trace into a missing folder fails",
+          output_of(bench + " --relock-trace /nonexistent/relock.txt").empty());
+    check("relock trace without the relock scenario fails",
+          output_of(command + " bench --tables " + folder + "/tt --only wander --relock-trace " + trace).empty());
+}
+
 }  // namespace
 
 int main(int argc, char** argv)
@@ -550,6 +704,8 @@ int main(int argc, char** argv)
         test_hop_shift();
         test_command();
         test_wander_trace();
+        test_relock_log();
+        test_relock_trace();
     } catch (const Error& error) {
         check("tests ran without an error", false, error.what());
     }

@@ -91,8 +91,27 @@ is read. A missing, garbled or incomplete file stops the model with the file and
 | relock_cycles | logic cycles from a loss of lock to lock again, worst of: T/2 phase jump, D of stage 2 up six fine steps, 4.8 to 3.2 GHz, 1 µs input stop, 2.5 GHz for 20 µs then 4 GHz |
 | hop4_wander_ps | pk-pk far-end phase of hop 4 over 200 µs in lock at 4 GHz, the worse polarity |
 
-The trim points that lose lock (three trim steps in one direction) are left out of the bandwidth and listed. A
-relock case with no loss of lock counts as 0, and one that never relocks within 100 µs counts as 1000000.
+The trim points that lose lock (three trim steps in one direction) are left out of the bandwidth and listed. Every
+relock case that loses lock also prints its own figure, relock_cycles_CASE, with CASE one of phase_jump, delay_step,
+frequency_step, input_stop and low_start in the order above. A case with no loss of lock prints a `#` line that says
+so instead of a figure, and it counts as 0 in relock_cycles. A case that never relocks within 100 µs counts as
+1000000. The figures count each stage's own logic cycles from its first loss after the event to its first lock after
+that loss. A `#` line names every stage that lost lock again after relocking, with its last lock, and every stage
+that set out_of_range after the event.
+
+`--relock-trace FILE` writes the relock cases to FILE, and the model bench writes it to relock_trace.txt in its run
+folder. A row is written after every logic clock that changed a stage's state, code or flags.
+
+| column | meaning |
+|---|---|
+| case | case number, 1 to 5 in the order above, each headed by a `#` line with its name and event time |
+| stage | 1 to 4 |
+| time_us, cycle | time of the clk_logic edge and the stage's own logic cycle count |
+| state | STATUS.state by name (idle, search, acquire, track, range, manual) |
+| code | line code from this clock on, as B:F |
+| locked, lock_lost, out_of_range | the controller's flags after the clock |
+| late, e_ps | the decision that the clock took, and its e |
+| runts | input edge pairs the stage has dropped as runts since the case began |
 
 `crasurf-model hopshift --spans FILE` reads three rows of `crasurf-meas linesweep` output, D of each direction
 before a band hop, across it and after it, and prints each direction's shift outside the span of the other two and

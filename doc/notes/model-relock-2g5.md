@@ -1,0 +1,104 @@
+# Relock after 2.5 GHz
+
+The last relock case of the model bench holds the source at 2.5 GHz for 20 µs and then switches it to 4 GHz. At
+2.5 GHz every stage locks on a long code inside the line's range (band 4 fine 20 at tt, D about 187 ps), so
+out_of_range stays clear, as it should. At 4 GHz that code puts D + τ_c about 77 ps past T/2. A stage leaves it
+only when the drift trim has made three steps one way, which is a loss of lock, and the search then climbs from all
+loads off to the first position that reads early (the note Stage controller). From all loads off to the 4 GHz null
+at band 2 fine 9 takes 176 logic cycles at tt, yet the case read 4748 in the sign-off run.
+
+## What was run
+
+The relock scenario was run with `crasurf-model bench --tables DIR --only relock --relock-trace FILE` on copies of
+the tables that the model bench wrote from the schematic in the sign-off run of commit d1aff78, at tt, ss and ff.
+The model was built from the commit that adds this note, with rtl/surf_ctrl.sv unchanged. It printed the same relock
+figures as the sign-off run at every corner. `CORNER=tt bash benches/model.sh` was also run once on the same commit.
+It wrote tt tables identical to the sign-off run's and printed the same figures, with relock_cycles at 4748. The
+pulse widths at the hops' far ends came from the chain's crossings in the same case, read by a short program outside
+the tree.
+
+No transistor run was made. The dropped edges below come from the model's runt rule alone (the note Chain model,
+section Limits of the model), and whether the transistor stage drops the same edges past T/2 was not checked.
+
+Every figure in this note is from the model. Each stage's logic clock comes from its own sout, so each stage's
+cycles are counted on its own clock.
+
+| case | tt | ss | ff |
+|---|---|---|---|
+| relock_cycles_phase_jump | no loss | no loss | no loss |
+| relock_cycles_delay_step | 152 | 70 | 266 |
+| relock_cycles_frequency_step | 236 | 130 | 360 |
+| relock_cycles_input_stop | no loss | no loss | no loss |
+| relock_cycles_low_start | 4748 | 438 | 274 |
+| relock_cycles, largest | 4748 | 438 | 360 |
+
+## Trace at tt
+
+The switch to 4 GHz is at 20.000 µs.
+
+| stage | code before the switch | loss (cycle, µs, from) | after the loss | lock (cycle, µs, code) | cycles |
+|---|---|---|---|---|---|
+| 1 | 4:20 | 6993, 21.486, 4:18 | search to 2:12, acquisition | 7169, 21.838, 2:8 | 176 |
+| 2 | 4:20 | 7481, 23.205, 4:19 | search to 2:12, acquisition | 7657, 23.557, 2:8 | 176 |
+| 3 | 4:20 | 6787, 22.148, 4:21 | search to 5:28, failed acquisition, out of range, search to 2:12, acquisition | 11535, 31.943, 2:8 | 4748 |
+| 4 | 4:19 | 6993, 22.851, 4:21 | search to 2:12, acquisition | 7169, 23.380, 2:8 | 176 |
+
+The 4748 cycles are stage 3's. Its own trace reads as follows.
+
+| µs | cycle | state, code | what happens |
+|---|---|---|---|
+| 22.148 | 6787 | search, 0:0 | loss of lock from 4:21, while stage 2 still tracks at 4:21 |
+| 22.488 | 6957 | search, 2:20 | still late (e 14.9 ps), where a clean 4 GHz input reads early at 2:12 |
+| 22.608 to 22.648 | 7017 to 7027 | search, 3:20 to 3:24 | from here the stage drops one input pair in every output cycle and runs at 2 GHz |
+| 23.168 | 7157 | search, 5:28 | the first position that reads early, D 227 ps against the 2 GHz null of 234 ps |
+| 23.205 | | | stage 2 loses lock and starts its own search |
+| 23.207 to 23.399 | 7167 to 7263 | acquire, 5:28 to 7:28 | every decision late (e 134 to 74 ps), 48 steps without a reversal |
+| 23.401 | 7264 | range, 7:31 | out_of_range set at 4 GHz, inside the range |
+| 31.591 | 11359 | search, 0:0 | retry after RETRY_CYCLES = 4096 cycles |
+| 31.943 | 11535 | track, 2:8 | lock, out_of_range clear |
+
+Stage 2's output explains the early part. After the switch stage 2 ran at 2 GHz until about 21 µs, dropping every
+other input pair, and stages 3 and 4 did so until about 22 µs. While stage 3 searched, stage 2 passed every edge
+again, but its high pulses ranged from 50 to 200 ps about a mean of 125 ps (hop 2's far end, 22.2 to 22.5 µs).
+Stage 3's detector therefore measured half periods up to 200 ps and read late at every short code, and once its D
+was long enough it dropped the short pulses and surfed at half rate.
+
+## Cause
+
+Stage 3 lost lock 1.06 µs before stage 2, which feeds it, and searched on stage 2's output while stage 2 still held
+its 2.5 GHz code. The search stopped near the null of a 2 GHz input, and the acquisition then ran out of its 48
+steps while stage 2 searched. The logic counts a loss of lock as the first failed search, because tracking calls
+fail_search when it loses lock, so this failed acquisition was the second failure. The stage therefore set
+out_of_range and held band 7 fine 31 for RETRY_CYCLES = 4096 cycles before it searched again. This follows the note
+Stage controller, section Loss of lock and out of range, where a lost lock counts as a failure. It is not a fault of
+the model or the scenario, and no logic state sticks.
+
+The scenario checks out_of_range only during 2.5 GHz and at the end, so the 8.5 µs of false out of range at 4 GHz
+showed in no figure. The bench now prints a `#` line for every stage that sets out_of_range after a case's event.
+
+At ss the same sequence ends in false locks instead of the range hold. Stage 3 searched on stage 2's output up to
+6:16 and locked at 6:24 438 cycles after its loss, lost lock again and last locked at 0:27 2828 cycles after its first
+loss. Stage 4 locked at 0:10 52 cycles after its loss and last locked 3836 cycles after it. relock_cycles counts the
+first lock after a loss, so the 438 understates the chain's relock at ss. The figure was kept as it is, and the bench
+prints every stage's last lock in a `#` line when it lost lock more than once. At ff every stage lost lock once and
+relocked in 272 to 274 cycles, the search to band 3 fine 28 and its acquisition.
+
+## What mends it
+
+A copy of surf_ctrl.sv in which tracking calls start_search in place of fail_search on a loss, so that a loss no
+longer counts as a failure, was built into the model outside the tree and run on the same tables. The case then
+read 652 at tt, where stage 3's second search locked 176 cycles after its failed acquisition and no stage set
+out_of_range. At ss it read 438 with the same last locks, and at ff 274.
+
+The mend therefore needs rtl/surf_ctrl.sv and belongs to the work on the loss-of-lock rule.
+
+1. A loss of lock should start the search without counting a failure. That removes the 4096-cycle hold and the
+   false out_of_range at tt.
+2. What remains comes from a downstream stage that searches on a stage still holding a code past T/2. At K = 256 a
+   loss takes at least 768 decisions, and stage 2 lost lock 3.2 µs after the switch. A loss rule that sees a code past T/2 sooner,
+   or a search that confirms its lock once the input is steady, would let the stages leave the old code together.
+3. A relock from the last code does not help in this case, because the last code lies past T/2 at the new
+   frequency, where the decisions do not point at the null.
+
+If the relock row is meant to cover the whole chain, relock_cycles should count the last lock rather than the first.
+It would then read 3836 at ss on these tables.
