@@ -13,11 +13,17 @@ echo "window: corner $corner, run folder $run_dir, $workers ngspice runs at a ti
 line_ends
 echo "# cpu_seconds after the band ends $(cpu_seconds)"
 ends=$run_dir/line_ends/line_codes.dat
-declare -A sweep_of
+declare -A sweep_of fast_of
 for period in "${periods[@]}"; do
   pick_null "$period" "$ends" 0
   [ "$period" = 250 ] && band_4g=$band
   [ -n "${sweep_of[$band]:-}" ] || sweep_of[$band]="$fine $period"
+  fast_of[$band]="$fine $period"
+done
+
+# Sweep a band again at the fastest clock that uses it, when that is another clock
+for band in "${!fast_of[@]}"; do
+  if [ "${fast_of[$band]}" = "${sweep_of[$band]}" ]; then unset "fast_of[$band]"; fi
 done
 
 # Time each g(s) sweep with the lag of its own code
@@ -28,18 +34,31 @@ for band in "${!sweep_of[@]}"; do
   code_lags "$band" "$fine" "$run_dir/line_ends/lags.txt" "$run_dir/end_lags.dat" > "$run_dir/lags_band$band.txt" \
     || { echo "window: no source lags for band $band" >&2; exit 1; }
 done
+for band in "${!fast_of[@]}"; do
+  read -r fine period <<< "${fast_of[$band]}"
+  code_lags "$band" "$fine" "$run_dir/line_ends/lags.txt" "$run_dir/end_lags.dat" \
+    > "$run_dir/lags_band${band}_fast.txt" || { echo "window: no source lags for band $band" >&2; exit 1; }
+done
 
 # Sweep the whole band of 4 GHz and g(s) of every band in use
 # The 4 GHz band's sweep, which gives the detector offset, takes 2 ps steps. At 4 ps the flip read 0.5 ps off the
 # 1 ps run at ff (band 3), and at 2 ps it is within 0.05 ps of it at tt and ff. With every wire capacitance doubled
-# no offset is judged, so there it takes 4 ps steps like the others.
+# no offset is judged, so there it takes 4 ps steps like the others. The second sweep of a band takes 4 ps steps.
 commands=("line_band $band_4g")
+sweep_list="# band period_ps cycles_file rail_file"
 for band in "${!sweep_of[@]}"; do
   read -r fine period <<< "${sweep_of[$band]}"
   step_max=""
   [ "$band" = "$band_4g" ] && [ "$wire_scale" = 1 ] && step_max=2p
   commands+=("surf_sweep gs_band$band $band $fine $period $ends $run_dir/lags_band$band.txt $step_max")
+  sweep_list+=$'\n'"$band $period $run_dir/gs_band$band/g_cycles.dat $run_dir/gs_band$band/rail.dat"
 done
+for band in "${!fast_of[@]}"; do
+  read -r fine period <<< "${fast_of[$band]}"
+  commands+=("surf_sweep gs_band${band}_fast $band $fine $period $ends $run_dir/lags_band${band}_fast.txt")
+  sweep_list+=$'\n'"$band $period $run_dir/gs_band${band}_fast/g_cycles.dat $run_dir/gs_band${band}_fast/rail.dat"
+done
+echo "$sweep_list" > "$run_dir/sweeps.txt"
 run_parallel "${commands[@]}" || { echo "window: characterisation failed" >&2; exit 1; }
 echo "# cpu_seconds after the line and g(s) runs $(cpu_seconds)"
 merge_tables "$run_dir/line_codes.dat" "$run_dir/line_band$band_4g/line_codes.dat" "$ends"
@@ -51,9 +70,7 @@ offset=$(sed -n 's/^offset_ps = //p' "$run_dir/gs_band$band_4g/flip.txt")
 
 # Take the steps, the overlap and the margins
 "$meas" steps --table "$run_dir/line_codes.dat"
-cycle_list=""
-for band in "${!sweep_of[@]}"; do cycle_list+="${cycle_list:+,}$band=$run_dir/gs_band$band/g_cycles.dat"; done
-"$meas" window --table "$run_dir/line_codes.dat" --cycles "$cycle_list" --s-step 2 \
+"$meas" window --table "$run_dir/line_codes.dat" --sweeps "$run_dir/sweeps.txt" --s-step 2 \
   --periods-ps "$(IFS=,; echo "${periods[*]}")" --offset-ps "$offset" --cell-units "${CELL_UNITS:-24}"
 
 # Stop here with every wire capacitance doubled

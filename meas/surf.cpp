@@ -18,15 +18,36 @@ std::string ps_text(double value)
     return text;
 }
 
-SurfCycle parse_cycle(const std::string& line, const std::string& where)
+// Five numbers of one row, the cycle number first
+std::vector<double> parse_row(const std::string& line, const std::string& where, const std::string& columns)
 {
     std::istringstream words(line);
     std::vector<double> values;
     for (std::string word; words >> word;)
         values.push_back(parse_number(word, where));
     if (values.size() != 5)
-        throw Error(where + " has " + std::to_string(values.size()) + " values, 5 expected (cycle s_rise g_rise s_fall g_fall)");
-    return {values[1], values[2], values[3], values[4]};
+        throw Error(where + " has " + std::to_string(values.size()) + " values, 5 expected (" + columns + ")");
+    return values;
+}
+
+// Rows of a per-cycle table, blank and comment lines skipped
+template <typename Row>
+std::vector<Row> parse_rows(const std::string& text, const std::string& origin, const std::string& columns)
+{
+    std::vector<Row> rows;
+    std::istringstream lines(text);
+    int row = 0;
+    for (std::string line; std::getline(lines, line);) {
+        ++row;
+        const auto start = line.find_first_not_of(" \t\r");
+        if (start == std::string::npos || line[start] == '#')
+            continue;
+        const std::vector<double> values = parse_row(line, origin + " row " + std::to_string(row), columns);
+        rows.push_back({values[1], values[2], values[3], values[4]});
+    }
+    if (rows.size() < 2)
+        throw Error(origin + ": fewer than two cycles");
+    return rows;
 }
 
 // Refuse arrivals that do not rise, since the first bracketing pair would then be ambiguous
@@ -67,19 +88,27 @@ std::vector<SurfCycle> load_cycles(const std::string& path)
 
 std::vector<SurfCycle> parse_cycles(const std::string& text, const std::string& origin)
 {
-    std::vector<SurfCycle> cycles;
-    std::istringstream lines(text);
-    int row = 0;
-    for (std::string line; std::getline(lines, line);) {
-        ++row;
-        const auto start = line.find_first_not_of(" \t\r");
-        if (start == std::string::npos || line[start] == '#')
-            continue;
-        cycles.push_back(parse_cycle(line, origin + " row " + std::to_string(row)));
-    }
-    if (cycles.size() < 2)
-        throw Error(origin + ": fewer than two cycles");
-    return cycles;
+    return parse_rows<SurfCycle>(text, origin, "cycle s_rise g_rise s_fall g_fall");
+}
+
+std::vector<RailCycle> load_rails(const std::string& path)
+{
+    return parse_rails(read_text(path, "rail table"), path);
+}
+
+std::vector<RailCycle> parse_rails(const std::string& text, const std::string& origin)
+{
+    return parse_rows<RailCycle>(text, origin, "cycle s_rise gap_rise_pct s_fall gap_fall_pct");
+}
+
+void match_rails(const std::vector<SurfCycle>& cycles, const std::vector<RailCycle>& rails, const std::string& origin)
+{
+    if (rails.size() != cycles.size())
+        throw Error(origin + " has " + std::to_string(rails.size()) + " cycles, its sweep " +
+                    std::to_string(cycles.size()));
+    for (std::size_t j = 0; j < rails.size(); ++j)
+        if (std::abs(rails[j].s_rise - cycles[j].s_rise) > 1e-3 || std::abs(rails[j].s_fall - cycles[j].s_fall) > 1e-3)
+            throw Error(origin + " cycle " + std::to_string(j + 1) + " has another s than its sweep");
 }
 
 int SurfGrid::points() const
@@ -109,6 +138,14 @@ SurfCurve resample(const std::vector<SurfCycle>& cycles, const SurfGrid& grid)
     require_rising(s_fall, "s_fall");
 
     return {grid, resample(s_rise, g_rise, grid), resample(s_fall, g_fall, grid)};
+}
+
+SurfCurve resample(const std::vector<RailCycle>& rails, const SurfGrid& grid)
+{
+    std::vector<SurfCycle> cycles;
+    for (const RailCycle& rail : rails)
+        cycles.push_back({rail.s_rise, rail.gap_rise, rail.s_fall, rail.gap_fall});
+    return resample(cycles, grid);
 }
 
 void write_curve(const SurfCurve& curve, const std::string& path)

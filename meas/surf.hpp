@@ -19,6 +19,23 @@ struct SurfCycle {
 std::vector<SurfCycle> load_cycles(const std::string& path);
 std::vector<SurfCycle> parse_cycles(const std::string& text, const std::string& origin);
 
+// Distance of each held sout edge from its rail before the next input edge, in % of vdd
+struct RailCycle {
+    double s_rise;
+    double gap_rise;
+    double s_fall;
+    double gap_fall;
+};
+
+// A held edge finishes when it comes this close to its rail
+constexpr double rail_limit_pct = 5.0;
+
+std::vector<RailCycle> load_rails(const std::string& path);
+std::vector<RailCycle> parse_rails(const std::string& text, const std::string& origin);
+
+// Refuse a rail table that was not read from the same sweep as the cycles
+void match_rails(const std::vector<SurfCycle>& cycles, const std::vector<RailCycle>& rails, const std::string& origin);
+
 // Table grid s = s_min + k s_step
 struct SurfGrid {
     double s_min;
@@ -36,6 +53,9 @@ struct SurfCurve {
 };
 
 SurfCurve resample(const std::vector<SurfCycle>& cycles, const SurfGrid& grid);
+
+// Rail distances on the grid, rise and fall naming the sout edge
+SurfCurve resample(const std::vector<RailCycle>& rails, const SurfGrid& grid);
 void write_curve(const SurfCurve& curve, const std::string& path);
 
 // Central difference, one-sided at the two ends

@@ -357,20 +357,93 @@ SurfGrid sweep_grid(const std::vector<SurfCycle>& cycles, double s_step)
     return {s_min, s_max, s_step};
 }
 
-WindowPoint window_point(const LineTable& table, const std::vector<SurfCycle>& cycles, double s_step,
-                         double period, double offset, int cell_units)
+std::vector<Sweep> load_sweeps(const std::string& path)
 {
-    const Pick pick = pick_code(table, PickRule{period, offset, cell_units});
-    const SurfCurve curve = resample(cycles, sweep_grid(cycles, s_step));
-    const SurfGrid& grid = curve.grid;
+    std::vector<Sweep> sweeps;
+    std::istringstream lines(read_text(path, "sweep list"));
+    int row = 0;
+    for (std::string line; std::getline(lines, line);) {
+        ++row;
+        std::istringstream stream(line);
+        std::vector<std::string> words;
+        for (std::string word; stream >> word;)
+            words.push_back(word);
+        if (words.empty() || words[0][0] == '#')
+            continue;
+        const std::string where = path + " row " + std::to_string(row);
+        if (words.size() != 4)
+            throw Error(where + ": band period_ps cycles_file rail_file expected");
+        const double band = parse_number(words[0], where);
+        const double period = parse_number(words[1], where);
+        if (band != std::floor(band) || band < 0 || band >= band_count)
+            throw Error(where + ": no such band");
+        if (!(period > 0))
+            throw Error(where + ": the period must be positive");
+        for (const Sweep& sweep : sweeps)
+            if (sweep.band == band && std::abs(sweep.period - period) < 1e-3)
+                throw Error(where + ": band " + words[0] + " is swept twice at " + words[1] + " ps");
+        Sweep sweep{static_cast<int>(band), period, load_cycles(words[2]), load_rails(words[3]), words[2]};
+        match_rails(sweep.cycles, sweep.rails, words[3]);
+        sweeps.push_back(std::move(sweep));
+    }
+    if (sweeps.empty())
+        throw Error(path + ": no sweep");
+    return sweeps;
+}
+
+namespace {
+
+// Swept curves of one sweep and its rail distances on one grid
+struct SweepCurves {
+    SurfCurve g;
+    SurfCurve rail;
+    std::vector<double> rise_slope;
+    std::vector<double> fall_slope;
+};
+
+SweepCurves curves_of(const Sweep& sweep, double s_step)
+{
+    match_rails(sweep.cycles, sweep.rails, sweep.origin);
+    const SurfGrid grid = sweep_grid(sweep.cycles, s_step);
+    SweepCurves curves{resample(sweep.cycles, grid), resample(sweep.rails, grid), {}, {}};
+    curves.rise_slope = slopes(curves.g.rise, s_step);
+    curves.fall_slope = slopes(curves.g.fall, s_step);
+    return curves;
+}
+
+// Deepest s from which every grid point up to middle finishes, -infinity when the sweep's low end still does
+double finish_end(const SurfGrid& grid, const SurfCurve& rail, int middle)
+{
+    const auto finishes = [&](int k) { return rail.rise[k] <= rail_limit_pct && rail.fall[k] <= rail_limit_pct; };
+    if (!finishes(middle))
+        throw Error("held sout edges at the interval's middle (s = " + ps_text(grid.s(middle) * ps) +
+                    ") stay more than 5 % of vdd from the rail");
+    int k = middle;
+    while (k > 0 && finishes(k - 1))
+        --k;
+    if (k == 0)
+        return -std::numeric_limits<double>::infinity();
+
+    // Interpolate where each polarity that fails below passes the limit, and keep the shallower
+    double end = -std::numeric_limits<double>::infinity();
+    for (const std::vector<double>* gap : {&rail.rise, &rail.fall})
+        if ((*gap)[k - 1] > rail_limit_pct)
+            end = std::max(end, grid.s(k) - (rail_limit_pct - (*gap)[k]) / ((*gap)[k - 1] - (*gap)[k]) * grid.s_step);
+    return end;
+}
+
+}  // namespace
+
+SweepBounds sweep_bounds(const Sweep& sweep, double s_step, double period)
+{
+    const SweepCurves curves = curves_of(sweep, s_step);
+    const SurfGrid& grid = curves.g.grid;
 
     // Take the longest run of grid points where the worse slope of the two polarities is at most 0.5
     // The null (g = tau_c + offset) is not the starting point, because at a slow corner it can lie outside.
-    const std::vector<double> rise_slope = slopes(curve.rise, grid.s_step);
-    const std::vector<double> fall_slope = slopes(curve.fall, grid.s_step);
     std::vector<double> worst;
-    for (std::size_t k = 0; k < rise_slope.size(); ++k)
-        worst.push_back(std::max(rise_slope[k], fall_slope[k]));
+    for (std::size_t k = 0; k < curves.rise_slope.size(); ++k)
+        worst.push_back(std::max(curves.rise_slope[k], curves.fall_slope[k]));
     int best_start = -1;
     int best_length = 0;
     for (int k = 0, start = 0; k <= static_cast<int>(worst.size()); ++k) {
@@ -383,35 +456,179 @@ WindowPoint window_point(const LineTable& table, const std::vector<SurfCycle>& c
         start = k + 1;
     }
     if (best_length < 2)
-        throw Error("g' of the band's sweep is nowhere at or under 0.5 for two grid points");
-    const Interval interval = surf_interval(grid, worst, grid.s(best_start + best_length / 2));
+        throw Error("g' of the sweep " + sweep.origin + " is nowhere at or under 0.5 for two grid points");
+
+    // Interpolate the ends of the run
+    const int top = best_start + best_length - 1;
+    if (top == grid.points() - 1)
+        throw Error("the surfing interval runs past the high end of the sweep " + sweep.origin);
+    SweepBounds bounds{};
+    bounds.sweep_period = sweep.period;
+    bounds.s_high = grid.s(top) + (surf_slope_limit - worst[top]) / (worst[top + 1] - worst[top]) * grid.s_step;
+    double slope_low = -std::numeric_limits<double>::infinity();
+    if (best_start > 0)
+        slope_low = grid.s(best_start) - (surf_slope_limit - worst[best_start]) /
+                                             (worst[best_start - 1] - worst[best_start]) * grid.s_step;
+
+    // Move the deep end up to where held edges still finish
+    const double finish_low = finish_end(grid, curves.rail, best_start + best_length / 2);
+    if (!std::isfinite(slope_low) && !std::isfinite(finish_low))
+        throw Error("the surfing interval runs past the low end of the sweep " + sweep.origin);
+    bounds.finish_low = finish_low > slope_low;
+    bounds.s_low = std::max(slope_low, finish_low);
 
     // Bound each line polarity by the sout edge that its window edge releases
+    const double half = period / 2;
+    bounds.fall = {half - grid_value(grid, curves.g.rise, bounds.s_high),
+                   half - grid_value(grid, curves.g.rise, bounds.s_low)};
+    bounds.rise = {half - grid_value(grid, curves.g.fall, bounds.s_high),
+                   half - grid_value(grid, curves.g.fall, bounds.s_low)};
+    return bounds;
+}
+
+RailGaps operating_gaps(const Sweep& sweep, double s_step, double period, double d_rise, double d_fall)
+{
+    const SweepCurves curves = curves_of(sweep, s_step);
+    const SurfGrid& grid = curves.g.grid;
+    const auto gap_at = [&](const std::vector<double>& g, const std::vector<double>& slope,
+                            const std::vector<double>& gap, double target, const std::string& polarity) {
+        try {
+            return grid_value(grid, gap, operating_point(grid, g, slope, target, polarity).s);
+        } catch (const Error& error) {
+            throw Error("the operating arrival at " + ps_text(period * ps) + " lies outside the sweep " +
+                        sweep.origin + ": " + error.what());
+        }
+    };
+    return {gap_at(curves.g.rise, curves.rise_slope, curves.rail.rise, period / 2 - d_fall, "rising"),
+            gap_at(curves.g.fall, curves.fall_slope, curves.rail.fall, period / 2 - d_rise, "falling")};
+}
+
+std::vector<const Sweep*> sweeps_for(const std::vector<Sweep>& sweeps, int band, double period, bool& own)
+{
+    std::vector<const Sweep*> result;
+    for (const Sweep& sweep : sweeps)
+        if (sweep.band == band && std::abs(sweep.period - period) < 1e-3)
+            result.push_back(&sweep);
+    own = !result.empty();
+    if (own)
+        return result;
+    for (const Sweep& sweep : sweeps)
+        if (sweep.band == band)
+            result.push_back(&sweep);
+    return result;
+}
+
+namespace {
+
+// Tighter bound of each end over the sweeps
+void combine(const std::vector<SweepBounds>& list, Bounds& rise, Bounds& fall)
+{
+    rise = {-std::numeric_limits<double>::infinity(), std::numeric_limits<double>::infinity()};
+    fall = rise;
+    for (const SweepBounds& bounds : list) {
+        rise = {std::max(rise.low, bounds.rise.low), std::min(rise.high, bounds.rise.high)};
+        fall = {std::max(fall.low, bounds.fall.low), std::min(fall.high, bounds.fall.high)};
+    }
+}
+
+double margin_of(const LineTable& table, int band, int fine, const Bounds& rise, const Bounds& fall)
+{
+    return code_margin(line_delay(table, band, fine, true), line_delay(table, band, fine, false), rise, fall);
+}
+
+// Code of a band nearest the null, the lower one on a tie, or -1 when the band's range does not reach it
+int band_null(const LineTable& table, int band, double period, double offset)
+{
+    if (predicted_error(table, band, 0, period) < offset || predicted_error(table, band, fine_count - 1, period) > offset)
+        return -1;
+    int nearest = 0;
+    for (int fine = 1; fine < fine_count; ++fine)
+        if (std::abs(predicted_error(table, band, fine, period) - offset) <
+            std::abs(predicted_error(table, band, nearest, period) - offset))
+            nearest = fine;
+    return nearest;
+}
+
+}  // namespace
+
+WindowPoint window_point(const LineTable& table, const std::vector<Sweep>& sweeps, double s_step, double period,
+                         double offset, int cell_units)
+{
+    const Pick pick = pick_code(table, PickRule{period, offset, cell_units});
     WindowPoint point{};
     point.period = period;
     point.band = pick.band;
     point.null_fine = pick.fine;
-    point.s_low = interval.low;
-    point.s_high = interval.high;
-    const double half = period / 2;
-    point.fall = {half - grid_value(grid, curve.rise, interval.high), half - grid_value(grid, curve.rise, interval.low)};
-    point.rise = {half - grid_value(grid, curve.fall, interval.high), half - grid_value(grid, curve.fall, interval.low)};
 
+    // Read the bounds of every sweep that applies
+    const std::vector<const Sweep*> used = sweeps_for(sweeps, pick.band, period, point.own_sweep);
+    if (used.empty())
+        throw Error("no g(s) sweep of band " + std::to_string(pick.band) + ", which " + ps_text(period * ps) + " uses");
+    for (const Sweep* sweep : used)
+        point.sweeps.push_back(sweep_bounds(*sweep, s_step, period));
+    combine(point.sweeps, point.rise, point.fall);
+
+    // Choose the best code on the tighter bounds
     point.best_margin = -std::numeric_limits<double>::infinity();
     for (int fine = 0; fine < fine_count; ++fine) {
-        const double margin = code_margin(line_delay(table, pick.band, fine, true),
-                                          line_delay(table, pick.band, fine, false), point.rise, point.fall);
+        const double margin = margin_of(table, pick.band, fine, point.rise, point.fall);
         if (margin > point.best_margin) {
             point.best_margin = margin;
             point.best_fine = fine;
         }
     }
-    point.null_margin = code_margin(line_delay(table, pick.band, pick.fine, true),
-                                    line_delay(table, pick.band, pick.fine, false), point.rise, point.fall);
+    point.null_margin = margin_of(table, pick.band, pick.fine, point.rise, point.fall);
+
+    // Read the swing at the best code on each sweep, the worse kept
+    point.gap_rise = -std::numeric_limits<double>::infinity();
+    point.gap_fall = point.gap_rise;
+    for (std::size_t k = 0; k < used.size(); ++k) {
+        const RailGaps gaps = operating_gaps(*used[k], s_step, period, line_delay(table, pick.band, point.best_fine, true),
+                                             line_delay(table, pick.band, point.best_fine, false));
+        point.sweeps[k].gap_rise = gaps.rise;
+        point.sweeps[k].gap_fall = gaps.fall;
+        point.gap_rise = std::max(point.gap_rise, point.sweeps[k].gap_rise);
+        point.gap_fall = std::max(point.gap_fall, point.sweeps[k].gap_fall);
+    }
+
+    // Read the null of each adjacent band that reaches the same D
+    for (const int band : {pick.band - 1, pick.band + 1}) {
+        if (band < 0 || band >= band_count)
+            continue;
+        const int fine = band_null(table, band, period, offset);
+        if (fine < 0)
+            continue;
+        OtherSide other{band, fine, false, 0.0, {}};
+        bool own = false;
+        std::vector<SweepBounds> list;
+        for (const Sweep* sweep : sweeps_for(sweeps, band, period, own)) {
+            list.push_back(sweep_bounds(*sweep, s_step, period));
+            other.sweep_periods.push_back(sweep->period);
+        }
+        if (!list.empty()) {
+            Bounds rise{}, fall{};
+            combine(list, rise, fall);
+            other.read = true;
+            other.margin = margin_of(table, band, fine, rise, fall);
+        }
+        point.others.push_back(other);
+    }
     return point;
 }
 
-std::vector<SurfCycle> sweep_pairs(const Table& table, double vdd, int cycles, double stop, int& dropped)
+namespace {
+
+// Crossings of one answered cycle, in s
+struct CycleEdges {
+    double in_rise;
+    double in_fall;
+    double win_rise;
+    double win_fall;
+    double sout_rise;
+    double sout_fall;
+};
+
+std::vector<CycleEdges> answered_cycles(const Table& table, double vdd, int cycles, double stop, int& dropped)
 {
     const double level = vdd / 2;
     if (table.time().back() < stop - ps)
@@ -437,7 +654,7 @@ std::vector<SurfCycle> sweep_pairs(const Table& table, double vdd, int cycles, d
         return std::nan("");
     };
 
-    std::vector<SurfCycle> result;
+    std::vector<CycleEdges> result;
     dropped = 0;
     for (std::size_t k = 0; k < count; ++k) {
         const double fall = answer(in_rise, sout_fall, k);
@@ -448,11 +665,46 @@ std::vector<SurfCycle> sweep_pairs(const Table& table, double vdd, int cycles, d
             ++dropped;
             continue;
         }
-        result.push_back({(in_fall[k] - win_fall[k]) / ps, (rise - win_fall[k]) / ps, (in_rise[k] - win_rise[k]) / ps,
-                          (fall - win_rise[k]) / ps});
+        result.push_back({in_rise[k], in_fall[k], win_rise[k], win_fall[k], rise, fall});
     }
     if (result.size() < 10)
         throw Error("fewer than ten cycles answered by sout");
+    return result;
+}
+
+}  // namespace
+
+std::vector<SurfCycle> sweep_pairs(const Table& table, double vdd, int cycles, double stop, int& dropped)
+{
+    std::vector<SurfCycle> result;
+    for (const CycleEdges& edges : answered_cycles(table, vdd, cycles, stop, dropped))
+        result.push_back({(edges.in_fall - edges.win_fall) / ps, (edges.sout_rise - edges.win_fall) / ps,
+                          (edges.in_rise - edges.win_rise) / ps, (edges.sout_fall - edges.win_rise) / ps});
+    return result;
+}
+
+std::vector<RailCycle> sweep_rails(const Table& table, double vdd, int cycles, double stop, int& dropped)
+{
+    const std::vector<CycleEdges> edges = answered_cycles(table, vdd, cycles, stop, dropped);
+    const Trace sout = table.trace("v(sout)");
+    const std::vector<double> input = all_crossings(table.trace("v(in)"), vdd / 2);
+    const std::vector<double>& time = table.time();
+
+    // Take sout's highest or lowest value from its crossing to the next input crossing
+    const auto extreme = [&](double from, bool highest) {
+        const double to = std::min(first_after(input, from), time.back());
+        double value = value_at(sout, to);
+        for (auto at = std::upper_bound(time.begin(), time.end(), from); at != time.end() && *at < to; ++at) {
+            const double sample = sout.value[at - time.begin()];
+            value = highest ? std::max(value, sample) : std::min(value, sample);
+        }
+        return value;
+    };
+
+    std::vector<RailCycle> result;
+    for (const CycleEdges& edge : edges)
+        result.push_back({(edge.in_fall - edge.win_fall) / ps, 100 * (vdd - extreme(edge.sout_rise, true)) / vdd,
+                          (edge.in_rise - edge.win_rise) / ps, 100 * extreme(edge.sout_fall, false) / vdd});
     return result;
 }
 
@@ -591,6 +843,7 @@ FarDelays far_delays(const Table& table, double vdd, const std::string& input, c
 }  // namespace meas
 
 // Window bench commands
+#include <cstdarg>
 #include <cstdio>
 #include <functional>
 #include <map>
@@ -601,6 +854,8 @@ namespace meas {
 const char* const window_help_text = R"(
 Window bench commands:
   linesweep  delays of every code held in turn in one delay line run
+  gsweep     g(s) of every cycle of a surfing sweep
+  railgap    distance of sout from its rail after every held edge of a surfing sweep
   steps      largest and smallest fine step and the band overlap of a line table
   window     surfing bounds, best and null code margins at each period
   compflip   detector flip from the comparator's own outputs on every clock edge
@@ -641,24 +896,56 @@ steps:
  band_overlap_ps the least D(b, 31) - D(b+1, 0) over adjacent bands and both
  directions.
 
+railgap (every option required):
+  --table FILE, --vdd V, --cycles N, --stop-ps S   as for gsweep
+ The cycles are paired as gsweep pairs them, so the rows match g_cycles.dat.
+ A rising sout edge's distance from its rail is vdd less the highest sout from
+ its vdd/2 crossing to the next crossing of in (either direction), and a
+ falling edge's is the lowest sout over the same span, both in % of vdd. It is
+ negative where sout passes the rail. The last rising edge, which no input edge
+ follows, is read to the end of the run. Prints rows `cycle s_rise
+ gap_rise_pct s_fall gap_fall_pct` (rail.dat).
+
 window (every option required):
   --table FILE        line table with every band end and any other codes
-  --cycles LIST       BAND=FILE items, g_cycles.dat of each band's sweep
+  --sweeps FILE       rows `band period_ps cycles_file rail_file`, one per g(s)
+                      sweep, the period being the clock it was made at
   --s-step PS         grid step of the resampled g(s)
   --periods-ps LIST   clock periods
   --offset-ps O       detector offset
   --cell-units U      units of one coarse cell
- At each period the band in use and its null code come from the pick rule. The
- surfing interval [s_lo, s_hi] is the longest run of the grid where the larger
- g' of the two sout edges stays at or under 0.5, its ends interpolated. The
- null code's margin is negative when D at the null lies outside the bounds. A line edge of each
- direction is bounded by the sout edge that its window edge releases (a falling
- line edge by rising sout): D_lo = T/2 - g(s_hi), D_hi = T/2 - g(s_lo). The
- margin of a code is the nearer bound's distance as % of D, the worse direction
- kept, and D is linear in fine between the measured codes of the band. Prints
- per period the band, null and best code with their margins and bounds as `#`
- lines, then margin_pct (the best code's margin, worst over periods) and
- null_margin_pct (the null code's, worst over periods).
+ At each period the band in use and its null code come from the pick rule. A
+ period that has a sweep of its own band made at it reads its bounds from that
+ sweep alone, and any other period reads every sweep of its band and keeps the
+ tighter bound at each end, which is the worse margin at every code.
+ On one sweep the surfing interval [s_lo, s_hi] starts from the longest run of
+ the grid where the larger g' of the two sout edges stays at or under 0.5. Its
+ deep end s_lo is then raised to the deepest arrival from which every arrival
+ up to the run's middle brings both sout edges within 5 % of vdd of their rails
+ (railgap), where that lies higher. Both ends are interpolated between grid
+ points, and each sweep's line names the condition that set s_lo (slope or
+ finish). A line edge of each direction is bounded by the sout edge that its
+ window edge releases (a falling line edge by rising sout): D_lo = T/2 -
+ g(s_hi), D_hi = T/2 - g(s_lo). The margin of a code is the nearer bound's
+ distance as % of D, the worse direction kept, and D is linear in fine between
+ the measured codes of the band. The null code's margin is negative when D at
+ the null lies outside the bounds.
+ At the best code rising sout operates where g_rise(s) = T/2 - D_fall and
+ falling sout where g_fall(s) = T/2 - D_rise, and sout's rail distance there is
+ read on every sweep used, the worse kept. Where an adjacent band's code range
+ also reaches the null (its predicted error passes the offset between fine 0
+ and 31), the margin of that band's code nearest the null is read on that
+ band's sweeps, or the line says the band has no sweep.
+ Prints per period a `#` line with the band, the null and best codes with their
+ margins, the bounds and the swing at the best code, then a `#` line for each
+ sweep read and each other band's null. Then margin_pct (the best code's margin,
+ worst over periods), null_margin_pct (the null code's, worst over periods),
+ null_margin_overlap_pct (the other bands' null codes, worst over those read,
+ or a `#` line saying none was read) and sout_rail_gap_pct (worst over periods
+ and both edges, % of vdd). It fails when the best code's operating arrival
+ lies outside a sweep, the interval runs past either end of a sweep, held
+ edges at the run's middle do not finish, or a rail file does not match its
+ sweep.
 
 compflip (every option required unless marked optional):
   --table FILE, --vdd V
@@ -736,8 +1023,9 @@ using WindowOptions = Options;
 const std::map<std::string, std::set<std::string>> window_options = {
     {"linesweep", {"table", "vdd", "codes", "settle-ps", "period-ps"}},
     {"gsweep", {"table", "vdd", "cycles", "stop-ps"}},
+    {"railgap", {"table", "vdd", "cycles", "stop-ps"}},
     {"steps", {"table"}},
-    {"window", {"table", "cycles", "s-step", "periods-ps", "offset-ps", "cell-units"}},
+    {"window", {"table", "sweeps", "s-step", "periods-ps", "offset-ps", "cell-units"}},
     {"compflip", {"table", "vdd", "data", "clock", "outa", "outb", "period-ps", "from-ps"}},
     {"spread", {"values"}},
     {"edgecount", {"table", "vdd", "input", "output", "from-ps", "to-ps"}},
@@ -812,6 +1100,26 @@ void gsweep(const WindowOptions& options, std::vector<std::string>& lines)
     }
 }
 
+void railgap(const WindowOptions& options, std::vector<std::string>& lines)
+{
+    const Table table = Table::load(options.at("table"));
+    const double cycles = window_positive(options, "cycles");
+    if (cycles != std::floor(cycles))
+        throw Error("--cycles must be a whole number");
+    int dropped = 0;
+    const auto rails = sweep_rails(table, window_positive(options, "vdd"), static_cast<int>(cycles),
+                                   window_positive(options, "stop-ps") * ps, dropped);
+    lines.push_back("# early cycles without a full sout swing = " + std::to_string(dropped));
+    lines.push_back("# cycle s_rise gap_rise_pct s_fall gap_fall_pct");
+    int cycle = dropped;
+    for (const RailCycle& rail : rails) {
+        char text[128];
+        std::snprintf(text, sizeof text, "%d %.4f %.3f %.4f %.3f", ++cycle, rail.s_rise, rail.gap_rise, rail.s_fall,
+                      rail.gap_fall);
+        lines.push_back(text);
+    }
+}
+
 void steps(const WindowOptions& options, std::vector<std::string>& lines)
 {
     const StepFigures figures = step_figures(LineTable::load(options.at("table")));
@@ -819,6 +1127,24 @@ void steps(const WindowOptions& options, std::vector<std::string>& lines)
     print(lines, "step_max_ps", figures.step_max);
     print(lines, "step_min_ps", figures.step_min);
     print(lines, "band_overlap_ps", figures.band_overlap);
+}
+
+std::string format(const char* pattern, ...)
+{
+    char text[400];
+    va_list arguments;
+    va_start(arguments, pattern);
+    std::vsnprintf(text, sizeof text, pattern, arguments);
+    va_end(arguments);
+    return text;
+}
+
+std::string period_list(const std::vector<double>& periods)
+{
+    std::string text;
+    for (std::size_t k = 0; k < periods.size(); ++k)
+        text += (k ? (k + 1 == periods.size() ? " and " : ", ") : "") + format("%g", periods[k]);
+    return text + " ps";
 }
 
 void window(const WindowOptions& options, std::vector<std::string>& lines)
@@ -829,39 +1155,56 @@ void window(const WindowOptions& options, std::vector<std::string>& lines)
     const double units = window_number(options, "cell-units");
     if (units != 16 && units != 24)
         throw Error("--cell-units must be 16 or 24");
-
-    std::map<int, std::vector<SurfCycle>> bands;
-    for (const std::string& item : split_list(options.at("cycles"), "--cycles")) {
-        const auto equals = item.find('=');
-        if (equals == std::string::npos)
-            throw Error("--cycles item " + item + " is not BAND=FILE");
-        const double band = parse_number(item.substr(0, equals), "--cycles band");
-        bands[static_cast<int>(band)] = load_cycles(item.substr(equals + 1));
-    }
+    const std::vector<Sweep> sweeps = load_sweeps(options.at("sweeps"));
 
     double margin = std::numeric_limits<double>::infinity();
     double null_margin = margin;
+    double overlap_margin = margin;
+    double rail_gap = -margin;
+    int overlaps = 0;
     for (const std::string& item : split_list(options.at("periods-ps"), "--periods-ps")) {
         const double period = parse_number(item, "--periods-ps");
         if (!(period > 0))
             throw Error("--periods-ps must be positive");
-        const Pick pick = pick_code(table, PickRule{period, offset, static_cast<int>(units)});
-        if (!bands.count(pick.band))
-            throw Error("no g(s) sweep of band " + std::to_string(pick.band) + ", which " + item + " ps uses");
-        const WindowPoint point = window_point(table, bands.at(pick.band), step, period, offset,
-                                               static_cast<int>(units));
-        char text[320];
-        std::snprintf(text, sizeof text,
-                      "# period %g ps: band %d, null fine %d (%.1f %%), best fine %d (%.1f %%), s %.1f to %.1f ps, "
-                      "D_rise %.1f to %.1f ps, D_fall %.1f to %.1f ps",
-                      period, point.band, point.null_fine, point.null_margin, point.best_fine, point.best_margin,
-                      point.s_low, point.s_high, point.rise.low, point.rise.high, point.fall.low, point.fall.high);
-        lines.push_back(text);
+        const WindowPoint point = window_point(table, sweeps, step, period, offset, static_cast<int>(units));
+        lines.push_back(format("# period %g ps: band %d, null fine %d (%.1f %%), best fine %d (%.1f %%), D_rise %.1f to "
+                               "%.1f ps, D_fall %.1f to %.1f ps, sout %.1f %% (rising) and %.1f %% (falling) from the "
+                               "rail at the best code",
+                               period, point.band, point.null_fine, point.null_margin, point.best_fine,
+                               point.best_margin, point.rise.low, point.rise.high, point.fall.low, point.fall.high,
+                               point.gap_rise, point.gap_fall));
+        for (const SweepBounds& bounds : point.sweeps)
+            lines.push_back(format("#   bounds from %s sweep at %g ps: s %.1f (%s) to %.1f ps, D_rise %.1f to %.1f ps, "
+                                   "D_fall %.1f to %.1f ps, sout at the best code %.1f %% (rising) and %.1f %% "
+                                   "(falling) from the rail",
+                                   point.own_sweep ? "its own" : "the", bounds.sweep_period, bounds.s_low,
+                                   bounds.finish_low ? "finish" : "slope", bounds.s_high, bounds.rise.low,
+                                   bounds.rise.high, bounds.fall.low, bounds.fall.high, bounds.gap_rise,
+                                   bounds.gap_fall));
+        for (const OtherSide& other : point.others) {
+            if (other.read) {
+                const bool several = other.sweep_periods.size() > 1;
+                lines.push_back(format("#   null in band %d too: fine %d (%.1f %%), read on the sweep%s at %s",
+                                       other.band, other.fine, other.margin, several ? "s" : "",
+                                       period_list(other.sweep_periods).c_str()));
+                overlap_margin = std::min(overlap_margin, other.margin);
+                ++overlaps;
+            } else {
+                lines.push_back(format("#   null in band %d too: fine %d, not read, band %d has no sweep at this corner",
+                                       other.band, other.fine, other.band));
+            }
+        }
         margin = std::min(margin, point.best_margin);
         null_margin = std::min(null_margin, point.null_margin);
+        rail_gap = std::max({rail_gap, point.gap_rise, point.gap_fall});
     }
     print(lines, "margin_pct", margin, 2);
     print(lines, "null_margin_pct", null_margin, 2);
+    if (overlaps)
+        print(lines, "null_margin_overlap_pct", overlap_margin, 2);
+    else
+        lines.push_back("# null_margin_overlap_pct not given, no null of another band could be read");
+    print(lines, "sout_rail_gap_pct", rail_gap, 2);
 }
 
 void compflip(const WindowOptions& options, std::vector<std::string>& lines)
@@ -968,9 +1311,9 @@ bool is_window_command(const std::string& command)
 int run_window_command(const std::vector<std::string>& arguments, std::ostream& out, std::ostream& err)
 {
     const std::map<std::string, std::function<void(const WindowOptions&, std::vector<std::string>&)>> actions = {
-        {"linesweep", linesweep}, {"gsweep", gsweep}, {"steps", steps},         {"window", window},  {"compflip", compflip},
-        {"spread", spread},       {"edgecount", edgecount}, {"fardelay", fardelay},
-        {"soutlag", soutlag},     {"errorsteps", errorsteps},
+        {"linesweep", linesweep}, {"gsweep", gsweep},       {"railgap", railgap},   {"steps", steps},
+        {"window", window},       {"compflip", compflip},   {"spread", spread},     {"edgecount", edgecount},
+        {"fardelay", fardelay},   {"soutlag", soutlag},     {"errorsteps", errorsteps},
     };
     return print_lines(out, err, [&] {
         std::vector<std::string> lines;

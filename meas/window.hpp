@@ -88,6 +88,54 @@ struct Bounds {
 // Margin of one code, the nearer bound's distance as % of D, the worse polarity kept
 double code_margin(double d_rise, double d_fall, const Bounds& rise, const Bounds& fall);
 
+// One g(s) sweep of a band, made at the null code of one clock period (ps)
+struct Sweep {
+    int band;
+    double period;
+    std::vector<SurfCycle> cycles;
+    std::vector<RailCycle> rails;
+    std::string origin;
+};
+
+// Rows `band period_ps cycles_file rail_file`, each sweep's files loaded and matched
+std::vector<Sweep> load_sweeps(const std::string& path);
+
+// Interval and bounds that one sweep gives at one period, with sout's rail distance at the best code in % of vdd
+struct SweepBounds {
+    double sweep_period;
+    double s_low;
+    double s_high;
+    bool finish_low;
+    Bounds rise;
+    Bounds fall;
+    double gap_rise;
+    double gap_fall;
+};
+
+// The interval's deep end is the larger of the end where g' passes 0.5 and the deepest arrival from which every
+// arrival up to the interval's middle brings both sout edges within rail_limit_pct of their rails
+SweepBounds sweep_bounds(const Sweep& sweep, double s_step, double period);
+
+// sout's rail distance at the arrivals where the stage holds D_rise and D_fall at a period, in % of vdd
+struct RailGaps {
+    double rise;
+    double fall;
+};
+
+RailGaps operating_gaps(const Sweep& sweep, double s_step, double period, double d_rise, double d_fall);
+
+// Sweeps that give a band's bounds at a period: the one made at that period, or else every sweep of the band
+std::vector<const Sweep*> sweeps_for(const std::vector<Sweep>& sweeps, int band, double period, bool& own);
+
+// Null code of an adjacent band whose code range reaches the held null
+struct OtherSide {
+    int band;
+    int fine;
+    bool read;
+    double margin;
+    std::vector<double> sweep_periods;
+};
+
 struct WindowPoint {
     double period;
     int band;
@@ -95,18 +143,26 @@ struct WindowPoint {
     int best_fine;
     double best_margin;
     double null_margin;
-    double s_low;
-    double s_high;
     Bounds rise;
     Bounds fall;
+    double gap_rise;
+    double gap_fall;
+    bool own_sweep;
+    std::vector<SweepBounds> sweeps;
+    std::vector<OtherSide> others;
 };
 
-// Bounds, best code and null code at one period, from the band's swept cycles
-WindowPoint window_point(const LineTable& table, const std::vector<SurfCycle>& cycles, double s_step,
-                         double period, double offset, int cell_units);
+// Bounds, best code, null code and the swing at the best code at one period
+// A period read on two sweeps keeps the tighter bound of each, which is the worse of the two margins at every code.
+WindowPoint window_point(const LineTable& table, const std::vector<Sweep>& sweeps, double s_step, double period,
+                         double offset, int cell_units);
 
 // s and g of every swept cycle that sout answers, the early cycles that it does not answer dropped
 std::vector<SurfCycle> sweep_pairs(const Table& table, double vdd, int cycles, double stop, int& dropped);
+
+// Rail distance of every cycle that sweep_pairs keeps, from sout's extreme between its crossing and the next input
+// crossing (the end of the run for the last rising sout edge)
+std::vector<RailCycle> sweep_rails(const Table& table, double vdd, int cycles, double stop, int& dropped);
 
 // Grid inside the swept arrivals of both polarities
 SurfGrid sweep_grid(const std::vector<SurfCycle>& cycles, double s_step);

@@ -238,7 +238,7 @@ gs_sources() {
 # g(s) of the real stage at one code, and the detector's flip on the stage's own edges
 # The window comes from a delay line at the code driven by a reference edge train, and sout carries a second
 # delay line at the code, the detector, the divider and the hop buffer with hop 1 and the next stage's input.
-# The largest step is 4 ps unless given. Writes NAME/g_cycles.dat and NAME/flip.txt.
+# The largest step is 4 ps unless given. Writes NAME/g_cycles.dat, NAME/rail.dat and NAME/flip.txt.
 surf_sweep() {
   local name=$1 band=$2 fine=$3 period_ps=$4 table=$5 lags=$6 step_max=${7:-${STEP_MAX:-4p}}
   local folder d_rise d_fall s_list cycles half
@@ -280,6 +280,8 @@ surf_sweep() {
   stop=$(sed -n 's/^\.param tstop=\(.*\)p$/\1/p' "$folder/setup.inc")
   "$meas" gsweep --table "$folder/gs.wave" --vdd "$vdd" --cycles "$cycles" --stop-ps "$stop" > "$folder/g_cycles.dat" \
     || { echo "characterise: gsweep failed in $folder" >&2; return 1; }
+  "$meas" railgap --table "$folder/gs.wave" --vdd "$vdd" --cycles "$cycles" --stop-ps "$stop" > "$folder/rail.dat" \
+    || { echo "characterise: railgap failed in $folder" >&2; return 1; }
   "$meas" compflip --table "$folder/gs.wave" --vdd "$vdd" --data 'v(sout)' --clock 'v(winc)' \
     --outa 'v(xpd.outa)' --outb 'v(xpd.outb)' --period-ps "$period_ps" --from-ps "$period_ps" > "$folder/flip.txt" \
     || { echo "characterise: the detector flip was not found in $folder" >&2; return 1; }

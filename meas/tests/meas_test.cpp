@@ -1220,6 +1220,42 @@ std::vector<std::string> stage_arguments(const std::string& path, double from_ps
             std::to_string(stop_ps)};
 }
 
+void test_rails()
+{
+    std::cout << "rail distances" << std::endl;
+    const std::string text = "# early cycles without a full sout swing = 0\n"
+                             "# cycle s_rise gap_rise_pct s_fall gap_fall_pct\n"
+                             "1 -20 10 -22 4\n"
+                             "2 -18 6 -20 2\n"
+                             "3 -16 2 -18 0\n";
+    const std::vector<RailCycle> rails = parse_rails(text, "rail.dat");
+    check("rails read every row", rails.size() == 3);
+    check_near("rails keep the rising column", rails.at(1).gap_rise, 6, 1e-12);
+    check_near("rails keep the falling column", rails.at(1).gap_fall, 2, 1e-12);
+    check_near("rails keep s of falling sout", rails.at(2).s_fall, -18, 1e-12);
+
+    // Resample onto a 1 ps grid, each polarity on its own s
+    const SurfCurve curve = resample(rails, SurfGrid{-20, -18, 1});
+    check_near("rails resample the rising gap", curve.rise.at(0), 10, 1e-12);
+    check_near("rails resample between points", curve.rise.at(1), 8, 1e-12);
+    check_near("rails resample the falling gap on its own s", curve.fall.at(2), 0, 1e-12);
+
+    // Match the rows against their sweep's cycles
+    const std::vector<SurfCycle> cycles{{-20, 5, -22, 6}, {-18, 6, -20, 7}, {-16, 7, -18, 8}};
+    match_rails(cycles, rails, "rail.dat");
+    check("rails match their own sweep", true);
+    std::vector<SurfCycle> moved = cycles;
+    moved[1].s_fall += 0.5;
+    check_throws("rails refuse another s", [&] { match_rails(moved, rails, "rail.dat"); });
+    moved.pop_back();
+    check_throws("rails refuse another cycle count", [&] { match_rails(moved, rails, "rail.dat"); });
+
+    check_throws("rails refuse a garbled number", [] { parse_rails("1 -20 1O -22 4\n2 -18 6 -20 2\n", "rail.dat"); });
+    check_throws("rails refuse a missing column", [] { parse_rails("1 -20 10 -22\n2 -18 6 -20 2\n", "rail.dat"); });
+    check_throws("rails refuse a single row", [] { parse_rails("1 -20 10 -22 4\n", "rail.dat"); });
+    check_throws("rails refuse a missing file", [] { load_rails(cases + "/absent_rail.dat"); });
+}
+
 void test_stage()
 {
     std::cout << "stage check" << std::endl;
@@ -1339,7 +1375,7 @@ int main(int argc, char** argv)
         {"detector", test_detector}, {"decisions", test_decisions}, {"lock", test_lock}, {"power", test_power},
         {"grid", test_grid},     {"chain", test_chain},         {"line", test_line},   {"pick", test_pick},
         {"gcurve", test_gcurve}, {"flip", test_flip},             {"seeds", test_seeds},
-        {"linewave", test_linewave}, {"gcycles", test_gcycles}, {"stage", test_stage},
+        {"linewave", test_linewave}, {"gcycles", test_gcycles}, {"rails", test_rails}, {"stage", test_stage},
         {"div", test_div},           {"binary", test_binary}
     });
 

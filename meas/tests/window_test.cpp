@@ -2,15 +2,20 @@
 #include <algorithm>
 #include <cmath>
 #include <cstdio>
+#include <filesystem>
+#include <fstream>
 #include <functional>
 #include <iostream>
 #include <sstream>
 #include <string>
+#include <tuple>
 #include <vector>
 
 #include "check.hpp"
 #include "commands.hpp"
 #include "window.hpp"
+
+#include <unistd.h>
 
 using namespace meas;
 
@@ -18,7 +23,6 @@ namespace {
 
 constexpr double ps = 1e-12;
 constexpr double vdd = 0.7;
-
 
 // Edges as (crossing time, rising), each a linear ramp of the given width
 struct Signal {
@@ -56,8 +60,28 @@ Signal clock_of(const std::vector<double>& rising, const std::vector<double>& fa
     return signal;
 }
 
+// Straight segments through (time, value) points, held flat outside them
+struct Pwl {
+    std::vector<std::pair<double, double>> points;
+
+    double at(double time) const
+    {
+        if (time <= points.front().first)
+            return points.front().second;
+        for (std::size_t k = 1; k < points.size(); ++k)
+            if (time <= points[k].first) {
+                const auto& [t0, v0] = points[k - 1];
+                const auto& [t1, v1] = points[k];
+                return v0 + (v1 - v0) * (time - t0) / (t1 - t0);
+            }
+        return points.back().second;
+    }
+};
+
+using Column = std::pair<std::string, std::function<double(double)>>;
+
 // Table sampled every 0.5 ps
-Table table_of(const std::vector<std::pair<std::string, Signal>>& columns, double end)
+Table table_of(const std::vector<Column>& columns, double end)
 {
     std::ostringstream text;
     text << " time";
@@ -70,12 +94,20 @@ Table table_of(const std::vector<std::pair<std::string, Signal>>& columns, doubl
         std::snprintf(number, sizeof number, " %.12e", time);
         text << number;
         for (const auto& column : columns) {
-            std::snprintf(number, sizeof number, " %.12e", column.second.at(time));
+            std::snprintf(number, sizeof number, " %.12e", column.second(time));
             text << number;
         }
         text << '\n';
     }
     return Table::parse(text.str(), "test table");
+}
+
+Table table_of(const std::vector<std::pair<std::string, Signal>>& signals, double end)
+{
+    std::vector<Column> columns;
+    for (const auto& [name, signal] : signals)
+        columns.push_back({name, [signal](double time) { return signal.at(time); }});
+    return table_of(columns, end);
 }
 
 // Input at 4 GHz and its line output with a delay per code and direction
@@ -176,6 +208,70 @@ void test_gsweep()
                  [] { int count = 0; sweep_pairs(sweep_table(-1), vdd, 13, 3300 * ps, count); });
 }
 
+// The sweep table's cycles with sout stopping at high and low (fractions of vdd) on its held edges
+// Each edge stays at its stop until 2 ps after the next input crossing and then steps to the rail, so a reading
+// that runs past the input crossing would see the rail.
+Table rail_table(double high, double low)
+{
+    std::vector<double> in_rise, in_fall, win_rise, win_fall;
+    Pwl sout{{{0, vdd}}};
+    for (int k = 0; k < 12; ++k) {
+        const double rise = 300 + k * 250;
+        const double fall = rise + 125;
+        const double s = -20 + k;
+        win_rise.push_back(rise * ps);
+        win_fall.push_back(fall * ps);
+        in_rise.push_back((rise + s) * ps);
+        in_fall.push_back((fall + s) * ps);
+        const double sout_fall = rise + 10 + 0.5 * k;
+        const double sout_rise = fall + 12 + 0.3 * k;
+        sout.points.insert(sout.points.end(), {{sout_fall - 5, vdd}, {sout_fall + 5, low * vdd},
+                                               {fall + s + 2, low * vdd}, {fall + s + 3, 0.0},
+                                               {sout_rise - 5, 0.0}, {sout_rise + 5, high * vdd}});
+        if (k < 11)
+            sout.points.insert(sout.points.end(), {{rise + 250 + s + 1 + 2, high * vdd}, {rise + 250 + s + 1 + 3, vdd}});
+    }
+    for (auto& point : sout.points)
+        point.first *= ps;
+    const Signal in = clock_of(in_rise, in_fall);
+    const Signal win = clock_of(win_rise, win_fall);
+    return table_of({{"v(in)", [in](double time) { return in.at(time); }},
+                     {"v(win)", [win](double time) { return win.at(time); }},
+                     {"v(sout)", [sout](double time) { return sout.at(time); }}},
+                    3300 * ps);
+}
+
+void test_railgap()
+{
+    // Rising sout stops at 0.9 vdd and falling sout at 0.04 vdd, then the other way round
+    for (const auto& [high, low, gap_rise, gap_fall] :
+         {std::tuple{0.9, 0.04, 10.0, 4.0}, std::tuple{0.96, 0.1, 4.0, 10.0}}) {
+        const std::string name = "railgap with rising sout " + std::to_string(gap_rise).substr(0, 4) + " %";
+        int dropped = -1;
+        const Table table = rail_table(high, low);
+        const auto rails = sweep_rails(table, vdd, 12, 3300 * ps, dropped);
+        const auto pairs = sweep_pairs(table, vdd, 12, 3300 * ps, dropped);
+        check(name + ", one row a cycle", rails.size() == 12 && pairs.size() == 12 && dropped == 0);
+        double worst_rise = 0, worst_fall = 0;
+        for (const RailCycle& rail : rails) {
+            worst_rise = std::max(worst_rise, std::abs(rail.gap_rise - gap_rise));
+            worst_fall = std::max(worst_fall, std::abs(rail.gap_fall - gap_fall));
+        }
+        check(name + ", rising sout's gap", worst_rise < 1e-6, std::to_string(worst_rise));
+        check(name + ", falling sout's gap", worst_fall < 1e-6, std::to_string(worst_fall));
+        check_near(name + ", s of rising sout as in gsweep", rails.at(3).s_rise, pairs.at(3).s_rise, 1e-9);
+        check_near(name + ", s of falling sout as in gsweep", rails.at(3).s_fall, pairs.at(3).s_fall, 1e-9);
+        check_near(name + ", s value", rails.at(3).s_rise, -17, 0.01);
+    }
+
+    // A missing sout column and a short run
+    const Table no_sout = table_of({{"v(in)", clock_of({300 * ps}, {425 * ps})}, {"v(win)", clock_of({300 * ps}, {425 * ps})}},
+                                   600 * ps);
+    check_throws("railgap refuses a table without sout", [&] { int count = 0; sweep_rails(no_sout, vdd, 1, 600 * ps, count); });
+    check_throws("railgap refuses a short run",
+                 [] { int count = 0; sweep_rails(rail_table(0.9, 0.0), vdd, 12, 4000 * ps, count); });
+}
+
 // Line table of D = 60 + 1.5 (24 b + f) for falling edges, rising 0.4 ps slower, tau_c = D / 6
 std::string ramp_table(const std::vector<std::pair<int, int>>& extra, double bump = 0.0)
 {
@@ -235,27 +331,48 @@ std::vector<SurfCycle> ramp_cycles(double fall_extra)
     return cycles;
 }
 
+// Rail distances of every cycle, given as functions of s
+std::vector<RailCycle> rails_of(const std::vector<SurfCycle>& cycles, const std::function<double(double)>& rise,
+                                const std::function<double(double)>& fall)
+{
+    std::vector<RailCycle> rails;
+    for (const SurfCycle& cycle : cycles)
+        rails.push_back({cycle.s_rise, rise(cycle.s_rise), cycle.s_fall, fall(cycle.s_fall)});
+    return rails;
+}
+
+Sweep sweep_of(int band, double period, const std::vector<SurfCycle>& cycles,
+               const std::function<double(double)>& rise = [](double) { return 0.0; },
+               const std::function<double(double)>& fall = [](double) { return 0.0; })
+{
+    return {band, period, cycles, rails_of(cycles, rise, fall), "sweep at " + std::to_string(period)};
+}
+
 void test_window()
 {
     const LineTable table = LineTable::parse(ramp_table({}), "window");
-    const WindowPoint point = window_point(table, ramp_cycles(1.0), 2.0, 161.6, 0.3, 24);
+    const std::vector<Sweep> sweeps{sweep_of(0, 161.6, ramp_cycles(1.0)), sweep_of(1, 240.0, ramp_cycles(1.0))};
+    const WindowPoint point = window_point(table, sweeps, 2.0, 161.6, 0.3, 24);
     check("window picks band 0 fine 6", point.band == 0 && point.null_fine == 6);
-    check_near("window s_lo", point.s_low, -39.5, 1e-6);
-    check_near("window s_hi", point.s_high, -10.5, 1e-6);
+    check("window reads the clock's own sweep alone", point.own_sweep && point.sweeps.size() == 1);
+    check_near("window s_lo", point.sweeps.at(0).s_low, -39.5, 1e-6);
+    check("window s_lo set by the slope", !point.sweeps.at(0).finish_low);
+    check_near("window s_hi", point.sweeps.at(0).s_high, -10.5, 1e-6);
     check_near("window falling line edge bounded by rising sout", point.fall.low, 80.8 - 15.9, 1e-6);
     check_near("window falling line edge, upper bound", point.fall.high, 80.8 - 10.1, 1e-6);
     check_near("window rising line edge bounded by falling sout", point.rise.low, 80.8 - 16.9, 1e-6);
     check("window best code differs from the null code", point.best_fine == 5, std::to_string(point.best_fine));
     check_near("window best margin", point.best_margin, 100 * 1.8 / 67.9, 1e-6);
     check_near("window null margin", point.null_margin, 100 * 0.3 / 69.4, 1e-6);
+    check("window finds no other band at a null far from the band ends", point.others.empty());
 
     // Swap the slower polarity, which moves the bounds of each line direction the other way
-    const WindowPoint swapped = window_point(table, ramp_cycles(-1.0), 2.0, 161.6, 0.3, 24);
+    const WindowPoint swapped = window_point(table, {sweep_of(0, 161.6, ramp_cycles(-1.0))}, 2.0, 161.6, 0.3, 24);
     check("window follows the polarity of the slower sout edge", std::abs(swapped.null_margin - point.null_margin) > 0.3,
           std::to_string(swapped.null_margin));
 
     // Put the null outside the interval, where its margin turns negative
-    const WindowPoint outside = window_point(table, ramp_cycles(1.0), 2.0, 240.0, 0.3, 24);
+    const WindowPoint outside = window_point(table, sweeps, 2.0, 240.0, 0.3, 24);
     check("window null outside the interval", outside.band == 1 && outside.null_fine == 4 && outside.best_fine == 7,
           std::to_string(outside.band) + " " + std::to_string(outside.null_fine) + " " + std::to_string(outside.best_fine));
     check_near("window null margin below zero", outside.null_margin, -100 * 2.1 / 102, 1e-6);
@@ -264,9 +381,151 @@ void test_window()
     for (SurfCycle& cycle : steep)
         cycle.g_rise = cycle.g_fall = 2 * cycle.s_rise;
     check_throws("window refuses a curve with no surfing interval",
-                 [&] { window_point(table, steep, 2.0, 161.6, 0.3, 24); });
+                 [&] { window_point(table, {sweep_of(0, 161.6, steep)}, 2.0, 161.6, 0.3, 24); });
+    check_throws("window refuses a band without a sweep",
+                 [&] { window_point(table, {sweep_of(1, 240.0, ramp_cycles(1.0))}, 2.0, 161.6, 0.3, 24); });
     check_near("code margin, worse direction kept", code_margin(100, 100, {90, 120}, {95, 104}), 4.0, 1e-9);
     check_near("code margin, other order", code_margin(100, 100, {95, 104}, {90, 120}), 4.0, 1e-9);
+}
+
+// g' of 0.3 up to -10 ps and 1 above, sout falling 1 ps slower
+std::vector<SurfCycle> shallow_cycles()
+{
+    std::vector<SurfCycle> cycles;
+    for (int s = -80; s <= 20; ++s) {
+        const double g = s < -10 ? 16 + 0.3 * (s + 10) : 16 + (s + 10);
+        cycles.push_back({static_cast<double>(s), g, static_cast<double>(s), g + 1});
+    }
+    return cycles;
+}
+
+// Rail distance 0 above a knee, growing 1 % a ps below it
+std::function<double(double)> knee(double at)
+{
+    return [at](double s) { return s < at ? at - s : 0.0; };
+}
+
+void test_finish()
+{
+    // Rising sout passes 5 % at -55 ps and falling sout at -65 ps, so rising sets the deep end
+    const SweepBounds rising = sweep_bounds(sweep_of(0, 200, shallow_cycles(), knee(-50), knee(-60)), 2.0, 200);
+    check_near("finish end set by rising sout", rising.s_low, -55, 1e-6);
+    check("finish end named", rising.finish_low);
+    check_near("finish end leaves the late end alone", rising.s_high, -12 + 0.2 / 0.35 * 2, 1e-6);
+    check_near("finish end bounds D_fall from above", rising.fall.high, 100 - (16 + 0.3 * -45), 1e-6);
+    check_near("finish end bounds D_rise from above", rising.rise.high, 100 - (17 + 0.3 * -45), 1e-6);
+
+    // Falling sout fails first
+    const SweepBounds falling = sweep_bounds(sweep_of(0, 200, shallow_cycles(), knee(-60), knee(-50)), 2.0, 200);
+    check_near("finish end set by falling sout", falling.s_low, -55, 1e-6);
+    check("finish end named when falling sout sets it", falling.finish_low);
+
+    // The slope's end lies higher than where held edges stop finishing
+    const SweepBounds slope = sweep_bounds(sweep_of(0, 161.6, ramp_cycles(1.0), knee(-47), knee(-50)), 2.0, 161.6);
+    check_near("slope end kept above the finish end", slope.s_low, -39.5, 1e-6);
+    check("slope end named", !slope.finish_low);
+    const SweepBounds shallower = sweep_bounds(sweep_of(0, 161.6, ramp_cycles(1.0), knee(-31), knee(-50)), 2.0, 161.6);
+    check_near("finish end kept above the slope end", shallower.s_low, -36, 1e-6);
+    check("finish end above the slope end named", shallower.finish_low);
+
+    // Refuse a sweep that finishes everywhere down to its low end, and one whose middle does not finish
+    check_throws("finish refuses an interval past the low end",
+                 [] { sweep_bounds(sweep_of(0, 200, shallow_cycles()), 2.0, 200); });
+    check_throws("finish refuses a middle that does not finish",
+                 [] { sweep_bounds(sweep_of(0, 200, shallow_cycles(), knee(-20), knee(-60)), 2.0, 200); });
+}
+
+void test_swing()
+{
+    // Best code fine 5 at 161.6 ps: rising sout at g = 80.8 - 67.5 (s = -23.5), falling at g = 80.8 - 67.9 (s = -30.5)
+    const LineTable table = LineTable::parse(ramp_table({}), "swing");
+    const auto rise = [](double s) { return -0.05 * s; };
+    const auto fall = [](double s) { return -0.02 * s; };
+    const Sweep sweep = sweep_of(0, 161.6, ramp_cycles(1.0), rise, fall);
+    const WindowPoint point = window_point(table, {sweep}, 2.0, 161.6, 0.3, 24);
+    check_near("swing of rising sout at the best code", point.gap_rise, 0.05 * 23.5, 1e-6);
+    check_near("swing of falling sout at the best code", point.gap_fall, 0.02 * 30.5, 1e-6);
+    const RailGaps swapped = operating_gaps(sweep_of(0, 161.6, ramp_cycles(1.0), fall, rise), 2.0, 161.6, 67.9, 67.5);
+    check_near("swing follows its polarity's column, rising", swapped.rise, 0.02 * 23.5, 1e-6);
+    check_near("swing follows its polarity's column, falling", swapped.fall, 0.05 * 30.5, 1e-6);
+
+    // Hold a D so short that its arrival lies past the sweep's late end
+    check_throws("swing refuses an operating arrival outside the sweep",
+                 [&] { operating_gaps(sweep, 2.0, 161.6, 30, 67.5); });
+    check_throws("swing refuses an operating arrival below the sweep",
+                 [&] { operating_gaps(sweep, 2.0, 161.6, 67.9, 100); });
+}
+
+// ramp_cycles with the surfing slope starting at -35 ps, a narrower window
+std::vector<SurfCycle> narrow_cycles()
+{
+    std::vector<SurfCycle> cycles = ramp_cycles(1.0);
+    for (SurfCycle& cycle : cycles)
+        if (cycle.s_rise < -35) {
+            cycle.g_rise = 11 + (cycle.s_rise + 35);
+            cycle.g_fall = cycle.g_rise + 1;
+        }
+    return cycles;
+}
+
+void test_two_sweeps()
+{
+    const LineTable table = LineTable::parse(ramp_table({}), "two sweeps");
+    const WindowPoint wide = window_point(table, {sweep_of(0, 175, ramp_cycles(1.0))}, 2.0, 190, 0.3, 24);
+    const WindowPoint narrow = window_point(table, {sweep_of(0, 200, narrow_cycles())}, 2.0, 190, 0.3, 24);
+    check("two sweeps: the narrow curve gives the lower margin", narrow.best_margin < wide.best_margin - 0.2,
+          std::to_string(narrow.best_margin) + " " + std::to_string(wide.best_margin));
+
+    // Read a clock between two sweeps with the narrow one at either period and in either order
+    const std::vector<std::vector<Sweep>> cases{
+        {sweep_of(0, 175, ramp_cycles(1.0)), sweep_of(0, 200, narrow_cycles())},
+        {sweep_of(0, 200, narrow_cycles()), sweep_of(0, 175, ramp_cycles(1.0))},
+        {sweep_of(0, 175, narrow_cycles()), sweep_of(0, 200, ramp_cycles(1.0))},
+        {sweep_of(0, 200, ramp_cycles(1.0)), sweep_of(0, 175, narrow_cycles())},
+    };
+    for (std::size_t k = 0; k < cases.size(); ++k) {
+        const std::string name = "two sweeps, case " + std::to_string(k + 1);
+        const WindowPoint point = window_point(table, cases[k], 2.0, 190, 0.3, 24);
+        check(name + " reads both sweeps", !point.own_sweep && point.sweeps.size() == 2);
+        check_near(name + " keeps the worse best margin", point.best_margin, narrow.best_margin, 1e-9);
+        check_near(name + " keeps the worse null margin", point.null_margin, narrow.null_margin, 1e-9);
+        check_near(name + " keeps the tighter D_fall bound", point.fall.high, narrow.fall.high, 1e-9);
+    }
+
+    // A clock with its own sweep reads it alone, although the other sweep is narrower
+    const WindowPoint own = window_point(table, cases[2], 2.0, 200, 0.3, 24);
+    const WindowPoint wide_own = window_point(table, {sweep_of(0, 200, ramp_cycles(1.0))}, 2.0, 200, 0.3, 24);
+    check("two sweeps: a clock with its own sweep reads one",
+          own.own_sweep && own.sweeps.size() == 1 && own.sweeps.at(0).sweep_period == 200);
+    check_near("two sweeps: the own sweep's margin", own.best_margin, wide_own.best_margin, 1e-9);
+    bool own_flag = false;
+    check("sweeps_for picks the own sweep", sweeps_for(cases[0], 0, 200.0004, own_flag).size() == 1 && own_flag);
+    check("sweeps_for reads none of another band", sweeps_for(cases[0], 1, 190, own_flag).empty());
+}
+
+void test_overlap()
+{
+    // At 232 ps the null is band 0 fine 26 (D_fall 99 ps), which band 1 fine 2 reaches with the same D
+    const LineTable table = LineTable::parse(ramp_table({}), "overlap");
+    const WindowPoint point = window_point(
+        table, {sweep_of(0, 232, ramp_cycles(1.0)), sweep_of(1, 260, ramp_cycles(1.0))}, 2.0, 232, 0.3, 24);
+    check("overlap null in band 0 fine 26", point.band == 0 && point.null_fine == 26,
+          std::to_string(point.band) + " " + std::to_string(point.null_fine));
+    check("overlap finds band 1 alone", point.others.size() == 1 && point.others.at(0).band == 1);
+    check("overlap finds band 1 fine 2", point.others.at(0).fine == 2, std::to_string(point.others.at(0).fine));
+    check("overlap reads band 1 on its sweep",
+          point.others.at(0).read && point.others.at(0).sweep_periods == std::vector<double>{260});
+    check_near("overlap margin of the same D on the same curve", point.others.at(0).margin, point.null_margin, 1e-9);
+
+    // Band 1 with the slower sout polarity swapped, so D_rise of its code lies 1.7 ps under D_lo
+    const WindowPoint swapped = window_point(
+        table, {sweep_of(0, 232, ramp_cycles(1.0)), sweep_of(1, 260, ramp_cycles(-1.0))}, 2.0, 232, 0.3, 24);
+    check_near("overlap reads the other band's own curve", swapped.others.at(0).margin, -100 * 1.7 / 99.4, 1e-6);
+    check_near("overlap leaves the held code's margin", swapped.null_margin, -100 * 1.1 / 99, 1e-6);
+
+    // No sweep of band 1
+    const WindowPoint unread = window_point(table, {sweep_of(0, 232, ramp_cycles(1.0))}, 2.0, 232, 0.3, 24);
+    check("overlap without a sweep of the other band", unread.others.size() == 1 && !unread.others.at(0).read);
 }
 
 void test_compflip()
@@ -526,15 +785,96 @@ void test_errorsteps()
     check("errorsteps refuses a missing option", run({"errorsteps", "--table", "x"}, out, err) == 2);
 }
 
+// Write text to a file in the scratch folder and give its path
+std::string write_file(const std::filesystem::path& folder, const std::string& name, const std::string& text)
+{
+    const std::string path = (folder / name).string();
+    std::ofstream(path) << text;
+    return path;
+}
+
+std::string cycle_rows(const std::vector<SurfCycle>& cycles)
+{
+    std::ostringstream text;
+    for (std::size_t k = 0; k < cycles.size(); ++k)
+        text << k + 1 << ' ' << cycles[k].s_rise << ' ' << cycles[k].g_rise << ' ' << cycles[k].s_fall << ' '
+             << cycles[k].g_fall << '\n';
+    return text.str();
+}
+
+std::string rail_rows(const std::vector<SurfCycle>& cycles, double gap_rise, double gap_fall)
+{
+    std::ostringstream text;
+    text << "# cycle s_rise gap_rise_pct s_fall gap_fall_pct\n";
+    for (std::size_t k = 0; k < cycles.size(); ++k)
+        text << k + 1 << ' ' << cycles[k].s_rise << ' ' << gap_rise << ' ' << cycles[k].s_fall << ' ' << gap_fall
+             << '\n';
+    return text.str();
+}
+
 void test_commands()
 {
     std::ostringstream out, err;
     check("spread refuses a missing file", run({"spread", "--values", "/nonexistent/seeds.txt"}, out, err) == 2);
     check("window refuses a missing option", run({"window", "--table", "x"}, out, err) == 2);
+    check("window refuses the old --cycles option",
+          run({"window", "--table", "x", "--cycles", "0=x", "--s-step", "2", "--periods-ps", "250", "--offset-ps", "0",
+               "--cell-units", "24"},
+              out, err) == 2);
     check("unknown option refused", run({"steps", "--table", "x", "--extra", "1"}, out, err) == 2);
+    check("railgap refuses a missing table",
+          run({"railgap", "--table", "/nonexistent/gs.wave", "--vdd", "0.7", "--cycles", "12", "--stop-ps", "3300"},
+              out, err) == 2);
     const SeedStatistics statistics = seed_statistics({-2, -3, -4});
     check_near("spread 3 sigma takes the mean's magnitude", std::abs(statistics.mean) + 3 * statistics.sigma, 6.0,
                1e-9);
+
+    // Read the window from files, then from a missing, a garbled and a mismatched rail file
+    const std::filesystem::path folder =
+        std::filesystem::temp_directory_path() / ("crasurf-window-test-" + std::to_string(::getpid()));
+    std::filesystem::create_directories(folder);
+    const std::vector<SurfCycle> cycles = ramp_cycles(1.0);
+    const std::string table = write_file(folder, "line_codes.dat", ramp_table({}));
+    const std::string g_cycles = write_file(folder, "g_cycles.dat", cycle_rows(cycles));
+    const std::string rail = write_file(folder, "rail.dat", rail_rows(cycles, 1.5, 0.5));
+    const auto window_run = [&](const std::string& sweep_rows) {
+        return run_command({"window", "--table", table, "--sweeps", write_file(folder, "sweeps.txt", sweep_rows),
+                            "--s-step", "2", "--periods-ps", "161.6,240", "--offset-ps", "0.3", "--cell-units", "24"});
+    };
+    const CommandResult result = window_run("0 161.6 " + g_cycles + " " + rail + "\n1 240 " + g_cycles + " " + rail + "\n");
+    check_figure("window command margin_pct", result, "margin_pct", 100 * 2.0 / 106.9, 0.006);
+    check_figure("window command null_margin_pct", result, "null_margin_pct", -100 * 2.1 / 102, 0.006);
+    check_figure("window command null_margin_overlap_pct", result, "null_margin_overlap_pct", -100 * 2.1 / 102, 0.006);
+    check_figure("window command sout_rail_gap_pct", result, "sout_rail_gap_pct", 1.5, 1e-9);
+    check("window command names the sweep and the slope end",
+          result.text.find("bounds from its own sweep at 240 ps: s -39.5 (slope)") != std::string::npos, result.text);
+    check("window command names the other band's null",
+          result.text.find("null in band 0 too: fine 28") != std::string::npos, result.text);
+    const CommandResult lone = window_run("0 161.6 " + g_cycles + " " + rail + "\n");
+    check("window command refuses a period whose band has no sweep", lone.code == 2, lone.text);
+    const CommandResult unread = run_command({"window", "--table", table, "--sweeps",
+                                              write_file(folder, "sweeps.txt", "0 161.6 " + g_cycles + " " + rail),
+                                              "--s-step", "2", "--periods-ps", "161.6", "--offset-ps", "0.3",
+                                              "--cell-units", "24"});
+    check("window command says when no other band's null was read",
+          unread.code == 0 && !unread.figures.count("null_margin_overlap_pct") &&
+              unread.text.find("# null_margin_overlap_pct not given") != std::string::npos,
+          unread.text);
+    const std::string missing = (folder / "absent.dat").string();
+    check("window command refuses a missing rail file", window_run("0 161.6 " + g_cycles + " " + missing + "\n").code == 2);
+    std::string garbled = rail_rows(cycles, 1.5, 0.5);
+    garbled.replace(garbled.find("\n5 "), 6, "\n5 x 1");
+    check("window command refuses a garbled rail file",
+          window_run("0 161.6 " + g_cycles + " " + write_file(folder, "garbled.dat", garbled) + "\n").code == 2);
+    std::vector<SurfCycle> shifted = cycles;
+    shifted.pop_back();
+    check("window command refuses a rail file of another sweep",
+          window_run("0 161.6 " + g_cycles + " " + write_file(folder, "short.dat", rail_rows(shifted, 1.5, 0.5)) +
+                     "\n").code == 2);
+    check("window command refuses a garbled sweep row", window_run("0 161.6 " + g_cycles + "\n").code == 2);
+    check("window command refuses a sweep listed twice",
+          window_run("0 161.6 " + g_cycles + " " + rail + "\n0 161.6 " + g_cycles + " " + rail + "\n").code == 2);
+    std::filesystem::remove_all(folder);
 }
 
 }  // namespace
@@ -542,7 +882,8 @@ void test_commands()
 int main()
 {
     const std::vector<std::pair<const char*, void (*)()>> groups{
-        {"linesweep", test_linesweep}, {"gsweep", test_gsweep}, {"steps", test_steps}, {"window", test_window},
+        {"linesweep", test_linesweep}, {"gsweep", test_gsweep}, {"railgap", test_railgap}, {"steps", test_steps}, {"window", test_window}, {"finish", test_finish},
+        {"swing", test_swing},         {"two sweeps", test_two_sweeps}, {"overlap", test_overlap},
         {"compflip", test_compflip},   {"edges", test_edges}, {"far", test_far},
         {"soutlag", test_soutlag}, {"errorsteps", test_errorsteps}, {"commands", test_commands}};
     for (const auto& [name, group] : groups) {
