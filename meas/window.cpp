@@ -539,7 +539,8 @@ double margin_of(const LineTable& table, int band, int fine, const Bounds& rise,
 // Code of a band nearest the null, the lower one on a tie, or -1 when the band's range does not reach it
 int band_null(const LineTable& table, int band, double period, double offset)
 {
-    if (predicted_error(table, band, 0, period) < offset || predicted_error(table, band, fine_count - 1, period) > offset)
+    if (predicted_error(table, band, 0, period) < offset ||
+        predicted_error(table, band, fine_count - 1, period) > offset)
         return -1;
     int nearest = 0;
     for (int fine = 1; fine < fine_count; ++fine)
@@ -583,8 +584,9 @@ WindowPoint window_point(const LineTable& table, const std::vector<Sweep>& sweep
     point.gap_rise = -std::numeric_limits<double>::infinity();
     point.gap_fall = point.gap_rise;
     for (std::size_t k = 0; k < used.size(); ++k) {
-        const RailGaps gaps = operating_gaps(*used[k], s_step, period, line_delay(table, pick.band, point.best_fine, true),
-                                             line_delay(table, pick.band, point.best_fine, false));
+        const RailGaps gaps =
+            operating_gaps(*used[k], s_step, period, line_delay(table, pick.band, point.best_fine, true),
+                           line_delay(table, pick.band, point.best_fine, false));
         point.sweeps[k].gap_rise = gaps.rise;
         point.sweeps[k].gap_fall = gaps.fall;
         point.gap_rise = std::max(point.gap_rise, point.sweeps[k].gap_rise);
@@ -1167,9 +1169,9 @@ void window(const WindowOptions& options, std::vector<std::string>& lines)
         if (!(period > 0))
             throw Error("--periods-ps must be positive");
         const WindowPoint point = window_point(table, sweeps, step, period, offset, static_cast<int>(units));
-        lines.push_back(format("# period %g ps: band %d, null fine %d (%.1f %%), best fine %d (%.1f %%), D_rise %.1f to "
-                               "%.1f ps, D_fall %.1f to %.1f ps, sout %.1f %% (rising) and %.1f %% (falling) from the "
-                               "rail at the best code",
+        lines.push_back(format("# period %g ps: band %d, null fine %d (%.1f %%), best fine %d (%.1f %%), D_rise %.1f "
+                               "to %.1f ps, D_fall %.1f to %.1f ps, sout %.1f %% (rising) and %.1f %% (falling) "
+                               "from the rail at the best code",
                                period, point.band, point.null_fine, point.null_margin, point.best_fine,
                                point.best_margin, point.rise.low, point.rise.high, point.fall.low, point.fall.high,
                                point.gap_rise, point.gap_fall));
@@ -1190,7 +1192,8 @@ void window(const WindowOptions& options, std::vector<std::string>& lines)
                 overlap_margin = std::min(overlap_margin, other.margin);
                 ++overlaps;
             } else {
-                lines.push_back(format("#   null in band %d too: fine %d, not read, band %d has no sweep at this corner",
+                lines.push_back(format("#   null in band %d too: fine %d, not read, band %d has no sweep at this "
+                                       "corner",
                                        other.band, other.fine, other.band));
             }
         }

@@ -229,7 +229,8 @@ Table rail_table(double high, double low)
                                                {fall + s + 2, low * vdd}, {fall + s + 3, 0.0},
                                                {sout_rise - 5, 0.0}, {sout_rise + 5, high * vdd}});
         if (k < 11)
-            sout.points.insert(sout.points.end(), {{rise + 250 + s + 1 + 2, high * vdd}, {rise + 250 + s + 1 + 3, vdd}});
+            sout.points.insert(sout.points.end(),
+                               {{rise + 250 + s + 1 + 2, high * vdd}, {rise + 250 + s + 1 + 3, vdd}});
     }
     for (auto& point : sout.points)
         point.first *= ps;
@@ -265,9 +266,10 @@ void test_railgap()
     }
 
     // A missing sout column and a short run
-    const Table no_sout = table_of({{"v(in)", clock_of({300 * ps}, {425 * ps})}, {"v(win)", clock_of({300 * ps}, {425 * ps})}},
-                                   600 * ps);
-    check_throws("railgap refuses a table without sout", [&] { int count = 0; sweep_rails(no_sout, vdd, 1, 600 * ps, count); });
+    const Signal pulse = clock_of({300 * ps}, {425 * ps});
+    const Table no_sout = table_of({{"v(in)", pulse}, {"v(win)", pulse}}, 600 * ps);
+    check_throws("railgap refuses a table without sout",
+                 [&] { int count = 0; sweep_rails(no_sout, vdd, 1, 600 * ps, count); });
     check_throws("railgap refuses a short run",
                  [] { int count = 0; sweep_rails(rail_table(0.9, 0.0), vdd, 12, 4000 * ps, count); });
 }
@@ -841,7 +843,8 @@ void test_commands()
         return run_command({"window", "--table", table, "--sweeps", write_file(folder, "sweeps.txt", sweep_rows),
                             "--s-step", "2", "--periods-ps", "161.6,240", "--offset-ps", "0.3", "--cell-units", "24"});
     };
-    const CommandResult result = window_run("0 161.6 " + g_cycles + " " + rail + "\n1 240 " + g_cycles + " " + rail + "\n");
+    const CommandResult result =
+        window_run("0 161.6 " + g_cycles + " " + rail + "\n1 240 " + g_cycles + " " + rail + "\n");
     check_figure("window command margin_pct", result, "margin_pct", 100 * 2.0 / 106.9, 0.006);
     check_figure("window command null_margin_pct", result, "null_margin_pct", -100 * 2.1 / 102, 0.006);
     check_figure("window command null_margin_overlap_pct", result, "null_margin_overlap_pct", -100 * 2.1 / 102, 0.006);
@@ -861,7 +864,8 @@ void test_commands()
               unread.text.find("# null_margin_overlap_pct not given") != std::string::npos,
           unread.text);
     const std::string missing = (folder / "absent.dat").string();
-    check("window command refuses a missing rail file", window_run("0 161.6 " + g_cycles + " " + missing + "\n").code == 2);
+    check("window command refuses a missing rail file",
+          window_run("0 161.6 " + g_cycles + " " + missing + "\n").code == 2);
     std::string garbled = rail_rows(cycles, 1.5, 0.5);
     garbled.replace(garbled.find("\n5 "), 6, "\n5 x 1");
     check("window command refuses a garbled rail file",
@@ -882,7 +886,8 @@ void test_commands()
 int main()
 {
     const std::vector<std::pair<const char*, void (*)()>> groups{
-        {"linesweep", test_linesweep}, {"gsweep", test_gsweep}, {"railgap", test_railgap}, {"steps", test_steps}, {"window", test_window}, {"finish", test_finish},
+        {"linesweep", test_linesweep}, {"gsweep", test_gsweep},         {"railgap", test_railgap},
+        {"steps", test_steps},         {"window", test_window},         {"finish", test_finish},
         {"swing", test_swing},         {"two sweeps", test_two_sweeps}, {"overlap", test_overlap},
         {"compflip", test_compflip},   {"edges", test_edges}, {"far", test_far},
         {"soutlag", test_soutlag}, {"errorsteps", test_errorsteps}, {"commands", test_commands}};
