@@ -164,3 +164,93 @@ More load on sout spends it. With an ideal capacitor of 1, 2, 4 and 8 fF × csca
 ### Not run
 
 Each attempt was run only at the points named in its rows. SVN and SVNP were not run at tt, SVNP was not run at ff, and neither went through the ripple, duty, chain or trim benches, because margin_pct fell at both corners run. The jitter bench ran with SVN at ss and ff and with SVNP at ss. SV was run on the window bench at ss and ff only, C20 at ss and ff, and C10, C40 and C80 at ff only. Of the probes, only C20 went through the jitter bench, at ss alone. Every window bench run but the ss runs of SVN and SVNP stopped after the margins, without the mismatch seeds and the step runs. The chain, settling and trim benches were not rerun, and the scratch decks still take the detector offset as zero.
+
+## Window read with finishing held edges and a sweep per clock
+
+The window bench now ends the surfing interval's deep end where held sout edges stop reaching their rails, sweeps a
+band a second time at the fastest clock that uses it, and prints sout's swing at the best code and the null margin
+of an adjacent band that reaches the same D (the note on the window bench, sections Surfing interval and bounds,
+Sweeps per clock and Null code on both sides of a band overlap). This closes the two blind spots found above. At ss
+the 4.8 GHz margin read 11.8 % off the 4 GHz curve against 9.95 % from its own sweep, and with 2 fF more on sout the
+margin passed while sout no longer swung.
+
+Every figure in this section is from the schematic, window bench run by hand on commit d050f1c at ss, then tt, then
+ff (`CORNER=ss WORKERS=2 RUN_DIR=build/run/window/ss bash benches/window.sh` and the same at tt and ff), with the
+netlist in spice/ unchanged. Before is the last sign-off run of the same blocks (its window folders, from a clone at
+commit d1aff78). band_overlap_ps, step_max_ps, the detector offset, the error steps and the edges lost read as in
+that run at every corner. The wire_scale 2 run at ff and the other benches were not run.
+
+### Figures per clock
+
+Each cell gives the null code and the best code of the band in use with their margins in % of D. The sweeps are
+named by the clock they were made at, and the end that set s_lo is given for each. sout is the distance of rising
+and falling sout from its rail at the best code, in % of vdd, the worse of the sweeps read, and a negative figure
+means that sout went past the rail.
+
+| corner | clock (GHz) | band | before, null and best | after, null and best | bounds from | s_lo set by | sout at the best code |
+|---|---|---|---|---|---|---|---|
+| ss | 3.2 | 1 | 19 (9.2), 19 (9.2) | 19 (7.4), 18 (8.2) | 3.2 GHz sweep | finish | 0.9, −0.5 |
+| ss | 3.6 | 1 | 10 (10.6), 10 (10.6) | 10 (8.0), 10 (8.0) | 3.6 GHz sweep | finish | 0.8, −0.6 |
+| ss | 4.0 | 0 | 27 (10.0), 27 (10.0) | 27 (6.8), 26 (8.2) | 4.0 GHz sweep | finish | 0.7, −0.6 |
+| ss | 4.4 | 0 | 21 (11.2), 21 (11.2) | 21 (2.5), 19 (5.6) | 4.0 and 4.8 GHz sweeps | finish on both | 1.3, −0.4 |
+| ss | 4.8 | 0 | 16 (11.9), 16 (11.9) | 16 (3.2), 15 (6.0) | 4.8 GHz sweep | finish | 1.9, −0.3 |
+| tt | 3.2 | 3 | 9 (7.3), 7 (8.6) | 9 (7.3), 7 (8.6) | 3.2 GHz sweep | slope | 0.2, −0.5 |
+| tt | 3.6 | 2 | 19 (7.2), 17 (9.1) | 19 (7.2), 17 (9.1) | 3.6 GHz sweep | slope | 0.3, −0.5 |
+| tt | 4.0 | 2 | 8 (8.0), 6 (10.0) | 8 (8.3), 7 (9.5) | 4.0 GHz sweep | slope | 0.7, −0.4 |
+| tt | 4.4 | 1 | 23 (7.6), 22 (9.0) | 23 (7.6), 22 (9.0) | 4.4 GHz sweep | slope | 0.5, −0.5 |
+| tt | 4.8 | 1 | 16 (8.0), 14 (9.8) | 16 (8.1), 15 (8.9) | 4.8 GHz sweep | slope | 0.1, −0.8 |
+| ff | 3.2 | 5 | 16 (3.8), 10 (7.8) | 16 (3.8), 10 (7.8) | 3.2 GHz sweep | slope | −0.3, −0.6 |
+| ff | 3.6 | 4 | 20 (3.5), 13 (8.4) | 20 (3.5), 13 (8.4) | 3.6 GHz sweep | slope | −0.1, −0.5 |
+| ff | 4.0 | 3 | 27 (3.3), 20 (8.3) | 27 (3.3), 20 (8.3) | 4.0 GHz sweep | slope | −0.1, −0.6 |
+| ff | 4.4 | 3 | 14 (4.2), 8 (9.4) | 14 (4.2), 10 (8.2) | 4.4 GHz sweep | slope | −0.1, −0.7 |
+| ff | 4.8 | 2 | 27 (3.3), 21 (8.4) | 27 (3.3), 21 (8.4) | 4.8 GHz sweep | slope | 0.0, −0.6 |
+
+Two nulls lie in a band overlap. At ss and 4.0 GHz the held code is band 0 fine 27, and band 1 fine 3 reaches the
+same D with a margin of 9.2 %, read on band 1's sweeps at 3.2 and 3.6 GHz. At ff and 4.0 GHz band 4 fine 4 reaches
+the null of band 3 fine 27 with 4.4 % (band 4's sweep at 3.6 GHz), and at 4.8 GHz band 3 fine 4 reaches that of
+band 2 fine 27 with 4.2 % (band 3's sweeps at 4.0 and 4.4 GHz). No null at tt lies in another band's range.
+
+### Figures per corner
+
+| figure | tt before | tt after | ss before | ss after | ff before | ff after |
+|---|---|---|---|---|---|---|
+| margin_pct | 8.56 | 8.56 | 9.19 | 5.63 | 7.84 | 7.84 |
+| null_margin_pct | 7.16 | 7.16 | 9.19 | 2.51 | 3.29 | 3.29 |
+| null_margin_overlap_pct | | not given | | 9.19 | | 4.20 |
+| sout_rail_gap_pct | | 0.73 | | 1.88 | | 0.03 |
+| g(s) sweeps | 3 | 5 | 2 | 4 | 4 | 5 |
+| cpu_seconds after the line and g(s) runs | 269 | 346 | 210 | 286 | 441 | 480 |
+| cpu_seconds | 306 | 381 | 247 | 319 | 479 | 515 |
+
+The sign-off run took one ngspice run at a time and these runs two, on a machine that other runs shared.
+
+The finishing condition alone was also read on the sign-off run's own waves, with one sweep a band (`crasurf-meas
+railgap` on each gs.wave, then `crasurf-meas window`, no new simulation). It moves only ss, where margin_pct falls
+from 9.19 to 8.16 and null_margin_pct from 9.19 to 6.80, and tt and ff read as before. At ss the finish end alone
+lowers the best margins by 1.0 to 1.8 % of D at 3.2 to 4.0 GHz. The sweeps at 3.6 and 4.8 GHz then take another
+1.1 % at 3.6 GHz and 3.7 and 3.9 % at 4.4 and 4.8 GHz.
+
+### What the reading shows
+
+At ss the finishing condition sets the deep end on every sweep. On the 4.0 GHz sweep held rising sout edges stop
+coming within 5 % of vdd below s = −66.4 ps, while g' stays under 0.5 down to about −76 ps. On the 4.8 GHz sweep of
+the same band they stop at −42.6 ps, because the next input edge comes 21 ps sooner. Against the 4.0 GHz curve
+read at 4.4 GHz, D_hi of band 0 falls by 4.7 ps (D_rise) and 5.1 ps (D_fall) and D_lo rises by 1.5 and 1.7 ps. The
+bounds at 4.4 and 4.8 GHz at ss are then only 12.4 ps (D_rise) and 13.1 ps (D_fall) apart, and margin_pct reads 5.63
+at 4.4 GHz, with the null codes at 2.5 and 3.2 %.
+
+At tt and ff g' passes 0.5 before the held edges stop finishing, so the slope sets s_lo everywhere and margin_pct is
+unchanged. The sweeps at the fastest clock move the codes of the clocks that used to read a slower clock's curve by
+one or two fine steps (tt at 4.0 and 4.8 GHz, ff at 4.4 GHz). Their best margins fall by 0.5 to 1.2 % of D, but the
+worst clock of each corner stays where it was.
+
+At the best code sout comes within 1.9 % of vdd of both rails at every clock and corner, so no best code is held
+where sout fails to swing. The falling edge goes up to 0.8 % past ground, and the rising edge up to 0.3 % past vdd
+at ff.
+
+### Not run
+
+The bench with every wire capacitance doubled follows the same rule but was not run. The second sweeps take 4 ps
+steps, and at 4 ps the bounds of one band at tt lay up to 0.4 ps from a 1 ps run (the note on the window bench,
+section CPU time), which can move a code's margin by up to 0.4 %. The tt figures at 4.0 GHz now come from such a
+sweep, where they came from the 2 ps sweep at 3.6 GHz before. The chain, model and trim benches were not rerun.

@@ -14,7 +14,7 @@ functions any bench can call for just the part it needs.
 | D at every band end | window_line.sp, 500 ps clock, each code held 3 cycles | d_rise, d_fall, τ_c per code, and the source delays that time the g(s) sweep |
 | band in use at 3.2, 3.6, 4.0, 4.4 and 4.8 GHz | none (`crasurf-meas pick`) | the band and null code by the logic's rule |
 | D over the whole 4 GHz band | window_line.sp, 250 ps clock, each fine code held 2 cycles | step_max_ps, the codes for the margins |
-| g(s) of each band in use | window_gs.sp | g(s) per sout edge, the detector's flip on the stage's own edges |
+| g(s) of each band in use, at its slowest and its fastest clock | window_gs.sp | g(s) and the rail distance per sout edge, the detector's flip on the stage's own edges |
 | error step at every fine carry of the 4 GHz band | none (`crasurf-meas soutlag`, `crasurf-meas errorsteps`) | error_step_max_ps, error_step_mean_ps, the worst carry |
 | phase steps at 3.2 and 4.8 GHz | window_step.sp | edges_lost |
 
@@ -40,12 +40,6 @@ drive between band 0 fine 0 and the sweep's code, taken from the band-end run (`
 band ends). Without it the sweep of band 4 at tt ended at s = +2.6 ps in place of about +19 ps, short of the surfing
 interval's high end, and the bench stopped.
 
-The surfing interval is taken around the detector null (g = τ_c plus the offset) from g(s) of the band in use. A
-falling line edge opens the window for a rising sout edge, so the bounds on D_fall come from g of rising sout and
-the bounds on D_rise from falling sout. D_lo = T/2 − g(s_hi) and D_hi = T/2 − g(s_lo), and each code's margin is the
-distance from the nearer bound as a share of its own D, the worse polarity kept. margin_pct takes the best code of
-the band in use and null_margin_pct the code at the detector null, each worst over the five frequencies.
-
 The detector's mismatch seeds are no longer run in this bench. The chain bench runs them. The functions that ran
 them stay in `benches/lib/characterise.sh`. The figures below that name the seeds come from earlier runs.
 
@@ -55,6 +49,74 @@ section Band hop). The figures below that name hop_excursion_ps come from this b
 the two band hops on either side of the 4 GHz band 32 times each, spaced by T + T/32, so that each direction landed
 on 16 phases of the period. Repeated hops read a different excursion from a first hop, because an off cell's cap node
 keeps the level it was left at, so that run and its measurement (hopexc) were removed.
+
+## Surfing interval and bounds
+
+The surfing interval is read on each g(s) sweep. It starts from the longest run of the 2 ps grid where g' of both
+sout edges is at most 0.5, and its late end s_hi is where g' passes 0.5. Its deep end s_lo is the higher of two
+ends, the one where g' passes 0.5 and the deepest arrival from which every arrival up to the run's middle still
+finishes. A held edge finishes when sout comes within 5 % of vdd of its rail before the next input edge of either
+direction arrives, and both sout edges must finish. Both ends are interpolated between grid points, and the bench
+prints which condition set s_lo (slope or finish).
+
+The finishing is read from the sweep's own wave by `crasurf-meas railgap`, which writes rail.dat next to
+g_cycles.dat. For every swept cycle it takes vdd less the highest sout between the rising sout crossing and the next
+crossing of in, and the lowest sout over the same span after a falling crossing, both in % of vdd. A negative
+distance means that sout went past its rail. The last rising edge of a sweep has no input edge after it, so it is
+read to the end of the run, far above every interval.
+
+A falling line edge opens the window for a rising sout edge, so the bounds on D_fall come from g of rising sout and
+the bounds on D_rise from falling sout. D_lo = T/2 − g(s_hi) and D_hi = T/2 − g(s_lo), and each code's margin is
+its distance from the nearer bound as a share of its own D, the worse polarity kept. margin_pct takes the best code
+of the band in use and null_margin_pct the code at the detector null, each worst over the five clocks.
+
+At the best code the stage holds rising sout where g_rise(s) = T/2 − D_fall and falling sout where g_fall(s) =
+T/2 − D_rise. The bench prints sout's rail distance at those two arrivals on every clock's `# period` line, and
+sout_rail_gap_pct is the worst over the clocks and both edges. The bench fails when either arrival lies outside the
+sweep.
+
+## Sweeps per clock
+
+A band is swept at the null code of the slowest clock that uses it, and again at the null code of the fastest
+clock that uses it when that is another clock, so no band gets more than two sweeps. The second sweep runs in a
+folder of its own (gs_band0_fast for band 0) with 4 ps steps. The 4 GHz band's first sweep keeps its 2 ps steps and gives the detector offset and
+the error steps, also where 4 GHz has a second sweep of its own. With every wire capacitance doubled the same rule
+applies.
+
+A clock that has a sweep of its own reads its bounds from that sweep alone. A clock between the two reads both and
+keeps the tighter bound at each end, which is the worse of the two margins at every code, and its best code is
+chosen on those bounds. The bench lists its sweeps in sweeps.txt and prints a `#` line for each sweep that a clock
+reads, with its interval, the condition that set s_lo and the swing at the best code. Note that a sweep at a slower
+clock leaves a held edge more time to finish than a faster clock does, so the finish end of the fastest clock comes
+from its own sweep.
+
+## Null code on both sides of a band overlap
+
+The bands overlap, so the D that a clock's null needs can also lie in the adjacent band. Where the predicted error
+of an adjacent band passes the offset between its fine 0 and fine 31, the bench takes that band's code nearest the
+null and prints its margin at the clock's period, read on that band's sweeps as a clock without a sweep of its own
+would read them. Where the adjacent band has no sweep at the corner, the line says so. null_margin_pct stays the
+margin of the code that the pick rule holds, and null_margin_overlap_pct is the worst of the other bands' codes that
+could be read. Where none could be read, a `#` line says so in its place.
+
+## Reading a run folder again
+
+You can read the window of an earlier run folder again without simulating. First write the rail file of each sweep
+from its wave, with the sweep's cycle count (the rows of g_cycles.dat plus its early cycles) and its stop time
+(tstop in setup.inc), for example at ss:
+
+```
+crasurf-meas railgap --table RUN/gs_band0/gs.wave --vdd 0.665 --cycles 52 --stop-ps 14000 > rail_band0.dat
+```
+
+Then list the sweeps in a file, one row `band period_ps cycles_file rail_file` per sweep, with the period that the
+sweep was made at (period in its setup.inc), and read the window on the run's line table. OFFSET is offset_ps in
+the 4 GHz band's flip.txt.
+
+```
+crasurf-meas window --table RUN/line_codes.dat --sweeps sweeps.txt --s-step 2 \
+  --periods-ps 312.5,277.778,250,227.273,208.333 --offset-ps OFFSET --cell-units 24
+```
 
 ## Error step at each fine carry
 
@@ -115,7 +177,9 @@ ngspice runs at a time at tt and one at ss and ff.
 | cpu_seconds | 1294 | 1321 | 1250 |
 
 These figures come from an earlier run of the bench. The figures of the current blocks, before and after the CPU
-cuts, are in the section on CPU time below.
+cuts, are in the section on CPU time below. Those figures take the deep end from g' alone and read each band on one sweep. The
+figures of the present reading, with the finish end and the second sweeps, are in the note on the surfing window
+that follows D, section Window read with finishing held edges and a sweep per clock.
 
 The bands in use are 1 and 2 at tt (band 2 at 3.2 and 3.6 GHz, band 1 at 4.0 to 4.8 GHz), 0 and 1 at ss, and 2, 3
 and 4 at ff, where the line is fastest.
