@@ -411,14 +411,14 @@ SweepCurves curves_of(const Sweep& sweep, double s_step)
     return curves;
 }
 
-// Deepest s from which every grid point up to middle finishes, -infinity when the sweep's low end still does
-double finish_end(const SurfGrid& grid, const SurfCurve& rail, int middle)
+// Deepest s from which every grid point up to top finishes, -infinity when the sweep's low end still does
+double finish_end(const SurfGrid& grid, const SurfCurve& rail, int top)
 {
     const auto finishes = [&](int k) { return rail.rise[k] <= rail_limit_pct && rail.fall[k] <= rail_limit_pct; };
-    if (!finishes(middle))
-        throw Error("held sout edges at the interval's middle (s = " + ps_text(grid.s(middle) * ps) +
+    if (!finishes(top))
+        throw Error("held sout edges at the interval's late end (s = " + ps_text(grid.s(top) * ps) +
                     ") stay more than 5 % of vdd from the rail");
-    int k = middle;
+    int k = top;
     while (k > 0 && finishes(k - 1))
         --k;
     if (k == 0)
@@ -471,7 +471,8 @@ SweepBounds sweep_bounds(const Sweep& sweep, double s_step, double period)
                                              (worst[best_start - 1] - worst[best_start]) * grid.s_step;
 
     // Move the deep end up to where held edges still finish
-    const double finish_low = finish_end(grid, curves.rail, best_start + best_length / 2);
+    // The walk starts at the late end, because a heavy sout can stop finishing above the middle of the slope's run.
+    const double finish_low = finish_end(grid, curves.rail, top);
     if (!std::isfinite(slope_low) && !std::isfinite(finish_low))
         throw Error("the surfing interval runs past the low end of the sweep " + sweep.origin);
     bounds.finish_low = finish_low > slope_low;
@@ -923,7 +924,7 @@ window (every option required):
  On one sweep the surfing interval [s_lo, s_hi] starts from the longest run of
  the grid where the larger g' of the two sout edges stays at or under 0.5. Its
  deep end s_lo is then raised to the deepest arrival from which every arrival
- up to the run's middle brings both sout edges within 5 % of vdd of their rails
+ up to the run's late end brings both sout edges within 5 % of vdd of their rails
  (railgap), where that lies higher. Both ends are interpolated between grid
  points, and each sweep's line names the condition that set s_lo (slope or
  finish). A line edge of each direction is bounded by the sout edge that its
@@ -946,7 +947,7 @@ window (every option required):
  or a `#` line saying none was read) and sout_rail_gap_pct (worst over periods
  and both edges, % of vdd). It fails when the best code's operating arrival
  lies outside a sweep, the interval runs past either end of a sweep, held
- edges at the run's middle do not finish, or a rail file does not match its
+ edges at the run's late end do not finish, or a rail file does not match its
  sweep.
 
 compflip (every option required unless marked optional):

@@ -113,7 +113,7 @@ struct SweepBounds {
 };
 
 // The interval's deep end is the larger of the end where g' passes 0.5 and the deepest arrival from which every
-// arrival up to the interval's middle brings both sout edges within rail_limit_pct of their rails
+// arrival up to the interval's late end brings both sout edges within rail_limit_pct of their rails
 SweepBounds sweep_bounds(const Sweep& sweep, double s_step, double period);
 
 // sout's rail distance at the arrivals where the stage holds D_rise and D_fall at a period, in % of vdd

@@ -430,11 +430,17 @@ void test_finish()
     check_near("finish end kept above the slope end", shallower.s_low, -36, 1e-6);
     check("finish end above the slope end named", shallower.finish_low);
 
-    // Refuse a sweep that finishes everywhere down to its low end, and one whose middle does not finish
+    // Read a finish end above the slope run's middle, rising sout passing 5 % at -25 ps, in both orders
+    const SweepBounds high = sweep_bounds(sweep_of(0, 200, shallow_cycles(), knee(-20), knee(-60)), 2.0, 200);
+    check_near("finish end above the run's middle", high.s_low, -25, 1e-6);
+    const SweepBounds high_fall = sweep_bounds(sweep_of(0, 200, shallow_cycles(), knee(-60), knee(-20)), 2.0, 200);
+    check_near("finish end above the run's middle, falling sout", high_fall.s_low, -25, 1e-6);
+
+    // Refuse a sweep that finishes everywhere down to its low end, and one whose late end does not finish
     check_throws("finish refuses an interval past the low end",
                  [] { sweep_bounds(sweep_of(0, 200, shallow_cycles()), 2.0, 200); });
-    check_throws("finish refuses a middle that does not finish",
-                 [] { sweep_bounds(sweep_of(0, 200, shallow_cycles(), knee(-20), knee(-60)), 2.0, 200); });
+    check_throws("finish refuses a late end that does not finish",
+                 [] { sweep_bounds(sweep_of(0, 200, shallow_cycles(), knee(10), knee(-60)), 2.0, 200); });
 }
 
 void test_swing()

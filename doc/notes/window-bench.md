@@ -54,7 +54,7 @@ keeps the level it was left at, so that run and its measurement (hopexc) were re
 
 The surfing interval is read on each g(s) sweep. It starts from the longest run of the 2 ps grid where g' of both
 sout edges is at most 0.5, and its late end s_hi is where g' passes 0.5. Its deep end s_lo is the higher of two
-ends, the one where g' passes 0.5 and the deepest arrival from which every arrival up to the run's middle still
+ends, the one where g' passes 0.5 and the deepest arrival from which every arrival up to the run's late end still
 finishes. A held edge finishes when sout comes within 5 % of vdd of its rail before the next input edge of either
 direction arrives, and both sout edges must finish. Both ends are interpolated between grid points, and the bench
 prints which condition set s_lo (slope or finish).
