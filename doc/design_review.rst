@@ -6,7 +6,8 @@ through it and reported only faults that they could show. The first table keeps 
 review, with the fix that went into the plan and the test or run that covers each one. The second table keeps the
 cases of a second review of the plan, which were found by reading and arithmetic and are checked here by the
 shortest simulation that shows them. The third table keeps the findings of the review of the first transistor
-chain, and the fourth the findings of the review of the corners, the model and the logic.
+chain, the fourth the findings of the review of the corners, the model and the logic, and the fifth those of the
+review of the CI and line repairs.
 
 A covering test marked *to come* does not exist yet, and its row stays on the pending list of the sign-off
 configuration (``signoff/pending``).
@@ -396,3 +397,76 @@ its item stands on the pending list until then.
      - misleading figures in a recorded run
      - Next. Pair each hop edge with the source edge that caused it, and step after hop 4 has settled.
      - Next: ``make chain`` at each corner, recorded (pending chain_full_pairing).
+
+Review of the CI and line repairs
+---------------------------------
+
+The landings that balanced the line in e, kept the detector's pair and cut the benches were reviewed by reading the
+netlists, benches, notes and pending list and by a clean-clone run of ``.ci/run``. A second reader worked the graded
+share through by arithmetic and changed the fix of W3 (X1 to X5). Every figure below is from the schematic and names
+its bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or status
+     - Covered by
+   * - W1
+     - The CPU budget named a host, so it could be neither met nor missed.
+     - a bar that can't be judged
+     - Fixed. The printed total of the whole ``.ci/run`` stays under 12,000 CPU seconds on the host that runs it,
+       the flow, the noise bench and the second g(s) sweeps included.
+     - ``.ci/run``'s printed CPU total (exists).
+   * - W2
+     - The relock case "2.5 GHz for 20 µs, then 4 GHz" reads 4748 logic cycles at tt, not traced.
+     - relock stretch row
+     - Traced (the note on the relock after 2.5 GHz). Stage 3 searched on stage 2's output while stage 2 still
+       held its 2.5 GHz code, failed its acquisition, and because a loss of lock counts as the first failed search
+       it set out_of_range at 4 GHz and waited 4096 cycles. Not mended yet: the mend is in the loss-of-lock rule
+       (652 cycles at tt on a copy of the logic that does not count the loss).
+     - Model bench relock_cycles_<case> for every case that loses lock, a ``#`` line for every case that does not,
+       and ``relock_trace.txt`` (exists, pending relock_stretch).
+   * - W3
+     - window_margin reads 8.56, 9.19 and 7.84 % of D against 10.
+     - the one binding row missed
+     - Out of reach with this surfing inverter. Read with the finishing condition and a sweep at the fastest clock
+       of each band, the line before read 5.63 % at ss. The graded share (N4) reads 7.96, 7.59 and 7.96 % at ss,
+       tt and ff, and both ends of the range stop near 9 % where the slope's end meets the finish end (9.0 % at
+       ss and 4.8 GHz, 9.2 % at ff and 3.2 GHz). Thirteen lines are recorded in the note on the surfing window
+       that follows D.
+     - Window bench margin_pct at every corner (exists, unmet, printed, pending window_margin).
+   * - X1
+     - Band 1 carries the worst ss clock, and band 0 has no load to spare.
+     - grading aimed at the wrong bands
+     - Done with the reading of X2. Band 1 keeps four units, because a heavier band 1 stopped held edges finishing
+       at ss and 3.6 GHz. Bands 2 to 5 grow to 5, 5, 6 and 8 units, and f4 carries less of band 0's share (one unit
+       in place of three), because its three units stopped held edges finishing at ss and 4.8 GHz.
+     - Window bench at every corner and clock (exists).
+   * - X2
+     - g' alone at the deep end and one g(s) a band can't see a held edge that fails to finish.
+     - an optimistic margin
+     - Fixed. The interval ends where held edges stop coming within 5 % of the rail before the next input edge,
+       each band is swept again at its fastest clock, and the swing at the best code is printed.
+     - Window bench s_lo (slope or finish) per sweep, sout_rail_gap_pct, and the window tests of the finish end
+       (exist).
+   * - X3
+     - τ_c does not follow a graded share, so the trim would hold a code off the window centre.
+     - margin met at a code the trim never holds
+     - Fixed. Each graded cell puts two units on winc where it had one, retrimmed on its middle nodes.
+       null_margin_pct (stretch) reads 6.72, 7.40 and 4.90 % at ss, tt and ff, against 2.51, 7.16 and 3.29.
+     - Window bench null_margin_pct at the pick rule's code (exists, pending null_margin_stretch).
+   * - X4
+     - A null in a band overlap can be held in either band, with different loads on sout.
+     - window depends on the search history
+     - Printed. The other band's code is read on its own sweeps where the bench has them.
+     - Window bench null_margin_overlap_pct and a ``#`` line for each overlap (exists).
+   * - X5
+     - The flow, the noise bench and the per-clock sweeps could take CI over 12,000 CPU seconds.
+     - CI that doesn't land
+     - One sweep more a band at most, at its fastest clock (40 to 80 CPU seconds more a corner).
+     - ``.ci/run``'s printed CPU total (exists).
+

@@ -254,3 +254,102 @@ The bench with every wire capacitance doubled follows the same rule but was not 
 steps, and at 4 ps the bounds of one band at tt lay up to 0.4 ps from a 1 ps run (the note on the window bench,
 section CPU time), which can move a code's margin by up to 0.4 %. The tt figures at 4.0 GHz now come from such a
 sweep, where they came from the 2 ps sweep at 3.6 GHz before. The chain, model and trim benches were not rerun.
+
+## Share on sout graded by band
+
+The share that each coarse cell puts on sout is now set band by band, with units on winc that keep τ_c near the
+window centre, and f4's share is cut from three units to one. Every changed cell is retrimmed on its middle nodes.
+
+| cell | units on sout (in) | units on winc | middle trim (n2 to n5) | used at |
+|---|---|---|---|---|
+| t1 (band 1 and up) | 4 | 1 | 1.025 | ss 3.2 and 3.6 GHz, tt 4.4 and 4.8 GHz |
+| t2 | 5 | 2 | 0.946 | tt 3.6 and 4.0 GHz, ff 4.8 GHz |
+| t3 | 5 | 2 | 0.946 | tt 3.2 GHz, ff 4.0 and 4.4 GHz |
+| t4 | 6 | 2 | 0.919 | ff 3.6 GHz |
+| t5 | 8 | 2 | 0.866 | ff 3.2 GHz |
+| t6, t7 | 4 | 1 | 1.025 | no clock of the range |
+| f4 | 1 (was 3) | none | 0.975 (was 0.92) | fine 16 to 31 of every band |
+
+Each unit added on sout takes about 0.43 of a middle unit out of the cell and each on winc about 0.83, which keeps a
+coarse cell at 22.5 to 23.5 fine steps of e at every corner, as on the line before. The switches of the share keep
+four fins whatever its units, because the drains of the off switches load sout at every band.
+
+### Why the grading runs this way
+
+Read with the finishing condition, the window of a band is bounded at its deep end by whichever comes first, g'
+passing 0.5 or held edges no longer finishing. A heavier sout moves the slope's end deeper, because the weak path
+alone takes longer to cross, but it slows the strong path's tail, so held edges stop finishing sooner. The best
+load of a band is where the two ends meet at its most demanding clock. On the line before, ss was bounded by the
+finish at every clock and tt and ff by the slope at every clock. So ss wanted a lighter sout and tt and ff a heavier
+one, while band 1 carries both ss (3.2 and 3.6 GHz) and tt (4.4 and 4.8 GHz).
+
+At ss band 0 the held edge at 4.8 GHz is the worst case, and there f4's share was the load that mattered. The
+4.8 GHz null lies at fine 15 or 16, and with f4 on (three units) held rising edges stopped finishing at s =
+−42.6 ps, against −59.6 ps at fine 15 with f3 alone. With f4 at one unit the 4.8 GHz sweep ends at −60.1 ps
+(finish), next to its slope end at −62.6 ps. The same cut costs W where a band is bounded by the slope (tt at
+4.4 GHz reads 7.6 % against 9.0 % before), because f4's share had widened the window above fine 15 in every band.
+
+### Attempts
+
+Every figure below is margin_pct in % of D from the schematic, window bench by hand, one corner a run with two
+ngspice runs at a time, on scratch copies of the netlist that are not part of the project. The rows from H1 on, G3
+at tt and the new figures of G3 at ss and ff were read as the window bench now reads them (finish end walked down from
+the interval's late end, a sweep at the fastest clock of every band). F1, P4 and H1 ran on the bench of commit
+d050f1c with that walk, the others on the bench of commit f20d6ff. G1 and G2 ran on the bench of commit d1aff78
+before the new reading, and G3 ran there too and was read again from its own waves (`crasurf-meas railgap` and
+`window`). The worst clock follows each figure with the end that set it.
+
+| line | change against the line before | ss | tt | ff |
+|---|---|---|---|---|
+| before | 4 units of every cell on sout, 1 on winc, f4 three units | 5.63 (4.4 GHz, finish) | 8.56 (3.2, slope) | 7.84 (3.2, slope) |
+| G1 | cells on sout 9 9 6 5 6 4 4 (t1 to t7), on winc 3 3 2 2 2 2 2, middle trims 0.787 0.787 0.919 0.946 0.919 0.973 0.973 | 10.06 old reading | 10.20 old reading | 11.28 old reading |
+| G2 | G1 with winc 5 5 4 4 4 3 3, trims 0.653 0.653 0.785 0.812 0.785 0.90 0.90 | 9.97 old reading | 10.55 old reading | 11.18 old reading |
+| G3 | on sout 10 9 6 5 6 4 4, winc 4 5 3 3 3 2 2, trims 0.653 0.628 0.812 0.839 0.812 0.927 0.927 | 10.21 old, 1.38 new (3.6, finish) | 10.66 old, 3.46 new (4.0, finish) | 11.42 old, 3.58 new (4.4, finish) |
+| F1 | the line before with the share of every cell behind a 1-fin switch (was 4) | 6.89 (4.4, finish) | | |
+| P4 | the line before with windowp 4 fins (was 3), a faster rising tail | 5.16 (4.4, finish) | | |
+| H1 | F1 with on sout 5 6 6 6 8 4 4 | 6.88 (4.4, finish) | 6.18 (3.2, slope) | 6.67 (4.4, slope) |
+| M1 | on sout 6 7 5 5 5 4 4, winc 3 3 2 2 2 1 1 | 6.83 (3.6, finish) | 7.29 (3.6, finish) | 8.23 (4.8, finish) |
+| N2 | on sout 4 4 4 6 8 4 4, bands 4 and 5 alone | | | 8.18 (4.4, slope) |
+| N1 | N2 with f4's share one unit | 7.96 (3.6, finish) | 7.77 (4.4, slope) | 7.59 (4.8, slope) |
+| Q1 | N1's f4, on sout 5 6 6 6 7 4 4, winc 2 3 2 3 2 1 1 | 7.54 (3.6, finish) | 7.97 (3.2, finish) | 8.55 (4.8, slope) |
+| N4 (kept) | N1 with on sout 4 5 5 6 8 4 4, winc 1 2 2 2 2 1 1 | 7.96 (3.6, finish) | 7.59 (4.4, slope) | 7.96 (4.8, slope) |
+| N5 | N4 with f4's share two units, trim 0.948 | 6.62 (4.4, finish) | 8.64 (4.0, finish) | |
+| N6 | N4 with t1 at five units on sout | 7.07 (3.6, finish) | 8.09 (4.4, slope) | |
+
+The graded lines of the first reading (G1 to G3) met the row at every corner on g(s) taken at one clock a band with
+g' alone at the deep end, and failed it by up to 8.6 % of D once the finishing condition and the sweeps at the
+fastest clocks were read. At ss with G3, held rising edges on the 4.0 GHz sweep stayed more than 5 % from vdd below
+s = −56 ps, and at ff and 3.2 GHz the rising tail left sout 1 % from vdd even at s = 0. Cutting the fins of the share
+(F1, H1) lightened sout at every band, which helped ss band 0 and cost tt and ff, which are bounded by the slope. A
+faster rising tail from a wider window PMOS (P4) lowered g(0) as much as it sped the tail.
+
+N4 has the best worst corner of the lines read the new way, 7.59 % against 5.63 % before, and it is kept. Its
+null_margin_pct reads 6.72, 7.40 and 4.90 % at ss, tt and ff (2.51, 7.16 and 3.29 before), and error_step_max_ps is
+2.584, 1.676 and 1.164 ps against means of 1.988, 1.383 and 0.954 ps (1.30, 1.21 and 1.22 times). The band hops step e
+by −0.46 to +0.73 fine steps, from the band ends of the same runs with e taken as the mean of D_rise and D_fall plus
+τ_c, against −0.69 to +0.83 on the line before.
+
+### Bound at both ends of the range
+
+Where a band's slope end and finish end meet, more load moves the finish end in and less load the slope end, so
+that point bounds the margin of that band and clock with this surfing inverter.
+
+At ss and 4.8 GHz (band 0) the N4 sweep ends at −60.1 ps (finish) with its slope end at −62.6 ps, and the best code
+reads 9.0 % of D. A heavier share there moved the finish end in (f4 at three units −42.6 ps and 6.0 %, at two units
+−50.2 ps and 7.0 %), and a lighter sout through 1-fin switches still ended on the finish at −52.4 ps (7.2 %) with
+f4's three units on at the 4.8 GHz null. A stronger rising tail (P4) read 6.2 %.
+
+At ff and 3.2 GHz (band 5) the N4 sweep ends on the slope at −90.6 ps, while held rising edges stop finishing at
+about −91 ps, and the best code reads 9.2 %. With eight units added to band 5 (M1, N2, N4) it read 8.9 to 9.2 %, on
+the slope. With ten (Q1) the finish set the end at −87.5 ps and the margin fell to 8.8 %, and with sixteen (G3)
+to 5.6 %. Without them (the line before) the slope ended at −83.0 ps and the margin read 7.8 %.
+
+Both ends therefore stand near 9 % of D against the 10 % of the row, a little under the estimate of 9.9 % at ff by
+arithmetic in the design review (Review of the CI and line repairs, X2), and the row stays out of reach with this surfing inverter. The clocks between the ends read lower,
+8.0 % at ss and 3.6 GHz and 7.6 % at tt and 4.4 GHz, because band 1 serves both, and 4.4 GHz at ss reads both band 0
+sweeps and keeps the tighter bound at each end.
+
+### Not run
+
+The graded attempts ran on the window bench alone, and only N4 went through the other benches (the next section).
+The wire_scale 2 run at ff was not run on any attempt by hand.
