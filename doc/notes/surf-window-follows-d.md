@@ -349,7 +349,27 @@ arithmetic in the design review (Review of the CI and line repairs, X2), and the
 8.0 % at ss and 3.6 GHz and 7.6 % at tt and 4.4 GHz, because band 1 serves both, and 4.4 GHz at ss reads both band 0
 sweeps and keeps the tighter bound at each end.
 
+### Other rows on the kept line
+
+N4 was then run by hand through the benches whose rows the change touches, each at the corners named, on the netlist
+of commit 954731f (schematic, one corner a run, two ngspice runs at a time). The window bench at ss on the committed
+netlist read as the scratch run of N4 (margin_pct 7.96, null_margin_pct 6.72). Before is the sign-off run of commit
+d1aff78.
+
+| row | figure | corner | before | N4 | limit |
+|---|---|---|---|---|---|
+| jitter_transfer | out_pp_ps | ss | 2.81 | 2.618 | at most 3.2 |
+| duty_cycle | error_3sigma_pct | tt, ss, ff | 2.14, 2.85, 2.67 | 2.116, 2.512, 2.595 | at most 3 |
+| supply_ripple | added_pp_ps | ss | 8.611 | 8.404 | at most 10 |
+| ramp_phase | ramp_phase_ps | ss | 3.841 | 3.384 | at most 6 |
+| ramp_lock | ramp_lock_losses | ss | 0 | 0 | 0 |
+| trim_bandwidth | trim_bandwidth_mhz | ss | 0.406 | 0.465 | at most 1 |
+| relock (stretch) | relock_cycles | ss | 438 | 268 | at most 200 |
+
+Every row touched still holds at the corners run. The chain, trim, noise and wire_scale 2 benches were not run by
+hand. They run in CI.
+
 ### Not run
 
-The graded attempts ran on the window bench alone, and only N4 went through the other benches (the next section).
-The wire_scale 2 run at ff was not run on any attempt by hand.
+The graded attempts other than N4 ran on the window bench alone. The wire_scale 2 run at ff was not run on any
+attempt by hand.
