@@ -73,7 +73,30 @@ double slope_at(const Trace& trace, double time)
     return (after - before) / (4 * ps);
 }
 
-// Read rows of a code and two numbers, skipping blank and comment lines
+// Split a table into the words of each row, skipping blank and comment lines
+struct WordRow {
+    std::vector<std::string> words;
+    std::string where;
+};
+
+std::vector<WordRow> word_rows(const std::string& text, const std::string& origin)
+{
+    std::vector<WordRow> rows;
+    std::istringstream lines(text);
+    int row = 0;
+    for (std::string line; std::getline(lines, line);) {
+        ++row;
+        std::istringstream stream(line);
+        std::vector<std::string> words;
+        for (std::string word; stream >> word;)
+            words.push_back(word);
+        if (!words.empty() && words[0][0] != '#')
+            rows.push_back({words, origin + " row " + std::to_string(row)});
+    }
+    return rows;
+}
+
+// Read rows of a code and two numbers
 struct CodeRow {
     int band;
     int fine;
@@ -85,17 +108,7 @@ struct CodeRow {
 std::vector<CodeRow> parse_code_rows(const std::string& text, const std::string& origin, const std::string& columns)
 {
     std::vector<CodeRow> rows;
-    std::istringstream lines(text);
-    int row = 0;
-    for (std::string line; std::getline(lines, line);) {
-        ++row;
-        std::istringstream stream(line);
-        std::vector<std::string> words;
-        for (std::string word; stream >> word;)
-            words.push_back(word);
-        if (words.empty() || words[0][0] == '#')
-            continue;
-        const std::string where = origin + " row " + std::to_string(row);
+    for (const auto& [words, where] : word_rows(text, origin)) {
         if (words.size() != 4)
             throw Error(where + ": " + columns + " expected");
         const double band = parse_number(words[0], where);
@@ -360,17 +373,7 @@ SurfGrid sweep_grid(const std::vector<SurfCycle>& cycles, double s_step)
 std::vector<Sweep> load_sweeps(const std::string& path)
 {
     std::vector<Sweep> sweeps;
-    std::istringstream lines(read_text(path, "sweep list"));
-    int row = 0;
-    for (std::string line; std::getline(lines, line);) {
-        ++row;
-        std::istringstream stream(line);
-        std::vector<std::string> words;
-        for (std::string word; stream >> word;)
-            words.push_back(word);
-        if (words.empty() || words[0][0] == '#')
-            continue;
-        const std::string where = path + " row " + std::to_string(row);
+    for (const auto& [words, where] : word_rows(read_text(path, "sweep list"), path)) {
         if (words.size() != 4)
             throw Error(where + ": band period_ps cycles_file rail_file expected");
         const double band = parse_number(words[0], where);
