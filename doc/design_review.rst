@@ -434,17 +434,18 @@ its bench.
      - window_margin reads 8.56, 9.19 and 7.84 % of D against 10.
      - the one binding row missed
      - Out of reach with this surfing inverter. Read with the finishing condition and a sweep at the fastest clock
-       of each band, the line before read 5.63 % at ss. The graded share (N4) reads 7.96, 7.59 and 7.96 % at ss,
-       tt and ff, and both ends of the range stop near 9 % where the slope's end meets the finish end (9.0 % at
-       ss and 4.8 GHz, 9.2 % at ff and 3.2 GHz). Thirteen lines are recorded in the note on the surfing window
-       that follows D.
+       of each band, the line reads 5.63, 8.56 and 7.84 % at ss, tt and ff. The best graded share (N4) read 7.96,
+       7.59 and 7.96 % but failed trim_closure at ff and model_agreement at ss in CI, so it was not kept. Both ends
+       of the range stop near 9 % where the slope's end meets the finish end (9.0 % at ss and 4.8 GHz, 9.2 % at ff
+       and 3.2 GHz). Thirteen lines are recorded in the note on the surfing window that follows D.
      - Window bench margin_pct at every corner (exists, unmet, printed, pending window_margin).
    * - X1
      - Band 1 carries the worst ss clock, and band 0 has no load to spare.
      - grading aimed at the wrong bands
-     - Done with the reading of X2. Band 1 keeps four units, because a heavier band 1 stopped held edges finishing
-       at ss and 3.6 GHz. Bands 2 to 5 grow to 5, 5, 6 and 8 units, and f4 carries less of band 0's share (one unit
-       in place of three), because its three units stopped held edges finishing at ss and 4.8 GHz.
+     - Tried with the reading of X2, not kept. The best line kept band 1 at four units, because a heavier band 1
+       stopped held edges finishing at ss and 3.6 GHz, grew bands 2 to 5 to 5, 5, 6 and 8 units, and cut f4's
+       share to one unit, because its three units stopped held edges finishing at ss and 4.8 GHz. In CI it broke
+       trim_closure at ff (22 decisions) and model_agreement at ss (25.15 %).
      - Window bench at every corner and clock (exists).
    * - X2
      - g' alone at the deep end and one g(s) a band can't see a held edge that fails to finish.
@@ -456,8 +457,9 @@ its bench.
    * - X3
      - τ_c does not follow a graded share, so the trim would hold a code off the window centre.
      - margin met at a code the trim never holds
-     - Fixed. Each graded cell puts two units on winc where it had one, retrimmed on its middle nodes.
-       null_margin_pct (stretch) reads 6.72, 7.40 and 4.90 % at ss, tt and ff, against 2.51, 7.16 and 3.29.
+     - Tried with the graded share, not kept. Its graded cells put two units on winc where they had one, and
+       null_margin_pct (stretch) read 6.72, 7.40 and 4.90 % at ss, tt and ff, against 2.51, 7.16 and 3.29 on the
+       line that is kept.
      - Window bench null_margin_pct at the pick rule's code (exists, pending null_margin_stretch).
    * - X4
      - A null in a band overlap can be held in either band, with different loads on sout.

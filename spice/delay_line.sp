@@ -4,9 +4,9 @@
 * A cap plus its own wire is a whole number of 0.20 fF units, scaled by trim. The 100 Mohm leak gives the cap node a
 * DC path while the switch is off, because the operating point fails to converge at ff, -40 C without it. With 1 Gohm
 * some codes still failed.
-.subckt load_cell node on off vdd vss units=1 trim=1 mc=0 fins=0
-Nswitchn node on cap vss nmos_lvt l=20n nfin={fins > 0 ? fins : units} delvtrand={mc*agauss(0,0.02/sqrt(fins > 0 ? fins : units),1)} $ one fin a unit unless fins is given keeps the channel load in step with the cap
-Nswitchp node off cap vdd pmos_lvt l=20n nfin={fins > 0 ? fins : units} delvtrand={mc*agauss(0,0.02/sqrt(fins > 0 ? fins : units),1)} $ full swing on both edges, like switchn
+.subckt load_cell node on off vdd vss units=1 trim=1 mc=0
+Nswitchn node on cap vss nmos_lvt l=20n nfin={units} delvtrand={mc*agauss(0,0.02/sqrt(units),1)} $ one fin a unit keeps the channel load in step with the cap
+Nswitchp node off cap vdd pmos_lvt l=20n nfin={units} delvtrand={mc*agauss(0,0.02/sqrt(units),1)} $ full swing on both edges, like switchn
 Ccap cap vss {(trim*units*0.2-0.15)*1f*cscale}
 Cwire cap vss {0.15f*wire_scale}
 Rleak cap vss 100meg
@@ -24,19 +24,19 @@ Cwoff off vss {0.15f*wire_scale}
 .ends line_driver
 
 * Coarse cell
-* A cell weighs 24 fine steps in D and tau_c together, so a band hop moves e by under a step. Its units on in load
-* the surfing inverter, which then slows with the band like a line stage, so its window and held-edge lag follow D.
-* The units on in and winc are set band by band in the line below, and the middle nodes take out what they add.
-* A share on win went with the fine bits' own, because with it tau_c rose by 9 ps a band and the null fell below the
-* centre.
-.subckt coarse_cell in n1 n2 n3 n4 n5 win winc on off vdd vss mc=0 sout=4 tauc=1 mid=1.025
-xin in on off vdd vss load_cell units={sout} fins=4 mc={mc} $ graded by band; four fins, because the off switches' drains load sout at every band
+* A cell carries 29 units, which weigh 24 fine steps in D and tau_c together, so a band hop moves e by under a
+* step. The units on in load the surfing inverter, which then slows with the band like a line stage, so its window
+* and held-edge lag follow D. The one unit on winc lets tau_c grow by about 1.7 ps a band at ss, which keeps the null
+* within two codes of the window centre at ss and tt from 3.2 to 4.8 GHz (at ff it sits 6 or 7 codes above). A share
+* on win went with the fine bits' own, because with it tau_c rose by 9 ps a band and the null fell below the centre.
+.subckt coarse_cell in n1 n2 n3 n4 n5 win winc on off vdd vss mc=0
+xin in on off vdd vss load_cell units=4 mc={mc} $ as f4 and f3 together on sout, so W grows by band as by code
 xn1 n1 on off vdd vss load_cell units=4 trim=0.994 mc={mc} $ kept from the line before
-xn2 n2 on off vdd vss load_cell units=4 trim={mid} mc={mc} $ 1.025 with 4 on in and 1 on winc; at 0.9615 the cell was a step light
-xn3 n3 on off vdd vss load_cell units=4 trim={mid} mc={mc} $ as xn2
-xn4 n4 on off vdd vss load_cell units=4 trim={mid} mc={mc} $ as xn2
-xn5 n5 on off vdd vss load_cell units=4 trim={mid} mc={mc} $ as xn2
-xwinc winc on off vdd vss load_cell units={tauc} mc={mc} $ tau_c follows the window centre as the share on in grows
+xn2 n2 on off vdd vss load_cell units=4 trim=1.025 mc={mc} $ at 0.9615 the cell was a step light, and trim_closure failed
+xn3 n3 on off vdd vss load_cell units=4 trim=1.025 mc={mc} $ as xn2
+xn4 n4 on off vdd vss load_cell units=4 trim=1.025 mc={mc} $ as xn2
+xn5 n5 on off vdd vss load_cell units=4 trim=1.025 mc={mc} $ as xn2
+xwinc winc on off vdd vss load_cell units=1 mc={mc} $ four, with four on win, put the tt and ff nulls 4 to 6 codes below the centre
 .ends coarse_cell
 
 .subckt delay_line in win winc c0 c1 c2 f0 f1 f2 f3 f4 vdd vss mc=0
@@ -185,28 +185,25 @@ xf2n3 n3 f2on f2off vdd vss load_cell units=2 mc={mc} $ as xf2n2
 * bit loads win or winc, because a share there moved tau_c at the f3 carry alone (2.8 ps at ss), and the detector
 * error then stepped by 2.3 times its mean step. The trims take out the D that a unit on in adds through the slower
 * sout edge, about half a unit at ss.
-xf3in in f3on f3off vdd vss load_cell units=1 mc={mc} $ as f4's share, so sout's load grows with the code
+xf3in in f3on f3off vdd vss load_cell units=1 mc={mc} $ a third of f4's share, so sout's load grows with the code
 xf3n2 n2 f3on f3off vdd vss load_cell units=2 trim=0.95 mc={mc} $ 0.95 takes out the D of the unit on in
 xf3n3 n3 f3on f3off vdd vss load_cell units=2 trim=0.95 mc={mc} $ as xf3n2
 xf3n4 n4 f3on f3off vdd vss load_cell units=2 trim=0.95 mc={mc} $ as xf3n2
 xf3n5 n5 f3on f3off vdd vss load_cell units=2 trim=0.95 mc={mc} $ as xf3n2
 
-xf4in in f4on f4off vdd vss load_cell units=1 mc={mc} $ one unit, because with three held edges at ss and 4.4 to 4.8 GHz did not finish
-xf4n2 n2 f4on f4off vdd vss load_cell units=4 trim=0.975 mc={mc} $ 0.975 takes out the D of the unit on in
-xf4n3 n3 f4on f4off vdd vss load_cell units=4 trim=0.975 mc={mc} $ as xf4n2
-xf4n4 n4 f4on f4off vdd vss load_cell units=4 trim=0.975 mc={mc} $ as xf4n2
-xf4n5 n5 f4on f4off vdd vss load_cell units=4 trim=0.975 mc={mc} $ as xf4n2
+xf4in in f4on f4off vdd vss load_cell units=3 mc={mc} $ three units, as on the line before, keep sout's load at the null
+xf4n2 n2 f4on f4off vdd vss load_cell units=4 trim=0.92 mc={mc} $ 0.92 takes out the D of the three units on in
+xf4n3 n3 f4on f4off vdd vss load_cell units=4 trim=0.92 mc={mc} $ as xf4n2
+xf4n4 n4 f4on f4off vdd vss load_cell units=4 trim=0.92 mc={mc} $ as xf4n2
+xf4n5 n5 f4on f4off vdd vss load_cell units=4 trim=0.92 mc={mc} $ as xf4n2
 
 * Coarse cells
-* Band 1 is shared by ss at 3.2 and 3.6 GHz, where held edges only just finish, and by tt at 4.4 and 4.8 GHz. Bands 2
-* and 3 carry tt and ff, and bands 4 and 5 only ff at 3.6 and 3.2 GHz, where the half period leaves time to spare. Each
-* added unit on in takes about 0.43 of a middle unit and each on winc about 0.83 out of the cell's middle nodes.
-xt1 in n1 n2 n3 n4 n5 win winc t1on t1off vdd vss coarse_cell mc={mc} sout=4 tauc=1 mid=1.025 $ as before, a heavier band 1 stopped held edges finishing at ss and 3.6 GHz
-xt2 in n1 n2 n3 n4 n5 win winc t2on t2off vdd vss coarse_cell mc={mc} sout=5 tauc=2 mid=0.946 $ one unit more on in, one on winc
-xt3 in n1 n2 n3 n4 n5 win winc t3on t3off vdd vss coarse_cell mc={mc} sout=5 tauc=2 mid=0.946 $ as xt2
-xt4 in n1 n2 n3 n4 n5 win winc t4on t4off vdd vss coarse_cell mc={mc} sout=6 tauc=2 mid=0.919 $ ff alone, two more on in
-xt5 in n1 n2 n3 n4 n5 win winc t5on t5off vdd vss coarse_cell mc={mc} sout=8 tauc=2 mid=0.866 $ ff at 3.2 GHz alone, four more on in
-xt6 in n1 n2 n3 n4 n5 win winc t6on t6off vdd vss coarse_cell mc={mc} sout=4 tauc=1 mid=1.025 $ unused at 3.2 to 4.8 GHz
-xt7 in n1 n2 n3 n4 n5 win winc t7on t7off vdd vss coarse_cell mc={mc} sout=4 tauc=1 mid=1.025 $ as xt6
+xt1 in n1 n2 n3 n4 n5 win winc t1on t1off vdd vss coarse_cell mc={mc}
+xt2 in n1 n2 n3 n4 n5 win winc t2on t2off vdd vss coarse_cell mc={mc}
+xt3 in n1 n2 n3 n4 n5 win winc t3on t3off vdd vss coarse_cell mc={mc}
+xt4 in n1 n2 n3 n4 n5 win winc t4on t4off vdd vss coarse_cell mc={mc}
+xt5 in n1 n2 n3 n4 n5 win winc t5on t5off vdd vss coarse_cell mc={mc}
+xt6 in n1 n2 n3 n4 n5 win winc t6on t6off vdd vss coarse_cell mc={mc}
+xt7 in n1 n2 n3 n4 n5 win winc t7on t7off vdd vss coarse_cell mc={mc}
 
 .ends delay_line

@@ -10,20 +10,15 @@ The delay line is six 3-fin inverters from `in` (sout) to `win` and one more fro
 | f1 | | | | | 1 | 1 | | | 2 |
 | f2 | | | 2 | 2 | | | | | 4 |
 | f3 | 1 | | 2 | 2 | 2 | 2 | | | 8 |
-| f4 | 1 | | 4 | 4 | 4 | 4 | | | 16 |
-| coarse cells t1, t6, t7 | 4 | 4 | 4 | 4 | 4 | 4 | | 1 | 20 |
-| coarse cells t2, t3 | 5 | 4 | 4 | 4 | 4 | 4 | | 2 | 20 |
-| coarse cell t4 | 6 | 4 | 4 | 4 | 4 | 4 | | 2 | 20 |
-| coarse cell t5 | 8 | 4 | 4 | 4 | 4 | 4 | | 2 | 20 |
+| f4 | 3 | | 4 | 4 | 4 | 4 | | | 16 |
+| coarse cell (each of 7) | 4 | 4 | 4 | 4 | 4 | 4 | | 1 | 20 |
 | fixed | | | | | | | | 1.2 fF | |
 
-The units on the line count n1 to win. f3 and f4 are trimmed to 0.95 and 0.975 of a unit for the D that their units
-on in add through the slower sout edge, and the coarse cells' middle nodes (n2 to n5) to 1.025, 0.946, 0.946, 0.919
-and 0.866 for t1 to t5 for their units on in and winc (the note Surfing window that follows D, section Share on sout
-graded by band). The share on in keeps four switch fins in every coarse cell. The shares on in load the surfing inverter, so that its window follows D
+The units on the line count n1 to win. f3 and f4 are trimmed to 0.95 and 0.92 of a unit for the D that their units
+on in add through the slower sout edge. The shares on in load the surfing inverter, so that its window follows D
 (the note Surfing window that follows D). No fine bit loads win or winc, so a fine carry moves D alone and the
 detector error steps evenly (the note Detector error step at the f3 bit). τ_c takes its level from the fixed cap on
-winc and grows by the coarse cells' units on winc, about 1.5 ps a unit at ss, 1.0 ps at tt and 0.6 ps at ff. A coarse cell weighs about 23 fine
+winc and grows by the coarse cells' one unit each, about 1.7 ps a band at ss. A coarse cell weighs about 23 fine
 steps of D, so a hop of 24 fine steps in surf_ctrl keeps D and τ_c together within about a step, and adjacent bands
 overlap by about 8 steps at ss.
 

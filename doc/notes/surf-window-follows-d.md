@@ -257,8 +257,11 @@ sweep, where they came from the 2 ps sweep at 3.6 GHz before. The chain, model a
 
 ## Share on sout graded by band
 
-The share that each coarse cell puts on sout is now set band by band, with units on winc that keep τ_c near the
-window centre, and f4's share is cut from three units to one. Every changed cell is retrimmed on its middle nodes.
+A share on sout set band by band was tried on the window bench as the window bench now reads it, and the best line
+(N4 below) was run through CI. It raised the worst corner of window_margin from 5.63 to 7.59 % of D, but it broke
+trim_closure at ff and model_agreement at ss, so the netlist keeps the line before, with four units of every coarse
+cell and three of f4 on sout. N4 set each coarse cell's share with units on winc that keep τ_c near the window
+centre, cut f4's share from three units to one, and retrimmed every changed cell on its middle nodes.
 
 | cell | units on sout (in) | units on winc | middle trim (n2 to n5) | used at |
 |---|---|---|---|---|
@@ -270,8 +273,8 @@ window centre, and f4's share is cut from three units to one. Every changed cell
 | t6, t7 | 4 | 1 | 1.025 | no clock of the range |
 | f4 | 1 (was 3) | none | 0.975 (was 0.92) | fine 16 to 31 of every band |
 
-Each unit added on sout takes about 0.43 of a middle unit out of the cell and each on winc about 0.83, which keeps a
-coarse cell at 22.5 to 23.5 fine steps of e at every corner, as on the line before. The switches of the share keep
+Each unit added on sout took about 0.43 of a middle unit out of the cell and each on winc about 0.83, which kept a
+coarse cell at 22.5 to 23.5 fine steps of e at every corner, as on the line before. The switches of the share kept
 four fins whatever its units, because the drains of the off switches load sout at every band.
 
 ### Why the grading runs this way
@@ -312,7 +315,7 @@ before the new reading, and G3 ran there too and was read again from its own wav
 | N2 | on sout 4 4 4 6 8 4 4, bands 4 and 5 alone | | | 8.18 (4.4, slope) |
 | N1 | N2 with f4's share one unit | 7.96 (3.6, finish) | 7.77 (4.4, slope) | 7.59 (4.8, slope) |
 | Q1 | N1's f4, on sout 5 6 6 6 7 4 4, winc 2 3 2 3 2 1 1 | 7.54 (3.6, finish) | 7.97 (3.2, finish) | 8.55 (4.8, slope) |
-| N4 (kept) | N1 with on sout 4 5 5 6 8 4 4, winc 1 2 2 2 2 1 1 | 7.96 (3.6, finish) | 7.59 (4.4, slope) | 7.96 (4.8, slope) |
+| N4 | N1 with on sout 4 5 5 6 8 4 4, winc 1 2 2 2 2 1 1 | 7.96 (3.6, finish) | 7.59 (4.4, slope) | 7.96 (4.8, slope) |
 | N5 | N4 with f4's share two units, trim 0.948 | 6.62 (4.4, finish) | 8.64 (4.0, finish) | |
 | N6 | N4 with t1 at five units on sout | 7.07 (3.6, finish) | 8.09 (4.4, slope) | |
 
@@ -323,9 +326,9 @@ s = −56 ps, and at ff and 3.2 GHz the rising tail left sout 1 % from vdd even 
 (F1, H1) lightened sout at every band, which helped ss band 0 and cost tt and ff, which are bounded by the slope. A
 faster rising tail from a wider window PMOS (P4) lowered g(0) as much as it sped the tail.
 
-N4 has the best worst corner of the lines read the new way, 7.59 % against 5.63 % before, and it is kept. Its
-null_margin_pct reads 6.72, 7.40 and 4.90 % at ss, tt and ff (2.51, 7.16 and 3.29 before), and error_step_max_ps is
-2.584, 1.676 and 1.164 ps against means of 1.988, 1.383 and 0.954 ps (1.30, 1.21 and 1.22 times). The band hops step e
+N4 has the best worst corner of the lines read the new way, 7.59 % against 5.63 % before. Its
+null_margin_pct read 6.72, 7.40 and 4.90 % at ss, tt and ff (2.51, 7.16 and 3.29 before), and error_step_max_ps was
+2.584, 1.676 and 1.164 ps against means of 1.988, 1.383 and 0.954 ps (1.30, 1.21 and 1.22 times). The band hops stepped e
 by −0.46 to +0.73 fine steps, from the band ends of the same runs with e taken as the mean of D_rise and D_fall plus
 τ_c, against −0.69 to +0.83 on the line before.
 
@@ -349,7 +352,7 @@ arithmetic in the design review (Review of the CI and line repairs, X2), and the
 8.0 % at ss and 3.6 GHz and 7.6 % at tt and 4.4 GHz, because band 1 serves both, and 4.4 GHz at ss reads both band 0
 sweeps and keeps the tighter bound at each end.
 
-### Other rows on the kept line
+### Other rows on N4
 
 N4 was then run by hand through the benches whose rows the change touches, each at the corners named, on the netlist
 of commit 954731f (schematic, one corner a run, two ngspice runs at a time). The window bench at ss on the committed
@@ -366,10 +369,18 @@ d1aff78.
 | trim_bandwidth | trim_bandwidth_mhz | ss | 0.406 | 0.465 | at most 1 |
 | relock (stretch) | relock_cycles | ss | 438 | 268 | at most 200 |
 
-Every row touched still holds at the corners run. The chain, trim, noise and wire_scale 2 benches were not run by
-hand. They run in CI.
+Every row in this table held at the corners run. The whole `.ci/run` on a clean clone of commit 22355ff (empty HOME,
+N4 in the netlist) then failed two rows that the benches above do not run. trim_closure read 22 decisions at ff
+against at most 16 (16 at tt and ss), because the ff null fell at band 3 fine 25 with e of −0.22 ps, so the trim
+dithered between fine 24 and 26 through three reversals before it locked. model_agreement read 25.15 % of the step at
+ss against at most 20 (10.69 and 14.86 % at tt and ff), worst at hop 4 in the cycle of the early step, 9.4 ps from the
+settling run, where the line before read 15.86 % at ss. The planted fault hop_cap_per_segment was no longer caught,
+because jitter_transfer at ss had fallen to 2.618 ps without it. In the same run margin_pct read 7.96, 7.59 and
+7.96 % at ss, tt and ff, null_margin_pct 6.72, 7.40 and 4.90 %, window_margin_wire2x 7.80 % at ff and the whole run
+took 6,012 CPU seconds. Because two rows that held on the line before failed, N4 was not kept. Neither failure was
+traced further.
 
 ### Not run
 
-The graded attempts other than N4 ran on the window bench alone. The wire_scale 2 run at ff was not run on any
+The graded attempts other than N4 ran on the window bench alone, and N4 alone went through CI. The wire_scale 2 run at ff was not run on any
 attempt by hand.
