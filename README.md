@@ -44,10 +44,13 @@ The design is pre-layout, on the kit's low-threshold FinFET models at 0.7 V ±5%
 Every figure below comes from the transistor schematic (no analog layout is drawn on ASAP7) unless it says it comes
 from the model or the routed logic, and names the bench that made it. The figures come from the sign-off run of
 `.ci/run` on a clean clone of commit 757ad17 with an empty HOME (SIGNOFF OPEN, every failure on the pending list), the
-first on the line whose fine bits load the middle nodes alone (the note on the f3 carry). The release run of commit
+first on the line whose fine bits load the middle nodes alone (the note on the f3 carry). The window rows come from
+the sign-off run of `.ci/run` on a clean clone of commit e4a7ab5 (SIGNOFF OPEN), whose window bench ends the surfing
+interval where held edges stop finishing and sweeps each band at its fastest clock too. That run gave the same
+figure as commit 757ad17 for every other row. The release run of commit
 6714ed4 (`signoff run signoff/crasurf.toml --release` on a clean clone with an empty HOME) gave the same figure for
-every row of these tables, and its verdict was SIGNOFF FAIL, with window_margin the one failed row. The datasheet
-(doc/datasheet.md) gives every row from that run. The column for doubled wires
+every other row, and its verdict was SIGNOFF FAIL, with window_margin the one failed row. The datasheet
+(doc/datasheet.md) gives every row from the run of commit e4a7ab5. The column for doubled wires
 gives the stretch rows run with every wire capacitance doubled (wire_scale = 2) in the same run, each at the one
 corner where its margin is least. The
 wire-load study explains each move. Rows that are not met stand on the pending list,
@@ -108,8 +111,8 @@ characterises the real stage (the window bench note).
 | supply_ripple, jitter added by 20 mV pk-pk at 500 MHz (ps pk-pk) | 10 | | 8.61 | | ss 9.16 |
 | duty_cycle, distance of mean ± 3σ from 50 % over 20 seeds (%) | 3 | 2.14 | 2.85 | 2.67 | |
 | nominal far-end duty before mismatch (%) | 50 ± 0.3 (review) | 50.16 | 49.52 | 50.85 | |
-| window_margin, best code's distance from the nearer bound (% of D) | 10 | 8.56 (open) | 9.19 (open) | 7.84 (open) | ff 8.35 |
-| null_margin, the null code's distance (stretch, % of D) | 10 | 7.16 | 9.19 | 3.29 | |
+| window_margin, best code's distance from the nearer bound (% of D) | 10 | 8.56 (out of reach) | 5.63 (out of reach) | 7.84 (out of reach) | ff 8.35 |
+| null_margin, the null code's distance (stretch, % of D) | 10 | 7.16 | 2.51 | 3.29 | |
 | band_overlap (ps) | 0 | 10.36 | 13.91 | 7.63 | ff 11.42 |
 | largest fine step of D (ps) | 2.5 (budget) | 1.70 | 2.63 | 1.17 | ff 1.72 |
 | largest step of the detector error e over the 4 GHz band's carries, and the mean (ps) | 1.5 × mean (plan) | 1.65, 1.37 | 2.34, 1.93 | 1.11, 0.95 | |
@@ -133,9 +136,15 @@ With doubled wires the fine code is no longer monotonic, because each load cell'
 whatever its size: D falls by up to 1.9 ps at a fine carry at ff, the corner that sign-off runs with doubled wires
 (fine_code_monotonic_wire2x on the pending list).
 
-The window now follows D, but it is 14 to 21 % of D at every corner from 3.2 to 4.8 GHz, short of 0.2 D plus a
-step, so window_margin is open at every corner. The note on the surfing window that follows D records the figures
-before and after, every attempt to widen it and what limits W at ff and 3.2 GHz. Every fine bit now loads the
+The window follows D, but it is short of 0.2 D plus a step at every corner, so window_margin is missed at every
+corner. The window bench ends the surfing interval at the first of two limits, g' passing 0.5 or held sout edges no
+longer coming within 5 % of the rail before the next input edge, and sweeps each band at its slowest and fastest
+clock. At ss the finish sets every deep end, and the margin reads 5.63 % at 4.4 GHz. A heavier share on sout moves
+the slope's limit deeper and the finish's limit in, and where they meet the margin stops near 9 % at both ends of
+the range (9.0 % at ss and 4.8 GHz, 9.2 % at ff and 3.2 GHz), so the row stands out of reach with this surfing
+inverter. The best share graded by band raised the worst corner to 7.59 % but broke trim_closure at ff and
+model_agreement at ss in CI, so the line keeps four units of every coarse cell on sout. The note on the surfing
+window that follows D records every attempt and what limits W. Every fine bit now loads the
 middle nodes n2 to n5 alone, with f3 and f4 keeping their share on sout, and τ_c takes its level from a fixed cap on
 winc. The largest step of e is therefore 1.17 to 1.21 times the mean step at every corner, where it was 2.2 to 2.4
 times at the f3 carry on the line before, and the window margin's worst corner moved from 7.61 to 7.84 % at ff (the
@@ -174,7 +183,11 @@ the rows below (the notes on the chain model and on the model characterisation).
 
 ramp_phase is met at every corner, because the fine carries now step e evenly. On the line before it read 6.61 ps at
 ss, where the trim dithered across the f3 carry (the notes on the f3 carry and on the trim gain). relock_cycles read
-4748 logic cycles at tt, far over its stretch limit, which was not traced (relock_stretch on the pending list). The
+4748 logic cycles at tt, far over its stretch limit, all of it in the case "2.5 GHz for 20 µs, then 4 GHz". There
+stage 3 searched on stage 2's output while stage 2 still held its 2.5 GHz code, failed its acquisition, and because
+the logic counts a loss of lock as the first failed search it set out_of_range at 4 GHz and waited 4096 cycles (the
+note on the relock after 2.5 GHz, relock_stretch on the pending list). The model bench prints the relock of every
+case that loses lock. The
 trim's K resets to 256, because with K of 128 the bandwidth read 1.4 MHz at tt. hop4_wander is the far end's wander
 with every trim acting, summed over four stages that the model dithers in step, so it is a worst case. The far end
 also drifts with the buffer and wire delays, which no loop corrects. The first band hop after a stay shortens the
@@ -242,8 +255,9 @@ make test      # builds and runs the unit tests of the measurements, the model a
 `.ci/run` runs `make test` with one job a core, then the whole sign-off, and prints each bench run's CPU seconds, their
 total and the CPU of the whole run, which must stay under 12,000 s on the host that runs it. The release run of commit
 6714ed4, the same benches with the flow and the noise bench, printed 4,723 s for the benches and 4,811 s for the
-whole run, in 17 minutes of wall time on this 8-core host, and `.ci/run` of commit 8ce616f, with the fifth planted
-fault, printed 5,266 s and 5,361 s in 18 minutes (the note on CPU time).
+whole run, in 17 minutes of wall time on this 8-core host, `.ci/run` of commit 8ce616f, with the fifth planted
+fault, printed 5,266 s and 5,361 s in 18 minutes, and `.ci/run` of commit e4a7ab5, whose window bench sweeps each
+band a second time at its fastest clock, printed 6,175 s and 6,299 s in 21 minutes (the note on CPU time).
 
 | target | what it runs |
 |---|---|
@@ -252,7 +266,7 @@ fault, printed 5,266 s and 5,361 s in 18 minutes (the note on CPU time).
 | make chain-stepcheck | benches/chain_stepcheck.sh: after make chain-split, the transistor chain through the first step against the settling run |
 | make trim | benches/trim.sh: one transistor stage closed through surf_ctrl in Icarus (d_cosim) |
 | make coldstart | the same stage and logic cold-started from all loads off (CORNER=ss PERIOD_PS=208 for ss at 4.8 GHz) |
-| make window | benches/window.sh: D over the band in use and the band ends, g(s) of the real stage, surfing bounds and margins at five frequencies, the detector offset in the stage, the step of e at every fine carry, one stage through both source steps at 3.2 and 4.8 GHz |
+| make window | benches/window.sh: D over the band in use and the band ends, g(s) of the real stage at the slowest and fastest clock of each band, surfing bounds (deep end where g' passes 0.5 or held edges stop finishing) and margins at five frequencies, sout's swing at the best code, the detector offset in the stage, the step of e at every fine carry, one stage through both source steps at 3.2 and 4.8 GHz |
 | make model | benches/model.sh: the stage characterised at −40, 25 and 125 °C in three workers, then the chain model's scenarios |
 | make logic | benches/logic.sh: the Icarus reset test, the surf_ctrl bench and the logic bench around the model |
 | make chain-agreement | benches/chain_agreement.sh: the model against a recorded `make chain` run (CHAIN_DIR) |

@@ -634,3 +634,11 @@ host of the last section, around the budget, so a slow host can still take it ov
 machine. It adds the fifth planted fault, a flow run of 234 s. It printed 5,266 CPU seconds for the benches and
 5,361 s for the whole run, within the 12,000 s budget, and took 1,073 s (18 minutes) of wall time. It ended SIGNOFF
 OPEN, window_margin the one failed row, and every fault caught.
+
+## Second g(s) sweeps
+
+The window bench now sweeps each band a second time at the fastest clock that uses it, at most one sweep more a
+band. `.ci/run` on a clean clone of commit e4a7ab5 printed 1,847 CPU seconds for the window bench's four runs
+(1,680 s is the line that `.ci/run` prints beside it), 6,175 s for all bench runs and 6,299 s for the whole run, in
+21 minutes of wall time on this 8-core host, against 5,266 s and 5,361 s for commit 8ce616f. The whole run stays
+within the 12,000 s budget, while the window bench alone runs over its own printed line by 167 s.
