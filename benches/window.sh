@@ -21,44 +21,33 @@ for period in "${periods[@]}"; do
   fast_of[$band]="$fine $period"
 done
 
-# Sweep a band again at the fastest clock that uses it, when that is another clock
-for band in "${!fast_of[@]}"; do
-  if [ "${fast_of[$band]}" = "${sweep_of[$band]}" ]; then unset "fast_of[$band]"; fi
-done
-
-# Time each g(s) sweep with the lag of its own code
-"$meas" soutlag --table "$run_dir/line_ends/line.wave" --vdd "$vdd" --codes "$run_dir/line_ends/codes.txt" \
-  --settle-ps 100 > "$run_dir/end_lags.dat" || { echo "window: soutlag failed on the band ends" >&2; exit 1; }
+# List the g(s) sweeps, each band at the slowest clock that uses it and again at the fastest when that is another
+# The 4 GHz band's first sweep, which gives the detector offset, takes 2 ps steps. At 4 ps the flip read 0.5 ps off
+# the 1 ps run at ff (band 3), and at 2 ps it is within 0.05 ps of it at tt and ff. With every wire capacitance
+# doubled no offset is judged, so there it takes 4 ps steps like the others, and so does every second sweep.
+sweeps=()
 for band in "${!sweep_of[@]}"; do
-  read -r fine period <<< "${sweep_of[$band]}"
-  code_lags "$band" "$fine" "$run_dir/line_ends/lags.txt" "$run_dir/end_lags.dat" > "$run_dir/lags_band$band.txt" \
-    || { echo "window: no source lags for band $band" >&2; exit 1; }
-done
-for band in "${!fast_of[@]}"; do
-  read -r fine period <<< "${fast_of[$band]}"
-  code_lags "$band" "$fine" "$run_dir/line_ends/lags.txt" "$run_dir/end_lags.dat" \
-    > "$run_dir/lags_band${band}_fast.txt" || { echo "window: no source lags for band $band" >&2; exit 1; }
-done
-
-# Sweep the whole band of 4 GHz and g(s) of every band in use
-# The 4 GHz band's sweep, which gives the detector offset, takes 2 ps steps. At 4 ps the flip read 0.5 ps off the
-# 1 ps run at ff (band 3), and at 2 ps it is within 0.05 ps of it at tt and ff. With every wire capacitance doubled
-# no offset is judged, so there it takes 4 ps steps like the others. The second sweep of a band takes 4 ps steps.
-commands=("line_band $band_4g")
-sweep_list="# band period_ps cycles_file rail_file"
-for band in "${!sweep_of[@]}"; do
-  read -r fine period <<< "${sweep_of[$band]}"
   step_max=""
   [ "$band" = "$band_4g" ] && [ "$wire_scale" = 1 ] && step_max=2p
-  commands+=("surf_sweep gs_band$band $band $fine $period $ends $run_dir/lags_band$band.txt $step_max")
-  sweep_list+=$'\n'"$band $period $run_dir/gs_band$band/g_cycles.dat $run_dir/gs_band$band/rail.dat"
+  sweeps+=("gs_band$band $band ${sweep_of[$band]} $step_max")
+  [ "${fast_of[$band]}" = "${sweep_of[$band]}" ] || sweeps+=("gs_band${band}_fast $band ${fast_of[$band]}")
 done
-for band in "${!fast_of[@]}"; do
-  read -r fine period <<< "${fast_of[$band]}"
-  commands+=("surf_sweep gs_band${band}_fast $band $fine $period $ends $run_dir/lags_band${band}_fast.txt")
-  sweep_list+=$'\n'"$band $period $run_dir/gs_band${band}_fast/g_cycles.dat $run_dir/gs_band${band}_fast/rail.dat"
+
+# Time each sweep with the lag of its own code
+"$meas" soutlag --table "$run_dir/line_ends/line.wave" --vdd "$vdd" --codes "$run_dir/line_ends/codes.txt" \
+  --settle-ps 100 > "$run_dir/end_lags.dat" || { echo "window: soutlag failed on the band ends" >&2; exit 1; }
+commands=("line_band $band_4g")
+sweep_list="# band period_ps cycles_file rail_file"
+for sweep in "${sweeps[@]}"; do
+  read -r name band fine period step_max <<< "$sweep"
+  code_lags "$band" "$fine" "$run_dir/line_ends/lags.txt" "$run_dir/end_lags.dat" > "$run_dir/lags_$name.txt" \
+    || { echo "window: no source lags for $name" >&2; exit 1; }
+  commands+=("surf_sweep $name $band $fine $period $ends $run_dir/lags_$name.txt $step_max")
+  sweep_list+=$'\n'"$band $period $run_dir/$name/g_cycles.dat $run_dir/$name/rail.dat"
 done
 echo "$sweep_list" > "$run_dir/sweeps.txt"
+
+# Sweep the whole band of 4 GHz and g(s) of every sweep listed
 run_parallel "${commands[@]}" || { echo "window: characterisation failed" >&2; exit 1; }
 echo "# cpu_seconds after the line and g(s) runs $(cpu_seconds)"
 merge_tables "$run_dir/line_codes.dat" "$run_dir/line_band$band_4g/line_codes.dat" "$ends"

@@ -312,15 +312,6 @@ Common load_common(const Options& options)
     return {std::move(table), vdd, vdd / 2};
 }
 
-std::vector<double> window(const std::vector<double>& edges, double begin, double end)
-{
-    std::vector<double> kept;
-    for (double edge : edges)
-        if (edge >= begin && edge <= end)
-            kept.push_back(edge);
-    return kept;
-}
-
 Report grid_command(const Options& options)
 {
     const Common common = load_common(options);
@@ -329,8 +320,8 @@ Report grid_command(const Options& options)
     const double end = number_or(options, "to-ns", common.table.time().back() * 1e9) * 1e-9;
 
     // Fit each polarity on its own
-    const auto rising = window(crossings(signal, common.level, Edge::rising), begin, end);
-    const auto falling = window(crossings(signal, common.level, Edge::falling), begin, end);
+    const auto rising = in_window(crossings(signal, common.level, Edge::rising), begin, end);
+    const auto falling = in_window(crossings(signal, common.level, Edge::falling), begin, end);
     const double rising_pp = grid_residual(rising);
     const double falling_pp = grid_residual(falling);
 
@@ -396,7 +387,7 @@ Report detector_command(const Options& options)
     // Check the decisions when the detector output is given
     if (options.count("late") || options.count("sample-en")) {
         const double delay = number_or(options, "latch-delay-ps", period / 2 * 1e12) * 1e-12;
-        auto latched = decisions(window(winc, begin, common.table.time().back()),
+        auto latched = decisions(in_window(winc, begin, common.table.time().back()),
                                  common.table.trace(required(options, "sample-en")),
                                  common.table.trace(required(options, "late")), common.level, delay);
         if (latched.empty())
@@ -525,7 +516,7 @@ Report chain_command(const Options& options)
             steps);
 
         // Check every decision from the first step on
-        const auto latched = decisions(window(winc, steps.front().begin, end), table.trace(enables[k]),
+        const auto latched = decisions(in_window(winc, steps.front().begin, end), table.trace(enables[k]),
                                        table.trace(lates[k]), level, latch_delay);
         if (latched.empty())
             throw Error("no detector decision at hop " + std::to_string(k + 1));

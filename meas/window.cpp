@@ -1087,15 +1087,22 @@ void linesweep(const WindowOptions& options, std::vector<std::string>& lines)
     }
 }
 
-void gsweep(const WindowOptions& options, std::vector<std::string>& lines)
+// Read a sweep's table and pass its options to one of the per-cycle readers
+template <typename Reader>
+auto read_sweep(const WindowOptions& options, Reader reader, int& dropped)
 {
     const Table table = Table::load(options.at("table"));
     const double cycles = window_positive(options, "cycles");
     if (cycles != std::floor(cycles))
         throw Error("--cycles must be a whole number");
+    return reader(table, window_positive(options, "vdd"), static_cast<int>(cycles),
+                  window_positive(options, "stop-ps") * ps, dropped);
+}
+
+void gsweep(const WindowOptions& options, std::vector<std::string>& lines)
+{
     int dropped = 0;
-    const auto pairs = sweep_pairs(table, window_positive(options, "vdd"), static_cast<int>(cycles),
-                                   window_positive(options, "stop-ps") * ps, dropped);
+    const auto pairs = read_sweep(options, sweep_pairs, dropped);
     lines.push_back("# early cycles without a full sout swing = " + std::to_string(dropped));
     int cycle = dropped;
     for (const SurfCycle& pair : pairs) {
@@ -1108,13 +1115,8 @@ void gsweep(const WindowOptions& options, std::vector<std::string>& lines)
 
 void railgap(const WindowOptions& options, std::vector<std::string>& lines)
 {
-    const Table table = Table::load(options.at("table"));
-    const double cycles = window_positive(options, "cycles");
-    if (cycles != std::floor(cycles))
-        throw Error("--cycles must be a whole number");
     int dropped = 0;
-    const auto rails = sweep_rails(table, window_positive(options, "vdd"), static_cast<int>(cycles),
-                                   window_positive(options, "stop-ps") * ps, dropped);
+    const auto rails = read_sweep(options, sweep_rails, dropped);
     lines.push_back("# early cycles without a full sout swing = " + std::to_string(dropped));
     lines.push_back("# cycle s_rise gap_rise_pct s_fall gap_fall_pct");
     int cycle = dropped;

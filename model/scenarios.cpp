@@ -85,7 +85,7 @@ struct Watch {
     void update(const StageStatus& status)
     {
         const int i = status.stage - 1;
-        const bool lost = (locked[i] && !status.locked) || (!lock_lost[i] && status.lock_lost);
+        const bool lost = loses_lock(locked[i], lock_lost[i], status);
         if (lost && !std::isnan(first_lock[i]))
             ++losses[i];
         if (status.locked && std::isnan(first_lock[i]))
@@ -850,7 +850,7 @@ void RelockLog::update(const StageStatus& status)
         throw Error("no stage " + std::to_string(status.stage) + " in the relock log");
     Stage& stage = stages_[i];
     const bool after = status.time >= event_time_;
-    const bool lost = (locked_[i] && !status.locked) || (!lock_lost_[i] && status.lock_lost);
+    const bool lost = loses_lock(locked_[i], lock_lost_[i], status);
     const bool locks = status.locked && !locked_[i];
     if (after && lost) {
         ++stage.losses;

@@ -42,8 +42,13 @@ struct Span {
     double peak_to_peak() const { return high - low; }
 };
 
-// Losses and relocks of every stage from an event on, from the controller's status after each logic clock. A loss
-// is locked falling or lock_lost rising, as the model bench counts it.
+// A loss of lock as the model bench counts it: locked falling or lock_lost rising since the last status
+inline bool loses_lock(bool was_locked, bool was_lock_lost, const StageStatus& status)
+{
+    return (was_locked && !status.locked) || (!was_lock_lost && status.lock_lost);
+}
+
+// Losses and relocks of every stage from an event on, from the controller's status after each logic clock
 class RelockLog {
 public:
     RelockLog(int stages, double event_time);

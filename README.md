@@ -141,9 +141,10 @@ corner. The window bench ends the surfing interval at the first of two limits, g
 longer coming within 5 % of the rail before the next input edge, and sweeps each band at its slowest and fastest
 clock. At ss the finish sets every deep end, and the margin reads 5.63 % at 4.4 GHz. A heavier share on sout moves
 the slope's limit deeper and the finish's limit in, and where they meet the margin stops near 9 % at both ends of
-the range (9.0 % at ss and 4.8 GHz, 9.2 % at ff and 3.2 GHz), so the row stands out of reach with this surfing
-inverter. The best share graded by band raised the worst corner to 7.59 % but broke trim_closure at ff and
-model_agreement at ss in CI, so the line keeps four units of every coarse cell on sout. The note on the surfing
+the range (9.0 % at ss and 4.8 GHz, 9.2 % at ff and 3.2 GHz, window bench by hand on graded lines, schematic), so
+the row stands out of reach with this surfing inverter. The best share graded by band raised the worst corner to
+7.59 % but broke trim_closure at ff and model_agreement at ss (`.ci/run` on a clean clone of commit 22355ff,
+schematic), so the line keeps four units of every coarse cell on sout. The note on the surfing
 window that follows D records every attempt and what limits W. Every fine bit now loads the
 middle nodes n2 to n5 alone, with f3 and f4 keeping their share on sout, and τ_c takes its level from a fixed cap on
 winc. The largest step of e is therefore 1.17 to 1.21 times the mean step at every corner, where it was 2.2 to 2.4

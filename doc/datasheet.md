@@ -206,8 +206,8 @@ which grows with the load on sout. A heavier sout therefore moves the slope's li
 strong path's tail, so held edges stop finishing sooner. The best load of a band is where the two limits meet, and
 there the margin stops near 9 % of D at both ends of the range: 9.0 % at ss and 4.8 GHz and 9.2 % at ff and 3.2 GHz
 (window bench by hand on share lines graded by band, the note on the surfing window that follows D). The best graded
-line raised the worst corner to 7.59 % but broke trim_closure at ff and model_agreement at ss, so it is not in the
-netlist. About twenty sizings of surf_inv, a stronger weak path and thirteen graded and probe lines are recorded in
+line raised the worst corner to 7.59 % but broke trim_closure at ff and model_agreement at ss (schematic, `.ci/run`
+on a clean clone of commit 22355ff), so it is not in the netlist. About twenty sizings of surf_inv, a stronger weak path and thirteen graded and probe lines are recorded in
 that note, and the row stays out of reach with this surfing inverter.
 
 The trim parks the stage near the detector's null, not at the best code. null_margin, the null code's distance from

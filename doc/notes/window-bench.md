@@ -52,12 +52,14 @@ keeps the level it was left at, so that run and its measurement (hopexc) were re
 
 ## Surfing interval and bounds
 
-The surfing interval is read on each g(s) sweep. It starts from the longest run of the 2 ps grid where g' of both
-sout edges is at most 0.5, and its late end s_hi is where g' passes 0.5. Its deep end s_lo is the higher of two
-ends, the one where g' passes 0.5 and the deepest arrival from which every arrival up to the run's late end still
-finishes. A held edge finishes when sout comes within 5 % of vdd of its rail before the next input edge of either
-direction arrives, and both sout edges must finish. Both ends are interpolated between grid points, and the bench
-prints which condition set s_lo (slope or finish).
+The surfing interval is read on each g(s) sweep. It starts from the longest run of the 2 ps grid where g' of both sout
+edges is at most 0.5, and its late end s_hi is where g' passes 0.5. Its deep end s_lo is the higher of two ends, the one
+where g' passes 0.5 and the deepest arrival from which every arrival up to the run's late end still finishes. A held
+edge finishes when sout comes within 5 % of vdd of its rail before the next input edge of either direction arrives, and
+both sout edges must finish. The walk down starts at the interval's late end. It first started at the middle of the
+slope's run, and on a heavy sout (G3 at ss, the note on the surfing window that follows D) held edges there already
+failed to finish, so the bench stopped with an error where a short interval was the answer. Both ends are interpolated
+between grid points, and the bench prints which condition set s_lo (slope or finish).
 
 The finishing is read from the sweep's own wave by `crasurf-meas railgap`, which writes rail.dat next to
 g_cycles.dat. For every swept cycle it takes vdd less the highest sout between the rising sout crossing and the next
