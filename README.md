@@ -258,7 +258,9 @@ total and the CPU of the whole run, which must stay under 12,000 s on the host t
 6714ed4, the same benches with the flow and the noise bench, printed 4,723 s for the benches and 4,811 s for the
 whole run, in 17 minutes of wall time on this 8-core host, `.ci/run` of commit 8ce616f, with the fifth planted
 fault, printed 5,266 s and 5,361 s in 18 minutes, and `.ci/run` of commit e4a7ab5, whose window bench sweeps each
-band a second time at its fastest clock, printed 6,175 s and 6,299 s in 21 minutes (the note on CPU time).
+band a second time at its fastest clock, printed 6,175 s and 6,299 s in 21 minutes. `.ci/run` of commit 8fb8067, with the window bench's sweeps read
+from one list, gave every figure of that run again and printed 6,378 s and 6,516 s in 22 minutes (the note on CPU
+time).
 
 | target | what it runs |
 |---|---|

@@ -642,3 +642,7 @@ band. `.ci/run` on a clean clone of commit e4a7ab5 printed 1,847 CPU seconds for
 (1,680 s is the line that `.ci/run` prints beside it), 6,175 s for all bench runs and 6,299 s for the whole run, in
 21 minutes of wall time on this 8-core host, against 5,266 s and 5,361 s for commit 8ce616f. The whole run stays
 within the 12,000 s budget, while the window bench alone runs over its own printed line by 167 s.
+
+`.ci/run` on a clean clone of commit 8fb8067, whose window bench reads its sweeps from one list, gave the same figure
+for every row and printed 1,888 s for the window bench, 6,378 s for all bench runs and 6,516 s for the whole run, in
+22 minutes.
