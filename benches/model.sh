@@ -24,6 +24,11 @@ for temp in "${temps[@]}"; do
   grep -qx "\.temp $temp" "$run_dir/header_$temp.spice" || { echo "model: .temp not set in header_$temp.spice" >&2; exit 1; }
 done
 
+# Copy the corner's own header once more at 0.95 vdd, for D's supply sensitivity
+low_vdd=$(awk -v v="$vdd" 'BEGIN { printf "%.4f", 0.95 * v }')
+sed "s/^\.param vdd=.*/.param vdd=$low_vdd/I" "$run_dir/header_$gs_temp.spice" > "$run_dir/header_low_supply.spice"
+grep -qx "\.param vdd=$low_vdd" "$run_dir/header_low_supply.spice" || { echo "model: vdd not set in header_low_supply.spice" >&2; exit 1; }
+
 # Measure D of the codes that the model superposes at gs_temp, and of the anchor codes at the other temperatures
 # Codes up to 55 units are held 2 cycles of a 250 ps clock, as in the whole-band sweep, and the longer ones 3 cycles
 # of a 500 ps clock, as the band ends are, because at ss the line can't carry 4 GHz in the upper bands. Fine 31 of
@@ -42,6 +47,7 @@ for temp in "${temps[@]}"; do
   [ "$temp" = "$gs_temp" ] && continue
   commands+=("SIGNOFF_HEADER=$run_dir/header_$temp.spice line_sweep line_anchors_$temp 250 2 ${anchor_codes[*]}")
 done
+commands+=("vdd=$low_vdd SIGNOFF_HEADER=$run_dir/header_low_supply.spice line_sweep line_low_supply 250 2 ${anchor_codes[*]}")
 commands+=("SIGNOFF_HEADER=$run_dir/header_$gs_temp.spice cap_rest_level > $run_dir/cap_rest_level.txt")
 run_parallel "${commands[@]}" || { echo "model: a line run or the cap node's rest level failed" >&2; exit 1; }
 rest_level=$(cat "$run_dir/cap_rest_level.txt")
@@ -114,6 +120,16 @@ echo "# cpu_seconds after the g(s) and hop runs $(cpu_seconds)"
 # Take the far-end delay of hop 1 from the sweep
 sweep_far_delay "$run_dir/gs" "$period" > "$run_dir/far.txt" || { echo "model: no far-end delay" >&2; exit 1; }
 
+# Take the supply sensitivity as the mean change of D + tau_c over the anchor codes at 0.95 vdd
+low_supply=$(awk '
+  FNR == 1 { file++ }
+  /^#/ { next }
+  file == 1 { nominal[$1 " " $2] = $3 + $4 + 2 * $5 }
+  file == 2 && ($1 " " $2) in nominal { sum += ($3 + $4 + 2 * $5) / nominal[$1 " " $2] - 1; count++ }
+  END { if (count == '"${#anchor_codes[@]}"') printf "%.3f", 100 * sum / count }' \
+  "$run_dir/line_$gs_temp.dat" "$run_dir/line_low_supply/line_codes.dat")
+[ -n "$low_supply" ] || { echo "model: the anchor codes at 0.95 vdd don't match the line table" >&2; exit 1; }
+
 # Write the stage figures and the g(s) table
 read_figure() {
   local value
@@ -143,6 +159,7 @@ far_fall=$(read_figure "$run_dir/far.txt" far_fall_ps)
   echo "period_ps = $period"
   echo "far_rise_ps = $far_rise"
   echo "far_fall_ps = $far_fall"
+  echo "low_supply_pct = $low_supply"
 } > "$tables/stage.txt"
 {
   echo "# cycle s_rise g_rise s_fall g_fall"
@@ -154,6 +171,7 @@ far_fall=$(read_figure "$run_dir/far.txt" far_fall_ps)
 echo "# characterisation in $tables (schematic): D at $gs_temp C and anchor codes ${anchor_codes[*]} at the other temperatures, g(s) at band $gs_band fine $gs_fine and $gs_temp C"
 sed 's/^/# /' "$tables/stage.txt"
 echo "# band hop forced once each way after a stay: band $hop_band fine 29 and band $((hop_band + 1)) fine 6 at $hop_period ps, off cells' cap nodes at $rest_level V"
+echo "# supply: D + tau_c of the anchor codes ${anchor_codes[*]} at $low_vdd V (0.95 vdd) against $vdd V, mean change $low_supply %"
 sed -n 's/^# \(rise\|fall\): /# hop up, \1: /p' "$run_dir/hop_up/hop.txt"
 sed -n 's/^# \(rise\|fall\): /# hop down, \1: /p' "$run_dir/hop_down/hop.txt"
 for temp in "${temps[@]}"; do

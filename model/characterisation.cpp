@@ -211,7 +211,7 @@ std::map<std::string, std::string> read_stage(const std::string& path)
         // Check numbers here, where the line is known
         const std::set<std::string> numbers = {"cell_units", "offset_ps", "hop_excursion_ps", "gs_band", "gs_fine",
                                                "gs_temp", "period_ps", "far_rise_ps", "far_fall_ps", "code_delay_ps",
-                                               "hop_up_excursion_ps", "hop_down_excursion_ps"};
+                                               "hop_up_excursion_ps", "hop_down_excursion_ps", "low_supply_pct"};
         if (numbers.count(key))
             meas::parse_number(stage[key], key + " at " + where(path, number));
         if (key == "temps") {
@@ -335,6 +335,8 @@ Characterisation Characterisation::build(const std::map<std::string, std::string
         result.hop_shift_[1] = stage_number(stage, "hop_down_excursion_ps", origin);
     if (stage.count("code_delay_ps"))
         result.code_delay_ = stage_number(stage, "code_delay_ps", origin);
+    if (stage.count("low_supply_pct"))
+        result.low_supply_pct_ = stage_number(stage, "low_supply_pct", origin);
     if (!(result.surf_period_ > 0) || result.code_delay_ < 0 || result.far_[0] < 0 || result.far_[1] < 0 || result.hop_excursion_ < 0)
         throw Error(origin + ": period_ps must be positive, far_rise_ps, far_fall_ps, hop_excursion_ps and "
                              "code_delay_ps not negative");

@@ -2,6 +2,7 @@
 #pragma once
 
 #include <array>
+#include <cmath>
 #include <functional>
 #include <map>
 #include <memory>
@@ -78,6 +79,8 @@ public:
     Code held_code() const { return held_code_; }
     // From the sout edge that clocks the logic to the new code at the line (code_delay_ps, default 70)
     double code_delay() const { return code_delay_; }
+    // Change of D + tau_c at 0.95 vdd, in percent (low_supply_pct), NaN when the folder does not measure it
+    double low_supply_pct() const { return low_supply_pct_; }
 
     // D of an edge entering the line, by superposition of the measured rows, linear in temperature
     double delay(const Code& code, Polarity edge, double temperature) const;
@@ -116,6 +119,7 @@ private:
     bool held_ = false;
     Code held_code_;
     double code_delay_ = 70;
+    double low_supply_pct_ = NAN;
     std::shared_ptr<const Table> table_;
 };
 

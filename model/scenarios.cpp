@@ -469,8 +469,10 @@ void relock(const Characterisation& characterisation, double temperature, Report
     const double low_end = 20 * ps_per_us;
     const std::vector<Case> cases = {
         {"phase_jump", "phase jump of T/2 at 4 GHz", SourcePlan(250).phase_step(event, 125), 0, 0, event},
-        {"delay_step", "D of stage 2 up 6 fine steps at 4 GHz", SourcePlan(250), 2, 6, event},
+        {"delay_step", "D of stage 2 down 20 fine steps at 4 GHz", SourcePlan(250), 2, -20, event},
         {"frequency_step", "4.8 to 3.2 GHz", SourcePlan(period_of_ghz(4.8)).period_from(event, period_of_ghz(3.2)),
+         0, 0, event},
+        {"frequency_step_up", "3.2 to 4.8 GHz", SourcePlan(period_of_ghz(3.2)).period_from(event, period_of_ghz(4.8)),
          0, 0, event},
         {"input_stop", "1 us input stop at 4 GHz", SourcePlan(250).stop(event, event + ps_per_us), 0, 0, event},
         {"low_start", "2.5 GHz for 20 us then 4 GHz", SourcePlan(period_of_ghz(2.5)).period_from(low_end, 250), 0, 0,
@@ -490,16 +492,32 @@ void relock(const Characterisation& characterisation, double temperature, Report
     }
 
     double worst = 0;
+    int jump_missed = 0;
+    int off_null = 0;
+    int false_locks = 0;
+    long stop_recovery = 0;
     for (std::size_t number = 0; number < cases.size(); ++number) {
         const Case& item = cases[number];
         const bool low_start = item.key == "low_start";
+        const bool input_stop = item.key == "input_stop";
         const double switch_time = item.switch_time;
         Chain chain(characterisation, item.plan, TemperatureProfile(temperature));
         Watch watch(4);
         RelockLog log(4, switch_time);
         RelockTrace rows(4);
         bool range_during_low = false;
+
+        // Each stage's first logic clock after the input resumes, and the clock that began its last stretch of lock
+        const double resume = switch_time + ps_per_us;
+        std::vector<long> resumed(4, -1), lock_rise(4, -1);
         chain.on_logic([&](const StageStatus& status) {
+            const int i = status.stage - 1;
+            if (input_stop && status.time >= resume) {
+                if (resumed[i] < 0)
+                    resumed[i] = status.logic_cycles;
+                if (status.locked && !watch.locked[i])
+                    lock_rise[i] = status.logic_cycles;
+            }
             watch.update(status);
             log.update(status);
             if (trace.is_open())
@@ -556,6 +574,36 @@ void relock(const Characterisation& characterisation, double temperature, Report
                 report.note(name + " set out_of_range after the event");
         }
 
+        // Every stage must flag the jump, and end on the fundamental null after the jump and the stop
+        if (item.key == "frequency_step")
+            for (const RelockLog::Stage& stage : log.stages())
+                jump_missed += stage.loss < 0 ? 1 : 0;
+        // Stages that end off the fundamental null after a rise in frequency are counted apart
+        const bool checked = item.key == "frequency_step" || input_stop;
+        if (checked || item.key == "frequency_step_up" || low_start) {
+            const double null = mean_null(characterisation, item.plan.period_at(run), temperature);
+            std::ostringstream line;
+            line << "relock: " << item.name << ", null D " << fixed(null, 1) << " ps, D at the end";
+            for (std::size_t k = 0; k < watch.codes.size(); ++k) {
+                const double delay = mean_delay(characterisation, watch.codes[k], temperature);
+                const bool good = watch.locked[k] && std::abs(delay - null) <= 0.15 * null;
+                (checked ? off_null : false_locks) += good ? 0 : 1;
+                line << ' ' << fixed(delay, 1) << (good ? "" : " (off)");
+            }
+            report.note(line.str());
+        }
+        if (input_stop) {
+            std::ostringstream line;
+            line << "relock: " << item.name << ", logic cycles from the resumption to the last lock by stage";
+            for (std::size_t k = 0; k < resumed.size(); ++k) {
+                const bool recovered = resumed[k] >= 0 && watch.locked[k];
+                const long cycles = !recovered ? static_cast<long>(never) : std::max(0L, lock_rise[k] - resumed[k]);
+                stop_recovery = std::max(stop_recovery, cycles);
+                line << ' ' << cycles;
+            }
+            report.note(line.str());
+        }
+
         // Give each case that lost lock its own figure
         const std::string figure = "relock_cycles_" + item.key;
         if (!result.lost)
@@ -576,7 +624,169 @@ void relock(const Characterisation& characterisation, double temperature, Report
     report.note("relock_cycles from the model (crasurf-model bench): logic cycles from a loss of lock to lock again, "
                 "largest over the cases and stages");
     report.figure("relock_cycles", fixed(worst, 0));
+    report.note("jump_losses_missed from the model (crasurf-model bench): stages that flagged no loss of lock after "
+                "4.8 to 3.2 GHz");
+    report.figure("jump_losses_missed", std::to_string(jump_missed));
+    report.note("relock_null_failures from the model (crasurf-model bench): stages not locked with D within 0.15 D of "
+                "the fundamental null at the end of 4.8 to 3.2 GHz and of the 1 us input stop");
+    report.figure("relock_null_failures", std::to_string(off_null));
+    report.note("relock_false_locks from the model (crasurf-model bench): stages not locked with D within 0.15 D of "
+                "the fundamental null at the end of 3.2 to 4.8 GHz and of 2.5 then 4 GHz");
+    report.figure("relock_false_locks", std::to_string(false_locks));
+    report.note("stop_recovery_cycles from the model (crasurf-model bench): logic cycles from a stage's first logic "
+                "clock after a 1 us input stop to the lock it keeps to the end, 0 when it never left lock, largest "
+                "over the stages");
+    report.figure("stop_recovery_cycles", std::to_string(stop_recovery));
     report.note("relock: cpu_seconds " + fixed(cpu_seconds() - start, 1));
+}
+
+// What one tracking case saw from its disturbance on
+struct TrackResult {
+    bool locked = false;          // every stage locked when the disturbance began
+    int losses = 0;
+    int longest_run = 0;
+    long edges_lost = 0;          // runt pairs dropped from the disturbance on
+    std::vector<Code> codes;      // at the end
+};
+
+// Run a chain to lock, disturb it from begin, and count its losses, trim runs and dropped edges up to end
+TrackResult track_case(const Characterisation& characterisation, double temperature, const SourcePlan& plan,
+                       int stages, double begin, double end, const std::function<void(Chain&, const Watch&)>& disturb)
+{
+    ChainOptions options;
+    options.stages = stages;
+    Chain chain(characterisation, plan, TemperatureProfile(temperature), options);
+    Watch watch(stages);
+    TrimRuns runs(stages);
+    std::vector<long> runts(stages, 0);
+    bool started = false;
+    chain.on_logic([&](const StageStatus& status) {
+        watch.update(status);
+        if (!started)
+            runts[status.stage - 1] = status.runts;
+        else
+            runs.update(status);
+    });
+    chain.run_until(begin);
+    TrackResult result;
+    result.locked = watch.all_locked();
+    const int before = watch.total_losses();
+    std::vector<long> runts_before = runts;
+    started = true;
+    disturb(chain, watch);
+    chain.run_until(end);
+    result.losses = watch.total_losses() - before;
+    result.longest_run = runs.longest();
+    for (int k = 1; k <= stages; ++k)
+        result.edges_lost += chain.status(k).runts - runts_before[k - 1];
+    result.codes = watch.codes;
+    return result;
+}
+
+// Disturbances the drift trim must follow without a loss of lock or a lost edge, and the longest one-way trim run
+// each gives
+void tracking(const Characterisation& characterisation, double temperature, Report& report)
+{
+    const double start = cpu_seconds();
+    const double lock_time = 30 * ps_per_us;
+    int losses = 0;
+    int longest = 0;
+    long edges = 0;
+    int unlocked = 0;
+    auto add = [&](const TrackResult& result) {
+        losses += result.losses;
+        longest = std::max(longest, result.longest_run);
+        edges += result.edges_lost;
+        unlocked += result.locked ? 0 : 1;
+    };
+    auto outcome = [](const TrackResult& result) {
+        return std::string(result.locked ? "" : "not locked before, ") + "run " + std::to_string(result.longest_run) +
+               ", losses " + std::to_string(result.losses) + ", edges lost " + std::to_string(result.edges_lost);
+    };
+
+    // Sinusoidal D of one and two fine steps on one stage
+    const std::vector<double> frequencies = {0.1, 0.2, 0.3, 0.5, 0.7, 1.0};
+    for (double ghz : {3.2, 4.0, 4.8})
+        for (double steps : {1.0, 2.0}) {
+            std::ostringstream line;
+            line << "tracking: D sine of " << fixed(steps, 0) << " step" << (steps > 1 ? "s" : "") << " at "
+                 << fixed(ghz, 1) << " GHz, by MHz";
+            for (double mhz : frequencies) {
+                const double period = ps_per_us / mhz;
+                const double end = lock_time + std::max(4 * period, 20 * ps_per_us);
+                const TrackResult result = track_case(
+                    characterisation, temperature, SourcePlan(period_of_ghz(ghz)), 1, lock_time, end,
+                    [&](Chain& chain, const Watch& watch) {
+                        const double amplitude = steps * fine_step(characterisation, watch.codes[0], temperature);
+                        chain.disturb_delay(1, [=](double time) {
+                            return time < lock_time ? 0 : amplitude * std::sin(2 * M_PI * (time - lock_time) / period);
+                        });
+                    });
+                add(result);
+                line << "; " << fixed(mhz, 1) << ": " << outcome(result);
+            }
+            report.note(line.str());
+        }
+
+    // Supply 5 % down over 100 us and back, through D + tau_c's measured change at 0.95 vdd, on every stage
+    const double supply_pct = characterisation.low_supply_pct();
+    if (std::isnan(supply_pct)) {
+        report.note("tracking: the tables give no low_supply_pct, so the supply ramp can't run and counts as a loss");
+        ++losses;
+    } else {
+        const double ramp = 100 * ps_per_us;
+        for (double ghz : {3.2, 4.0, 4.8}) {
+            const double end = lock_time + 2 * ramp + 40 * ps_per_us;
+            const TrackResult result = track_case(
+                characterisation, temperature, SourcePlan(period_of_ghz(ghz)), 4, lock_time, end,
+                [&](Chain& chain, const Watch& watch) {
+                    for (int k = 1; k <= 4; ++k) {
+                        const Code& code = watch.codes[k - 1];
+                        const double size = supply_pct / 100 *
+                            (mean_delay(characterisation, code, temperature) + characterisation.centring(code, temperature));
+                        chain.disturb_delay(k, [=](double time) {
+                            const double down = std::clamp((time - lock_time) / ramp, 0.0, 1.0);
+                            const double up = std::clamp((time - lock_time - ramp - 20 * ps_per_us) / ramp, 0.0, 1.0);
+                            return size * (down - up);
+                        });
+                    }
+                });
+            add(result);
+            report.note("tracking: supply 5 % down over 100 us and back at " + fixed(ghz, 1) + " GHz, D + tau_c " +
+                        (supply_pct >= 0 ? "+" : "") + fixed(supply_pct, 2) + " % at 0.95 vdd, " + outcome(result));
+        }
+    }
+
+    // Frequency steps whose null lies a few fine steps away
+    for (const auto& [from, to] : std::vector<std::pair<double, double>>{{4.8, 4.3}, {4.3, 4.8}}) {
+        const double end = lock_time + 60 * ps_per_us;
+        const TrackResult result = track_case(
+            characterisation, temperature, SourcePlan(period_of_ghz(from)).period_from(lock_time, period_of_ghz(to)),
+            4, lock_time, end, [](Chain&, const Watch&) {});
+        add(result);
+        const double null = mean_null(characterisation, period_of_ghz(to), temperature);
+        int off_null = 0;
+        std::string codes;
+        for (const Code& code : result.codes) {
+            codes += " " + format_code(code);
+            off_null += std::abs(mean_delay(characterisation, code, temperature) - null) <= 0.15 * null ? 0 : 1;
+        }
+        losses += off_null;
+        report.note("tracking: " + fixed(from, 1) + " to " + fixed(to, 1) + " GHz, " + outcome(result) + ", codes" +
+                    codes + (off_null ? ", " + std::to_string(off_null) + " stages off the null, counted as losses" : ""));
+    }
+
+    report.note("tracking_lock_losses from the model (crasurf-model bench): losses of lock through D sines of one "
+                "and two fine steps at 0.1 to 1 MHz on one stage, a 5 % supply ramp over 100 us and back on four, and "
+                "4.8 to 4.3 GHz and back on four, at 3.2, 4.0 and 4.8 GHz, " + fixed(temperature, 0) + " C");
+    report.figure("tracking_lock_losses", std::to_string(losses + unlocked));
+    report.note("tracking_longest_run from the model (crasurf-model bench): longest one-way run of trim steps, band "
+                "hops left out, over the same cases");
+    report.figure("tracking_longest_run", std::to_string(longest));
+    report.note("tracking_edges_lost from the model (crasurf-model bench): input edge pairs dropped as runts over "
+                "the same cases, from each disturbance on");
+    report.figure("tracking_edges_lost", std::to_string(edges));
+    report.note("tracking: cpu_seconds " + fixed(cpu_seconds() - start, 1));
 }
 
 // Hop 4's phase span and the last code of each stage in one bin of the wander trace
@@ -680,7 +890,7 @@ void wander(const Characterisation& characterisation, double temperature, Report
     report.note("wander: cpu_seconds " + fixed(cpu_seconds() - start, 1));
 }
 
-const std::set<std::string> scenario_names = {"ramp", "trim", "calibration", "relock", "wander"};
+const std::set<std::string> scenario_names = {"ramp", "trim", "calibration", "tracking", "relock", "wander"};
 
 int bench(const meas::Options& options, std::ostream& out)
 {
@@ -697,7 +907,7 @@ int bench(const meas::Options& options, std::ostream& out)
     if (options.count("only"))
         for (const std::string& name : meas::split_list(options.at("only"), "--only")) {
             if (!scenario_names.count(name))
-                throw Error("no scenario " + name + "; the scenarios are ramp, trim, calibration, relock and wander");
+                throw Error("no scenario " + name + "; the scenarios are ramp, trim, calibration, tracking, relock and wander");
             only.insert(name);
         }
     auto wanted = [&](const std::string& name) { return only.empty() || only.count(name); };
@@ -713,6 +923,8 @@ int bench(const meas::Options& options, std::ostream& out)
         trim_bandwidth(characterisation, temperature, report);
     if (wanted("calibration"))
         calibration_and_range(characterisation, temperature, report);
+    if (wanted("tracking"))
+        tracking(characterisation, temperature, report);
     if (wanted("relock"))
         relock(characterisation, temperature, report, relock_trace);
     if (wanted("wander"))
@@ -836,6 +1048,29 @@ HopShift hop_shift(const std::array<double, 2>& before, const std::array<double,
     }
     shift.worst = larger_magnitude(shift.edge[0], shift.edge[1]);
     return shift;
+}
+
+void TrimRuns::update(const StageStatus& status)
+{
+    constexpr int track_state = 3;
+    const int i = status.stage - 1;
+    if (i < 0 || i >= static_cast<int>(last_.size()))
+        throw Error("no stage " + std::to_string(status.stage) + " in the trim runs");
+    const bool tracking = status.state == track_state;
+    if (tracking && tracking_[i] && status.code != last_[i]) {
+        const bool up = status.code.band * 32 + status.code.fine > last_[i].band * 32 + last_[i].fine;
+        const bool hop = status.code.band != last_[i].band;
+        if (up != up_[i] || run_[i] == 0)
+            run_[i] = hop ? 0 : 1;
+        else if (!hop)
+            ++run_[i];
+        up_[i] = up;
+        longest_ = std::max(longest_, run_[i]);
+    }
+    if (!tracking)
+        run_[i] = 0;
+    tracking_[i] = tracking;
+    last_[i] = status.code;
 }
 
 RelockLog::RelockLog(int stages, double event_time)

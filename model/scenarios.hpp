@@ -79,6 +79,23 @@ private:
     std::vector<bool> lock_lost_;
 };
 
+// One-way runs of the drift trim as the logic counts them: fine steps in one direction, band hops left out, from
+// the first trim step after each lock
+class TrimRuns {
+public:
+    explicit TrimRuns(int stages) : last_(stages), tracking_(stages, false), up_(stages, false), run_(stages, 0) {}
+
+    void update(const StageStatus& status);
+    int longest() const { return longest_; }
+
+private:
+    std::vector<Code> last_;
+    std::vector<bool> tracking_;
+    std::vector<bool> up_;
+    std::vector<int> run_;
+    int longest_ = 0;
+};
+
 // Cold start to lock at one period and temperature, for every stage
 struct ColdStart {
     bool locked = false;          // every stage locked at the end

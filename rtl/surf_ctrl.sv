@@ -6,6 +6,7 @@ module surf_ctrl #(
     parameter int HOP_UP = 29,
     parameter int HOP_DOWN = 2,
     parameter int ACQUIRE_LIMIT = 48,
+    parameter int RUN_LIMIT = 16,
     parameter int RETRY_CYCLES = 4096
 ) (
     input  logic       clk,
@@ -42,6 +43,12 @@ module surf_ctrl #(
   localparam logic [4:0] HOP_DOWN_FINE = 5'(HOP_DOWN);
   localparam logic [6:0] SEARCH_UNITS = 7'd4;
   localparam int RETRY_BITS = $clog2(RETRY_CYCLES);
+  localparam int RUN_BITS = $clog2(RUN_LIMIT + 1);
+
+  // Refuse a run limit of no step
+  if (RUN_LIMIT < 1) begin : gen_run_check
+    $error("surf_ctrl: RUN_LIMIT must be 1 or more");
+  end
 
   // Refuse hop codes that could hop straight back or leave the fine range
   if (HOP_UP + 1 - CELL_UNITS <= HOP_DOWN || HOP_DOWN - 1 + CELL_UNITS >= HOP_UP || CELL_UNITS > HOP_UP + 1 ||
@@ -177,8 +184,9 @@ module surf_ctrl #(
   logic have_direction, last_up;
   logic [2:0] alternations;
   logic [5:0] acquire_steps;
-  logic [1:0] run_count;
+  logic [RUN_BITS-1:0] run_count;
   logic [1:0] restarts;
+  logic relock_start;
   logic [RETRY_BITS-1:0] retry_count;
   logic start;
 
@@ -191,12 +199,24 @@ module surf_ctrl #(
     state <= SEARCH;
     coarse <= 3'd0;
     fine <= 5'd0;
+    relock_start <= 1'b0;
     settle_count <= 2'd0;
     vote_count <= 3'd0;
     late_votes <= 4'd0;
   endtask
 
-  // Restart the search after a first failure, and hold out of range after a second
+  // Start the search one band below the code held at a loss, from all loads off in band 0
+  task automatic relock_search;
+    state <= SEARCH;
+    coarse <= coarse == 3'd0 ? 3'd0 : coarse - 3'd1;
+    fine <= coarse == 3'd0 ? 5'd0 : fine;
+    relock_start <= 1'b1;
+    settle_count <= 2'd0;
+    vote_count <= 3'd0;
+    late_votes <= 4'd0;
+  endtask
+
+  // Restart the search from all loads off after a first failure, and hold out of range after a second
   task automatic fail_search;
     if (restarts != 2'd0) begin
       state <= RANGE;
@@ -222,8 +242,9 @@ module surf_ctrl #(
       alternations <= 3'd0;
       acquire_steps <= 6'd0;
       trim_sum <= 12'sd0;
-      run_count <= 2'd0;
+      run_count <= '0;
       restarts <= 2'd0;
+      relock_start <= 1'b0;
       retry_count <= '0;
       locked <= 1'b0;
       lock_lost <= 1'b0;
@@ -266,9 +287,14 @@ module surf_ctrl #(
               vote_count <= 3'd0;
               late_votes <= 4'd0;
               settle_count <= 2'd0;
+              relock_start <= 1'b0;
               if (late_votes + {3'd0, late} >= 4'd5 && !search_top) begin
                 coarse <= search_coarse;
                 fine <= search_fine;
+              end else if (relock_start) begin
+                // A relock whose first position reads early may start past T/2, where the decisions don't point
+                // at the fundamental null, so search again from all loads off. This is not a failed search.
+                start_search();
               end else begin
                 state <= ACQUIRE;
                 pair_second <= 1'b0;
@@ -308,7 +334,7 @@ module surf_ctrl #(
                       out_of_range <= 1'b0;
                       restarts <= 2'd0;
                       trim_sum <= 12'sd0;
-                      run_count <= 2'd0;
+                      run_count <= '0;
                     end
                   end
                 end else if (acquire_steps == 6'(ACQUIRE_LIMIT - 1)) begin
@@ -326,15 +352,16 @@ module surf_ctrl #(
               last_up <= step_up;
 
               // Count the steps of a run without its band hops. A hop can move D by well under one fine step (about
-              // half a step at ff), so a null that moves half a step would otherwise make a run of three.
-              if (step_up != last_up) run_count <= step_hops ? 2'd0 : 2'd1;
-              else if (!step_hops) run_count <= run_count + 2'd1;
+              // half a step at ff), so a null that moves half a step would otherwise lengthen the run.
+              if (step_up != last_up) run_count <= step_hops ? RUN_BITS'(0) : RUN_BITS'(1);
+              else if (!step_hops) run_count <= run_count + RUN_BITS'(1);
 
-              // Three steps one way or a push past an end rail lose lock
-              if (step_blocked || (step_up == last_up && !step_hops && run_count == 2'd2)) begin
+              // Lose lock on a run past RUN_LIMIT or a push past an end rail. A loss is not a failed search, so
+              // the relock starts below the code held here and only its own failure falls back to all loads off.
+              if (step_blocked || (step_up == last_up && !step_hops && run_count == RUN_BITS'(RUN_LIMIT))) begin
                 locked <= 1'b0;
                 lock_lost <= 1'b1;
-                fail_search();
+                relock_search();
               end else begin
                 coarse <= step_coarse;
                 fine <= step_fine;
