@@ -45,6 +45,8 @@ constexpr int ctrl_restart = 8;
 constexpr int retry_cycles = 4096;
 constexpr int trim_exponent = 8;
 constexpr int trim_k = 1 << trim_exponent;
+constexpr int run_limit = 16;
+constexpr int stop_recovery_budget = 200;
 constexpr int hop_up_fine = 29;
 constexpr int hop_down_fine = 2;
 constexpr int largest_units = 7 * 24 + 31;
@@ -56,17 +58,11 @@ struct KnownMiss {
     std::string cause;
 };
 
-const std::string seam_drift_miss =
-    "listed miss: the null moves half a step every 600 cycles, some 400 times as fast as a 10 C/ms ramp, and with "
-    "K = 256 the trim takes three steps one way and loses lock before the seam. It passed with K = 128, and "
-    "band_seam_slow takes the seam at a quarter of this drift";
-const std::vector<std::string> seam_drift_checks = {"one hop each way", "lock kept"};
 const std::map<std::string, KnownMiss> known_misses = {
-    {"band_seam_tt", {seam_drift_checks, seam_drift_miss + ". A loss rule of four steps one way would also pass it"}},
     {"band_seam_ff",
-     {seam_drift_checks, seam_drift_miss + ". With a loss rule of four steps one way lock is kept, but the null, only "
-                                           "3 units past the hop code, stops short of the hop because tau_c grows "
-                                           "with D"}},
+     {{"one hop each way"},
+      "listed miss: lock is kept, but the null, moved only 3 units past the hop code, stops short of the hop at ff "
+      "because tau_c grows with D. band_seam_slow_ff moves it 9 units past and hops both ways"}},
 };
 
 bool expected_misses(const KnownMiss& known, const std::vector<std::string>& misses)
@@ -244,6 +240,7 @@ struct SearchPath {
     std::string first_bad;
     int highest = -1;
     int searches = 0;
+    Code start{-1, -1};
 };
 
 SearchPath search_path(const Run& run, int stage, long from_cycle = 0)
@@ -259,6 +256,8 @@ SearchPath search_path(const Run& run, int stage, long from_cycle = 0)
         if (status.state == search) {
             if (previous_state != search) {
                 ++path.searches;
+                if (path.start.band < 0)
+                    path.start = status.code;
                 if (status.code != Code{0, 0})
                     path.started_at_zero = false;
             } else if (status.code != previous) {
@@ -416,7 +415,13 @@ public:
         run_case(out, "rail_drift_low_ss", [&](Case& c) { rail_drift(c, corner("ss"), 6, -10); });
         run_case(out, "rail_drift_high_ff", [&](Case& c) { rail_drift(c, corner("ff"), largest_units - 6, 10); });
         run_case(out, "loss_relock_tt", [&](Case& c) { loss_relock(c, corner("tt")); });
-        run_case(out, "loss_on_jump_tt", [&](Case& c) { loss_on_jump(c, corner("tt")); });
+        for (const Corner& item : corners_) {
+            run_case(out, "track_sine_" + item.name, [&](Case& c) { track_sine(c, item); });
+            run_case(out, "track_supply_" + item.name, [&](Case& c) { track_supply(c, item); });
+            run_case(out, "track_4.8_to_4.3ghz_" + item.name,
+                     [&](Case& c) { tracking(c, item, 4.8, 4, [](Run&, int) { return nullptr; }, 60, 4.3); });
+            run_case(out, "loss_on_jump_" + item.name, [&](Case& c) { loss_on_jump(c, item); });
+        }
         for (const Corner& item : corners_) {
             run_case(out, "input_stop_" + item.name, [&](Case& c) { source_event(c, item, "stop"); });
             run_case(out, "phase_jump_" + item.name, [&](Case& c) { source_event(c, item, "jump"); });
@@ -699,32 +704,39 @@ private:
                " the line, code " + code_text(run.last().code));
     }
 
-    // Lock at 4 GHz, push D six steps long, and see the loss and the relock
+    // Lock at 4 GHz, push D past RUN_LIMIT steps long, and see the loss and the relock one band below its code
     void loss_relock(Case& c, const Corner& corner)
     {
         const double period = 250;
+        const int push = run_limit + 8;
         Run run(corner.characterisation, corner.temperature, SourcePlan(period));
         const int null_units = run.line.null_units(period);
         c.check(run.until(lock_budget(null_units), is_locked), "first lock");
         run.cycles(300);
         const double step = run.line.step(run.last().code);
         const double when = run.chain->time();
-        run.chain->disturb_delay(1, [=](double time) { return time < when ? 0 : 6 * step; });
+        run.chain->disturb_delay(1, [=](double time) { return time < when ? 0 : push * step; });
         const long from = run.cycle();
-        const bool lost = run.until(2000, [](const StageStatus& status) { return status.lock_lost; }, 1);
-        c.check(lost, "lock_lost within 2000 cycles");
+        const bool lost = run.until((run_limit + 3) * trim_k, [](const StageStatus& status) { return status.lock_lost; }, 1);
+        c.check(lost, "lock_lost within (RUN_LIMIT + 3) K cycles");
         const long lost_cycle = run.cycle();
         c.check(!run.last().locked, "locked clear on the loss");
-        const bool relocked = run.until(lock_budget(null_units + 6), is_locked, 1);
+        const Code held = run.log[0][run.log[0].size() - 2].code;
+        const bool relocked = run.until(lock_budget(run.line.cell_units() + 4), is_locked, 1);
         const long relock_cycle = run.cycle();
-        c.check(relocked, "relocked within " + fixed(lock_budget(null_units + 6), 0) + " cycles");
+        c.check(relocked, "relocked within " + fixed(lock_budget(run.line.cell_units() + 4), 0) + " cycles");
         const SearchPath path = search_path(run, 1, lost_cycle);
-        c.check(path.searches == 1 && path.started_at_zero, "the search restarts from 0:0");
-        c.note("loss " + std::to_string(lost_cycle - from) + " cycles after the push, relock " +
-               std::to_string(relock_cycle - lost_cycle) + " cycles later at " + code_text(run.last().code));
+        const Code below{std::max(held.band - 1, 0), held.band > 0 ? held.fine : 0};
+        c.check(path.searches == 1 && path.start == below,
+                "one search from " + code_text(path.start) + ", one band below " + code_text(held));
+        c.check(path.bad_moves == 0, "every move 1 to 4 units" + (path.first_bad.empty() ? "" : ", " + path.first_bad));
+        c.check(!run.last().out_of_range, "out_of_range clear");
+        c.note("loss " + std::to_string(lost_cycle - from) + " cycles after the push at " + code_text(held) +
+               ", relock " + std::to_string(relock_cycle - lost_cycle) + " cycles later at " +
+               code_text(run.last().code));
     }
 
-    // A jump from 4.8 to 3.2 GHz in lock is flagged within a few trim steps
+    // A jump from 4.8 to 3.2 GHz in lock is flagged, and the relock starts below the code held at the loss
     void loss_on_jump(Case& c, const Corner& corner)
     {
         const double fast = period_of_ghz(4.8);
@@ -737,17 +749,23 @@ private:
         c.check(run.last().locked, "locked before the jump");
         const long from = run.cycle();
         run.period = slow;
-        const bool lost = run.until(4 * trim_k + 40, [](const StageStatus& status) { return status.lock_lost; }, 1);
-        c.check(lost, "lock_lost within 4 K + 40 cycles");
+        const bool lost =
+            run.until((run_limit + 2) * trim_k + 40, [](const StageStatus& status) { return status.lock_lost; }, 1);
+        c.check(lost, "lock_lost within (RUN_LIMIT + 2) K + 40 cycles");
         c.check(!run.last().locked, "locked clear with lock_lost");
         const long lost_cycle = run.cycle();
         const int null_units = run.line.null_units(slow);
         c.check(run.until(lock_budget(null_units), is_locked, 1), "relocked at 3.2 GHz");
+        const SearchPath path = search_path(run, 1, lost_cycle);
+        c.check(path.searches == 1 && path.start.band >= 0 && path.start != Code{0, 0},
+                "one search, from " + code_text(path.start) + " below the code held at the loss");
+        const double null = run.line.null(slow);
+        c.check(std::abs(run.line.delay(run.last().code) - null) <= 0.15 * null, "D within 0.15 D of the null");
         c.note("loss " + std::to_string(lost_cycle - from) + " cycles after the jump, relock " +
                std::to_string(run.cycle() - lost_cycle) + " cycles later at " + code_text(run.last().code));
     }
 
-    // Lock just below the band 1 to 2 seam and push D short: the loss comes after two fine steps and the hop
+    // Lock just below the band 1 to 2 seam and push D short: the loss comes after RUN_LIMIT fine steps and the hop
     void loss_across_seam(Case& c, const Corner& corner)
     {
         const Line line{corner.characterisation, corner.temperature};
@@ -767,9 +785,10 @@ private:
         c.check(pushed_at.band == 1, "locked in band 1 below the seam, at " + code_text(pushed_at));
         const double step = run.line.step(pushed_at);
         const double when = run.chain->time();
-        run.chain->disturb_delay(1, [=](double time) { return time < when ? 0 : -8 * step; });
-        const bool lost = run.until(5 * trim_k + 40, [](const StageStatus& status) { return status.lock_lost; }, 1);
-        c.check(lost, "lock_lost within 5 K + 40 cycles");
+        run.chain->disturb_delay(1, [=](double time) { return time < when ? 0 : -(run_limit + 8) * step; });
+        const bool lost =
+            run.until((run_limit + 3) * trim_k + 40, [](const StageStatus& status) { return status.lock_lost; }, 1);
+        c.check(lost, "lock_lost within (RUN_LIMIT + 3) K + 40 cycles");
 
         // Walk back from the loss to the last step down
         const auto& log = run.log[0];
@@ -788,8 +807,8 @@ private:
             (after.band != before.band ? hops : fine_steps) += 1;
             path = code_text(after) + (path.empty() ? "" : " ") + path;
         }
-        c.check(hops == 1 && fine_steps == 2, "the last run holds one hop and two fine steps, saw " +
-                                                  std::to_string(hops) + " and " + std::to_string(fine_steps));
+        c.check(hops == 1 && fine_steps == run_limit, "the last run holds one hop and RUN_LIMIT fine steps, saw " +
+                                                          std::to_string(hops) + " and " + std::to_string(fine_steps));
         c.note("locked at " + code_text(pushed_at) + ", run " + path + " then the loss");
     }
 
@@ -829,6 +848,103 @@ private:
             c.check(!flags.out_of_range, "stage " + std::to_string(k) + " out_of_range clear");
         }
         c.note("codes at the end " + codes.str());
+
+        // Every stage back in lock within the stated count after the input resumes, and in lock to the end
+        if (event == "stop") {
+            std::ostringstream recovery;
+            for (int k = 1; k <= 4; ++k) {
+                long resumed = -1, lock_rise = -1;
+                bool was_locked = true;
+                for (const StageStatus& status : run.log[k - 1]) {
+                    if (status.time < lock_time + 1e6)
+                        continue;
+                    if (resumed < 0)
+                        resumed = status.logic_cycles;
+                    if (status.locked && !was_locked)
+                        lock_rise = status.logic_cycles;
+                    was_locked = status.locked;
+                }
+                const long cycles = lock_rise < 0 ? 0 : lock_rise - resumed;
+                c.check(resumed >= 0 && run.last(k).locked && cycles <= stop_recovery_budget,
+                        "stage " + std::to_string(k) + " in lock " + std::to_string(cycles) +
+                            " cycles after the input resumes, within " + std::to_string(stop_recovery_budget));
+                recovery << (k > 1 ? " " : "") << cycles;
+            }
+            c.note("cycles to lock after the input resumes " + recovery.str());
+        }
+    }
+
+    // A disturbance the trim must follow: no loss, no lost edge, every stage in lock throughout
+    void tracking(Case& c, const Corner& corner, double ghz, int stages,
+                  const std::function<std::function<double(double)>(Run&, int)>& disturbance, double span_us,
+                  double switch_ghz = 0)
+    {
+        const double period = period_of_ghz(ghz);
+        const Line line{corner.characterisation, corner.temperature};
+        const double lock_time = (lock_budget(line.null_units(period)) + 300) * 8 * period;
+        SourcePlan plan(period);
+        if (switch_ghz > 0)
+            plan.period_from(lock_time, period_of_ghz(switch_ghz));
+        Run run(corner.characterisation, corner.temperature, plan, stages);
+        run.chain->run_until(lock_time);
+        bool all = true;
+        for (int k = 1; k <= stages; ++k)
+            all = all && run.last(k).locked;
+        c.check(all, "every stage locked before the disturbance");
+        std::vector<long> from(stages), runts(stages);
+        for (int k = 1; k <= stages; ++k) {
+            from[k - 1] = run.cycle(k);
+            runts[k - 1] = run.last(k).runts;
+            if (const auto extra = disturbance(run, k))
+                run.chain->disturb_delay(k, extra);
+        }
+        run.chain->run_until(lock_time + span_us * 1e6);
+        const double null = line.null(switch_ghz > 0 ? period_of_ghz(switch_ghz) : period);
+        std::ostringstream codes;
+        for (int k = 1; k <= stages; ++k) {
+            const Seen flags = seen(run, k, from[k - 1]);
+            const std::string stage = "stage " + std::to_string(k);
+            c.check(!flags.lock_lost && !flags.left_lock && !flags.out_of_range, stage + " no loss and no flag");
+            c.check(run.last(k).runts == runts[k - 1],
+                    stage + " lost " + std::to_string(run.last(k).runts - runts[k - 1]) + " edge pairs");
+            c.check(std::abs(line.delay(run.last(k).code) - null) <= 0.15 * null, stage + " D within 0.15 D of the null");
+            codes << (k > 1 ? " " : "") << code_text(run.last(k).code);
+        }
+        c.note("codes at the end " + codes.str());
+    }
+
+    // Sines of D of two fine steps on one stage at 4.8 GHz, at the slowest and fastest frequency the trim must follow
+    void track_sine(Case& c, const Corner& corner)
+    {
+        for (double mhz : {0.1, 1.0}) {
+            const double period = 1e6 / mhz;
+            tracking(c, corner, 4.8, 1, [=](Run& run, int) -> std::function<double(double)> {
+                const double amplitude = 2 * run.line.step(run.last().code);
+                const double begin = run.chain->time();
+                return [=](double time) { return time < begin ? 0 : amplitude * std::sin(2 * M_PI * (time - begin) / period); };
+            }, std::max(4 * period, 20e6) / 1e6);
+        }
+    }
+
+    // Supply 5 % down over 100 us and back on four stages, through the tables' D + tau_c change at 0.95 vdd
+    void track_supply(Case& c, const Corner& corner)
+    {
+        const double percent = corner.characterisation.low_supply_pct();
+        if (!c.check(!std::isnan(percent), "the tables give low_supply_pct"))
+            return;
+        const double ramp = 100e6;
+        tracking(c, corner, 4.0, 4, [=](Run& run, int stage) -> std::function<double(double)> {
+            const Code code = run.last(stage).code;
+            const double size = percent / 100 *
+                (run.line.delay(code) + run.characterisation.centring(code, run.line.temperature));
+            const double begin = run.chain->time();
+            return [=](double time) {
+                const double down = std::clamp((time - begin) / ramp, 0.0, 1.0);
+                const double up = std::clamp((time - begin - ramp - 20e6) / ramp, 0.0, 1.0);
+                return size * (down - up);
+            };
+        }, 240);
+        c.note("D + tau_c " + fixed(percent, 2) + " % at 0.95 vdd");
     }
 
     // lock_lost stays set through a relock until a 1 is written to its bit
@@ -841,9 +957,9 @@ private:
         run.cycles(300);
         const double step = run.line.step(run.last().code);
         const double when = run.chain->time();
-        run.chain->disturb_delay(1, [=](double time) { return time < when ? 0 : 6 * step; });
-        run.until(2000, [](const StageStatus& status) { return status.lock_lost; }, 1);
-        run.until(lock_budget(null_units + 6), is_locked, 1);
+        run.chain->disturb_delay(1, [=](double time) { return time < when ? 0 : (run_limit + 8) * step; });
+        run.until((run_limit + 3) * trim_k, [](const StageStatus& status) { return status.lock_lost; }, 1);
+        run.until(lock_budget(null_units + run_limit + 8), is_locked, 1);
         c.check(run.last().locked, "relocked");
         run.cycles(1000);
         c.check(run.last().lock_lost && (run.read(Register::status) & 2),
@@ -984,15 +1100,16 @@ private:
             run.write(1, Register::trim, written);
             run.cycles(10);
 
-            // Push D five steps short so that every decision reads late
+            // Push D past RUN_LIMIT steps short so that every decision reads late
             const double step = run.line.step(run.last().code);
             const double when = run.chain->time();
-            run.chain->disturb_delay(1, [=](double time) { return time < when ? 0 : -5 * step; });
+            run.chain->disturb_delay(1, [=](double time) { return time < when ? 0 : -(run_limit + 4) * step; });
             const long from = run.cycle();
             const long k = 1L << exponent;
-            run.until(3 * k + 200, [](const StageStatus& status) { return status.lock_lost; }, 4);
+            run.until((run_limit + 3) * k + 200, [](const StageStatus& status) { return status.lock_lost; }, 4);
 
             std::vector<long> steps;
+            int hops = 0;
             long lost = -1;
             for (std::size_t i = 1; i < run.log[0].size(); ++i) {
                 const StageStatus& now = run.log[0][i];
@@ -1000,18 +1117,27 @@ private:
                     continue;
                 if (now.lock_lost && lost < 0)
                     lost = now.logic_cycles;
-                if (lost < 0 && now.code != run.log[0][i - 1].code)
+                if (lost < 0 && now.code != run.log[0][i - 1].code) {
                     steps.push_back(now.logic_cycles);
+                    hops += now.code.band != run.log[0][i - 1].code.band ? 1 : 0;
+                }
             }
             const std::string label = "TRIM " + std::to_string(written);
-            if (c.check(steps.size() == 2 && lost > 0, label + ": two steps up and then the loss, saw " +
-                                                           std::to_string(steps.size()) + " steps"))
+            // Band hops are not counted in the run
+            const int fine_steps = static_cast<int>(steps.size()) - hops;
+            if (c.check(fine_steps == run_limit && lost > 0, label + ": RUN_LIMIT fine steps up and then the loss, saw " +
+                                                                 std::to_string(fine_steps) + " and " +
+                                                                 std::to_string(hops) + " hops"))
             {
-                c.check(steps[1] - steps[0] == k, label + ": " + std::to_string(steps[1] - steps[0]) +
-                                                      " cycles between steps, K " + std::to_string(k));
-                c.check(lost - steps[1] == k,
-                        label + ": loss " + std::to_string(lost - steps[1]) + " cycles after the second step");
-                seen_intervals += (seen_intervals.empty() ? "" : " ") + std::to_string(steps[1] - steps[0]);
+                long interval = steps[1] - steps[0];
+                for (std::size_t i = 2; i < steps.size(); ++i)
+                    if (steps[i] - steps[i - 1] != k)
+                        interval = steps[i] - steps[i - 1];
+                c.check(interval == k, label + ": " + std::to_string(interval) + " cycles between steps, K " +
+                                           std::to_string(k));
+                c.check(lost - steps.back() == k,
+                        label + ": loss " + std::to_string(lost - steps.back()) + " cycles after the last step");
+                seen_intervals += (seen_intervals.empty() ? "" : " ") + std::to_string(interval);
             }
         }
         c.note("intervals " + seen_intervals);

@@ -176,7 +176,11 @@ void ramp(const Characterisation& characterisation, Report& report)
     profile.to(settle, -40).to(settle + leg, 125).to(settle + 2 * leg, -40);
     Chain chain(characterisation, SourcePlan(250), profile);
     Watch watch(4);
-    chain.on_logic([&](const StageStatus& status) { watch.update(status); });
+    TrimRuns runs(4);
+    chain.on_logic([&](const StageStatus& status) {
+        watch.update(status);
+        runs.update(status);
+    });
 
     double worst = 0;
     double worst_time = 0;
@@ -195,6 +199,7 @@ void ramp(const Characterisation& characterisation, Report& report)
                     " us (model), so the ramp figures stand as failed");
         report.figure("ramp_phase_ps", fixed(never, 0));
         report.figure("ramp_lock_losses", fixed(never, 0));
+        report.figure("ramp_longest_run", fixed(never, 0));
         return;
     }
     report.note("ramp: every stage locked at -40 C by " + fixed(watch.last_first_lock() / ps_per_us, 2) + " us");
@@ -217,6 +222,9 @@ void ramp(const Characterisation& characterisation, Report& report)
     report.note("ramp_lock_losses from the model (crasurf-model bench): lock_lost rising or locked falling, any "
                 "stage, through both ramps");
     report.figure("ramp_lock_losses", std::to_string(watch.total_losses()));
+    report.note("ramp_longest_run from the model (crasurf-model bench): longest one-way run of trim steps, band hops "
+                "left out, any stage, through both ramps");
+    report.figure("ramp_longest_run", std::to_string(runs.longest()));
     report.note("ramp: cpu_seconds " + fixed(cpu_seconds() - start, 1));
 }
 

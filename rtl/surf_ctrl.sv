@@ -186,7 +186,7 @@ module surf_ctrl #(
   logic [5:0] acquire_steps;
   logic [RUN_BITS-1:0] run_count;
   logic [1:0] restarts;
-  logic relock_start;
+  logic relock_start, relocking;
   logic [RETRY_BITS-1:0] retry_count;
   logic start;
 
@@ -200,6 +200,7 @@ module surf_ctrl #(
     coarse <= 3'd0;
     fine <= 5'd0;
     relock_start <= 1'b0;
+    relocking <= 1'b0;
     settle_count <= 2'd0;
     vote_count <= 3'd0;
     late_votes <= 4'd0;
@@ -211,6 +212,7 @@ module surf_ctrl #(
     coarse <= coarse == 3'd0 ? 3'd0 : coarse - 3'd1;
     fine <= coarse == 3'd0 ? 5'd0 : fine;
     relock_start <= 1'b1;
+    relocking <= 1'b1;
     settle_count <= 2'd0;
     vote_count <= 3'd0;
     late_votes <= 4'd0;
@@ -245,6 +247,7 @@ module surf_ctrl #(
       run_count <= '0;
       restarts <= 2'd0;
       relock_start <= 1'b0;
+      relocking <= 1'b0;
       retry_count <= '0;
       locked <= 1'b0;
       lock_lost <= 1'b0;
@@ -310,7 +313,10 @@ module surf_ctrl #(
             pair_second <= !pair_second;
             if (pair_second) begin
               acquire_steps <= acquire_steps + 6'd1;
-              if (step_blocked) begin
+              // A relock that reaches a range end has failed, since it may have climbed past T/2, and only a
+              // cold search may set out_of_range
+              if (step_blocked && relocking) fail_search();
+              else if (step_blocked) begin
                 state <= RANGE;
                 out_of_range <= 1'b1;
                 retry_count <= '0;
@@ -324,7 +330,8 @@ module surf_ctrl #(
 
                   // Lock on the fourth alternation unless the null sits at an end rail
                   if (alternations == 3'd3) begin
-                    if (near_rail) begin
+                    if (near_rail && relocking) fail_search();
+                    else if (near_rail) begin
                       state <= RANGE;
                       out_of_range <= 1'b1;
                       retry_count <= '0;
@@ -333,6 +340,7 @@ module surf_ctrl #(
                       locked <= 1'b1;
                       out_of_range <= 1'b0;
                       restarts <= 2'd0;
+                      relocking <= 1'b0;
                       trim_sum <= 12'sd0;
                       run_count <= '0;
                     end

@@ -607,7 +607,8 @@ void test_relock_trace()
     check("the trace leaves every figure as it is", figures == figure_lines(traced));
 
     // Every case has its own figure or says that it lost no lock, and relock_cycles is the largest
-    const std::vector<std::string> keys = {"phase_jump", "delay_step", "frequency_step", "input_stop", "low_start"};
+    const std::vector<std::string> keys = {"phase_jump",        "delay_step", "frequency_step",
+                                           "frequency_step_up", "input_stop", "low_start"};
     double largest = 0;
     for (const std::string& key : keys) {
         const std::string name = "relock_cycles_" + key;
@@ -661,7 +662,7 @@ void test_relock_trace()
         previous = {locked != 0, lost != 0};
     }
     std::filesystem::remove(trace);
-    check("five cases and every row read", event_time.size() == 5 && rows > 0 && bad == 0,
+    check("six cases and every row read", event_time.size() == 6 && rows > 0 && bad == 0,
           std::to_string(rows) + " rows, " + std::to_string(bad) + " unread");
     for (std::size_t k = 0; k < keys.size(); ++k) {
         long cycles = -1;
@@ -679,6 +680,87 @@ void test_relock_trace()
           output_of(bench + " --relock-trace /nonexistent/relock.txt").empty());
     check("relock trace without the relock scenario fails",
           output_of(command + " bench --tables " + folder + "/tt --only wander --relock-trace " + trace).empty());
+}
+
+// Status of one stage after a logic clock, with its state and code
+StageStatus code_at(int stage, long cycle, int state, const Code& code)
+{
+    StageStatus status = status_at(stage, cycle, state == 3, false);
+    status.state = state;
+    status.code = code;
+    return status;
+}
+
+void test_trim_runs()
+{
+    std::cout << "trim runs" << std::endl;
+
+    // Up 3, down 7 with a hop that is not counted, up 2, on one stage
+    const std::vector<Code> walk = {{2, 5}, {2, 6}, {2, 7}, {2, 8}, {2, 7},  {2, 6},  {2, 5},
+                                    {2, 4}, {2, 3}, {2, 2}, {1, 25}, {1, 24}, {1, 25}, {1, 26}};
+    TrimRuns one(1);
+    long cycle = 0;
+    for (const Code& code : walk)
+        one.update(code_at(1, ++cycle, 3, code));
+    check("the longest run is the 7 fine steps down, the hop left out", one.longest() == 7,
+          std::to_string(one.longest()));
+
+    // Runs of 4 and 7 on two stages, in both orders
+    for (bool seven_first : {true, false}) {
+        TrimRuns two(2);
+        cycle = 0;
+        for (int k = 0; k < 2; ++k) {
+            const int stage = (k == 0) == seven_first ? 1 : 2;
+            const int length = stage == 1 ? 7 : 4;
+            two.update(code_at(stage, ++cycle, 3, {3, 10}));
+            for (int step = 1; step <= length; ++step)
+                two.update(code_at(stage, ++cycle, 3, {3, 10 + step}));
+        }
+        check(std::string("runs of 7 and 4 give 7, ") + (seven_first ? "7 first" : "4 first"), two.longest() == 7,
+              std::to_string(two.longest()));
+    }
+
+    // Codes outside tracking are not counted, and a search ends the run
+    TrimRuns searched(1);
+    cycle = 0;
+    for (int fine = 0; fine < 20; fine += 4)
+        searched.update(code_at(1, ++cycle, 1, {0, fine}));
+    searched.update(code_at(1, ++cycle, 3, {0, 20}));
+    searched.update(code_at(1, ++cycle, 3, {0, 21}));
+    searched.update(code_at(1, ++cycle, 1, {0, 0}));
+    searched.update(code_at(1, ++cycle, 3, {0, 1}));
+    searched.update(code_at(1, ++cycle, 3, {0, 2}));
+    check("search moves don't count and a search ends the run", searched.longest() == 1,
+          std::to_string(searched.longest()));
+    check_throws("a stage outside the runs fails", [&] { searched.update(code_at(2, 1, 3, {0, 0})); });
+}
+
+void test_supply()
+{
+    std::cout << "supply sensitivity" << std::endl;
+    const Characterisation plain = Characterisation::load(folder + "/tt");
+    check("a folder without low_supply_pct gives none", std::isnan(plain.low_supply_pct()));
+    const Characterisation supply = Characterisation::load(folder + "/supply");
+    check_near("low_supply_pct reads 6.5", supply.low_supply_pct(), 6.5, 1e-12);
+    std::string message;
+    try {
+        Characterisation::load(folder + "/garbled_supply");
+    } catch (const Error& error) {
+        message = error.what();
+    }
+    check("a garbled low_supply_pct fails naming its line", message.find("stage.txt line 12") != std::string::npos,
+          message.empty() ? "no error" : message);
+
+    // The tracking scenario runs the supply ramp from the folder's figure, and counts a folder without one as a loss
+    const auto without = figure_lines(output_of(command + " bench --tables " + folder + "/tt --only tracking"));
+    const std::string with_text = output_of(command + " bench --tables " + folder + "/supply --only tracking");
+    const auto with = figure_lines(with_text);
+    check("tracking without low_supply_pct counts a loss",
+          without.count("tracking_lock_losses") && std::atoi(without.at("tracking_lock_losses").c_str()) >= 1);
+    check("tracking with low_supply_pct runs the ramp at +6.50 %",
+          with_text.find("D + tau_c +6.50 % at 0.95 vdd") != std::string::npos);
+    check("tracking prints its three figures", with.count("tracking_lock_losses") && with.count("tracking_longest_run") &&
+          with.count("tracking_edges_lost"));
 }
 
 }  // namespace
@@ -706,6 +788,8 @@ int main(int argc, char** argv)
         test_wander_trace();
         test_relock_log();
         test_relock_trace();
+        test_trim_runs();
+        test_supply();
     } catch (const Error& error) {
         check("tests ran without an error", false, error.what());
     }

@@ -8,6 +8,8 @@ module surf_ctrl_tb;
   localparam int HOP_UP = 29;
   localparam int HOP_DOWN = 2;
   localparam int SEARCH_UNITS = 4;
+  localparam int RUN_LIMIT = 16;
+  localparam int TRIM_K = 256;
   localparam logic [2:0] SEARCH = 3'd1;
   localparam logic [2:0] ACQUIRE = 3'd2;
   localparam logic [2:0] TRACK = 3'd3;
@@ -117,6 +119,12 @@ module surf_ctrl_tb;
     code_log.delete();
   endfunction
 
+  // Whether the log holds a code
+  function automatic bit logged(input int code);
+    foreach (code_log[i]) if (code_log[i] == code) return 1'b1;
+    return 1'b0;
+  endfunction
+
   // Count band changes in the log and find the first one
   function automatic int log_hops();
     int hops;
@@ -178,6 +186,25 @@ module surf_ctrl_tb;
     repeat (count) @(posedge clk);
     #1;
   endtask
+
+  // Move the null and wait for the loss, keeping the code held when it was flagged
+  task automatic push_to_loss(input int new_null, output int held, output int cycles);
+    null_units = new_null;
+    held = 32 * coarse + fine;
+    cycles = 0;
+    while (!lock_lost && cycles < (RUN_LIMIT + 3) * TRIM_K) begin
+      held = 32 * coarse + fine;
+      @(posedge clk);
+      cycles++;
+    end
+    #1;
+  endtask
+
+  // The relock's first code, one band below the code held at the loss, or all loads off from band 0
+  function automatic bit relock_start(input int held);
+    if (held / 32 == 0) return code_units() == 0;
+    return coarse == held / 32 - 1 && fine == held % 32;
+  endfunction
 
   task automatic report(input string name, input bit ok, input string detail);
     if (ok) passed++;
@@ -287,8 +314,10 @@ module surf_ctrl_tb;
   endtask
 
   int cycles;
+  int held;
   logic [7:0] value;
   bit ok;
+  string detail;
 
   initial begin
     $display("surf_ctrl bench, CELL_UNITS = %0d, hops from fine %0d up and %0d down, search in %0d-unit steps",
@@ -442,23 +471,94 @@ module surf_ctrl_tb;
     end
     report("trim_k_512", cycles >= 510 && cycles <= 514, $sformatf("%0d cycles between steps", cycles));
 
-    // A jump of the null loses lock and restarts the search
+    // A move of the null by RUN_LIMIT units is tracked without a loss
     reset_dut();
     null_units = units(2, 16);
     wait_lock_or_range(600, cycles);
-    null_units = units(2, 16) + 12;
+    searches = 0;
+    null_units = units(2, 16) + RUN_LIMIT;
+    run_cycles((RUN_LIMIT + 4) * TRIM_K);
+    report("track_run_limit", locked && !lock_lost && near_null() && searches == 0,
+           $sformatf("code (%0d, %0d) for a null at %0d units", coarse, fine, null_units));
+
+    // A move past RUN_LIMIT loses lock after RUN_LIMIT fine steps, and the relock starts one band below. The run
+    // from the lock at (2, 15) crosses one seam, whose hop adds a unit, so the loss is flagged RUN_LIMIT + 1 units up.
+    reset_dut();
+    null_units = units(2, 16);
+    wait_lock_or_range(600, cycles);
+    value = {coarse, fine};
+    push_to_loss(units(2, 16) + RUN_LIMIT + 8, held, cycles);
+    ok = value == {3'd2, 5'd15} && units(held / 32, held % 32) == units(2, 15) + RUN_LIMIT + 1 && lock_lost && !locked && dut.state == SEARCH &&
+         relock_start(held);
+    detail = $sformatf("lock at (%0d, %0d), loss at %s after %0d cycles, relock from (%0d, %0d)", value[7:5],
+                       value[4:0], code_text(held), cycles, coarse, fine);
+    searches = 0;
+    wait_lock_or_range(600, cycles);
+    ok = ok && locked && near_null() && !out_of_range && searches == 0 && dut.restarts == 2'd0;
+    write_reg(3'd3, 8'b0000_0010);
+    #1;
+    report("forced_loss", ok && !lock_lost, $sformatf("%s, relocked at (%0d, %0d) %0d cycles later", detail, coarse,
+                                                      fine, cycles));
+
+    // A loss in band 0 relocks from all loads off
+    reset_dut();
+    null_units = 6;
+    wait_lock_or_range(600, cycles);
+    push_to_loss(6 + RUN_LIMIT + 8, held, cycles);
+    ok = lock_lost && held / 32 == 0 && dut.state == SEARCH && code_units() == 0;
+    wait_lock_or_range(600, cycles);
+    report("relock_band_0", ok && locked && near_null(), $sformatf("loss at %s, relocked at (%0d, %0d)",
+                                                                   code_text(held), coarse, fine));
+
+    // A relock whose first position reads early searches again from all loads off, without counting a failure
+    reset_dut();
+    null_units = units(4, 16);
+    wait_lock_or_range(800, cycles);
+    push_to_loss(units(4, 16) - RUN_LIMIT - CELL_UNITS - 20, held, cycles);
+    ok = lock_lost && dut.state == SEARCH && relock_start(held);
+    clear_monitor();
+    wait_lock_or_range(800, cycles);
+    report("relock_start_early", ok && code_log.size() > 0 && code_log[0] == 0 && locked && near_null() &&
+           !out_of_range && dut.restarts == 2'd0,
+           $sformatf("loss at %s, then %s, relocked at (%0d, %0d)", code_text(held),
+                     code_text(code_log.size() > 0 ? code_log[0] : -1), coarse, fine));
+
+    // After a loss, a failed relock falls back to the cold search, and only that search's failure sets out_of_range
+    reset_dut();
+    null_units = units(2, 16);
+    wait_lock_or_range(600, cycles);
+    push_to_loss(units(2, 16) + RUN_LIMIT + 8, held, cycles);
+    ok = lock_lost && relock_start(held);
+    searches = 0;
+    detector_count = 0;
+    square_half = 40;
+    clear_monitor();
     cycles = 0;
-    while (!lock_lost && cycles < 2000) begin
+    while (!out_of_range && cycles < 3000) begin
       @(posedge clk);
       cycles++;
     end
     #1;
-    ok = lock_lost && !locked;
-    wait_lock_or_range(600, cycles);
-    ok = ok && locked && near_null() && lock_lost;
-    write_reg(3'd3, 8'b0000_0010);
+    report("relock_then_cold", ok && out_of_range && !locked && searches == 1 && logged(0),
+           $sformatf("flag after %0d cycles and %0d cold search after the relock", cycles, searches));
+    square_half = 0;
+
+    // A relock that climbs to the top rail falls back to the cold search, which alone sets out_of_range
+    reset_dut();
+    null_units = units(6, 16);
+    wait_lock_or_range(800, cycles);
+    push_to_loss(units(7, 31) + 10, held, cycles);
+    ok = lock_lost && relock_start(held);
+    searches = 0;
+    clear_monitor();
+    cycles = 0;
+    while (!out_of_range && cycles < 3000) begin
+      @(posedge clk);
+      cycles++;
+    end
     #1;
-    report("forced_loss", ok && !lock_lost, $sformatf("relocked at (%0d, %0d)", coarse, fine));
+    report("relock_top_rail", ok && out_of_range && searches == 1 && logged(0) && coarse == 3'd7 && fine == 5'd31,
+           $sformatf("loss at %s, flag after %0d cycles and %0d cold search", code_text(held), cycles, searches));
 
     // Search from all loads off, one null mid-range and one at the top rail
     search_steps(3, 10, 1'b0);

@@ -158,6 +158,10 @@ SURF = {
 SURF_PERIOD_PS = 312.5
 SURF_CODE = {"tt": (2, 16), "ss": (1, 11)}
 
+# Change of D + tau_c at 0.95 vdd, mean of band 0 fine 0, band 0 fine 31 and band 1 fine 31, from the model bench
+# run by hand at each corner on commit e91555f (schematic), which the window bench does not measure
+LOW_SUPPLY_PCT = {"tt": 6.428, "ss": 6.327, "ff": FF_PENDING}
+
 # Buffer and hop delays are not in the window bench, and no logic check depends on them
 FAR_RISE_PS = 27.0
 FAR_FALL_PS = 29.5
@@ -230,6 +234,7 @@ def write(name, corner):
         out.write("period_ps = %g\n" % SURF_PERIOD_PS)
         out.write("far_rise_ps = %.1f\n" % FAR_RISE_PS)
         out.write("far_fall_ps = %.1f\n" % FAR_FALL_PS)
+        out.write("low_supply_pct = %.3f\n" % LOW_SUPPLY_PCT[name])
 
     # Line table, band ends and band 0's fine bits
     rows = sorted(corner["ends"] + band_zero_bits(corner), key=lambda row: (row[0], row[1]))

@@ -11,7 +11,8 @@ The folder held holds band 1 fine 21 of that table alone, with held_code = 1:21,
 the steps scenario.
 The folder anchors holds the full 25 C table of tt and, at -40 and 125 C, the anchor codes band 0 fine 0, band 0
 fine 31 and band 1 fine 31 alone, scaled from 25 C by 0.93 at -40 C (0.9 for tau_c) and by 1.06, 1.07 and 1.08 at
-125 C, so that the model's D there is known. The other folders are copies of tt or anchors with one fault each.
+125 C, so that the model's D there is known. The folder supply is tt with low_supply_pct = 6.5, a made-up figure near the model bench's, so that the tracking
+scenario's supply ramp has a known input. The other folders are copies of tt, anchors or supply with one fault each.
 
 | folder | fault |
 |---|---|
@@ -25,3 +26,4 @@ fine 31 and band 1 fine 31 alone, scaled from 25 C by 0.93 at -40 C (0.9 for tau
 | swapped_bits | fine bits 2 and 3 of band 0 swapped at every temperature |
 | missing_anchor | no band 1 fine 31 row at 125 C in a copy of anchors |
 | held_missing | a copy of held whose one row is band 1 fine 20 |
+| garbled_supply | a unit after low_supply_pct in a copy of supply |
