@@ -160,7 +160,7 @@ SURF_CODE = {"tt": (2, 16), "ss": (1, 11)}
 
 # Change of D + tau_c at 0.95 vdd, mean of band 0 fine 0, band 0 fine 31 and band 1 fine 31, from the model bench
 # run by hand at each corner on commit e91555f (schematic), which the window bench does not measure
-LOW_SUPPLY_PCT = {"tt": 6.428, "ss": 6.327, "ff": FF_PENDING}
+LOW_SUPPLY_PCT = {"tt": 6.428, "ss": 6.327, "ff": 5.890}
 
 # Buffer and hop delays are not in the window bench, and no logic check depends on them
 FAR_RISE_PS = 27.0
