@@ -63,25 +63,26 @@ ff a hop can move D by half a fine step or less (the note on the false loss of l
 is then set and stays set until it is cleared through STATUS.
 
 RUN_LIMIT is set from the disturbances that tracking must follow without a loss. The model bench runs each of them
-and prints the longest one-way run it gives (tracking_longest_run and ramp_longest_run, the note Chain model). On
-the tables of the model bench run by hand on commit e91555f (schematic), with the logic of this note, the longest
-runs were as follows.
+and prints the longest one-way run it gives (tracking_longest_run and ramp_longest_run, the note Chain model). The
+figures below come from the model of this logic, run with `crasurf-model bench` on the tables that
+`CORNER=tt bash benches/model.sh` (then ss and ff) wrote by hand on commit e91555f from the schematic. No stage lost
+lock or dropped an edge in any of these runs.
 
 | disturbance (model) | tt | ss | ff |
 |---|---|---|---|
 | D sine of one fine step, 0.1 to 1 MHz, at 3.2, 4.0 and 4.8 GHz | 3 | 4 | 3 |
 | D sine of two fine steps, 0.1 to 1 MHz, at 3.2, 4.0 and 4.8 GHz | 4 | 8 | 5 |
-| supply 5 % down over 100 µs and back, at 3.2, 4.0 and 4.8 GHz | RUN_TT_SUPPLY | 2 | RUN_FF_SUPPLY |
-| −40 to 125 °C at 10 °C/ms and back, 4 GHz | RUN_TT_RAMP | RUN_SS_RAMP | RUN_FF_RAMP |
+| supply 5 % down over 100 µs and back, at 3.2, 4.0 and 4.8 GHz | 2 | 2 | 2 |
+| −40 to 125 °C at 10 °C/ms and back, 4 GHz | 2 | 2 | 2 |
 | 4.8 to 4.3 GHz and 4.3 to 4.8 GHz | 9 | 7 | 14 |
 
-The frequency step at ff sets the limit. Its null moves 14 fine steps, about 12 ps of D at 1.2 ps a step, while the
-same step moves 7 steps at ss, where a step is 2.6 ps. The logic counts the step of its last acquisition as the
+The frequency step at ff sets the limit. Its null moves 14 fine steps, about 12 ps of D at about 0.9 ps a step,
+while the same step moves 7 steps at ss, where a step there is about 1.8 ps. The logic counts the step of its last acquisition as the
 start of the first run, so it can count one step more than the model's count, and RUN_LIMIT = 16 leaves one more
 step of margin. A two-step sine at ss and 4.8 GHz gives 8, half the limit.
 
 A loss after a run of 16 steps takes at least 17 K decisions, 4,352 logic cycles at K = 256 (8.7 µs at 4 GHz). A
-4.8 to 3.2 GHz jump moves the null by 25 to 61 units and is flagged at every corner in the model.
+4.8 to 3.2 GHz jump moves the null by 27 to 61 units and is flagged by every stage at every corner in the model.
 
 Note that no run limit tells every frequency rise from tracking. After 3.2 to 4.8 GHz at ss and ff the trim walks
 5 or 6 steps down and then dithers at a code whose detector error is under 1 ps, while D + τ_c lies 40 to 47 ps past

@@ -16,16 +16,24 @@ and its folder is `build/run/model/CORNER`.
 | short codes at gs_temp: band 0 fine 0, 1, 2, 4, 8, 16, 31, band 1 fine 0 and 31 | window_line.sp, 250 ps clock, each code held 2 cycles, 2 ps largest step | d_rise, d_fall, τ_c, and the source delays that time the g(s) sweep and the hops |
 | long codes at gs_temp: band 2 to 7 fine 0, band 4 and 7 fine 31 | window_line.sp, 500 ps clock, each code held 3 cycles, 4 ps largest step | d_rise, d_fall, τ_c |
 | anchor codes at the other two temperatures: band 0 fine 0 and 31, band 1 fine 31 | window_line.sp, as the short codes | the ratio of D and τ_c to gs_temp |
+| the same anchor codes at gs_temp and 0.95 vdd | window_line.sp, as the short codes, with the header's vdd scaled | low_supply_pct, the mean change of D_rise + D_fall + 2 τ_c |
 | rest level of an off load cell's cap node | model_leak.sp, one load cell under a 4 GHz node for 1 µs, 10 ps step | the level that the hop runs start from |
 | code pick at 4 GHz | none (`crasurf-meas pick`, offset 0) | gs_band, gs_fine |
 | g(s) at the picked code and gs_temp | window_gs.sp, 39 cycles, 4 ps largest step | g(s) per sout edge, the detector flip (offset_ps), the far-end delay of hop 1 |
 | one band hop up and one down at the seam nearer the null | window_line.sp, 4 ps largest step | hop_up_excursion_ps, hop_down_excursion_ps |
 
-The four line runs and the rest level go three at a time, then the g(s) sweep and the two hop runs side by side.
+The five line runs and the rest level go WORKERS at a time (three by default), then the g(s) sweep and the two hop
+runs side by side.
 The line runs use the window bench's clocks and holds, because at ss the upper bands can't carry 4 GHz and the gate
 lines are still settling 200 ps after a code change (the note on the window bench). A run that stops on a time step
 too small is run again with half the step, which the long codes need at ff and −40 °C (4 ps fails there and 2 ps
 runs).
+
+The supply run takes the corner's own header with vdd scaled by 0.95 (0.665, 0.632 and 0.698 V at tt, ss and ff)
+and the same thresholds. D + τ_c of the anchor codes grew by 6.428, 6.327 and 5.890 % on average at tt, ss and ff
+(model bench by hand at each corner on commit e91555f, schematic), between 5.78 and 6.47 % for each code. The model
+applies that change to D alone, as a disturbance of the locked code, so the supply's effect on g(s), the detector
+offset and the hop buffers is not in the model.
 
 The code pick needs every band's fine 31, so the bench fills in the missing ones by interpolating D(b, 31) − D(b, 0)
 between the bands where it was measured (0, 1, 4 and 7), which is how the model scales a band's fine bits.
@@ -50,7 +58,7 @@ with the larger shift.
 
 | file | contents |
 |---|---|
-| stage.txt | corner, cell_units, temps, anchor_codes, offset_ps, hop_excursion_ps, hop_up_excursion_ps, hop_down_excursion_ps, gs_band, gs_fine, gs_temp, period_ps (250), far_rise_ps, far_fall_ps, as `key = value` |
+| stage.txt | corner, cell_units, temps, anchor_codes, offset_ps, hop_excursion_ps, hop_up_excursion_ps, hop_down_excursion_ps, gs_band, gs_fine, gs_temp, period_ps (250), far_rise_ps, far_fall_ps, low_supply_pct, as `key = value` |
 | line_TEMP.dat | `band fine d_rise_ps d_fall_ps tauc_ps`, 17 measured codes at gs_temp and the three anchor codes at the other two temperatures |
 | gs_TEMP.dat | g_cycles.dat of the g(s) sweep at gs_temp, `cycle s_rise g_rise s_fall g_fall` |
 
@@ -241,14 +249,20 @@ TRIM now resets to 8 (K = 256) in rtl/surf_ctrl.sv, and the model reads 0.592 MH
 (model, same folders). The logic bench's timings and TRIM's
 reset reading follow K. Its band seam cases at tt and ff, whose null drifts half a step every 600 logic cycles, lose
 lock at K = 256 (three steps one way without a reversal) and stay in as listed misses, with the same seams taken at
-a quarter of that drift as new cases that pass. The note Trim gain gives the figures.
+a quarter of that drift as new cases that pass. The note Trim gain gives the figures. Under the run rule of the
+note Stage controller (a loss after more than 16 steps one way) band_seam_tt passes, and band_seam_ff stays a listed
+miss only because its null stops short of the hop.
 
 ### relock_cycles at ff (stretch)
 
 A relock searches up from all loads off, about 10 cycles for every 4 units of the null. At ff the relock after the
 step from 4.8 to 3.2 GHz, whose null lies at band 4 fine 9 (105 units), takes 296 logic cycles, the return from
 2.5 to 4 GHz 226 and the loss after stage 2's D was raised six steps 200 (model). This is the logic's search, which
-the note Stage controller gives as open above about 70 units. No mend was tried here.
+the note Stage controller gave as open above about 70 units. A relock now starts one band below the code held at
+the loss (the note Stage controller, section Relock). After 4.8 to 3.2 GHz it took 156, 112 and 204 logic cycles at
+tt, ss and ff (model, on the tables of the model bench run by hand on commit e91555f, schematic), so ff still misses
+the stretch row by 4 cycles, and the cases that rise in frequency set the row at tt and ff (the note on the relock
+after 2.5 GHz).
 
 ## Model approximations checked at tt
 

@@ -79,21 +79,31 @@ is read. A missing, garbled or incomplete file stops the model with the file and
 ## Commands
 
 `crasurf-model bench --tables DIR` runs every scenario below at the corner's temperature and prints its figures
-(`--only ramp,trim,calibration,relock,wander` runs some of them). Each figure's `#` line says it is from the model.
+(`--only ramp,trim,calibration,tracking,relock,wander` runs some of them). Each figure's `#` line says it is from the model.
 
 | figure | scenario |
 |---|---|
 | ramp_phase_ps | cold start at −40 C, then −40 to 125 C at 10 C/ms and back, 4 GHz: largest \|e\| of a sampled decision of any stage after its first lock |
 | ramp_lock_losses | lock_lost rising or locked falling through the same run |
+| ramp_longest_run | longest one-way run of trim steps of any stage through the same run, band hops not counted |
 | trim_bandwidth_mhz | stage 1 in lock, D of one fine step amplitude at 0.02 to 5 MHz: where the code's fundamental falls 3 dB below its 0.02 MHz value |
 | calibration_failures | cold starts at 3.2, 4.0 and 4.8 GHz: a case fails unless every stage locks with D within 0.15 D of the null |
 | range_flag_errors | out_of_range clear through those cold starts, and set at 10 % below and above the frequencies whose null the line covers |
-| relock_cycles | logic cycles from a loss of lock to lock again, worst of: T/2 phase jump, D of stage 2 up six fine steps, 4.8 to 3.2 GHz, 1 µs input stop, 2.5 GHz for 20 µs then 4 GHz |
+| tracking_lock_losses | losses of lock through the disturbances that the trim must follow: D sines of one and two fine steps at 0.1 to 1 MHz on stage 1 alone, supply 5 % down over 100 µs and back on four stages, and 4.8 to 4.3 GHz and 4.3 to 4.8 GHz on four stages, each at 3.2, 4.0 and 4.8 GHz where it names no frequency; a case that ends off the null, starts out of lock or can't run counts as a loss |
+| tracking_longest_run | longest one-way run of trim steps over the same cases, band hops not counted |
+| tracking_edges_lost | input edge pairs dropped as runts over the same cases, from each disturbance on |
+| relock_cycles | logic cycles from a loss of lock to lock again, worst of: T/2 phase jump, D of stage 2 down 20 fine steps, 4.8 to 3.2 GHz, 3.2 to 4.8 GHz, 1 µs input stop, 2.5 GHz for 20 µs then 4 GHz |
+| jump_losses_missed | stages that flag no loss of lock after 4.8 to 3.2 GHz |
+| relock_null_failures | stages not locked with D within 0.15 D of the fundamental null at the end of 4.8 to 3.2 GHz and of the input stop |
+| relock_false_locks | the same count at the end of 3.2 to 4.8 GHz and of 2.5 GHz then 4 GHz |
+| stop_recovery_cycles | logic cycles from a stage's first logic clock after the 1 µs input stop to the lock it keeps to the end, 0 when it never leaves lock, largest over the stages |
 | hop4_wander_ps | pk-pk far-end phase of hop 4 over 200 µs in lock at 4 GHz, the worse polarity |
 
-The trim points that lose lock (three trim steps in one direction) are left out of the bandwidth and listed. Every
-relock case that loses lock also prints its own figure, relock_cycles_CASE, with CASE one of phase_jump, delay_step,
-frequency_step, input_stop and low_start in the order above. A case with no loss of lock prints a `#` line that says
+The trim points that lose lock are left out of the bandwidth and listed. The supply ramp adds to D of every stage the
+change of D + τ_c that the characterisation measured at 0.95 vdd (low_supply_pct), scaled by the ramp, and a folder
+without it counts as a loss in tracking_lock_losses. Every relock case that loses lock also prints its own figure,
+relock_cycles_CASE, with CASE one of phase_jump, delay_step, frequency_step, frequency_step_up, input_stop and
+low_start in the order above. A case with no loss of lock prints a `#` line that says
 so instead of a figure, and it counts as 0 in relock_cycles. A case that never relocks within 100 µs counts as
 1000000. The figures count each stage's own logic cycles from its first loss after the event to its first lock after
 that loss. A `#` line names every stage that lost lock again after relocking, with its last lock, and every stage
@@ -104,7 +114,7 @@ folder. A row is written after every logic clock that changed a stage's state, c
 
 | column | meaning |
 |---|---|
-| case | case number, 1 to 5 in the order above, each headed by a `#` line with its name and event time |
+| case | case number, 1 to 6 in the order above, each headed by a `#` line with its name and event time |
 | stage | 1 to 4 |
 | time_us, cycle | time of the clk_logic edge and the stage's own logic cycle count |
 | state | STATUS.state by name (idle, search, acquire, track, range, manual) |
