@@ -36,17 +36,20 @@ A null below is the first load on the search path whose mean D reaches the model
 | recovery_low_ff, recovery_high_ss | out of range, then 3.2 or 4.8 GHz: lock within one retry and a search, the flag clear, the code within 2 units of the null |
 | range_input_ss_5.6ghz, range_input_ff_2.8ghz | the range inputs of finding R10 in the design review of the plan, at detector offsets of −0.05 D, 0 and +0.05 D: lock within 0.15 D of the null where the line reaches it, else the flag |
 | rail_drift_low_ss, rail_drift_high_ff | lock 6 units from an end rail, then move the null 10 units past it in half steps: lock_lost, then out_of_range at the end code, and no more searches than the retries allow |
-| loss_relock_tt | D pushed six steps long in lock: lock_lost and locked clear, a new search from 0:0, relock |
-| loss_on_jump_tt | 4.8 to 3.2 GHz in lock: lock_lost within 4 K + 40 cycles (K = 256, the reset value), relock at 3.2 GHz |
-| input_stop_C, phase_jump_C | four stages in lock at 4 GHz and every corner, then a 1 µs stop of the source or a T/2 phase step: every stage locked again within 0.15 D of the null, out_of_range never set |
+| loss_relock_tt | D pushed RUN_LIMIT + 8 steps long in lock: lock_lost within (RUN_LIMIT + 3) K cycles, locked clear, one search that starts one band below the code held at the loss, moves of 1 to 4 units, relock with out_of_range clear |
+| track_sine_C | one stage at 4.8 GHz and every corner, D sines of two fine steps at 0.1 and 1 MHz: no loss, no flag, no edge pair dropped, D within 0.15 D of the null at the end |
+| track_supply_C | four stages at 4 GHz, supply 5 % down over 100 µs and back through the tables' low_supply_pct: the same checks on every stage; a folder without low_supply_pct fails |
+| track_4.8_to_4.3ghz_C | four stages locked at 4.8 GHz, then 4.3 GHz for 60 µs: the same checks against the 4.3 GHz null |
+| loss_on_jump_C | 4.8 to 3.2 GHz in lock at every corner: lock_lost within (RUN_LIMIT + 2) K + 40 cycles (K = 256, the reset value), one search from below the code held at the loss, relock at 3.2 GHz within 0.15 D of the null |
+| input_stop_C, phase_jump_C | four stages in lock at 4 GHz and every corner, then a 1 µs stop of the source or a T/2 phase step: every stage locked again within 0.15 D of the null, out_of_range never set, and after the stop every stage in lock within 200 logic cycles of its first clock after the input resumes and to the end |
 | lock_lost_sticky_tt | lock_lost stays set 1,000 cycles past the relock, survives a STATUS write with bit 1 clear, clears on a 1 in bit 1, and stays clear in lock |
 | manual_mode_tt | PRESET drives the line in manual mode with locked clear, a new PRESET applies at once, and leaving manual mode starts a cold search that locks |
 | enable_off_on_tt | enable cleared holds the code with the state idle, enable set starts a cold search that locks |
 | registers_tt | reset values, STATUS and CODES against the outputs, PRESET at every bit, CTRL readback with restart reading 0, writes to CODES and addresses 5 to 7 ignored, TRIM reading 8 at reset, TRIM writes 0, 6 to 11 and 255 reading 7, 7 to 10 and 10 |
-| k_clamp_tt | TRIM 3, 7, 8, 10, 11 and 255 in lock with every decision late: two trim steps exactly K = 2^TRIM (clamped to 7 to 10) cycles apart and the loss K cycles after the second |
-| band_seam_C | at every corner and 4 GHz, the null moved half a step every 600 cycles from the locked code up across the seam above it and back (1:20 to 2:9 and 1:22 at tt): one hop up from fine 29 to fine 6, one hop down from fine 2 to fine 25, no hop straight back, every trim step one unit, lock kept. Listed misses at tt and ff (below) |
+| k_clamp_tt | TRIM 3, 7, 8, 10, 11 and 255 in lock with every decision late: RUN_LIMIT fine steps (band hops apart) exactly K = 2^TRIM (clamped to 7 to 10) cycles apart and the loss K cycles after the last |
+| band_seam_C | at every corner and 4 GHz, the null moved half a step every 600 cycles from the locked code up across the seam above it and back (1:20 to 2:9 and 1:22 at tt): one hop up from fine 29 to fine 6, one hop down from fine 2 to fine 25, no hop straight back, every trim step one unit, lock kept. A listed miss at ff (below) |
 | band_seam_slow_C | the same at a quarter of the drift, half a step every 2,400 cycles, with the null taken 9 units past each hop code (1:21 to 2:15 and 1:16 at tt) |
-| loss_across_seam_tt | locked at 1:29 and pushed eight steps short: the loss comes within 5 K + 40 cycles, after the hop to 2:6 and two fine steps |
+| loss_across_seam_tt | locked at 1:28 and pushed RUN_LIMIT + 8 steps short: the loss comes within (RUN_LIMIT + 3) K + 40 cycles, after RUN_LIMIT fine steps and the hop to 2:6 |
 | offset_plus_ss_4.8ghz, offset_minus_ss_4.8ghz | detector offset of ±0.05 D at ss and 4.8 GHz: lock within 0.15 D of the shifted null, no flag in 3,000 cycles, mean e within 1.5 steps of the offset |
 
 The offset cases copy the ss or ff folder into the run folder with offset_ps changed, because the model takes the detector's offset from the characterisation only.
@@ -55,21 +58,28 @@ The line now covers 5.6 GHz at ss (null near band 0 fine 8) and 2.8 GHz at ff (n
 
 ## Results
 
-Against rtl/surf_ctrl.sv as it stands, 45 of the 47 cases pass, with 0 failed checks and 2 listed misses, band_seam_tt and band_seam_ff (model, `bash benches/logic.sh`). Their null drifts some 400 times as fast as a 10 °C/ms ramp, and with K = 256 the trim follows it with three steps in one direction and loses lock before the seam. Both passed with K = 128, and band_seam_slow passes at all three corners. The note Trim gain gives the cause and what it would take to pass them. band_seam_ff had earlier failed with a false loss of lock after a band hop at ff, which the note on the false loss of lock at an ff band seam describes. The whole logic bench, both Icarus benches included, took 2 CPU seconds with its binary already built. In a fresh copy of the tree it must also build the Verilated controller and the model, which took 43 to 49 CPU seconds in four runs.
+Against rtl/surf_ctrl.sv as it stands, 57 of the 58 cases pass, with 0 failed checks and 1 listed miss, band_seam_ff
+(model, `bash benches/logic.sh` on commit 77d199c). Its null drifts half a step every 600 logic cycles but moves only
+3 units past the hop code, and at ff, where τ_c grows with D, the trim keeps lock without asking for the hop. Under
+the earlier rule of three steps one way band_seam_tt and band_seam_ff lost lock before the seam, and the note Trim
+gain gives that history. band_seam_slow passes at all three corners. The whole logic bench, both Icarus benches
+included, took 3 CPU seconds with its binary already built, and 38 CPU seconds in a fresh copy that built the
+Verilated controller and the model.
 
-Some figures the cases print, all from the model:
+Some figures the cases print, all from the model on the tables of tests/cases/model/logic:
 
 | case | figure |
 |---|---|
 | cold starts | stage 1 locked 65 (ss, 4.8 GHz) to 297 (ff, 3.2 GHz) logic cycles after reset |
 | warm starts | lock 16 cycles after the restart |
-| loss_relock_tt | loss 713 cycles after the push, relock 120 cycles after the loss |
-| loss_on_jump_tt | loss 565 cycles after the jump, relock 180 cycles after the loss at band 2 fine 15 |
+| loss_relock_tt | loss 4,297 cycles after the push, relock 70 cycles after the loss |
+| loss_on_jump_tt, _ss, _ff | loss 4,149, 4,411 and 4,155 cycles after the jump, relock 136, 106 and 176 cycles after the loss |
+| input_stop_tt, _ss, _ff | no stage left lock, so 0 cycles to lock after the input resumes |
 | recovery | lock 2,406 (ff) and 1,673 (ss) cycles after the frequency returns, within one retry |
 
 ## Fault
 
-tests/faults/trim_clamp_off_by_one.patch moves the upper bound of the TRIM clamp from 10 to 11. A write of 11 then wraps to exponent 7, so the trim steps every 128 decisions instead of 1,024. Applied to a copy of the tree, the logic bench reports 3 failed checks and 2 listed misses in 47 cases (registers_tt reads TRIM 11 as 7, k_clamp_tt sees 128 cycles between steps and before the loss), while the Icarus controller bench reports 0 failures in 27 cases, because it writes TRIM only as 3, 9 and 12.
+tests/faults/trim_clamp_off_by_one.patch moves the upper bound of the TRIM clamp from 10 to 11. A write of 11 then wraps to exponent 7, so the trim steps every 128 decisions instead of 1,024. Applied to a fresh copy of commit 77d199c, the logic bench reports 3 failed checks and 1 listed miss in 58 cases (registers_tt reads TRIM 11 as 7, k_clamp_tt sees 128 cycles between steps and before the loss), while the Icarus controller bench reports 0 failures in 32 cases, because it writes TRIM only as 3, 9 and 12.
 
 ## Input tests
 

@@ -102,3 +102,35 @@ The mend therefore needs rtl/surf_ctrl.sv and belongs to the work on the loss-of
 
 If the relock row is meant to cover the whole chain, relock_cycles should count the last lock rather than the first.
 It would then read 3836 at ss on these tables.
+
+## Under the run rule
+
+The loss rule now flags a run of more than 16 fine steps one way, and a relock starts one band below the code held
+at the loss (the note Stage controller). A loss no longer counts as a failed search, which was the first mend above.
+The relock scenario also runs 3.2 to 4.8 GHz now, the rise inside the specification's range. The figures below
+come from `crasurf-model bench` of commit 77d199c on the tables that the model bench wrote by hand at each corner on
+commit e91555f (schematic). relock_false_locks counts the stages that end off the fundamental null in these two
+cases.
+
+| case (model) | tt | ss | ff |
+|---|---|---|---|
+| 2.5 GHz then 4 GHz, stages off the null at the end | 4 | 3 | 4, never relocked |
+| 3.2 to 4.8 GHz, stages off the null at the end | 0 (relock 462 cycles) | 4, no loss | 4, never relocked |
+| 3.2 to 4.8 GHz under the rule of three steps (tables of the sign-off run of commit 8fb8067) | 0 | 0 | 0 |
+
+After 3.2 to 4.8 GHz at ss, stage 1 walked down from band 1 fine 19 to fine 14 and then dithered between fine 14 and
+15, where D + τ_c is 145.6 ps against a half period of 104.2 ps. Its decisions there read late about as often as
+early (501 of 1,200 late, mean e +34.8 ps), so the trim sees a null, and no edge was dropped. At ff the stage settled
+between band 5 fine 9 and 10 with D + τ_c at 150.4 ps, a mean e of −0.82 ps, and a far-end duty of 55 %. Held at
+those codes with the logic off from a cold start at 4.8 GHz, the ff stage read late at every decision at both codes
+(e +163 ps), and the ss stage read early at fine 14 and late at 48 of 120 decisions at fine 15, so where the trim
+settles depends on the path by which the stage arrived there. These figures come from a short program
+outside the tree that ran one stage of the model, and the mechanism was not traced further.
+
+A run limit can't catch these cases, because the trim never makes more than 5 or 6 steps one way before it settles,
+while tracking a two-step sine at ss already makes runs of 8 (the note Stage controller). The rule of three steps
+lost lock here and searched from all loads off, which found the fundamental null. The relock's guards do not act,
+because no loss is flagged. Downstream stages then search on the output of a stage past T/2, as the 2.5 GHz case
+did, and at ff they end at range ends or at aliases. Catching a stage that settles past T/2 needs information that
+the logic does not have today, such as a decision on the other edge polarity or a count of the input period, so it
+stays open.

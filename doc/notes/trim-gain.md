@@ -30,17 +30,20 @@ the relock of the 2.5 to 4 GHz case at ff at 226 cycles, where K = 1024 takes 41
 the bandwidth scenario is also erratic (at ff, gain 0.77 at 0.1 MHz and 0 at 0.2 MHz), so that figure is a poor
 guide there.
 
-At ss the stage in the bandwidth scenario loses lock at some frequencies with K = 128 and 256, and the row leaves
-those frequencies out, as it always has. No stage lost lock there at tt or ff, and none at any corner with K = 512
-or 1024. The cause at ss was not looked into.
+At ss the stage in the bandwidth scenario lost lock at some frequencies with K = 128 and 256, and the row leaves
+such frequencies out, as it always has. No stage lost lock there at tt or ff, and none at any corner with K = 512
+or 1024. The cause was the loss rule of the time, which flagged three trim steps one way, while the trim follows a
+one-step sine at 0.2 MHz with runs of up to 4 steps at ss. Under the run rule of the note Stage controller (a loss
+after more than 16 steps one way) no frequency loses lock at any corner, and trim_bandwidth_mhz reads 0.430, 0.406
+and 0.527 MHz at tt, ss and ff (model, on the tables of the model bench run by hand on commit e91555f, schematic).
 
 ## Tracking a temperature ramp
 
 A 10 °C/ms ramp moves the null by about one fine step a millisecond (the architecture, section Logic). At K = 256
 the trim can move one step every 512 ns at 4 GHz, and every 640 ns at 3.2 GHz, about 1,500 times faster than the
-ramp needs. Between two steps of the ramp the dither goes up and back some 1,000 times, so tracking never makes
-the three steps in one direction that flag a loss of lock. In the model the ramp scenario lost no lock at any
-corner with K = 256 (ramp_lock_losses 0 in the table above).
+ramp needs. Between two steps of the ramp the dither goes up and back some 1,000 times, so tracking makes runs of
+two steps at most (ramp_longest_run 2 at every corner, model, same tables), far from the 16 that would flag a loss.
+In the model the ramp scenario lost no lock at any corner with K = 256 (ramp_lock_losses 0 in the table above).
 
 Note that the architecture's figures for the least K, a bandwidth below 0.75 MHz and a step of at least 256 ns, still
 hold at K = 256, where they become 0.37 MHz and 427 ns at 600 MHz.
@@ -48,22 +51,18 @@ hold at K = 256, where they become 0.37 MHz and 427 ns at 600 MHz.
 ## Logic bench
 
 The bench around the model (`bash benches/logic.sh`) takes K from one constant in model/logic_bench.cpp, set to
-the reset value, for TRIM's reset reading and for the timings that scale with K: the loss within 4 K + 40 cycles of a
-jump to 3.2 GHz, the loss within 5 K + 40 cycles after a push across a seam, and the relock budget after an input
-stop or a phase jump. The Icarus controller bench checks that TRIM reads 8 after reset and that the trim then steps
-every 256 cycles (trim_k_reset).
+the reset value, for TRIM's reset reading and for the timings that scale with K: the loss within (RUN_LIMIT + 2) K
++ 40 cycles of a jump to 3.2 GHz, the loss within (RUN_LIMIT + 3) K + 40 cycles after a push across a seam, and the
+relock budget after an input stop or a phase jump. The Icarus controller bench checks that TRIM reads 8 after reset
+and that the trim then steps every 256 cycles (trim_k_reset).
 
-The cases band_seam_tt and band_seam_ff fail at K = 256 and stay in as listed misses. The bench prints them as
-`logic: CASE MISS`, with their missed checks and the cause, lists them on the line `logic: listed misses`, counts
-them in `misses = N` and leaves them out of `failures`. They count as misses only while the checks they miss are
-the two that the drift explains (one hop each way, lock kept), so a further fault in either case still fails. Their null moves half a step every 600 logic cycles (1.2 µs
-at 4 GHz), some 400 times as fast as the ramp. With K = 256 the trim follows that drift with three steps in one
-direction, so lock is lost before the null reaches the seam. They passed with K = 128. A copy of the controller
-that flags a loss after four steps one way was also tried at K = 256. band_seam_tt then passed, and band_seam_ff
-kept lock but never hopped, because its null, only 3 units past the hop code, stops short of the hop at ff (next
-paragraph), where with K = 128 it had hopped. That copy also failed loss_across_seam_tt and k_clamp_tt,
-whose expectations follow the three-step rule, so it was not kept. The cases therefore pass only with K = 128, or
-for band_seam_tt with a four-step loss rule.
+The cases band_seam_tt and band_seam_ff move the null half a step every 600 logic cycles (1.2 µs at 4 GHz), some
+400 times as fast as the ramp. Under the rule of three steps one way both lost lock before the seam at K = 256 and
+stood as listed misses. Under the run rule band_seam_tt passes. band_seam_ff keeps lock but never hops, because its
+null, only 3 units past the hop code, stops short of the hop at ff (next paragraph), so it stays a listed miss with
+that cause. The bench prints it as `logic: CASE MISS`, with its missed check and the cause, lists it on the line
+`logic: listed misses`, counts it in `misses = N` and leaves it out of `failures`. It counts as a miss only while
+the one check it misses is the hop each way, so a lost lock or any other fault in it still fails.
 
 The cases band_seam_slow_tt, band_seam_slow_ss and band_seam_slow_ff take the same seams at a quarter of that drift,
 half a step every 2,400 cycles, and pass. They move the null 9 units past each hop code, where the fast cases move it
@@ -72,12 +71,10 @@ asks for the hop. The three cases take about 0.5 CPU seconds in all.
 
 | run | unknown_outputs | ctrl_failures, ctrl_cases | failures, misses, cases | CPU |
 |---|---|---|---|---|
-| `bash benches/logic.sh`, binary built | 0 | 0, 27 | 0, 2, 47 | 2 s |
-| the same in a fresh copy with tests/faults/trim_clamp_off_by_one.patch applied | 0 | 0, 27 | 3, 2, 47 | 49 s |
+| `bash benches/logic.sh`, binary built, commit 77d199c | 0 | 0, 32 | 0, 1, 58 | 3 s |
+| the same in a fresh copy of commit 77d199c with tests/faults/trim_clamp_off_by_one.patch applied | 0 | 0, 32 | 3, 1, 58 | 38 s |
 
-The fault is still caught through registers_tt and k_clamp_tt. The loss timings the cases print moved with K:
-loss_relock_tt now flags the loss 713 cycles after the push and loss_on_jump_tt 565 cycles after the jump (311 and
-331 with K = 128), with the relocks unchanged at 120 and 180 cycles.
+The fault is still caught through registers_tt and k_clamp_tt.
 
 ## ramp_phase_ps at ss
 
