@@ -147,7 +147,7 @@ the search is retried from band 0 every RETRY_CYCLES cycles. The flag clears whe
 | cold_start_ss_4ghz | a cold start against a null at band 0 fine 22 whose decisions are random from 7 units past the null (D past T/2 at ss and 4 GHz) locks at the null and never visits a code past fine 24 |
 | registers_manual | TRIM clamping, STATUS and CODES readback, and manual mode applying PRESET |
 
-In the bench the behavioural detector reads late while the code, in load units (band times CELL_UNITS plus fine), is below the null. The seven cases from search_steps_3_10 to cold_start_ss_4ghz failed against an earlier logic (search from band 0 fine 16 in 24-unit steps, hops up from fine 27 and down from fine 4). track_run_limit, forced_loss, relock_start_early and relock_then_cold fail against the rule of three steps one way with a search from all loads off, and relock_top_rail fails against a relock that may set out_of_range itself. All 32 cases pass against this logic, for 24-unit and for 16-unit cells (behavioural detector, Icarus, `make -f rtl/rtl.mk rtl-test`). Yosys maps the controller to 787 cells with no latch (generic cells, `make -f rtl/rtl.mk rtl-test`), from 717 under the rule of three steps. The routed flow (`make flow`) was not run for this change.
+In the bench the behavioural detector reads late while the code, in load units (band times CELL_UNITS plus fine), is below the null. The seven cases from search_steps_3_10 to cold_start_ss_4ghz failed against an earlier logic (search from band 0 fine 16 in 24-unit steps, hops up from fine 27 and down from fine 4). track_run_limit, forced_loss, relock_start_early and relock_then_cold fail against the rule of three steps one way with a search from all loads off, and relock_top_rail fails against a relock that may set out_of_range itself. All 32 cases pass against this logic, for 24-unit and for 16-unit cells (behavioural detector, Icarus, `make -f rtl/rtl.mk rtl-test`). Yosys maps the controller to 787 cells with no latch (generic cells, `make -f rtl/rtl.mk rtl-test`), from 717 under the rule of three steps. The routed flow met every flow row on this logic (the note Logic flow on ASAP7).
 
 The variant that searched from fine 0 in 8-unit steps is gone, because the search now has one start and one step size.
 

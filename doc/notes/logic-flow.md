@@ -99,6 +99,13 @@ the script does, and 22.36 ps of hold slack at fast against the script's 22.86 p
 Both slack limits of the specification's flow rows are met at both corners with the 5 % derate, with no routing
 violation.
 
+With the run rule of the loss of lock and the relock from the last code (the note Stage controller), the flow was
+run again by hand on commit cecca6b (`bash flow/run.sh` into a run folder outside the tree, routed layout with the
+flow's extracted parasitics). It placed 1,028 cells, without fill, decap and tap cells, at 51.0 % utilisation on
+223.73 µm² of core, with no route violation. The worst setup path at slow ends at late_votes[3] with 169.57 ps of
+slack, and the hold slack reads 51.52 ps at slow, with setup 418.28 ps and hold 23.64 ps at fast, so every flow row
+is still met. The bench took 267 s of wall time and 263 CPU seconds.
+
 ## Layout
 
 doc/plots/layout.py draws doc/plots/layout.png from 6_final.gds of a run folder

@@ -116,7 +116,7 @@ cases.
 |---|---|---|---|
 | 2.5 GHz then 4 GHz, stages off the null at the end | 4 | 3 | 4, never relocked |
 | 3.2 to 4.8 GHz, stages off the null at the end | 0 (relock 462 cycles) | 4, no loss | 4, never relocked |
-| 3.2 to 4.8 GHz under the rule of three steps (tables of the sign-off run of commit 8fb8067) | 0 | 0 | 0 |
+| 3.2 to 4.8 GHz under the rule of three steps (logic of commit d87dfd5 with the case added outside the tree, tables of the sign-off run of commit 8fb8067) | 0 | 0 | 0 |
 
 After 3.2 to 4.8 GHz at ss, stage 1 walked down from band 1 fine 19 to fine 14 and then dithered between fine 14 and
 15, where D + τ_c is 145.6 ps against a half period of 104.2 ps. Its decisions there read late about as often as
