@@ -365,7 +365,7 @@ module surf_ctrl #(
               else if (!step_hops) run_count <= run_count + RUN_BITS'(1);
 
               // Lose lock on a run past RUN_LIMIT or a push past an end rail. A loss is not a failed search, so
-              // the relock starts below the code held here and only its own failure falls back to all loads off.
+              // the relock starts below the code held here, and only a failed relock falls back to all loads off.
               if (step_blocked || (step_up == last_up && !step_hops && run_count == RUN_BITS'(RUN_LIMIT))) begin
                 locked <= 1'b0;
                 lock_lost <= 1'b1;

@@ -94,7 +94,9 @@ searched from all loads off, but it also lost lock on a one-step sine at ss.
 After a loss the search starts one band below the code held when the loss was flagged, at the same fine code, or at
 band 0 fine 0 from band 0. The loss is not a failed search, so restarts is not counted. The search then climbs as a
 cold search does, and acquisition and lock follow as usual. A relock from the last code saves the climb from all
-loads off, which took 296 logic cycles at ff after 4.8 to 3.2 GHz.
+loads off, which took 296 logic cycles at ff after 4.8 to 3.2 GHz. That relock now takes 156, 112 and 204 logic
+cycles at tt, ss and ff, and at ff it climbs 18 positions from band 2 fine 18 to band 5 fine 18 (model, same tables
+as above). Every stage ends within 0.15 D of the fundamental null at every corner (relock_null_failures 0).
 
 Two guards keep the relock off an alias:
 - If the first position of the relock reads early, the start may lie past the null, or past T/2 where the
@@ -105,6 +107,11 @@ Two guards keep the relock off an alias:
   out_of_range.
 
 A relock whose acquisition runs out of ACQUIRE_LIMIT steps is also a first failure, followed by the cold search.
+
+An input stop also stops clk_logic, because it comes from the stage's own output, so the logic can't see the stop.
+It is tested as recovery. Every stage must be in lock within 200 logic cycles of its first clock after the input
+resumes, and stay in lock (logic bench, input_stop_C). In the model no stage left lock through a 1 µs stop at 4 GHz
+at any corner, so the count read 0 (stop_recovery_cycles), and every stage ended within 0.15 D of the null.
 
 ## Out of range
 
