@@ -21,16 +21,19 @@ bench --tables DIR [--temp C] [--only NAME,...] [--wander-trace FILE]
       [--relock-trace FILE]
   Runs the model bench's scenarios on one corner's characterisation folder
   (stage.txt, line_TEMP.dat, gs_TEMP.dat) and prints ramp_phase_ps,
-  ramp_lock_losses, trim_bandwidth_mhz, calibration_failures,
-  range_flag_errors, relock_cycles (with relock_cycles_CASE for every relock
-  case that lost lock) and hop4_wander_ps. --temp sets the corner
+  ramp_lock_losses, ramp_longest_run, trim_bandwidth_mhz,
+  calibration_failures, range_flag_errors, tracking_lock_losses,
+  tracking_longest_run, tracking_edges_lost, relock_cycles (with
+  relock_cycles_CASE for every relock case that lost lock),
+  jump_losses_missed, relock_null_failures, relock_false_locks,
+  stop_recovery_cycles and hop4_wander_ps. --temp sets the corner
   temperature (default from the corner name tt, ss or ff). --only runs some of
-  the scenarios ramp, trim, calibration (with the range flags), relock and
-  wander. --wander-trace writes the wander scenario's span to FILE, one row
-  for each logic cycle of stage 4, `time_us rise_min_ps rise_max_ps
-  fall_min_ps fall_max_ps code1 code2 code3 code4`: the lowest and highest
-  far-end phase of hop 4 of each polarity since the row before, and the codes
-  of the four stages. The last row closes the span, so the trace's own pk-pk
+  the scenarios ramp, trim, calibration (with the range flags), tracking,
+  relock and wander. --wander-trace writes the wander scenario's span to
+  FILE, one row for each logic cycle of stage 4, `time_us rise_min_ps
+  rise_max_ps fall_min_ps fall_max_ps code1 code2 code3 code4`: the lowest
+  and highest far-end phase of hop 4 of each polarity since the row before,
+  and the codes of the four stages. The last row closes the span, so the trace's own pk-pk
   is hop4_wander_ps. --relock-trace writes every relock case to FILE, one
   row for each logic clock that changed a stage's state, code or flags,
   `case stage time_us cycle state code locked lock_lost out_of_range late
