@@ -33,11 +33,11 @@ bench --tables DIR [--temp C] [--only NAME,...] [--wander-trace FILE]
   FILE, one row for each logic cycle of stage 4, `time_us rise_min_ps
   rise_max_ps fall_min_ps fall_max_ps code1 code2 code3 code4`: the lowest
   and highest far-end phase of hop 4 of each polarity since the row before,
-  and the codes of the four stages. The last row closes the span, so the trace's own pk-pk
-  is hop4_wander_ps. --relock-trace writes every relock case to FILE, one
-  row for each logic clock that changed a stage's state, code or flags,
-  `case stage time_us cycle state code locked lock_lost out_of_range late
-  e_ps runts`, with late and e of the decision that the clock took and the
+  and the codes of the four stages. The last row closes the span, so the
+  trace's own pk-pk is hop4_wander_ps. --relock-trace writes every relock
+  case to FILE, one row for each logic clock that changed a stage's state,
+  code or flags, `case stage time_us cycle state code locked lock_lost
+  out_of_range late e_ps runts`, with late and e of the decision that the clock took and the
   runt pairs the stage has dropped since the case began. The printed figures
   do not change.
 
