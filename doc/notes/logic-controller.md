@@ -77,9 +77,9 @@ lock or dropped an edge in any of these runs.
 | 4.8 to 4.3 GHz and 4.3 to 4.8 GHz | 9 | 7 | 14 |
 
 The frequency step at ff sets the limit. Its null moves 14 fine steps, about 12 ps of D at about 0.9 ps a step,
-while the same step moves 7 steps at ss, where a step there is about 1.8 ps. The logic counts the step of its last acquisition as the
-start of the first run, so it can count one step more than the model's count, and RUN_LIMIT = 16 leaves one more
-step of margin. A two-step sine at ss and 4.8 GHz gives 8, half the limit.
+while the same step moves 7 steps at ss, where a step there is about 1.8 ps. RUN_LIMIT = 16 leaves two steps of
+margin over the 14 at ff, for a null that falls elsewhere between two codes or a table that differs by a step. A
+two-step sine at ss and 4.8 GHz gives 8, half the limit.
 
 A loss after a run of 16 steps takes at least 17 K decisions, 4,352 logic cycles at K = 256 (8.7 µs at 4 GHz). A
 4.8 to 3.2 GHz jump moves the null by 27 to 61 units and is flagged by every stage at every corner in the model.
