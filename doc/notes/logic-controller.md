@@ -76,6 +76,10 @@ lock or dropped an edge in any of these runs.
 | −40 to 125 °C at 10 °C/ms and back, 4 GHz | 2 | 2 | 2 |
 | 4.8 to 4.3 GHz and 4.3 to 4.8 GHz | 9 | 7 | 14 |
 
+The same scenario with the logic of commit d87dfd5, which flagged a loss on three steps one way, read
+tracking_lock_losses 77, 133 and 71 at tt, ss and ff, from the sines at 0.1 to 0.3 MHz and both frequency steps
+(model, same tables, that logic built outside the tree with this scenario).
+
 The frequency step at ff sets the limit. Its null moves 14 fine steps, about 12 ps of D at about 0.9 ps a step,
 while the same step moves 7 steps at ss, where a step there is about 1.8 ps. RUN_LIMIT = 16 leaves two steps of
 margin over the 14 at ff, for a null that falls elsewhere between two codes or a table that differs by a step. A
