@@ -38,7 +38,7 @@ A null below is the first load on the search path whose mean D reaches the model
 | rail_drift_low_ss, rail_drift_high_ff | lock 6 units from an end rail, then move the null 10 units past it in half steps: lock_lost, then out_of_range at the end code, and no more searches than the retries allow |
 | loss_relock_tt | D pushed RUN_LIMIT + 8 steps long in lock: lock_lost within (RUN_LIMIT + 3) K cycles, locked clear, one search that starts one band below the code held at the loss, moves of 1 to 4 units, relock with out_of_range clear |
 | track_sine_C | one stage at 4.8 GHz and every corner, D sines of two fine steps at 0.1 and 1 MHz: no loss, no flag, no edge pair dropped, D within 0.15 D of the null at the end |
-| track_supply_C | four stages at 4 GHz, supply 5 % down over 100 µs and back through the tables' low_supply_pct: the same checks on every stage; a folder without low_supply_pct fails |
+| track_supply_C | four stages at 4 GHz, supply 5 % down over 100 µs and back through the tables' low_supply_pct: the same checks on every stage, and a folder without low_supply_pct fails |
 | track_4.8_to_4.3ghz_C | four stages locked at 4.8 GHz, then 4.3 GHz for 60 µs: the same checks against the 4.3 GHz null |
 | loss_on_jump_C | 4.8 to 3.2 GHz in lock at every corner: lock_lost within (RUN_LIMIT + 2) K + 40 cycles (K = 256, the reset value), one search from below the code held at the loss, relock at 3.2 GHz within 0.15 D of the null |
 | input_stop_C, phase_jump_C | four stages in lock at 4 GHz and every corner, then a 1 µs stop of the source or a T/2 phase step: every stage locked again within 0.15 D of the null, out_of_range never set, and after the stop every stage in lock within 200 logic cycles of its first clock after the input resumes and to the end |

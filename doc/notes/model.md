@@ -89,7 +89,7 @@ is read. A missing, garbled or incomplete file stops the model with the file and
 | trim_bandwidth_mhz | stage 1 in lock, D of one fine step amplitude at 0.02 to 5 MHz: where the code's fundamental falls 3 dB below its 0.02 MHz value |
 | calibration_failures | cold starts at 3.2, 4.0 and 4.8 GHz: a case fails unless every stage locks with D within 0.15 D of the null |
 | range_flag_errors | out_of_range clear through those cold starts, and set at 10 % below and above the frequencies whose null the line covers |
-| tracking_lock_losses | losses of lock through the disturbances that the trim must follow: D sines of one and two fine steps at 0.1 to 1 MHz on stage 1 alone, supply 5 % down over 100 µs and back on four stages, and 4.8 to 4.3 GHz and 4.3 to 4.8 GHz on four stages, each at 3.2, 4.0 and 4.8 GHz where it names no frequency; a case that ends off the null, starts out of lock or can't run counts as a loss |
+| tracking_lock_losses | losses of lock through the disturbances that the trim must follow: D sines of one and two fine steps at 0.1 to 1 MHz on stage 1 alone, supply 5 % down over 100 µs and back on four stages, and 4.8 to 4.3 GHz and 4.3 to 4.8 GHz on four stages, each at 3.2, 4.0 and 4.8 GHz where it names no frequency. A case that ends off the null, starts out of lock or can't run counts as a loss |
 | tracking_longest_run | longest one-way run of trim steps over the same cases, band hops not counted |
 | tracking_edges_lost | input edge pairs dropped as runts over the same cases, from each disturbance on |
 | relock_cycles | logic cycles from a loss of lock to lock again, worst of: T/2 phase jump, D of stage 2 down 20 fine steps, 4.8 to 3.2 GHz, 3.2 to 4.8 GHz, 1 µs input stop, 2.5 GHz for 20 µs then 4 GHz |
