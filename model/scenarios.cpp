@@ -26,20 +26,27 @@ bench --tables DIR [--temp C] [--only NAME,...] [--wander-trace FILE]
   tracking_longest_run, tracking_edges_lost, relock_cycles (with
   relock_cycles_CASE for every relock case that lost lock),
   jump_losses_missed, relock_null_failures, relock_false_locks,
-  stop_recovery_cycles and hop4_wander_ps. --temp sets the corner
-  temperature (default from the corner name tt, ss or ff). --only runs some of
-  the scenarios ramp, trim, calibration (with the range flags), tracking,
-  relock and wander. --wander-trace writes the wander scenario's span to
-  FILE, one row for each logic cycle of stage 4, `time_us rise_min_ps
-  rise_max_ps fall_min_ps fall_max_ps code1 code2 code3 code4`: the lowest
-  and highest far-end phase of hop 4 of each polarity since the row before,
-  and the codes of the four stages. The last row closes the span, so the
-  trace's own pk-pk is hop4_wander_ps. --relock-trace writes every relock
-  case to FILE, one row for each logic clock that changed a stage's state,
-  code or flags, `case stage time_us cycle state code locked lock_lost
-  out_of_range late e_ps runts`, with late and e of the decision that the clock took and the
-  runt pairs the stage has dropped since the case began. The printed figures
-  do not change.
+  stop_recovery_cycles, tracked_rise_pct, tracked_fall_pct,
+  restart_cycles_rise, restart_cycles_fall, restart_null_failures and
+  hop4_wander_ps. --temp sets the corner temperature (default from the
+  corner name tt, ss or ff). --only runs some of the scenarios ramp, trim,
+  calibration (with the range flags), tracking, relock, frequency, restart
+  and wander. frequency scans steps of the source period in half percents,
+  up from 3.2 and 4.0 GHz and down from 4.8 and 4.0 GHz, to the first step
+  that the chain does not follow in lock onto the fundamental null with no
+  edge lost. restart writes CTRL restart to every stage 1 and 20 us after
+  changes between 3.2, 4.0 and 4.8 GHz and counts the cycles to lock.
+  --wander-trace writes the wander scenario's span to FILE, one row for
+  each logic cycle of stage 4, `time_us rise_min_ps rise_max_ps fall_min_ps
+  fall_max_ps code1 code2 code3 code4`: the lowest and highest far-end
+  phase of hop 4 of each polarity since the row before, and the codes of
+  the four stages. The last row closes the span, so the trace's own pk-pk
+  is hop4_wander_ps. --relock-trace writes every relock case to FILE, one
+  row for each logic clock that changed a stage's state, code or flags,
+  `case stage time_us cycle state code locked lock_lost out_of_range late
+  e_ps runts`, with late and e of the decision that the clock took and the
+  runt pairs the stage has dropped since the case began. The printed
+  figures do not change.
 
 steps --tables DIR --codes B:F[,B:F,B:F,B:F] --period-ps T --step-cycles 10,60
       --step-frac 0.3 --cycles 110 [--temp C] [--warmup-cycles N]
@@ -59,6 +66,8 @@ constexpr double ps_per_ns = 1e3;
 constexpr double ps_per_us = 1e6;
 constexpr double ps_per_ms = 1e9;
 constexpr double never = 1e6;
+constexpr double lowest_ghz = 3.2;
+constexpr double highest_ghz = 4.8;
 
 double cpu_seconds()
 {
@@ -658,6 +667,8 @@ struct TrackResult {
     int longest_run = 0;
     long edges_lost = 0;          // runt pairs dropped from the disturbance on
     std::vector<Code> codes;      // at the end
+    std::vector<bool> locked_end;
+    bool range = false;           // out_of_range set at any time
 };
 
 // Run a chain to lock, disturb it from begin, and count its losses, trim runs and dropped edges up to end
@@ -691,6 +702,9 @@ TrackResult track_case(const Characterisation& characterisation, double temperat
     for (int k = 1; k <= stages; ++k)
         result.edges_lost += chain.status(k).runts - runts_before[k - 1];
     result.codes = watch.codes;
+    result.locked_end = watch.locked;
+    result.range = std::any_of(watch.out_of_range_seen.begin(), watch.out_of_range_seen.end(),
+                               [](bool value) { return value; });
     return result;
 }
 
@@ -800,6 +814,202 @@ void tracking(const Characterisation& characterisation, double temperature, Repo
     report.note("tracking: cpu_seconds " + fixed(cpu_seconds() - start, 1));
 }
 
+// Whether a chain locked at one period follows a step to another in lock, with no edge lost, onto the fundamental null
+struct StepFollow {
+    bool follows = false;
+    std::string outcome;
+};
+
+StepFollow follow_step(const Characterisation& characterisation, double temperature, double from, double to)
+{
+    const double lock_time = 30 * ps_per_us;
+    const double end = lock_time + 80 * ps_per_us;
+    const TrackResult result = track_case(characterisation, temperature, SourcePlan(from).period_from(lock_time, to),
+                                          4, lock_time, end, [](Chain&, const Watch&) {});
+    const double null = mean_null(characterisation, to, temperature);
+    StepFollow follow;
+    std::string faults;
+    auto fault = [&](const std::string& text) { faults += (faults.empty() ? "" : ", ") + text; };
+    if (!result.locked)
+        fault("not locked before");
+    if (result.losses > 0)
+        fault("lost lock " + std::to_string(result.losses) + " times");
+    if (result.edges_lost > 0)
+        fault(std::to_string(result.edges_lost) + " edge pairs lost");
+    if (result.range)
+        fault("out_of_range set");
+    std::string codes;
+    int off_null = 0;
+    for (std::size_t k = 0; k < result.codes.size(); ++k) {
+        const double delay = mean_delay(characterisation, result.codes[k], temperature);
+        const bool good = result.locked_end[k] && std::abs(delay - null) <= 0.15 * null;
+        off_null += good ? 0 : 1;
+        codes += " " + format_code(result.codes[k]) + (good ? "" : " (off, D " + fixed(delay, 1) + ")");
+    }
+    if (off_null > 0)
+        fault(std::to_string(off_null) + " stages off the null D " + fixed(null, 1) + " ps");
+    follow.follows = faults.empty();
+    follow.outcome = (faults.empty() ? "followed" : faults) + ", longest run " + std::to_string(result.longest_run) +
+                     ", codes" + codes;
+    return follow;
+}
+
+// Steps of the period in percent of the period before it, every half percent up to the one that reaches the range end
+std::vector<double> period_steps(double to_end_pct)
+{
+    std::vector<double> steps;
+    for (int i = 1; i * 0.5 < to_end_pct - 1e-6; ++i)
+        steps.push_back(i * 0.5);
+    steps.push_back(to_end_pct);
+    return steps;
+}
+
+// Largest rise and fall of the source frequency that every stage follows in lock, from the starting points in the
+// range that leave room for them
+void frequency_range(const Characterisation& characterisation, double temperature, Report& report)
+{
+    const double start = cpu_seconds();
+    struct Direction {
+        std::string key;
+        std::string name;
+        std::vector<double> starts_ghz;
+        double end_ghz;
+    };
+    const std::vector<Direction> directions = {{"rise", "rise", {lowest_ghz, 4.0}, highest_ghz},
+                                               {"fall", "fall", {highest_ghz, 4.0}, lowest_ghz}};
+    for (const Direction& direction : directions) {
+        const bool rise = direction.key == "rise";
+        std::vector<StepScan> scans;
+        for (double from_ghz : direction.starts_ghz) {
+            const double from = period_of_ghz(from_ghz);
+            const double to_end_pct = 100 * std::abs(period_of_ghz(direction.end_ghz) / from - 1);
+            auto period_after = [&](double pct) { return from * (1 + (rise ? -pct : pct) / 100); };
+            std::string failure;
+            int runs = 0;
+            const StepScan scan = scan_steps(period_steps(to_end_pct), [&](double pct) {
+                ++runs;
+                const StepFollow follow = follow_step(characterisation, temperature, from, period_after(pct));
+                if (!follow.follows)
+                    failure = follow.outcome;
+                return follow.follows;
+            });
+            scans.push_back(scan);
+
+            std::ostringstream line;
+            line << "frequency: " << direction.name << " from " << fixed(from_ghz, 1) << " GHz, " << runs
+                 << " steps run, every step of the period up to " << fixed(scan.largest, 2) << " % followed (to "
+                 << fixed(1e3 / period_after(scan.largest), 3) << " GHz)";
+            if (scan.whole_list)
+                line << ", which is the range end";
+            else
+                line << ", not " << fixed(scan.first_failure, 2) << " % (to "
+                     << fixed(1e3 / period_after(scan.first_failure), 3) << " GHz): " << failure;
+            report.note(line.str());
+        }
+        const std::string figure = "tracked_" + direction.key + "_pct";
+        report.note(figure + " from the model (crasurf-model bench): largest step " +
+                    (rise ? "down" : "up") + " of the source period, in % of the period before it, that every stage "
+                    "follows from " + (rise ? "3.2 and 4.0" : "4.8 and 4.0") + " GHz with no loss of lock, no edge "
+                    "lost and D within 0.15 D of the fundamental null 80 us later, every smaller step in half percents "
+                    "followed too, least over the starting points, " + fixed(temperature, 0) + " C");
+        report.figure(figure, fixed(tracked_step(scans), 2));
+    }
+    report.note("frequency: cpu_seconds " + fixed(cpu_seconds() - start, 1));
+}
+
+// The procedure for a change larger than the tracked range: the host writes CTRL with enable and restart to every
+// stage once the new frequency is steady, and the chain relocks from cold searches
+void restart(const Characterisation& characterisation, double temperature, Report& report)
+{
+    const double start = cpu_seconds();
+    const double switch_time = 30 * ps_per_us;
+    constexpr int enable_and_restart = 0b1001;
+    constexpr int search_state = 1;
+    const std::vector<std::pair<double, double>> changes = {
+        {lowest_ghz, highest_ghz}, {lowest_ghz, 4.0}, {4.0, highest_ghz},
+        {highest_ghz, lowest_ghz}, {highest_ghz, 4.0}, {4.0, lowest_ghz}};
+    std::map<bool, long> worst = {{true, 0}, {false, 0}};
+    int failures = 0;
+    for (const auto& [from_ghz, to_ghz] : changes)
+        for (double delay_us : {1.0, 20.0}) {
+            const bool rise = to_ghz > from_ghz;
+            const double to = period_of_ghz(to_ghz);
+            const double write_time = switch_time + delay_us * ps_per_us;
+            const double end = write_time + 100 * ps_per_us;
+            Chain chain(characterisation, SourcePlan(period_of_ghz(from_ghz)).period_from(switch_time, to),
+                        TemperatureProfile(temperature));
+            Watch watch(4);
+            bool written = false;
+            std::vector<long> taken(4, -1), lock_rise(4, -1), runts(4, 0);
+            std::vector<double> lock_time(4, NAN);
+            std::vector<bool> searched(4, false), range_raised(4, false);
+            chain.on_logic([&](const StageStatus& status) {
+                const int i = status.stage - 1;
+                if (written && status.time > write_time) {
+                    if (taken[i] < 0) {
+                        taken[i] = status.logic_cycles;
+                        runts[i] = status.runts;
+                    }
+                    searched[i] = searched[i] || status.state == search_state;
+                    range_raised[i] = range_raised[i] || (status.out_of_range && !watch.out_of_range[i]);
+                    if (status.locked && !watch.locked[i]) {
+                        lock_rise[i] = status.logic_cycles;
+                        lock_time[i] = status.time;
+                    }
+                }
+                watch.update(status);
+            });
+            chain.run_until(switch_time);
+            const bool locked_before = watch.all_locked();
+            chain.run_until(write_time);
+            for (int k = 1; k <= 4; ++k)
+                chain.write_register(k, Register::ctrl, enable_and_restart);
+            written = true;
+            chain.run_until(end);
+
+            // Count the cycles from the clock that takes the write to the lock each stage keeps to the end
+            const double null = mean_null(characterisation, to, temperature);
+            double last = write_time;
+            long edges = 0;
+            int failed = locked_before ? 0 : 1;
+            std::ostringstream line;
+            line << "restart: " << fixed(from_ghz, 1) << " to " << fixed(to_ghz, 1) << " GHz, CTRL restart written "
+                 << fixed(delay_us, 0) << " us after the change" << (locked_before ? "" : ", NOT locked before")
+                 << ", null D " << fixed(null, 1) << " ps, by stage cycles to lock, code and D";
+            for (int k = 0; k < 4; ++k) {
+                const double delay = mean_delay(characterisation, watch.codes[k], temperature);
+                const bool on_null = watch.locked[k] && std::abs(delay - null) <= 0.15 * null;
+                const bool range = range_raised[k] || watch.out_of_range[k];
+                const bool good = on_null && searched[k] && lock_rise[k] > taken[k] && !range;
+                const long cycles = good ? lock_rise[k] - taken[k] : static_cast<long>(never);
+                worst[rise] = std::max(worst[rise], cycles);
+                if (good)
+                    last = std::max(last, lock_time[k]);
+                edges += chain.status(k + 1).runts - runts[k];
+                failed += good ? 0 : 1;
+                line << "; " << cycles << ' ' << format_code(watch.codes[k]) << ' ' << fixed(delay, 1)
+                     << (on_null ? "" : " (off)") << (searched[k] ? "" : " (no search)")
+                     << (range ? " (out_of_range)" : "");
+            }
+            line << "; last lock " << fixed((last - write_time) / ps_per_us, 2) << " us after the write, " << edges
+                 << " edge pairs lost from the write on" << (failed ? ", FAIL" : "");
+            report.note(line.str());
+            failures += failed;
+        }
+    for (bool rise : {true, false}) {
+        const std::string figure = std::string("restart_cycles_") + (rise ? "rise" : "fall");
+        report.note(figure + " from the model (crasurf-model bench): logic cycles of each stage's own clock from the "
+                    "write of CTRL restart to the lock it keeps to the end, largest over the stages and the " +
+                    (rise ? "rises" : "falls") + " above, the write 1 or 20 us after the change");
+        report.figure(figure, std::to_string(worst[rise]));
+    }
+    report.note("restart_null_failures from the model (crasurf-model bench): stages not locked with D within 0.15 D of "
+                "the fundamental null at the end, with no search after the write of CTRL restart or with out_of_range "
+                "raised after it or set at the end, over the changes above");
+    report.figure("restart_null_failures", std::to_string(failures));
+    report.note("restart: cpu_seconds " + fixed(cpu_seconds() - start, 1));
+}
+
 // Hop 4's phase span and the last code of each stage in one bin of the wander trace
 struct WanderBin {
     std::array<Span, 2> phase;
@@ -901,7 +1111,8 @@ void wander(const Characterisation& characterisation, double temperature, Report
     report.note("wander: cpu_seconds " + fixed(cpu_seconds() - start, 1));
 }
 
-const std::set<std::string> scenario_names = {"ramp", "trim", "calibration", "tracking", "relock", "wander"};
+const std::set<std::string> scenario_names = {"ramp",   "trim",      "calibration", "tracking",
+                                              "relock", "frequency", "restart",     "wander"};
 
 int bench(const meas::Options& options, std::ostream& out)
 {
@@ -918,7 +1129,8 @@ int bench(const meas::Options& options, std::ostream& out)
     if (options.count("only"))
         for (const std::string& name : meas::split_list(options.at("only"), "--only")) {
             if (!scenario_names.count(name))
-                throw Error("no scenario " + name + "; the scenarios are ramp, trim, calibration, tracking, relock and wander");
+                throw Error("no scenario " + name + "; the scenarios are ramp, trim, calibration, tracking, relock, "
+                            "frequency, restart and wander");
             only.insert(name);
         }
     auto wanted = [&](const std::string& name) { return only.empty() || only.count(name); };
@@ -938,6 +1150,10 @@ int bench(const meas::Options& options, std::ostream& out)
         tracking(characterisation, temperature, report);
     if (wanted("relock"))
         relock(characterisation, temperature, report, relock_trace);
+    if (wanted("frequency"))
+        frequency_range(characterisation, temperature, report);
+    if (wanted("restart"))
+        restart(characterisation, temperature, report);
     if (wanted("wander"))
         wander(characterisation, temperature, report, trace_path);
     out << "# cpu_seconds " << fixed(cpu_seconds(), 0) << std::endl;
@@ -1047,6 +1263,43 @@ int hop_shift_command(const meas::Options& options, std::ostream& out)
 }
 
 }  // namespace
+
+StepScan scan_steps(const std::vector<double>& steps, const std::function<bool(double)>& passes)
+{
+    if (steps.empty())
+        throw Error("no steps to scan");
+    for (std::size_t i = 0; i < steps.size(); ++i)
+        if (!(std::isfinite(steps[i]) && steps[i] > 0 && (i == 0 || steps[i] > steps[i - 1])))
+            throw Error("the steps to scan must be positive and rise, not " + std::to_string(steps[i]) + " at " +
+                        std::to_string(i + 1));
+    StepScan scan;
+    for (double step : steps) {
+        if (!passes(step)) {
+            scan.first_failure = step;
+            return scan;
+        }
+        scan.largest = step;
+    }
+    scan.whole_list = true;
+    return scan;
+}
+
+double tracked_step(const std::vector<StepScan>& scans)
+{
+    if (scans.empty())
+        throw Error("no scans to take the tracked step from");
+    double least_failed = INFINITY;
+    double longest_whole = 0;
+    for (const StepScan& scan : scans) {
+        if (scan.whole_list == !std::isnan(scan.first_failure) || !(scan.largest >= 0))
+            throw Error("a scan must end in a failure or at its last step");
+        if (scan.whole_list)
+            longest_whole = std::max(longest_whole, scan.largest);
+        else
+            least_failed = std::min(least_failed, scan.largest);
+    }
+    return std::isinf(least_failed) ? longest_whole : least_failed;
+}
 
 HopShift hop_shift(const std::array<double, 2>& before, const std::array<double, 2>& across,
                    const std::array<double, 2>& after)

@@ -3,6 +3,7 @@
 
 #include <array>
 #include <cmath>
+#include <functional>
 #include <ostream>
 #include <string>
 #include <vector>
@@ -95,6 +96,19 @@ private:
     std::vector<int> run_;
     int longest_ = 0;
 };
+
+// Scan of a rising list of steps from the smallest up to the first that fails
+struct StepScan {
+    double largest = 0;          // largest step with every step up to it passing, 0 when the first fails
+    double first_failure = NAN;  // NaN when every step passed
+    bool whole_list = false;     // every step passed, so the list's end bounds the result and no failure does
+};
+
+StepScan scan_steps(const std::vector<double>& steps, const std::function<bool(double)>& passes);
+
+// Step that every start point follows: the least largest step of the scans that met a failure, or the largest step
+// scanned when none did
+double tracked_step(const std::vector<StepScan>& scans);
 
 // Cold start to lock at one period and temperature, for every stage
 struct ColdStart {

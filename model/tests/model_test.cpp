@@ -9,6 +9,7 @@
 #include <fstream>
 #include <set>
 #include <sstream>
+#include <tuple>
 #include <unistd.h>
 
 #include "check.hpp"
@@ -763,6 +764,105 @@ void test_supply()
           with.count("tracking_edges_lost"));
 }
 
+
+void test_step_scan()
+{
+    std::cout << "step scan and tracked step" << std::endl;
+
+    // Scan half percents up to the first failure
+    std::vector<double> steps;
+    for (int i = 1; i <= 20; ++i)
+        steps.push_back(0.5 * i);
+    std::vector<double> asked;
+    const StepScan below = scan_steps(steps, [&](double step) {
+        asked.push_back(step);
+        return step <= 3.2;
+    });
+    check_near("largest step followed below a limit of 3.2 is 3.0", below.largest, 3.0, 1e-12);
+    check_near("first failure at 3.5", below.first_failure, 3.5, 1e-12);
+    check("a scan that fails does not reach the list's end", !below.whole_list);
+    check("the scan asks from the smallest step up and stops at the failure",
+          asked.size() == 7 && asked.front() == 0.5 && asked.back() == 3.5, std::to_string(asked.size()) + " steps");
+
+    // A pass above a failure does not count
+    const StepScan gap = scan_steps(steps, [](double step) { return step <= 2.0 || step >= 3.0; });
+    check_near("a pass above the first failure is left out", gap.largest, 2.0, 1e-12);
+    check_near("the failure between passes is the first failure", gap.first_failure, 2.5, 1e-12);
+
+    const StepScan whole = scan_steps({0.5, 1.0, 16.667}, [](double) { return true; });
+    check("every step passing reaches the list's end", whole.whole_list && std::isnan(whole.first_failure));
+    check_near("every step passing gives the last step", whole.largest, 16.667, 1e-12);
+    const StepScan none = scan_steps(steps, [](double) { return false; });
+    check("a first step that fails gives 0", none.largest == 0 && none.first_failure == 0.5 && !none.whole_list);
+
+    // A garbled list fails
+    const auto pass = [](double) { return true; };
+    check_throws("an empty list of steps fails", [&] { scan_steps({}, pass); });
+    check_throws("a falling list of steps fails", [&] { scan_steps({1.0, 0.5}, pass); });
+    check_throws("a repeated step fails", [&] { scan_steps({0.5, 0.5}, pass); });
+    check_throws("a step of 0 fails", [&] { scan_steps({0.0, 0.5}, pass); });
+    check_throws("a NaN step fails", [&] { scan_steps({0.5, NAN}, pass); });
+
+    // Take the least failed scan, in both orders, and let a scan that reached its end bound nothing
+    StepScan failed_5, failed_3, failed_19, failed_8, whole_16, whole_33;
+    failed_5.largest = 5, failed_5.first_failure = 5.5;
+    failed_3.largest = 3, failed_3.first_failure = 3.5;
+    failed_19.largest = 19, failed_19.first_failure = 19.5;
+    failed_8.largest = 8.5, failed_8.first_failure = 9;
+    whole_16.largest = 16.67, whole_16.whole_list = true;
+    whole_33.largest = 33.33, whole_33.whole_list = true;
+    check_near("least of two failed scans, smaller second", tracked_step({failed_5, failed_3}), 3, 1e-12);
+    check_near("least of two failed scans, smaller first", tracked_step({failed_3, failed_5}), 3, 1e-12);
+    check_near("a failed scan past a whole one's end, whole first", tracked_step({whole_16, failed_19}), 19, 1e-12);
+    check_near("a failed scan past a whole one's end, failed first", tracked_step({failed_19, whole_16}), 19, 1e-12);
+    check_near("a failed scan below a whole one's end, whole first", tracked_step({whole_16, failed_8}), 8.5, 1e-12);
+    check_near("a failed scan below a whole one's end, failed first", tracked_step({failed_8, whole_16}), 8.5, 1e-12);
+    check_near("two whole scans give the longer, shorter first", tracked_step({whole_16, whole_33}), 33.33, 1e-12);
+    check_near("two whole scans give the longer, longer first", tracked_step({whole_33, whole_16}), 33.33, 1e-12);
+    StepScan garbled = whole_16;
+    garbled.first_failure = 17;
+    check_throws("no scans fail", [] { tracked_step({}); });
+    check_throws("a scan both whole and failed fails", [&] { tracked_step({failed_3, garbled}); });
+}
+
+// The frequency scenario's step size and direction against its printed end frequency, and the restart scenario
+void test_frequency_and_restart()
+{
+    std::cout << "frequency range and restart on the tt cases" << std::endl;
+    const std::string text = output_of(command + " bench --tables " + folder + "/tt --only frequency,restart");
+    const auto figures = figure_lines(text);
+    check("frequency and restart print their five figures",
+          figures.count("tracked_rise_pct") && figures.count("tracked_fall_pct") && figures.count("restart_cycles_rise") &&
+          figures.count("restart_cycles_fall") && figures.count("restart_null_failures"), text);
+
+    // A rise shortens the period, so its end frequency is the start's over (1 - step)
+    for (const auto& [prefix, start, sign] : std::vector<std::tuple<std::string, double, double>>{
+             {"# frequency: rise from 3.2 GHz", 3.2, -1}, {"# frequency: rise from 4.0 GHz", 4.0, -1},
+             {"# frequency: fall from 4.8 GHz", 4.8, 1}, {"# frequency: fall from 4.0 GHz", 4.0, 1}}) {
+        const std::string line = line_with(text, prefix);
+        const double step = after(line, "of the period up to ");
+        const double reached = after(line, " % followed (to ");
+        check_near(prefix.substr(13) + ": end frequency follows the period step", reached,
+                   start / (1 + sign * step / 100), 0.001);
+        check(prefix.substr(13) + ": the step moves the frequency the right way",
+              sign < 0 ? reached > start : reached < start, line);
+    }
+    const double rise = after(text, "tracked_rise_pct = ");
+    const double from_low = after(line_with(text, "# frequency: rise from 3.2 GHz"), "of the period up to ");
+    const double from_middle = after(line_with(text, "# frequency: rise from 4.0 GHz"), "of the period up to ");
+    check_near("tracked_rise_pct is the 3.2 GHz scan's, the 4.0 GHz scan having reached 4.8 GHz", rise, from_low, 1e-9);
+    check("the 4.0 GHz rise reached the range end", from_middle > 16.6 &&
+          line_with(text, "# frequency: rise from 4.0 GHz").find("range end") != std::string::npos);
+    check_near("restart: every stage ends on the null", after(text, "restart_null_failures = "), 0, 0);
+    check("restart: the cycles to lock are those of a cold search, 50 to 500",
+          after(text, "restart_cycles_rise = ") >= 50 && after(text, "restart_cycles_rise = ") <= 500 &&
+          after(text, "restart_cycles_fall = ") >= 50 && after(text, "restart_cycles_fall = ") <= 500, text);
+
+    // A garbled folder and an unknown scenario fail
+    check("frequency on a garbled line table fails",
+          output_of(command + " bench --tables " + folder + "/garbled_line --only frequency,restart").empty());
+    check("an unknown scenario fails", output_of(command + " bench --tables " + folder + "/tt --only rise").empty());
+}
 }  // namespace
 
 int main(int argc, char** argv)
@@ -790,6 +890,8 @@ int main(int argc, char** argv)
         test_relock_trace();
         test_trim_runs();
         test_supply();
+        test_step_scan();
+        test_frequency_and_restart();
     } catch (const Error& error) {
         check("tests ran without an error", false, error.what());
     }
