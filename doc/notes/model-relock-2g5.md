@@ -134,3 +134,72 @@ because no loss is flagged. Downstream stages then search on the output of a sta
 did, and at ff they end at range ends or at aliases. Catching a stage that settles past T/2 needs information that
 the logic does not have today, such as a decision on the other edge polarity or a count of the input period, so it
 stays open.
+
+### Tracked range
+
+The frequency scenario of the model bench measures the change that the chain follows without leaving lock. From
+each starting point it steps the source period by half percents of the period before it, up in frequency from 3.2
+and 4.0 GHz and down from 4.8 and 4.0 GHz, as far as the end of the range. Each step is a new run, with the chain
+locked for 30 µs before the step and read 80 µs after it. A step is followed when no stage loses lock, no edge pair
+is dropped, out_of_range stays clear and every stage ends locked with D within 0.15 D of the fundamental null, as the
+relock check reads it. The scan stops at the first step that is not followed, so every smaller step was followed too.
+tracked_rise_pct and tracked_fall_pct are the least over the starting points, and a starting point whose scan reached
+the end of the range sets no bound.
+
+The figures below come from `crasurf-model bench` of commit 7a717f6 on the tables that the model bench wrote by hand
+at each corner on commit e91555f (schematic). Each cell gives the largest step of the period that was followed, in
+percent, and the frequency it reached.
+
+| start (model) | tt | ss | ff |
+|---|---|---|---|
+| rise from 3.2 GHz | 13.0 (3.678 GHz) | 19.0 (3.951 GHz) | 8.5 (3.497 GHz) |
+| rise from 4.0 GHz | 16.0 (4.762 GHz) | every step to 4.8 GHz | 11.0 (4.494 GHz) |
+| fall from 4.8 GHz | 19.0 (4.034 GHz) | 29.5 (3.707 GHz) | 12.5 (4.267 GHz) |
+| fall from 4.0 GHz | 16.5 (3.433 GHz) | every step to 3.2 GHz | 11.0 (3.604 GHz) |
+| tracked_rise_pct | 13.00 | 19.00 | 8.50 |
+| tracked_fall_pct | 16.50 | 29.50 | 11.00 |
+
+Every first step that was not followed lost lock on the run rule and relocked onto the null with no edge lost. None
+came from the false dither. The tracked range is therefore set by RUN_LIMIT and the fine step in ps, which
+is shortest at ff (about 0.9 ps), so ff sets both figures. The chain follows a step of the period of 8.5 % down or
+11.0 % up at every corner, which is a rise of the frequency of 9.3 % or a fall of 9.9 %.
+
+Past the tracked range the same case was run at every half percent to the end of the range, by a short program
+outside the tree that called the scenario's own step case (same commit and tables). Every fall, up to 4.8 to 3.2 GHz,
+lost lock at every stage and relocked onto the null with no edge lost, at every corner, and so did every rise from
+4.0 GHz. Rises from 3.2 GHz relocked onto the null up to a step of 22.0 % at tt, 21.0 % at ss and 20.5 % at ff (about
+4.0 GHz). Every larger rise dropped edges, 1 to 187,000 pairs in 80 µs, and most also set out_of_range or left
+stages off the null. At ss the steps of 29.5, 30.5, 32.5 and 33.3 % flagged no loss at all, because stage 1 settled
+past T/2 as in the 3.2 to 4.8 GHz case above.
+
+### Restart after a larger change
+
+A change past the tracked range is made with a restart. Once the source runs at the new frequency, the host writes
+CTRL with enable and restart set (0x09) to every stage through the register port. Each stage takes the write on its
+next logic clock and searches from all loads off as a cold start does. The restart scenario locks the chain for
+30 µs, changes the source between 3.2, 4.0 and 4.8 GHz, each way, and writes the restart 1 µs or 20 µs after the
+change. It counts each stage's logic cycles from the clock that took the write to the lock that the stage keeps to
+the end, 100 µs after the write. restart_null_failures counts the stages that end off the null or unlocked, that
+did not search after the write, or that raised out_of_range. Same commit and tables as above.
+
+| figure (model) | tt | ss | ff |
+|---|---|---|---|
+| restart_cycles_rise, largest over the stages and the three rises | 179 | 93 | 275 |
+| restart_cycles_fall, largest over the stages and the three falls | 239 | 133 | 363 |
+| last lock after the write, 3.2 to 4.8 GHz (µs) | 0.21 | 0.13 | 0.36 |
+| last lock after the write, 4.8 to 3.2 GHz (µs) | 0.60 | 0.33 | 0.91 |
+| restart_null_failures | 0 | 0 | 0 |
+
+Every stage of every case ended on the null with out_of_range clear, and the four stages of a case locked within
+two logic cycles of each other, whether the write came 1 µs or 20 µs after the change. The stages search together,
+and each one's input comes from a stage upstream that has also dropped to all loads off, whose D then lies far below
+T/2. The chain dropped up to 7 edge pairs after the write in the rises to 4.8 GHz, and none in the rise to 4.0 GHz
+or in any fall. Where they are dropped was not traced. The restart's cycles are those of a cold search, so a fall
+to 3.2 GHz at ff, whose null lies in band 5, takes the longest.
+
+The relock scenario's 3.2 to 4.8 GHz case still runs without the restart, so relock_false_locks keeps counting the
+stages that end off the null there (4, 7 and 8 at tt, ss and ff with the 2.5 GHz case, the same commit and tables).
+
+No logic-only rule that tells the false dither from tracking was tried. The stage's logic has no clock but its own
+output divided by 8, so it can't measure the input period, and the dither's detector decisions (42 % late at ss) look
+like those of a null between two codes.
