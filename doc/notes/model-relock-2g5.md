@@ -148,7 +148,9 @@ the end of the range sets no bound.
 
 The figures below come from `crasurf-model bench` of commit 7a717f6 on the tables that the model bench wrote by hand
 at each corner on commit e91555f (schematic). Each cell gives the largest step of the period that was followed, in
-percent, and the frequency it reached.
+percent, and the frequency it reached. `CORNER=tt bash benches/model.sh` (then ss and ff, two ngspice runs at a time)
+was also run by hand on commit c2a772b, which has the same model. It wrote tables identical to those of commit
+e91555f and printed the same figures at every corner, for this scenario and the restart below.
 
 | start (model) | tt | ss | ff |
 |---|---|---|---|
