@@ -4,7 +4,8 @@ set -euo pipefail
 source "$(dirname "$0")/lib/env.sh"
 
 period_ps=${PERIOD_PS:-250}
-cycles=110
+lead_cycles=40
+cycles=$((lead_cycles + 100))
 step_ps=$(awk -v t="$period_ps" 'BEGIN { printf "%.3f", 0.3 * t / 2 }')
 echo "chain: corner $corner, period $period_ps ps, steps of +-$step_ps ps, run folder $run_dir"
 
@@ -24,16 +25,20 @@ fine=$null_fine
 echo "# code band $band fine $fine"
 
 # Write the source edges with the two phase steps
-edges=$(awk -v t="$period_ps" -v n="$((cycles + 3))" -v step="$step_ps" 'BEGIN {
+# The first step comes 40 cycles after the start from zero, because at cycle 10 hop 4 was still about 5 ps from its
+# final phase. The measurement prints hop 4's drift over the cycles before the step, so every run shows it settled.
+edges=$(awk -v t="$period_ps" -v n="$((cycles + 3))" -v step="$step_ps" -v lead="$lead_cycles" 'BEGIN {
   level = 0
   for (k = 0; k < 2 * n; k++) {
-    shift = (k >= 20 && k < 120) ? step : 0
+    shift = (k >= 2 * lead && k < 2 * lead + 100) ? step : 0
     time = 100 + k * t / 2 + shift
     printf "+ %.3fp %d %.3fp %d\n", time, level, time + 20, 1 - level
     level = 1 - level
   }
 }')
-step_times_ns=$(awk -v t="$period_ps" 'BEGIN { printf "%.4f,%.4f", (100 + 10 * t - t / 4) / 1000, (100 + 60 * t - t / 4) / 1000 }')
+step_times_ns=$(awk -v t="$period_ps" -v lead="$lead_cycles" 'BEGIN {
+  printf "%.4f,%.4f", (100 + lead * t - t / 4) / 1000, (100 + (lead + 50) * t - t / 4) / 1000
+}')
 stop_ps=$(awk -v t="$period_ps" -v n="$cycles" 'BEGIN { printf "%d", 100 + n * t + t / 2 }')
 
 # Tie each code pin to a rail
@@ -90,6 +95,10 @@ echo "chain: running $cycles cycles of the transistor chain"
 started=$SECONDS
 run_deck chain.sp
 echo "# chain run: $((SECONDS - started)) s wall"
+
+# Check that the run reached its end time, since ngspice can stop early on ASAP7 with exit code 0
+awk -v stop="$stop_ps" 'NR > 1 && NF { last = $1 } END { exit !(last * 1e12 >= stop - 1) }' "$run_dir/chain.dat" \
+  || { echo "chain: chain.dat ends before ${stop_ps} ps" >&2; exit 1; }
 
 # Measure
 list() { local out=() k; for k in 1 2 3 4; do out+=("${1//K/$k}"); done; local IFS=,; echo "${out[*]}"; }
