@@ -6,7 +6,8 @@ source "$root/benches/lib/characterise.sh"
 source "$root/benches/lib/agreement.sh"
 
 period_ps=${PERIOD_PS:-250}
-cycles=110
+lead_cycles=40
+cycles=$((lead_cycles + 100))
 chain_dir=${CHAIN_DIR:-$root/build/run/chain_full/$corner}
 step_ps=$(calc "0.3 * $period_ps / 2")
 echo "agreement: corner $corner, whole chain run in $chain_dir, run folder $run_dir"
@@ -30,8 +31,10 @@ echo "# code band $band fine $fine, read from $chain_dir/chain.sp"
 # Each step starts a quarter period before the first stepped rising crossing at src, because at the nominal time
 # the last falling edge before the early step, 37.5 ps late, falls inside the second segment.
 step_times_ns=$("$meas" edges --table "$chain_dir/chain.dat" --vdd "$vdd" --signal 'v(src)' --edge rising \
-  | awk -v t="$period_ps" 'NR == 11 || NR == 61 { printf "%s%.6f", (NR > 11 ? "," : ""), ($2 * 1e12 - t / 4) / 1000 }')
-[[ "$step_times_ns" == *,* ]] || { echo "agreement: fewer than 61 rising source crossings in $chain_dir/chain.dat" >&2; exit 1; }
+  | awk -v t="$period_ps" -v first="$((lead_cycles + 1))" 'NR == first || NR == first + 50 {
+      printf "%s%.6f", (NR > first ? "," : ""), ($2 * 1e12 - t / 4) / 1000 }')
+[[ "$step_times_ns" == *,* ]] \
+  || { echo "agreement: fewer than $((lead_cycles + 51)) rising source crossings in $chain_dir/chain.dat" >&2; exit 1; }
 echo "# steps from $step_times_ns ns"
 "$meas" settle --table "$chain_dir/chain.dat" --vdd "$vdd" --period-ps "$period_ps" --source 'v(src)' \
   --hop 'v(xchain.hop1),v(xchain.hop2),v(xchain.hop3),v(hop4)' --step-times-ns "$step_times_ns" \
@@ -48,7 +51,7 @@ fi
 cpu_tables=$(cpu_seconds)
 
 agreement_compare "$tables" "$band" "$fine" "$period_ps" $((cycles + 2)) "$run_dir/chain_phase.txt" \
-  "$run_dir/model_steps.txt" > "$run_dir/agreement.txt"
+  "$run_dir/model_steps.txt" "$lead_cycles,$((lead_cycles + 50))" > "$run_dir/agreement.txt"
 grep '^#' "$run_dir/agreement.txt"
 echo "# model_error_pct from the model (tables in $tables) against the whole transistor chain in $chain_dir"
 grep '^model_error_pct = ' "$run_dir/agreement.txt"

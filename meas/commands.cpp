@@ -78,10 +78,22 @@ chain (every option required unless marked optional):
   --settle-hop K      optional, hop whose settling is reported (default the last)
   --latch-delay-ps D  optional, late is read D after the winc edge (default T/2)
   --cycles N          optional, source cycles averaged for power (default 8)
- prints hops_locked, settle_cycles, static_error_ps, power_mw.
- Segments run from each step to the next step or the end of the table. Phase
- phi(k, n) is the n-th crossing at hop k less the n-th source crossing, rising
- and falling apart, and belongs to the segment of its source crossing.
+ prints hops_locked, settle_cycles, static_error_ps, power_mw, prestep_drift_ps,
+ prestep_offset_ps, prestep_settled.
+ Segments run from each step to the next step or the end of the table. Each hop
+ crossing is paired with the source crossing that caused it. Every stage
+ inverts, so the cause of a rising crossing at an odd hop is a falling one. The
+ delay of the source to hop 1 and of every stage is timed over the 16 cycles
+ that end a period before the end of the table, from each crossing back to the
+ latest causing crossing before it, which holds while each delays by less than
+ a period. Their sum gives hop k its delay L, and the cause of a crossing at hop
+ k is then the causing source crossing from L - T/2 to L + T/2 before it. A
+ crossing with no such source crossing (a start-up pulse) is left out. Phase phi(k, n) is the crossing less its cause,
+ rising and falling crossings apart, and belongs to the segment of its cause.
+ hopK_delay_ps is the mean phi over the last 16 cycles.
+ The source's crossings from the first step on whose hop crossing is due T/4
+ before the end are counted at every hop, against the hop crossings that they
+ caused.
  settle_cycles counts the cycles of a segment up to the last one more than 2 ps
  from its own polarity's mean over the last 16 cycles, the worse polarity and
  step kept, and the whole segment when the settling hop has lost or gained an
@@ -97,7 +109,10 @@ chain (every option required unless marked optional):
    every decision from the first step on with |e| over 1 ps has the sign of e
  A decision is a winc rising crossing with sample_en above vdd/2, and late is
  read latch-delay later. power_mw is the power delivered over the last N whole
- source cycles, in mW.
+ source cycles, in mW. prestep_drift_ps is the settling hop's phi pk-pk over the
+ 8 cycles before the first step, the worse polarity kept, and prestep_settled
+ is 1 when that is 0.2 ps at most. prestep_offset_ps is the mean phi over those
+ cycles less its final mean after the last step, the larger polarity kept.
 
 grid:
   --signal COL        signal to measure (required)
@@ -485,6 +500,16 @@ Report chain_command(const Options& options)
 
     const Trace source = table.trace(required(options, "source"));
     const auto source_edges = all_crossings(source, level);
+    std::vector<Trace> far_ends;
+    for (const std::string& name : hops)
+        far_ends.push_back(table.trace(name));
+
+    // Time every hop link by link over the last cycles, then pair each hop crossing with its cause
+    const std::vector<double> expected = hop_delays(source, far_ends, level, period);
+    std::vector<std::vector<Cause>> pairs;
+    for (std::size_t k = 0; k < count; ++k)
+        pairs.push_back(causes(far_ends[k], source, level, k % 2 == 0, expected[k], period));
+
     Report report;
     int locked = 0;
     double worst_static = 0.0;
@@ -492,13 +517,10 @@ Report chain_command(const Options& options)
 
     for (std::size_t k = 0; k < count; ++k) {
         const std::string hop = "hop" + std::to_string(k + 1) + "_";
-        const Trace far_end = table.trace(hops[k]);
 
-        // Compare edge counts, shifted by the hop's mean delay
-        const auto hop_edges = all_crossings(far_end, level);
-        const auto delay_samples = hop_phase(hop_edges, source_edges);
-        const double delay = mean(last(in_segment(delay_samples, steps.back()), 2 * final_cycles, "hop delay"));
-        const EdgeCount edges = edge_count(source_edges, hop_edges, delay, period, steps.front().begin, end);
+        // Compare edge counts over the crossings caused from the first step on
+        const double delay = mean(last(in_segment(hop_phase(pairs[k]), steps.back()), 2 * final_cycles, "hop delay"));
+        const EdgeCount edges = edge_count(source_edges, pairs[k], delay, period, steps.front().begin, end);
         edge_counts.push_back(edges);
 
         // Measure e and its spread
@@ -541,7 +563,9 @@ Report chain_command(const Options& options)
     }
 
     // Measure settling of the chosen hop after every step, each polarity against its own mean
-    const PolarPhase phase = hop_phase(table.trace(hops[settle_hop - 1]), source, level);
+    const PolarPhase phase = polar_phase(pairs[settle_hop - 1]);
+    const Prestep before = prestep(phase, steps, period);
+    report.detail_count("prestep_cycles", prestep_cycles);
     int settle = 0;
     for (std::size_t i = 0; i < steps.size(); ++i) {
         const std::string step = "step" + std::to_string(i + 1) + "_";
@@ -572,6 +596,9 @@ Report chain_command(const Options& options)
     report.count("settle_cycles", settle);
     report.figure("static_error_ps", worst_static * 1e12);
     report.figure("power_mw", power * 1e3, 4);
+    report.figure("prestep_drift_ps", before.drift * 1e12);
+    report.figure("prestep_offset_ps", before.offset * 1e12);
+    report.count("prestep_settled", before.drift <= prestep_tolerance);
     return report;
 }
 

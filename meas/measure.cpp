@@ -94,19 +94,84 @@ std::vector<double> last(const std::vector<double>& values, std::size_t count, c
     return std::vector<double>(values.end() - count, values.end());
 }
 
-std::vector<Sample> hop_phase(const std::vector<double>& hop, const std::vector<double>& source)
+double link_delay(const Trace& input, const Trace& output, double level, bool inverting, double from, double to,
+                  double period)
+{
+    const Edge rising_cause = inverting ? Edge::falling : Edge::rising;
+    const Edge falling_cause = inverting ? Edge::rising : Edge::falling;
+    const std::vector<double> starts[2] = {crossings(input, level, rising_cause), crossings(input, level, falling_cause)};
+    const std::vector<double> arrivals[2] = {crossings(output, level, Edge::rising), crossings(output, level, Edge::falling)};
+
+    // Take the latest causing input crossing before every output crossing, each direction apart
+    double total = 0.0;
+    for (int direction = 0; direction < 2; ++direction) {
+        std::vector<double> delays;
+        for (double arrival : arrivals[direction]) {
+            if (arrival < from || arrival > to)
+                continue;
+            const auto after = std::upper_bound(starts[direction].begin(), starts[direction].end(), arrival);
+            if (after == starts[direction].begin())
+                throw Error("a link's output crosses with no input crossing before it");
+            const double delay = arrival - *(after - 1);
+            if (delay >= period)
+                throw Error("a link delays by " + std::to_string(delay * 1e12) +
+                            " ps, more than a period, so an input crossing is missing");
+            delays.push_back(delay);
+        }
+        if (delays.size() < final_cycles / 2)
+            throw Error("a link has " + std::to_string(delays.size()) + " output crossings of one direction to time, " +
+                        std::to_string(final_cycles / 2) + " needed");
+        total += mean(delays);
+    }
+    return total / 2;
+}
+
+std::vector<double> hop_delays(const Trace& source, const std::vector<Trace>& hops, double level, double period)
+{
+    const double end = source.time.back();
+    std::vector<double> delays;
+    double total = 0.0;
+    for (std::size_t k = 0; k < hops.size(); ++k) {
+        total += link_delay(k == 0 ? source : hops[k - 1], hops[k], level, true, end - (final_cycles + 1) * period,
+                            end - period, period);
+        delays.push_back(total);
+    }
+    return delays;
+}
+
+std::vector<Cause> causes(const Trace& hop, const Trace& source, double level, bool inverting, double delay,
+                          double period)
+{
+    // Look back from the delay less half a period, so the pairing holds while the delay moves by up to T/2
+    const double floor = delay - period / 2;
+    std::vector<Cause> pairs;
+    for (const bool rising : {true, false}) {
+        const Edge cause = rising != inverting ? Edge::rising : Edge::falling;
+        const std::vector<double> starts = crossings(source, level, cause);
+        for (double arrival : crossings(hop, level, rising ? Edge::rising : Edge::falling)) {
+            const auto after = std::upper_bound(starts.begin(), starts.end(), arrival - floor);
+            if (after != starts.begin() && arrival - *(after - 1) < floor + period)
+                pairs.push_back({*(after - 1), arrival, rising});
+        }
+    }
+    std::sort(pairs.begin(), pairs.end(), [](const Cause& a, const Cause& b) { return a.hop < b.hop; });
+    return pairs;
+}
+
+std::vector<Sample> hop_phase(const std::vector<Cause>& pairs)
 {
     std::vector<Sample> phase;
-    const std::size_t count = std::min(hop.size(), source.size());
-    for (std::size_t n = 0; n < count; ++n)
-        phase.push_back({source[n], hop[n] - source[n]});
+    for (const Cause& pair : pairs)
+        phase.push_back({pair.source, pair.hop - pair.source});
     return phase;
 }
 
-PolarPhase hop_phase(const Trace& hop, const Trace& source, double level)
+PolarPhase polar_phase(const std::vector<Cause>& pairs)
 {
-    return {hop_phase(crossings(hop, level, Edge::rising), crossings(source, level, Edge::rising)),
-            hop_phase(crossings(hop, level, Edge::falling), crossings(source, level, Edge::falling))};
+    PolarPhase phase;
+    for (const Cause& pair : pairs)
+        (pair.rising ? phase.rising : phase.falling).push_back({pair.source, pair.hop - pair.source});
+    return phase;
 }
 
 int settle_cycles(const std::vector<Sample>& phase, const Segment& segment)
@@ -127,6 +192,25 @@ int settle_cycles(const PolarPhase& phase, const std::vector<Segment>& steps, st
     if (step >= steps.size())
         throw Error("no step " + std::to_string(step + 1));
     return std::max(settle_cycles(phase.rising, steps[step]), settle_cycles(phase.falling, steps[step]));
+}
+
+Prestep prestep(const PolarPhase& phase, const std::vector<Segment>& steps, double period)
+{
+    if (steps.empty())
+        throw Error("the drift before the first step needs a step");
+    const Segment before{steps.front().begin - prestep_cycles * period, steps.front().begin};
+    Prestep result{0.0, 0.0};
+    for (const auto* polarity : {&phase.rising, &phase.falling}) {
+        const std::vector<double> values = in_segment(*polarity, before);
+        if (values.size() < prestep_cycles)
+            throw Error("the hop has " + std::to_string(values.size()) + " paired cycles before the first step, " +
+                        std::to_string(prestep_cycles) + " needed");
+        result.drift = std::max(result.drift, peak_to_peak(values));
+        const double offset = mean(values) - mean(last(in_segment(*polarity, steps.back()), final_cycles, "final phase"));
+        if (std::abs(offset) > std::abs(result.offset))
+            result.offset = offset;
+    }
+    return result;
 }
 
 double step_excursion(const std::vector<Sample>& phase, const Segment& segment)
@@ -265,7 +349,7 @@ int wrong_decisions(const std::vector<Decision>& decisions, const std::vector<De
     return wrong;
 }
 
-EdgeCount edge_count(const std::vector<double>& source, const std::vector<double>& hop, double delay,
+EdgeCount edge_count(const std::vector<double>& source, const std::vector<Cause>& pairs, double delay,
                      double period, double begin, double end)
 {
     EdgeCount count{0, 0};
@@ -281,9 +365,9 @@ EdgeCount edge_count(const std::vector<double>& source, const std::vector<double
     if (count.source == 0)
         throw Error("no source edge in the span for the edge count");
 
-    // Count hop edges within a quarter period of the expected arrivals
-    for (double edge : hop)
-        if (edge >= first + delay - period / 4 && edge <= final + delay + period / 4)
+    // Count hop crossings whose cause lies in the counted span
+    for (const Cause& pair : pairs)
+        if (pair.source >= first && pair.source <= final)
             ++count.hop;
     return count;
 }

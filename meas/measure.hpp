@@ -40,15 +40,40 @@ double mean(const std::vector<double>& values);
 double peak_to_peak(const std::vector<double>& values);
 std::vector<double> last(const std::vector<double>& values, std::size_t count, const char* what);
 
-// Hop phase phi(n), n-th hop crossing less n-th source crossing, placed at the source crossing
-std::vector<Sample> hop_phase(const std::vector<double>& hop, const std::vector<double>& source);
+// Hop crossing and the source crossing that caused it
+struct Cause {
+    double source;
+    double hop;
+    bool rising;
+};
+
+// Delay of one link, each output crossing from `from` to `to` less the latest input crossing before it of the
+// direction that causes it, averaged over each direction and then over both; every link must delay by less than a
+// period
+double link_delay(const Trace& input, const Trace& output, double level, bool inverting, double from, double to,
+                  double period);
+
+// Delay of every hop from the source over the final cycles, summed link by link: the source to the first hop, then
+// stage by stage
+// Every stage inverts, so each link inverts. The last period is left out, because the source may stop before the
+// hops' last crossings.
+std::vector<double> hop_delays(const Trace& source, const std::vector<Trace>& hops, double level, double period);
+
+// Pair each hop crossing with the source crossing of the causing direction that lies from delay - T/2 to
+// delay + T/2 before it
+// A crossing with no such source crossing (a start-up pulse) is left out.
+std::vector<Cause> causes(const Trace& hop, const Trace& source, double level, bool inverting, double delay,
+                          double period);
+
+// Hop crossing less its cause, placed at the cause, both directions merged or each direction of the hop apart
+std::vector<Sample> hop_phase(const std::vector<Cause>& pairs);
 
 struct PolarPhase {
     std::vector<Sample> rising;
     std::vector<Sample> falling;
 };
 
-PolarPhase hop_phase(const Trace& hop, const Trace& source, double level);
+PolarPhase polar_phase(const std::vector<Cause>& pairs);
 
 // Settling after one step, each polarity against its own final mean, worse polarity kept
 constexpr double settle_tolerance = 2e-12;
@@ -56,6 +81,18 @@ constexpr std::size_t final_cycles = 16;
 
 int settle_cycles(const std::vector<Sample>& phase, const Segment& segment);
 int settle_cycles(const PolarPhase& phase, const std::vector<Segment>& steps, std::size_t step);
+
+// Drift of a hop's phase over the cycles before the first step, the worse polarity kept, and the larger offset of
+// its mean there from the final mean of the last segment, sign kept
+constexpr std::size_t prestep_cycles = 8;
+constexpr double prestep_tolerance = 0.2e-12;
+
+struct Prestep {
+    double drift;
+    double offset;
+};
+
+Prestep prestep(const PolarPhase& phase, const std::vector<Segment>& steps, double period);
 
 // Largest phase excursion from the segment's final mean, signed
 double step_excursion(const std::vector<Sample>& phase, const Segment& segment);
@@ -105,13 +142,15 @@ constexpr double decision_dead_band = 1e-12;
 int wrong_decisions(const std::vector<Decision>& decisions, const std::vector<DetectorSample>& error,
                     double period);
 
-// Edge count of a hop against the source over the analysed span, shifted by the hop's delay
+// Edge count of a hop against the source over the analysed span
+// The source's crossings from begin on whose hop crossing is due a quarter period before the end are counted, and
+// the hop's crossings caused by them.
 struct EdgeCount {
     int source;
     int hop;
 };
 
-EdgeCount edge_count(const std::vector<double>& source, const std::vector<double>& hop, double delay,
+EdgeCount edge_count(const std::vector<double>& source, const std::vector<Cause>& pairs, double delay,
                      double period, double begin, double end);
 
 // Lock criteria for one hop

@@ -80,13 +80,18 @@ settle (every option required unless marked optional):
   --settle-hop K      optional, hop whose settling is reported (default the last)
   --phase-out FILE    optional, writes `hop step polarity cycle phi_ps` rows of
                       phi less its polarity's mean over the last 16 cycles, and
-                      that mean on a `# final_ps hop step polarity phi_ps` line
+                      that mean on a `# final_ps hop step polarity phi_ps` line,
+                      taken at an odd hop against the source crossing of the
+                      hop crossing's own direction in its cause's cycle (T/2
+                      more rising, T/2 less falling)
   --pair-delays-ps DS optional, one per hop: the written phi pairs each hop
                       crossing with the source crossing of its direction
                       nearest to it less D, so two runs with edges in flight at
-                      different starts pair alike (default the n-th with the
-                      n-th, as for settle_cycles)
- Prints the edge count of every hop and settle_cycles as chain does.
+                      different starts pair alike (default each crossing with
+                      its cause, as for settle_cycles)
+ The hops are listed in order from hop 1. Pairs each crossing with its cause
+ and prints the edge count and delay of every hop and settle_cycles as chain
+ does.
 
 stepdiff:
   --first FILE, --second FILE  phase files written by settle (required)
@@ -544,20 +549,28 @@ std::vector<std::string> run_settle(const Options& options)
         phase_file << "# hop step polarity cycle phi_ps\n";
     }
 
+    // Pair each hop crossing with its cause, as chain does
+    std::vector<Trace> far_ends;
+    for (const std::string& name : hops)
+        far_ends.push_back(table.trace(name));
+    const std::vector<double> expected = hop_delays(source, far_ends, level, period);
+
     int settle = 0;
     for (std::size_t k = 0; k < hops.size(); ++k) {
         const std::string hop = "# hop" + std::to_string(k + 1) + "_";
-        const Trace far_end = table.trace(hops[k]);
-        const auto hop_edges = all_crossings(far_end, level);
-        const double delay =
-            mean(last(in_segment(hop_phase(hop_edges, source_edges), steps.back()), 2 * final_cycles, "hop delay"));
-        const EdgeCount edges = edge_count(source_edges, hop_edges, delay, period, steps.front().begin, end);
+        const Trace& far_end = far_ends[k];
+        const bool inverting = k % 2 == 0;
+        const auto pairs = causes(far_end, source, level, inverting, expected[k], period);
+        const double delay = mean(last(in_segment(hop_phase(pairs), steps.back()), 2 * final_cycles, "hop delay"));
+        const EdgeCount edges = edge_count(source_edges, pairs, delay, period, steps.front().begin, end);
         lines.whole(hop + "source_edges", edges.source);
         lines.whole(hop + "edges", edges.hop);
         lines.figure(hop + "delay_ps", delay * 1e12);
 
         // Write phi less its final mean, each polarity apart
-        const PolarPhase phase = hop_phase(far_end, source, level);
+        // The final phase is written against the source crossing of the hop crossing's own direction in the cause's
+        // cycle, a cycle starting at a rising crossing, as the model's phases are compared.
+        const PolarPhase phase = polar_phase(pairs);
         const PolarPhase written = pair_delays.empty() ? phase
                                                        : PolarPhase{paired(far_end, source, level, Edge::rising,
                                                                            pair_delays[k], period),
@@ -568,11 +581,12 @@ std::vector<std::string> run_settle(const Options& options)
                 for (const bool rise : {true, false}) {
                     const auto values = in_segment(rise ? written.rising : written.falling, steps[i]);
                     const double final_mean = mean(last(values, final_cycles, "phase"));
+                    const double own_direction = pair_delays.empty() && inverting ? (rise ? period : -period) / 2 : 0.0;
                     for (std::size_t n = 0; n < values.size(); ++n)
                         phase_file << k + 1 << ' ' << i + 1 << ' ' << (rise ? "rise" : "fall") << ' ' << n << ' '
                                    << (values[n] - final_mean) * 1e12 << '\n';
                     phase_file << "# final_ps " << k + 1 << ' ' << i + 1 << ' ' << (rise ? "rise" : "fall") << ' '
-                               << final_mean * 1e12 << '\n';
+                               << (final_mean + own_direction) * 1e12 << '\n';
                 }
         if (static_cast<int>(k) + 1 != settle_hop)
             continue;

@@ -219,24 +219,100 @@ void test_crossings()
                   {"edges", "--table", cases + "/ramp.dat", "--signal", "v(b)", "--vdd", "0.7"});
 }
 
-void test_phase()
+// Source clock of 40 cycles from 100 ps and one hop, each crossing given as its delay from the cause
+struct PairCase {
+    bool inverting = false;
+    double rising_delay = 410 * ps;
+    double falling_delay = 430 * ps;
+    std::vector<double> startup_rising;
+    std::vector<double> startup_falling;
+    int missing_cycle = -1;
+};
+
+std::string write_pairs(const std::string& file, const PairCase& pair)
 {
-    std::cout << "hop phase" << std::endl;
     std::vector<double> source_rise, source_fall, hop_rise, hop_fall;
-    for (int n = 0; n < 20; ++n) {
+    for (int n = 0; n < 40; ++n) {
         source_rise.push_back(100 * ps + n * period);
         source_fall.push_back(225 * ps + n * period);
-        hop_rise.push_back(source_rise.back() + 30 * ps);
-        hop_fall.push_back(source_fall.back() + 40 * ps);
     }
-    const std::string path = write_table("phase.dat", {{"v(src)", clock(source_rise, source_fall)},
-                                                       {"v(h4)", clock(hop_rise, hop_fall)}}, 5200 * ps);
-    const Table table = Table::load(path);
-    const PolarPhase phase = hop_phase(table.trace("v(h4)"), table.trace("v(src)"), vdd / 2);
-    check("phase has one sample per cycle and polarity", phase.rising.size() == 20 && phase.falling.size() == 20);
-    check_near("rising phase is 30 ps", mean(std::vector<double>{phase.rising[5].value, phase.rising[15].value}), 30 * ps, 1e-15);
-    check_near("falling phase is 40 ps", mean(std::vector<double>{phase.falling[5].value, phase.falling[15].value}), 40 * ps, 1e-15);
-    check_near("phase sits at its source crossing", phase.falling[3].time, source_fall[3], 1e-15);
+    hop_rise = pair.startup_rising;
+    hop_fall = pair.startup_falling;
+    for (int n = 0; n < 40; ++n) {
+        if (n == pair.missing_cycle)
+            continue;
+        hop_rise.push_back((pair.inverting ? source_fall : source_rise)[n] + pair.rising_delay);
+        hop_fall.push_back((pair.inverting ? source_rise : source_fall)[n] + pair.falling_delay);
+    }
+    std::sort(hop_rise.begin(), hop_rise.end());
+    std::sort(hop_fall.begin(), hop_fall.end());
+    return write_table(file, {{"v(src)", clock(source_rise, source_fall)}, {"v(h)", clock(hop_rise, hop_fall)}},
+                       41 * period + 600 * ps);
+}
+
+void test_phase()
+{
+    std::cout << "pairing by cause" << std::endl;
+    const double to = 40 * period;
+    const double from = to - final_cycles * period;
+
+    // Time a non-inverting link at 410 ps rising and 430 ps falling
+    const Table plain = Table::load(write_pairs("pairs.dat", PairCase{}));
+    const Trace source = plain.trace("v(src)");
+    const Trace hop = plain.trace("v(h)");
+    const auto pairs = causes(hop, source, vdd / 2, false, 420 * ps, period);
+    const PolarPhase phase = polar_phase(pairs);
+    check("every crossing has its cause", phase.rising.size() == 40 && phase.falling.size() == 40);
+    check_near("rising phase is 410 ps", phase.rising[7].value, 410 * ps, 1e-15);
+    check_near("falling phase is 430 ps", phase.falling[7].value, 430 * ps, 1e-15);
+    check_near("phase sits at its cause", phase.falling[3].time, 225 * ps + 3 * period, 1e-15);
+
+    // Leave out start-up pulses, the last one after the first source crossing
+    PairCase startup;
+    startup.startup_rising = {20 * ps, 150 * ps};
+    startup.startup_falling = {60 * ps, 330 * ps};
+    const Table early = Table::load(write_pairs("pairs_startup.dat", startup));
+    const PolarPhase kept = polar_phase(causes(early.trace("v(h)"), early.trace("v(src)"), vdd / 2, false, 420 * ps, period));
+    check("start-up pulses are left out", kept.rising.size() == 40 && kept.falling.size() == 40,
+          std::to_string(kept.rising.size()) + " and " + std::to_string(kept.falling.size()));
+    check_near("first rising phase after start-up pulses is 410 ps", kept.rising.front().value, 410 * ps, 1e-15);
+    check_near("last falling phase after start-up pulses is 430 ps", kept.falling.back().value, 430 * ps, 1e-15);
+
+    // Keep the pairing across a missing pulse
+    PairCase missing;
+    missing.missing_cycle = 20;
+    const Table gap = Table::load(write_pairs("pairs_missing.dat", missing));
+    const auto gap_pairs = causes(gap.trace("v(h)"), gap.trace("v(src)"), vdd / 2, false, 420 * ps, period);
+    const PolarPhase after_gap = polar_phase(gap_pairs);
+    check("a missing pulse leaves 39 pairs a polarity", after_gap.rising.size() == 39 && after_gap.falling.size() == 39);
+    check_near("the rising phase after the gap is 410 ps", after_gap.rising.back().value, 410 * ps, 1e-15);
+    check_near("the falling phase after the gap is 430 ps", after_gap.falling[25].value, 430 * ps, 1e-15);
+
+    // Pair an inverting hop with the other direction, 180 ps rising after a falling cause and 160 ps falling
+    PairCase inverted;
+    inverted.inverting = true;
+    inverted.rising_delay = 180 * ps;
+    inverted.falling_delay = 160 * ps;
+    const Table odd = Table::load(write_pairs("pairs_inverting.dat", inverted));
+    const auto odd_pairs = causes(odd.trace("v(h)"), odd.trace("v(src)"), vdd / 2, true, 170 * ps, period);
+    const PolarPhase odd_phase = polar_phase(odd_pairs);
+    check_near("inverting link delay is 170 ps",
+               link_delay(odd.trace("v(src)"), odd.trace("v(h)"), vdd / 2, true, from, to, period), 170 * ps, 1e-15);
+    check_near("inverting rising phase is 180 ps", odd_phase.rising[5].value, 180 * ps, 1e-15);
+    check_near("inverting falling phase is 160 ps", odd_phase.falling[5].value, 160 * ps, 1e-15);
+    check_near("merged phase alternates 180 and 160 ps", hop_phase(odd_pairs)[10].value + hop_phase(odd_pairs)[11].value,
+               340 * ps, 1e-15);
+
+    // Time one inverting link over the final cycles
+    const auto delays = hop_delays(odd.trace("v(src)"), {odd.trace("v(h)")}, vdd / 2, period);
+    check_near("hop delay of one inverting link is 170 ps", delays.front(), 170 * ps, 1e-15);
+
+    // Refuse a link slower than a period, a hop that never crosses and an output ahead of every input
+    check_throws("a link whose input stops early is refused",
+                 [&] { link_delay(source, hop, vdd / 2, false, from, 41 * period + 600 * ps, period); });
+    check_throws("a flat hop has no crossing to time",
+                 [&] { link_delay(source, Table::load(cases + "/ramp.dat").trace("v(b)"), vdd / 2, false, 0, to, period); });
+    check_throws("an output ahead of its input is refused", [&] { link_delay(hop, source, vdd / 2, false, 0, to, period); });
 }
 
 // Decaying step of -37.5 ps plus a +-3 ps offset between polarities
@@ -389,19 +465,27 @@ void test_lock()
     wrong.wrong = 1;
     check("a hop with a wrong decision is not locked", !wrong.locked(interval));
 
-    // Count edges against the source, shifted by the hop delay
-    std::vector<double> source, hop, swallowed;
+    // Count edges against the source by their causes
+    std::vector<double> source;
+    std::vector<Cause> hop, swallowed, doubled;
     for (int n = 0; n < 80; ++n) {
         source.push_back(n * period / 2 + 50 * ps);
-        hop.push_back(source.back() + 700 * ps);
+        hop.push_back({source.back(), source.back() + 700 * ps, n % 2 == 0});
         if (n != 40 && n != 41)
             swallowed.push_back(hop.back());
+        doubled.push_back(hop.back());
+        if (n == 30 || n == 31)
+            doubled.push_back({source.back(), source.back() + 720 * ps, n % 2 == 1});
     }
     const EdgeCount full = edge_count(source, hop, 700 * ps, period, 1e-9, 21e-9);
-    check("a hop following every edge has the source's count", full.source == full.hop && full.source > 60,
+    check("a hop following every edge has the source's count", full.source == full.hop && full.source == 72,
           std::to_string(full.source) + " against " + std::to_string(full.hop));
     const EdgeCount short_count = edge_count(source, swallowed, 700 * ps, period, 1e-9, 21e-9);
     check("a swallowed pulse shows in the count", short_count.hop == short_count.source - 2);
+    const EdgeCount long_count = edge_count(source, doubled, 700 * ps, period, 1e-9, 21e-9);
+    check("an extra pulse shows in the count", long_count.hop == long_count.source + 2);
+    const EdgeCount late_span = edge_count(source, swallowed, 700 * ps, period, 6e-9, 21e-9);
+    check("a pulse swallowed before the span is not counted", late_span.hop == late_span.source);
 
     // Place the arrival s from the input and the window node
     std::vector<std::vector<Sample>> arrivals{
@@ -500,6 +584,9 @@ struct ChainCase {
     double second_rising_tau = 4;
     double second_falling_tau = 2;
     double second_stage_error = -3 * ps;
+    bool startup_pulses = false;
+    double rising_drift = 0.0;
+    double falling_drift = 0.0;
 };
 
 std::string write_chain(const std::string& file, const ChainCase& chain)
@@ -509,7 +596,9 @@ std::string write_chain(const std::string& file, const ChainCase& chain)
     std::vector<double> src_r, src_f, in_r, in_f, hop_r, hop_f, win_r, win_f, sout_r, sout_f, winc_r, winc_f;
     std::vector<double> enable_r, enable_f, late_r, late_f, other_winc_r, other_winc_f;
     bool late = false;
-    for (int n = 0; n < cycles; ++n) {
+
+    // Run the clocks two cycles past the end of the table, as a deck's source does
+    for (int n = 0; n < cycles + 2; ++n) {
         const double shift = (n >= 10 && n < 60) ? step : 0.0;
         const int since = n >= 60 ? n - 60 : n - 10;
         const double rising_tau = n >= 60 ? chain.second_rising_tau : chain.rising_tau;
@@ -527,8 +616,11 @@ std::string write_chain(const std::string& file, const ChainCase& chain)
         win_f.push_back(in_f.back() - 4 * ps - sign * step * decay_f);
 
         // Let the hop lag the step and catch up, with rising and falling 6 ps apart
-        const double hop_rise = rise + 300 * ps - sign * step * decay_r + 3 * ps;
-        const double hop_fall = fall + 300 * ps - sign * step * decay_f - 3 * ps;
+        // The stage inverts, so a rising hop crossing follows a falling source crossing by 178 ps and a falling one
+        // a rising source crossing by 172 ps.
+        // Before the step the hop may still drift by a given amount a cycle, reaching its final phase at cycle 9
+        const double hop_rise = fall + 178 * ps - sign * step * decay_r - (n < 10 ? (9 - n) * chain.rising_drift : 0.0);
+        const double hop_fall = rise + 172 * ps - sign * step * decay_f - (n < 10 ? (9 - n) * chain.falling_drift : 0.0);
         if (!(chain.swallow_pulse && n == 80)) {
             hop_r.push_back(hop_rise);
             hop_f.push_back(hop_fall);
@@ -551,6 +643,11 @@ std::string write_chain(const std::string& file, const ChainCase& chain)
                 late = answer;
             }
         }
+    }
+    // Put two start-up pulses on the hop, the second after the first source crossing and before its answer
+    if (chain.startup_pulses) {
+        hop_r.insert(hop_r.begin(), {60 * ps, 260 * ps});
+        hop_f.insert(hop_f.begin(), {90 * ps, 290 * ps});
     }
     const auto supply = [](double t) { return -1e-3 - 0.4e-3 * triangle(t); };
     return write_table(file,
@@ -583,6 +680,38 @@ void test_chain()
     check_near("power is 0.84 mW", figure(good, "power_mw"), 0.84, 0.0005);
     check_near("first step moves hop 1 by -37.5 ps", figure(good, "# step1_excursion_ps"), -37.5, 0.01);
     check_near("second step moves hop 1 by +37.5 ps", figure(good, "# step2_excursion_ps"), 37.5, 0.01);
+    check_near("hop 1 lags its cause by 175 ps", figure(good, "# hop1_delay_ps"), 175, 0.01);
+    check("hop 1 keeps the source's 201 edges", figure(good, "# hop1_edges") == 201 &&
+                                                    figure(good, "# hop1_source_edges") == 201, good.text);
+    check("a hop still before the step reads settled", figure(good, "prestep_settled") == 1 &&
+                                                         figure(good, "prestep_drift_ps") == 0, good.text);
+
+    // Pair across start-up pulses
+    ChainCase startup;
+    startup.startup_pulses = true;
+    const Result pulses = run_tool(chain_arguments(write_chain("chain_startup.dat", startup)));
+    check_near("start-up pulses leave the delay at 175 ps", figure(pulses, "# hop1_delay_ps"), 175, 0.01);
+    check("start-up pulses leave 201 edges and 12 cycles", figure(pulses, "# hop1_edges") == 201 &&
+                                                               figure(pulses, "settle_cycles") == 12 &&
+                                                               figure(pulses, "hops_locked") == 1, pulses.text);
+
+    // Read the drift before the first step, 0.1 ps a cycle rising against 0.04 ps falling, in both orders
+    ChainCase drifting;
+    drifting.rising_drift = 0.1 * ps;
+    drifting.falling_drift = 0.04 * ps;
+    const Result drift = run_tool(chain_arguments(write_chain("chain_drift.dat", drifting)));
+    check_near("rising drift of 0.7 ps over 8 cycles kept", figure(drift, "prestep_drift_ps"), 0.7, 0.001);
+    check_near("rising offset of -0.35 ps from the final phase kept", figure(drift, "prestep_offset_ps"), -0.35, 0.003);
+    check("a hop drifting 0.7 ps reads unsettled", figure(drift, "prestep_settled") == 0, drift.text);
+    std::swap(drifting.rising_drift, drifting.falling_drift);
+    const Result swapped_drift = run_tool(chain_arguments(write_chain("chain_drift_swapped.dat", drifting)));
+    check_near("falling drift of 0.7 ps over 8 cycles kept", figure(swapped_drift, "prestep_drift_ps"), 0.7, 0.001);
+    check_near("falling offset of -0.35 ps kept", figure(swapped_drift, "prestep_offset_ps"), -0.35, 0.003);
+    ChainCase slight;
+    slight.rising_drift = 0.02 * ps;
+    const Result small = run_tool(chain_arguments(write_chain("chain_drift_small.dat", slight)));
+    check("a hop drifting 0.14 ps reads settled", figure(small, "prestep_settled") == 1 &&
+                                                    std::abs(figure(small, "prestep_drift_ps") - 0.14) < 0.001, small.text);
 
     // Swap the slow polarity and the error sign
     ChainCase other;
@@ -632,6 +761,9 @@ void test_chain()
     check("a swallowed pulse unlocks the hop", lost.code == 0 && figure(lost, "hops_locked") == 0, lost.text);
     check("a swallowed pulse leaves the hop unsettled for the whole segment", figure(lost, "settle_cycles") == 50,
           lost.text);
+    check("a swallowed pulse counts two edges short at 175 ps", figure(lost, "# hop1_edges") == 199 &&
+                                                                     std::abs(figure(lost, "# hop1_delay_ps") - 175) < 0.01,
+          lost.text);
     auto narrow = chain_arguments(path);
     narrow[narrow.size() - 1] = "4.5";
     const Result outside = run_tool(narrow);
@@ -644,6 +776,14 @@ void test_chain()
     auto missing = chain_arguments(path);
     missing[14] = "v(xs1.nowin)";
     check_refused("chain refuses a missing column", missing);
+    auto flat = chain_arguments(path);
+    flat[10] = "i(vdd)";
+    check_refused("chain refuses a hop that never crosses", flat);
+    auto first_step = chain_arguments(path);
+    first_step[first_step.size() - 7] = "1.5,15.05";
+    const Result early_step = run_tool(first_step);
+    check("chain refuses a first step with fewer than 8 cycles before it",
+          early_step.code == 2 && early_step.text.find("before the first step") != std::string::npos, early_step.text);
     auto extra = chain_arguments(path);
     extra[12] = "v(h0),v(h1)";
     check_refused("chain refuses lists of unequal length", extra);

@@ -344,12 +344,18 @@ void test_reference()
 }
 
 // Source and one hop through two steps, the hop's error decaying as step exp(-n / tau) in each polarity
-std::string write_settling(const std::string& name, double tau_rise, double tau_fall)
+std::string write_settling(const std::string& name, double tau_rise, double tau_fall, bool startup = false)
 {
     Signal source, hop;
     const double step = 37.5 * ps;
     const int cycles = 110;
     hop.start_high = true;
+
+    // Put a start-up pulse on the hop before its first answer
+    if (startup) {
+        hop.edge(20 * ps, false);
+        hop.edge(50 * ps, true);
+    }
     auto shift = [&](int n) { return n >= 10 && n < 60 ? step : 0.0; };
     for (int n = 0; n < cycles + 2; ++n) {
         const double rise = 100 * ps + n * period;
@@ -393,9 +399,17 @@ void test_settle()
         }
     }
     check("settle writes four final phases", finals.size() == 4);
+    check_near("the hop lags its cause by 80 ps", even, "# hop1_delay_ps", 80, 0.01);
     check("final phase 205 ps rising, -45 ps falling",
           std::abs(finals["1 2 rise"] - 205) < 0.01 && std::abs(finals["1 2 fall"] + 45) < 0.01 &&
               std::abs(finals["1 1 rise"] - 205) < 0.01 && std::abs(finals["1 1 fall"] + 45) < 0.01);
+    const std::string pulsed = (scratch / "pulsed.txt").string();
+    const Result startup = run(settle_arguments(write_settling("settle_startup.dat", 4, 4, true), pulsed));
+    check("a start-up pulse leaves 12 cycles and the edge count", figure(startup, "settle_cycles") == 12 &&
+              figure(startup, "# hop1_edges") == figure(startup, "# hop1_source_edges"), startup.text);
+    check_near("a start-up pulse leaves the delay at 80 ps", startup, "# hop1_delay_ps", 80, 0.01);
+    const Result unmoved = run({"stepdiff", "--first", quick, "--second", pulsed, "--step-ps", "37.5"});
+    check_near("a start-up pulse leaves the written response unchanged", unmoved, "stepdiff_pct", 0, 1e-6);
     const Result slow_fall = run(settle_arguments(write_settling("settle_fall.dat", 4, 5), slow));
     check("a slower rising hop edge sets 15 cycles", figure(slow_fall, "settle_cycles") == 15, slow_fall.text);
     const Result slow_rise = run(settle_arguments(write_settling("settle_rise.dat", 5, 4), (scratch / "x").string()));
