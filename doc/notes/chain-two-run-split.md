@@ -39,6 +39,35 @@ In the settling run each step's segment starts a quarter period before the first
 which is taken from the run itself. A fixed time would put the last late source edge before the early step into the
 new segment, because src lags the source by its hop driver.
 
+The settle measurement pairs each hop crossing with the source crossing that caused it, as `make chain` does. It
+times the source to hop 1 and then every stage over the 16 cycles that end a period before the end of the run, from
+each crossing back to the latest crossing before it of the direction that causes it (every stage inverts), and sums
+them into each hop's delay. The cause of a hop crossing is then the source crossing of that direction which lies
+within half a period of the hop's delay before it. A start-up pulse has no such crossing and is left out, and a lost
+pulse leaves the pairing of the later crossings as it was. Each polarity's phase is the crossing less its cause,
+placed in the segment of its cause. The phase file gives an odd hop's final phase against the source crossing of the
+hop crossing's own direction in its cause's cycle, as the model comparison reads it. The edge count of a hop counts the
+crossings caused by the source crossings from the first step on.
+
+The measurement paired the n-th crossing of each direction with the n-th source crossing before. Hop 4 makes two
+crossings of each direction at the start from zero before it answers the source, so it was read against the source
+crossing two periods after its cause. The first two cycles of each segment then held hop crossings that answered the
+previous segment, read against stepped source crossings, which added two cycles to settle_cycles and put the hop's
+last phase before the step into the model comparison. The printed hop delays were whole half periods off (−158.8 ps
+at hop 4 where the delay from its cause is 341.2 ps), and the edge count covered a span up to two periods early. The
+same tables of one run of the chain bench at tt on commit 7a83f44 (by hand, schematic, 298 CPU seconds) read as
+follows with each pairing.
+
+| figure | pairing by index | pairing by cause |
+|---|---|---|
+| settle_cycles (step 1, step 2) | 11 (11, 10) | 9 (9, 8) |
+| model_error_pct (step 1, step 2) | 18.24 (8.16, 18.24) | 15.85 (6.63, 15.85) |
+| hop 4 delay (ps) | −158.8 | 341.2 |
+| hop 4 edges counted, of the source's | 201 of 201 | 198 of 198 |
+
+Counted from the source's step rather than from hop 4's first answer to it, hop 4 settles about 1.4 periods later, its own
+delay. The figures of the runs below were taken with the pairing by index.
+
 The reference run starts in lock without a lead-in. Stage k sees the fit stage's input delayed by k − 1 stage delays
 less half a period each (every stage inverts), so every node of stage k, its hop and its next input is copied from the
 fit run at that much earlier in its last cycle (`crasurf-meas state`), and the source side at the start time itself.
@@ -166,3 +195,6 @@ against 146 s).
 | settle_cycles (step 1, step 2) | 10 (9, 10) | 11 (11, 11) | 12 (11, 12) | 13 (13, 13) |
 | hop 4 delay against the source (ps) | −203.8 | −215.2 | −216.9 | −218.5 |
 | hop 4 excursion after step 2 (ps) | 29.2 | 30.8 | 33.4 | 36.9 |
+
+The hop 4 delays in this table were read with the pairing by index, whole half periods off the delay from the
+causing crossing.

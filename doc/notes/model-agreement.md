@@ -27,13 +27,14 @@ because no edge meets a hop while the code is held, and the folder's stage.txt s
 ## Pairing the two tables
 
 The model numbers every far-end crossing from its own start and pairs the n-th crossing with the n-th source crossing
-of either direction. The settle measurement pairs the n-th crossing of each direction with the n-th source crossing of
-that direction, counted from the start of the transient. `crasurf-meas modelerror` therefore moves the model's rows at
-hops 1 and 3 by half a period, because every stage inverts. The transistor runs also count one or two crossings at
-power-up at the later hops, so their n-th crossing is the model's (n − j)-th. j is taken per hop and polarity from the
-two final phases, and what is left between them after whole periods must be under T/4. It was 23 to 43 ps in every run
-below. About 28 ps of it at tt is the model's source edge, which lies ahead of the source's hop driver where the
-transistor runs take v(src), and the rest grows by about 1.8 ps a hop.
+of either direction. The settle measurement pairs each hop crossing with the source crossing that caused it, as
+`make chain` does (the note on the two-run chain split), and writes each final phase against the source crossing of
+the hop crossing's own direction in its cause's cycle. `crasurf-meas modelerror` therefore moves the model's rows at
+hops 1 and 3 by half a period, because every stage inverts. Any whole periods left between the two tables are taken
+per hop and polarity from the two final phases, and what is left between them after whole periods must be under T/4.
+In the runs below no whole period was left at any hop or polarity, where the pairing by index left up to two at hop
+4, and the remainder was 23 to 43 ps. About 28 ps of it at tt is the model's source edge, which lies ahead of the
+source's hop driver where the transistor runs take v(src), and the rest grows by 2.2 to 3.5 ps a hop.
 
 The segments must start as the chain bench starts them, a quarter period before the first stepped rising crossing at
 src. The nominal step times of chain_full.sh put the last late falling edge before the early step into the second
@@ -41,26 +42,28 @@ segment, which showed as a 100 % error at the first cycle of that step.
 
 ## Against the whole transistor chain
 
-`make chain-agreement CORNER=... CHAIN_DIR=...` (benches/chain_agreement.sh) took the recorded `make chain` runs of
-each corner (110 cycles, both steps, every block transistors), whose blocks differ from this revision's in comments
-only. It reads the code from the chain deck, takes the hop phases with `crasurf-meas settle` as the chain bench does,
-characterises the stage at that code alone (a held-code folder), and runs the model and the comparison. The model
-figures come from `crasurf-model steps` and the transistor figures from the schematic. The table gives the runs made
-after the model's reading of the g(s) columns was corrected (commit 64a68e0) and the folder was cut to the held code,
-run by hand one corner at a time with a sign-off run sharing the machine.
+`make chain-agreement CORNER=... CHAIN_DIR=...` (benches/chain_agreement.sh) takes a recorded `make chain` run (140
+cycles, steps at cycles 40 and 90, every block transistors). It reads the code from the chain deck, takes the hop
+phases with `crasurf-meas settle` as the chain bench does, characterises the stage at that code alone (a held-code
+folder), and runs the model with its steps at the same cycles and the comparison. The model figures come from
+`crasurf-model steps` and the transistor figures from the schematic. The table gives the runs of commit 7a83f44 by hand,
+one a corner with one worker, on the `make chain` runs of the note on the corner runs (commit 36d4e91, schematic).
 
 | corner | code (band, fine) | model_error_pct | first step | second step | worst | characterisation CPU |
 |---|---|---|---|---|---|---|
-| tt | 1, 21 | 9.96 | 9.96 | 1.41 | hop 4 rising, first step, cycle 0, 3.73 ps | 96 s |
-| ss | 0, 23 | 10.76 | 10.76 | 4.03 | hop 4 rising, first step, cycle 0, 4.03 ps | 76 s |
-| ff | 3, 5 | 11.72 | 11.72 | 2.78 | hop 4 rising, first step, cycle 0, 4.40 ps | 66 s |
+| tt | 2, 8 | 5.10 | 4.16 | 5.10 | hop 4 falling, second step, cycle 3, 1.91 ps | 61 s |
+| ss | 0, 27 | 8.25 | 3.01 | 8.25 | hop 4 falling, second step, cycle 3, 3.09 ps | 60 s |
+| ff | 3, 25 | 8.45 | 4.86 | 8.45 | hop 1 falling, second step, cycle 0, −3.17 ps | 98 s |
 
-The worst row at every corner is the first cycle of the first step at hop 4, where the far end has not yet felt the
-step. The transistor chain starts from zero only 10 cycles before that step, and its hop 4 phase there still lies
-about 4 ps off its final value, while the model has run 100 cycles before its cycle 0. After the second step, which
-starts from a chain settled for 50 cycles, the model agrees within 1.4 to 4.1 % of the step. Runs before the
-correction, with every code of the line measured, gave the same worst figures and 1.36, 5.11 and 4.97 % after the
-second step. A separate script that paired the rows again in the same way gave the same figures at every corner.
+The first step now starts from a chain that has settled for 40 cycles. In the runs of the line before, whose first
+step came 10 cycles after the start from zero, the worst row at every corner was the first cycle of the first step at
+hop 4 (9.96, 10.76 and 11.72 % at tt, ss and ff), because hop 4 still lay about 4 ps off its final phase there. The
+worst row of either step now lies between 3.0 and 8.5 % of the step. At ff the g(s) sweep stopped on a time step too
+small at 4 ps and ran again at 2 ps, which the characterisation CPU includes. The same phase tables taken with the
+pairing by index gave the same model_error_pct at every corner. In the whole chain hop 4 ends each segment at the
+delay that it has before the first step (within 0.04 ps), so the crossings that the pairing by index put into the next
+segment read as settled there, in the model as on transistors. Against the settling run, whose hop 4 ends each step at a different phase, the two
+pairings differ (below).
 
 ## Against the settling run
 
@@ -72,6 +75,10 @@ characterisation and comparison. A run before the line deck was changed read the
 in the model's part, at a load of about 12. With the corrected model and the held-code folder the bench read the same
 19.21 % in 369 s, 85 s of them in the model's part, and the sign-off run of commit e502e28 read 19.21, 14.13 and
 16.87 % at tt, ss and ff.
+
+With each crossing paired with its cause, the first two crossings of hop 4 in each segment no longer answer the
+previous segment, whose final phase differs in the settling run. The chain bench by hand at tt on commit 7a83f44
+(schematic) read 15.85 %, where the same tables paired by index read 18.24 % (the note on the two-run chain split).
 
 The settling run's hop phases settle to a different value after the late step than after the early step. At tt hop 1
 sits 1.42 ps and hop 4 7.20 ps earlier in the first segment. The settling runs of the split chain bench made on the

@@ -14,6 +14,28 @@ These tables are the known-answer inputs of `build/bin/meas-test`, which you run
 
 The jitter in grid_jitter_duty.dat is referred to the middle cycle. The sinusoid is then symmetric about the centre of the straight-line fit and does not tilt it, and the rising edges land on its peaks, which gives exactly 4.0 ps. The falling edges sample it between peaks. A single grid fitted to both polarities reads 6.4 ps on this table because it also counts the 1% duty error, and the tests check that too.
 
+The pairing cases pair each hop crossing with the source crossing that caused it (`build/bin/meas-test`, group "pairing by cause"). The source is 40 cycles of a 4 GHz clock from 100 ps. Each answer differs between the two polarities, so a swapped edge or a pairing one crossing off changes it.
+
+| case | settings | expected result |
+|---|---|---|
+| plain | hop not inverting, rising 410 ps and falling 430 ps after its cause | 40 pairs a polarity, phases 410 and 430 ps, each placed at its cause |
+| start-up pulses | two hop pulses at 20 to 60 ps and 150 to 330 ps, the second after the first source crossing | the pulses left out, 410 and 430 ps from the first pair on |
+| missing pulse | the hop's pulse of cycle 20 left out | 39 pairs a polarity, 410 and 430 ps after the gap |
+| inverting | rising 180 ps after a falling source crossing, falling 160 ps after a rising one | link delay 170 ps, phases 180 and 160 ps |
+| edge count | 80 source crossings, the hop 700 ps later, one pulse swallowed, or one pulse added | the source's count, two short, two over, and the source's count when the span starts after the swallowed pulse |
+| refused | a link whose input stops before its output, a flat hop, an output ahead of its input | refused |
+
+The chain cases run `crasurf-meas chain` on one inverting hop, whose rising crossing follows a falling source crossing by 178 ps and whose falling crossing follows a rising one by 172 ps, with steps of ±37.5 ps at cycles 10 and 60.
+
+| case | settings | expected result |
+|---|---|---|
+| chain, plain | hop error 37.5 exp(−n/4) rising and exp(−n/2) falling after each step | hop1_delay_ps 175, 201 edges of 201, settle_cycles 12, prestep_drift_ps 0, prestep_settled 1 |
+| chain, start-up pulses | two hop pulses at 60 to 90 ps and 260 to 290 ps | the same delay, edge count and settling |
+| chain, drift | hop rising 0.1 ps and falling 0.04 ps a cycle short of its final phase before the step, then the two swapped | prestep_drift_ps 0.7 and prestep_offset_ps −0.35 either way, prestep_settled 0 |
+| chain, slight drift | rising 0.02 ps a cycle | prestep_drift_ps 0.14, prestep_settled 1 |
+| chain, swallowed pulse | the hop's pulse of cycle 80 left out | 199 edges of 201, settle_cycles 50, hop1_delay_ps 175 |
+| chain, refused | a hop column that never crosses, a first step with fewer than 8 cycles before it | refused |
+
 The delay line cases hold the codes that the delay line bench measures (fine 0 and 31 of every band, every fine code of band 0, and fine 15 and 16 of bands 3 and 7). The fall delay is 60 ps + 1.5 ps × (U b + f) with U = 16 or 24, and τ_c is D/6. The detector error is then e = T/2 − 7D/6, so the code nearest the null can be found by hand.
 
 | case | settings | expected result |
@@ -76,7 +98,8 @@ The two-run split cases are built by `build/bin/split-test`, which `make meas-te
 | reference, one pulse lost at hop 2 | | hop 2 counts 18 edges and is not locked, hop 1 is |
 | reference, counted cycles past the table, a missing column, a garbled table | | refused |
 | settle | hop 4 phase error 37.5 exp(−n/τ) ps after each step, τ = 4 for both edges, then 5 for either | settle_cycles 12, then 15 |
-| settle, phase file | hop 4 rising T/2 + 80 ps after a rising source crossing, falling 80 ps after it | four `# final_ps` lines, 205 ps rising and −45 ps falling |
+| settle, phase file | hop 4 rising T/2 + 80 ps after a rising source crossing, falling 80 ps after it | hop1_delay_ps 80, four `# final_ps` lines, 205 ps rising and −45 ps falling |
+| settle, start-up pulse | a hop pulse from 20 to 50 ps | settle_cycles 12, the source's edge count, hop1_delay_ps 80, the same written response (stepdiff 0) |
 | stepdiff | τ = 4 against τ = 5 | 8.1 % of the step, in either order, 0 against itself |
 | stepdiff, other hops, a garbled row, a step time that misses the step | | refused |
 
