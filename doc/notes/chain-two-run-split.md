@@ -53,20 +53,23 @@ The measurement paired the n-th crossing of each direction with the n-th source 
 crossings of each direction at the start from zero before it answers the source, so it was read against the source
 crossing two periods after its cause. The first two cycles of each segment then held hop crossings that answered the
 previous segment, read against stepped source crossings, which added two cycles to settle_cycles and put the hop's
-last phase before the step into the model comparison. The printed hop delays were whole half periods off (−158.8 ps
-at hop 4 where the delay from its cause is 341.2 ps), and the edge count covered a span up to two periods early. The
-same tables of one run of the chain bench at tt on commit 7a83f44 (by hand, schematic, 298 CPU seconds) read as
-follows with each pairing.
+last phase before the step into the model comparison. The printed hop delays were whole half periods off, and the
+edge count covered a span up to two periods early. The same tables of one run of the chain bench at each corner on
+commit 7a83f44 (by hand, schematic, with other runs sharing the machine) read as follows with each pairing.
 
-| figure | pairing by index | pairing by cause |
-|---|---|---|
-| settle_cycles (step 1, step 2) | 11 (11, 10) | 9 (9, 8) |
-| model_error_pct (step 1, step 2) | 18.24 (8.16, 18.24) | 15.85 (6.63, 15.85) |
-| hop 4 delay (ps) | −158.8 | 341.2 |
-| hop 4 edges counted, of the source's | 201 of 201 | 198 of 198 |
+| corner | settle_cycles (step 1, step 2), by index | by cause | model_error_pct (step 1, step 2), by index | by cause | hop 4 delay by index, by cause (ps) | CPU |
+|---|---|---|---|---|---|---|
+| tt | 11 (11, 10) | 9 (9, 8) | 18.24 (8.16, 18.24) | 15.85 (6.63, 15.85) | −158.8, 341.2 | 298 s |
+| ss | 15 (15, 12) | 13 (13, 10) | 15.86 (15.86, 12.59) | 12.59 (12.00, 12.59) | −128.0, 372.0 | 328 s |
+| ff | 12 (12, 11) | 10 (10, 9) | 17.80 (17.80, 13.60) | 13.60 (8.07, 13.60) | −185.4, 314.6 | 411 s |
 
-Counted from the source's step rather than from hop 4's first answer to it, hop 4 settles about 1.4 periods later, its own
-delay. The figures of the runs below were taken with the pairing by index.
+The figures by index are those of the last sign-off run at every corner. Hop 4 kept every edge both ways (201 of 201
+by index, 198 of 198 by cause, the span ending earlier). The settling run's first step still comes 10 cycles after
+its start from zero, while hop 4 still moves by 13 to 54 ps pk-pk over cycles 2 to 9 in these runs, so its first step
+includes the start-up. The whole chain of `make chain` now waits 40 cycles (the note on the corner runs).
+
+Counted from the source's step rather than from hop 4's first answer to it, hop 4 settles about 1.3 to 1.5 periods
+later, its own delay. The figures of the runs below were taken with the pairing by index.
 
 The reference run starts in lock without a lead-in. Stage k sees the fit stage's input delayed by k − 1 stage delays
 less half a period each (every stage inverts), so every node of stage k, its hop and its next input is copied from the

@@ -77,8 +77,9 @@ in the model's part, at a load of about 12. With the corrected model and the hel
 16.87 % at tt, ss and ff.
 
 With each crossing paired with its cause, the first two crossings of hop 4 in each segment no longer answer the
-previous segment, whose final phase differs in the settling run. The chain bench by hand at tt on commit 7a83f44
-(schematic) read 15.85 %, where the same tables paired by index read 18.24 % (the note on the two-run chain split).
+previous segment, whose final phase differs in the settling run. The chain bench by hand on commit 7a83f44
+(schematic) read 15.85, 12.59 and 13.60 % at tt, ss and ff, where the same tables paired by index read 18.24, 15.86
+and 17.80 %, the figures of the last sign-off run (the note on the two-run chain split).
 
 The settling run's hop phases settle to a different value after the late step than after the early step. At tt hop 1
 sits 1.42 ps and hop 4 7.20 ps earlier in the first segment. The settling runs of the split chain bench made on the
