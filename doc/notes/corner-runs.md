@@ -26,16 +26,15 @@ at cycles 40 and 90 of 140. Each hop crossing is paired with the source crossing
 two-run chain split gives the rule), and the bench prints hop 4's phase drift over the 8 cycles before the first step
 (prestep_drift_ps, 0.2 ps at most for prestep_settled = 1).
 
-The tables give `make chain` run by hand at tt, ss and ff side by side on commit 36d4e91, schematic, each with one
-ngspice thread, niced, while benches of other work shared the machine, so the CPU is an upper bound. The bench at that
-commit still measured with the pairing by index, so its tables were measured again with the crasurf-meas of commit
-7a83f44, with the bench's own arguments.
+The tables give `make chain` run by hand at tt, ss and ff side by side on commit 6593411, schematic, each with one
+ngspice thread, niced, while benches of other work shared the machine, so the CPU is an upper bound. An earlier run
+of the same deck on commit 36d4e91, measured again with the pairing by cause, gave the same figures.
 
 | corner | code (band, fine) | hops locked | settle_cycles | static_error_ps | power_mw | CPU |
 |---|---|---|---|---|---|---|
-| tt | 2, 8 | 4 | 10 | 0.290 | 0.715 | 1151 s |
-| ss | 0, 27 | 4 | 10 | 0.423 | 0.623 | 1061 s |
-| ff | 3, 25 | 4 | 10 | 0.337 | 0.879 | 1238 s |
+| tt | 2, 8 | 4 | 10 | 0.290 | 0.715 | 1027 s |
+| ss | 0, 27 | 4 | 10 | 0.423 | 0.623 | 973 s |
+| ff | 3, 25 | 4 | 10 | 0.337 | 0.879 | 1104 s |
 
 | corner | hop delay from its cause, hops 1 to 4 (ps) | hop 4 drift before the first step (ps) | prestep_offset_ps | edges counted at hops 1 to 4 |
 |---|---|---|---|---|
@@ -46,17 +45,17 @@ commit still measured with the pairing by index, so its tables were measured aga
 Every hop made exactly the crossings that the counted source crossings caused, at every corner. The count is smaller
 at the later hops because a source crossing is counted only when its answer at that hop is due a quarter period
 before the end of the run. prestep_offset_ps is hop 4's mean phase before the first step less its final phase after
-the second, which returns the source to its first timing.
+the second step, which returns the source to its first timing.
 
 Measured with the pairing by index, the same tables read hop delays of −40 to −168 ps at tt, and settle_cycles 12 at
 every corner. Hop 4 makes two crossings of each direction at the start from zero before it answers the source, so
-each of its crossings was paired with the source crossing two periods after its cause. For two cycles after each step it was read against a
-stepped source crossing while it still answered an unstepped one, which added those two cycles to the count.
+each of its crossings was paired with the source crossing two periods after its cause. For two cycles after each step
+it was read against a stepped source crossing while it still answered an unstepped one, which added those two cycles
+to the count.
 
 The first step used to come at cycle 10. In these runs hop 4 was 0.9 to 1.6 ps from its final phase there, and it
 stayed within 0.1 ps of it from cycle 16 on at every corner (its crossings read from the tables by hand against the
-same causes). Both steps now start from a settled chain, and step 1 and step 2 read the same settle_cycles (10 and
-10 at every corner).
+same causes). Both steps now start from a settled chain, and each reads 10 cycles at every corner.
 
 ## Trim and cold start
 

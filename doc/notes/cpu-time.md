@@ -85,9 +85,9 @@ whole bench is still over its 15 minutes at tt and ss, because the characterisat
 together there. It is the line bench, which reruns at 500 ps, and at ss at 1000 ps, the band-end codes that lose or
 smear edges at 250 ps (17 at tt, 15 at ss and 13 at ff). The step check (`make chain-stepcheck`, 32 cycles of the
 whole transistor chain) took 337 s at tt and 437 s at ff and is not part of sign-off. Neither is `make chain`, the
-whole transistor chain for 140 cycles with its first step after 40, which took 1151, 1061 and 1238 s at tt, ss and
-ff run by hand side by side on commit 36d4e91 (schematic, the note on the corner runs), and `make chain-agreement`
-on those runs took 62, 61 and 99 s.
+whole transistor chain for 140 cycles with its first step after 40, which took 1027, 973 and 1104 s at tt, ss and
+ff run by hand side by side on commit 6593411 (schematic, the note on the corner runs), and `make chain-agreement`
+on those runs took 83, 79 and 134 s.
 
 ## Window bench
 

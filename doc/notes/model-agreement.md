@@ -46,14 +46,15 @@ segment, which showed as a 100 % error at the first cycle of that step.
 cycles, steps at cycles 40 and 90, every block transistors). It reads the code from the chain deck, takes the hop
 phases with `crasurf-meas settle` as the chain bench does, characterises the stage at that code alone (a held-code
 folder), and runs the model with its steps at the same cycles and the comparison. The model figures come from
-`crasurf-model steps` and the transistor figures from the schematic. The table gives the runs of commit 7a83f44 by hand,
-one a corner with one worker, on the `make chain` runs of the note on the corner runs (commit 36d4e91, schematic).
+`crasurf-model steps` and the transistor figures from the schematic. The table gives the runs by hand on commit
+6593411, side by side with one worker each, on the `make chain` runs of the note on the corner runs (commit 6593411,
+schematic).
 
 | corner | code (band, fine) | model_error_pct | first step | second step | worst | characterisation CPU |
 |---|---|---|---|---|---|---|
-| tt | 2, 8 | 5.10 | 4.16 | 5.10 | hop 4 falling, second step, cycle 3, 1.91 ps | 61 s |
-| ss | 0, 27 | 8.25 | 3.01 | 8.25 | hop 4 falling, second step, cycle 3, 3.09 ps | 60 s |
-| ff | 3, 25 | 8.45 | 4.86 | 8.45 | hop 1 falling, second step, cycle 0, −3.17 ps | 98 s |
+| tt | 2, 8 | 5.10 | 4.16 | 5.10 | hop 4 falling, second step, cycle 3, 1.91 ps | 82 s |
+| ss | 0, 27 | 8.25 | 3.01 | 8.25 | hop 4 falling, second step, cycle 3, 3.09 ps | 78 s |
+| ff | 3, 25 | 8.45 | 4.86 | 8.45 | hop 1 falling, second step, cycle 0, −3.17 ps | 133 s |
 
 The first step now starts from a chain that has settled for 40 cycles. In the runs of the line before, whose first
 step came 10 cycles after the start from zero, the worst row at every corner was the first cycle of the first step at
