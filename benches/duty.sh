@@ -84,7 +84,11 @@ for ((seed = 1; seed <= seeds; seed++)); do
   echo "# seed $seed duty_pct $value"
   echo "$value" >> "$run_dir/duty_seeds.txt"
 done
-echo "# nominal duty_pct $(sed -n 's/^duty_pct = //p' "$run_dir/nominal/duty.txt")"
+
+# Print the nominal far-end duty as a figure, then the nominal stage input and sout
+nominal_duty=$(sed -n 's/^duty_pct = //p' "$run_dir/nominal/duty.txt")
+[ -n "$nominal_duty" ] || { echo "duty: the nominal run gave no duty" >&2; exit 1; }
+echo "nominal_duty_pct = $nominal_duty"
 for signal in 'v(in)' 'v(xs1.sout)'; do
   read -r signal_from signal_to < <(stage_window "$run_dir/nominal/stage.dat" "$signal" $((100 + nominal_settle * period)) "$period" $((measured + 1)))
   echo "# nominal $signal duty_pct $("$meas" duty --table "$run_dir/nominal/stage.dat" --vdd "$vdd" --signal "$signal" \
