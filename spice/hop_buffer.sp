@@ -8,19 +8,19 @@ Ninputn first in vss vss nmos_lvt l=20n nfin=6 delvtrand={mc*agauss(0,0.02/sqrt(
 Ninputp first in vdd vdd pmos_lvt l=20n nfin=6 delvtrand={mc*agauss(0,0.02/sqrt(6),1)} $ same as inputn
 
 * Taper
-* Every stage's rise and fall skew moves with the corner, by more at ss than at ff, and the input stage's skew on the
-* slow sout edges moves the other way. The second stage and the driver are skewed against each other so that the
-* alternating sum of the four stages stays flat from ss to ff and centres the far-end duty.
-Nsecondn second first vss vss nmos_lvt l=20n nfin=48 delvtrand={mc*agauss(0,0.02/sqrt(48),1)} $ fast fall, its skew grows with the corner's delay
-Nsecondp second first vdd vdd pmos_lvt l=20n nfin=10 delvtrand={mc*agauss(0,0.02/sqrt(10),1)} $ slow rise, one fin sets about 0.3 % of duty at ss
-Nthirdn third second vss vss nmos_lvt l=20n nfin=26 delvtrand={mc*agauss(0,0.02/sqrt(26),1)} $ about 2 times the second stage's mean drive
-Nthirdp third second vdd vdd pmos_lvt l=20n nfin=20 delvtrand={mc*agauss(0,0.02/sqrt(20),1)} $ equal to thirdn, a narrower one slowed the driver's fall
+* The second stage is skewed to a fast fall and the third stage and driver to a fast rise. Their skews cancel at tt,
+* and the driver's grows faster from ff to ss, so the sum turns against the input stage and sout, which skew the far
+* end high at ff and low at ss.
+Nsecondn second first vss vss nmos_lvt l=20n nfin=54 delvtrand={mc*agauss(0,0.02/sqrt(54),1)} $ 4 fins lower the far-end duty by 0.29 % at ss and 0.22 % at ff
+Nsecondp second first vdd vdd pmos_lvt l=20n nfin=12 delvtrand={mc*agauss(0,0.02/sqrt(12),1)} $ one fin raises the duty by 0.27 % at ss and 0.16 % at ff
+Nthirdn third second vss vss nmos_lvt l=20n nfin=29 delvtrand={mc*agauss(0,0.02/sqrt(29),1)} $ 2 fins raise the duty by 0.23 % at ss
+Nthirdp third second vdd vdd pmos_lvt l=20n nfin=19 delvtrand={mc*agauss(0,0.02/sqrt(19),1)} $ 2 fins lower the duty by 0.89 % at ss and 0.49 % at ff, the finest lever
 
 * Hop driver
-* The NMOS is sized for a 26 ps far-end fall at ss with every wire load doubled. The PMOS is wider than a balanced
-* inverter needs, so the far end rises early by more at ss than at ff, which offsets the second stage.
-Ndriven out third vss vss nmos_lvt l=20n nfin=80 delvtrand={mc*agauss(0,0.02/sqrt(80),1)} $ 26 ps far-end fall at ss with wire loads doubled
-Ndrivep out third vdd vdd pmos_lvt l=20n nfin=200 delvtrand={mc*agauss(0,0.02/sqrt(200),1)} $ 12 fins move the duty by about 0.16 % at tt and ss and 0.1 % at ff
+* The NMOS is wider than the 80 fins that a 26 ps far-end fall at ss with doubled wires needs, because a slow falling
+* stage input raised the jitter gain of the next stage by about 0.07 ps with doubled wires at ss.
+Ndriven out third vss vss nmos_lvt l=20n nfin=138 delvtrand={mc*agauss(0,0.02/sqrt(138),1)} $ far end falls in 18.8 ps at ss with wire loads doubled
+Ndrivep out third vdd vdd pmos_lvt l=20n nfin=214 delvtrand={mc*agauss(0,0.02/sqrt(214),1)} $ 12 fins raise the duty by 0.31 % at ss and 0.16 % at ff
 
 * Wire loads
 Cfirst first vss {0.15f*wire_scale}
