@@ -64,7 +64,7 @@ number, because the probe at a code does not depend on the probes before it.
 |---|---|---|
 | jitter | with 4 ps pk-pk input jitter, 27 cycles, and by hand (`make jitter`, JITTER_CLEAN=1) without it, side by side | out_pp_ps and self_pp_ps: crasurf-meas grid at the far end of hop 1 over 16 cycles (two 500 MHz periods) after 10 settling cycles, fitted per polarity, worse kept |
 | ripple | without ripple and with 20 mV pk-pk at 500 MHz on vstage at 135° and 157.5°, 24 cycles each | added_pp_ps: crasurf-meas edgediff, the residual of the far-end edge time differences (ripple run less the clean run) over 16 cycles after 7 settling cycles, worse polarity and worse phase kept |
-| duty | the nominal stage (13 cycles) and seeds 1 to 20 (9 cycles each), four workers | duty of the far end over 8 whole cycles (one divider period), from the first far-end edge of a seed and after 4 settling cycles of the nominal run, then crasurf-meas dutyspread |
+| duty | the nominal stage (13 cycles) and seeds 1 to 20 (9 cycles each), four workers | duty of the far end over 8 whole cycles (one divider period), from the first far-end edge of a seed and after 4 settling cycles of the nominal run, then crasurf-meas dutyspread, and the nominal run's own duty as nominal_duty_pct |
 
 The jitter moves every source edge at time t by 2 ps × sin(2π · 500 MHz · t). The grid of the stage input (far end
 of hop 0) is printed as in_pp_ps, and the gain out_pp_ps / in_pp_ps and the slope g' that it implies through
