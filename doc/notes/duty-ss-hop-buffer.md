@@ -108,11 +108,11 @@ commit d87dfd5 on this host.
 | buffer delay rise, fall at tt (hop bench, ps) | 20.1, 19.5 | 27.0, 28.3 |
 | buffer supply at tt and 4 GHz (hop bench, µW) | 106.6 | 144.7 |
 
-At ss the null of the jitter and ripple benches moved across the band seam, and the held code's slope there reads higher. The sine fit
-at 500 MHz reads a lower gain than before (0.657 against 0.675), and the grid's pk-pk holds the rest. The buffer
-draws about 38 µW more at tt and 4 GHz, so the four stages of the chain draw about 0.15 mW more than the 0.71 mW of
-the last sign-off run, against the 2.0 mW power row. That is an estimate from the hop bench, because the chain bench
-was not run on the new buffer.
+At ss the null of the jitter and ripple benches moved across the band seam. The sine fit at 500 MHz reads a lower
+gain than before (0.657 against 0.675), so the rise of out_pp_ps lies in the edges' deviation from the sine, whose
+cause was not traced. The buffer draws about 38 µW more at tt and 4 GHz, so the four stages of the chain draw about
+0.15 mW more than the 0.71 mW of the last sign-off run, against the 2.0 mW power row. That is an estimate from the
+hop bench, because the chain bench was not run on the new buffer.
 
 ## Not run
 
