@@ -118,4 +118,9 @@ hop bench, because the chain bench was not run on the new buffer.
 
 The chain, window, trim and model benches were not rerun. The buffer's input stage is unchanged, so the load on
 sout is too, but the buffer's delay grows by about 8 ps at tt, and every bench that drives a stage through a hop
-buffer sees different input edges. The crossings of the note on the corner crossings were not run for the duty.
+buffer sees different input edges.
+
+The duty bench was not run at the crossings of the note on the corner crossings. Its nominal run alone (scratch copy
+of the duty bench's first steps, commit be726b3 against commit d87dfd5, schematic) reads 50.30 % at ss_cold and
+49.69 % at ff_hot_low, against 50.13 and 50.16 % with the old buffer. The skews that cancel from ss to ff move with
+temperature as well as with the process, so the balance holds at tt, ss and ff but not where the two are crossed.
