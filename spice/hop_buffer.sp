@@ -17,8 +17,8 @@ Nthirdn third second vss vss nmos_lvt l=20n nfin=29 delvtrand={mc*agauss(0,0.02/
 Nthirdp third second vdd vdd pmos_lvt l=20n nfin=19 delvtrand={mc*agauss(0,0.02/sqrt(19),1)} $ 2 fins lower the duty by 0.89 % at ss and 0.49 % at ff, the finest lever
 
 * Hop driver
-* The NMOS is wider than the 80 fins that a 26 ps far-end fall at ss with doubled wires needs, because a slow falling
-* stage input raised the jitter gain of the next stage by about 0.07 ps with doubled wires at ss.
+* The NMOS is wider than the 80 fins that a 26 ps far-end fall at ss with doubled wires needs, because the slower
+* falling input that 80 fins gave the next stage raised its jitter_transfer there from 3.005 to 3.077 ps.
 Ndriven out third vss vss nmos_lvt l=20n nfin=138 delvtrand={mc*agauss(0,0.02/sqrt(138),1)} $ far end falls in 18.8 ps at ss with wire loads doubled
 Ndrivep out third vdd vdd pmos_lvt l=20n nfin=214 delvtrand={mc*agauss(0,0.02/sqrt(214),1)} $ 12 fins raise the duty by 0.31 % at ss and 0.16 % at ff
 
