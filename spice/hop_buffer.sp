@@ -14,7 +14,7 @@ Ninputp first in vdd vdd pmos_lvt l=20n nfin=6 delvtrand={mc*agauss(0,0.02/sqrt(
 Nsecondn second first vss vss nmos_lvt l=20n nfin=54 delvtrand={mc*agauss(0,0.02/sqrt(54),1)} $ 4 fins lower the far-end duty by 0.29 % at ss and 0.22 % at ff
 Nsecondp second first vdd vdd pmos_lvt l=20n nfin=12 delvtrand={mc*agauss(0,0.02/sqrt(12),1)} $ one fin raises the duty by 0.27 % at ss and 0.16 % at ff
 Nthirdn third second vss vss nmos_lvt l=20n nfin=29 delvtrand={mc*agauss(0,0.02/sqrt(29),1)} $ 2 fins raise the duty by 0.23 % at ss
-Nthirdp third second vdd vdd pmos_lvt l=20n nfin=19 delvtrand={mc*agauss(0,0.02/sqrt(19),1)} $ 2 fins lower the duty by 0.89 % at ss and 0.49 % at ff, the finest lever
+Nthirdp third second vdd vdd pmos_lvt l=20n nfin=19 delvtrand={mc*agauss(0,0.02/sqrt(19),1)} $ 2 fins lower the duty by 0.89 % at ss and 0.49 % at ff, the most sensitive size
 
 * Hop driver
 * The NMOS is wider than the 80 fins that a 26 ps far-end fall at ss with doubled wires needs, because the slower
