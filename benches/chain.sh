@@ -15,6 +15,15 @@ step_ps=$(awk -v t="$period_ps" 'BEGIN { printf "%.3f", 0.3 * t / 2 }')
 calc() { awk "BEGIN { printf \"%.6g\", $1 }"; }
 echo "chain: corner $corner, period $period_ps ps, steps of +-$step_ps ps, run folder $run_dir"
 
+# Leave the reference run and the seeds out when SETTLE_ONLY=1, by hand only
+settle_only=${SETTLE_ONLY:-0}
+case $settle_only in
+  0) ;;
+  1) [ -z "${SIGNOFF_DIR:-}" ] || { echo "chain: SETTLE_ONLY is for runs by hand, not under signoff" >&2; exit 2; }
+     echo "chain: SETTLE_ONLY=1, so the reference run and the mismatch seeds are not run" ;;
+  *) echo "chain: SETTLE_ONLY is 0 or 1, not $settle_only" >&2; exit 2 ;;
+esac
+
 # Find the code at the detector null on one stage
 source "$root/benches/lib/stage.sh"
 source "$root/benches/lib/null.sh"
@@ -210,14 +219,21 @@ settle_run() {
 }
 
 # Run both, side by side
-echo "chain: settling run, $settle_cycles cycles, and reference run, $lead_cycles + $reference_cycles cycles"
-settle_run &
-settle_pid=$!
-run_deck chain_reference.sp &
-reference_pid=$!
-wait "$settle_pid" || { wait "$reference_pid" || true; exit 1; }
-wait "$reference_pid" || exit 1
-for run in settle:"$settle_stop" reference:"$reference_stop"; do
+runs=settle:$settle_stop
+if (( settle_only )); then
+  echo "chain: settling run, $settle_cycles cycles"
+  settle_run
+else
+  echo "chain: settling run, $settle_cycles cycles, and reference run, $lead_cycles + $reference_cycles cycles"
+  settle_run &
+  settle_pid=$!
+  run_deck chain_reference.sp &
+  reference_pid=$!
+  wait "$settle_pid" || { wait "$reference_pid" || true; exit 1; }
+  wait "$reference_pid" || exit 1
+  runs+=" reference:$reference_stop"
+fi
+for run in $runs; do
   name=${run%%:*}
   stop=${run#*:}
   awk -v stop="$stop" -v name="$name" 'END { if ($1 * 1e12 < stop - 1) {
@@ -235,34 +251,39 @@ step_times=$("$meas" edges --table "$run_dir/chain_settle.dat" --vdd "$vdd" --si
 "$meas" settle --table "$run_dir/chain_settle.dat" --vdd "$vdd" --period-ps "$period_ps" --source 'v(src)' \
   --hop "$hops" --step-times-ns "$step_times" --steps-ps "$step_ps,-$step_ps" \
   --phase-out "$run_dir/settle_phase.txt" > "$run_dir/settle.txt"
-"$meas" reference --table "$run_dir/chain_reference.dat" --vdd "$vdd" --period-ps "$period_ps" --source 'v(src)' \
-  --hop "$hops" --sout "$(list 'v(xchain.xsK.sout)')" --winc "$(list 'v(xchain.xsK.winc)')" \
-  --late "$(list 'v(lateK)')" --sample-en "$(list 'v(xchain.xsK.sample_en)')" --supply 'i(vchain)' \
-  --from-ns "$(calc "$lead_cycles * $period_ps / 1000")" --cycles "$reference_cycles" > "$run_dir/reference.txt"
-
 grep '^#' "$run_dir/settle.txt" | sed 's/^# /# settling: /'
-grep '^#' "$run_dir/reference.txt" | sed 's/^# /# reference: /'
-echo "# hops_locked from the reference run (whole transistor chain, $reference_cycles cycles started in lock)"
-grep '^hops_locked = ' "$run_dir/reference.txt"
 echo "# settle_cycles from the settling run (behavioural delay_line and div8 fitted at this corner)"
 grep '^settle_cycles = ' "$run_dir/settle.txt"
-echo "# static_error_ps from the reference run (mean detector error of the worst hop over $reference_cycles cycles)"
-grep '^static_error_ps = ' "$run_dir/reference.txt"
-echo "# power_mw from the reference run (last 8 cycles, source and hop 0 excluded)"
-grep '^power_mw = ' "$run_dir/reference.txt"
 
-# Measure the far-end edge time and swing of each hop and of sout, reference run
-# The window leaves out the start from the fit state and the edges cut by the end of the run.
-swing_from_ns=$(calc "($lead_cycles + 0.5) * $period_ps / 1000")
-swing_to_ns=$(calc "($lead_cycles + $reference_cycles) * $period_ps / 1000")
-swing_names=(hop0 hop1 hop2 hop3 hop4 sout1 sout2 sout3 sout4)
-sout_list=$(list 'v(xchain.xsK.sout)')
-swing_signals=("v(hop0)" ${hops//,/ } ${sout_list//,/ })
-for k in "${!swing_names[@]}"; do
-  "$meas" swing --table "$run_dir/chain_reference.dat" --vdd "$vdd" --signal "${swing_signals[k]}" \
-    --from-ns "$swing_from_ns" --to-ns "$swing_to_ns" --name "${swing_names[k]}" \
-    || { echo "chain: swing of ${swing_signals[k]} failed" >&2; exit 1; }
-done
+if (( ! settle_only )); then
+  "$meas" reference --table "$run_dir/chain_reference.dat" --vdd "$vdd" --period-ps "$period_ps" --source 'v(src)' \
+    --hop "$hops" --sout "$(list 'v(xchain.xsK.sout)')" --winc "$(list 'v(xchain.xsK.winc)')" \
+    --late "$(list 'v(lateK)')" --sample-en "$(list 'v(xchain.xsK.sample_en)')" --supply 'i(vchain)' \
+    --from-ns "$(calc "$lead_cycles * $period_ps / 1000")" --cycles "$reference_cycles" > "$run_dir/reference.txt"
+
+  grep '^#' "$run_dir/reference.txt" | sed 's/^# /# reference: /'
+  echo "# hops_locked from the reference run (whole transistor chain, $reference_cycles cycles started in lock)"
+  grep '^hops_locked = ' "$run_dir/reference.txt"
+  echo "# static_error_ps from the reference run (mean detector error of the worst hop over $reference_cycles cycles)"
+  grep '^static_error_ps = ' "$run_dir/reference.txt"
+  echo "# power_mw from the reference run (last 8 cycles, source and hop 0 excluded)"
+  grep '^power_mw = ' "$run_dir/reference.txt"
+
+  # Measure the far-end edge time and swing of each hop and of sout, reference run
+  # The window leaves out the start from the fit state and the edges cut by the end of the run.
+  swing_from_ns=$(calc "($lead_cycles + 0.5) * $period_ps / 1000")
+  swing_to_ns=$(calc "($lead_cycles + $reference_cycles) * $period_ps / 1000")
+  swing_names=(hop0 hop1 hop2 hop3 hop4 sout1 sout2 sout3 sout4)
+  sout_list=$(list 'v(xchain.xsK.sout)')
+  swing_signals=("v(hop0)" ${hops//,/ } ${sout_list//,/ })
+  for k in "${!swing_names[@]}"; do
+    "$meas" swing --table "$run_dir/chain_reference.dat" --vdd "$vdd" --signal "${swing_signals[k]}" \
+      --from-ns "$swing_from_ns" --to-ns "$swing_to_ns" --name "${swing_names[k]}" \
+      || { echo "chain: swing of ${swing_signals[k]} failed" >&2; exit 1; }
+  done
+else
+  echo "# SETTLE_ONLY=1: hops_locked, static_error_ps, power_mw and the swings not run"
+fi
 
 cpu_runs=$(cpu_seconds)
 
@@ -286,7 +307,9 @@ cpu_model=$(cpu_seconds)
 # Repeat the detector offset over the mismatch seeds, on the slopes of the held code's g(s) sweep at its flip
 # The seeds run the detector alone, so they need the characterisation above. No row reads them with every wire
 # capacitance doubled.
-if [ "$wire_scale" = 1 ]; then
+if (( settle_only )); then
+  echo "# SETTLE_ONLY=1: mismatch seeds not run"
+elif [ "$wire_scale" = 1 ]; then
   # Take the detector less its hold latch from the settling run's cells, and sweep e in 0.6 ps steps over +-4.8 ps
   # At ss the seeds read within 0.002 ps without the latch, and their sigma 0.008 ps higher in the coarser sweep,
   # which together cut the seeds' CPU from 139 to 35 s.

@@ -91,10 +91,14 @@ settle (every option required unless marked optional):
 stepdiff:
   --first FILE, --second FILE  phase files written by settle (required)
   --step-ps S         step size (required)
- Compares the rows present in both files and prints stepdiff_pct, the largest
- |difference| as a share of |S|. Write both files with the same
+  --absolute          optional, adds each response's `# final_ps` mean back, so
+                      that the phases against the source are compared
+ Compares the rows present in both files and prints stepdiff_ps, the largest
+ |difference|, and stepdiff_pct, the same as a share of |S|, with the largest
+ of each hop as `# hopK_worst_ps`. Write both files with the same
  --pair-delays-ps so that their cycles match. A hop, step or polarity in one
- file alone, or no common row, fails.
+ file alone, or no common row, fails, and with --absolute so does a response
+ without its one final mean or a garbled `# final_ps` line.
 
 mismatch (every option required):
   --reference FILE    output of reference, one `# hopK_static_error_ps` line
@@ -121,7 +125,7 @@ const std::map<std::string, std::set<std::string>> split_options = {
     {"settle",
      {"table", "vdd", "period-ps", "source", "hop", "step-times-ns", "steps-ps", "settle-hop", "phase-out",
       "pair-delays-ps"}},
-    {"stepdiff", {"first", "second", "step-ps"}},
+    {"stepdiff", {"first", "second", "step-ps", "absolute"}},
     {"mismatch", {"reference", "values"}},
 };
 
@@ -600,7 +604,10 @@ std::vector<std::string> run_settle(const Options& options)
 
 using PhaseKey = std::tuple<int, int, std::string, int>;
 
-std::map<PhaseKey, double> load_phase(const std::string& path)
+using ResponseKey = std::tuple<int, int, std::string>;
+
+// Phase rows of a settle phase file, and its `# final_ps hop step polarity phi_ps` means where finals is given
+std::map<PhaseKey, double> load_phase(const std::string& path, std::map<ResponseKey, double>* finals = nullptr)
 {
     std::istringstream text(read_text(path, "phase file"));
     std::map<PhaseKey, double> rows;
@@ -608,6 +615,19 @@ std::map<PhaseKey, double> load_phase(const std::string& path)
     int row = 0;
     while (std::getline(text, line)) {
         ++row;
+        if (finals && line.compare(0, 11, "# final_ps ") == 0) {
+            std::istringstream words(line.substr(11));
+            std::string hop, step, polarity, value, extra;
+            words >> hop >> step >> polarity >> value;
+            if (value.empty() || (words >> extra) || (polarity != "rise" && polarity != "fall"))
+                throw Error(path + ": row " + std::to_string(row) + " is not `# final_ps hop step polarity phi_ps`");
+            const std::string where = path + " row " + std::to_string(row);
+            const ResponseKey key{static_cast<int>(parse_number(hop, where)),
+                                  static_cast<int>(parse_number(step, where)), polarity};
+            if (!finals->emplace(key, parse_number(value, where)).second)
+                throw Error(where + " repeats the final mean of a response");
+            continue;
+        }
         if (line.empty() || line[0] == '#')
             continue;
         std::istringstream words(line);
@@ -624,17 +644,34 @@ std::map<PhaseKey, double> load_phase(const std::string& path)
     return rows;
 }
 
+// Add each response's final mean back to its rows
+std::map<PhaseKey, double> absolute_phase(const std::string& path)
+{
+    std::map<ResponseKey, double> finals;
+    std::map<PhaseKey, double> rows = load_phase(path, &finals);
+    for (auto& [key, value] : rows) {
+        const auto final_mean = finals.find({std::get<0>(key), std::get<1>(key), std::get<2>(key)});
+        if (final_mean == finals.end())
+            throw Error(path + " has no final mean for hop " + std::to_string(std::get<0>(key)) + " step " +
+                        std::to_string(std::get<1>(key)) + " " + std::get<2>(key));
+        value += final_mean->second;
+    }
+    return rows;
+}
+
 std::vector<std::string> run_stepdiff(const Options& options)
 {
-    const auto first = load_phase(required(options, "first"));
-    const auto second = load_phase(required(options, "second"));
+    const bool absolute = options.count("absolute") > 0;
+    const auto first = absolute ? absolute_phase(required(options, "first")) : load_phase(required(options, "first"));
+    const auto second =
+        absolute ? absolute_phase(required(options, "second")) : load_phase(required(options, "second"));
     const double step = number(options, "step-ps");
     if (step == 0)
         throw Error("--step-ps must not be zero");
 
     // Both files must hold the same responses
     auto responses = [](const std::map<PhaseKey, double>& rows) {
-        std::set<std::tuple<int, int, std::string>> kept;
+        std::set<ResponseKey> kept;
         for (const auto& [key, value] : rows)
             kept.insert({std::get<0>(key), std::get<1>(key), std::get<2>(key)});
         return kept;
@@ -645,13 +682,16 @@ std::vector<std::string> run_stepdiff(const Options& options)
     double worst = 0.0;
     int compared = 0;
     PhaseKey where{};
+    std::map<int, double> hop_worst;
     for (const auto& [key, value] : first) {
         const auto other = second.find(key);
         if (other == second.end())
             continue;
         ++compared;
-        if (std::abs(value - other->second) >= std::abs(worst)) {
-            worst = value - other->second;
+        const double difference = value - other->second;
+        hop_worst[std::get<0>(key)] = std::max(hop_worst[std::get<0>(key)], std::abs(difference));
+        if (std::abs(difference) >= std::abs(worst)) {
+            worst = difference;
             where = key;
         }
     }
@@ -660,11 +700,14 @@ std::vector<std::string> run_stepdiff(const Options& options)
 
     Lines lines;
     lines.whole("# rows_compared", compared);
+    for (const auto& [hop, value] : hop_worst)
+        lines.figure("# hop" + std::to_string(hop) + "_worst_ps", value);
     lines.figure("# worst_difference_ps", worst);
     lines.whole("# worst_hop", std::get<0>(where));
     lines.whole("# worst_step", std::get<1>(where));
     lines.text.push_back("# worst_polarity " + std::get<2>(where));
     lines.whole("# worst_cycle", std::get<3>(where));
+    lines.figure("stepdiff_ps", std::abs(worst));
     lines.figure("stepdiff_pct", std::abs(worst) / std::abs(step) * 100, 2);
     return lines.text;
 }
@@ -736,7 +779,7 @@ bool is_split_command(const std::string& command)
 int run_split(const std::vector<std::string>& arguments, std::ostream& out, std::ostream& err)
 {
     return print_lines(out, err, [&] {
-        const Options options = parse_options(arguments, split_options.at(arguments.front()));
+        const Options options = parse_options(arguments, split_options.at(arguments.front()), {"absolute"});
         const std::string& command = arguments.front();
         if (command == "standin")
             return run_standin(options);

@@ -1,10 +1,12 @@
 // Two-run split known-answer tests
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <filesystem>
 #include <fstream>
 #include <functional>
 #include <iostream>
+#include <iterator>
 #include <map>
 #include <sstream>
 #include <string>
@@ -344,7 +346,7 @@ void test_reference()
 }
 
 // Source and one hop through two steps, the hop's error decaying as step exp(-n / tau) in each polarity
-std::string write_settling(const std::string& name, double tau_rise, double tau_fall)
+std::string write_settling(const std::string& name, double tau_rise, double tau_fall, double delay = 80 * ps)
 {
     Signal source, hop;
     const double step = 37.5 * ps;
@@ -359,8 +361,8 @@ std::string write_settling(const std::string& name, double tau_rise, double tau_
         const double sign = n >= 60 ? 1.0 : -1.0;
         const double fall_error = n >= 10 ? sign * step * std::exp(-since / tau_rise) : 0.0;
         const double rise_error = n >= 10 ? sign * step * std::exp(-since / tau_fall) : 0.0;
-        hop.edge(rise + shift(n) + 80 * ps + fall_error - 5 * ps, false);
-        hop.edge(rise + period / 2 + shift(n) + 80 * ps + rise_error - 5 * ps, true);
+        hop.edge(rise + shift(n) + delay + fall_error - 5 * ps, false);
+        hop.edge(rise + period / 2 + shift(n) + delay + rise_error - 5 * ps, true);
     }
     return write_table(name, 100 * ps + cycles * period + period / 2, {"src", "hop4"}, {of(source), of(hop)});
 }
@@ -448,6 +450,53 @@ void test_settle()
     auto wrong_time = settle_arguments(write_settling("settle_time.dat", 4, 4), (scratch / "y").string());
     wrong_time[12] = "5.0375,15.0375";
     check("a step time that misses the step fails", run(wrong_time).code == 2);
+
+    // Compare the phases against the source, hop 4 1.0 ps later throughout and 37.5 (exp(-n/5) - exp(-n/4)) ps on
+    // top after each step
+    const std::string later_hop = (scratch / "later.txt").string();
+    check("settle runs on a hop 1 ps later",
+          run(settle_arguments(write_settling("settle_later.dat", 4, 4, 81 * ps), later_hop)).code == 0);
+    const Result offset = run({"stepdiff", "--first", quick, "--second", later_hop, "--step-ps", "37.5", "--absolute"});
+    check_near("a hop 1 ps later moves the phases by 1 ps", offset, "stepdiff_ps", 1.0, 0.005);
+    check_near("and the first file's phase is the earlier", offset, "# worst_difference_ps", -1.0, 0.005);
+    check_near("and its one hop carries it", offset, "# hop1_worst_ps", 1.0, 0.005);
+    const Result offset_back =
+        run({"stepdiff", "--first", later_hop, "--second", quick, "--step-ps", "37.5", "--absolute"});
+    check_near("either way round", offset_back, "# worst_difference_ps", 1.0, 0.005);
+    const Result offset_relative = run({"stepdiff", "--first", quick, "--second", later_hop, "--step-ps", "37.5"});
+    check_near("without --absolute the offset is not seen", offset_relative, "stepdiff_ps", 0.0, 0.005);
+    const std::string later_slow = (scratch / "later_slow.txt").string();
+    check("settle runs on a slower hop 1 ps later",
+          run(settle_arguments(write_settling("settle_later_slow.dat", 4, 5, 81 * ps), later_slow)).code == 0);
+    double both = 0;
+    for (int n = 0; n < 40; ++n)
+        both = std::max(both, 37.5 * (std::exp(-n / 5.0) - std::exp(-n / 4.0)) + 1.0);
+    const Result sum = run({"stepdiff", "--first", quick, "--second", later_slow, "--step-ps", "37.5", "--absolute"});
+    check_near("the offset adds to the larger gap, after the positive step", sum, "stepdiff_ps", both, 0.05);
+    const Result sum_back =
+        run({"stepdiff", "--first", later_slow, "--second", quick, "--step-ps", "37.5", "--absolute"});
+    check_near("the same either way round", sum_back, "stepdiff_ps", both, 0.05);
+    check_near("with the sign turned", sum_back, "# worst_difference_ps", both, 0.05);
+
+    // Refuse a response without its final mean, a repeated one and a garbled one
+    const auto refuse_finals = [&](const std::string& name, const std::string& replace, const std::string& by,
+                                   const std::string& reason) {
+        std::ifstream source(quick);
+        const std::string text((std::istreambuf_iterator<char>(source)), std::istreambuf_iterator<char>());
+        const auto at = text.find(replace);
+        check(name + " has its line to change", at != std::string::npos);
+        const std::string path = (scratch / (name + ".txt")).string();
+        std::ofstream(path) << text.substr(0, at) << by << text.substr(at + replace.size());
+        const Result refused =
+            run({"stepdiff", "--first", path, "--second", quick, "--step-ps", "37.5", "--absolute"});
+        check(name + " fails on " + reason, refused.code == 2 && refused.text.find(reason) != std::string::npos,
+              refused.text);
+        check(name + " fails as the second file", run({"stepdiff", "--first", quick, "--second", path, "--step-ps",
+                                                        "37.5", "--absolute"}).code == 2);
+    };
+    refuse_finals("final_missing", "# final_ps 1 2 fall", "# final 1 2 fall", "no final mean");
+    refuse_finals("final_repeated", "# final_ps 1 2 fall", "# final_ps 1 2 rise", "repeats");
+    refuse_finals("final_garbled", "# final_ps 1 2 fall ", "# final_ps 1 2 fall x", "as a number");
 }
 
 std::vector<std::string> mismatch_arguments(const std::string& reference, const std::string& seeds)

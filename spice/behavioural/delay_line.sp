@@ -25,33 +25,39 @@ Bchain_fall chain_fall vss V = (v(delay_fall,vss) - 0.7989*{win_fall})/4
 Bbranch_rise branch_rise vss V = {tauc_rise}*v(delay_rise,vss)/{d_rise} + 0.7989*({win_rise} - {winc_rise})
 Bbranch_fall branch_fall vss V = {tauc_fall}*v(delay_fall,vss)/{d_fall} + 0.7989*({win_fall} - {winc_fall})
 
-* Sense the input
-Bsense s0 vss V = 0.5*(1 + tanh((v(in,vss) - 0.5*v(vdd,vss))/0.01))
+* Sense the input and square each stage for the next
+* Every threshold is a tanh about 1 ps wide in time at its input's mid-swing slope. A sharper one switches inside
+* one time step, and each stage's start then lands on the time grid, which made D follow the step by up to 4 ps.
+Bt1 t1 vss V = 0.5*(1 + tanh((v(in,vss) - 0.5*v(vdd,vss))/(0.02*v(vdd,vss))))
+Bt2 t2 vss V = 0.5*(1 + tanh((v(s1,vss) - 0.5)/v(chain_width,vss)))
+Bt3 t3 vss V = 0.5*(1 + tanh((v(s2,vss) - 0.5)/v(chain_width,vss)))
+Bt4 t4 vss V = 0.5*(1 + tanh((v(s3,vss) - 0.5)/v(chain_width,vss)))
+Btw tw vss V = 0.5*(1 + tanh((v(s4,vss) - 0.5)/v(chain_width,vss)))
+Btc tc vss V = 0.5*(1 + tanh((v(sc,vss) - 0.5)/v(branch_width,vss)))
+Bchain_width chain_width vss V = min(0.486e-12/min(v(chain_rise,vss), v(chain_fall,vss)), 0.1)
+Bbranch_width branch_width vss V = min(0.486e-12/min(v(branch_rise,vss), v(branch_fall,vss)), 0.1)
 
 * Slew four equal stages and then each output
-* A stage whose target steps swings at x/(|x| + 0.05) of its full rate, so it crosses mid-swing 0.5347/rate after
-* the step and takes 0.6693/rate from 20 to 80%. The rate follows the direction of the swing, which makes D and the
-* edge shapes differ between rise and fall as on the transistor line.
-Bt1 t1 vss V = 0.5*(1 + tanh((v(s0,vss) - 0.5)/0.002))
-Bt2 t2 vss V = 0.5*(1 + tanh((v(s1,vss) - 0.5)/0.002))
-Bt3 t3 vss V = 0.5*(1 + tanh((v(s2,vss) - 0.5)/0.002))
-Bt4 t4 vss V = 0.5*(1 + tanh((v(s3,vss) - 0.5)/0.002))
-Btw tw vss V = 0.5*(1 + tanh((v(s4,vss) - 0.5)/0.002))
-Btc tc vss V = 0.5*(1 + tanh((v(sc,vss) - 0.5)/0.002))
-Bs1 vss s1 I = 1f*0.5347*(v(t1,vss) - v(s1,vss))/(abs(v(t1,vss) - v(s1,vss)) + 0.05)
-+ /(v(t1,vss) > v(s1,vss) ? v(chain_rise,vss) : v(chain_fall,vss))
-Bs2 vss s2 I = 1f*0.5347*(v(t2,vss) - v(s2,vss))/(abs(v(t2,vss) - v(s2,vss)) + 0.05)
-+ /(v(t2,vss) > v(s2,vss) ? v(chain_rise,vss) : v(chain_fall,vss))
-Bs3 vss s3 I = 1f*0.5347*(v(t3,vss) - v(s3,vss))/(abs(v(t3,vss) - v(s3,vss)) + 0.05)
-+ /(v(t3,vss) > v(s3,vss) ? v(chain_rise,vss) : v(chain_fall,vss))
-Bs4 vss s4 I = 1f*0.5347*(v(t4,vss) - v(s4,vss))/(abs(v(t4,vss) - v(s4,vss)) + 0.05)
-+ /(v(t4,vss) > v(s4,vss) ? v(chain_rise,vss) : v(chain_fall,vss))
-Bsw vss sw I = 1f*0.6693*(v(tw,vss) - v(sw,vss))/(abs(v(tw,vss) - v(sw,vss)) + 0.05)
-+ /(v(tw,vss) > v(sw,vss) ? {win_rise} : {win_fall})
-Bsc vss sc I = 1f*0.5347*(v(tw,vss) - v(sc,vss))/(abs(v(tw,vss) - v(sc,vss)) + 0.05)
-+ /(v(tw,vss) > v(sc,vss) ? v(branch_rise,vss) : v(branch_fall,vss))
-Bswc vss swc I = 1f*0.6693*(v(tc,vss) - v(swc,vss))/(abs(v(tc,vss) - v(swc,vss)) + 0.05)
-+ /(v(tc,vss) > v(swc,vss) ? {winc_rise} : {winc_fall})
+* A stage pulls up at t*y/(|y| + 0.05) of its full rise rate, y = 1 - s, and down at (1 - t)*s/(|s| + 0.05) of its
+* full fall rate, so it crosses mid-swing 0.5347/rate after its target t does and takes 0.6693/rate from 20 to 80%.
+* The rate follows the direction of the swing, which makes D and the edge shapes differ between rise and fall as on
+* the transistor line. Because t enters linearly, the crossing does not depend on how fast t switches. Each pull
+* after the first stage is also gated by the target one stage up, which switched a stage earlier, so the pull that
+* holds the old rail is off while t switches.
+Bs1 vss s1 I = 1f*0.5347*(v(t1,vss)*(1 - v(s1,vss))/(abs(1 - v(s1,vss)) + 0.05)/v(chain_rise,vss)
++ - (1 - v(t1,vss))*v(s1,vss)/(abs(v(s1,vss)) + 0.05)/v(chain_fall,vss))
+Bs2 vss s2 I = 1f*0.5347*(v(t2,vss)*v(t1,vss)*(1 - v(s2,vss))/(abs(1 - v(s2,vss)) + 0.05)/v(chain_rise,vss)
++ - (1 - v(t2,vss))*(1 - v(t1,vss))*v(s2,vss)/(abs(v(s2,vss)) + 0.05)/v(chain_fall,vss))
+Bs3 vss s3 I = 1f*0.5347*(v(t3,vss)*v(t2,vss)*(1 - v(s3,vss))/(abs(1 - v(s3,vss)) + 0.05)/v(chain_rise,vss)
++ - (1 - v(t3,vss))*(1 - v(t2,vss))*v(s3,vss)/(abs(v(s3,vss)) + 0.05)/v(chain_fall,vss))
+Bs4 vss s4 I = 1f*0.5347*(v(t4,vss)*v(t3,vss)*(1 - v(s4,vss))/(abs(1 - v(s4,vss)) + 0.05)/v(chain_rise,vss)
++ - (1 - v(t4,vss))*(1 - v(t3,vss))*v(s4,vss)/(abs(v(s4,vss)) + 0.05)/v(chain_fall,vss))
+Bsw vss sw I = 1f*0.6693*(v(tw,vss)*v(t4,vss)*(1 - v(sw,vss))/(abs(1 - v(sw,vss)) + 0.05)/{win_rise}
++ - (1 - v(tw,vss))*(1 - v(t4,vss))*v(sw,vss)/(abs(v(sw,vss)) + 0.05)/{win_fall})
+Bsc vss sc I = 1f*0.5347*(v(tw,vss)*v(t4,vss)*(1 - v(sc,vss))/(abs(1 - v(sc,vss)) + 0.05)/v(branch_rise,vss)
++ - (1 - v(tw,vss))*(1 - v(t4,vss))*v(sc,vss)/(abs(v(sc,vss)) + 0.05)/v(branch_fall,vss))
+Bswc vss swc I = 1f*0.6693*(v(tc,vss)*v(tw,vss)*(1 - v(swc,vss))/(abs(1 - v(swc,vss)) + 0.05)/{winc_rise}
++ - (1 - v(tc,vss))*(1 - v(tw,vss))*v(swc,vss)/(abs(v(swc,vss)) + 0.05)/{winc_fall})
 Cs1 s1 vss 1f
 Cs2 s2 vss 1f
 Cs3 s3 vss 1f
