@@ -41,23 +41,34 @@ Bbranch_width branch_width vss V = min(0.486e-12/min(v(branch_rise,vss), v(branc
 * A stage pulls up at t*y/(|y| + 0.05) of its full rise rate, y = 1 - s, and down at (1 - t)*s/(|s| + 0.05) of its
 * full fall rate, so it crosses mid-swing 0.5347/rate after its target t does and takes 0.6693/rate from 20 to 80%.
 * The rate follows the direction of the swing, which makes D and the edge shapes differ between rise and fall as on
-* the transistor line. Because t enters linearly, the crossing does not depend on how fast t switches. Each pull
-* after the first stage is also gated by the target one stage up, which switched a stage earlier, so the pull that
-* holds the old rail is off while t switches.
+* the transistor line. Because t enters linearly, the crossing does not depend on how fast t switches. After the
+* first stage each pull is also weighted by the eighth power of 1 - (1 - u)*(1 - t) or of 1 - u*t, u being the
+* target one stage up, which switched a stage earlier. The weight stays 1 except while t switches to u's level, so
+* the pull that holds the old rail lets go then, and an edge that comes closely after another is not held back.
+Bup2 up2 vss V = pow(1 - (1 - v(t1,vss))*(1 - v(t2,vss)), 8)
+Bdown2 down2 vss V = pow(1 - v(t1,vss)*v(t2,vss), 8)
+Bup3 up3 vss V = pow(1 - (1 - v(t2,vss))*(1 - v(t3,vss)), 8)
+Bdown3 down3 vss V = pow(1 - v(t2,vss)*v(t3,vss), 8)
+Bup4 up4 vss V = pow(1 - (1 - v(t3,vss))*(1 - v(t4,vss)), 8)
+Bdown4 down4 vss V = pow(1 - v(t3,vss)*v(t4,vss), 8)
+Bupw upw vss V = pow(1 - (1 - v(t4,vss))*(1 - v(tw,vss)), 8)
+Bdownw downw vss V = pow(1 - v(t4,vss)*v(tw,vss), 8)
+Bupc upc vss V = pow(1 - (1 - v(tw,vss))*(1 - v(tc,vss)), 8)
+Bdownc downc vss V = pow(1 - v(tw,vss)*v(tc,vss), 8)
 Bs1 vss s1 I = 1f*0.5347*(v(t1,vss)*(1 - v(s1,vss))/(abs(1 - v(s1,vss)) + 0.05)/v(chain_rise,vss)
 + - (1 - v(t1,vss))*v(s1,vss)/(abs(v(s1,vss)) + 0.05)/v(chain_fall,vss))
-Bs2 vss s2 I = 1f*0.5347*(v(t2,vss)*v(t1,vss)*(1 - v(s2,vss))/(abs(1 - v(s2,vss)) + 0.05)/v(chain_rise,vss)
-+ - (1 - v(t2,vss))*(1 - v(t1,vss))*v(s2,vss)/(abs(v(s2,vss)) + 0.05)/v(chain_fall,vss))
-Bs3 vss s3 I = 1f*0.5347*(v(t3,vss)*v(t2,vss)*(1 - v(s3,vss))/(abs(1 - v(s3,vss)) + 0.05)/v(chain_rise,vss)
-+ - (1 - v(t3,vss))*(1 - v(t2,vss))*v(s3,vss)/(abs(v(s3,vss)) + 0.05)/v(chain_fall,vss))
-Bs4 vss s4 I = 1f*0.5347*(v(t4,vss)*v(t3,vss)*(1 - v(s4,vss))/(abs(1 - v(s4,vss)) + 0.05)/v(chain_rise,vss)
-+ - (1 - v(t4,vss))*(1 - v(t3,vss))*v(s4,vss)/(abs(v(s4,vss)) + 0.05)/v(chain_fall,vss))
-Bsw vss sw I = 1f*0.6693*(v(tw,vss)*v(t4,vss)*(1 - v(sw,vss))/(abs(1 - v(sw,vss)) + 0.05)/{win_rise}
-+ - (1 - v(tw,vss))*(1 - v(t4,vss))*v(sw,vss)/(abs(v(sw,vss)) + 0.05)/{win_fall})
-Bsc vss sc I = 1f*0.5347*(v(tw,vss)*v(t4,vss)*(1 - v(sc,vss))/(abs(1 - v(sc,vss)) + 0.05)/v(branch_rise,vss)
-+ - (1 - v(tw,vss))*(1 - v(t4,vss))*v(sc,vss)/(abs(v(sc,vss)) + 0.05)/v(branch_fall,vss))
-Bswc vss swc I = 1f*0.6693*(v(tc,vss)*v(tw,vss)*(1 - v(swc,vss))/(abs(1 - v(swc,vss)) + 0.05)/{winc_rise}
-+ - (1 - v(tc,vss))*(1 - v(tw,vss))*v(swc,vss)/(abs(v(swc,vss)) + 0.05)/{winc_fall})
+Bs2 vss s2 I = 1f*0.5347*(v(t2,vss)*v(up2,vss)*(1 - v(s2,vss))/(abs(1 - v(s2,vss)) + 0.05)/v(chain_rise,vss)
++ - (1 - v(t2,vss))*v(down2,vss)*v(s2,vss)/(abs(v(s2,vss)) + 0.05)/v(chain_fall,vss))
+Bs3 vss s3 I = 1f*0.5347*(v(t3,vss)*v(up3,vss)*(1 - v(s3,vss))/(abs(1 - v(s3,vss)) + 0.05)/v(chain_rise,vss)
++ - (1 - v(t3,vss))*v(down3,vss)*v(s3,vss)/(abs(v(s3,vss)) + 0.05)/v(chain_fall,vss))
+Bs4 vss s4 I = 1f*0.5347*(v(t4,vss)*v(up4,vss)*(1 - v(s4,vss))/(abs(1 - v(s4,vss)) + 0.05)/v(chain_rise,vss)
++ - (1 - v(t4,vss))*v(down4,vss)*v(s4,vss)/(abs(v(s4,vss)) + 0.05)/v(chain_fall,vss))
+Bsw vss sw I = 1f*0.6693*(v(tw,vss)*v(upw,vss)*(1 - v(sw,vss))/(abs(1 - v(sw,vss)) + 0.05)/{win_rise}
++ - (1 - v(tw,vss))*v(downw,vss)*v(sw,vss)/(abs(v(sw,vss)) + 0.05)/{win_fall})
+Bsc vss sc I = 1f*0.5347*(v(tw,vss)*v(upw,vss)*(1 - v(sc,vss))/(abs(1 - v(sc,vss)) + 0.05)/v(branch_rise,vss)
++ - (1 - v(tw,vss))*v(downw,vss)*v(sc,vss)/(abs(v(sc,vss)) + 0.05)/v(branch_fall,vss))
+Bswc vss swc I = 1f*0.6693*(v(tc,vss)*v(upc,vss)*(1 - v(swc,vss))/(abs(1 - v(swc,vss)) + 0.05)/{winc_rise}
++ - (1 - v(tc,vss))*v(downc,vss)*v(swc,vss)/(abs(v(swc,vss)) + 0.05)/{winc_fall})
 Cs1 s1 vss 1f
 Cs2 s2 vss 1f
 Cs3 s3 vss 1f

@@ -79,6 +79,8 @@ The two-run split cases are built by `build/bin/split-test`, which `make meas-te
 | settle, phase file | hop 4 rising T/2 + 80 ps after a rising source crossing, falling 80 ps after it | four `# final_ps` lines, 205 ps rising and −45 ps falling |
 | stepdiff | τ = 4 against τ = 5 | 8.1 % of the step, in either order, 0 against itself |
 | stepdiff, other hops, a garbled row, a step time that misses the step | | refused |
+| stepdiff --absolute | the hop 81 ps after the source against 80 ps, τ = 4 both, then τ = 5 for the later one's rising edge | stepdiff_ps 1.00 (worst_difference_ps −1.00, and +1.00 the other way round), then 1 + 37.5 max(e^(−n/5) − e^(−n/4)) = 4.04 in either order; 0 without --absolute |
+| stepdiff --absolute, a response's final mean missing, repeated or garbled, in either file | | refused |
 
 The static error under mismatch (`crasurf-meas mismatch`, also run by `build/bin/split-test`) reads these text files.
 
