@@ -5,7 +5,10 @@ source "$(dirname "$0")/lib/env.sh"
 
 period_ps=${PERIOD_PS:-250}
 fit_cycles=14
-settle_cycles=110
+settle_cycles=130
+# Step the settling run's source first at cycle 30 and back at cycle 80
+# Hop 4 needs about 20 cycles to settle from the zero start, and the model steps a chain that has settled.
+first_step_cycle=30
 lead_cycles=0
 reference_cycles=10
 # Time steps of the fit and reference runs, 200 a cycle at 4 GHz
@@ -44,12 +47,12 @@ for instance in 'xinv in win sout' 'xline sout win winc' 'xpd sout winc sample_e
 done
 
 # Write the source edges from a start time, each edge a 20 ps ramp
-# Edges 20 to 119 are moved by the step, which is 0 in the fit and reference runs.
+# The 100 edges from the first step's cycle on are moved by the step, which is 0 in the fit and reference runs.
 source_edges() {
-  awk -v t="$period_ps" -v n="$1" -v step="$2" -v from="$3" 'BEGIN {
+  awk -v t="$period_ps" -v n="$1" -v step="$2" -v from="$3" -v first=$((2 * first_step_cycle)) 'BEGIN {
     printf "vclock clock 0 pwl(0 {%d*vdd}", (int((from - 100) / (t / 2)) % 2 == 0 && from > 100) ? 1 : 0
     for (k = 0; k < 2 * n; k++) {
-      time = 100 + k * t / 2 + ((k >= 20 && k < 120) ? step : 0) - from
+      time = 100 + k * t / 2 + ((k >= first && k < first + 100) ? step : 0) - from
       if (time <= 0) continue
       printf "\n+ %.3fp {%d*vdd} %.3fp {%d*vdd}", time, k % 2, time + 20, 1 - k % 2
     }
@@ -165,7 +168,7 @@ settle_stop=$((100 + settle_cycles * period_ps + period_ps / 2))
   echo ".include $root/spice/surf_stage.sp"
   echo ".include $root/spice/surf_chain.sp"
   echo ".include stand_in.inc"
-  echo ".param settle_stop=${settle_stop}p"
+  echo ".param settle_stop=${settle_stop}p first_step_cycle=$first_step_cycle"
   source_edges $((settle_cycles + 3)) "$step_ps" 0
 } > "$run_dir/chain_settle.inc"
 cp "$root/benches/chain_settle.sp" "$run_dir/"
@@ -247,7 +250,8 @@ hops="$(list 'v(xchain.hopK)' | sed 's/v(xchain.hop4)/v(hop4)/')"
 # Start each step a quarter period before the first stepped rising crossing at src
 # A fixed time misplaces the last late edge before the early step, which crosses at src after the hop driver.
 step_times=$("$meas" edges --table "$run_dir/chain_settle.dat" --vdd "$vdd" --signal 'v(src)' --edge rising \
-  | awk -v t="$period_ps" 'NR == 11 || NR == 61 { printf "%s%.6f", (NR > 11 ? "," : ""), ($2 * 1e12 - t / 4) / 1000 }')
+  | awk -v t="$period_ps" -v first=$((first_step_cycle + 1)) '
+    NR == first || NR == first + 50 { printf "%s%.6f", (NR > first ? "," : ""), ($2 * 1e12 - t / 4) / 1000 }')
 "$meas" settle --table "$run_dir/chain_settle.dat" --vdd "$vdd" --period-ps "$period_ps" --source 'v(src)' \
   --hop "$hops" --step-times-ns "$step_times" --steps-ps "$step_ps,-$step_ps" \
   --phase-out "$run_dir/settle_phase.txt" > "$run_dir/settle.txt"
@@ -295,7 +299,8 @@ if [ "$wire_scale" = 1 ]; then
   source "$root/benches/lib/agreement.sh"
   agreement_tables model_tables "$band" "$fine" "$period_ps"
   agreement_compare "$run_dir/model_tables/tables" "$band" "$fine" "$period_ps" $((settle_cycles + 2)) \
-    "$run_dir/settle_phase.txt" "$run_dir/model_steps.txt" > "$run_dir/agreement.txt"
+    "$run_dir/settle_phase.txt" "$run_dir/model_steps.txt" "$first_step_cycle,$((first_step_cycle + 50))" \
+    > "$run_dir/agreement.txt"
   grep '^#' "$run_dir/agreement.txt" | sed 's/^# /# model against settling run: /'
   echo "# model_error_pct from the model (characterised at band $band fine $fine) against the settling run's hop phases"
   grep '^model_error_pct = ' "$run_dir/agreement.txt"

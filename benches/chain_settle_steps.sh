@@ -17,8 +17,10 @@ echo "settle steps: corner $corner, time steps ${steps[*]} ps, settling run of $
 for file in chain_settle.inc stand_in.inc; do
   [ -f "$split_dir/$file" ] || { echo "settle steps: $split_dir/$file is missing, run the chain bench first" >&2; exit 1; }
 done
-settle_stop=$(sed -n 's/^\.param settle_stop=\([0-9.]*\)p$/\1/p' "$split_dir/chain_settle.inc")
-[ -n "$settle_stop" ] || { echo "settle steps: no settle_stop in $split_dir/chain_settle.inc" >&2; exit 1; }
+settle_stop=$(sed -n 's/^\.param settle_stop=\([0-9.]*\)p first_step_cycle=[0-9]*$/\1/p' "$split_dir/chain_settle.inc")
+first_step_cycle=$(sed -n 's/^\.param settle_stop=[0-9.]*p first_step_cycle=\([0-9]*\)$/\1/p' "$split_dir/chain_settle.inc")
+[ -n "$settle_stop" ] && [ -n "$first_step_cycle" ] \
+  || { echo "settle steps: no settle_stop or first_step_cycle in $split_dir/chain_settle.inc" >&2; exit 1; }
 
 # Write one settling run for each time step
 for step in "${steps[@]}"; do
@@ -58,7 +60,8 @@ hops='v(xchain.hop1),v(xchain.hop2),v(xchain.hop3),v(hop4)'
 for step in "${steps[@]}"; do
   folder=$run_dir/step_$step
   step_times=$("$meas" edges --table "$folder/chain_settle.dat" --vdd "$vdd" --signal 'v(src)' --edge rising \
-    | awk -v t="$period_ps" 'NR == 11 || NR == 61 { printf "%s%.6f", (NR > 11 ? "," : ""), ($2 * 1e12 - t / 4) / 1000 }')
+    | awk -v t="$period_ps" -v first=$((first_step_cycle + 1)) '
+      NR == first || NR == first + 50 { printf "%s%.6f", (NR > first ? "," : ""), ($2 * 1e12 - t / 4) / 1000 }')
   "$meas" settle --table "$folder/chain_settle.dat" --vdd "$vdd" --period-ps "$period_ps" --source 'v(src)' \
     --hop "$hops" --step-times-ns "$step_times" --steps-ps "$step_ps,-$step_ps" \
     --phase-out "$folder/settle_phase.txt" > "$folder/settle.txt"

@@ -14,7 +14,7 @@ echo "stepcheck: corner $corner, $step_ps ps step after $lead_cycles cycles, $af
 echo "stepcheck: start state and settling run from $split_dir, run folder $run_dir"
 
 # Reuse the chain bench's reference start and settling response
-for file in chain_reference.inc reference_start.inc standin.txt chain_settle.dat; do
+for file in chain_reference.inc reference_start.inc standin.txt chain_settle.dat chain_settle.inc; do
   [ -f "$split_dir/$file" ] || { echo "stepcheck: $split_dir/$file is missing, run the chain bench first" >&2; exit 1; }
 done
 start_ps=$(sed -n 's/^\* .* nodes at \([0-9.]*\) ps$/\1/p' "$split_dir/reference_start.inc" | head -1)
@@ -54,8 +54,8 @@ step_ns=$("$meas" edges --table "$run_dir/chain_reference.dat" --vdd "$vdd" --si
 [ -n "$step_ns" ] || { echo "stepcheck: no stepped source edge" >&2; exit 1; }
 
 # Compare the transistor response with the settling run's second step, cycle by cycle
-# That step is the same -0.3 T/2 and starts from a chain settled for 50 cycles, while the first comes 10 cycles after
-# the zero start. Each step starts a quarter period before the first stepped rising crossing at src, as in the chain
+# That step is the same -0.3 T/2 and starts from a chain settled for 50 cycles, while the first is the opposite
+# step. Each step starts a quarter period before the first stepped rising crossing at src, as in the chain
 # bench. Both runs pair each hop crossing with the source crossing nearest to it less k stage delays less
 # k half periods, because their edges in flight differ at the start. Each response is taken from its own mean over
 # its last 16 cycles.
@@ -66,8 +66,11 @@ hops="v(xchain.hop1),v(xchain.hop2),v(xchain.hop3),v(hop4)"
 "$meas" settle --table "$run_dir/chain_reference.dat" --vdd "$vdd" --period-ps "$period_ps" --source 'v(src)' \
   --hop "$hops" --step-times-ns "$step_ns" --steps-ps "$step_ps" --pair-delays-ps "$pairs" \
   --phase-out "$run_dir/transistor_phase.txt" | sed 's/^/# transistors: /'
+first_step_cycle=$(sed -n 's/^\.param settle_stop=[0-9.]*p first_step_cycle=\([0-9]*\)$/\1/p' "$split_dir/chain_settle.inc")
+[ -n "$first_step_cycle" ] || { echo "stepcheck: no first_step_cycle in $split_dir/chain_settle.inc" >&2; exit 1; }
 settle_steps=$("$meas" edges --table "$split_dir/chain_settle.dat" --vdd "$vdd" --signal 'v(src)' --edge rising \
-  | awk -v t="$period_ps" 'NR == 11 || NR == 61 { printf "%s%.6f", (NR > 11 ? "," : ""), ($2 * 1e12 - t / 4) / 1000 }')
+  | awk -v t="$period_ps" -v first=$((first_step_cycle + 1)) '
+    NR == first || NR == first + 50 { printf "%s%.6f", (NR > first ? "," : ""), ($2 * 1e12 - t / 4) / 1000 }')
 "$meas" settle --table "$split_dir/chain_settle.dat" --vdd "$vdd" --period-ps "$period_ps" --source 'v(src)' \
   --hop "$hops" --step-times-ns "$settle_steps" \
   --steps-ps "$(calc "-($step_ps)"),$step_ps" --pair-delays-ps "$pairs" --phase-out "$run_dir/settling_both.txt" \

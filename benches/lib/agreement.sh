@@ -62,13 +62,14 @@ agreement_tables() {
 }
 
 # Run the model's settling scenario and compare it with a settle phase file
-# Usage: agreement_compare TABLES BAND FINE PERIOD_PS CYCLES PHASE_FILE OUTPUT; prints model_error_pct and its detail.
+# Usage: agreement_compare TABLES BAND FINE PERIOD_PS CYCLES PHASE_FILE OUTPUT [STEP_CYCLES]; prints model_error_pct
+# and its detail. STEP_CYCLES are the source cycles of both steps, 10,60 unless given.
 agreement_compare() {
-  local tables=$1 band=$2 fine=$3 period_ps=$4 cycles=$5 phase=$6 output=$7 step_ps
+  local tables=$1 band=$2 fine=$3 period_ps=$4 cycles=$5 phase=$6 output=$7 step_cycles=${8:-10,60} step_ps
   [ -x "$model" ] || { echo "agreement: $model is missing, build it with make first" >&2; return 1; }
   step_ps=$(calc "0.3 * $period_ps / 2")
-  "$model" steps --tables "$tables" --codes "$band:$fine" --period-ps "$period_ps" --step-cycles 10,60 \
+  "$model" steps --tables "$tables" --codes "$band:$fine" --period-ps "$period_ps" --step-cycles "$step_cycles" \
     --step-frac 0.3 --cycles "$cycles" > "$output" || { echo "agreement: crasurf-model steps failed on $tables" >&2; return 1; }
   "$meas" modelerror --transistors "$phase" --model "$output" --hops 1,2,3,4 --period-ps "$period_ps" \
-    --step-cycles 10,60 --steps-ps "$step_ps,-$step_ps" || { echo "agreement: modelerror failed" >&2; return 1; }
+    --step-cycles "$step_cycles" --steps-ps "$step_ps,-$step_ps" || { echo "agreement: modelerror failed" >&2; return 1; }
 }

@@ -41,7 +41,7 @@ The script prints hopK_follows (hop 0 is the bench's own wire), hops_following a
 
 ## Results
 
-All figures below are from bench behavioural.sh at tt. The run with no swap is behavioural, and a run with a swap is mixed. The lock test used the stand-in's surfing interval (−96 to 0 ps), except in the surf_inv run. That run used −25 to 0 ps, where g' stays below 0.5 in the g(s) table that bench surf.sh wrote at tt, although that bench itself stopped on g' above 0.5 at its operating point.
+All figures below are from bench behavioural.sh at tt, with the stand-in line as it was before its stages were made independent of the time step (the note on the two-run chain split), and they were not run again after that change. The run with no swap is behavioural, and a run with a swap is mixed. The lock test used the stand-in's surfing interval (−96 to 0 ps), except in the surf_inv run. That run used −25 to 0 ps, where g' stays below 0.5 in the g(s) table that bench surf.sh wrote at tt, although that bench itself stopped on g' above 0.5 at its operating point.
 
 | transistor blocks | code | hops following | hops locked | settle_cycles | static_error_ps | hop 4 phase (ps) | power_mw |
 |---|---|---|---|---|---|---|---|

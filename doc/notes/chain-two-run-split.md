@@ -28,8 +28,8 @@ spice/behavioural/delay_line.sp and div8.sp, and puts the measured charge over v
 capacitor. Because the charge is measured at the held code, the line's band-switched load on sout is included at
 every corner. No value is set by hand for a corner.
 
-The fit and reference runs take 1.25 ps steps, 200 a cycle. The settling run keeps 1 ps steps, because the
-stand-ins' delays follow the step (at 2 ps every hop came 4.5 to 11.4 ps later at tt and settle_cycles read 10). It
+The fit and reference runs take 1.25 ps steps, 200 a cycle, and the settling run 1 ps steps (the section on the
+settling run's time step below). The settling run
 also leaves out the detector's hold latch, the twelve devices and six wire loads on late, lateb, sp1, sp3, sn1 and sn3,
 because nothing in that run reads late and the latch hangs on the comparator only through the buffer gates at ia and
 ib. The bench fails if a latch device reaches any other net. At tt the latch took 68 of the run's 214 CPU seconds,
@@ -105,17 +105,15 @@ hop 4 still moves, so it was not compared. ss was not checked, because its settl
 At ff (run by hand after the chain bench at ff, 437 CPU seconds) the largest difference is 5.23 ps, 13.9 % of the
 step, at hop 4's falling far end in the first cycle after the step. Hop 4 settles in 12 cycles in both runs.
 
-In the settling run the steady phase of hops 2 to 4 is not the same after each step. At ff hop 2, 3 and 4 end the
-second segment 1.5, 3.4 and 5.3 ps later against the source than they end the first, while hop 1 ends both within
-0.01 ps, and at tt hop 4 ends 2.3 ps later. On transistors the step check's hop 4 ends within 0.2 ps of where it
-started at tt. This offset is most of the difference at the first cycles after the step. Each segment still ends at
-a steady phase, so settle_cycles measures a settled hop 4, but the offset is part of the response it counts. A scratch run at tt of the same settling deck with the transistor div8
-in place of its stand-in kept the offset (hop 4 ends the second segment 5.1 ps later than the first), so the divider
-stand-in is not its cause. The same run put hop 1 earlier against the source than the settling run does (1.9 ps
-earlier), which is the error of the divider stand-in itself. The offset's cause was not found, and it is open. The
-stand-in line also senses its input at vdd/2 with a fixed D, while the transistor line's D follows the slope of sout,
-which changes while a stage pulls an edge in, and the settling run's detector error is about −0.4 ps at every hop at
-ff against −1.1 to −1.3 ps on transistors.
+The figures above come from the stand-in line before the mend in the section on the settling run's time step, and
+the step check was not run again after it. With that line the settling run ended the second segment at another phase
+than the first (hops 2, 3 and 4 1.5, 3.4 and 5.3 ps later at ff, hop 4 6.5 ps later at tt), while on transistors
+the step check's hop 4 ended within 0.2 ps of where it started. That offset was most of the difference at the first
+cycles after the step, and it was the stand-in line's time step at work, because its D depended on where each edge
+fell on the time grid, which the late step moves by 37.5 ps. With the mended line both segments end at the same
+phase within 0.01 ps at every hop. The stand-in line still senses its input at vdd/2 with a fixed D, while the
+transistor line's D follows the slope of sout, which changes while a stage pulls an edge in, and the settling run's
+detector error was about −0.4 ps at every hop at ff against −1.1 to −1.3 ps on transistors.
 
 ## Mismatch seeds
 
