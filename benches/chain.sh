@@ -5,10 +5,10 @@ source "$(dirname "$0")/lib/env.sh"
 
 period_ps=${PERIOD_PS:-250}
 fit_cycles=14
-settle_cycles=130
-# Step the settling run's source first at cycle 30 and back at cycle 80
-# Hop 4 needs about 20 cycles to settle from the zero start, and the model steps a chain that has settled.
-first_step_cycle=30
+settle_cycles=120
+# Step the settling run's source first at cycle 20 and back at cycle 70
+# Hop 4 comes within 0.1 ps of its final phase in 20 cycles from the zero start, and the model steps a settled chain.
+first_step_cycle=20
 lead_cycles=0
 reference_cycles=10
 # Time steps of the fit and reference runs, 200 a cycle at 4 GHz

@@ -14,7 +14,7 @@ Each run is at the bench's own corner and at the code that the code pick gives, 
 |---|---|---|
 | characterisation and code pick | line (band ends) and detector benches | band and fine |
 | fit run, 14 cycles | one stage behind hop 0, hop 1 loaded by a surf_inv input | the stand-ins' parameters and the start state |
-| settling run, 110 cycles, ±0.3·T/2 steps at cycles 10 and 60 | surf_inv, bbpd less its hold latch, hop buffers, hop wires | settle_cycles |
+| settling run, 120 cycles, ±0.3·T/2 steps at cycles 20 and 70 | surf_inv, bbpd less its hold latch, hop buffers, hop wires | settle_cycles |
 | reference run, 10 cycles, no step | every block (spice/surf_chain.sp) | hops_locked, static_error_ps, power_mw |
 | mismatch seeds, 20 runs of 17 decisions | the detector alone, less its hold latch, on the held code's slopes | static_error_3sigma_ps with the reference run |
 
@@ -94,8 +94,8 @@ of the other.
 At tt (run by hand after the chain bench at tt, 337 CPU seconds) the largest difference is 4.49 ps, 12.0 % of the
 37.5 ps step, at hop 1's falling far end in the first cycle after the step (19.24 ps in the settling run, 14.76 ps on
 transistors). Every other hop, polarity and cycle differs by 2.5 ps (6.6 %) or less. Hop 4 settles in 10 cycles
-after this step in both runs. The settling run's first step comes 10 cycles after its zero start, while
-hop 4 still moves, so it was not compared. ss was not checked, because its settling run loses edges at this step.
+after this step in both runs. The settling run's first step then came 10 cycles after its zero start, while
+hop 4 still moved, so it was not compared. ss was not checked, because its settling run loses edges at this step.
 
 | hop 4, rising far end, cycles after the step | 0 | 2 | 4 | 6 | 8 | 10 |
 |---|---|---|---|---|---|---|
@@ -151,16 +151,47 @@ measurements 245 s. The reference run alone at 1.25 ps steps read static_error_p
 same start, so the fit run's step moved the error by the other 0.006 ps. Every move is under 0.03 ps against the 4 ps
 limit and under 0.2 % in power.
 
-The settling run's figure does not converge with its time step. With the stand-ins of the tt run above, it read the
-figures below (`chain_settle.sp` run by hand with only the step changed, then `crasurf-meas settle` as in the bench).
-The transistor runs moved by 0.02 ps or less between 1 and 1.25 ps steps, so the stand-ins' slewing stages are most
-likely the part that follows the step. The bench keeps 1 ps, which gives the figure of the sign-off runs and of the
-step check above, and the cause is open. Gear integration in place of trap read the same (11 at 1 ps and 12 at 0.5 ps, hop 4
-at −214.2 and −216.9 ps), so trapezoidal ringing is not the cause. A 0.5 ps step would double the run's CPU (293 s
-against 146 s).
+## Time step of the settling run
 
-| settling run step | 2 ps | 1 ps | 0.5 ps | 0.25 ps |
-|---|---|---|---|---|
-| settle_cycles (step 1, step 2) | 10 (9, 10) | 11 (11, 11) | 12 (11, 12) | 13 (13, 13) |
-| hop 4 delay against the source (ps) | −203.8 | −215.2 | −216.9 | −218.5 |
-| hop 4 excursion after step 2 (ps) | 29.2 | 30.8 | 33.4 | 36.9 |
+The stand-in line used to move with the time step, because each of its slewing stages started on the time grid.
+Every stage's target was a tanh of the stage before, 0.002 wide, which switches in about 0.1 ps, well inside one
+step. The stage's current then switched on at the first time point after the crossing, and ngspice did not shorten
+the step there. A B source's voltage carries no charge, and on the stand-in's 1 fF nodes the truncation-error test
+is dominated by its charge term (the whole swing is 1 fC, under chgtol), so only the 1 ps maximum step bounded the
+error. Each threshold added up to a step of delay, by an amount that depended on where the edge fell on the grid. The
+line alone shows it (`benches/standin_steps.sh` with the tt stand-ins, a smooth input at five places on the grid):
+its D was off by up to 1.04 ps at 1 ps and 0.42 ps at 0.5 ps, against the same line at 0.02 ps. In the settling
+run at tt and 1 ps the four lines' D differed by up to 1.4 ps from stage to stage and from one segment to the other.
+The late step moves every source edge by 37.5 ps, so each segment put the edges elsewhere on the grid, which is why
+hop 4 ended the second segment 6.5 ps away from the first at 1 ps and 3.1 ps at 0.5 ps. Gear integration read the
+same, because the error lies in where the current switches on, not in the integration of the ramp.
+
+Each stage now pulls toward its target in proportion to the target, t·y/(|y| + 0.05) up with y = 1 − s and
+(1 − t)·s/(|s| + 0.05) down, where it pulled at x/(|x| + 0.05) with x = t − s. With t at 0 or 1 the two are the same
+equation, so a stage still crosses mid-swing 0.5347/rate after its target and takes 0.6693/rate from 20 to 80 %,
+and the fitted values mean what they meant. Because t enters linearly, the crossing follows the middle of t's switch
+however fast t switches. Every threshold is therefore a tanh about 1 ps wide in time (0.02·vdd at the input, and
+inside the line a width scaled by the rate of the stage before), which a 1 ps step integrates to within 0.04 ps.
+
+While t switches, the pull that holds the old rail would slow each stage by about 0.12 ps. After the first stage
+each pull is therefore weighted by the eighth power of a product with the target one stage up, which switched a
+stage earlier. The weight is 1 except while t switches toward that target's level, so the holding pull lets go then.
+A plain gate by the target one stage up was tried first. It stopped a stage that was still slewing toward its rail
+when the next edge reached the stage before it, which cut D by 2.7 ps for the edge after the 87.5 ps pulse of the
+early step. The weight leaves that edge's D within 0.01 ps of the steady value. The first stage keeps the plain
+pulls, which is most of the 0.11 ps by which the converged D now lies above the fitted D.
+
+| line alone at the tt fit (band 2, fine 8) | fitted | line before, at 0.02 ps | off at 2, 1, 0.5 ps | line now, at 0.02 ps | off at 2, 1, 0.5 ps |
+|---|---|---|---|---|---|
+| D rising, falling (ps) | 112.48, 113.12 | 111.81, 112.43 | 3.52, 1.04, 0.42 | 112.60, 113.22 | 0.30, 0.04, 0.01 |
+| τ_c rising, falling (ps) | 11.85, 11.66 | 11.80, 11.63 | 0.55, 0.32, 0.17 | 11.90, 11.67 | 0.13, 0.01, 0.00 |
+| win and winc 20 to 80 % (ps) | 6.98, 6.37, 12.42, 16.26 | the same within 0.01 | 0.06, 0.01, 0.00 | the same within 0.01 | 0.12, 0.02, 0.01 |
+
+The figures come from `benches/standin_steps.sh` by hand on commit e348c76 (line now) and with the line of commit
+d87dfd5 (line before), with the stand-ins that the chain bench fitted at tt. The worst of each figure over the five
+grid places is given.
+
+The divider stand-in was not changed. Its outputs still follow the step, but in the settling run nothing reads
+clk_logic or sample_en (the hold latch is left out), so the divider acts there as its input capacitance alone.
+
+@@SETTLE_TABLE@@
