@@ -31,6 +31,13 @@ chain-split: build/bin/crasurf-meas
 chain-stepcheck: build/bin/crasurf-meas
 	bash benches/chain_stepcheck.sh
 
+# Settling run of make chain-split again at 2, 1 and 0.5 ps steps, and the stand-in line alone against its step
+.PHONY: chain-settle-steps standin-steps
+chain-settle-steps: build/bin/crasurf-meas
+	bash benches/chain_settle_steps.sh
+standin-steps:
+	bash benches/standin_steps.sh
+
 # Model's steps against the whole transistor chain, after make chain (CHAIN_DIR for another run folder)
 .PHONY: chain-agreement
 chain-agreement: build/bin/crasurf-meas build/bin/crasurf-model

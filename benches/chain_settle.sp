@@ -24,7 +24,7 @@ xchain hop0 hop4 k0 k1 k2 k3 k4 k5 k6 k7 k0 k1 k2 k3 k4 k5 k6 k7 k0 k1 k2 k3 k4 
 * Receiver, a next stage's input
 xreceiver hop4 0 rxout vrx 0 surf_inv
 
-* Keep 1 ps steps, because the stand-ins' delays follow the step. At 2 ps every hop came 4.5 to 11.4 ps later.
+* Keep 1 ps steps. Against 0.5 ps the hop phases move by under 0.5 ps, and at 2 ps by up to 1.95 ps.
 .tran 1p {settle_stop} 0 1p uic
 .control
 set wr_singlescale

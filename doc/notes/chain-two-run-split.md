@@ -194,4 +194,29 @@ grid places is given.
 The divider stand-in was not changed. Its outputs still follow the step, but in the settling run nothing reads
 clk_logic or sample_en (the hold latch is left out), so the divider acts there as its input capacitance alone.
 
-@@SETTLE_TABLE@@
+`benches/chain_settle_steps.sh` (`make chain-settle-steps` after the chain bench) runs a chain bench's settling
+deck again at 2, 1 and 0.5 ps, measures each run as the chain bench does, and prints settle_move_ps, the largest
+difference of the hop phases against the source between two time steps over every hop, both steps, both polarities
+and every cycle (`crasurf-meas stepdiff --absolute`). The table gives its runs by hand on commit e348c76, each on a
+chain bench run with SETTLE_ONLY=1 of the same commit, whose settling run stepped at cycles 30 and 80 (schematic
+except the behavioural line and divider). The last row is the line before the mend, run by hand at 1 and 0.5 ps with
+the tt stand-ins of the same code and the steps at cycles 10 and 60.
+
+| corner | settle_cycles at 2, 1, 0.5 ps | hop 4 delay at 2, 1, 0.5 ps (ps) | largest move, 1 against 0.5 ps, hops 1 to 4 (ps) | largest move, 2 against 1 ps (ps) |
+|---|---|---|---|---|
+| tt | 13, 13, 13 | −155.49, −156.57, −156.92 | 0.21, 0.25, 0.42, 0.48 | 1.95 |
+| ss | 15, 13, 13 | −123.09, −123.07, −123.30 | 0.12, 0.21, 0.27, 0.34 | 1.50 |
+| ff | 13, 13, 13 | −173.52, −174.83, −175.25 | 0.15, 0.27, 0.37, 0.50 | 1.94 |
+| tt, line before | 11 and 12 at 1 and 0.5 ps | −158.84 and −165.28 at 1 and 0.5 ps | 2.56, 3.64, 5.29, 6.52 | |
+
+The step response now moves by under 0.5 ps between 1 and 0.5 ps at every corner, and both segments of a run end at
+the same phase within 0.01 ps. What is left grows by about 0.1 ps a hop and comes from the transistor blocks of the
+run, since the line alone moves by 0.04 ps at most. At 2 ps hop 4 moves by up to 1.95 ps, so the bench keeps 1 ps.
+settle_cycles reads 13 where the line before read 11 at 1 ps, because that line's D fell 0.7 to 1.1 ps short of the
+fitted D, which moved every stage's operating point.
+
+The first step now comes at cycle 20. With the mended line, hop 4 still lay 6.4 ps (tt) to 8.3 ps (ff) from its
+final phase at cycle 10, where the first step used to come, and that start-up part of the response was most of the
+model's error at the first step (the note on the model's agreement). Hop 4 comes within 0.1 ps of its final phase by
+cycle 19 at tt, ss and ff, so the run takes 120 cycles with its steps at cycles 20 and 70, and the model's comparison
+and the step check take the step cycles from the settling deck.
