@@ -27,7 +27,7 @@ Bbranch_fall branch_fall vss V = {tauc_fall}*v(delay_fall,vss)/{d_fall} + 0.7989
 
 * Sense the input and square each stage for the next
 * Every threshold is a tanh about 1 ps wide in time at its input's mid-swing slope. A sharper one switches inside
-* one time step, and each stage's start then lands on the time grid, which made D follow the step by up to 4 ps.
+* one time step, and each stage's start then lands on the time grid, which moved D by up to 3.5 ps at 2 ps steps.
 Bt1 t1 vss V = 0.5*(1 + tanh((v(in,vss) - 0.5*v(vdd,vss))/(0.02*v(vdd,vss))))
 Bt2 t2 vss V = 0.5*(1 + tanh((v(s1,vss) - 0.5)/v(chain_width,vss)))
 Bt3 t3 vss V = 0.5*(1 + tanh((v(s2,vss) - 0.5)/v(chain_width,vss)))
@@ -41,10 +41,12 @@ Bbranch_width branch_width vss V = min(0.486e-12/min(v(branch_rise,vss), v(branc
 * A stage pulls up at t*y/(|y| + 0.05) of its full rise rate, y = 1 - s, and down at (1 - t)*s/(|s| + 0.05) of its
 * full fall rate, so it crosses mid-swing 0.5347/rate after its target t does and takes 0.6693/rate from 20 to 80%.
 * The rate follows the direction of the swing, which makes D and the edge shapes differ between rise and fall as on
-* the transistor line. Because t enters linearly, the crossing does not depend on how fast t switches. After the
-* first stage each pull is also weighted by the eighth power of 1 - (1 - u)*(1 - t) or of 1 - u*t, u being the
-* target one stage up, which switched a stage earlier. The weight stays 1 except while t switches to u's level, so
-* the pull that holds the old rail lets go then, and an edge that comes closely after another is not held back.
+* the transistor line. Because t enters linearly, the crossing does not depend on how fast t switches.
+
+* Weight the pulls after the first stage
+* Each weight is the eighth power of 1 - (1 - u)*(1 - t) or of 1 - u*t, u being the target one stage up, which
+* switched a stage earlier. It stays 1 except while t switches to u's level, so the pull that holds the old rail lets
+* go then, and an edge that comes closely after another is not held back, as a plain gate by u would.
 Bup2 up2 vss V = pow(1 - (1 - v(t1,vss))*(1 - v(t2,vss)), 8)
 Bdown2 down2 vss V = pow(1 - v(t1,vss)*v(t2,vss), 8)
 Bup3 up3 vss V = pow(1 - (1 - v(t2,vss))*(1 - v(t3,vss)), 8)
@@ -55,6 +57,8 @@ Bupw upw vss V = pow(1 - (1 - v(t4,vss))*(1 - v(tw,vss)), 8)
 Bdownw downw vss V = pow(1 - v(t4,vss)*v(tw,vss), 8)
 Bupc upc vss V = pow(1 - (1 - v(tw,vss))*(1 - v(tc,vss)), 8)
 Bdownc downc vss V = pow(1 - v(tw,vss)*v(tc,vss), 8)
+
+* Slew the stages
 Bs1 vss s1 I = 1f*0.5347*(v(t1,vss)*(1 - v(s1,vss))/(abs(1 - v(s1,vss)) + 0.05)/v(chain_rise,vss)
 + - (1 - v(t1,vss))*v(s1,vss)/(abs(v(s1,vss)) + 0.05)/v(chain_fall,vss))
 Bs2 vss s2 I = 1f*0.5347*(v(t2,vss)*v(up2,vss)*(1 - v(s2,vss))/(abs(1 - v(s2,vss)) + 0.05)/v(chain_rise,vss)

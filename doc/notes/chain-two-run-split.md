@@ -156,15 +156,16 @@ limit and under 0.2 % in power.
 The stand-in line used to move with the time step, because each of its slewing stages started on the time grid.
 Every stage's target was a tanh of the stage before, 0.002 wide, which switches in about 0.1 ps, well inside one
 step. The stage's current then switched on at the first time point after the crossing, and ngspice did not shorten
-the step there. A B source's voltage carries no charge, and on the stand-in's 1 fF nodes the truncation-error test
-is dominated by its charge term (the whole swing is 1 fC, under chgtol), so only the 1 ps maximum step bounded the
-error. Each threshold added up to a step of delay, by an amount that depended on where the edge fell on the grid. The
+the step there (the line alone took 1262 time points for 1200 ps at 1 ps, the grid and the input's corners). A B
+source's voltage carries no charge, so only the stage capacitors' truncation test could have caught the late start,
+and the same line with 1 pF stage nodes and currents scaled to match read the same D. Each threshold added up to a step of delay, by an amount that depended on where the edge fell on the grid. The
 line alone shows it (`benches/standin_steps.sh` with the tt stand-ins, a smooth input at five places on the grid):
 its D was off by up to 1.04 ps at 1 ps and 0.42 ps at 0.5 ps, against the same line at 0.02 ps. In the settling
 run at tt and 1 ps the four lines' D differed by up to 1.4 ps from stage to stage and from one segment to the other.
 The late step moves every source edge by 37.5 ps, so each segment put the edges elsewhere on the grid, which is why
 hop 4 ended the second segment 6.5 ps away from the first at 1 ps and 3.1 ps at 0.5 ps. Gear integration read the
-same, because the error lies in where the current switches on, not in the integration of the ramp.
+same in the earlier runs, which fits an error in where the current switches on rather than in the integration of
+the ramp.
 
 Each stage now pulls toward its target in proportion to the target, t·y/(|y| + 0.05) up with y = 1 − s and
 (1 − t)·s/(|s| + 0.05) down, where it pulled at x/(|x| + 0.05) with x = t − s. With t at 0 or 1 the two are the same
@@ -209,11 +210,15 @@ the tt stand-ins of the same code and the steps at cycles 10 and 60.
 | ff | 13, 13, 13 | −173.52, −174.83, −175.25 | 0.15, 0.27, 0.37, 0.50 | 1.94 |
 | tt, line before | 11 and 12 at 1 and 0.5 ps | −158.84 and −165.28 at 1 and 0.5 ps | 2.56, 3.64, 5.29, 6.52 | |
 
-The step response now moves by under 0.5 ps between 1 and 0.5 ps at every corner, and both segments of a run end at
-the same phase within 0.01 ps. What is left grows by about 0.1 ps a hop and comes from the transistor blocks of the
-run, since the line alone moves by 0.04 ps at most. At 2 ps hop 4 moves by up to 1.95 ps, so the bench keeps 1 ps.
-settle_cycles reads 13 where the line before read 11 at 1 ps, because that line's D fell 0.7 to 1.1 ps short of the
-fitted D, which moved every stage's operating point.
+The step response now moves by 0.50 ps or less between 1 and 0.5 ps at every corner, and both segments of a run end
+at the same phase within 0.01 ps. What is left grows by about 0.1 ps a hop, most likely in the transistor blocks of
+the run, since the line alone moves by 0.04 ps at most. At 2 ps hop 4 moves by up to 1.95 ps, so the bench keeps
+1 ps. settle_cycles reads 13 where the line before read 11 at 1 ps. That line's D fell 0.7 to 1.1 ps short of the
+fitted D in the run, which puts every stage at another point of g(s), and that is the likely reason.
+
+Run by hand with SETTLE_ONLY=1, the chain bench picks the code, fits the stand-ins and runs the settling run and the
+model's comparison alone, and it leaves out the reference run, the swings and the mismatch seeds, so it prints no
+hops_locked, static_error_ps, power_mw or static_error_3sigma_ps. It refuses the setting under signoff.
 
 The first step now comes at cycle 20. With the mended line, hop 4 still lay 6.4 ps (tt) to 8.3 ps (ff) from its
 final phase at cycle 10, where the first step used to come, and that start-up part of the response was most of the

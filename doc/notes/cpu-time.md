@@ -86,6 +86,13 @@ together there. It is the line bench, which reruns at 500 ps, and at ss at 1000 
 smear edges at 250 ps (17 at tt, 15 at ss and 13 at ff). The step check (`make chain-stepcheck`, 32 cycles of the
 whole transistor chain) took 337 s at tt and 437 s at ff and is not part of sign-off.
 
+The mended stand-in line (the note on the two-run chain split, section on the settling run's time step) evaluates
+about twice the expressions of the line before, and the settling run now takes 120 cycles where it took 110. Run by
+hand one after the other at tt on a quiet machine, the whole chain bench took 260 s on commit d87dfd5 and 292 s on
+commit 13530c7, and its settling and reference runs with their measurements 163 and 189 s. The line alone costs
+about twice the old line's CPU alone (17.3 to 20.6 s against 9.5 to 11.0 s for 100 ns at 1 ps steps, runs by hand), and the ten
+more cycles about 9 s. Widths taken from parameters in place of nodes saved nothing.
+
 ## Window bench
 
 The window bench (`benches/window.sh`) runs its own characterisation, because benches share no results. Its budget

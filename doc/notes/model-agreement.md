@@ -93,19 +93,19 @@ the late step moves every edge by 37.5 ps (the note on the two-run chain split, 
 step). With the mended line both segments end at the same phase within 0.01 ps. The first step then showed the next
 error. It came 10 cycles after the zero start, while hop 4 still lay 6.4 ps (tt) to 8.3 ps (ff) from its final phase,
 and the model read 17.10 and 22.23 % at tt and ff at hop 4 in that first cycle (chain bench with SETTLE_ONLY=1 by
-hand on commit 07cebdb, 16.38 % at ss after the early step). The settling run now steps first at cycle 30 and back at
-cycle 80, and the model reads the figures below against it.
+hand on commit 07cebdb, 16.38 % at ss after the early step). The settling run now steps first at cycle 20 and back at
+cycle 70, and the model reads the figures below against it.
 
 | corner | code (band, fine) | model_error_pct | first step | second step | worst |
 |---|---|---|---|---|---|
-| tt | 2, 8 | 16.50 | 1.48 | 16.50 | hop 1 rising, second step, cycle 1, 6.19 ps |
-| ss | 0, 27 | 16.37 | 2.20 | 16.37 | hop 1 rising, second step, cycle 1, 6.14 ps |
-| ff | 3, 25 | 17.09 | 0.95 | 17.09 | hop 1 rising, second step, cycle 1, 6.41 ps |
+| tt | 2, 8 | 16.50 | 1.49 | 16.50 | hop 1 rising, second step, cycle 1, 6.19 ps |
+| ss | 0, 27 | 16.38 | 2.21 | 16.38 | hop 1 rising, second step, cycle 1, 6.14 ps |
+| ff | 3, 25 | 17.09 | 0.96 | 17.09 | hop 1 rising, second step, cycle 1, 6.41 ps |
 
-Each row is one run of `SETTLE_ONLY=1 CORNER=... bash benches/chain.sh` by hand on commit e348c76, the model against
-the settling run (behavioural line and divider, the other blocks schematic). Those runs leave out the reference run
-and the mismatch seeds, so they give no hops_locked, static_error_ps or power_mw. The model follows the first step
-within 2.2 % of the step at every corner. The worst row is hop 1 in the first cycle after the early step at every
+Each row is one whole run of `CORNER=... bash benches/chain.sh` by hand on commit 80ba34b (tt on commit 13530c7,
+which differs in comments and notes alone), the model against the settling run (behavioural line and divider, the
+other blocks schematic). The same runs with SETTLE_ONLY=1 and the steps at cycles 30 and 80 (commit e348c76) read
+16.50, 16.37 and 17.09 %. The model follows the first step within 2.3 % of the step at every corner. The worst row is hop 1 in the first cycle after the early step at every
 corner, where the settling run and the whole transistor chain also differed most in the step check (4.49 ps at tt,
 with the line before the mend). The stand-in line senses its input at vdd/2 with a fixed D, while the transistor
 line's D follows the slope of sout, which the early edge changes.
