@@ -109,17 +109,20 @@ The figures above come from the stand-in line before the mend in the section on 
 check run again at tt after it (by hand on the chain bench run of commit 13530c7, 204 CPU seconds) reads a largest
 difference of 5.61 ps, 15.0 % of the step, at hop 1's rising far end in the first cycle after the step (8.45 ps in the
 settling run, 14.06 ps on transistors). Hops 2, 3 and 4 now differ by 1.96, 0.62 and 0.48 ps at most, and hop 4
-settles in 12 cycles after this step in both runs. The stand-in line gives the edge after the early step's short pulse
-its steady D within 0.01 ps, and whether the transistor line's D moves there was not measured. That first cycle at hop
-1 is also the worst row of the model against the settling run at every corner (the note on the model's agreement). ss
-and ff were not checked again. With the line before, the settling run ended the second segment at another phase than
-the first (hops 2, 3 and 4 1.5, 3.4 and 5.3 ps later at ff, hop 4 6.5 ps later at tt), while on transistors the step
-check's hop 4 ended within 0.2 ps of where it started. That offset was most of the difference at the first cycles
-after the step, and it was the stand-in line's time step at work, because its D depended on where each edge fell on
-the time grid, which the late step moves by 37.5 ps. With the mended line both segments end at the same phase within
-0.01 ps at every hop. The stand-in line still senses its input at vdd/2 with a fixed D, while the transistor line's D
-follows the slope of sout, which changes while a stage pulls an edge in, and the settling run's detector error was
-about −0.4 ps at every hop at ff against −1.1 to −1.3 ps on transistors.
+settles in 12 cycles after this step in both runs. At ff (after the chain bench run of commit 80ba34b, 191 CPU
+seconds) the largest difference is 7.07 ps, 18.9 % of the step, at the same place (5.66 ps in the settling run, 12.73
+ps on transistors), hops 2, 3 and 4 differ by 3.62, 1.54 and 0.47 ps at most, and hop 4 settles in 11 cycles in both
+runs. The stand-in line gives the edge after the early step's short pulse its steady D within 0.01 ps, and whether the
+transistor line's D moves there was not measured. That first cycle at hop 1 is also the worst row of the model against
+the settling run at every corner (the note on the model's agreement). ss was not checked again. With the line before,
+the settling run ended the second segment at another phase than the first (hops 2, 3 and 4 1.5, 3.4 and 5.3 ps later
+at ff, hop 4 6.5 ps later at tt), while on transistors the step check's hop 4 ended within 0.2 ps of where it started.
+That offset was most of the difference at the first cycles after the step, and it was the stand-in line's time step at
+work, because its D depended on where each edge fell on the time grid, which the late step moves by 37.5 ps. With the
+mended line both segments end at the same phase within 0.01 ps at every hop. The stand-in line still senses its input
+at vdd/2 with a fixed D, while the transistor line's D follows the slope of sout, which changes while a stage pulls an
+edge in, and the settling run's detector error was about −0.4 ps at every hop at ff against −1.1 to −1.3 ps on
+transistors.
 
 ## Mismatch seeds
 
