@@ -5,7 +5,10 @@ source "$(dirname "$0")/lib/env.sh"
 
 period_ps=${PERIOD_PS:-250}
 fit_cycles=14
-settle_cycles=110
+settle_cycles=120
+# Step the settling run's source first at cycle 20 and back at cycle 70
+# Hop 4 comes within 0.1 ps of its final phase in 20 cycles from the zero start, and the model steps a settled chain.
+first_step_cycle=20
 lead_cycles=0
 reference_cycles=10
 # Time steps of the fit and reference runs, 200 a cycle at 4 GHz
@@ -14,6 +17,15 @@ reference_step_ps=1.25
 step_ps=$(awk -v t="$period_ps" 'BEGIN { printf "%.3f", 0.3 * t / 2 }')
 calc() { awk "BEGIN { printf \"%.6g\", $1 }"; }
 echo "chain: corner $corner, period $period_ps ps, steps of +-$step_ps ps, run folder $run_dir"
+
+# Leave the reference run and the seeds out when SETTLE_ONLY=1, by hand only
+settle_only=${SETTLE_ONLY:-0}
+case $settle_only in
+  0) ;;
+  1) [ -z "${SIGNOFF_DIR:-}" ] || { echo "chain: SETTLE_ONLY is for runs by hand, not under signoff" >&2; exit 2; }
+     echo "chain: SETTLE_ONLY=1, so the reference run and the mismatch seeds are not run" ;;
+  *) echo "chain: SETTLE_ONLY is 0 or 1, not $settle_only" >&2; exit 2 ;;
+esac
 
 # Find the code at the detector null on one stage
 source "$root/benches/lib/stage.sh"
@@ -35,12 +47,12 @@ for instance in 'xinv in win sout' 'xline sout win winc' 'xpd sout winc sample_e
 done
 
 # Write the source edges from a start time, each edge a 20 ps ramp
-# Edges 20 to 119 are moved by the step, which is 0 in the fit and reference runs.
+# The 100 edges from the first step's cycle on are moved by the step, which is 0 in the fit and reference runs.
 source_edges() {
-  awk -v t="$period_ps" -v n="$1" -v step="$2" -v from="$3" 'BEGIN {
+  awk -v t="$period_ps" -v n="$1" -v step="$2" -v from="$3" -v first=$((2 * first_step_cycle)) 'BEGIN {
     printf "vclock clock 0 pwl(0 {%d*vdd}", (int((from - 100) / (t / 2)) % 2 == 0 && from > 100) ? 1 : 0
     for (k = 0; k < 2 * n; k++) {
-      time = 100 + k * t / 2 + ((k >= 20 && k < 120) ? step : 0) - from
+      time = 100 + k * t / 2 + ((k >= first && k < first + 100) ? step : 0) - from
       if (time <= 0) continue
       printf "\n+ %.3fp {%d*vdd} %.3fp {%d*vdd}", time, k % 2, time + 20, 1 - k % 2
     }
@@ -156,7 +168,7 @@ settle_stop=$((100 + settle_cycles * period_ps + period_ps / 2))
   echo ".include $root/spice/surf_stage.sp"
   echo ".include $root/spice/surf_chain.sp"
   echo ".include stand_in.inc"
-  echo ".param settle_stop=${settle_stop}p"
+  echo ".param settle_stop=${settle_stop}p first_step_cycle=$first_step_cycle"
   source_edges $((settle_cycles + 3)) "$step_ps" 0
 } > "$run_dir/chain_settle.inc"
 cp "$root/benches/chain_settle.sp" "$run_dir/"
@@ -210,14 +222,21 @@ settle_run() {
 }
 
 # Run both, side by side
-echo "chain: settling run, $settle_cycles cycles, and reference run, $lead_cycles + $reference_cycles cycles"
-settle_run &
-settle_pid=$!
-run_deck chain_reference.sp &
-reference_pid=$!
-wait "$settle_pid" || { wait "$reference_pid" || true; exit 1; }
-wait "$reference_pid" || exit 1
-for run in settle:"$settle_stop" reference:"$reference_stop"; do
+runs=settle:$settle_stop
+if (( settle_only )); then
+  echo "chain: settling run, $settle_cycles cycles"
+  settle_run
+else
+  echo "chain: settling run, $settle_cycles cycles, and reference run, $lead_cycles + $reference_cycles cycles"
+  settle_run &
+  settle_pid=$!
+  run_deck chain_reference.sp &
+  reference_pid=$!
+  wait "$settle_pid" || { wait "$reference_pid" || true; exit 1; }
+  wait "$reference_pid" || exit 1
+  runs+=" reference:$reference_stop"
+fi
+for run in $runs; do
   name=${run%%:*}
   stop=${run#*:}
   awk -v stop="$stop" -v name="$name" 'END { if ($1 * 1e12 < stop - 1) {
@@ -231,38 +250,44 @@ hops="$(list 'v(xchain.hopK)' | sed 's/v(xchain.hop4)/v(hop4)/')"
 # Start each step a quarter period before the first stepped rising crossing at src
 # A fixed time misplaces the last late edge before the early step, which crosses at src after the hop driver.
 step_times=$("$meas" edges --table "$run_dir/chain_settle.dat" --vdd "$vdd" --signal 'v(src)' --edge rising \
-  | awk -v t="$period_ps" 'NR == 11 || NR == 61 { printf "%s%.6f", (NR > 11 ? "," : ""), ($2 * 1e12 - t / 4) / 1000 }')
+  | awk -v t="$period_ps" -v first=$((first_step_cycle + 1)) '
+    NR == first || NR == first + 50 { printf "%s%.6f", (NR > first ? "," : ""), ($2 * 1e12 - t / 4) / 1000 }')
 "$meas" settle --table "$run_dir/chain_settle.dat" --vdd "$vdd" --period-ps "$period_ps" --source 'v(src)' \
   --hop "$hops" --step-times-ns "$step_times" --steps-ps "$step_ps,-$step_ps" \
   --phase-out "$run_dir/settle_phase.txt" > "$run_dir/settle.txt"
-"$meas" reference --table "$run_dir/chain_reference.dat" --vdd "$vdd" --period-ps "$period_ps" --source 'v(src)' \
-  --hop "$hops" --sout "$(list 'v(xchain.xsK.sout)')" --winc "$(list 'v(xchain.xsK.winc)')" \
-  --late "$(list 'v(lateK)')" --sample-en "$(list 'v(xchain.xsK.sample_en)')" --supply 'i(vchain)' \
-  --from-ns "$(calc "$lead_cycles * $period_ps / 1000")" --cycles "$reference_cycles" > "$run_dir/reference.txt"
-
 grep '^#' "$run_dir/settle.txt" | sed 's/^# /# settling: /'
-grep '^#' "$run_dir/reference.txt" | sed 's/^# /# reference: /'
-echo "# hops_locked from the reference run (whole transistor chain, $reference_cycles cycles started in lock)"
-grep '^hops_locked = ' "$run_dir/reference.txt"
 echo "# settle_cycles from the settling run (behavioural delay_line and div8 fitted at this corner)"
 grep '^settle_cycles = ' "$run_dir/settle.txt"
-echo "# static_error_ps from the reference run (mean detector error of the worst hop over $reference_cycles cycles)"
-grep '^static_error_ps = ' "$run_dir/reference.txt"
-echo "# power_mw from the reference run (last 8 cycles, source and hop 0 excluded)"
-grep '^power_mw = ' "$run_dir/reference.txt"
 
-# Measure the far-end edge time and swing of each hop and of sout, reference run
-# The window leaves out the start from the fit state and the edges cut by the end of the run.
-swing_from_ns=$(calc "($lead_cycles + 0.5) * $period_ps / 1000")
-swing_to_ns=$(calc "($lead_cycles + $reference_cycles) * $period_ps / 1000")
-swing_names=(hop0 hop1 hop2 hop3 hop4 sout1 sout2 sout3 sout4)
-sout_list=$(list 'v(xchain.xsK.sout)')
-swing_signals=("v(hop0)" ${hops//,/ } ${sout_list//,/ })
-for k in "${!swing_names[@]}"; do
-  "$meas" swing --table "$run_dir/chain_reference.dat" --vdd "$vdd" --signal "${swing_signals[k]}" \
-    --from-ns "$swing_from_ns" --to-ns "$swing_to_ns" --name "${swing_names[k]}" \
-    || { echo "chain: swing of ${swing_signals[k]} failed" >&2; exit 1; }
-done
+if (( ! settle_only )); then
+  "$meas" reference --table "$run_dir/chain_reference.dat" --vdd "$vdd" --period-ps "$period_ps" --source 'v(src)' \
+    --hop "$hops" --sout "$(list 'v(xchain.xsK.sout)')" --winc "$(list 'v(xchain.xsK.winc)')" \
+    --late "$(list 'v(lateK)')" --sample-en "$(list 'v(xchain.xsK.sample_en)')" --supply 'i(vchain)' \
+    --from-ns "$(calc "$lead_cycles * $period_ps / 1000")" --cycles "$reference_cycles" > "$run_dir/reference.txt"
+
+  grep '^#' "$run_dir/reference.txt" | sed 's/^# /# reference: /'
+  echo "# hops_locked from the reference run (whole transistor chain, $reference_cycles cycles started in lock)"
+  grep '^hops_locked = ' "$run_dir/reference.txt"
+  echo "# static_error_ps from the reference run (mean detector error of the worst hop over $reference_cycles cycles)"
+  grep '^static_error_ps = ' "$run_dir/reference.txt"
+  echo "# power_mw from the reference run (last 8 cycles, source and hop 0 excluded)"
+  grep '^power_mw = ' "$run_dir/reference.txt"
+
+  # Measure the far-end edge time and swing of each hop and of sout, reference run
+  # The window leaves out the start from the fit state and the edges cut by the end of the run.
+  swing_from_ns=$(calc "($lead_cycles + 0.5) * $period_ps / 1000")
+  swing_to_ns=$(calc "($lead_cycles + $reference_cycles) * $period_ps / 1000")
+  swing_names=(hop0 hop1 hop2 hop3 hop4 sout1 sout2 sout3 sout4)
+  sout_list=$(list 'v(xchain.xsK.sout)')
+  swing_signals=("v(hop0)" ${hops//,/ } ${sout_list//,/ })
+  for k in "${!swing_names[@]}"; do
+    "$meas" swing --table "$run_dir/chain_reference.dat" --vdd "$vdd" --signal "${swing_signals[k]}" \
+      --from-ns "$swing_from_ns" --to-ns "$swing_to_ns" --name "${swing_names[k]}" \
+      || { echo "chain: swing of ${swing_signals[k]} failed" >&2; exit 1; }
+  done
+else
+  echo "# SETTLE_ONLY=1: hops_locked, static_error_ps, power_mw and the swings not run"
+fi
 
 cpu_runs=$(cpu_seconds)
 
@@ -274,7 +299,8 @@ if [ "$wire_scale" = 1 ]; then
   source "$root/benches/lib/agreement.sh"
   agreement_tables model_tables "$band" "$fine" "$period_ps"
   agreement_compare "$run_dir/model_tables/tables" "$band" "$fine" "$period_ps" $((settle_cycles + 2)) \
-    "$run_dir/settle_phase.txt" "$run_dir/model_steps.txt" > "$run_dir/agreement.txt"
+    "$run_dir/settle_phase.txt" "$run_dir/model_steps.txt" "$first_step_cycle,$((first_step_cycle + 50))" \
+    > "$run_dir/agreement.txt"
   grep '^#' "$run_dir/agreement.txt" | sed 's/^# /# model against settling run: /'
   echo "# model_error_pct from the model (characterised at band $band fine $fine) against the settling run's hop phases"
   grep '^model_error_pct = ' "$run_dir/agreement.txt"
@@ -286,7 +312,9 @@ cpu_model=$(cpu_seconds)
 # Repeat the detector offset over the mismatch seeds, on the slopes of the held code's g(s) sweep at its flip
 # The seeds run the detector alone, so they need the characterisation above. No row reads them with every wire
 # capacitance doubled.
-if [ "$wire_scale" = 1 ]; then
+if (( settle_only )); then
+  echo "# SETTLE_ONLY=1: mismatch seeds not run"
+elif [ "$wire_scale" = 1 ]; then
   # Take the detector less its hold latch from the settling run's cells, and sweep e in 0.6 ps steps over +-4.8 ps
   # At ss the seeds read within 0.002 ps without the latch, and their sigma 0.008 ps higher in the coarser sweep,
   # which together cut the seeds' CPU from 139 to 35 s.

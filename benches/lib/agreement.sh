@@ -63,7 +63,7 @@ agreement_tables() {
 
 # Run the model's settling scenario and compare it with a settle phase file
 # Usage: agreement_compare TABLES BAND FINE PERIOD_PS CYCLES PHASE_FILE OUTPUT [STEP_CYCLES]; prints model_error_pct
-# and its detail. The steps come at cycles 10 and 60 unless STEP_CYCLES gives them.
+# and its detail. STEP_CYCLES are the source cycles of both steps, 10,60 unless given.
 agreement_compare() {
   local tables=$1 band=$2 fine=$3 period_ps=$4 cycles=$5 phase=$6 output=$7 step_cycles=${8:-10,60} step_ps
   [ -x "$model" ] || { echo "agreement: $model is missing, build it with make first" >&2; return 1; }

@@ -14,7 +14,7 @@ Each run is at the bench's own corner and at the code that the code pick gives, 
 |---|---|---|
 | characterisation and code pick | line (band ends) and detector benches | band and fine |
 | fit run, 14 cycles | one stage behind hop 0, hop 1 loaded by a surf_inv input | the stand-ins' parameters and the start state |
-| settling run, 110 cycles, ±0.3·T/2 steps at cycles 10 and 60 | surf_inv, bbpd less its hold latch, hop buffers, hop wires | settle_cycles |
+| settling run, 120 cycles, ±0.3·T/2 steps at cycles 20 and 70 | surf_inv, bbpd less its hold latch, hop buffers, hop wires | settle_cycles |
 | reference run, 10 cycles, no step | every block (spice/surf_chain.sp) | hops_locked, static_error_ps, power_mw |
 | mismatch seeds, 20 runs of 17 decisions | the detector alone, less its hold latch, on the held code's slopes | static_error_3sigma_ps with the reference run |
 
@@ -28,8 +28,8 @@ spice/behavioural/delay_line.sp and div8.sp, and puts the measured charge over v
 capacitor. Because the charge is measured at the held code, the line's band-switched load on sout is included at
 every corner. No value is set by hand for a corner.
 
-The fit and reference runs take 1.25 ps steps, 200 a cycle. The settling run keeps 1 ps steps, because the
-stand-ins' delays follow the step (at 2 ps every hop came 4.5 to 11.4 ps later at tt and settle_cycles read 10). It
+The fit and reference runs take 1.25 ps steps, 200 a cycle, and the settling run 1 ps steps (the section on the
+settling run's time step below). The settling run
 also leaves out the detector's hold latch, the twelve devices and six wire loads on late, lateb, sp1, sp3, sn1 and sn3,
 because nothing in that run reads late and the latch hangs on the comparator only through the buffer gates at ia and
 ib. The bench fails if a latch device reaches any other net. At tt the latch took 68 of the run's 214 CPU seconds,
@@ -126,8 +126,8 @@ of the other.
 At tt (run by hand after the chain bench at tt, 337 CPU seconds) the largest difference is 4.49 ps, 12.0 % of the
 37.5 ps step, at hop 1's falling far end in the first cycle after the step (19.24 ps in the settling run, 14.76 ps on
 transistors). Every other hop, polarity and cycle differs by 2.5 ps (6.6 %) or less. Hop 4 settles in 10 cycles
-after this step in both runs. The settling run's first step comes 10 cycles after its zero start, while
-hop 4 still moves, so it was not compared. ss was not checked, because its settling run loses edges at this step.
+after this step in both runs. The settling run's first step then came 10 cycles after its zero start, while
+hop 4 still moved, so it was not compared. ss was not checked, because its settling run loses edges at this step.
 
 | hop 4, rising far end, cycles after the step | 0 | 2 | 4 | 6 | 8 | 10 |
 |---|---|---|---|---|---|---|
@@ -137,17 +137,24 @@ hop 4 still moves, so it was not compared. ss was not checked, because its settl
 At ff (run by hand after the chain bench at ff, 437 CPU seconds) the largest difference is 5.23 ps, 13.9 % of the
 step, at hop 4's falling far end in the first cycle after the step. Hop 4 settles in 12 cycles in both runs.
 
-In the settling run the steady phase of hops 2 to 4 is not the same after each step. At ff hop 2, 3 and 4 end the
-second segment 1.5, 3.4 and 5.3 ps later against the source than they end the first, while hop 1 ends both within
-0.01 ps, and at tt hop 4 ends 2.3 ps later. On transistors the step check's hop 4 ends within 0.2 ps of where it
-started at tt. This offset is most of the difference at the first cycles after the step. Each segment still ends at
-a steady phase, so settle_cycles measures a settled hop 4, but the offset is part of the response it counts. A scratch run at tt of the same settling deck with the transistor div8
-in place of its stand-in kept the offset (hop 4 ends the second segment 5.1 ps later than the first), so the divider
-stand-in is not its cause. The same run put hop 1 earlier against the source than the settling run does (1.9 ps
-earlier), which is the error of the divider stand-in itself. The offset's cause was not found, and it is open. The
-stand-in line also senses its input at vdd/2 with a fixed D, while the transistor line's D follows the slope of sout,
-which changes while a stage pulls an edge in, and the settling run's detector error is about −0.4 ps at every hop at
-ff against −1.1 to −1.3 ps on transistors.
+The figures above come from the stand-in line before the mend in the section on the settling run's time step. The step
+check run again at tt after it (by hand on the chain bench run of commit 13530c7, 204 CPU seconds) reads a largest
+difference of 5.61 ps, 15.0 % of the step, at hop 1's rising far end in the first cycle after the step (8.45 ps in the
+settling run, 14.06 ps on transistors). Hops 2, 3 and 4 now differ by 1.96, 0.62 and 0.48 ps at most, and hop 4
+settles in 12 cycles after this step in both runs. At ff (after the chain bench run of commit 80ba34b, 191 CPU
+seconds) the largest difference is 7.07 ps, 18.9 % of the step, at the same place (5.66 ps in the settling run, 12.73
+ps on transistors), hops 2, 3 and 4 differ by 3.62, 1.54 and 0.47 ps at most, and hop 4 settles in 11 cycles in both
+runs. The stand-in line gives the edge after the early step's short pulse its steady D within 0.01 ps, and whether the
+transistor line's D moves there was not measured. That first cycle at hop 1 is also the worst row of the model against
+the settling run at every corner (the note on the model's agreement). ss was not checked again. With the line before,
+the settling run ended the second segment at another phase than the first (hops 2, 3 and 4 1.5, 3.4 and 5.3 ps later
+at ff, hop 4 6.5 ps later at tt), while on transistors the step check's hop 4 ended within 0.2 ps of where it started.
+That offset was most of the difference at the first cycles after the step, and it was the stand-in line's time step at
+work, because its D depended on where each edge fell on the time grid, which the late step moves by 37.5 ps. With the
+mended line both segments end at the same phase within 0.01 ps at every hop. The stand-in line still senses its input
+at vdd/2 with a fixed D, while the transistor line's D follows the slope of sout, which changes while a stage pulls an
+edge in, and the settling run's detector error was about −0.4 ps at every hop at ff against −1.1 to −1.3 ps on
+transistors.
 
 ## Mismatch seeds
 
@@ -185,19 +192,80 @@ measurements 245 s. The reference run alone at 1.25 ps steps read static_error_p
 same start, so the fit run's step moved the error by the other 0.006 ps. Every move is under 0.03 ps against the 4 ps
 limit and under 0.2 % in power.
 
-The settling run's figure does not converge with its time step. With the stand-ins of the tt run above, it read the
-figures below (`chain_settle.sp` run by hand with only the step changed, then `crasurf-meas settle` as in the bench).
-The transistor runs moved by 0.02 ps or less between 1 and 1.25 ps steps, so the stand-ins' slewing stages are most
-likely the part that follows the step. The bench keeps 1 ps, which gives the figure of the sign-off runs and of the
-step check above, and the cause is open. Gear integration in place of trap read the same (11 at 1 ps and 12 at 0.5 ps, hop 4
-at −214.2 and −216.9 ps), so trapezoidal ringing is not the cause. A 0.5 ps step would double the run's CPU (293 s
-against 146 s).
+## Time step of the settling run
 
-| settling run step | 2 ps | 1 ps | 0.5 ps | 0.25 ps |
+The stand-in line used to move with the time step, because each of its slewing stages started on the time grid.
+Every stage's target was a tanh of the stage before, 0.002 wide, which switches in about 0.1 ps, well inside one
+step. The stage's current then switched on at the first time point after the crossing, and ngspice did not shorten
+the step there (the line alone took 1262 time points for 1200 ps at 1 ps, the grid and the input's corners). A B
+source's voltage carries no charge, so only the stage capacitors' truncation test could have caught the late start,
+and the same line with 1 pF stage nodes and currents scaled to match read the same D. Each threshold added up to a step of delay, by an amount that depended on where the edge fell on the grid. The
+line alone shows it (`benches/standin_steps.sh` with the tt stand-ins, a smooth input at five places on the grid):
+its D was off by up to 1.04 ps at 1 ps and 0.42 ps at 0.5 ps, against the same line at 0.02 ps. In the settling
+run at tt and 1 ps the four lines' D differed by up to 1.4 ps from stage to stage and from one segment to the other.
+The late step moves every source edge by 37.5 ps, so each segment put the edges elsewhere on the grid, which is why
+hop 4 ended the second segment 6.5 ps away from the first at 1 ps and 3.1 ps at 0.5 ps. Gear integration read the
+same in the earlier runs, which fits an error in where the current switches on rather than in the integration of
+the ramp.
+
+Each stage now pulls toward its target in proportion to the target, t·y/(|y| + 0.05) up with y = 1 − s and
+(1 − t)·s/(|s| + 0.05) down, where it pulled at x/(|x| + 0.05) with x = t − s. With t at 0 or 1 the two are the same
+equation, so a stage still crosses mid-swing 0.5347/rate after its target and takes 0.6693/rate from 20 to 80 %,
+and the fitted values mean what they meant. Because t enters linearly, the crossing follows the middle of t's switch
+however fast t switches. Every threshold is therefore a tanh about 1 ps wide in time (0.02·vdd at the input, and
+inside the line a width scaled by the rate of the stage before), which a 1 ps step integrates to within 0.04 ps.
+
+While t switches, the pull that holds the old rail would slow each stage by about 0.12 ps. After the first stage
+each pull is therefore weighted by the eighth power of a product with the target one stage up, which switched a
+stage earlier. The weight is 1 except while t switches toward that target's level, so the holding pull lets go then.
+A plain gate by the target one stage up was tried first. It stopped a stage that was still slewing toward its rail
+when the next edge reached the stage before it, which cut D by 2.7 ps for the edge after the 87.5 ps pulse of the
+early step. The weight leaves that edge's D within 0.01 ps of the steady value. The first stage keeps the plain
+pulls, which is most of the 0.11 ps by which the converged D now lies above the fitted D.
+
+| line alone at the tt fit (band 2, fine 8) | fitted | line before, at 0.02 ps | off at 2, 1, 0.5 ps | line now, at 0.02 ps | off at 2, 1, 0.5 ps |
+|---|---|---|---|---|---|
+| D rising, falling (ps) | 112.48, 113.12 | 111.81, 112.43 | 3.52, 1.04, 0.42 | 112.60, 113.22 | 0.30, 0.04, 0.01 |
+| τ_c rising, falling (ps) | 11.85, 11.66 | 11.80, 11.63 | 0.55, 0.32, 0.17 | 11.90, 11.67 | 0.13, 0.01, 0.00 |
+| win and winc 20 to 80 % (ps) | 6.98, 6.37, 12.42, 16.26 | the same within 0.01 | 0.06, 0.01, 0.00 | the same within 0.01 | 0.12, 0.02, 0.01 |
+
+The figures come from `benches/standin_steps.sh` by hand on commit e348c76 (line now) and with the line of commit
+d87dfd5 (line before), with the stand-ins that the chain bench fitted at tt. The worst of each figure over the five
+grid places is given.
+
+The divider stand-in was not changed. Its outputs still follow the step, but in the settling run nothing reads
+clk_logic or sample_en (the hold latch is left out), so the divider acts there as its input capacitance alone.
+
+`benches/chain_settle_steps.sh` (`make chain-settle-steps` after the chain bench) runs a chain bench's settling
+deck again at 2, 1 and 0.5 ps, measures each run as the chain bench does, and prints settle_move_ps, the largest
+difference of the hop phases against the source between two time steps over every hop, both steps, both polarities
+and every cycle (`crasurf-meas stepdiff --absolute`). The table gives its runs by hand on commit e348c76, each on a
+chain bench run with SETTLE_ONLY=1 of the same commit, whose settling run stepped at cycles 30 and 80 (schematic
+except the behavioural line and divider). The last row is the line before the mend, run by hand at 1 and 0.5 ps with
+the tt stand-ins of the same code and the steps at cycles 10 and 60.
+
+| corner | settle_cycles at 2, 1, 0.5 ps | hop 4 delay at 2, 1, 0.5 ps (ps) | largest move, 1 against 0.5 ps, hops 1 to 4 (ps) | largest move, 2 against 1 ps (ps) |
 |---|---|---|---|---|
-| settle_cycles (step 1, step 2) | 10 (9, 10) | 11 (11, 11) | 12 (11, 12) | 13 (13, 13) |
-| hop 4 delay against the source (ps) | −203.8 | −215.2 | −216.9 | −218.5 |
-| hop 4 excursion after step 2 (ps) | 29.2 | 30.8 | 33.4 | 36.9 |
+| tt | 13, 13, 13 | −155.49, −156.57, −156.92 | 0.21, 0.25, 0.42, 0.48 | 1.95 |
+| ss | 15, 13, 13 | −123.09, −123.07, −123.30 | 0.12, 0.21, 0.27, 0.34 | 1.50 |
+| ff | 13, 13, 13 | −173.52, −174.83, −175.25 | 0.15, 0.27, 0.37, 0.50 | 1.94 |
+| tt, line before | 11 and 12 at 1 and 0.5 ps | −158.84 and −165.28 at 1 and 0.5 ps | 2.56, 3.64, 5.29, 6.52 | |
 
-The hop 4 delays in this table were read with the pairing by index, whole half periods off the delay from the
-causing crossing.
+The hop 4 delays and settle_cycles in this table were read with the former pairing by index, whole half periods off
+the delay from the causing crossing. The moves between time steps compare the same pairing and do not depend on it.
+
+The step response now moves by 0.50 ps or less between 1 and 0.5 ps at every corner, and both segments of a run end
+at the same phase within 0.01 ps. What is left grows by about 0.1 ps a hop, most likely in the transistor blocks of
+the run, since the line alone moves by 0.04 ps at most. At 2 ps hop 4 moves by up to 1.95 ps, so the bench keeps
+1 ps. settle_cycles reads 13 where the line before read 11 at 1 ps. That line's D fell 0.7 to 1.1 ps short of the
+fitted D in the run, which puts every stage at another point of g(s), and that is the likely reason.
+
+Run by hand with SETTLE_ONLY=1, the chain bench picks the code, fits the stand-ins and runs the settling run and the
+model's comparison alone, and it leaves out the reference run, the swings and the mismatch seeds, so it prints no
+hops_locked, static_error_ps, power_mw or static_error_3sigma_ps. It refuses the setting under signoff.
+
+The first step now comes at cycle 20. With the mended line, hop 4 still lay 6.4 ps (tt) to 8.3 ps (ff) from its
+final phase at cycle 10, where the first step used to come, and that start-up part of the response was most of the
+model's error at the first step (the note on the model's agreement). Hop 4 comes within 0.1 ps of its final phase by
+cycle 19 at tt, ss and ff, so the run takes 120 cycles with its steps at cycles 20 and 70, and the model's comparison
+and the step check take the step cycles from the settling deck.

@@ -89,6 +89,13 @@ whole transistor chain for 140 cycles with its first step after 40, which took 1
 ff run by hand side by side on commit 6593411 (schematic, the note on the corner runs), and `make chain-agreement`
 on those runs took 83, 79 and 134 s.
 
+The mended stand-in line (the note on the two-run chain split, section on the settling run's time step) evaluates
+about twice the expressions of the line before, and the settling run now takes 120 cycles where it took 110. Run by
+hand one after the other at tt on a quiet machine, the whole chain bench took 260 s on commit d87dfd5 and 292 s on
+commit 13530c7, and its settling and reference runs with their measurements 163 and 189 s. The line alone costs
+about twice the old line's CPU alone (17.3 to 20.6 s against 9.5 to 11.0 s for 100 ns at 1 ps steps, runs by hand), and the ten
+more cycles about 9 s. Widths taken from parameters in place of nodes saved nothing.
+
 ## Window bench
 
 The window bench (`benches/window.sh`) runs its own characterisation, because benches share no results. Its budget
