@@ -26,34 +26,35 @@ done
 
 # Measure D of the codes that the model superposes at gs_temp, and of the anchor codes at the other temperatures
 # Codes up to 55 units are held 2 cycles of a 250 ps clock, as in the whole-band sweep, and the longer ones 3 cycles
-# of a 500 ps clock, as the band ends are, because at ss the line can't carry 4 GHz in the upper bands. Fine 31 of
+# of a 500 ps clock, as the band ends are, because at ss the line can't carry 4 GHz in the upper bands. Band 7 fine 31
+# takes a 1000 ps clock, because at ss it no longer swings to the rails at 500 ps. Fine 31 of
 # bands 1 and 4 gives the model's band scale two more anchors, which cut its largest error at tt from 2.0 to 0.6 ps.
 # The long codes take 4 ps steps, which lengthen their D by 0.07 to 0.24 ps and halve their run. D at another
 # temperature is D at gs_temp times the anchors' ratio, which the model interpolates in D (the note on the model
 # characterisation).
 short_codes=(0:0 0:1 0:2 0:4 0:8 0:16 0:31 1:0 1:31)
-long_codes=(2:0 3:0 4:0 4:31 5:0 6:0 7:0 7:31)
+long_codes=(2:0 3:0 4:0 4:31 5:0 6:0 7:0)
+slow_codes=(7:31)
 anchor_codes=(0:0 0:31 1:31)
 commands=(
   "SIGNOFF_HEADER=$run_dir/header_$gs_temp.spice line_sweep line_short_$gs_temp 250 2 ${short_codes[*]}"
   "SIGNOFF_HEADER=$run_dir/header_$gs_temp.spice STEP_MAX=4p line_sweep line_long_$gs_temp 500 3 ${long_codes[*]}"
+  "SIGNOFF_HEADER=$run_dir/header_$gs_temp.spice STEP_MAX=4p line_sweep line_slow_$gs_temp 1000 3 ${slow_codes[*]}"
 )
 for temp in "${temps[@]}"; do
   [ "$temp" = "$gs_temp" ] && continue
   commands+=("SIGNOFF_HEADER=$run_dir/header_$temp.spice line_sweep line_anchors_$temp 250 2 ${anchor_codes[*]}")
 done
-commands+=("SIGNOFF_HEADER=$run_dir/header_$gs_temp.spice cap_rest_level > $run_dir/cap_rest_level.txt")
-run_parallel "${commands[@]}" || { echo "model: a line run or the cap node's rest level failed" >&2; exit 1; }
-rest_level=$(cat "$run_dir/cap_rest_level.txt")
-[ -n "$rest_level" ] || { echo "model: no rest level in $run_dir/cap_rest_level.txt" >&2; exit 1; }
+run_parallel "${commands[@]}" || { echo "model: a line run failed" >&2; exit 1; }
 echo "# cpu_seconds after the line runs $(cpu_seconds)"
 
 # Write the line tables
 mkdir -p "$tables"
 for temp in "${temps[@]}"; do
   if [ "$temp" = "$gs_temp" ]; then
-    merge_tables "$run_dir/line_$temp.dat" "$run_dir/line_short_$temp/line_codes.dat" "$run_dir/line_long_$temp/line_codes.dat"
-    want=$((${#short_codes[@]} + ${#long_codes[@]}))
+    merge_tables "$run_dir/line_$temp.dat" "$run_dir/line_short_$temp/line_codes.dat" "$run_dir/line_long_$temp/line_codes.dat" \
+      "$run_dir/line_slow_$temp/line_codes.dat"
+    want=$((${#short_codes[@]} + ${#long_codes[@]} + ${#slow_codes[@]}))
   else
     merge_tables "$run_dir/line_$temp.dat" "$run_dir/line_anchors_$temp/line_codes.dat"
     want=${#anchor_codes[@]}
@@ -94,9 +95,8 @@ pick_null "$period" "$ends" 0
 gs_band=$band gs_fine=$fine
 
 # Hop the band once each way at the seam nearer the 4 GHz null, after a long stay at the first code
-# The cells that switch on carry the charge that their cap nodes took while off, which shortens D of the edge in
-# flight. Repeated hops a period apart read a smaller excursion of the other sign, which depends on the phase slip
-# between hops, and the logic never hops that often (the note on the model characterisation).
+# Every off cap node follows its line node, so the run starts from the operating point with the first code held
+# and the followers set the off caps' state (the note on the model characterisation).
 hop_band=$gs_band
 if (( gs_fine < 16 && gs_band > 0 )) || (( gs_band == 7 )); then hop_band=$((gs_band - 1)); fi
 hop_period=$(awk -v b="$hop_band" -v t="$period" '!/^#/ && $1 == b && $2 == 31 { print ($4 > 1.2 * t) ? 2 * t : t }' "$ends")
@@ -106,8 +106,8 @@ hop_period=$(awk -v b="$hop_band" -v t="$period" '!/^#/ && $1 == b && $2 == 31 {
 # 2 % at tt against 2 ps steps and T/120 (the note on the model characterisation).
 lags=$run_dir/line_short_$gs_temp/lags.txt
 run_parallel "SIGNOFF_HEADER=$run_dir/header_$gs_temp.spice GS_MIDDLE_STEPS=40 surf_sweep gs $gs_band $gs_fine $period $ends $lags 4p" \
-  "SIGNOFF_HEADER=$run_dir/header_$gs_temp.spice hop_first hop_up $hop_band up $hop_period $ends $lags $rest_level" \
-  "SIGNOFF_HEADER=$run_dir/header_$gs_temp.spice hop_first hop_down $hop_band down $hop_period $ends $lags $rest_level" \
+  "SIGNOFF_HEADER=$run_dir/header_$gs_temp.spice hop_first hop_up $hop_band up $hop_period $ends $lags" \
+  "SIGNOFF_HEADER=$run_dir/header_$gs_temp.spice hop_first hop_down $hop_band down $hop_period $ends $lags" \
   || { echo "model: the g(s) or hop run failed" >&2; exit 1; }
 echo "# cpu_seconds after the g(s) and hop runs $(cpu_seconds)"
 
@@ -153,7 +153,7 @@ far_fall=$(read_figure "$run_dir/far.txt" far_fall_ps)
 # Print the characterisation
 echo "# characterisation in $tables (schematic): D at $gs_temp C and anchor codes ${anchor_codes[*]} at the other temperatures, g(s) at band $gs_band fine $gs_fine and $gs_temp C"
 sed 's/^/# /' "$tables/stage.txt"
-echo "# band hop forced once each way after a stay: band $hop_band fine 29 and band $((hop_band + 1)) fine 6 at $hop_period ps, off cells' cap nodes at $rest_level V"
+echo "# band hop forced once each way after a stay: band $hop_band fine 29 and band $((hop_band + 1)) fine 6 at $hop_period ps, off cap nodes on their followers"
 sed -n 's/^# \(rise\|fall\): /# hop up, \1: /p' "$run_dir/hop_up/hop.txt"
 sed -n 's/^# \(rise\|fall\): /# hop down, \1: /p' "$run_dir/hop_down/hop.txt"
 for temp in "${temps[@]}"; do

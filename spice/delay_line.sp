@@ -1,16 +1,28 @@
 * Trimmed delay line
 
 * Load cell
-* A cap plus its own wire is a whole number of 0.20 fF units, scaled by trim. The 100 Mohm leak gives the cap node a
-* DC path while the switch is off, because the operating point fails to converge at ff, -40 C without it. With 1 Gohm
-* some codes still failed.
-.subckt load_cell node on off vdd vss units=1 trim=1 mc=0
+* A cap plus its own wire is a whole number of 0.20 fF units, scaled by trim. While the cell is off, its follow
+* switch ties the cap node to the follow net of its line node, so a cell that switches on finds its cap at the
+* node's level whatever the phase. The 100 Mohm leak is kept for the operating point, which failed to converge at ff,
+* -40 C without it when the cap node floated.
+.subckt load_cell node on off follow vdd vss units=1 trim=1 mc=0
 Nswitchn node on cap vss nmos_lvt l=20n nfin={units} delvtrand={mc*agauss(0,0.02/sqrt(units),1)} $ one fin a unit keeps the channel load in step with the cap
 Nswitchp node off cap vdd pmos_lvt l=20n nfin={units} delvtrand={mc*agauss(0,0.02/sqrt(units),1)} $ full swing on both edges, like switchn
+Nfollown follow off cap vss nmos_lvt l=20n nfin={ceil(units/2)} delvtrand={mc*agauss(0,0.02/sqrt(ceil(units/2)),1)} $ half a fin a unit, which tracks within a few ps and adds less diffusion to the on load
+Nfollowp follow on cap vdd pmos_lvt l=20n nfin={ceil(units/2)} delvtrand={mc*agauss(0,0.02/sqrt(ceil(units/2)),1)} $ same as follown
 Ccap cap vss {(trim*units*0.2-0.15)*1f*cscale}
 Cwire cap vss {0.15f*wire_scale}
 Rleak cap vss 100meg
 .ends load_cell
+
+* Follower
+* One inverter drives the off caps of one line node. It is fed from the node before, so its output crosses with the
+* node it follows and not a stage later.
+.subckt follower before follow vdd vss fins=4 mc=0
+Nfollowerp follow before vdd vdd pmos_lvt l=20n nfin={fins} delvtrand={mc*agauss(0,0.02/sqrt(fins),1)}
+Nfollowern follow before vss vss nmos_lvt l=20n nfin={fins} delvtrand={mc*agauss(0,0.02/sqrt(fins),1)}
+Cwfollow follow vss {0.15f*wire_scale}
+.ends follower
 
 * Gate-line driver
 * fins follows the fin load of the line, about one fin for every six, so every line switches at the same time.
@@ -24,19 +36,22 @@ Cwoff off vss {0.15f*wire_scale}
 .ends line_driver
 
 * Coarse cell
-* A cell carries 29 units, which weigh 24 fine steps in D and tau_c together, so a band hop moves e by under a
-* step. The units on in load the surfing inverter, which then slows with the band like a line stage, so its window
-* and held-edge lag follow D. The one unit on winc lets tau_c grow by about 1.7 ps a band at ss, which keeps the null
-* within two codes of the window centre at ss and tt from 3.2 to 4.8 GHz (at ff it sits 6 or 7 codes above). A share
-* on win went with the fine bits' own, because with it tau_c rose by 9 ps a band and the null fell below the centre.
-.subckt coarse_cell in n1 n2 n3 n4 n5 win winc on off vdd vss mc=0
-xin in on off vdd vss load_cell units=4 mc={mc} $ as f4 and f3 together on sout, so W grows by band as by code
-xn1 n1 on off vdd vss load_cell units=4 trim=0.994 mc={mc} $ kept from the line before
-xn2 n2 on off vdd vss load_cell units=4 trim=1.025 mc={mc} $ at 0.9615 the cell was a step light, and trim_closure failed
-xn3 n3 on off vdd vss load_cell units=4 trim=1.025 mc={mc} $ as xn2
-xn4 n4 on off vdd vss load_cell units=4 trim=1.025 mc={mc} $ as xn2
-xn5 n5 on off vdd vss load_cell units=4 trim=1.025 mc={mc} $ as xn2
-xwinc winc on off vdd vss load_cell units=1 mc={mc} $ four, with four on win, put the tt and ff nulls 4 to 6 codes below the centre
+* A cell copies the loads of f4 and f3 node by node, with one unit more on winc, so a band hop that lands on an edge
+* in flight swaps equal loads on every node it has still to cross. A cell that also loaded n1 and put 4 units on each
+* middle node moved that edge by 4.7 ps at ss even with ideal followers. The units on in load the surfing inverter,
+* which then slows with the band like a line stage, so its window and held-edge lag follow D. The unit on winc lets
+* tau_c grow with the band.
+.subckt coarse_cell in n2 n3 n4 n5 winc on off in_follow n2_follow n3_follow n4_follow n5_follow winc_follow vdd vss mc=0
+xin in on off in_follow vdd vss load_cell units=4 mc={mc} $ as f4 and f3 together on sout
+xn2a n2 on off n2_follow vdd vss load_cell units=4 trim=0.92 mc={mc} $ as xf4n2
+xn2b n2 on off n2_follow vdd vss load_cell units=2 trim=0.95 mc={mc} $ as xf3n2
+xn3a n3 on off n3_follow vdd vss load_cell units=4 trim=0.92 mc={mc} $ as xf4n2
+xn3b n3 on off n3_follow vdd vss load_cell units=2 trim=0.95 mc={mc} $ as xf3n2
+xn4a n4 on off n4_follow vdd vss load_cell units=4 trim=0.92 mc={mc} $ as xf4n2
+xn4b n4 on off n4_follow vdd vss load_cell units=2 trim=0.95 mc={mc} $ as xf3n2
+xn5a n5 on off n5_follow vdd vss load_cell units=4 trim=0.92 mc={mc} $ as xf4n2
+xn5b n5 on off n5_follow vdd vss load_cell units=2 trim=0.95 mc={mc} $ as xf3n2
+xwinc winc on off winc_follow vdd vss load_cell units=1 mc={mc} $ one unit a band on tau_c
 .ends coarse_cell
 
 .subckt delay_line in win winc c0 c1 c2 f0 f1 f2 f3 f4 vdd vss mc=0
@@ -157,7 +172,8 @@ Cwf3b f3b vss {0.15f*wire_scale}
 Cwf4b f4b vss {0.15f*wire_scale}
 
 * Drive gate lines
-* A coarse line carries 29 fins a side, f4 19, f3 9, f2 4, f1 2 and f0 1.
+* A coarse line carries 29 switch fins and 15 follow fins a side, f4 19 and 10, f3 9 and 5, f2 4 and 2, f1 2 and 2,
+* and f0 1 and 1.
 xdrvt1 t1b t1on t1off vdd vss line_driver fins=5 mc={mc} $ 29 switch fins, one driver fin for six
 xdrvt2 t2b t2on t2off vdd vss line_driver fins=5 mc={mc} $ same as drvt1
 xdrvt3 t3b t3on t3off vdd vss line_driver fins=5 mc={mc} $ same as drvt1
@@ -165,7 +181,7 @@ xdrvt4 t4b t4on t4off vdd vss line_driver fins=5 mc={mc} $ same as drvt1
 xdrvt5 t5b t5on t5off vdd vss line_driver fins=5 mc={mc} $ same as drvt1
 xdrvt6 t6b t6on t6off vdd vss line_driver fins=5 mc={mc} $ same as drvt1
 xdrvt7 t7b t7on t7off vdd vss line_driver fins=5 mc={mc} $ same as drvt1
-xdrvf4 f4b f4on f4off vdd vss line_driver fins=3 mc={mc} $ 19 switch fins
+xdrvf4 f4b f4on f4off vdd vss line_driver fins=1 mc={mc} $ one fin, so f4 leaves the line no sooner than a coarse cell joins it; with three it led by 10 ps at ss
 xdrvf3 f3b f3on f3off vdd vss line_driver fins=1 mc={mc} $ 9 switch fins
 xdrvf2 f2b f2on f2off vdd vss line_driver fins=1 mc={mc} $ 4 switch fins
 xdrvf1 f1b f1on f1off vdd vss line_driver fins=1 mc={mc} $ 2 switch fins
@@ -174,36 +190,49 @@ xdrvf0 f0b f0on f0off vdd vss line_driver fins=1 mc={mc} $ 1 switch fin
 * Small fine bits
 * f2 sits on n2 and n3 and f1 on n4 and n5, so each sees one rising and one falling node. The trims of 0 to 4.5%
 * come from single-bit runs at tt.
-xf0n4 n4 f0on f0off vdd vss load_cell units=1 trim=1.045 mc={mc} $ one unit, the LSB; trim from its single-bit run
-xf1n4 n4 f1on f1off vdd vss load_cell units=1 trim=1.01 mc={mc} $ half of f1, on n4, which swings against n5
-xf1n5 n5 f1on f1off vdd vss load_cell units=1 trim=1.01 mc={mc} $ half of f1, on n5
-xf2n2 n2 f2on f2off vdd vss load_cell units=2 mc={mc} $ half of f2; its single-bit run needed no trim
-xf2n3 n3 f2on f2off vdd vss load_cell units=2 mc={mc} $ as xf2n2
+xf0n4 n4 f0on f0off n4_follow vdd vss load_cell units=1 trim=1.045 mc={mc} $ one unit, the LSB; trim from its single-bit run
+xf1n4 n4 f1on f1off n4_follow vdd vss load_cell units=1 trim=1.01 mc={mc} $ half of f1, on n4, which swings against n5
+xf1n5 n5 f1on f1off n5_follow vdd vss load_cell units=1 trim=1.01 mc={mc} $ half of f1, on n5
+xf2n2 n2 f2on f2off n2_follow vdd vss load_cell units=2 mc={mc} $ half of f2; its single-bit run needed no trim
+xf2n3 n3 f2on f2off n3_follow vdd vss load_cell units=2 mc={mc} $ as xf2n2
 
 * f3 and f4
 * Both sit on n2 to n5 like the small bits, with a share on in so that the window still grows with the code. No fine
 * bit loads win or winc, because a share there moved tau_c at the f3 carry alone (2.8 ps at ss), and the detector
 * error then stepped by 2.3 times its mean step. The trims take out the D that a unit on in adds through the slower
 * sout edge, about half a unit at ss.
-xf3in in f3on f3off vdd vss load_cell units=1 mc={mc} $ a third of f4's share, so sout's load grows with the code
-xf3n2 n2 f3on f3off vdd vss load_cell units=2 trim=0.95 mc={mc} $ 0.95 takes out the D of the unit on in
-xf3n3 n3 f3on f3off vdd vss load_cell units=2 trim=0.95 mc={mc} $ as xf3n2
-xf3n4 n4 f3on f3off vdd vss load_cell units=2 trim=0.95 mc={mc} $ as xf3n2
-xf3n5 n5 f3on f3off vdd vss load_cell units=2 trim=0.95 mc={mc} $ as xf3n2
+xf3in in f3on f3off in_follow vdd vss load_cell units=1 mc={mc} $ a third of f4's share, so sout's load grows with the code
+xf3n2 n2 f3on f3off n2_follow vdd vss load_cell units=2 trim=0.95 mc={mc} $ 0.95 takes out the D of the unit on in
+xf3n3 n3 f3on f3off n3_follow vdd vss load_cell units=2 trim=0.95 mc={mc} $ as xf3n2
+xf3n4 n4 f3on f3off n4_follow vdd vss load_cell units=2 trim=0.95 mc={mc} $ as xf3n2
+xf3n5 n5 f3on f3off n5_follow vdd vss load_cell units=2 trim=0.95 mc={mc} $ as xf3n2
 
-xf4in in f4on f4off vdd vss load_cell units=3 mc={mc} $ three units, as on the line before, keep sout's load at the null
-xf4n2 n2 f4on f4off vdd vss load_cell units=4 trim=0.92 mc={mc} $ 0.92 takes out the D of the three units on in
-xf4n3 n3 f4on f4off vdd vss load_cell units=4 trim=0.92 mc={mc} $ as xf4n2
-xf4n4 n4 f4on f4off vdd vss load_cell units=4 trim=0.92 mc={mc} $ as xf4n2
-xf4n5 n5 f4on f4off vdd vss load_cell units=4 trim=0.92 mc={mc} $ as xf4n2
+xf4in in f4on f4off in_follow vdd vss load_cell units=3 mc={mc} $ three units, as on the line before, keep sout's load at the null
+xf4n2 n2 f4on f4off n2_follow vdd vss load_cell units=4 trim=0.92 mc={mc} $ 0.92 takes out the D of the three units on in
+xf4n3 n3 f4on f4off n3_follow vdd vss load_cell units=4 trim=0.92 mc={mc} $ as xf4n2
+xf4n4 n4 f4on f4off n4_follow vdd vss load_cell units=4 trim=0.92 mc={mc} $ as xf4n2
+xf4n5 n5 f4on f4off n5_follow vdd vss load_cell units=4 trim=0.92 mc={mc} $ as xf4n2
+
+* Followers
+* Each drives up to 34 off units at band 0. Four fins keep the first hop after a stay within a step at ss, where three
+* and two fins left 1.2 and 3.5 ps, and the gate load of four fins adds to D at every code alike. in has no node
+* before it, so its follower is a buffer, whose lag lands before any edge that a hop can meet in flight. winc carries
+* one unit a band and takes one fin.
+xfollowin1 in in_followb vdd vss follower fins=1 mc={mc} $ small, because it loads sout
+xfollowin2 in_followb in_follow vdd vss follower fins=4 mc={mc} $ as xfollown2
+xfollown2 n1 n2_follow vdd vss follower fins=4 mc={mc} $ from n1, which no cell loads now
+xfollown3 n2 n3_follow vdd vss follower fins=4 mc={mc} $ as xfollown2
+xfollown4 n3 n4_follow vdd vss follower fins=4 mc={mc} $ as xfollown2
+xfollown5 n4 n5_follow vdd vss follower fins=4 mc={mc} $ as xfollown2
+xfollowwinc win winc_follow vdd vss follower fins=1 mc={mc} $ seven units at most
 
 * Coarse cells
-xt1 in n1 n2 n3 n4 n5 win winc t1on t1off vdd vss coarse_cell mc={mc}
-xt2 in n1 n2 n3 n4 n5 win winc t2on t2off vdd vss coarse_cell mc={mc}
-xt3 in n1 n2 n3 n4 n5 win winc t3on t3off vdd vss coarse_cell mc={mc}
-xt4 in n1 n2 n3 n4 n5 win winc t4on t4off vdd vss coarse_cell mc={mc}
-xt5 in n1 n2 n3 n4 n5 win winc t5on t5off vdd vss coarse_cell mc={mc}
-xt6 in n1 n2 n3 n4 n5 win winc t6on t6off vdd vss coarse_cell mc={mc}
-xt7 in n1 n2 n3 n4 n5 win winc t7on t7off vdd vss coarse_cell mc={mc}
+xt1 in n2 n3 n4 n5 winc t1on t1off in_follow n2_follow n3_follow n4_follow n5_follow winc_follow vdd vss coarse_cell mc={mc}
+xt2 in n2 n3 n4 n5 winc t2on t2off in_follow n2_follow n3_follow n4_follow n5_follow winc_follow vdd vss coarse_cell mc={mc}
+xt3 in n2 n3 n4 n5 winc t3on t3off in_follow n2_follow n3_follow n4_follow n5_follow winc_follow vdd vss coarse_cell mc={mc}
+xt4 in n2 n3 n4 n5 winc t4on t4off in_follow n2_follow n3_follow n4_follow n5_follow winc_follow vdd vss coarse_cell mc={mc}
+xt5 in n2 n3 n4 n5 winc t5on t5off in_follow n2_follow n3_follow n4_follow n5_follow winc_follow vdd vss coarse_cell mc={mc}
+xt6 in n2 n3 n4 n5 winc t6on t6off in_follow n2_follow n3_follow n4_follow n5_follow winc_follow vdd vss coarse_cell mc={mc}
+xt7 in n2 n3 n4 n5 winc t7on t7off in_follow n2_follow n3_follow n4_follow n5_follow winc_follow vdd vss coarse_cell mc={mc}
 
 .ends delay_line

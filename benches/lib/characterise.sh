@@ -160,13 +160,18 @@ line_sweep() {
 }
 
 # D at every band end, per direction
+# Bands 6 and 7 run on a 1000 ps clock, because at ss their fine 31 (D up to 460 ps) no longer swings to the rails
+# on a 500 ps clock and win loses edges, which the followers' gate load brought on.
 line_ends() {
-  local band codes=()
-  for band in 0 1 2 3 4 5 6 7; do codes+=("$band:0" "$band:31"); done
+  local band codes=() slow_codes=()
+  for band in 0 1 2 3 4 5; do codes+=("$band:0" "$band:31"); done
+  for band in 6 7; do slow_codes+=("$band:0" "$band:31"); done
   # Hold each code three cycles, because at ss the longest code's edge reaches win almost a whole 500 ps later
   # Two cycles leave no winc edge for tau_c inside the hold at ss, and the gate lines there are still settling
   # 200 ps after a change, so a shorter or shifted hold moves D of the fine 31 codes by up to 7 ps.
-  line_sweep line_ends "${ENDS_PERIOD_PS:-500}" 3 "${codes[@]}"
+  run_parallel "line_sweep line_ends ${ENDS_PERIOD_PS:-500} 3 ${codes[*]}" \
+    "line_sweep line_ends_slow ${ENDS_SLOW_PERIOD_PS:-1000} 3 ${slow_codes[*]}" || return 1
+  grep -v '^#' "$run_dir/line_ends_slow/line_codes.dat" >> "$run_dir/line_ends/line_codes.dat"
 }
 
 # D over one whole band, per direction
@@ -434,52 +439,13 @@ step_edges() {
     || { echo "characterise: edgecount failed in $folder" >&2; return 1; }
 }
 
-# Level at which a switched-off load cell's cap node rests under a toggling line node
-# The switches' leakage pulls the node towards the line's mean level and the cell's leak resistor towards ground, so
-# the level moves with the corner (0.03 V at tt, 0.41 V at ss). Prints the level in V.
-cap_rest_level() {
-  local folder early rest
-  folder=$(deck_folder cap_rest)
-  setup_includes > "$folder/setup.inc"
-  run_stage_deck "$folder" model_leak.sp || return 1
-  early=$(awk '$1 == "rest_early" && $2 == "=" { print $3 }' "$folder/run.log")
-  rest=$(awk '$1 == "rest" && $2 == "=" { print $3 }' "$folder/run.log")
-  [ -n "$early" ] && [ -n "$rest" ] || { echo "characterise: no rest level in $folder/run.log" >&2; return 1; }
-  awk -v a="$early" -v b="$rest" 'BEGIN { d = a - b; exit !(d < 0.005 && d > -0.005) }' \
-    || { echo "characterise: the cap node in $folder had not settled ($early V, then $rest V)" >&2; return 1; }
-  echo "$rest"
-}
-
-# Set the cap node of every load cell that is off at a code to a level, as .ic lines
-# The cell names come from the netlist: fine cells xf<bit>* in delay_line, and the load cells of coarse_cell
-# under each coarse instance xt<k>, which is on while the band is k or more.
-off_cell_levels() {
-  local band=$1 fine=$2 level=$3
-  awk -v band="$band" -v fine="$fine" -v level="$level" '
-    tolower($1) == ".subckt" { cell = tolower($2); next }
-    tolower($1) == ".ends" { cell = ""; next }
-    cell == "coarse_cell" && /load_cell/ { inner[++inners] = tolower($1) }
-    cell == "delay_line" && tolower($1) ~ /^xf[0-4]/ && /load_cell/ {
-      bit = substr($1, 3, 1)
-      if (int(fine / 2 ^ bit) % 2 == 0) printf ".ic v(xdut.%s.cap)=%s\n", tolower($1), level
-    }
-    cell == "delay_line" && tolower($1) ~ /^xt[1-7]$/ { coarse[substr($1, 3, 1) + 0] = tolower($1) }
-    END {
-      if (!inners) { print "no load cells in coarse_cell" > "/dev/stderr"; exit 1 }
-      for (k = band + 1; k <= 7; k++) {
-        if (!(k in coarse)) { print "no coarse cell " k > "/dev/stderr"; exit 1 }
-        for (i = 1; i <= inners; i++) printf ".ic v(xdut.%s.%s.cap)=%s\n", coarse[k], inner[i], level
-      }
-    }' "$SIGNOFF_NETLIST"
-}
-
 # Signed excursion of D at the first band hop after a long stay, from band B fine 29 up or from band B+1 fine 6 down
-# Every load cell that is off at the first code starts with its cap node at the rest level, as after a long stay,
-# and the code changes once, when the third falling edge is halfway along. The edges then in flight are measured
+# The first code is held from the operating point, where every off cap node sits on its follower, and the code
+# changes once, when the third falling edge is halfway along. The edges then in flight are measured
 # against both codes' D, read on edges of the same run before the hop and from T after it. Writes NAME/hop.txt with
 # hop_shift_ps, the excursion of larger size, negative when D shortens.
 hop_first() {
-  local name=$1 band=$2 direction=$3 period_ps=$4 table=$5 lags=$6 level=$7 folder first second d_first
+  local name=$1 band=$2 direction=$3 period_ps=$4 table=$5 lags=$6 folder first second d_first
   local start lag_fall first_fall change end_ps settle=100
   folder=$(deck_folder "$name")
   if [ "$direction" = up ]; then first="$band:29" second="$((band + 1)):6"; else first="$((band + 1)):6" second="$band:29"; fi
@@ -494,15 +460,12 @@ hop_first() {
   first_fall=$(calc "$start + $period_ps / 2 + $lag_fall")
   change=$(calc "$first_fall + 2 * $period_ps + $d_first / 2")
   end_ps=$(calc "$first_fall + 4.75 * $period_ps + $d_first + 20")
-  off_cell_levels "${first%%:*}" "${first##*:}" "$level" > "$folder/rest.inc" \
-    || { echo "characterise: no cell list for $first in $SIGNOFF_NETLIST" >&2; return 1; }
   {
     setup_includes
     echo ".param period=${period_ps}p start=${start}p tstop=${end_ps}p tmax=${STEP_MAX:-4p}"
     timed_code_sources "$end_ps" "$folder/codes.txt" "0:$first" "$change:$second"
-    cat "$folder/rest.inc"
   } > "$folder/setup.inc"
-  echo "characterise: first hop $direction from band $first to band $second at $change ps, cap nodes at $level V ($name)"
+  echo "characterise: first hop $direction from band $first to band $second at $change ps ($name)"
   run_stage_deck "$folder" window_line.sp || return 1
 
   # Read D before, across and after the hop
