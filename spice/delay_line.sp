@@ -8,8 +8,8 @@
 .subckt load_cell node on off follow vdd vss units=1 trim=1 mc=0
 Nswitchn node on cap vss nmos_lvt l=20n nfin={units} delvtrand={mc*agauss(0,0.02/sqrt(units),1)} $ one fin a unit keeps the channel load in step with the cap
 Nswitchp node off cap vdd pmos_lvt l=20n nfin={units} delvtrand={mc*agauss(0,0.02/sqrt(units),1)} $ full swing on both edges, like switchn
-Nfollown follow off cap vss nmos_lvt l=20n nfin={ceil(units/2)} delvtrand={mc*agauss(0,0.02/sqrt(ceil(units/2)),1)} $ half a fin a unit, which tracks within a few ps and adds less diffusion to the on load
-Nfollowp follow on cap vdd pmos_lvt l=20n nfin={ceil(units/2)} delvtrand={mc*agauss(0,0.02/sqrt(ceil(units/2)),1)} $ same as follown
+Nfollown follow off cap vss nmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,0.02,1)} $ one fin in every cell; half a fin a unit left 1.6 ps at tt and a fin a unit 2.7 ps
+Nfollowp follow on cap vdd pmos_lvt l=20n nfin=1 delvtrand={mc*agauss(0,0.02,1)} $ same as follown
 Ccap cap vss {(trim*units*0.2-0.15)*1f*cscale}
 Cwire cap vss {0.15f*wire_scale}
 Rleak cap vss 100meg
@@ -26,10 +26,11 @@ Cwfollow follow vss {0.15f*wire_scale}
 
 * Gate-line driver
 * fins follows the fin load of the line, about one fin for every six, so every line switches at the same time.
-.subckt line_driver bar on off vdd vss fins=1 mc=0
+* fins sets the edges that switch the loads on and drop the edges that switch them off.
+.subckt line_driver bar on off vdd vss fins=1 drop=fins mc=0
 Nonp on bar vdd vdd pmos_lvt l=20n nfin={fins} delvtrand={mc*agauss(0,0.02/sqrt(fins),1)} $ drives the NMOS switches and offn, offp
-Nonn on bar vss vss nmos_lvt l=20n nfin={fins} delvtrand={mc*agauss(0,0.02/sqrt(fins),1)} $ same as onp
-Noffp off on vdd vdd pmos_lvt l=20n nfin={fins} delvtrand={mc*agauss(0,0.02/sqrt(fins),1)} $ drives the PMOS switches
+Nonn on bar vss vss nmos_lvt l=20n nfin={drop} delvtrand={mc*agauss(0,0.02/sqrt(drop),1)} $ same as onp
+Noffp off on vdd vdd pmos_lvt l=20n nfin={drop} delvtrand={mc*agauss(0,0.02/sqrt(drop),1)} $ drives the PMOS switches
 Noffn off on vss vss nmos_lvt l=20n nfin={fins} delvtrand={mc*agauss(0,0.02/sqrt(fins),1)} $ same as offp
 Cwon on vss {0.15f*wire_scale}
 Cwoff off vss {0.15f*wire_scale}
@@ -172,8 +173,17 @@ Cwf3b f3b vss {0.15f*wire_scale}
 Cwf4b f4b vss {0.15f*wire_scale}
 
 * Drive gate lines
-* A coarse line carries 29 switch fins and 15 follow fins a side, f4 19 and 10, f3 9 and 5, f2 4 and 2, f1 2 and 2,
-* and f0 1 and 1.
+* A coarse line carries 29 switch fins and 10 follow fins a side, f4 19 and 5, f3 9 and 5, f2 4 and 2, f1 2 and 2,
+* and f0 1 and 1. At a band hop f4 trades places with a coarse cell, so its gate path copies a coarse line's: a decoder
+* output's drain load on f4b, a 5-fin driver and dummy gates that bring its lines to a coarse line's fins. With a
+* 3-fin driver alone, f4 left the line 10 ps before the coarse cell joined it at ss.
+Ndummyf4bp f4b vdd vdd vdd pmos_lvt l=20n nfin=3 $ drain of a decoder's 3-fin stack
+Ndummyf4bn0 f4b vss vss vss nmos_lvt l=20n nfin=1 $ drains of a decoder's parallel 1-fin devices
+Ndummyf4bn1 f4b vss vss vss nmos_lvt l=20n nfin=1 $ same as dummyf4bn0
+Ndummyf4onn vss f4on vss vss nmos_lvt l=20n nfin=10 $ brings f4on to a coarse line's 29 switch fins
+Ndummyf4onp vdd f4on vdd vdd pmos_lvt l=20n nfin=5 $ and to its 10 follow fins
+Ndummyf4offp vdd f4off vdd vdd pmos_lvt l=20n nfin=10 $ same as dummyf4onn, on f4off
+Ndummyf4offn vss f4off vss vss nmos_lvt l=20n nfin=5 $ same as dummyf4onp, on f4off
 xdrvt1 t1b t1on t1off vdd vss line_driver fins=5 mc={mc} $ 29 switch fins, one driver fin for six
 xdrvt2 t2b t2on t2off vdd vss line_driver fins=5 mc={mc} $ same as drvt1
 xdrvt3 t3b t3on t3off vdd vss line_driver fins=5 mc={mc} $ same as drvt1
@@ -181,7 +191,7 @@ xdrvt4 t4b t4on t4off vdd vss line_driver fins=5 mc={mc} $ same as drvt1
 xdrvt5 t5b t5on t5off vdd vss line_driver fins=5 mc={mc} $ same as drvt1
 xdrvt6 t6b t6on t6off vdd vss line_driver fins=5 mc={mc} $ same as drvt1
 xdrvt7 t7b t7on t7off vdd vss line_driver fins=5 mc={mc} $ same as drvt1
-xdrvf4 f4b f4on f4off vdd vss line_driver fins=1 mc={mc} $ one fin, so f4 leaves the line no sooner than a coarse cell joins it; with three it led by 10 ps at ss
+xdrvf4 f4b f4on f4off vdd vss line_driver fins=3 drop=5 mc={mc} $ as a coarse line, with on edges slowed to 3 fins; with 4 and 5 the first hop down read 2.1 and 2.5 ps at ss
 xdrvf3 f3b f3on f3off vdd vss line_driver fins=1 mc={mc} $ 9 switch fins
 xdrvf2 f2b f2on f2off vdd vss line_driver fins=1 mc={mc} $ 4 switch fins
 xdrvf1 f1b f1on f1off vdd vss line_driver fins=1 mc={mc} $ 2 switch fins
@@ -214,16 +224,16 @@ xf4n4 n4 f4on f4off n4_follow vdd vss load_cell units=4 trim=0.92 mc={mc} $ as x
 xf4n5 n5 f4on f4off n5_follow vdd vss load_cell units=4 trim=0.92 mc={mc} $ as xf4n2
 
 * Followers
-* Each drives up to 34 off units at band 0. Four fins keep the first hop after a stay within a step at ss, where three
-* and two fins left 1.2 and 3.5 ps, and the gate load of four fins adds to D at every code alike. in has no node
-* before it, so its follower is a buffer, whose lag lands before any edge that a hop can meet in flight. winc carries
-* one unit a band and takes one fin.
+* Each drives up to 34 off units at band 0. n2 and n4 take four fins and n3 and n5 three. Four fins on every node
+* left the first hop down 1.2 steps long at ff, three left the hop up 1.0 step short at ss. The gate load adds to D at
+* every code alike. in has no node before it, so its follower is a buffer, whose lag ends before any edge that a hop
+* can meet in flight. winc carries one unit a band.
 xfollowin1 in in_followb vdd vss follower fins=1 mc={mc} $ small, because it loads sout
 xfollowin2 in_followb in_follow vdd vss follower fins=4 mc={mc} $ as xfollown2
 xfollown2 n1 n2_follow vdd vss follower fins=4 mc={mc} $ from n1, which no cell loads now
-xfollown3 n2 n3_follow vdd vss follower fins=4 mc={mc} $ as xfollown2
+xfollown3 n2 n3_follow vdd vss follower fins=3 mc={mc}
 xfollown4 n3 n4_follow vdd vss follower fins=4 mc={mc} $ as xfollown2
-xfollown5 n4 n5_follow vdd vss follower fins=4 mc={mc} $ as xfollown2
+xfollown5 n4 n5_follow vdd vss follower fins=3 mc={mc} $ as xfollown3
 xfollowwinc win winc_follow vdd vss follower fins=1 mc={mc} $ seven units at most
 
 * Coarse cells
