@@ -26,15 +26,15 @@ done
 
 # Measure D of the codes that the model superposes at gs_temp, and of the anchor codes at the other temperatures
 # Codes up to 55 units are held 2 cycles of a 250 ps clock, as in the whole-band sweep, and the longer ones 3 cycles
-# of a 500 ps clock, as the band ends are, because at ss the line can't carry 4 GHz in the upper bands. Band 7 fine 31
-# takes a 1000 ps clock, because at ss it no longer swings to the rails at 500 ps. Fine 31 of
+# of a 500 ps clock, because at ss the line can't carry 4 GHz in the upper bands. Fine 31 of bands 4 and 7 takes a
+# 1000 ps clock, as the upper band ends do, because at ss it no longer swings to the rails at 500 ps. Fine 31 of
 # bands 1 and 4 gives the model's band scale two more anchors, which cut its largest error at tt from 2.0 to 0.6 ps.
 # The long codes take 4 ps steps, which lengthen their D by 0.07 to 0.24 ps and halve their run. D at another
 # temperature is D at gs_temp times the anchors' ratio, which the model interpolates in D (the note on the model
 # characterisation).
 short_codes=(0:0 0:1 0:2 0:4 0:8 0:16 0:31 1:0 1:31)
-long_codes=(2:0 3:0 4:0 4:31 5:0 6:0 7:0)
-slow_codes=(7:31)
+long_codes=(2:0 3:0 4:0 5:0 6:0 7:0)
+slow_codes=(4:31 7:31)
 anchor_codes=(0:0 0:31 1:31)
 commands=(
   "SIGNOFF_HEADER=$run_dir/header_$gs_temp.spice line_sweep line_short_$gs_temp 250 2 ${short_codes[*]}"

@@ -36,6 +36,9 @@ done
 # Time each sweep with the lag of its own code
 "$meas" soutlag --table "$run_dir/line_ends/line.wave" --vdd "$vdd" --codes "$run_dir/line_ends/codes.txt" \
   --settle-ps 100 > "$run_dir/end_lags.dat" || { echo "window: soutlag failed on the band ends" >&2; exit 1; }
+"$meas" soutlag --table "$run_dir/line_ends_slow/line.wave" --vdd "$vdd" --codes "$run_dir/line_ends_slow/codes.txt" \
+  --settle-ps 100 | grep -v '^#' >> "$run_dir/end_lags.dat" \
+  || { echo "window: soutlag failed on the upper band ends" >&2; exit 1; }
 commands=("line_band $band_4g")
 sweep_list="# band period_ps cycles_file rail_file"
 for sweep in "${sweeps[@]}"; do

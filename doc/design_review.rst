@@ -114,9 +114,10 @@ First review
      - Coarse is seven equal thermometer cells from one register through matched drivers.
      - Thermometer coarse cells in delay_line (exists). The model bench forces the band hop next to the 4 GHz null
        once each way after a stay at one code, the chain's own case, and gives the signed shift to the model
-       (exists). The first hop after a stay shortens the edge in flight by 5.3, 14.1 and 3.2 ps at tt, ss and ff,
-       because an off load cell's cap node rests at its leakage level (open, review_hop_excursion). In the model no
-       sampled decision moves by more than 2.6 ps after a hop.
+       (exists). The first hop after a stay shortened the edge in flight by 5.3, 14.1 and 3.2 ps at tt, ss and ff,
+       because an off load cell's cap node rested at its leakage level. With followers on the off caps, coarse cells
+       copied from f4 and f3 and f4's gate path copied from a coarse line's, the hop runs read under one fine step at
+       every corner (runs by hand, the note on the model characterisation, section Band hop).
    * - R13
      - out_of_range held the end code forever after a frequency change.
      - blocks range flag
@@ -369,9 +370,11 @@ its item stands on the pending list until then.
      - The first band hop after a stay moves the edge in flight by 5.25, 14.13 and 3.22 ps at tt, ss and ff,
        because an off cell's cap node rests at its leakage level.
      - one-cycle phase hit at every band hop
-     - Next. Each line node's off caps follow that node through a small driver of their own. On the line with the
-       fine bits on the middle nodes the hop up reads 10.40, 17.23 and 5.56 ps.
-     - Next: window bench hop_excursion_ps; model bench first band hop (exists, pending review_hop_excursion).
+     - Each line node's off caps follow that node through one inverter fed from the node before, a coarse cell
+       copies f4 and f3 node by node, and f4's gate path copies a coarse line's. On the line with the fine bits on the
+       middle nodes the hop up read 10.40, 17.23 and 5.56 ps, and with the followers its largest shift reads under one
+       fine step at tt, ss and ff.
+     - Model bench first band hop, hop runs by hand (exists, pending review_hop_excursion until a CI run).
    * - U10
      - The settling run's stand-ins move with the time step, and model_agreement at tt takes most of its error
        from them.

@@ -224,7 +224,7 @@ xf4n4 n4 f4on f4off n4_follow vdd vss load_cell units=4 trim=0.92 mc={mc} $ as x
 xf4n5 n5 f4on f4off n5_follow vdd vss load_cell units=4 trim=0.92 mc={mc} $ as xf4n2
 
 * Followers
-* Each drives up to 34 off units at band 0. n2 and n4 take four fins and n3 and n5 three. Four fins on every node
+* Each drives up to 50 off units at band 0 fine 0. n2 and n4 take four fins and n3 and n5 three. Four fins on every node
 * left the first hop down 1.2 steps long at ff, three left the hop up 1.0 step short at ss. The gate load adds to D at
 * every code alike. in has no node before it, so its follower is a buffer, whose lag ends before any edge that a hop
 * can meet in flight. winc carries one unit a band.

@@ -160,12 +160,12 @@ line_sweep() {
 }
 
 # D at every band end, per direction
-# Bands 6 and 7 run on a 1000 ps clock, because at ss their fine 31 (D up to 460 ps) no longer swings to the rails
-# on a 500 ps clock and win loses edges, which the followers' gate load brought on.
+# Bands 4 to 7 run on a 1000 ps clock, because at ss their fine 31 (D of 310 to 460 ps) no longer swings to the
+# rails on a 500 ps clock: band 5 fine 31 read D_fall 14 ps short of D_rise there, and band 7 fine 31 lost edges.
 line_ends() {
   local band codes=() slow_codes=()
-  for band in 0 1 2 3 4 5; do codes+=("$band:0" "$band:31"); done
-  for band in 6 7; do slow_codes+=("$band:0" "$band:31"); done
+  for band in 0 1 2 3; do codes+=("$band:0" "$band:31"); done
+  for band in 4 5 6 7; do slow_codes+=("$band:0" "$band:31"); done
   # Hold each code three cycles, because at ss the longest code's edge reaches win almost a whole 500 ps later
   # Two cycles leave no winc edge for tau_c inside the hold at ss, and the gate lines there are still settling
   # 200 ps after a change, so a shorter or shifted hold moves D of the fine 31 codes by up to 7 ps.

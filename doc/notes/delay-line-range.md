@@ -2,7 +2,7 @@
 
 ## Design
 
-The delay line is six 3-fin inverters from `in` (sout) to `win` and one more from `win` to `winc`. Every load cell is a transmission gate (one fin a unit) in series with an ideal capacitor, and a capacitor plus the wire on its own node makes a whole number of 0.20 fF units. The netlist is written by hand, with one subcircuit for a load cell, one for a gate-line driver and one for a coarse cell.
+The delay line is six 3-fin inverters from `in` (sout) to `win` and one more from `win` to `winc`. Every load cell is a transmission gate (one fin a unit) in series with an ideal capacitor, and a capacitor plus the wire on its own node makes a whole number of 0.20 fF units. While a cell is off, a 1-fin transmission gate ties its capacitor to the follow net of its line node. The netlist is written by hand, with one subcircuit each for a load cell, a follower, a gate-line driver and a coarse cell.
 
 | bit | in (sout) | n1 | n2 | n3 | n4 | n5 | win | winc | units on the line |
 |---|---|---|---|---|---|---|---|---|---|
@@ -11,16 +11,28 @@ The delay line is six 3-fin inverters from `in` (sout) to `win` and one more fro
 | f2 | | | 2 | 2 | | | | | 4 |
 | f3 | 1 | | 2 | 2 | 2 | 2 | | | 8 |
 | f4 | 3 | | 4 | 4 | 4 | 4 | | | 16 |
-| coarse cell (each of 7) | 4 | 4 | 4 | 4 | 4 | 4 | | 1 | 20 |
+| coarse cell (each of 7) | 4 | | 6 | 6 | 6 | 6 | | 1 | 24 |
 | fixed | | | | | | | | 1.2 fF | |
 
-The units on the line count n1 to win. f3 and f4 are trimmed to 0.95 and 0.92 of a unit for the D that their units
+The units on the line count n1 to win. A coarse cell copies f4 and f3 node by node, trims included. f3 and f4 are trimmed to 0.95 and 0.92 of a unit for the D that their units
 on in add through the slower sout edge. The shares on in load the surfing inverter, so that its window follows D
 (the note Surfing window that follows D). No fine bit loads win or winc, so a fine carry moves D alone and the
 detector error steps evenly (the note Detector error step at the f3 bit). τ_c takes its level from the fixed cap on
 winc and grows by the coarse cells' one unit each, about 1.7 ps a band at ss. A coarse cell weighs about 23 fine
 steps of D, so a hop of 24 fine steps in surf_ctrl keeps D and τ_c together within about a step, and adjacent bands
 overlap by about 8 steps at ss.
+
+Each loaded node has a follower, one inverter fed from the node before, so its follow net crosses with the node.
+
+| follow net | fed from | fins | off units at band 0 fine 0 |
+|---|---|---|---|
+| in_follow | in, through a 1-fin inverter | 4 | 32 |
+| n2_follow, n4_follow | n1, n3 | 4 | 50, 50 |
+| n3_follow, n5_follow | n2, n4 | 3 | 50, 49 |
+| winc_follow | win | 1 | 7 |
+
+The followers' gate load adds to D at every code, and the off caps now swing every cycle. The note Model
+characterisation, section Band hop, gives the reasons for the sizes and what they cost.
 
 ## Decision
 
