@@ -224,16 +224,16 @@ xf4n4 n4 f4on f4off n4_follow vdd vss load_cell units=4 trim=0.92 mc={mc} $ as x
 xf4n5 n5 f4on f4off n5_follow vdd vss load_cell units=4 trim=0.92 mc={mc} $ as xf4n2
 
 * Followers
-* Each drives up to 50 off units at band 0 fine 0. n2 and n4 take four fins and n3 and n5 three. Four fins on every node
-* left the first hop down 1.2 steps long at ff, three left the hop up 1.0 step short at ss. The gate load adds to D at
-* every code alike. in has no node before it, so its follower is a buffer, whose lag ends before any edge that a hop
-* can meet in flight. winc carries one unit a band.
+* Each drives up to 50 off units at band 0 fine 0. n2 and n4 take four fins, n5 three and n3 two. Four fins on every
+* node left the first hop down 1.3 steps long at ff, three on n3 and n5 left it at 0.99 steps, and three on n2 to n5
+* left the hop up 1.0 step short at ss. The gate load adds to D at every code alike. in has no node before it, so its
+* follower is a buffer, whose lag ends before any edge that a hop can meet in flight. winc carries one unit a band.
 xfollowin1 in in_followb vdd vss follower fins=1 mc={mc} $ small, because it loads sout
 xfollowin2 in_followb in_follow vdd vss follower fins=4 mc={mc} $ as xfollown2
 xfollown2 n1 n2_follow vdd vss follower fins=4 mc={mc} $ from n1, which no cell loads now
-xfollown3 n2 n3_follow vdd vss follower fins=3 mc={mc}
+xfollown3 n2 n3_follow vdd vss follower fins=2 mc={mc} $ two fins took the first hop down at ff from 0.99 to 0.41 steps
 xfollown4 n3 n4_follow vdd vss follower fins=4 mc={mc} $ as xfollown2
-xfollown5 n4 n5_follow vdd vss follower fins=3 mc={mc} $ as xfollown3
+xfollown5 n4 n5_follow vdd vss follower fins=3 mc={mc}
 xfollowwinc win winc_follow vdd vss follower fins=1 mc={mc} $ seven units at most
 
 * Coarse cells
