@@ -646,3 +646,19 @@ within the 12,000 s budget, while the window bench alone runs over its own print
 `.ci/run` on a clean clone of commit 8fb8067, whose window bench reads its sweeps from one list, gave the same figure
 for every row and printed 1,888 s for the window bench, 6,378 s for all bench runs and 6,516 s for the whole run, in
 22 minutes.
+
+## Line with followers
+
+The band ends of bands 4 to 7 now run on a 1000 ps clock in the window bench, and fine 31 of bands 4 and 7 in the
+model bench, because at ss the line with followers no longer swings to the rails there on a 500 ps clock. The model
+bench no longer runs the rest level of an off cap node. The benches were run by hand on commit 4821450, each alone at
+its corner with two ngspice runs at a time and other sessions sharing the machine:
+
+| bench | corner | CPU seconds | last figure before |
+|---|---|---|---|
+| window | ss | 719 (166 for the band ends) | 1,888 for the four corners and wire runs of the CI run of commit 8fb8067 |
+| model | ss | 195 (84 for the line runs) | 230 (the note on the model characterisation) |
+| trim | ff | 235 | 437 (the section on the stage benches) |
+
+The model and trim benches fell. The CI run prints the window bench's CPU for its four runs together, so its move
+at ss alone is not known, and the CI total will be read from the next CI run.

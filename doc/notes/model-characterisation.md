@@ -170,28 +170,32 @@ back, by hand on copies of the netlist, schematic) found three causes in turn:
 | ideal followers, a voltage source per node | −8.77, +7.78 | the coarse cell put 4 units on in and n1, which the edge in flight had passed, and 4.1 on each middle node against f4 and f3's 5.6, so the nodes still ahead lost 1.5 units each at a hop up |
 | coarse cell copied from f4 and f3 node by node, ideal followers | −4.74, +2.83 | f4 left the line 10 ps before the coarse cell joined it |
 | as above, f4 driver of 1 fin, followers fed from the node before at 2, 3 and 4 fins, follow switches half a fin a unit | −2.34 and −3.55, 0.00 and −1.17, +1.04 and −0.45 | at 4 fins tt read +1.57 and −1.22, where a step is 1.33 ps, because f4 now trailed the coarse line by 2.6 ps at tt while it led by 5.4 ps at ss |
-| 4-fin followers, 1-fin follow switches, f4's gate path copied from a coarse line's | −0.50, +0.98 | ff read −0.56 and −1.16, where a step is 0.92 ps |
-| kept: as above with n3 and n5 at 3 fins | the table below | |
+| 4-fin followers, 1-fin follow switches, f4's gate path copied from a coarse line's | −0.50, +0.98 | ff read −0.56 and −1.16, where a step is 0.91 ps |
+| as above with n3 and n5 at 3 fins (commit fb722f4) | −0.78, +1.25 | ff read −0.26 and −0.90, 0.99 of a step |
+| kept: n2 and n4 at 4 fins, n5 at 3 and n3 at 2 | the table below | |
 
 A coarse cell is now a copy of f4 and f3 with one unit more on winc, so a hop swaps equal loads on every node that the
 edge has still to cross. The followers are fed from the node before, so each follow net crosses with its node and
 not a buffer delay later. How closely the off caps track still moves with the band, because the off load of a
 follower falls as the band rises (ss holds band 0, ff band 2 or 3): stronger followers pushed ss positive and weaker
-ones ff negative, and alternate nodes at 4 and 3 fins put every corner inside a step. The f4 gate path is in the note
+ones ff negative. Four fins on n2 and n4, three on n5 and two on n3 put every corner inside a step, with the
+largest shift at 0.79 of a step at tt and ss and 0.44 at ff. The f4 gate path is in the note
 Delay line gate-line drivers at a band hop.
 
-The hop runs of the model bench, run by hand with the bench's line runs at gs_temp and its code pick (the anchor
-temperatures, the g(s) sweep and the model left out), on commit fb722f4, schematic:
+The hop runs of the model bench, run by hand after the bench's short and long line runs at gs_temp and its code pick
+(band 7 fine 31 still on the 500 ps clock, the anchor temperatures, the g(s) sweep and the model left out), on
+commit 4821450, schematic:
 
 | corner, seam | hop up, rising / falling (ps) | hop down, rising / falling (ps) | hop_up_excursion_ps, hop_down_excursion_ps | mean fine step of the band (ps) |
 |---|---|---|---|---|
-| tt, band 1 to 2 | 0.000 / +0.396 | −0.023 / −0.175 | +0.396, −0.175 | 1.33 |
-| ss, band 0 to 1 | 0.000 / −0.779 | −0.309 / +1.246 | −0.779, +1.246 | 1.94 |
-| ff, band 2 to 3 | FFUPR / FFUPF | FFDNR / FFDNF | FFUP, FFDN | FFSTEP |
+| tt, band 1 to 2 | 0.000 / +1.047 | −0.046 / 0.000 | +1.047, −0.046 | 1.32 |
+| ss, band 0 to 1 | 0.000 / −0.494 | −0.350 / +1.546 | −0.494, +1.546 | 1.94 |
+| ff, band 2 to 3 | +0.005 / 0.000 | −0.010 / −0.400 | +0.005, −0.400 | 0.91 |
 
-Every first hop after a stay now moves D of the edge in flight by under one fine step. The runs cover one phase, the
-falling edge halfway along, which was the worst of eight on the line before, and the seam next to the 4 GHz null.
-Other phases and seams were not run on the present line.
+Every first hop after a stay now moves D of the edge in flight by under one fine step, so hop_excursion_ps reads
+1.047, 1.546 and 0.400 ps at tt, ss and ff. The step is the band's mean step of D from the same runs. The runs cover
+one phase, the falling edge halfway along, which was the worst of eight on the line before, and the seam next to the
+4 GHz null, on which the follower sizes were chosen. Other phases and seams were not run on the present line.
 
 ### Model
 
