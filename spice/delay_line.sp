@@ -43,15 +43,21 @@ Cwoff off vss {0.15f*wire_scale}
 * which then slows with the band like a line stage, so its window and held-edge lag follow D. The unit on winc lets
 * tau_c grow with the band.
 .subckt coarse_cell in n2 n3 n4 n5 winc on off in_follow n2_follow n3_follow n4_follow n5_follow winc_follow vdd vss mc=0
-xin in on off in_follow vdd vss load_cell units=4 mc={mc} $ as f4 and f3 together on sout
-xn2a n2 on off n2_follow vdd vss load_cell units=4 trim=0.92 mc={mc} $ as xf4n2
+xina in on off in_follow vdd vss load_cell units=2 mc={mc} $ as xf4ina
+xinb in on off in_follow vdd vss load_cell units=1 mc={mc} $ as xf4inb
+xinc in on off in_follow vdd vss load_cell units=1 mc={mc} $ as xf3in
+xn2a1 n2 on off n2_follow vdd vss load_cell units=2 trim=0.92 mc={mc} $ as xf4n2a
+xn2a2 n2 on off n2_follow vdd vss load_cell units=2 trim=0.92 mc={mc} $ as xf4n2b
 xn2b n2 on off n2_follow vdd vss load_cell units=2 trim=0.95 mc={mc} $ as xf3n2
-xn3a n3 on off n3_follow vdd vss load_cell units=4 trim=0.92 mc={mc} $ as xf4n2
-xn3b n3 on off n3_follow vdd vss load_cell units=2 trim=0.95 mc={mc} $ as xf3n2
-xn4a n4 on off n4_follow vdd vss load_cell units=4 trim=0.92 mc={mc} $ as xf4n2
-xn4b n4 on off n4_follow vdd vss load_cell units=2 trim=0.95 mc={mc} $ as xf3n2
-xn5a n5 on off n5_follow vdd vss load_cell units=4 trim=0.92 mc={mc} $ as xf4n2
-xn5b n5 on off n5_follow vdd vss load_cell units=2 trim=0.95 mc={mc} $ as xf3n2
+xn3a1 n3 on off n3_follow vdd vss load_cell units=2 trim=0.92 mc={mc} $ as xf4n3a
+xn3a2 n3 on off n3_follow vdd vss load_cell units=2 trim=0.92 mc={mc} $ as xf4n3b
+xn3b n3 on off n3_follow vdd vss load_cell units=2 trim=0.95 mc={mc} $ as xf3n3
+xn4a1 n4 on off n4_follow vdd vss load_cell units=2 trim=0.92 mc={mc} $ as xf4n4a
+xn4a2 n4 on off n4_follow vdd vss load_cell units=2 trim=0.92 mc={mc} $ as xf4n4b
+xn4b n4 on off n4_follow vdd vss load_cell units=2 trim=0.95 mc={mc} $ as xf3n4
+xn5a1 n5 on off n5_follow vdd vss load_cell units=2 trim=0.92 mc={mc} $ as xf4n5a
+xn5a2 n5 on off n5_follow vdd vss load_cell units=2 trim=0.92 mc={mc} $ as xf4n5b
+xn5b n5 on off n5_follow vdd vss load_cell units=2 trim=0.95 mc={mc} $ as xf3n5
 xwinc winc on off winc_follow vdd vss load_cell units=1 mc={mc} $ one unit a band on tau_c
 .ends coarse_cell
 
@@ -173,7 +179,7 @@ Cwf3b f3b vss {0.15f*wire_scale}
 Cwf4b f4b vss {0.15f*wire_scale}
 
 * Drive gate lines
-* A coarse line carries 29 switch fins and 10 follow fins a side, f4 19 and 5, f3 9 and 5, f2 4 and 2, f1 2 and 2,
+* A coarse line carries 29 switch fins and 16 follow fins a side, f4 19 and 10, f3 9 and 5, f2 4 and 2, f1 2 and 2,
 * and f0 1 and 1. At a band hop f4 trades places with a coarse cell, so its gate path copies a coarse line's: a decoder
 * output's drain load on f4b, a 5-fin driver and dummy gates that bring its lines to a coarse line's fins. With a
 * 3-fin driver alone, f4 left the line 10 ps before the coarse cell joined it at ss.
@@ -181,7 +187,7 @@ Ndummyf4bp f4b vdd vdd vdd pmos_lvt l=20n nfin=3 $ drain of a decoder's 3-fin st
 Ndummyf4bn0 f4b vss vss vss nmos_lvt l=20n nfin=1 $ drains of a decoder's parallel 1-fin devices
 Ndummyf4bn1 f4b vss vss vss nmos_lvt l=20n nfin=1 $ same as dummyf4bn0
 Ndummyf4onn vss f4on vss vss nmos_lvt l=20n nfin=10 $ brings f4on to a coarse line's 29 switch fins
-Ndummyf4onp vdd f4on vdd vdd pmos_lvt l=20n nfin=5 $ and to its 10 follow fins
+Ndummyf4onp vdd f4on vdd vdd pmos_lvt l=20n nfin=5 $ and within one fin of its 16 follow fins
 Ndummyf4offp vdd f4off vdd vdd pmos_lvt l=20n nfin=10 $ same as dummyf4onn, on f4off
 Ndummyf4offn vss f4off vss vss nmos_lvt l=20n nfin=5 $ same as dummyf4onp, on f4off
 xdrvt1 t1b t1on t1off vdd vss line_driver fins=5 mc={mc} $ 29 switch fins, one driver fin for six
@@ -210,18 +216,25 @@ xf2n3 n3 f2on f2off n3_follow vdd vss load_cell units=2 mc={mc} $ as xf2n2
 * Both sit on n2 to n5 like the small bits, with a share on in so that the window still grows with the code. No fine
 * bit loads win or winc, because a share there moved tau_c at the f3 carry alone (2.8 ps at ss), and the detector
 * error then stepped by 2.3 times its mean step. The trims take out the D that a unit on in adds through the slower
-* sout edge, about half a unit at ss.
+* sout edge, about half a unit at ss. f4 is split into ten cells, as many as f0 to f3 have, because every cell's
+* follow switch adds the same small load whatever its size, and with five cells D fell by up to 0.46 ps at the f4
+* carry at ff.
 xf3in in f3on f3off in_follow vdd vss load_cell units=1 mc={mc} $ a third of f4's share, so sout's load grows with the code
 xf3n2 n2 f3on f3off n2_follow vdd vss load_cell units=2 trim=0.95 mc={mc} $ 0.95 takes out the D of the unit on in
 xf3n3 n3 f3on f3off n3_follow vdd vss load_cell units=2 trim=0.95 mc={mc} $ as xf3n2
 xf3n4 n4 f3on f3off n4_follow vdd vss load_cell units=2 trim=0.95 mc={mc} $ as xf3n2
 xf3n5 n5 f3on f3off n5_follow vdd vss load_cell units=2 trim=0.95 mc={mc} $ as xf3n2
 
-xf4in in f4on f4off in_follow vdd vss load_cell units=3 mc={mc} $ three units, as on the line before, keep sout's load at the null
-xf4n2 n2 f4on f4off n2_follow vdd vss load_cell units=4 trim=0.92 mc={mc} $ 0.92 takes out the D of the three units on in
-xf4n3 n3 f4on f4off n3_follow vdd vss load_cell units=4 trim=0.92 mc={mc} $ as xf4n2
-xf4n4 n4 f4on f4off n4_follow vdd vss load_cell units=4 trim=0.92 mc={mc} $ as xf4n2
-xf4n5 n5 f4on f4off n5_follow vdd vss load_cell units=4 trim=0.92 mc={mc} $ as xf4n2
+xf4ina in f4on f4off in_follow vdd vss load_cell units=2 mc={mc} $ with xf4inb, three units, as on the line before, keep sout's load at the null
+xf4inb in f4on f4off in_follow vdd vss load_cell units=1 mc={mc} $ see xf4ina
+xf4n2a n2 f4on f4off n2_follow vdd vss load_cell units=2 trim=0.92 mc={mc} $ 0.92 takes out the D of the three units on in
+xf4n2b n2 f4on f4off n2_follow vdd vss load_cell units=2 trim=0.92 mc={mc} $ as xf4n2a
+xf4n3a n3 f4on f4off n3_follow vdd vss load_cell units=2 trim=0.92 mc={mc} $ as xf4n2a
+xf4n3b n3 f4on f4off n3_follow vdd vss load_cell units=2 trim=0.92 mc={mc} $ as xf4n2a
+xf4n4a n4 f4on f4off n4_follow vdd vss load_cell units=2 trim=0.92 mc={mc} $ as xf4n2a
+xf4n4b n4 f4on f4off n4_follow vdd vss load_cell units=2 trim=0.92 mc={mc} $ as xf4n2a
+xf4n5a n5 f4on f4off n5_follow vdd vss load_cell units=2 trim=0.92 mc={mc} $ as xf4n2a
+xf4n5b n5 f4on f4off n5_follow vdd vss load_cell units=2 trim=0.92 mc={mc} $ as xf4n2a
 
 * Followers
 * Each drives up to 50 off units at band 0 fine 0. n2 and n4 take four fins, n5 three and n3 two. Four fins on every

@@ -6,8 +6,8 @@ A band hop swaps one coarse cell against f4 and f3, so the coarse gate line and 
 
 | line | switch fins a side | follow fins a side | driver fins, on and off edges | first stage |
 |---|---|---|---|---|
-| coarse cell t1 to t7 | 29 | 10 | 5, 5 | decoder gate, stacks with as many fins as they are deep |
-| f4 | 19, and 10 dummy | 5, and 5 dummy | 3, 5 | 1-fin inverter with a decoder's drain load |
+| coarse cell t1 to t7 | 29 | 16 | 5, 5 | decoder gate, stacks with as many fins as they are deep |
+| f4 | 19, and 10 dummy | 10, and 5 dummy | 3, 5 | 1-fin inverter with a decoder's drain load |
 | f3 | 9 | 5 | 1, 1 | 1-fin inverter |
 | f2, f1, f0 | 4, 2, 1 | 2, 2, 1 | 1, 1 | 1-fin inverter |
 
@@ -32,7 +32,7 @@ at tt with a 1-fin driver (scratch hop runs, schematic).
 
 f4 now takes a coarse line's gate path. f4b carries the drain load of a decoder output (a 3-fin PMOS and two 1-fin
 NMOS dummies), its driver has 5 fins like a coarse driver, and dummy gates bring f4on and f4off to a coarse line's
-29 switch fins and 10 follow fins. The edges that switch f4's loads on use 3 fins of the 5, because with 4 and 5
+29 switch fins and, within one fin, its 16 follow fins. The edges that switch f4's loads on use 3 fins of the 5, because with 4 and 5
 fins the first hop down read 2.1 and 2.5 ps at ss. The driver subcircuit takes a second size, drop, for the edges
 that switch the loads off.
 
