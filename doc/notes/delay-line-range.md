@@ -40,20 +40,24 @@ The coarse cells are 24 units. The measured step at ss is 2.15 times the step at
 
 ## Results
 
-On the line with followers (commit 4821450, schematic), the model bench's line runs at tt and ff and the window
-bench's band ends at ss, by hand, read:
+On the line with followers (commit 2f33e92, schematic), the model bench's line runs at tt, the window bench's band
+ends and band 0 at ss and the line bench over 50 codes at ff, each by hand, read:
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| D, band 0 fine 0, rising and falling (ps) | 53.7, 53.5 | 71.9, 71.1 | 41.2, 41.4 |
-| D, band 7 fine 31, rising and falling (ps) | 310.2, 307.1 | 463.2, 453.1 | 218.8, 218.9 |
-| mean fine step, band 0 (ps) | 1.31 | 1.94 | 0.90 |
-| least band overlap (ps) | 9.47 | 12.73 | LINEFFOVERLAP |
-| largest step of D over band 0 (ps) | | 2.313 | LINEFFSTEP |
+| D, band 0 fine 0, rising and falling (ps) | 53.6, 53.5 | 71.8, 71.0 | 41.1, 41.3 |
+| D, band 7 fine 31, rising and falling (ps) | 313.6, 310.2 | 462.4, 452.3 | 224.1, 224.3 (line bench 223.9) |
+| mean fine step, band 0 (ps) | 1.31 | 1.92 | 0.92 |
+| least band overlap (ps) | 9.32 | 12.71 | 6.00 |
+| largest and smallest step of D over band 0 (ps) | | 2.317, 1.318 | 1.072, 0.170 |
+| line power at the 4 GHz null, band 3 fine 0 at ff (µW) | | | 168.8 |
 
-The line still covers 75 to 155 ps at every corner. At ss band 0 fine 0 reads 71.1 ps, 3.9 ps below 75 ps, where the
-line before read 60.2 ps. A coarse cell weighs
-as much D as f4 and f3 together, so adjacent bands overlap by about 7 fine steps at every corner.
+The line still covers 75 to 155 ps at every corner. At ss band 0 fine 0 reads 71.0 ps, 4.0 ps below 75 ps,
+where the line before read 60.2 ps. The fine code is monotonic at ff, the corner with the smallest step, and the
+band overlap at ff fell from 7.63 ps (sign-off run of commit 757ad17) to 6.00 ps, about 6.5 steps. A coarse cell weighs
+as much D as f4 and f3 together, so adjacent bands overlap by about 7 fine steps at every corner. f4 is ten cells (two and one
+units on in, two and two on each middle node), because each cell's follow switch adds the same small load whatever its size, and with five
+cells the carry onto f4 fell by up to 0.46 ps at ff.
 
 The figures below are from the line before the fine bits moved to the middle nodes (commit 46c61f6 and earlier), schematic, bench line.sh by hand at the corner named, with its share on in and the trims of the note on bit weights. The bench drives in from a surfing inverter and loads win and winc with the window gates and the detector. At ss the bench ran all 50 codes, at tt and ff the band ends and the middle steps of bands 3 and 7 (LINE_CODES=ends), so the largest step there covers only those codes. D is the larger polarity at all loads off and the smaller polarity at all loads on. Power is the line's own supply at 4 GHz, at the code nearest 0.86 of the half period.
 

@@ -172,30 +172,33 @@ back, by hand on copies of the netlist, schematic) found three causes in turn:
 | as above, f4 driver of 1 fin, followers fed from the node before at 2, 3 and 4 fins, follow switches half a fin a unit | −2.34 and −3.55, 0.00 and −1.17, +1.04 and −0.45 | at 4 fins tt read +1.57 and −1.22, where a step is 1.33 ps, because f4 now trailed the coarse line by 2.6 ps at tt while it led by 5.4 ps at ss |
 | 4-fin followers, 1-fin follow switches, f4's gate path copied from a coarse line's | −0.50, +0.98 | ff read −0.56 and −1.16, where a step is 0.91 ps |
 | as above with n3 and n5 at 3 fins (commit fb722f4) | −0.78, +1.25 | ff read −0.26 and −0.90, 0.99 of a step |
-| kept: n2 and n4 at 4 fins, n5 at 3 and n3 at 2 | the table below | |
+| n2 and n4 at 4 fins, n5 at 3 and n3 at 2 (commit 4821450) | −0.49, +1.55 | tt +1.05 and −0.05, ff +0.01 and −0.40, but D fell by up to 0.46 ps at the f4 carry at ff |
+| kept: as above with f4 split into ten cells | the table below | |
 
 A coarse cell is now a copy of f4 and f3 with one unit more on winc, so a hop swaps equal loads on every node that the
 edge has still to cross. The followers are fed from the node before, so each follow net crosses with its node and
 not a buffer delay later. How closely the off caps track still moves with the band, because the off load of a
 follower falls as the band rises (ss holds band 0, ff band 2 or 3): stronger followers pushed ss positive and weaker
-ones ff negative. Four fins on n2 and n4, three on n5 and two on n3 put every corner inside a step, with the
-largest shift at 0.79 of a step at tt and ss and 0.44 at ff. The f4 gate path is in the note
+ones ff negative. Four fins on n2 and n4, three on n5 and two on n3 put every corner inside a step. Every cell's
+1-fin follow switch adds the same small load whatever the cell's size, so f0 to f3, with ten cells, outweighed f4,
+with five, at ff. f4 and the coarse cells now have ten and sixteen cells, and the carry onto f4 rises again. The f4 gate path is in the note
 Delay line gate-line drivers at a band hop.
 
 The hop runs of the model bench, run by hand after the bench's short and long line runs at gs_temp and its code pick
 (band 7 fine 31 still on the 500 ps clock, the anchor temperatures, the g(s) sweep and the model left out), on
-commit 4821450, schematic:
+commit 2f33e92, schematic:
 
 | corner, seam | hop up, rising / falling (ps) | hop down, rising / falling (ps) | hop_up_excursion_ps, hop_down_excursion_ps | mean fine step of the band (ps) |
 |---|---|---|---|---|
-| tt, band 1 to 2 | 0.000 / +1.047 | −0.046 / 0.000 | +1.047, −0.046 | 1.32 |
-| ss, band 0 to 1 | 0.000 / −0.494 | −0.350 / +1.546 | −0.494, +1.546 | 1.94 |
-| ff, band 2 to 3 | +0.005 / 0.000 | −0.010 / −0.400 | +0.005, −0.400 | 0.91 |
+| tt, band 1 to 2 | 0.000 / +1.131 | −0.063 / 0.000 | +1.131, −0.063 | 1.34 |
+| ss, band 0 to 1 | 0.000 / −0.999 | −0.385 / +1.368 | −0.999, +1.368 | 1.94 |
+| ff, band 2 to 3 | 0.000 / 0.000 | −0.006 / −0.334 | 0.000, −0.334 | 0.93 |
 
-Every first hop after a stay now moves D of the edge in flight by under one fine step, so hop_excursion_ps reads
-1.047, 1.546 and 0.400 ps at tt, ss and ff. The step is the band's mean step of D from the same runs. The runs cover
-one phase, the falling edge halfway along, which was the worst of eight on the line before, and the seam next to the
-4 GHz null, on which the follower sizes were chosen. Other phases and seams were not run on the present line.
+Every first hop after a stay now moves D of the edge in flight by under one fine step, so hop_excursion_ps reads 1.131,
+1.368 and 0.334 ps at tt, ss and ff, 0.84, 0.71 and 0.36 of a step. The step is the band's mean step of D from the same
+runs. The runs cover one phase, the falling edge halfway along, which was the worst of eight on the line before, and the
+seam next to the 4 GHz null, on which the follower sizes were chosen. Other phases and seams were not run on the present
+line.
 
 ### Model
 

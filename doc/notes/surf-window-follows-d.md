@@ -390,29 +390,29 @@ attempt by hand.
 The line now carries a follower on every loaded node, coarse cells copied from f4 and f3 node by node and f4's gate
 path copied from a coarse line's (the note Model characterisation, section Band hop). The followers' gate load
 and the follow switches lengthen D of band 0 fine 0 at ss from 60.2 to 71.6 ps (the model bench's line runs, by hand
-on commits d87dfd5 and 4821450), and sout carries one more fin of gate, so the
-window and the rows that broke on the graded lines were run again by hand on commit 4821450 (schematic, one corner a
+on commits d87dfd5 and 2f33e92), and sout carries one more fin of gate, so the
+window and the rows that broke on the graded lines were run again by hand on commit 2f33e92 (schematic, one corner a
 run, two ngspice runs at a time). Before is the sign-off run of commit e4a7ab5 for the window rows and of commit
 757ad17 for the others.
 
 | row | figure | corner | before | with followers | limit |
 |---|---|---|---|---|---|
-| window_margin | margin_pct | ss | 5.63 | 5.93 | at least 10 |
-| null_margin (stretch) | null_margin_pct | ss | 2.51 | 5.16 | at least 10 |
-| band_overlap | band_overlap_ps | ss | 13.91 | 12.727 | at least 0 |
-| | step_max_ps | ss | 2.63 | 2.313 | 2.5 (budget) |
-| | error_step_max_ps, mean | ss | 2.34, 1.93 | 2.302, 1.971 | 1.5 × mean (plan) |
+| window_margin | margin_pct | ss | 5.63 | 5.67 | at least 10 |
+| null_margin (stretch) | null_margin_pct | ss | 2.51 | 5.38 | at least 10 |
+| band_overlap | band_overlap_ps | ss | 13.91 | 12.707 | at least 0 |
+| | step_max_ps | ss | 2.63 | 2.317 | 2.5 (budget) |
+| | error_step_max_ps, mean | ss | 2.34, 1.93 | 2.318, 1.975 | 1.5 × mean (plan) |
 | | edges lost at 3.2 and 4.8 GHz | ss | 0, 0 | 0, 0 | 0 |
 | trim_closure | decisions_to_lock | ff | 16 | 16 | 1 to 16 |
 | detector_sign | wrong_decisions | ff | 0 | 0 | 0 |
-| ramp_phase | ramp_phase_ps (model) | ss | 3.84 | 3.836 | at most 6 |
-| ramp_lock | ramp_lock_losses (model) | ss | 0 | 0 | 0 |
-| trim_bandwidth | trim_bandwidth_mhz (model) | ss | 0.41 | 0.472 | at most 1 |
-| calibration, range_flag | failures, errors (model) | ss | 0, 0 | 0, 0 | 0, 0 |
-| relock (stretch) | relock_cycles (model) | ss | 438 | 186 | at most 200 |
-| | hop_excursion_ps (model bench, schematic) | ss | 17.23 | 1.546 | one step (1.94 ps) |
+| ramp_phase | ramp_phase_ps (model) | ss | 3.84 | RP | at most 6 |
+| ramp_lock | ramp_lock_losses (model) | ss | 0 | RL | 0 |
+| trim_bandwidth | trim_bandwidth_mhz (model) | ss | 0.41 | TB | at most 1 |
+| calibration, range_flag | failures, errors (model) | ss | 0, 0 | CR | 0, 0 |
+| relock (stretch) | relock_cycles (model) | ss | 438 | RC | at most 200 |
+| | hop_excursion_ps (model bench, schematic) | ss | 17.23 | HE | one step (1.94 ps) |
 
-The margin at ss moves up by 0.3 % of D and stays out of reach, at 5.9 % for 4.0 GHz (band 0 fine 20). The model rows come from
+The margin at ss stays out of reach, at 5.7 % for 4.0 GHz (band 0 fine 20), and the null margin doubles. The model rows come from
 the whole model bench at ss, whose tables are schematic. model_agreement at ss is a row of the chain bench, which was
 not run, so the row that failed at ss on the graded line N4 is still to be checked in CI.
 
