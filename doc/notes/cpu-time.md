@@ -652,13 +652,13 @@ for every row and printed 1,888 s for the window bench, 6,378 s for all bench ru
 The band ends of bands 4 to 7 now run on a 1000 ps clock in the window bench, and fine 31 of bands 4 and 7 in the
 model bench, because at ss the line with followers no longer swings to the rails there on a 500 ps clock. The model
 bench no longer runs the rest level of an off cap node. The benches were run by hand on commit 2f33e92, each alone at
-its corner with two ngspice runs at a time and other sessions sharing the machine:
+its corner with at most two ngspice runs at a time and other sessions sharing the machine:
 
 | bench | corner | CPU seconds | last figure before |
 |---|---|---|---|
 | window | ss | 1,048 with one ngspice run at a time (225 for the band ends); 719 on commit 4821450 with two | 1,888 for the four corners and wire runs of the CI run of commit 8fb8067 |
-| model | ss | 195 (84 for the line runs, commit 4821450) | 230 (the note on the model characterisation) |
+| model | ss | 275 (116 for the line runs); 195 on commit 4821450 | 230 (the note on the model characterisation) |
 | trim | ff | 313 | 437 (the section on the stage benches) |
 
-The model and trim benches fell. The CI run prints the window bench's CPU for its four runs together, so its move
+The model and trim benches moved within the spread of a shared machine. The CI run prints the window bench's CPU for its four runs together, so its move
 at ss alone is not known, and the CI total will be read from the next CI run.

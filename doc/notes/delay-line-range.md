@@ -59,6 +59,12 @@ as much D as f4 and f3 together, so adjacent bands overlap by about 7 fine steps
 units on in, two and two on each middle node), because each cell's follow switch adds the same small load whatever its size, and with five
 cells the carry onto f4 fell by up to 0.46 ps at ff.
 
+The off caps now swing every cycle. The line's own supply at each line's 4 GHz null code, read by the line bench by
+hand at one code on commits d87dfd5 and 4821450 (schematic; the bench fell back to a 500 ps clock for every one of
+these codes, so the power is doubled to 4 GHz as an estimate), rose by about 97, 102 and 83 µW a stage at tt, ss and
+ff (from 49, 33 and 76 µW to 146, 135 and 159 µW). Four stages then add about 0.33 to 0.41 mW to the chain's 0.62 to
+0.88 mW (chain bench, sign-off run of commit 757ad17), under the 2.0 mW of the power row. The chain bench was not run.
+
 The figures below are from the line before the fine bits moved to the middle nodes (commit 46c61f6 and earlier), schematic, bench line.sh by hand at the corner named, with its share on in and the trims of the note on bit weights. The bench drives in from a surfing inverter and loads win and winc with the window gates and the detector. At ss the bench ran all 50 codes, at tt and ff the band ends and the middle steps of bands 3 and 7 (LINE_CODES=ends), so the largest step there covers only those codes. D is the larger polarity at all loads off and the smaller polarity at all loads on. Power is the line's own supply at 4 GHz, at the code nearest 0.86 of the half period.
 
 | figure | tt | ss | ff |

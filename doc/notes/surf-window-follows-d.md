@@ -405,12 +405,12 @@ run, two ngspice runs at a time). Before is the sign-off run of commit e4a7ab5 f
 | | edges lost at 3.2 and 4.8 GHz | ss | 0, 0 | 0, 0 | 0 |
 | trim_closure | decisions_to_lock | ff | 16 | 16 | 1 to 16 |
 | detector_sign | wrong_decisions | ff | 0 | 0 | 0 |
-| ramp_phase | ramp_phase_ps (model) | ss | 3.84 | RP | at most 6 |
-| ramp_lock | ramp_lock_losses (model) | ss | 0 | RL | 0 |
-| trim_bandwidth | trim_bandwidth_mhz (model) | ss | 0.41 | TB | at most 1 |
-| calibration, range_flag | failures, errors (model) | ss | 0, 0 | CR | 0, 0 |
-| relock (stretch) | relock_cycles (model) | ss | 438 | RC | at most 200 |
-| | hop_excursion_ps (model bench, schematic) | ss | 17.23 | HE | one step (1.94 ps) |
+| ramp_phase | ramp_phase_ps (model) | ss | 3.84 | 3.815 | at most 6 |
+| ramp_lock | ramp_lock_losses (model) | ss | 0 | 0 | 0 |
+| trim_bandwidth | trim_bandwidth_mhz (model) | ss | 0.41 | 0.436 | at most 1 |
+| calibration, range_flag | failures, errors (model) | ss | 0, 0 | 0, 0 | 0, 0 |
+| relock (stretch) | relock_cycles (model) | ss | 438 | 126 | at most 200 |
+| | hop_excursion_ps (model bench, schematic) | ss | 17.23 | 1.368 | one step (1.94 ps) |
 
 The margin at ss stays out of reach, at 5.7 % for 4.0 GHz (band 0 fine 20), and the null margin doubles. The model rows come from
 the whole model bench at ss, whose tables are schematic. model_agreement at ss is a row of the chain bench, which was
