@@ -7,9 +7,9 @@ set -e
 blocks="surf_inv delay_line bbpd div8 hop_buffer"
 swap=${SWAP:-}
 period=250
-cycles=110
-step_cycle=10
-return_cycle=60
+cycles=140
+step_cycle=40
+return_cycle=90
 step_ps=$(awk -v t=$period 'BEGIN { print 0.3 * t / 2 }')
 start_ps=1000
 settle_ps=800
