@@ -357,15 +357,22 @@ its item stands on the pending list until then.
      - A one-step sine of D at 0.1 to 0.3 MHz makes a stage at ss take three trim steps one way, a false loss of
        lock that restarts the search from all loads off.
      - false loss of lock
-     - Next. A loss becomes a one-way run beyond the largest tracked disturbance, or an end-band rail.
-     - Next: model scenarios and logic bench cases with D sines, a supply ramp, a small frequency step, a 4.8 to
-       3.2 GHz jump and a 1 µs input stop (pending trim_loss_under_disturbance).
+     - Fixed. A loss is a trim run of more than 16 fine steps one way (RUN_LIMIT, above the 14 that 4.8 to 4.3 GHz
+       gives at ff and the 8 of a two-step sine at ss) or a push past an end rail. No stage loses lock through one-
+       and two-step D sines from 0.1 to 1 MHz, the 5 % supply ramp, the temperature ramp or 4.8 to 4.3 GHz, and
+       every stage flags 4.8 to 3.2 GHz (model). A large frequency rise can leave a stage dithering past T/2 with
+       no loss flagged, so a change beyond the tracked range (8.5 % of the period at ff) takes a restart through
+       CTRL.
+     - Model bench tracking, jump, stop and frequency scenarios and logic bench cases at tt, ss and ff (exist;
+       pending relock_frequency_rise).
    * - U8
      - Relock climbs from all loads off and takes 296 logic cycles at ff against 200.
      - stretch row missed at ff
-     - Next. The search restarts one band below the last locked code. On the line with the fine bits on the
-       middle nodes relock read 4748, 438 and 360 cycles at tt, ss and ff, not yet traced.
-     - Model bench relock_cycles at every corner (exists, pending relock_stretch).
+     - Fixed in the logic. After a loss the search restarts one band below the code held at the loss, a loss is no
+       longer a failed search, and a relock whose first position reads early or that reaches a range end falls back
+       to the cold search. After 4.8 to 3.2 GHz relock takes 156, 112 and 204 cycles onto the fundamental null
+       (model); the row's worst case is a frequency rise with no loss flagged.
+     - Model bench relock_cycles and relock_null_failures at every corner (exist, pending relock_stretch).
    * - U9
      - The first band hop after a stay moves the edge in flight by 5.25, 14.13 and 3.22 ps at tt, ss and ff,
        because an off cell's cap node rests at its leakage level.
@@ -374,13 +381,17 @@ its item stands on the pending list until then.
        copies f4 and f3 node by node, and f4's gate path copies a coarse line's. On the line with the fine bits on the
        middle nodes the hop up read 10.40, 17.23 and 5.56 ps, and with the followers its largest shift reads under one
        fine step at tt, ss and ff.
-     - Model bench first band hop, hop runs by hand (exists, pending review_hop_excursion until a CI run).
+     - Model bench hop_excursion_ps at every corner (exists).
    * - U10
      - The settling run's stand-ins move with the time step, and model_agreement at tt takes most of its error
        from them.
      - agreement row rests on unconverged stand-ins
-     - Next. Find and mend the stand-ins' time-step dependence.
-     - Next: chain bench at two time steps, recorded (pending settling_run_offset).
+     - Fixed. Every stage of the stand-in line switched on a threshold about 0.1 ps wide, which the solver never
+       resolved, so D followed the time grid. The thresholds are now about 1 ps wide and the stage pulls in
+       proportion to its target. The step response moves by at most 0.48, 0.34 and 0.50 ps between 1 and 0.5 ps
+       steps, and the settling run steps at cycles 20 and 70, after hop 4 has settled.
+     - ``make chain-settle-steps`` at each corner, recorded; chain bench model_agreement (exists, pending
+       settling_standin_hop1).
    * - U11
      - Hop 4's far end wanders 13.6, 33.2 and 12.9 ps pk-pk in lock (model), and no row covers it.
      - datasheet figure
@@ -390,16 +401,21 @@ its item stands on the pending list until then.
      - duty_cycle reads 2.78, 2.73 and 2.81 % against 3 from 20 seeds, and the nominal far-end duty sits at 51.1 %
        at tt.
      - binding row met with little margin
-     - Partly fixed. The hop buffer's second-stage PMOS now equals its NMOS and the driver's PMOS is 10 % wider than
-       its NMOS, which centres the nominal far-end duty between ss and ff (50.16, 49.52 and 50.85 % at tt, ss and ff). The
-       spread from ss to ff, about 1.4 %, comes from the corners' PMOS-to-NMOS ratio and stays, so 0.3 % is not met.
-     - Duty bench duty_mean_pct and the nominal duty at every corner (exists, pending duty_nominal_skew).
+     - Fixed. Most of the spread came from the hop buffer's input stage on the slow sout edges, not from the driver.
+       The second stage is now skewed to a fast fall and the third stage and driver to a fast rise, whose skews
+       cancel the input stage's from ss to ff. The nominal far-end duty reads 50.03, 50.00 and 50.05 % at tt, ss and
+       ff (duty bench by hand, before the line's followers).
+     - Duty bench nominal_duty_pct at every corner (exists).
    * - U13
      - ``make chain`` pairs hop and source crossings by index from t = 0, so it prints hop delays of −38 to
        −342 ps, and its first step comes before hop 4 has settled.
      - misleading figures in a recorded run
-     - Next. Pair each hop edge with the source edge that caused it, and step after hop 4 has settled.
-     - Next: ``make chain`` at each corner, recorded (pending chain_full_pairing).
+     - Fixed. Each hop crossing is paired with the source crossing of the causing direction that lies within half a
+       period of the hop's measured latency, start-up pulses drop out, and the edge count follows the same pairing.
+       The first step comes at cycle 40, when hop 4 has drifted 0.009 to 0.025 ps over the 8 cycles before it. The
+       sign-off chain bench's settle measurement shared the pairing by index and now pairs by cause too.
+     - ``make chain`` and ``make chain-agreement`` at tt, ss and ff, recorded (the notes on the corner runs and on
+       the model's agreement).
 
 Review of the CI and line repairs
 ---------------------------------
