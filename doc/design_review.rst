@@ -401,11 +401,11 @@ its item stands on the pending list until then.
      - duty_cycle reads 2.78, 2.73 and 2.81 % against 3 from 20 seeds, and the nominal far-end duty sits at 51.1 %
        at tt.
      - binding row met with little margin
-     - Fixed. Most of the spread came from the hop buffer's input stage on the slow sout edges, not from the driver.
-       The second stage is now skewed to a fast fall and the third stage and driver to a fast rise, whose skews
-       cancel the input stage's from ss to ff. The nominal far-end duty reads 50.03, 50.00 and 50.05 % at tt, ss and
-       ff (duty bench by hand, before the line's followers).
-     - Duty bench nominal_duty_pct at every corner (exists).
+     - Open. Most of the spread comes from the hop buffer's input stage on the slow sout edges. A taper skewed stage
+       against stage read 50.03, 50.00 and 50.05 % at tt, ss and ff (duty bench by hand), but its input stage drives
+       66 fins in place of 24, so the buffer's delay follows each sout edge, and model_agreement read 21.01 % at tt
+       and 28.60 % at ss (chain bench by hand). The old buffer was kept.
+     - Duty bench nominal_duty_pct at every corner (exists, pending duty_nominal_skew).
    * - U13
      - ``make chain`` pairs hop and source crossings by index from t = 0, so it prints hop delays of −38 to
        −342 ps, and its first step comes before hop 4 has settled.

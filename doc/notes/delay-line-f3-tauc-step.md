@@ -68,8 +68,7 @@ on E2 (duty bench with no seeds, scratch copy, schematic):
 The spread from ss to ff stays about 1.4 % whatever the sizing, so the buffer can only centre it. The second stage's
 PMOS is now 12 fins like its NMOS. The driver's PMOS was 88 fins on G3, which read 50.05, 49.33 and 50.80 % at tt,
 ss and ff, and is 94 fins since the first whole run below, which read 50.16, 49.52 and 50.85 % (sign-off run of
-commit 757ad17). The taper was later skewed stage against stage, which took the spread out (the note on
-the far-end duty and the hop buffer).
+commit 757ad17).
 
 ### First whole run of G3
 

@@ -5,6 +5,12 @@ every corner, so that the mismatch spread has the rest of the 3 % duty_cycle row
 The duty bench prints that figure as nominal_duty_pct. The hop buffer sets it, because its input stage sees the slow
 sout edges and its driver sees the hop.
 
+The hop buffer in the netlist keeps its sizing of 6/6, 12/12, 32/40 and 80/94 fins (NMOS/PMOS), whose nominal duty
+reads 50.16, 49.52 and 50.85 % at tt, ss and ff (sign-off run of commit 757ad17), so the 0.3 % is not met. The
+skewed taper below met it, but was not kept, because it broke model_agreement.
+
+## Skewed taper, not kept
+
 | stage | NMOS fins | PMOS fins | drives |
 |---|---|---|---|
 | input | 6 | 6 | second stage, fixed load on sout |
@@ -12,8 +18,8 @@ sout edges and its driver sees the hop.
 | third | 29 | 19 | driver |
 | driver | 138 | 214 | hop |
 
-The second stage is skewed to a fast fall, and the third stage and the driver to a fast rise. Their skews cancel
-at tt. The driver's skew grows faster from ff to ss than the second stage's, so the buffer's sum turns against the
+This taper skews the second stage to a fast fall, and the third stage and the driver to a fast rise. Their skews
+cancel at tt. The driver's skew grows faster from ff to ss than the second stage's, so the buffer's sum turns against the
 input stage and sout, which skew the far end high at ff and low at ss.
 
 ## Results
@@ -124,3 +130,16 @@ The duty bench was not run at the crossings of the note on the corner crossings.
 of the duty bench's first steps, commit be726b3 against commit d87dfd5, schematic) reads 50.30 % at ss_cold and
 49.69 % at ff_hot_low, against 50.13 and 50.16 % with the old buffer. The skews that cancel from ss to ff move with
 temperature as well as with the process, so the balance holds at tt, ss and ff but not where the two are crossed.
+
+## Why it was not kept
+
+With the skewed taper, the chain bench's model_agreement failed. Run by hand with SETTLE_ONLY=1 (the settling run
+and the model's comparison alone, schematic with the behavioural line and divider) on commit d5ec5eb, whose line
+has the followers of the off load caps, it read 21.01 % at tt, 28.60 % at ss and 16.16 % at ff against 20. The same
+bench with the old buffer put back read 6.07 % at ss, and with the old line and the old buffer 16.37 %. The sizing
+48/10, 26/20 and 80/200 read 29.01 % at ss. The worst row is always hop 1 in the first cycle after the second
+(late) step, where the model and the settling run differ by 9.5 to 10.9 ps. The skewed tapers load the input stage
+with 58 to 66 fins in place of 24, so the buffer's delay follows the shape of each sout edge, and the model takes
+one far-end delay per polarity. The old buffer is back in the netlist, and the duty bench keeps printing
+nominal_duty_pct. A balanced taper must keep the input stage's fan-out near the old one's, or the model must learn
+the buffer's delay against the sout edge.

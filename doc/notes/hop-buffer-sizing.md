@@ -2,9 +2,9 @@
 
 The hop buffer is a taper of four inverters from sout to the hop. Its input inverter has 6 fins a side, so the
 buffer puts a small, fixed load on sout, which takes the rest of its load from the band-switched cells of the line.
-The next three inverters have 54/12, 29/19 and 138/214 fins (NMOS/PMOS), skewed against each other so that the
-far end's duty stays within 0.3 % of 50 % at every corner (the note on the far-end duty and the hop buffer). Four
-inverters keep the buffer non-inverting, like the two of the first sizing.
+The next three inverters have 12/16, 32/40 and 80/104 fins (NMOS/PMOS). The driver's PMOS is made wider so that
+the far end rises and falls at the same speed at ss. Four inverters keep the buffer non-inverting, like the two of
+the first sizing.
 
 The far end of every hop must rise and fall in 26 ps at most (20 to 80% of vdd) at ss, a quarter of the 4.8 GHz
 half period, and reach within 3% of both rails (the architecture, section Budgets, and the design review, finding
@@ -30,18 +30,7 @@ or on sout. The source edge's own figures are printed as `# sout_...` lines.
 
 ## Results
 
-The present sizing reads as below (hop bench by hand on commit be726b3, schematic, 4.8 GHz unless marked).
-
-| corner | far rise (ps) | far fall (ps) | rail gap | buffer delay rise/fall (ps) | buffer power (µW) |
-|---|---|---|---|---|---|
-| tt | 6.26 | 7.79 | 0 % | 27.0 / 28.3 | 173.4 |
-| ss | 9.66 | 12.10 | 0 % | 35.4 / 38.8 | 171.4 |
-| ff | 4.07 | 5.15 | 0 % | 21.7 / 21.6 | 189.0 |
-| ss, every wire load doubled | 16.38 | 18.73 | 0 % | 38.4 / 42.4 | 247.0 |
-| tt, 4 GHz | 6.26 | 7.79 | 0 % | 27.0 / 28.3 | 144.7 |
-
-The rest of this note records the first four-inverter sizing (12/16, 32/40 and 80/104 fins) and the runs that led
-to it. Every figure below is from the schematic (transistors), hop bench at 4.8 GHz, run by hand, one corner a run. The
+Every figure below is from the schematic (transistors), hop bench at 4.8 GHz, run by hand, one corner a run. The
 slow-cold run used a header written by hand (SS models, 0.665 V, −40 °C, ss passives and hopscale 1.2), and so did
 the fast-hot run (FF models, 0.665 V, 125 °C, ff passives and hopscale 0.8). The doubled wire loads are the ss corner
 with WIRE_SCALE=2.
