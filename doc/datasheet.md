@@ -67,13 +67,28 @@ After reset, surf_ctrl runs this sequence on its own clk_logic:
    reset), which keeps its bandwidth for a one-step change of D below 1 MHz. A step up from fine 29 hops to the next
    band at fine 6, and a step down from fine 2 hops to the band below at fine 25, so a hop never returns on the next
    step.
-5. Three trim steps one way, or a push past an end rail, clear locked, set lock_lost (sticky) and restart the search
-   from all loads off. A second failure, or an acquisition that ends within two steps of an end-band rail, sets
-   out_of_range, holds the nearer end code and retries the search every 4,096 logic cycles. out_of_range clears on
-   lock.
+5. A trim run of more than 16 steps one way (RUN_LIMIT, band hops not counted), or a push past an end rail, clears
+   locked and sets lock_lost (sticky). The run limit lies above the longest run that the trim makes while it follows
+   the disturbances it must track: a change of D of one or two steps at up to 1 MHz, a 5 % supply ramp over 100 µs,
+   the 10 °C/ms temperature ramp and a small change of the source frequency.
+6. After a loss the search restarts one band below the code held at the loss. A relock whose first position already
+   reads early, or that reaches a range end, falls back to the cold search from all loads off. A second failure of
+   the cold search, or an acquisition that ends within two steps of an end-band rail, sets out_of_range, holds the
+   nearer end code and retries the search every 4,096 logic cycles. out_of_range clears on lock.
 
 You can hold a code by hand in manual mode (CTRL.manual with the PRESET codes), and restart the sequence with
 CTRL.restart.
+
+While locked, the chain follows a step of the source period of up to 8.5 % down (a 9.3 % rise in frequency) and
+11.0 % up (a 9.9 % fall) anywhere in 3.2 to 4.8 GHz, with no loss of lock and no lost edge (model, the worst corner,
+ff). For a larger change, set the source to the new frequency, then write CTRL = 0x09 (enable and restart) to every
+stage, and wait until STATUS reads locked at every stage before you use the clock. Every stage then relocks from a
+cold search onto the fundamental null, within 363 logic cycles in the model, and the chain can drop up to 7 edge
+pairs after the restart. Without the restart, a large rise can leave a stage dithering with D past T/2 and no loss
+flagged, because the logic has no clock but the stage's own output. The logic also runs on the stage's own output,
+so an input stop stops it too. Every stage must be back in lock within 200 logic cycles of its first clock after
+the input resumes (the logic bench's input-stop cases). Through a 1 µs stop at 4 GHz no stage left lock in the model
+at any corner.
 
 ## Ports
 
