@@ -23,6 +23,16 @@ time. A first run of the same circuit, with other comments on the changed lines,
 search kept the clean code at every corner. The row fails at ss by 0.064 ps only, so the fault must be run again
 when the hop buffer, surf_inv or the jitter bench changes.
 
+## Caught by the settling row
+
+With the followers of the line's off load caps, the clean stage at ss passes 2.731 ps pk-pk and the stage with the
+slip 3.069 ps (jitter bench by hand at ss on commit 6da8061 and on a patched copy of it, schematic), so the jitter row
+no longer catches the slip. The fault now aims at the settling row. In the chain bench at tt on the patched copy
+(schematic, behavioural line and divider in the settling run), hops 2 to 4 drop two to three edges through the phase
+steps, hop 4 settles in 50 cycles after the early step and 47 after the late one against the row's 40 (11 and 10 on
+the clean tree of the same commit), and the four stages draw 2.043 mW against the power row's 2.0. The chain bench
+costs about 650 CPU s a corner, so the fault costs about three times the jitter bench's runs.
+
 ## A larger slip on the ripple row
 
 With 60 fF on every segment (ten times the hop) the ripple bench at ss prints added_0_pp_ps 12.579 against 8.518
