@@ -267,6 +267,8 @@ time).
 | make chain | benches/chain_full.sh: block characterisation, code pick, the whole four-hop transistor chain with two phase steps (about 30 CPU minutes) |
 | make chain-split | benches/chain.sh, the chain bench of sign-off: characterisation, code pick, fit run, settling run, ten transistor reference cycles and 20 detector mismatch seeds |
 | make chain-stepcheck | benches/chain_stepcheck.sh: after make chain-split, the transistor chain through the first step against the settling run |
+| make chain-settle-steps | benches/chain_settle_steps.sh: after make chain-split, the settling deck again at 2, 1 and 0.5 ps steps, and the largest move of the hop phases between them |
+| make standin-steps | benches/standin_steps.sh: the behavioural delay line alone at five places on the time grid, at 2, 1 and 0.5 ps steps |
 | make trim | benches/trim.sh: one transistor stage closed through surf_ctrl in Icarus (d_cosim) |
 | make coldstart | the same stage and logic cold-started from all loads off (CORNER=ss PERIOD_PS=208 for ss at 4.8 GHz) |
 | make window | benches/window.sh: D over the band in use and the band ends, g(s) of the real stage at the slowest and fastest clock of each band, surfing bounds (deep end where g' passes 0.5 or held edges stop finishing) and margins at five frequencies, sout's swing at the best code, the detector offset in the stage, the step of e at every fine carry, one stage through both source steps at 3.2 and 4.8 GHz |

@@ -79,3 +79,11 @@ The line search of the delay_line run measured D + τ_c on the transistor line a
 | 5 | 242.2 | 290.5 |
 | 6 | 280.6 | 329.0 |
 | 7 | 319.1 | 367.5 |
+
+## Step after the start
+
+The bench now runs 140 cycles and steps at cycles 40 and 90, as `make chain` does, because at cycle 10 hop 4 was
+still drifting by 33.6 ps (prestep_settled 0, run by hand at tt). Run by hand at tt with every block behavioural on
+commit d5ec5eb, hop 4 drifted 0.007 ps over the 8 cycles before the first step (prestep_settled 1), every hop kept
+the source's edge count, and hop 4 settled in 12 cycles after either step (schematic stand-ins alone, no transistor
+block).
