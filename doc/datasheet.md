@@ -79,12 +79,13 @@ After reset, surf_ctrl runs this sequence on its own clk_logic:
 You can hold a code by hand in manual mode (CTRL.manual with the PRESET codes), and restart the sequence with
 CTRL.restart.
 
-While locked, the chain follows a step of the source period of up to 8.5 % down (a 9.3 % rise in frequency) and
-11.0 % up (a 9.9 % fall) anywhere in 3.2 to 4.8 GHz, with no loss of lock and no lost edge (model, the worst corner,
-ff). For a larger change, set the source to the new frequency, then write CTRL = 0x09 (enable and restart) to every
-stage, and wait until STATUS reads locked at every stage before you use the clock. Every stage then relocks from a
-cold search onto the fundamental null, within 363 logic cycles in the model, and the chain can drop up to 7 edge
-pairs after the restart. Without the restart, a large rise can leave a stage dithering with D past T/2 and no loss
+While locked, the chain follows a step of the source period of up to 10.0 % down (an 11.1 % rise in frequency) and
+12.0 % up (a 10.7 % fall) anywhere in 3.2 to 4.8 GHz, with no loss of lock and no lost edge (model on the schematic
+tables of the sign-off run of commit 8cad180, the worst corner, ff). For a larger change, set the source to the new
+frequency, then write CTRL = 0x09 (enable and restart) to every stage, and wait until STATUS reads locked at every
+stage before you use the clock. Every stage then relocks from a cold search onto the fundamental null, within 315
+logic cycles in the same run, and the chain can drop a few edge pairs after the restart (up to 7 in the model runs
+by hand on commit c2a772b). Without the restart, a large rise can leave a stage dithering with D past T/2 and no loss
 flagged, because the logic has no clock but the stage's own output. The logic also runs on the stage's own output,
 so an input stop stops it too. Every stage must be back in lock within 200 logic cycles of its first clock after
 the input resumes (the logic bench's input-stop cases). Through a 1 µs stop at 4 GHz no stage left lock in the model
