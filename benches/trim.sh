@@ -85,66 +85,82 @@ for code in "$null_band $null_fine" "$early_band $early_fine"; do
     || { echo "trim: code '$code' is not a band 0..7 and a fine code 0..31" >&2; exit 2; }
 done
 
-# Place the warm start four fine steps below the first early code
-preset_band=$early_band
-preset_fine=$((early_fine - 4))
-if (( preset_fine < 0 )); then
-  preset_band=$((early_band - 1))
-  preset_fine=$((preset_fine + cell_units))
-fi
-if (( cold )); then
-  preset_band=0
-  preset_fine=0
-  echo "trim: null at band $null_band fine $null_fine, cold start from band 0 fine 0"
-else
-  (( preset_band >= 0 )) || { echo "trim: first early code band 0 fine $early_fine leaves no room four steps below" >&2; exit 2; }
-  echo "trim: null at band $null_band fine $null_fine, first early code band $early_band fine $early_fine," \
-    "warm start at band $preset_band fine $preset_fine"
-fi
-
-# Write the run
-# The first decision comes two logic cycles after the release. The run stops at lock or after the decision budget.
-# A cold search waits about 12 logic cycles at each 4-unit position up to the null.
-compile_logic trim "$preset_band" "$preset_fine" $((1 - cold)) 0
-search_cycles=$(( cold ? (null_band * cell_units + null_fine) / 4 * 12 + 24 : 0 ))
-stop_ps=$((release_ps + (3 + search_cycles + decision_budget) * 8 * period))
-write_deck trim "$stop_ps"
-
-echo "trim: running $((stop_ps / 1000)) ns at $((1000000 / period)) MHz"
-start_seconds=$SECONDS
-start_cpu=$(cpu_seconds)
-run_deck trim.sp
-echo "trim: run took $((SECONDS - start_seconds)) s, $(( $(cpu_seconds) - start_cpu )) CPU s"
-
-# Count the decisions to lock from the logic's own log
-# ngspice prints its progress without line ends, so a logic line can start in mid-line.
-grep -o 'cosim: .*' "$run_dir/trim.log" > "$run_dir/decisions.log" || true
-decisions=$(grep -c ' decision ' "$run_dir/decisions.log" || true)
-lock_line=$(grep -m1 ' locked after ' "$run_dir/decisions.log" || true)
-last_ps=$(awk 'END { printf "%d", $1 * 1e12 }' "$run_dir/trim.dat")
-if [ -z "$lock_line" ]; then
-  if (( last_ps < stop_ps - 1 )); then
-    echo "trim: run stopped at $last_ps ps of $stop_ps ps without lock" >&2
-  else
-    echo "trim: no lock after $decisions decisions in acquisition" >&2
+# Run the stage from four steps below the first early code
+# Inside the detector's flip the held run and the loop can read the first early code one step apart, because the
+# loop reaches the code from below. A second run then starts four steps below the loop's own first early code.
+attempt=1
+while :; do
+  # Place the warm start four fine steps below the first early code
+  preset_band=$early_band
+  preset_fine=$((early_fine - 4))
+  if (( preset_fine < 0 )); then
+    preset_band=$((early_band - 1))
+    preset_fine=$((preset_fine + cell_units))
   fi
-  exit 1
-fi
-decisions_to_lock=$(sed -E 's/.* locked after ([0-9]+) decisions.*/\1/' <<< "$lock_line")
-lock_ps=$(sed -E 's/^cosim: ([0-9]+) ps .*/\1/' <<< "$lock_line")
-(( last_ps >= lock_ps )) || { echo "trim: the table ends at $last_ps ps, before the lock at $lock_ps ps" >&2; exit 1; }
-echo "trim: ${lock_line#cosim: }"
+  if (( cold )); then
+    preset_band=0
+    preset_fine=0
+    echo "trim: null at band $null_band fine $null_fine, cold start from band 0 fine 0"
+  else
+    (( preset_band >= 0 )) || { echo "trim: first early code band 0 fine $early_fine leaves no room four steps below" >&2; exit 2; }
+    echo "trim: null at band $null_band fine $null_fine, first early code band $early_band fine $early_fine," \
+      "warm start at band $preset_band fine $preset_fine"
+  fi
 
-# Check that the start lay exactly four steps below the first code that read early
-# Every second decision acts, and a step at equal load moves the code by one unit across a band hop.
-if (( ! cold )); then
-  first_early=$(awk '$4 == "decision" && $5 % 2 == 0 && $7 == 0 { print $10, $12; exit }' "$run_dir/decisions.log")
-  [ -n "$first_early" ] || { echo "trim: no acting decision read early before the lock" >&2; exit 1; }
-  read -r band fine <<< "$first_early"
-  start_steps=$(( band * cell_units + fine - preset_band * cell_units - preset_fine ))
-  echo "trim: first acting decision read early at band $band fine $fine, $start_steps steps above the start"
-  (( start_steps == 4 )) || { echo "trim: the start lay $start_steps steps below the first code that read early, not 4" >&2; exit 1; }
-fi
+  # Write the run
+  # The first decision comes two logic cycles after the release. The run stops at lock or after the decision budget.
+  # A cold search waits about 12 logic cycles at each 4-unit position up to the null.
+  compile_logic trim "$preset_band" "$preset_fine" $((1 - cold)) 0
+  search_cycles=$(( cold ? (null_band * cell_units + null_fine) / 4 * 12 + 24 : 0 ))
+  stop_ps=$((release_ps + (3 + search_cycles + decision_budget) * 8 * period))
+  write_deck trim "$stop_ps"
+
+  echo "trim: running $((stop_ps / 1000)) ns at $((1000000 / period)) MHz"
+  start_seconds=$SECONDS
+  start_cpu=$(cpu_seconds)
+  run_deck trim.sp
+  echo "trim: run took $((SECONDS - start_seconds)) s, $(( $(cpu_seconds) - start_cpu )) CPU s"
+
+  # Count the decisions to lock from the logic's own log
+  # ngspice prints its progress without line ends, so a logic line can start in mid-line.
+  grep -o 'cosim: .*' "$run_dir/trim.log" > "$run_dir/decisions.log" || true
+  decisions=$(grep -c ' decision ' "$run_dir/decisions.log" || true)
+  lock_line=$(grep -m1 ' locked after ' "$run_dir/decisions.log" || true)
+  last_ps=$(awk 'END { printf "%d", $1 * 1e12 }' "$run_dir/trim.dat")
+  if [ -z "$lock_line" ]; then
+    if (( last_ps < stop_ps - 1 )); then
+      echo "trim: run stopped at $last_ps ps of $stop_ps ps without lock" >&2
+    else
+      echo "trim: no lock after $decisions decisions in acquisition" >&2
+    fi
+    exit 1
+  fi
+  decisions_to_lock=$(sed -E 's/.* locked after ([0-9]+) decisions.*/\1/' <<< "$lock_line")
+  lock_ps=$(sed -E 's/^cosim: ([0-9]+) ps .*/\1/' <<< "$lock_line")
+  (( last_ps >= lock_ps )) || { echo "trim: the table ends at $last_ps ps, before the lock at $lock_ps ps" >&2; exit 1; }
+  echo "trim: ${lock_line#cosim: }"
+
+  # Check that the start lay exactly four steps below the first code that read early
+  # Every second decision acts, and a step at equal load moves the code by one unit across a band hop.
+  if (( ! cold )); then
+    first_early=$(awk '$4 == "decision" && $5 % 2 == 0 && $7 == 0 { print $10, $12; exit }' "$run_dir/decisions.log")
+    [ -n "$first_early" ] || { echo "trim: no acting decision read early before the lock" >&2; exit 1; }
+    read -r band fine <<< "$first_early"
+    start_steps=$(( band * cell_units + fine - preset_band * cell_units - preset_fine ))
+    echo "trim: first acting decision read early at band $band fine $fine, $start_steps steps above the start"
+    # Run once more from four steps below the loop's own first early code where the held run put it elsewhere
+    if (( start_steps != 4 && attempt == 1 )); then
+      echo "trim: the loop's first early code is band $band fine $fine, the held run's band $early_band fine" \
+        "$early_fine, so the run starts again four steps below the loop's own"
+      early_band=$band
+      early_fine=$fine
+      attempt=2
+      continue
+    fi
+    (( start_steps == 4 )) || { echo "trim: the start lay $start_steps steps below the first code that read early, not 4" >&2; exit 1; }
+  fi
+  break
+done
 if (( cold )); then
   read -r lock_band lock_fine < <(sed -E 's/.* at band ([0-9]+) fine ([0-9]+).*/\1 \2/' <<< "$lock_line")
   echo "cold_lock_units_from_null = $(( lock_band * cell_units + lock_fine - null_band * cell_units - null_fine ))"
