@@ -43,14 +43,11 @@ The design is pre-layout, on the kit's low-threshold FinFET models at 0.7 V ±5%
 
 Every figure below comes from the transistor schematic (no analog layout is drawn on ASAP7) unless it says it comes
 from the model or the routed logic, and names the bench that made it. The figures come from the sign-off run of
-`.ci/run` on a clean clone of commit 757ad17 with an empty HOME (SIGNOFF OPEN, every failure on the pending list), the
-first on the line whose fine bits load the middle nodes alone (the note on the f3 carry). The window rows come from
-the sign-off run of `.ci/run` on a clean clone of commit e4a7ab5 (SIGNOFF OPEN), whose window bench ends the surfing
-interval where held edges stop finishing and sweeps each band at its fastest clock too. That run gave the same
-figure as commit 757ad17 for every other row. The release run of commit
-6714ed4 (`signoff run signoff/crasurf.toml --release` on a clean clone with an empty HOME) gave the same figure for
-every other row, and its verdict was SIGNOFF FAIL, with window_margin the one failed row. The datasheet
-(doc/datasheet.md) gives every row from the run of commit e4a7ab5. The column for doubled wires
+`.ci/run` on a clean clone of commit 380ea75 with an empty HOME (SIGNOFF OPEN, every failure on the pending list), the
+first with the followers of the line's off load caps, the run rule of the loss of lock and the converged stand-ins of
+the settling run. The release run of commit 6714ed4, on an earlier line, was SIGNOFF FAIL with window_margin the one
+failed row, and window_margin still fails at every corner. The datasheet (doc/datasheet.md) gives every row from the
+run of commit 380ea75. The column for doubled wires
 gives the stretch rows run with every wire capacitance doubled (wire_scale = 2) in the same run, each at the one
 corner where its margin is least. The
 wire-load study explains each move. Rows that are not met stand on the pending list,
@@ -67,23 +64,27 @@ bench closes one transistor stage through surf_ctrl in Icarus.
 
 | row | limit | tt | ss | ff | doubled wires, tt |
 |---|---|---|---|---|---|
-| code at the detector null (band, fine) | | 2, 8 | 0, 27 | 3, 25 | 1, 20 |
+| code at the detector null (band, fine) | | 1, 22 | 0, 20 | 3, 8 | 1, 8 |
 | lock_typical and lock, hops locked (reference run) | 4 | 4 | 4 | 4 | 4 |
-| settling, hop 4 cycles after either step (settling run) | 40 | 11 | 15 | 12 | 14 |
-| static_error, mean detector error of the worst hop (reference run, ps) | ±4 | 0.27 | 0.42 | 0.31 | 0.51 |
-| static_error_mismatch, \|static_error\| plus 3σ of the detector over 20 seeds (stretch, ps) | 4 | 4.17 | 5.17 | 4.05 | |
-| detector offset over the 20 seeds, mean and σ (detector alone on the held code's slopes, ps) | | −1.98, 1.30 | −0.99, 1.58 | −2.05, 1.25 | |
-| power of the four stages (reference run, mW) | 2.0 | 0.71 | 0.62 | 0.88 | 0.98 |
-| model_agreement, model against the settling run through both steps (% of the step) | 20 | 18.24 | 15.86 | 17.80 | |
-| far end of every hop, 20 to 80 % rise and fall (reference run, ps) | | 7.8, 7.3 | 13.0, 11.4 | 4.8, 4.7 | |
-| sout, 20 to 80 % rise and fall, distance from the rails (reference run) | | 44.3, 36.0 ps, 0.6 % | 40.7, 32.3 ps, 1.1 % | 48.4, 41.7 ps, 0.6 % | |
+| settling, hop 4 cycles after either step (settling run) | 40 | 11 | 12 | 11 | 12 |
+| static_error, mean detector error of the worst hop (reference run, ps) | ±4 | −0.41 | 1.02 | 0.73 | 1.18 |
+| static_error_mismatch, \|static_error\| plus 3σ of the detector over 20 seeds (stretch, ps) | 4 | 4.10 | 5.46 | 4.35 | |
+| detector offset over the 20 seeds, mean and σ (detector alone on the held code's slopes, ps) | | −2.21, 1.23 | −0.80, 1.48 | −1.93, 1.21 | |
+| power of the four stages (reference run, mW) | 2.0 | 1.11 | 0.96 | 1.25 | 1.48 |
+| model_agreement, model against the settling run through both steps (% of the step) | 20 | 16.42 | 6.07 | 15.11 | |
+| far end of every hop, 20 to 80 % rise and fall (reference run, ps) | | 7.8, 7.3 | 13.0, 11.4 | 4.9, 4.7 | |
+| sout, 20 to 80 % rise and fall, distance from the rails (reference run) | | 44.1, 36.6 ps, 0.1 % | 38.3, 30.4 ps, 0.4 % | 44.6, 37.7 ps, 0.0 % | |
 | trim_closure, decisions to lock from four steps off (trim bench) | 1 to 16 | 16 | 16 | 16 | |
 | detector_sign, wrong decisions (trim bench) | 0 | 0 | 0 | 0 | |
 
-model_error_pct compares the model, characterised at the held code, with the settling run's hop phases. On the line
-before (sign-off run of commit 59d5f5d) it read 19.21 % at tt, most of it from the settling run itself, and against
-the whole transistor chain of `make chain`, run once by hand at each corner, the model read 9.96, 10.76 and
-11.72 % at tt, ss and ff (the note on the model's agreement). `make chain` was not rerun on the present line.
+model_error_pct compares the model, characterised at the held code, with the settling run's hop phases. The settling
+run's stand-in line now switches on thresholds that its 1 ps time step resolves, so its step response moves by at
+most 0.50 ps between 1 and 0.5 ps steps, and the run steps at cycles 20 and 70, after hop 4 has settled from its
+start (the note on the two-run chain split). Both the chain bench and `make chain` pair every hop edge with the source
+edge that caused it. The worst row of model_error_pct is hop 1 in the first cycle after the late step. Against the
+whole transistor chain of `make chain`, run by hand at each corner on commit 6593411 (the line before the followers
+of its off load caps), the model read 5.10, 8.25 and 8.45 % at tt, ss and ff (the note on the model's agreement).
+The line's power grew by about 0.1 mW a stage with the followers, whose off caps now swing every cycle.
 
 Every hop kept the source's edge count through both ±0.3·T/2 steps at every corner, so the edge lost at ss by the
 first design (the note on the lost edge at the early step) is gone. The trim reaches lock in exactly 16 decisions,
@@ -91,7 +92,8 @@ because a warm start four steps below the first code that reads early takes eigh
 more for four alternations. The trim bench drives hop 0 through a hop buffer, as the stage benches do, finds that
 code on its own stage (reading the detector at the null search's code when its error lies within 1 ps), starts
 exactly four steps below it, and fails when the first early decision comes anywhere else (the note on the trim
-bench's start).
+bench's start). At tt the held run read the null code as early while the loop, reaching it from below, read it
+late, so the bench ran once more from four steps below the loop's own first early code.
 
 The 4-fin detector pair leaves static_error_mismatch open at every corner. Pairs of 12, 16 and 24 fins cut the offset's
 σ, but their load on sout broke the duty row at ff, or moved the tt code to one where model_agreement failed (the
@@ -105,18 +107,18 @@ characterises the real stage (the window bench note).
 
 | row or figure | limit | tt | ss | ff | doubled wires, tt, ss, ff |
 |---|---|---|---|---|---|
-| jitter_transfer, far-end jitter for 4 ps pk-pk at 500 MHz (ps pk-pk) | 3.2 | 2.81 | 2.81 | 2.84 | ss 2.98 |
-| slope g' implied by the jitter gain | 0.20 to 0.30 | 0.30 | 0.30 | 0.31 | ss 0.33 |
+| jitter_transfer, far-end jitter for 4 ps pk-pk at 500 MHz (ps pk-pk) | 3.2 | 2.62 | 2.73 | 2.82 | ss 2.82 |
+| slope g' implied by the jitter gain | 0.20 to 0.30 | 0.27 | 0.29 | 0.30 | ss 0.30 |
 | self-made jitter of the noiseless run (ps pk-pk, not a random jitter; the clean run of `make jitter`, which sign-off now leaves out, sign-off run of commit 2aad429) | | 0.02 | 0.02 | 0.06 | |
-| supply_ripple, jitter added by 20 mV pk-pk at 500 MHz (ps pk-pk) | 10 | | 8.61 | | ss 9.16 |
-| duty_cycle, distance of mean ± 3σ from 50 % over 20 seeds (%) | 3 | 2.14 | 2.85 | 2.67 | |
-| nominal far-end duty before mismatch (%) | 50 ± 0.3 (review) | 50.16 | 49.52 | 50.85 | |
-| window_margin, best code's distance from the nearer bound (% of D) | 10 | 8.56 (out of reach) | 5.63 (out of reach) | 7.84 (out of reach) | ff 8.35 |
-| null_margin, the null code's distance (stretch, % of D) | 10 | 7.16 | 2.51 | 3.29 | |
-| band_overlap (ps) | 0 | 10.36 | 13.91 | 7.63 | ff 11.42 |
-| largest fine step of D (ps) | 2.5 (budget) | 1.70 | 2.63 | 1.17 | ff 1.72 |
-| largest step of the detector error e over the 4 GHz band's carries, and the mean (ps) | 1.5 × mean (plan) | 1.65, 1.37 | 2.34, 1.93 | 1.11, 0.95 | |
-| detector offset in the stage (ps) | | −0.33 | −0.21 | −1.16 | |
+| supply_ripple, jitter added by 20 mV pk-pk at 500 MHz (ps pk-pk) | 10 | | 8.52 | | ss 9.25 |
+| duty_cycle, distance of mean ± 3σ from 50 % over 20 seeds (%) | 3 | 2.41 | 2.40 | 2.76 | |
+| nominal far-end duty before mismatch, nominal_duty_pct (%) | 50 ± 0.3 (review) | 50.35 | 49.59 | 50.86 | |
+| window_margin, best code's distance from the nearer bound (% of D) | 10 | 7.67 (out of reach) | 5.67 (out of reach) | 7.93 (out of reach) | ff 7.98 |
+| null_margin, the null code's distance (stretch, % of D) | 10 | 5.45 | 5.38 | 3.35 | |
+| band_overlap (ps) | 0 | 9.45 | 12.71 | 5.91 | ff 8.11 |
+| largest fine step of D (ps) | 2.5 (budget) | 1.65 | 2.32 | 1.35 | ff 1.68 |
+| largest step of the detector error e over the 4 GHz band's carries, and the mean (ps) | 1.5 × mean (plan) | 1.76, 1.41 | 2.32, 1.98 | 1.27, 0.95 | |
+| detector offset in the stage (ps) | | −0.57 | −0.40 | −0.58 | |
 | edges lost through the ±0.3·T/2 steps at 3.2 and 4.8 GHz | 0 | 0, 0 | 0, 0 | 0, 0 | |
 
 The gain against jitter frequency, from a sine fit at the jitter frequency to each polarity's edge times at the stage
@@ -127,19 +129,19 @@ against frequency).
 
 The noise bench (`benches/noise.sh`) estimates the chain's added random jitter at hop 4 from 1 MHz to 2 GHz, from
 .noise at 66 bias points of one locked cycle of a stage and 46 charge kicks in one transient, shaped by each stage's
-loop and the later stages' H(f). The estimate reads 0.730, 0.819 and 0.657 ps rms at tt, ss and ff (release run of
-commit 6714ed4), under the 1.5 ps of the stretch row random_jitter. It is a schematic estimate from .noise and
+loop and the later stages' H(f). The estimate reads 0.710, 0.772 and 0.639 ps rms at tt, ss and ff (sign-off run of
+commit 380ea75), under the 1.5 ps of the stretch row random_jitter. It is a schematic estimate from .noise and
 simulated sensitivities, not a measured jitter. Most of it comes from the line's switched loads, which the method overstates
 (noise_line_loads_bound on the pending list, the note on the random jitter estimate).
 
 With doubled wires the fine code is no longer monotonic, because each load cell's wire adds the same capacitance
-whatever its size: D falls by up to 1.9 ps at a fine carry at ff, the corner that sign-off runs with doubled wires
-(fine_code_monotonic_wire2x on the pending list).
+whatever its size: D falls by up to 0.09 ps at a fine carry at ff, the corner that sign-off runs with doubled wires,
+where it fell by 1.9 ps before f4 was split into ten cells (fine_code_monotonic_wire2x on the pending list).
 
 The window follows D, but it is short of 0.2 D plus a step at every corner, so window_margin is missed at every
 corner. The window bench ends the surfing interval at the first of two limits, g' passing 0.5 or held sout edges no
 longer coming within 5 % of the rail before the next input edge, and sweeps each band at its slowest and fastest
-clock. At ss the finish sets every deep end, and the margin reads 5.63 % at 4.4 GHz. A heavier share on sout moves
+clock. At ss the finish sets every deep end, and the margin reads 5.67 %. A heavier share on sout moves
 the slope's limit deeper and the finish's limit in, and where they meet the margin stops near 9 % at both ends of
 the range (9.0 % at ss and 4.8 GHz, 9.2 % at ff and 3.2 GHz, window bench by hand on graded lines, schematic), so
 the row stands out of reach with this surfing inverter. The best share graded by band raised the worst corner to
@@ -147,9 +149,14 @@ the row stands out of reach with this surfing inverter. The best share graded by
 schematic), so the line keeps four units of every coarse cell on sout. The note on the surfing
 window that follows D records every attempt and what limits W. Every fine bit now loads the
 middle nodes n2 to n5 alone, with f3 and f4 keeping their share on sout, and τ_c takes its level from a fixed cap on
-winc. The largest step of e is therefore 1.17 to 1.21 times the mean step at every corner, where it was 2.2 to 2.4
-times at the f3 carry on the line before, and the window margin's worst corner moved from 7.61 to 7.84 % at ff (the
-note on the f3 carry, which records the eleven lines tried).
+winc. The largest step of e is therefore 1.17 to 1.34 times the mean step at every corner, where it was 2.2 to 2.4
+times at the f3 carry on an earlier line (the note on the f3 carry, which records the eleven lines tried).
+
+Each line node's switched-off load caps follow that node through one small inverter of their own, fed from the node
+before, so a cell that switches on finds its cap at the node's level. A coarse cell copies f4 and f3 node by node,
+f4 is split into ten cells, and f4's gate path copies a coarse line's. The first band hop after a stay then moves D
+of the edge in flight by under one fine step at every corner, where it moved it by 10.40, 17.23 and 5.56 ps
+before (the note on the model characterisation, section Band hop).
 
 ### Corner crossings
 
@@ -173,49 +180,59 @@ the rows below (the notes on the chain model and on the model characterisation).
 
 | row or figure (model) | limit | tt | ss | ff |
 |---|---|---|---|---|
-| ramp_phase, largest \|e\| at any detector through −40 to 125 °C and back at 10 °C/ms (ps) | 6 | 3.37 | 3.84 | 2.86 |
+| ramp_phase, largest \|e\| at any detector through −40 to 125 °C and back at 10 °C/ms (ps) | 6 | 2.85 | 3.82 | 2.72 |
 | ramp_lock, losses of lock through both ramps | 0 | 0 | 0 | 0 |
-| trim_bandwidth, drift trim's −3 dB for one fine step of D (MHz) | 1 | 0.43 | 0.41 | 0.53 |
+| trim_bandwidth, drift trim's −3 dB for one fine step of D (MHz) | 1 | 0.45 | 0.44 | 0.53 |
 | calibration, cold starts at 3.2, 4.0 and 4.8 GHz not locked within 0.15 D of the null | 0 | 0 | 0 | 0 |
 | range_flag, wrong out-of-range flags | 0 | 0 | 0 | 0 |
-| relock, logic cycles from a loss to lock (stretch) | 200 | 4748 | 438 | 360 |
-| hop4_wander, hop 4's far end pk-pk in lock at a fixed temperature (ps) | | 16.7 | 28.0 | 11.5 |
-| first band hop after a stay, shift of the edge in flight up and down (schematic, ps) | one step (budget) | −10.40, −2.11 | −17.23, 0.91 | −5.56, −0.27 |
+| relock, logic cycles from a loss to lock (stretch) | 200 | 144 | 126 | 366 |
+| losses of lock while tracking D sines, the supply ramp and 4.8 to 4.3 GHz, and the longest trim run | 0, 16 (RUN_LIMIT) | 0, 9 | 0, 8 | 0, 14 |
+| stages that flag no loss after 4.8 to 3.2 GHz, or end off the fundamental null after it or a 1 µs input stop | 0 | 0, 0 | 0, 0 | 0, 0 |
+| largest step of the source period followed in lock, down and up (%) | | 13.5, 18.0 | 20.0, 28.5 | 10.0, 12.0 |
+| logic cycles to lock after CTRL restart, after a rise and a fall of the frequency | | 147, 193 | 89, 129 | 237, 315 |
+| hop4_wander, hop 4's far end pk-pk in lock at a fixed temperature (ps) | | 16.4 | 26.5 | 11.2 |
+| first band hop after a stay, shift of the edge in flight up and down (schematic, ps) | one step (budget) | 1.13, −0.06 | −1.00, 1.37 | 0.00, −0.33 |
 
 ramp_phase is met at every corner, because the fine carries now step e evenly. On the line before it read 6.61 ps at
-ss, where the trim dithered across the f3 carry (the notes on the f3 carry and on the trim gain). relock_cycles read
-4748 logic cycles at tt, far over its stretch limit, all of it in the case "2.5 GHz for 20 µs, then 4 GHz". There
-stage 3 searched on stage 2's output while stage 2 still held its 2.5 GHz code, failed its acquisition, and because
-the logic counts a loss of lock as the first failed search it set out_of_range at 4 GHz and waited 4096 cycles (the
-note on the relock after 2.5 GHz, relock_stretch on the pending list). The model bench prints the relock of every
-case that loses lock. The
+ss, where the trim dithered across the f3 carry (the notes on the f3 carry and on the trim gain).
+
+A loss of lock is now the trim failing to follow: a run of more than 16 fine steps one way, or a push past an end
+rail. The limit lies above the longest run of every disturbance the trim must follow (D sines of one and two steps
+from 0.1 to 1 MHz, a 5 % supply ramp over 100 µs taken through D's supply sensitivity, which the model bench measures
+at 0.95 vdd, the temperature ramp, and 4.8 to 4.3 GHz), and every stage flags 4.8 to 3.2 GHz. After a loss the search
+restarts one band below the code held at the loss, which cut relock to 144 and 126 cycles at tt and ss. The 366 at
+ff comes from the case "2.5 GHz for 20 µs, then 4 GHz", which starts below the range (relock_stretch on the pending
+list). After a large rise of the frequency a stage can dither with D past T/2 and no loss flagged, which the logic
+can't tell from a null, so a change beyond the tracked step takes a restart through CTRL (relock_frequency_rise on
+the pending list, the notes on the stage controller and on the relock after 2.5 GHz). The
 trim's K resets to 256, because with K of 128 the bandwidth read 1.4 MHz at tt. hop4_wander is the far end's wander
 with every trim acting, summed over four stages that the model dithers in step, so it is a worst case. The far end
-also drifts with the buffer and wire delays, which no loop corrects. The first band hop after a stay shortens the
-edge in flight by several fine steps, because a switched-off load cell's cap node rests at its leakage level. The
-model takes the shift, and the far end moves for one cycle (review_hop_excursion on the pending list).
+also drifts with the buffer and wire delays, which no loop corrects. The first band hop after a stay moves the edge
+in flight by under one fine step at every corner, now that the off load caps follow their line nodes, and the model
+takes the measured shift.
 
 ### Logic
 
 The logic bench (`benches/logic.sh`) runs the Icarus reset test (0 unknown outputs), the surf_ctrl bench against a
-behavioural detector (27 cases, 0 failed) and the bench that closes each Verilated surf_ctrl's loops around the
-model on committed tables of tt, ss and ff (47 cases, 0 failed checks). Two of its cases, band seams with a null
-drifting about 400 times as fast as the ramp, lose lock with K of 256 and stand as listed misses
-(logic_seam_fast_drift on the pending list).
+behavioural detector (32 cases, 0 failed) and the bench that closes each Verilated surf_ctrl's loops around the
+model on committed tables of tt, ss and ff (58 cases, 0 failed checks, 1 listed miss). The listed miss, band_seam_ff,
+keeps lock under a null drifting about 400 times as fast as the ramp but never hops, because its null lies only 3
+units past the hop code (logic_seam_fast_drift on the pending list).
 
 The flow bench (`flow/run.sh`) takes surf_ctrl through the stock OpenROAD flow of FLOW_HOME on ASAP7 on one core, at a
 1500 ps clock (10 % under the 600 MHz logic clock's period) with a 5 % early and late derate, and times the routed
 block at the slow and fast corners, one corner at a time, with the flow's extracted parasitics. These figures come
-from the routed layout of the logic, run by hand on commit d2740fd (the note on the logic flow).
+from the routed layout of the logic with the run rule and the relock from the last code, in the sign-off run of
+commit 380ea75 (the note on the logic flow).
 
 | row (routed logic) | limit | figure |
 |---|---|---|
 | route_violations | 0 | 0 |
-| setup_slack_slow, hold_slack_slow (ps) | 0 or more | 199.96, 61.23 |
-| setup_slack_fast, hold_slack_fast (ps) | 0 or more | 429.25, 22.86 |
+| setup_slack_slow, hold_slack_slow (ps) | 0 or more | 169.57, 51.52 |
+| setup_slack_fast, hold_slack_fast (ps) | 0 or more | 418.28, 23.64 |
 | flow_derate (%) | 5 or more | 5.00 |
-| cells, core area, utilisation | | 896, 200.91 µm², 51.0 % |
-| wall and CPU time of the flow (one core) | | 202 s, 202 s |
+| cells, core area, utilisation | | 1,028, 223.73 µm², 51.0 % |
+| wall and CPU time of the flow (one core, sharing the machine with the other benches) | | 343 s, 325 s |
 
 ![Routed surf_ctrl on ASAP7, drawn by doc/plots/layout.py from the flow's GDS](doc/plots/layout.png)
 
@@ -224,8 +241,10 @@ from the routed layout of the logic, run by hand on commit d2740fd (the note on 
 Each planted fault is a patch in tests/faults/ that sign-off applies to a copy of the project. The first four were
 caught in the sign-off run of commit 757ad17 and again, with the same figures, in the release run of commit 6714ed4. The surf_inv weak path sized like the strong stacks read out_pp_ps 3.630,
 3.610 and 3.539 ps at tt, ss and ff. The coarse cell on the wrong gate line read calibration_failures 1 at tt
-(model). Every hop segment given the whole hop's capacitance read 3.319 ps at ss, a narrow catch at one corner
-(3.192 and 3.161 ps at tt and ff, fault_hop_cap_margin on the pending list). The K clamp one too high failed 3
+(model). Every hop segment given the whole hop's capacitance read 3.319 ps at ss in that run, a narrow catch, and
+with the followers of the line's off load caps it reads 3.069 ps there, so the fault now aims at the settling row:
+by hand on a patched copy at tt, hops 2 to 4 dropped edges through the steps and hop 4 settled in 50 cycles against
+40 (the note on the wire-estimate fault). The K clamp one too high failed 3
 checks of the logic bench. An earlier circuit fault on the model, two fine bits swapped, moved ramp_phase to 22 ps at
 tt on the line before, and it is kept as a case run by hand. The fifth, in the layout flow of the logic, exchanges the
 SDC's early and late derates. Run by hand on a patched copy of commit 1f70227 it routed with no violation and read
@@ -237,7 +256,7 @@ clone caught it the same way (flow_derate −5 %).
 | weak_path_oversized | surf_inv's weak path sized like the strong stacks | jitter_transfer |
 | coarse_cell_wrong_line | the first coarse cell of the line on the second cell's gate line | calibration (model) |
 | trim_clamp_off_by_one | the K exponent's clamp in surf_ctrl one too high | logic_bench |
-| hop_cap_per_segment | every hop segment given the whole hop's capacitance, in the wire estimate | jitter_transfer |
+| hop_cap_per_segment | every hop segment given the whole hop's capacitance, in the wire estimate | settling |
 | derate_early_late_swapped | the SDC's early and late derates exchanged (early 1.05, late 0.95) | flow_derate |
 
 ## Using it

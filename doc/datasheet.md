@@ -200,10 +200,8 @@ Figures of the sign-off run of `.ci/run` on a clean clone of commit e4a7ab5 with
 
 window_margin is the one binding row missed, at every corner. It stands out of reach with this surfing inverter,
 and the next section gives its cause and bound. The stretch rows null_margin, relock, static_error_mismatch and
-window_margin_wire2x are missed too. Every figure of the table but window_margin and null_margin at ss equals that of
-the release run of commit 6714ed4 (`signoff run signoff/crasurf.toml --release` on a clean clone with an empty HOME),
-which the sections below cite as the release run. The window bench now ends the surfing interval where held edges
-stop finishing, which moved those two figures at ss.
+window_margin_wire2x are missed too. Every figure of the table comes from the sign-off run of `.ci/run` on a clean
+clone of commit 380ea75 with an empty HOME, which the sections below cite as the sign-off run.
 
 ## What bounds the open figures
 
@@ -212,10 +210,9 @@ stop finishing, which moved those two figures at ss.
 A code must place D at least 10 % of D inside both surfing bounds at every clock from 3.2 to 4.8 GHz. The window
 bench reads the bounds off g(s) of the real stage, swept at the slowest and the fastest clock of each band in use,
 and the deep end of the surfing interval is the first of two limits: g' passing 0.5, or a held sout edge no longer
-coming within 5 % of its rail before the next input edge. The best code reaches 8.56 % of D at tt, 5.63 % at ss and
-7.84 % at ff (schematic, CI run of commit e4a7ab5). At tt and ff the slope sets the deep end at every clock, and the
-worst clock is 3.2 GHz. At ss held edges stop finishing first, and the worst clock is 4.4 GHz on band 0, read on
-both band 0 sweeps with the tighter bound kept at each end.
+coming within 5 % of its rail before the next input edge. The best code reaches 7.67 % of D at tt, 5.67 % at ss and
+7.93 % at ff (schematic, sign-off run). At ss held edges stop finishing first, and the worst clock is 4 GHz on band
+0, read on both band 0 sweeps with the tighter bound kept at each end.
 
 The held region of surf_inv ends where its weak path alone crosses vdd/2, so W follows the strong path's delay g(0),
 which grows with the load on sout. A heavier sout therefore moves the slope's limit deeper, but it slows the
@@ -227,17 +224,16 @@ on a clean clone of commit 22355ff), so it is not in the netlist. About twenty s
 that note, and the row stays out of reach with this surfing inverter.
 
 The trim parks the stage near the detector's null, not at the best code. null_margin, the null code's distance from
-the nearer bound, reads 7.16, 2.51 and 3.29 % at tt, ss and ff (window bench, schematic, CI run of commit e4a7ab5).
-At ss the bounds of band 0 at 4.4 and 4.8 GHz lie only about 12.4 ps apart. At ff the null sits six or seven codes
-above the best code, because the centring delay τ_c takes its level from a fixed cap on winc that the tt and ss
-nulls set.
+the nearer bound, reads 5.45, 5.38 and 3.35 % at tt, ss and ff (window bench, schematic, sign-off run). At ff the
+null sits several codes above the best code, because the centring delay τ_c takes its level from a fixed cap on
+winc that the tt and ss nulls set.
 
 ### Static error under detector mismatch
 
-The static error of the chain with its calibrated codes held is 0.27, 0.42 and 0.31 ps at tt, ss and ff (reference
-run of the chain bench, schematic with nominal devices, release run). The detector's own mismatch offset over 20 fixed seeds, with a 20 mV
-threshold σ for one fin scaled by the root of the fin count, has a σ of 1.30, 1.58 and 1.25 ps on the stage's own
-edges (chain bench, schematic, release run). The nominal error plus three σ is 4.17, 5.17 and 4.05 ps, over the stretch row's 4 ps. The detector keeps a
+The static error of the chain with its calibrated codes held is −0.41, 1.02 and 0.73 ps at tt, ss and ff (reference
+run of the chain bench, schematic with nominal devices, sign-off run). The detector's own mismatch offset over 20 fixed seeds, with a 20 mV
+threshold σ for one fin scaled by the root of the fin count, has a σ of 1.23, 1.48 and 1.21 ps on the stage's own
+edges (chain bench, schematic, sign-off run). The nominal error plus three σ is 4.10, 5.46 and 4.35 ps, over the stretch row's 4 ps. The detector keeps a
 4-fin input pair, because wider pairs (12, 16 and 24 fins) cut σ but loaded sout enough to break the duty row at ff
 or to move the tt code to one where model_agreement failed (the note on the detector mismatch offset).
 
@@ -245,8 +241,8 @@ or to move the tt code to one where model_agreement failed (the note on the dete
 
 In lock each drift trim dithers its fine code by one step. A lasting change ΔD moves a stage's output phase by
 ΔD (1 − g') / g', which is 2.3 to 4 times ΔD, and the dither of each stage adds to that of the stages before it. The
-model gives hop 4's far-end phase a peak-to-peak wander of 16.7 ps at tt, 28.0 ps at ss and 11.5 ps at ff at a fixed
-temperature, 200 µs in lock with every trim acting (model bench, release run). The model dithers the four stages in
+model gives hop 4's far-end phase a peak-to-peak wander of 16.4 ps at tt, 26.5 ps at ss and 11.2 ps at ff at a fixed
+temperature, 200 µs in lock with every trim acting (model bench, sign-off run). The model dithers the four stages in
 step, so the figure is a worst case. The far end also drifts with the buffer and wire delays, which no loop of this
 design corrects. The wander is slow, one trim step every 0.5 µs or so, and you should count it in any budget that takes
 the forwarded clock's phase against another clock.
@@ -255,18 +251,20 @@ the forwarded clock's phase against another clock.
 
 ### First band hop after a stay
 
-When the trim hops to the next band after a long stay at one code, the edge in flight is shortened by 10.40 ps at
-tt, 17.23 ps at ss and 5.56 ps at ff, against the one fine step that the plan budgets (model bench, measured on the
-schematic line, release run). A switched-off load cell's cap node rests at its leakage level, and its charge moves
-the edge when the cell switches on. The far end of that hop moves for one cycle. A hop down moves the edge by 2.11,
-0.91 and 0.27 ps.
+Each line node's switched-off load caps follow that node through a small inverter of their own, so a cell that
+switches on finds its cap at the node's level. When the trim hops to the next band after a long stay at one code,
+the edge in flight then moves by 1.13 ps at tt, 1.37 ps at ss and 0.33 ps at ff, the larger of the hop up and the
+hop down, under the mean fine step of 1.34, 1.94 and 0.93 ps (model bench, measured on the schematic line at the
+seam next to the 4 GHz null, sign-off run). Before the followers a switched-off cap node rested at its leakage
+level and the hop moved the edge by 10.40, 17.23 and 5.56 ps.
 
 ## Jitter transfer
 
-One stage passes 4 ps pk-pk of sinusoidal input jitter at 500 MHz as 2.81 to 2.84 ps pk-pk at its far end
-(jitter_transfer, jitter bench, schematic, release run). Against frequency the gain follows H(f) with the stage's own slope g' (0.294, 0.299 and 0.307
-at tt, ss and ff). The measured points take each gain from a sine fitted at the jitter frequency to each polarity's
-edge times, and they lie within 0.013 of |H(f)| (jitter bench, schematic, runs by hand on commit f6b14b7). Four
+One stage passes 4 ps pk-pk of sinusoidal input jitter at 500 MHz as 2.62 to 2.82 ps pk-pk at its far end
+(jitter_transfer, jitter bench, schematic, sign-off run), a slope g' of 0.27 to 0.30. Against frequency the gain
+follows H(f) with the stage's own slope. The measured points below take each gain from a sine fitted at the jitter
+frequency to each polarity's edge times, on the line before the followers (g' of 0.294, 0.299 and 0.307 at tt, ss
+and ff), and they lie within 0.013 of |H(f)| (jitter bench, schematic, runs by hand on commit f6b14b7). Four
 stages in series give |H(f)|⁴ at hop 4, so 500 MHz jitter is attenuated to about a fifth.
 
 | jitter frequency | tt | ss | ff |
@@ -283,18 +281,18 @@ Devices are silent in a transient, so the chain's added random jitter is an esti
 bench takes every device's noise current from .noise at 66 bias points of one locked cycle of a stage, and the
 output edge's sensitivity to charge on each timing node from 46 small charge kicks in one transient. It shapes each
 source by the stage's own loop and the later stages' H(f), with g' from the kicks' decay, and sums four stages at
-hop 4 from 1 MHz to 2 GHz. The estimate is 0.73 ps rms at tt, 0.82 ps at ss and 0.66 ps at ff (noise bench,
-schematic estimate, release run), under the stretch row's 1.5 ps. The delay line's switched loads carry most of it.
+hop 4 from 1 MHz to 2 GHz. The estimate is 0.71 ps rms at tt, 0.77 ps at ss and 0.64 ps at ff (noise bench,
+schematic estimate, sign-off run), under the stretch row's 1.5 ps. The delay line's switched loads carry most of it.
 The method holds their cap nodes at the transient's voltage and so counts their switch noise in full, which
 overstates that group (the note on the random jitter estimate).
 
 | source, white part (ps rms at hop 4) | tt | ss | ff |
 |---|---|---|---|
-| delay line switched loads (upper estimate) | 0.627 | 0.657 | 0.596 |
-| delay line inverters and gate drivers | 0.272 | 0.402 | 0.194 |
-| surf_inv | 0.246 | 0.261 | 0.190 |
-| hop buffer | 0.055 | 0.085 | 0.037 |
-| total, white and flicker | 0.730 | 0.819 | 0.657 |
+| delay line switched loads (upper estimate) | 0.599 | 0.585 | 0.574 |
+| delay line inverters, gate drivers and followers | 0.287 | 0.414 | 0.213 |
+| surf_inv | 0.238 | 0.267 | 0.172 |
+| hop buffer | 0.052 | 0.083 | 0.038 |
+| total, white and flicker | 0.710 | 0.772 | 0.639 |
 
 Flicker noise adds under 0.05 ps in every group above 1 MHz. The detector and the divider reach the output only
 through the trim's decisions, below its bandwidth.
@@ -305,9 +303,9 @@ through the trim's decisions, below its bandwidth.
 
 surf_ctrl goes through the kit's stock OpenROAD flow on ASAP7 at a 1500 ps clock, 10 % under the period of the
 600 MHz logic clock, with a 5 % early and late derate, and is timed at the slow and fast corners one at a time with
-the flow's extracted parasitics. It takes 896 cells (78 registers) on 200.91 µm² of core at 51 % utilisation, routes
-with no violation, and leaves 199.96 and 61.23 ps of setup and hold slack at slow and 429.25 and 22.86 ps at fast
-(flow bench, routed layout, release run). The register port and late are constrained as inputs synchronous to
+the flow's extracted parasitics. It takes 1,028 cells on 223.73 µm² of core at 51 % utilisation, routes with no
+violation, and leaves 169.57 and 51.52 ps of setup and hold slack at slow and 418.28 and 23.64 ps at fast (flow
+bench, routed layout, sign-off run). The register port and late are constrained as inputs synchronous to
 clk_logic, and rst_n_async is a false path, because it is released through the synchroniser (the note on the logic
 flow).
 
@@ -315,16 +313,15 @@ flow).
 
 ## Tuning and lock
 
-D spans about 45 to 290 ps at tt, 60 to 420 ps at ss and 33 to 200 ps at ff over the eight bands, and adjacent bands
-overlap by 10.4, 13.9 and 7.6 ps (window bench, schematic, release run). The largest fine step is 1.70, 2.63 and
-1.17 ps.
+D spans about 54 to 317 ps at tt, 71 to 462 ps at ss and 41 to 224 ps at ff over the eight bands, and adjacent bands
+overlap by 9.5, 12.7 and 5.9 ps (window bench, schematic, sign-off run). The largest fine step is 1.65, 2.32 and
+1.35 ps.
 
-![D against code at tt, ss and ff (window bench, schematic, release run)](plots/tuning.png)
+![D against code at tt, ss and ff (window bench, schematic, release run of commit 6714ed4, on the line before the followers)](plots/tuning.png)
 
-From preset codes, hop 4 settles within 2 ps of its final phase 11, 15 and 12 output cycles after a 0.3·T/2 phase
-step of the source (settling run of the chain bench, schematic with the line and divider behavioural, release
-run). The plot starts from all nodes at zero, so its first cycles are
-the start-up. Hops 2 to 4 settle a few ps from their final phase after the first step, an offset of the settling run
-that the stand-ins of the line and divider leave.
+From preset codes, hop 4 settles within 2 ps of its final phase 11, 12 and 11 output cycles after a 0.3·T/2 phase
+step of the source (settling run of the chain bench, schematic with the line and divider behavioural, sign-off
+run). The settling run starts from all nodes at zero and steps at cycles 20 and 70, after hop 4 has settled from
+the start, and its step response moves by under 0.5 ps between 1 and 0.5 ps time steps.
 
-![Hop phases of the four-hop chain through the two source steps at tt (settling run, release run)](plots/lock.png)
+![Hop phases of the four-hop chain through the two source steps at tt (settling run, release run of commit 6714ed4, before the stand-ins were mended)](plots/lock.png)
