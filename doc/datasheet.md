@@ -81,7 +81,7 @@ CTRL.restart.
 
 While locked, the chain follows a step of the source period of up to 10.0 % down (an 11.1 % rise in frequency) and
 12.0 % up (a 10.7 % fall) anywhere in 3.2 to 4.8 GHz, with no loss of lock and no lost edge (model on the schematic
-tables of the sign-off run of commit 8cad180, the worst corner, ff). For a larger change, set the source to the new
+tables of the sign-off run of commit 380ea75, the worst corner, ff). For a larger change, set the source to the new
 frequency, then write CTRL = 0x09 (enable and restart) to every stage, and wait until STATUS reads locked at every
 stage before you use the clock. Every stage then relocks from a cold search onto the fundamental null, within 315
 logic cycles in the same run, and the chain can drop a few edge pairs after the restart (up to 7 in the model runs
