@@ -138,3 +138,17 @@ within 1 ps of e = 0 (tt and ff here), about 14 % of the main run's CPU. The nul
 ss and four at ff, about a fifth of the bench. The whole bench is therefore estimated to fall by about 7 % at tt and
 ff and 15 % at ss. Scaled from the last sign-off run (278, 264 and 312 s with the inverter source), that is about
 260, 225 and 290 s, so the bench stays over the plan's 240 s a corner at tt and ff.
+
+## Held run and loop one step apart
+
+On the line with followers of its off load caps, the null search at tt put band 1 fine 22 at e = −0.476 ps, and the
+held run read it early. The loop, reaching fine 22 from below, read it late and read early first at fine 23, so the
+run started five steps below the loop's own first early code and took 18 decisions (sign-off run of commit 8cad180,
+stopped before its end, schematic). The fine step at tt is now 1.34 ps on average, so a null code lies within a few
+tenths of a ps of the detector's flip more often, where the two readings can differ.
+
+The bench now runs a second time from four steps below the loop's own first early code when the first run finds it
+elsewhere, and fails if the second run does not start exactly four steps below its first early code. By hand at tt
+on commit 380ea75 the first run again read fine 23, and the second, from band 1 fine 19, locked in 16 decisions
+with no wrong decision (trim bench, schematic, 238 CPU s for each run). The second run costs one more main run only
+where the two readings differ.
