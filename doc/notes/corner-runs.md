@@ -57,6 +57,16 @@ The first step used to come at cycle 10. In these runs hop 4 was 0.9 to 1.6 ps f
 stayed within 0.1 ps of it from cycle 16 on at every corner (its crossings read from the tables by hand against the
 same causes). Both steps now start from a settled chain, and each reads 10 cycles at every corner.
 
+### On the line with followers
+
+`make chain` was run again by hand at ss on commit 8cad180, whose line has followers of its off load caps and whose
+hop buffer is the one of the runs above, side by side with a sign-off run, so its 2,299 CPU s is an upper bound. At
+band 0 fine 20 all four hops locked, hop 4 settled in 11 cycles after the first step and 10 after the second, the
+static error was 1.032 ps and the four stages drew 0.964 mW (schematic). Hop 4 drifted 0.011 ps over the 8 cycles
+before the first step, every hop kept the source's edge count (200, 199, 199 and 198 crossings at hops 1 to 4), and
+the hop delays from their causes were 89.2, 174.3, 259.4 and 344.5 ps. The runs at tt and ff were stopped before
+their end, to leave the machine to the sign-off run, so they are not recorded on this line.
+
 ## Trim and cold start
 
 The trim bench locked in 16 decisions at every corner with no wrong decision, warm-started four steps below the

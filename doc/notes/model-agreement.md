@@ -66,6 +66,11 @@ delay that it has before the first step (within 0.04 ps), so the crossings that 
 segment read as settled there, in the model as on transistors. Against the settling run, whose hop 4 ends each step at a different phase, the two
 pairings differ (below).
 
+
+`make chain-agreement CORNER=ss` on the `make chain` run at ss on commit 8cad180 (the line with followers of its off
+load caps, run by hand) read model_error_pct 6.29 %, worst at hop 4 after the second step (2.36 ps), with 176 CPU s
+for the bench (model against the whole transistor chain, schematic). tt and ff were not rerun on that line.
+
 ## Against the settling run
 
 `CORNER=tt bash benches/chain.sh` read model_error_pct = 19.21 (model against the settling run), 4.58 % at the first
