@@ -83,7 +83,8 @@ most 0.50 ps between 1 and 0.5 ps steps, and the run steps at cycles 20 and 70, 
 start (the note on the two-run chain split). Both the chain bench and `make chain` pair every hop edge with the source
 edge that caused it. The worst row of model_error_pct is hop 1 in the first cycle after the late step. Against the
 whole transistor chain of `make chain`, run by hand at each corner on commit 6593411 (the line before the followers
-of its off load caps), the model read 5.10, 8.25 and 8.45 % at tt, ss and ff (the note on the model's agreement).
+of its off load caps), the model read 5.10, 8.25 and 8.45 % at tt, ss and ff, and on the present line at ss
+(commit 8cad180, by hand) 6.29 % (the notes on the corner runs and on the model's agreement).
 The line's power grew by about 0.1 mW a stage with the followers, whose off caps now swing every cycle.
 
 Every hop kept the source's edge count through both ±0.3·T/2 steps at every corner, so the edge lost at ss by the
