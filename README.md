@@ -280,7 +280,9 @@ whole run, in 17 minutes of wall time on this 8-core host, `.ci/run` of commit 8
 fault, printed 5,266 s and 5,361 s in 18 minutes, and `.ci/run` of commit e4a7ab5, whose window bench sweeps each
 band a second time at its fastest clock, printed 6,175 s and 6,299 s in 21 minutes. `.ci/run` of commit 8fb8067, with the window bench's sweeps read
 from one list, gave every figure of that run again and printed 6,378 s and 6,516 s in 22 minutes (the note on CPU
-time).
+time). `.ci/run` of commit 380ea75, on the line with followers of its off load caps and with the hop
+capacitance fault on the chain bench, printed 16,997 s and 17,154 s in 67 minutes, over the budget (ci_cpu_budget on
+the pending list).
 
 | target | what it runs |
 |---|---|

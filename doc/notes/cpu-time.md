@@ -672,3 +672,10 @@ its corner with at most two ngspice runs at a time and other sessions sharing th
 
 The model and trim benches moved within the spread of a shared machine. The CI run prints the window bench's CPU for its four runs together, so its move
 at ss alone is not known, and the CI total will be read from the next CI run.
+
+`.ci/run` on a clean clone of commit 380ea75 with an empty HOME passed (SIGNOFF OPEN, window_margin the one failed
+row, every planted fault caught) and printed 16,997 s for the bench runs and 17,154 s for the whole run, over the
+12,000 s budget, in 67 minutes of wall time. Three `make chain` runs by hand shared the machine for about its first
+half, so the figures are an upper bound. The window bench took 5,030 s for its four runs (1,888 s before), the chain
+bench 2,152 s, the trim bench 1,296 s (630 s at tt, where it ran its main run twice), and the faults 3,980 s, of which
+the hop capacitance fault on the chain bench took 2,022 s. The budget is listed as ci_cpu_budget on the pending list.
