@@ -361,8 +361,8 @@ its item stands on the pending list until then.
        gives at ff and the 8 of a two-step sine at ss) or a push past an end rail. No stage loses lock through one-
        and two-step D sines from 0.1 to 1 MHz, the 5 % supply ramp, the temperature ramp or 4.8 to 4.3 GHz, and
        every stage flags 4.8 to 3.2 GHz (model). A large frequency rise can leave a stage dithering past T/2 with
-       no loss flagged, so a change beyond the tracked range (8.5 % of the period at ff) takes a restart through
-       CTRL.
+       no loss flagged, so a change beyond the tracked step (the datasheet's Operation section) takes a restart
+       through CTRL.
      - Model bench tracking, jump, stop and frequency scenarios and logic bench cases at tt, ss and ff (exist;
        pending relock_frequency_rise).
    * - U8
@@ -416,6 +416,12 @@ its item stands on the pending list until then.
        sign-off chain bench's settle measurement shared the pairing by index and now pairs by cause too.
      - ``make chain`` and ``make chain-agreement`` at tt, ss and ff, recorded (the notes on the corner runs and on
        the model's agreement).
+   * - U14
+     - The datasheet named no drive for hop 0 and claimed a 12.0 % period step up at ff, which the transistor
+       stage loses.
+     - false statement
+     - Fixed. The operating conditions name the drive; the step reads 10.0 % either way.
+     - Datasheet.
 
 Review of the CI and line repairs
 ---------------------------------

@@ -120,28 +120,17 @@ at any corner, so the count read 0 (stop_recovery_cycles), and every stage ended
 
 ## Frequency changes
 
-While locked, the chain follows a step of the source period of up to 8.5 % down or 11.0 % up at every corner, which
-is a rise of the frequency of 9.3 % or a fall of 9.9 %. No stage loses lock or drops an edge, and every stage ends on
-the fundamental null. These are tracked_rise_pct and tracked_fall_pct at ff, the least of the three corners, from
-`crasurf-model bench` of commit 7a717f6 on the tables that the model bench wrote by hand on commit e91555f from the
-schematic. At tt they read 13.00 and 16.50 %, and at ss 19.00 and 29.50 %. A larger step trips the run rule, so
-RUN_LIMIT sets the range, and ff, whose fine step is the shortest in ps, sets the figures. A fall of any size from
-4.8 or 4.0 GHz then relocks onto the null by itself, and so does any rise from 4.0 GHz. A rise from 3.2 GHz of more
-than about 20 % of the period does not, and at ss a rise to 4.8 GHz leaves stage 1 dithering past T/2 with no loss
-flagged.
+While locked, the chain follows a small step of the source period with no loss of lock and no lost edge. The
+datasheet's Operation section gives the step and where it fails. A larger step trips the run rule, so RUN_LIMIT sets
+the range, and ff, whose fine step is the shortest in ps, sets the figure. In the model a fall of any size from 4.8
+or 4.0 GHz then relocks onto the null by itself, and so does any rise from 4.0 GHz. A rise from 3.2 GHz of more than
+about 20 % of the period does not, and at ss a rise to 4.8 GHz leaves stage 1 dithering past T/2 with no loss
+flagged (the note on the relock after 2.5 GHz, section Under the run rule).
 
-Every change past the tracked range is therefore made with a restart. Once the source runs at the new frequency,
+Every change past the tracked step is therefore made with a restart. Once the source runs at the new frequency,
 you write CTRL = 0x09 (enable and restart) to every stage, and each stage searches from all loads off on its next
-logic clock. Wait until STATUS reads locked at every stage before you use the chain's clock again. In the model
-every stage locked on the null within 363 logic cycles of its write (0.91 µs, 4.8 to 3.2 GHz at ff), with the write
-1 µs or 20 µs after the change, and the chain dropped up to 7 edge pairs after a restart at 4.8 GHz. The note on the
-relock after 2.5 GHz, section Under the run rule, gives the figures at every corner.
-
-| figure (model, same runs) | tt | ss | ff |
-|---|---|---|---|
-| restart_cycles_rise, logic cycles | 179 | 93 | 275 |
-| restart_cycles_fall, logic cycles | 239 | 133 | 363 |
-| restart_null_failures | 0 | 0 | 0 |
+logic clock. Wait until STATUS reads locked at every stage before you use the chain's clock again. The datasheet's
+Operation section gives the time that the relock takes after the write.
 
 ## Out of range
 
