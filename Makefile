@@ -97,6 +97,16 @@ ripple: build/bin/crasurf-meas
 duty: build/bin/crasurf-meas
 	bash benches/duty.sh
 
+# Duty bench with 500 mismatch seeds at ff (DUTY_MC_CORNER for another corner), beyond CI's CPU budget, recorded
+# in the note on the duty at ff; its printout is kept in build/run/duty-mc/CORNER.txt
+.PHONY: duty-mc
+DUTY_MC_CORNER ?= ff
+duty-mc: build/bin/crasurf-meas
+	mkdir -p build/run/duty-mc
+	CORNER=$(DUTY_MC_CORNER) SEEDS=500 RUN_DIR=$(CURDIR)/build/run/duty-mc/$(DUTY_MC_CORNER) \
+	  bash benches/duty.sh > build/run/duty-mc/$(DUTY_MC_CORNER).txt 2>&1; status=$$?; \
+	  cat build/run/duty-mc/$(DUTY_MC_CORNER).txt; exit $$status
+
 # Random jitter estimate of the chain from .noise and charge kicks on one stage
 noise: build/bin/crasurf-meas
 	bash benches/noise.sh

@@ -7,7 +7,10 @@ source "$root/benches/lib/null.sh"
 set -e
 
 period=250
-seeds=20
+# Sign-off takes 20 seeds; make duty-mc takes 500 at ff, where 20 leave about 0.35 % of sampling error in
+# error_3sigma_pct (error_3sigma_se_pct prints it)
+seeds=${SEEDS:-20}
+[[ "$seeds" =~ ^[0-9]+$ ]] && (( seeds >= 2 )) || { echo "duty: SEEDS '$seeds' is not a count of two or more" >&2; exit 2; }
 workers=${WORKERS:-4}
 settle=0
 nominal_settle=4

@@ -78,7 +78,10 @@ duty:
 dutyspread:
   --values FILE       one duty cycle in percent a row, one row per seed
  prints duty_mean_pct, duty_sigma_pct (sample deviation, two seeds at least)
- and error_3sigma_pct = max(|mean + 3 sigma - 50|, |mean - 3 sigma - 50|).
+ and error_3sigma_pct = max(|mean + 3 sigma - 50|, |mean - 3 sigma - 50|), and
+ error_3sigma_se_pct, the standard error of that figure for normal samples,
+ sigma sqrt(1/n + 9/(2(n-1))), about +-0.35 % for 20 seeds and +-0.08 % for 500
+ at a sigma of 0.7 %.
 )";
 
 // Limits of the extrapolated detector error
@@ -236,8 +239,12 @@ Spread spread(const std::vector<double>& values, double centre)
     double sum = 0.0;
     for (double value : values)
         sum += (value - average) * (value - average);
-    const double sigma = std::sqrt(sum / (values.size() - 1));
-    return {average, sigma, std::max(std::abs(average + 3 * sigma - centre), std::abs(average - 3 * sigma - centre))};
+    const double count = static_cast<double>(values.size());
+    const double sigma = std::sqrt(sum / (count - 1));
+    // Var(mean) = sigma^2 / n and Var(s) = sigma^2 / (2 (n - 1)) for normal samples, independent of each other
+    const double standard_error = sigma * std::sqrt(1 / count + 9 / (2 * (count - 1)));
+    return {average, sigma, std::max(std::abs(average + 3 * sigma - centre), std::abs(average - 3 * sigma - centre)),
+            standard_error};
 }
 
 namespace {
@@ -347,7 +354,8 @@ std::vector<std::string> dutyspread_command(const Options& options)
     }
     const Spread result = spread(values, 50);
     return {"# seeds = " + std::to_string(values.size()), line("duty_mean_pct", result.mean),
-            line("duty_sigma_pct", result.sigma), line("error_3sigma_pct", result.error_3sigma)};
+            line("duty_sigma_pct", result.sigma), line("error_3sigma_pct", result.error_3sigma),
+            line("error_3sigma_se_pct", result.error_3sigma_se)};
 }
 
 }  // namespace

@@ -40,6 +40,7 @@ struct Spread {
     double mean;
     double sigma;
     double error_3sigma;
+    double error_3sigma_se;  // standard error of mean + 3 sigma for normal samples
 };
 
 Spread spread(const std::vector<double>& values, double centre);

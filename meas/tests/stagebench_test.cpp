@@ -333,6 +333,7 @@ void test_dutyspread()
     check_near("mean of 48 and 49 is 48.5", figure(low, "duty_mean_pct"), 48.5, 0.001);
     check_near("sigma of 48 and 49 is 0.707", figure(low, "duty_sigma_pct"), 0.7071, 0.001);
     check_near("mean below 50 takes mean - 3 sigma", figure(low, "error_3sigma_pct"), 3.6213, 0.001);
+    check_near("standard error of two seeds is sigma sqrt(1/2 + 9/2)", figure(low, "error_3sigma_se_pct"), 1.5811, 0.001);
     const Result high = run_command({"dutyspread", "--values", cases + "/duty_high.txt"});
     check_near("mean above 50 takes mean + 3 sigma", figure(high, "error_3sigma_pct"), 3.6213, 0.001);
     check_refused("dutyspread refuses one seed", {"dutyspread", "--values", cases + "/duty_one.txt"});
