@@ -2,8 +2,10 @@
 #
 # Rewrites the results table of doc/datasheet.md from the values.csv that a sign-off run leaves beside its report
 # (build/signoff/crasurf/spec/values.csv) and the locked limits. Usage:
-#   python3 doc/datasheet_table.py VALUES_CSV RUN_NAME [LIMITS_TOML] [DATASHEET]
-# With DATASHEET given as -, the table goes to standard output.
+#   python3 doc/datasheet_table.py [--cell ROW:CORNER=VALUE:SOURCE ...] VALUES_CSV RUN_NAME [LIMITS_TOML] [DATASHEET]
+# With DATASHEET given as -, the table goes to standard output. --cell puts a figure of another run in place of the
+# sign-off run's at one corner, marked with an asterisk and its SOURCE named under the table (the duty bench's
+# 500 seeds at ff, which sign-off can't afford).
 import csv
 import sys
 import tomllib
@@ -87,7 +89,21 @@ def worst_text(row, figures):
     return number_text(min(figures, key=lambda figure: margin(row, figure)), 4)
 
 
-def table(values, limits, run_name):
+def read_cell(text):
+    try:
+        key, rest = text.split("=", 1)
+        name, corner = key.split(":")
+        value, source = rest.split(":", 1)
+        figure = float(value)
+    except ValueError:
+        raise TableError(f"--cell '{text}' is not ROW:CORNER=VALUE:SOURCE") from None
+    if corner not in CORNERS or not source.strip():
+        raise TableError(f"--cell '{text}': corner must be one of {', '.join(CORNERS)} and a source must be named")
+    return (name, corner), (figure, source.strip())
+
+
+def table(values, limits, run_name, replaced=None):
+    replaced = replaced or {}
     lines = [
         f"Figures of the {run_name}. A stretch row gates nothing. The margin is the least distance from the limit over "
         "the corners run, negative where the row is missed. The doubled-wire column gives the row's stretch twin with "
@@ -97,6 +113,9 @@ def table(values, limits, run_name):
         "|---|---|---|---|---|---|---|---|---|---|",
     ]
     rows = {row["name"]: row for row in limits["spec"]}
+    for name, corner in replaced:
+        if name not in rows or "at" in rows[name]:
+            raise TableError(f"--cell names row {name}, which is not a row of the table")
     for row in limits["spec"]:
         if "at" in row:
             if row["name"].removesuffix("_wire2x") not in rows or not row["name"].endswith("_wire2x"):
@@ -111,7 +130,11 @@ def table(values, limits, run_name):
             if corner not in CORNERS or extra:
                 raise TableError(f"row {row['name']}: unexpected run '{where}'")
             cells.setdefault(corner, []).append(figure)
-        texts = [worst_text(row, cells[corner]) if corner in cells else "" for corner in CORNERS]
+        for corner in CORNERS:
+            if (row["name"], corner) in replaced:
+                cells[corner] = [replaced[(row["name"], corner)][0]]
+        texts = [(worst_text(row, cells[corner]) + ("*" if (row["name"], corner) in replaced else ""))
+                 if corner in cells else "" for corner in CORNERS]
         found = [figure for figures in cells.values() for figure in figures]
         margin_text = number_text(min(margin(row, figure) for figure in found), 3) if found else "not measured"
         doubled = ""
@@ -125,6 +148,10 @@ def table(values, limits, run_name):
         kind = "stretch" if row.get("stretch") else "binding"
         lines.append(f"| {row['name']} | {limit_text(row)} | {row.get('unit', '')} | " + " | ".join(texts)
                      + f" | {margin_text} | {doubled} | {ROW_SOURCES.get(row['name'], SOURCES[bench])} | {kind} |")
+    if replaced:
+        lines.append("")
+        for (name, corner), (_figure, source) in sorted(replaced.items()):
+            lines.append(f"\\* {name} at {corner}: {source}, in place of the figure of the sign-off run.")
     return "\n".join(lines) + "\n"
 
 
@@ -138,15 +165,26 @@ def rewrite(datasheet, text):
 
 
 def main(argv):
+    replaced = {}
+    argv = list(argv)
+    while len(argv) > 1 and argv[1] == "--cell":
+        if len(argv) < 3:
+            raise TableError("--cell needs ROW:CORNER=VALUE:SOURCE")
+        key, cell = read_cell(argv[2])
+        if key in replaced:
+            raise TableError(f"--cell gives {key[0]} at {key[1]} twice")
+        replaced[key] = cell
+        del argv[1:3]
     if len(argv) < 3:
-        raise TableError("usage: datasheet_table.py VALUES_CSV RUN_NAME [LIMITS_TOML] [DATASHEET]")
+        raise TableError("usage: datasheet_table.py [--cell ROW:CORNER=VALUE:SOURCE ...] VALUES_CSV RUN_NAME "
+                         "[LIMITS_TOML] [DATASHEET]")
     root = Path(__file__).resolve().parent.parent
     limits_path = Path(argv[3]) if len(argv) > 3 else root / "signoff/crasurf.limits.toml"
     with open(limits_path, "rb") as stream:
         limits = tomllib.load(stream)
     if not limits.get("spec"):
         raise TableError(f"{limits_path}: no [[spec]] rows")
-    text = table(read_values(argv[1]), limits, argv[2])
+    text = table(read_values(argv[1]), limits, argv[2], replaced)
     target = argv[4] if len(argv) > 4 else str(root / "doc/datasheet.md")
     if target == "-":
         sys.stdout.write(text)

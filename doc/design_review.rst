@@ -422,6 +422,11 @@ its item stands on the pending list until then.
      - false statement
      - Fixed. The operating conditions name the drive; the step reads 10.0 % either way.
      - Datasheet.
+   * - U15
+     - duty_cycle at ff lies 0.085 % under its limit over 500 seeds (2.915 %).
+     - binding row with no margin
+     - Open. Two moves of sout's dummy that centred the far end broke model_agreement.
+     - ``make duty-mc`` (exists, pending duty_cycle_ff_margin).
 
 Review of the CI and line repairs
 ---------------------------------

@@ -28,6 +28,25 @@ check "missed row" missed
 large() { python3 "$generator" "$cases/values.csv" "test run" "$cases/limits.toml" - | grep -q "^| relock | at most 200 | logic cycles | 4748 | 438 |  | -4548 |"; }
 check "large figure" large
 
+# A figure of another run in place of one corner's, marked and named, with the margin taken from it
+cell_args=(--cell "jitter_transfer:ff=3.3:test bench of 500 seeds" "$cases/values.csv" "test run" "$cases/limits.toml" -)
+replaced() { python3 "$generator" "${cell_args[@]}" | grep -q '^| jitter_transfer | at most 3.2 | ps pk-pk | 2.5 | 2.9 | 3.3\* | -0.1 |'; }
+named() { python3 "$generator" "${cell_args[@]}" | grep -qx '\\\* jitter_transfer at ff: test bench of 500 seeds, in place of the figure of the sign-off run.'; }
+others() { diff <(python3 "$generator" "${cell_args[@]}" | grep -v jitter_transfer | sed '/^$/d') \
+  <(python3 "$generator" "$cases/values.csv" "test run" "$cases/limits.toml" - | grep -v jitter_transfer | sed '/^$/d'); }
+check "replaced cell" replaced
+check "replaced cell named under the table" named
+check "other rows unchanged" others
+bad_cell() { ! python3 "$generator" --cell "$1" "$cases/values.csv" "test run" "$cases/limits.toml" - > /dev/null 2>&1; }
+garbled_cell() { bad_cell "jitter_transfer:ff=abc:test"; }
+unknown_row() { bad_cell "no_such_row:ff=1:test"; }
+unknown_corner() { bad_cell "jitter_transfer:xx=1:test"; }
+no_source() { bad_cell "jitter_transfer:ff=1:"; }
+check "garbled cell fails" garbled_cell
+check "cell of an unknown row fails" unknown_row
+check "cell of an unknown corner fails" unknown_corner
+check "cell without a source fails" no_source
+
 # Garbled, foreign and missing inputs must fail
 garbled() { ! python3 "$generator" "$cases/garbled.csv" "test run" "$cases/limits.toml" - > /dev/null 2>&1; }
 header() { ! python3 "$generator" "$cases/wrong_header.csv" "test run" "$cases/limits.toml" - > /dev/null 2>&1; }

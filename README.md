@@ -302,6 +302,7 @@ the pending list).
 | make jitter | benches/jitter.sh: one transistor stage at its detector null between hop 0 and the next stage, with and without 4 ps pk-pk input jitter at 500 MHz (sign-off runs the jittered stage alone); JITTER_MHZ=250 or 1000 sets another jitter frequency, and the sine-fit gain is printed beside the rows |
 | make ripple | benches/ripple.sh: the same stage with and without 20 mV pk-pk at 500 MHz on its own supply, at two ripple phases |
 | make duty | benches/duty.sh: the same stage under 20 fixed mismatch seeds in four workers, far-end duty cycle |
+| make duty-mc | the duty bench with 500 seeds at ff (DUTY_MC_CORNER for another corner), about 20,000 CPU seconds, beyond CI's budget; its printout stays in build/run/duty-mc (the note on the duty cycle at ff under mismatch) |
 | make noise | benches/noise.sh: one transistor stage at its detector null, .noise at 66 bias points of the locked cycle and 46 charge kicks in one transient, combined into the random-jitter estimate at hop 4 |
 | make flow | flow/run.sh: the stock OpenROAD flow of surf_ctrl on ASAP7 to a routed block on one core, then its timing at slow and fast with the 5 % derate (about 3.5 CPU minutes) |
 | make crossings | benches/crossings.sh: the line, surf, pd, div, hop and jitter benches at ss_cold, ff_hot_low, ss_rc_low and ff_rc_high, two at a time (about 2,000 CPU seconds, the note on the corner crossings) |
