@@ -112,7 +112,7 @@ characterises the real stage (the window bench note).
 | slope g' implied by the jitter gain | 0.20 to 0.30 | 0.27 | 0.29 | 0.30 | ss 0.30 |
 | self-made jitter of the noiseless run (ps pk-pk, not a random jitter; the clean run of `make jitter`, which sign-off now leaves out, sign-off run of commit 2aad429) | | 0.02 | 0.02 | 0.06 | |
 | supply_ripple, jitter added by 20 mV pk-pk at 500 MHz (ps pk-pk) | 10 | | 8.52 | | ss 9.25 |
-| duty_cycle, distance of mean ± 3σ from 50 % over 20 seeds (%) | 3 | 2.41 | 2.40 | 2.76 | |
+| duty_cycle, distance of mean ± 3σ from 50 % over 20 seeds (%; at ff 2.915 ± 0.070 over 500 seeds, `make duty-mc` of commit 23d0f1d, pending duty_cycle_ff_margin) | 3 | 2.41 | 2.40 | 2.76 | |
 | nominal far-end duty before mismatch, nominal_duty_pct (%) | 50 ± 0.3 (review) | 50.35 | 49.59 | 50.86 | |
 | window_margin, best code's distance from the nearer bound (% of D) | 10 | 7.67 (out of reach) | 5.67 (out of reach) | 7.93 (out of reach) | ff 7.98 |
 | null_margin, the null code's distance (stretch, % of D) | 10 | 5.45 | 5.38 | 3.35 | |
