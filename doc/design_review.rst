@@ -425,8 +425,8 @@ its item stands on the pending list until then.
    * - U15
      - duty_cycle at ff lies 0.085 % under its limit over 500 seeds (2.915 %).
      - binding row with no margin
-     - Open. Two moves of sout's dummy that centred the far end broke model_agreement.
-     - ``make duty-mc`` (exists, pending duty_cycle_ff_margin).
+     - Open. Four centring attempts broke model_agreement, which fails one code off the null at ss.
+     - Pending duty_cycle_ff_margin, model_agreement_neighbour_code.
 
 Review of the CI and line repairs
 ---------------------------------

@@ -91,10 +91,61 @@ with SETTLE_ONLY=1, band 1 fine 22, by hand as above). It was not run at ss or f
 its mismatch spread was run. From the sensitivities above it would lower the ff far end by about 0.07 %, within the
 sampling error of the 500-seed figure.
 
+## Attempt 4: slvt fins in the hop buffer's input PMOS and driver PMOS (not kept)
+
+The buffer after sout was given stages that move the far end at ss and ff apart. In nominal runs at the duty bench's
+null codes (scratch copies as above, on commit df46bdb), every device of the buffer taken whole to slvt or rvt moves
+the far end at ss more than at ff, by a ratio that grows along the taper: 1.2 to 1.4 at the input stage, 1.8 to 2.1 at
+the second and third stages and 2.5 to 2.8 at the driver. The input PMOS as slvt moved it by −1.74 % at ff and −2.05 %
+at ss, and the driver PMOS as slvt by +0.25 and +0.63 %. A share of the input PMOS's 6 fins as slvt lowers the far end
+at every corner, and a wider slvt driver PMOS raises ss most:
+
+| slvt fins of the input PMOS's 6, driver PMOS fins (slvt) | tt | ss | ff |
+|---|---|---|---|
+| none, 94 fins lvt (the netlist) | 50.35 | 49.59 | 50.86 |
+| 3, 110 | 50.03 | 49.58 | 50.35 |
+| 3, 126 | 50.26 | 49.95 | 50.52 |
+| 4, 94 | 49.46 | 48.81 | 49.90 |
+| 4, 110 | 49.73 | 49.24 | 50.08 |
+| 4, 126 | 49.96 | 49.61 | 50.23 |
+| 4, 132 | 50.04 | 49.74 | 50.29 |
+| 4, 134 | 50.07 | 49.78 | 50.31 |
+| 5, 110 | 49.45 | 48.92 | 49.82 |
+
+With 4 of 6 fins and 132 driver fins the far end lies within 0.3 % of 50 % at every corner. Runs by hand on commit
+df46bdb with that change (schematic), against the sign-off run of commit d1dae04 (the netlist):
+
+| figure | netlist | attempt 4 |
+|---|---|---|
+| window bench at tt: margin_pct, null_margin_pct, band_overlap_ps | 7.67, 5.45, 9.453 | 7.78, 5.50, 9.465 |
+| window bench at ss | 5.67, 5.38, 12.707 | 5.74, 5.72, 12.724 |
+| window bench at ff | 7.93, 3.35, 5.912 | 7.91, 3.90, 5.909 |
+| chain bench with SETTLE_ONLY=1 at tt: model_error_pct (code) | 16.42 (band 1 fine 22) | 20.33 (band 1 fine 22) |
+| the same at ss | 6.07 (band 0 fine 20) | 26.61 (band 0 fine 21) |
+| the same at ff | 15.11 (band 3 fine 8) | 16.77 (band 3 fine 8) |
+
+The window rows held within 0.02 % of D, but model_agreement failed at tt and ss, so the duty bench was not run on it.
+The window runs took 2,350, 2,034 and 3,238 CPU s at tt, ss and ff, and the chain runs 640 to 1,060 s each. At ss the
+null search took the next fine code. Its e read +0.894 ps at fine 20 and −1.164 ps at fine 21 on the netlist, so the
+null lies 0.14 ps of e from the middle between the two codes, and attempt 4 read −0.601 ps at fine 21, which the
+search kept. A copy of the chain bench with the code set by hand (scratch, outside the repository) read 22.24 % on the
+netlist at band 0 fine 21 and 8.01 % with attempt 4 at band 0 fine 20. At ss the row thus follows the code, not the
+buffer.
+
+In the failed runs of attempts 2 and 4, and in the run on the netlist at band 0 fine 21, the worst row is hop 1's
+first rising edge after the early step. The source edge then comes 37.5 ps early, 29 to 36 ps after sout's previous
+edge crossed the middle. In the settling runs at ss sout had reached 0.57 V (attempt 4, fine 21) and 0.60 V (the
+netlist, fine 20) of 0.665 V when the weak path turned it, against 0.66 V in the cycles before the step. An edge that
+starts below the rail crosses the middle earlier, and the longer D at fine 21 leaves sout less time. Hop 1 moved by
+31.2 ps of the 37.5 in that cycle with attempt 4 and 21.3 ps with the netlist. The model moved it by 21.2 and 19.0 ps,
+because its g(s) comes from a sweep in which sout lies within 0.04 V of its rail at every input edge (the sweep of
+attempt 4 at ss). model_agreement therefore holds only while the code in use leaves sout time to reach the rail, which
+a change at sout or at the far end of a hop moves.
+
 ## Where it stands
 
-The netlist keeps the 12-fin NMOS dummy and the 94-fin driver PMOS. duty_cycle at ff reads 2.915 ± 0.070 % from 500
-seeds at the bench's own null, and the pending list carries the row's margin at ff with these attempts. Both moves of
-the dummy that lowered the far end shifted a null code and broke model_agreement at one corner, so a mend that keeps
-the codes must act after sout: a buffer whose stages move ff and ss apart without loading sout more, or a model that
-follows the sout edge's shape (the note on the far-end duty and the hop buffer, section Why it was not kept).
+The netlist keeps the 12-fin NMOS dummy and the lvt hop buffer with its 94-fin driver PMOS. duty_cycle at ff reads
+2.915 ± 0.070 % from 500 seeds at the bench's own null, and the pending list carries the row's margin at ff with these
+attempts. Attempt 4 centred the far end at every corner and kept the window rows, but it failed model_agreement, as
+did both moves of the dummy. A mend needs a model whose surfing stage follows an edge that starts before sout reached
+the rail, checked at both codes beside the null. The pending list carries that as model_agreement_neighbour_code.
