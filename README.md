@@ -281,8 +281,9 @@ fault, printed 5,266 s and 5,361 s in 18 minutes, and `.ci/run` of commit e4a7ab
 band a second time at its fastest clock, printed 6,175 s and 6,299 s in 21 minutes. `.ci/run` of commit 8fb8067, with the window bench's sweeps read
 from one list, gave every figure of that run again and printed 6,378 s and 6,516 s in 22 minutes (the note on CPU
 time). `.ci/run` of commit 380ea75, on the line with followers of its off load caps and with the hop
-capacitance fault on the chain bench, printed 16,997 s and 17,154 s in 67 minutes, over the budget (ci_cpu_budget on
-the pending list).
+capacitance fault on the chain bench, printed 16,997 s and 17,154 s in 67 minutes, and `.ci/run` of commit 09aec81, on
+the same netlist and benches, printed 30,409 s and 30,735 s in 101 minutes, both over the budget (ci_cpu_budget on the
+pending list).
 
 | target | what it runs |
 |---|---|
