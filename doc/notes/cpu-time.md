@@ -682,8 +682,8 @@ the hop capacitance fault on the chain bench took 2,022 s. The budget is listed 
 
 `.ci/run` on a clean clone of commit 09aec81 with an empty HOME passed (SIGNOFF OPEN, the same figures as the run of
 commit 380ea75, whose netlist and benches it shares) and printed 30,409 s for the bench runs and 30,735 s for the
-whole run in 101 minutes of wall time, with no other run on the machine. Every bench took longer than on commit
-380ea75: the window bench 9,268 s (1.84 times), the chain bench 4,631 s (2.15 times), the trim bench 2,605 s
-(2.01 times) and the faults 4,790 s (1.20 times). The duty, model and noise benches took 2,803, 2,510 and 1,813 s.
-The same work thus costs this host up to twice the CPU seconds from one run to the next, and the budget stays listed as
+whole run in 101 minutes of wall time, with no other run on the machine. Each bench with a figure for commit 380ea75
+took longer: the window bench 9,268 s (1.84 times), the chain bench 4,631 s (2.15 times), the trim bench 2,605 s (2.01
+times) and the faults 4,790 s (1.20 times). The duty, model and noise benches took 2,803, 2,510 and 1,813 s. The same
+work thus costs this host up to twice the CPU seconds from one run to the next, and the budget stays listed as
 ci_cpu_budget with the later figure.

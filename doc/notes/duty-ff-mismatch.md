@@ -137,15 +137,19 @@ first rising edge after the early step. The source edge then comes 37.5 ps early
 edge crossed the middle. In the settling runs at ss sout had reached 0.57 V (attempt 4, fine 21) and 0.60 V (the
 netlist, fine 20) of 0.665 V when the weak path turned it, against 0.66 V in the cycles before the step. An edge that
 starts below the rail crosses the middle earlier, and the longer D at fine 21 leaves sout less time. Hop 1 moved by
-31.2 ps of the 37.5 in that cycle with attempt 4 and 21.3 ps with the netlist. The model moved it by 21.2 and 19.0 ps,
-because its g(s) comes from a sweep in which sout lies within 0.04 V of its rail at every input edge (the sweep of
-attempt 4 at ss). model_agreement therefore holds only while the code in use leaves sout time to reach the rail, which
-a change at sout or at the far end of a hop moves.
+31.2 ps of the 37.5 in that cycle with attempt 4 and 21.3 ps with the netlist. The model moved it by 21.2 and 19.0 ps.
+Its g(s) comes from a sweep in which sout lies within 0.04 V of its rail at every input edge (the sweep of attempt 4
+at ss), so it holds no such edge. The settling run's line and divider are stand-ins, which at this cycle already
+differ from the whole transistor chain by 5.6 to 7.1 ps at tt and ff (the pending item settling_standin_hop1), and how
+the difference splits between the model and the stand-ins was not measured. model_agreement as the chain bench
+measures it therefore holds only while the code in use leaves sout time to reach the rail, which a change at sout or
+at the far end of a hop moves.
 
 ## Where it stands
 
 The netlist keeps the 12-fin NMOS dummy and the lvt hop buffer with its 94-fin driver PMOS. duty_cycle at ff reads
 2.915 ± 0.070 % from 500 seeds at the bench's own null, and the pending list carries the row's margin at ff with these
 attempts. Attempt 4 centred the far end at every corner and kept the window rows, but it failed model_agreement, as
-did both moves of the dummy. A mend needs a model whose surfing stage follows an edge that starts before sout reached
-the rail, checked at both codes beside the null. The pending list carries that as model_agreement_neighbour_code.
+did both moves of the dummy. A mend needs the model's surfing stage, and the settling run that checks it, to follow an
+edge that starts before sout reached the rail, at both codes beside the null. The pending list carries that as
+model_agreement_neighbour_code.
