@@ -417,10 +417,9 @@ its item stands on the pending list until then.
      - ``make chain`` and ``make chain-agreement`` at tt, ss and ff, recorded (the notes on the corner runs and on
        the model's agreement).
    * - U14
-     - The datasheet named no drive for hop 0 and claimed a 12.0 % period step up at ff, which the transistor
-       stage loses.
+     - The datasheet named no hop 0 drive and claimed ff period steps the transistor stage loses.
      - false statement
-     - Fixed. The operating conditions name the drive; the step reads 10.0 % either way.
+     - Fixed. The conditions name the drive; the step reads 10.0 % either way from 4.0 GHz and up from 4.8 GHz.
      - Datasheet.
    * - U15
      - duty_cycle at ff lies 0.085 % under its limit over 500 seeds (2.915 %).

@@ -189,7 +189,7 @@ the rows below (the notes on the chain model and on the model characterisation).
 | relock, logic cycles from a loss to lock (stretch) | 200 | 144 | 126 | 366 |
 | losses of lock while tracking D sines, the supply ramp and 4.8 to 4.3 GHz, and the longest trim run | 0, 16 (RUN_LIMIT) | 0, 9 | 0, 8 | 0, 14 |
 | stages that flag no loss after 4.8 to 3.2 GHz, or end off the fundamental null after it or a 1 µs input stop | 0 | 0, 0 | 0, 0 | 0, 0 |
-| largest step of the source period followed in lock, down and up (%; at ff a 12 % step up fails on the transistor stage, the datasheet's Operation section) | | 13.5, 18.0 | 20.0, 28.5 | 10.0, 12.0 |
+| largest step of the source period followed in lock, down and up (%; at ff a 12 % step up from 4 GHz and a 10 % step down from 3.2 GHz fail on the transistor stage, the datasheet's Operation section) | | 13.5, 18.0 | 20.0, 28.5 | 10.0, 12.0 |
 | logic cycles to lock after CTRL restart, after a rise and a fall of the frequency | | 147, 193 | 89, 129 | 237, 315 |
 | hop4_wander, hop 4's far end pk-pk in lock at a fixed temperature (ps) | | 16.4 | 26.5 | 11.2 |
 | first band hop after a stay, shift of the edge in flight up and down (schematic, ps) | one step (budget) | 1.13, −0.06 | −1.00, 1.37 | 0.00, −0.33 |

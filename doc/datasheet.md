@@ -79,18 +79,18 @@ After reset, surf_ctrl runs this sequence on its own clk_logic:
 You can hold a code by hand in manual mode (CTRL.manual with the PRESET codes), and restart the sequence with
 CTRL.restart.
 
-While locked, the chain follows a step of the source period of up to 10.0 % either way, from 4.0 GHz or from the
-range end that the step moves away from (model on the schematic tables of the sign-off run of commit 380ea75, the
-worst corner, ff). At ff a 12 % step up of the period from 4 GHz fails, because the null moves by more fine steps
-than RUN_LIMIT allows, and lock_lost is set. For a larger change, set the source to the new
-frequency, then write CTRL = 0x09 (enable and restart) to every stage, and wait until STATUS reads locked at every
-stage before you use the clock. Every stage then relocks from a cold search onto the fundamental null, within 315
-logic cycles in the same run, and the chain can drop a few edge pairs after the restart (up to 7 in the model runs
-by hand on commit c2a772b). Without the restart, a large rise can leave a stage dithering with D past T/2 and no loss
-flagged, because the logic has no clock but the stage's own output. The logic also runs on the stage's own output,
-so an input stop stops it too. Every stage must be back in lock within 200 logic cycles of its first clock after
-the input resumes (the logic bench's input-stop cases). Through a 1 µs stop at 4 GHz no stage left lock in the model
-at any corner.
+While locked, the chain follows a step of the source period of up to 10.0 % either way from 4.0 GHz, and up to
+10.0 % up from 4.8 GHz (model on the schematic tables of the sign-off run of commit 380ea75, the worst corner, ff).
+At ff a 12 % step up of the period from 4 GHz fails, and so does a 10 % step down of the period from 3.2 GHz,
+because the null moves by more fine steps than RUN_LIMIT allows, and lock_lost is set. For a larger change, set the
+source to the new frequency, then write CTRL = 0x09 (enable and restart) to every stage, and wait until STATUS reads
+locked at every stage before you use the clock. Every stage then relocks from a cold search onto the fundamental
+null, within 315 logic cycles in the same run, and the chain can drop a few edge pairs after the restart (up to 7 in
+the model runs by hand on commit c2a772b). Without the restart, a large rise can leave a stage dithering with D past
+T/2 and no loss flagged, because the logic has no clock but the stage's own output. The logic also runs on the
+stage's own output, so an input stop stops it too. Every stage must be back in lock within 200 logic cycles of its
+first clock after the input resumes (the logic bench's input-stop cases). Through a 1 µs stop at 4 GHz no stage left
+lock in the model at any corner.
 
 ## Ports
 

@@ -163,8 +163,8 @@ e91555f and printed the same figures at every corner, for this scenario and the 
 
 Every first step that was not followed lost lock on the run rule and relocked onto the null with no edge lost. None
 came from the false dither. The tracked range is therefore set by RUN_LIMIT and the fine step in ps, which
-is shortest at ff (about 0.9 ps), so ff set both figures on these tables. The present figure, and the step that
-fails at ff on the transistor stage, are in the datasheet's Operation section.
+is shortest at ff (about 0.9 ps), so ff set both figures on these tables. The present figure, and the steps that
+fail at ff on the transistor stage, are in the datasheet's Operation section.
 
 Past the tracked range the same case was run at every half percent to the end of the range, by a short program
 outside the tree that called the scenario's own step case (same commit and tables). Every fall, up to 4.8 to 3.2 GHz,
