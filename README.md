@@ -282,7 +282,8 @@ band a second time at its fastest clock, printed 6,175 s and 6,299 s in 21 minut
 from one list, gave every figure of that run again and printed 6,378 s and 6,516 s in 22 minutes (the note on CPU
 time). `.ci/run` of commit 380ea75, on the line with followers of its off load caps and with the hop
 capacitance fault on the chain bench, printed 16,997 s and 17,154 s in 67 minutes, and `.ci/run` of commit 09aec81, on
-the same netlist and benches, printed 30,409 s and 30,735 s in 101 minutes, both over the budget (ci_cpu_budget on the
+the same netlist and benches, printed 30,409 s and 30,735 s in 101 minutes, and `.ci/run` of commit d799750, which
+changes documents only, printed 13,380 s and 13,514 s in 50 minutes, all over the budget (ci_cpu_budget on the
 pending list).
 
 | target | what it runs |

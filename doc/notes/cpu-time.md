@@ -687,3 +687,11 @@ took longer: the window bench 9,268 s (1.84 times), the chain bench 4,631 s (2.1
 times) and the faults 4,790 s (1.20 times). The duty, model and noise benches took 2,803, 2,510 and 1,813 s. The same
 work thus costs this host up to twice the CPU seconds from one run to the next, and the budget stays listed as
 ci_cpu_budget with the later figure.
+
+`.ci/run` on a clean clone of commit d799750, which changes documents only, passed with an empty HOME (SIGNOFF OPEN,
+window_margin the one failed row, faults 5 of 5, every figure of the datasheet's table the same as in the run of
+commit d1dae04) and printed 13,380 s for the bench runs and 13,514 s for the whole run in 50 minutes of wall time,
+with no other run on the machine. The window bench took 4,002 s, the chain bench 1,944 s, the trim bench 1,025 s, the
+faults 2,758 s, and the duty, model and noise benches 1,065, 941 and 823 s: less than half the figures of commit
+09aec81 on the same netlist and benches. The spread from run to run on this host is thus more than a factor of two,
+and the total stays over the budget in the fastest of the three runs, so ci_cpu_budget stays listed with this figure.
