@@ -274,17 +274,11 @@ make test      # builds and runs the unit tests of the measurements, the model a
 ```
 
 `.ci/run` runs `make test` with one job a core, then the whole sign-off, and prints each bench run's CPU seconds, their
-total and the CPU of the whole run, which must stay under 12,000 s on the host that runs it. The release run of commit
-6714ed4, the same benches with the flow and the noise bench, printed 4,723 s for the benches and 4,811 s for the
-whole run, in 17 minutes of wall time on this 8-core host, `.ci/run` of commit 8ce616f, with the fifth planted
-fault, printed 5,266 s and 5,361 s in 18 minutes, and `.ci/run` of commit e4a7ab5, whose window bench sweeps each
-band a second time at its fastest clock, printed 6,175 s and 6,299 s in 21 minutes. `.ci/run` of commit 8fb8067, with the window bench's sweeps read
-from one list, gave every figure of that run again and printed 6,378 s and 6,516 s in 22 minutes (the note on CPU
-time). `.ci/run` of commit 380ea75, on the line with followers of its off load caps and with the hop
-capacitance fault on the chain bench, printed 16,997 s and 17,154 s in 67 minutes, and `.ci/run` of commit 09aec81, on
-the same netlist and benches, printed 30,409 s and 30,735 s in 101 minutes, and `.ci/run` of commit d799750, which
-changes documents only, printed 13,380 s and 13,514 s in 50 minutes, all over the budget (ci_cpu_budget on the
-pending list).
+total and the CPU of the whole run, which must stay under 12,000 s on the host that runs it. `.ci/run` of commit
+d799750 on a clean clone printed 13,380 s for the benches and 13,514 s for the whole run in 50 minutes of wall time on
+this 8-core host, over the budget (ci_cpu_budget on the pending list). The same netlist and benches printed 30,735 s
+on commit 09aec81, so this host's figure for the same work spreads by more than a factor of two from run to run. The
+note on CPU time keeps the figures of every run.
 
 | target | what it runs |
 |---|---|
